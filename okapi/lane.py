@@ -1,0 +1,178 @@
+# ---------------------------------------------------------------------------
+# lane.py  transistor lane deck and its figures
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from okapi import measure, prbs, spice, tx
+
+UI = 500e-12
+PERIOD = 4 * UI
+SETTLE_BITS = 32
+CHECK_BITS = 127
+SENT_BITS = 200
+VICTIM_SEED = 0x5A
+AGGRESSOR_SEED = 0x13
+LANE_FILE = spice.ROOT / "spice" / "rx_lane.sp"
+CHANNEL_FILE = spice.ROOT / "channel" / "channel.sp"
+
+
+@dataclass
+class StartState:
+    """What the block runs hand the lane: band, C1 voltage, ring .ic and sampling timing."""
+    band: int
+    vctrl: float
+    ic: dict = field(default_factory=dict)
+    clock_delay: float = 0.0      # first ph0 rising crossing at the slicer pins after t = 0
+    aperture: float = 0.0         # slicer aperture delay
+    eye_centre: float = 0.5       # eye centre at 0 V, in UI after the bit's launch plus latency
+    source: str = "block runs"
+
+
+def bits():
+    victim = prbs.prbs7(VICTIM_SEED, SENT_BITS)
+    aggressor = prbs.prbs7(AGGRESSOR_SEED, SENT_BITS)
+    return np.asarray(victim, dtype=int), np.asarray(aggressor, dtype=int)
+
+
+# ---------------------------------------------------------------------------
+# Bench around rx_lane
+# ---------------------------------------------------------------------------
+
+def controls(corner, band, fa_sel=0, vc_hold=0):
+    """Logic-level controls as the logic would drive them: 100 ohm source, 50 ps edges."""
+    lines = []
+    levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
+    levels.update(en=1, fa_sel=fa_sel, vc_hold=vc_hold)
+    for name, level in levels.items():
+        lines.append(f"Vctl_{name} ctl_{name} 0 {{{level}*vdd}}")
+        lines.append(f"Rctl_{name} ctl_{name} {name} 100")
+    # rst is held for the first 2 ns so div4 starts from a known state
+    lines.append("Vctl_rst ctl_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)")
+    lines.append("Rctl_rst ctl_rst rst 100")
+    return "\n".join(lines)
+
+
+def bench_sources():
+    return "\n".join([
+        "* supply through the bench's source resistance",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 0.1",
+        "* bias current from the bench",
+        "Ibench vdd ibias 50u",
+        "Rbench vdd ibias 2Meg",
+        "* 125 MHz reference, 50 ohm and 100 ps edges",
+        "Vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)",
+        "Rref ref_src ref_in 50",
+    ])
+
+
+def lane_body(corner, state, delay, victim, aggressor, clock_stand_in=None):
+    text = [f".include {LANE_FILE}",
+            f".include {CHANNEL_FILE}",
+            bench_sources(),
+            controls(corner, state.band),
+            tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI),
+            "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold b0 b1 b2 b3 "
+            + " ".join(f"rx_data{k}" for k in range(8))
+            + " div2 rx_clk vdd 0 rx_lane"]
+    ics = [f"v(xlane.vctrl)={state.vctrl:.6f}"]
+    ics += [f"v(xlane.{node})={value:.6f}" for node, value in state.ic.items()]
+    text.append(".ic " + " ".join(ics))
+    return "\n".join(text)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def received_bits(data, vdd):
+    """rx_data0..7 sampled at each rising edge of div2, in time order."""
+    edges = measure.crossings(data["time"], data["v(div2)"], vdd / 2, "rise")
+    words = [measure.sample_logic(data["time"], data[f"v(rx_data{k})"], edges, vdd)
+             for k in range(8)]
+    return np.stack(words, axis=1).reshape(-1), edges
+
+
+def figures(data, corner, state, delay, victim):
+    t = data["time"]
+    vdd = corner.vdd
+    out = {}
+
+    # bits
+    received, _ = received_bits(data, vdd)
+    errors, checked, _ = measure.compare_bits(victim, received, SETTLE_BITS, CHECK_BITS, 24)
+    out["bit_errors"] = errors
+    out["bits_checked"] = checked
+
+    # eye over the checked bits at the slicer input
+    vs = data["v(xlane.vs_p)"] - data["v(xlane.vs_n)"]
+    checked_bits = victim[SETTLE_BITS:SETTLE_BITS + CHECK_BITS]
+    eye = None
+    for latency in range(0, 12):
+        first = delay + (SETTLE_BITS + latency) * UI
+        try:
+            candidate = measure.Eye(t, vs, checked_bits, first, UI)
+        except measure.MeasureError:
+            continue
+        if eye is None or candidate.height > eye.height:
+            eye, eye_first = candidate, first
+    if eye is None:
+        raise measure.MeasureError("no eye found at the slicer input")
+    out["eye_height_mv"] = 1e3 * eye.height
+    out["eye_width_ui"] = eye.width
+
+    # sampling instants of the data slicers: ph0, ph2, ph4, ph6 at the pins plus aperture
+    instants = np.sort(np.concatenate([
+        measure.crossings(t, data[f"v(xlane.ph{k})"], vdd / 2, "rise") for k in (0, 2, 4, 6)]))
+    instants = instants + state.aperture
+    phases = (instants - eye_first) / UI
+    index = np.floor(phases).astype(int)
+    window = (index >= 0) & (index < CHECK_BITS)
+    if np.count_nonzero(window) < CHECK_BITS // 2:
+        raise measure.MeasureError("too few sampling instants in the checked bits")
+    margins = np.array([eye.margin(p) for p in phases[window]])
+    out["sampling_margin_ui"] = float(margins.min())
+    edges = eye.edges()
+    centre = 0.5 * (edges[0] + edges[1]) if edges else eye.best_phase
+    wander = np.unwrap((phases[window] - centre) * 2 * np.pi) / (2 * np.pi)
+    wander -= np.round(np.median(wander))
+    out["phase_error_bit32_ui"] = float(wander[0])
+    out["dither_uipp"] = float(wander.max() - wander.min())
+
+    # frequency at bit 32
+    t32 = eye_first
+    f = measure.frequency_at(t, data["v(xlane.ph0)"], vdd / 2, t32, cycles=4)
+    out["freq_error_bit32_ppm"] = 1e6 * (f / 500e6 - 1)
+
+    # energy over the checked bits, supply current out of Vsup
+    span = (eye_first, eye_first + CHECK_BITS * UI)
+    energy = measure.energy_per_bit(t, -data["i(vsup)"], vdd, span[0], span[1], CHECK_BITS)
+    out["energy_pj_per_bit"] = 1e12 * energy
+    return out
+
+
+SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)", "v(xlane.vctrl)"]
+           + [f"v(rx_data{k})" for k in range(8)]
+           + [f"v(xlane.ph{k})" for k in range(8)])
+
+
+def run(corner, state, step="2p"):
+    victim, aggressor = bits()
+    delay = data_delay(state)
+    tstop = delay + (SENT_BITS - 8) * UI
+    body = lane_body(corner, state, delay, victim, aggressor)
+    deck = corner.deck("okapi-lock transistor lane", body,
+                       f"tran {step} {tstop:.4e} 0 5p", SIGNALS)
+    data = spice.run(corner, "lane", deck)
+    return data, figures(data, corner, state, delay, victim)
+
+
+def data_delay(state):
+    """Launch delay that puts the first data sampling instant on the eye centre."""
+    sample = state.clock_delay + state.aperture
+    delay = sample - state.eye_centre * UI
+    while delay < 1e-9:
+        delay += UI
+    return delay
