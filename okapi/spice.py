@@ -156,7 +156,20 @@ def read_wrdata(path):
         raise SimError(f"unreadable output {path}: {err}") from err
     if data.shape[1] != len(names):
         raise SimError(f"{path}: {data.shape[1]} columns for {len(names)} names")
-    return {n: data[:, i] for i, n in enumerate(names)}
+
+    # a complex vector is written as two columns of one name, real then imaginary
+    columns = {}
+    i = 0
+    while i < len(names):
+        if i + 1 < len(names) and names[i + 1] == names[i]:
+            columns[names[i]] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            if names[i] in columns:
+                raise SimError(f"{path}: vector {names[i]} written twice")
+            columns[names[i]] = data[:, i]
+            i += 1
+    return columns
 
 
 def cpu_seconds():
