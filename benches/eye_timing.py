@@ -33,8 +33,9 @@ Vclk clk 0 0
 
 def deck_body(victim, aggressor):
     loads = "\n".join(f"Xslicer{k} vs_p vs_n clk q{k} qb{k} vdd 0 slicer" for k in range(8))
-    return "\n".join([f".include {lane.CHANNEL_FILE}", FRONT_END, loads,
-                      tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=lane.UI)])
+    return "\n".join([FRONT_END, loads,
+                      tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=lane.UI,
+                                    vdd_node=None)])
 
 
 def centre(corner):
@@ -47,17 +48,9 @@ def centre(corner):
     data = spice.run(corner, "eye_timing", deck)
     t, vs = data["time"], data["v(vs_p)"] - data["v(vs_n)"]
     skip = 16
-    best = None
-    for latency in range(0, 12):
-        try:
-            eye = measure.Eye(t, vs, victim[skip:PRE_BITS - 16], DELAY + (skip + latency) * lane.UI,
-                              lane.UI)
-        except measure.MeasureError:
-            continue
-        if best is None or eye.height > best[0].height:
-            best = (eye, latency)
-    if best is None or best[0].height <= 0:
+    eye, latency = measure.find_eye(t, vs, victim[skip:PRE_BITS - 16], DELAY + skip * lane.UI,
+                                    lane.UI, range(12))
+    if eye.height <= 0:
         raise measure.MeasureError("front-end eye is closed")
-    eye, latency = best
     edges = eye.edges()
     return float(latency + 0.5 * (edges[0] + edges[1]))

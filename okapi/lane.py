@@ -15,7 +15,6 @@ SENT_BITS = 200
 VICTIM_SEED = 0x5A
 AGGRESSOR_SEED = 0x13
 LANE_FILE = spice.ROOT / "spice" / "rx_lane.sp"
-CHANNEL_FILE = spice.ROOT / "channel" / "channel.sp"
 
 
 @dataclass
@@ -31,8 +30,8 @@ class StartState:
 
 
 def bits():
-    victim = prbs.prbs7(VICTIM_SEED, SENT_BITS)
-    aggressor = prbs.prbs7(AGGRESSOR_SEED, SENT_BITS)
+    victim = prbs.prbs7(SENT_BITS, seed=VICTIM_SEED)
+    aggressor = prbs.prbs7(SENT_BITS, seed=AGGRESSOR_SEED)
     return np.asarray(victim, dtype=int), np.asarray(aggressor, dtype=int)
 
 
@@ -70,10 +69,9 @@ def bench_sources():
 
 def lane_body(corner, state, delay, victim, aggressor, clock_stand_in=None):
     text = [f".include {LANE_FILE}",
-            f".include {CHANNEL_FILE}",
             bench_sources(),
             controls(corner, state.band),
-            tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI),
+            tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
             "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold b0 b1 b2 b3 "
             + " ".join(f"rx_data{k}" for k in range(8))
             + " div2 rx_clk vdd 0 rx_lane"]
@@ -109,17 +107,8 @@ def figures(data, corner, state, delay, victim):
     # eye over the checked bits at the slicer input
     vs = data["v(xlane.vs_p)"] - data["v(xlane.vs_n)"]
     checked_bits = victim[SETTLE_BITS:SETTLE_BITS + CHECK_BITS]
-    eye = None
-    for latency in range(0, 12):
-        first = delay + (SETTLE_BITS + latency) * UI
-        try:
-            candidate = measure.Eye(t, vs, checked_bits, first, UI)
-        except measure.MeasureError:
-            continue
-        if eye is None or candidate.height > eye.height:
-            eye, eye_first = candidate, first
-    if eye is None:
-        raise measure.MeasureError("no eye found at the slicer input")
+    eye, latency = measure.find_eye(t, vs, checked_bits, delay + SETTLE_BITS * UI, UI, range(12))
+    eye_first = delay + (SETTLE_BITS + latency) * UI
     out["eye_height_mv"] = 1e3 * eye.height
     out["eye_width_ui"] = eye.width
 

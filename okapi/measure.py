@@ -200,3 +200,19 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_end, bits):
     grid = np.linspace(t_start, t_end, 20001)
     charge = np.trapezoid(np.interp(grid, t, i), grid)
     return vdd * charge / bits
+
+
+def find_eye(t, v, bits, t_first, ui, latencies, steps=100):
+    """Eye at the bit latency that opens it most, its centre within the middle UI of the fold."""
+    best = None
+    for latency in latencies:
+        try:
+            eye = Eye(t, v, bits, t_first + latency * ui, ui, steps)
+        except MeasureError:
+            continue
+        key = (round(eye.height, 4), -abs(eye.best_phase - 0.5))
+        if best is None or key > best[0]:
+            best = (key, eye, latency)
+    if best is None:
+        raise MeasureError("the waveform covers no eye of these bits")
+    return best[1], best[2]

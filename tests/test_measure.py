@@ -193,3 +193,13 @@ def test_energy_rejects_bad_window():
         measure.energy_per_bit(t, i, 1.2, 50e-9, 200e-9, 100)
     with pytest.raises(MeasureError):
         measure.energy_per_bit(t, i, 1.2, 20e-9, 70e-9, 0)
+
+
+def test_find_eye_picks_latency_and_centres_the_fold():
+    t, v = nrz(BITS, 0.2, 0)
+    late = np.interp(t - 3 * UI, t, v)
+    eye, latency = measure.find_eye(t, late, BITS[:40], 1e-9, UI, range(8))
+    assert latency == 3
+    assert 0.0 <= eye.best_phase < 1.0
+    with pytest.raises(MeasureError):
+        measure.find_eye(t, late, BITS[:40], 1e-6, UI, range(8))

@@ -1,0 +1,120 @@
+=========================
+okapi-lock design review
+=========================
+
+1. Method
+=========
+
+The plan was read against the requirements by reviewers who had no part in it. They worked concrete
+cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences,
+the CPU time of the longest run) and reported only faults they could show. A second reading added
+cases D1 to D4. The table below keeps each fault, its severity, the fix in the plan and the test or run
+that covers it. "Not built" means that the part the test needs does not exist yet, and the row stands
+in signoff/pending.
+
+2. Findings
+===========
+
+The findings are listed in the order they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The lane started from band and vctrl alone, with the sampling phase anywhere in 0.5 UI. A
+       0.5 % bang-bang step slews only 0.08 UI in 32 bits, so the checked bits fell outside the eye.
+     - Blocks prbs rows
+     - Deterministic start: band and C1 voltage from a transistor VCO run within 0.05 % of 500 MHz,
+       ring and divider .ic from that run, and the data delayed onto the eye centre.
+     - The lane prints freq_error_bit32_ppm, phase_error_bit32_ui and dither_uipp at every corner.
+       The start state comes from block runs until the model exists. The delay sweep of ±0.25 UI
+       (make delay-sweep) is not run yet.
+   * - R2
+     - Free-running lock windows put ready anywhere from 22.4 to 38.8 µs after wake.
+     - Blocks wake_lock
+     - The sequencer clears both counters and starts a window when PLL settling ends.
+     - The lock detector's start input opens a window at once, taking both counts as its base
+       (tests/rtl). The cocotb wake case over eight reference phases is not built.
+   * - R3
+     - A successive approximation that keeps a bit at or below target ends on the band below
+       500 MHz, at position 0.85 to 0.9.
+     - Costs margin
+     - A fifth step keeps the nearer of band k and k+1, and the bands are geometric and at most
+       6.5 % apart.
+     - blocks prints vco_band_position and vco_band_step_pct at every corner. The logic-bench case
+       with the target 0.2 % above a band is not built.
+   * - R4
+     - One loop filter could not serve both the PLL and the bang-bang loop (0.09 to 0.2 UIpp of
+       dither).
+     - Costs margin
+     - Proportional current straight into the ring, the pump on C1 alone in the phase loop, R and C2
+       switched in only for the PLL.
+     - The VCO has the proportional path (vco_prop_step_pct) and lf switches R and C2 on fa_sel.
+       The lane prints dither_uipp. The model's jitter sweep is not built.
+   * - R5
+     - The rx_clk domain was never reset, so Icarus saw X in the Gray count.
+     - Blocks logic rows
+     - Asynchronous assertion and synchronised release of that domain's reset.
+     - tests/rtl checks that no output of the lock detector is X after reset with rx_clk stopped.
+       The cocotb wake with corrupted data is not built.
+   * - R6
+     - Long runs compress the CTLE, which a linear model cannot show.
+     - Costs margin
+     - The CTLE stays linear to 1.5 times the pad swing or the model applies its DC transfer curve.
+     - blocks prints ctle_p1db_mvppd at every corner. The model comparison at ff_cold is not built.
+   * - R7
+     - A square-law vctrl stage gives Kvco of 49 to 395 MHz/V.
+     - Costs margin
+     - Level-shifted, degenerated vctrl-to-current stage.
+     - blocks prints vco_kvco_ratio over 11 points at every corner.
+   * - R8
+     - CI's CPU time reached 268 minutes.
+     - Costs margin
+     - Per-bench CPU budgets and faults aimed at short benches.
+     - Every bench prints its CPU seconds (cpu_*_s). The slicer fault reruns only the offsets bench.
+   * - R9
+     - The offset budget was wrong by a factor of two.
+     - Costs margin
+     - Slicer target of 10 mV worst of 80 draws, subtracted from the model's vertical margin.
+     - offsets prints the worst offset of eight slicers in each of 10 samples. The model margin is
+       not built.
+   * - R10
+     - The lane and the model could define the sampling instant differently.
+     - May block model_margin_agrees
+     - One definition (clock crossing at the slicer pin plus aperture), equal loads on every phase,
+       per-phase delays in the model.
+     - The lane uses that definition for its sampling margin, and blocks prints slicer_aperture_ps
+       and phase_skew_ps. The model is not built.
+   * - D1
+     - AMI_GetWave is fed the unmodified channel in time-domain simulation, so a model that applies
+       the CTLE only in AMI_Init shows the slicers a channel without peaking.
+     - Blocks ami rows once built
+     - AMI_GetWave applies the CTLE before the slicers and CDR. The ami comparison feeds AMI_GetWave
+       from the unmodified channel.
+     - Not built (AMI model).
+   * - D2
+     - The band is chosen at one temperature. Drifting from -40 to 105 °C moves the ring about 10 %,
+       more than the fine range left after search.
+     - Blocks wake after a drift
+     - Budget the drift of a fixed band over temperature and supply against the fine range, and run
+       search at one extreme with wake at the other.
+     - Not built (model and logic). Listed in signoff/pending.
+   * - D3
+     - The lane passes with a dead or miswired phase detector, because it starts at the settled
+       phase and 159 bits drift only 0.03 UI.
+     - Hides a broken CDR
+     - The transistor slicers, retime and bbpd run with data 0.1 UI early and late, and every slice
+       must vote correctly.
+     - blocks prints bbpd_wrong_votes and bbpd_latency_ui at every corner.
+   * - D4
+     - Start-up of bias and ring from idle is never simulated, and a ring of pseudo-differential
+       stages can latch in a common-mode state.
+     - May block wake_lock
+     - Simulate bias and vco from the idle state with the real enables and no .ic.
+     - blocks prints vco_start_ns at every corner and fails when the ring does not oscillate.
