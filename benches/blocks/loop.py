@@ -1,0 +1,446 @@
+# ---------------------------------------------------------------------------
+# loop.py  charge pump and loop filter testbenches
+# ---------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from okapi import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+BLOCKS = ["cp", "lf", "bias"]
+
+KVCO_HZ_PER_V = 200e6
+N_DIV = 4
+LEVELS = (0.35, 0.60, 0.85)
+
+IBIAS = 50e-6
+SOURCE_OHM = 1e3
+EDGE = 50e-12
+SLICES = 4
+
+# Testbench sequence in ns. Windows are the averaging or fitting spans that
+# sit inside each step, clear of the switching edges.
+T_HOLD = (0.0, 16.0)
+T_FA_UP = (16.0, 36.0)
+T_FA_DN = (36.0, 56.0)
+T_FA_IDLE = (56.0, 64.0)
+T_BB_IDLE = (64.0, 72.0)
+T_BB_UP = (72.0, 88.0)
+T_BB_DN = (88.0, 104.0)
+T_SLICE = 104.0
+SLICE_STEP = 6.0
+T_END = T_SLICE + 2 * SLICES * SLICE_STEP + 1.0
+
+W_HOLD = (14.5, 16.0)
+W_FA_UP = (23.0, 35.5)
+W_FA_DN = (43.0, 55.5)
+W_FA_IDLE = (60.0, 63.5)
+W_BB_IDLE = (68.0, 71.5)
+W_BB_UP = (76.0, 87.5)
+W_BB_DN = (92.0, 103.5)
+SLICE_SETTLE = 2.5
+PFD_WIDTH = 2.0
+PFD_PERIOD = 8.0
+PFD_PULSES = 2
+T_MAX_STEP = "0.25n"
+
+F_START, F_STOP, F_PER_DECADE = 10e3, 100e6, 20
+
+
+# ---------------------------------------------------------------------------
+# measurements
+# ---------------------------------------------------------------------------
+
+def _window(t, y, span):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise ValueError("time and signal must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("signal holds NaN or inf")
+    start, stop = span
+    if stop <= start:
+        raise ValueError("window ends before it starts")
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise ValueError(f"fewer than 3 points in {start:g} to {stop:g}")
+    return t[keep], y[keep]
+
+
+def window_mean(t, y, span):
+    """Time average of y over span, trapezoidal, so uneven steps weigh right."""
+    tw, yw = _window(t, y, span)
+    return float(np.trapezoid(yw, tw) / (tw[-1] - tw[0]))
+
+
+def window_slope(t, y, span):
+    """Least-squares slope of y over span."""
+    tw, yw = _window(t, y, span)
+    return float(np.polyfit(tw - tw[0], yw, 1)[0])
+
+
+def mismatch_pct(up, down):
+    """Up/down mismatch in percent of the mean of the two magnitudes."""
+    up, down = float(up), float(down)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise ValueError(f"pump currents must be positive (up {up}, down {down})")
+    return 100.0 * abs(up - down) / (0.5 * (up + down))
+
+
+def worst_mismatch(pairs):
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no current pairs")
+    return max(mismatch_pct(up, down) for up, down in pairs)
+
+
+def _check_sweep(freq, admittance):
+    freq = np.asarray(freq, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != y.shape or freq.size < 5:
+        raise ValueError("need at least 5 frequency points with one admittance each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y))):
+        raise ValueError("sweep holds NaN or inf")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("frequency must be positive and rise")
+    return freq, y
+
+
+def _fit(freq, y, model, guesses):
+    w = 2 * np.pi * freq
+    scale = np.abs(y)
+    if np.any(scale == 0):
+        raise ValueError("zero admittance in the sweep")
+
+    def residual(p):
+        err = (model(w, np.exp(p)) - y) / scale
+        return np.concatenate([err.real, err.imag])
+
+    best = None
+    for guess in guesses:
+        fit = least_squares(residual, np.log(guess), xtol=1e-12, ftol=1e-12)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    if np.max(np.abs(best.fun)) > 0.02:
+        raise ValueError("admittance does not fit the filter model")
+    return np.exp(best.x)
+
+
+def _two_branch(w, p):
+    r, c1, r2, c2 = p
+    return 1 / (r + 1 / (1j * w * c1)) + 1 / (r2 + 1 / (1j * w * c2))
+
+
+def _one_branch(w, p):
+    r, c = p
+    return 1 / (r + 1 / (1j * w * c))
+
+
+def fit_filter(freq, admittance):
+    """(R, C1, Ron2, C2) of R+C1 in parallel with Ron2+C2, from Y(f) into vctrl."""
+    freq, y = _check_sweep(freq, admittance)
+    w = 2 * np.pi * freq
+    c_low = y[0].imag / w[0]
+    c_high = y[-1].imag / w[-1]
+    if c_low <= 0 or c_high <= 0 or c_high >= c_low:
+        raise ValueError("admittance is not a filter with a zero in the sweep")
+    r_guess = 1 / max(y[-1].real, 1e-12)
+    guesses = [[r_guess, c_low - c_high, ratio * r_guess, c_high] for ratio in (0.01, 0.1, 0.5)]
+    r, c1, r2, c2 = (float(v) for v in _fit(freq, y, _two_branch, guesses))
+    # the larger capacitor is C1
+    return (r, c1, r2, c2) if c1 >= c2 else (r2, c2, r, c1)
+
+
+def fit_series(freq, admittance):
+    """(R, C) of a series R and C, from Y(f)."""
+    freq, y = _check_sweep(freq, admittance)
+    w = 2 * np.pi * freq
+    c_low = y[0].imag / w[0]
+    if c_low <= 0:
+        raise ValueError("admittance is not capacitive")
+    z = 1 / y
+    r_guess = max(float(np.median(z.real)), 1.0)
+    return tuple(float(v) for v in _fit(freq, y, _one_branch, [[r_guess, c_low]]))
+
+
+def pll_damping(i_pump, r, c1, kvco=KVCO_HZ_PER_V, n=N_DIV):
+    """Damping of the second-order charge-pump PLL (C2 left out)."""
+    for v in (i_pump, r, c1, kvco, n):
+        if not np.isfinite(v) or v <= 0:
+            raise ValueError("loop parameters must be positive")
+    wn = np.sqrt(i_pump * kvco / (n * c1))
+    return float(0.5 * r * c1 * wn)
+
+
+def pll_bandwidth(i_pump, r, c1, c2, kvco=KVCO_HZ_PER_V, n=N_DIV):
+    """Closed-loop -3 dB frequency in Hz of the third-order loop with C2."""
+    for v in (i_pump, r, c1, kvco, n):
+        if not np.isfinite(v) or v <= 0:
+            raise ValueError("loop parameters must be positive")
+    if not np.isfinite(c2) or c2 < 0:
+        raise ValueError("C2 must not be negative")
+    f = np.logspace(3, 10, 7001)
+    s = 2j * np.pi * f
+    z1 = r + 1 / (s * c1)
+    z = z1 if c2 == 0 else z1 / (1 + s * c2 * z1)
+    # i_pump / 2pi per radian, 2pi kvco per volt, 1/s per radian of phase
+    g = i_pump * kvco * z / (n * s)
+    h = np.abs(g / (1 + g))
+    below = np.nonzero(h < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no -3 dB point in the sweep")
+    k = below[0]
+    x0, x1 = np.log(f[k - 1]), np.log(f[k])
+    y0, y1 = h[k - 1] - 1 / np.sqrt(2), h[k] - 1 / np.sqrt(2)
+    return float(np.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
+
+
+# ---------------------------------------------------------------------------
+# testbenches
+# ---------------------------------------------------------------------------
+
+def _corner(corner, workdir=None):
+    if isinstance(corner, spice.Corner):
+        return corner
+    if workdir is None:
+        base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hand" / corner
+        workdir = Path(base) / "loop"
+    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=BLOCKS)
+
+
+def _require_cells(c):
+    text = Path(c.netlist).read_text().lower()
+    for cell in BLOCKS:
+        if f".subckt {cell} " not in text:
+            raise spice.SimError(f"netlist {c.netlist} has no subcircuit {cell}")
+
+
+def _bias(name, vdd_net):
+    """Bias instance with its own bench current and loads on the unused outputs."""
+    return "\n".join([
+        f"Iib_{name} {vdd_net} ibias_{name} {IBIAS}",
+        f"Xbias_{name} ibias_{name} {vdd_net} ibc_{name} ibv_{name} ib_cp_{name} vcm_{name} "
+        f"vc_mid_{name} {vdd_net} 0 bias",
+        f"Rlc_{name} ibc_{name} 0 25k",
+        f"Rlv_{name} ibv_{name} 0 25k",
+    ])
+
+
+def _steps():
+    """High spans in ns of every cp input."""
+    high = {"vc_hold": [T_HOLD], "fa_sel": [(0.0, T_BB_IDLE[0])],
+            "pup": [(T_FA_UP[0] + 2, T_FA_UP[1])],
+            "pdn": [(T_FA_DN[0] + 2, T_FA_DN[1])]}
+    for i in range(SLICES):
+        start = T_SLICE + 2 * i * SLICE_STEP
+        high[f"up{i}"] = [(T_BB_UP[0] + 1, T_BB_UP[1]), (start, start + SLICE_STEP)]
+        high[f"dn{i}"] = [(T_BB_DN[0] + 1, T_BB_DN[1]),
+                          (start + SLICE_STEP, start + 2 * SLICE_STEP)]
+    return high
+
+
+def pfd_pulses(start):
+    """pfd-like pulse spans in ns, the first at `start`."""
+    return [(start + k * PFD_PERIOD, start + k * PFD_PERIOD + PFD_WIDTH) for k in range(PFD_PULSES)]
+
+
+def lane_steps():
+    """High spans in ns of the lane copy's pup and pdn: pulses, as the pfd gives."""
+    return {"pup_lane": [(4.0, 6.0)] + pfd_pulses(T_FA_UP[0] + 2),
+            "pdn_lane": [(8.0, 10.0)] + pfd_pulses(T_FA_DN[0] + 2)}
+
+
+def charge_current(t, v_top, v_cap, c1, c2, span, pulses, width):
+    """Mean pump current of pulses within span from the charge on C1 and C2.
+
+    The charge on C1 and C2 does not depend on how far C2 has shared with C1,
+    so span may end while vctrl still settles."""
+    t = np.asarray(t, dtype=float)
+    for y in (v_top, v_cap):
+        _window(t, y, span)
+    if pulses < 1 or width <= 0 or c1 <= 0 or c2 < 0:
+        raise ValueError("need pulses, a width and capacitors")
+    start, stop = span
+    delta = [float(np.interp(stop, t, y) - np.interp(start, t, y)) for y in (v_top, v_cap)]
+    return (c2 * delta[0] + c1 * delta[1]) / (pulses * width)
+
+
+def slice_windows(i):
+    """(up, down) averaging windows in ns of slice i alone."""
+    start = T_SLICE + 2 * i * SLICE_STEP
+    up = (start + SLICE_SETTLE, start + SLICE_STEP - 0.5)
+    down = (start + SLICE_STEP + SLICE_SETTLE, start + 2 * SLICE_STEP - 0.5)
+    return up, down
+
+
+def pwl(spans, level, edge=EDGE):
+    """PWL text, low outside and `level` inside each (start, stop) span in ns."""
+    points = []
+    last = -1.0
+    for start, stop in sorted(spans):
+        if start < 0 or stop <= start or start <= last:
+            raise ValueError(f"bad or overlapping span {start:g} to {stop:g}")
+        t0, t1 = start * 1e-9, stop * 1e-9
+        if start == 0:
+            points.append((0.0, level))
+        else:
+            if not points:
+                points.append((0.0, 0.0))
+            points += [(t0, 0.0), (t0 + edge, level)]
+        points += [(t1, level), (t1 + edge, 0.0)]
+        last = stop
+    if not points:
+        raise ValueError("no span")
+    return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+
+
+def _drivers(c):
+    lines = []
+    for name, spans in list(_steps().items()) + list(lane_steps().items()):
+        lines.append(f"Vs_{name} s_{name} 0 {pwl(spans, c.vdd)}")
+        lines.append(f"Rs_{name} s_{name} {name} {SOURCE_OHM:g}")
+    return "\n".join(lines)
+
+
+def _pump_body(c):
+    votes = "up0 up1 up2 up3 dn0 dn1 dn2 dn3 fa_sel"
+    lines = [f"Vdd vdd 0 {c.vdd}", f"Vdd_cp vdd_cp 0 {c.vdd}", _drivers(c), "",
+             "* lane copy, cp into lf",
+             _bias("lane", "vdd"),
+             f"Xcp_lane pup_lane pdn_lane {votes} vc_hold vc_mid_lane ib_cp_lane vctrl vdd_cp 0 cp",
+             "Xlf_lane vctrl fa_sel vdd 0 lf"]
+    for k, level in enumerate(LEVELS):
+        lines += ["", f"* pump with vctrl held at {level} V",
+                  _bias(f"f{k}", "vdd"),
+                  f"Vf{k} vf{k} 0 {level}",
+                  f"Xcp_f{k} pup pdn {votes} 0 vc_mid_f{k} ib_cp_f{k} vf{k} vdd 0 cp"]
+    return "\n".join(lines)
+
+
+def _pump(c):
+    signals = ["v(vctrl)", "v(xlf_lane.nc1)", "v(vc_mid_lane)", "i(Vdd_cp)"] + [f"i(Vf{k})" for k in range(len(LEVELS))]
+    analysis = f"tran 10p {T_END:g}n 0 {T_MAX_STEP}"
+    deck = c.deck("cp and lf, lane copy and held vctrl", _pump_body(c), analysis, signals)
+    return spice.run(c, "loop_pump", deck)
+
+
+def _filter(c):
+    lines = [f"Vdd vdd 0 {c.vdd}"]
+    signals = []
+    for mode, level in (("fa", c.vdd), ("pl", 0.0)):
+        lines += [f"Vsel_{mode} s_sel_{mode} 0 {level}",
+                  f"Rsel_{mode} s_sel_{mode} sel_{mode} {SOURCE_OHM:g}"]
+        for k, v in enumerate(LEVELS):
+            node = f"vc_{mode}{k}"
+            lines += [f"Vac_{mode}{k} {node} 0 dc {v} ac 1",
+                      f"Xlf_{mode}{k} {node} sel_{mode} vdd 0 lf"]
+            signals.append(f"i(Vac_{mode}{k})")
+    analysis = f"ac dec {F_PER_DECADE} {F_START:g} {F_STOP:g}"
+    columns = [f"{part}({s})" for s in signals for part in ("real", "imag")]
+    deck = c.deck("lf admittance", "\n".join(lines), analysis, columns)
+    return spice.run(c, "loop_filter", deck)
+
+
+def _column(data, name):
+    for key, value in data.items():
+        if key.lower() == name.lower():
+            return value
+    return None
+
+
+def _get(data, name):
+    value = _column(data, name)
+    if value is None:
+        raise spice.SimError(f"no column {name} in the output")
+    return value
+
+
+def _admittance(data, name):
+    # current flows out of the source's plus pin into the filter
+    re = _column(data, f"real(i({name}))")
+    im = _column(data, f"imag(i({name}))")
+    if re is None or im is None:
+        raise spice.SimError(f"no AC current of {name}")
+    return -(re + 1j * im)
+
+
+def measure(corner, workdir=None):
+    c = _corner(corner, workdir)
+    _require_cells(c)
+    out = {}
+
+    # loop filter
+    ac = _filter(c)
+    freq = _get(ac, "frequency")
+    mid = LEVELS.index(0.60)
+    fits = [fit_filter(freq, _admittance(ac, f"Vac_fa{k}")) for k in range(len(LEVELS))]
+    shorts = [fit_series(freq, _admittance(ac, f"Vac_pl{k}")) for k in range(len(LEVELS))]
+    r, c1, ron2, c2 = fits[mid]
+    out["lf_r_kohm"] = r / 1e3
+    out["lf_c1_pf"] = c1 * 1e12
+    out["lf_c2_pf"] = c2 * 1e12
+    out["lf_c2_switch_ohm"] = max(f[2] for f in fits)
+    out["lf_short_ohm"] = max(s[0] for s in shorts)
+
+    # pump, lane copy and held vctrl
+    tr = _pump(c)
+    t = _get(tr, "time") * 1e9
+
+    hold = window_mean(t, _get(tr, "v(vctrl)") - _get(tr, "v(vc_mid_lane)"), W_HOLD)
+    out["cp_hold_error_mv"] = hold * 1e3
+
+    # lane copy: pfd pulses from the charge on the filter, votes from the slope on C1
+    vctrl, vcap = _get(tr, "v(vctrl)"), _get(tr, "v(xlf_lane.nc1)")
+    width = PFD_WIDTH * 1e-9
+    up_span = (T_FA_UP[0] + 1.5, T_FA_UP[1] - 0.5)
+    dn_span = (T_FA_DN[0] + 1.5, T_FA_DN[1] - 0.5)
+    ipfd_up = charge_current(t, vctrl, vcap, c1, c2, up_span, PFD_PULSES, width)
+    ipfd_dn = -charge_current(t, vctrl, vcap, c1, c2, dn_span, PFD_PULSES, width)
+    ibb_up = c1 * window_slope(t, vctrl, W_BB_UP) * 1e9 / SLICES
+    ibb_dn = -c1 * window_slope(t, vctrl, W_BB_DN) * 1e9 / SLICES
+    out["cp_ipfd_up_ua"] = ipfd_up * 1e6
+    out["cp_ipfd_dn_ua"] = ipfd_dn * 1e6
+    out["cp_ibb_up_ua"] = ibb_up * 1e6
+    out["cp_ibb_dn_ua"] = ibb_dn * 1e6
+
+    # held vctrl: current out of cp enters the plus pin of Vf
+    pairs, leaks = [], []
+    for k in range(len(LEVELS)):
+        into = _get(tr, f"i(Vf{k})")
+        pairs.append((window_mean(t, into, W_FA_UP), -window_mean(t, into, W_FA_DN)))
+        pairs.append((window_mean(t, into, W_BB_UP), -window_mean(t, into, W_BB_DN)))
+        for i in range(SLICES):
+            w_up, w_dn = slice_windows(i)
+            pairs.append((window_mean(t, into, w_up), -window_mean(t, into, w_dn)))
+        leaks += [window_mean(t, into, W_FA_IDLE), window_mean(t, into, W_BB_IDLE)]
+    out["cp_mismatch_pct"] = worst_mismatch(pairs)
+    out["cp_leak_ua"] = max(abs(x) for x in leaks) * 1e6
+
+    # PLL of the acquisition loop
+    ipfd = 0.5 * (ipfd_up + ipfd_dn)
+    out["pll_damping"] = pll_damping(ipfd, r, c1)
+    out["pll_bw_mhz"] = pll_bandwidth(ipfd, r, c1, c2) / 1e6
+
+    supply = -_get(tr, "i(Vdd_cp)")
+    power = max(window_mean(t, supply, (T_FA_UP[0], T_FA_IDLE[1])),
+                window_mean(t, supply, (T_BB_IDLE[0], T_END)))
+    out["cp_power_mw"] = power * c.vdd * 1e3
+    return out
+
+
+def main():
+    import sys
+    for name in sys.argv[1:] or ["tt", "ss_hot", "ff_cold"]:
+        start = spice.cpu_seconds()
+        figures = measure(name)
+        used = spice.cpu_seconds() - start
+        print(f"{name}  ({used:.1f} CPU s)")
+        for key, value in figures.items():
+            print(f"  {key:<20s} {value:10.4g}")
+
+
+if __name__ == "__main__":
+    main()
