@@ -1,0 +1,601 @@
+# ---------------------------------------------------------------------------
+# digital.py  retime, bbpd, demux, div4, refbuf and pfd testbenches
+# ---------------------------------------------------------------------------
+import os
+from pathlib import Path
+
+import numpy as np
+
+from okapi import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+BLOCKS = ["slicer", "retime", "bbpd", "demux", "div4", "refbuf", "pfd"]
+
+UI = 500e-12
+PERIOD = 4 * UI
+REF_PERIOD = 8e-9
+T0 = 1e-9                       # first ph0 rising crossing
+
+CLOCK_EDGE = 50e-12
+CLOCK_OHM = 50.0
+LOGIC_EDGE = 100e-12
+LOGIC_OHM = 1e3
+REF_EDGE = 100e-12
+REF_OHM = 50.0
+
+DATA_VCM = 0.85
+DATA_SWING = 0.2                # V peak to peak differential
+DATA_EDGE = 80e-12
+DATA_OHM = 50.0
+DATA_SKEW = 0.1 * UI            # early, then late, against the centred position
+
+LOAD_VOTE = 10e-15
+LOAD_DATA = 5e-15
+LOAD_PFD = 10e-15
+
+HIGH = 0.8                      # full-rail thresholds as fractions of vdd
+LOW = 0.2
+VOTE_SETTLE = 0.7e-9            # checked window, from a vote clock edge
+VOTE_HOLD = 0.1e-9              # to this long after the next
+
+# Vote pattern. Periods 0 and 1 run with the data early, 2 and 3 late. Every
+# slice sees a transition in each case, and some slices see none.
+VOTE_BITS = np.array([0, 1, 0, 1,  0, 0, 1, 1,  0, 1, 1, 0,  1, 0, 1, 0,  0, 1, 1, 0])
+EARLY_PERIODS = (0, 1)
+LATE_PERIODS = (2, 3)
+
+# Retime and bbpd pipeline. The votes of period n are registered on the
+# vote clock edge that follows ph6 of period n + 1.
+VOTE_PHASE = 6
+VOTE_DELAY_PERIODS = 1
+
+# Demux inputs model the retime outputs, which change this long after ph3.
+RETIME_OUT_DELAY = 0.35e-9
+DEMUX_WORDS = [[1, 0, 1, 1], [0, 1, 0, 0], [1, 1, 0, 1], [0, 0, 1, 0],
+               [1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 1, 0], [0, 0, 0, 1]]
+
+
+# ---------------------------------------------------------------------------
+# Signal measurements
+# ---------------------------------------------------------------------------
+
+def _check(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and signal must be 1-D arrays of one length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("signal holds NaN or inf")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not fall")
+    return t, v
+
+
+def crossings(t, v, level, direction):
+    """Times where v crosses level, linearly interpolated; direction 'rise' or 'fall'."""
+    t, v = _check(t, v)
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be rise or fall, not {direction!r}")
+    above = v > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def logic_level(t, v, start, stop, vdd):
+    """1 or 0 when v stays full-rail over start..stop, None when it does not."""
+    t, v = _check(t, v)
+    if stop <= start:
+        raise ValueError("window ends before it starts")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} lies outside the signal")
+    keep = (t >= start) & (t <= stop)
+    inside = np.concatenate(([np.interp(start, t, v)], v[keep], [np.interp(stop, t, v)]))
+    if np.all(inside >= HIGH * vdd):
+        return 1
+    if np.all(inside <= LOW * vdd):
+        return 0
+    return None
+
+
+def overlap_time(t, a, b, vdd):
+    """Time during which a and b are both above vdd/2."""
+    t, a = _check(t, a)
+    _, b = _check(t, b)
+    both = (a > vdd / 2) & (b > vdd / 2)
+    return float(np.sum(np.diff(t)[both[:-1] & both[1:]]))
+
+
+def pulse_widths(t, v, level):
+    """Widths of the complete high pulses of v about level."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    widths = []
+    for r in rise:
+        later = fall[fall > r]
+        if later.size:
+            widths.append(later[0] - r)
+    return np.array(widths)
+
+
+def average_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply source (ngspice current into its + node)."""
+    t, current = _check(t, current)
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise ValueError(f"bad power window {start:g} to {stop:g}")
+    keep = (t >= start) & (t <= stop)
+    tw = np.concatenate(([start], t[keep], [stop]))
+    iw = np.concatenate(([np.interp(start, t, current)], current[keep], [np.interp(stop, t, current)]))
+    return float(-np.trapezoid(iw, tw) / (stop - start) * vdd)
+
+
+def edge_charge(t, clock, current, vdd, start, stop):
+    """Mean charge that a clock source delivers on each rising edge within start..stop.
+
+    The signed current is integrated from 1/16 period before each rising
+    crossing to 1/16 period before the following fall, so the sum matches the
+    charge that the solver moved even with coarse steps.
+    """
+    t, clock = _check(t, clock)
+    _, current = _check(t, current)
+    rises = crossings(t, clock, vdd / 2, "rise")
+    falls = crossings(t, clock, vdd / 2, "fall")
+    charges = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            continue
+        lead = (later[0] - rise) / 8
+        begin, end = rise - lead, later[0] - lead
+        if begin < t[0]:
+            continue
+        keep = (t >= begin) & (t <= end)
+        tw = np.concatenate(([begin], t[keep], [end]))
+        iw = np.concatenate(([np.interp(begin, t, current)], current[keep], [np.interp(end, t, current)]))
+        charges.append(-np.trapezoid(iw, tw))
+    if not charges:
+        raise ValueError("no complete clock edge in the window")
+    return float(np.mean(charges))
+
+
+def load_mismatch_pct(charges):
+    """Spread of the edge charges of the phase sources, in % of their mean."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise ValueError("need at least two finite charges")
+    if np.any(charges <= 0):
+        raise ValueError("a clock source moves no charge")
+    return float((charges.max() - charges.min()) / charges.mean() * 100)
+
+
+def expected_votes(bits, period, slice_index):
+    """(up, dn) that an Alexander slice gives for a clock that is late (up) or early."""
+    bits = np.asarray(bits)
+    k = 4 * period + slice_index
+    if k < 0 or k + 1 >= bits.size:
+        raise ValueError(f"period {period} slice {slice_index} lies outside the pattern")
+    return int(bits[k] != bits[k + 1])
+
+
+def vote_errors(t, up, dn, vote_edges, cases, vdd, settle=VOTE_SETTLE, hold=VOTE_HOLD):
+    """Slice-periods whose vote is wrong, missing or overlapping.
+
+    cases maps a vote clock edge index to (expected up, expected dn). The
+    window of an edge runs from edge + settle to the next edge + hold, and
+    up and dn must never be high together from edge to the window end.
+    """
+    t, up = _check(t, up)
+    _, dn = _check(t, dn)
+    edges = np.asarray(vote_edges, dtype=float)
+    if not cases:
+        raise ValueError("no vote to check")
+    wrong = []
+    for index, (want_up, want_dn) in cases.items():
+        if index + 1 >= edges.size:
+            raise ValueError(f"vote edge {index} has no following edge to close its window")
+        start, stop = edges[index] + settle, edges[index + 1] + hold
+        got_up = logic_level(t, up, start, stop, vdd)
+        got_dn = logic_level(t, dn, start, stop, vdd)
+        keep = (t >= edges[index]) & (t <= stop)
+        if (got_up, got_dn) != (want_up, want_dn) or overlap_time(t[keep], up[keep], dn[keep], vdd) > 0:
+            wrong.append(index)
+    return wrong
+
+
+def first_crossing_after(t, v, start, vdd):
+    """First vdd/2 crossing of v after start, either direction."""
+    both = np.concatenate((crossings(t, v, vdd / 2, "rise"), crossings(t, v, vdd / 2, "fall")))
+    later = np.sort(both[both > start])
+    if later.size == 0:
+        raise ValueError(f"no crossing after {start:g}")
+    return float(later[0])
+
+
+def divider_check(t, clock, out, vdd, ratio, start):
+    """Rising edges of out after start, checked to come every ratio clock periods.
+
+    Returns the clock-to-out delays of the out edges from the latest
+    rising clock edge before each.
+    """
+    clock_edges = crossings(t, clock, vdd / 2, "rise")
+    out_rise = crossings(t, out, vdd / 2, "rise")
+    out_rise = out_rise[out_rise > start]
+    if out_rise.size < 2 or clock_edges.size < ratio + 1:
+        raise ValueError("too few edges to check the division")
+    period = np.median(np.diff(clock_edges))
+    steps = np.diff(out_rise) / period
+    if np.any(np.abs(steps - ratio) > 0.25):
+        raise ValueError(f"output period is {steps} clock periods, not {ratio}")
+    delays = []
+    for r in out_rise:
+        before = clock_edges[clock_edges < r]
+        if before.size == 0:
+            raise ValueError("output edge before the first clock edge")
+        delays.append(r - before[-1])
+    return np.array(delays)
+
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+
+def phase_sources(vdd, count=8, t0=T0):
+    lines = []
+    for k in range(count):
+        delay = t0 + k * PERIOD / 8 - CLOCK_EDGE / 2
+        lines.append(f"Vph{k} phs{k} 0 PULSE(0 {vdd:.4f} {delay:.5e} {CLOCK_EDGE:.3e} "
+                     f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})")
+        lines.append(f"Rph{k} phs{k} ph{k} {CLOCK_OHM}")
+    return lines
+
+
+def pwl_levels(times, levels, edge, start_level):
+    """PWL text that starts at start_level and ramps to levels[k] centred on times[k]."""
+    times = np.asarray(times, dtype=float)
+    if times.size != len(levels) or np.any(np.diff(times) <= edge):
+        raise ValueError("need one level per time, times rising by more than an edge")
+    points = [(0.0, start_level)]
+    value = start_level
+    for time, level in zip(times, levels):
+        if time - edge / 2 <= points[-1][0]:
+            raise ValueError("first edge too close to the start")
+        points += [(time - edge / 2, value), (time + edge / 2, level)]
+        value = level
+    return " ".join(f"{a:.6e} {b:.5f}" for a, b in points)
+
+
+def data_boundaries(bit_count, early_bits, t0=T0):
+    """Start time of each bit. Bit k is centred on the sample at t0 + k UI, shifted
+    early by DATA_SKEW for bits below early_bits and late from there on."""
+    k = np.arange(bit_count)
+    shift = np.where(k < early_bits, -DATA_SKEW, DATA_SKEW)
+    return t0 + (k - 0.5) * UI + shift
+
+
+def data_sources(bits, early_bits, t0=T0):
+    starts = data_boundaries(len(bits), early_bits, t0)
+    half = DATA_SWING / 4
+    first = +half if bits[0] else -half
+    lines = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        levels = [DATA_VCM + sign * (half if b else -half) for b in bits[1:]]
+        text = pwl_levels(starts[1:], levels, DATA_EDGE, DATA_VCM + sign * first)
+        lines.append(f"V{name} {name}_s 0 PWL({text})")
+        lines.append(f"R{name} {name}_s {name} {DATA_OHM}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Testbenches
+# ---------------------------------------------------------------------------
+
+def _corner(corner, workdir=None):
+    if isinstance(corner, spice.Corner):
+        return corner
+    if workdir is None:
+        base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hand" / corner
+        workdir = Path(base) / "digital"
+    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=BLOCKS)
+
+
+def _require_cells(c, cells):
+    text = Path(c.netlist).read_text().lower()
+    for cell in cells:
+        if f".subckt {cell} " not in text:
+            raise spice.SimError(f"netlist {c.netlist} has no subcircuit {cell}")
+
+
+def vote_deck(c):
+    """Eight slicers, retime and bbpd on bench phases and a skewed data pattern."""
+    vdd = c.vdd
+    lines = [f"Vdd vdd 0 {vdd}", f"Vrt vdd_rt 0 {vdd}", f"Vpd vdd_pd 0 {vdd}"]
+    lines += phase_sources(vdd)
+    lines += data_sources(VOTE_BITS, 4 * EARLY_PERIODS[-1] + 5)
+
+    # slicers
+    for i in range(4):
+        lines.append(f"Xsd{i} inp inn ph{2 * i} qd{i} qbd{i} vdd 0 slicer")
+        lines.append(f"Xse{i} inp inn ph{2 * i + 1} qe{i} qbe{i} vdd 0 slicer")
+
+    lines.append("Xrt qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
+                 "d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd_rt 0 retime")
+    lines.append("Xpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 "
+                 "vdd_pd 0 bbpd")
+
+    # demux inputs and vote loads
+    for i in range(4):
+        lines.append(f"Cld{i} d{i} 0 {2 * LOAD_DATA:.3e}")
+        lines.append(f"Clu{i} up{i} 0 {LOAD_VOTE:.3e}")
+        lines.append(f"Cln{i} dn{i} 0 {LOAD_VOTE:.3e}")
+    return "\n".join(lines)
+
+
+VOTE_STOP = T0 + (LATE_PERIODS[-1] + VOTE_DELAY_PERIODS) * PERIOD + VOTE_PHASE * PERIOD / 8 + PERIOD + 0.6e-9
+VOTE_SIGNALS = (["v(vote_clk)"] + [f"v(ph{k})" for k in range(8)]
+                + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)]
+                + [f"v(d{i})" for i in range(5)] + ["i(vrt)", "i(vpd)"]
+                + [f"i(vph{k})" for k in range(8)])
+
+
+def vote_results(r, vdd):
+    t = r["time"]
+    edges = crossings(t, r["v(vote_clk)"], vdd / 2, "rise")
+    ph0 = crossings(t, r["v(ph0)"], vdd / 2, "rise")
+    if ph0.size < LATE_PERIODS[-1] + 2:
+        raise ValueError("too few ph0 edges")
+
+    # map each checked period to its vote clock edge
+    wrong = 0
+    latencies = []
+    for period in EARLY_PERIODS + LATE_PERIODS:
+        capture = ph0[period + VOTE_DELAY_PERIODS] + VOTE_PHASE * PERIOD / 8
+        index = int(np.searchsorted(edges, capture))
+        if index >= edges.size or edges[index] - capture > PERIOD / 2:
+            raise ValueError(f"no vote clock edge after period {period}")
+        for i in range(4):
+            transition = expected_votes(VOTE_BITS, period, i)
+            early = period in EARLY_PERIODS
+            want = (transition if early else 0, 0 if early else transition)
+            wrong += len(vote_errors(t, r[f"v(up{i})"], r[f"v(dn{i})"], edges, {index: want}, vdd))
+
+            # latency from the d(i) sample to a vote that rises
+            if transition and period > 0:
+                previous = expected_votes(VOTE_BITS, period - 1, i)
+                previous_early = period - 1 in EARLY_PERIODS
+                rising = previous == 0 or previous_early != early
+                if rising:
+                    vote = r[f"v(up{i})"] if early else r[f"v(dn{i})"]
+                    sample = crossings(t, r[f"v(ph{2 * i})"], vdd / 2, "rise")
+                    sample = sample[np.argmin(np.abs(sample - (ph0[period] + i * UI)))]
+                    latencies.append(first_crossing_after(t, vote, edges[index], vdd) - sample)
+    if not latencies:
+        raise ValueError("no vote transition to time")
+
+    # retimed word, from the d0 sample
+    d0_changes = np.sort(np.concatenate((crossings(t, r["v(d0)"], vdd / 2, "rise"),
+                                         crossings(t, r["v(d0)"], vdd / 2, "fall"))))
+    retime = []
+    for period in range(1, LATE_PERIODS[-1] + 1):
+        if VOTE_BITS[4 * period] != VOTE_BITS[4 * period - 4]:
+            expected = ph0[period] + PERIOD + 3 * PERIOD / 8 + 0.3e-9
+            near = d0_changes[np.abs(d0_changes - expected) < PERIOD / 4]
+            if near.size != 1:
+                raise ValueError(f"retimed d0 of period {period} does not change once")
+            retime.append(near[0] - ph0[period])
+    if not retime:
+        raise ValueError("no retimed d0 change to time")
+
+    start, stop = ph0[1], ph0[1] + 2 * PERIOD
+    return {
+        "bbpd_wrong_votes": float(wrong),
+        "bbpd_latency_ui": float(np.mean(latencies) / UI),
+        "bbpd_latency_max_ui": float(np.max(latencies) / UI),
+        "retime_latency_ui": float(np.mean(retime) / UI),
+        "retime_power_mw": average_power(t, r["i(vrt)"], vdd, start, stop) * 1e3,
+        "retime_phase_load_mismatch_pct": load_mismatch_pct(
+            [edge_charge(t, r[f"v(ph{k})"], r[f"i(vph{k})"], vdd, start, stop) for k in range(8)]),
+        "bbpd_power_mw": average_power(t, r["i(vpd)"], vdd, start, stop) * 1e3,
+    }
+
+
+def divider_deck(c):
+    """div4 and demux on bench phases, with reset asserted twice."""
+    vdd = c.vdd
+    lines = [f"Vdv vdd_dv 0 {vdd}", f"Vdm vdd_dm 0 {vdd}"]
+    lines += phase_sources(vdd)
+    rst = pwl_levels(RESET_TIMES, [0, vdd], LOGIC_EDGE, vdd)
+    lines += [f"Vrst rst_s 0 PWL({rst})", f"Rrst rst_s rst {LOGIC_OHM}"]
+    lines.append("Xdv ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rst div2 rx_clk vdd_dv 0 div4")
+
+    # retimed words, one a period, changing after ph3
+    for i in range(4):
+        times = [T0 + n * PERIOD + 3 * PERIOD / 8 + RETIME_OUT_DELAY for n in range(1, len(DEMUX_WORDS))]
+        levels = [vdd * DEMUX_WORDS[n][i] for n in range(1, len(DEMUX_WORDS))]
+        text = pwl_levels(times, levels, LOGIC_EDGE, vdd * DEMUX_WORDS[0][i])
+        lines += [f"Vd{i} ds{i} 0 PWL({text})", f"Rd{i} ds{i} d{i} {LOGIC_OHM}"]
+    lines.append("Xdm d0 d1 d2 d3 div2 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 vdd_dm 0 demux")
+    for k in range(8):
+        lines.append(f"Clr{k} rx{k} 0 {LOAD_DATA:.3e}")
+    lines.append(f"Cldiv rx_clk 0 {LOAD_DATA:.3e}")
+    return "\n".join(lines)
+
+
+# reset held from the start, released, asserted once more while both outputs are high
+RESET_TIMES = [T0 + 0.6e-9, T0 + 5 * PERIOD + 1.5e-9]
+DIVIDER_STOP = RESET_TIMES[1] + 1.5e-9
+DIVIDER_SIGNALS = [f"v(ph{k})" for k in range(8)] + ["v(rst)", "v(div2)", "v(rx_clk)"] + [f"v(rx{k})" for k in range(8)] + \
+    ["i(vdv)", "i(vdm)"] + [f"i(vph{k})" for k in range(8)]
+
+
+def word_at(r, time, vdd):
+    word = []
+    for k in range(8):
+        level = logic_level(r["time"], r[f"v(rx{k})"], time - 0.2e-9, time + 0.2e-9, vdd)
+        if level is None:
+            raise ValueError(f"rx_data{k} is not full-rail at {time:g}")
+        word.append(level)
+    return word
+
+
+def divider_results(r, vdd):
+    t = r["time"]
+    rst_fall = crossings(t, r["v(rst)"], vdd / 2, "fall")
+    rst_rise = crossings(t, r["v(rst)"], vdd / 2, "rise")
+    if rst_fall.size != 1 or rst_rise.size != 1:
+        raise ValueError("reset did not toggle as driven")
+
+    # held low under reset while ph0 runs
+    ph0 = crossings(t, r["v(ph0)"], vdd / 2, "rise")
+    for name in ("v(div2)", "v(rx_clk)"):
+        if logic_level(t, r[name], T0, rst_fall[0], vdd) != 0:
+            raise ValueError(f"{name} is not held low by reset")
+        if logic_level(t, r[name], rst_rise[0] - 0.3e-9, rst_rise[0], vdd) != 1:
+            raise ValueError(f"{name} is not high when reset is asserted again")
+        if logic_level(t, r[name], rst_rise[0] + 0.5e-9, t[-1], vdd) != 0:
+            raise ValueError(f"{name} is not cleared by a reset while running")
+
+    # divides by two and four, rx_clk edges on rising div2 edges
+    run = (t < rst_rise[0])
+    tr = t[run]
+    div2_delay = divider_check(tr, r["v(ph0)"][run], r["v(div2)"][run], vdd, 2, rst_fall[0])
+    rx_delay = divider_check(tr, r["v(div2)"][run], r["v(rx_clk)"][run], vdd, 2, rst_fall[0])
+    rx_fall = crossings(tr, r["v(rx_clk)"][run], vdd / 2, "fall")
+    div2_rise = crossings(tr, r["v(div2)"][run], vdd / 2, "rise")
+    for edge in rx_fall:
+        before = div2_rise[div2_rise < edge]
+        if before.size == 0 or edge - before[-1] > PERIOD / 2:
+            raise ValueError("rx_clk falls away from a rising div2 edge")
+    if ph0.size < 4:
+        raise ValueError("too few ph0 edges")
+
+    # demux words, read before each launching edge
+    div2_fall = crossings(tr, r["v(div2)"][run], vdd / 2, "fall")
+    checked = 0
+    delays = []
+    for edge in div2_fall[div2_fall < rst_rise[0] - PERIOD / 2]:
+        period = int(np.round((edge - T0) / PERIOD))
+        if period < 2:
+            raise ValueError(f"div2 falls {edge:g} s, before a demux word is held")
+        want = DEMUX_WORDS[period - 2] + DEMUX_WORDS[period - 1]
+        word = word_at(r, edge + PERIOD, vdd)
+        if word != want:
+            raise ValueError(f"demux word {word} after {edge:g} s, expected {want}")
+        if period >= 4:
+            before = DEMUX_WORDS[period - 4] + DEMUX_WORDS[period - 3]
+            delays += [first_crossing_after(t, r[f"v(rx{k})"], edge, vdd) - edge
+                       for k in range(8) if want[k] != before[k]]
+        checked += 1
+    if checked < 2 or not delays:
+        raise ValueError("too few demux words checked")
+
+    start = ph0[ph0 > rst_fall[0]][0]
+    stop = start + 4 * PERIOD
+    return {
+        "div4_div2_delay_ps": float(np.mean(div2_delay) * 1e12),
+        "div4_rx_clk_delay_ps": float(np.mean(rx_delay) * 1e12),
+        "div4_power_mw": average_power(t, r["i(vdv)"], vdd, start, stop) * 1e3,
+        "div4_phase_load_mismatch_pct": load_mismatch_pct(
+            [edge_charge(t, r[f"v(ph{k})"], r[f"i(vph{k})"], vdd, start, stop) for k in range(8)]),
+        "demux_clk_to_out_ps": float(np.max(delays) * 1e12),
+        "demux_power_mw": average_power(t, r["i(vdm)"], vdd, start, stop) * 1e3,
+    }
+
+
+# One aligned cycle sets the state, then ref leads fb by PFD_SKEW, lags it,
+# and runs aligned for two cycles.
+PFD_SKEW = 1e-9
+PFD_REF = [T0 + n * REF_PERIOD for n in range(5)]
+PFD_FB = [PFD_REF[0], PFD_REF[1] + PFD_SKEW, PFD_REF[2] - PFD_SKEW, PFD_REF[3], PFD_REF[4]]
+PFD_STOP = PFD_REF[-1] + REF_PERIOD / 2
+
+
+def clock_pwl(rises, high_time, vdd, edge):
+    times, levels = [], []
+    for rise in rises:
+        times += [rise, rise + high_time]
+        levels += [vdd, 0.0]
+    return pwl_levels(times, levels, edge, 0.0)
+
+
+def pfd_deck(c):
+    vdd = c.vdd
+    ref = clock_pwl(PFD_REF, REF_PERIOD / 2, vdd, REF_EDGE)
+    fb = clock_pwl(PFD_FB, REF_PERIOD / 2, vdd, CLOCK_EDGE)
+    lines = [f"Vrb vdd_rb 0 {vdd}", f"Vpf vdd_pf 0 {vdd}",
+             f"Vref ref_s 0 PWL({ref})", f"Rref ref_s ref_in {REF_OHM}",
+             f"Vfb fb_s 0 PWL({fb})", f"Rfb fb_s fb {CLOCK_OHM}",
+             "Xrb ref_in ref vdd_rb 0 refbuf",
+             "Xpf ref fb up dn vdd_pf 0 pfd",
+             f"Cup up 0 {LOAD_PFD:.3e}", f"Cdn dn 0 {LOAD_PFD:.3e}",
+             f"Cref ref 0 {LOAD_PFD:.3e}"]
+    return "\n".join(lines)
+
+
+PFD_SIGNALS = ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vrb)", "i(vpf)"]
+
+
+def pfd_results(r, vdd):
+    t = r["time"]
+    ref = crossings(t, r["v(ref)"], vdd / 2, "rise")
+    ref_in = crossings(t, r["v(ref_in)"], vdd / 2, "rise")
+    if ref.size != len(PFD_REF) or ref_in.size != len(PFD_REF):
+        raise ValueError("refbuf does not pass every reference edge")
+    refbuf_delay = ref - ref_in
+    if logic_level(t, r["v(ref)"], ref[0] + 0.5e-9, ref[0] + REF_PERIOD / 2 - 0.5e-9, vdd) != 1:
+        raise ValueError("refbuf output is not full-rail")
+
+    # pulses in each cycle
+    def widths(name, cycle):
+        start = PFD_REF[cycle] - 1.5e-9
+        keep = (t >= start) & (t < start + REF_PERIOD)
+        w = pulse_widths(t[keep], r[name][keep], vdd / 2)
+        return w
+
+    lead_up, lead_dn = widths("v(up)", 1), widths("v(dn)", 1)
+    lag_up, lag_dn = widths("v(up)", 2), widths("v(dn)", 2)
+    if lead_up.size != 1 or lead_dn.size != 1 or lag_up.size != 1 or lag_dn.size != 1:
+        raise ValueError("pfd does not give one up and one dn pulse per cycle")
+    if not (lead_up[0] - lead_dn[0] > 0.5 * PFD_SKEW and lag_dn[0] - lag_up[0] > 0.5 * PFD_SKEW):
+        raise ValueError(f"pfd polarity wrong: ref leading gives up {lead_up[0]:g} s, dn {lead_dn[0]:g} s")
+    reset = np.concatenate([widths("v(up)", 3), widths("v(dn)", 3), widths("v(up)", 4), widths("v(dn)", 4)])
+    if reset.size != 4:
+        raise ValueError("pfd gives no reset pulses at zero phase error")
+    start = PFD_REF[3] - 1e-9
+    return {
+        "pfd_reset_ps": float(np.mean(reset) * 1e12),
+        "pfd_power_mw": average_power(t, r["i(vpf)"], vdd, start, start + REF_PERIOD) * 1e3,
+        "refbuf_delay_ps": float(np.mean(refbuf_delay) * 1e12),
+        "refbuf_power_mw": average_power(t, r["i(vrb)"], vdd, start, start + REF_PERIOD) * 1e3,
+    }
+
+
+def measure(corner, workdir=None):
+    c = _corner(corner, workdir)
+    _require_cells(c, BLOCKS)
+    figures = {}
+
+    r = spice.run(c, "digital_votes", c.deck("votes", vote_deck(c), f"tran 10p {VOTE_STOP:.5e}", VOTE_SIGNALS))
+    figures.update(vote_results(r, c.vdd))
+
+    r = spice.run(c, "digital_divider", c.deck("divider", divider_deck(c), f"tran 10p {DIVIDER_STOP:.5e}",
+                                               DIVIDER_SIGNALS))
+    figures.update(divider_results(r, c.vdd))
+
+    r = spice.run(c, "digital_pfd", c.deck("pfd", pfd_deck(c), f"tran 10p {PFD_STOP:.5e}", PFD_SIGNALS))
+    figures.update(pfd_results(r, c.vdd))
+    return figures
+
+
+if __name__ == "__main__":
+    import sys
+    import time
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    work = sys.argv[2] if len(sys.argv) > 2 else None
+    start = spice.cpu_seconds()
+    result = measure(corner, work)
+    for name, value in result.items():
+        print(f"{name:24s} {value:10.4g}")
+    print(f"{'cpu_seconds':24s} {spice.cpu_seconds() - start:10.1f}")
