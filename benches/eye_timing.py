@@ -44,7 +44,7 @@ def centre(corner):
     victim, aggressor = victim[:PRE_BITS], aggressor[:PRE_BITS]
     tstop = DELAY + (PRE_BITS - 4) * lane.UI
     deck = corner.deck("okapi-lock front-end eye timing", deck_body(victim, aggressor),
-                       f"tran 2p {tstop:.4e} 0 5p", ["v(vs_p)", "v(vs_n)"])
+                       f"tran 2p {tstop:.4e} 0 20p", ["v(vs_p)", "v(vs_n)"])
     data = spice.run(corner, "eye_timing", deck)
     t, vs = data["time"], data["v(vs_p)"] - data["v(vs_n)"]
     skip = 16

@@ -147,13 +147,13 @@ SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)",
            + [f"v(xlane.ph{k})" for k in range(8)])
 
 
-def run(corner, state, step="2p"):
+def run(corner, state, step="2p", max_step="20p"):
     victim, aggressor = bits()
     delay = data_delay(state)
     tstop = delay + (SENT_BITS - 8) * UI
     body = lane_body(corner, state, delay, victim, aggressor)
     deck = corner.deck("okapi-lock transistor lane", body,
-                       f"tran {step} {tstop:.4e} 0 5p", SIGNALS)
+                       f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
     data = spice.run(corner, "lane", deck)
     return data, figures(data, corner, state, delay, victim)
 

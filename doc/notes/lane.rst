@@ -1,0 +1,43 @@
+==========================
+Lane integration notes
+==========================
+
+1. Order of integration
+=======================
+
+The lane was first closed with bench clocks in place of vco and clkbuf: eight pulse sources of
+2 ns period and 40 ps edges, each behind 50 Ω, drove ph0 to ph7, and every other block was already
+on transistors. That run carried 112 PRBS7 bits through the channel with no error at tt (a scratch
+run of 57 ns, shorter than the 159 bits the lane checks, so it proves only that the data path and
+the bit comparison agree). vco and clkbuf then replaced the bench clocks, and the lane bench as
+committed ran at tt with 0 errors in 127 checked bits.
+
+2. Failures met
+===============
+
+2.1 Eye found at the edge of its fold
+-------------------------------------
+
+The first eye search tried bit latencies in order and kept the first with the largest opening.
+Shifting the latency by one bit shifts the same eye by one UI, so every latency gave the same height,
+and the first one put the eye centre near 1.8 UI. Its right edge then fell outside the folded range
+and the measurement failed at ff_cold. The search (okapi.measure.find_eye) now breaks ties toward
+the latency whose best phase lies in the middle UI of the fold.
+
+2.2 Complex vectors from wrdata
+-------------------------------
+
+ngspice's wrdata writes a complex vector as two columns under one name, and the reader kept only the
+second (imaginary) column without a word. The reader now joins such a pair into one complex column
+and refuses a name that appears twice otherwise.
+
+2.3 CPU time of the lane
+------------------------
+
+The lane holds 1355 MOSFETs, and one transient of 97 ns costs about 1050 CPU seconds at tt, against
+a target of 600. A maximum step of 20 ps instead of 5 ps halves the cost of a 10 ns run
+(148 s to 80 s), a looser reltol of 3e-3 saves a further 9 %, and Gear integration is slower.
+The lane now runs with a maximum step of 20 ps. At tt this cost 511 CPU seconds and moved the
+figures little against the 5 ps run of the same start state: eye height 704 against 713 mV, eye
+width 0.898 against 0.897 UI, sampling margin 0.340 against 0.336 UI, and 0 errors in both. The
+cost follows the device count, and most devices are in the clocked logic.
