@@ -42,21 +42,21 @@ XMPVM ctl vi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; 1:1 copy into t
 * both legs are nmos and one vote moves the control current by one leg either way.
 XMPVR vr pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1                ; 1/32 of the reference, 0.6 uA
 XMNVR vr vr vss vss sg13_lv_nmos w=4u l=2u ng=4                ; vote diode, 1 um fingers as in the legs
-XMUC0 pu0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMUC0 pu0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMUS0 ctl upb0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC0 pd0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMDC0 pd0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMDS0 ctl dn0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC1 pu1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMUC1 pu1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMUS1 ctl upb1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC1 pd1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMDC1 pd1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMDS1 ctl dn1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC2 pu2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMUC2 pu2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMUS2 ctl upb2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC2 pd2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMDC2 pd2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMDS2 ctl dn2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC3 pu3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMUC3 pu3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMUS3 ctl upb3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC3 pd3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, 0.2 % of the control current
+XMDC3 pd3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
 XMDS3 ctl dn3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
 
 * ---------- idle

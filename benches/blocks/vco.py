@@ -276,7 +276,7 @@ def _ring_body(c, band, vctrl, votes=0, real_loads=False):
     lines = [f"vvco vddv 0 {c.vdd}", f"vclk vddc 0 {c.vdd}", f"vsl vdds 0 {c.vdd}",
              "vgnd vss 0 0",
              _logic("en", "en", c.vdd, 1),
-             "iref vddv ib_vco 20u",
+             "iref 0 ib_vco 20u",
              f"vvc vctrl 0 {vctrl:.6f}"]
     lines += _controls(c, band, votes)
     lines.append(f"xvco {VCO_PORTS} vddv vss vco")
@@ -304,13 +304,13 @@ class Bench:
         return spice.run(self.c, f"vco_{name}", deck)
 
     def freq(self, band, vctrl, votes=0, guess=None):
-        """f of one band and vctrl; the run lasts about six periods of `guess`."""
+        """f of one band and vctrl; the run lasts about five periods of `guess`."""
         key = (band, round(vctrl, 6), votes)
         if key not in self.cache:
             name = f"f_b{band}_v{vctrl:.4f}_p{votes}".replace(".", "p")
             body = _ring_body(self.c, band, vctrl, votes)
             for f_low in (guess or SLOWEST_GUESS, SLOWEST_GUESS):
-                stop = f"{(1e-9 + 5.5 / f_low) * 1e9:.2f}n"
+                stop = f"{(0.3e-9 + 4.9 / f_low) * 1e9:.2f}n"
                 d = self.run(name, body, stop, ["v(o0)"], step="10p")
                 edges = crossings(d["time"], d["v(o0)"], self.c.vdd / 2)
                 if len(edges) >= 5 or f_low == SLOWEST_GUESS:

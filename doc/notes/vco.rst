@@ -31,8 +31,8 @@ band DAC, so a vote moves the frequency by the same fraction in every band.
 
 When en is low every mirror gate is pulled to its off rail. The ring then draws no current,
 o0..o3 are pulled low and o4..o7 high. That state is differential and not a steady state of
-the ring, so the ring starts within the first cycle once the bias has settled. Every ring node
-carries one pull-down and one pull-up device to keep the eight loads equal.
+the ring, so the ring starts as soon as the bias currents come up. Every ring node carries one
+pull-down and one pull-up device to keep the eight loads equal.
 
 clkbuf has eight identical chains of four inverters with a fanout of about 2.5, from i(k) to
 ph(k). The first inverter is small because it sees the slow ring ramp and loads the ring node.
@@ -115,7 +115,75 @@ ports by their net (o0..o7, ph0..ph7).
 4. Results
 ----------
 
-RESULTS
+The figures below are schematic results of ``measure()`` at each corner, with the bias and slicer
+subcircuits of spice/ in the runs. tt and ss_hot ran side by side, ff_cold alone, and the CPU
+seconds are those of the whole ``measure()`` call.
+
+====================== ========= ========= ========= ================
+Figure                 tt        ss_hot    ff_cold   Target
+====================== ========= ========= ========= ================
+vco_band               6         9         4
+vco_band_position      0.562     0.568     0.437     0.25 to 0.75
+vco_fine_range_pct     13.6      11.0      15.9      10 or more
+vco_kvco_mhz_per_v     270       221       328       near 200
+vco_kvco_ratio         1.11      1.16      1.09      2 or less
+vco_band_step_pct      5.18      4.69      5.62      6.5 or less
+vco_prop_step_pct      0.705     0.634     0.762     about 0.75
+vco_vctrl_500          0.6234    0.6235    0.5627
+vco_f_confirm_mhz      500.028   500.028   500.037   500 +- 0.25
+phase_skew_ps          0.15      0.17      0.11
+clkbuf_delay_ps        273       360       210
+clkbuf_edge_ps         54        76        38        about 40 to 60
+vco_power_mw           0.84      0.70      0.94      2.5 or less
+clkbuf_power_mw        0.63      0.57      0.70      2.5 or less
+vco_vctrl_current_na   0.004     0.002     0.007     none
+vco_start_ns           27.8      30.0      26.2
+vco_runs               18        18        18        about 20
+CPU seconds            140       137       143       about 120
+====================== ========= ========= ========= ================
+
+Every phase carries the same load and the devices carry no mismatch, so the phase skew is
+numerical. A separate run at tt in band 6 at 0.6235 V gave +0.691 % with four up votes and
+-0.690 % with four dn votes. With en low the vco drew 14 nA (tt), 83 nA (ss_hot) and 4 nA
+(ff_cold) from its supply, clkbuf drew 4 to 9 nA, and o0..o3 sat at 0 V and o4..o7 at vdd. The
+20 uA of ib_vco is not counted, because the bias block turns it off in idle. ``start_state`` at tt in
+band 6 at 0.6235 V returned 500.046 MHz and 107 node voltages in 33 CPU seconds.
+
+The frequency of every band at vctrl = 0.60 V is listed below in MHz, from 16 frequency runs
+per corner. At tt the bands cover 0.72 to 1.52 times 500 MHz.
+
+====== ========= ========= =========
+Band   tt        ss_hot    ff_cold
+====== ========= ========= =========
+0      360.8     320.0     409.0
+1      380.9     336.7     433.5
+2      401.3     353.1     458.0
+3      423.3     371.0     485.0
+4      446.2     390.1     512.3
+5      469.9     408.9     541.6
+6      493.7     427.0     570.8
+7      519.2     446.6     602.9
+8      544.7     472.6     630.3
+9      572.9     494.8     665.4
+10     601.1     516.3     700.2
+11     631.5     539.4     738.4
+12     662.6     563.5     776.7
+13     694.4     586.6     817.6
+14     726.0     608.5     857.9
+15     759.4     631.5     901.8
+====== ========= ========= =========
+
+The following points are open.
+
+* The clkbuf edges are 76 ps at ss_hot and 38 ps at ff_cold, against about 40 to 60 ps. The
+  sizing puts tt at 54 ps, at the geometric middle of the corner spread.
+* Kvco is 221 to 328 MHz/V rather than near 200 MHz/V. It is held this high so that the fine
+  range stays above +-10 % at ss_hot, where the degeneration resistor is 10 % higher.
+* The band range at tt is 0.72 to 1.52 times 500 MHz rather than 0.6 to 1.6, because the steps
+  shrink towards the upper bands and the largest step is kept below 6.5 %. 500 MHz still falls
+  in band 4 to 9 over the corners, with at least four spare bands on either side.
+* ``measure()`` takes 137 to 143 CPU seconds per corner, above the aim of about 120. Most of it
+  is the 16 frequency runs.
 
 5. Design notes
 ---------------
@@ -152,12 +220,13 @@ Ring frequency sublinear in current
 
 Uneven band steps
    Binary legs sized from 1.062^(2^i) gave steps from 4.2 % (b0) to 8.8 % (the b3 carry at
-   7 to 8) at tt. The frequency rises slower than the current, and the narrow b0 leg (0.35 um)
-   lost current to the narrow-width effect, more at ff_cold than at tt. b0 was moved to the
-   PMOS stage with the widest unit, and every leg was resized from the measured ratio of its
-   bit.
+   7 to 8) at tt. The frequency rises slower than the current, and the narrow b0 leg (0.35 to
+   0.5 um) did not hold its width ratio, so its step moved with the corner (7.3 % at ff_cold
+   against 6.4 % at tt). b0 was moved to the PMOS stage with the widest unit, and every leg was
+   resized from the measured ratio of its bit. The largest step is now 5.6 % (tt), 5.8 %
+   (ss_hot) and 6.0 % (ff_cold) over all sixteen bands.
 
 Proportional step varying with the corner
    PMOS vote legs of 0.15 um by 5 um gave 0.29 % at tt for four votes, and at 1.9 um length
    0.47 % at ss_hot against 1.12 % at ff_cold. The legs are now NMOS of 1 um width from a vote
-   diode with 1 um fingers, which holds the step within 0.65 to 0.85 % over the corners.
+   diode with 1 um fingers, which holds the step within 0.63 to 0.76 % over the corners.
