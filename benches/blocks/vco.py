@@ -272,12 +272,18 @@ RING_IC = (".ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 "
 
 
 def _ring_body(c, band, vctrl, votes=0, real_loads=False):
-    """vco and clkbuf running from an .ic kick with en high and an ideal 20 uA reference."""
+    """vco and clkbuf running from an .ic kick with en high, referenced as in the lane."""
     lines = [f"vvco vddv 0 {c.vdd}", f"vclk vddc 0 {c.vdd}", f"vsl vdds 0 {c.vdd}",
-             "vgnd vss 0 0",
+             f"vbs vddb 0 {c.vdd}", "vgnd vss 0 0",
              _logic("en", "en", c.vdd, 1),
-             "iref 0 ib_vco 20u",
              f"vvc vctrl 0 {vctrl:.6f}"]
+
+    # ib_vco comes from the bias block and the bench current exactly as in the lane,
+    # because the ring frequency follows it and the lane starts from these runs
+    lines += ["ibench vddb ibias 50u", "rbench vddb ibias 2Meg",
+              "xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vddb vss bias",
+              "xmctle ib_ctle ib_ctle vss vss sg13_lv_nmos w=2u l=1u ng=2",
+              "xmcp ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u ng=2"]
     lines += _controls(c, band, votes)
     lines.append(f"xvco {VCO_PORTS} vddv vss vco")
     lines.append(f"xclk {CLKBUF_PORTS} vddc vss clkbuf")

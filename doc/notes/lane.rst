@@ -41,3 +41,14 @@ The lane now runs with a maximum step of 20 ps. At tt this cost 511 CPU seconds 
 figures little against the 5 ps run of the same start state: eye height 704 against 713 mV, eye
 width 0.898 against 0.897 UI, sampling margin 0.340 against 0.336 UI, and 0 errors in both. The
 cost follows the device count, and most devices are in the clocked logic.
+
+2.4 Cycle slips at ss_hot from the VCO reference
+------------------------------------------------
+
+The first lane at ss_hot made 24 errors in 127 bits, with 1.44 UIpp of phase wander. The ring ran
+near 494 MHz on average, 1.2 % below the 500 MHz that the VCO bench had set, which is more than the
+0.63 % that a full vote of the proportional path can pull, and the integral path moves only 70 kHz
+a period. The VCO bench fed ib_vco from an ideal 20 µA source, while in the lane it comes from the
+bias block, which gives 19.2 µA at ss_hot and 21.2 µA at ff_cold. Every VCO run of the bench now
+takes ib_vco from the bias block and the bench current exactly as the lane does, so the start state
+is set on the lane's own reference.
