@@ -42,18 +42,17 @@ def start_state(corner):
     slicer = importlib.import_module("benches.blocks.slicer")
     eye = importlib.import_module("benches.eye_timing")
 
-    ring = vco.measure(corner)
-    show(ring)
-    band, vctrl = int(ring["vco_band"]), ring["vco_vctrl_500"]
+    band, vctrl, ring = vco.lane_operating_point(corner)
     frequency, nodes = vco.start_state(corner, band, vctrl)
-    aperture = slicer.measure(corner)["slicer_aperture_ps"] * 1e-12
+    aperture = slicer.aperture(corner)
     centre = eye.centre(corner)
 
     # the lane names the ring's outputs o0..o7 and the phases ph0..ph7 as its own nets
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
-                            clock_delay=ring["clkbuf_delay_ps"] * 1e-12, aperture=aperture,
+                            clock_delay=ring["delay"], aperture=aperture,
                             eye_centre=centre)
-    show({"start_band": band, "start_vctrl_v": vctrl, "start_freq_mhz": frequency / 1e6,
+    show({"start_band": band, "start_vctrl_v": vctrl, "start_confirm_mhz": ring["f"] / 1e6,
+          "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring["delay"],
           "start_aperture_ps": 1e12 * aperture, "start_eye_centre_ui": centre})
     return state
 

@@ -418,6 +418,33 @@ def start_run(bench, band, vctrl):
     return start_time(t, d["v(o0)"], t_cross[0], c.vdd)
 
 
+def tune(bench, band, points, curve):
+    """vctrl for 500 MHz in `band`, confirmed with the real loads within 0.05 %."""
+    vctrl = vctrl_for(points, curve)
+    for _ in range(3):
+        result = confirm_run(bench, band, vctrl)
+        if abs(result["f"] / F_TARGET - 1) <= CONFIRM_TOLERANCE:
+            return vctrl, result
+        vctrl = vctrl + (F_TARGET - result["f"]) / kvco_at(points, curve, vctrl)
+    raise spice.SimError("confirming runs missed 500 MHz by more than 0.05 %")
+
+
+def lane_operating_point(corner, workdir=None):
+    """Band and vctrl for the lane's start, from the band search and three fine points."""
+    bench = Bench(corner, workdir)
+    at_mid = search_bands(bench)
+    below = max(b for b in at_mid if at_mid[b] <= F_TARGET)
+    ends = {}
+    for b in (below, below + 1):
+        ends[b] = (bench.freq(b, VC_LO, guess=bench.guess(b, VC_LO)),
+                   bench.freq(b, VC_HI, guess=bench.guess(b, VC_HI)))
+    band = best_band(ends)
+    points = [VC_LO, VC_MID, VC_HI]
+    curve = [ends[band][0], bench.freq(band, VC_MID), ends[band][1]]
+    vctrl, result = tune(bench, band, points, curve)
+    return band, vctrl, result
+
+
 def measure(corner, workdir=None):
     bench = Bench(corner, workdir)
 
@@ -435,16 +462,7 @@ def measure(corner, workdir=None):
     f_mid = bench.freq(band, VC_MID)
     f_up = bench.freq(band, VC_MID, votes=+1, guess=bench.guess(band))
 
-    # vctrl for 500 MHz, confirmed with the real loads
-    vctrl = vctrl_for(FINE_POINTS, curve)
-    for _ in range(3):
-        result = confirm_run(bench, band, vctrl)
-        if abs(result["f"] / F_TARGET - 1) <= CONFIRM_TOLERANCE:
-            break
-        vctrl = vctrl + (F_TARGET - result["f"]) / kvco_at(FINE_POINTS, curve, vctrl)
-    else:
-        raise spice.SimError("confirming runs missed 500 MHz by more than 0.05 %")
-
+    vctrl, result = tune(bench, band, FINE_POINTS, curve)
     start = start_run(bench, band, vctrl)
 
     return {
