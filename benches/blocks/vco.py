@@ -429,9 +429,8 @@ def tune(bench, band, points, curve):
     raise spice.SimError("confirming runs missed 500 MHz by more than 0.05 %")
 
 
-def lane_operating_point(corner, workdir=None):
-    """Band and vctrl for the lane's start, from the band search and three fine points."""
-    bench = Bench(corner, workdir)
+def choose_band(bench):
+    """Bands at vc_mid, then the fine-range ends of the two that bracket 500 MHz."""
     at_mid = search_bands(bench)
     below = max(b for b in at_mid if at_mid[b] <= F_TARGET)
     ends = {}
@@ -439,6 +438,13 @@ def lane_operating_point(corner, workdir=None):
         ends[b] = (bench.freq(b, VC_LO, guess=bench.guess(b, VC_LO)),
                    bench.freq(b, VC_HI, guess=bench.guess(b, VC_HI)))
     band = best_band(ends)
+    return at_mid, ends, band
+
+
+def lane_operating_point(corner, workdir=None):
+    """Band and vctrl for the lane's start, from the band search and three fine points."""
+    bench = Bench(corner, workdir)
+    _, ends, band = choose_band(bench)
     points = [VC_LO, VC_MID, VC_HI]
     curve = [ends[band][0], bench.freq(band, VC_MID), ends[band][1]]
     vctrl, result = tune(bench, band, points, curve)
@@ -447,15 +453,7 @@ def lane_operating_point(corner, workdir=None):
 
 def measure(corner, workdir=None):
     bench = Bench(corner, workdir)
-
-    # bands at vc_mid, then the ends of the fine range of the two bracketing bands
-    at_mid = search_bands(bench)
-    below = max(b for b in at_mid if at_mid[b] <= F_TARGET)
-    ends = {}
-    for b in (below, below + 1):
-        ends[b] = (bench.freq(b, VC_LO, guess=bench.guess(b, VC_LO)),
-                   bench.freq(b, VC_HI, guess=bench.guess(b, VC_HI)))
-    band = best_band(ends)
+    at_mid, ends, band = choose_band(bench)
 
     # fine curve of the chosen band
     curve = np.array([bench.freq(band, v, guess=bench.guess(band, v)) for v in FINE_POINTS])
