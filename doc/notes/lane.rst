@@ -52,3 +52,32 @@ a period. The VCO bench fed ib_vco from an ideal 20 µA source, while in the lan
 bias block, which gives 19.2 µA at ss_hot and 21.2 µA at ff_cold. Every VCO run of the bench now
 takes ib_vco from the bias block and the bench current exactly as the lane does, so the start state
 is set on the lane's own reference.
+
+2.5 Lane CPU time against its 10 minute budget
+----------------------------------------------
+
+The lane bench at each corner runs the start state and then the lane. The attempts to bring it
+within 10 CPU minutes are recorded here.
+
+1. A maximum step of 20 ps instead of 5 ps took the lane transient at tt from 1052 to 511 CPU
+   seconds (Section 2.3).
+2. reltol of 3e-3 saved 9 % on a 10 ns run and Gear integration cost 28 % more, so both were left
+   at their defaults.
+3. The clocked logic was rewritten with C2MOS flops, 28 % fewer transistors in retime, bbpd, demux,
+   div4 and pfd. It passed its block checks and the tt lane with 0 errors, but the lane transient
+   took 1093 CPU seconds against about 1050 for the static flops at the same 5 ps step (on a loaded
+   machine), and a 12 ns slice of the lane took 204 against 145 seconds. A version with dynamic retime flops did not find
+   its operating point. The static flops were kept.
+4. The start state now runs the band search, three fine points and the confirming run instead of
+   the whole VCO characterisation, which took it from about 240 to 140 CPU seconds at tt.
+
+The sign-off run of the committed design takes about 140 + 525 CPU seconds at tt, so the lane is
+still about 11 CPU minutes a corner, 10 % over its budget.
+
+2.6 Votes at start-up
+---------------------
+
+Before the first edge of vote_clk, up and dn can both be high for about 2 ns, because the vote
+registers start from the operating point. The pump and the proportional path then see a vote in
+both directions at once, which cancels. In a run of retime, bbpd, div4 and demux fed by sources in
+place of the slicers, up and dn were never high together after the first vote_clk edge.
