@@ -28,11 +28,56 @@ Every block is a hand-written SPICE subcircuit in spice/, one block a file, on t
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: ngspice on the kit's models, with estimated wire loads
+and the kit's own junction areas. They were made by `signoff run signoff/okapi.toml` on commit
+06870f9 in a clean clone, whose verdict was SIGNOFF OPEN. No block is drawn, and the model is not
+built, so no figure comes from an extracted layout or from the model.
+
+The lane rows of the specification are listed first. Each transient checks 127 bits of PRBS7 after
+32 settling bits, with ngspice's devices silent, so it proves no error rate below that count.
+
+| Row | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 | met |
+| bits checked (prbs_bits) | at least 127 | 127 | 127 | 127 | met |
+| slicer-input eye height (eye_height_slow) | at least 80 mVppd at ss_hot | 692 | 735 | 659 | met on the schematic; the VCO is not extracted yet |
+| slicer-input eye width (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.90 | met on the schematic; the VCO is not extracted yet |
+| energy | at most 12 pJ/bit at tt | 3.16 | 2.75 | 3.63 | met |
+| 500 MHz in the band's fine range (vco_band_centre) | 0.25 to 0.75 | 0.54 | 0.42 | 0.51 | met |
+| worst slicer offset of 8, 10 samples (slicer_offset) | at most 20 mV | 6 to 12 | | | met at tt |
+| wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
+| bias and VCO start from idle (vco_start) | at most 1000 ns | 28 | 30 | 26 | met |
+| model agreement, lock, wake, +1000 ppm, AMI, logic and flow rows | | | | | not built, in signoff/pending |
+
+The lane also prints the figures of its start and its loop, listed below.
+
+| Lane figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sampling margin (UI) | 0.355 | 0.344 | 0.350 |
+| phase error at bit 32 (UI) | 0.096 | 0.106 | 0.102 |
+| dither over the checked bits (UIpp) | 0.103 | 0.100 | 0.134 |
+| frequency error at bit 32, 4-cycle mean (ppm) | 623 | 1015 | 3199 |
+| start band and vctrl | 6, 0.611 V | 10, 0.548 V | 3, 0.601 V |
+
+The plots in doc/ are the channel's loss (doc/channel_loss.png, from ngspice AC of
+channel/channel.sp) and the tt eye (doc/eye_tt.png, from `make plots` on commit 43a3ea6, whose
+circuits are those of 06870f9). The block figures are in doc/datasheet.rst.
+
+The CPU time of each bench per corner, from the same run, is listed below against the budget.
+
+| Bench | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| blocks | 270 s | 267 s | 280 s | 300 s |
+| lane, start state and transient | 779 s | 640 s | 732 s | 600 s |
+| offsets, per sample | 31 to 39 s | | | 60 s |
+
+The whole `.ci/run` took about 16 minutes on 8 cores. The lane is over its CPU budget, and the
+attempts to bring it down are recorded in doc/notes/lane.rst.
 
 ## 3. Commands
 
-On a fresh machine with the tools of Section 4, the lane runs at the typical corner with
+On a fresh machine with the tools of Section 4 and the Python packages of requirements.txt
+(`python3 -m pip install -r requirements.txt`), the lane runs at the typical corner with
 
 ```
 make lane CORNER=tt
