@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # eye_timing.py  slicer-input eye centre from the front end alone
 # ---------------------------------------------------------------------------
-import numpy as np
 
 from okapi import lane, measure, spice, tx
 

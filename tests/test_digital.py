@@ -231,7 +231,6 @@ def pfd_waves(lead=True, reset=300e-12):
     ref = square(t, digital.PFD_REF, digital.REF_PERIOD / 2)
     ups, dns = [], []
     for ref_edge, fb_edge in zip(digital.PFD_REF, digital.PFD_FB):
-        first = min(ref_edge, fb_edge)
         last = max(ref_edge, fb_edge)
         ups.append((ref_edge, last + reset - ref_edge))
         dns.append((fb_edge, last + reset - fb_edge))

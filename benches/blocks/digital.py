@@ -591,7 +591,6 @@ def measure(corner, workdir=None):
 
 if __name__ == "__main__":
     import sys
-    import time
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     work = sys.argv[2] if len(sys.argv) > 2 else None
     start = spice.cpu_seconds()

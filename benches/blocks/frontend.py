@@ -2,7 +2,6 @@
 # frontend.py  rx_pad, term, ctle and bias testbenches
 # ---------------------------------------------------------------------------
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -287,15 +286,6 @@ def measure(corner, workdir=None):
     return out
 
 
-def main():
-    for name in sys.argv[1:] or ["tt", "ss_hot", "ff_cold"]:
-        start = spice.cpu_seconds()
-        figures = measure(name)
-        used = spice.cpu_seconds() - start
-        print(f"{name}  ({used:.1f} CPU s)")
-        for key, value in figures.items():
-            print(f"  {key:18s} {value:10.4g}")
-
-
 if __name__ == "__main__":
-    main()
+    from benches.blocks import hand_run
+    hand_run(measure)

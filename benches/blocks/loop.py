@@ -431,16 +431,6 @@ def measure(corner, workdir=None):
     return out
 
 
-def main():
-    import sys
-    for name in sys.argv[1:] or ["tt", "ss_hot", "ff_cold"]:
-        start = spice.cpu_seconds()
-        figures = measure(name)
-        used = spice.cpu_seconds() - start
-        print(f"{name}  ({used:.1f} CPU s)")
-        for key, value in figures.items():
-            print(f"  {key:<20s} {value:10.4g}")
-
-
 if __name__ == "__main__":
-    main()
+    from benches.blocks import hand_run
+    hand_run(measure)
