@@ -133,7 +133,7 @@ The first ladder had 24 sections of 25 ps and put R0 in every section. It met
 (w*tsec)^2/8, which is 8 % at 5 GHz for 25 ps sections. The fix was 40 sections
 of 12.5 ps over 0.5 ns, with R0 moved to one section per cell to save nodes.
 
-The first inverse-FFT helper took the real part of the first AC bin as the DC
+The first inverse-FFT function took the real part of the first AC bin as the DC
 value. On a synthetic pure delay it left a baseline offset, because the phase
 at the first bin is not small. It now takes the magnitude, which is exact for a
 passive channel at low frequency.

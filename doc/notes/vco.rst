@@ -115,9 +115,12 @@ ports by their net (o0..o7, ph0..ph7).
 4. Results
 ----------
 
-The figures below are schematic results of ``measure()`` at each corner, with the bias and slicer
-subcircuits of spice/ in the runs. tt and ss_hot ran side by side, ff_cold alone, and the CPU
-seconds are those of the whole ``measure()`` call.
+The figures below are schematic results of ``measure()`` at each corner, from hand runs in which
+ib_vco came from an ideal 20 µA source and the slicer subcircuit of spice/ loaded the phases. tt
+and ss_hot ran side by side, ff_cold alone, and the CPU seconds are those of the whole
+``measure()`` call. The bench now takes ib_vco from the bias block as the lane does, which moves
+the chosen band at ss_hot to 10 and at ff_cold to 3. The figures of the sign-off run are in the
+datasheet.
 
 ====================== ========= ========= ========= ================
 Figure                 tt        ss_hot    ff_cold   Target
