@@ -33,8 +33,9 @@ The findings are listed in the order they were raised.
      - Deterministic start: band and C1 voltage from a transistor VCO run within 0.05 % of 500 MHz,
        ring and divider .ic from that run, and the data delayed onto the eye centre.
      - The lane prints freq_error_bit32_ppm, phase_error_bit32_ui and dither_uipp at every corner.
-       The start state comes from block runs until the model exists. The delay sweep of ±0.25 UI
-       (make delay-sweep) is not run yet.
+       The start state comes from block runs until the model exists. make delay-sweep runs the
+       lane with the data delay offset by ±0.25 UI, and gave 0 errors at every corner
+       (doc/notes/lane.rst).
    * - R2
      - Free-running lock windows put ready anywhere from 22.4 to 38.8 µs after wake.
      - Blocks wake_lock

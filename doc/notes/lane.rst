@@ -81,3 +81,28 @@ Before the first edge of vote_clk, up and dn can both be high for about 2 ns, be
 registers start from the operating point. The pump and the proportional path then see a vote in
 both directions at once, which cancels. In a run of retime, bbpd, div4 and demux fed by sources in
 place of the slicers, up and dn were never high together after the first vote_clk edge.
+
+3. Start-phase sweep
+====================
+
+``make delay-sweep`` runs the lane with the data delay offset by −0.25 and +0.25 UI from the start
+state, so that the data slicers start 0.25 UI early or late in the eye. It ran at every corner on
+commit 80942d3 (schematic, 127 bits checked in each run). Every run made 0 errors. The table below
+lists the phase error at bit 32, the sampling margin over the checked bits and the frequency error
+at bit 32 (mean of four periods).
+
+========= ======== ================ =============== ================
+Corner    Offset   Phase error (UI) Margin (UI)     Frequency (ppm)
+========= ======== ================ =============== ================
+tt        −0.25    −0.067           0.284           −8615
+tt        +0.25    +0.205           0.245           +2943
+ss_hot    −0.25    −0.054           0.290           −9426
+ss_hot    +0.25    +0.282           0.168           +1736
+ff_cold   −0.25    −0.028           0.253           −9131
+ff_cold   +0.25    +0.230           0.223           +3554
+========= ======== ================ =============== ================
+
+The loop pulls an early start back within 32 bits but leaves a late start at 0.2 to 0.28 UI, and
+the frequency at bit 32 shows the same asymmetry. The VCO's own vote steps are symmetric
+(+0.691 % and −0.690 % for four votes at tt), so the cause lies in the votes or their timing and is
+not found yet. The smallest margin, 0.17 UI at ss_hot, still leaves every bit correct.
