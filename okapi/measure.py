@@ -8,13 +8,14 @@ class MeasureError(ValueError):
     pass
 
 
-def _check_wave(t, v):
+def check_wave(t, v):
+    """Time and value as float arrays; raises on a garbled waveform."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.shape != t.shape:
         raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
-    if t.size < 3:
-        raise MeasureError("waveform has fewer than three points")
+    if t.size < 2:
+        raise MeasureError("waveform has fewer than two points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("waveform holds NaN or infinity")
     if np.any(np.diff(t) < 0):
@@ -28,7 +29,7 @@ def _check_wave(t, v):
 
 def crossings(t, v, level, edge="rise"):
     """Interpolated times at which v crosses level; edge is rise, fall or both."""
-    t, v = _check_wave(t, v)
+    t, v = check_wave(t, v)
     if edge not in ("rise", "fall", "both"):
         raise MeasureError(f"unknown edge {edge!r}")
     above = v >= level
@@ -79,7 +80,7 @@ class Eye:
     """Eye of v against known bits; bit k occupies [t_first + k ui, t_first + (k+1) ui)."""
 
     def __init__(self, t, v, bits, t_first, ui, steps=100):
-        self.t, self.v = _check_wave(t, v)
+        self.t, self.v = check_wave(t, v)
         self.bits = np.asarray(bits, dtype=int)
         if self.bits.size < 8:
             raise MeasureError("too few bits for an eye")
@@ -180,7 +181,7 @@ def compare_bits(sent, received, skip, count, max_shift):
 
 def sample_logic(t, v, times, vdd):
     """Logic levels of v at the given times; a level within 20 % of vdd/2 is an error."""
-    values = np.interp(times, *_check_wave(t, v))
+    values = np.interp(times, *check_wave(t, v))
     if np.any(np.abs(values - vdd / 2) < 0.2 * vdd):
         raise MeasureError("a logic level lies between the rails at a sampling instant")
     return (values > vdd / 2).astype(int)
@@ -192,7 +193,7 @@ def sample_logic(t, v, times, vdd):
 
 def energy_per_bit(t, i_supply, vdd, t_start, t_end, bits):
     """Energy drawn from a supply between t_start and t_end, per bit. i_supply flows out of the source."""
-    t, i = _check_wave(t, i_supply)
+    t, i = check_wave(t, i_supply)
     if not (t[0] <= t_start < t_end <= t[-1]):
         raise MeasureError("energy window lies outside the waveform")
     if bits <= 0:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from okapi import measure as waveform
 from okapi import spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -60,29 +61,14 @@ DEMUX_WORDS = [[1, 0, 1, 1], [0, 1, 0, 0], [1, 1, 0, 1], [0, 0, 1, 0],
 # ---------------------------------------------------------------------------
 
 def _check(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("time and signal must be 1-D arrays of one length, at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("signal holds NaN or inf")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("time must not fall")
-    return t, v
+    return waveform.check_wave(t, v)
 
 
 def crossings(t, v, level, direction):
     """Times where v crosses level, linearly interpolated; direction 'rise' or 'fall'."""
-    t, v = _check(t, v)
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction must be rise or fall, not {direction!r}")
-    above = v > level
-    if direction == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+    return waveform.crossings(t, v, level, direction)
 
 
 def logic_level(t, v, start, stop, vdd):

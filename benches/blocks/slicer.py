@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
+from okapi import measure as waveform
 from okapi import spice
 
 PERIOD = 2e-9
@@ -18,23 +19,12 @@ LOAD = "{5f + wire*5f}"
 # Waveform measurements
 # ---------------------------------------------------------------------------
 def _check_wave(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or t.size != v.size:
-        raise ValueError("waveform is empty or its vectors differ in length")
-    if np.any(np.diff(t) < 0) or not np.all(np.isfinite(v)):
-        raise ValueError("waveform time is not increasing or values are not finite")
-    return t, v
+    return waveform.check_wave(t, v)
 
 
 def crossings(t, v, level, rising):
     """Linearly interpolated times at which v crosses level in one direction."""
-    t, v = _check_wave(t, v)
-    above = v > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    return waveform.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def first_crossing(t, v, level, rising, after, before):

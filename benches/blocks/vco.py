@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from okapi import measure as waveform
 from okapi import spice
 
 F_TARGET = 500e6
@@ -32,27 +33,16 @@ CLKBUF_PORTS = "o0 o1 o2 o3 o4 o5 o6 o7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7"
 # ---------------------------------------------------------------------------
 
 def _check_wave(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
-        raise ValueError("time and signal must be equal 1-D arrays of 3 or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds NaN or inf")
-    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
-        raise ValueError("time must increase")
+    t, v = waveform.check_wave(t, v)
+    if t.size < 3 or t[-1] <= t[0]:
+        raise ValueError("time must increase over 3 or more points")
     return t, v
 
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, linearly interpolated."""
-    t, v = _check_wave(t, v)
-    above = v >= level
-    if rising:
-        idx = np.where(~above[:-1] & above[1:])[0]
-    else:
-        idx = np.where(above[:-1] & ~above[1:])[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+    _check_wave(t, v)
+    return waveform.crossings(t, v, level, "rise" if rising else "fall")
 
 
 def frequency(t, v, level, skip=2, min_periods=3):
