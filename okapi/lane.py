@@ -39,7 +39,7 @@ def bits():
 # Bench around rx_lane
 # ---------------------------------------------------------------------------
 
-def controls(corner, band, fa_sel=0, vc_hold=0):
+def controls(band, fa_sel=0, vc_hold=0):
     """Logic-level controls as the logic would drive them: 100 ohm source, 50 ps edges."""
     lines = []
     levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
@@ -67,10 +67,10 @@ def bench_sources():
     ])
 
 
-def lane_body(corner, state, delay, victim, aggressor, clock_stand_in=None):
+def lane_body(state, delay, victim, aggressor):
     text = [f".include {LANE_FILE}",
             bench_sources(),
-            controls(corner, state.band),
+            controls(state.band),
             tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
             "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold b0 b1 b2 b3 "
             + " ".join(f"rx_data{k}" for k in range(8))
@@ -115,20 +115,10 @@ def figures(data, corner, state, delay, victim):
     # sampling instants of the data slicers: ph0, ph2, ph4, ph6 at the pins plus aperture
     instants = np.sort(np.concatenate([
         measure.crossings(t, data[f"v(xlane.ph{k})"], vdd / 2, "rise") for k in (0, 2, 4, 6)]))
-    instants = instants + state.aperture
-    phases = (instants - eye_first) / UI
-    index = np.floor(phases).astype(int)
-    window = (index >= 0) & (index < CHECK_BITS)
-    if np.count_nonzero(window) < CHECK_BITS // 2:
-        raise measure.MeasureError("too few sampling instants in the checked bits")
-    margins = np.array([eye.margin(p) for p in phases[window]])
-    out["sampling_margin_ui"] = float(margins.min())
-    edges = eye.edges()
-    centre = 0.5 * (edges[0] + edges[1]) if edges else eye.best_phase
-    wander = np.unwrap((phases[window] - centre) * 2 * np.pi) / (2 * np.pi)
-    wander -= np.round(np.median(wander))
-    out["phase_error_bit32_ui"] = float(wander[0])
-    out["dither_uipp"] = float(wander.max() - wander.min())
+    track = measure.sampling_track(eye, instants + state.aperture, eye_first, UI, CHECK_BITS)
+    out["sampling_margin_ui"] = track["margin"]
+    out["phase_error_bit32_ui"] = track["first_error"]
+    out["dither_uipp"] = track["wander"]
 
     # frequency at bit 32
     t32 = eye_first
@@ -151,7 +141,7 @@ def run(corner, state, step="2p", max_step="20p"):
     victim, aggressor = bits()
     delay = data_delay(state)
     tstop = delay + (SENT_BITS - 8) * UI
-    body = lane_body(corner, state, delay, victim, aggressor)
+    body = lane_body(state, delay, victim, aggressor)
     deck = corner.deck("okapi-lock transistor lane", body,
                        f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
     data = spice.run(corner, "lane", deck)

@@ -146,6 +146,27 @@ class Eye:
         return float(min(phase - e[0], e[1] - phase))
 
 
+def sampling_track(eye, instants, t_first, ui, count):
+    """Margin, first phase error and peak-to-peak wander of sampling instants over `count` bits.
+
+    Phases are in UI from the eye centre at 0 V, positive when the sampling is late.
+    """
+    phases = (np.asarray(instants, dtype=float) - t_first) / ui
+    index = np.floor(phases).astype(int)
+    window = (index >= 0) & (index < count)
+    if np.count_nonzero(window) < count // 2:
+        raise MeasureError("too few sampling instants in the checked bits")
+    edges = eye.edges()
+    if edges is None:
+        raise MeasureError("the eye is closed at 0 V")
+    centre = 0.5 * (edges[0] + edges[1])
+    margins = np.array([eye.margin(p) for p in phases[window]])
+    wander = np.unwrap((phases[window] - centre) * 2 * np.pi) / (2 * np.pi)
+    wander -= np.round(np.median(wander))
+    return {"margin": float(margins.min()), "first_error": float(wander[0]),
+            "wander": float(wander.max() - wander.min())}
+
+
 def align(sent, received, max_shift):
     """Shift of received against sent with the fewest disagreements: received[k + shift] ~ sent[k]."""
     sent = np.asarray(sent, dtype=int)

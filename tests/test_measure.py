@@ -203,3 +203,46 @@ def test_find_eye_picks_latency_and_centres_the_fold():
     assert 0.0 <= eye.best_phase < 1.0
     with pytest.raises(MeasureError):
         measure.find_eye(t, late, BITS[:40], 1e-6, UI, range(8))
+
+
+# ---------------------------------------------------------------------------
+# Sampling track
+# ---------------------------------------------------------------------------
+
+def narrow_eye():
+    t, v = nrz(BITS, 0.2, 0)
+    return measure.Eye(t, first_order(t, v, 1.0 * UI), BITS, 1e-9, UI, steps=200)
+
+
+def test_sampling_track_of_a_late_constant_phase():
+    eye = narrow_eye()
+    left, right = eye.edges()
+    centre = 0.5 * (left + right)
+    count = 40
+    instants = 1e-9 + (np.arange(count) + centre + 0.1) * UI
+    track = measure.sampling_track(eye, instants, 1e-9, UI, count)
+    assert track["first_error"] == pytest.approx(0.1, abs=1e-6)
+    assert track["wander"] == pytest.approx(0.0, abs=1e-6)
+    assert track["margin"] == pytest.approx((right - left) / 2 - 0.1, abs=1e-6)
+    early = measure.sampling_track(eye, instants - 0.2 * UI, 1e-9, UI, count)
+    assert early["first_error"] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_sampling_track_wander_of_a_drift():
+    eye = narrow_eye()
+    left, right = eye.edges()
+    centre = 0.5 * (left + right)
+    count = 40
+    drift = np.linspace(-0.05, 0.1, count)
+    instants = 1e-9 + (np.arange(count) + centre + drift) * UI
+    # the window holds every instant whose bit index is below count + 1
+    track = measure.sampling_track(eye, instants, 1e-9, UI, count + 1)
+    assert track["wander"] == pytest.approx(0.15, abs=1e-6)
+    assert track["first_error"] == pytest.approx(-0.05, abs=1e-6)
+    assert track["margin"] == pytest.approx((right - left) / 2 - 0.1, abs=1e-6)
+
+
+def test_sampling_track_needs_instants_in_the_window():
+    eye = narrow_eye()
+    with pytest.raises(MeasureError):
+        measure.sampling_track(eye, [1e-9 + 0.5 * UI], 1e-9, UI, 40)
