@@ -31,7 +31,8 @@ The findings are listed in the order they were raised.
        0.5 % bang-bang step slews only 0.08 UI in 32 bits, so the checked bits fell outside the eye.
      - Blocks prbs rows
      - Deterministic start: band and C1 voltage from a transistor VCO run within 0.05 % of 500 MHz,
-       ring and divider .ic from that run, and the data delayed onto the eye centre.
+       ring and clock-buffer .ic from that run, div4 started from its reset, and the data delayed
+       onto the eye centre.
      - The lane prints freq_error_bit32_ppm, phase_error_bit32_ui and dither_uipp at every corner.
        The start state comes from block runs until the model exists. make delay-sweep runs the
        lane with the data delay offset by ±0.25 UI, and gave 0 errors at every corner
