@@ -57,7 +57,7 @@ ff_cold   fast    1.26 V  −40 °C       −10 %            0.9
 =======
 
 The lane figures below come from the transient of the whole transistor lane at each corner, made
-by ``signoff run signoff/okapi.toml`` on commit 06870f9. Each run checks 127 bits of PRBS7 after 32
+by ``signoff run signoff/okapi.toml`` on commit 9346820. Each run checks 127 bits of PRBS7 after 32
 settling bits, so it proves no error rate below that count. The eye is measured at the slicer
 input over the checked bits, and the sampling instant is the clock crossing at the slicer pin plus
 the slicer's aperture delay.

@@ -30,7 +30,7 @@ Every block is a hand-written SPICE subcircuit in spice/, one block a file, on t
 
 Every figure below comes from the schematic: ngspice on the kit's models, with estimated wire loads
 and the kit's own junction areas. They were made by `signoff run signoff/okapi.toml` on commit
-06870f9 in a clean clone, whose verdict was SIGNOFF OPEN. No block is drawn, and the model is not
+9346820 in a clean clone, whose verdict was SIGNOFF OPEN. No block is drawn, and the model is not
 built, so no figure comes from an extracted layout or from the model.
 
 The lane rows of the specification are listed first. Each transient checks 127 bits of PRBS7 after
@@ -60,16 +60,16 @@ The lane also prints the figures of its start and its loop, listed below.
 | start band and vctrl | 6, 0.611 V | 10, 0.548 V | 3, 0.601 V |
 
 The plots in doc/ are the channel's loss (doc/channel_loss.png, from ngspice AC of
-channel/channel.sp) and the tt eye (doc/eye_tt.png, from `make plots` on commit 43a3ea6, whose
-circuits are those of 06870f9). The block figures are in doc/datasheet.rst.
+channel/channel.sp) and the tt eye (doc/eye_tt.png, from benches/plot_eye.py on commit 43a3ea6,
+whose circuits are those of 9346820). The block figures are in doc/datasheet.rst.
 
 The CPU time of each bench per corner, from the same run, is listed below against the budget.
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| blocks | 270 s | 267 s | 280 s | 300 s |
-| lane, start state and transient | 779 s | 640 s | 732 s | 600 s |
-| offsets, per sample | 31 to 39 s | | | 60 s |
+| blocks | 194 s | 195 s | 199 s | 300 s |
+| lane, start state and transient | 677 s | 504 s | 668 s | 600 s |
+| offsets, per sample | 23 to 29 s | | | 60 s |
 
 The whole `.ci/run` took about 16 minutes on 8 cores. The lane is over its CPU budget, and the
 attempts to bring it down are recorded in doc/notes/lane.rst.
