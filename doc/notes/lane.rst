@@ -71,8 +71,8 @@ within 10 CPU minutes are recorded here.
 4. The start state now runs the band search, three fine points and the confirming run instead of
    the whole VCO characterisation, which took it from about 240 to 140 CPU seconds at tt.
 
-The sign-off run of the committed design takes about 140 + 525 CPU seconds at tt, so the lane is
-still about 11 CPU minutes a corner, 10 % over its budget.
+In the sign-off run of commit 9346820 the lane bench took 677 CPU seconds at tt, 504 at ss_hot and
+668 at ff_cold, so it is still up to about 11 CPU minutes a corner, 13 % over its budget.
 
 2.6 Votes at start-up
 ---------------------
