@@ -136,21 +136,25 @@ def test_decisions_reads_q_and_rejects_invalid_pairs():
         slicer.decisions(t, q, VDD - q, [5e-9], VDD)
 
 
-def test_offsets_measure_on_ideal_slicers(tmp_path, monkeypatch):
-    truth = np.array([3e-3, -7e-3, 0.0, 12e-3, -1e-3, 5e-3, -15e-3, 2e-3])
-
+def ideal_run(thresholds):
+    """Stand-in for ngspice: ideal slicers with the given offsets on the deck's own ramp."""
     def fake_run(corner, name, deck):
         diff_t, diff_v = pwl_of(deck)
         stop = float(re.search(r"tran \S+ (\S+)", deck).group(1))
         t = np.arange(0, stop, 5e-12)
         edges = np.arange(offsets.FIRST_EDGE, stop, offsets.PERIOD)
         data = {"time": t}
-        for k, value in enumerate(truth):
+        for k, value in enumerate(thresholds):
             q = ideal_slicer(t, diff_t, diff_v, edges, 20e-12, value)
             data[f"v(q{k})"], data[f"v(qb{k})"] = q, VDD - q
         return data
+    return fake_run
 
-    monkeypatch.setattr(offsets.spice, "run", fake_run)
+
+def test_offsets_measure_on_ideal_slicers(tmp_path, monkeypatch):
+    truth = np.array([3e-3, -7e-3, 0.0, 12e-3, -1e-3, 5e-3, -15e-3, 2e-3])
+
+    monkeypatch.setattr(offsets.spice, "run", ideal_run(truth))
     found = offsets.measure(corner(tmp_path))
     # 2 mV steps near zero, so each offset is known within half a step
     assert np.allclose(found, truth, atol=1.01e-3)
@@ -158,18 +162,8 @@ def test_offsets_measure_on_ideal_slicers(tmp_path, monkeypatch):
 
 
 def test_offsets_measure_fails_when_a_slicer_never_flips(tmp_path, monkeypatch):
-    def fake_run(corner, name, deck):
-        diff_t, diff_v = pwl_of(deck)
-        stop = float(re.search(r"tran \S+ (\S+)", deck).group(1))
-        t = np.arange(0, stop, 5e-12)
-        edges = np.arange(offsets.FIRST_EDGE, stop, offsets.PERIOD)
-        data = {"time": t}
-        for k in range(offsets.SLICERS):
-            q = ideal_slicer(t, diff_t, diff_v, edges, 20e-12, 0.2 if k == 5 else 0.0)
-            data[f"v(q{k})"], data[f"v(qb{k})"] = q, VDD - q
-        return data
-
-    monkeypatch.setattr(offsets.spice, "run", fake_run)
+    stuck = [0.2 if k == 5 else 0.0 for k in range(offsets.SLICERS)]
+    monkeypatch.setattr(offsets.spice, "run", ideal_run(stuck))
     with pytest.raises(ValueError, match="never flips"):
         offsets.measure(corner(tmp_path))
 

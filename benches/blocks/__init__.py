@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # __init__.py  block benches and their hand runs
 # ---------------------------------------------------------------------------
+import os
 import sys
+from pathlib import Path
 
 from okapi import spice
 
@@ -14,3 +16,13 @@ def hand_run(measure, corners=None):
         print(f"{name}  ({spice.cpu_seconds() - start:.1f} CPU s)")
         for key, value in figures.items():
             print(f"  {key:<22s} {value:10.4g}")
+
+
+def block_corner(corner, bench, blocks, workdir=None):
+    """The corner a block bench runs in: as given, or a hand run in its own folder."""
+    if isinstance(corner, spice.Corner):
+        return corner
+    if workdir is None:
+        base = os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "hand" / corner
+        workdir = Path(base) / bench
+    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=blocks)

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # digital.py  retime, bbpd, demux, div4, refbuf and pfd testbenches
 # ---------------------------------------------------------------------------
-import os
 from pathlib import Path
 
 import numpy as np
 
+from benches.blocks import block_corner
 from okapi import measure as waveform
 from okapi import spice
 
-ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["slicer", "retime", "bbpd", "demux", "div4", "refbuf", "pfd"]
 
 UI = 500e-12
@@ -279,12 +278,7 @@ def data_sources(bits, early_bits, t0=T0):
 # ---------------------------------------------------------------------------
 
 def _corner(corner, workdir=None):
-    if isinstance(corner, spice.Corner):
-        return corner
-    if workdir is None:
-        base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hand" / corner
-        workdir = Path(base) / "digital"
-    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=BLOCKS)
+    return block_corner(corner, "digital", BLOCKS, workdir)
 
 
 def _require_cells(c, cells):

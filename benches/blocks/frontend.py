@@ -1,14 +1,13 @@
 # ---------------------------------------------------------------------------
 # frontend.py  rx_pad, term, ctle and bias testbenches
 # ---------------------------------------------------------------------------
-import os
 from pathlib import Path
 
 import numpy as np
 
+from benches.blocks import block_corner
 from okapi import spice
 
-ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["rx_pad", "term", "ctle", "slicer", "bias"]
 
 IBIAS = 50e-6
@@ -129,12 +128,7 @@ def capacitance(freq, voltage, current):
 # ---------------------------------------------------------------------------
 
 def _corner(corner, workdir=None):
-    if isinstance(corner, spice.Corner):
-        return corner
-    if workdir is None:
-        base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hand" / corner
-        workdir = Path(base) / "frontend"
-    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=BLOCKS)
+    return block_corner(corner, "frontend", BLOCKS, workdir)
 
 
 def _has_slicer(c):

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # loop.py  charge pump and loop filter testbenches
 # ---------------------------------------------------------------------------
-import os
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from benches.blocks import block_corner
 from okapi import spice
 
-ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["cp", "lf", "bias"]
 
 KVCO_HZ_PER_V = 200e6
@@ -203,12 +202,7 @@ def pll_bandwidth(i_pump, r, c1, c2, kvco=KVCO_HZ_PER_V, n=N_DIV):
 # ---------------------------------------------------------------------------
 
 def _corner(corner, workdir=None):
-    if isinstance(corner, spice.Corner):
-        return corner
-    if workdir is None:
-        base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "hand" / corner
-        workdir = Path(base) / "loop"
-    return spice.corner_from_env(workdir=workdir, corner=corner, blocks=BLOCKS)
+    return block_corner(corner, "loop", BLOCKS, workdir)
 
 
 def _require_cells(c):
