@@ -38,7 +38,7 @@ Xdemux d0 d1 d2 d3 div2 rx_data0 rx_data1 rx_data2 rx_data3
 * ---------------------------------------------------------------------------
 * Clocking and loops
 * ---------------------------------------------------------------------------
-Xvco vctrl b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
+Xvco vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
 + o0 o1 o2 o3 o4 o5 o6 o7 vdd vss vco
 Xclk o0 o1 o2 o3 o4 o5 o6 o7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss clkbuf
 Xdiv4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rst div2 rx_clk vdd vss div4

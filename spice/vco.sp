@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * vco.sp  four-stage ring VCO with band DAC
 * ---------------------------------------------------------------------------
-.subckt vco vctrl b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
+.subckt vco vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
 + o0 o1 o2 o3 o4 o5 o6 o7 vdd vss
 
 * ---------- control inverters

@@ -23,7 +23,7 @@ START_GUESS = 380e6
 # hand runs netlist only what the benches instantiate
 HAND_BLOCKS = ["slicer", "bias", "vco", "clkbuf"]
 
-VCO_PORTS = ("vctrl b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco "
+VCO_PORTS = ("vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco "
              "o0 o1 o2 o3 o4 o5 o6 o7")
 CLKBUF_PORTS = "o0 o1 o2 o3 o4 o5 o6 o7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7"
 

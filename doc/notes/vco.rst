@@ -45,7 +45,7 @@ The subcircuit lines are listed below.
 
 .. code-block:: spice
 
-   .subckt vco vctrl b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
+   .subckt vco vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco
    + o0 o1 o2 o3 o4 o5 o6 o7 vdd vss
    .subckt clkbuf i0 i1 i2 i3 i4 i5 i6 i7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
