@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/okapi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets unit rtl signoff test plots delay-sweep clean
+.PHONY: lane blocks offsets logic unit rtl signoff test plots start-sweep seed-run clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -19,6 +19,9 @@ blocks:
 
 offsets:
 	signoff sim $(CONFIG) offsets --corner tt
+
+logic:
+	$(PYTHON) benches/logic.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -45,8 +48,12 @@ plots:
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/plot_eye.py
 
-delay-sweep:
-	$(PYTHON) benches/delay_sweep.py --corner $(CORNER)
+start-sweep:
+	$(PYTHON) benches/start_sweep.py --corner $(CORNER)
+
+seed-run:
+	$(PYTHON) benches/start_sweep.py --corner $(CORNER) --offsets 0 \
+	  --victim 0x3c --aggressor 0x61 --out build/seed_run/$(CORNER)
 
 clean:
 	rm -rf build

@@ -21,50 +21,120 @@ def show(figures):
     sys.stdout.flush()
 
 
-def run_blocks(corner):
-    failures = []
+def bench(name):
+    return importlib.import_module(f"benches.blocks.{name}")
+
+
+def timed(label, action, *args):
+    start = spice.cpu_seconds()
+    try:
+        return action(*args)
+    finally:
+        print(f"cpu_{label}_s = {spice.cpu_seconds() - start:.1f}")
+
+
+# ---------------------------------------------------------------------------
+# Block measurements and the model's parameters
+# ---------------------------------------------------------------------------
+
+def measure_blocks(corner):
+    """Every block bench at this corner; returns all figures and the benches that failed."""
+    figures, failures = {}, []
     for name in BLOCK_BENCHES:
-        start = spice.cpu_seconds()
         try:
-            module = importlib.import_module(f"benches.blocks.{name}")
-            show(module.measure(corner))
+            result = timed(name, bench(name).measure, corner)
         except Exception:
             failures.append(name)
             print(f"block bench {name} failed:", file=sys.stderr)
             traceback.print_exc()
-        print(f"cpu_{name}_s = {spice.cpu_seconds() - start:.1f}")
-    return failures
+            continue
+        show(result)
+        figures.update(result)
+    return figures, failures
 
 
-def start_state(corner):
-    """Band, C1 voltage, ring .ic and sampling timing from the block runs at this corner."""
-    vco = importlib.import_module("benches.blocks.vco")
-    slicer = importlib.import_module("benches.blocks.slicer")
+def model_params(corner, figures):
+    """The model's parameters from this corner's block figures and its own transistor runs."""
+    from model.params import Params
+
+    table = bench("vco").VcoTable(corner)
+    steps = timed("pulse", bench("pulse").measure, corner)
+    phase_loop = bench("phase_loop")
+    loop = timed("phase_loop", phase_loop.measure, corner,
+                 int(figures["vco_band"]), float(figures["vco_vctrl_500"]))
+    show(phase_loop.figures(loop))
+    params = timed("params", Params.from_blocks, figures, table, steps, loop)
+    show(table.figures())
+    params.save(corner.workdir / "model_params.json")
+    return params
+
+
+def run_blocks(corner):
+    figures, failures = measure_blocks(corner)
+    if failures:
+        return failures
+    params = model_params(corner, figures)
+    show(timed("model_cases", bench("cdr").measure, corner, params))
+    return []
+
+
+# ---------------------------------------------------------------------------
+# Lane
+# ---------------------------------------------------------------------------
+
+def start_state(corner, lock, params):
+    """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model."""
+    vco = bench("vco")
+    slicer = bench("slicer")
     eye = importlib.import_module("benches.eye_timing")
 
-    band, vctrl, ring = vco.lane_operating_point(corner)
+    # the ring runs at its mean under random votes, so its static frequency sits off 500 MHz
+    band = int(lock["band"])
+    target = vco.F_TARGET / (1 + params.random_offset)
+    vctrl, ring = vco.tune_band(corner, band, target)
     frequency, nodes = vco.start_state(corner, band, vctrl)
     aperture = slicer.aperture(corner)
     centre = eye.centre(corner)
 
-    # the lane names the ring's outputs o0..o7 and the phases ph0..ph7 as its own nets
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
                             clock_delay=ring["delay"], aperture=aperture,
-                            eye_centre=centre)
-    show({"start_band": band, "start_vctrl_v": vctrl, "start_confirm_mhz": ring["f"] / 1e6,
+                            eye_centre=centre, sample_phase=float(lock["phase_ui"]))
+    show({"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
+          "start_phase_ui": state.sample_phase, "start_confirm_mhz": ring["f"] / 1e6,
           "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring["delay"],
           "start_aperture_ps": 1e12 * aperture, "start_eye_centre_ui": centre})
     return state
 
 
-def run_lane(corner):
-    start = spice.cpu_seconds()
-    state = start_state(corner)
-    print(f"cpu_start_state_s = {spice.cpu_seconds() - start:.1f}")
-    start = spice.cpu_seconds()
-    _, figures = lane.run(corner, state)
+def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
+    from model import compare
+
+    victim, aggressor = lane.bits(*seeds)
+    model = compare.lane_figures(params, victim, aggressor, state.sample_phase,
+                                 settle=lane.SETTLE_BITS, check=lane.CHECK_BITS)
+    out = {f"model_{name}": value for name, value in model.items()}
+    out["model_eye_error_pct"] = 100 * abs(model["eye_height_mv"] / figures["eye_height_mv"] - 1)
+    out["model_margin_error_pct"] = 100 * abs(
+        model["sampling_margin_ui"] / figures["sampling_margin_ui"] - 1)
+    return out
+
+
+def prepare_lane(corner):
+    """Block figures, model parameters, the logic's cold lock and the lane's start state."""
+    figures, failures = measure_blocks(corner)
+    if failures:
+        raise spice.SimError("block benches failed: " + ", ".join(failures))
+    params = model_params(corner, figures)
+    lock = timed("cold_lock", bench("cdr").lock_state, corner, params)
+    state = timed("start_state", start_state, corner, lock, params)
+    return params, state
+
+
+def run_lane(corner, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
+    params, state = prepare_lane(corner)
+    _, figures = timed("lane", lane.run, corner, state, "2p", "20p", seeds)
     show(figures)
-    print(f"cpu_lane_s = {spice.cpu_seconds() - start:.1f}")
+    show(model_agreement(params, state, figures, seeds))
 
 
 def main(argv):
@@ -73,19 +143,15 @@ def main(argv):
         return 2
     corner = spice.corner_from_env()
     start = spice.cpu_seconds()
-    if argv[1] == "blocks":
-        failures = run_blocks(corner)
-        print(f"cpu_total_s = {spice.cpu_seconds() - start:.1f}")
-        if failures:
-            print("failed block benches: " + ", ".join(failures), file=sys.stderr)
-            return 1
-        return 0
     try:
-        run_lane(corner)
+        failures = run_blocks(corner) if argv[1] == "blocks" else run_lane(corner)
     except Exception:
         traceback.print_exc()
         return 1
     print(f"cpu_total_s = {spice.cpu_seconds() - start:.1f}")
+    if failures:
+        print("failed block benches: " + ", ".join(failures), file=sys.stderr)
+        return 1
     return 0
 
 

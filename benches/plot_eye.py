@@ -26,7 +26,7 @@ def main():
 
     corner = spice.corner_from_env(workdir=ROOT / "build" / "plot_eye" / args.corner,
                                    corner=args.corner)
-    state = okapi_bench.start_state(corner)
+    _, state = okapi_bench.prepare_lane(corner)
     data, figures = lane.run(corner, state)
     delay = lane.data_delay(state)
 

@@ -120,3 +120,53 @@ The findings are listed in the order they were raised.
      - May block wake_lock
      - Simulate bias and vco from the idle state with the real enables and no .ic.
      - blocks prints vco_start_ns at every corner and fails when the ring does not oscillate.
+   * - R11
+     - The lane walks about 0.1 UI late from its start. In the VCO every up leg sank current until
+       its vote came and every dn leg only with its vote, so the two signs switched differently,
+       while a model built from static steps holds its phase.
+     - Blocks model_margin_agrees
+     - Every vote leg is steered between the control node and a dummy, so both signs switch
+       alike. The model takes the vote latency, the up and dn steps under real vote pulses and
+       the mean frequency under random votes from a transistor run of vco, clkbuf, slicers,
+       retime and bbpd, and the lane's C1 voltage is corrected by that mean.
+     - benches/blocks/phase_loop.py prints pl_up_step_pct, pl_dn_step_pct and
+       pl_random_offset_ppm at every corner. The lane prints freq_error_bits0_31_ppm.
+       make start-sweep compares the model's phase at bit 32 with the lane's (doc/notes/lane.rst).
+   * - R12
+     - With the vote gain at zero the PLL still locks and the detector hands over, so a dead phase
+       loop passed the lock, wake and +1000 ppm rows.
+     - Hides a broken CDR
+     - ppm_jitter_errors holds the checker to zero errors from lock to the end of the 2 ms case,
+       and the lock and wake cases start the data 0.3 to 0.5 UI from the PLL's phase.
+     - A test runs the logic bench with the vote gain at zero and expects cold lock, wake and the
+       +1000 ppm checker count to fail. The planted fault tests/faults/vco_swapped_votes.patch
+       must fail ppm_jitter_errors on blocks.
+   * - R13
+     - The lane bench took 504 to 677 CPU seconds a corner, and a per-bit Python loop through
+       cocotb could not run the 2 ms case in the blocks bench's share.
+     - Costs margin (CI's aim)
+     - Budgets restated from the measured figures. The model advances one 16-bit word per cocotb
+       await and samples a precomputed PRBS7 waveform.
+     - Every bench prints its CPU seconds (cpu_*_s), recorded in the README.
+   * - R14
+     - At slow MOS, 1.14 V and −40 °C the VCO had no band up to 500 MHz, and at fast MOS, 1.14 V
+       and 105 °C none down to it, because the fine-tune current (vctrl − Vth)/R moved with the
+       threshold.
+     - Blocks cold lock and wake at the crossings and after a drift
+     - The fine-tune current is referred to vc_mid, so that at vc_mid the ring current is the
+       bench-referred band current alone, and the band plan is recentred on every crossing.
+     - The row vco_band_crossings runs benches/vco_band.py at −40 and 105 °C and at 1.14 and
+       1.26 V within every corner. The locked row wake_after_drift runs the drift wake on the
+       model with the logic.
+   * - R15
+     - The loop filter's fit raised an error at slow MOS, 1.14 V and −40 °C and printed no figure.
+     - No damping known at that crossing
+     - Mended at its cause (doc/notes/crossings.rst).
+     - The loop bench at the crossings (doc/notes/crossings.rst).
+   * - R16
+     - The pfd bench failed at tt and −40 °C because the feedback edge fell inside the pfd's
+       power-up reset.
+     - No figure inside the specified range
+     - The bench's clocks start after the power-up reset, and an edge during that reset is shown
+       to cost at most one cycle.
+     - The digital bench at the crossings (doc/notes/crossings.rst).

@@ -26,12 +26,13 @@ class StartState:
     clock_delay: float = 0.0      # first ph0 rising crossing at the slicer pins after t = 0
     aperture: float = 0.0         # slicer aperture delay
     eye_centre: float = 0.5       # eye centre at 0 V, in UI after the bit's launch plus latency
-    source: str = "block runs"
+    sample_phase: float = 0.0     # data sampling phase from the eye centre, in UI, late positive
+    source: str = "logic on the model"
 
 
-def bits():
-    victim = prbs.prbs7(SENT_BITS, seed=VICTIM_SEED)
-    aggressor = prbs.prbs7(SENT_BITS, seed=AGGRESSOR_SEED)
+def bits(victim_seed=VICTIM_SEED, aggressor_seed=AGGRESSOR_SEED):
+    victim = prbs.prbs7(SENT_BITS, seed=victim_seed)
+    aggressor = prbs.prbs7(SENT_BITS, seed=aggressor_seed)
     return np.asarray(victim, dtype=int), np.asarray(aggressor, dtype=int)
 
 
@@ -120,10 +121,12 @@ def figures(data, corner, state, delay, victim):
     out["phase_error_bit32_ui"] = track["first_error"]
     out["dither_uipp"] = track["wander"]
 
-    # frequency at bit 32
+    # frequency at bit 32, and its mean over bits 0 to 31
     t32 = eye_first
     f = measure.frequency_at(t, data["v(xlane.ph0)"], vdd / 2, t32, cycles=4)
     out["freq_error_bit32_ppm"] = 1e6 * (f / 500e6 - 1)
+    f = measure.mean_frequency(t, data["v(xlane.ph0)"], vdd / 2, t32 - SETTLE_BITS * UI, t32)
+    out["freq_error_bits0_31_ppm"] = 1e6 * (f / 500e6 - 1)
 
     # energy over the checked bits, supply current out of Vsup
     span = (eye_first, eye_first + CHECK_BITS * UI)
@@ -137,8 +140,8 @@ SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)",
            + [f"v(xlane.ph{k})" for k in range(8)])
 
 
-def run(corner, state, step="2p", max_step="20p"):
-    victim, aggressor = bits()
+def run(corner, state, step="2p", max_step="20p", seeds=(VICTIM_SEED, AGGRESSOR_SEED)):
+    victim, aggressor = bits(*seeds)
     delay = data_delay(state)
     tstop = delay + (SENT_BITS - 8) * UI
     body = lane_body(state, delay, victim, aggressor)
@@ -149,9 +152,9 @@ def run(corner, state, step="2p", max_step="20p"):
 
 
 def data_delay(state):
-    """Launch delay that puts the first data sampling instant on the eye centre."""
+    """Launch delay that puts the first data sampling instant at its phase from the eye centre."""
     sample = state.clock_delay + state.aperture
-    delay = sample - state.eye_centre * UI
+    delay = sample - (state.eye_centre + state.sample_phase) * UI
     while delay < 1e-9:
         delay += UI
     return delay

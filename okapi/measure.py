@@ -54,6 +54,17 @@ def frequency_at(t, v, level, t_at, cycles=4):
     return cycles / (edges[start + cycles] - edges[start])
 
 
+def mean_frequency(t, v, level, t_start, t_stop):
+    """Mean frequency of the whole periods whose rising edges lie in [t_start, t_stop]."""
+    if not t_stop > t_start:
+        raise MeasureError("the span must have positive length")
+    edges = crossings(t, v, level, "rise")
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 2:
+        raise MeasureError(f"only {inside.size} rising edges in the span, need 2")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 # ---------------------------------------------------------------------------
 # Eye of the slicer input
 # ---------------------------------------------------------------------------

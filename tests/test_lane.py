@@ -45,3 +45,13 @@ def test_received_bits_refuse_a_midrail_level():
     data["v(rx_data3)"] = np.full_like(data["time"], VDD / 2)
     with pytest.raises(MeasureError):
         lane.received_bits(data, VDD)
+
+
+def test_data_delay_places_the_sampling_phase():
+    centred = lane.StartState(band=6, vctrl=0.6, clock_delay=3e-9, aperture=30e-12, eye_centre=0.5)
+    late = lane.StartState(band=6, vctrl=0.6, clock_delay=3e-9, aperture=30e-12, eye_centre=0.5,
+                           sample_phase=0.2)
+    # sampling 0.2 UI late of the centre means the data was launched 0.2 UI earlier
+    assert lane.data_delay(centred) - lane.data_delay(late) == pytest.approx(0.2 * lane.UI)
+    sample = 3e-9 + 30e-12
+    assert sample - lane.data_delay(centred) == pytest.approx(0.5 * lane.UI)

@@ -54,6 +54,25 @@ def test_frequency_catches_a_factor_of_two():
     assert measure.frequency_at(t, v2, 0.0, 20e-9) == pytest.approx(250e6, rel=1e-4)
 
 
+def test_mean_frequency_over_a_span():
+    t = np.linspace(0, 40e-9, 40001)
+    chirp = np.where(t < 20e-9, np.sin(2 * np.pi * 500e6 * t),
+                     np.sin(2 * np.pi * 500e6 * 20e-9 + 2 * np.pi * 250e6 * (t - 20e-9)))
+    assert measure.mean_frequency(t, chirp, 0.0, 0.0, 19e-9) == pytest.approx(500e6, rel=1e-4)
+    assert measure.mean_frequency(t, chirp, 0.0, 21e-9, 40e-9) == pytest.approx(250e6, rel=1e-4)
+
+
+def test_mean_frequency_refuses_an_empty_or_reversed_span():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.sin(2 * np.pi * 500e6 * t)
+    with pytest.raises(MeasureError):
+        measure.mean_frequency(t, v, 0.0, 4e-9, 4.5e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_frequency(t, v, 0.0, 8e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_frequency(t, v[:-1], 0.0, 0.0, 8e-9)
+
+
 def test_crossings_reject_garbled_input():
     with pytest.raises(MeasureError):
         measure.crossings([0, 1, 2], [0, 1], 0.5)
