@@ -1,14 +1,191 @@
-Lock detector RTL
-=================
+Training logic RTL
+==================
 
 1. Design
 ---------
 
-``rtl/lock_detect.sv`` is the frequency lock detector of the dual-loop CDR. It compares rx_clk
-(the 500 MHz VCO divided by four) with the 125 MHz ref_clk over a window of 2048 ref_clk cycles,
-so one count is 488 ppm. In acquisition (fa_sel high) the PLL drives the VCO, and lock is declared
-when the window count is within one count of 2048. fa_sel then drops and the bang-bang phase loop
-takes over. While locked, the detector returns to acquisition only when the count is five counts or
+``okapi_logic`` trains the CDR and watches it once it runs. It switches the bias and VCO on,
+releases the dividers, searches the VCO band, closes the PLL, hands over to the bang-bang phase
+loop when the frequency lock detector sees lock, and raises ready once a PRBS7 checker has seen
+clean data. It also keeps the band through idle, so that a wake skips the search.
+
+The logic is synthesisable SystemVerilog with two clock domains. The ref_clk domain (125 MHz)
+holds the registers, the sequencer, the band search and the judging half of the lock detector.
+The rx_clk domain (VCO divided by four, 125 MHz at lock) captures the 16-bit data word and holds
+the checker and the VCO cycle counters. rx_clk stops whenever the VCO is off or div_rst is high,
+so every output comes from a ref_clk register that rst_n resets.
+
+Every module is in its own file under ``rtl/``. The compile order is kept in
+``tests/rtl/rtl_files.txt``, which the benches and Yosys read.
+
+==================== ==================== ===================================================
+File                 Module               Function
+==================== ==================== ===================================================
+reset_sync.sv        reset_sync           rx_clk reset, asserted at once, released on rx_clk
+count_crossing.sv    count_crossing       rx_clk cycle count carried to ref_clk in Gray code
+lock_detect.sv       lock_detect          frequency lock detector with hysteresis
+band_search.sv       band_search          five-step band search and the band register
+word_capture.sv      word_capture         16-bit word from the demux byte bus
+prbs_checker.sv      prbs_checker         self-synchronising PRBS7 checker
+checker_crossing.sv  checker_crossing     checker commands and status across the clocks
+register_block.sv    register_block       control and status registers
+sequencer.sv         sequencer            wake-up and training sequence with its time-outs
+okapi_logic.sv       okapi_logic          top level
+==================== ==================== ===================================================
+
+2. Ports
+--------
+
+The top level has the ports below. Every output except reg_rdata is a ref_clk register or the
+inverse of one. reg_rdata is a multiplexer of ref_clk registers.
+
+=========== ====== ====== ==================================================================
+Port        Dir    Width  Function
+=========== ====== ====== ==================================================================
+ref_clk     in     1      125 MHz reference
+rst_n       in     1      power-up reset, active low, asserted asynchronously
+rx_clk      in     1      VCO divided by four, stopped while the VCO is off or div_rst is high
+rx_data     in     8      demux output, bit 0 the earliest of each half word
+reg_write   in     1      register write, taken on the rising edge of ref_clk
+reg_addr    in     4      register address, for writes and for the combinational read
+reg_wdata   in     16     write data
+reg_rdata   out    16     read data of reg_addr
+vco_en      out    1      enable of the bias and the VCO
+div_rst     out    1      divider reset, high holds div4 and the rx_clk domain
+band        out    4      VCO band b3..b0
+fa_sel      out    1      high selects the pfd (PLL), low selects the bbpd (phase loop)
+vc_hold     out    1      high pins vctrl to vc_mid
+ready       out    1      trained, data checked
+cal_fail    out    1      training failed, held until enable is cleared
+=========== ====== ====== ==================================================================
+
+The demux changes rx_data 2 ns from every rx_clk edge. The byte taken on a falling edge is
+word[7:0] and the byte taken on the following rising edge is word[15:8], so word[n] is earlier
+than word[n+1].
+
+3. Registers
+------------
+
+The registers are 16 bits wide and are listed below. Writes to read-only addresses are ignored,
+and addresses 6 to 15 read zero.
+
+===== ============ ====== ==================================================================
+Addr  Name         Access Fields
+===== ============ ====== ==================================================================
+0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [7:4] forced band,
+                          [8] clear_errors (write 1, reads 1 for one cycle, then 0)
+1     STATUS       ro     [3:0] state, [4] ready, [5] cal_fail, [6] locked (= !fa_sel),
+                          [7] checker synced, [11:8] band
+2     COUNT_DIFF   ro     rx_clk count of the last lock window minus 2048, sign-extended
+3     ERRORS       ro     checker bit errors since the last fresh sync or clear, saturating
+4     FA_RETURNS   ro     returns from lock to acquisition since enable or wake, saturating
+5     SEARCH_COUNT ro     rx_clk count of the last search step
+===== ============ ====== ==================================================================
+
+4. Sequence
+-----------
+
+4.1 States
+~~~~~~~~~~
+
+The sequencer has the states below. The outputs are registered from the next state, so they
+change on the same ref_clk edge as STATUS.state. fa_sel comes from the lock detector, which runs
+only in LOCK, TRACK and READY and is held in acquisition elsewhere.
+
+==== ====== ====== ======= ======= ======= ===============================================
+Code State  vco_en div_rst vc_hold fa_sel  Left on
+==== ====== ====== ======= ======= ======= ===============================================
+0    OFF    0      1       1       1       enable set
+1    START  1      1, 0    1       1       time-out (250 cycles cold, 125 at wake)
+2    SEARCH 1      0       1       1       search done, or cal_fail
+3    PLL    1      0       0       1       time-out (625 cycles cold, 375 at wake)
+4    LOCK   1      0       0       1       lock, or four windows without lock
+5    TRACK  1      0       0       0       fresh checker sync, unlock, or 4096 cycles
+6    READY  1      0       0       0       unlock (abs(diff) >= 5)
+7    IDLE   0      1       1       1       idle cleared (wake)
+8    FAIL   0      1       1       1       enable cleared
+==== ====== ====== ======= ======= ======= ===============================================
+
+Clearing enable leads to OFF from any state, forgets the band and clears cal_fail. Setting idle
+leads to IDLE from any state from START to READY. OFF and FAIL ignore idle.
+
+4.2 Cold start
+~~~~~~~~~~~~~~
+
+A rising CTRL.enable starts the cold sequence. START gives the bias and the VCO 125 cycles with
+the dividers held, then releases div_rst and waits 125 cycles more. SEARCH finds the band
+(Section 5), and cal_fail is raised there when the chosen band's count is more than 13 (5 %)
+from 256. PLL opens vc_hold and leaves the pfd in charge for 625 cycles (5 µs). At its end the
+sequencer starts a lock window (lock_detect's start), so no window straddles PLL settling.
+
+LOCK runs windows of 2048 cycles back to back. A window with abs(COUNT_DIFF) <= 1 declares lock,
+drops fa_sel and leads to TRACK, where the checker is restarted. READY follows as soon as the
+checker reports a sync made after that restart, so stale data from before lock can't raise
+ready. The windows keep running through TRACK and READY. A window with abs(COUNT_DIFF) >= 5
+raises fa_sel, counts one FA_RETURNS and leads back to LOCK with the windows still running.
+
+The state times from a cold start are given below, in ref_clk cycles of 8 ns.
+
+=================== ============ ======================================================
+Step                Cycles       Note
+=================== ============ ======================================================
+START               250          div_rst falls after 125
+SEARCH              1441         five steps of 32 + 256, one cycle to hand over
+PLL                 625
+LOCK                2048         one window when the PLL has settled
+TRACK               13 to 17     restart handshake and 64 clean bits
+total               about 4380   35.0 µs in the bench of Section 10
+=================== ============ ======================================================
+
+4.3 Idle and wake
+~~~~~~~~~~~~~~~~~
+
+Setting CTRL.idle stops the VCO, raises div_rst, resets the rx_clk domain and keeps the band.
+Clearing it starts a wake. START lasts 125 cycles with div_rst high throughout, so div_rst
+falls 125 cycles after vco_en rises, as at a cold start. PLL then lasts 375 cycles (3 µs) with
+the kept band, and LOCK, TRACK and READY follow as above. Because the window starts at the end
+of PLL, the wake time does not depend on where the idle exit falls in the reference window.
+
+A wake is run as a cold start when no band has been found since enable, which happens when idle
+was set before the first search ended. With force_band set, CTRL[7:4] is loaded as the band at
+every start and the search is skipped.
+
+4.4 Time-outs
+~~~~~~~~~~~~~
+
+Four LOCK windows without lock, or 4096 cycles in TRACK without a fresh sync, count as a failed
+lock. The first one starts a new search (or, with force_band, a new PLL phase) with the cold
+times. A second one before READY is reached leads to FAIL. Reaching READY clears the count, so a
+lane that loses lock later gets a new search again. Every state thus ends by lock, time-out or
+command. FAIL switches the VCO off and keeps the band and SEARCH_COUNT for reading.
+
+5. Band search
+--------------
+
+vc_hold pins vctrl to vc_mid during the search. Each step sets a trial band, waits 32 cycles and
+counts rx_clk over the next 256 cycles, so the target is 256 counts. Steps 1 to 4 are a
+successive approximation from b3 down that keeps the trial bit when the count is 256 or less.
+This leaves k, the highest band whose count does not exceed 256.
+
+The fifth step keeps whichever of k and k+1 lies nearer 256. It measures band k+1, and takes the
+count of k from the last kept trial. When no bit was kept, band 1 was the fourth trial and its
+count is already known, so the fifth step measures band 0 instead. When k is 15 there is no
+fifth step and the search ends after four. A tie keeps k.
+
+A search with the target 0.2 % above band k at vc_mid reads 255 or 256 for band k and about 272
+for band k+1, so band k is kept. With the target 0.2 % below band k+1, band k+1 reads 256 or
+257 depending on phase, and the fifth step takes k+1 in both cases.
+
+The count comes from a free-running 12-bit Gray counter in the rx_clk domain (count_crossing).
+Each step stores the synchronised count at its start and subtracts it at its end, so both ends
+see the same synchroniser latency.
+
+6. Lock detector
+----------------
+
+``lock_detect`` compares rx_clk with ref_clk over a window of 2048 reference cycles, so one
+count is 488 ppm. In acquisition, lock is declared when the window count is within one count of
+2048. While locked, the detector returns to acquisition only when the count is five counts or
 more away. Data at +1000 ppm reads about two counts, which the hysteresis holds.
 
 The two limits follow the hysteresis lock detector of Y. S. Tan, K. S. Yeo, C. C. Boon and
@@ -17,32 +194,13 @@ circuit", IEEE International Conference of Electron Devices and Solid-State Circ
 Sections II and III. That design races two counters against each other. Here a fixed reference
 window is judged by one signed difference, which keeps both limits in a single comparison.
 
-The rx_clk domain holds a free-running 14-bit counter and a registered Gray copy of it. The Gray
-count crosses into the ref_clk domain through a two-flop synchroniser and is converted back to
-binary. A window starts by storing the synchronised count as its base, and ends by subtracting
-that base and 2048. The rx counter is therefore never reset across the crossing, and both ends of
-a window see the same synchroniser latency. The end of one window is the base of the next, so
-back-to-back windows lose no count.
-
-2. Ports
---------
-
-The module has the following ports. Every output is a register or the inverse of one.
-
-============== ====== ======= ==========================================================
-Port           Dir    Width   Function
-============== ====== ======= ==========================================================
-ref_clk        in     1       125 MHz reference clock
-rst_n          in     1       asynchronous reset of both domains, active low
-enable         in     1       low stops the windows and returns to acquisition (ref_clk)
-start          in     1       clears the window and starts a new one (ref_clk)
-rx_clk         in     1       VCO divided by four, can be stopped
-rx_rst_n       in     1       asynchronous reset of the rx_clk domain, active low
-fa_sel         out    1       high selects the PLL, low selects the phase loop
-locked         out    1       lock declared, always the inverse of fa_sel
-window_done    out    1       one ref_clk cycle pulse at the end of every window
-count_diff     out    15      signed rx_clk count minus 2048 of the last window
-============== ====== ======= ==========================================================
+The rx_clk domain holds a free-running 14-bit counter and a registered Gray copy of it, which
+crosses through a two-flop synchroniser and is converted back to binary. A window starts by
+storing the synchronised count as its base and ends by subtracting that base and 2048. The end
+of one window is the base of the next, so back-to-back windows lose no count. start abandons the
+current window without a window_done pulse, and enable low returns the detector to acquisition.
+A window that spans an rx_clk domain reset is miscounted, so the sequencer keeps the detector
+disabled from idle entry until well after the domain has left reset.
 
 The parameters below set the window and the two limits.
 
@@ -55,88 +213,195 @@ UNLOCK_COUNTS  5       lock is lost at a difference magnitude of this or more
 COUNT_BITS     14      rx_clk counter width, which wraps above 8 × ref_clk
 ============== ======= ==========================================================
 
-3. Operation
-------------
-
-After enable is raised, the sequencer pulses start when PLL settling ends, so that no window
-straddles settling. Windows then run back to back until enable falls. start does not change the
-lock state. It can be pulsed again at any time, which abandons the current window without a
-window_done pulse. At the end of each window the state changes as follows.
-
-============== =============================== ==============================
-State          Window result                   Next state
-============== =============================== ==============================
-acquisition    abs(count_diff) <= 1            locked, fa_sel low
-acquisition    abs(count_diff) >= 2            acquisition
-locked         abs(count_diff) <= 4            locked
-locked         abs(count_diff) >= 5            acquisition, fa_sel high
-============== =============================== ==============================
-
 A window reads the floor or the ceiling of the true count, depending on the phase of the two
 clocks. An offset between one and two counts can therefore lock on some windows and not on
 others.
 
-4. Reset and idle
------------------
+7. PRBS7 checker
+----------------
 
-rst_n resets the ref_clk domain asynchronously. The rx_clk domain is reset asynchronously by
-rst_n or rx_rst_n, and released through a two-flop synchroniser on rx_clk. This is needed because
-rx_clk does not toggle while the VCO is stopped. After reset fa_sel is high, locked is low and
-count_diff is zero. When rx_clk is stopped the domain stays in reset with a zero count until two
-rx_clk edges have arrived.
+The checker predicts every bit of the word from the seven bits before it, b[n] = b[n-7] xor
+b[n-6] (x^7 + x^6 + 1, as okapi/prbs.py), and needs no seed. It is synced after 64 consecutive
+correct predictions, judged at word boundaries, and from then on adds every mispredicted bit to
+a saturating 16-bit count. One wrong line bit is mispredicted three times (at its own place and
+6 and 7 bits later), so it counts three. An all-zero word obeys the recurrence, but PRBS7 never
+holds more than six zeros in a row, so a zero word never counts towards sync. A bus stuck low
+therefore cannot raise ready.
 
-A window that spans an rx_clk domain reset is miscounted, because the Gray count jumps to zero in
-one step. enable must be held low from idle entry until the rx_clk domain has left reset.
+A restart clears the sync, the run and the count. A clear clears the count alone. Once synced,
+the checker stays synced until the next restart or rx_clk domain reset.
 
-5. Implementation
------------------
+8. Clock domain crossings
+-------------------------
 
-The 14 paths from rx_gray to gray_meta need a maximum delay below the shortest rx_clk period
-(5 ns at the top of the VCO range) and no hold check, so that at most one bit is changing when
-ref_clk samples. No other path crosses between the clocks. The reset inputs reach the rx_clk domain
-only through asynchronous clears, whose release is synchronised on rx_clk. Yosys ``synth -top lock_detect``
-gives 351 cells (114 flops) and no latch.
+Every signal that crosses between the domains is listed below. No other path crosses.
 
-6. Verification
----------------
+======================== ============ ===================================================
+Signal                   Direction    Method
+======================== ============ ===================================================
+lock window count        rx to ref    14-bit Gray count, two-flop synchroniser
+search count             rx to ref    12-bit Gray count, two-flop synchroniser
+checker request          ref to rx    toggle, two-flop synchroniser
+checker command          ref to rx    bundled with the request toggle, held while in flight
+checker answer           rx to ref    toggle, two-flop synchroniser
+checker errors, synced   rx to ref    bundled with the answer toggle, held until the next
+div_rst, rst_n           ref to rx    asynchronous clear, release synchronised on rx_clk
+======================== ============ ===================================================
 
-``tests/rtl/run.sh`` compiles and runs ``tests/rtl/tb_lock_detect.sv`` with Icarus Verilog
-(``-g2012``) and then runs the Yosys check. Build products go to ``build/rtl/``. The script fails
-on a missing tool, a compile error, an unknown value, a failed case or an inferred latch.
+The checker status crosses as a handshake, because an error count can rise by up to 16 in one
+word and a Gray code can't carry that. The ref_clk side keeps one request in flight. Each
+request carries a command (snapshot, clear or restart), and the rx_clk side answers with the
+checker's synced flag and count as they stand after the command. The ref_clk side copies the
+answer into STATUS[7] and ERRORS. A round trip takes about six ref_clk cycles at lock. A
+restart or clear zeroes the copy at once and drops every answer that was taken before it, so
+ERRORS and the synced flag never show a stale value afterwards. While div_rst is high the
+request toggle is held low, and ERRORS keeps its last value.
 
-The bench sets the rx_clk period to 8 ns × 2048 / (2048 + d), so a window counts 2048 + d. Each
-rx_clk edge is placed at an absolute time, halfway between the points where it could meet a
-ref_clk edge, so count_diff must equal d. The cases are listed below.
+9. Reset
+--------
 
-=========== ===================================== ===========================================
-Case        Stimulus                              Checked
-=========== ===================================== ===========================================
-reset       rx_clk stopped through reset and      no x or z on any output or on the rx Gray
-            for 1 µs after, one window started    count, sampled every 1 ns, fa_sel high
-acquire     one window from acquisition for d     count_diff = d, locked for abs(d) <= 1
-            in 0, ±1, ±2, ±4, ±5, ±6
-locked      lock at d = 0, start, then two        count_diff = d in both, locked for
-            back-to-back windows at the same d    abs(d) <= 4, acquisition for abs(d) >= 5
-wake        rx_clk stopped and rx_rst_n pulsed    no x or z, zero Gray count, locks on the
-            with enable low, then d = 0           first window
-=========== ===================================== ===========================================
+rst_n clears every ref_clk register asynchronously. The rx_clk domain is cleared
+asynchronously whenever rst_n is low or div_rst is high, which covers power-up, START until the
+dividers are released, IDLE, OFF and FAIL. The release passes through a two-flop synchroniser on
+rx_clk. This is needed because rx_clk does not toggle while the domain is held, so a synchronous
+reset would never act and the Gray counts would start as X. lock_detect keeps its own copy of
+the same synchroniser.
 
-The last run gave ``lock_detect: 24 passed, 0 failed``. run.sh took about 5 s, of which the
-bench is about 4 s for 744 µs of simulated time.
+After reset every output is known. The outputs are vco_en 0, div_rst 1, band 0, fa_sel 1,
+vc_hold 1, ready 0 and cal_fail 0, and every register reads zero. An output never depends on an
+rx_clk register except through a synchroniser or the checker handshake, so a stopped rx_clk
+leaves no output unknown.
 
-Each check was also shown to fail on a deliberately broken copy of the design. An unlock limit of
-6, a missing hysteresis, a synchronous rx_clk reset and a window one cycle short were all caught by
-the bench, and a latch added to the design was caught by the Yosys check.
+10. Implementation and verification
+-----------------------------------
 
-7. Problems found and fixed
----------------------------
+10.1 Synthesis
+~~~~~~~~~~~~~~
 
-**Unknown check flagged clean outputs.** The first bench run reported 22 of 23 cases failed,
-although every count and lock state printed was correct. Icarus 13 ``$isunknown`` returns true
-for some concatenations of single-bit nets that hold only 0 and 1. The bench now tests the
-reduction XOR of the outputs against x, which is x when any bit is x or z.
+Yosys ``synth -top okapi_logic`` after ``read_slang`` gives the figures below (generic cells,
+no latch). The per-module rows are each synthesised on their own, so they add to slightly more
+than the whole.
 
-**Misspelt net was accepted.** A deliberately misspelt signal in the design compiled without an
-error, because Verilog declares an undeclared net on its first use and the bench then only failed
-on the counts. ``lock_detect.sv`` now sets ``default_nettype none``, so such a name is a compile
-error and run.sh stops there.
+================ ======= =======
+Module           Cells   Flops
+================ ======= =======
+reset_sync       2       2
+count_crossing   112     59
+lock_detect      351     114
+band_search      488     72
+word_capture     24      24
+prbs_checker     248     27
+checker_crossing 111     45
+register_block   243     24
+sequencer        283     30
+okapi_logic      1828    395
+================ ======= =======
+
+The Gray count paths into gray_meta (14 bits in lock_detect, 12 in count_crossing) need a
+maximum delay below the shortest rx_clk period (5 ns at the top of the VCO range) and no hold
+check, so that at most one bit changes when ref_clk samples. The checker command and answer
+paths need a maximum delay of one period of the receiving clock, because they are sampled only
+after their toggle has passed two flops. The reset inputs reach the rx_clk domain only through
+asynchronous clears.
+
+10.2 Benches
+~~~~~~~~~~~~
+
+``tests/rtl/run.sh`` runs two self-checking Icarus Verilog benches (``-g2012``), the reset
+test and the Yosys check of lock_detect and okapi_logic. It fails on a missing tool, a compile
+error, an unknown value, a failed case, an unknown output bit or an inferred latch. Build
+products go to ``build/rtl/``. The last hand run printed the lines below and took about 41 s.
+
+.. code-block:: text
+
+   yosys: synth -top lock_detect, 351 cells (114 flops), no latch
+   yosys: synth -top okapi_logic, 1828 cells (395 flops), no latch
+   reset_x_bits = 0
+   lock_detect: 24 passed, 0 failed
+   okapi_logic: 30 passed, 0 failed
+
+``tests/rtl/tb_lock_detect.sv`` tests the detector alone. It sets the rx_clk period to
+8 ns × 2048 / (2048 + d), with every edge placed halfway between the points where it could meet
+a ref_clk edge, so count_diff must equal d. It checks the reset with rx_clk stopped, one window
+from acquisition for d in 0, ±1, ±2, ±4, ±5 and ±6, two back-to-back locked windows at the same
+offsets, and a wake after an rx_clk domain reset.
+
+``tests/rtl/tb_okapi_logic.sv`` closes the whole logic around a behavioural stand-in for the
+analog side. Its bands are geometric, 6.5 % apart, with ±10 % of fine range. vctrl is pinned
+under vc_hold, moves 1.6 % of the way to the target each cycle under the PLL, and follows the
+data exactly in the phase loop. The data is PRBS7, synchronous with rx_clk. The figures below
+come from that bench, not from the model or the schematic.
+
+=================================== ========================================================
+Case                                Result of the last run
+=================================== ========================================================
+band placement, 7 targets           target at a band centre, 0.2 % above band 8, 0.2 %
+                                    below band 9, 3 % either side of band 4, at band 0 and
+                                    at band 15, each chose the expected band
+cold start                          state times as in Section 4.2, ready at 35.0 µs
+wake at 8 phases of the window      ready at 20.51 µs at every phase, no search, band kept
+corrupted data for 2 µs in TRACK    ready 0.12 µs after the data became clean
+one flipped bit in READY            ERRORS = 3, zero after clear_errors
++1000 ppm in READY                  COUNT_DIFF = 2, lock held, FA_RETURNS = 0
++3000 ppm in READY                  unlock at COUNT_DIFF = 7, FA_RETURNS = 1, ready again
+forced band                         band 5, no search
+every band too slow, dead VCO       cal_fail at 11.23 µs, cleared by enable low
+PLL stuck at a rail                 cal_fail at 166 µs after two searches
+=================================== ========================================================
+
+``tests/rtl/tb_reset.sv`` (called by ``tests/rtl/reset.sh``) holds rst_n low for 100 ns with
+ref_clk running and rx_clk stopped, then releases it and keeps rx_clk stopped for 1 µs. Every
+1 ns it counts the output bits that are x or z, with reg_rdata read at all 16 addresses, and
+ends with the line ``reset_x_bits = N``. The last run gave ``reset_x_bits = 0`` over 1100
+samples. A copy of the design without the reset of FA_RETURNS gave 17600, one for each of its
+16 bits at every sample.
+
+10.3 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+``tests/faults/logic_search_floor.patch`` reverses the comparison of the fifth search step.
+The search then keeps the floor band k where k+1 is nearer, and takes k+1 where k is nearer.
+With the target 0.2 % from a band, the band it takes is about one spacing (6.5 % in the bench)
+from the target, so its count is 16 to 17 from 256 and cal_fail is raised. In a patched copy,
+``tb_okapi_logic`` failed every band placement case except band 15, where there is no fifth
+step. A fault that dropped the fifth step instead would escape a target 0.2 % above a band,
+because the floor band is then the right one.
+
+The cocotb case band_target of the logic bench also failed on the patched copy, in a hand run of
+``python3 benches/logic.py --params FILE --cases band_target`` on the model with the synthetic
+parameters of ``tests/test_model_support.py`` (bands 5.5 % apart). Five of its six searches
+raised cal_fail, and the sixth ended on a band with 500 MHz at position 0.299, below 0.3. The
+unpatched design passed the same case and the cold_lock, wake, drift_wake, corrupt_wake,
+cal_fail and reset cases (ppm_jitter shortened to 100 µs) on those parameters.
+
+11. Problems found and fixed
+----------------------------
+
+**Unknown check flagged clean outputs.** The first run of the lock detector bench reported 22 of
+23 cases failed, although every count and lock state printed was correct. Icarus 13
+``$isunknown`` returns true for some concatenations of single-bit nets that hold only 0 and 1.
+The detector bench tests the reduction XOR of the outputs against x instead, and the reset test
+checks every bit against 0 and 1 one by one.
+
+**Misspelt net was accepted.** A deliberately misspelt signal compiled without an error, because
+Verilog declares an undeclared net on its first use. Every file now sets ``default_nettype
+none``, so such a name is a compile error.
+
+**Icarus rejected set membership.** The first compile of the sequencer stopped at
+``sorry: "inside" expressions not supported yet``. The state sets are now written as explicit
+comparisons in a function, which Yosys reads as well.
+
+**Instance named checker.** The checker instance was first called ``checker``, which is a
+SystemVerilog keyword, and Icarus gave a syntax error at the instantiation. It is now ``prbs``.
+
+**Sign extension warned in a read multiplexer.** Sign-extending COUNT_DIFF by a bit select inside
+the ``always_comb`` read multiplexer made Icarus warn that the process would be sensitive to
+the whole vector. The extension is now a continuous assignment to a signed 16-bit net.
+
+**Forced band lost at enable.** On reading before the first run, the band register cleared the
+band in OFF with priority over the load of the forced band, and the load is issued in the last
+OFF cycle. A forced start would have run with band 0. The load now takes priority.
+
+**Band cleared one cycle after OFF.** The bench first expected band 0 one cycle after enable was
+cleared, but the band is cleared while the state is OFF, so it follows one cycle later. The
+bench now waits two cycles. The design was right.

@@ -1,0 +1,399 @@
+// ---------------------------------------------------------------------------
+// tb_okapi_logic.sv  sequencer bench with a behavioural analog side
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module tb_okapi_logic;
+
+  localparam real REF_PERIOD = 8.0;
+  localparam real RX_TARGET  = 125.0;     // MHz, VCO / 4 at 2 Gb/s
+  localparam real BAND_RATIO = 1.065;
+  localparam real FINE_RANGE = 0.10;      // fractional tuning at either rail
+  localparam real PLL_RATE   = 0.016;     // fraction of the error removed each ref_clk cycle
+
+  localparam logic [3:0] CTRL         = 4'd0;
+  localparam logic [3:0] STATUS       = 4'd1;
+  localparam logic [3:0] COUNT_DIFF   = 4'd2;
+  localparam logic [3:0] ERRORS       = 4'd3;
+  localparam logic [3:0] FA_RETURNS   = 4'd4;
+  localparam logic [3:0] SEARCH_COUNT = 4'd5;
+
+  localparam int OFF = 0, START = 1, SEARCH = 2, PLL = 3, LOCK = 4, TRACK = 5,
+                 READY = 6, IDLE = 7, FAIL = 8;
+
+  logic        ref_clk   = 1'b0;
+  logic        rst_n     = 1'b1;
+  logic        rx_clk    = 1'b0;
+  logic [7:0]  rx_data   = '0;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_addr  = '0;
+  logic [15:0] reg_wdata = '0;
+
+  logic [15:0] reg_rdata;
+  logic        vco_en;
+  logic        div_rst;
+  logic [3:0]  band;
+  logic        fa_sel;
+  logic        vc_hold;
+  logic        ready;
+  logic        cal_fail;
+
+  int passed = 0;
+  int failed = 0;
+
+  okapi_logic dut (.*);
+
+  always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+
+  // =========================================================================
+  // Analog stand-in
+  // =========================================================================
+
+  // rx_clk frequency of band 0 at vc_mid, bands geometric
+  real band_base = RX_TARGET / BAND_RATIO ** 7;
+  real fine      = 0.0;      // vctrl from vc_mid, -1 to 1 over the fine range
+  real data_ppm  = 0.0;
+  bit  vco_dead  = 1'b0;
+  bit  pll_stuck = 1'b0;
+  bit  corrupt   = 1'b0;
+  bit  flip_one  = 1'b0;
+
+  function automatic real band_frequency(input int index);
+    return band_base * BAND_RATIO ** index;
+  endfunction
+
+  function automatic real data_frequency();
+    return RX_TARGET * (1.0 + data_ppm * 1e-6);
+  endfunction
+
+  function automatic real clamp(input real value);
+    if (value > 1.0)  return 1.0;
+    if (value < -1.0) return -1.0;
+    return value;
+  endfunction
+
+  function automatic real rx_frequency();
+    return band_frequency(band) * (1.0 + FINE_RANGE * fine);
+  endfunction
+
+  // vctrl pinned, pulled by the PLL or carried by an ideal phase loop
+  always @(posedge ref_clk) begin
+    if (!vco_en || vc_hold)
+      fine = 0.0;
+    else if (pll_stuck)
+      fine = -1.0;
+    else if (fa_sel)
+      fine = fine + PLL_RATE * (clamp((RX_TARGET / band_frequency(band) - 1.0) / FINE_RANGE) - fine);
+    else
+      fine = clamp((data_frequency() / band_frequency(band) - 1.0) / FINE_RANGE);
+  end
+
+  // PRBS7 source, b[n] = b[n-7] ^ b[n-6]
+  logic [6:0] prbs_state = 7'h7F;
+
+  function automatic logic [15:0] next_word();
+    logic [15:0] value;
+    for (int i = 0; i < 16; i++) begin
+      value[i]   = prbs_state[6] ^ prbs_state[5];
+      prbs_state = {prbs_state[5:0], value[i]};
+    end
+    if (corrupt) value = value ^ 16'(($urandom & 16'hFFFF) | 16'h0101);
+    if (flip_one) begin
+      value[5] = !value[5];
+      flip_one = 1'b0;
+    end
+    return value;
+  endfunction
+
+  // rx_clk and the demux bus, which changes a quarter period from each edge
+  initial begin : rx_generator
+    real         period;
+    logic [15:0] value;
+    forever begin
+      if (!vco_en || div_rst || vco_dead) begin
+        rx_clk = 1'b0;
+        #1;
+      end else begin
+        period = 1000.0 / rx_frequency();
+        rx_clk = 1'b1;
+        value  = next_word();
+        #(period / 4.0) rx_data = value[7:0];
+        #(period / 4.0) rx_clk  = 1'b0;
+        #(period / 4.0) rx_data = value[15:8];
+        #(period / 4.0);
+      end
+    end
+  end
+
+  // =========================================================================
+  // Bus and checks
+  // =========================================================================
+
+  task automatic write_reg(input logic [3:0] address, input logic [15:0] value);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [15:0] value);
+    @(negedge ref_clk);
+    reg_addr = address;
+    #1 value = reg_rdata;
+  endtask
+
+  function automatic int current_state();
+    return int'(dut.state);
+  endfunction
+
+  // Wait for a state; returns the time in us, or -1 on time-out
+  task automatic wait_state(input int wanted, input real limit_us, output real time_us);
+    real begin_time;
+    begin_time = $realtime;
+    time_us    = -1.0;
+    while ($realtime - begin_time < limit_us * 1000.0) begin
+      @(negedge ref_clk);
+      if (current_state() == wanted) begin
+        time_us = ($realtime - begin_time) / 1000.0;
+        return;
+      end
+    end
+  endtask
+
+  task automatic report(input bit ok, input string text);
+    if (ok) passed++;
+    else    failed++;
+    $display("%-64s %s", text, ok ? "pass" : "FAIL");
+  endtask
+
+  // States visited, entry cycles and the div_rst release
+  bit      seen_search;
+  longint  cycle = 0;
+  longint  entered[9];
+  longint  div_released;
+  int      previous = OFF;
+  logic    div_rst_before = 1'b1;
+
+  always @(negedge ref_clk) begin
+    cycle++;
+    if (current_state() == SEARCH) seen_search = 1'b1;
+    if (current_state() != previous) entered[current_state()] = cycle;
+    if (div_rst_before && !div_rst) div_released = cycle;
+    previous       = current_state();
+    div_rst_before = div_rst;
+  end
+
+  task automatic power_up();
+    write_reg(CTRL, 16'h0000);
+    data_ppm  = 0.0;
+    vco_dead  = 1'b0;
+    pll_stuck = 1'b0;
+    corrupt   = 1'b0;
+    #200;
+  endtask
+
+  // =========================================================================
+  // Cases
+  // =========================================================================
+
+  // Cold start with the target at a given place between bands
+  task automatic run_cold(input string name, input real base, input int expect_band);
+    real         time_us;
+    logic [15:0] status;
+    logic [15:0] diff;
+    logic [15:0] count;
+    power_up();
+    band_base = base;
+    write_reg(CTRL, 16'h0001);
+    wait_state(READY, 150.0, time_us);
+    read_reg(STATUS, status);
+    read_reg(COUNT_DIFF, diff);
+    read_reg(SEARCH_COUNT, count);
+    if (name == "centre")
+      report(entered[SEARCH] - entered[START] == 250 && div_released - entered[START] == 125 &&
+             entered[PLL] - entered[SEARCH] == 5 * (32 + 256) + 1 &&
+             entered[LOCK] - entered[PLL] == 625,
+             $sformatf("cold timing START %0d div_rst %0d SEARCH %0d PLL %0d cycles",
+                       entered[SEARCH] - entered[START], div_released - entered[START],
+                       entered[PLL] - entered[SEARCH], entered[LOCK] - entered[PLL]));
+    report(time_us > 0.0 && band == expect_band && status[11:8] == expect_band &&
+           status[4] && !status[5] && status[6] && status[7] && !fa_sel && !vc_hold &&
+           $signed(diff) >= -1 && $signed(diff) <= 1,
+           $sformatf("cold %-12s band %2d (expect %2d) ready %6.2f us count %0d",
+                     name, band, expect_band, time_us, count));
+  endtask
+
+  // Calibration that cannot succeed
+  task automatic run_fail(input string name, input real limit_us);
+    real         time_us;
+    logic [15:0] status;
+    wait_state(FAIL, limit_us, time_us);
+    read_reg(STATUS, status);
+    report(time_us > 0.0 && cal_fail && status[5] && status[3:0] == FAIL && !ready,
+           $sformatf("fail %-12s cal_fail at %6.2f us", name, time_us));
+    write_reg(CTRL, 16'h0000);
+    repeat (2) @(negedge ref_clk);
+    report(!cal_fail && band == 0 && current_state() == OFF && !vco_en && div_rst,
+           $sformatf("fail %-12s cleared by enable low", name));
+  endtask
+
+  // Idle and wake at a given phase of the reference window
+  task automatic run_wake(input int phase);
+    real         time_us;
+    logic [3:0]  kept;
+    logic [15:0] returns;
+    bit          ok;
+    kept = band;
+    write_reg(CTRL, 16'h0003);
+    repeat (3) @(negedge ref_clk);
+    ok = current_state() == IDLE && !vco_en && div_rst && vc_hold && fa_sel && !ready &&
+         band == kept && dut.rx_reset_n == 1'b0;
+    #(5000.0 + phase * 2048.0 * REF_PERIOD / 8.0);
+    seen_search = 1'b0;
+    write_reg(CTRL, 16'h0001);
+    wait_state(READY, 40.0, time_us);
+    read_reg(FA_RETURNS, returns);
+    report(ok && time_us > 0.0 && time_us < 25.0 && !seen_search && band == kept &&
+           returns == 0 && entered[PLL] - entered[START] == 125 &&
+           div_released == entered[PLL] && entered[LOCK] - entered[PLL] == 375,
+           $sformatf("wake phase %0d band %2d ready %6.2f us", phase, band, time_us));
+  endtask
+
+  // Data corrupted when TRACK starts, so ready waits for clean data
+  task automatic run_corrupt_wake();
+    real time_us;
+    real clean_at;
+    write_reg(CTRL, 16'h0003);
+    #5000;
+    write_reg(CTRL, 16'h0001);
+    wait_state(TRACK, 40.0, time_us);
+    corrupt = 1'b1;
+    #2000 corrupt = 1'b0;
+    clean_at = $realtime;
+    wait_state(READY, 40.0, time_us);
+    report(time_us > 0.0 && $realtime > clean_at + 64 * 0.5,
+           $sformatf("wake with data corrupted for 2 us in TRACK, ready %.2f us later",
+                     ($realtime - clean_at) / 1000.0));
+  endtask
+
+  // One flipped bit gives three counts
+  task automatic run_errors();
+    logic [15:0] errors;
+    logic [15:0] cleared;
+    read_reg(ERRORS, errors);
+    flip_one = 1'b1;
+    #500;
+    read_reg(ERRORS, errors);
+    write_reg(CTRL, 16'h0101);
+    #500;
+    read_reg(ERRORS, cleared);
+    report(errors == 3 && cleared == 0 && ready,
+           $sformatf("errors one bit flipped %0d, after clear %0d", errors, cleared));
+  endtask
+
+  // Data off by six counts while ready, then back
+  task automatic run_unlock();
+    real         time_us;
+    logic [15:0] returns;
+    logic [15:0] diff;
+    data_ppm = 3000.0;
+    wait_state(LOCK, 40.0, time_us);
+    read_reg(COUNT_DIFF, diff);
+    read_reg(FA_RETURNS, returns);
+    data_ppm = 0.0;
+    report(time_us > 0.0 && returns == 1 && fa_sel && !ready && $signed(diff) >= 5,
+           $sformatf("unlock at +3000 ppm after %6.2f us, diff %0d", time_us, $signed(diff)));
+    wait_state(READY, 60.0, time_us);
+    read_reg(FA_RETURNS, returns);
+    report(time_us > 0.0 && returns == 1,
+           $sformatf("relock at 0 ppm after %6.2f us", time_us));
+  endtask
+
+  // Lock held at +1000 ppm (two counts)
+  task automatic run_hold_ppm();
+    real         time_us;
+    logic [15:0] returns;
+    logic [15:0] diff;
+    data_ppm = 1000.0;
+    wait_state(LOCK, 70.0, time_us);
+    read_reg(COUNT_DIFF, diff);
+    read_reg(FA_RETURNS, returns);
+    data_ppm = 0.0;
+    report(time_us < 0.0 && returns == 0 && ready && $signed(diff) == 2,
+           $sformatf("hold at +1000 ppm, diff %0d, returns %0d", $signed(diff), returns));
+  endtask
+
+  // Forced band, no search
+  task automatic run_forced();
+    real time_us;
+    power_up();
+    band_base   = RX_TARGET / BAND_RATIO ** 5;
+    seen_search = 1'b0;
+    write_reg(CTRL, 16'h0055);
+    wait_state(READY, 150.0, time_us);
+    report(time_us > 0.0 && band == 5 && !seen_search,
+           $sformatf("forced band 5 ready %6.2f us", time_us));
+  endtask
+
+  // =========================================================================
+  // Sequence
+  // =========================================================================
+
+  initial begin
+    real near_top;
+    #1 rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    #200;
+    report(!vco_en && div_rst && vc_hold && fa_sel && !ready && !cal_fail && band == 0 &&
+           current_state() == OFF, "power-up outputs");
+
+    // Band placement
+    run_cold("centre",       RX_TARGET / BAND_RATIO ** 7,           7);
+    run_cold("0.2% above",   RX_TARGET / 1.002 / BAND_RATIO ** 8,   8);
+    run_cold("0.2% below",   RX_TARGET * 1.002 / BAND_RATIO ** 9,   9);
+    run_cold("3% above",     RX_TARGET / 1.03 / BAND_RATIO ** 4,    4);
+    run_cold("3% below",     RX_TARGET * 1.03 / BAND_RATIO ** 4,    4);
+    run_cold("bottom",       RX_TARGET * 1.002,                     0);
+    run_cold("top",          RX_TARGET / 1.002 / BAND_RATIO ** 15, 15);
+
+    // Training, then every exit from READY
+    run_cold("wake",         RX_TARGET / BAND_RATIO ** 7,           7);
+    for (int phase = 0; phase < 8; phase++) run_wake(phase);
+    run_corrupt_wake();
+    run_errors();
+    run_hold_ppm();
+    run_unlock();
+    run_forced();
+
+    // Failures
+    power_up();
+    band_base = RX_TARGET / 1.08 / BAND_RATIO ** 15;
+    write_reg(CTRL, 16'h0001);
+    run_fail("too slow", 20.0);
+
+    power_up();
+    vco_dead = 1'b1;
+    write_reg(CTRL, 16'h0001);
+    run_fail("dead vco", 20.0);
+
+    power_up();
+    band_base = RX_TARGET / BAND_RATIO ** 7;
+    pll_stuck = 1'b1;
+    write_reg(CTRL, 16'h0001);
+    run_fail("stuck pll", 250.0);
+
+    $display("okapi_logic: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "okapi_logic: %0d cases failed", failed);
+    $finish;
+  end
+
+  // Watchdog
+  initial begin
+    #5ms;
+    $display("okapi_logic: %0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "okapi_logic: watchdog expired");
+  end
+
+endmodule
