@@ -2,10 +2,10 @@
 * cp.sp  current-steering charge pump with hold switch
 * ---------------------------------------------------------------------------
 * Loop numbers, Kvco 200 MHz/V
-*   PLL of four     Ipfd 100 uA, R 5.1 kOhm, C1 23 pF: zeta 0.86, 5.3 MHz (-3 dB)
-*   phase loop      Ibb 1 uA per slice on C1: full vote 0.35 mV (70 kHz) per
-*                   2 ns, 1/54 of the 3.75 MHz proportional step; +1000 ppm
-*                   (2.5 mV) takes seven full votes
+*   PLL of four     Ipfd 100 uA, R 4.95 kOhm, C1 24 pF: zeta 0.86, 5.2 MHz (-3 dB)
+*   phase loop      Ibb 1 uA per slice on C1: full vote 0.33 mV (67 kHz) per
+*                   2 ns, 1/56 of the 3.75 MHz proportional step; +1000 ppm
+*                   (2.5 mV) takes eight full votes
 *   headroom        vdd 1.14 V, vctrl 0.35 to 0.85 V: PMOS sources 0.29 V,
 *                   NMOS stacks 0.35 V (0.12 V bottom, 0.23 V cascode+switch)
 .subckt cp pup pdn up0 up1 up2 up3 dn0 dn1 dn2 dn3 fa_sel vc_hold vc_mid ib_cp vctrl vdd vss

@@ -8,11 +8,11 @@ XMIN fa_selb fa_sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ logic, min le
 XMIP fa_selb fa_sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ logic, min length
 
 * zero and integrating capacitor
-XR1 vctrl nc1 vss rppd w=2u l=39.2u b=0                          $ 5.1 kOhm, 2 um wide for 1 % matching
-XC1 nc1 vss cap_cmim w=124u l=124u                               $ 23 pF
+XR1 vctrl nc1 vss rppd w=2u l=38u b=0                            $ 4.95 kOhm, 2 um wide for 1 % matching
+XC1 nc1 vss cap_cmim w=127u l=127u                               $ 24 pF
 
 * ripple capacitor, in for the PLL only
-XMC2N vctrl fa_sel nc2 vss sg13_lv_nmos w=8u l=0.13u ng=2        $ Ron C2 about 1 ns at worst, far above the loop
+XMC2N vctrl fa_sel nc2 vss sg13_lv_nmos w=8u l=0.13u ng=2        $ Ron C2 under 5 ns at worst, far above the loop
 XMC2P vctrl fa_selb nc2 vdd sg13_lv_pmos w=16u l=0.13u ng=4      $ PMOS half for the top of the range
 XC2 nc2 vss cap_cmim w=27u l=27u                                 $ 1.1 pF, about C1/20
 

@@ -262,6 +262,92 @@ def test_pfd_results_catch_a_missing_output():
         digital.pfd_results(waves, VDD)
 
 
+def test_pfd_results_catch_a_power_up_reset_at_the_first_edge():
+    waves = pfd_waves()
+    t = waves["time"]
+    waves["v(up)"] = waves["v(up)"] + square(t, [0.0], digital.PFD_T0 - 0.05e-9)
+    with pytest.raises(ValueError):
+        digital.pfd_results(waves, VDD)
+
+
+def test_high_time_counts_open_ends():
+    t = grid(10e-9)
+    v = square(t, [2e-9, 6e-9], 1e-9)
+    assert digital.high_time(t, v, VDD / 2) == pytest.approx(2e-9, abs=2e-12)
+    starts_high = VDD - square(t, [3e-9], 5e-9)
+    assert digital.high_time(t, starts_high, VDD / 2) == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_power_up_clear():
+    t = grid(5e-9)
+    high_until = square(t, [-1e-9], 2e-9)
+    assert digital.power_up_clear(t, high_until, high_until, VDD) == pytest.approx(1e-9, abs=15e-12)
+    late = square(t, [-1e-9], 3e-9)
+    assert digital.power_up_clear(t, high_until, late, VDD) == pytest.approx(2e-9, abs=15e-12)
+    assert digital.power_up_clear(t, late, high_until, VDD) == pytest.approx(2e-9, abs=15e-12)
+    assert digital.power_up_clear(t, 0 * t, 0 * t, VDD) == 0.0
+    with pytest.raises(ValueError):
+        digital.power_up_clear(t, high_until, np.full_like(t, VDD), VDD)
+
+
+def start_waves(drop=None, reset=300e-12, delay=100e-12, clear=0.98e-9):
+    """pfd start-up with both outputs high until clear, and edges paired by a settled pfd
+    except that `drop` leaves out fb edges 0 and 1 ("fb2"), fb edge 0 ("fb") or ref edge 0 ("ref")."""
+    t = grid(digital.START_STOP)
+    ref = np.array(digital.START_REF) + delay
+    fb = np.array(digital.START_FB)
+    ups, dns = [(0.0, clear)], [(0.0, clear)]
+    first = 0
+    if drop == "fb":
+        ups.append((ref[0], fb[1] + reset - ref[0]))
+        dns.append((fb[1], reset))
+        first = 2
+    elif drop == "ref":
+        dns.append((fb[0], ref[1] + reset - fb[0]))
+        ups.append((ref[1], reset))
+        first = 2
+    elif drop == "fb2":
+        ups.append((ref[0], fb[2] + reset - ref[0]))
+        dns.append((fb[2], reset))
+        first = 3
+    for ref_edge, fb_edge in zip(ref[first:], fb[first:]):
+        last = max(ref_edge, fb_edge)
+        ups.append((ref_edge, last + reset - ref_edge))
+        dns.append((fb_edge, last + reset - fb_edge))
+    up = sum(square(t, [start], width) for start, width in ups)
+    dn = sum(square(t, [start], width) for start, width in dns)
+    return {"time": t, "v(ref)": square(t, ref, digital.REF_PERIOD / 2),
+            "v(fb)": square(t, fb, digital.REF_PERIOD / 2), "v(up)": up, "v(dn)": dn}
+
+
+def test_start_results_of_a_clean_start():
+    result = digital.start_results(start_waves(), VDD)
+    assert result["pfd_powerup_reset_ps"] == pytest.approx(980, abs=15)
+    assert result["pfd_start_slip_cycles"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_start_results_count_a_dropped_edge_with_its_sign():
+    # ref edge 0 is paired with fb edge 1, 8.1 ns later than fb edge 0
+    result = digital.start_results(start_waves("fb"), VDD)
+    assert result["pfd_start_slip_cycles"] == pytest.approx(8.1 / 8, abs=0.01)
+    # fb edge 0 is paired with ref edge 1, 8.9 ns later than ref edge 0
+    result = digital.start_results(start_waves("ref"), VDD)
+    assert result["pfd_start_slip_cycles"] == pytest.approx(-8.9 / 8, abs=0.01)
+
+
+def test_start_results_reject_two_dropped_cycles_and_no_recovery():
+    with pytest.raises(ValueError):
+        digital.start_results(start_waves("fb2"), VDD)
+    waves = start_waves()
+    waves["v(dn)"] = np.where(waves["time"] > 30e-9, 0.0, waves["v(dn)"])
+    with pytest.raises(ValueError):
+        digital.start_results(waves, VDD)
+    waves = start_waves()
+    waves["v(fb)"] = np.where(waves["time"] > 20e-9, 0.0, waves["v(fb)"])
+    with pytest.raises(ValueError):
+        digital.start_results(waves, VDD)
+
+
 # ---------------------------------------------------------------------------
 # Testbench
 # ---------------------------------------------------------------------------

@@ -113,6 +113,28 @@ def test_fit_series_gives_the_short_resistance():
     assert c == pytest.approx(22e-12, rel=1e-3)
 
 
+def test_fit_filter_with_a_slow_c2_switch_and_shunt_capacitance():
+    # ss, 1.14 V, -40 C with the first lf: 3.7 kOhm in the C2 switch leaves
+    # 25 fF at vctrl as the only capacitance at 100 MHz, which a fit without Cp missed
+    w = 2 * np.pi * FREQ
+    y = filter_admittance(FREQ, 5.5e3, 25.5e-12, 3.7e3, 1.3e-12) + 1j * w * 25e-15
+    r, c1, r2, c2 = loop.fit_filter(FREQ, y)
+    assert r == pytest.approx(5.5e3, rel=1e-3)
+    assert c1 == pytest.approx(25.5e-12, rel=1e-3)
+    assert r2 == pytest.approx(3.7e3, rel=1e-2)
+    assert c2 == pytest.approx(1.325e-12, rel=1e-2)
+
+
+def test_fit_series_beside_shunt_capacitance():
+    w = 2 * np.pi * FREQ
+    y = 1 / (820.0 + 1 / (1j * w * 25.5e-12)) + 1j * w * 50e-15
+    r, c = loop.fit_series(FREQ, y)
+    assert r == pytest.approx(820.0, rel=1e-2)
+    assert c == pytest.approx(25.5e-12, rel=1e-3)
+    doubled = 1 / (1640.0 + 1 / (1j * w * 25.5e-12)) + 1j * w * 50e-15
+    assert loop.fit_series(FREQ, doubled)[0] == pytest.approx(1640.0, rel=1e-2)
+
+
 def test_fit_rejects_garbled_sweeps():
     y = filter_admittance(FREQ, 5e3, 22e-12, 400.0, 1.1e-12)
     with pytest.raises(ValueError):

@@ -485,11 +485,22 @@ def divider_results(r, vdd):
 
 
 # One aligned cycle sets the state, then ref leads fb by PFD_SKEW, lags it,
-# and runs aligned for two cycles.
+# and runs aligned for two cycles. Both pfd outputs come out of the operating
+# point high and the reset clears them up to about 1 ns later, so the clocks
+# start half a reference period in.
 PFD_SKEW = 1e-9
-PFD_REF = [T0 + n * REF_PERIOD for n in range(5)]
+PFD_T0 = REF_PERIOD / 2
+PFD_REF = [PFD_T0 + n * REF_PERIOD for n in range(5)]
 PFD_FB = [PFD_REF[0], PFD_REF[1] + PFD_SKEW, PFD_REF[2] - PFD_SKEW, PFD_REF[3], PFD_REF[4]]
 PFD_STOP = PFD_REF[-1] + REF_PERIOD / 2
+
+# Start-up case: the same pattern from 1 ns, where at tt and -40 C the first
+# fb edge falls inside the power-up reset and is dropped.
+START_T0 = 1e-9
+START_REF = [START_T0 - PFD_T0 + edge for edge in PFD_REF]
+START_FB = [START_T0 - PFD_T0 + edge for edge in PFD_FB]
+START_STOP = START_REF[-1] + REF_PERIOD / 2
+START_PULSE_MAX = 1.5e-9
 
 
 def clock_pwl(rises, high_time, vdd, edge):
@@ -500,10 +511,10 @@ def clock_pwl(rises, high_time, vdd, edge):
     return pwl_levels(times, levels, edge, 0.0)
 
 
-def pfd_deck(c):
+def pfd_deck(c, ref_edges=None, fb_edges=None):
     vdd = c.vdd
-    ref = clock_pwl(PFD_REF, REF_PERIOD / 2, vdd, REF_EDGE)
-    fb = clock_pwl(PFD_FB, REF_PERIOD / 2, vdd, CLOCK_EDGE)
+    ref = clock_pwl(ref_edges or PFD_REF, REF_PERIOD / 2, vdd, REF_EDGE)
+    fb = clock_pwl(fb_edges or PFD_FB, REF_PERIOD / 2, vdd, CLOCK_EDGE)
     lines = [f"Vrb vdd_rb 0 {vdd}", f"Vpf vdd_pf 0 {vdd}",
              f"Vref ref_s 0 PWL({ref})", f"Rref ref_s ref_in {REF_OHM}",
              f"Vfb fb_s 0 PWL({fb})", f"Rfb fb_s fb {CLOCK_OHM}",
@@ -526,6 +537,9 @@ def pfd_results(r, vdd):
     refbuf_delay = ref - ref_in
     if logic_level(t, r["v(ref)"], ref[0] + 0.5e-9, ref[0] + REF_PERIOD / 2 - 0.5e-9, vdd) != 1:
         raise ValueError("refbuf output is not full-rail")
+    for name in ("v(up)", "v(dn)"):
+        if logic_level(t, r[name], PFD_T0 - 1e-9, PFD_T0 - 0.1e-9, vdd) != 0:
+            raise ValueError("pfd power-up reset still runs at the first clock edge")
 
     # pulses in each cycle
     def widths(name, cycle):
@@ -552,6 +566,63 @@ def pfd_results(r, vdd):
     }
 
 
+def power_up_clear(t, up, dn, vdd):
+    """Time at which up and dn are first both below vdd/2, 0 when they start low."""
+    t, up = _check(t, up)
+    _, dn = _check(t, dn)
+    low = (up < vdd / 2) & (dn < vdd / 2)
+    if not np.any(low):
+        raise ValueError("pfd outputs never clear")
+    k = int(np.argmax(low))
+    return float(t[k])
+
+
+def high_time(t, v, level):
+    """Time during which v is above level, with edges placed at the crossings."""
+    t, v = _check(t, v)
+    events = sorted([(x, 1) for x in crossings(t, v, level, "rise")]
+                    + [(x, -1) for x in crossings(t, v, level, "fall")])
+    high = v[0] > level
+    since = t[0]
+    total = 0.0
+    for time, step in events:
+        if high and step < 0:
+            total += time - since
+        since = time
+        high = step > 0
+    if high:
+        total += t[-1] - since
+    return float(total)
+
+
+def start_results(r, vdd):
+    """Power-up reset time, and the cycles that edges inside it cost.
+
+    The slip is the pfd's up time less its dn time, less the phase error
+    that the inputs really had, in reference periods. A dropped edge holds
+    one output high until the next edge of the other input, about one
+    period. The last cycle must be a pair of short pulses again.
+    """
+    t = r["time"]
+    clear = power_up_clear(t, r["v(up)"], r["v(dn)"], vdd)
+    ref = crossings(t, r["v(ref)"], vdd / 2, "rise")
+    fb = crossings(t, r["v(fb)"], vdd / 2, "rise")
+    if ref.size < 3 or ref.size != fb.size or np.any(np.abs(ref - fb) > REF_PERIOD / 2):
+        raise ValueError("start-up case does not pass every clock edge in pairs")
+    true_error = float(np.sum(fb - ref))
+    slip = (high_time(t, r["v(up)"], vdd / 2) - high_time(t, r["v(dn)"], vdd / 2) - true_error) / REF_PERIOD
+
+    start = max(ref[-1], fb[-1]) - 1e-9
+    keep = t >= start
+    for name in ("v(up)", "v(dn)"):
+        widths = pulse_widths(t[keep], r[name][keep], vdd / 2)
+        if widths.size != 1 or widths[0] > START_PULSE_MAX:
+            raise ValueError("pfd does not recover from edges inside its power-up reset")
+    if abs(slip) >= 1.5:
+        raise ValueError(f"edges inside the pfd power-up reset cost {slip:.2f} cycles")
+    return {"pfd_powerup_reset_ps": clear * 1e12, "pfd_start_slip_cycles": float(slip)}
+
+
 def measure(corner, workdir=None):
     c = _corner(corner, workdir)
     _require_cells(c, BLOCKS)
@@ -566,15 +637,22 @@ def measure(corner, workdir=None):
 
     r = spice.run(c, "digital_pfd", c.deck("pfd", pfd_deck(c), f"tran 10p {PFD_STOP:.5e}", PFD_SIGNALS))
     figures.update(pfd_results(r, c.vdd))
+
+    r = spice.run(c, "digital_pfd_start", c.deck("pfd start-up", pfd_deck(c, START_REF, START_FB),
+                                                 f"tran 10p {START_STOP:.5e}", PFD_SIGNALS))
+    figures.update(start_results(r, c.vdd))
     return figures
 
 
 if __name__ == "__main__":
-    import sys
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    work = sys.argv[2] if len(sys.argv) > 2 else None
-    start = spice.cpu_seconds()
-    result = measure(corner, work)
-    for name, value in result.items():
-        print(f"{name:24s} {value:10.4g}")
-    print(f"{'cpu_seconds':24s} {spice.cpu_seconds() - start:10.1f}")
+    import os
+    from benches.blocks import hand_run
+
+    # signoff sim hands over one corner, a hand run names its corners
+    if os.environ.get("SIGNOFF_HEADER"):
+        start = spice.cpu_seconds()
+        for key, value in measure(spice.corner_from_env()).items():
+            print(f"{key} = {value:.6g}")
+        print(f"cpu_digital_s = {spice.cpu_seconds() - start:.1f}")
+    else:
+        hand_run(measure)

@@ -129,32 +129,40 @@ def _fit(freq, y, model, guesses):
 
 
 def _two_branch(w, p):
-    r, c1, r2, c2 = p
-    return 1 / (r + 1 / (1j * w * c1)) + 1 / (r2 + 1 / (1j * w * c2))
+    r, c1, r2, c2, cp = p
+    return 1 / (r + 1 / (1j * w * c1)) + 1 / (r2 + 1 / (1j * w * c2)) + 1j * w * cp
 
 
 def _one_branch(w, p):
-    r, c = p
-    return 1 / (r + 1 / (1j * w * c))
+    r, c, cp = p
+    return 1 / (r + 1 / (1j * w * c)) + 1j * w * cp
 
 
 def fit_filter(freq, admittance):
-    """(R, C1, Ron2, C2) of R+C1 in parallel with Ron2+C2, from Y(f) into vctrl."""
+    """(R, C1, Ron2, C2) of R+C1 in parallel with Ron2+C2 and a shunt Cp, from Y(f) into vctrl.
+
+    C2 is returned with Cp added, the ripple capacitance that the loop sees."""
     freq, y = _check_sweep(freq, admittance)
     w = 2 * np.pi * freq
     c_low = y[0].imag / w[0]
     c_high = y[-1].imag / w[-1]
     if c_low <= 0 or c_high <= 0 or c_high >= c_low:
         raise ValueError("admittance is not a filter with a zero in the sweep")
+
+    # A slow C2 switch leaves the wire and junction capacitance at vctrl as
+    # the only capacitance at the top of the sweep, so C2 may start well above c_high.
     r_guess = 1 / max(y[-1].real, 1e-12)
-    guesses = [[r_guess, c_low - c_high, ratio * r_guess, c_high] for ratio in (0.01, 0.1, 0.5)]
-    r, c1, r2, c2 = (float(v) for v in _fit(freq, y, _two_branch, guesses))
+    guesses = [[r_guess, c_low - c_high, ratio * r_guess, scale * c_high, 0.02 * c_high]
+               for ratio in (0.01, 0.1, 0.5, 2.0) for scale in (1.0, 5.0)]
+    r, c1, r2, c2, cp = (float(v) for v in _fit(freq, y, _two_branch, guesses))
     # the larger capacitor is C1
-    return (r, c1, r2, c2) if c1 >= c2 else (r2, c2, r, c1)
+    if c1 < c2:
+        r, c1, r2, c2 = r2, c2, r, c1
+    return r, c1, r2, c2 + cp
 
 
 def fit_series(freq, admittance):
-    """(R, C) of a series R and C, from Y(f)."""
+    """(R, C) of a series R and C beside a shunt Cp, from Y(f)."""
     freq, y = _check_sweep(freq, admittance)
     w = 2 * np.pi * freq
     c_low = y[0].imag / w[0]
@@ -162,7 +170,10 @@ def fit_series(freq, admittance):
         raise ValueError("admittance is not capacitive")
     z = 1 / y
     r_guess = max(float(np.median(z.real)), 1.0)
-    return tuple(float(v) for v in _fit(freq, y, _one_branch, [[r_guess, c_low]]))
+    c_high = max(y[-1].imag / w[-1], 1e-3 * c_low)
+    guesses = [[r_guess, c_low, share * c_high] for share in (0.001, 0.01, 0.1)]
+    r, c, _ = (float(v) for v in _fit(freq, y, _one_branch, guesses))
+    return r, c
 
 
 def pll_damping(i_pump, r, c1, kvco=KVCO_HZ_PER_V, n=N_DIV):
@@ -426,5 +437,14 @@ def measure(corner, workdir=None):
 
 
 if __name__ == "__main__":
+    import os
     from benches.blocks import hand_run
-    hand_run(measure)
+
+    # signoff sim hands over one corner, a hand run names its corners
+    if os.environ.get("SIGNOFF_HEADER"):
+        start = spice.cpu_seconds()
+        for key, value in measure(spice.corner_from_env()).items():
+            print(f"{key} = {value:.6g}")
+        print(f"cpu_loop_s = {spice.cpu_seconds() - start:.1f}")
+    else:
+        hand_run(measure)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
+from benches.blocks import block_corner
 from okapi import measure as waveform
 from okapi import spice
 
@@ -215,7 +216,8 @@ def aperture(corner, window=(-150e-12, 150e-12), points=9, rounds=3):
     return float(np.mean([centre[1], centre[-1]]) - shift)
 
 
-def measure(corner):
+def measure(corner, workdir=None):
+    corner = block_corner(corner, "slicer", ["slicer"], workdir)
     tcq_20, tcq_200, resolved, power = [], [], True, None
     for cm in CM_RANGE:
         tcq, ok, watts = run_delay(corner, cm, f"delay_cm{round(cm * 100)}")
@@ -231,3 +233,17 @@ def measure(corner):
         "slicer_power_uw": float(power) * 1e6,
         "slicer_resolves_5mv": 1.0 if resolved else 0.0,
     }
+
+
+if __name__ == "__main__":
+    import os
+    from benches.blocks import hand_run
+
+    # signoff sim hands over one corner, a hand run names its corners
+    if os.environ.get("SIGNOFF_HEADER"):
+        start = spice.cpu_seconds()
+        for key, value in measure(spice.corner_from_env()).items():
+            print(f"{key} = {value:.6g}")
+        print(f"cpu_slicer_s = {spice.cpu_seconds() - start:.1f}")
+    else:
+        hand_run(measure)
