@@ -23,7 +23,7 @@ The headroom at vdd = 1.14 V is set by the ends of the vctrl range (0.35 to 0.85
 sources have 0.29 V, less the drop of the output switch. The NMOS stacks have 0.35 V, of which
 0.12 V is the bottom device and the rest covers the cascode and the switch.
 
-The loop filter is R = 5.1 kOhm of rppd in series with C1 = 23 pF of cap_cmim from vctrl to
+The loop filter is R = 4.95 kOhm of rppd in series with C1 = 24 pF of cap_cmim from vctrl to
 vss, and C2 = 1.1 pF of cap_cmim through a transmission gate. When fa_sel is low a transmission
 gate (32 um NMOS, 64 um PMOS) shorts R and the C2 gate opens, so the pump integrates on C1 alone.
 An inverter inside lf makes the complement of fa_sel.
@@ -33,8 +33,8 @@ The loop numbers below use Kvco = 200 MHz/V. The PLL runs at N = 4 on the 125 MH
 ==================  =============================================================
 Item                Value
 ==================  =============================================================
-PLL                 Ipfd 100 uA, R 5.1 kOhm, C1 23 pF: damping 0.86, 5.3 MHz -3 dB
-Full vote on C1     4 x 1 uA x 2 ns / 23 pF = 0.35 mV, 70 kHz (140 ppm)
+PLL                 Ipfd 100 uA, R 4.95 kOhm, C1 24 pF: damping 0.84, 5.4 MHz -3 dB
+Full vote on C1     4 x 1 uA x 2 ns / 24 pF = 0.33 mV, 67 kHz (133 ppm)
 Proportional step   0.75 % of 500 MHz = 3.75 MHz, 54 times a full vote on C1
 +1000 ppm           2.5 mV on C1, seven full votes
 ==================  =============================================================
@@ -148,7 +148,9 @@ The first transmission gate across R (4 um and 8 um) had 330 Ohm at 0.35 V and 8
 which gives 225 Ohm at ss_hot (4 % of R).
 
 With the first filter (R = 5 kOhm, C1 = 22 pF) the damping at ff_cold was 0.68. C1 went to
-23 pF and R to 5.1 kOhm.
+23 pF and R to 5.1 kOhm. At the crossing of fast MOS with wcs passives that filter gave 6.04 MHz
+of PLL bandwidth, over the 6 MHz aim, so R went to 4.95 kOhm and C1 to 24 pF
+(doc/notes/crossings.rst). The results table above is that of the 5.1 kOhm, 23 pF filter.
 
 The first pfd current test held pup high with lf attached. The I R step of 0.5 V drove vctrl to
 the rail, so the test now uses 2 ns pulses.
