@@ -1,0 +1,377 @@
+# ---------------------------------------------------------------------------
+# link.py  ring, samplers, phase detector and loops, bit by bit
+# ---------------------------------------------------------------------------
+import bisect
+import math
+import random
+from collections.abc import Mapping
+from dataclasses import dataclass
+from numbers import Integral
+
+from model.params import BANDS, TEMPERATURES, ParamsError
+
+REF_PERIOD = 8e-9
+EIGHTH = 0.125
+WORD_BITS = 16
+
+
+@dataclass
+class Controls:
+    en: bool = True
+    div_rst: bool = False
+    band: int = 8
+    fa_sel: bool = True
+    vc_hold: bool = False
+
+
+@dataclass
+class Word:
+    bits: int                 # last 16 data decisions, bit 0 earliest
+    period: float | None      # this rx_clk cycle, None while rx_clk is stopped
+    time: float               # rx_clk rising edge that ends the cycle, or the time reached
+    vctrl: float
+    phase_ui: float | None    # data sampling phase from the eye centre, late positive
+    f_vco: float              # 0 while the ring is stopped
+
+
+def read_controls(controls):
+    get = controls.__getitem__ if isinstance(controls, Mapping) else lambda name: getattr(controls, name)
+    try:
+        values = {name: get(name) for name in ("en", "div_rst", "band", "fa_sel", "vc_hold")}
+    except (AttributeError, KeyError) as err:
+        raise ValueError(f"controls lack {err}") from None
+    band = values["band"]
+    if isinstance(band, bool) or not isinstance(band, Integral) or not 0 <= band < BANDS:
+        raise ValueError(f"band must be an integer in 0..{BANDS - 1}, not {band!r}")
+    return (bool(values["en"]), bool(values["div_rst"]), int(band), bool(values["fa_sel"]),
+            bool(values["vc_hold"]))
+
+
+class Link:
+    """The analog lane around the logic: one step is one rx_clk cycle of 16 UI."""
+
+    def __init__(self, params, data, temperature="corner", seed=1):
+        self.params = params
+        self.wave = data.waveform(params) if hasattr(data, "waveform") else data
+        self.temperature = temperature
+        self.rng = random.Random(seed)
+        p = params
+
+        # every VCO curve as plain lists for the loop
+        self._curves = {t: [p.curve(b, t) for b in range(BANDS)] for t in TEMPERATURES}
+
+        # votes of ring cycle n act from ring phase n + switch: mean edge sample (1/2),
+        # clkbuf delay and the vote latency, at the nominal 500 MHz
+        period = 4 * p.ui
+        switch = 4 * EIGHTH + (p.latency_ui * p.ui + p.clkbuf_delay) / period
+        if switch <= 1:
+            raise ParamsError(f"vote latency {p.latency_ui} UI is shorter than a ring cycle")
+        self._switch_cycles = int(switch)
+        fraction = switch - self._switch_cycles
+        self._switch_eighth = min(int(fraction / EIGHTH), 7)
+        self._switch_before = fraction - self._switch_eighth * EIGHTH
+        self._switch_after = EIGHTH - self._switch_before
+        self._vote_extra = p.random_offset - 0.5 * (p.up_step + p.dn_step)
+
+        # state
+        self.time = 0.0
+        self.v1 = p.vc_mid
+        self.v2 = p.vc_mid
+        self.band = p.band
+        self.record = None
+        self._running = False
+        self._start = None
+        self._mode = None
+        self._divider = None
+        self._reset_ring(0.0)
+        self._reset_pfd(0.0)
+
+    # -----------------------------------------------------------------------
+    # Set-up
+    # -----------------------------------------------------------------------
+
+    @property
+    def temperature(self):
+        return self._temperature
+
+    @temperature.setter
+    def temperature(self, value):
+        if value not in TEMPERATURES:
+            raise ValueError(f"temperature must be one of {', '.join(TEMPERATURES)}, not {value!r}")
+        self._temperature = value
+
+    def _reset_ring(self, t):
+        self._t = t
+        self._eighth = 0
+        self._ratio = 0.0
+        self._pending = [(0, 0)] * self._switch_cycles
+        self._ups = self._dns = 0
+        self._d_last = self._e_last = 0
+        self._word = 0
+        self._phase_last = None
+
+    def _reset_pfd(self, t):
+        self._up = self._dn = False
+        self._reset_end = math.inf
+        self._next_ref = self.params.refbuf_delay + REF_PERIOD * math.ceil(
+            (t - self.params.refbuf_delay) / REF_PERIOD)
+        self._feedback = []
+        self._t_filter = t
+
+    def preset(self, band, vctrl, time=0.0):
+        """A running ring in the phase loop: ph0 of the ring (before clkbuf) crosses at `time`."""
+        self.band = band
+        self.v1 = self.v2 = float(vctrl)
+        self.time = float(time)
+        self._reset_ring(float(time))
+        self._reset_pfd(float(time))
+        self._running = True
+        self._start = float(time)
+        self._divider = 0
+        self._mode = "phase"
+
+    # -----------------------------------------------------------------------
+    # VCO
+    # -----------------------------------------------------------------------
+
+    def frequency(self, vctrl):
+        """Ring frequency without votes at the present band and temperature."""
+        volts, freqs = self._curves[self._temperature][self.band]
+        i = bisect.bisect_right(volts, vctrl) - 1
+        i = min(max(i, 0), len(volts) - 2)
+        f = freqs[i] + (freqs[i + 1] - freqs[i]) * (vctrl - volts[i]) / (volts[i + 1] - volts[i])
+        return max(f, 0.05 * freqs[0])
+
+    def vctrl(self):
+        if self._mode == "hold":
+            return self.params.vc_mid
+        return self.v2 if self._mode == "pll" else self.v1
+
+    # -----------------------------------------------------------------------
+    # Loop filter and pfd
+    # -----------------------------------------------------------------------
+
+    def _filter_to(self, t_end, pumping):
+        """Advance pfd and R, C1, C2 to t_end; the pump drives vctrl (= C2) when pumping."""
+        p = self.params
+        c1, c2, r = p.c1, p.c2, p.r_filter
+        total = c1 + c2
+        tau = r * c1 * c2 / total
+        while True:
+            t_event, kind = t_end, None
+            if self._reset_end <= t_event:
+                t_event, kind = self._reset_end, "reset"
+            if self._next_ref <= t_event:
+                t_event, kind = self._next_ref, "ref"
+            if self._feedback and self._feedback[0] <= t_event:
+                t_event, kind = self._feedback[0], "feedback"
+
+            # exact response to a constant current over the interval
+            dt = t_event - self._t_filter
+            if dt > 0 and pumping:
+                current = p.pump_pfd_up * self._up - p.pump_pfd_dn * self._dn
+                charge = c1 * self.v1 + c2 * self.v2 + current * dt
+                settled = current * r * c1 / total
+                difference = settled + (self.v2 - self.v1 - settled) * math.exp(-dt / tau)
+                self.v2 = min(max((charge + c1 * difference) / total, 0.0), p.vdd)
+                self.v1 = min(max((charge - c2 * difference) / total, 0.0), p.vdd)
+            self._t_filter = max(self._t_filter, t_event)
+            if kind is None:
+                return
+
+            # tri-state pfd; an edge during its reset is lost
+            if kind == "reset":
+                self._up = self._dn = False
+                self._reset_end = math.inf
+                continue
+            resetting = self._reset_end < math.inf
+            if kind == "ref":
+                self._next_ref += REF_PERIOD
+                self._up = self._up or not resetting
+            else:
+                self._feedback.pop(0)
+                self._dn = self._dn or not resetting
+            if self._up and self._dn and not resetting:
+                self._reset_end = t_event + p.pfd_reset
+
+    # -----------------------------------------------------------------------
+    # One rx_clk cycle
+    # -----------------------------------------------------------------------
+
+    def step(self, controls):
+        en, div_rst, band, fa_sel, vc_hold = read_controls(controls)
+        p = self.params
+        start = self.time
+        mode = "hold" if vc_hold else ("pll" if fa_sel else "phase")
+
+        # loop filter topology follows fa_sel and vc_hold; with en low the bias is off, so
+        # neither pump nor vc_mid acts and the filter holds its charge
+        if mode != self._mode:
+            if mode == "pll":
+                self._reset_pfd(self._t if self._running else start)
+            self._mode = mode
+        if mode == "hold" and en:
+            if fa_sel:
+                self.v1 = p.vc_mid + (self.v1 - p.vc_mid) * math.exp(
+                    -REF_PERIOD / (p.r_filter * p.c1))
+                self.v2 = p.vc_mid
+            else:
+                self.v1 = p.vc_mid
+        self.band = band
+
+        # enable, start-up and divider reset
+        if not en:
+            self._running = False
+            self._start = None
+        elif self._start is None:
+            self._start = start + p.vco_start
+        if en and not self._running and self._start <= start + REF_PERIOD:
+            self._running = True
+            self._reset_ring(self._start)
+        if div_rst or not self._running:
+            self._divider = None
+        elif self._divider is None:
+            self._divider = 0
+
+        if not self._running or self._divider is None:
+            stop = start + REF_PERIOD
+            if self._running:
+                self._ring(stop, False, mode)
+            elif mode == "pll":
+                self._filter_to(stop, en)
+            self.time = stop
+            return self._word_out(None)
+
+        edge = self._ring(math.inf, True, mode)
+        self.time = edge
+        return self._word_out(edge - start)
+
+    def _word_out(self, period):
+        phase = None
+        if self._phase_last is not None and self._running:
+            phase = (self._phase_last - self.wave.centre + 0.5) % 1.0 - 0.5
+        f = self.frequency(self.vctrl()) * (1 + self._ratio) if self._running else 0.0
+        return Word(bits=self._word, period=period, time=self.time, vctrl=self.vctrl(),
+                    phase_ui=phase, f_vco=f)
+
+    # -----------------------------------------------------------------------
+    # Ring, samplers and votes
+    # -----------------------------------------------------------------------
+
+    def _ring(self, stop, want_edge, mode):
+        """Run the ring eighth by eighth until `stop` or the next rx_clk edge; returns its time."""
+        p = self.params
+        wave = self.wave
+        values, size, per_ui = wave.values, wave.size, wave.per_ui
+        origin, inverse_ui = wave.origin, 1.0 / wave.ui
+        sj_amplitude, sj_omega = wave.sj_amplitude, wave.sj_omega
+        windows = wave.windows
+        window_start = math.inf
+        if windows and max(w[1] for w in windows) > self._t:
+            window_start = windows[0][0]
+        delays = p.phase_delays
+        offsets = p.slicer_offsets
+        rj = p.rj_rms
+        gauss = self.rng.gauss
+        record = self.record
+
+        up_step, dn_step, extra = p.up_step, p.dn_step, self._vote_extra
+        integral = mode == "phase"
+        pll = mode == "pll"
+        pump_up = p.pump_vote_up / p.c1
+        pump_dn = p.pump_vote_dn / p.c1
+        switch_eighth = self._switch_eighth
+        before, after = self._switch_before, self._switch_after
+        divider_delay = p.clkbuf_delay + p.divider_delay
+
+        t = self._t
+        eighth = self._eighth
+        ratio = self._ratio
+        pending = self._pending
+        ups, dns = self._ups, self._dns
+        d_last, e_last = self._d_last, self._e_last
+        word = self._word
+        phase_last = self._phase_last
+        divider = self._divider
+        vctrl = self.vctrl()
+        base = self.frequency(vctrl)
+        f = base * (1 + ratio)
+        edge = None
+
+        while t < stop:
+            # time to the next crossing, with the vote switch inside its eighth
+            if eighth == switch_eighth:
+                dt = before / f
+                u, d = pending.pop(0)
+                ratio = 0.25 * (u * up_step + d * dn_step + (u + d) * extra)
+                if integral and (u or d):
+                    vctrl += (u * pump_up - d * pump_dn) / base
+                    vctrl = min(max(vctrl, 0.0), p.vdd)
+                    self.v1 = vctrl
+                    base = self.frequency(vctrl)
+                f = base * (1 + ratio)
+                dt += after / f
+            else:
+                dt = EIGHTH / f
+            t += dt
+            eighth = (eighth + 1) & 7
+
+            # vctrl of the PLL is taken every quarter cycle, well inside R C2 C1 / (C1 + C2)
+            if pll and not eighth & 1:
+                self._filter_to(t, True)
+                vctrl = self.v2
+                base = self.frequency(vctrl)
+                f = base * (1 + ratio)
+
+            # sample at the crossing plus clkbuf and aperture
+            ts = t + delays[eighth]
+            if rj:
+                ts += gauss(0.0, rj)
+            phase = (ts - origin) * inverse_ui
+            if sj_amplitude:
+                phase -= sj_amplitude * math.sin(sj_omega * ts)
+            x = phase * per_ui
+            i = int(x)
+            fraction = x - i
+            i %= size
+            v = values[i] + fraction * (values[i + 1] - values[i])
+            if ts >= window_start:
+                v = wave.corrected(ts, phase, v)
+            b = v > offsets[eighth]
+
+            if eighth & 1:
+                e_last = b
+                continue
+
+            # Alexander vote of the slice that ends on this data sample
+            if b != d_last:
+                if e_last == b:
+                    ups += 1
+                else:
+                    dns += 1
+            d_last = b
+            word = (word >> 1) | (b << 15)
+            phase_last = phase
+            if record is not None:
+                record["instants"].append(ts)
+            if eighth == 0:
+                pending.append((ups, dns))
+                ups = dns = 0
+                if record is not None:
+                    record["ph0"].append(t + p.clkbuf_delay)
+                if divider is not None:
+                    divider += 1
+                    if divider % 4 == 1 and want_edge:
+                        edge = t + divider_delay
+                        if pll:
+                            self._feedback.append(edge)
+                        break
+
+        self._t, self._eighth, self._ratio = t, eighth, ratio
+        self._ups, self._dns = ups, dns
+        self._d_last, self._e_last = d_last, e_last
+        self._word, self._phase_last = word, phase_last
+        self._divider = divider
+        if mode == "phase":
+            self.v1 = vctrl
+        return edge
