@@ -9,6 +9,10 @@ XMPIEN enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; logic level, st
 XMNIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; logic level, static only
 XMPIB0 b0b b0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; logic level, static only
 XMNIB0 b0b b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; logic level, static only
+XMPIB1 b1b b1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; logic level, static only
+XMNIB1 b1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; logic level, static only
+XMPIB2 b2b b2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; logic level, static only
+XMNIB2 b2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; logic level, static only
 XMPIB3 b3b b3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; logic level, static only
 XMNIB3 b3b b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; logic level, static only
 XMPIU0 upb0 up0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
@@ -19,85 +23,141 @@ XMPIU2 upb2 up2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, st
 XMNIU2 upb2 up2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
 XMPIU3 upb3 up3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
 XMNIU3 upb3 up3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
+XMPID0 dnb0 dn0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
+XMNID0 dnb0 dn0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
+XMPID1 dnb1 dn1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
+XMNID1 dnb1 dn1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
+XMPID2 dnb2 dn2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
+XMNID2 dnb2 dn2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
+XMPID3 dnb3 dn3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; logic level, static only
+XMNID3 dnb3 dn3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; logic level, static only
 
-* ---------- reference and fixed current
-XMNIB ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=1u ng=4        ; 20 uA diode, long l for mirror accuracy
-XMNRF pfx ib_vco vss vss sg13_lv_nmos w=8u l=1u ng=4           ; 1:1 copy into the pmos reference
-XMNRS pf en pfx vss sg13_lv_nmos w=2u l=0.13u ng=1             ; enable, 10 mV drop at 20 uA
-XMPRF pf pf vdd vdd sg13_lv_pmos w=16u l=1u ng=4               ; pmos reference, long l for mirror accuracy
-XMPFX ctl pf vdd vdd sg13_lv_pmos w=27.2u l=1u ng=4            ; fixed share of the control current, 1.7 x 20 uA
+* ---------- reference
+* The bench current enters a diode in strong inversion with a resistor across it.
+* The diode voltage rises with temperature, so the resistor takes more of the
+* current when hot. The mirrored current then falls by about 8 % from -40 to
+* 105 C, which cancels the rise of the ring frequency at a fixed current.
+XMNIB ib_vco ib_vco vss vss sg13_lv_nmos w=0.6u l=2u ng=1      ; strong inversion, vgs rises with temperature
+XRIB ib_vco vss vss rppd w=0.5u l=250u b=0                     ; takes about a third of ib_vco
+XMNRF pfx ib_vco vss vss sg13_lv_nmos w=0.6u l=2u ng=1         ; 1:1 copy into the pmos reference
+XMNRS pf en pfx vss sg13_lv_nmos w=2u l=0.13u ng=1             ; enable
+XMPRF pf pf vdd vdd sg13_lv_pmos w=16u l=1u ng=4               ; pmos reference, 4 um fingers
+XMPFX ctl pf vdd vdd sg13_lv_pmos w=64u l=1u ng=16             ; fixed control current, same fingers
 Cw_pf pf vss {wire*5f}
 
-* ---------- vctrl to current
-* The input device drains into its own pmos diode, so that it keeps about 0.15 V of vds
-* at vctrl = 0.85 V and vdd = 1.14 V. The enable sits below the resistor for the same reason.
+* ---------- cascode bias
+XMNRV pv ib_vco vss vss sg13_lv_nmos w=0.3u l=2u ng=1          ; half the reference
+XMPRV pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMPVB vbn pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMNVB vbn vbn vss vss sg13_lv_nmos w=2u l=4u ng=1              ; about 0.15 V above the mirror vgs
+
+* ---------- fine tune
+* vctrl and vc_mid drive two equal degenerated transconductors. The vctrl one
+* feeds the control node and the vc_mid one is taken out of it, so at vctrl =
+* vc_mid only the fixed current is left and both thresholds cancel.
 XMNVI vi vctrl vdeg vss sg13_lv_nmos w=20u l=1u ng=4           ; weak inversion at 0.35 V keeps 1/gm well below R
-XRVI vdeg vrb vss rppd w=0.5u l=32u b=0                        ; degeneration, sets Kvco near 0.5 f per volt
-XMNVS vrb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1            ; enable, a few hundred ohms in series with R
-XMPVI vi vi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4             ; wide for low vsg, headroom of the input device
-XMPVM ctl vi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; 1:1 copy into the control node
+XRVI vdeg vrb vss rppd w=0.5u l=38u b=0                        ; degeneration, sets Kvco
+XMNVS vrb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1            ; enable below the resistor for headroom
+XMPVI vi vi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMPVM ctl vi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; 1:1 into the control node
+XMNMI mi vc_mid mdeg vss sg13_lv_nmos w=20u l=1u ng=4          ; replica at vc_mid
+XRMI mdeg mrb vss rppd w=0.5u l=38u b=0
+XMNMS mrb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMPMI mi mi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMPMM mn mi vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XMNMD mn mn vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+XMNMM ctl mn vss vss sg13_lv_nmos w=6u l=0.5u ng=2             ; takes the replica current out
 
 * ---------- proportional votes
-* Every up leg sinks until its vote comes, every dn leg sinks only with its vote, so
-* both legs are nmos and one vote moves the control current by one leg either way.
-XMPVR vr pf vdd vdd sg13_lv_pmos w=1u l=2u ng=1                ; 1/32 of the reference, 0.6 uA
+* Every leg conducts at all times and its vote only steers it between the control
+* node and vdum, so both signs switch alike. vdum sits near the control node
+* voltage to keep the leg drains still. The up legs are in the control node and
+* the dn legs in vdum while no vote is high.
+XMPVR vr pf vdd vdd sg13_lv_pmos w=1.55u l=2u ng=1
 XMNVR vr vr vss vss sg13_lv_nmos w=4u l=2u ng=4                ; vote diode, 1 um fingers as in the legs
-XMUC0 pu0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMUS0 ctl upb0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC0 pd0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMDS0 ctl dn0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC1 pu1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMUS1 ctl upb1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC1 pd1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMDS1 ctl dn1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC2 pu2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMUS2 ctl upb2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC2 pd2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMDS2 ctl dn2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
-XMUC3 pu3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMUS3 ctl upb3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; switch, off while up
-XMDC3 pd3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; one vote, about 0.18 % of f
-XMDS3 ctl dn3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; switch, on while dn
+XMPDF vdum pf vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMNDM vdum vdum vss vss sg13_lv_nmos w=2.2u l=1u ng=1          ; control node density
+XMUC0 pu0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
+XMUS0 ctl upb0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUD0 vdum up0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC0 pd0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
+XMDS0 ctl dn0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDD0 vdum dnb0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC1 pu1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
+XMUS1 ctl upb1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUD1 vdum up1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC1 pd1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
+XMDS1 ctl dn1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDD1 vdum dnb1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC2 pu2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
+XMUS2 ctl upb2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUD2 vdum up2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC2 pd2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
+XMDS2 ctl dn2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDD2 vdum dnb2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC3 pu3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
+XMUS3 ctl upb3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUD3 vdum up3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC3 pd3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
+XMDS3 ctl dn3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDD3 vdum dnb3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---------- idle
 * With en low every mirror gate is pulled to its off rail, so the ring and the DAC
 * draw no current.
-XMPE0 pf en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up, size irrelevant
-XMPE1 vi en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up, size irrelevant
-XMNE0 ctl enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; idle pull-down, size irrelevant
-XMPE2 p1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up, size irrelevant
-XMNE3 n2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; idle pull-down, size irrelevant
-XMPE4 p3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up, size irrelevant
-XMNE5 nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; idle pull-down, size irrelevant
-XMPE6 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up, size irrelevant
+XMPE0 pf en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE1 vi en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE2 p1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE3 p3 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE4 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE5 mi en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMPE6 pv en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           ; idle pull-up
+XMNE0 ctl enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; idle pull-down
+XMNE1 n2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; idle pull-down
+XMNE2 nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; idle pull-down
+XMNE3 mn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; idle pull-down
+XMNE4 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; idle pull-down
 
 * ---------- band DAC
-* Four mirrors in cascade, each multiplying by its bit's factor, give geometric bands.
-* The factors are larger than 1.058^(2^i) because f rises slower than the ring current
-* and the narrow-width effect. b0 sits on the widest unit to keep its leg wide.
-XMN0 ctl ctl vss vss sg13_lv_nmos w=12u l=0.5u ng=4            ; control current diode, 40 to 60 uA
-XMN1A s1a ctl vss vss sg13_lv_nmos w=12u l=0.5u ng=4           ; unit leg
-XMN1S p1 vdd s1a vss sg13_lv_nmos w=2u l=0.13u ng=1            ; always-on switch, matches the b1 leg
-XMN1B s1b ctl vss vss sg13_lv_nmos w=1.81u l=0.5u ng=1         ; b1 leg, x1.151
-XMN1T p1 b1 s1b vss sg13_lv_nmos w=2u l=0.13u ng=1             ; b1 switch
-XMP1 p1 p1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; diode, wide for headroom at band 15
-XMP2A s2a p1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; unit leg
-XMP2S n2 vss s2a vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; always-on switch, matches the b0 leg
-XMP2B s2b p1 vdd vdd sg13_lv_pmos w=0.965u l=0.5u ng=1         ; b0 leg on the widest unit, x1.060
-XMP2T n2 b0b s2b vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; b0 switch
-XMN2 n2 n2 vss vss sg13_lv_nmos w=12u l=0.5u ng=4              ; diode, wide for headroom at band 15
-XMN3A s3a n2 vss vss sg13_lv_nmos w=12u l=0.5u ng=4            ; unit leg
-XMN3S p3 vdd s3a vss sg13_lv_nmos w=2u l=0.13u ng=1            ; always-on switch, matches the b2 leg
-XMN3B s3b n2 vss vss sg13_lv_nmos w=3.02u l=0.5u ng=1          ; b2 leg, x1.252
-XMN3T p3 b2 s3b vss sg13_lv_nmos w=2u l=0.13u ng=1             ; b2 switch
-XMP3 p3 p3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; diode, wide for headroom at band 15
-XMP4A s4a p3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4            ; unit leg
-XMP4S nb vss s4a vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; always-on switch, matches the b3 leg
-XMP4B s4b p3 vdd vdd sg13_lv_pmos w=8.68u l=0.5u ng=2          ; b3 leg, x1.542
-XMP4T nb b3b s4b vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; b3 switch
-XMNB nb nb vss vss sg13_lv_nmos w=6u l=0.5u ng=2               ; ring nmos bias diode
+* Four mirrors in cascade, each multiplying by its bit's factor, give geometric
+* bands. A bit switches the gate of its leg, so no switch sits in a current path,
+* and every leg is built from the unit finger of its stage. The nmos stages are
+* cascoded because their drains sit far above the diode voltage.
+XMKN0 ctl vbn x0 vss sg13_lv_nmos w=24u l=0.5u ng=8            ; cascode of the control diode
+XMN0 x0 ctl vss vss sg13_lv_nmos w=24u l=1u ng=8               ; control diode, 3 um fingers
+XMKN1A p1 vbn x1a vss sg13_lv_nmos w=24u l=0.5u ng=8
+XMN1A x1a ctl vss vss sg13_lv_nmos w=24u l=1u ng=8             ; unit
+XMKN1B p1 vbn x1b vss sg13_lv_nmos w=3u l=0.5u ng=1
+XMN1B x1b g1 vss vss sg13_lv_nmos w=3u l=1u ng=1               ; b1 leg, x1.125
+XMN1G ctl b1 g1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; b1 gate switch
+XMP1G ctl b1b g1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN1O g1 b1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP1 p1 p1 vdd vdd sg13_lv_pmos w=32u l=1u ng=16               ; diode, 2 um fingers
+XMP2A n2 p1 vdd vdd sg13_lv_pmos w=32u l=1u ng=16              ; unit
+XMP2B n2 g2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1                ; b0 leg, x1.0625
+XMN2G p1 b0 g2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1            ; b0 gate switch
+XMP2G p1 b0b g2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP2O g2 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMKN2 n2 vbn x2 vss sg13_lv_nmos w=24u l=0.5u ng=8
+XMN2 x2 n2 vss vss sg13_lv_nmos w=24u l=1u ng=8                ; diode
+XMKN3A p3 vbn x3a vss sg13_lv_nmos w=24u l=0.5u ng=8
+XMN3A x3a n2 vss vss sg13_lv_nmos w=24u l=1u ng=8              ; unit
+XMKN3B p3 vbn x3b vss sg13_lv_nmos w=6u l=0.5u ng=2
+XMN3B x3b g3 vss vss sg13_lv_nmos w=6u l=1u ng=2               ; b2 leg, x1.25
+XMN3G n2 b2 g3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1            ; b2 gate switch
+XMP3G n2 b2b g3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN3O g3 b2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP3 p3 p3 vdd vdd sg13_lv_pmos w=32u l=1u ng=16               ; diode
+XMP4A nb p3 vdd vdd sg13_lv_pmos w=32u l=1u ng=16              ; unit
+XMP4B nb g4 vdd vdd sg13_lv_pmos w=18u l=1u ng=9               ; b3 leg, x1.5625
+XMN4G p3 b3 g4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1            ; b3 gate switch
+XMP4G p3 b3b g4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP4O g4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* ---------- ring bias
+XMNB nb nb vss vss sg13_lv_nmos w=6u l=0.5u ng=2               ; ring nmos bias diode, starver length
 XMN5 pb nb vss vss sg13_lv_nmos w=6u l=0.5u ng=2               ; 1:1 copy for the pmos side
-XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; ring pmos bias diode
+XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; ring pmos bias diode, starver length
 Cw_ctl ctl vss {wire*5f}
 Cw_nb nb vss {wire*15f}                                        ; bias line along the ring
 Cw_pb pb vss {wire*15f}                                        ; bias line along the ring
@@ -108,14 +168,16 @@ Cw_pb pb vss {wire*15f}                                        ; bias line along
 * by a weaker cross-coupled inverter. That pair makes the common-mode state unstable.
 * In idle o0..o3 are pulled low and o4..o7 high, a differential state from which the
 * ring starts at once. Every node carries one pull-down and one pull-up for equal load.
+* The starvers have the length of the bias diodes, because a shorter starver changes
+* its current ratio with temperature.
 
 * o0
-XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN0 sn0 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP0 o0 o3 sp0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN0 sn0 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP0 o0 o3 sp0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN0 o0 o3 sn0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN0 ln0 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN0 ln0 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP0 o0 o4 lp0 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN0 o0 o4 ln0 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN0 o0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
@@ -123,12 +185,12 @@ XMIP0 o0 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal lo
 Cw_o0 o0 vss {wire*6f}
 
 * o1
-XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN1 sn1 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP1 o1 o4 sp1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN1 sn1 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP1 o1 o4 sp1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN1 o1 o4 sn1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN1 ln1 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN1 ln1 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP1 o1 o5 lp1 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN1 o1 o5 ln1 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN1 o1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
@@ -136,12 +198,12 @@ XMIP1 o1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal lo
 Cw_o1 o1 vss {wire*6f}
 
 * o2
-XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN2 sn2 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP2 o2 o5 sp2 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN2 sn2 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP2 o2 o5 sp2 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN2 o2 o5 sn2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN2 ln2 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN2 ln2 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP2 o2 o6 lp2 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN2 o2 o6 ln2 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN2 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
@@ -149,12 +211,12 @@ XMIP2 o2 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal lo
 Cw_o2 o2 vss {wire*6f}
 
 * o3
-XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN3 sn3 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP3 o3 o6 sp3 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN3 sn3 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP3 o3 o6 sp3 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN3 o3 o6 sn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN3 ln3 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN3 ln3 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP3 o3 o7 lp3 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN3 o3 o7 ln3 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN3 o3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
@@ -162,12 +224,12 @@ XMIP3 o3 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal lo
 Cw_o3 o3 vss {wire*6f}
 
 * o4
-XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN4 sn4 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP4 o4 o7 sp4 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN4 sn4 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP4 o4 o7 sp4 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN4 o4 o7 sn4 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN4 ln4 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN4 ln4 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP4 o4 o0 lp4 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN4 o4 o0 ln4 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN4 o4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
@@ -175,12 +237,12 @@ XMIP4 o4 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, mini
 Cw_o4 o4 vss {wire*6f}
 
 * o5
-XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN5 sn5 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP5 o5 o0 sp5 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN5 sn5 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP5 o5 o0 sp5 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN5 o5 o0 sn5 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN5 ln5 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN5 ln5 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP5 o5 o1 lp5 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN5 o5 o1 ln5 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN5 o5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
@@ -188,12 +250,12 @@ XMIP5 o5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, mini
 Cw_o5 o5 vss {wire*6f}
 
 * o6
-XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN6 sn6 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP6 o6 o1 sp6 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN6 sn6 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP6 o6 o1 sp6 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN6 o6 o1 sn6 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN6 ln6 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN6 ln6 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP6 o6 o2 lp6 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN6 o6 o2 ln6 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN6 o6 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
@@ -201,12 +263,12 @@ XMIP6 o6 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, mini
 Cw_o6 o6 vss {wire*6f}
 
 * o7
-XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=17.6u l=0.25u ng=1         ; driver starver, sets f with the band current
-XMSN7 sn7 nb vss vss sg13_lv_nmos w=6.6u l=0.25u ng=1          ; driver starver, equal to the pmos side
-XMDP7 o7 o2 sp7 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver and not the switch limits
+XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
+XMSN7 sn7 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMDP7 o7 o2 sp7 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN7 o7 o2 sn7 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
-XMLN7 ln7 nb vss vss sg13_lv_nmos w=2.64u l=0.25u ng=1         ; cross-coupling starver, 0.4 of the driver
+XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLN7 ln7 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
 XMCP7 o7 o3 lp7 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN7 o7 o3 ln7 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN7 o7 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
@@ -214,4 +276,3 @@ XMIP7 o7 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, mini
 Cw_o7 o7 vss {wire*6f}
 
 .ends vco
-

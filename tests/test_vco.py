@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_vco.py  VCO bench measurements on synthetic waveforms
 # ---------------------------------------------------------------------------
+import json
+
 import numpy as np
 import pytest
 
@@ -267,3 +269,215 @@ def test_subckt_nodes():
     assert internal == ["mid", "tap"]
     with pytest.raises(ValueError):
         vco.subckt_nodes(NETLIST, "clkbuf")
+
+
+# ---------------------------------------------------------------------------
+# temperature drift and band choice
+# ---------------------------------------------------------------------------
+
+def test_temperature_drift_known_and_worst_either_order():
+    assert vco.temperature_drift({7: 500e6}, {7: 520e6}) == pytest.approx(0.04)
+    assert vco.temperature_drift({7: 500e6}, {7: 480e6}) == pytest.approx(0.04)
+    cold = {6: 470e6, 7: 500e6, 8: 530e6}
+    hot = {6: 475e6, 7: 530e6, 8: 535e6}
+    assert vco.temperature_drift(cold, hot) == pytest.approx(0.06)
+    assert vco.temperature_drift(hot, cold) == pytest.approx(1 - 500 / 530)
+    # bands measured at one end only do not count
+    assert vco.temperature_drift({5: 100e6, 7: 500e6}, {7: 510e6, 9: 900e6}) == \
+        pytest.approx(0.02)
+
+
+def test_temperature_drift_garbled_input():
+    with pytest.raises(ValueError):
+        vco.temperature_drift({6: 500e6}, {7: 500e6})
+    with pytest.raises(ValueError):
+        vco.temperature_drift({}, {})
+    with pytest.raises(ValueError):
+        vco.temperature_drift({7: 0.0}, {7: 500e6})
+    with pytest.raises(ValueError):
+        vco.temperature_drift({7: 500e6}, {7: np.nan})
+
+
+def test_nearest_band_either_side():
+    assert vco.nearest_band({7: 490e6, 8: 515e6}) == 7
+    assert vco.nearest_band({7: 480e6, 8: 505e6}) == 8
+    assert vco.nearest_band({8: 505e6, 7: 480e6}) == 8
+    with pytest.raises(ValueError):
+        vco.nearest_band({})
+    with pytest.raises(ValueError):
+        vco.nearest_band({7: -1.0})
+
+
+def test_normalised_curve():
+    volts = np.array([0.35, 0.475, 0.6, 0.725, 0.85])
+    shape = vco.normalised(volts, 400e6 + 200e6 * volts, 0.6)
+    assert shape[2] == pytest.approx(1.0)
+    assert shape[0] == pytest.approx(470 / 520)
+    assert vco.normalised(volts, 400e6 + 200e6 * volts, 0.57)[2] == pytest.approx(520 / 514)
+    with pytest.raises(ValueError):
+        vco.normalised(volts, 400e6 + 200e6 * volts, 0.9)
+    with pytest.raises(ValueError):
+        vco.normalised(volts, -1e6 + 0 * volts, 0.6)
+
+
+# ---------------------------------------------------------------------------
+# batch deck
+# ---------------------------------------------------------------------------
+
+class FakeCorner:
+    name, vdd, temp, wire = "tt", 1.2, 27.0, 1.0
+    header, netlist = "h.spice", "cells.spice"
+
+
+def test_batch_deck_alters_each_run():
+    runs = [([("vb0", 1.2), ("vvc", 0.35)], "10n"), ([("vb0", 0.0), ("vvc", 0.85)], "12.5n")]
+    text = vco.batch_deck(FakeCorner, "vco batch", "body", runs, ["v(o0)"], "20p")
+    lines = text.splitlines()
+    assert lines[0] == "* vco batch"
+    control = lines[lines.index(".control"):]
+    assert control.index("alter vb0 dc=1.2") < control.index("tran 20p 10n") \
+        < control.index("wrdata out0.txt v(o0)") < control.index("alter vb0 dc=0") \
+        < control.index("alter vvc dc=0.85") < control.index("tran 20p 12.5n") \
+        < control.index("wrdata out1.txt v(o0)")
+    assert "set num_threads=1" in control
+
+
+def test_ring_body_sets_temperature():
+    corner = FakeCorner()
+    assert ".temp -40" in vco._ring_body(corner, 5, 0.6, temp=-40.0).splitlines()
+    assert not any(line.startswith(".temp") for line in vco._ring_body(corner, 5, 0.6).splitlines())
+
+
+# ---------------------------------------------------------------------------
+# VCO table on a stand-in bench
+# ---------------------------------------------------------------------------
+
+def ring(band, vctrl, temp):
+    """Stand-in ring: 5 % per band, 0.4 of f per volt about 0.6 V, +2 % from cold to hot."""
+    tilt = {None: 1.0, 27.0: 1.0, -40.0: 0.99, 105.0: 1.01}[temp]
+    return 500e6 * 1.05 ** (band - 8) * (1 + 0.4 * (vctrl - 0.6)) * tilt
+
+
+class FakeBench:
+    def __init__(self, corner, workdir=None):
+        self.c = FakeCorner()
+        self.cache, self.runs, self.decks = {}, 0, 0
+
+    def freqs(self, points, temp=None, step="20p"):
+        self.decks += 1
+        for b, v, f_low in points:
+            assert f_low < ring(b, v, temp)
+            key = (b, round(v, 6), 0, temp)
+            if key not in self.cache:
+                self.runs += 1
+                self.cache[key] = ring(b, v, temp)
+        return [self.cache[(b, round(v, 6), 0, temp)] for b, v, _ in points]
+
+
+@pytest.fixture
+def table(monkeypatch):
+    monkeypatch.setattr(vco, "Bench", FakeBench)
+    return vco.VcoTable("tt")
+
+
+def test_table_f_mid_and_neighbours(table):
+    assert table.vc_mid == pytest.approx(0.6)
+    assert table.f_mid(8, "cold") == pytest.approx(0.99 * 500e6)
+    assert table.bench.runs == 3
+    assert table.f_mid(9, "cold") == pytest.approx(0.99 * 525e6)
+    assert table.f_mid(7, "cold") == pytest.approx(0.99 * 500e6 / 1.05)
+    assert table.bench.runs == 3
+    assert table.f_mid(0, "hot") == pytest.approx(1.01 * 500e6 / 1.05 ** 8)
+    assert table.bench.runs == 5
+
+
+def test_table_curve_scales_one_shape(table):
+    volts, freqs = table.curve(8, "corner")
+    assert list(volts) == pytest.approx([0.35, 0.475, 0.6, 0.725, 0.85])
+    assert freqs == pytest.approx([ring(8, v, None) for v in volts])
+    runs = table.bench.runs
+    volts, freqs = table.curve(10, "corner")
+    assert freqs == pytest.approx([ring(10, v, None) for v in volts])
+    assert table.bench.runs == runs + 2
+
+
+def test_table_figures_and_dict(table):
+    table.f_mid(8, "cold")
+    table.f_mid(8, "hot")
+    figures = table.figures()
+    assert figures["vco_table_drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1))
+    assert figures["vco_table_runs"] == 6
+    record = table.to_dict()
+    assert record["f_mid"]["cold"]["8"] == pytest.approx(0.99 * 500e6)
+    assert record["temperatures"] == {"corner": 27.0, "cold": -40.0, "hot": 105.0}
+    json.dumps(record)
+
+
+def test_table_rejects_bad_requests(table):
+    with pytest.raises(ValueError):
+        table.f_mid(16, "cold")
+    with pytest.raises(ValueError):
+        table.f_mid(3, "warm")
+    with pytest.raises(ValueError):
+        table.f_mid(2.5, "hot")
+    with pytest.raises(ValueError):
+        table.figures()
+
+
+# ---------------------------------------------------------------------------
+# band bench
+# ---------------------------------------------------------------------------
+
+from benches import vco_band  # noqa: E402
+
+
+class SearchBench:
+    def __init__(self, scale):
+        self.c = FakeCorner()
+        self.scale, self.runs, self.cache = scale, 0, {}
+
+    def freqs(self, points, temp=None, step="20p"):
+        self.runs += len(points)
+        return [self.scale * ring(b, v, None) for b, v, _ in points]
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 8), (1.05 ** -3.3, 11), (1.05 ** 4.4, 4)])
+def test_band_search_brackets_target(scale, expected):
+    at_mid = vco_band.search(SearchBench(scale), 0.6)
+    below = max(b for b in at_mid if at_mid[b] <= 500e6)
+    assert at_mid[below + 1] > 500e6
+    assert vco.nearest_band(at_mid) == expected
+
+
+def test_band_search_fails_outside_bands():
+    with pytest.raises(spice.SimError):
+        vco_band.search(SearchBench(0.3), 0.6)
+    with pytest.raises(spice.SimError):
+        vco_band.search(SearchBench(3.0), 0.6)
+
+
+def test_hand_corner_replaces_temperature_supply_and_passives(tmp_path):
+    c = vco_band.hand_corner("ss_hot", temp=-40, vdd=1.26, workdir=tmp_path, passives="bcs")
+    text = c.header.read_text()
+    assert (c.temp, c.vdd) == (-40.0, 1.26)
+    assert ".temp -40" in text.splitlines() and ".param vdd=1.26" in text.splitlines()
+    assert "res_bcs" in text and "cap_bcs" in text and "hbt_bcs" in text
+    assert "wcs" not in text and "mos_ss" in text
+
+
+def test_band_bench_figures(monkeypatch):
+    monkeypatch.setattr(vco, "Bench", FakeBench)
+    figures = vco_band.run(FakeCorner(), drift=True)
+    f_lo, f_hi = ring(8, 0.35, None), ring(8, 0.85, None)
+    assert figures["band"] == 8
+    assert figures["band_position"] == pytest.approx((500e6 - f_lo) / (f_hi - f_lo))
+    assert figures["band_position"] == pytest.approx(0.5)
+    assert figures["fine_range_pct"] == pytest.approx(10.0)
+    assert figures["drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1))
+    assert "drift_pct" not in vco_band.run(FakeCorner())
+
+
+def test_table_curve_at_extremes_has_three_points(table):
+    volts, freqs = table.curve(8, "hot")
+    assert list(volts) == pytest.approx([0.35, 0.6, 0.85])
+    assert freqs == pytest.approx([ring(8, v, 105.0) for v in volts])

@@ -19,6 +19,8 @@ START_CYCLES = 8
 CONFIRM_TOLERANCE = 5e-4
 SLOWEST_GUESS = 250e6
 START_GUESS = 380e6
+COLD, HOT = -40.0, 105.0
+VOTE_PERIODS = 10
 
 # hand runs netlist only what the benches instantiate
 HAND_BLOCKS = ["slicer", "bias", "vco", "clkbuf"]
@@ -227,6 +229,37 @@ def predict_band(code, f_code, target=F_TARGET, step=NOMINAL_STEP):
     return int(np.clip(np.round(guess), 0, BANDS - 1))
 
 
+def temperature_drift(cold, hot):
+    """Largest |f_hot / f_cold - 1| over the bands measured at both ends; cold, hot map band to f."""
+    common = sorted(set(cold) & set(hot))
+    if not common:
+        raise ValueError("no band measured at both temperatures")
+    for b in common:
+        if not (np.isfinite(cold[b]) and np.isfinite(hot[b]) and cold[b] > 0 and hot[b] > 0):
+            raise ValueError(f"band {b} has no positive frequency at both temperatures")
+    return max(abs(hot[b] / cold[b] - 1) for b in common)
+
+
+def nearest_band(at_mid, target=F_TARGET):
+    """Band whose f at vc_mid lies nearest target, as the search's last step keeps it."""
+    if not at_mid:
+        raise ValueError("no band measured")
+    for b, f in at_mid.items():
+        if not (np.isfinite(f) and f > 0):
+            raise ValueError(f"band {b} has no positive frequency")
+    return min(at_mid, key=lambda b: (abs(at_mid[b] - target), b))
+
+
+def normalised(vctrl, freq, v_ref):
+    """The curve divided by its value at v_ref, interpolated linearly."""
+    vctrl, freq = _curve(vctrl, freq)
+    if not vctrl[0] <= v_ref <= vctrl[-1]:
+        raise ValueError(f"{v_ref} V is outside the curve")
+    if np.any(freq <= 0):
+        raise ValueError("curve holds a frequency at or below zero")
+    return freq / float(np.interp(v_ref, vctrl, freq))
+
+
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
@@ -261,8 +294,11 @@ RING_IC = (".ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 "
            "v(o4)={vdd} v(o5)={vdd} v(o6)={vdd} v(o7)={vdd}")
 
 
-def _ring_body(c, band, vctrl, votes=0, real_loads=False):
-    """vco and clkbuf running from an .ic kick with en high, referenced as in the lane."""
+def _ring_body(c, band, vctrl, votes=0, real_loads=False, temp=None):
+    """vco and clkbuf running from an .ic kick with en high, referenced as in the lane.
+
+    temp, when given, replaces the header's temperature (a later .temp line wins).
+    """
     lines = [f"vvco vddv 0 {c.vdd}", f"vclk vddc 0 {c.vdd}", f"vsl vdds 0 {c.vdd}",
              f"vbs vddb 0 {c.vdd}", "vgnd vss 0 0",
              _logic("en", "en", c.vdd, 1),
@@ -279,6 +315,8 @@ def _ring_body(c, band, vctrl, votes=0, real_loads=False):
     lines.append(f"xclk {CLKBUF_PORTS} vddc vss clkbuf")
     lines += _loads(real_loads)
     lines.append(RING_IC)
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
     return "\n".join(lines)
 
 
@@ -299,32 +337,85 @@ class Bench:
         deck = self.c.deck(f"vco {name}", body, f"tran {step} {stop}", signals)
         return spice.run(self.c, f"vco_{name}", deck)
 
-    def freq(self, band, vctrl, votes=0, guess=None):
+    def freq(self, band, vctrl, votes=0, guess=None, temp=None):
         """f of one band and vctrl; the run lasts about five periods of `guess`."""
-        key = (band, round(vctrl, 6), votes)
+        key = (band, round(vctrl, 6), votes, temp)
         if key not in self.cache:
             name = f"f_b{band}_v{vctrl:.4f}_p{votes}".replace(".", "p")
-            body = _ring_body(self.c, band, vctrl, votes)
+            if temp is not None:
+                name += f"_t{temp:g}"
+            body = _ring_body(self.c, band, vctrl, votes, temp=temp)
             for f_low in (guess or SLOWEST_GUESS, SLOWEST_GUESS):
-                stop = f"{(0.3e-9 + 4.9 / f_low) * 1e9:.2f}n"
-                d = self.run(name, body, stop, ["v(o0)"], step="10p")
+                d = self.run(name, body, _stop(f_low), ["v(o0)"], step="10p")
                 edges = crossings(d["time"], d["v(o0)"], self.c.vdd / 2)
                 if len(edges) >= 5 or f_low == SLOWEST_GUESS:
                     break
             self.cache[key] = frequency(d["time"], d["v(o0)"], self.c.vdd / 2, min_periods=2)
         return self.cache[key]
 
-    def guess(self, band, vctrl=VC_MID):
+    def freqs(self, points, temp=None, step="20p"):
+        """f at several (band, vctrl, f_low) points from one ngspice run, cached as freq() does.
+
+        Every point alters the band and vctrl sources and runs its own transient from the
+        same .ic, which saves the start-up of one ngspice process per point.
+        """
+        todo = [(b, v, f_low) for b, v, f_low in points
+                if (b, round(v, 6), 0, temp) not in self.cache]
+        if todo:
+            c = self.c
+            band, vctrl, _ = todo[0]
+            runs = []
+            for b, v, f_low in todo:
+                alters = [(f"vb{i}", c.vdd * ((b >> i) & 1)) for i in range(4)]
+                runs.append((alters + [("vvc", v)], _stop(f_low)))
+            name = f"batch_b{band}_v{vctrl:.4f}_n{len(todo)}".replace(".", "p")
+            if temp is not None:
+                name += f"_t{temp:g}"
+            self.runs += len(todo)
+            deck = batch_deck(c, f"vco {name}", _ring_body(c, band, vctrl, temp=temp), runs,
+                              ["v(o0)"], step)
+            spice.run(c, f"vco_{name}", deck, output="out0.txt")
+            folder = c.workdir / f"vco_{name}"
+            for k, (b, v, f_low) in enumerate(todo):
+                d = spice.read_wrdata(folder / f"out{k}.txt")
+                if len(crossings(d["time"], d["v(o0)"], c.vdd / 2)) < 5:
+                    f = self.freq(b, v, guess=SLOWEST_GUESS, temp=temp)
+                else:
+                    f = frequency(d["time"], d["v(o0)"], c.vdd / 2, min_periods=2)
+                self.cache[(b, round(v, 6), 0, temp)] = f
+        return [self.cache[(b, round(v, 6), 0, temp)] for b, v, _ in points]
+
+    def guess(self, band, vctrl=VC_MID, temp=None):
         """A low estimate of f from what this band or the nearest one has given so far."""
-        own = sorted((v, f) for (b, v, p), f in self.cache.items() if b == band and p == 0)
+        own = sorted((v, f) for (b, v, p, t), f in self.cache.items()
+                     if b == band and p == 0 and t == temp)
         if len(own) >= 2:
             volts, freqs = zip(*own)
             return 0.93 * float(np.interp(vctrl, volts, freqs))
-        known = [(b, f) for (b, v, p), f in self.cache.items() if v == VC_MID and p == 0]
+        known = [(b, v, f) for (b, v, p, t), f in self.cache.items() if p == 0 and t == temp]
         if not known:
             return None
-        b, f = min(known, key=lambda item: abs(item[0] - band))
-        return 0.9 * f * NOMINAL_STEP ** (band - b) * (1 - 0.25 * (vctrl < VC_MID))
+        b, v, f = min(known, key=lambda item: (abs(item[0] - band), abs(item[1] - vctrl)))
+        return 0.9 * f * NOMINAL_STEP ** (band - b) * (1 - 0.25 * (vctrl < v))
+
+
+def _stop(f_low):
+    return f"{(0.3e-9 + 4.9 / (f_low or SLOWEST_GUESS)) * 1e9:.2f}n"
+
+
+def batch_deck(c, title, body, runs, signals, step):
+    """Deck that alters sources and runs one transient per entry of `runs`.
+
+    runs holds (alters, stop) pairs, alters a list of (source, dc value); run k writes outk.txt.
+    """
+    lines = [f"* {title}", f".include {c.header}", f".include {c.netlist}", body.strip(),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9"]
+    for k, (alters, stop) in enumerate(runs):
+        lines += [f"alter {source} dc={value:.6g}" for source, value in alters]
+        lines += [f"tran {step} {stop}", f"wrdata out{k}.txt " + " ".join(signals)]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------
@@ -400,7 +491,7 @@ def start_run(bench, band, vctrl):
              f"xclk {CLKBUF_PORTS} vdd vss clkbuf"]
     lines += _controls(c, band, 0)
     lines += _loads(False)
-    d = bench.run("start", "\n".join(lines), "45n", ["v(o0)", "v(en)"], step="20p")
+    d = bench.run("start", "\n".join(lines), "80n", ["v(o0)", "v(en)"], step="50p")
     t = d["time"]
     t_cross = crossings(t, d["v(en)"], c.vdd / 2)
     if len(t_cross) == 0:
@@ -408,15 +499,48 @@ def start_run(bench, band, vctrl):
     return start_time(t, d["v(o0)"], t_cross[0], c.vdd)
 
 
-def tune(bench, band, points, curve):
-    """vctrl for 500 MHz in `band`, confirmed with the real loads within 0.05 %."""
-    vctrl = vctrl_for(points, curve)
+def vote_runs(bench, band, vctrl, f_mid, periods=VOTE_PERIODS):
+    """f with no vote, four up votes and four dn votes, from three equal runs in one deck.
+
+    A vote moves f by under 1 %, so the three runs share their length and start, and their
+    errors cancel in the steps.
+    """
+    c = bench.c
+    stop = f"{(0.3e-9 + (periods + 2) / (0.95 * f_mid)) * 1e9:.2f}n"
+    runs = []
+    for votes in (0, +1, -1):
+        alters = [(f"v{sign}{i}", c.vdd * (votes == value))
+                  for sign, value in (("up", +1), ("dn", -1)) for i in range(4)]
+        runs.append((alters, stop))
+    name = f"votes_b{band}_v{vctrl:.4f}".replace(".", "p")
+    bench.runs += len(runs)
+    deck = batch_deck(c, f"vco {name}", _ring_body(c, band, vctrl), runs, ["v(o0)"], "20p")
+    spice.run(c, f"vco_{name}", deck, output="out0.txt")
+    folder = c.workdir / f"vco_{name}"
+    out = []
+    for k in range(len(runs)):
+        d = spice.read_wrdata(folder / f"out{k}.txt")
+        out.append(frequency(d["time"], d["v(o0)"], c.vdd / 2, min_periods=periods - 2))
+    return out
+
+
+def tune(bench, band, points, curve, target=F_TARGET):
+    """vctrl for target in `band`, confirmed with the real loads within 0.05 %."""
+    vctrl = vctrl_for(points, curve, target)
     for _ in range(3):
         result = confirm_run(bench, band, vctrl)
-        if abs(result["f"] / F_TARGET - 1) <= CONFIRM_TOLERANCE:
+        if abs(result["f"] / target - 1) <= CONFIRM_TOLERANCE:
             return vctrl, result
-        vctrl = vctrl + (F_TARGET - result["f"]) / kvco_at(points, curve, vctrl)
-    raise spice.SimError("confirming runs missed 500 MHz by more than 0.05 %")
+        vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
+    raise spice.SimError(f"confirming runs missed {target / 1e6:.2f} MHz by more than 0.05 %")
+
+
+def tune_band(corner, band, target=F_TARGET, workdir=None):
+    """vctrl that gives target in a given band with the real loads, and the confirming run."""
+    bench = Bench(corner, workdir)
+    points = [VC_LO, VC_MID, VC_HI]
+    curve = [bench.freq(band, v, guess=bench.guess(band, v)) for v in points]
+    return tune(bench, band, points, curve, target)
 
 
 def choose_band(bench):
@@ -446,9 +570,11 @@ def measure(corner, workdir=None):
     at_mid, ends, band = choose_band(bench)
 
     # fine curve of the chosen band
-    curve = np.array([bench.freq(band, v, guess=bench.guess(band, v)) for v in FINE_POINTS])
+    curve = np.array(bench.freqs([(band, v, bench.guess(band, v)) for v in FINE_POINTS]))
     f_mid = bench.freq(band, VC_MID)
-    f_up = bench.freq(band, VC_MID, votes=+1, guess=bench.guess(band))
+    f_still, f_up, f_dn = vote_runs(bench, band, VC_MID, f_mid)
+    at_temp = {temp: bench.freqs([(band, VC_MID, 0.8 * f_mid)], temp=temp)[0]
+               for temp in (COLD, HOT)}
 
     vctrl, result = tune(bench, band, FINE_POINTS, curve)
     start = start_run(bench, band, vctrl)
@@ -460,7 +586,9 @@ def measure(corner, workdir=None):
         "vco_kvco_mhz_per_v": kvco_at(FINE_POINTS, curve, VC_MID) / 1e6,
         "vco_kvco_ratio": kvco_ratio(FINE_POINTS, curve),
         "vco_band_step_pct": 100 * band_step(at_mid),
-        "vco_prop_step_pct": 100 * (f_up / f_mid - 1),
+        "vco_prop_step_pct": 100 * (f_up / f_still - 1),
+        "vco_dn_step_pct": 100 * (f_dn / f_still - 1),
+        "vco_drift_pct": 100 * temperature_drift({band: at_temp[COLD]}, {band: at_temp[HOT]}),
         "vco_vctrl_500": vctrl,
         "vco_f_confirm_mhz": result["f"] / 1e6,
         "phase_skew_ps": result["skew"] * 1e12,
@@ -472,6 +600,97 @@ def measure(corner, workdir=None):
         "vco_start_ns": start * 1e9,
         "vco_runs": float(bench.runs),
     }
+
+
+# ---------------------------------------------------------------------------
+# band and temperature table for the model
+# ---------------------------------------------------------------------------
+
+TABLE_POINTS = {"corner": (VC_LO, 0.475, 0.725, VC_HI), "cold": (VC_LO, VC_HI),
+                "hot": (VC_LO, VC_HI)}
+TABLE_GUESS = 330e6
+TEMPERATURES = {"corner": None, "cold": COLD, "hot": HOT}
+
+
+def _band(band):
+    if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
+        raise ValueError(f"band {band!r} is not a code from 0 to {BANDS - 1}")
+    return int(band)
+
+
+class VcoTable:
+    """f against band, vctrl and temperature at one corner's process and supply.
+
+    temp is "corner", "cold" (-40 C) or "hot" (105 C); the two extremes are set by a .temp
+    line after the corner header. f_mid is f at vctrl = vc_mid (vdd / 2, where the band
+    search holds vctrl). The fine-tune current joins the control current ahead of the band
+    DAC, so the fine range is the same fraction of every band. curve() therefore measures the
+    shape f / f_mid once per temperature, in the first band asked, and scales it by the f_mid
+    of the band asked. The shape has five points at the corner's temperature and three at the
+    extremes, where only the drift wake uses it. Runs are made on demand and kept in memory.
+    A band's neighbours are measured in the same ngspice run, because the model asks for them
+    next.
+    """
+
+    def __init__(self, corner, workdir=None):
+        self.bench = Bench(corner, workdir)
+        self.vc_mid = round(self.bench.c.vdd / 2, 6)
+        self.shapes = {}
+
+    def _mids(self, temp=False):
+        """Measured f at vc_mid as {band: f}, at one temperature or, by default, at any."""
+        return {b: f for (b, v, p, t), f in self.bench.cache.items()
+                if v == self.vc_mid and p == 0 and (temp is False or t == temp)}
+
+    def _low(self, band):
+        known = self._mids()
+        if not known:
+            return TABLE_GUESS * NOMINAL_STEP ** (band - 8)
+        b = min(known, key=lambda k: abs(k - band))
+        return 0.85 * known[b] * NOMINAL_STEP ** (band - b)
+
+    def f_mid(self, band, temp="corner"):
+        band = _band(band)
+        if temp not in TEMPERATURES:
+            raise ValueError(f"temperature {temp!r} is not corner, cold or hot")
+        t = TEMPERATURES[temp]
+        if band not in self._mids(t):
+            bands = [b for b in (band, band - 1, band + 1) if 0 <= b < BANDS]
+            self.bench.freqs([(b, self.vc_mid, self._low(b)) for b in bands], temp=t)
+        return self._mids(t)[band]
+
+    def curve(self, band, temp="corner"):
+        """(vctrl, f) of a band over the fine range from 0.35 to 0.85 V."""
+        f_mid = self.f_mid(band, temp)
+        if temp not in self.shapes:
+            points = [(_band(band), v, 0.8 * f_mid) for v in TABLE_POINTS[temp]]
+            freqs = self.bench.freqs(points, temp=TEMPERATURES[temp]) + [f_mid]
+            volts = list(TABLE_POINTS[temp]) + [self.vc_mid]
+            order = np.argsort(volts)
+            volts = np.array(volts)[order]
+            freqs = np.array(freqs)[order]
+            kvco_ratio(volts, freqs)
+            self.shapes[temp] = (int(band), volts, normalised(volts, freqs, self.vc_mid))
+        _, volts, shape = self.shapes[temp]
+        return volts.copy(), f_mid * shape
+
+    def figures(self):
+        """Runs made so far and the worst drift from -40 to 105 C over the bands measured at both."""
+        return {"vco_table_runs": float(self.bench.runs),
+                "vco_table_drift_pct": 100 * temperature_drift(self._mids(COLD), self._mids(HOT))}
+
+    def to_dict(self):
+        c = self.bench.c
+        return {
+            "corner": c.name, "vdd": c.vdd, "vc_mid": self.vc_mid,
+            "temperatures": {"corner": c.temp, "cold": COLD, "hot": HOT},
+            "f_mid": {name: {str(b): f for b, f in sorted(self._mids(t).items())}
+                      for name, t in TEMPERATURES.items()},
+            "shape": {name: {"band": b, "vctrl": [float(v) for v in volts],
+                             "ratio": [float(r) for r in shape]}
+                      for name, (b, volts, shape) in self.shapes.items()},
+            "runs": self.bench.runs,
+        }
 
 
 # ---------------------------------------------------------------------------

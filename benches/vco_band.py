@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# vco_band.py  band search and band position of the VCO
+# ---------------------------------------------------------------------------
+import argparse
+import dataclasses
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.blocks import vco  # noqa: E402
+from okapi import spice  # noqa: E402
+
+START_BAND = 8
+
+
+def hand_corner(name, temp=None, vdd=None, workdir=None, passives=None):
+    """A hand-run corner with its temperature, supply and passives replaced where given."""
+    folder = Path(workdir or ROOT / "build" / "hand" / "vco_band" / name).resolve()
+    c = spice.corner_from_env(workdir=folder, corner=name, blocks=vco.HAND_BLOCKS)
+    text = Path(c.header).read_text()
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimError(f"{c.header} holds {count} .temp lines, not one")
+        c = dataclasses.replace(c, temp=float(temp))
+    if vdd is not None:
+        text, count = re.subn(r"^\.param vdd=\S+", f".param vdd={vdd:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise spice.SimError(f"{c.header} holds {count} vdd parameters, not one")
+        c = dataclasses.replace(c, vdd=float(vdd))
+    if passives is not None:
+        for kind in ("res", "cap", "hbt"):
+            text, count = re.subn(rf"^(\.lib \S+ {kind}_)\w+$", rf"\g<1>{passives}", text,
+                                  flags=re.MULTILINE)
+            if count != 1:
+                raise spice.SimError(f"{c.header} holds {count} {kind} corners, not one")
+    Path(c.header).write_text(text)
+    return c
+
+
+def search(bench, vc_mid, start=START_BAND):
+    """f at vc_mid of the bands around 500 MHz, until two neighbours bracket it."""
+    temp = bench.c.temp
+    at_mid = {}
+
+    def measure(band, f_low):
+        at_mid[band] = bench.freqs([(band, vc_mid, f_low)], temp=temp)[0]
+
+    measure(start, vco.START_GUESS)
+    code = vco.predict_band(start, at_mid[start])
+    for _ in range(vco.BANDS):
+        if code not in at_mid:
+            nearest = min(at_mid, key=lambda b: abs(b - code))
+            measure(code, 0.9 * at_mid[nearest] * vco.NOMINAL_STEP ** (code - nearest))
+        below = [b for b in at_mid if at_mid[b] <= vco.F_TARGET]
+        above = [b for b in at_mid if at_mid[b] > vco.F_TARGET]
+        if below and above and min(above) == max(below) + 1:
+            return at_mid
+        if at_mid[code] <= vco.F_TARGET:
+            if code == vco.BANDS - 1:
+                raise spice.SimError("500 MHz is above the fastest band")
+            code += 1
+        else:
+            if code == 0:
+                raise spice.SimError("500 MHz is below the slowest band")
+            code -= 1
+    raise spice.SimError("band search did not converge")
+
+
+def run(corner, drift=False):
+    """Band search and band position; with drift, also the chosen band at the other extreme."""
+    start = spice.cpu_seconds()
+    bench = vco.Bench(corner)
+    vc_mid = round(corner.vdd / 2, 6)
+    at_mid = search(bench, vc_mid)
+    band = vco.nearest_band(at_mid)
+    f_lo, f_hi = bench.freqs([(band, vco.VC_LO, 0.8 * at_mid[band]),
+                              (band, vco.VC_HI, 0.9 * at_mid[band])], temp=corner.temp)
+    figures = {
+        "band_position": vco.band_position(f_lo, f_hi),
+        "band": float(band),
+        "f_mid_mhz": at_mid[band] / 1e6,
+        "fine_range_pct": 100 * (f_hi - f_lo) / (f_hi + f_lo),
+        "band_step_pct": 100 * vco.band_step(at_mid),
+    }
+    if drift:
+        at_temp = {corner.temp: at_mid[band]}
+        for temp in (vco.COLD, vco.HOT):
+            if temp not in at_temp:
+                at_temp[temp] = bench.freqs([(band, vc_mid, 0.8 * at_mid[band])], temp=temp)[0]
+        figures["drift_pct"] = 100 * vco.temperature_drift({band: at_temp[vco.COLD]},
+                                                           {band: at_temp[vco.HOT]})
+    figures["runs"] = float(bench.runs)
+    figures["cpu_s"] = spice.cpu_seconds() - start
+    return figures
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="band search and band position of the VCO")
+    parser.add_argument("--corner", default="tt", help="hand run: corner of okapi.spice")
+    parser.add_argument("--temp", type=float, help="hand run: temperature in C")
+    parser.add_argument("--vdd", type=float, help="hand run: supply in V")
+    parser.add_argument("--passives", choices=["typ", "wcs", "bcs"],
+                        help="hand run: res, cap and hbt corner")
+    parser.add_argument("--out", help="hand run: run folder")
+    parser.add_argument("--drift", action="store_true",
+                        help="also run the chosen band at -40 and 105 C and print drift_pct")
+    args = parser.parse_args(argv)
+
+    if os.environ.get("SIGNOFF_HEADER"):
+        corner = spice.corner_from_env()
+    else:
+        corner = hand_corner(args.corner, args.temp, args.vdd, args.out, args.passives)
+    try:
+        figures = run(corner, args.drift)
+    except (spice.SimError, ValueError) as error:
+        print(f"vco_band failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
