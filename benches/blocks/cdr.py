@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# cdr.py  logic around the model on one corner's figures
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import logic  # noqa: E402
+
+RUNNER = ROOT / "benches" / "logic.py"
+CDR_CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter")
+
+# figure: (case, name in the case's results)
+FIGURES = {
+    "cold_lock_us":       ("cold_lock", "cold_lock_us"),
+    "wake_lock_us":       ("wake", "wake_lock_us"),
+    "drift_wake_us":      ("drift_wake", "drift_wake_us"),
+    "fa_returns":         ("ppm_jitter", "fa_returns"),
+    "fa_run_us":          ("ppm_jitter", "fa_run_us"),
+    "ppm_checker_errors": ("ppm_jitter", "ppm_checker_errors"),
+}
+
+
+class CdrError(RuntimeError):
+    pass
+
+
+def corner_name(corner):
+    return getattr(corner, "name", None) or str(corner)
+
+
+def workdir_for(corner, workdir=None):
+    if workdir is not None:
+        return Path(workdir)
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
+    return base / "cdr" / corner_name(corner)
+
+
+def run_logic(params, cases, out, extra=()):
+    """Run benches/logic.py on `params` (a Params or a parameter file) for `cases`."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    if isinstance(params, (str, Path)):
+        params_file = Path(params)
+    else:
+        params_file = params.save(out / "params.json")
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    command = [sys.executable, str(RUNNER), "--params", str(params_file),
+               "--cases", ",".join(cases), "--out", str(out), *extra]
+    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    (out / "runner.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CdrError(f"logic bench did not run (exit {result.returncode}), see {out / 'runner.log'}")
+    return result.stdout
+
+
+def collect(out, figures=FIGURES):
+    """The CDR figures from the cases' results files; raises when one is missing."""
+    values = {}
+    records = {}
+    for name, (case, key) in figures.items():
+        if case not in records:
+            try:
+                records[case] = logic.read_case(Path(out) / f"{case}.json", case)
+            except ValueError as error:
+                raise CdrError(str(error)) from None
+        try:
+            values[name] = logic.case_figure(records[case], key)
+        except ValueError as error:
+            raise CdrError(f"{error} (case {'passed' if records[case]['passed'] else 'failed'})") \
+                from None
+    return values
+
+
+def measure(corner, params, workdir=None):
+    """Cold lock, wake, drift wake and +1000 ppm figures of the logic on this corner's model."""
+    out = workdir_for(corner, workdir) / "logic"
+    run_logic(params, CDR_CASES, out)
+    return collect(out)
+
+
+def lock_state(corner, params, workdir=None):
+    """Band, vctrl and sampling phase of the model at ready after a cold lock."""
+    out = workdir_for(corner, workdir) / "lock_state"
+    run_logic(params, ("cold_lock",), out)
+    try:
+        record = logic.read_case(out / "cold_lock.json", "cold_lock")
+        state = {"band": int(logic.case_figure(record, "lock_band")),
+                 "vctrl": float(logic.case_figure(record, "lock_vctrl_v")),
+                 "phase_ui": float(logic.case_figure(record, "lock_phase_ui"))}
+    except ValueError as error:
+        raise CdrError(str(error)) from None
+    if not 0 <= state["band"] < 16:
+        raise CdrError(f"band {state['band']} at ready is not a band")
+    return state
+
+
+# ---------------------------------------------------------------------------
+# Parameter file of one corner
+# ---------------------------------------------------------------------------
+
+def generator_command(path, corner):
+    try:
+        shown = Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        shown = Path(path)
+    return f"python3 benches/blocks/cdr.py --write-params {shown} --corner {corner}"
+
+
+class BenchTable:
+    """VCO curves from benches/blocks/vco.py's own runs, for when no VcoTable is there."""
+
+    TEMPERATURES = {"cold": -40.0, "hot": 105.0}
+
+    def __init__(self, corner):
+        from benches.blocks import vco
+
+        self.vco = vco
+        self.benches = {"corner": vco.Bench(corner)}
+        for name, temp in self.TEMPERATURES.items():
+            self.benches[name] = vco.Bench(at_temperature(corner, temp, name))
+
+    def f_mid(self, band, temperature):
+        bench = self.benches[temperature]
+        return bench.freq(band, self.vco.VC_MID, guess=bench.guess(band))
+
+    def curve(self, band, temperature):
+        bench = self.benches[temperature]
+        points = self.vco.FINE_POINTS
+        return points, [bench.freq(band, v, guess=bench.guess(band, v)) for v in points]
+
+    def figures(self):
+        return {"vco_table_runs": float(sum(bench.runs for bench in self.benches.values()))}
+
+
+def at_temperature(corner, temp, name):
+    """The same corner with its header's .temp changed, in a folder of its own."""
+    import dataclasses
+    import re
+
+    folder = Path(corner.workdir) / f"temp_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    text = Path(corner.header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise CdrError(f"{corner.header} holds {count} .temp lines, not one")
+    header.write_text(text)
+    return dataclasses.replace(corner, temp=temp, header=header, workdir=folder)
+
+
+def read_figures(path):
+    """Block figures from a blocks log: every `name = number` line, the last one winning."""
+    import re
+
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        found = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
+        if found and not found.group(1).startswith("cpu_"):
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                continue
+    if not figures:
+        raise CdrError(f"{path} holds no block figure")
+    return figures
+
+
+def static_phase_loop(figures):
+    """Phase-loop figures from the static vote steps of the VCO bench, no random-vote offset."""
+    for name in ("vco_prop_step_pct", "vco_dn_step_pct", "bbpd_latency_ui", "vco_f_confirm_mhz"):
+        if name not in figures:
+            raise CdrError(f"block figure {name} is missing")
+    return {"latency_ui": figures["bbpd_latency_ui"],
+            "up_step": figures["vco_prop_step_pct"] / 100,
+            "dn_step": figures["vco_dn_step_pct"] / 100,
+            "random_offset": 0.0,
+            "f0": 1e6 * figures["vco_f_confirm_mhz"]}
+
+
+def corner_params(corner, figures=None, static_loop=False):
+    """Block figures, VCO table, step responses and phase-loop run of one corner, as the blocks
+    bench takes them; returns the Params and notes of what stood in for a missing run."""
+    import importlib
+
+    from benches import okapi_bench
+    from model.params import Params
+
+    notes = []
+    if figures is None:
+        figures, failures = okapi_bench.measure_blocks(corner)
+        if failures:
+            raise CdrError("block benches failed: " + ", ".join(failures))
+    vco = importlib.import_module("benches.blocks.vco")
+    if hasattr(vco, "VcoTable"):
+        table = vco.VcoTable(corner)
+    else:
+        table = BenchTable(corner)
+        notes.append("no VcoTable in benches/blocks/vco.py: curves from its Bench at -40, 27 "
+                     "and 105 C, chosen band only")
+    steps = importlib.import_module("benches.blocks.pulse").measure(corner)
+    if static_loop:
+        loop = static_phase_loop(figures)
+        notes.append("phase loop from the static vote steps (vco_prop_step_pct, vco_dn_step_pct), "
+                     "bbpd_latency_ui, no random-vote offset and f0 from vco_f_confirm_mhz, "
+                     "because benches/blocks/phase_loop.py raised at this corner")
+    else:
+        phase_loop = importlib.import_module("benches.blocks.phase_loop")
+        loop = phase_loop.measure(corner, int(figures["vco_band"]), float(figures["vco_vctrl_500"]))
+        okapi_bench.show(phase_loop.figures(loop))
+    params = Params.from_blocks(figures, table, steps, loop)
+    okapi_bench.show(table.figures())
+    return params, notes
+
+
+def write_params(path, corner, workdir=None, figures_log=None, static_loop=False):
+    """Measure the blocks at `corner` as the blocks bench does and save the model's parameters."""
+    import json
+
+    from okapi import spice
+
+    workdir = Path(workdir or ROOT / "build" / "cocotb" / "params" / corner)
+    figures = read_figures(figures_log) if figures_log else None
+    params, notes = corner_params(spice.corner_from_env(workdir=workdir, corner=corner),
+                                  figures, static_loop)
+    if figures_log:
+        notes.insert(0, f"block figures read from {figures_log}, a log of the block benches "
+                        "at this corner")
+
+    record = params.to_dict()
+    record["generated"] = (f"generated file, not edited by hand: hand run at {corner} of the "
+                           "block benches, VCO table, step responses and phase loop"
+                           + "".join(f"; {note}" for note in notes))
+    command = generator_command(path, corner)
+    if figures_log:
+        command += f" --figures {figures_log}"
+    if static_loop:
+        command += " --static-phase-loop"
+    record["generated_by"] = command
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model parameters of one corner for the logic bench")
+    parser.add_argument("--write-params", type=Path, required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workdir", type=Path, default=None)
+    parser.add_argument("--figures", type=Path, default=None,
+                        help="log of the block benches at this corner to take the figures from")
+    parser.add_argument("--static-phase-loop", action="store_true",
+                        help="take the vote steps from the VCO bench instead of the phase-loop run")
+    args = parser.parse_args(argv)
+    path = write_params(args.write_params, args.corner, args.workdir, args.figures,
+                        args.static_phase_loop)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,303 @@
+# ---------------------------------------------------------------------------
+# test_logic_runner.py  logic bench runner, results files and checker sums
+# ---------------------------------------------------------------------------
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches import logic
+from benches.blocks import cdr
+from okapi import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = ROOT / "tests" / "cases" / "nominal_params.json"
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import harness  # noqa: E402
+
+
+def write_case(folder, case, figures, passed=True, checks=None):
+    if checks is None:
+        checks = [{"name": "limit", "value": 1, "min": None, "max": 2, "ok": passed}]
+    record = {"case": case, "passed": passed, "figures": figures, "checks": checks, "runs": []}
+    path = Path(folder) / f"{case}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def cdr_folder(folder, **changes):
+    figures = {
+        "cold_lock": {"cold_lock_us": 41.25},
+        "wake": {"wake_lock_us": 22.5},
+        "drift_wake": {"drift_wake_us": 23.75},
+        "ppm_jitter": {"fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0},
+    }
+    for case, values in changes.items():
+        figures[case] = values
+    for case, values in figures.items():
+        write_case(folder, case, values)
+    return folder
+
+
+# ---------------------------------------------------------------------------
+# Results files
+# ---------------------------------------------------------------------------
+
+def test_cdr_figures_come_from_their_cases(tmp_path):
+    values = cdr.collect(cdr_folder(tmp_path))
+    assert values == {"cold_lock_us": 41.25, "wake_lock_us": 22.5, "drift_wake_us": 23.75,
+                      "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0}
+
+
+def test_a_failed_case_still_hands_over_its_figure(tmp_path):
+    cdr_folder(tmp_path)
+    write_case(tmp_path, "wake", {"wake_lock_us": 31.0}, passed=False)
+    assert cdr.collect(tmp_path)["wake_lock_us"] == 31.0
+
+
+def test_missing_figure_raises(tmp_path):
+    cdr_folder(tmp_path, ppm_jitter={"fa_returns": 0, "fa_run_us": 2000.5})
+    with pytest.raises(cdr.CdrError, match="ppm_checker_errors"):
+        cdr.collect(tmp_path)
+
+
+def test_figure_that_is_not_a_number_raises(tmp_path):
+    cdr_folder(tmp_path, cold_lock={"cold_lock_us": None})
+    with pytest.raises(cdr.CdrError, match="cold_lock_us"):
+        cdr.collect(tmp_path)
+    cdr_folder(tmp_path, cold_lock={"cold_lock_us": True})
+    with pytest.raises(cdr.CdrError, match="cold_lock_us"):
+        cdr.collect(tmp_path)
+
+
+def test_missing_results_file_raises(tmp_path):
+    cdr_folder(tmp_path)
+    (tmp_path / "drift_wake.json").unlink()
+    with pytest.raises(cdr.CdrError, match="no results file"):
+        cdr.collect(tmp_path)
+
+
+def test_garbled_results_file_fails(tmp_path):
+    path = write_case(tmp_path, "wake", {"wake_lock_us": 22.5})
+    path.write_text(path.read_text()[:-7])
+    with pytest.raises(ValueError, match="not JSON"):
+        logic.read_case(path, "wake")
+    path.write_text(json.dumps({"case": "wake", "passed": "yes", "figures": {}, "checks": []}))
+    with pytest.raises(ValueError, match="passed"):
+        logic.read_case(path, "wake")
+
+
+def test_results_of_another_case_are_refused(tmp_path):
+    path = write_case(tmp_path, "wake", {"wake_lock_us": 22.5})
+    with pytest.raises(ValueError, match="not 'cold_lock'"):
+        logic.read_case(path, "cold_lock")
+
+
+def test_pass_with_a_failed_or_no_check_is_refused(tmp_path):
+    bad = [{"name": "a", "value": 1, "ok": True}, {"name": "b", "value": 9, "ok": False}]
+    path = write_case(tmp_path, "wake", {}, passed=True, checks=bad)
+    with pytest.raises(ValueError, match="failed check"):
+        logic.read_case(path)
+    path = write_case(tmp_path, "wake", {}, passed=True, checks=[])
+    with pytest.raises(ValueError, match="no check"):
+        logic.read_case(path)
+
+
+# ---------------------------------------------------------------------------
+# Counting and reset line
+# ---------------------------------------------------------------------------
+
+def test_failures_count_fails_and_crashes():
+    assert logic.count_failures({"a": True, "b": False, "c": None, "d": True}) == 2
+    assert logic.count_failures({"a": True}) == 0
+    assert logic.count_failures({}) == 0
+
+
+def test_case_needs_both_its_own_pass_and_cocotb_pass():
+    record = {"passed": True}
+    assert logic.case_outcome(record, True) is True
+    assert logic.case_outcome(record, False) is False
+    assert logic.case_outcome({"passed": False}, True) is False
+
+
+def test_reset_line_is_read():
+    assert logic.reset_x_bits("reset test\nreset_x_bits = 0\n") == 0
+    assert logic.reset_x_bits("reset_x_bits = 2\nreset_x_bits = 7\n") == 7
+
+
+def test_missing_or_garbled_reset_line_raises():
+    with pytest.raises(ValueError):
+        logic.reset_x_bits("reset test ended\n")
+    with pytest.raises(ValueError):
+        logic.reset_x_bits("reset_x_bits = x\n")
+
+
+def test_runner_prints_counts_and_crash_counts_as_failure(tmp_path, monkeypatch, capsys):
+    params = tmp_path / "params.json"
+    params.write_text("{}")
+    outcomes = {"cold_lock": True, "wake": None, "cal_fail": False}
+    monkeypatch.setattr(logic, "make_runner", lambda build_dir: object())
+    monkeypatch.setattr(logic, "run_case", lambda runner, name, out, env: outcomes[name])
+    monkeypatch.setattr(logic, "run_reset", lambda out: 0)
+    code = logic.main(["--params", str(params), "--out", str(tmp_path),
+                       "--cases", "cold_lock,wake,cal_fail,reset"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert "failures = 2" in lines
+    assert "cases = 4" in lines
+    assert "reset_x_bits = 0" in lines
+    assert any(line.startswith("cpu_logic_s = ") for line in lines)
+
+
+def test_reset_that_cannot_run_is_a_failure_without_a_figure(tmp_path, monkeypatch, capsys):
+    params = tmp_path / "params.json"
+    params.write_text("{}")
+    monkeypatch.setattr(logic, "run_reset", lambda out: None)
+    assert logic.main(["--params", str(params), "--out", str(tmp_path), "--cases", "reset"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 1" in lines
+    assert not any(line.startswith("reset_x_bits") for line in lines)
+
+
+def test_unknown_case_and_missing_params_stop_the_runner(tmp_path):
+    with pytest.raises(SystemExit):
+        logic.parse_args(["--cases", "cold_lock,nocase"])
+    assert logic.main(["--params", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Harness checker sum and results
+# ---------------------------------------------------------------------------
+
+def words(bits):
+    return [sum(bit << k for k, bit in enumerate(bits[n:n + 16])) for n in range(0, len(bits), 16)]
+
+
+def test_clean_prbs7_has_no_misprediction():
+    history = 0
+    stream = words(prbs.prbs7(16 * 40, seed=0x5A))
+    total = 0
+    for n, word in enumerate(stream):
+        wrong, history = harness.prbs7_mispredictions(history, word)
+        if n:
+            total += wrong
+    assert total == 0
+
+
+def test_one_line_error_counts_three_and_lands_in_order():
+    bits = prbs.prbs7(16 * 8, seed=0x5A)
+    bits[16 * 3 + 4] ^= 1
+    history = 0
+    counts = []
+    for word in words(bits):
+        wrong, history = harness.prbs7_mispredictions(history, word)
+        counts.append(wrong)
+    assert sum(counts[1:]) == 3
+    assert counts[3] == 3
+
+    # across a word boundary: the error itself in word 3, its two echoes in word 4
+    bits = prbs.prbs7(16 * 8, seed=0x5A)
+    bits[16 * 3 + 14] ^= 1
+    history = 0
+    counts = []
+    for word in words(bits):
+        wrong, history = harness.prbs7_mispredictions(history, word)
+        counts.append(wrong)
+    assert counts[3] == 1 and counts[4] == 2
+
+
+def test_results_need_every_check():
+    results = harness.Results("x")
+    assert not results.passed
+    results.check("a", 3.0, high=4.0)
+    results.check("b", 5, low=5)
+    assert results.passed
+    results.check("c", None, high=1)
+    assert not results.passed
+    results = harness.Results("y")
+    results.check("d", 4.5, high=4.0)
+    assert not results.passed
+
+
+def test_signed_count_difference():
+    assert harness.signed16(0xFFFE) == -2
+    assert harness.signed16(2) == 2
+
+
+# ---------------------------------------------------------------------------
+# Dead phase loop on the nominal parameters
+# ---------------------------------------------------------------------------
+
+def test_dead_phase_loop_fails_lock_wake_and_ppm(tmp_path):
+    """With no vote gain the cases must fail; about a minute of CPU."""
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    cases = ("cold_lock", "wake", "ppm_jitter")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(NOMINAL),
+         "--dead-phase-loop", "--cases", ",".join(cases), "--ppm-span-us", "200",
+         "--out", str(tmp_path)], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "failures = 3" in result.stdout.splitlines()
+    for case in cases:
+        assert logic.read_case(tmp_path / f"{case}.json", case)["passed"] is False
+    ppm = logic.read_case(tmp_path / "ppm_jitter.json", "ppm_jitter")
+    assert logic.case_figure(ppm, "ppm_checker_errors") > 0
+
+
+# ---------------------------------------------------------------------------
+# Temperature variant of a hand-run corner
+# ---------------------------------------------------------------------------
+
+def hand_corner(tmp_path, header_text):
+    from okapi import spice
+
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    return spice.Corner("tt", 1.2, 27.0, 1.0, header, tmp_path / "cells.spice", tmp_path)
+
+
+def test_temperature_variant_changes_only_the_temp_line(tmp_path):
+    corner = hand_corner(tmp_path, "* tt\n.lib x mos_tt\n.temp 27\n.param vdd=1.2\n")
+    hot = cdr.at_temperature(corner, 105.0, "hot")
+    assert hot.temp == 105.0 and hot.vdd == 1.2
+    assert hot.header.read_text() == "* tt\n.lib x mos_tt\n.temp 105\n.param vdd=1.2\n"
+    assert corner.header.read_text().count(".temp 27") == 1
+    cold = cdr.at_temperature(corner, -40.0, "cold")
+    assert ".temp -40\n" in cold.header.read_text() and cold.workdir != hot.workdir
+
+
+def test_header_without_one_temp_line_raises(tmp_path):
+    corner = hand_corner(tmp_path, "* tt\n.lib x mos_tt\n")
+    with pytest.raises(cdr.CdrError, match="0 .temp lines"):
+        cdr.at_temperature(corner, 105.0, "hot")
+
+
+# ---------------------------------------------------------------------------
+# Block figures for the parameter file
+# ---------------------------------------------------------------------------
+
+def test_block_figures_are_read_from_a_log(tmp_path):
+    log = tmp_path / "blocks.log"
+    log.write_text("cpu_vco_s = 295.7\nvco_band = 8\nvco_prop_step_pct = 0.8249\n"
+                   "Traceback (most recent call last):\nvco_band = 9\nnote = text\n")
+    assert cdr.read_figures(log) == {"vco_band": 9.0, "vco_prop_step_pct": 0.8249}
+    log.write_text("no figure here\n")
+    with pytest.raises(cdr.CdrError):
+        cdr.read_figures(log)
+
+
+def test_static_phase_loop_keeps_the_signs_of_the_steps():
+    figures = {"vco_prop_step_pct": 0.82, "vco_dn_step_pct": -0.77, "bbpd_latency_ui": 6.5,
+               "vco_f_confirm_mhz": 499.99}
+    loop = cdr.static_phase_loop(figures)
+    assert loop["up_step"] == pytest.approx(0.0082) and loop["dn_step"] == pytest.approx(-0.0077)
+    assert loop["latency_ui"] == 6.5 and loop["f0"] == pytest.approx(499.99e6)
+    assert loop["random_offset"] == 0.0
+    del figures["bbpd_latency_ui"]
+    with pytest.raises(cdr.CdrError, match="bbpd_latency_ui"):
+        cdr.static_phase_loop(figures)
