@@ -247,6 +247,10 @@ def test_dead_phase_loop_fails_lock_wake_and_ppm(tmp_path):
         assert logic.read_case(tmp_path / f"{case}.json", case)["passed"] is False
     ppm = logic.read_case(tmp_path / "ppm_jitter.json", "ppm_jitter")
     assert logic.case_figure(ppm, "ppm_checker_errors") > 0
+    cold = logic.read_case(tmp_path / "cold_lock.json", "cold_lock")
+    assert logic.case_figure(cold, "cold_lock_us") > 150
+    wake = logic.read_case(tmp_path / "wake.json", "wake")
+    assert logic.case_figure(wake, "wake_lock_us") > 25
 
 
 # ---------------------------------------------------------------------------

@@ -39,6 +39,11 @@ TARGET_BANDS     = (5, 8, 11)
 # step bounds, one step per rx_clk cycle or per stopped ref_clk cycle
 COLD_STEPS          = 40_000
 WAKE_STEPS          = 8_000
+
+# A lock that never reaches a clean ready is printed as its whole bound, which lies beyond
+# the limit, so that a broken loop fails its row with a figure instead of leaving none.
+COLD_BOUND_US = COLD_STEPS * REF_PS * 1e-6
+WAKE_BOUND_US = WAKE_STEPS * REF_PS * 1e-6
 SEARCH_STEPS        = 4_000
 CAL_FAIL_REF_CYCLES = 2_048
 SETTLE_STEPS        = 250
@@ -168,13 +173,12 @@ async def cold_lock(dut):
             if quiet["errors"] == 0 and quiet["ready_drops"] == 0:
                 times.append(lock_us)
             else:
-                times.append(None)
+                times.append(COLD_BOUND_US)
         else:
-            times.append(None)
+            times.append(COLD_BOUND_US)
         results.runs.append(run)
 
-    if times and all(value is not None for value in times):
-        results.figure("cold_lock_us", round(max(times), 3))
+    results.figure("cold_lock_us", round(max(times), 3))
     first = results.runs[0]["at_ready"]
     if results.runs[0]["lock_us"] is not None:
         results.figure("lock_band", first["band"])
@@ -206,14 +210,16 @@ async def wake(dut):
                 run["after_ready"] = quiet
                 results.check(f"{label}_errors_after_ready", quiet["errors"], high=0)
                 check_settled(results, label, quiet)
+                if quiet["errors"] > 0:
+                    wake_us = None
             results.runs.append(run)
-            times.append(wake_us)
+            times.append(WAKE_BOUND_US if wake_us is None else wake_us)
             if wake_us is None:
                 break
 
-    if len(times) == WAKE_PHASES and all(value is not None for value in times):
-        results.figure("wake_lock_us", round(max(times), 3))
-        results.figure("worst_phase", times.index(max(times)))
+    times = times or [WAKE_BOUND_US]
+    results.figure("wake_lock_us", round(max(times), 3))
+    results.figure("worst_phase", times.index(max(times)))
     case.finish()
 
 
@@ -237,10 +243,9 @@ async def drift_wake(dut):
             record_lock(results, label, wake_us, WAKE_LIMIT_US)
             run.update(wake_us=wake_us, at_ready=state)
         results.runs.append(run)
-        times.append(wake_us)
+        times.append(WAKE_BOUND_US if wake_us is None else wake_us)
 
-    if all(value is not None for value in times):
-        results.figure("drift_wake_us", round(max(times), 3))
+    results.figure("drift_wake_us", round(max(times), 3))
     case.finish()
 
 
@@ -284,6 +289,11 @@ async def ppm_jitter(dut):
         results.check("fa_run_us", round(run_us, 3), low=span_us)
         results.check("ppm_checker_errors", errors, high=0)
         results.check("harness_bit_errors", by_harness, high=0)
+    else:
+        # no data lock, so no span after it and no checker count from it
+        await harness.refresh()
+        results.figure("fa_returns", harness.regs[FA_RETURNS])
+        results.figure("fa_run_us", 0.0)
     case.finish()
 
 
