@@ -47,6 +47,7 @@ test: unit rtl signoff
 plots:
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_model.py
 
 start-sweep:
 	$(PYTHON) benches/start_sweep.py --corner $(CORNER)
