@@ -53,6 +53,25 @@ def measure_blocks(corner):
     return figures, failures
 
 
+def lane_blocks(corner):
+    """The block figures that the model's cold lock needs, without the whole characterisation."""
+    vco = bench("vco")
+    figures = {}
+    figures.update(timed("frontend", bench("frontend").measure, corner))
+    figures["slicer_aperture_ps"] = 1e12 * timed("slicer", bench("slicer").aperture, corner)
+
+    def ring():
+        band, vctrl, result = vco.lane_operating_point(corner)
+        start = vco.start_run(vco.Bench(corner), band, vctrl)
+        return {"vco_band": band, "vco_vctrl_500": vctrl,
+                "clkbuf_delay_ps": 1e12 * result["delay"], "vco_start_ns": 1e9 * start}
+    figures.update(timed("vco", ring))
+    figures.update(timed("digital", bench("digital").timing, corner))
+    figures.update(timed("loop", bench("loop").measure, corner))
+    show(figures)
+    return figures
+
+
 def model_params(corner, figures):
     """The model's parameters from this corner's block figures and its own transistor runs."""
     from model.params import Params
@@ -85,7 +104,6 @@ def run_blocks(corner):
 def start_state(corner, lock, params):
     """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model."""
     vco = bench("vco")
-    slicer = bench("slicer")
     eye = importlib.import_module("benches.eye_timing")
 
     # the ring runs at its mean under random votes, so its static frequency sits off 500 MHz
@@ -93,7 +111,7 @@ def start_state(corner, lock, params):
     target = vco.F_TARGET / (1 + params.random_offset)
     vctrl, ring = vco.tune_band(corner, band, target)
     frequency, nodes = vco.start_state(corner, band, vctrl)
-    aperture = slicer.aperture(corner)
+    aperture = params.aperture
     centre = eye.centre(corner)
 
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
@@ -111,7 +129,7 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
 
     victim, aggressor = lane.bits(*seeds)
     model = compare.lane_figures(params, victim, aggressor, state.sample_phase,
-                                 settle=lane.SETTLE_BITS, check=lane.CHECK_BITS)
+                                 settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=state.band)
     out = {f"model_{name}": value for name, value in model.items()}
     out["model_eye_error_pct"] = 100 * abs(model["eye_height_mv"] / figures["eye_height_mv"] - 1)
     out["model_margin_error_pct"] = 100 * abs(
@@ -121,10 +139,7 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
 
 def prepare_lane(corner):
     """Block figures, model parameters, the logic's cold lock and the lane's start state."""
-    figures, failures = measure_blocks(corner)
-    if failures:
-        raise spice.SimError("block benches failed: " + ", ".join(failures))
-    params = model_params(corner, figures)
+    params = model_params(corner, lane_blocks(corner))
     lock = timed("cold_lock", bench("cdr").lock_state, corner, params)
     state = timed("start_state", start_state, corner, lock, params)
     return params, state

@@ -55,7 +55,8 @@ def main():
             failed = True
             continue
         model = compare.lane_figures(params, victim, aggressor, shifted.sample_phase,
-                                     settle=lane.SETTLE_BITS, check=lane.CHECK_BITS)
+                                     settle=lane.SETTLE_BITS, check=lane.CHECK_BITS,
+                                     band=shifted.band)
         gap = model["phase_error_bit32_ui"] - figures["phase_error_bit32_ui"]
         verdict = "agrees" if abs(gap) <= AGREEMENT_UI else "DISAGREES"
         print(f"offset {offset:+.2f} UI: lane errors {figures['bit_errors']:.0f} in "

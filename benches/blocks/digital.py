@@ -630,6 +630,19 @@ def measure(corner, workdir=None):
 
     r = spice.run(c, "digital_votes", c.deck("votes", vote_deck(c), f"tran 10p {VOTE_STOP:.5e}", VOTE_SIGNALS))
     figures.update(vote_results(r, c.vdd))
+    figures.update(timing(c))
+
+    r = spice.run(c, "digital_pfd_start", c.deck("pfd start-up", pfd_deck(c, START_REF, START_FB),
+                                                 f"tran 10p {START_STOP:.5e}", PFD_SIGNALS))
+    figures.update(start_results(r, c.vdd))
+    return figures
+
+
+def timing(corner, workdir=None):
+    """Divider, demux, refbuf and pfd figures alone, as the model's PLL needs them."""
+    c = _corner(corner, workdir)
+    _require_cells(c, BLOCKS)
+    figures = {}
 
     r = spice.run(c, "digital_divider", c.deck("divider", divider_deck(c), f"tran 10p {DIVIDER_STOP:.5e}",
                                                DIVIDER_SIGNALS))
@@ -637,10 +650,6 @@ def measure(corner, workdir=None):
 
     r = spice.run(c, "digital_pfd", c.deck("pfd", pfd_deck(c), f"tran 10p {PFD_STOP:.5e}", PFD_SIGNALS))
     figures.update(pfd_results(r, c.vdd))
-
-    r = spice.run(c, "digital_pfd_start", c.deck("pfd start-up", pfd_deck(c, START_REF, START_FB),
-                                                 f"tran 10p {START_STOP:.5e}", PFD_SIGNALS))
-    figures.update(start_results(r, c.vdd))
     return figures
 
 
