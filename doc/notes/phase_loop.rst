@@ -72,9 +72,12 @@ pl_latency_ui          from an edge sample (the clock crossing at an edge slicer
 =====================  ===================================================================
 
 The ring takes a few periods to follow a change of its control current, so the steps are taken
-over the second half of each segment. The hand run prints the change of frequency from the
-first to the second half of that span as a share of the step, and ``measure()`` fails when it
-exceeds 10 %, because the step would then depend on how long the votes last.
+over the second half of each segment. The change of frequency from the first to the second half
+of that span, as a share of the step, is printed as pl_up_settle_pct and pl_dn_settle_pct. At
+tt and ss_hot it is 11 to 31 %, so there the steps are those of eight periods of one-sign votes
+and not of a settled ring. ``measure()`` first refused such a run. It now reports it, because the
+model must run on what the ring does, and a ring that moves the wrong way (a crossed vote leg) is
+likewise returned with its signs rather than refused, so that the model rows can show it.
 
 The latency is the time at which the up (dn) line meets the level of the quiet span before it,
 taken at f0, less the first edge sample of the segment, less 1.5 UI. The four edge samples of a
@@ -122,9 +125,9 @@ CPU s, operating point         136         163         150
 The random offset exceeds 500 ppm at all three corners, although every random period held two
 up and two dn votes. The ring ran 553 to 734 ppm slow under them and stayed slow for about two
 periods after them. The up and dn steps differ by 3.7 % (tt), 9.0 % (ss_hot, 9.9 % of the dn
-step) and 7.9 % (ff_cold) of the up step, within 10 %. ``measure()`` rejects the tt and ss_hot
-runs, because the frequency still moved by 11 to 31 % of the step within the second half of
-the eight vote periods. The up latency of 18 to 20 UI is about three times the vote latency of
+step) and 7.9 % (ff_cold) of the up step, within 10 %. At tt and ss_hot the frequency still
+moved by 11 to 31 % of the step within the second half of the eight vote periods, which these
+hand runs were refused for before ``measure()`` came to report it instead. The up latency of 18 to 20 UI is about three times the vote latency of
 bbpd alone (6.3 to 7.0 UI, doc/notes/digital.rst), because the ring follows a change of its
 control current only after a period and then with a time constant of one to two periods. The
 dn latency is taken against the gap after the up votes, in which the ring was still about one
