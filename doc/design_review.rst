@@ -139,8 +139,9 @@ The findings are listed in the order they were raised.
      - ppm_jitter_errors holds the checker to zero errors from lock to the end of the 2 ms case,
        and the lock and wake cases start the data 0.3 to 0.5 UI from the PLL's phase.
      - A test runs the logic bench with the vote gain at zero and expects cold lock, wake and the
-       +1000 ppm checker count to fail. The planted fault tests/faults/vco_swapped_votes.patch
-       must fail ppm_jitter_errors on blocks.
+       +1000 ppm checker count to fail. The planted fault
+       tests/faults/vco_vote_reference_width.patch cuts the vote current tenfold and must fail
+       ppm_jitter_errors on blocks.
    * - R13
      - The lane bench took 504 to 677 CPU seconds a corner, and a per-bit Python loop through
        cocotb could not run the 2 ms case in the blocks bench's share.

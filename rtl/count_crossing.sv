@@ -14,14 +14,6 @@ module count_crossing #(
   output logic [COUNT_BITS-1:0] count
 );
 
-  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
-    logic [COUNT_BITS-1:0] binary;
-    binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
-    for (int i = COUNT_BITS - 2; i >= 0; i--)
-      binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
-
   // =========================================================================
   // rx_clk domain
   // =========================================================================
@@ -48,6 +40,11 @@ module count_crossing #(
   // Two-flop synchroniser, then back to binary
   logic [COUNT_BITS-1:0] gray_meta;
   logic [COUNT_BITS-1:0] gray_sync;
+  logic [COUNT_BITS-1:0] binary_sync;
+
+  for (genvar i = 0; i < COUNT_BITS; i++) begin : g_binary
+    assign binary_sync[i] = ^gray_sync[COUNT_BITS-1:i];
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -57,7 +54,7 @@ module count_crossing #(
     end else begin
       gray_meta <= rx_gray;
       gray_sync <= gray_meta;
-      count     <= gray_to_binary(gray_sync);
+      count     <= binary_sync;
     end
 
 endmodule

@@ -25,14 +25,6 @@ module lock_detect #(
 
   localparam int WINDOW_BITS = $clog2(WINDOW);
 
-  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
-    logic [COUNT_BITS-1:0] binary;
-    binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
-    for (int i = COUNT_BITS - 2; i >= 0; i--)
-      binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
-
   // =========================================================================
   // rx_clk domain
   // =========================================================================
@@ -53,41 +45,20 @@ module lock_detect #(
 
   assign rx_reset_n = rx_reset_sync[1];
 
-  // VCO cycle counter
-  logic [COUNT_BITS-1:0] rx_count;
-  logic [COUNT_BITS-1:0] rx_count_next;
-  logic [COUNT_BITS-1:0] rx_gray;
+  // VCO cycle count, carried to ref_clk in Gray code
+  logic [COUNT_BITS-1:0] rx_seen;
 
-  assign rx_count_next = rx_count + 1'b1;
-
-  always_ff @(posedge rx_clk or negedge rx_reset_n)
-    if (!rx_reset_n) begin
-      rx_count <= '0;
-      rx_gray  <= '0;
-    end else begin
-      rx_count <= rx_count_next;
-      rx_gray  <= rx_count_next ^ (rx_count_next >> 1);
-    end
+  count_crossing #(.COUNT_BITS(COUNT_BITS)) vco_counter (
+    .rx_clk     (rx_clk),
+    .rx_reset_n (rx_reset_n),
+    .ref_clk    (ref_clk),
+    .rst_n      (rst_n),
+    .count      (rx_seen)
+  );
 
   // =========================================================================
   // ref_clk domain
   // =========================================================================
-
-  // Gray count crossing, two-flop synchroniser
-  logic [COUNT_BITS-1:0] gray_meta;
-  logic [COUNT_BITS-1:0] gray_sync;
-  logic [COUNT_BITS-1:0] rx_seen;
-
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-      rx_seen   <= '0;
-    end else begin
-      gray_meta <= rx_gray;
-      gray_sync <= gray_meta;
-      rx_seen   <= gray_to_binary(gray_sync);
-    end
 
   // Window judgement
   logic                       running;

@@ -239,3 +239,17 @@ Bench too slow with every block
    lumped as input capacitances (950 devices, about 3 CPU s per ns). A largest time step of
    40 ps or reltol = 3e-3 saved no CPU time on this machine, and moved the figures by up to
    0.02 %-points (steps), 300 ppm (random offset at 40 ps) and 0.06 UI (latency).
+
+5. Planted fault
+----------------
+
+The first circuit fault planted against the model rows crossed the vote inputs of the VCO's
+proportional legs. With it the ring moved the wrong way in the up segment, the data edges left
+the window in which they give votes of one sign, and ``analyse()`` stopped with "an up or dn run
+is shorter than its data" (hand run at tt, band 8, 0.5985 V). A bench that stops is no catch,
+because it cannot tell a circuit fault from a broken deck, so that fault was dropped. The fault
+kept, tests/faults/vco_vote_reference_width.patch, draws the vote reference a decade too narrow.
+The same hand run on it gave +0.074 % and −0.090 % for a full vote, a latency of 47.8 UI and
+f0 of 502.97 MHz, and the logic bench on the nominal parameters with those four figures put in
+gave a cold lock of 320 µs (its bound), a wake of 64 µs (its bound), 61 returns to acquisition
+and 144,366 checker errors in the +1000 ppm case (model with the logic).

@@ -49,7 +49,7 @@ run_bench() {
   closings+=("$closing")
 }
 
-run_bench lock_detect rtl/lock_detect.sv tests/rtl/tb_lock_detect.sv
+run_bench lock_detect rtl/count_crossing.sv rtl/lock_detect.sv tests/rtl/tb_lock_detect.sv
 run_bench okapi_logic "${sources[@]}" tests/rtl/tb_okapi_logic.sv
 
 # ---------------------------------------------------------------------------
@@ -91,7 +91,7 @@ synthesise() {
   echo "yosys: synth -top $top, $cells cells ($flops flops), no latch"
 }
 
-synthesise lock_detect rtl/lock_detect.sv
+synthesise lock_detect rtl/count_crossing.sv rtl/lock_detect.sv
 synthesise okapi_logic "${sources[@]}"
 
 echo "$reset_line"

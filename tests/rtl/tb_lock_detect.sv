@@ -95,7 +95,7 @@ module tb_lock_detect;
   // Reduction XOR is x when any bit is x or z. Icarus 13 $isunknown flags
   // concatenations of single-bit nets that hold no x, so it is not used.
   function automatic bit state_unknown();
-    return (^{fa_sel, locked, window_done, count_diff, dut.rx_gray}) === 1'bx;
+    return (^{fa_sel, locked, window_done, count_diff, dut.vco_counter.rx_gray}) === 1'bx;
   endfunction
 
   task automatic pulse_start();
@@ -233,7 +233,7 @@ module tb_lock_detect;
       #1;
       if (state_unknown()) unknown_samples++;
     end
-    ok = unknown_samples == 0 && fa_sel && !locked && dut.rx_gray == '0;
+    ok = unknown_samples == 0 && fa_sel && !locked && dut.vco_counter.rx_gray == '0;
 
     set_rx(0);
     #100;
