@@ -280,7 +280,9 @@ leaves no output unknown.
 
 Yosys ``synth -top okapi_logic`` after ``read_slang`` gives the figures below (generic cells,
 no latch). The per-module rows are each synthesised on their own, so they add to slightly more
-than the whole.
+than the whole. They were taken before lock_detect came to instantiate count_crossing for its
+VCO counter and count_crossing to convert Gray to binary by reduction XORs, which brought the
+lines of tests/rtl/run.sh below to 366 and 1869 cells.
 
 ================ ======= =======
 Module           Cells   Flops
@@ -314,8 +316,8 @@ products go to ``build/rtl/``. The last hand run printed the lines below and too
 
 .. code-block:: text
 
-   yosys: synth -top lock_detect, 351 cells (114 flops), no latch
-   yosys: synth -top okapi_logic, 1828 cells (395 flops), no latch
+   yosys: synth -top lock_detect, 366 cells (114 flops), no latch
+   yosys: synth -top okapi_logic, 1869 cells (395 flops), no latch
    reset_x_bits = 0
    lock_detect: 24 passed, 0 failed
    okapi_logic: 30 passed, 0 failed
