@@ -36,7 +36,7 @@ def main():
     from model import compare
 
     seeds = (args.victim, args.aggressor)
-    work = Path(args.out) if args.out else ROOT / "build" / "start_sweep" / args.corner
+    work = Path(args.out).resolve() if args.out else ROOT / "build" / "start_sweep" / args.corner
     corner = spice.corner_from_env(workdir=work, corner=args.corner)
     params, state = okapi_bench.prepare_lane(corner)
     victim, aggressor = lane.bits(*seeds)

@@ -82,27 +82,69 @@ registers start from the operating point. The pump and the proportional path the
 both directions at once, which cancels. In a run of retime, bbpd, div4 and demux fed by sources in
 place of the slicers, up and dn were never high together after the first vote_clk edge.
 
-3. Start-phase sweep
-====================
+3. Start from the logic
+=======================
 
-``make delay-sweep`` runs the lane with the data delay offset by −0.25 and +0.25 UI from the start
-state, so that the data slicers start 0.25 UI early or late in the eye. It ran at every corner on
-commit 80942d3 (schematic, 127 bits checked in each run). Every run made 0 errors. The table below
-lists the phase error at bit 32, the sampling margin over the checked bits and the frequency error
-at bit 32 (mean of four periods).
+The lane bench (benches/okapi_bench.py lane) now measures the block figures that the model's
+cold lock needs (frontend, the slicer aperture, the VCO's band search with its confirming and
+start-up runs, the divider and pfd timing, the pump and filter), the front end's step responses
+and the phase-loop run, and builds the model's parameters from them. The logic then runs its
+cold lock on the model (benches/blocks/cdr.py lock_state, the +0.4 UI data start), and the
+lane starts from what it found:
 
-========= ======== ================ =============== ================
-Corner    Offset   Phase error (UI) Margin (UI)     Frequency (ppm)
-========= ======== ================ =============== ================
-tt        −0.25    −0.067           0.284           −8615
-tt        +0.25    +0.205           0.245           +2943
-ss_hot    −0.25    −0.054           0.290           −9426
-ss_hot    +0.25    +0.282           0.168           +1736
-ff_cold   −0.25    −0.028           0.253           −9131
-ff_cold   +0.25    +0.230           0.223           +3554
-========= ======== ================ =============== ================
+* the band at ready;
+* the C1 voltage at which the transistor ring runs at 500 MHz / (1 + random_offset), so that its
+  mean under random votes is 500 MHz (R11), confirmed by a run within 0.05 %, with the ring and
+  clock-buffer .ic from that run;
+* the data delayed so that the data slicers start at the model's sampling phase at ready.
 
-The loop pulls an early start back within 32 bits but leaves a late start at 0.2 to 0.28 UI, and
-the frequency at bit 32 shows the same asymmetry. The VCO's own vote steps are symmetric
-(+0.691 % and −0.690 % for four votes at tt), so the cause lies in the votes or their timing and is
-not found yet. The smallest margin, 0.17 UI at ss_hot, still leaves every bit correct.
+The lane prints its mean frequency error over bits 0 to 31, and the model runs the same 200 bits
+from the same start (model.compare.lane_figures) for model_eye_error_pct and
+model_margin_error_pct. The figures of the first runs, ``signoff sim signoff/okapi.toml lane
+--corner C`` on commit 5ae985a (schematic lane and model), are listed below.
+
+============================== ========= ========= =========
+Figure                         tt        ss_hot    ff_cold
+============================== ========= ========= =========
+bit errors in 127 bits         0         0         FFERR
+start band                     8         13        5
+start vctrl (V), lane / model  0.5997 / 0.6017  0.5630 / 0.5692  0.6182 / 0.6197
+start phase (UI)               −0.017    −0.082    +0.001
+phase error at bit 32 (UI)     +0.041    −0.029    FFPH
+model phase at bit 32 (UI)     −0.024    −0.101    FFMPH
+mean frequency, bits 0–31      −2921     −3319     FFFREQ
+(ppm), lane
+the same on the model (ppm)    +318      +632      FFMFREQ
+dither (UIpp), lane / model    0.169 / 0.214  0.207 / 0.143  FFDITH
+sampling margin (UI), lane     0.337     0.319     FFMARG
+model margin error (%)         1.3       10.0      FFMERR
+model eye error (%)            2.4       5.0       FFEERR
+============================== ========= ========= =========
+
+The lane runs about 3000 ppm slow over its first 32 bits while the model runs a few hundred ppm
+fast, so the two phases at bit 32 differ by 0.06 to 0.07 UI, over the 0.03 UI that the
+start-phase sweep asks. The cause is not found yet. The start vctrl is set from a confirming run
+with the votes at rest, and the lane's first vote_clk edges come after about 2 ns of votes in
+both directions (Section 2.6), which is a likely part of it.
+
+4. CPU time
+===========
+
+The lane bench took 1696 CPU seconds at tt and 1479 at ss_hot in those runs, against a budget of
+15 minutes (900 s). The transient itself took 761 and 582 s. The attempts to bring the bench
+down are listed below.
+
+1. A maximum step of 20 ps (Section 2.3) took the transient from about 1050 to 511 CPU s.
+2. Static against C2MOS flops (Section 2.5) gave no saving.
+3. The start state measures only what the model's cold lock needs, not every block bench
+   (okapi_bench.lane_blocks), which took the block figures from about 470 to 300 CPU s at tt.
+4. The phase-loop run takes 340 to 450 CPU s a corner and the VCO table about 120 s. Neither was
+   cut. The phase-loop bench runs about 950 transistors for about 100 ns in two runs.
+
+The blocks bench took 1017 to 1132 CPU s a corner against a budget of 8 minutes, of which the
+phase-loop run is 340 to 450 s and the VCO characterisation 230 to 320 s.
+
+5. Start-phase sweep and a second seed
+======================================
+
+SWEEP
