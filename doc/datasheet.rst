@@ -12,12 +12,13 @@ compares the VCO divided by four with the 125 MHz reference. A hysteresis lock d
 2048 reference cycles, declares lock at a difference of at most one count and hands over to the
 bang-bang phase loop, which it leaves again only at five counts or more. In the phase loop the
 Alexander votes steer a proportional current straight into the ring and pump a small integral
-current onto C1.
+current onto C1. The logic (rtl/) searches the VCO band, sequences the loops, keeps the band
+through idle and checks PRBS7 on the received word.
 
-Every figure in this datasheet comes from the schematic (ngspice transient or AC on the kit's
-models, with estimated wire loads and the junction areas that the kit's models compute from the
-device sizes). No block is drawn yet, and no model
-figure exists yet.
+The lane and block figures come from the schematic (ngspice transient or AC on the kit's models,
+with estimated wire loads and the junction areas that the kit's models compute from the device
+sizes). The training figures come from the bit-by-bit model with the real logic around it. No
+block is drawn yet, so no figure comes from an extracted layout.
 
 2. Pins
 =======
@@ -53,97 +54,191 @@ ss_hot    slow    1.14 V  105 °C       +10 %            1.1
 ff_cold   fast    1.26 V  −40 °C       −10 %            0.9
 ========= ======= ======= ============ ================ ============
 
+The VCO's band was also checked at every crossing of process, supply (1.14 and 1.26 V) and
+temperature (−40 and 105 °C), and the other blocks' shortest benches at the crossings of
+doc/notes/crossings.rst.
+
 4. Lane
 =======
 
 The lane figures below come from the transient of the whole transistor lane at each corner, made
-by ``signoff run signoff/okapi.toml`` on commit 9346820. Each run checks 127 bits of PRBS7 after 32
-settling bits, so it proves no error rate below that count. The eye is measured at the slicer
+by RUNNAME. The lane starts from the band, C1 voltage and sampling phase that the logic found on
+the model (Section 5). Each run checks 127 bits of PRBS7 after 32 settling bits, with ngspice's
+devices silent, so it proves no error rate below that count. The eye is measured at the slicer
 input over the checked bits, and the sampling instant is the clock crossing at the slicer pin plus
-the slicer's aperture delay.
+the slicer's aperture delay. The model rows run the bit-by-bit model on the same 200 bits from the
+same start, with its noise and jitter off.
 
 =================================== ========= ========= ========= ==============================
 Figure                              tt        ss_hot    ff_cold   Limit
 =================================== ========= ========= ========= ==============================
 bit errors in 127 bits              0         0         0         0
-eye height (mVppd)                  692       735       659       80 at ss_hot, VCO extracted
-eye width (UI)                      0.902     0.900     0.905     0.55 at ss_hot, VCO extracted
-sampling margin (UI)                0.355     0.344     0.350
-phase error at bit 32 (UI)          0.096     0.106     0.102
-dither (UIpp)                       0.103     0.100     0.134
-frequency error at bit 32 (ppm)     623       1015      3199
-energy (pJ/bit)                     3.16      2.75      3.63      12 at tt
-start band                          6         10        3
-start vctrl (V)                     0.611     0.548     0.601
+eye height (mVppd)                  696       735       659       80 at ss_hot, VCO extracted
+eye width (UI)                      0.899     0.899     0.905     0.55 at ss_hot, VCO extracted
+sampling margin (UI)                0.337     0.319     0.355
+phase error at bit 32 (UI)          +0.041    −0.029    +0.078
+dither (UIpp)                       0.169     0.207     0.191
+mean frequency, bits 0 to 31 (ppm)  −2921     −3319     −4362
+energy (pJ/bit)                     3.18      2.80      3.66      12 at tt
+model eye height (mVppd)            713       772       660
+model sampling margin (UI)          0.341     0.351     0.353
+model eye error (%)                 2.4       5.0       0.1       20
+model margin error (%)              1.3       10.0      0.7       20
+start band                          8         13        5
+start vctrl (V)                     0.600     0.563     0.618
+start phase from the model (UI)     −0.017    −0.082    +0.001
 =================================== ========= ========= ========= ==============================
 
-The frequency error is the mean of four ph0 periods around bit 32, which includes the bang-bang
-modulation of up to 0.78 %. The eye rows are met on the schematic. The specification holds them on
-the lane with the VCO extracted, which is not drawn yet.
+The eye rows are met on the schematic. The specification holds them on the lane with the VCO
+extracted, which is not drawn yet.
 
-5. Blocks
+5. Training
+===========
+
+The logic (rtl/, top okapi_logic) trains the CDR around the bit-by-bit model in a cocotb bench
+on Icarus. The figures below come from the blocks bench of the same run, which builds the model's
+parameters from that corner's block benches and runs four cases of the logic bench on them. Every
+figure is from the model with the logic. Cold lock is the worst of five data starts (0.3 to
+0.5 UI either side of the PLL's phase), and no checker error may follow for 10 µs. Wake is the
+worst of eight idle exits over one lock window. Drift wake searches at one temperature extreme and
+wakes at the other, the worse direction. The +1000 ppm case runs 2 ms after lock with 0.2 UIpp of
+sinusoidal jitter at 1 MHz and no random jitter or noise, so its zero is an estimate for the
+4 million bits simulated and no more.
+
+=================================== ========= ========= ========= ==========
+Figure (model with the logic)       tt        ss_hot    ff_cold   Limit
+=================================== ========= ========= ========= ==========
+cold lock (µs)                      35.08     35.06     35.06     150
+wake (µs)                           20.54     20.57     20.55     25
+wake after a temperature drift (µs) 20.54     20.53     20.55     25
+returns to acquisition, +1000 ppm   0         0         0         0
+time after lock, +1000 ppm (µs)     2000.3    2000.3    2000.3    2000
+checker errors, +1000 ppm           0         0         0         0
+=================================== ========= ========= ========= ==========
+
+The logic bench (benches/logic.py) runs eight cases once, on parameters generated at tt
+(tests/cases/nominal_params.json), and gave 0 failures in 8 cases and no unknown output bit after
+reset in RUNNAME. The cases are cold lock, wake over eight reference phases, drift wake, the
++1000 ppm case, a band target 0.2 % from a band, corrupted data at wake, a calibration that cannot
+succeed (cal_fail within 2048 reference cycles) and the Icarus reset test with rx_clk stopped.
+With the vote gain at zero, cold lock, wake and the +1000 ppm checker count fail
+(tests/test_logic_runner.py). doc/training_tt.png shows a cold lock on the model and
+doc/margin_tt.png the model's margin scan at tt.
+
+6. Logic
+========
+
+The registers of okapi_logic are listed below. They are 16 bits wide on a simple bus on ref_clk
+(reg_write, reg_addr[3:0], reg_wdata, reg_rdata).
+
+===== ============ ====== ==================================================================
+Addr  Name         Access Fields
+===== ============ ====== ==================================================================
+0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [7:4] forced band,
+                          [8] clear_errors (write 1)
+1     STATUS       ro     [3:0] state, [4] ready, [5] cal_fail, [6] locked, [7] checker
+                          synced, [11:8] band
+2     COUNT_DIFF   ro     rx_clk count of the last lock window minus 2048, signed
+3     ERRORS       ro     checker bit errors since the last fresh sync, saturating
+4     FA_RETURNS   ro     returns from lock to acquisition since enable or wake, saturating
+5     SEARCH_COUNT ro     rx_clk count of the last search step
+===== ============ ====== ==================================================================
+
+The state codes are 0 OFF, 1 START, 2 SEARCH, 3 PLL, 4 LOCK, 5 TRACK, 6 READY, 7 IDLE and
+8 FAIL. The sequence and the crossings are described in doc/notes/rtl.rst. Yosys (read_slang,
+generic cells) synthesises okapi_logic to 1869 cells with 395 flops and no latch. The logic has
+not been through the kit's OpenROAD flow yet.
+
+7. Blocks
 =========
 
 The block figures below come from the blocks bench of the same run. Each block is loaded by its
 next stage, and its clocks and data come through a source impedance with real edges. Targets are
 design goals, not limits of the specification.
 
-============================= ========= ========= ========= ========================
-Figure                        tt        ss_hot    ff_cold   Target
-============================= ========= ========= ========= ========================
-termination (Ω per side)      50.0      54.4      45.9      50 ±10 %
-pad capacitance (fF)          201       218       184       200
-CTLE peak (GHz)               0.92      0.78      1.09      1.0 ±20 %
-CTLE peaking (dB)             4.9       4.8       4.9       4 to 6
-CTLE DC gain (dB)             0.97      1.03      1.13
-CTLE 1 dB compression (mVppd) 1170      1133      1146      1140
-CTLE output common mode (V)   0.86      0.79      0.92      0.75 to 0.95
-CTLE power (mW)               2.96      2.58      3.42      3.0
-vcm (V)                       0.80      0.76      0.84      0.75 to 0.85
-vc_mid (V)                    0.60      0.57      0.63      0.60
-slicer aperture (ps)          32        37        28
-slicer clk-to-q, 20 mV (ps)   166       240       124       250
-slicer power (µW)             116       105       130       200
-VCO band                      6         10        3
-VCO band position             0.54      0.42      0.51      0.25 to 0.75 (limit)
-VCO fine range (± %)          13.4      10.9      15.5      10
-Kvco at 0.6 V (MHz/V)         269       225       311       200
-Kvco ratio over 11 points     1.11      1.20      1.08      2
-largest band step (%)         5.2       4.7       5.6       6.5
-full-vote step (%)            0.71      0.61      0.78      0.75
-phase skew (ps)               0.15      0.17      0.11
-clkbuf delay (ps)             273       360       210
-clkbuf edge, 20 to 80 % (ps)  54        76        38        40 to 60
-VCO power (mW)                0.84      0.69      1.00      2.5
-clkbuf power (mW)             0.63      0.57      0.70      2.5
-VCO start from idle (ns)      28        30        26        1000
-wrong bbpd votes              0         0         0         0
-bbpd vote latency, mean (UI)  6.6       7.0       6.3       5
-retime power (mW)             0.28      0.25      0.29      0.4
-bbpd power (mW)               0.14      0.14      0.11      0.8
-demux power (mW)              0.05      0.05      0.05      0.3
-div4 power (mW)               0.16      0.14      0.17      0.3
-pfd reset pulse (ps)          423       596       305
-pfd power (mW)                0.030     0.027     0.033     0.1
-loop filter R (kΩ)            5.10      5.69      4.55
-loop filter C1 (pF)           23.2      25.5      20.9      about 20
-loop filter C2 (pF)           1.22      1.33      1.12
-pump Ipfd up/down (µA)        93/96     91/92     95/98
-pump Ibb per slice (µA)       1.01      0.97      1.07
-pump up/down mismatch (%)     3.5       4.3       3.9
-PLL bandwidth (MHz)           5.5       5.9       5.3       at most 6
-PLL damping                   0.84      0.97      0.72      at least 0.7
-pump power (mW)               0.28      0.25      0.31      0.3
-============================= ========= ========= ========= ========================
+================================= ========= ========= ========= ========================
+Figure                            tt        ss_hot    ff_cold   Target
+================================= ========= ========= ========= ========================
+termination (Ω per side)          50.0      54.4      45.9      50 ±10 %
+pad capacitance (fF)              201       218       184       200
+CTLE peak (GHz)                   0.92      0.78      1.09      1.0 ±20 %
+CTLE peaking (dB)                 4.9       4.8       4.9       4 to 6
+CTLE 1 dB compression (mVppd)     1170      1133      1146      1140
+CTLE power (mW)                   2.96      2.58      3.42      3.0
+vcm (V)                           0.80      0.76      0.84      0.75 to 0.85
+vc_mid (V)                        0.60      0.57      0.63      0.60
+slicer aperture (ps)              32        37        28
+slicer clk-to-q, 20 mV (ps)       166       240       124       250
+VCO band                          8         13        5
+VCO band position                 0.50      0.45      0.53      0.25 to 0.75 (limit)
+VCO fine range (± %)              13.9      10.5      16.3      10
+Kvco at 0.6 V (MHz/V)             283       215       325       200
+Kvco ratio over 11 points         1.04      1.19      1.07      2
+largest band step (%)             4.1       4.0       4.9       6.5
+full up vote, static (%)          +0.79     +0.60     +0.88     +0.75
+full dn vote, static (%)          -0.80     -0.61     -0.89     −0.75
+drift −40 to 105 °C (%)           0.04      2.13      1.90      5
+VCO start from idle (ns)          44        49        39        1000
+VCO power (mW)                    0.88      0.79      1.05      2.5
+clkbuf delay (ps)                 282       375       215
+clkbuf edge, 20 to 80 % (ps)      54        76        38        40 to 60
+phase skew (ps)                   2.8       1.7       3.2
+full up vote, phase loop (%)      +0.73     +0.52     +0.86
+full dn vote, phase loop (%)      -0.75     -0.47     -0.93
+up settle in span (%)             11        26        0
+dn settle in span (%)             13        31        0
+random-vote offset (ppm)          -653      -562      -741
+edge sample to ring (UI)          22.3      27.3      18.8      5
+wrong bbpd votes                  0         0         0         0
+bbpd vote latency, mean (UI)      6.6       7.0       6.3       5
+pfd reset pulse (ps)              423       596       305
+pfd start slip (cycles)           0.01      0.02      -0.00     under 1.5
+loop filter R (kΩ)                4.95      5.52      4.41
+loop filter C1 (pF)               24.3      26.7      21.9      about 20
+pump Ipfd up (µA)                 93        91        95        100
+pump Ibb per slice (µA)           1.01      0.97      1.07      1
+pump up/down mismatch (%)         3.5       4.3       3.9       5
+PLL bandwidth (MHz)               5.37      5.71      5.16      at most 6
+PLL damping                       0.84      0.97      0.72      at least 0.7
+================================= ========= ========= ========= ========================
 
-The CTLE peak leaves its ±20 % window at ss_hot, where rppd and cap_cmim both rise by 10 %, and the
-1 dB compression input is 0.6 % short at ss_hot, so the link model must carry the CTLE's measured
-transfer curve. Kvco sits above its 200 MHz/V goal to keep ±10 % of fine range at ss_hot. The
-vote latency is longer than the 5 UI that the jitter budget assumed.
+The phase-loop rows come from one transistor run of vco, clkbuf, eight slicers, retime and bbpd
+together (benches/blocks/phase_loop.py), which the model takes its vote steps, latency and
+random-vote offset from. The ring follows a change of its control current only over one to three
+periods, so at tt and ss_hot the steps are those of eight periods of one-sign votes, with 11 to
+31 % of the step still to come (the settle rows), and the latency from an edge sample to the
+ring's change is 19 to 27 UI against the 5 UI that the jitter budget assumed. Under random votes
+the ring runs 560 to 740 ppm slow, so the lane's C1 voltage is set for 500 MHz under random
+votes. The CTLE peak leaves its ±20 % window at ss_hot, and Kvco sits above its 200 MHz/V goal
+to keep ±10 % of fine range at ss_hot.
 
-6. Open items
+The VCO holds its band over temperature. With the band and vctrl fixed, its frequency moves by
+2.1 % or less from −40 to 105 °C at every locked corner's process and supply, and every crossing
+of process, supply and temperature has a band with 500 MHz between 0.40 and 0.62 of its fine
+range (row vco_band_crossings, and doc/notes/vco.rst). The other blocks' crossings are in
+doc/notes/crossings.rst.
+
+8. CPU time
+===========
+
+The CPU time of each bench per corner, from RUNNAME, is listed below against its budget.
+
+================================= ========= ========= ========= =========
+Bench                             tt        ss_hot    ff_cold   Budget
+================================= ========= ========= ========= =========
+blocks                            1035      1017      1132      480
+lane, start state and transient   1696      1479      1806      900
+blocks: phase-loop run            340       368       453      
+blocks: model with the logic      118       113       112      
+lane: transient                   761       582       783      
+================================= ========= ========= ========= =========
+
+The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. Both benches
+are over their budgets. The attempts to bring them down are recorded in doc/notes/lane.rst.
+
+9. Open items
 =============
 
 signoff/pending lists every row of the specification that is not met or not built yet, with its
-reason. The bit-by-bit model, the IBIS-AMI model, the logic beyond the lock detector, its
-OpenROAD flow and the VCO layout are not built.
+reason. The IBIS-AMI model, the jitter-tolerance sweep, the logic's OpenROAD flow and the VCO
+layout are not built, and the layout fault is not planted.

@@ -106,23 +106,24 @@ model_margin_error_pct. The figures of the first runs, ``signoff sim signoff/oka
 ============================== ========= ========= =========
 Figure                         tt        ss_hot    ff_cold
 ============================== ========= ========= =========
-bit errors in 127 bits         0         0         FFERR
+bit errors in 127 bits         0         0         0
 start band                     8         13        5
-start vctrl (V), lane / model  0.5997 / 0.6017  0.5630 / 0.5692  0.6182 / 0.6197
+start vctrl, lane (V)          0.5997    0.5630    0.6182
+start vctrl, model (V)         0.6017    0.5692    0.6197
 start phase (UI)               −0.017    −0.082    +0.001
-phase error at bit 32 (UI)     +0.041    −0.029    FFPH
-model phase at bit 32 (UI)     −0.024    −0.101    FFMPH
-mean frequency, bits 0–31      −2921     −3319     FFFREQ
-(ppm), lane
-the same on the model (ppm)    +318      +632      FFMFREQ
-dither (UIpp), lane / model    0.169 / 0.214  0.207 / 0.143  FFDITH
-sampling margin (UI), lane     0.337     0.319     FFMARG
-model margin error (%)         1.3       10.0      FFMERR
-model eye error (%)            2.4       5.0       FFEERR
+phase at bit 32, lane (UI)     +0.041    −0.029    +0.078
+phase at bit 32, model (UI)    −0.024    −0.101    −0.023
+mean f bits 0-31, lane (ppm)   −2921     −3319     −4362
+mean f bits 0-31, model (ppm)  +318      +632      +964
+dither, lane (UIpp)            0.169     0.207     0.191
+dither, model (UIpp)           0.214     0.143     0.182
+sampling margin, lane (UI)     0.337     0.319     0.355
+model margin error (%)         1.3       10.0      0.7
+model eye error (%)            2.4       5.0       0.1
 ============================== ========= ========= =========
 
-The lane runs about 3000 ppm slow over its first 32 bits while the model runs a few hundred ppm
-fast, so the two phases at bit 32 differ by 0.06 to 0.07 UI, over the 0.03 UI that the
+The lane runs 2900 to 4400 ppm slow over its first 32 bits while the model runs 300 to 960 ppm
+fast, so the two phases at bit 32 differ by 0.07 to 0.10 UI, over the 0.03 UI that the
 start-phase sweep asks. The cause is not found yet. The start vctrl is set from a confirming run
 with the votes at rest, and the lane's first vote_clk edges come after about 2 ns of votes in
 both directions (Section 2.6), which is a likely part of it.
@@ -130,8 +131,8 @@ both directions (Section 2.6), which is a likely part of it.
 4. CPU time
 ===========
 
-The lane bench took 1696 CPU seconds at tt and 1479 at ss_hot in those runs, against a budget of
-15 minutes (900 s). The transient itself took 761 and 582 s. The attempts to bring the bench
+The lane bench took 1696 CPU seconds at tt, 1479 at ss_hot and 1806 at ff_cold in those runs, against a budget of
+15 minutes (900 s). The transient itself took 761, 582 and 783 s. The attempts to bring the bench
 down are listed below.
 
 1. A maximum step of 20 ps (Section 2.3) took the transient from about 1050 to 511 CPU s.
