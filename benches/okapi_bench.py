@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from okapi import lane, spice  # noqa: E402
+from okapi import lane, measure, spice  # noqa: E402
 
 BLOCK_BENCHES = ["frontend", "slicer", "vco", "digital", "loop"]
 
@@ -131,9 +131,10 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
     model = compare.lane_figures(params, victim, aggressor, state.sample_phase,
                                  settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=state.band)
     out = {f"model_{name}": value for name, value in model.items()}
-    out["model_eye_error_pct"] = 100 * abs(model["eye_height_mv"] / figures["eye_height_mv"] - 1)
-    out["model_margin_error_pct"] = 100 * abs(
-        model["sampling_margin_ui"] / figures["sampling_margin_ui"] - 1)
+    out["model_eye_error_pct"] = measure.agreement_pct(model["eye_height_mv"],
+                                                       figures["eye_height_mv"])
+    out["model_margin_error_pct"] = measure.agreement_pct(model["sampling_margin_ui"],
+                                                          figures["sampling_margin_ui"])
     return out
 
 

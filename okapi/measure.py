@@ -249,3 +249,17 @@ def find_eye(t, v, bits, t_first, ui, latencies, steps=100):
     if best is None:
         raise MeasureError("the waveform covers no eye of these bits")
     return best[1], best[2]
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+
+def agreement_pct(model, reference):
+    """|model - reference| / reference in percent; the reference must be a positive figure."""
+    model, reference = float(model), float(reference)
+    if not (np.isfinite(model) and np.isfinite(reference)):
+        raise MeasureError("a figure to compare is not finite")
+    if reference <= 0:
+        raise MeasureError(f"the reference figure {reference} is not positive")
+    return 100.0 * abs(model - reference) / reference

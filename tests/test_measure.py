@@ -265,3 +265,23 @@ def test_sampling_track_needs_instants_in_the_window():
     eye = narrow_eye()
     with pytest.raises(MeasureError):
         measure.sampling_track(eye, [1e-9 + 0.5 * UI], 1e-9, UI, 40)
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+
+def test_agreement_is_relative_to_the_reference():
+    assert measure.agreement_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert measure.agreement_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert measure.agreement_pct(100.0, 90.0) == pytest.approx(11.111, rel=1e-4)
+    assert measure.agreement_pct(0.341445, 0.336996) == pytest.approx(1.3202, rel=1e-3)
+
+
+def test_agreement_refuses_a_bad_reference():
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(1.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(1.0, -0.3)
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(float("nan"), 1.0)
