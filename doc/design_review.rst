@@ -148,7 +148,9 @@ The findings are listed in the order they were raised.
      - Costs margin (CI's aim)
      - Budgets restated from the measured figures. The model advances one 16-bit word per cocotb
        await and samples a precomputed PRBS7 waveform.
-     - Every bench prints its CPU seconds (cpu_*_s), recorded in the README.
+     - Every bench prints its CPU seconds (cpu_*_s), recorded in the README. The blocks and lane
+       benches are still over their budgets, and the whole CI over its 30 minute aim
+       (doc/notes/lane.rst, Section 4).
    * - R14
      - At slow MOS, 1.14 V and −40 °C the VCO had no band up to 500 MHz, and at fast MOS, 1.14 V
        and 105 °C none down to it, because the fine-tune current (vctrl − Vth)/R moved with the

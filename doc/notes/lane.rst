@@ -148,4 +148,28 @@ phase-loop run is 340 to 450 s and the VCO characterisation 230 to 320 s.
 5. Start-phase sweep and a second seed
 ======================================
 
-SWEEP
+``make start-sweep`` runs the lane and the model from the model's start phase offset by −0.25,
+0 and +0.25 UI, and asks the two phases at bit 32 to agree within 0.03 UI. ``make seed-run``
+runs the lane and the model once more on victim seed 0x3c and aggressor seed 0x61, because the
+walk depends on the pattern. Both ran at tt by hand outside CI on commit 50ba9b2 (schematic lane
+and model, 127 bits checked in each lane run). The 0 UI row is the lane bench of the sign-off
+run, which is the same run. The table lists every result, failures too.
+
+========== ========== ======= =========== =========== ========== ========== ==========
+Seeds      Offset     Errors  Phase lane  Phase model Margin     Margin     Agrees
+           (UI)               (UI)        (UI)        lane (UI)  model (UI) (0.03 UI)
+========== ========== ======= =========== =========== ========== ========== ==========
+5a, 13     −0.25      0       −0.196      −0.266      0.254      0.189      no
+5a, 13     0          0       +0.041      −0.024      0.337      0.341      no
+5a, 13     +0.25      0       +0.209      +0.203      0.242      0.251      yes
+3c, 61     0          0       +0.041      −0.014      0.355      0.371      no
+========== ========== ======= =========== =========== ========== ========== ==========
+
+No run made an error. The lane now pulls an early and a late start back alike, by 0.05 and
+0.04 UI in 32 bits, where the first lane, on the earlier VCO, pulled an early start back to
+−0.03 to −0.07 UI and left a late one at +0.2 to +0.28 UI (design review R11, commit 80942d3). The late start agrees with the model
+within 0.006 UI. From the other starts the lane's phase at bit 32 lies 0.055 to 0.07 UI
+later than the model's, because the model does not show the lane's slow first 32 bits
+(Section 3), so the sweep's 0.03 UI agreement is missed at −0.25 and 0 UI. On the
+second seed pair the model's eye height (713 against 697 mVppd) and sampling margin (0.371
+against 0.355 UI) agree with the lane within 2.3 and 4.5 %.
