@@ -62,7 +62,7 @@ doc/notes/crossings.rst.
 =======
 
 The lane figures below come from the transient of the whole transistor lane at each corner, made
-by RUNNAME. The lane starts from the band, C1 voltage and sampling phase that the logic found on
+by ``signoff run signoff/okapi.toml`` within ``.ci/run`` in a clean clone of commit 50ba9b2 (hand runs of ``signoff sim`` on commit 5ae985a, whose circuits are the same, gave the same figures). The lane starts from the band, C1 voltage and sampling phase that the logic found on
 the model (Section 5). Each run checks 127 bits of PRBS7 after 32 settling bits, with ngspice's
 devices silent, so it proves no error rate below that count. The eye is measured at the slicer
 input over the checked bits, and the sampling instant is the clock crossing at the slicer pin plus
@@ -118,7 +118,7 @@ checker errors, +1000 ppm           0         0         0         0
 
 The logic bench (benches/logic.py) runs eight cases once, on parameters generated at tt
 (tests/cases/nominal_params.json), and gave 0 failures in 8 cases and no unknown output bit after
-reset in RUNNAME. The cases are cold lock, wake over eight reference phases, drift wake, the
+reset in the same run. The cases are cold lock, wake over eight reference phases, drift wake, the
 +1000 ppm case, a band target 0.2 % from a band, corrupted data at wake, a calibration that cannot
 succeed (cal_fail within 2048 reference cycles) and the Icarus reset test with rx_clk stopped.
 With the vote gain at zero, cold lock, wake and the +1000 ppm checker count fail
@@ -221,18 +221,20 @@ doc/notes/crossings.rst.
 8. CPU time
 ===========
 
-The CPU time of each bench per corner, from RUNNAME, is listed below against its budget.
+The CPU time of each bench per corner, from the same run, is listed below against its budget.
 
 ================================= ========= ========= ========= =========
 Bench                             tt        ss_hot    ff_cold   Budget
 ================================= ========= ========= ========= =========
-blocks                            1035      1017      1132      480
-lane, start state and transient   1696      1479      1806      900
-blocks: phase-loop run            340       368       453      
-blocks: model with the logic      118       113       112      
-lane: transient                   761       582       783      
+blocks                            1129      1076      1216      480
+lane, start state and transient   1805      1552      1825      900
+blocks: phase-loop run            377       327       418
+blocks: model with the logic      143       156       130
+lane: transient                   828       636       776
+vco_band, one crossing            27 to 40
 ================================= ========= ========= ========= =========
 
+The logic bench took 130 CPU s once (budget 300), and each offsets sample about 61 s (budget 60).
 The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. Both benches
 are over their budgets. The attempts to bring them down are recorded in doc/notes/lane.rst.
 
