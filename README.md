@@ -19,60 +19,78 @@ returns to acquisition only at five counts or more.
               │ proportional votes ◄────────────────────────────────────────────────────┘ │
             vco (4-stage ring, band[3:0]) ◄── vctrl ◄── lf ◄── cp ◄── fa_sel ◄── pfd ◄────┘
               │                                        (integral path)
-              └──► div4 ──► div2 (250 MHz), rx_clk (125 MHz) ──► logic (lock_detect)
- ref_in 125 MHz ──► refbuf ──► pfd                 ibias 50 µA ──► bias ──► every block
+              └──► div4 ──► div2 (250 MHz), rx_clk (125 MHz) ──────────────────────► logic
+ ref_in 125 MHz ──► refbuf ──► pfd, logic            ibias 50 µA ──► bias ──► every block
+ logic (okapi_logic): sequencer, lock detector with band search, band retention,
+                      PRBS7 checker, registers ──► band[3:0], fa_sel, vc_hold, en, rst
 ```
 
 Every block is a hand-written SPICE subcircuit in spice/, one block a file, on the kit's devices
 (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim and the ESD diodes). spice/rx_lane.sp only wires them.
+The logic in rtl/ (top okapi_logic) holds the wake-up sequencer with its time-outs, the
+hysteresis lock detector with the five-step band search, band retention in idle, the PRBS7
+checker and the register block. The bit-by-bit link model in model/ takes its parameters from the
+block benches at the same corner in the same run, and a cocotb bench on Icarus closes the
+logic's loops around it. The transistor lane starts from the band, C1 voltage and sampling phase
+that the logic found on the model.
 
 ## 2. Results
 
-Every figure below comes from the schematic: ngspice on the kit's models, with estimated wire loads
-and the kit's own junction areas. They were made by `signoff run signoff/okapi.toml` on commit
-9346820 in a clean clone, whose verdict was SIGNOFF OPEN. No block is drawn, and the model is not
-built, so no figure comes from an extracted layout or from the model.
+The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean
+clone of commit 50ba9b2, whose verdict was SIGNOFF OPEN. The lane and block figures are schematic (ngspice on the
+kit's models, with estimated wire loads and the kit's own junction areas), and the training
+figures come from the bit-by-bit model with the real logic around it, marked "model". No block is
+drawn, so no figure comes from an extracted layout.
 
-The lane rows of the specification are listed first. Each transient checks 127 bits of PRBS7 after
-32 settling bits, with ngspice's devices silent, so it proves no error rate below that count.
+The rows of the specification are listed first. Each lane transient checks 127 bits of PRBS7
+after 32 settling bits, with ngspice's devices silent, so it proves no error rate below that
+count. The +1000 ppm case simulates 4 million bits on the model with 0.2 UIpp of sinusoidal
+jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimate.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 | met |
 | bits checked (prbs_bits) | at least 127 | 127 | 127 | 127 | met |
-| slicer-input eye height (eye_height_slow) | at least 80 mVppd at ss_hot | 692 | 735 | 659 | met on the schematic; the VCO is not extracted yet |
-| slicer-input eye width (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.90 | met on the schematic; the VCO is not extracted yet |
-| energy | at most 12 pJ/bit at tt | 3.16 | 2.75 | 3.63 | met |
-| 500 MHz in the band's fine range (vco_band_centre) | 0.25 to 0.75 | 0.54 | 0.42 | 0.51 | met |
+| slicer-input eye height (eye_height_slow) | at least 80 mVppd at ss_hot | 696 | 735 | 659 | met on the schematic; the VCO is not extracted yet |
+| slicer-input eye width (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.91 | met on the schematic; the VCO is not extracted yet |
+| energy | at most 12 pJ/bit at tt | 3.18 | 2.80 | 3.66 | met |
+| 500 MHz in the band's fine range (vco_band_centre) | 0.25 to 0.75 | 0.50 | 0.45 | 0.53 | met |
+| the same at −40 and 105 °C, 1.14 and 1.26 V (vco_band_crossings) | 0.25 to 0.75 | 0.40 to 0.62 | 0.45 to 0.59 | 0.40 to 0.60 | met |
+| cold lock, model (cold_lock) | at most 150 µs | 35.1 | 35.1 | 35.1 | met |
+| wake, model (wake_lock) | at most 25 µs | 20.5 | 20.6 | 20.6 | met |
+| wake after a temperature drift, model (wake_after_drift) | at most 25 µs | 20.5 | 20.5 | 20.6 | met |
+| returns to acquisition at +1000 ppm, model (ppm_jitter_hold) | 0 | 0 | 0 | 0 | met |
+| time simulated after lock, model (ppm_jitter_span) | at least 2000 µs | 2000.3 | 2000.3 | 2000.3 | met |
+| checker errors at +1000 ppm, model (ppm_jitter_errors) | 0 | 0 | 0 | 0 | met |
+| model against lane, eye height (model_eye_agrees) | at most 20 % | 2.4 | 5.0 | 0.1 | met |
+| model against lane, sampling margin (model_margin_agrees) | at most 20 % | 1.3 | 10.0 | 0.7 | met |
 | worst slicer offset of 8, 10 samples (slicer_offset) | at most 20 mV | 6 to 12 | | | met at tt |
+| logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, 6 cases, 0 X bits | 0 failures in 8 cases, 0 X bits | | | met |
 | wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
-| bias and VCO start from idle (vco_start) | at most 1000 ns | 28 | 30 | 26 | met |
-| model agreement, lock, wake, +1000 ppm, AMI, logic and flow rows | | | | | not built, in signoff/pending |
+| bias and VCO start from idle (vco_start) | at most 1000 ns | 44 | 49 | 39 | met |
+| AMI agreement, jitter tolerance, flow rows | | | | | not built, in signoff/pending |
 
-The lane also prints the figures of its start and its loop, listed below.
+The lane starts from what the logic found on the model: band 8, 13 and 5 and a sampling phase
+of −0.017, −0.082 and +0.001 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
+made unequal (caught by slicer_offset), a reversed fifth search step in the logic (caught by the
+logic bench) and a VCO vote reference drawn a decade too narrow (caught by ppm_jitter_errors on
+the model). The registers of the logic, the block figures and the CPU time of each bench are in
+doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the first lane's
+eye at tt (eye_tt.png, made on commit 43a3ea6 before the VCO was redesigned), a cold lock of the
+logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
 
-| Lane figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| sampling margin (UI) | 0.355 | 0.344 | 0.350 |
-| phase error at bit 32 (UI) | 0.096 | 0.106 | 0.102 |
-| dither over the checked bits (UIpp) | 0.103 | 0.100 | 0.134 |
-| frequency error at bit 32, 4-cycle mean (ppm) | 623 | 1015 | 3199 |
-| start band and vctrl | 6, 0.611 V | 10, 0.548 V | 3, 0.601 V |
-
-The plots in doc/ are the channel's loss (doc/channel_loss.png, from ngspice AC of
-channel/channel.sp) and the tt eye (doc/eye_tt.png, from benches/plot_eye.py on commit 43a3ea6,
-whose circuits are those of 9346820). The block figures are in doc/datasheet.rst.
-
-The CPU time of each bench per corner, from the same run, is listed below against the budget.
+The CPU time of each bench per corner, from the same run, is listed below against its budget.
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| blocks | 194 s | 195 s | 199 s | 300 s |
-| lane, start state and transient | 677 s | 504 s | 668 s | 600 s |
-| offsets, per sample | 23 to 29 s | | | 60 s |
+| blocks, model with the logic included | 1129 s | 1076 s | 1216 s | 480 s |
+| lane, start state and transient | 1805 s | 1552 s | 1825 s | 900 s |
+| logic (once) | 130 s | | | 300 s |
+| offsets, per sample | about 61 s | | | 60 s |
 
-The whole `.ci/run` took about 16 minutes on 8 cores. The lane is over its CPU budget, and the
-attempts to bring it down are recorded in doc/notes/lane.rst.
+The whole `.ci/run` took 72 minutes on 8 cores, over its 30 minute aim, most of it the lane and the planted fault that reruns blocks at every corner. Both long benches are over their CPU
+budgets: the phase-loop run alone takes 330 to 420 s a corner. The attempts are recorded in
+doc/notes/lane.rst.
 
 ## 3. Commands
 
@@ -90,15 +108,19 @@ make test
 ```
 
 which is what `.ci/run` calls after it installs the Python packages. `make test` runs the Python
-tests, the lock detector's Icarus test, and then `signoff run` on each configuration in signoff/.
+tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), and then `signoff run`
+on each configuration in signoff/. `make logic` runs the cocotb logic bench alone, `make plots`
+redraws the plots, and `make start-sweep` and `make seed-run` run the longer lane sweeps of
+doc/notes/lane.rst.
 
 ## 4. Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys
-with read_slang, Python 3.11 with the packages in requirements.txt, and the sign-off command
-`signoff`. signoff judges every row of the specification at the three locked corners (tt, ss_hot,
-ff_cold) and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending, with its reason.
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
+Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb among them),
+and the sign-off command `signoff`. signoff judges every row of the specification at the three
+locked corners (tt, ss_hot, ff_cold) and prints a verdict as its last line. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
+reason.
 
 ## 5. Repository
 
@@ -108,9 +130,10 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one subcircuit a block, and rx_lane.sp |
 | channel/ | the coupled RLGC channel and its loss plot |
-| benches/ | the blocks, lane and offsets benches, and plots |
+| benches/ | the blocks, lane, VCO band, logic and offsets benches, sweeps and plots |
 | okapi/ | ngspice runner, bench transmitters, PRBS7, measurements, lane deck |
+| model/ | the bit-by-bit link model |
 | rtl/ | SystemVerilog logic |
-| tests/ | pytest tests, the Icarus test (tests/rtl), planted faults (tests/faults) |
+| tests/ | pytest tests, the cocotb cases (tests/logic), the Icarus benches (tests/rtl), planted faults (tests/faults), inputs written here (tests/cases) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
