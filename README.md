@@ -88,9 +88,9 @@ The CPU time of each bench per corner, from the same run, is listed below agains
 | logic (once) | 130 s | | | 300 s |
 | offsets, per sample | about 61 s | | | 60 s |
 
-The whole `.ci/run` took 72 minutes on 8 cores, over its 30 minute aim, most of it the lane and the planted fault that reruns blocks at every corner. Both long benches are over their CPU
-budgets: the phase-loop run alone takes 330 to 420 s a corner. The attempts are recorded in
-doc/notes/lane.rst.
+The whole `.ci/run` took 72 minutes on 8 cores, over its 30 minute aim, most of it the lane and the
+planted fault that reruns blocks at every corner. Both long benches are over their CPU budgets: the
+phase-loop run alone takes 330 to 420 s a corner. The attempts are recorded in doc/notes/lane.rst.
 
 ## 3. Commands
 
