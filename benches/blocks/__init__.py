@@ -8,8 +8,14 @@ from pathlib import Path
 from okapi import spice
 
 
-def hand_run(measure, corners=None):
-    """Run a block's measure() by hand at the corners named on the command line."""
+def hand_run(measure, corners=None, label="block"):
+    """Run a block's measure() at the corner signoff hands over, or by hand at the corners named."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        start = spice.cpu_seconds()
+        for key, value in measure(spice.corner_from_env()).items():
+            print(f"{key} = {value:.6g}")
+        print(f"cpu_{label}_s = {spice.cpu_seconds() - start:.1f}")
+        return
     for name in corners or sys.argv[1:] or list(spice.CORNERS):
         start = spice.cpu_seconds()
         figures = measure(name)

@@ -437,14 +437,6 @@ def measure(corner, workdir=None):
 
 
 if __name__ == "__main__":
-    import os
     from benches.blocks import hand_run
 
-    # signoff sim hands over one corner, a hand run names its corners
-    if os.environ.get("SIGNOFF_HEADER"):
-        start = spice.cpu_seconds()
-        for key, value in measure(spice.corner_from_env()).items():
-            print(f"{key} = {value:.6g}")
-        print(f"cpu_loop_s = {spice.cpu_seconds() - start:.1f}")
-    else:
-        hand_run(measure)
+    hand_run(measure, label="loop")
