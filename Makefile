@@ -6,15 +6,15 @@ CORNER  ?= tt
 CONFIG  := signoff/okapi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl signoff test plots start-sweep seed-run clean
+.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
 # ---------------------------------------------------------------------------
-lane:
+lane: gds
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-blocks:
+blocks: gds
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 offsets:
@@ -32,7 +32,17 @@ unit:
 rtl:
 	bash tests/rtl/run.sh
 
-signoff:
+# the drawn VCO: layout/vco.py writes build/gds/vco.gds from the kit's PCells
+gds: build/gds/vco.gds
+
+build/gds/vco.gds: layout/vco.py spice/vco.sp
+	$(PYTHON) layout/vco.py --out $@
+
+# its extraction, which hand runs of benches take in place of spice/vco.sp
+extract: gds
+	signoff extract signoff/okapi_vco.toml vco
+
+signoff: gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -44,8 +54,9 @@ test: unit rtl signoff
 # ---------------------------------------------------------------------------
 # Plots and longer sweeps
 # ---------------------------------------------------------------------------
-plots:
+plots: gds
 	$(PYTHON) channel/plot_loss.py
+	$(PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_model.py
 

@@ -108,6 +108,9 @@ def main(argv):
     parser.add_argument("--passives", choices=["typ", "wcs", "bcs"],
                         help="hand run: res, cap and hbt corner")
     parser.add_argument("--out", help="hand run: run folder")
+    parser.add_argument("--fixtures", default="",
+                        help="blocks taken from their schematics where the netlist lacks them, "
+                             "comma-separated (the bias feed and the clock-buffer load)")
     parser.add_argument("--drift", action="store_true",
                         help="also run the chosen band at -40 and 105 C and print drift_pct")
     args = parser.parse_args(argv)
@@ -117,6 +120,8 @@ def main(argv):
     else:
         corner = hand_corner(args.corner, args.temp, args.vdd, args.out, args.passives)
     try:
+        if args.fixtures:
+            corner = spice.with_fixtures(corner, args.fixtures.split(","))
         figures = run(corner, args.drift)
     except (spice.SimError, ValueError) as error:
         print(f"vco_band failed: {error}", file=sys.stderr)

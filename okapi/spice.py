@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
 # spice.py  ngspice runs at one corner
 # ---------------------------------------------------------------------------
+import dataclasses
 import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +20,9 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 # and is included by the lane deck.
 BLOCKS = ["rx_pad", "term", "ctle", "slicer", "retime", "bbpd", "demux",
           "pfd", "cp", "lf", "vco", "clkbuf", "div4", "refbuf", "bias"]
+
+# Drawn blocks: hand runs take their extraction where `make extract` has written it
+EXTRACTED = {"vco": ROOT / "build" / "extracted" / "vco.spice"}
 
 # Hand runs use the same corners as the locked limits
 CORNERS = {
@@ -87,9 +92,33 @@ def _hand_netlist(path, blocks=None):
     parts = []
     for block in blocks or BLOCKS:
         source = ROOT / "spice" / f"{block}.sp"
+        drawn = EXTRACTED.get(block)
+        if drawn is not None and drawn.exists():
+            source = drawn
+        elif drawn is not None:
+            print(f"note: hand run with the schematic of {block}, as {drawn} is missing "
+                  f"(make extract)", file=sys.stderr)
         if source.exists():
             parts.append(source.read_text())
     path.write_text("\n".join(parts))
+
+
+def with_fixtures(corner, blocks):
+    """The corner with schematic fixtures added to its netlist: each block of `blocks`
+    that the netlist does not define is appended from spice/, so that a bench on one
+    drawn block can feed and load it as the lane does."""
+    text = Path(corner.netlist).read_text()
+    parts = [text]
+    for block in blocks:
+        if re.search(rf"^\s*\.subckt\s+{re.escape(block)}\s", text, re.M | re.I):
+            continue
+        source = ROOT / "spice" / f"{block}.sp"
+        if not source.exists():
+            raise SimError(f"no schematic {source} for fixture {block}")
+        parts.append(source.read_text())
+    path = Path(corner.workdir) / "cells_with_fixtures.spice"
+    path.write_text("\n".join(parts))
+    return dataclasses.replace(corner, netlist=path)
 
 
 def corner_from_env(workdir=None, corner="tt", blocks=None, seed=None):

@@ -43,7 +43,6 @@ XMNRF pfx ib_vco vss vss sg13_lv_nmos w=0.6u l=2u ng=1         ; 1:1 copy into t
 XMNRS pf en pfx vss sg13_lv_nmos w=2u l=0.13u ng=1             ; enable
 XMPRF pf pf vdd vdd sg13_lv_pmos w=16u l=1u ng=4               ; pmos reference, 4 um fingers
 XMPFX ctl pf vdd vdd sg13_lv_pmos w=64u l=1u ng=16             ; fixed control current, same fingers
-Cw_pf pf vss {wire*5f}
 
 * ---------- cascode bias
 XMNRV pv ib_vco vss vss sg13_lv_nmos w=0.3u l=2u ng=1          ; half the reference
@@ -158,9 +157,6 @@ XMP4O g4 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNB nb nb vss vss sg13_lv_nmos w=6u l=0.5u ng=2               ; ring nmos bias diode, starver length
 XMN5 pb nb vss vss sg13_lv_nmos w=6u l=0.5u ng=2               ; 1:1 copy for the pmos side
 XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; ring pmos bias diode, starver length
-Cw_ctl ctl vss {wire*5f}
-Cw_nb nb vss {wire*15f}                                        ; bias line along the ring
-Cw_pb pb vss {wire*15f}                                        ; bias line along the ring
 
 * ---------- ring
 * Two rings of four starved inverters, o0 o5 o2 o7 and o4 o1 o6 o3, closed through each
@@ -172,107 +168,99 @@ Cw_pb pb vss {wire*15f}                                        ; bias line along
 * its current ratio with temperature.
 
 * o0
-XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN0 sn0 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN0 sn0 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP0 o0 o3 sp0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN0 o0 o3 sn0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN0 ln0 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN0 ln0 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP0 o0 o4 lp0 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN0 o0 o4 ln0 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN0 o0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP0 o0 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
-Cw_o0 o0 vss {wire*6f}
 
 * o1
-XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN1 sn1 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN1 sn1 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP1 o1 o4 sp1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN1 o1 o4 sn1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN1 ln1 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN1 ln1 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP1 o1 o5 lp1 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN1 o1 o5 ln1 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN1 o1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP1 o1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
-Cw_o1 o1 vss {wire*6f}
 
 * o2
-XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN2 sn2 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN2 sn2 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP2 o2 o5 sp2 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN2 o2 o5 sn2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN2 ln2 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN2 ln2 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP2 o2 o6 lp2 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN2 o2 o6 ln2 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN2 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP2 o2 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
-Cw_o2 o2 vss {wire*6f}
 
 * o3
-XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN3 sn3 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN3 sn3 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP3 o3 o6 sp3 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN3 o3 o6 sn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN3 ln3 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN3 ln3 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP3 o3 o7 lp3 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN3 o3 o7 ln3 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN3 o3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP3 o3 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
-Cw_o3 o3 vss {wire*6f}
 
 * o4
-XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN4 sn4 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN4 sn4 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP4 o4 o7 sp4 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN4 o4 o7 sn4 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN4 ln4 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN4 ln4 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP4 o4 o0 lp4 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN4 o4 o0 ln4 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN4 o4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP4 o4 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
-Cw_o4 o4 vss {wire*6f}
 
 * o5
-XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN5 sn5 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN5 sn5 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP5 o5 o0 sp5 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN5 o5 o0 sn5 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN5 ln5 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN5 ln5 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP5 o5 o1 lp5 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN5 o5 o1 ln5 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN5 o5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP5 o5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
-Cw_o5 o5 vss {wire*6f}
 
 * o6
-XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN6 sn6 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN6 sn6 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP6 o6 o1 sp6 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN6 o6 o1 sn6 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN6 ln6 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN6 ln6 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP6 o6 o2 lp6 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN6 o6 o2 ln6 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN6 o6 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP6 o6 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
-Cw_o6 o6 vss {wire*6f}
 
 * o7
-XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=17.6u l=0.5u ng=1          ; driver starver
-XMSN7 sn7 nb vss vss sg13_lv_nmos w=6.6u l=0.5u ng=1           ; driver starver
+XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
+XMSN7 sn7 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
 XMDP7 o7 o2 sp7 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN7 o7 o2 sn7 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=7.04u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
-XMLN7 ln7 nb vss vss sg13_lv_nmos w=2.64u l=0.5u ng=1          ; cross-coupling starver, 0.4 of the driver
+XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN7 ln7 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP7 o7 o3 lp7 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN7 o7 o3 ln7 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN7 o7 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP7 o7 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
-Cw_o7 o7 vss {wire*6f}
 
 .ends vco

@@ -2,6 +2,7 @@
 # test_vco.py  VCO bench measurements on synthetic waveforms
 # ---------------------------------------------------------------------------
 import json
+import re
 
 import numpy as np
 import pytest
@@ -481,3 +482,22 @@ def test_table_curve_at_extremes_has_three_points(table):
     volts, freqs = table.curve(8, "hot")
     assert list(volts) == pytest.approx([0.35, 0.6, 0.85])
     assert freqs == pytest.approx([ring(8, v, 105.0) for v in volts])
+
+
+def test_fixtures_append_only_the_missing_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends vco\n.subckt clkbuf a b\n.ends clkbuf\n")
+    c = spice.Corner("tt", 1.2, 27, 1.0, tmp_path / "header.spice", netlist, tmp_path)
+    fixed = spice.with_fixtures(c, ["bias", "clkbuf"])
+    text = fixed.netlist.read_text()
+    assert fixed.netlist != netlist and netlist.read_text() in text
+    assert text.count(".subckt clkbuf") == 1
+    assert len(re.findall(r"^\.subckt bias\b", text, re.M)) == 1
+
+
+def test_fixture_without_schematic_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n.ends vco\n")
+    c = spice.Corner("tt", 1.2, 27, 1.0, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(spice.SimError, match="no_such_block"):
+        spice.with_fixtures(c, ["no_such_block"])
