@@ -1,30 +1,12 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# vco.py  layout of the ring VCO with its band DAC (spice/vco.sp)
+# vco.py  layout of the ring VCO with its band DAC
 # ---------------------------------------------------------------------------
-# The devices are the kit's own PCells (SG13_dev, instantiated through the klayout
-# module); gdstk places and wires them. The plan is fixed and belongs to this block:
-#
-#   top     ring pair:  pmos row of 8 ring stages / its channel
-#                       nmos row of 8 ring stages / its channel
-#           dac pair:   the band-DAC, reference and fine-tune mirrors
-#           legs pair:  control inverters, gate switches, idle pulls and vote legs
-#   bottom  resistor row and its channel
-#   right   one Metal4 trunk for every net that more than one pair uses, and the ports
-#
-# Every device has its source bar below, its gate strap and drain bar on the channel
-# side, and one Metal2 riser from each terminal to its net's Metal3 track in the
-# channel beside the row. A net met in both channels of a pair is joined by a Metal4
-# jumper; a net of several pairs runs to its trunk. One ring stage is drawn once as a
-# cell and stepped eight times, in the order that makes the phase tracks shortest,
-# and every phase track has the same length.
-#
-# Usage: python3 layout/vco.py [--out build/gds/vco.gds]
 import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -33,19 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "vco.sp"
 
 # GDS layers of the kit (layer, datatype)
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 
-VIA_W = 0.19        # Via1..Via3 are fixed squares
+VIA_W = 0.19        # Via1..Via4 are fixed squares
 PAD = 0.29          # via with 0.05 um of metal on every side (endcap rule)
 RISER_W = 0.20      # Metal2 riser, minimum width
-TAP_PITCH = 0.50    # risers of one row never come closer than this
 TRACK_W = 0.24      # Metal3 signal track
 TRACK_PITCH = 0.60
-PHASE_GAP = 1.5    # Metal3 space around a phase track
+PHASE_GAP = 1.50    # Metal4 space between phase tracks
 POWER_W = 0.60      # Metal3 supply track
 TRUNK_W = 0.30      # Metal4 signal trunk
 POWER_TRUNK_W = 1.50
@@ -68,17 +49,16 @@ DAC_P = ("XMPRF", "XMPFX", "XMP1", "XMP2A", "XMP2B", "XMP3", "XMP4A", "XMP4B", "
 DAC_N = ("XMNIB", "XMNRF", "XMNRS", "XMNRV", "XMNVB", "XMKN0", "XMN0", "XMKN1A", "XMN1A",
          "XMKN1B", "XMN1B", "XMKN2", "XMN2", "XMKN3A", "XMN3A", "XMKN3B", "XMN3B", "XMNB",
          "XMN5", "XMNVR", "XMNDM", "XMNVI", "XMNVS", "XMNMI", "XMNMS", "XMNMD", "XMNMM")
-LEGS_P = ("XMPIEN", "XMPIB0", "XMPIB1", "XMPIB2", "XMPIB3", "XMPIU0", "XMPIU1", "XMPIU2",
-          "XMPIU3", "XMPID0", "XMPID1", "XMPID2", "XMPID3", "XMP1G", "XMP2G", "XMP2O",
+LEGS_P = ("XMPIEN", "XMPIB0", "XMPIB1", "XMPIB2", "XMPIB3", "XMP1G", "XMP2G", "XMP2O",
           "XMP3G", "XMP4G", "XMP4O", "XMPE0", "XMPE1", "XMPE2", "XMPE3", "XMPE4", "XMPE5",
           "XMPE6")
-LEGS_N = ("XMNIEN", "XMNIB0", "XMNIB1", "XMNIB2", "XMNIB3", "XMNIU0", "XMNIU1", "XMNIU2",
-          "XMNIU3", "XMNID0", "XMNID1", "XMNID2", "XMNID3", "XMN1G", "XMN1O", "XMN2G",
-          "XMN3G", "XMN3O", "XMN4G", "XMNE0", "XMNE1", "XMNE2", "XMNE3", "XMNE4",
-          "XMUC0", "XMUS0", "XMUD0", "XMDC0", "XMDS0", "XMDD0",
-          "XMUC1", "XMUS1", "XMUD1", "XMDC1", "XMDS1", "XMDD1",
-          "XMUC2", "XMUS2", "XMUD2", "XMDC2", "XMDS2", "XMDD2",
-          "XMUC3", "XMUS3", "XMUD3", "XMDC3", "XMDS3", "XMDD3")
+LEGS_N = ("XMNIEN", "XMNIB0", "XMNIB1", "XMNIB2", "XMNIB3", "XMN1G", "XMN1O", "XMN2G",
+          "XMN3G", "XMN3O", "XMN4G", "XMNE0", "XMNE1", "XMNE2", "XMNE3", "XMNE4")
+# one vote slice: its two inverters, then its up and dn legs; the pmos halves of the
+# inverters stand over their slice so that the vote inputs stay short
+SLICE_P = ("XMPIU", "XMPID")
+SLICE_N = ("XMNIU", "XMNID", "XMUC", "XMUS", "XMUD", "XMDC", "XMDS", "XMDD")
+SLICES = 4
 RESISTORS = ("XRIB", "XRVI", "XRMI")
 TIE_EVERY = 12.0    # a substrate or well tie riser at least this often along a row
 
@@ -156,7 +136,10 @@ class Kit:
             raise SystemExit(f"the kit's klayout python folder is missing: {kit}")
         sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
         import klayout.db as db
-        sys.modules.setdefault("pya", db)
+        try:
+            import pya  # noqa: F401  the kit's PCells call pya.Logger, which klayout.db lacks
+        except ImportError:
+            sys.modules["pya"] = db
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
         self.db = db
         self.layout = db.Layout()
@@ -217,21 +200,6 @@ def via(cell, n, x, y, pads=(True, True)):
     for m, pad in zip((n, n + 1), pads):
         if pad:
             rect(cell, METAL[m], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-@dataclass
-class Tap:
-    net: str
-    x: float                  # in the row's frame
-    y: float                  # height of the via1, from the row's channel side (<= 0)
-
-
-@dataclass
-class Placed:
-    cell: gdstk.Cell          # the drawn slot (device and its bars)
-    x: float                  # left edge of the slot in the row
-    width: float
-    taps: list = field(default_factory=list)
 
 
 # ---------------------------------------------------------------------------
@@ -335,23 +303,30 @@ class Row:
     width: float
     depth: float              # from the channel line down to the row's far edge
     taps: list                # (net, x, y) in the row frame: channel line at y=0, row below
-    groups: list = field(default_factory=list)
+    at: dict                  # left edge of every slot, by its cell's name
 
 
 def build_row(kit, name, kind, slots, tie_net, pad_to=0.0):
     """Slots side by side, tops aligned under the channel line (y=0), with a tie
-    strip along the far edge and a tie riser at least every TIE_EVERY um."""
+    strip along the far edge and a tie riser at least every TIE_EVERY um. A number
+    among the slots moves the next slot right to that x."""
     row = gdstk.Cell(name)
     x, taps, bottom = 0.0, [], 0.0
     since_tie = TIE_EVERY
-    tie_x, downs = [], []
-    for c, width, top, staps, low, down in slots:
+    tie_x, downs, at = [], [], {}
+    for entry in slots:
+        if isinstance(entry, float):
+            since_tie += max(0.0, entry - x)
+            x = max(x, entry)
+            continue
+        c, width, top, staps, low, down = entry
         if tie_net and since_tie >= TIE_EVERY:
             tie_x.append(x + 0.5)
             x += 1.0
             since_tie = 0.0
         y0 = -0.4 - top                       # every slot's top 0.4 below the line
         row.add(gdstk.Reference(c, (x, y0)))
+        at[c.name] = x
         for net, tx, ty, ref in staps:
             taps.append((net, x + tx, y0 + ty, ref))
         bottom = min(bottom, y0 + low)
@@ -372,16 +347,13 @@ def build_row(kit, name, kind, slots, tie_net, pad_to=0.0):
         row.add(gdstk.Reference(tap, (0, strip[0])))
         yt = (strip[0] + strip[1]) / 2
         for tx in tie_x:
-            via_pad(row, 1, tx, yt)
+            via(row, 1, tx, yt)
             taps.append((tie_net, tx, yt, None))
         bottom = strip[0] - (0.3 if kind == "pmos" else 0.0)
         if kind == "pmos":
             rect(row, NWELL, -0.3, bottom, x + 0.3, 0.0 - 0.4 + 0.31)
-    return Row(name, kind, row, x, -bottom, taps)
+    return Row(name, kind, row, x, -bottom, taps, at)
 
-
-def via_pad(cell, n, x, y):
-    via(cell, n, x, y)
 
 
 # ---------------------------------------------------------------------------
@@ -458,8 +430,15 @@ def build(out):
     # -- other rows
     rows["dac_p"] = build_row(kit, "dac_p", "pmos", [slot(n) for n in DAC_P], "vdd")
     rows["dac_n"] = build_row(kit, "dac_n", "nmos", [slot(n) for n in DAC_N], "vss")
-    rows["legs_p"] = build_row(kit, "legs_p", "pmos", [slot(n) for n in LEGS_P], "vdd")
-    rows["legs_n"] = build_row(kit, "legs_n", "nmos", [slot(n) for n in LEGS_N], "vss")
+    legs_n = [slot(n) for n in LEGS_N]
+    for i in range(SLICES):
+        legs_n += [slot(f"{n}{i}") for n in SLICE_N]
+    rows["legs_n"] = build_row(kit, "legs_n", "nmos", legs_n, "vss")
+    legs_p = [slot(n) for n in LEGS_P]
+    for i in range(SLICES):
+        legs_p.append(float(rows["legs_n"].at[f"slot_{SLICE_N[0]}{i}"]))
+        legs_p += [slot(f"{n}{i}") for n in SLICE_P]
+    rows["legs_p"] = build_row(kit, "legs_p", "pmos", legs_p, "vdd")
     res_slots = []
     for name in RESISTORS:
         dev = devices[name]
@@ -473,6 +452,7 @@ def build(out):
     drawn = {n for group in RING_P + RING_N for n in group}
     listed = {n for n in devices if any(n.startswith(p) and n[len(p):].isdigit() for p in drawn)}
     listed |= set(DAC_P + DAC_N + LEGS_P + LEGS_N + RESISTORS)
+    listed |= {f"{n}{i}" for n in SLICE_P + SLICE_N for i in range(SLICES)}
     if listed != set(devices):
         raise SystemExit(f"devices of {SCHEMATIC} not placed: {sorted(set(devices) - listed)}; "
                          f"placed but not in it: {sorted(listed - set(devices))}")
@@ -500,7 +480,7 @@ def build(out):
                 for net, *_ in rows[key].taps:
                     pair_of.setdefault(net, set()).add(pair)
     phases = [p for p in ports if re.fullmatch(r"o[0-7]", p)]
-    trunked = sorted(n for n in pair_of if len(pair_of[n]) > 1 or (n in ports and n not in phases))
+    trunked = sorted(n for n in pair_of if len(pair_of[n]) > 1)
     missing = [p for p in ports if p not in pair_of]
     if missing:
         raise SystemExit(f"ports with no device in the layout: {missing}")
@@ -644,23 +624,26 @@ def build(out):
     for net, tx in trunk_x.items():
         ys = [track_y(k, net) for k in rows if net in tracks[k]]
         w = POWER_TRUNK_W if net in SUPPLIES else TRUNK_W
-        y1 = block_h if net in ports else max(ys) + PAD / 2
-        rect(top, METAL[4], tx - w / 2, min(ys) - PAD / 2, tx + w / 2, y1)
+        rect(top, METAL[4], tx - w / 2, min(ys) - PAD / 2, tx + w / 2, max(ys) + PAD / 2)
         if net in SUPPLIES:
             for yk in ys:
                 for dx in (-0.45, 0.45):
                     via(top, 3, tx + dx, yk, pads=(False, True))
 
-    # -- ports: trunks at the top edge, phases on their tracks of the ring's nmos channel
+    # -- ports: on the trunk's top end, or on the net's track in its pair's nmos channel
     for net in ports:
-        if net in phases:
-            t = tracks["ring_n"][net]
-            xl, yl, m = t.x0 + 0.3, track_y("ring_n", net), 4
-            rect(top, PIN[4], t.x0, yl - t.width / 2, t.x1, yl + t.width / 2)
-        else:
+        if net in trunk_x:
             w = POWER_TRUNK_W if net in SUPPLIES else TRUNK_W
-            xl, yl, m = trunk_x[net], block_h - 0.3, 4
-            rect(top, PIN[4], xl - w / 2, block_h - 1.0, xl + w / 2, block_h)
+            ys = [track_y(k, net) for k in rows if net in tracks[k]]
+            xl, yl, m = trunk_x[net], max(ys), 4
+            rect(top, PIN[4], xl - w / 2, yl - 0.5, xl + w / 2, yl + PAD / 2)
+        else:
+            key = next(k for k in ("ring_n", "dac_n", "legs_n", "res", "ring_p", "dac_p", "legs_p")
+                       if net in tracks[k])
+            t = tracks[key][net]
+            xl, yl = (t.x0 + t.x1) / 2, track_y(key, net)
+            m = 4 if net in phases else 3
+            rect(top, PIN[m], t.x0, yl - t.width / 2, t.x1, yl + t.width / 2)
         top.add(gdstk.Label(net, (xl, yl), layer=TEXT[m][0], texttype=TEXT[m][1]))
 
     lib = gdstk.Library("okapi_vco", unit=1e-6, precision=5e-9)

@@ -491,7 +491,7 @@ def start_run(bench, band, vctrl):
              f"xclk {CLKBUF_PORTS} vdd vss clkbuf"]
     lines += _controls(c, band, 0)
     lines += _loads(False)
-    d = bench.run("start", "\n".join(lines), "80n", ["v(o0)", "v(en)"], step="50p")
+    d = bench.run("start", "\n".join(lines), "200n", ["v(o0)", "v(en)"], step="50p")
     t = d["time"]
     t_cross = crossings(t, d["v(en)"], c.vdd / 2)
     if len(t_cross) == 0:

@@ -12,6 +12,12 @@ cells = ["rx_pad", "term", "ctle", "slicer", "retime", "bbpd", "demux", "pfd",
          "cp", "lf", "vco", "clkbuf", "div4", "refbuf", "bias"]
 schematic = "spice/{cell}.sp"
 
+# the drawn VCO, extracted, as in signoff/okapi.toml
+[[cell]]
+name = "vco"
+layout = "build/gds/vco.gds"
+parasitics = "c"
+
 # ---------------------------------------------------------------------------
 # Crossings
 # ---------------------------------------------------------------------------
@@ -98,6 +104,12 @@ cell = ["rx_pad", "term", "ctle", "slicer", "retime", "bbpd", "demux", "pfd",
         "cp", "lf", "vco", "clkbuf", "div4", "refbuf", "bias"]
 command = "python3 benches/okapi_bench.py lane"
 minutes = 30
+
+[[bench]]
+name = "vco_band"
+cell = ["vco", "clkbuf", "bias"]
+command = "python3 benches/vco_band.py"
+minutes = 10
 
 [[bench]]
 name = "offsets"
