@@ -57,7 +57,7 @@ LEGS_N = ("XMNIEN", "XMNIB0", "XMNIB1", "XMNIB2", "XMNIB3", "XMN1G", "XMN1O", "X
 # one vote slice: its two inverters, then its up and dn legs; the pmos halves of the
 # inverters stand over their slice so that the vote inputs stay short
 SLICE_P = ("XMPIU", "XMPID")
-SLICE_N = ("XMNIU", "XMNID", "XMUC", "XMUS", "XMUD", "XMDC", "XMDS", "XMDD")
+SLICE_N = ("XMNIU", "XMNID", ("XMUC", "XMUS", "XMUD"), ("XMDC", "XMDS", "XMDD"))
 SLICES = 4
 RESISTORS = ("XRIB", "XRVI", "XRMI")
 TIE_EVERY = 12.0    # a substrate or well tie riser at least this often along a row
@@ -258,21 +258,28 @@ def mos_slot(kit, dev, supply=None):
     return c, right + SLOT_MARGIN, wf + 0.95, taps, (0.0 if to_strip else -0.50), down
 
 
-def stack_slot(kit, lower, upper, supply):
-    """A starver under the device it feeds, in one slot: the starver's drain bar and
-    the upper device's source bar are one piece of Metal1, so their node has no riser.
-    The starver's gate riser passes up beside the upper device, which is set 0.6 um
-    to its right so that the two gate risers keep their distance."""
-    if lower.nets["d"] != upper.nets["s"] or lower.nets["s"] != supply:
-        raise SystemExit(f"{lower.name} and {upper.name} do not stack")
-    c = gdstk.Cell(f"slot_{lower.name}_{upper.name}")
+def stack_slot(kit, lower, uppers, supply):
+    """A current source under the devices it feeds, in one slot: its drain bar and their
+    source bars are one piece of Metal1, so their node has no riser and no track. The
+    source's gate riser passes up beside the devices above, which start 0.6 um to its
+    right so that the gate risers keep their distance."""
+    for upper in uppers:
+        if lower.nets["d"] != upper.nets["s"] or lower.nets["s"] != supply:
+            raise SystemExit(f"{lower.name} and {upper.name} do not stack")
+    c = gdstk.Cell(f"slot_{lower.name}_" + "_".join(u.name for u in uppers))
     m = 0.35
-    low_taps, down, low_right, wf = draw_mos(c, kit, lower, m, 0.0, True, tapped=("g",))
-    y_up = wf + 0.95 + 0.50           # the upper source bar sits on the starver's drain bar
-    up_taps, _down, up_right, up_wf = draw_mos(c, kit, upper, m + 0.6 + 0.35, y_up, False,
-                                               tapped=("g", "d"))
-    right = max(low_right, up_right)
-    return c, right + SLOT_MARGIN, y_up + up_wf + 0.95, low_taps + up_taps, 0.0, down
+    taps, down, right, wf = draw_mos(c, kit, lower, m, 0.0, True, tapped=("g",))
+    rect(c, METAL[1], m, wf + 0.66, right + 0.545, wf + 0.95)
+    y_up = wf + 0.95 + 0.50           # the upper source bars sit on the drain bar
+    x_up, top = m + 0.6 + 0.35, 0.0
+    for upper in uppers:
+        up_taps, _down, up_right, up_wf = draw_mos(c, kit, upper, x_up, y_up, False,
+                                                   tapped=("g", "d"))
+        taps += up_taps
+        top = max(top, y_up + up_wf + 0.95)
+        right = max(right, up_right)
+        x_up = up_right + 0.75
+    return c, right + SLOT_MARGIN, top, taps, 0.0, down
 
 
 def rppd_slot(kit, name, w, l, a, b):
@@ -414,7 +421,7 @@ def build(out):
     def ring_slot(names, supply):
         if len(names) == 1:
             return slot(f"{names[0]}0")
-        return stack_slot(kit, devices[f"{names[0]}0"], devices[f"{names[1]}0"], supply)
+        return stack_slot(kit, devices[f"{names[0]}0"], [devices[f"{names[1]}0"]], supply)
 
     stage_p = [ring_slot(n, "vdd") for n in RING_P]
     stage_n = [ring_slot(n, "vss") for n in RING_N]
@@ -430,9 +437,15 @@ def build(out):
     # -- other rows
     rows["dac_p"] = build_row(kit, "dac_p", "pmos", [slot(n) for n in DAC_P], "vdd")
     rows["dac_n"] = build_row(kit, "dac_n", "nmos", [slot(n) for n in DAC_N], "vss")
+    def slice_slot(entry, i):
+        # a vote leg's current source under its two steering switches
+        if isinstance(entry, str):
+            return slot(f"{entry}{i}")
+        return stack_slot(kit, devices[f"{entry[0]}{i}"], [devices[f"{n}{i}"] for n in entry[1:]], "vss")
+
     legs_n = [slot(n) for n in LEGS_N]
     for i in range(SLICES):
-        legs_n += [slot(f"{n}{i}") for n in SLICE_N]
+        legs_n += [slice_slot(n, i) for n in SLICE_N]
     rows["legs_n"] = build_row(kit, "legs_n", "nmos", legs_n, "vss")
     legs_p = [slot(n) for n in LEGS_P]
     for i in range(SLICES):
@@ -452,7 +465,8 @@ def build(out):
     drawn = {n for group in RING_P + RING_N for n in group}
     listed = {n for n in devices if any(n.startswith(p) and n[len(p):].isdigit() for p in drawn)}
     listed |= set(DAC_P + DAC_N + LEGS_P + LEGS_N + RESISTORS)
-    listed |= {f"{n}{i}" for n in SLICE_P + SLICE_N for i in range(SLICES)}
+    slice_names = [n for entry in SLICE_P + SLICE_N for n in ([entry] if isinstance(entry, str) else entry)]
+    listed |= {f"{n}{i}" for n in slice_names for i in range(SLICES)}
     if listed != set(devices):
         raise SystemExit(f"devices of {SCHEMATIC} not placed: {sorted(set(devices) - listed)}; "
                          f"placed but not in it: {sorted(listed - set(devices))}")

@@ -28,7 +28,8 @@ A net met in both channels of a pair is joined by a jumper, and a net of several
 its own Metal4 trunk at the right. A port is labelled on its trunk, or, where it belongs to one
 pair, on its track in that pair's nmos channel. The phases o0..o7 are labelled on their Metal4
 tracks in the ring's nmos channel. In the legs pair each vote slice (its two control inverters,
-then its up and dn legs) stands together, with the inverters' pmos halves right above it.
+then its up and dn legs) stands together, with the inverters' pmos halves right above it, and
+each leg's current source sits under its two steering switches in the same way.
 
 The phases run on Metal4 in the far lanes of both ring channels, 1.5 µm apart, in the order o0
 to o7, so that each lies beside the phases 45 degrees away and not beside its complement. The
@@ -138,6 +139,18 @@ vote between logic levels at ss_hot (run build/lane_ss_hot), and at tt 49 of 64 
 disagreed with the data's skews (run build/signoff/okapi.sim.lane). The ports of one pair are
 now labelled on their own tracks, and each vote slice stands with its inverters. up0..up3 and
 dn0..dn3 carry 10.5 to 12.2 fF, and vctrl 7.0 fF.
+
+3.4 Vote legs
+~~~~~~~~~~~~~
+
+With the vote inputs mended, the phase-loop bench still failed at ss_hot: under random votes
+the ring ran 0.5 to 0.6 % slow, against 0.06 to 0.07 % on the schematic, and the data of the
+up segment drifted to within 0.1 UI of the data samples, where the votes turned (runs
+build/lane_ss_hot and build/lane_tt, ring period from o0). Each leg's drain node (pu, pd)
+then carried 6.6 to 7.6 fF of riser and track. A leg switched into ctl charges that node from
+the vdum voltage to the ctl voltage out of ctl, and gets nothing back when it leaves, so every
+vote toggle takes a little charge from ctl and the ring slows with the toggle rate. Each
+current source now sits under its two switches, and pu and pd carry 1.15 fF.
 
 4. Crossed corners
 ------------------
