@@ -15,10 +15,11 @@ Alexander votes steer a proportional current straight into the ring and pump a s
 current onto C1. The logic (rtl/) searches the VCO band, sequences the loops, keeps the band
 through idle and checks PRBS7 on the received word.
 
-The lane and block figures come from the schematic (ngspice transient or AC on the kit's models,
-with estimated wire loads and the junction areas that the kit's models compute from the device
-sizes). The training figures come from the bit-by-bit model with the real logic around it. No
-block is drawn yet, so no figure comes from an extracted layout.
+The VCO with its band DAC is drawn (layout/vco.py), and every lane and block figure simulates
+its extraction (wiring capacitance from Magic, no wiring resistance). The other blocks are
+simulated from their schematics (ngspice transient or AC on the kit's models, with estimated
+wire loads and the junction areas that the kit's models compute from the device sizes). The
+training figures come from the bit-by-bit model with the real logic around it.
 
 2. Pins
 =======
@@ -54,9 +55,10 @@ ss_hot    slow    1.14 V  105 °C       +10 %            1.1
 ff_cold   fast    1.26 V  −40 °C       −10 %            0.9
 ========= ======= ======= ============ ================ ============
 
-The VCO's band was also checked at every crossing of process, supply (1.14 and 1.26 V) and
-temperature (−40 and 105 °C), and the other blocks' shortest benches at the crossings of
-doc/notes/crossings.rst.
+The wire factor scales the estimated wire loads of the blocks that are not drawn. The drawn VCO
+has none, as its extraction carries its wiring. The VCO's band was also checked at every
+crossing of process, supply (1.14 and 1.26 V) and temperature (−40 and 105 °C), and the other
+blocks' shortest benches at the crossings of doc/notes/crossings.rst.
 
 4. Lane
 =======
@@ -218,7 +220,59 @@ of process, supply and temperature has a band with 500 MHz between 0.40 and 0.62
 range (row vco_band_crossings, and doc/notes/vco.rst). The other blocks' crossings are in
 doc/notes/crossings.rst.
 
-8. CPU time
+8. VCO layout
+=============
+
+layout/vco.py draws the VCO with its band DAC from the kit's PCells (doc/vco_layout.png). The
+ring, the band-DAC mirrors and the vote legs stand in pairs of pmos and nmos rows with a
+channel beside each row, and every net of several pairs runs on a Metal4 trunk at the right.
+One ring stage is drawn once and stepped eight times, and the eight phase tracks are equally
+long. doc/notes/vco_layout.rst describes the floorplan and the failures met while drawing. The
+figures below come from ``signoff run signoff/okapi_vco.toml`` in the run of Section 4 and from
+its extraction (C only), with layout/wiring.py for the capacitance of single nets.
+
+===================================== ==================== ==============================
+Figure                                Value                Limit
+===================================== ==================== ==============================
+size (µm)                             @@SIZE@@
+area (µm²)                            @@AREA@@
+DRC errors, kit deck                  0                    0
+LVS                                   match                match
+wiring capacitance, all nets (fF)     @@WIRING@@
+phases o0..o7 (fF each)               @@PHASES@@
+vote inputs up0..dn3 (fF each)        @@VOTES@@
+ctl, pb, nb (fF)                      @@BIAS@@
+band position, tt                     @@BP_TT@@                0.25 to 0.75
+band position, ss_hot                 @@BP_SS@@                0.25 to 0.75
+band position, ff_cold                @@BP_FF@@                0.25 to 0.75
+===================================== ==================== ==============================
+
+The band position is that of vco_band_centre_drawn, the band search on the extracted VCO alone,
+fed from the bias block and the bench current and loaded by the clock buffer, both simulated from
+their schematics. The planted fault tests/faults/vco_missing_via.patch leaves out one via2 on a
+cross-coupling gate's riser, and LVS fails on it.
+
+The lane with the VCO extracted is compared below with the last lane on the schematic VCO, the
+run of commit 50ba9b2. That VCO carried 6 fF of estimated wire on each phase and narrower
+starvers, and the schematic alone cannot stand in for the drawn one: without its wiring it runs
+faster than its slowest band at 500 MHz.
+
+=================================== ===================== =====================
+Figure                              schematic, 50ba9b2    extracted VCO
+                                    tt / ss_hot / ff_cold tt / ss_hot / ff_cold
+=================================== ===================== =====================
+bit errors in 127 bits              0 / 0 / 0             @@ERR@@
+eye height (mVppd)                  696 / 735 / 659       @@EYEH@@
+eye width (UI)                      0.90 / 0.90 / 0.91    @@EYEW@@
+sampling margin (UI)                0.34 / 0.32 / 0.36    @@MARGIN@@
+energy (pJ/bit)                     3.18 / 2.80 / 3.66    @@ENERGY@@
+start band                          8 / 13 / 5            @@BAND@@
+VCO power (mW)                      0.88 / 0.79 / 1.05    @@VCOPOW@@
+VCO start from idle (ns)            44 / 49 / 39          @@START@@
+random-vote offset (ppm)            -653 / -562 / -741    @@OFFSET@@
+=================================== ===================== =====================
+
+9. CPU time
 ===========
 
 The CPU time of each bench per corner, from the same run, is listed below against its budget.
@@ -238,8 +292,8 @@ The logic bench took 130 CPU s once (budget 300), and each offsets sample about 
 The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. Both benches
 are over their budgets. The attempts to bring them down are recorded in doc/notes/lane.rst.
 
-9. Open items
-=============
+10. Open items
+==============
 
 signoff/pending lists every row of the specification that is not met or not built yet, with its
 reason. The IBIS-AMI model, the jitter-tolerance sweep, the logic's OpenROAD flow and the VCO

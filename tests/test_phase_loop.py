@@ -367,3 +367,25 @@ def test_figures_scale():
                                   "pl_f0_mhz": pytest.approx(500.1),
                                   "pl_up_settle_pct": pytest.approx(12.0),
                                   "pl_dn_settle_pct": pytest.approx(-3.0)}
+
+
+def test_up_start_lead_is_the_planned_lead():
+    # the random votes move the ring 0.05 % fast over 16 periods before the up segment
+    d, instants, skews, starts, _ = synthetic_loop()
+    expected = pl.LEAD - 0.0005 * 16 * 4
+    assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
+
+
+def test_up_start_lead_follows_a_late_ring():
+    d, instants, skews, starts, _ = synthetic_loop()
+    for k in (1, 3, 5, 7):
+        d[f"v(ph{k})"] = np.interp(d["time"] - 0.1 * T0 / 4, d["time"], d[f"v(ph{k})"])
+    expected = pl.LEAD - 0.0005 * 16 * 4 + 0.1
+    assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
+
+
+def test_up_start_lead_needs_every_data_edge():
+    d, instants, skews, starts, _ = synthetic_loop()
+    skews = list(skews) + [0.0]
+    with pytest.raises(spice.SimError):
+        pl.up_start_lead(d, VDD, T0 / 4, skews, starts)

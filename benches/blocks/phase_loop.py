@@ -44,6 +44,7 @@ LOAD_PHASE = 2e-15              # div4 phase buffer
 LOAD_DATA = 2e-15               # two demux flop inputs
 
 LEAD_LIMIT = (0.03, 0.47)       # UI, leads that give votes of one sign
+LEAD_TOLERANCE = 0.04           # UI, up segment's first lead against LEAD before a rerun
 QUIET_POINTS = 8
 FIT_POINTS = 16
 WALK_LIMIT = 0.1                # UI the random votes may move the ring before a retry
@@ -528,12 +529,31 @@ def analyse(d, vdd, period, instants, skews, starts):
     }
 
 
+def up_start_lead(d, vdd, ui, skews, starts):
+    """Mean lead of the up segment's first four data edges against their edge samples.
+
+    The votes of those edges reach the ring only a latency later, so this is where the
+    random votes and the gap left the ring against the data.
+    """
+    half = vdd / 2
+    crossings = differential_crossings(d["time"], d["v(vs_p)"], d["v(vs_n)"])
+    marked = [k for k, skew in enumerate(skews) if skew is not None]
+    if crossings.size != len(marked):
+        raise spice.SimError(f"{crossings.size} data edges at the slicers, {len(marked)} sent")
+    odd = np.concatenate([waveform.crossings(d["time"], d[f"v(ph{k})"], half, "rise")
+                          for k in (1, 3, 5, 7)])
+    index = marked.index(starts["up"])
+    return float(np.mean(leads(crossings[index:index + 4], odd, ui)))
+
+
 def run(corner, band, vctrl, workdir=None):
     """Both runs and every figure of the analysis, with the run count.
 
     When the random votes walk the ring off the data, the loop run is repeated once
     with the data at the mean frequency that the first try showed while its votes
-    were still right.
+    were still right. When the ring leaves the random votes and the gap more than
+    LEAD_TOLERANCE away from the up segment's planned lead, the run is repeated once
+    with everything after the random votes moved by that error.
     """
     c = _corner(corner, workdir)
     band, vctrl = int(band), float(vctrl)
@@ -541,11 +561,13 @@ def run(corner, band, vctrl, workdir=None):
     skews, starts = pattern_skews(STEP_GUESS * (STEP_PERIODS - STEP_DELAY_PERIODS) * 4)
     first = first_sample(odd, period, PLACE_STOP + DATA_GAP)
     ui = period / 4
+    after_random = starts["random"] + 4 * RANDOM_PERIODS
 
-    walk, runs = 0.0, 1
-    for attempt in range(2):
+    walk, shift, runs = 0.0, 0.0, 1
+    for attempt in range(3):
         random = (starts["random"], 4 * RANDOM_PERIODS, ui / (1 + walk))
         instants = boundaries(first, ui, len(skews), random)
+        instants[after_random:] += shift * ui
         times, levels = data_levels(instants, skews, ui)
         body = loop_body(band, vctrl, data_sources(times, levels))
         d = _run(c, f"votes{attempt}", body, instants[-1] + ui, LOOP_SIGNALS)
@@ -554,10 +576,15 @@ def run(corner, band, vctrl, workdir=None):
             result = analyse(d, c.vdd, period, instants, skews, starts)
             break
         except WalkError as error:
-            if attempt:
+            if attempt == 2 or walk:
                 raise
             walk = error.offset
-    result.update(runs=runs, random_data_offset=walk)
+        except spice.SimError:
+            error = up_start_lead(d, c.vdd, ui, skews, starts) - LEAD
+            if attempt == 2 or shift or abs(error) < LEAD_TOLERANCE:
+                raise
+            shift = error
+    result.update(runs=runs, random_data_offset=walk, step_data_shift_ui=shift)
     return result
 
 

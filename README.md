@@ -27,6 +27,8 @@ returns to acquisition only at five counts or more.
 
 Every block is a hand-written SPICE subcircuit in spice/, one block a file, on the kit's devices
 (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim and the ESD diodes). spice/rx_lane.sp only wires them.
+The VCO with its band DAC is drawn: layout/vco.py places the kit's own device cells with gdstk
+and wires them, and the lane and block benches simulate its extraction.
 The logic in rtl/ (top okapi_logic) holds the wake-up sequencer with its time-outs, the
 hysteresis lock detector with the five-step band search, band retention in idle, the PRBS7
 checker and the register block. The bit-by-bit link model in model/ takes its parameters from the
@@ -108,16 +110,18 @@ make test
 ```
 
 which is what `.ci/run` calls after it installs the Python packages. `make test` runs the Python
-tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), and then `signoff run`
-on each configuration in signoff/. `make logic` runs the cocotb logic bench alone, `make plots`
+tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws the VCO
+(`make gds`, build/gds/vco.gds), and then runs `signoff run` on each configuration in signoff/:
+okapi.toml for the lane and okapi_vco.toml for the drawn VCO. `make extract` writes the VCO's
+extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make plots`
 redraws the plots, and `make start-sweep` and `make seed-run` run the longer lane sweeps of
 doc/notes/lane.rst.
 
 ## 4. Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
-Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb among them),
-and the sign-off command `signoff`. signoff judges every row of the specification at the three
+Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb, gdstk and the
+klayout module among them), and the sign-off command `signoff`. signoff judges every row of the specification at the three
 locked corners (tt, ss_hot, ff_cold) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
 reason.
@@ -129,6 +133,7 @@ The table below lists where each part lives.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and rx_lane.sp |
+| layout/ | the VCO's layout script, its plot and the wiring-capacitance report |
 | channel/ | the coupled RLGC channel and its loss plot |
 | benches/ | the blocks, lane, VCO band, logic and offsets benches, sweeps and plots |
 | okapi/ | ngspice runner, bench transmitters, PRBS7, measurements, lane deck |
