@@ -64,8 +64,9 @@ blocks' shortest benches at the crossings of doc/notes/crossings.rst.
 =======
 
 The lane figures below come from the transient of the whole transistor lane at each corner, made
-by ``signoff run signoff/okapi.toml`` within ``.ci/run`` in a clean clone of commit 50ba9b2 (hand runs of ``signoff sim`` on commit 5ae985a, whose circuits are the same, gave the same figures). The lane starts from the band, C1 voltage and sampling phase that the logic found on
-the model (Section 5). Each run checks 127 bits of PRBS7 after 32 settling bits, with ngspice's
+by ``signoff run signoff/okapi.toml`` within ``.ci/run`` in a clean clone of commit accc6fc, with
+the VCO extracted. The lane starts from the band, C1 voltage and sampling phase that the logic
+found on the model (Section 5). Each run checks 127 bits of PRBS7 after 32 settling bits, with ngspice's
 devices silent, so it proves no error rate below that count. The eye is measured at the slicer
 input over the checked bits, and the sampling instant is the clock crossing at the slicer pin plus
 the slicer's aperture delay. The model rows run the bit-by-bit model on the same 200 bits from the
@@ -75,24 +76,25 @@ same start, with its noise and jitter off.
 Figure                              tt        ss_hot    ff_cold   Limit
 =================================== ========= ========= ========= ==============================
 bit errors in 127 bits              0         0         0         0
-eye height (mVppd)                  696       735       659       80 at ss_hot, VCO extracted
-eye width (UI)                      0.899     0.899     0.905     0.55 at ss_hot, VCO extracted
-sampling margin (UI)                0.337     0.319     0.355
-phase error at bit 32 (UI)          +0.041    −0.029    +0.078
-dither (UIpp)                       0.169     0.207     0.191
-mean frequency, bits 0 to 31 (ppm)  −2921     −3319     −4362
-energy (pJ/bit)                     3.18      2.80      3.66      12 at tt
-model eye height (mVppd)            713       772       660
-model sampling margin (UI)          0.341     0.351     0.353
-model eye error (%)                 2.4       5.0       0.1       20
-model margin error (%)              1.3       10.0      0.7       20
-start band                          8         13        5
-start vctrl (V)                     0.600     0.563     0.618
-start phase from the model (UI)     −0.017    −0.082    +0.001
+eye height (mVppd)                  699       735       657       80 at ss_hot, VCO extracted
+eye width (UI)                      0.901     0.899     0.905     0.55 at ss_hot, VCO extracted
+sampling margin (UI)                0.329     0.347     0.300
+phase error at bit 32 (UI)          +0.049    −0.075    +0.110
+dither (UIpp)                       0.161     0.177     0.195
+mean frequency, bits 0 to 31 (ppm)  −3956     −2238     −6171
+energy (pJ/bit)                     3.25      2.85      3.72      12 at tt
+model eye height (mVppd)            713       771       660
+model sampling margin (UI)          0.350     0.345     0.357
+model eye error (%)                 2.0       4.9       0.4       20
+model margin error (%)              6.4       0.6       18.8      20
+start band                          7         13        3
+start vctrl (V)                     0.574     0.596     0.618
+start phase from the model (UI)     −0.053    −0.077    −0.070
 =================================== ========= ========= ========= ==============================
 
-The eye rows are met on the schematic. The specification holds them on the lane with the VCO
-extracted, which is not drawn yet.
+The eye rows are met on the lane with the VCO extracted, as the specification holds them. The
+lane still runs 2200 to 6200 ppm slow over its first 32 bits, while the model runs within
+±1100 ppm (doc/notes/lane.rst).
 
 5. Training
 ===========
@@ -110,9 +112,9 @@ sinusoidal jitter at 1 MHz and no random jitter or noise, so its zero is an esti
 =================================== ========= ========= ========= ==========
 Figure (model with the logic)       tt        ss_hot    ff_cold   Limit
 =================================== ========= ========= ========= ==========
-cold lock (µs)                      35.08     35.06     35.06     150
-wake (µs)                           20.54     20.57     20.55     25
-wake after a temperature drift (µs) 20.54     20.53     20.55     25
+cold lock (µs)                      35.08     35.08     35.08     150
+wake (µs)                           20.55     20.52     20.55     25
+wake after a temperature drift (µs) 20.55     20.52     20.55     25
 returns to acquisition, +1000 ppm   0         0         0         0
 time after lock, +1000 ppm (µs)     2000.3    2000.3    2000.3    2000
 checker errors, +1000 ppm           0         0         0         0
@@ -171,26 +173,26 @@ vcm (V)                           0.80      0.76      0.84      0.75 to 0.85
 vc_mid (V)                        0.60      0.57      0.63      0.60
 slicer aperture (ps)              32        37        28
 slicer clk-to-q, 20 mV (ps)       166       240       124       250
-VCO band                          8         13        5
-VCO band position                 0.50      0.45      0.53      0.25 to 0.75 (limit)
-VCO fine range (± %)              13.9      10.5      16.3      10
-Kvco at 0.6 V (MHz/V)             283       215       325       200
-Kvco ratio over 11 points         1.04      1.19      1.07      2
-largest band step (%)             4.1       4.0       4.9       6.5
-full up vote, static (%)          +0.79     +0.60     +0.88     +0.75
-full dn vote, static (%)          -0.80     -0.61     -0.89     −0.75
-drift −40 to 105 °C (%)           0.04      2.13      1.90      5
-VCO start from idle (ns)          44        49        39        1000
-VCO power (mW)                    0.88      0.79      1.05      2.5
-clkbuf delay (ps)                 282       375       215
+VCO band                          7         13        3
+VCO band position                 0.45      0.53      0.53      0.25 to 0.75 (limit)
+VCO fine range (± %)              12.8      8.1       15.4      10
+Kvco at 0.6 V (MHz/V)             263       162       308       200
+Kvco ratio over 11 points         1.08      1.32      1.05      2
+largest band step (%)             4.7       3.0       3.3       6.5
+full up vote, static (%)          +0.73     +0.46     +0.84     +0.75
+full dn vote, static (%)          -0.73     -0.47     -0.84     −0.75
+drift −40 to 105 °C (%)           0.44      4.49      0.84      5
+VCO start from idle (ns)          71        83        62        1000
+VCO power (mW)                    1.00      0.88      1.15      2.5
+clkbuf delay (ps)                 277       365       213
 clkbuf edge, 20 to 80 % (ps)      54        76        38        40 to 60
-phase skew (ps)                   2.8       1.7       3.2
-full up vote, phase loop (%)      +0.73     +0.52     +0.86
-full dn vote, phase loop (%)      -0.75     -0.47     -0.93
-up settle in span (%)             11        26        0
-dn settle in span (%)             13        31        0
-random-vote offset (ppm)          -653      -562      -741
-edge sample to ring (UI)          22.3      27.3      18.8      5
+phase skew (ps)                   8.3       4.8       11.1
+full up vote, phase loop (%)      +0.69     +0.28     +0.86
+full dn vote, phase loop (%)      -0.88     -0.42     -0.89
+up settle in span (%)             15        27        10
+dn settle in span (%)             -5        23        -11
+random-vote offset (ppm)          -827      -1037     -570
+edge sample to ring (UI)          18.1      25.2      15.1      5
 wrong bbpd votes                  0         0         0         0
 bbpd vote latency, mean (UI)      6.6       7.0       6.3       5
 pfd reset pulse (ps)              423       596       305
@@ -204,21 +206,24 @@ PLL bandwidth (MHz)               5.37      5.71      5.16      at most 6
 PLL damping                       0.84      0.97      0.72      at least 0.7
 ================================= ========= ========= ========= ========================
 
-The phase-loop rows come from one transistor run of vco, clkbuf, eight slicers, retime and bbpd
-together (benches/blocks/phase_loop.py), which the model takes its vote steps, latency and
-random-vote offset from. The ring follows a change of its control current only over one to three
-periods, so at tt and ss_hot the steps are those of eight periods of one-sign votes, with 11 to
-31 % of the step still to come (the settle rows), and the latency from an edge sample to the
-ring's change is 19 to 27 UI against the 5 UI that the jitter budget assumed. Under random votes
-the ring runs 560 to 740 ppm slow, so the lane's C1 voltage is set for 500 MHz under random
-votes. The CTLE peak leaves its ±20 % window at ss_hot, and Kvco sits above its 200 MHz/V goal
-to keep ±10 % of fine range at ss_hot.
+The VCO rows come from the drawn VCO's extraction. The phase-loop rows come from one transistor
+run of vco, clkbuf, eight slicers, retime and bbpd together (benches/blocks/phase_loop.py),
+which the model takes its vote steps, latency and random-vote offset from. The ring follows a
+change of its control current only over several periods, so the steps are those of eight
+periods of one-sign votes, with up to 27 % of the step still to come at ss_hot (the settle
+rows), and the latency from an edge sample to the ring's change is 15 to 25 UI against the 5 UI
+that the jitter budget assumed. Under random votes the ring runs 570 to 1040 ppm slow, so the
+lane's C1 voltage is set for 500 MHz under random votes. At ss_hot the phase-loop run was
+repeated once with its step segments moved by 0.097 UI, where the random votes and the gap had
+left the ring (doc/notes/phase_loop.rst). The CTLE peak leaves its ±20 % window at ss_hot. With
+the drawn VCO, Kvco (162 MHz/V) and the fine range (±8.1 %) fall below their goals at ss_hot,
+and the phase skew grows to 5 to 11 ps.
 
 The VCO holds its band over temperature. With the band and vctrl fixed, its frequency moves by
-2.1 % or less from −40 to 105 °C at every locked corner's process and supply, and every crossing
-of process, supply and temperature has a band with 500 MHz between 0.40 and 0.62 of its fine
-range (row vco_band_crossings, and doc/notes/vco.rst). The other blocks' crossings are in
-doc/notes/crossings.rst.
+4.5 % or less from −40 to 105 °C at every locked corner's process and supply, and every crossing
+of process, supply and temperature has a band with 500 MHz between 0.37 and 0.62 of its fine
+range (row vco_band_crossings, doc/notes/vco.rst and doc/notes/vco_layout.rst). The other blocks'
+crossings are in doc/notes/crossings.rst.
 
 8. VCO layout
 =============
@@ -234,17 +239,17 @@ its extraction (C only), with layout/wiring.py for the capacitance of single net
 ===================================== ==================== ==============================
 Figure                                Value                Limit
 ===================================== ==================== ==============================
-size (µm)                             @@SIZE@@
-area (µm²)                            @@AREA@@
+size (µm)                             219.9 x 192.1
+area (µm²)                            42244
 DRC errors, kit deck                  0                    0
 LVS                                   match                match
-wiring capacitance, all nets (fF)     @@WIRING@@
-phases o0..o7 (fF each)               @@PHASES@@
-vote inputs up0..dn3 (fF each)        @@VOTES@@
-ctl, pb, nb (fF)                      @@BIAS@@
-band position, tt                     @@BP_TT@@                0.25 to 0.75
-band position, ss_hot                 @@BP_SS@@                0.25 to 0.75
-band position, ff_cold                @@BP_FF@@                0.25 to 0.75
+wiring capacitance, all nets (fF)     2323
+phases o0..o7 (fF each)               24.1 to 25.3
+vote inputs up0..dn3 (fF each)        7.9 to 9.4
+ctl, pb, nb (fF)                      212, 189, 179
+band position, tt                     0.46                 0.25 to 0.75
+band position, ss_hot                 0.53                 0.25 to 0.75
+band position, ff_cold                0.53                 0.25 to 0.75
 ===================================== ==================== ==============================
 
 The band position is that of vco_band_centre_drawn, the band search on the extracted VCO alone,
@@ -255,21 +260,21 @@ cross-coupling gate's riser, and LVS fails on it.
 The lane with the VCO extracted is compared below with the last lane on the schematic VCO, the
 run of commit 50ba9b2. That VCO carried 6 fF of estimated wire on each phase and narrower
 starvers, and the schematic alone cannot stand in for the drawn one: without its wiring it runs
-faster than its slowest band at 500 MHz.
+faster than its slowest band at 500 MHz (run build/lane_schematic).
 
 =================================== ===================== =====================
 Figure                              schematic, 50ba9b2    extracted VCO
                                     tt / ss_hot / ff_cold tt / ss_hot / ff_cold
 =================================== ===================== =====================
-bit errors in 127 bits              0 / 0 / 0             @@ERR@@
-eye height (mVppd)                  696 / 735 / 659       @@EYEH@@
-eye width (UI)                      0.90 / 0.90 / 0.91    @@EYEW@@
-sampling margin (UI)                0.34 / 0.32 / 0.36    @@MARGIN@@
-energy (pJ/bit)                     3.18 / 2.80 / 3.66    @@ENERGY@@
-start band                          8 / 13 / 5            @@BAND@@
-VCO power (mW)                      0.88 / 0.79 / 1.05    @@VCOPOW@@
-VCO start from idle (ns)            44 / 49 / 39          @@START@@
-random-vote offset (ppm)            -653 / -562 / -741    @@OFFSET@@
+bit errors in 127 bits              0 / 0 / 0             0 / 0 / 0
+eye height (mVppd)                  696 / 735 / 659       699 / 735 / 657
+eye width (UI)                      0.90 / 0.90 / 0.91    0.90 / 0.90 / 0.91
+sampling margin (UI)                0.34 / 0.32 / 0.36    0.33 / 0.35 / 0.30
+energy (pJ/bit)                     3.18 / 2.80 / 3.66    3.25 / 2.85 / 3.72
+start band                          8 / 13 / 5            7 / 13 / 3
+VCO power (mW)                      0.88 / 0.79 / 1.05    1.00 / 0.88 / 1.15
+VCO start from idle (ns)            44 / 49 / 39          71 / 83 / 62
+random-vote offset (ppm)            -653 / -562 / -741    -827 / -1037 / -570
 =================================== ===================== =====================
 
 9. CPU time
@@ -280,21 +285,24 @@ The CPU time of each bench per corner, from the same run, is listed below agains
 ================================= ========= ========= ========= =========
 Bench                             tt        ss_hot    ff_cold   Budget
 ================================= ========= ========= ========= =========
-blocks                            1129      1076      1216      480
-lane, start state and transient   1805      1552      1825      900
-blocks: phase-loop run            377       327       418
-blocks: model with the logic      143       156       130
-lane: transient                   828       636       776
-vco_band, one crossing            27 to 40
+blocks                            1762      2104      1889      480
+lane, start state and transient   2533      2684      2610      900
+blocks: VCO characterisation      698       653       719
+blocks: phase-loop run            487       831       556
+blocks: model cases with logic    118       136       126
+lane: transient                   856       762       895
+vco_band, one crossing            65 to 116
 ================================= ========= ========= ========= =========
 
-The logic bench took 130 CPU s once (budget 300), and each offsets sample about 61 s (budget 60).
-The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. Both benches
-are over their budgets. The attempts to bring them down are recorded in doc/notes/lane.rst.
+The logic bench took 137 CPU s once (budget 300), and each offsets sample about 47 s (budget 60).
+The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. The blocks and
+lane benches are over their budgets, further than before the VCO was drawn: its extraction
+doubles the cost of every run that holds the VCO, and the phase-loop run at ss_hot needs a third
+run (Section 7). The attempts to bring them down are recorded in doc/notes/lane.rst.
 
 10. Open items
 ==============
 
 signoff/pending lists every row of the specification that is not met or not built yet, with its
-reason. The IBIS-AMI model, the jitter-tolerance sweep, the logic's OpenROAD flow and the VCO
-layout are not built, and the layout fault is not planted.
+reason. The IBIS-AMI model, the jitter-tolerance sweep and the logic's OpenROAD flow are not
+built.

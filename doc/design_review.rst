@@ -173,3 +173,14 @@ The findings are listed in the order they were raised.
      - The bench's clocks start after the power-up reset, and an edge during that reset is shown
        to cost at most one cycle.
      - The digital bench at the crossings (doc/notes/crossings.rst).
+   * - R17
+     - The drawn VCO's extraction put 34 to 50 fF of wiring on each phase against the 6 fF
+       estimated, 98 to 125 fF on each vote input, and 7 fF on each vote leg's drain node. The
+       ring then missed 500 MHz above band 15 at ss_hot, the bbpd's votes rose in 0.7 ns, and
+       random votes slowed the ring by 0.5 %.
+     - No band at the slow corner; the phase loop's votes wrong
+     - Phase tracks on Metal4 in phase order, equally long, starvers stacked under the devices
+       they feed, and starvers 1.55 times wider. Vote inputs on their own tracks and each leg's
+       current source under its switches (doc/notes/vco_layout.rst).
+     - okapi_vco.toml's row vco_band_centre_drawn on the extraction, and the blocks and lane
+       benches, which simulate it at every corner.

@@ -9,7 +9,8 @@ The locked corners pair slow MOS with 105 C and fast MOS with -40 C. The specifi
 set leaves out, and a circuit whose drift with temperature cancels its process shift at the
 locked corners can fail there. The shortest bench of the frontend, slicer, digital and loop
 blocks was therefore run once, outside CI, at the crossings in the following table. The VCO is
-not covered here, because its crossings are run with its own band plan (vco.rst).
+not covered here, because its crossings are run with its own band plan (vco.rst), and those of
+the drawn VCO's extraction in vco_layout.rst.
 
 ===========  ===  =====  =====  ======================  ====  ==========================================
 Name         MOS  vdd    temp   res, cap, hbt           wire  Crossing

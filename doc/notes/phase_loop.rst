@@ -47,7 +47,10 @@ tail      4        held high
 The random segment holds 64 votes. When its votes move the ring more than 0.1 UI against the
 data, or a vote comes out wrong, the loop run is repeated once with the data of the random
 segment at the mean frequency that the ring showed while its votes were still right. The run up
-to the random segment is the same in both, so the ring starts it on the same grid.
+to the random segment is the same in both, so the ring starts it on the same grid. When the up
+segment's first four edges lie more than 0.04 UI from their planned 0.33 UI lead, which those
+edges' own votes cannot yet have caused, the loop run is repeated once with everything after the
+random segment moved by that error (figure step_data_shift_ui).
 
 2. Figures
 ----------
@@ -227,6 +230,15 @@ Random votes walked off the data
    follows it. The random segment now comes first, so that up and dn are placed against the
    ring as it stands after it.
 
+Up segment placed against a late ring
+   With the drawn VCO extracted, the ring still slowed after the random votes had stopped, as
+   the vote's path through the band-DAC mirrors carries their wiring too. At ss_hot its edge
+   samples stood 0.09 UI later than planned when the up segment began (a lead of 0.42 UI), so
+   the data edges came within 0.1 UI of the data samples, the up segment gave dn votes and the
+   run failed (run build/phaseloop/ss_hot, o0 period 2.0015 ns before the votes and up to
+   2.011 ns in the gap). The run is now repeated with the later segments moved by the error in
+   the up segment's first lead.
+
 Frequency from the wrong slope
    The first version turned the slope b of the edge deviation into a frequency ratio of
    1 / (1 + b), which holds for a slope against the grid's time, not the run's. The step came
@@ -253,3 +265,11 @@ The same hand run on it gave +0.074 % and −0.090 % for a full vote, a latency 
 f0 of 502.97 MHz, and the logic bench on the nominal parameters with those four figures put in
 gave a cold lock of 320 µs (its bound), a wake of 64 µs (its bound), 61 returns to acquisition
 and 144,366 checker errors in the +1000 ppm case (model with the logic).
+
+Once the VCO was drawn, the lane and blocks simulate its extraction, which the GDS fixes, so a
+patch to spice/vco.sp alone no longer reached them: in the sign-off run of commit accc6fc the
+fault left ppm_jitter_errors at 0 at every corner, and the faults check failed. The fault now
+rebuilds the layout, which follows the schematic. A reference 0.155 µm wide cannot be drawn (the
+PCell puts no contact on so narrow a finger, and LVS fails), so the fault now draws the
+reference a decade too long (20 µm for 2 µm), which cuts its current by the same tenfold. It
+has not been run again through the whole sign-off (README, Section 2).

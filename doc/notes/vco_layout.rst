@@ -39,10 +39,9 @@ makes the longest phase span five stage pitches rather than seven, and every pha
 drawn as long as the longest. The ring's extracted phase capacitance is 24.1 to 25.3 fF (Section
 3).
 
-The layout is 219.9 x 191.0 µm. Most of it is
-channel: every net has a track of its own in each channel that it uses, and no two nets share
-one except where their spans are apart. doc/vco_layout.png is drawn from the GDS by
-layout/plot.py (``make plots``).
+The layout is 219.9 x 192.1 µm. Most of it is channel: every net has a track of its own in each
+channel that it uses, and no two nets share one except where their spans are apart.
+doc/vco_layout.png is drawn from the GDS by layout/plot.py (``make plots``).
 
 2. Sign-off of the block
 ------------------------
@@ -51,9 +50,10 @@ signoff/okapi_vco.toml (kind analog) includes the locked okapi_vco.limits.toml. 
 the band search of benches/vco_band.py on the extracted VCO, fed from the bias block and the
 bench current and loaded by the clock buffer as in the lane; bias and clkbuf are the bench's
 fixtures, simulated from their schematics. ``signoff run signoff/okapi_vco.toml`` gave SIGNOFF
-PASS on the commit that added the layout: DRC zero errors in the kit's deck, LVS matched, and
-vco_band_centre_drawn at 0.458 (tt), 0.535 (ss_hot) and 0.532 (ff_cold) of the fine range on
-the extracted layout (C only). The planted fault tests/faults/vco_missing_via.patch leaves out
+PASS on commit accc6fc: DRC zero errors in the kit's deck, LVS matched, and
+vco_band_centre_drawn at 0.456 (tt), 0.533 (ss_hot) and 0.529 (ff_cold) of the fine range on
+the extracted layout (C only). The area is 42244 µm² and the extraction holds 2323 fF of wiring
+capacitance in all. The planted fault tests/faults/vco_missing_via.patch leaves out
 the via2 of one cross-coupling gate's riser (stage 1's XMCN, on o5); LVS fails on it.
 
 In signoff/okapi.toml the VCO's cell has its layout key with parasitics = "c", so the blocks
@@ -157,7 +157,8 @@ current source now sits under its two switches, and pu and pd carry 1.15 fF.
 
 The band search of the extracted VCO was run once, outside CI, at the seven crossings of
 crossings.rst (scratch configuration tests/cases/crossings.toml, bench vco_band, run
-build/crossings/vco_drawn):
+build/crossings/vco_drawn). It ran on the drawing of commit dadf136, before the vote legs were
+stacked (Section 3.4), which left the ring and the band DAC as they are now:
 
 ===========  ====  =============  ==========  =====================
 Crossing     Band  Band position  Fine range  f at vc_mid (MHz)

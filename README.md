@@ -38,11 +38,21 @@ that the logic found on the model.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean
-clone of commit 50ba9b2, whose verdict was SIGNOFF OPEN. The lane and block figures are schematic (ngspice on the
-kit's models, with estimated wire loads and the kit's own junction areas), and the training
-figures come from the bit-by-bit model with the real logic around it, marked "model". No block is
-drawn, so no figure comes from an extracted layout.
+The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
+of commit accc6fc, which took 106 minutes on 8 cores. Its verdict was SIGNOFF FAIL: every row
+outside signoff/pending was met, but the planted fault vco_vote_reference_width was not caught.
+That patch changed spice/vco.sp, while the lane and blocks simulate the drawn VCO's extraction,
+so the fault never reached them. `.ci/run` then stopped before signoff/okapi_vco.toml, which gave
+SIGNOFF PASS when run by hand on the same code. The fault now rebuilds the layout from the
+patched schematic and draws the vote reference a decade too long, since a reference a decade
+too narrow cannot be drawn. `.ci/run` has not been run again on that change, and the row
+fault_vote_reference in signoff/pending says so.
+
+The VCO with its band DAC is drawn, and every lane and block figure simulates its extraction
+(marked "extracted": wiring capacitance, no wiring resistance). The other blocks are schematic
+(ngspice on the kit's models, with estimated wire loads and the kit's own junction areas), and
+the training figures come from the bit-by-bit model with the real logic around it, marked
+"model".
 
 The rows of the specification are listed first. Each lane transient checks 127 bits of PRBS7
 after 32 settling bits, with ngspice's devices silent, so it proves no error rate below that
@@ -51,48 +61,53 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| PRBS7 errors (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 | met |
+| PRBS7 errors, VCO extracted (prbs_typical, prbs_corners) | 0 | 0 | 0 | 0 | met |
 | bits checked (prbs_bits) | at least 127 | 127 | 127 | 127 | met |
-| slicer-input eye height (eye_height_slow) | at least 80 mVppd at ss_hot | 696 | 735 | 659 | met on the schematic; the VCO is not extracted yet |
-| slicer-input eye width (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.91 | met on the schematic; the VCO is not extracted yet |
-| energy | at most 12 pJ/bit at tt | 3.18 | 2.80 | 3.66 | met |
-| 500 MHz in the band's fine range (vco_band_centre) | 0.25 to 0.75 | 0.50 | 0.45 | 0.53 | met |
-| the same at −40 and 105 °C, 1.14 and 1.26 V (vco_band_crossings) | 0.25 to 0.75 | 0.40 to 0.62 | 0.45 to 0.59 | 0.40 to 0.60 | met |
+| slicer-input eye height, VCO extracted (eye_height_slow) | at least 80 mVppd at ss_hot | 699 | 735 | 657 | met |
+| slicer-input eye width, VCO extracted (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.91 | met |
+| energy, VCO extracted | at most 12 pJ/bit at tt | 3.25 | 2.85 | 3.72 | met |
+| 500 MHz in the band's fine range, extracted, in the lane's blocks bench (vco_band_centre) | 0.25 to 0.75 | 0.45 | 0.53 | 0.53 | met |
+| the same on the drawn VCO alone (okapi_vco: vco_band_centre_drawn) | 0.25 to 0.75 | 0.46 | 0.53 | 0.53 | met on the extracted layout |
+| the same at −40 and 105 °C, 1.14 and 1.26 V, extracted (vco_band_crossings) | 0.25 to 0.75 | 0.44 to 0.55 | 0.48 to 0.62 | 0.37 to 0.57 | met |
+| DRC and LVS of the drawn VCO (okapi_vco) | 0 errors, match | | | | met |
 | cold lock, model (cold_lock) | at most 150 µs | 35.1 | 35.1 | 35.1 | met |
-| wake, model (wake_lock) | at most 25 µs | 20.5 | 20.6 | 20.6 | met |
-| wake after a temperature drift, model (wake_after_drift) | at most 25 µs | 20.5 | 20.5 | 20.6 | met |
+| wake, model (wake_lock) | at most 25 µs | 20.6 | 20.5 | 20.6 | met |
+| wake after a temperature drift, model (wake_after_drift) | at most 25 µs | 20.6 | 20.5 | 20.6 | met |
 | returns to acquisition at +1000 ppm, model (ppm_jitter_hold) | 0 | 0 | 0 | 0 | met |
 | time simulated after lock, model (ppm_jitter_span) | at least 2000 µs | 2000.3 | 2000.3 | 2000.3 | met |
 | checker errors at +1000 ppm, model (ppm_jitter_errors) | 0 | 0 | 0 | 0 | met |
-| model against lane, eye height (model_eye_agrees) | at most 20 % | 2.4 | 5.0 | 0.1 | met |
-| model against lane, sampling margin (model_margin_agrees) | at most 20 % | 1.3 | 10.0 | 0.7 | met |
+| model against lane, eye height (model_eye_agrees) | at most 20 % | 2.0 | 4.9 | 0.4 | met |
+| model against lane, sampling margin (model_margin_agrees) | at most 20 % | 6.4 | 0.6 | 18.8 | met |
 | worst slicer offset of 8, 10 samples (slicer_offset) | at most 20 mV | 6 to 12 | | | met at tt |
 | logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, 6 cases, 0 X bits | 0 failures in 8 cases, 0 X bits | | | met |
 | wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
-| bias and VCO start from idle (vco_start) | at most 1000 ns | 44 | 49 | 39 | met |
+| bias and VCO start from idle, extracted (vco_start) | at most 1000 ns | 71 | 83 | 62 | met |
 | AMI agreement, jitter tolerance, flow rows | | | | | not built, in signoff/pending |
 
-The lane starts from what the logic found on the model: band 8, 13 and 5 and a sampling phase
-of −0.017, −0.082 and +0.001 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
+The lane starts from what the logic found on the model: band 7, 13 and 3 and a sampling phase
+of −0.053, −0.077 and −0.070 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
 made unequal (caught by slicer_offset), a reversed fifth search step in the logic (caught by the
-logic bench) and a VCO vote reference drawn a decade too narrow (caught by ppm_jitter_errors on
-the model). The registers of the logic, the block figures and the CPU time of each bench are in
-doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the first lane's
-eye at tt (eye_tt.png, made on commit 43a3ea6 before the VCO was redesigned), a cold lock of the
-logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
+logic bench), a VCO vote reference drawn a decade too long (meant to be caught by ppm_jitter_errors on
+the model) and a via left out of the drawn VCO (caught by LVS in okapi_vco). The registers of the
+logic, the block figures, the VCO's layout and the CPU time of each bench are in
+doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
+(vco_layout.png), the first lane's eye at tt (eye_tt.png, made on commit 43a3ea6 on the
+schematic, before the VCO was redesigned and drawn), a cold lock of the logic on the model
+(training_tt.png) and the model's margin scan (margin_tt.png).
 
 The CPU time of each bench per corner, from the same run, is listed below against its budget.
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| blocks, model with the logic included | 1129 s | 1076 s | 1216 s | 480 s |
-| lane, start state and transient | 1805 s | 1552 s | 1825 s | 900 s |
-| logic (once) | 130 s | | | 300 s |
-| offsets, per sample | about 61 s | | | 60 s |
+| blocks, model with the logic included | 1762 s | 2104 s | 1889 s | 480 s |
+| lane, start state and transient | 2533 s | 2684 s | 2610 s | 900 s |
+| logic (once) | 137 s | | | 300 s |
+| offsets, per sample | about 47 s | | | 60 s |
 
-The whole `.ci/run` took 72 minutes on 8 cores, over its 30 minute aim, most of it the lane and the
-planted fault that reruns blocks at every corner. Both long benches are over their CPU budgets: the
-phase-loop run alone takes 330 to 420 s a corner. The attempts are recorded in doc/notes/lane.rst.
+The whole `.ci/run` took 106 minutes on 8 cores, over its 30 minute aim, most of it the lane
+and the planted fault that reruns blocks at every corner. Both long benches are over their CPU
+budgets, more so since the VCO's extraction is simulated. The attempts are recorded in
+doc/notes/lane.rst.
 
 ## 3. Commands
 
