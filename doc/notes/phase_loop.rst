@@ -271,5 +271,7 @@ patch to spice/vco.sp alone no longer reached them: in the sign-off run of commi
 fault left ppm_jitter_errors at 0 at every corner, and the faults check failed. The fault now
 rebuilds the layout, which follows the schematic. A reference 0.155 µm wide cannot be drawn (the
 PCell puts no contact on so narrow a finger, and LVS fails), so the fault now draws the
-reference a decade too long (20 µm for 2 µm), which cuts its current by the same tenfold. It
-has not been run again through the whole sign-off (README, Section 2).
+reference a decade too long (20 µm for 2 µm), which cuts its current by the same tenfold. A hand
+run of the blocks bench at tt with it gave phase-loop steps of +0.13 % and −0.29 % (the static
+full votes +0.093 % and −0.093 %) and still no checker error at +1000 ppm, so the fault is not
+caught, and the faults check fails (signoff/pending).

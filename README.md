@@ -45,8 +45,9 @@ That patch changed spice/vco.sp, while the lane and blocks simulate the drawn VC
 so the fault never reached them. `.ci/run` then stopped before signoff/okapi_vco.toml, which gave
 SIGNOFF PASS when run by hand on the same code. The fault now rebuilds the layout from the
 patched schematic and draws the vote reference a decade too long, since a reference a decade
-too narrow cannot be drawn. `.ci/run` has not been run again on that change, and the row
-fault_vote_reference in signoff/pending says so.
+too narrow cannot be drawn. A hand run of the blocks bench at tt with that fault still gave no
+checker error at +1000 ppm (phase-loop steps of +0.13 and −0.29 %), so the fault is still not
+caught and `.ci/run` fails on it. The row fault_vote_reference in signoff/pending says so.
 
 The VCO with its band DAC is drawn, and every lane and block figure simulates its extraction
 (marked "extracted": wiring capacitance, no wiring resistance). The other blocks are schematic
@@ -67,9 +68,9 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 | slicer-input eye width, VCO extracted (eye_width_slow) | at least 0.55 UI at ss_hot | 0.90 | 0.90 | 0.91 | met |
 | energy, VCO extracted | at most 12 pJ/bit at tt | 3.25 | 2.85 | 3.72 | met |
 | 500 MHz in the band's fine range, extracted, in the lane's blocks bench (vco_band_centre) | 0.25 to 0.75 | 0.45 | 0.53 | 0.53 | met |
-| the same on the drawn VCO alone (okapi_vco: vco_band_centre_drawn) | 0.25 to 0.75 | 0.46 | 0.53 | 0.53 | met on the extracted layout |
+| the same on the drawn VCO alone (okapi_vco: vco_band_centre_drawn) | 0.25 to 0.75 | 0.46 | 0.53 | 0.53 | met on the extracted layout, by hand on accc6fc's code |
 | the same at −40 and 105 °C, 1.14 and 1.26 V, extracted (vco_band_crossings) | 0.25 to 0.75 | 0.44 to 0.55 | 0.48 to 0.62 | 0.37 to 0.57 | met |
-| DRC and LVS of the drawn VCO (okapi_vco) | 0 errors, match | | | | met |
+| DRC and LVS of the drawn VCO (okapi_vco) | 0 errors, match | | | | met, by hand on accc6fc's code |
 | cold lock, model (cold_lock) | at most 150 µs | 35.1 | 35.1 | 35.1 | met |
 | wake, model (wake_lock) | at most 25 µs | 20.6 | 20.5 | 20.6 | met |
 | wake after a temperature drift, model (wake_after_drift) | at most 25 µs | 20.6 | 20.5 | 20.6 | met |
@@ -87,8 +88,8 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 The lane starts from what the logic found on the model: band 7, 13 and 3 and a sampling phase
 of −0.053, −0.077 and −0.070 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
 made unequal (caught by slicer_offset), a reversed fifth search step in the logic (caught by the
-logic bench), a VCO vote reference drawn a decade too long (meant to be caught by ppm_jitter_errors on
-the model) and a via left out of the drawn VCO (caught by LVS in okapi_vco). The registers of the
+logic bench), a VCO vote reference drawn a decade too long (meant for ppm_jitter_errors on the model, and
+not caught) and a via left out of the drawn VCO (caught by LVS in okapi_vco). The registers of the
 logic, the block figures, the VCO's layout and the CPU time of each bench are in
 doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the first lane's eye at tt (eye_tt.png, made on commit 43a3ea6 on the
