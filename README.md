@@ -47,7 +47,7 @@ SIGNOFF PASS when run by hand on the same code. The fault now rebuilds the layou
 patched schematic and draws the vote reference a decade too long, since a reference a decade
 too narrow cannot be drawn. A hand run of the blocks bench at tt with that fault still gave no
 checker error at +1000 ppm (phase-loop steps of +0.13 and −0.29 %), so the fault is still not
-caught and `.ci/run` fails on it. The row okapi:faults:vco_vote_reference_width in signoff/pending says so.
+caught, and the faults check of okapi.toml fails on it. The row okapi:faults:vco_vote_reference_width in signoff/pending says so.
 
 The VCO with its band DAC is drawn, and every lane and block figure simulates its extraction
 (marked "extracted": wiring capacitance, no wiring resistance). The other blocks are schematic
