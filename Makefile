@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/okapi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run clean
+.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots datasheet start-sweep seed-run clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -59,6 +59,13 @@ plots: gds
 	$(PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_model.py
+
+# results tables of doc/datasheet.rst and the ss_hot eye from the last sign-off run of COMMIT
+datasheet:
+	@test -n "$(COMMIT)" || { echo "name the run's commit: make datasheet COMMIT=..."; exit 1; }
+	$(PYTHON) -m okapi.datasheet build/signoff/okapi $(COMMIT)
+	$(PYTHON) benches/plot_eye.py --run build/signoff/okapi --corner ss_hot --commit $(COMMIT) \
+	  --label "lane with the VCO extracted" --out doc/eye_ss_hot.png
 
 start-sweep:
 	$(PYTHON) benches/start_sweep.py --corner $(CORNER)

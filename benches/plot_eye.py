@@ -18,17 +18,41 @@ from benches import okapi_bench  # noqa: E402
 from okapi import lane, spice  # noqa: E402
 
 
+def from_run(run, corner):
+    """Waveform, figures and launch delay of a sign-off run's lane at one corner."""
+    from okapi import datasheet
+
+    folder = Path(run) / "spec" / "lane" / corner
+    figures = datasheet.read_figures(folder / "command.log")
+    state = lane.StartState(band=int(figures["start_band"]), vctrl=figures["start_vctrl_v"],
+                            clock_delay=1e-12 * figures["start_clock_delay_ps"],
+                            aperture=1e-12 * figures["start_aperture_ps"],
+                            eye_centre=figures["start_eye_centre_ui"],
+                            sample_phase=figures["start_phase_ui"])
+    return spice.read_wrdata(folder / "lane" / "out.txt"), figures, lane.data_delay(state)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plot the lane's slicer-input eye")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--run", help="a sign-off run's folder (build/signoff/okapi) to plot "
+                                      "from instead of simulating")
+    parser.add_argument("--label", default="schematic lane",
+                        help="what was simulated, for the title")
+    parser.add_argument("--commit", default="", help="the commit of the sign-off run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "eye_tt.png"))
     args = parser.parse_args()
 
-    corner = spice.corner_from_env(workdir=ROOT / "build" / "plot_eye" / args.corner,
-                                   corner=args.corner)
-    _, state = okapi_bench.prepare_lane(corner)
-    data, figures = lane.run(corner, state)
-    delay = lane.data_delay(state)
+    if args.run:
+        data, figures, delay = from_run(args.run, args.corner)
+        made = f"the lane transient of the sign-off run of commit {args.commit or 'unnamed'}"
+    else:
+        corner = spice.corner_from_env(workdir=ROOT / "build" / "plot_eye" / args.corner,
+                                       corner=args.corner)
+        _, state = okapi_bench.prepare_lane(corner)
+        data, figures = lane.run(corner, state)
+        delay = lane.data_delay(state)
+        made = "an ngspice transient of the lane"
 
     t = data["time"]
     vs = 1e3 * (data["v(xlane.vs_p)"] - data["v(xlane.vs_n)"])
@@ -45,12 +69,11 @@ def main():
                 alpha=0.5)
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("vs_p - vs_n (mV)")
-    ax.set_title(f"Slicer-input eye, {args.corner}, schematic lane", fontsize=10)
+    ax.set_title(f"Slicer-input eye, {args.corner}, {args.label}", fontsize=10)
     ax.grid(alpha=0.3)
     caption = (f"{lane.CHECK_BITS} PRBS7 bits after {lane.SETTLE_BITS} settling bits, "
                f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
-               f"{figures['bit_errors']} errors.\nMade by benches/plot_eye.py from an ngspice "
-               f"transient of the schematic lane.")
+               f"{figures['bit_errors']:.0f} errors.\nMade by benches/plot_eye.py from {made}.")
     fig.text(0.01, 0.01, caption, fontsize=6.5)
     fig.tight_layout(rect=(0, 0.08, 1, 1))
     fig.savefig(args.out)

@@ -1,0 +1,286 @@
+# ---------------------------------------------------------------------------
+# datasheet.py  results tables of the datasheet from a sign-off run
+# ---------------------------------------------------------------------------
+"""python3 -m okapi.datasheet RUN COMMIT [SHEET]
+
+RUN is the sign-off run's folder (build/signoff/okapi), COMMIT the commit that it ran on.
+"""
+import csv
+import re
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ff_cold")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+BEGIN = ".. begin table {name}"
+END = ".. end table {name}"
+
+
+class SheetError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+# label, figure, format, goal; a format of "sign" keeps the sign of a step
+
+LANE = [
+    ("bit errors in 127 bits", "bit_errors", "{:.0f}", "0"),
+    ("eye height (mVppd)", "eye_height_mv", "{:.0f}", "80 at ss_hot, VCO extracted"),
+    ("eye width (UI)", "eye_width_ui", "{:.3f}", "0.55 at ss_hot, VCO extracted"),
+    ("sampling margin (UI)", "sampling_margin_ui", "{:.3f}", ""),
+    ("phase error at bit 32 (UI)", "phase_error_bit32_ui", "{:+.3f}", ""),
+    ("dither (UIpp)", "dither_uipp", "{:.3f}", ""),
+    ("mean frequency, bits 0 to 31 (ppm)", "freq_error_bits0_31_ppm", "{:+.0f}", ""),
+    ("energy (pJ/bit)", "energy_pj_per_bit", "{:.2f}", "12 at tt"),
+    ("model eye height (mVppd)", "model_eye_height_mv", "{:.0f}", ""),
+    ("model sampling margin (UI)", "model_sampling_margin_ui", "{:.3f}", ""),
+    ("model eye error (%)", "model_eye_error_pct", "{:.1f}", "20"),
+    ("model margin error (%)", "model_margin_error_pct", "{:.1f}", "20"),
+    ("start band", "start_band", "{:.0f}", ""),
+    ("start vctrl (V)", "start_vctrl_v", "{:.3f}", ""),
+    ("start phase from the model (UI)", "start_phase_ui", "{:+.3f}", ""),
+]
+
+TRAINING = [
+    ("cold lock (µs)", "cold_lock_us", "{:.2f}", "150"),
+    ("wake (µs)", "wake_lock_us", "{:.2f}", "25"),
+    ("wake after a temperature drift (µs)", "drift_wake_us", "{:.2f}", "25"),
+    ("returns to acquisition, +1000 ppm", "fa_returns", "{:.0f}", "0"),
+    ("time after lock, +1000 ppm (µs)", "fa_run_us", "{:.1f}", "2000"),
+    ("checker errors, +1000 ppm", "ppm_checker_errors", "{:.0f}", "0"),
+]
+
+BLOCKS = [
+    ("termination (Ω per side)", "term_ohm_p", "{:.1f}", "50 ±10 %"),
+    ("pad capacitance (fF)", "pad_cap_ff", "{:.0f}", "200"),
+    ("CTLE peak (GHz)", "ctle_peak_ghz", "{:.2f}", "1.0 ±20 %"),
+    ("CTLE peaking (dB)", "ctle_peaking_db", "{:.1f}", "4 to 6"),
+    ("CTLE 1 dB compression (mVppd)", "ctle_p1db_mvppd", "{:.0f}", "1140"),
+    ("CTLE power (mW)", "ctle_power_mw", "{:.2f}", "3.0"),
+    ("vcm (V)", "vcm_v", "{:.2f}", "0.75 to 0.85"),
+    ("vc_mid (V)", "vc_mid_v", "{:.2f}", "0.60"),
+    ("slicer aperture (ps)", "slicer_aperture_ps", "{:.0f}", ""),
+    ("slicer clk-to-q, 20 mV (ps)", "slicer_tcq_20mv_ps", "{:.0f}", "250"),
+    ("VCO band", "vco_band", "{:.0f}", ""),
+    ("VCO band position", "vco_band_position", "{:.2f}", "0.25 to 0.75 (limit)"),
+    ("VCO fine range (± %)", "vco_fine_range_pct", "{:.1f}", "10"),
+    ("Kvco at 0.6 V (MHz/V)", "vco_kvco_mhz_per_v", "{:.0f}", "200"),
+    ("Kvco ratio over 11 points", "vco_kvco_ratio", "{:.2f}", "2"),
+    ("largest band step (%)", "vco_band_step_pct", "{:.1f}", "6.5"),
+    ("full up vote, static (%)", "vco_prop_step_pct", "{:+.2f}", "+0.75"),
+    ("full dn vote, static (%)", "vco_dn_step_pct", "{:+.2f}", "−0.75"),
+    ("drift −40 to 105 °C (%)", "vco_drift_pct", "{:.2f}", "5"),
+    ("VCO start from idle (ns)", "vco_start_ns", "{:.0f}", "1000"),
+    ("VCO power (mW)", "vco_power_mw", "{:.2f}", "2.5"),
+    ("clkbuf delay (ps)", "clkbuf_delay_ps", "{:.0f}", ""),
+    ("clkbuf edge, 20 to 80 % (ps)", "clkbuf_edge_ps", "{:.0f}", "40 to 60"),
+    ("phase skew (ps)", "phase_skew_ps", "{:.1f}", ""),
+    ("full up vote, phase loop (%)", "pl_up_step_pct", "{:+.2f}", ""),
+    ("full dn vote, phase loop (%)", "pl_dn_step_pct", "{:+.2f}", ""),
+    ("up settle in span (%)", "pl_up_settle_pct", "{:.0f}", ""),
+    ("dn settle in span (%)", "pl_dn_settle_pct", "{:.0f}", ""),
+    ("random-vote offset (ppm)", "pl_random_offset_ppm", "{:+.0f}", ""),
+    ("edge sample to ring (UI)", "pl_latency_ui", "{:.1f}", "5"),
+    ("wrong bbpd votes", "bbpd_wrong_votes", "{:.0f}", "0"),
+    ("bbpd vote latency, mean (UI)", "bbpd_latency_ui", "{:.1f}", "5"),
+    ("pfd reset pulse (ps)", "pfd_reset_ps", "{:.0f}", ""),
+    ("pfd start slip (cycles)", "pfd_start_slip_cycles", "{:.2f}", "under 1.5"),
+    ("loop filter R (kΩ)", "lf_r_kohm", "{:.2f}", ""),
+    ("loop filter C1 (pF)", "lf_c1_pf", "{:.1f}", "about 20"),
+    ("pump Ipfd up (µA)", "cp_ipfd_up_ua", "{:.0f}", "100"),
+    ("pump Ibb per slice (µA)", "cp_ibb_up_ua", "{:.2f}", "1"),
+    ("pump up/down mismatch (%)", "cp_mismatch_pct", "{:.1f}", "5"),
+    ("PLL bandwidth (MHz)", "pll_bw_mhz", "{:.2f}", "at most 6"),
+    ("PLL damping", "pll_damping", "{:.2f}", "at least 0.7"),
+]
+
+CPU = [
+    ("blocks", "blocks", "cpu_total_s", "480"),
+    ("lane, start state and transient", "lane", "cpu_total_s", "900"),
+    ("blocks: VCO characterisation", "blocks", "cpu_vco_s", ""),
+    ("blocks: phase-loop run", "blocks", "cpu_phase_loop_s", ""),
+    ("blocks: model cases with logic", "blocks", "cpu_model_cases_s", ""),
+    ("lane: transient", "lane", "cpu_lane_s", ""),
+]
+
+
+# ---------------------------------------------------------------------------
+# Reading the run
+# ---------------------------------------------------------------------------
+
+def read_figures(path):
+    """Figures a bench printed as 'name = value'; other lines are the bench's own text."""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"{path} is missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise SheetError(f"{path}:{number}: unparsed figure line {line!r}")
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise SheetError(f"{path}:{number}: {match[2]!r} is not a number") from None
+    if not figures:
+        raise SheetError(f"{path} holds no figure")
+    return figures
+
+
+def read_run(run):
+    """Figures of every bench and corner: {bench: {corner: {name: value}}}."""
+    run = Path(run)
+    return {bench: {corner: read_figures(run / "spec" / bench / corner / "command.log")
+                    for corner in CORNERS}
+            for bench in ("blocks", "lane")}
+
+
+def read_values(path):
+    """spec/values.csv as {row: [(where, value, unit)]}, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise SheetError(f"{path} lacks the columns row, where, value and unit")
+        rows = {}
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise SheetError(f"{path}: {record['row']} at {record['where']} has value "
+                                 f"{record['value']!r}") from None
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    if not rows:
+        raise SheetError(f"{path} holds no row")
+    return rows
+
+
+def spec_rows(*configs):
+    """[[spec]] rows of the limits file and of the configuration, in order."""
+    rows = []
+    for config in configs:
+        with open(config, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Writing the tables
+# ---------------------------------------------------------------------------
+
+def grid(header, rows):
+    """An rst simple table, columns as wide as their longest cell."""
+    widths = [max(len(line[k]) for line in [header] + rows) for k in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(cells) for cells in rows] + [rule]
+
+
+def cell(figures, corner, name, form):
+    if name not in figures[corner]:
+        raise SheetError(f"the run at {corner} did not print {name}")
+    return form.format(figures[corner][name]).replace("-", "−")
+
+
+def figure_table(title, rows, figures):
+    header = [title] + list(CORNERS) + ["Limit or goal"]
+    body = [[label] + [cell(figures, corner, name, form) for corner in CORNERS] + [goal]
+            for label, name, form, goal in rows]
+    return grid(header, body)
+
+
+def cpu_table(runs):
+    header = ["Bench"] + list(CORNERS) + ["Budget"]
+    body = [[label] + [cell(runs[bench], corner, name, "{:.0f}") for corner in CORNERS] + [budget]
+            for label, bench, name, budget in CPU]
+    return grid(header, body)
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def spread(values):
+    numbers = [value for _, value, _ in values]
+    low, high = min(numbers), max(numbers)
+    return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
+
+
+def spec_table(rows, values):
+    header = ["Row"] + list(CORNERS) + ["Limit", "Unit"]
+    body = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            here = [entry for entry in found if entry[0].split()[0] == corner]
+            cells.append(spread(here).replace("-", "−") if here else "")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if not found:
+            cells = ["not measured"] + [""] * (len(CORNERS) - 1)
+        body.append([name] + cells + [limit_text(row), row.get("unit", "")])
+    return grid(header, body)
+
+
+def tables(run, commit, configs):
+    runs = read_run(run)
+    values = read_values(Path(run) / "spec" / "values.csv")
+    made = textwrap.wrap(f"Generated by okapi/datasheet.py from the sign-off run of commit {commit} "
+                         "(spec/values.csv and the benches' logs). Edit the generator, not this "
+                         "table.", 98)
+    return {
+        "spec": made + [""] + spec_table(spec_rows(*configs), values),
+        "lane": made + [""] + figure_table("Figure", LANE, runs["lane"]),
+        "training": made + [""] + figure_table("Figure (model with the logic)", TRAINING,
+                                              runs["blocks"]),
+        "blocks": made + [""] + figure_table("Figure", BLOCKS, runs["blocks"]),
+        "cpu": made + [""] + cpu_table(runs),
+    }
+
+
+def fill(text, generated):
+    """The sheet's text with each marked table replaced; every table must be marked once."""
+    lines = text.splitlines()
+    for name, body in generated.items():
+        begin, end = BEGIN.format(name=name), END.format(name=name)
+        if lines.count(begin) != 1 or lines.count(end) != 1:
+            raise SheetError(f"the sheet must mark table {name} once with '{begin}' and '{end}'")
+        first, last = lines.index(begin), lines.index(end)
+        if last < first:
+            raise SheetError(f"table {name} ends before it begins")
+        lines[first + 1:last] = [""] + body + [""]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    run, commit = argv[1], argv[2]
+    sheet = Path(argv[3]) if len(argv) == 4 else ROOT / "doc" / "datasheet.rst"
+    configs = [ROOT / "signoff" / "okapi.limits.toml", ROOT / "signoff" / "okapi.toml"]
+    try:
+        sheet.write_text(fill(sheet.read_text(), tables(run, commit, configs)))
+    except (SheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
