@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
-# Makefile  lane, blocks, tests and sign-off
+# Makefile  lane, blocks, AMI model, tests and sign-off
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/okapi.toml
+CXX     := g++
+AMI     := build/ami
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run clean
+.PHONY: lane blocks offsets logic unit rtl gds extract ami signoff test plots start-sweep seed-run clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -14,7 +16,7 @@ export PYTHONPATH := $(CURDIR)
 lane: gds
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-blocks: gds
+blocks: gds ami
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 offsets:
@@ -26,7 +28,7 @@ logic:
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-unit:
+unit: ami
 	$(PYTHON) -m pytest -q tests
 
 rtl:
@@ -42,7 +44,23 @@ build/gds/vco.gds: layout/vco.py spice/vco.sp
 extract: gds
 	signoff extract signoff/okapi_vco.toml vco
 
-signoff: gds
+# the IBIS-AMI receive model with its .ami and .ibs, as shipped
+ami: $(AMI)/okapi_rx.so $(AMI)/okapi_rx.ami $(AMI)/okapi_rx.ibs
+
+# built under a temporary name, so that benches running in parallel never load half a file
+$(AMI)/okapi_rx.so: ami/okapi_rx.cpp
+	@mkdir -p $(@D)
+	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@.$$$$ $< && mv $@.$$$$ $@
+
+$(AMI)/%.ami: ami/%.ami
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(AMI)/%.ibs: ami/%.ibs
+	@mkdir -p $(@D)
+	cp $< $@
+
+signoff: gds ami
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \

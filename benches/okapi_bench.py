@@ -88,13 +88,27 @@ def model_params(corner, figures):
     return params
 
 
+def ami_agreement(corner, params):
+    """The AMI model against the bit-by-bit model, fed the channel at the pads."""
+    from model import ami
+
+    pad = ami.PadSteps.from_responses(bench("pulse").measure_pad(corner))
+    return ami.agreement(params, pad)
+
+
 def run_blocks(corner):
     figures, failures = measure_blocks(corner)
     if failures:
         return failures
     params = model_params(corner, figures)
+    try:
+        show(timed("ami", ami_agreement, corner, params))
+    except Exception:
+        failures.append("ami")
+        print("AMI comparison failed:", file=sys.stderr)
+        traceback.print_exc()
     show(timed("model_cases", bench("cdr").measure, corner, params))
-    return []
+    return failures
 
 
 # ---------------------------------------------------------------------------

@@ -129,6 +129,20 @@ With the vote gain at zero, cold lock, wake and the +1000 ppm checker count fail
 (tests/test_logic_runner.py). doc/training_tt.png shows a cold lock on the model and
 doc/margin_tt.png the model's margin scan at tt.
 
+The IBIS-AMI receive model (ami/, doc/notes/ami.rst) takes the same parameters, with the front
+end fitted from the pads to the slicer input. The blocks bench compares it with the bit-by-bit
+model at every corner on the lane's bits from the same start, but no sign-off run has made that
+comparison yet. A hand run on the model parameters of the run above gave the figures below.
+
+=================================== ========= ========= ========= ==========
+Figure (AMI against the model)      tt        ss_hot    ff_cold   Limit
+=================================== ========= ========= ========= ==========
+eye height error (%)                0.11      0.06      0.32      20
+sampling margin error (%)           4.6       1.1       2.6       20
+AMI eye height (mVppd)              713.7     771.0     661.8
+AMI sampling margin (UI)            0.375     0.418     0.364
+=================================== ========= ========= ========= ==========
+
 6. Logic
 ========
 
@@ -304,5 +318,4 @@ run (Section 7). The attempts to bring them down are recorded in doc/notes/lane.
 ==============
 
 signoff/pending lists every row of the specification that is not met or not built yet, with its
-reason. The IBIS-AMI model, the jitter-tolerance sweep and the logic's OpenROAD flow are not
-built.
+reason. The jitter-tolerance sweep and the logic's OpenROAD flow are not built.

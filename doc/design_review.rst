@@ -99,7 +99,8 @@ The findings are listed in the order they were raised.
      - Blocks ami rows once built
      - AMI_GetWave applies the CTLE before the slicers and CDR. The ami comparison feeds AMI_GetWave
        from the unmodified channel.
-     - Not built (AMI model).
+     - tests/test_ami.py gives AMI_GetWave a step and gets the CTLE's own step response. The blocks
+       bench feeds it the channel at the pads (doc/notes/ami.rst).
    * - D2
      - The band is chosen at one temperature. Drifting from -40 to 105 °C moves the ring about 10 %,
        more than the fine range left after search.

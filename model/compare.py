@@ -28,6 +28,17 @@ def eye_centre(params, victim, aggressor):
     return latency + 0.5 * (edges[0] + edges[1])
 
 
+def data_delay(params, centre, start_phase_ui):
+    """Launch delay of the data, as okapi.lane.data_delay, with the ring's ph0 crossing at t = 0
+    before clkbuf."""
+    ui = params.ui
+    sample = params.clkbuf_delay + params.aperture
+    delay = sample - (centre + start_phase_ui) * ui
+    while delay < 1e-9:
+        delay += ui
+    return delay
+
+
 def lane_run(params, victim, aggressor, start_phase_ui, band=None):
     """The lane's 200 bits on the model from the lane's start: waveform, sampling record, delay."""
     ui = params.ui
@@ -36,12 +47,7 @@ def lane_run(params, victim, aggressor, start_phase_ui, band=None):
     if victim.shape != aggressor.shape or victim.ndim != 1:
         raise ValueError("victim and aggressor bits differ in shape")
     centre = eye_centre(params, victim, aggressor)
-
-    # as okapi.lane.data_delay, with the ring's ph0 crossing at t = 0 before clkbuf
-    sample = params.clkbuf_delay + params.aperture
-    delay = sample - (centre + start_phase_ui) * ui
-    while delay < 1e-9:
-        delay += ui
+    delay = data_delay(params, centre, start_phase_ui)
     stop = delay + (victim.size - SENT_TAIL_BITS) * ui
 
     times, values = waveform.burst(params, victim, aggressor, delay, ui, stop + 2 * ui)

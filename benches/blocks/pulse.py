@@ -126,6 +126,32 @@ def measure(corner, workdir=None):
     return out
 
 
+def pad_deck(victim, aggressor, stop):
+    """The bench transmitters and channel into the pads as ami/okapi_rx.ibs loads them: C_comp and
+    50 Ohm per side to AC ground. Ideal elements only, so no corner bears on it."""
+    body = "\n".join([
+        tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
+        "* receive pads as the IBIS model",
+        f"Cibs_p rxp 0 {tx.PAD_F:g}",
+        f"Cibs_n rxn 0 {tx.PAD_F:g}",
+        f"Ribs_p rxp 0 {tx.TERM_OHMS:g}",
+        f"Ribs_n rxn 0 {tx.TERM_OHMS:g}"])
+    return "\n".join(["* okapi-lock channel at the receive pads", body,
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", f"tran 2p {stop + 0.1e-9:.4e} 0 20p",
+                      "wrdata out.txt v(rxp) v(rxn)", "quit", ".endc", ".end", ""])
+
+
+def measure_pad(corner, workdir=None):
+    """Victim and aggressor step responses at the pads, the input that an AMI host hands the
+    receive model, taken as measure() takes them at the slicer input."""
+    c = _corner(corner, workdir)
+    victim, aggressor = stimulus()
+    *_, stop = step_times()
+    data = spice.run(c, "pulse_pad", pad_deck(victim, aggressor, stop))
+    return responses(data["time"], data["v(rxp)"] - data["v(rxn)"])
+
+
 def figures(steps):
     """Printed figures of the step responses."""
     victim = np.asarray(steps["victim"])

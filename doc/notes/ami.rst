@@ -1,0 +1,238 @@
+IBIS-AMI receive model: ami/
+============================
+
+1. Design
+---------
+
+The receive model for board and package teams is ami/okapi_rx.cpp, one C++ file that g++
+builds into build/ami/okapi_rx.so (``make ami``, ``-O2 -fPIC -shared``). The same target copies
+ami/okapi_rx.ami and ami/okapi_rx.ibs beside it, so build/ami/ holds the kit as it is shipped.
+
+The IBIS file describes the pads only. Each pad is a 200 fF C_comp with 50 Ω to vcm (a linear
+GND Clamp table of 0.80, 0.76 and 0.84 V at typ, min and max), Model_type Input_diff with a
+[Diff Pin] threshold of 20 mV. A host therefore computes the channel's response at the pads with
+that load and hands it to the model unchanged. The 20 mV threshold is the specification's bound
+on slicer offset. The executable model does the rest:
+
+- AMI_GetWave passes the pad voltage through the front end (rx_pad, term and ctle), runs the
+  eight slicers with the Alexander votes and the phase loop of the ring, and returns the
+  slicer-input waveform and the recovered clock times.
+- AMI_Init applies the same front end, without its offset, to every column of the impulse matrix
+  and returns it for statistical use (Init_Returns_Impulse is True).
+- AMI_Close frees the model's memory.
+
+1.1 Front end
+~~~~~~~~~~~~~
+
+The front end from pad voltage to slicer input is
+
+    H(s) = K (1 + s/ω_z) / ((1 + s/ω_p1)(1 + s/ω_p2)) · e^(−sτ),
+
+plus a constant offset. It is solved as two first-order states (x1 = ω_p1/(s + ω_p1) u and
+x2 = ω_p2/(s + ω_p2) x1) with the input taken as linear between samples, through the matrix
+exponential of the state equations. For such an input the result is exact at any sample
+interval. The delay τ is
+solved the same way from the sample before each delayed instant. Before the first sample the
+input is taken to have rested at its first value. ``model.ami.FrontEnd.respond`` is the same
+calculation in Python, which the fit and the tests use.
+
+One zero and two poles follow the circuit. The zero and the first pole come from the ctle's
+source degeneration (the zero near 240 MHz, doc/notes/frontend.rst), and the second pole from its
+output load with the eight slicers attached. The fit of Section 4 places them.
+
+1.2 Slicers and phase loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicers and the phase loop are those of model/link.py with fa_sel and vc_hold low, written
+again in C++ (doc/notes/model.rst, Sections 1.2 and 1.3). The ring advances from one of its eight
+phase crossings to the next, and each slicer samples the slicer input at its crossing plus its
+phase delay, by linear interpolation between the two neighbouring samples. The decision is
+v > slicer offset. Each ring cycle's votes change the ring's frequency after the vote latency by
+the proportional steps, with the random-vote offset, and move vctrl on C1 by the bang-bang pump
+currents along the chosen band's curve.
+
+The ring starts locked in frequency. vctrl starts where the band's curve, with the random-vote
+offset r, gives 1 / (4 T (1 + r)), with T the host's bit time, found by the same bisection as
+``Params.vctrl_for``. The first ph0 crossing falls at ring_start. The clock times are the data
+slicers' sampling instants less T/2, as IBIS-AMI defines them (the host samples at each clock
+time plus T/2).
+
+The model leaves out the acquisition loop (pfd, its pump and R, C2), the logic (lock detector,
+band search and sequencer), random jitter and the temperature drift of the ring. The band is
+fixed by the parameter writer, and a host's frequency offset is followed by the phase loop alone.
+
+2. Parameters
+-------------
+
+Every Model_Specific parameter of Usage In is listed below. The defaults in okapi_rx.ami are
+those of tt in the sign-off run of commit accc6fc (model parameters of the blocks bench, VCO
+extracted, with the front end fitted as in Section 4).
+
+================ ===== ================================================== ==============
+Parameter        Unit  Source                                             tt
+================ ===== ================================================== ==============
+ctle_dc_gain     V/V   fit of victim_step to the pad step                 1.096
+ctle_zero        Hz    fit                                                252 MHz
+ctle_pole1       Hz    fit                                                544 MHz
+ctle_pole2       Hz    fit                                                1.925 GHz
+ctle_delay       s     fit                                                8.0 ps
+ctle_offset      V     level_zero                                         0
+phase_delays     s     phase_delays, ph0 to ph7                           310 ps each
+slicer_offsets   V     slicer_offsets, ph0 to ph7                         0
+clkbuf_delay     s     clkbuf_delay                                       277 ps
+latency_ui       UI    latency_ui                                         18.08
+up_step          1     up_step                                            +0.686 %
+dn_step          1     dn_step                                            −0.882 %
+random_offset    1     random_offset                                      −0.083 %
+pump_vote_up     A     pump_vote_up                                       1.006 µA
+pump_vote_dn     A     pump_vote_dn                                       1.024 µA
+c1               F     c1                                                 24.3 pF
+vdd              V     vdd, the upper limit of vctrl                      1.2
+vco_curve        V, Hz ``Params.curve(band)``, with f_scale                5 points
+ring_start       s     first ph0 crossing                                 0
+================ ===== ================================================== ==============
+
+Tables (phase_delays, slicer_offsets and vco_curve) reach the model as their rows flattened,
+as pyibis-ami sends them, and nested rows are read as well. The reserved parameters are
+AMI_Version 7.0, Init_Returns_Impulse and GetWave_Exists (both True) and Ignore_Bits 32, the
+settling bits of the lane. After AMI_Init and every AMI_GetWave, AMI_parameters_out holds vctrl
+and ring_frequency, both of Usage Out.
+
+AMI_Init returns 0, with a message that starts with ``okapi_rx: error:`` and names the fault, for
+a garbled parameter string, a missing parameter, a value that is not a finite number or a list of
+the wrong length. It does the same for values out of range (a DC gain, zero or pole that is not
+positive, a delay outside 0 to 1 ns, vote steps beyond 10 %, a latency shorter than a ring cycle,
+a curve that does not rise or does not reach the bit rate between 0 V and vdd).
+``model.ami.read_parameters`` makes the structural checks in Python, and ``model.ami.configurator``
+refuses an .ami file that pyibis-ami reports errors or warnings for, or that lacks a parameter.
+
+3. AMI_GetWave blocks
+---------------------
+
+The front end's states and a tail of its output (two UI and 64 samples) are kept from one call
+to the next. The phase loop stops at the first sampling instant whose two neighbouring samples
+have not arrived, and goes on from there in the next call. Any split of the same waveform into
+calls therefore gives the same output and the same clock times.
+
+A host sizes clock_times by the block, and pyibis-ami keeps bits_per_call + 8 entries a call and
+returns no more than one a bit in all. The model writes at most one clock time a bit of the block,
+holds any surplus for the next call, and ends the list with −1. ``model.ami.get_wave`` hands
+pyibis-ami one block a call (64 bits by default) and reads each call's list up to its −1.
+
+4. Parameters from the bit-by-bit model
+---------------------------------------
+
+The model's parameters hold the front end only as the step responses at the slicer input
+(victim_step and aggressor_step), which include the channel. The AMI model needs the front end
+alone, so benches/blocks/pulse.py ``measure_pad`` runs the same transmitters, channel and
+stimulus into the IBIS file's load (200 fF and 50 Ω per side, ideal elements, so no corner bears
+on it) and takes the pad steps exactly as ``measure`` takes the slicer-input steps.
+``model.ami.fit_front_end`` then fits K, ω_z, ω_p1, ω_p2 and τ by least squares, so that the
+front end applied to the pad's victim step gives victim_step over its first 12 ns. It refuses a fit
+that leaves more than 1 % of the step rms, and reports how far the front end applied to the pad's
+aggressor step falls from aggressor_step. ``model.ami.parameters`` turns a Params and its fitted
+front end into the values of Section 2, and ``model.ami.parameter_string`` writes them as the
+string that a host sends, reading it back first.
+
+5. Comparison with the bit-by-bit model
+---------------------------------------
+
+``model.ami.agreement`` runs both models on the lane's 200 bits (okapi.lane.bits(), seeds 0x5A
+and 0x13) from the same start. The band is the VCO bench's band, the data is delayed as
+``compare.lane_figures`` delays it for a start phase of 0 (sampling at the eye centre), and the
+ring's ph0 crosses at t = 0. The bit-by-bit model runs ``compare.lane_figures`` on the Params.
+The AMI model is loaded, initialised and run through pyibis-ami (AMIParamConfigurator,
+AMIModelInitializer and AMIModel). Its input is the pad voltage on a grid of T/64, the same victim
+and aggressor bits summed on the pad steps, so the crosstalk reaches it at the pads as a host
+would add it. Both eyes and margins are measured as lane_figures measures them
+(okapi.measure find_eye and sampling_track over 127 bits after 32), the AMI's instants being its
+clock times plus T/2. The errors are |AMI − model| / model in percent.
+
+The blocks bench (benches/okapi_bench.py, ``run_blocks``) runs the comparison right after it has
+made the model's parameters, and prints the figures below at every corner. If the comparison
+fails, the bench prints the traceback, goes on with the model cases and exits non-zero with
+``ami`` among its failed benches.
+
+=============================== ==========================================================
+Figure                          Meaning
+=============================== ==========================================================
+ami_eye_error_pct               eye height, AMI against the bit-by-bit model
+ami_margin_error_pct            sampling margin, AMI against the bit-by-bit model
+ami_eye_height_mv               the AMI model's slicer-input eye height
+ami_sampling_margin_ui          the AMI model's sampling margin
+ami_model_eye_height_mv         the bit-by-bit model's, from the same start
+ami_model_sampling_margin_ui    the bit-by-bit model's, from the same start
+ami_ctle_*                      fitted DC gain (dB), zero and poles (GHz) and delay (ps)
+ami_fit_rms_mv                  victim residual of the fit
+ami_fit_aggressor_rms_mv        aggressor step against the fitted front end
+cpu_ami_s                       CPU seconds of the comparison, ngspice included
+=============================== ==========================================================
+
+6. Results
+----------
+
+The comparison was run by hand at each corner on the saved model parameters of the sign-off run
+of commit accc6fc (the blocks bench's model_params.json, VCO extracted), calling
+``okapi_bench.ami_agreement`` with a hand-run corner, so the pad steps came from ngspice in that
+run. The blocks bench itself and the sign-off were not run. The figures are listed below. Both
+models are driven by front ends taken from the schematic (rx_pad, term, ctle) and the VCO's
+extraction, through the model parameters.
+
+=============================== ========== ========== ==========
+Figure                          tt         ss_hot     ff_cold
+=============================== ========== ========== ==========
+ami_eye_height_mv               713.7      771.0      661.8
+ami_model_eye_height_mv         712.9      771.5      659.7
+ami_eye_error_pct               0.11       0.06       0.32
+ami_sampling_margin_ui          0.375      0.418      0.364
+ami_model_sampling_margin_ui    0.359      0.422      0.355
+ami_margin_error_pct            4.6        1.1        2.6
+ami_ctle_dc_gain_db             0.80       1.26       0.52
+ami_ctle_zero_ghz               0.252      0.208      0.324
+ami_ctle_pole1_ghz              0.544      0.418      0.766
+ami_ctle_pole2_ghz              1.925      1.770      1.913
+ami_ctle_delay_ps               8.0        11.0       6.1
+ami_fit_rms_mv                  0.54       1.09       0.57
+ami_fit_aggressor_rms_mv        0.94       1.36       0.88
+cpu_ami_s                       7.8        5.4        4.5
+=============================== ========== ========== ==========
+
+Both errors lie well inside the specification's 20 % at every corner. Starts of −0.1, +0.05
+and +0.1 UI in the same hand run gave eye errors of 0.06 to 0.32 % and margin errors of 0.7 to
+5.3 %. The eye heights agree
+to better than 0.4 %. The margins differ by up to 0.017 UI because the fit's residual of about
+1 mV moves a few votes, and the bang-bang loop then takes another path. When the Params' steps
+are replaced by the fitted front end applied to the pad steps, the two models give the same
+margin to 1e-4 UI and the same dither at tt from starts of −0.2, 0 and +0.2 UI (scratch script,
+not kept).
+
+7. Tests
+--------
+
+tests/test_ami.py builds the model when it is missing or older than its source, and checks the
+cases below. Its inputs are in tests/cases/ami/.
+
+================================================ =============================================
+Case                                             Known answer
+================================================ =============================================
+writer and reader                                every value read back as written
+tests/cases/ami/parameters.txt                   same values in Python and C++, ring at
+                                                 500 MHz / 1.01 on its two-point curve
+six garbled or incomplete strings                refused by read_parameters and AMI_Init,
+                                                 each naming the fault
+values out of range                              negative gain, short curve, short latency
+okapi_rx.ami                                     declares exactly the writer's parameters
+garbled.ami, okapi_rx.ami without ctle_zero      refused, naming the file or the parameter
+okapi_rx.ibs                                     read by pyibis-ami with no warning, C_comp and
+                                                 50 Ω as measure_pad loads the channel
+step into the front end                          closed-form step response, Python and C++
+AMI_Init on a unit impulse                       FrontEnd's impulse response, area K
+fit of a known front end                         K, zero and poles to 1 %, delay to 0.5 ps
+one call against blocks of 64 and 37 bits        equal output and clock times
+flat gain of 2 on 800 mVppd with 30 ps edges     eye of 1600 mV, margin above 0.35 UI
+starts of −0.3, 0 and +0.3 UI                    margin, phase at bit 32 and dither of the
+                                                 bit-by-bit model, pulled toward the centre
+errors from 90 and 100, both orders              10 % and 11.1 %, the model as reference
+blocks bench with a working and a failing run    figures printed, failure listed as ami
+pad steps of the channel (ngspice)               1.6 V · 100 / 208 at DC
+================================================ =============================================

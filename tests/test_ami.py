@@ -1,0 +1,387 @@
+# ---------------------------------------------------------------------------
+# test_ami.py  IBIS-AMI receive model against known answers and the model
+# ---------------------------------------------------------------------------
+import ctypes
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import okapi_bench
+from benches.blocks import pulse
+from model import ami, compare
+from okapi import lane, measure, prbs, tx
+from tests.test_model_support import STEP_DT, UI, synthetic_params
+
+CASES = Path(__file__).resolve().parent / "cases" / "ami"
+DT = UI / ami.PER_UI
+KNOWN = ami.FrontEnd(1.1, 0.25e9, 0.55e9, 1.9e9, 8e-12, 0.0)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def library():
+    return ami.build()
+
+
+def channel_steps(swing=0.77, delay=0.5e-9, tau=150e-12, crosstalk=0.02):
+    """A first-order channel at the pads, and a crosstalk bump that settles to zero."""
+    t = np.arange(2000) * STEP_DT
+    rise = np.where(t > delay, 1 - np.exp(-np.clip(t - delay, 0, None) / tau), 0.0)
+    late = np.where(t > delay + 0.3e-9, 1 - np.exp(-np.clip(t - delay - 0.3e-9, 0, None) / tau), 0.0)
+    return ami.PadSteps(tuple(swing * rise), tuple(crosstalk * (rise - late)), STEP_DT)
+
+
+def matched_params(front=KNOWN, pad=None, **changes):
+    """Params whose slicer-input steps are exactly `front` applied to the pad steps."""
+    pad = pad or channel_steps()
+    bare = dataclasses.replace(front, offset=0.0)
+    victim = bare.respond(np.array(pad.victim), pad.dt)
+    aggressor = bare.respond(np.array(pad.aggressor), pad.dt)
+    values = dict(victim_step=list(victim), aggressor_step=list(aggressor),
+                  level_zero=front.offset, level_low=front.offset - victim[-1] / 2,
+                  level_high=front.offset + victim[-1] / 2)
+    values.update(changes)
+    return synthetic_params(**values), pad
+
+
+def analytic_ramp_response(front, t, start, span):
+    """Response to an input rising linearly from 0 to 1 over [start, start + span]."""
+    a, b, z = (2 * math.pi * f for f in (front.pole1, front.pole2, front.zero))
+    k_a = (1 - a / z) * b / (b - a)
+    k_b = (1 - b / z) * a / (a - b)
+
+    def integral(x):
+        x = np.clip(x, 0, None)
+        return front.dc_gain * (x - k_a * (1 - np.exp(-a * x)) / a - k_b * (1 - np.exp(-b * x)) / b)
+
+    shifted = t - front.delay
+    return front.offset + (integral(shifted - start) - integral(shifted - start - span)) / span
+
+
+# ---------------------------------------------------------------------------
+# Direct calls, without pyibis-ami
+# ---------------------------------------------------------------------------
+
+def direct_init(text, impulse=None):
+    """AMI_Init through ctypes: return value, message and AMI_parameters_out."""
+    dll = ctypes.CDLL(str(ami.build()))
+    dll.AMI_Init.restype = ctypes.c_long
+    dll.AMI_Init.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long,
+                             ctypes.c_double, ctypes.c_double, ctypes.c_char_p,
+                             ctypes.POINTER(ctypes.c_char_p), ctypes.POINTER(ctypes.c_void_p),
+                             ctypes.POINTER(ctypes.c_char_p)]
+    dll.AMI_Close.argtypes = [ctypes.c_void_p]
+    row = np.zeros(64) if impulse is None else np.asarray(impulse, dtype=float)
+    matrix = (ctypes.c_double * row.size)(*row)
+    out, msg, handle = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    result = dll.AMI_Init(matrix, row.size, 0, DT, UI, text.encode(), ctypes.byref(out),
+                          ctypes.byref(handle), ctypes.byref(msg))
+    message, parameters = msg.value.decode(), out.value.decode()
+    if handle.value:
+        dll.AMI_Close(handle)
+    return result, message, parameters
+
+
+# ---------------------------------------------------------------------------
+# Parameter string
+# ---------------------------------------------------------------------------
+
+def test_writer_reads_back_every_value():
+    params = synthetic_params(phase_delays=[300e-12 + k * 1e-12 for k in range(8)],
+                              slicer_offsets=[0.001 * k for k in range(8)])
+    front = dataclasses.replace(KNOWN, offset=0.012)
+    text = ami.parameter_string(ami.parameters(params, front, ring_start=2e-9))
+    values = ami.read_parameters(text)
+    assert values["ctle_dc_gain"] == front.dc_gain
+    assert values["ctle_zero"] == front.zero
+    assert values["ctle_delay"] == front.delay
+    assert values["ctle_offset"] == 0.012
+    assert values["phase_delays"] == params.phase_delays
+    assert values["slicer_offsets"][7] == 0.007
+    assert values["dn_step"] == params.dn_step < 0
+    assert values["ring_start"] == 2e-9
+    volts, freqs = params.curve(6)
+    assert values["vco_curve"][0::2] == volts
+    assert values["vco_curve"][1::2] == freqs
+
+
+def test_case_file_reads_the_same_in_python_and_cplusplus():
+    text = (CASES / "parameters.txt").read_text()
+    values = ami.read_parameters(text)
+    assert values["phase_delays"] == pytest.approx([300e-12 + k * 1e-12 for k in range(8)], rel=1e-12)
+    assert values["slicer_offsets"][3] == -0.004
+    assert values["vco_curve"] == [0.4, 4.8e8, 0.8, 5.2e8]
+
+    # the ring starts where its curve gives 500 MHz / (1 + random_offset)
+    result, message, parameters = direct_init(text)
+    assert result == 1, message
+    out = ami.read_outputs(parameters)
+    target = 500e6 / 1.01
+    assert out["ring_frequency"] == pytest.approx(target, rel=1e-9)
+    assert out["vctrl"] == pytest.approx(0.4 + (target - 4.8e8) / 1e8, abs=1e-9)
+
+
+GARBLED = [
+    ("unbalanced", lambda text: text.rstrip()[:-1], "unbalanced"),
+    ("missing", lambda text: re.sub(r"\(ctle_zero [^)]*\)", "", text), "ctle_zero"),
+    ("not a number", lambda text: text.replace("(ctle_pole1 2e9)", "(ctle_pole1 2GHz)"), "ctle_pole1"),
+    ("short list", lambda text: text.replace("-0.008)", ")"), "slicer_offsets"),
+    ("half a pair", lambda text: text.replace("(0.8 5.2e8)", "(0.8)"), "vco_curve"),
+    ("text after the root", lambda text: text + " (extra 1)", "after"),
+]
+
+
+@pytest.mark.parametrize("label, edit, word", GARBLED, ids=[g[0] for g in GARBLED])
+def test_garbled_or_missing_parameters_fail_in_both_readers(label, edit, word):
+    text = edit((CASES / "parameters.txt").read_text())
+    with pytest.raises(ami.AmiError, match=word):
+        ami.read_parameters(text)
+    result, message, _ = direct_init(text)
+    assert result == 0
+    assert message.startswith(ami.FAILURE) and word in message
+
+
+@pytest.mark.parametrize("old, new, word", [
+    ("(ctle_dc_gain 2.0)", "(ctle_dc_gain -2.0)", "ctle_dc_gain"),
+    ("(0.8 5.2e8)", "(0.8 4.85e8)", "vco_curve"),
+    ("(latency_ui 6.5)", "(latency_ui 0.1)", "latency"),
+])
+def test_init_refuses_values_out_of_range(old, new, word):
+    text = (CASES / "parameters.txt").read_text().replace(old, new)
+    result, message, _ = direct_init(text)
+    assert result == 0 and word in message
+
+
+def test_ami_file_declares_every_parameter():
+    config = ami.configurator()
+    assert set(config.input_ami_params) - {"root_name"} == set(ami.INPUTS)
+    assert config.info_ami_params["GetWave_Exists"].pvalue is True
+    assert config.info_ami_params["Init_Returns_Impulse"].pvalue is True
+
+
+def test_garbled_ami_file_fails():
+    with pytest.raises(ami.AmiError, match="garbled.ami"):
+        ami.configurator(CASES / "garbled.ami")
+
+
+def test_ami_file_missing_a_parameter_fails(tmp_path):
+    text = ami.AMI_FILE.read_text()
+    cut = re.sub(r"\(ctle_zero .*?\n.*?\n", "", text, count=1)
+    assert cut != text
+    path = tmp_path / "okapi_rx.ami"
+    path.write_text(cut)
+    with pytest.raises(ami.AmiError, match="declares no parameter ctle_zero"):
+        ami.configurator(path)
+    params, _ = matched_params()
+    with pytest.raises(ami.AmiError, match="ctle_zero"):
+        with ami.open_model(ami.parameters(params, KNOWN), UI, DT, ami_file=path):
+            pass
+
+
+def test_open_model_reports_the_init_error():
+    params, _ = matched_params()
+    values = ami.parameters(params, KNOWN)
+    values["vco_curve"] = [0.4, 1e8, 0.8, 2e8]
+    with pytest.raises(ami.AmiError, match="vco_curve does not reach"):
+        with ami.open_model(values, UI, DT):
+            pass
+
+
+def test_ibs_file_loads_the_channel_as_the_pad_bench():
+    from pyibisami.ibis.file import IBISModel
+
+    model = IBISModel(str(ami.IBS_FILE))
+    assert model.model.spec_warnings == []
+    assert Path(model.ami_file).name == ami.AMI_FILE.name
+    assert Path(model.dll_file).name == ami.LIBRARY.name
+    text = ami.IBS_FILE.read_text()
+    c_comp = re.search(r"^C_comp\s+(\d+)fF", text, re.M)
+    assert float(c_comp.group(1)) * 1e-15 == pytest.approx(tx.PAD_F)
+    table = re.search(r"^\[GND Clamp\]\n(.*?)\n\n", text, re.M | re.S).group(1)
+    rows = [[float(x.rstrip("mA")) for x in line.split()] for line in table.splitlines()
+            if not line.startswith("|")]
+    volts = np.array([row[0] for row in rows])
+    for column in (1, 2, 3):
+        amps = 1e-3 * np.array([row[column] for row in rows])
+        assert np.allclose(np.diff(amps) / np.diff(volts), 1 / tx.TERM_OHMS)
+
+
+# ---------------------------------------------------------------------------
+# Front end
+# ---------------------------------------------------------------------------
+
+def ramp_input(size, index):
+    u = np.zeros(size)
+    u[index:] = 1.0
+    return u
+
+
+def test_front_end_step_is_its_transfer_function():
+    front = dataclasses.replace(KNOWN, offset=0.05)
+    u = ramp_input(2000, 200)
+    t = np.arange(u.size) * DT
+    expected = analytic_ramp_response(front, t, 199 * DT, DT)
+    assert np.max(np.abs(front.respond(u, DT) - expected)) < 1e-9
+
+    params, _ = matched_params(front)
+    with ami.open_model(ami.parameters(params, front), UI, DT) as model:
+        out, _ = ami.get_wave(model, u, 64)
+    assert np.max(np.abs(out - expected)) < 1e-9
+    assert out[-1] == pytest.approx(0.05 + 1.1, abs=1e-6)
+
+
+def test_init_returns_the_front_ends_impulse_response():
+    impulse = np.zeros(16 * ami.PER_UI)
+    impulse[1] = 1.0 / DT
+    params, _ = matched_params()
+    with ami.open_model(ami.parameters(params, KNOWN), UI, DT, impulse) as model:
+        returned = np.array(model.initOut)
+    assert np.max(np.abs(returned - KNOWN.respond(impulse, DT))) < 1e-6 * returned.max()
+    assert np.sum(returned) * DT == pytest.approx(KNOWN.dc_gain, rel=2e-3)
+
+
+def test_fit_recovers_a_known_front_end():
+    params, pad = matched_params()
+    front, victim_rms, _ = ami.fit_front_end(params, pad)
+    assert front.dc_gain == pytest.approx(KNOWN.dc_gain, rel=1e-3)
+    assert front.zero == pytest.approx(KNOWN.zero, rel=1e-2)
+    assert front.pole1 == pytest.approx(KNOWN.pole1, rel=1e-2)
+    assert front.pole2 == pytest.approx(KNOWN.pole2, rel=1e-2)
+    assert front.delay == pytest.approx(KNOWN.delay, abs=0.5e-12)
+    assert victim_rms < 1e-5
+
+
+def test_fit_refuses_garbled_inputs():
+    params, pad = matched_params()
+    with pytest.raises(ami.AmiError, match="NaN"):
+        ami.PadSteps.from_responses({"victim": [0.1] * 7 + [math.nan] * 9, "aggressor": [0.0] * 16,
+                                     "dt": STEP_DT})
+    with pytest.raises(ami.AmiError, match="lack aggressor"):
+        ami.PadSteps.from_responses({"victim": pad.victim, "dt": STEP_DT})
+    with pytest.raises(ami.AmiError, match="grid|pad steps on"):
+        ami.fit_front_end(params, dataclasses.replace(pad, dt=2 * STEP_DT))
+    inverted = synthetic_params(victim_step=list(-np.array(params.victim_step)))
+    with pytest.raises(ami.AmiError, match="fit leaves"):
+        ami.fit_front_end(inverted, pad)
+
+
+# ---------------------------------------------------------------------------
+# GetWave: blocks, eye and phase loop
+# ---------------------------------------------------------------------------
+
+def test_getwave_gives_the_same_in_one_call_and_in_blocks():
+    params, pad = matched_params()
+    victim, aggressor = lane.bits()
+    _, wave = ami.host_wave(params, pad, victim, aggressor, 1.2e-9, 190 * UI)
+    runs = {}
+    for block_bits in (256, 64, 37):
+        with ami.open_model(ami.parameters(params, KNOWN), UI, DT) as model:
+            runs[block_bits] = ami.get_wave(model, wave, block_bits)
+    out, clocks = runs[256]
+    assert clocks.size > 150
+    for block_bits in (64, 37):
+        assert np.max(np.abs(runs[block_bits][0] - out)) < 1e-12
+        assert np.array_equal(runs[block_bits][1], clocks)
+
+
+def test_ideal_channel_gives_an_open_eye_of_known_height():
+    """A flat front end of gain 2 on 800 mVppd NRZ with 30 ps edges opens 1.6 V."""
+    t = np.arange(2000) * STEP_DT
+    pad = ami.PadSteps(tuple(0.8 * np.clip((t - 0.5e-9) / 30e-12 + 0.5, 0, 1)), (0.0,) * 2000, STEP_DT)
+    flat = ami.FrontEnd(2.0, 1e9, 1e9, 50e9, 0.0, 0.0)
+    params, _ = matched_params(flat, pad)
+    victim = np.array(prbs.prbs7(200, seed=0x5A))
+    figures = ami.lane_figures(params, flat, pad, victim, np.zeros(200, dtype=int), 0.0)
+    assert figures["eye_height_mv"] == pytest.approx(1600, rel=5e-3)
+    assert figures["eye_width_ui"] > 0.9
+    assert figures["sampling_margin_ui"] > 0.35
+
+
+@pytest.mark.parametrize("start", [-0.3, 0.0, 0.3])
+def test_ami_follows_the_bit_by_bit_model(start):
+    params, pad = matched_params()
+    victim, aggressor = lane.bits()
+    model = compare.lane_figures(params, victim, aggressor, start)
+    figures = ami.lane_figures(params, KNOWN, pad, victim, aggressor, start)
+    assert figures["eye_height_mv"] == pytest.approx(model["eye_height_mv"], rel=1e-3)
+    assert figures["sampling_margin_ui"] == pytest.approx(model["sampling_margin_ui"], abs=2e-3)
+    assert figures["phase_error_bit32_ui"] == pytest.approx(model["phase_error_bit32_ui"], abs=2e-3)
+    assert figures["dither_uipp"] == pytest.approx(model["dither_uipp"], abs=2e-3)
+    # the loop pulls a late or early start toward the eye centre
+    if start:
+        assert 0 < figures["phase_error_bit32_ui"] / start < 0.9
+
+
+def test_lane_figures_refuse_garbled_bits():
+    params, pad = matched_params()
+    victim, aggressor = lane.bits()
+    with pytest.raises(ValueError):
+        ami.lane_figures(params, KNOWN, pad, victim, aggressor[:-1], 0.0)
+    with pytest.raises(measure.MeasureError):
+        ami.lane_figures(params, KNOWN, pad, np.zeros(200, dtype=int), aggressor, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Errors and the blocks bench
+# ---------------------------------------------------------------------------
+
+def test_errors_take_the_model_as_reference():
+    low = {"eye_height_mv": 90.0, "sampling_margin_ui": 0.3}
+    high = {"eye_height_mv": 100.0, "sampling_margin_ui": 0.4}
+    assert ami.errors(low, high) == pytest.approx({"ami_eye_error_pct": 10.0,
+                                                  "ami_margin_error_pct": 25.0})
+    assert ami.errors(high, low) == pytest.approx({"ami_eye_error_pct": 100 / 9,
+                                                  "ami_margin_error_pct": 100 / 3})
+    with pytest.raises(measure.MeasureError):
+        ami.errors(high, {"eye_height_mv": 100.0, "sampling_margin_ui": -0.1})
+
+
+def test_agreement_of_a_matched_front_end():
+    params, pad = matched_params()
+    figures = ami.agreement(params, pad)
+    assert figures["ami_eye_error_pct"] < 0.1
+    assert figures["ami_margin_error_pct"] < 1.0
+    assert figures["ami_ctle_dc_gain_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
+    assert figures["ami_eye_height_mv"] > 500
+
+
+def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, capsys):
+    params, pad = matched_params()
+    responses = {"victim": pad.victim, "aggressor": pad.aggressor, "dt": pad.dt}
+
+    class Pulse:
+        @staticmethod
+        def measure_pad(corner):
+            return responses
+
+    class Cdr:
+        @staticmethod
+        def measure(corner, params):
+            return {"cold_lock_us": 30.0}
+
+    benches = {"pulse": Pulse, "cdr": Cdr}
+    monkeypatch.setattr(okapi_bench, "measure_blocks", lambda corner: ({}, []))
+    monkeypatch.setattr(okapi_bench, "model_params", lambda corner, figures: params)
+    monkeypatch.setattr(okapi_bench, "bench", lambda name: benches[name])
+    assert okapi_bench.run_blocks("tt") == []
+    printed = capsys.readouterr().out
+    for name in ("ami_eye_error_pct", "ami_margin_error_pct", "ami_eye_height_mv",
+                 "ami_sampling_margin_ui", "cold_lock_us"):
+        assert re.search(rf"^{name} = \S+$", printed, re.M)
+
+    responses["victim"] = [math.nan] * 16
+    assert okapi_bench.run_blocks("tt") == ["ami"]
+    printed = capsys.readouterr().out
+    assert "ami_eye_error_pct" not in printed and "cold_lock_us" in printed
+
+
+def test_pad_steps_of_the_channel(tmp_path):
+    """The channel's DC loss: 1.6 V open circuit behind 2 x 50 Ohm and 2 x 4 Ohm into 2 x 50 Ohm."""
+    pad = ami.PadSteps.from_responses(pulse.measure_pad("tt", tmp_path))
+    assert pad.victim[-1] == pytest.approx(1.6 * 100 / 208, rel=5e-3)
+    half = np.nonzero(np.array(pad.victim) >= 0.5 * pad.victim[-1])[0][0] * pad.dt
+    assert 0.5e-9 < half < 0.8e-9
+    assert 1e-3 < max(pad.aggressor) < 0.1

@@ -83,7 +83,9 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 | logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, 6 cases, 0 X bits | 0 failures in 8 cases, 0 X bits | | | met |
 | wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
 | bias and VCO start from idle, extracted (vco_start) | at most 1000 ns | 71 | 83 | 62 | met |
-| AMI agreement, jitter tolerance, flow rows | | | | | not built, in signoff/pending |
+| AMI against model, eye height (ami_eye_agrees) | at most 20 % | 0.11 | 0.06 | 0.32 | met by hand on this run's model parameters, not yet in a sign-off run |
+| AMI against model, sampling margin (ami_margin_agrees) | at most 20 % | 4.6 | 1.1 | 2.6 | met by hand on this run's model parameters, not yet in a sign-off run |
+| jitter tolerance, flow rows | | | | | not built, in signoff/pending |
 
 The lane starts from what the logic found on the model: band 7, 13 and 3 and a sampling phase
 of −0.053, −0.077 and −0.070 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
@@ -130,14 +132,15 @@ tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws 
 (`make gds`, build/gds/vco.gds), and then runs `signoff run` on each configuration in signoff/:
 okapi.toml for the lane and okapi_vco.toml for the drawn VCO. `make extract` writes the VCO's
 extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make plots`
-redraws the plots, and `make start-sweep` and `make seed-run` run the longer lane sweeps of
+redraws the plots, `make ami` builds the IBIS-AMI model into build/ami/ (doc/notes/ami.rst),
+and `make start-sweep` and `make seed-run` run the longer lane sweeps of
 doc/notes/lane.rst.
 
 ## 4. Tools
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
-Yosys with read_slang, Python 3.11 with the packages in requirements.txt (cocotb, gdstk and the
-klayout module among them), and the sign-off command `signoff`. signoff judges every row of the specification at the three
+Yosys with read_slang, g++ for the AMI model, Python 3.11 with the packages in requirements.txt
+(cocotb, gdstk, pyibis-ami and the klayout module among them), and the sign-off command `signoff`. signoff judges every row of the specification at the three
 locked corners (tt, ss_hot, ff_cold) and prints a verdict as its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its
 reason.
@@ -153,7 +156,8 @@ The table below lists where each part lives.
 | channel/ | the coupled RLGC channel and its loss plot |
 | benches/ | the blocks, lane, VCO band, logic and offsets benches, sweeps and plots |
 | okapi/ | ngspice runner, bench transmitters, PRBS7, measurements, lane deck |
-| model/ | the bit-by-bit link model |
+| model/ | the bit-by-bit link model, and the AMI model's parameters and comparison |
+| ami/ | the IBIS-AMI receive model (C++), its .ami and .ibs files |
 | rtl/ | SystemVerilog logic |
 | tests/ | pytest tests, the cocotb cases (tests/logic), the Icarus benches (tests/rtl), planted faults (tests/faults), inputs written here (tests/cases) |
 | signoff/ | the locked limits, the configuration and the pending list |
