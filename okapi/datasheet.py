@@ -215,10 +215,14 @@ def limit_text(row):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
+def number(value):
+    return f"{value:.1f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
 def spread(values):
     numbers = [value for _, value, _ in values]
     low, high = min(numbers), max(numbers)
-    return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
 def spec_table(rows, values):
