@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # Makefile  lane, blocks, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-CORNER  ?= tt
-CONFIG  := signoff/okapi.toml
+PYTHON      ?= python3
+CORNER      ?= tt
+CONFIG      := signoff/okapi.toml
+JTOL_PARAMS ?= build/signoff/okapi.sim.blocks/spec/blocks/tt/model_params.json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run clean
+.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run \
+        jtol clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -66,6 +68,11 @@ start-sweep:
 seed-run:
 	$(PYTHON) benches/start_sweep.py --corner $(CORNER) --offsets 0 \
 	  --victim 0x3c --aggressor 0x61 --out build/seed_run/$(CORNER)
+
+# the model's jitter tolerance at tt, from the parameters that a blocks run saved
+jtol:
+	$(PYTHON) benches/jtol_sweep.py --params $(JTOL_PARAMS) --corner tt --out doc \
+	  $(if $(JTOL_SOURCE),--source "$(JTOL_SOURCE)")
 
 clean:
 	rm -rf build

@@ -88,12 +88,19 @@ def model_params(corner, figures):
     return params
 
 
+def jitter_tolerance(params):
+    from model import jtol
+
+    return jtol.bench_figures(params)
+
+
 def run_blocks(corner):
     figures, failures = measure_blocks(corner)
     if failures:
         return failures
     params = model_params(corner, figures)
     show(timed("model_cases", bench("cdr").measure, corner, params))
+    show(timed("jtol", jitter_tolerance, params))
     return []
 
 

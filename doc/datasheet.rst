@@ -129,6 +129,24 @@ With the vote gain at zero, cold lock, wake and the +1000 ppm checker count fail
 (tests/test_logic_runner.py). doc/training_tt.png shows a cold lock on the model and
 doc/margin_tt.png the model's margin scan at tt.
 
+The jitter tolerance is measured on the model alone (model/jtol.py), with the CDR in its state at
+ready: band held, phase loop closed and C1 at 500 MHz. The data carries sinusoidal jitter, and the
+tolerance is the largest amplitude with no PRBS7 error in 262,144 bits after 32,768 settling bits.
+It assumes 5 ps rms of white random jitter on every sampling instant (fixed seed) and no voltage
+noise, so it is an estimate for that bit count. The blocks bench prints it at 10 MHz. It was not
+part of the run above, and the figures below come from a hand run of blocks at tt and from the
+same search on the saved model parameters of that run at ss_hot and ff_cold.
+
+=================================== ========= ========= ========= ==========
+Figure (model)                      tt        ss_hot    ff_cold   Limit
+=================================== ========= ========= ========= ==========
+jitter tolerance at 10 MHz (UIpp)   0.503     0.596     0.510     0.3, stretch
+=================================== ========= ========= ========= ==========
+
+doc/jtol_tt.png and doc/jtol_tt.csv give the curve at tt from 100 kHz to 50 MHz (``make jtol``).
+It falls from at least 51.2 UIpp (the search's upper bound) at 200 kHz to 0.61 UIpp at 5 MHz
+and stays between 0.50 and 0.59 UIpp up to 50 MHz. doc/notes/jtol.rst describes the measurement and its limits.
+
 6. Logic
 ========
 
@@ -298,11 +316,12 @@ The logic bench took 137 CPU s once (budget 300), and each offsets sample about 
 The figures are CPU seconds of the bench's process and its ngspice and Icarus runs. The blocks and
 lane benches are over their budgets, further than before the VCO was drawn: its extraction
 doubles the cost of every run that holds the VCO, and the phase-loop run at ss_hot needs a third
-run (Section 7). The attempts to bring them down are recorded in doc/notes/lane.rst.
+run (Section 7). The attempts to bring them down are recorded in doc/notes/lane.rst. The
+jitter-tolerance search, added to blocks after that run, took 20.2 CPU s in its hand run at tt.
 
 10. Open items
 ==============
 
 signoff/pending lists every row of the specification that is not met or not built yet, with its
-reason. The IBIS-AMI model, the jitter-tolerance sweep and the logic's OpenROAD flow are not
-built.
+reason. The IBIS-AMI model and the logic's OpenROAD flow are not built. The jitter-tolerance row
+stays listed until a sign-off run prints it at every corner.

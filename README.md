@@ -83,7 +83,14 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 | logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, 6 cases, 0 X bits | 0 failures in 8 cases, 0 X bits | | | met |
 | wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
 | bias and VCO start from idle, extracted (vco_start) | at most 1000 ns | 71 | 83 | 62 | met |
-| AMI agreement, jitter tolerance, flow rows | | | | | not built, in signoff/pending |
+| AMI agreement, flow rows | | | | | not built, in signoff/pending |
+
+The stretch row jtol_10mhz (jitter tolerance at 10 MHz, at least 0.3 UIpp) was not printed in
+that run. The blocks bench now prints it from model/jtol.py, which assumes 5 ps rms of white random
+jitter on every sampling instant and no voltage noise, and checks 262,144 bits a trial. A hand run
+of blocks at tt gave 0.503 UIpp, and the search on the saved model parameters of accc6fc gave
+0.596 and 0.510 UIpp at ss_hot and ff_cold. These are model estimates (doc/notes/jtol.rst), and the
+row stays in signoff/pending until a sign-off run prints it at every corner.
 
 The lane starts from what the logic found on the model: band 7, 13 and 3 and a sampling phase
 of −0.053, −0.077 and −0.070 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
@@ -94,7 +101,8 @@ logic, the block figures, the VCO's layout and the CPU time of each bench are in
 doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the first lane's eye at tt (eye_tt.png, made on commit 43a3ea6 on the
 schematic, before the VCO was redesigned and drawn), a cold lock of the logic on the model
-(training_tt.png) and the model's margin scan (margin_tt.png).
+(training_tt.png), the model's margin scan (margin_tt.png) and the model's jitter tolerance at tt
+(jtol_tt.png, with its table jtol_tt.csv).
 
 The CPU time of each bench per corner, from the same run, is listed below against its budget.
 
@@ -131,7 +139,8 @@ tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws 
 okapi.toml for the lane and okapi_vco.toml for the drawn VCO. `make extract` writes the VCO's
 extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make plots`
 redraws the plots, and `make start-sweep` and `make seed-run` run the longer lane sweeps of
-doc/notes/lane.rst.
+doc/notes/lane.rst. `make jtol` sweeps the model's jitter tolerance from 100 kHz to 50 MHz on the
+tt parameters that `make blocks CORNER=tt` saved (or those named by JTOL_PARAMS).
 
 ## 4. Tools
 
