@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
 # Makefile  lane, blocks, AMI model, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-CORNER  ?= tt
-CONFIG  := signoff/okapi.toml
-CXX     := g++
-AMI     := build/ami
+PYTHON      ?= python3
+CORNER      ?= tt
+CONFIG      := signoff/okapi.toml
+CXX         := g++
+AMI         := build/ami
+JTOL_PARAMS ?= build/signoff/okapi.sim.blocks/spec/blocks/tt/model_params.json
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: lane blocks offsets logic unit rtl gds extract ami signoff test plots datasheet \
-        start-sweep seed-run clean
+        start-sweep seed-run jtol clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -92,6 +93,11 @@ start-sweep:
 seed-run:
 	$(PYTHON) benches/start_sweep.py --corner $(CORNER) --offsets 0 \
 	  --victim 0x3c --aggressor 0x61 --out build/seed_run/$(CORNER)
+
+# the model's jitter tolerance at tt, from the parameters that a blocks run saved
+jtol:
+	$(PYTHON) benches/jtol_sweep.py --params $(JTOL_PARAMS) --corner tt --out doc \
+	  $(if $(JTOL_SOURCE),--source "$(JTOL_SOURCE)")
 
 clean:
 	rm -rf build

@@ -96,6 +96,12 @@ def ami_agreement(corner, params):
     return ami.agreement(params, pad)
 
 
+def jitter_tolerance(params):
+    from model import jtol
+
+    return jtol.bench_figures(params)
+
+
 def run_blocks(corner):
     figures, failures = measure_blocks(corner)
     if failures:
@@ -108,6 +114,7 @@ def run_blocks(corner):
         print("AMI comparison failed:", file=sys.stderr)
         traceback.print_exc()
     show(timed("model_cases", bench("cdr").measure, corner, params))
+    show(timed("jtol", jitter_tolerance, params))
     return failures
 
 

@@ -96,7 +96,8 @@ logic, the block figures, the VCO's layout and the CPU time of each bench are in
 doc/datasheet.rst. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the first lane's eye at tt (eye_tt.png, made on commit 43a3ea6 on the
 schematic, before the VCO was redesigned and drawn), a cold lock of the logic on the model
-(training_tt.png) and the model's margin scan (margin_tt.png).
+(training_tt.png), the model's margin scan (margin_tt.png) and the model's jitter tolerance at tt
+(jtol_tt.png, with its table jtol_tt.csv).
 
 The CPU time of each bench per corner, from the same run, is listed below against its budget.
 
