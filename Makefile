@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIG  := signoff/okapi.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl gds extract signoff test plots start-sweep seed-run clean
+.PHONY: lane blocks offsets logic flow unit rtl gds extract signoff test plots start-sweep seed-run clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -22,6 +22,10 @@ offsets:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,214 @@
+Logic flow: okapi_logic through the stock OpenROAD flow
+=======================================================
+
+1. Design
+---------
+
+``flow/run.py`` takes ``okapi_logic`` from rtl/ to a routed and checked GDS with the kit's stock
+OpenROAD-flow-scripts at ``$FLOW_HOME`` for the platform ihp-sg13g2. It calls the stock
+Makefile with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow
+NUM_CORES=2 finish drc``, from build/flow, so every result, report, log and temporary file of the
+run lands there and nothing is written into ``$FLOW_HOME``. It empties build/flow first, reads
+the flow's own reports, and prints its figures as ``name = value`` lines. A missing or unreadable
+report, an unparsed line where a number is expected, or a stopped flow ends it with exit 1 and
+a message. ``make flow`` runs it, and signoff/okapi.toml runs it as the command bench flow, with
+no corners because the flow times its slow and fast Liberty corners itself.
+
+The files in flow/ are listed below.
+
+=================== =============================================================================
+File                Contents
+=================== =============================================================================
+config.mk           the design's ORFS configuration (Section 2)
+constraint.sdc      clocks, port budgets, derate and crossings (Section 3)
+make_tracks.tcl     routing tracks on the cells' grid
+fastroute.tcl       global routing layers and their capacity adjustment
+corner_reports.tcl  finish-stage timing report of each corner (POST_FINAL_REPORT_TCL)
+reports.py          readers of the flow's reports, tested in tests/test_flow.py
+run.py              the script
+=================== =============================================================================
+
+The RTL is read in the compile order of ``tests/rtl/rtl_files.txt`` through Yosys's built-in
+read_slang, which the stock flow selects with ``SYNTH_HDL_FRONTEND = slang``. The flow's
+``make lvs`` fails as installed and is not run.
+
+2. Flow settings
+----------------
+
+The settings that differ from the platform's defaults are listed below.
+
+======================= ============================== ==========================================
+Variable                Value                          Reason
+======================= ============================== ==========================================
+CORNERS                 slow fast                      repair and report at both Liberty corners
+HOLD_SLACK_MARGIN       0.1 ns                         hold repair keeps margin after routing
+ABC_CLOCK_PERIOD_IN_PS  5000                           the faster clock (rx_clk)
+CORE_UTILIZATION        40 %
+PLACE_DENSITY           0.60
+CTS_CLUSTER_SIZE        8                              Liberty's fanout limit of 8 holds on clocks
+CTS_BUF_DISTANCE        100 µm                         buffers the root's long wires
+MAKE_TRACKS             0.48 µm in x, 0.42 µm in y     tracks on the cells' grid, Metal1 to Metal5
+FASTROUTE_TCL           layer adjustment 0.3           Metal2 to Metal5
+FILL_CELLS              sg13g2_fill_1, sg13g2_fill_2   no decap cells
+POST_FINAL_REPORT_TCL   flow/corner_reports.tcl        one timing report for each corner
+======================= ============================== ==========================================
+
+The stock flow supports CORNERS in this version. ``read_liberty.tcl`` defines the corners and
+reads SLOW_LIB_FILES (1.08 V, 125 °C) and FAST_LIB_FILES (1.32 V, −40 °C) into them, and
+placement, clock tree and routing repair then see both. Its own finish report (6_finish.rpt)
+gives the worst slack over both corners in one figure, so corner_reports.tcl writes one report
+for each corner (6_finish_slow.rpt and 6_finish_fast.rpt) with ``report_checks -scenes``. Both
+come after the final RC extraction (OpenRCX) of the routed layout.
+
+The platform has no derate file, which load.tcl would otherwise source, so the 5 % derate is
+``set_timing_derate -early 0.95`` and ``-late 1.05`` in the SDC. It applies to cell and net
+delays of clock and data paths alike, and write_sdc carries it into every stage's SDC up to
+6_final.sdc. In the reports the launch clock buffers are 10.5 % slower than the same buffers on
+the capture side (1.05 / 0.95), and the common part of the tree is credited back as clock
+reconvergence pessimism.
+
+3. Constraints
+--------------
+
+3.1 Clocks
+~~~~~~~~~~
+
+The logic has two unrelated clock domains, given below.
+
+========= ========= ====================================================================
+Clock     Period    Source
+========= ========= ====================================================================
+ref_clk   8.0 ns    125 MHz reference from refbuf
+rx_clk    5.0 ns    VCO divided by four, 125 MHz at lock, up to 200 MHz at the top band
+========= ========= ====================================================================
+
+rx_clk is timed at 5 ns, because the band search counts it at the top of the VCO range
+(1.6 × 500 MHz at vc_mid), and its Gray counts must hold there. Every other rx_clk path is then
+timed faster than it runs at lock.
+
+3.2 Ports
+~~~~~~~~~
+
+The register bus is written on the rising edge of ref_clk, and every output comes from ref_clk
+registers, through the read multiplexer for reg_rdata. Each side of the block boundary takes
+30 % of the ref_clk period (2.4 ns), with a minimum delay of 0. The demux changes rx_data a
+quarter period after every rx_clk edge (2 ns at lock). rx_data therefore has input delays on
+both edges of rx_clk of a quarter period, with 0.5 ns either side for the difference between
+the demux's and div4's clock-to-out. Every input is driven by sg13g2_buf_4 and every output
+loads 10 fF.
+
+rst_n clears every ref_clk register directly, and the logic has no synchroniser of its own for
+it on ref_clk. Its release is therefore timed as a ref_clk input, and the integration must
+release rst_n from a ref_clk register.
+
+3.3 Crossings
+~~~~~~~~~~~~~
+
+Every path between ref_clk and rx_clk ends in a two-flop synchroniser, a Gray count or data
+bundled with a synchronised toggle (doc/notes/rtl.rst, Section 8). Both directions have
+``set_max_delay 5.0 -ignore_clock_latency``, the shorter period, which keeps the skew of each
+Gray count below one rx_clk period and each bundled word within one period of its receiving
+clock, and ``set_false_path -hold``. No clock group and no full false path is set.
+
+4. Figures
+----------
+
+Each figure is read from one of the flow's reports, as listed below. The reports lie in
+build/flow/reports/ihp-sg13g2/okapi_logic/base and the logs in
+build/flow/logs/ihp-sg13g2/okapi_logic/base.
+
+========================= ========================================================================
+Figure                    Source
+========================= ========================================================================
+drc_errors                violations in the router's final DRC report (5_route_drc.rpt, which must
+                          agree with the router's last count in 5_2_route.log), plus markers of
+                          the KLayout deck's layout rules on 6_final.gds (6_drc.lyrdb)
+antenna_violations        nets of the last antenna check after routing (5_2_route.log), which
+                          must agree with the nets listed in drt_antennas.log
+setup_slack_ns            worst max-path slack of 6_finish_slow.rpt and 6_finish_fast.rpt
+hold_slack_ns             worst min-path slack of the same two reports
+density_errors            markers of the deck's density and coverage rules, not in drc_errors
+cell_count, area_um2      standard cells without fillers, and their area (6_report.json)
+die_area_um2              die area (6_report.json)
+cpu_flow_s, wall_flow_s   CPU time of the script and of every process it waited for, wall time
+========================= ========================================================================
+
+The setup figures include recovery checks and the max-delay bounds of the crossings, and the
+hold figures include removal checks. The deck's density rules (global density and coverage of
+Activ, Metal1 to Metal5 and the top metals) judge a filled chip, and the block carries no fill,
+so they are printed apart and left to the chip's fill.
+
+5. Results
+----------
+
+The figures below come from ``make flow`` on this tree, which ran the stock flow with two
+threads on the shared machine. The slacks are from the routed layout with OpenRCX parasitics and
+the kit's Liberty. A first hand run of the same flow with the same settings, and then
+``signoff sim signoff/okapi.toml flow``, gave every figure identically, and signoff judged the
+rows flow_drc, flow_antenna, flow_setup and flow_hold met.
+
+=============================== ========= ========= =========
+Figure                          slow      fast      judged
+=============================== ========= ========= =========
+setup slack (ns)                0.093     0.815     0.093
+hold slack (ns)                 0.264     0.107     0.107
+=============================== ========= ========= =========
+
+The worst setup path runs in rx_clk at the slow corner, from the captured word into the
+checker's error count (capture.word[15] to prbs.errors[1]), at the 5 ns period. The worst hold
+path is the rx_clk synchroniser of the checker's request toggle at the fast corner.
+
+The other figures of the same run are given below.
+
+=============================== ========================================================
+Figure                          Value
+=============================== ========================================================
+router DRC violations           0 (791 after the first pass, 0 after the fifth)
+KLayout layout-rule markers     0
+KLayout density markers         14
+antenna violations              0 nets
+standard cells                  2640, of which 395 flip-flops and 442 clock and repair
+                                buffers or inverters
+cell area                       44,642 µm², 45 % of the core
+die                             350.5 µm × 350.5 µm (122,882 µm²)
+CPU time                        1346 s (cpu_flow_s), 972 s of wall time, and 1356 s
+                                and 1064 s under signoff sim
+=============================== ========================================================
+
+The 14 density markers are the global density and the coverage of Activ, Metal1 to Metal5,
+TopMetal1 and TopMetal2. They are left to the fill of the chip. By hand on the first run's
+6_final.odb, ``check_setup -verbose`` reported nothing (no unconstrained endpoint, no unclocked
+register, no loop), and ``report_check_types`` found no slew, capacitance or fanout violator
+at either corner. The flow's own 6_finish.rpt counts no slew, fanout, capacitance, setup or
+hold violation either.
+
+Detailed routing took about 840 s of the CPU time, so the run exceeds the 15 CPU minutes that
+the architecture budgets for the flow.
+
+6. Closing attempts
+-------------------
+
+The first run met every row, so nothing was changed to close timing. Two runs tried to lower
+the density markers and the run time, and neither was kept.
+
+1. ``USE_FILL = 1`` (the flow's metal fill on the routed run). The density markers fell from 14
+   to 9, and the global density of Metal1 to Metal4, the coverage of Metal1 to Metal3 and both
+   Activ rules still failed, since the flow fills no Activ. The slacks did not move.
+2. ``CORE_UTILIZATION = 30`` and ``PLACE_DENSITY = 0.50``. The router needed seven passes (756
+   violations after the first), and the run took 1180 s of CPU without the KLayout deck,
+   against about 1176 s for the same steps at 40 %.
+
+7. Datasheet text
+-----------------
+
+The text below is meant for the datasheet's logic section.
+
+The logic (okapi_logic) goes through the kit's stock OpenROAD flow on IHP SG13G2 with
+``make flow``, at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a
+5 % derate on every delay. ref_clk is timed at 125 MHz and rx_clk at 200 MHz, the top of the VCO
+range. The routed block has 2640 standard cells with 44,642 µm² of cell area on a die of
+350.5 µm × 350.5 µm, no routing DRC violation, no KLayout layout-rule marker and no antenna
+violation. The worst setup slack is 0.093 ns (slow corner) and the worst hold slack is 0.107 ns
+(fast corner), from the extracted layout. The run takes about 22 CPU minutes on two threads.
+The deck's density rules are left to the chip's fill, and LVS is not run because the flow's
+``make lvs`` fails as installed.

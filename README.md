@@ -83,7 +83,8 @@ jitter at 1 MHz and no random jitter or noise, so its zero errors are an estimat
 | logic bench (logic_bench, logic_cases, logic_reset) | 0 failures, 6 cases, 0 X bits | 0 failures in 8 cases, 0 X bits | | | met |
 | wrong bbpd votes, data 0.1 UI early and late (bbpd_votes) | 0 | 0 | 0 | 0 | met |
 | bias and VCO start from idle, extracted (vco_start) | at most 1000 ns | 71 | 83 | 62 | met |
-| AMI agreement, jitter tolerance, flow rows | | | | | not built, in signoff/pending |
+| AMI agreement, jitter tolerance | | | | | not built, in signoff/pending |
+| logic's OpenROAD flow: DRC, antennas, setup and hold slack (flow_drc, flow_antenna, flow_setup, flow_hold) | 0, 0, at least 0 ns, at least 0 ns | 0, 0, 0.093 ns, 0.107 ns | | | met in `make flow` at the slow and fast Liberty corners, not yet in a sign-off run (doc/notes/flow.rst) |
 
 The lane starts from what the logic found on the model: band 7, 13 and 3 and a sampling phase
 of −0.053, −0.077 and −0.070 UI at tt, ss_hot and ff_cold. The planted faults are a slicer pair
@@ -129,7 +130,8 @@ which is what `.ci/run` calls after it installs the Python packages. `make test`
 tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws the VCO
 (`make gds`, build/gds/vco.gds), and then runs `signoff run` on each configuration in signoff/:
 okapi.toml for the lane and okapi_vco.toml for the drawn VCO. `make extract` writes the VCO's
-extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make plots`
+extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make flow` takes the
+logic through the kit's stock OpenROAD flow into build/flow (doc/notes/flow.rst), `make plots`
 redraws the plots, and `make start-sweep` and `make seed-run` run the longer lane sweeps of
 doc/notes/lane.rst.
 
@@ -155,6 +157,7 @@ The table below lists where each part lives.
 | okapi/ | ngspice runner, bench transmitters, PRBS7, measurements, lane deck |
 | model/ | the bit-by-bit link model |
 | rtl/ | SystemVerilog logic |
+| flow/ | the logic's configuration, constraints and script for the kit's stock OpenROAD flow |
 | tests/ | pytest tests, the cocotb cases (tests/logic), the Icarus benches (tests/rtl), planted faults (tests/faults), inputs written here (tests/cases) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
