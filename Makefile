@@ -9,7 +9,7 @@ AMI         := build/ami
 JTOL_PARAMS ?= build/signoff/okapi.sim.blocks/spec/blocks/tt/model_params.json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic unit rtl gds extract ami signoff test plots datasheet \
+.PHONY: lane blocks offsets logic flow unit rtl gds extract ami signoff test plots datasheet \
         start-sweep seed-run jtol clean
 
 # ---------------------------------------------------------------------------
@@ -26,6 +26,10 @@ offsets:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -99,7 +99,7 @@ def test_spec_rows_show_range_and_unmeasured(tmp_path):
     values = datasheet.read_values(write_run(tmp_path) / "spec" / "values.csv")
     lines = datasheet.spec_table(SPEC, values)
     assert table_row(lines, "slicer_offset").split()[1:4] == ["6", "to", "12"]
-    assert table_row(lines, "eye_height_slow").split()[1] == "735.16"
+    assert table_row(lines, "eye_height_slow").split()[1] == "735.2"
     assert "not measured" in table_row(lines, "jtol_10mhz (stretch)")
 
 

@@ -132,8 +132,9 @@ which is what `.ci/run` calls after it installs the Python packages. `make test`
 tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws the VCO
 (`make gds`, build/gds/vco.gds), and then runs `signoff run` on each configuration in signoff/:
 okapi.toml for the lane and okapi_vco.toml for the drawn VCO. `make extract` writes the VCO's
-extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make plots`
-redraws the plots, `make ami` builds the IBIS-AMI model into build/ami/ (doc/notes/ami.rst),
+extraction for hand runs. `make logic` runs the cocotb logic bench alone, `make flow` takes the
+logic through the kit's stock OpenROAD flow into build/flow (doc/notes/flow.rst), `make ami`
+builds the IBIS-AMI model into build/ami/ (doc/notes/ami.rst), `make plots` redraws the plots,
 and `make start-sweep` and `make seed-run` run the longer lane sweeps of
 doc/notes/lane.rst.
 
@@ -160,6 +161,7 @@ The table below lists where each part lives.
 | model/ | the bit-by-bit link model, and the AMI model's parameters and comparison |
 | ami/ | the IBIS-AMI receive model (C++), its .ami and .ibs files |
 | rtl/ | SystemVerilog logic |
+| flow/ | the logic's configuration, constraints and script for the kit's stock OpenROAD flow |
 | tests/ | pytest tests, the cocotb cases (tests/logic), the Icarus benches (tests/rtl), planted faults (tests/faults), inputs written here (tests/cases) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
