@@ -53,15 +53,20 @@ def route_violations(text, where="route DRC report"):
 DRT_TOTAL = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
 
 
-def route_log_violations(text, where="route log"):
-    """The router's own count after its last iteration."""
-    counts = [match.group(1) for match in map(DRT_TOTAL.match, text.splitlines()) if match]
+def _last_count(pattern, text, where, line_name, count_name):
+    """The count of the last line that pattern matches; the line must be there."""
+    counts = [match.group(1) for match in map(pattern.match, text.splitlines()) if match]
     if not counts:
-        raise ReportError(f"{where}: no 'Number of violations' line")
+        raise ReportError(f"{where}: no '{line_name}' line")
     value = _number(counts[-1], where)
     if value != int(value) or value < 0:
-        raise ReportError(f"{where}: violation count {counts[-1]!r} is not a count")
+        raise ReportError(f"{where}: {count_name} {counts[-1]!r} is not a count")
     return int(value)
+
+
+def route_log_violations(text, where="route log"):
+    """The router's own count after its last iteration."""
+    return _last_count(DRT_TOTAL, text, where, "Number of violations", "violation count")
 
 
 # ---------------------------------------------------------------------------
@@ -74,13 +79,7 @@ ANTENNA_NET  = re.compile(r"^Net:?\s+\S")
 
 def antenna_log_nets(text, where="route log"):
     """Nets that the last antenna check of the routing step found in violation."""
-    counts = [match.group(1) for match in map(ANTENNA_NETS.match, text.splitlines()) if match]
-    if not counts:
-        raise ReportError(f"{where}: no 'Found N net violations' line")
-    value = _number(counts[-1], where)
-    if value != int(value) or value < 0:
-        raise ReportError(f"{where}: net count {counts[-1]!r} is not a count")
-    return int(value)
+    return _last_count(ANTENNA_NETS, text, where, "Found N net violations", "net count")
 
 
 def antenna_report_nets(text, where="antenna report"):
