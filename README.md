@@ -39,15 +39,16 @@ that the logic found on the model.
 ## 2. Results
 
 The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
-of commit accc6fc, which took 106 minutes on 8 cores. Its verdict was SIGNOFF FAIL: every row
-outside signoff/pending was met, but the planted fault vco_vote_reference_width was not caught.
-That patch changed spice/vco.sp, while the lane and blocks simulate the drawn VCO's extraction,
-so the fault never reached them. `.ci/run` then stopped before signoff/okapi_vco.toml, which gave
-SIGNOFF PASS when run by hand on the same code. The fault now rebuilds the layout from the
-patched schematic and draws the vote reference a decade too long, since a reference a decade
-too narrow cannot be drawn. A hand run of the blocks bench at tt with that fault still gave no
-checker error at +1000 ppm (phase-loop steps of +0.13 and −0.29 %), so the fault is still not
-caught, and the faults check of okapi.toml fails on it. The row okapi:faults:vco_vote_reference_width in signoff/pending says so.
+of commit accc6fc, which took 106 minutes on 8 cores. `.ci/run` in a clean clone of commit
+57bee38, with nothing beside it, gave the same figures to the last printed digit and passed:
+okapi.toml gave SIGNOFF OPEN and okapi_vco.toml SIGNOFF PASS. In okapi.toml everything that
+failed is listed in signoff/pending: the AMI and flow rows, which are not built, and the planted
+fault vco_vote_reference_width, which is not caught. That fault rebuilds the layout from the
+patched schematic and draws the vote reference a decade too long. Its blocks runs gave no
+checker error at +1000 ppm at tt and ss_hot (phase-loop steps of +0.13 and −0.29 %, and +0.09
+and −0.18 %), and the run at ff_cold was stopped by signoff's 60-minute time-out, because the
+machine was shared with other runs. The run of 57bee38 took 138 minutes on that shared machine,
+so the CPU times below are those of accc6fc.
 
 The VCO with its band DAC is drawn, and every lane and block figure simulates its extraction
 (marked "extracted": wiring capacitance, no wiring resistance). The other blocks are schematic
