@@ -267,18 +267,17 @@ gave a cold lock of 320 µs (its bound), a wake of 64 µs (its bound), 61 return
 and 144,366 checker errors in the +1000 ppm case (model with the logic).
 
 Once the VCO was drawn, the lane and blocks simulate its extraction, which the GDS fixes, so a
-patch to spice/vco.sp alone no longer reached them: in the sign-off run of commit accc6fc the
-fault left ppm_jitter_errors at 0 at every corner, and the faults check failed. The fault now
-rebuilds the layout, which follows the schematic. A reference 0.155 µm wide cannot be drawn (the
-PCell puts no contact on so narrow a finger, and LVS fails), so the fault now draws the
-reference a decade too long (20 µm for 2 µm), which cuts its current by the same tenfold. A hand
-run of the blocks bench at tt with it gave phase-loop steps of +0.13 % and −0.29 % (the static
-full votes +0.093 % and −0.093 %) and still no checker error at +1000 ppm, so the fault is not
-caught, and the faults check fails (signoff/pending). In the sign-off run of commit 57bee38 (``.ci/run`` in a
-clean clone) the fault's blocks runs gave phase-loop steps of +0.13 % and −0.29 % at tt and
-+0.09 % and −0.18 % at ss_hot, with random-vote offsets of −1086 and −875 ppm, and no checker
-error at either corner. The run at ff_cold was stopped by signoff's 60-minute fault time-out on a
-machine shared with other runs. With a tenth of the vote current the static full votes shrink
-about eightfold at tt, while the half-difference of the up and dn steps in the phase loop shrinks
-only 2.6 to 3.7 times at ss_hot and tt. What carries
-the rest of the step in the drawn VCO was not investigated.
+patch to spice/vco.sp alone no longer reached them: in the sign-off run of commit accc6fc the fault
+left ppm_jitter_errors at 0 at every corner, and the faults check failed. The fault now rebuilds
+the layout, which follows the schematic. A reference 0.155 µm wide cannot be drawn (the PCell puts
+no contact on so narrow a finger, and LVS fails), so the fault now draws the reference a decade too
+long (20 µm for 2 µm), which cuts its current by the same tenfold. A hand run of the blocks bench
+at tt with it gave phase-loop steps of +0.13 % and −0.29 % (the static full votes +0.093 % and
+−0.093 %) and still no checker error at +1000 ppm, so the fault is not caught, and the faults check
+fails (signoff/pending). In the sign-off run of commit 57bee38 (``.ci/run`` in a clean clone) the
+fault's blocks runs gave phase-loop steps of +0.13 % and −0.29 % at tt and +0.09 % and −0.18 % at
+ss_hot, with random-vote offsets of −1086 and −875 ppm, and no checker error at either corner. The
+run at ff_cold was stopped by signoff's 60-minute fault time-out on a machine shared with other
+runs. With a tenth of the vote current the static full votes shrink about eightfold at tt, while
+the half-difference of the up and dn steps in the phase loop shrinks only 2.6 to 3.7 times at
+ss_hot and tt. What carries the rest of the step in the drawn VCO was not investigated.
