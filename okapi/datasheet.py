@@ -99,6 +99,44 @@ BLOCKS = [
     ("PLL damping", "pll_damping", "{:.2f}", "at least 0.7"),
 ]
 
+AMI = [
+    ("AMI eye height (mVppd)", "ami_eye_height_mv", "{:.0f}", ""),
+    ("model eye height (mVppd)", "ami_model_eye_height_mv", "{:.0f}", ""),
+    ("eye height error (%)", "ami_eye_error_pct", "{:.2f}", "20"),
+    ("AMI sampling margin (UI)", "ami_sampling_margin_ui", "{:.3f}", ""),
+    ("model sampling margin (UI)", "ami_model_sampling_margin_ui", "{:.3f}", ""),
+    ("sampling margin error (%)", "ami_margin_error_pct", "{:.1f}", "20"),
+    ("CTLE fit, zero (GHz)", "ami_ctle_zero_ghz", "{:.2f}", ""),
+    ("CTLE fit, first pole (GHz)", "ami_ctle_pole1_ghz", "{:.2f}", ""),
+    ("CTLE fit, second pole (GHz)", "ami_ctle_pole2_ghz", "{:.2f}", ""),
+    ("CTLE fit, rms residue (mV)", "ami_fit_rms_mv", "{:.2f}", ""),
+]
+
+JTOL = [
+    ("tolerance at 10 MHz (UIpp)", "jtol_10mhz_uipp", "{:.3f}", "0.3, stretch"),
+    ("random jitter assumed (ps rms)", "jtol_rj_rms_ps", "{:.1f}", ""),
+    ("voltage noise assumed (mV rms)", "jtol_noise_mv_rms", "{:.1f}", ""),
+    ("settling bits a trial", "jtol_settle_bits", "{:.0f}", ""),
+    ("bits checked a trial", "jtol_bits_per_trial", "{:.0f}", ""),
+    ("trials of the search", "jtol_trials", "{:.0f}", ""),
+]
+
+FLOW = [
+    ("routing and layout-rule violations", "drc_errors", "{:.0f}", "0"),
+    ("antenna violations", "antenna_violations", "{:.0f}", "0"),
+    ("worst setup slack (ns)", "setup_slack_ns", "{:.3f}", "at least 0"),
+    ("worst hold slack (ns)", "hold_slack_ns", "{:.3f}", "at least 0"),
+    ("setup slack, slow corner (ns)", "setup_slack_slow_ns", "{:.3f}", ""),
+    ("setup slack, fast corner (ns)", "setup_slack_fast_ns", "{:.3f}", ""),
+    ("hold slack, slow corner (ns)", "hold_slack_slow_ns", "{:.3f}", ""),
+    ("hold slack, fast corner (ns)", "hold_slack_fast_ns", "{:.3f}", ""),
+    ("density markers, left to the chip's fill", "density_errors", "{:.0f}", ""),
+    ("standard cells", "cell_count", "{:.0f}", ""),
+    ("cell area (µm²)", "area_um2", "{:.0f}", ""),
+    ("die area (µm²)", "die_area_um2", "{:.0f}", ""),
+    ("CPU time (s)", "cpu_flow_s", "{:.0f}", ""),
+]
+
 CPU = [
     ("blocks", "blocks", "cpu_total_s", "480"),
     ("lane, start state and transient", "lane", "cpu_total_s", "900"),
@@ -135,11 +173,14 @@ def read_figures(path):
 
 
 def read_run(run):
-    """Figures of every bench and corner: {bench: {corner: {name: value}}}."""
+    """Figures of every bench and corner: {bench: {corner: {name: value}}}; the flow runs once,
+    filed under tt."""
     run = Path(run)
-    return {bench: {corner: read_figures(run / "spec" / bench / corner / "command.log")
-                    for corner in CORNERS}
-            for bench in ("blocks", "lane")}
+    figures = {bench: {corner: read_figures(run / "spec" / bench / corner / "command.log")
+                       for corner in CORNERS}
+               for bench in ("blocks", "lane")}
+    figures["flow"] = {"tt": read_figures(run / "spec" / "flow" / "tt" / "command.log")}
+    return figures
 
 
 def read_values(path):
@@ -201,6 +242,12 @@ def figure_table(title, rows, figures):
     return grid(header, body)
 
 
+def single_table(rows, figures):
+    header = ["Figure", "Value", "Limit"]
+    body = [[label, cell(figures, "tt", name, form), goal] for label, name, form, goal in rows]
+    return grid(header, body)
+
+
 def cpu_table(runs):
     header = ["Bench"] + list(CORNERS) + ["Budget"]
     body = [[label] + [cell(runs[bench], corner, name, "{:.0f}") for corner in CORNERS] + [budget]
@@ -252,6 +299,9 @@ def tables(run, commit, configs):
         "lane": made + [""] + figure_table("Figure", LANE, runs["lane"]),
         "training": made + [""] + figure_table("Figure (model with the logic)", TRAINING,
                                               runs["blocks"]),
+        "ami": made + [""] + figure_table("Figure (model)", AMI, runs["blocks"]),
+        "jtol": made + [""] + figure_table("Figure (model)", JTOL, runs["blocks"]),
+        "flow": made + [""] + single_table(FLOW, runs["flow"]),
         "blocks": made + [""] + figure_table("Figure", BLOCKS, runs["blocks"]),
         "cpu": made + [""] + cpu_table(runs),
     }

@@ -11,12 +11,14 @@ HEADER = "row,where,value,unit,netlist\n"
 def write_run(root, override=None):
     """A run folder whose every figure is 1.5, except those in override {(bench, corner, name)}."""
     override = override or {}
-    names = {"blocks": {name for _, name, _, _ in datasheet.TRAINING + datasheet.BLOCKS},
-             "lane": {name for _, name, _, _ in datasheet.LANE}}
+    names = {"blocks": {name for _, name, _, _ in datasheet.TRAINING + datasheet.BLOCKS
+                        + datasheet.AMI + datasheet.JTOL},
+             "lane": {name for _, name, _, _ in datasheet.LANE},
+             "flow": {name for _, name, _, _ in datasheet.FLOW}}
     for _, bench, name, _ in datasheet.CPU:
         names[bench].add(name)
     for bench, wanted in names.items():
-        for corner in datasheet.CORNERS:
+        for corner in datasheet.CORNERS if bench != "flow" else ("tt",):
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
             lines = ["ngspice started"]
@@ -87,6 +89,12 @@ def test_figure_cells_follow_their_corner(tmp_path):
     assert table_row(lines, "eye height").split()[3:6] == ["2", "735", "2"]
     assert "−0.049" in table_row(lines, "phase error")
     assert "abc1234" in " ".join(lines)
+
+
+def test_flow_table_reads_its_one_run(tmp_path):
+    run = write_run(tmp_path, {("flow", "tt", "setup_slack_ns"): -0.25})
+    lines = datasheet.tables(run, "abc1234", [])["flow"]
+    assert table_row(lines, "worst setup slack").split()[4] == "−0.250"
 
 
 def test_missing_figure_names_its_corner(tmp_path):
