@@ -81,15 +81,17 @@ test: unit rtl signoff
 plots: gds
 	$(PYTHON) channel/plot_loss.py
 	$(PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
-	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_model.py
 
-# results tables of doc/datasheet.rst and the ss_hot eye from the last sign-off run of COMMIT
+# results tables of doc/datasheet.rst, the ss_hot eye and the AMI eye from the last sign-off
+# run of COMMIT
 datasheet:
 	@test -n "$(COMMIT)" || { echo "name the run's commit: make datasheet COMMIT=..."; exit 1; }
 	$(PYTHON) -m okapi.datasheet build/signoff/okapi $(COMMIT)
 	$(PYTHON) benches/plot_eye.py --run build/signoff/okapi --corner ss_hot --commit $(COMMIT) \
 	  --label "lane with the VCO extracted" --out doc/eye_ss_hot.png
+	$(PYTHON) benches/plot_ami.py --run build/signoff/okapi --corner tt --commit $(COMMIT) \
+	  --out doc/ami_eye_tt.png
 
 start-sweep:
 	$(PYTHON) benches/start_sweep.py --corner $(CORNER)

@@ -40,7 +40,7 @@ def main():
     parser.add_argument("--label", default="schematic lane",
                         help="what was simulated, for the title")
     parser.add_argument("--commit", default="", help="the commit of the sign-off run")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "eye_tt.png"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "eye.png"))
     args = parser.parse_args()
 
     if args.run:

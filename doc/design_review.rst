@@ -42,15 +42,15 @@ The findings are listed in the order they were raised.
      - Blocks wake_lock
      - The sequencer clears both counters and starts a window when PLL settling ends.
      - The lock detector's start input opens a window at once, taking both counts as its base
-       (tests/rtl). The cocotb wake case over eight reference phases is not built.
+       (tests/rtl). The logic bench wakes at eight reference phases (blocks wake_lock).
    * - R3
      - A successive approximation that keeps a bit at or below target ends on the band below
        500 MHz, at position 0.85 to 0.9.
      - Costs margin
      - A fifth step keeps the nearer of band k and k+1, and the bands are geometric and at most
        6.5 % apart.
-     - blocks prints vco_band_position and vco_band_step_pct at every corner. The logic-bench case
-       with the target 0.2 % above a band is not built.
+     - blocks prints vco_band_position and vco_band_step_pct at every corner. The logic bench has a
+       case with the target 0.2 % above a band.
    * - R4
      - One loop filter could not serve both the PLL and the bang-bang loop (0.09 to 0.2 UIpp of
        dither).
@@ -58,18 +58,20 @@ The findings are listed in the order they were raised.
      - Proportional current straight into the ring, the pump on C1 alone in the phase loop, R and C2
        switched in only for the PLL.
      - The VCO has the proportional path (vco_prop_step_pct) and lf switches R and C2 on fa_sel.
-       The lane prints dither_uipp. The model's jitter sweep is not built.
+       The lane prints dither_uipp, and blocks prints the model's jitter tolerance at 10 MHz
+       (jtol_10mhz_uipp, doc/notes/jtol.rst).
    * - R5
      - The rx_clk domain was never reset, so Icarus saw X in the Gray count.
      - Blocks logic rows
      - Asynchronous assertion and synchronised release of that domain's reset.
      - tests/rtl checks that no output of the lock detector is X after reset with rx_clk stopped.
-       The cocotb wake with corrupted data is not built.
+       The logic bench has a wake with corrupted data.
    * - R6
      - Long runs compress the CTLE, which a linear model cannot show.
      - Costs margin
      - The CTLE stays linear to 1.5 times the pad swing or the model applies its DC transfer curve.
-     - blocks prints ctle_p1db_mvppd at every corner. The model comparison at ff_cold is not built.
+     - blocks prints ctle_p1db_mvppd at every corner, and the lane compares the model with the
+       transistors at ff_cold (model_eye_agrees, model_margin_agrees).
    * - R7
      - A square-law vctrl stage gives Kvco of 49 to 395 MHz/V.
      - Costs margin
@@ -92,7 +94,7 @@ The findings are listed in the order they were raised.
      - One definition (clock crossing at the slicer pin plus aperture), equal loads on every phase,
        per-phase delays in the model.
      - The lane uses that definition for its sampling margin, and blocks prints slicer_aperture_ps
-       and phase_skew_ps. The model is not built.
+       and phase_skew_ps. The model takes the same definition (model/compare.py).
    * - D1
      - AMI_GetWave is fed the unmodified channel in time-domain simulation, so a model that applies
        the CTLE only in AMI_Init shows the slicers a channel without peaking.
@@ -107,7 +109,7 @@ The findings are listed in the order they were raised.
      - Blocks wake after a drift
      - Budget the drift of a fixed band over temperature and supply against the fine range, and run
        search at one extreme with wake at the other.
-     - Not built (model and logic). Listed in signoff/pending.
+     - blocks prints drift_wake_us at every corner (row wake_after_drift).
    * - D3
      - The lane passes with a dead or miswired phase detector, because it starts at the settled
        phase and 159 bits drift only 0.03 UI.

@@ -197,18 +197,3 @@ the density markers and the run time, and neither was kept.
 2. ``CORE_UTILIZATION = 30`` and ``PLACE_DENSITY = 0.50``. The router needed seven passes (756
    violations after the first), and the run took 1180 s of CPU without the KLayout deck,
    against about 1176 s for the same steps at 40 %.
-
-7. Datasheet text
------------------
-
-The text below is meant for the datasheet's logic section.
-
-The logic (okapi_logic) goes through the kit's stock OpenROAD flow on IHP SG13G2 with
-``make flow``, at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a
-5 % derate on every delay. ref_clk is timed at 125 MHz and rx_clk at 200 MHz, the top of the VCO
-range. The routed block has 2640 standard cells with 44,642 µm² of cell area on a die of
-350.5 µm × 350.5 µm, no routing DRC violation, no KLayout layout-rule marker and no antenna
-violation. The worst setup slack is 0.093 ns (slow corner) and the worst hold slack is 0.107 ns
-(fast corner), from the extracted layout. The run takes about 22 CPU minutes on two threads.
-The deck's density rules are left to the chip's fill, and LVS is not run because the flow's
-``make lvs`` fails as installed.
