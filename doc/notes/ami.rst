@@ -146,7 +146,7 @@ AMIModelInitializer and AMIModel). Its input is the pad voltage on a grid of T/6
 and aggressor bits summed on the pad steps, so the crosstalk reaches it at the pads as a host
 would add it. Both eyes and margins are measured as lane_figures measures them
 (okapi.measure find_eye and sampling_track over 127 bits after 32), the AMI's instants being its
-clock times plus T/2. The errors are |AMI − model| / model in percent.
+clock times plus T/2. The errors are ``|AMI − model| / model`` in percent.
 
 The blocks bench (benches/okapi_bench.py, ``run_blocks``) runs the comparison right after it has
 made the model's parameters, and prints the figures below at every corner. If the comparison

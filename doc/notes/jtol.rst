@@ -1,5 +1,5 @@
 Jitter tolerance on the bit-by-bit model: model/jtol.py
-======================================================
+=======================================================
 
 1. Measurement
 --------------
