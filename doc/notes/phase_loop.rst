@@ -277,7 +277,16 @@ at tt with it gave phase-loop steps of +0.13 % and −0.29 % (the static full vo
 fails (signoff/pending). In the sign-off run of commit 57bee38 (``.ci/run`` in a clean clone) the
 fault's blocks runs gave phase-loop steps of +0.13 % and −0.29 % at tt and +0.09 % and −0.18 % at
 ss_hot, with random-vote offsets of −1086 and −875 ppm, and no checker error at either corner. The
-run at ff_cold was stopped by signoff's 60-minute fault time-out on a machine shared with other
-runs. With a tenth of the vote current the static full votes shrink about eightfold at tt, while
-the half-difference of the up and dn steps in the phase loop shrinks only 2.6 to 3.7 times at
-ss_hot and tt. What carries the rest of the step in the drawn VCO was not investigated.
+run at ff_cold was stopped by signoff's 60-minute fault time-out, because the fault run started
+ff_cold only after tt had finished, and the same happened in the run of commit 516c4e0. With a
+tenth of the vote current the static full votes shrink about eightfold at tt, while the
+half-difference of the up and dn steps in the phase loop shrinks only 2.6 to 3.7 times at ss_hot
+and tt.
+
+The extraction couples every vote line to the vote-leg gate node vr by about 2 fF (dn0 to dn3 and
+their complements), so a kick of vr by the switching votes was suspected. Two hand runs of the
+phase loop at tt (band 7, 0.5719 V) on the extraction with an ideal 2 pF added from vr to vss
+refute that. With the fault the steps stayed at +0.119 % and −0.285 % (random-vote offset −1419
+ppm, latency 4.4 UI, settle −25 % and −39 %), and without it they were +0.683 % and −0.838 %
+(random-vote offset −1482 ppm against −827 ppm without the capacitor). What carries the rest of the
+step with a tenth of the vote current is still not found.
