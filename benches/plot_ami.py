@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.blocks import pulse  # noqa: E402
-from model import ami, compare  # noqa: E402
+from model import ami  # noqa: E402
 from model.params import Params  # noqa: E402
 from okapi import lane, spice  # noqa: E402
 
@@ -48,13 +48,9 @@ def main():
     front_end, _, _ = ami.fit_front_end(params, pad)
     victim, aggressor = lane.bits()
     ui = params.ui
-    delay = compare.data_delay(params, compare.eye_centre(params, victim, aggressor), 0.0)
-    stop = delay + (victim.size - compare.SENT_TAIL_BITS) * ui
-    times, wave = ami.host_wave(params, pad, victim, aggressor, delay, stop + 2 * ui)
 
     # the model, one 64-bit block a call
-    with ami.open_model(ami.parameters(params, front_end), ui, ui / ami.PER_UI) as model:
-        out, clocks = ami.get_wave(model, wave, ami.BLOCK_BITS)
+    times, wave, out, clocks, delay = ami.lane_wave(params, front_end, pad, victim, aggressor, 0.0)
 
     start = delay + lane.SETTLE_BITS * ui
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100, sharex=True)

@@ -437,9 +437,13 @@ def host_wave(params, pad, victim, aggressor, delay, length):
     return waveform.burst(host, victim, aggressor, delay, params.ui, length)
 
 
-def lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle=32, check=127,
-                 band=None, block_bits=BLOCK_BITS):
-    """compare.lane_figures' eye and margin on the AMI model, fed the lane's bits at the pads."""
+def lane_wave(params, front_end, pad, victim, aggressor, start_phase_ui, band=None,
+              block_bits=BLOCK_BITS):
+    """The lane's bits at the pads from the lane's start, through AMI_GetWave.
+
+    Returns the time axis, the host's pad wave, the model's output, its clock times and the
+    data's launch delay.
+    """
     ui = params.ui
     victim = np.asarray(victim, dtype=int)
     aggressor = np.asarray(aggressor, dtype=int)
@@ -454,8 +458,16 @@ def lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, sett
                                 np.arange(len(pad.victim)) * pad.dt, pad.victim)) / dt
     with open_model(parameters(params, front_end, band), ui, dt, impulse) as model:
         out, clocks = get_wave(model, wave, block_bits)
+    return times, wave, out, clocks, delay
 
-    checked = victim[settle:settle + check]
+
+def lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle=32, check=127,
+                 band=None, block_bits=BLOCK_BITS):
+    """compare.lane_figures' eye and margin on the AMI model, fed the lane's bits at the pads."""
+    ui = params.ui
+    times, _, out, clocks, delay = lane_wave(params, front_end, pad, victim, aggressor,
+                                             start_phase_ui, band, block_bits)
+    checked = np.asarray(victim, dtype=int)[settle:settle + check]
     eye, latency = measure.find_eye(times, out, checked, delay + settle * ui, ui, waveform.LATENCIES)
     eye_first = delay + (settle + latency) * ui
     track = measure.sampling_track(eye, clocks + 0.5 * ui, eye_first, ui, check)
