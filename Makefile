@@ -7,10 +7,12 @@ CONFIG      := signoff/okapi.toml
 CXX         := g++
 AMI         := build/ami
 JTOL_PARAMS ?= build/signoff/okapi.sim.blocks/spec/blocks/tt/model_params.json
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFFS    := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: lane blocks offsets logic flow unit rtl gds extract ami signoff test plots datasheet \
-        start-sweep seed-run jtol clean
+.PHONY: lane blocks offsets logic flow unit rtl gds extract ami decks signoff $(SIGNOFFS) test \
+        plots datasheet start-sweep seed-run jtol clean
 
 # ---------------------------------------------------------------------------
 # Design runs at one corner
@@ -50,6 +52,10 @@ build/gds/vco.gds: layout/vco.py spice/vco.sp
 extract: gds
 	signoff extract signoff/okapi_vco.toml vco
 
+# a folder in which every deck of benches/decks runs by hand at CORNER
+decks: extract
+	$(PYTHON) -m okapi.decks $(CORNER) build/decks/$(CORNER)
+
 # the IBIS-AMI receive model with its .ami and .ibs, as shipped
 ami: $(AMI)/okapi_rx.so $(AMI)/okapi_rx.ami $(AMI)/okapi_rx.ibs
 
@@ -66,14 +72,17 @@ $(AMI)/%.ibs: ami/%.ibs
 	@mkdir -p $(@D)
 	cp $< $@
 
+# every configuration at once; -O keeps each one's output together
 signoff: gds ami
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j$(words $(SIGNOFFS)) -O $(SIGNOFFS)
 
-test: unit rtl signoff
+$(SIGNOFFS): signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
+
+# the tests beside the sign-off, whose lane sets the wall time
+test: gds ami
+	$(MAKE) --no-print-directory -j$(words unit rtl $(SIGNOFFS)) -O unit rtl $(SIGNOFFS)
 
 # ---------------------------------------------------------------------------
 # Plots and longer sweeps

@@ -1,55 +1,47 @@
 # ---------------------------------------------------------------------------
 # eye_timing.py  slicer-input eye centre from the front end alone
 # ---------------------------------------------------------------------------
-
 from okapi import lane, measure, spice, tx
 
 PRE_BITS = 96
-DELAY = 1e-9
+DELAY    = 1e-9
 
-FRONT_END = """
-* supply and bias as in the lane
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.1
-Ibench vdd ibias 50u
-Rbench vdd ibias 2Meg
-Ven en_src 0 {vdd}
-Ren en_src en 100
-Xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vdd 0 bias
-Rvco ib_vco 0 25k
-Rcp ib_cp 0 25k
-
-* pads, termination, ctle
-Xpadp rxp rxp_core vdd 0 rx_pad
-Xpadn rxn rxn_core vdd 0 rx_pad
-Xterm rxp_core rxn_core vcm 0 term
-Xctle rxp_core rxn_core vs_p vs_n ib_ctle vdd 0 ctle
-
-* eight slicers resting in reset as the load
-Vclk clk 0 0
-"""
+# lane front end shared with benches/blocks/pulse.py
+FRONT_END = "frontend_rx.spice"
+DATA      = "eye_timing_data.spice"
 
 
-def deck_body(victim, aggressor):
-    loads = "\n".join(f"Xslicer{k} vs_p vs_n clk q{k} qb{k} vdd 0 slicer" for k in range(8))
-    return "\n".join([FRONT_END, loads,
-                      tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=lane.UI,
-                                    vdd_node=None)])
+def front_end_files():
+    """The shared front end, written beside a deck that includes it."""
+    return {FRONT_END: (spice.DECKS / FRONT_END).read_text()}
+
+
+def stimulus_text():
+    victim, aggressor = lane.bits()
+    return tx.bench_text(victim[:PRE_BITS], aggressor[:PRE_BITS], DELAY, rx_p="rxp", rx_n="rxn",
+                         ui=lane.UI, vdd_node=None)
+
+
+def hand_files():
+    """Generated includes of the eye_timing deck for a run by hand."""
+    return {DATA: stimulus_text()}
 
 
 def centre(corner):
     """Eye centre at 0 V of the slicer input, in UI after the launch of the bit sampled."""
-    victim, aggressor = lane.bits()
-    victim, aggressor = victim[:PRE_BITS], aggressor[:PRE_BITS]
+    victim, _ = lane.bits()
     tstop = DELAY + (PRE_BITS - 4) * lane.UI
-    deck = corner.deck("okapi-lock front-end eye timing", deck_body(victim, aggressor),
-                       f"tran 2p {tstop:.4e} 0 20p", ["v(vs_p)", "v(vs_n)"])
-    data = spice.run(corner, "eye_timing", deck)
+    files = {**front_end_files(), **hand_files()}
+    data = spice.run_deck(corner, "eye_timing", "eye_timing", {"tstop": tstop}, files=files)
     t, vs = data["time"], data["v(vs_p)"] - data["v(vs_n)"]
+
+    # fold bits 16 to 79, after the settling and clear of the run's end at every latency
     skip = 16
     eye, latency = measure.find_eye(t, vs, victim[skip:PRE_BITS - 16], DELAY + skip * lane.UI,
                                     lane.UI, range(12))
     if eye.height <= 0:
         raise measure.MeasureError("front-end eye is closed")
     edges = eye.edges()
+    if edges is None:
+        raise measure.MeasureError("front-end eye is closed at 0 V")
     return float(latency + 0.5 * (edges[0] + edges[1]))

@@ -9,6 +9,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -206,7 +207,7 @@ def parse_args(argv):
 
 def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
-    start = cpu_seconds()
+    start, wall = cpu_seconds(), time.monotonic()
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     params = args.params.resolve()
@@ -248,6 +249,7 @@ def main(argv=None):
     if bits is not None:
         print(f"reset_x_bits = {bits}")
     print(f"cpu_logic_s = {cpu_seconds() - start:.1f}")
+    print(f"wall_logic_s = {time.monotonic() - wall:.1f}")
     return 0
 
 

@@ -3,6 +3,8 @@
 # offsets.py  input-referred offset of eight slicers
 # ---------------------------------------------------------------------------
 import sys
+import time
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -15,7 +17,6 @@ from okapi import spice
 SLICERS = 8
 PERIOD = 2e-9
 FIRST_EDGE = 1e-9
-CM = 0.85
 SETTLE = 1.4e-9
 
 
@@ -24,15 +25,6 @@ def sweep_levels():
     coarse = np.arange(-80, -30, 5)
     fine = np.arange(-30, 31, 2)
     return np.concatenate([coarse, fine, -coarse[::-1]]) * 1e-3
-
-
-def staircase(levels, period=PERIOD, first_edge=FIRST_EDGE, edge=20e-12):
-    """PWL points holding level k around clock edge k; steps fall in the middle of the clock-low phase."""
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        step = first_edge + (k - 0.25) * period
-        points += [(step, levels[k - 1]), (step + edge, levels[k])]
-    return points
 
 
 def flip_level(levels, decided_high, band=10e-3):
@@ -80,49 +72,31 @@ def worst(offsets):
 # ---------------------------------------------------------------------------
 # Testbench
 # ---------------------------------------------------------------------------
-def deck_body(corner, levels):
-    vdd = corner.vdd
-    pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in staircase(levels))
-    lines = [f"Vdd vdd 0 {vdd}",
-             "Vss vss 0 0",
-             f"Vcm cm 0 {CM}",
-             f"Vck ck0 0 PULSE(0 {vdd} {FIRST_EDGE - 25e-12:.4e} 50p 50p 0.95n {PERIOD:.4e})",
-             f"Vdiff diff 0 PWL({pwl})",
-             "Einp inp cm diff 0 0.5",
-             "Einn inn cm diff 0 -0.5"]
-    # one clock resistor per slicer, so that no slicer's clock kickback reaches another
-    for k in range(SLICERS):
-        lines += [f"Rck{k} ck0 clk{k} 200",
-                  f"X{k} inp inn clk{k} q{k} qb{k} vdd vss slicer",
-                  f"Cq{k} q{k} 0 {{5f + wire*5f}}",
-                  f"Cqb{k} qb{k} 0 {{5f + wire*5f}}"]
-    return "\n".join(lines)
+def run_sweep(corner, direction):
+    """Decisions of each slicer over one sweep of deck offsets, up (+1) or down (-1)."""
+    name = "offsets_up" if direction > 0 else "offsets_down"
+    data = spice.run_deck(corner, name, "offsets", {"sweep": direction})
+    t = data["time"]
+    samples = FIRST_EDGE + np.arange(sweep_levels().size) * PERIOD + SETTLE
+    return [decisions(t, data[f"v(q{k})"], data[f"v(qb{k})"], samples, corner.vdd)
+            for k in range(SLICERS)]
 
 
 def measure(corner):
-    """Offset (V) of each slicer from one run with an up sweep followed by a down sweep."""
-    up = sweep_levels()
-    levels = np.concatenate([up, up[::-1]])
-    stop = FIRST_EDGE + len(levels) * PERIOD
-    signals = [f"v(q{k}) v(qb{k})" for k in range(SLICERS)]
-    # tstep is also ngspice's step limit. 50 ps keeps a sample near 30 CPU s and moves
-    # the offsets by at most 0.5 mV against 5 ps.
-    deck = corner.deck("slicer offsets", deck_body(corner, levels),
-                       f"tran 50p {stop:.4e}", signals)
-    data = spice.run(corner, "offsets", deck)
+    """Offset (V) of each slicer from an up and a down sweep, run at the same time.
 
-    t = data["time"]
-    samples = FIRST_EDGE + np.arange(len(levels)) * PERIOD + SETTLE
-    half = len(up)
-    result = []
-    for k in range(SLICERS):
-        high = decisions(t, data[f"v(q{k})"], data[f"v(qb{k})"], samples, corner.vdd)
-        result.append(offset(levels[:half], high[:half], levels[half:], high[half:]))
-    return np.array(result)
+    Each sweep starts with ten 5 mV steps before the fine range, so the latch history
+    at the flip matches that of one run with the down sweep after the up sweep.
+    """
+    up = sweep_levels()
+    high_up, high_down = spice.parallel([partial(run_sweep, corner, 1),
+                                         partial(run_sweep, corner, -1)])
+    return np.array([offset(up, high_up[k], -up, high_down[k]) for k in range(SLICERS)])
 
 
 def main():
-    start = spice.cpu_seconds()
+    spice.on_stop()
+    start, wall = spice.cpu_seconds(), time.monotonic()
     try:
         corner = spice.corner_from_env()
         values = measure(corner)
@@ -132,7 +106,8 @@ def main():
     for k, value in enumerate(values):
         print(f"slicer{k}_offset_mv = {value * 1e3:.2f}")
     print(f"slicer_offset_mv = {worst(values) * 1e3:.2f}")
-    print(f"offsets_cpu_s = {spice.cpu_seconds() - start:.1f}")
+    print(f"cpu_total_s = {spice.cpu_seconds() - start:.1f}")
+    print(f"wall_total_s = {time.monotonic() - wall:.1f}")
     return 0
 
 

@@ -3,7 +3,10 @@
 # okapi_bench.py  blocks and lane benches at one corner
 # ---------------------------------------------------------------------------
 import importlib
+import os
 import sys
+import threading
+import time
 import traceback
 from pathlib import Path
 
@@ -12,88 +15,122 @@ sys.path.insert(0, str(ROOT))
 
 from okapi import lane, measure, spice  # noqa: E402
 
-BLOCK_BENCHES = ["frontend", "slicer", "vco", "digital", "loop"]
+BLOCK_BENCHES = ["frontend", "slicer", "digital", "loop"]
+
+# The sign-off starts every bench at once. The short benches have tight time-outs, so both
+# benches here yield to them, and blocks yields to the lane too, whose serial transient sets
+# the sign-off's wall time.
+NICENESS = {"blocks": 10, "lane": 4}
+_print_lock = threading.Lock()
 
 
 def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
+    with _print_lock:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
 
 
 def bench(name):
     return importlib.import_module(f"benches.blocks.{name}")
 
 
-def timed(label, action, *args):
-    start = spice.cpu_seconds()
+def timed(label, action, *args, **kwargs):
+    """action(*args, **kwargs) with its runs booked to `label`; prints their CPU seconds and
+    the wall seconds of the whole call."""
+    start = time.monotonic()
     try:
-        return action(*args)
+        return spice.booked(label, action, *args, **kwargs)
     finally:
-        print(f"cpu_{label}_s = {spice.cpu_seconds() - start:.1f}")
+        cpu, runs, _ = spice.ledger().get(label, (0.0, 0, 0.0))
+        show({f"cpu_{label}_s": cpu, f"wall_{label}_s": time.monotonic() - start,
+              f"runs_{label}": runs})
+
+
+def runs_of(label):
+    return spice.ledger().get(label, (0.0, 0, 0.0))[1]
+
+
+def step_guess(figures):
+    """The static full-vote steps, up and dn, as fractions."""
+    return figures["vco_prop_step_pct"] / 100, figures["vco_dn_step_pct"] / 100
 
 
 # ---------------------------------------------------------------------------
 # Block measurements and the model's parameters
 # ---------------------------------------------------------------------------
 
-def measure_blocks(corner):
-    """Every block bench at this corner; returns all figures and the benches that failed."""
-    figures, failures = {}, []
-    for name in BLOCK_BENCHES:
+def measure_blocks(corner, ring, table):
+    """Every block bench at this corner at once, the VCO's chain with the phase loop and the
+    model's VCO table behind it; returns figures, phase loop, step responses, pad responses and
+    the benches that failed."""
+    vco = bench("vco")
+    phase_loop = bench("phase_loop")
+    pulse = bench("pulse")
+    failures = []
+
+    def guarded(name, call):
         try:
-            result = timed(name, bench(name).measure, corner)
+            return call()
         except Exception:
             failures.append(name)
-            print(f"block bench {name} failed:", file=sys.stderr)
-            traceback.print_exc()
-            continue
-        show(result)
-        figures.update(result)
-    return figures, failures
+            with _print_lock:
+                print(f"block bench {name} failed:", file=sys.stderr)
+                traceback.print_exc()
+            return None
 
+    def block(name):
+        figures = guarded(name, lambda: timed(name, bench(name).measure, corner))
+        if figures is not None:
+            show(figures)
+        return figures
 
-def lane_blocks(corner):
-    """The block figures that the model's cold lock needs, without the whole characterisation."""
-    vco = bench("vco")
+    def ring_chain():
+        figures = timed("vco", vco.characterise, corner, bench=ring)
+        band, vctrl = int(figures["vco_band"]), float(figures["vco_vctrl_500"])
+        before = runs_of("vco_start")
+        start, loop, _ = spice.parallel([
+            lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
+            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl,
+                          step_guess=step_guess(figures)),
+            lambda: timed("vco_table", table.prefetch, band)])
+        figures["vco_start_ns"] = 1e9 * start
+        figures["vco_runs"] += runs_of("vco_start") - before
+        show(figures)
+        show(phase_loop.figures(loop))
+        return figures, loop
+
+    calls = [lambda name=name: block(name) for name in BLOCK_BENCHES]
+    calls += [lambda: guarded("vco", ring_chain),
+              lambda: guarded("pulse", lambda: timed("pulse", pulse.measure, corner)),
+              lambda: guarded("pulse_pad", lambda: timed("pulse_pad", pulse.measure_pad, corner))]
+    *blocks, chain, steps, pad = spice.parallel(calls)
+
     figures = {}
-    figures.update(timed("frontend", bench("frontend").measure, corner))
-    figures["slicer_aperture_ps"] = 1e12 * timed("slicer", bench("slicer").aperture, corner)
-
-    def ring():
-        band, vctrl, result = vco.lane_operating_point(corner)
-        start = vco.start_run(vco.Bench(corner), band, vctrl)
-        return {"vco_band": band, "vco_vctrl_500": vctrl,
-                "clkbuf_delay_ps": 1e12 * result["delay"], "vco_start_ns": 1e9 * start}
-    figures.update(timed("vco", ring))
-    figures.update(timed("digital", bench("digital").timing, corner))
-    figures.update(timed("loop", bench("loop").measure, corner))
-    show(figures)
-    return figures
+    for result in blocks:
+        figures.update(result or {})
+    loop = None
+    if chain is not None:
+        figures.update(chain[0])
+        loop = chain[1]
+    return figures, loop, steps, pad, failures
 
 
-def model_params(corner, figures):
+def model_params(corner, figures, table, steps, loop):
     """The model's parameters from this corner's block figures and its own transistor runs."""
     from model.params import Params
 
-    table = bench("vco").VcoTable(corner)
-    steps = timed("pulse", bench("pulse").measure, corner)
-    phase_loop = bench("phase_loop")
-    loop = timed("phase_loop", phase_loop.measure, corner,
-                 int(figures["vco_band"]), float(figures["vco_vctrl_500"]))
-    show(phase_loop.figures(loop))
-    params = timed("params", Params.from_blocks, figures, table, steps, loop)
+    params = Params.from_blocks(figures, table, steps, loop)
     show(table.figures())
     params.save(corner.workdir / "model_params.json")
     return params
 
 
-def ami_agreement(corner, params):
+def ami_agreement(params, pad_responses):
     """The AMI model against the bit-by-bit model, fed the channel at the pads."""
     from model import ami
 
-    pad = ami.PadSteps.from_responses(bench("pulse").measure_pad(corner))
-    return ami.agreement(params, pad)
+    return ami.agreement(params, ami.PadSteps.from_responses(pad_responses))
 
 
 def jitter_tolerance(params):
@@ -103,18 +140,28 @@ def jitter_tolerance(params):
 
 
 def run_blocks(corner):
-    figures, failures = measure_blocks(corner)
+    ring = bench("vco").Bench(corner)
+    table = bench("vco").VcoTable(corner, bench=ring)
+    figures, loop, steps, pad, failures = measure_blocks(corner, ring, table)
     if failures:
         return failures
-    params = model_params(corner, figures)
-    try:
-        show(timed("ami", ami_agreement, corner, params))
-    except Exception:
-        failures.append("ami")
-        print("AMI comparison failed:", file=sys.stderr)
-        traceback.print_exc()
-    show(timed("model_cases", bench("cdr").measure, corner, params))
-    show(timed("jtol", jitter_tolerance, params))
+    params = model_params(corner, figures, table, steps, loop)
+
+    def ami():
+        try:
+            show(timed("ami", ami_agreement, params, pad))
+        except Exception:
+            failures.append("ami")
+            with _print_lock:
+                print("AMI comparison failed:", file=sys.stderr)
+                traceback.print_exc()
+
+    cases, jtol, _ = spice.parallel([
+        lambda: timed("model_cases", bench("cdr").measure, corner, params),
+        lambda: timed("jtol", jitter_tolerance, params),
+        ami])
+    show(cases)
+    show(jtol)
     return failures
 
 
@@ -122,26 +169,70 @@ def run_blocks(corner):
 # Lane
 # ---------------------------------------------------------------------------
 
-def start_state(corner, lock, params):
+def lane_blocks(corner, ring, table):
+    """The block figures, phase loop and step responses that the model's cold lock needs,
+    without the whole characterisation, and the front end's eye centre."""
+    vco = bench("vco")
+    phase_loop = bench("phase_loop")
+    eye = importlib.import_module("benches.eye_timing")
+
+    def operating_point():
+        # the vote runs need only the band, so they go beside the confirming runs
+        at_mid, _, band = vco.choose_band(ring)
+        (_, vctrl, result), steps = spice.parallel([
+            lambda: vco.lane_operating_point(corner, bench=ring),
+            lambda: timed("vco_votes", vco.vote_runs, ring, band, vco.VC_MID, at_mid[band])])
+        return band, vctrl, result, steps
+
+    def ring_chain():
+        band, vctrl, result, (still, up, dn) = timed("vco", operating_point)
+        figures = {"vco_band": band, "vco_vctrl_500": vctrl,
+                   "clkbuf_delay_ps": 1e12 * result["delay"]}
+        guess = (up / still - 1, dn / still - 1)
+        start, loop, _ = spice.parallel([
+            lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
+            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl, step_guess=guess),
+            lambda: timed("vco_table", table.prefetch, band)])
+        figures["vco_start_ns"] = 1e9 * start
+        show({"start_guess_up_pct": 100 * guess[0], "start_guess_dn_pct": 100 * guess[1]})
+        show(phase_loop.figures(loop))
+        return figures, loop
+
+    def aperture():
+        return {"slicer_aperture_ps": 1e12 * timed("slicer", bench("slicer").aperture, corner)}
+
+    results = spice.parallel([
+        lambda: timed("frontend", bench("frontend").measure, corner),
+        aperture,
+        lambda: timed("digital", bench("digital").timing, corner),
+        lambda: timed("loop", bench("loop").measure, corner),
+        lambda: timed("pulse", bench("pulse").measure, corner),
+        lambda: timed("eye_centre", eye.centre, corner),
+        ring_chain])
+    *blocks, steps, centre, (ring_figures, loop) = results
+    figures = {}
+    for result in blocks:
+        figures.update(result)
+    figures.update(ring_figures)
+    show(figures)
+    return figures, loop, steps, centre
+
+
+def start_state(corner, ring, lock, params, centre):
     """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model."""
     vco = bench("vco")
-    eye = importlib.import_module("benches.eye_timing")
 
     # the ring runs at its mean under random votes, so its static frequency sits off 500 MHz
     band = int(lock["band"])
     target = vco.F_TARGET / (1 + params.random_offset)
-    vctrl, ring = vco.tune_band(corner, band, target)
-    frequency, nodes = vco.start_state(corner, band, vctrl)
-    aperture = params.aperture
-    centre = eye.centre(corner)
-
+    vctrl, ring_run, frequency, nodes = vco.tune_state(corner, band, target, bench=ring)
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
-                            clock_delay=ring["delay"], aperture=aperture,
+                            clock_delay=ring_run["delay"], aperture=params.aperture,
                             eye_centre=centre, sample_phase=float(lock["phase_ui"]))
     show({"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
-          "start_phase_ui": state.sample_phase, "start_confirm_mhz": ring["f"] / 1e6,
-          "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring["delay"],
-          "start_aperture_ps": 1e12 * aperture, "start_eye_centre_ui": centre})
+          "start_phase_ui": state.sample_phase, "start_confirm_mhz": ring_run["f"] / 1e6,
+          "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring_run["delay"],
+          "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre})
     return state
 
 
@@ -161,9 +252,12 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
 
 def prepare_lane(corner):
     """Block figures, model parameters, the logic's cold lock and the lane's start state."""
-    params = model_params(corner, lane_blocks(corner))
+    ring = bench("vco").Bench(corner)
+    table = bench("vco").VcoTable(corner, bench=ring)
+    figures, loop, steps, centre = lane_blocks(corner, ring, table)
+    params = model_params(corner, figures, table, steps, loop)
     lock = timed("cold_lock", bench("cdr").lock_state, corner, params)
-    state = timed("start_state", start_state, corner, lock, params)
+    state = timed("start_state", start_state, corner, ring, lock, params, centre)
     return params, state
 
 
@@ -178,14 +272,17 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
         print("usage: okapi_bench.py blocks|lane", file=sys.stderr)
         return 2
+    spice.on_stop()
+    os.nice(NICENESS[argv[1]])
     corner = spice.corner_from_env()
-    start = spice.cpu_seconds()
+    start, wall = spice.cpu_seconds(), time.monotonic()
     try:
         failures = run_blocks(corner) if argv[1] == "blocks" else run_lane(corner)
     except Exception:
         traceback.print_exc()
         return 1
-    print(f"cpu_total_s = {spice.cpu_seconds() - start:.1f}")
+    show({"cpu_total_s": spice.cpu_seconds() - start, "wall_total_s": time.monotonic() - wall,
+          "workers": spice.workers()})
     if failures:
         print("failed block benches: " + ", ".join(failures), file=sys.stderr)
         return 1

@@ -15,8 +15,6 @@ sys.path.insert(0, str(ROOT))
 from benches.blocks import vco  # noqa: E402
 from okapi import spice  # noqa: E402
 
-START_BAND = 8
-
 
 def hand_corner(name, temp=None, vdd=None, workdir=None, passives=None):
     """A hand-run corner with its temperature, supply and passives replaced where given."""
@@ -43,58 +41,30 @@ def hand_corner(name, temp=None, vdd=None, workdir=None, passives=None):
     return c
 
 
-def search(bench, vc_mid, start=START_BAND):
-    """f at vc_mid of the bands around 500 MHz, until two neighbours bracket it."""
-    temp = bench.c.temp
-    at_mid = {}
-
-    def measure(band, f_low):
-        at_mid[band] = bench.freqs([(band, vc_mid, f_low)], temp=temp)[0]
-
-    measure(start, vco.START_GUESS)
-    code = vco.predict_band(start, at_mid[start])
-    for _ in range(vco.BANDS):
-        if code not in at_mid:
-            nearest = min(at_mid, key=lambda b: abs(b - code))
-            measure(code, 0.9 * at_mid[nearest] * vco.NOMINAL_STEP ** (code - nearest))
-        below = [b for b in at_mid if at_mid[b] <= vco.F_TARGET]
-        above = [b for b in at_mid if at_mid[b] > vco.F_TARGET]
-        if below and above and min(above) == max(below) + 1:
-            return at_mid
-        if at_mid[code] <= vco.F_TARGET:
-            if code == vco.BANDS - 1:
-                raise spice.SimError("500 MHz is above the fastest band")
-            code += 1
-        else:
-            if code == 0:
-                raise spice.SimError("500 MHz is below the slowest band")
-            code -= 1
-    raise spice.SimError("band search did not converge")
-
-
 def run(corner, drift=False):
     """Band search and band position; with drift, also the chosen band at the other extreme."""
     start = spice.cpu_seconds()
-    bench = vco.Bench(corner)
     vc_mid = round(corner.vdd / 2, 6)
-    at_mid = search(bench, vc_mid)
+    bench = vco.Bench(corner, vc_anchor=vc_mid, anchor_step=vco.CURVE_STEP)
+    at_mid = vco.search_bands(bench, vc_mid, step=vco.CURVE_STEP)
     band = vco.nearest_band(at_mid)
-    f_lo, f_hi = bench.freqs([(band, vco.VC_LO, 0.8 * at_mid[band]),
-                              (band, vco.VC_HI, 0.9 * at_mid[band])], temp=corner.temp)
+
+    # fine-range ends and temperature ends at once
+    points = [(band, vco.VC_LO, None), (band, vco.VC_HI, None)]
+    if drift:
+        points += [(band, vc_mid, vco.COLD), (band, vc_mid, vco.HOT)]
+    f = spice.parallel([lambda b=b, v=v, t=t: bench.freq(b, v, temp=t, step=vco.CURVE_STEP)
+                        for b, v, t in points])
+
     figures = {
-        "band_position": vco.band_position(f_lo, f_hi),
+        "band_position": vco.band_position(f[0], f[1]),
         "band": float(band),
         "f_mid_mhz": at_mid[band] / 1e6,
-        "fine_range_pct": 100 * (f_hi - f_lo) / (f_hi + f_lo),
+        "fine_range_pct": 100 * (f[1] - f[0]) / (f[1] + f[0]),
         "band_step_pct": 100 * vco.band_step(at_mid),
     }
     if drift:
-        at_temp = {corner.temp: at_mid[band]}
-        for temp in (vco.COLD, vco.HOT):
-            if temp not in at_temp:
-                at_temp[temp] = bench.freqs([(band, vc_mid, 0.8 * at_mid[band])], temp=temp)[0]
-        figures["drift_pct"] = 100 * vco.temperature_drift({band: at_temp[vco.COLD]},
-                                                           {band: at_temp[vco.HOT]})
+        figures["drift_pct"] = 100 * vco.temperature_drift({band: f[2]}, {band: f[3]})
     figures["runs"] = float(bench.runs)
     figures["cpu_s"] = spice.cpu_seconds() - start
     return figures

@@ -137,14 +137,28 @@ FLOW = [
     ("CPU time (s)", "cpu_flow_s", "{:.0f}", ""),
 ]
 
+# label, bench, part (cpu_PART_s and wall_PART_s), budget as CPU / wall seconds
 CPU = [
-    ("blocks", "blocks", "cpu_total_s", "480"),
-    ("lane, start state and transient", "lane", "cpu_total_s", "900"),
-    ("blocks: VCO characterisation", "blocks", "cpu_vco_s", ""),
-    ("blocks: phase-loop run", "blocks", "cpu_phase_loop_s", ""),
-    ("blocks: model cases with logic", "blocks", "cpu_model_cases_s", ""),
-    ("lane: transient", "lane", "cpu_lane_s", ""),
+    ("blocks, whole bench", "blocks", "total", "720 / 300"),
+    ("blocks: VCO characterisation", "blocks", "vco", ""),
+    ("blocks: VCO table for the model", "blocks", "vco_table", ""),
+    ("blocks: phase-loop run", "blocks", "phase_loop", ""),
+    ("blocks: model cases with the logic", "blocks", "model_cases", ""),
+    ("lane, start state and transient", "lane", "total", "1200 / 720"),
+    ("lane: phase-loop run", "lane", "phase_loop", ""),
+    ("lane: transient", "lane", "lane", ""),
 ]
+
+# benches run once, or once a sample or crossing: label, configuration, bench, CPU and wall
+# figures, budget
+OTHER = [
+    ("offsets, each of 10 samples", "okapi", "offsets", "cpu_total_s", "wall_total_s", "60 / 60"),
+    ("vco_band, each of 12 crossings", "okapi", "vco_band", "cpu_total_s", "wall_total_s", ""),
+    ("logic", "okapi", "logic", "cpu_logic_s", "wall_logic_s", "180 / 180"),
+    ("flow", "okapi", "flow", "cpu_flow_s", "wall_flow_s", "1200 / 720"),
+    ("drawn VCO, each corner", "okapi_vco", "vco", "cpu_total_s", "wall_total_s", ""),
+]
+TOTAL_NAMES = ("cpu_total_s", "cpu_logic_s", "cpu_flow_s")
 
 
 # ---------------------------------------------------------------------------
@@ -248,10 +262,84 @@ def single_table(rows, figures):
     return grid(header, body)
 
 
+def cpu_wall(figures, corner, part):
+    cpu, wall = f"cpu_{part}_s", f"wall_{part}_s"
+    for name in (cpu, wall):
+        if name not in figures[corner]:
+            raise SheetError(f"the run at {corner} did not print {name}")
+    return f"{figures[corner][cpu]:.0f} / {figures[corner][wall]:.0f}"
+
+
 def cpu_table(runs):
-    header = ["Bench"] + list(CORNERS) + ["Budget"]
-    body = [[label] + [cell(runs[bench], corner, name, "{:.0f}") for corner in CORNERS] + [budget]
-            for label, bench, name, budget in CPU]
+    header = ["Bench (CPU / wall s)"] + list(CORNERS) + ["Budget"]
+    body = [[label] + [cpu_wall(runs[bench], corner, part) for corner in CORNERS] + [budget]
+            for label, bench, part, budget in CPU]
+    return grid(header, body)
+
+
+def bench_logs(run, bench):
+    """The command logs of every corner, sample and crossing of one bench."""
+    logs = sorted(Path(run).glob(f"spec/{bench}/*/command.log"))
+    if not logs:
+        raise SheetError(f"{run} holds no log of bench {bench}")
+    return logs
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return f"{low:.0f}" if round(low) == round(high) else f"{low:.0f} to {high:.0f}"
+
+
+def other_table(run):
+    """CPU and wall seconds of the benches that run once, or once a sample or crossing."""
+    header = ["Bench", "CPU s", "Wall s", "Budget"]
+    body = []
+    for label, config, bench, cpu, wall, budget in OTHER:
+        figures = [read_figures(log) for log in bench_logs(Path(run).parent / config, bench)]
+        for name in (cpu, wall):
+            if any(name not in found for found in figures):
+                raise SheetError(f"a run of {bench} did not print {name}")
+        body.append([label, span([f[cpu] for f in figures]), span([f[wall] for f in figures]),
+                     budget])
+    return grid(header, body)
+
+
+def total_cpu(folder):
+    """CPU seconds of every bench run below `folder` and the count of runs, from each log's
+    own total; a log may hold other lines, such as a failed run's traceback."""
+    total, logs = 0.0, 0
+    for log in sorted(Path(folder).glob("**/command.log")):
+        found = []
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match and match[1] in TOTAL_NAMES:
+                try:
+                    found.append(float(match[2]))
+                except ValueError:
+                    raise SheetError(f"{log}: {match[2]!r} is not a number") from None
+        if len(found) > 1:
+            raise SheetError(f"{log} prints more than one total")
+        if found:
+            total += found[0]
+            logs += 1
+    return total, logs
+
+
+def totals_table(run):
+    """CPU seconds of the whole sign-off: each configuration's benches and planted faults."""
+    run = Path(run)
+    header = ["Part of the sign-off", "Bench runs", "CPU s"]
+    parts = [("okapi.toml, benches", run / "spec"),
+             ("okapi.toml, planted faults", run / "faults"),
+             ("okapi_vco.toml, benches and fault", run.parent / "okapi_vco")]
+    body, whole = [], 0.0
+    for label, folder in parts:
+        cpu, logs = total_cpu(folder)
+        if not logs:
+            raise SheetError(f"{folder} holds no bench log with a CPU total")
+        body.append([label, str(logs), f"{cpu:.0f}"])
+        whole += cpu
+    body.append(["sign-off in all", "", f"{whole:.0f}"])
     return grid(header, body)
 
 
@@ -304,6 +392,8 @@ def tables(run, commit, configs):
         "flow": made + [""] + single_table(FLOW, runs["flow"]),
         "blocks": made + [""] + figure_table("Figure", BLOCKS, runs["blocks"]),
         "cpu": made + [""] + cpu_table(runs),
+        "cpu_other": made + [""] + other_table(run),
+        "cpu_totals": made + [""] + totals_table(run),
     }
 
 

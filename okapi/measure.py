@@ -65,6 +65,18 @@ def mean_frequency(t, v, level, t_start, t_stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def average_power(t, current, vdd, start, stop):
+    """Mean power (W) drawn from a supply source over start..stop; current is the source's
+    ngspice branch current, which is negative when the source delivers."""
+    t, current = check_wave(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"power window {start:g} to {stop:g} lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    iw = np.interp(tw, t, current)
+    return float(-vdd * np.trapezoid(iw, tw) / (stop - start))
+
+
 # ---------------------------------------------------------------------------
 # Eye of the slicer input
 # ---------------------------------------------------------------------------

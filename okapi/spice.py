@@ -1,18 +1,24 @@
 # ---------------------------------------------------------------------------
 # spice.py  ngspice runs at one corner
 # ---------------------------------------------------------------------------
+import contextvars
 import dataclasses
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "decks"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 
@@ -103,6 +109,54 @@ def _hand_netlist(path, blocks=None):
     path.write_text("\n".join(parts))
 
 
+def subckt_nodes(text, name):
+    """Ports and internal nodes of subcircuit `name` in a netlist text."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    ports, nodes, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == name:
+            ports, inside = [w.lower() for w in words[2:] if "=" not in w], True
+            continue
+        if inside and head.startswith(".ends"):
+            break
+        if not inside or head.startswith((".", "*")):
+            continue
+        if head[0] == "x":
+            fields = [w for w in words[1:] if "=" not in w][:-1]
+        elif head[0] in "crl":
+            fields = words[1:3]
+        else:
+            continue
+        for node in fields:
+            node = node.lower()
+            if node not in nodes:
+                nodes.append(node)
+    if ports is None:
+        raise ValueError(f"no subcircuit {name}")
+    internal = [n for n in nodes if n not in ports and n not in ("0", "gnd")]
+    return ports, internal
+
+
+def defines(corner, cell):
+    """True when the corner's netlist defines subcircuit `cell`."""
+    text = Path(corner.netlist).read_text()
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def require_cells(corner, cells):
+    missing = [cell for cell in cells if not defines(corner, cell)]
+    if missing:
+        raise SimError(f"netlist {corner.netlist} has no subcircuit {', '.join(missing)}")
+
+
 def with_fixtures(corner, blocks):
     """The corner with schematic fixtures added to its netlist: each block of `blocks`
     that the netlist does not define is appended from spice/, so that a bench on one
@@ -110,7 +164,7 @@ def with_fixtures(corner, blocks):
     text = Path(corner.netlist).read_text()
     parts = [text]
     for block in blocks:
-        if re.search(rf"^\s*\.subckt\s+{re.escape(block)}\s", text, re.M | re.I):
+        if defines(corner, block):
             continue
         source = ROOT / "spice" / f"{block}.sp"
         if not source.exists():
@@ -150,24 +204,217 @@ ERROR_PATTERNS = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subck
                             r"measure .* failed", re.I)
 
 
-def run(corner, name, deck_text, output="out.txt"):
-    """Run one deck in its own folder and return the columns of its wrdata file."""
+# ---------------------------------------------------------------------------
+# Plain decks
+# ---------------------------------------------------------------------------
+
+PARAM_LINE = re.compile(r"^\.param\s", re.I)
+
+
+def deck_path(name):
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimError(f"no deck {path}")
+    return path
+
+
+def deck_text(name, params=None):
+    """A plain deck of benches/decks with the given .param defaults replaced.
+
+    Every name in `params` must stand as NAME=VALUE on a .param line of the deck, so that a
+    misspelt parameter fails instead of leaving the default in place.
+    """
+    text = deck_path(name).read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimError(f"deck {name} has no title line")
+    for key, value in (params or {}).items():
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", key):
+            raise SimError(f"bad parameter name {key!r}")
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            value = f"{value:.9g}"
+        value = str(value)
+        if not value or any(ch.isspace() for ch in value):
+            raise SimError(f"parameter {key} of deck {name} has no single-word value")
+        pattern = re.compile(rf"(?<![A-Za-z0-9_]){re.escape(key)}=\S+", re.I)
+        found = 0
+        for k, line in enumerate(lines):
+            if PARAM_LINE.match(line):
+                line, count = pattern.subn(lambda _: f"{key}={value}", line)
+                lines[k] = line
+                found += count
+        if found != 1:
+            raise SimError(f"deck {name} defines parameter {key} {found} times, not once")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs: a pool of ngspice processes, one folder and one thread each
+# ---------------------------------------------------------------------------
+
+_slots = None
+_slots_lock = threading.Lock()
+_children = set()
+_children_lock = threading.Lock()
+_account = contextvars.ContextVar("okapi_account", default="other")
+_ledger = {}
+_ledger_lock = threading.Lock()
+
+
+def workers():
+    """ngspice runs at once: the machine's cores, lowered by OKAPI_WORKERS where set."""
+    count = os.cpu_count() or 1
+    limit = os.environ.get("OKAPI_WORKERS", "").strip()
+    if limit:
+        if not limit.isdigit() or int(limit) < 1:
+            raise SimError(f"OKAPI_WORKERS={limit!r} is not a whole number of 1 or more")
+        count = min(count, int(limit))
+    return count
+
+
+def _slot():
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(workers())
+        return _slots
+
+
+def _book(seconds, wall):
+    label = _account.get()
+    with _ledger_lock:
+        cpu, runs, busy = _ledger.get(label, (0.0, 0, 0.0))
+        _ledger[label] = (cpu + seconds, runs + 1, busy + wall)
+
+
+def ledger():
+    """CPU seconds, run count and summed wall seconds of the child runs, by account."""
+    with _ledger_lock:
+        return dict(_ledger)
+
+
+# children die with the thread that started them, even when the bench is killed outright
+_DEATH_SIGNAL = ["setpriv", "--pdeathsig", "KILL", "--"] if shutil.which("setpriv") else []
+
+
+def run_command(args, cwd, log, env=None):
+    """Run one child process in a pool slot, its output to `log`; returns its exit code.
+
+    The child's CPU time is booked to the calling account.
+    """
+    with _slot():
+        start = time.monotonic()
+        with open(log, "w") as out:
+            proc = subprocess.Popen(_DEATH_SIGNAL + list(args), cwd=cwd, env=env,
+                                    stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL)
+            with _children_lock:
+                _children.add(proc)
+            try:
+                _, status, usage = os.wait4(proc.pid, 0)
+                proc.returncode = os.waitstatus_to_exitcode(status)
+            finally:
+                with _children_lock:
+                    _children.discard(proc)
+        _book(usage.ru_utime + usage.ru_stime, time.monotonic() - start)
+    return proc.returncode
+
+
+def stop_children(signum=None, frame=None):
+    """Kill every running child; as a signal handler, then leave at once."""
+    with _children_lock:
+        running = list(_children)
+    for proc in running:
+        try:
+            proc.kill()
+        except OSError:
+            pass
+    if signum is not None:
+        print(f"stopped by signal {signum}, {len(running)} runs killed", file=sys.stderr)
+        sys.stderr.flush()
+        os._exit(128 + signum)
+
+
+def on_stop():
+    """A bench that is stopped ends its runs with it."""
+    for signum in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
+        signal.signal(signum, stop_children)
+
+
+def run(corner, name, deck, output="out.txt", files=None):
+    """Run one deck in its own folder and return the columns of its wrdata file.
+
+    deck is the deck's text. The folder gets header.spice and cells.spice, the corner's
+    header and netlist, which plain decks include, and any generated `files`.
+    """
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
-    (folder / "deck.sp").write_text(deck_text)
+    for link, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        path = folder / link
+        if path.is_symlink() or path.exists():
+            path.unlink()
+        path.symlink_to(Path(target).resolve())
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2",
                OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (folder / "ngspice.log").write_text(log)
+    code = run_command(["ngspice", "-b", "deck.sp"], folder, folder / "ngspice.log", env)
+    log = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines() if ERROR_PATTERNS.search(line)
            and "warning" not in line.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed (exit {proc.returncode}): "
-                       + "; ".join(bad[:5]) + f" -- see {folder}/ngspice.log")
+    if code != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {code}): "
+                       + "; ".join(bad[:5]) + f" -- deck {folder}/deck.sp, log {folder}/ngspice.log")
     return read_wrdata(folder / output)
+
+
+def run_deck(corner, name, deck, params=None, output="out.txt", files=None, folder=None):
+    """Run plain deck `deck` of benches/decks with `params`, in folder `folder` (default name)."""
+    return run(corner, folder or name, deck_text(deck, params), output, files)
+
+
+def parallel(calls, account=None):
+    """Call each of `calls` (functions of no argument) at once in threads; returns their results.
+
+    ngspice runs inside them share the pool's slots. Every call is let finish, then the first
+    error is raised. account books their runs' CPU time, a name or one name per call.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    names = account if isinstance(account, (list, tuple)) else [account] * len(calls)
+    if len(names) != len(calls):
+        raise ValueError("one account per call is needed")
+
+    # each call runs in its own copy of the caller's context, so it keeps the caller's account
+    contexts = [contextvars.copy_context() for _ in calls]
+
+    def start(call, label, context):
+        if label is not None:
+            context.run(_account.set, label)
+        return context.run(call)
+
+    if len(calls) == 1:
+        return [start(calls[0], names[0], contexts[0])]
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(start, call, label, context)
+                   for call, label, context in zip(calls, names, contexts)]
+        errors = [f.exception() for f in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [f.result() for f in futures]
+
+
+def booked(account, call, *args, **kwargs):
+    """call(*args, **kwargs) with its runs booked to `account`."""
+    context = contextvars.copy_context()
+    context.run(_account.set, account)
+    return context.run(call, *args, **kwargs)
 
 
 def read_wrdata(path):

@@ -352,19 +352,19 @@ def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, 
     params, pad = matched_params()
     responses = {"victim": pad.victim, "aggressor": pad.aggressor, "dt": pad.dt}
 
-    class Pulse:
-        @staticmethod
-        def measure_pad(corner):
-            return responses
+    class Vco:
+        Bench = staticmethod(lambda corner: None)
+        VcoTable = staticmethod(lambda corner, bench: None)
 
     class Cdr:
         @staticmethod
         def measure(corner, params):
             return {"cold_lock_us": 30.0}
 
-    benches = {"pulse": Pulse, "cdr": Cdr}
-    monkeypatch.setattr(okapi_bench, "measure_blocks", lambda corner: ({}, []))
-    monkeypatch.setattr(okapi_bench, "model_params", lambda corner, figures: params)
+    benches = {"vco": Vco, "cdr": Cdr}
+    monkeypatch.setattr(okapi_bench, "measure_blocks",
+                        lambda corner, ring, table: ({}, None, None, responses, []))
+    monkeypatch.setattr(okapi_bench, "model_params", lambda *args: params)
     monkeypatch.setattr(okapi_bench, "bench", lambda name: benches[name])
     assert okapi_bench.run_blocks("tt") == []
     printed = capsys.readouterr().out

@@ -8,15 +8,29 @@ from okapi import datasheet
 HEADER = "row,where,value,unit,netlist\n"
 
 
+def write_log(folder, lines):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def write_other(root, cpu=(40.0, 61.5), wall=(20.0, 30.0)):
+    """Logs of the benches that run once or once a sample, in the sign-off's folders."""
+    for label, config, bench, cpu_name, wall_name, _ in datasheet.OTHER:
+        base = root.parent / config / "spec" / bench
+        for k, (used, took) in enumerate(zip(cpu, wall)):
+            if not (base / f"case{k}" / "command.log").exists():
+                write_log(base / f"case{k}", [f"{cpu_name} = {used}", f"{wall_name} = {took}"])
+
+
 def write_run(root, override=None):
     """A run folder whose every figure is 1.5, except those in override {(bench, corner, name)}."""
     override = override or {}
     names = {"blocks": {name for _, name, _, _ in datasheet.TRAINING + datasheet.BLOCKS
                         + datasheet.AMI + datasheet.JTOL},
              "lane": {name for _, name, _, _ in datasheet.LANE},
-             "flow": {name for _, name, _, _ in datasheet.FLOW}}
-    for _, bench, name, _ in datasheet.CPU:
-        names[bench].add(name)
+             "flow": {name for _, name, _, _ in datasheet.FLOW} | {"wall_flow_s"}}
+    for _, bench, part, _ in datasheet.CPU:
+        names[bench] |= {f"cpu_{part}_s", f"wall_{part}_s"}
     for bench, wanted in names.items():
         for corner in datasheet.CORNERS if bench != "flow" else ("tt",):
             folder = root / "spec" / bench / corner
@@ -31,6 +45,8 @@ def write_run(root, override=None):
         HEADER + "eye_height_slow,ss_hot,735.158,mVppd,schematic\n"
         "slicer_offset,tt sample 1,12.0,mV,schematic\n"
         "slicer_offset,tt sample 2,6.0,mV,schematic\n")
+    write_other(root)
+    write_log(root / "faults" / "fault" / "run" / "spec" / "blocks" / "tt", ["cpu_total_s = 9"])
     return root
 
 
@@ -139,3 +155,68 @@ def test_fill_needs_every_mark():
         datasheet.fill(".. begin table lane\n.. end table lane\n", {"cpu": ["x"]})
     with pytest.raises(datasheet.SheetError, match="ends before"):
         datasheet.fill(".. end table lane\n.. begin table lane\n", {"lane": ["x"]})
+
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+
+def test_cpu_cells_give_cpu_and_wall(tmp_path):
+    run = write_run(tmp_path / "okapi", {("lane", "ss_hot", "cpu_lane_s"): 1200.4,
+                                         ("lane", "ss_hot", "wall_lane_s"): 1260.6})
+    row = table_row(datasheet.tables(run, "abc1234", [])["cpu"], "lane: transient")
+    assert row.split()[2:7] == ["2", "/", "2", "1200", "/"]
+    assert "1200 / 1261" in row
+
+
+def test_cpu_cell_needs_both_figures(tmp_path):
+    run = write_run(tmp_path / "okapi", {("blocks", "tt", "wall_vco_s"): None})
+    with pytest.raises(datasheet.SheetError, match="wall_vco_s"):
+        datasheet.tables(run, "abc1234", [])
+
+
+@pytest.mark.parametrize("cpu", [(40.0, 61.5), (61.5, 40.0)])
+def test_other_benches_give_their_span(tmp_path, cpu):
+    run = tmp_path / "okapi"
+    run.mkdir()
+    write_other(run, cpu=cpu)
+    lines = datasheet.other_table(run)
+    assert table_row(lines, "offsets").split()[5:9] == ["40", "to", "62", "20"]
+
+
+def test_other_bench_without_its_figure_fails(tmp_path):
+    run = tmp_path / "okapi"
+    write_log(run.parent / "okapi" / "spec" / "logic" / "tt", ["cpu_logic_s = 12"])
+    write_other(run)
+    with pytest.raises(datasheet.SheetError, match="wall_logic_s"):
+        datasheet.other_table(run)
+    with pytest.raises(datasheet.SheetError, match="no log of bench nothing"):
+        datasheet.bench_logs(run, "nothing")
+
+
+def test_total_cpu_adds_each_log_once(tmp_path):
+    write_log(tmp_path / "a", ["x = 1", "cpu_vco_s = 500", "cpu_total_s = 1000.5"])
+    write_log(tmp_path / "b" / "c", ["Traceback", "  value = call(x)", "cpu_logic_s = 20"])
+    write_log(tmp_path / "d", ["no total here"])
+    assert datasheet.total_cpu(tmp_path) == (1020.5, 2)
+
+
+def test_total_cpu_refuses_two_totals_or_a_garbled_one(tmp_path):
+    write_log(tmp_path / "a", ["cpu_total_s = 10", "cpu_flow_s = 20"])
+    with pytest.raises(datasheet.SheetError, match="more than one total"):
+        datasheet.total_cpu(tmp_path)
+    (tmp_path / "a" / "command.log").write_text("cpu_total_s = ten\n")
+    with pytest.raises(datasheet.SheetError):
+        datasheet.total_cpu(tmp_path)
+
+
+def test_totals_table_needs_every_part(tmp_path):
+    run = tmp_path / "okapi"
+    write_log(run / "spec" / "lane" / "tt", ["cpu_total_s = 3000"])
+    write_log(run / "faults" / "f" / "run" / "spec" / "blocks" / "tt", ["cpu_total_s = 1500"])
+    with pytest.raises(datasheet.SheetError, match="okapi_vco"):
+        datasheet.totals_table(run)
+    write_log(tmp_path / "okapi_vco" / "spec" / "vco" / "tt", ["cpu_total_s = 80"])
+    lines = datasheet.totals_table(run)
+    assert table_row(lines, "sign-off in all").split()[-1] == "4580"
+    assert table_row(lines, "okapi.toml, planted faults").split()[-1] == "1500"

@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_digital.py  tests of the clocked-logic measurements
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
 from benches.blocks import digital
+from okapi import measure, spice
 
 VDD = 1.2
 STEP = 1e-12
@@ -27,25 +30,6 @@ def grid(stop, start=0.0):
 # ---------------------------------------------------------------------------
 # Crossings and levels
 # ---------------------------------------------------------------------------
-
-def test_crossings_of_a_sine():
-    t = np.linspace(0.1e-9, 4.1e-9, 4001)
-    v = np.sin(2 * np.pi * 500e6 * t)
-    assert digital.crossings(t, v, 0.0, "rise")[0] == pytest.approx(2e-9, abs=2e-12)
-    assert digital.crossings(t, v, 0.0, "fall")[0] == pytest.approx(1e-9, abs=2e-12)
-
-
-def test_crossings_reject_bad_input():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
-        digital.crossings(t, np.zeros(10), 0.5, "rise")
-    with pytest.raises(ValueError):
-        digital.crossings(t, np.full(11, np.nan), 0.5, "rise")
-    with pytest.raises(ValueError):
-        digital.crossings(t, np.zeros(11), 0.5, "up")
-    with pytest.raises(ValueError):
-        digital.crossings(t[::-1], np.zeros(11), 0.5, "rise")
-
 
 def test_first_crossing_after_takes_either_direction():
     t = grid(3e-9)
@@ -87,15 +71,15 @@ def test_pulse_widths():
     assert widths == pytest.approx([300e-12, 300e-12, 600e-12], abs=3e-12)
 
 
-def test_average_power_sign_and_size():
+def test_supply_power_sign_and_size():
     t = grid(2e-9)
     current = np.full_like(t, -1e-3)
-    assert digital.average_power(t, current, VDD, 0.2e-9, 1.8e-9) == pytest.approx(1.2e-3, rel=1e-6)
-    assert digital.average_power(t, -current, VDD, 0.2e-9, 1.8e-9) == pytest.approx(-1.2e-3, rel=1e-6)
+    assert measure.average_power(t, current, VDD, 0.2e-9, 1.8e-9) == pytest.approx(1.2e-3, rel=1e-6)
+    assert measure.average_power(t, -current, VDD, 0.2e-9, 1.8e-9) == pytest.approx(-1.2e-3, rel=1e-6)
     with pytest.raises(ValueError):
-        digital.average_power(t, current, VDD, 1.8e-9, 0.2e-9)
+        measure.average_power(t, current, VDD, 1.8e-9, 0.2e-9)
     with pytest.raises(ValueError):
-        digital.average_power(t, current, VDD, 0.2e-9, 3e-9)
+        measure.average_power(t, current, VDD, 0.2e-9, 3e-9)
 
 
 def test_edge_charge_of_known_pulses():
@@ -106,6 +90,7 @@ def test_edge_charge_of_known_pulses():
         current[(t >= rise) & (t < rise + 50e-12)] = -0.2e-3      # 10 fC drawn on each rise
         current[(t >= rise + 1e-9) & (t < rise + 1.05e-9)] = 0.2e-3
     assert digital.edge_charge(t, clock, current, VDD, 0, 8e-9) == pytest.approx(10e-15, rel=0.03)
+    assert digital.edge_charge(t, clock, -current, VDD, 0, 8e-9) == pytest.approx(-10e-15, rel=0.03)
     with pytest.raises(ValueError):
         digital.edge_charge(t, clock, current, VDD, 6e-9, 8e-9)
 
@@ -202,24 +187,141 @@ def test_divider_check_rejects_a_wrong_ratio():
 
 
 # ---------------------------------------------------------------------------
-# Stimulus
+# Decks
 # ---------------------------------------------------------------------------
 
-def test_data_boundaries_are_early_then_late():
-    starts = digital.data_boundaries(6, 3, t0=1e-9)
-    nominal = 1e-9 + (np.arange(6) - 0.5) * digital.UI
-    assert starts - nominal == pytest.approx([-digital.DATA_SKEW] * 3 + [digital.DATA_SKEW] * 3)
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+DECKS = ["digital_votes", "digital_divider", "digital_pfd"]
 
 
-def test_pwl_levels_rejects_crowded_edges():
-    text = digital.pwl_levels([1e-9, 2e-9], [1.0, 0.0], 100e-12, 0.0)
-    values = [float(x) for x in text.split()]
-    assert values[:2] == [0.0, 0.0]
-    assert values[-2:] == pytest.approx([2.05e-9, 0.0])
-    with pytest.raises(ValueError):
-        digital.pwl_levels([1e-9, 1.05e-9], [1.0, 0.0], 100e-12, 0.0)
-    with pytest.raises(ValueError):
-        digital.pwl_levels([1e-9], [1.0, 0.0], 100e-12, 0.0)
+def spice_number(word):
+    if word == "{vdd}":
+        return VDD
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", word.lower())
+    if match is None:
+        raise ValueError(f"not a number: {word}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_lines(name, params=None):
+    lines = []
+    for line in spice.deck_text(name, params).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def element(deck, name, params=None):
+    for line in deck_lines(deck, params):
+        words = line.split()
+        if words and words[0].lower() == name:
+            return line
+    raise AssertionError(f"deck {deck} has no {name}")
+
+
+def source_args(line):
+    return [spice_number(w) for w in line[line.index("(") + 1:line.index(")")].split()]
+
+
+def pwl_wave(line, start=None):
+    """Times and values of a PWL source, shifted by its td={start-X} delay."""
+    points = source_args(line)
+    times, values = np.array(points[::2]), np.array(points[1::2])
+    delay = re.search(r"td=\{start-(\S+)\}", line)
+    if delay:
+        times = times + start - spice_number(delay.group(1))
+    return times, values
+
+
+def pwl_crossings(times, values, level, direction):
+    t = np.concatenate((times, [times[-1] + 1e-9]))
+    v = np.concatenate((values, [values[-1]]))
+    return measure.crossings(t, v, level, direction)
+
+
+def vectors(deck, command):
+    """Vectors named on the .save lines or by wrdata."""
+    names = []
+    for line in deck_lines(deck):
+        words = line.split()
+        if command == ".save" and words[:1] == [".save"]:
+            names += words[1:]
+        elif command == "wrdata" and words[:1] == ["wrdata"]:
+            names += words[2:]
+    return names
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_decks_save_exactly_what_they_write(deck):
+    written = vectors(deck, "wrdata")
+    assert written and sorted(written) == sorted(vectors(deck, ".save"))
+    assert len(set(written)) == len(written)
+
+
+@pytest.mark.parametrize("deck", ["digital_votes", "digital_divider"])
+def test_deck_phases_cross_where_the_checks_expect(deck):
+    for k in range(8):
+        low, high, delay, rise, fall, width, period = source_args(element(deck, f"vph{k}"))
+        assert (low, high) == (0, VDD)
+        assert delay + rise / 2 == pytest.approx(digital.T0 + k * digital.PERIOD / 8, abs=1e-15)
+        assert rise == fall
+        assert width + rise == pytest.approx(digital.PERIOD / 2, abs=1e-15)
+        assert period == pytest.approx(digital.PERIOD, abs=1e-15)
+
+
+def test_vote_deck_data_follows_the_pattern_and_its_skew():
+    times, inp = pwl_wave(element("digital_votes", "vinp"))
+    times_n, inn = pwl_wave(element("digital_votes", "vinn"))
+    assert times_n == pytest.approx(times, abs=1e-15)
+    difference = inp - inn
+    bits = digital.VOTE_BITS
+    centres = digital.T0 + np.arange(bits.size) * digital.UI
+    assert np.interp(centres, times, difference) == pytest.approx(np.where(bits == 1, 0.1, -0.1))
+
+    # each checked transition 0.1 UI early or late, by period
+    edges = pwl_crossings(times, difference, 0.0, "both")
+    checked = 0
+    for boundary in range(1, 4 * (max(digital.LATE_PERIODS) + 1) + 1):
+        if bits[boundary] == bits[boundary - 1]:
+            continue
+        period = (boundary - 1) // 4
+        shift = -0.1 if period in digital.EARLY_PERIODS else 0.1
+        nominal = digital.T0 + (boundary - 0.5) * digital.UI
+        near = edges[np.abs(edges - nominal) < digital.UI / 2]
+        assert near == pytest.approx([nominal + shift * digital.UI], abs=1e-15)
+        checked += 1
+    assert checked >= 8
+
+
+def test_divider_deck_words_and_reset():
+    for i in range(4):
+        times, levels = pwl_wave(element("digital_divider", f"vd{i}"))
+        for n, word in enumerate(digital.DEMUX_WORDS):
+            held = digital.T0 + (n + 1) * digital.PERIOD
+            assert np.interp(held, times, levels) == pytest.approx(VDD * word[i]), (i, n)
+    times, levels = pwl_wave(element("digital_divider", "vrst"))
+    assert pwl_crossings(times, levels, VDD / 2, "fall").size == 1
+    assert pwl_crossings(times, levels, VDD / 2, "rise").size == 1
+
+
+@pytest.mark.parametrize("start, ref, fb", [
+    (digital.PFD_T0, digital.PFD_REF, digital.PFD_FB),
+    (digital.START_T0, digital.START_REF, digital.START_FB)])
+def test_pfd_deck_edges_in_both_cases(start, ref, fb):
+    for name, want in (("vref", ref), ("vfb", fb)):
+        times, levels = pwl_wave(element("digital_pfd", name, {"start": start}), start)
+        rises = pwl_crossings(times, levels, VDD / 2, "rise")
+        falls = pwl_crossings(times, levels, VDD / 2, "fall")
+        assert rises == pytest.approx(want, abs=1e-15)
+        assert falls - rises == pytest.approx(digital.REF_PERIOD / 2, abs=1e-15)
+
+
+def test_pfd_deck_refuses_an_unknown_parameter():
+    with pytest.raises(spice.SimError):
+        spice.deck_text("digital_pfd", {"stat": 1e-9})
 
 
 # ---------------------------------------------------------------------------
@@ -353,7 +455,6 @@ def test_start_results_reject_two_dropped_cycles_and_no_recovery():
 # ---------------------------------------------------------------------------
 
 def test_measure_fails_without_a_block(tmp_path):
-    from okapi import spice
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n")
     corner = spice.Corner("tt", 1.2, 27, 1.0, tmp_path / "header.spice", netlist, tmp_path)

@@ -3,13 +3,13 @@
 # ---------------------------------------------------------------------------
 import re
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from benches.blocks import frontend
+from okapi import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -164,16 +164,43 @@ def test_resistance_and_capacitance_reject_bad_input():
 # load and netlists
 # ---------------------------------------------------------------------------
 
-def test_load_uses_slicers_only_when_they_exist(tmp_path):
+def test_loaded_decks_hold_eight_slicers():
+    for name in ["frontend_ac", "frontend_dc"]:
+        text = spice.deck_text(name)
+        slicers = re.findall(r"^Xsl\d+ outp outn clk_lo \S+ \S+ vdds 0 slicer$", text, re.M)
+        assert len(slicers) == 8, name
+        assert "Cw_rp outp 0 {wire*30f}" in text and "Cw_rn outn 0 {wire*30f}" in text
+
+
+def test_deck_defaults_match_the_bench():
+    text = spice.deck_text("frontend_dc")
+    assert ".param ibench=50u vdmax=0.8 vdstep=5m" in text
+    assert frontend.IBIAS == 50e-6 and frontend.VD_MAX == 0.8 and frontend.VD_STEP == 0.005
+    assert ".param ibench=50u rsource=50" in spice.deck_text("frontend_ac")
+    assert frontend.SOURCE_OHM == 50
+    text = spice.deck_text("frontend_dc", {"ibench": 40e-6, "vdmax": 0.5, "vdstep": 0.01})
+    assert ".param ibench=4e-05 vdmax=0.5 vdstep=0.01" in text
+    with pytest.raises(spice.SimError):
+        spice.deck_text("frontend_off", {"rsource": 50})
+
+
+def test_missing_slicer_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ctle inp inn outp outn ib_ctle vdd vss\n.ends\n")
-    corner = SimpleNamespace(netlist=netlist)
-    load = frontend._load(corner)
-    assert "slicer" not in load
-    assert "3.2e-14" in load and "{wire*30f}" in load
-    netlist.write_text(".SUBCKT slicer inp inn clk q qb vdd vss\n.ends\n")
-    load = frontend._load(corner)
-    assert load.count(" slicer") == frontend.SLICERS
+    netlist.write_text("".join(f".subckt {block} a b\n.ends\n" for block in PORTS))
+    corner = spice.Corner("tt", 1.2, 27, 1.0, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(spice.SimError, match="slicer"):
+        frontend.measure(corner)
+
+
+def test_measure_at_tt(tmp_path):
+    out = frontend.measure("tt", tmp_path)
+    assert out["term_ohm_p"] == pytest.approx(50, rel=0.1)
+    assert out["term_ohm_n"] == pytest.approx(50, rel=0.1)
+    assert 100 < out["pad_cap_ff"] < 400
+    assert 0.5 < out["ctle_peak_ghz"] < 2 and out["ctle_peaking_db"] > 1
+    assert out["ib_ctle_ua"] == pytest.approx(20, rel=0.1)
+    assert out["vcm_v"] == pytest.approx(2 / 3 * 1.2, rel=0.02)
+    assert out["ib_off_ua"] < 0.1 and abs(out["vcm_off_v"]) < 0.01
 
 
 PORTS = {

@@ -53,6 +53,22 @@ def test_cdr_figures_come_from_their_cases(tmp_path):
                       "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0}
 
 
+def test_cdr_figures_come_from_each_case_folder(tmp_path):
+    folders = {}
+    for case in cdr.CDR_CASES:
+        folders[case] = tmp_path / case
+        folders[case].mkdir()
+    cdr_folder(tmp_path)
+    for case in cdr.CDR_CASES:
+        (tmp_path / f"{case}.json").rename(folders[case] / f"{case}.json")
+    assert cdr.collect(folders)["drift_wake_us"] == 23.75
+
+    # a case's results in another case's folder are not found
+    (folders["wake"] / "wake.json").rename(folders["cold_lock"] / "wake.json")
+    with pytest.raises(cdr.CdrError, match="no results file"):
+        cdr.collect(folders)
+
+
 def test_a_failed_case_still_hands_over_its_figure(tmp_path):
     cdr_folder(tmp_path)
     write_case(tmp_path, "wake", {"wake_lock_us": 31.0}, passed=False)
@@ -256,30 +272,6 @@ def test_dead_phase_loop_fails_lock_wake_and_ppm(tmp_path):
 # ---------------------------------------------------------------------------
 # Temperature variant of a hand-run corner
 # ---------------------------------------------------------------------------
-
-def hand_corner(tmp_path, header_text):
-    from okapi import spice
-
-    header = tmp_path / "header.spice"
-    header.write_text(header_text)
-    return spice.Corner("tt", 1.2, 27.0, 1.0, header, tmp_path / "cells.spice", tmp_path)
-
-
-def test_temperature_variant_changes_only_the_temp_line(tmp_path):
-    corner = hand_corner(tmp_path, "* tt\n.lib x mos_tt\n.temp 27\n.param vdd=1.2\n")
-    hot = cdr.at_temperature(corner, 105.0, "hot")
-    assert hot.temp == 105.0 and hot.vdd == 1.2
-    assert hot.header.read_text() == "* tt\n.lib x mos_tt\n.temp 105\n.param vdd=1.2\n"
-    assert corner.header.read_text().count(".temp 27") == 1
-    cold = cdr.at_temperature(corner, -40.0, "cold")
-    assert ".temp -40\n" in cold.header.read_text() and cold.workdir != hot.workdir
-
-
-def test_header_without_one_temp_line_raises(tmp_path):
-    corner = hand_corner(tmp_path, "* tt\n.lib x mos_tt\n")
-    with pytest.raises(cdr.CdrError, match="0 .temp lines"):
-        cdr.at_temperature(corner, 105.0, "hot")
-
 
 # ---------------------------------------------------------------------------
 # Block figures for the parameter file

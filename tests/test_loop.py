@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_loop.py  tests of the charge pump and loop filter measurements
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
 from benches.blocks import loop
+from okapi import spice
 
 
 def filter_admittance(freq, r, c1, r2, c2):
@@ -208,6 +211,54 @@ def test_pwl_starting_high_and_overlap():
         loop.pwl([(1.0, 3.0), (2.0, 4.0)], 1.2)
     with pytest.raises(ValueError):
         loop.pwl([], 1.2)
+
+
+def test_pwl_with_a_deck_expression():
+    text = loop.pwl([(2.0, 4.0), (6.0, 7.0)], "{vdd}")
+    words = text[4:-1].split()
+    points = list(zip(words[::2], words[1::2]))
+    assert points[:3] == [("0", "0"), ("2e-09", "0"), ("2.05e-09", "{vdd}")]
+    assert points[-2:] == [("7e-09", "{vdd}"), ("7.05e-09", "0")]
+
+
+def test_drive_matches_the_pump_deck():
+    drive = loop.hand_files()["loop_pump_drive.spice"]
+    sources = re.findall(r"^Vs_(\w+) s_\1 0 pwl\(", drive, re.M)
+    assert sorted(sources) == sorted(list(loop._steps()) + list(loop.lane_steps()))
+    levels = {word for inside in re.findall(r"pwl\(([^)]*)\)", drive) for word in inside.split()[1::2]}
+    assert levels == {"0", "{vdd}"}
+    deck = spice.deck_path("loop_pump").read_text()
+    resistors = re.findall(r"^Rs_(\w+)\s+s_\1\s+\1\s+1k$", deck, re.M)
+    assert sorted(resistors) == sorted(sources)
+
+
+def test_decks_take_the_bench_parameters():
+    levels = loop._levels()
+    text = spice.deck_text("loop_pump", dict(levels, tstop=f"{loop.T_END:g}n"))
+    assert "tstop=153n" in text and "level1=0.6" in text
+    assert "level2=0.85" in spice.deck_text("loop_filter", levels)
+
+
+def test_admittance_sign_and_bad_columns():
+    current = np.array([1e-6 + 2e-6j, -3e-6 + 4e-6j])
+    y = loop._admittance({"frequency": np.ones(2), "i(vac_fa1)": current}, "Vac_fa1")
+    assert np.allclose(y, -current)
+    with pytest.raises(spice.SimError):
+        loop._admittance({"i(vac_fa1)": current.real}, "Vac_fa1")
+    with pytest.raises(spice.SimError):
+        loop._admittance({"i(vac_fa0)": current}, "Vac_fa1")
+
+
+def test_filter_deck_gives_the_filter(tmp_path):
+    corner = spice.corner_from_env(workdir=tmp_path, corner="tt", blocks=loop.BLOCKS)
+    ac = loop._filter(corner)
+    freq = ac["frequency"]
+    r, c1, _, c2 = loop.fit_filter(freq, loop._admittance(ac, "Vac_fa1"))
+    assert 4e3 < r < 6e3
+    assert 20e-12 < c1 < 28e-12
+    assert 0.8e-12 < c2 < 1.6e-12
+    short, _ = loop.fit_series(freq, loop._admittance(ac, "Vac_pl1"))
+    assert short < 0.1 * r
 
 
 def test_slice_windows_sit_inside_their_votes():

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_phase_loop.py  phase loop bench measurements
 # ---------------------------------------------------------------------------
+import subprocess
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 from scipy.signal import lfilter
@@ -44,11 +47,8 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=100e-12, vote_delay
 
     # data on the ideal grid, ph(2i+1) samples at (2i+1) T0 / 8 + n T0
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
-    skews, starts = pl.pattern_skews(
-        pl.STEP_GUESS * (pl.STEP_PERIODS - pl.STEP_DELAY_PERIODS) * 4)
     first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
-    instants = pl.boundaries(first, UI, len(skews),
-                             (starts["random"], 4 * pl.RANDOM_PERIODS, UI / (1 + data_rate)))
+    instants, skews, starts = pl.pattern(first, UI, pl.dn_shift(), data_rate)
     times, levels = pl.data_levels(instants, skews, UI)
     diff = np.full(t.size, 0.1)
     for time, level in zip(times, levels):
@@ -389,3 +389,111 @@ def test_up_start_lead_needs_every_data_edge():
     skews = list(skews) + [0.0]
     with pytest.raises(spice.SimError):
         pl.up_start_lead(d, VDD, T0 / 4, skews, starts)
+
+
+# ---------------------------------------------------------------------------
+# dn placement, data include and decks
+# ---------------------------------------------------------------------------
+
+def test_dn_shift_from_the_static_steps():
+    periods = pl.STEP_PERIODS - pl.STEP_DELAY_PERIODS
+    assert pl.dn_shift() == pytest.approx(0.007 * periods * 4)
+    assert pl.dn_shift((0.0046, -0.0047)) == pytest.approx(0.0046 * periods * 4)
+    # the up step moves the ring ahead of the dn segment, so the order matters
+    assert pl.dn_shift((0.005, -0.008)) == pytest.approx(0.005 * periods * 4)
+    assert pl.dn_shift((0.008, -0.005)) == pytest.approx(0.008 * periods * 4)
+    # a ring that runs slow on up votes is placed behind
+    assert pl.dn_shift((-0.004, 0.004)) == pytest.approx(-0.004 * periods * 4)
+
+
+@pytest.mark.parametrize("steps", [(np.nan, -0.007), (0.007, None), (0.007, -0.7), (0.007,)])
+def test_dn_shift_rejects_garbled_steps(steps):
+    with pytest.raises((ValueError, TypeError)):
+        pl.dn_shift(steps)
+
+
+def test_pattern_moves_the_later_segments():
+    instants, skews, starts = pl.pattern(1e-9, UI, 0.1)
+    moved, _, _ = pl.pattern(1e-9, UI, 0.1, shift=0.05)
+    after = starts["random"] + 4 * pl.RANDOM_PERIODS
+    assert np.array_equal(moved[:after], instants[:after])
+    assert moved[after:] - instants[after:] == pytest.approx(0.05 * UI)
+    assert skews[starts["dn"]] == pytest.approx(pl.LEAD - 0.1)
+    slow, _, _ = pl.pattern(1e-9, UI, 0.1, walk=0.01)
+    assert slow[1] - slow[0] == pytest.approx(UI / 1.01)
+
+
+def test_data_file_holds_both_sides():
+    times, levels = np.array([20e-9, 21e-9]), np.array([-1, 1])
+    text = pl.data_file(times, levels)
+    lines = text.splitlines()
+    assert lines[0].startswith("*") and len(lines) == 3
+    assert lines[1].startswith("Vdata_p data_p 0 PWL(")
+    assert lines[2].startswith("Vdata_n data_n 0 PWL(")
+    values = [float(v) for v in lines[1][lines[1].index("(") + 1:-1].split()]
+    assert values[:2] == [0.0, pytest.approx(0.9)]
+    assert values[-1] == pytest.approx(0.9) and min(values[1::2]) == pytest.approx(0.8)
+    centre = 20e-9 - pl.DATA_DELAY
+    assert values[2] == pytest.approx(centre - pl.DATA_EDGE / 2)
+    assert values[4] == pytest.approx(centre + pl.DATA_EDGE / 2)
+
+
+def test_hand_files_fit_the_default_run():
+    files = pl.hand_files()
+    assert list(files) == [pl.DATA_FILE]
+    stop = spice.deck_text("phase_loop_votes").split("tstop=")[1].split()[0]
+    points = files[pl.DATA_FILE].splitlines()[1].split("(")[1][:-1].split()
+    last = max(float(v) for v in points[::2])
+    assert last < float(stop.rstrip("n")) * 1e-9
+
+
+def saved(name):
+    text = spice.deck_text(name).replace("\n+", " ")
+    save = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata")]
+    return save, written
+
+
+def test_decks_save_what_the_analysis_reads():
+    assert saved("phase_loop_place") == ([pl.PLACE_SIGNALS], [pl.PLACE_SIGNALS])
+    assert saved("phase_loop_votes") == ([pl.LOOP_SIGNALS], [pl.LOOP_SIGNALS])
+    text = spice.deck_text("phase_loop_votes", {"band": 13, "vctrl": 0.55, "tstop": "98.1n"})
+    assert ".param band=13 vctrl=0.55 tstop=98.1n" in text
+    assert f".include {pl.DATA_FILE}" in text
+
+
+def test_band_bits_of_the_deck(tmp_path):
+    lines = [line for line in spice.deck_text("phase_loop_votes").splitlines()
+             if line.startswith((".param b0", ".param b2"))]
+    assert len(lines) == 2
+    for band in (0, 5, 7, 10, 13):
+        deck = ["* band bits", f".param band={band}"] + lines + [
+            "V1 code 0 {b0+2*b1+4*b2+8*b3}", "R1 code 0 1k",
+            ".control", "op", "print v(code)", "quit", ".endc", ".end"]
+        (tmp_path / "bits.sp").write_text("\n".join(deck) + "\n")
+        out = subprocess.run(["ngspice", "-b", "bits.sp"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=60)
+        value = [line for line in out.stdout.splitlines() if line.startswith("v(code)")]
+        assert value and float(value[0].split("=")[1]) == band
+
+
+def test_measure_places_dn_from_the_static_up_step(monkeypatch):
+    odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
+    seen = {}
+
+    def vote_run(c, name, band, vctrl, times, levels, stop):
+        seen.update(name=name, times=times)
+        raise RuntimeError("first vote run only")
+
+    monkeypatch.setattr(pl, "_corner", lambda corner, workdir=None: SimpleNamespace(vdd=VDD))
+    monkeypatch.setattr(pl, "place", lambda c, band, vctrl: (T0, odd))
+    monkeypatch.setattr(pl, "vote_run", vote_run)
+    for up, dn in ((0.005, -0.008), (0.008, -0.005)):
+        with pytest.raises(RuntimeError):
+            pl.measure("tt", 7, 0.6, step_guess=(up, dn))
+        first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
+        dn_start = first + 4 * (pl.RANDOM_PERIODS + 2 * pl.GAP_PERIODS + pl.STEP_PERIODS) * UI
+        dn_edge = seen["times"][4 * (pl.RANDOM_PERIODS + pl.STEP_PERIODS)]
+        shift = up * (pl.STEP_PERIODS - pl.STEP_DELAY_PERIODS) * 4
+        assert seen["name"] == "phase_loop_votes0"
+        assert dn_edge == pytest.approx(dn_start + (pl.LEAD - shift) * UI, abs=1e-15)

@@ -1,10 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_pulse.py  front-end step responses from a known waveform
 # ---------------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
+from benches import eye_timing
 from benches.blocks import pulse
+from okapi import lane, spice, tx
 from okapi.measure import MeasureError
 
 SWING = 0.84
@@ -104,3 +108,53 @@ def test_stimulus_places_both_steps():
     assert victim.index(1) == pulse.SETTLE_BITS
     assert aggressor.index(1) == pulse.SETTLE_BITS + pulse.VICTIM_BITS
     assert set(victim[pulse.SETTLE_BITS:]) == {1}
+
+
+# ---------------------------------------------------------------------------
+# decks and generated includes
+# ---------------------------------------------------------------------------
+
+def pwl_points(text, source):
+    """(time, level) pairs of one PWL source in a generated include."""
+    body = text.split(source + " ", 1)[1].split("PWL(", 1)[1].split(")", 1)[0]
+    values = [float(word) for word in body.replace("\n+", " ").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_hand_files_hold_the_bench_stimulus():
+    files = pulse.hand_files()
+    assert list(files) == [pulse.DATA]
+    text = files[pulse.DATA]
+    assert re.search(r"^\.include \S+channel\.sp$", text, re.M)
+    victim_edge, aggressor_edge, _ = pulse.step_times()
+    # victim and aggressor go low at the delay, then step high 30 ps ramps about their launch
+    victim = pwl_points(text, "Vbtx_vp")
+    assert victim[-2:] == [(pytest.approx(victim_edge - 15e-12), -0.4),
+                           (pytest.approx(victim_edge + 15e-12), 0.4)]
+    aggressor = pwl_points(text, "Vbtx_ap")
+    assert aggressor[-2:] == [(pytest.approx(aggressor_edge - 15e-12), -0.4),
+                              (pytest.approx(aggressor_edge + 15e-12), 0.4)]
+    assert [v for _, v in pwl_points(text, "Vbtx_vn")] == [-v for _, v in victim]
+
+
+def test_decks_share_the_front_end():
+    for name in ["pulse", "eye_timing"]:
+        text = spice.deck_text(name, {"tstop": 10e-9})
+        assert ".include frontend_rx.spice" in text
+        assert ".save v(vs_p) v(vs_n)" in text
+    front_end = eye_timing.front_end_files()[eye_timing.FRONT_END]
+    assert len(re.findall(r"^Xslicer\d vs_p vs_n clk ", front_end, re.M)) == 8
+    assert ".include header.spice" not in spice.deck_text("pulse_pad")
+    with pytest.raises(spice.SimError):
+        spice.deck_text("pulse", {"cpad": 1e-13})
+
+
+def test_eye_timing_hand_files_hold_the_lane_bits():
+    text = eye_timing.hand_files()[eye_timing.DATA]
+    victim, aggressor = lane.bits()
+    count = eye_timing.PRE_BITS
+    for source, bits in [("Vbtx_vp", victim), ("Vbtx_ap", aggressor)]:
+        expected = tx.nrz_points(bits[:count], eye_timing.DELAY, lane.UI)
+        assert pwl_points(text, source) == [(pytest.approx(t, abs=1e-15), level * 0.4)
+                                            for t, level in expected]
+

@@ -12,16 +12,35 @@ from benches.blocks import slicer
 from okapi import spice
 
 VDD = 1.2
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def corner(tmp_path):
     return spice.Corner("tt", VDD, 27, 1.0, Path("header.spice"), Path("cells.spice"), tmp_path)
 
 
-def pwl_of(deck, source="Vdiff"):
-    line = next(l for l in deck.splitlines() if l.startswith(source + " "))
-    values = np.array([float(x) for x in re.search(r"PWL\((.*)\)", line).group(1).split()])
+def number(word):
+    """A SPICE number with an optional scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)", word.lower())
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def pwl_of(text, source="Vdiff"):
+    """Times and values of a PWL source, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(l for l in joined.splitlines() if l.startswith(source + " "))
+    values = np.array([number(x) for x in re.search(r"PWL\((.*)\)", line).group(1).split()])
     return values[0::2], values[1::2]
+
+
+def param_of(text, name):
+    line = next(l for l in text.splitlines() if l.startswith(".param"))
+    return number(re.search(rf"\b{name}=(\S+)", line).group(1))
+
+
+def stop_of(text):
+    word = re.search(r"^tran \S+ (\S+)", text, re.M).group(1)
+    return param_of(text, "tstop") if word == "$&tstop" else number(word)
 
 
 def ideal_slicer(t, diff_t, diff_v, edges, instant, offset):
@@ -111,12 +130,15 @@ def test_worst_rejects_empty_or_nan():
         offsets.worst([0.001, np.nan])
 
 
-def test_staircase_holds_each_level_at_its_edge():
+def test_offsets_deck_holds_the_sweep_at_each_edge():
+    deck = spice.deck_text("offsets")
+    t, v = pwl_of(deck)
     levels = offsets.sweep_levels()
-    t, v = zip(*offsets.staircase(levels))
     edges = offsets.FIRST_EDGE + np.arange(levels.size) * offsets.PERIOD
-    for shift in (-0.4e-9, 0.0, 0.4e-9):
-        assert np.allclose(np.interp(edges + shift, t, v), levels)
+    for shift in (-0.4e-9, 0.0, offsets.SETTLE):
+        assert np.allclose(np.interp(edges + shift, t, v), levels, atol=1e-9)
+    assert stop_of(deck) >= edges[-1] + offsets.SETTLE
+    assert param_of(deck, "sweep") == 1
 
 
 def test_sweep_levels_cover_both_signs_monotonically():
@@ -137,10 +159,11 @@ def test_decisions_reads_q_and_rejects_invalid_pairs():
 
 
 def ideal_run(thresholds):
-    """Stand-in for ngspice: ideal slicers with the given offsets on the deck's own ramp."""
-    def fake_run(corner, name, deck):
+    """Stand-in for ngspice: ideal slicers with the given offsets on the deck's own staircase."""
+    def fake_run(corner, name, deck, output="out.txt", files=None):
         diff_t, diff_v = pwl_of(deck)
-        stop = float(re.search(r"tran \S+ (\S+)", deck).group(1))
+        diff_v = diff_v * param_of(deck, "sweep")
+        stop = stop_of(deck)
         t = np.arange(0, stop, 5e-12)
         edges = np.arange(offsets.FIRST_EDGE, stop, offsets.PERIOD)
         data = {"time": t}
@@ -171,28 +194,27 @@ def test_offsets_measure_fails_when_a_slicer_never_flips(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # Delay and aperture extraction
 # ---------------------------------------------------------------------------
-def test_crossings_distinguish_rising_and_falling():
+def test_first_crossing_distinguishes_rise_and_fall():
     t = np.linspace(0, 2e-9, 2001)
     v = VDD * (0.5 + 0.5 * np.cos(2 * np.pi * 1e9 * t))
-    rising = slicer.crossings(t, v, VDD / 2, True)
-    falling = slicer.crossings(t, v, VDD / 2, False)
-    assert rising == pytest.approx([0.75e-9, 1.75e-9], abs=1e-13)
-    assert falling == pytest.approx([0.25e-9, 1.25e-9], abs=1e-13)
+    assert slicer.first_crossing(t, v, VDD / 2, "rise", 0, 2e-9) == pytest.approx(0.75e-9, abs=1e-13)
+    assert slicer.first_crossing(t, v, VDD / 2, "fall", 0, 2e-9) == pytest.approx(0.25e-9, abs=1e-13)
+    assert slicer.first_crossing(t, v, VDD / 2, "fall", 0.3e-9, 2e-9) == pytest.approx(1.25e-9, abs=1e-13)
 
 
 def test_first_crossing_raises_without_an_edge():
     t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError, match="no rising crossing"):
-        slicer.first_crossing(t, np.zeros_like(t), VDD / 2, True, 0, 1e-9)
+    with pytest.raises(ValueError, match="no rise crossing"):
+        slicer.first_crossing(t, np.zeros_like(t), VDD / 2, "rise", 0, 1e-9)
 
 
-def test_crossings_reject_garbled_waveforms():
+def test_first_crossing_rejects_garbled_waveforms():
     with pytest.raises(ValueError):
-        slicer.crossings([0.0], [0.0], 0.5, True)
+        slicer.first_crossing([0.0], [0.0], 0.5, "rise", 0, 1)
     with pytest.raises(ValueError):
-        slicer.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5, True)
+        slicer.first_crossing([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5, "rise", 0, 1)
     with pytest.raises(ValueError):
-        slicer.crossings([0.0, 1.0], [0.0, np.nan], 0.5, True)
+        slicer.first_crossing([0.0, 1.0], [0.0, np.nan], 0.5, "rise", 0, 1)
 
 
 def test_flip_delay_known_instant():
@@ -214,27 +236,84 @@ def test_flip_delay_raises_outside_sweep_or_swapped():
         slicer.flip_delay(delays[::-1], delays < 23e-12)
 
 
-def test_average_power_sign_and_value():
-    t = np.linspace(0, 10e-9, 101)
-    current = np.full_like(t, -1e-3)        # ngspice: current drawn flows out of the source's plus node
-    assert slicer.average_power(t, current, 1.2, 2e-9, 8e-9) == pytest.approx(1.2e-3)
-    with pytest.raises(ValueError):
-        slicer.average_power(t, current, 1.2, 2e-9, 12e-9)
-
-
-def test_levels_pwl_holds_each_level_at_its_edge():
+def test_delay_deck_holds_the_pattern_at_each_edge():
+    deck = spice.deck_text("slicer_delay", {"vcm": 0.75})
+    t, v = pwl_of(deck)
     levels = slicer.DELAY_PATTERN
-    t, v = zip(*slicer._levels_pwl(levels))
     edges = np.array([slicer._edge(k) for k in range(len(levels))])
     assert np.allclose(np.interp(edges + 0.3e-9, t, v), levels)
     assert np.allclose(np.interp(edges - 0.4e-9, t, v), levels)
+    assert stop_of(deck) == pytest.approx(slicer._edge(len(levels)))
+    assert param_of(deck, "vcm") == pytest.approx(0.75)
+
+
+def delay_run(tcq, offset=0.0, supply=None):
+    """Stand-in for ngspice: a slicer whose q follows the clock by tcq[(mV, sign)], and a
+    supply current of supply(vcm)."""
+    def fake_run(corner, name, deck, output="out.txt", files=None):
+        diff_t, diff_v = pwl_of(deck)
+        vcm = param_of(deck, "vcm")
+        stop = stop_of(deck)
+        t = np.arange(0, stop, 1e-12)
+        edges = np.arange(slicer.FIRST_EDGE, stop - 1e-12, slicer.PERIOD)
+        q = np.zeros_like(t)
+        for k, edge in enumerate(edges):
+            level = np.interp(edge, diff_t, diff_v)
+            delay = tcq.get((round(abs(level) * 1e3), np.sign(level)), 100e-12)
+            q[t >= edge + delay] = VDD if level > offset else 0.0
+        current = np.full_like(t, -(supply or (lambda _: 1e-4))(vcm))
+        return {"time": t, "v(clk)": clock_wave(t, edges, 0.0), "v(q)": q,
+                "v(qb)": VDD - q, "i(vdd)": current}
+    return fake_run
+
+
+@pytest.mark.parametrize("rise, fall", [(150e-12, 170e-12), (170e-12, 150e-12)])
+def test_run_delay_takes_the_slower_edge_and_the_power(tmp_path, monkeypatch, rise, fall):
+    tcq = {(20, 1): rise, (20, -1): fall, (200, 1): fall - 40e-12, (200, -1): rise - 40e-12}
+    monkeypatch.setattr(slicer.spice, "run", delay_run(tcq))
+    found, resolved, power = slicer.run_delay(corner(tmp_path), 0.85, "delay")
+    assert found[20] == pytest.approx(170e-12, abs=2e-12)
+    assert found[200] == pytest.approx(130e-12, abs=2e-12)
+    assert resolved
+    assert power == pytest.approx(120e-6, rel=1e-6)
+
+
+def test_run_delay_flags_an_unresolved_5mv_input(tmp_path, monkeypatch):
+    monkeypatch.setattr(slicer.spice, "run", delay_run({}, offset=8e-3))
+    _, resolved, _ = slicer.run_delay(corner(tmp_path), 0.85, "delay")
+    assert not resolved
+
+
+def test_run_delay_fails_when_q_never_switches(tmp_path, monkeypatch):
+    fake = delay_run({})
+
+    def stuck(*args, **kwargs):
+        data = fake(*args, **kwargs)
+        data["v(q)"] = np.zeros_like(data["time"])
+        data["v(qb)"] = np.full_like(data["time"], VDD)
+        return data
+
+    monkeypatch.setattr(slicer.spice, "run", stuck)
+    with pytest.raises(ValueError, match="no rise crossing"):
+        slicer.run_delay(corner(tmp_path), 0.85, "delay")
+
+
+def test_hand_files_give_the_first_aperture_round():
+    files = slicer.hand_files()
+    assert set(files) == {slicer.APERTURE_DATA}
+    t, v = pwl_of(files[slicer.APERTURE_DATA])
+    assert np.all(np.diff(t) > 0)
+    assert np.max(np.abs(v)) == pytest.approx(slicer.APERTURE_STEP)
+    deck = spice.deck_text("slicer_aperture")
+    assert stop_of(deck) == pytest.approx(slicer._edge(4 * slicer.APERTURE_POINTS))
+    assert t[-1] < stop_of(deck)
 
 
 @pytest.mark.parametrize("instant, shift", [(23e-12, 7e-12), (-12e-12, 0.0), (41e-12, 15e-12)])
 def test_aperture_on_an_ideal_slicer(tmp_path, monkeypatch, instant, shift):
-    def fake_run(corner, name, deck):
-        diff_t, diff_v = pwl_of(deck)
-        stop = float(re.search(r"tran \S+ (\S+)", deck).group(1))
+    def fake_run(corner, name, deck, output="out.txt", files=None):
+        diff_t, diff_v = pwl_of(files[slicer.APERTURE_DATA])
+        stop = stop_of(deck)
         t = np.arange(0, stop, 1e-12)
         edges = np.arange(slicer.FIRST_EDGE, stop, slicer.PERIOD)
         q = ideal_slicer(t, diff_t, diff_v, edges, shift + instant, 0.0)

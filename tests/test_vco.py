@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 import json
 import re
+import threading
 
 import numpy as np
 import pytest
 
+from benches import vco_band
 from benches.blocks import vco
-from okapi import spice
+from okapi import measure, spice
 
 VDD = 1.2
 
@@ -30,18 +32,8 @@ T = np.arange(0, 20e-9, 1e-12)
 
 
 # ---------------------------------------------------------------------------
-# crossings and frequency
+# frequency
 # ---------------------------------------------------------------------------
-
-def test_crossings_rising_and_falling():
-    v = square(T, 500e6, delay=0.3e-9, edge=100e-12)
-    up = vco.crossings(T, v, VDD / 2, rising=True)
-    down = vco.crossings(T, v, VDD / 2, rising=False)
-    assert up[0] == pytest.approx(0.35e-9, abs=0.5e-12)
-    assert down[0] == pytest.approx(0.3e-9 + 1e-9 + 50e-12 - 2e-9, abs=0.5e-12) or \
-        down[0] == pytest.approx(0.3e-9 + 1e-9 + 50e-12, abs=0.5e-12)
-    assert np.allclose(np.diff(up), 2e-9, atol=1e-13)
-
 
 def test_frequency_known():
     assert vco.frequency(T, square(T, 500e6), VDD / 2) == pytest.approx(500e6, rel=1e-5)
@@ -64,13 +56,13 @@ def test_frequency_rejects_unsettled_ring():
 def test_garbled_waveform_raises():
     v = square(T, 500e6)
     with pytest.raises(ValueError):
-        vco.crossings(T[:-5], v, VDD / 2)
+        vco.frequency(T[:-5], v, VDD / 2)
     bad = v.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        vco.crossings(T, bad, VDD / 2)
+        vco.frequency(T, bad, VDD / 2)
     with pytest.raises(ValueError):
-        vco.crossings(T[::-1], v, VDD / 2)
+        vco.frequency(T[::-1], v, VDD / 2)
 
 
 # ---------------------------------------------------------------------------
@@ -79,7 +71,7 @@ def test_garbled_waveform_raises():
 
 def phase_edges(freq, offsets):
     period = 1 / freq
-    return [vco.crossings(T, square(T, freq, delay=k * period / 8 + offsets[k]), VDD / 2)
+    return [vco.rises(T, square(T, freq, delay=k * period / 8 + offsets[k]), VDD / 2)
             for k in range(8)]
 
 
@@ -131,14 +123,63 @@ def test_edge_delay_and_rise_time():
     # rises 175 ps and falls 25 ps after the input
     skewed = np.minimum(square(T, 500e6, delay=300e-12, edge=50e-12),
                         square(T, 500e6, delay=150e-12, edge=50e-12))
-    rising = vco.edge_delays(T, [vin], [skewed], VDD / 2, edges=(True,))
-    falling = vco.edge_delays(T, [vin], [skewed], VDD / 2, edges=(False,))
+    rising = vco.edge_delays(T, [vin], [skewed], VDD / 2, edges=("rise",))
+    falling = vco.edge_delays(T, [vin], [skewed], VDD / 2, edges=("fall",))
     assert np.mean(rising) == pytest.approx(175e-12, abs=0.5e-12)
     assert np.mean(falling) == pytest.approx(25e-12, abs=0.5e-12)
     with pytest.raises(spice.SimError):
         vco.edge_delays(T, [vin], [np.zeros_like(T)], VDD / 2)
     assert vco.rise_time(T, vout, 0.0, VDD) == pytest.approx(30e-12, abs=1e-12)
     assert vco.rise_time(T, vin, 0.0, VDD) == pytest.approx(180e-12, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# confirming run and start state
+# ---------------------------------------------------------------------------
+
+def confirm_columns(freq=500e6, buffer=30e-12, skew=0.0, currents=(-2e-3, -1e-3, 5e-9)):
+    t = np.arange(0, 13e-9, 1e-12)
+    d = {"time": t}
+    for k in range(8):
+        delay = k / (8 * freq)
+        d[f"v(o{k})"] = square(t, freq, delay=delay)
+        d[f"v(ph{k})"] = square(t, freq, delay=delay + buffer + (skew if k == 5 else 0.0),
+                                edge=60e-12)
+    for name, current in zip(("i(vvco)", "i(vclk)", "i(vvc)"), currents):
+        d[name] = np.full_like(t, current)
+    return d
+
+
+def test_confirm_figures_known():
+    result = vco.confirm_figures(confirm_columns(), VDD)
+    assert result["f"] == pytest.approx(500e6, rel=1e-5)
+    assert result["skew"] == pytest.approx(0.0, abs=0.2e-12)
+    # 50 ps input edge and 60 ps output edge shift the mid-swing delay by 5 ps
+    assert result["delay"] == pytest.approx(35e-12, abs=0.5e-12)
+    assert result["edge"] == pytest.approx(36e-12, abs=1e-12)
+    assert result["vco_power"] == pytest.approx(2.4e-3, rel=1e-9)
+    assert result["clk_power"] == pytest.approx(1.2e-3, rel=1e-9)
+    assert result["vctrl_current"] == pytest.approx(-5e-9, rel=1e-9)
+
+
+def test_confirm_figures_skew_and_missing_column():
+    assert vco.confirm_figures(confirm_columns(skew=9e-12), VDD)["skew"] == \
+        pytest.approx(9e-12, abs=0.2e-12)
+    d = confirm_columns()
+    del d["v(ph3)"]
+    with pytest.raises(KeyError):
+        vco.confirm_figures(d, VDD)
+
+
+def test_state_at_last_rise():
+    t = np.arange(0, 9.5e-9, 1e-12)
+    d = {"time": t, "v(o0)": square(t, 500e6), "v(xvco.n1)": t * 1e8}
+    state = vco.state_at_last_rise(d, ["xvco.n1", "o0"], VDD)
+    # last rising crossing of o0 at 8 ns + 25 ps
+    assert state["xvco.n1"] == pytest.approx(8.025e-9 * 1e8, abs=1e-4)
+    assert state["o0"] == pytest.approx(VDD / 2, abs=1e-6)
+    with pytest.raises(spice.SimError):
+        vco.state_at_last_rise({"time": t, "v(o0)": np.zeros_like(t)}, ["o0"], VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -247,32 +288,6 @@ def test_predict_band():
 
 
 # ---------------------------------------------------------------------------
-# netlist parsing for the start state
-# ---------------------------------------------------------------------------
-
-NETLIST = """
-.subckt other a b vdd vss
-XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u
-.ends other
-.subckt vco in out vdd vss
-XM1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; comment
-XM2 out mid
-+ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XR1 mid tap vss rppd w=0.5u l=10u b=0
-Cw_mid mid vss {wire*2f}
-.ends vco
-"""
-
-
-def test_subckt_nodes():
-    ports, internal = vco.subckt_nodes(NETLIST, "vco")
-    assert ports == ["in", "out", "vdd", "vss"]
-    assert internal == ["mid", "tap"]
-    with pytest.raises(ValueError):
-        vco.subckt_nodes(NETLIST, "clkbuf")
-
-
-# ---------------------------------------------------------------------------
 # temperature drift and band choice
 # ---------------------------------------------------------------------------
 
@@ -322,94 +337,227 @@ def test_normalised_curve():
 
 
 # ---------------------------------------------------------------------------
-# batch deck
+# decks and their generated includes
 # ---------------------------------------------------------------------------
 
-class FakeCorner:
-    name, vdd, temp, wire = "tt", 1.2, 27.0, 1.0
-    header, netlist = "h.spice", "cells.spice"
+def test_decks_take_their_parameters():
+    text = spice.deck_text("vco_freq", dict(band=11, vctrl=0.35, votes=-1, tstop="12.5n",
+                                            tstep="20p"))
+    assert ".param band=11 vctrl=0.35 votes=-1 tstop=12.5n tstep=20p" in text.splitlines()
+    assert ".include vco_freq_temp.spice" in text
+    assert "tran $&tstep $&tstop" in text and ".save v(o0)" in text
+    text = spice.deck_text("vco_start", dict(band=3, vctrl=0.5, tstop="1000n"))
+    assert "tran 50p $&tstop" in text and ".save v(o0) v(en)" in text
+    assert spice.deck_text("vco_confirm", dict(band=3, vctrl=0.5)).count("xs") == 8
+    with pytest.raises(spice.SimError):
+        spice.deck_text("vco_confirm", dict(tstop="13n"))
 
 
-def test_batch_deck_alters_each_run():
-    runs = [([("vb0", 1.2), ("vvc", 0.35)], "10n"), ([("vb0", 0.0), ("vvc", 0.85)], "12.5n")]
-    text = vco.batch_deck(FakeCorner, "vco batch", "body", runs, ["v(o0)"], "20p")
-    lines = text.splitlines()
-    assert lines[0] == "* vco batch"
-    control = lines[lines.index(".control"):]
-    assert control.index("alter vb0 dc=1.2") < control.index("tran 20p 10n") \
-        < control.index("wrdata out0.txt v(o0)") < control.index("alter vb0 dc=0") \
-        < control.index("alter vvc dc=0.85") < control.index("tran 20p 12.5n") \
-        < control.index("wrdata out1.txt v(o0)")
-    assert "set num_threads=1" in control
-
-
-def test_ring_body_sets_temperature():
-    corner = FakeCorner()
-    assert ".temp -40" in vco._ring_body(corner, 5, 0.6, temp=-40.0).splitlines()
-    assert not any(line.startswith(".temp") for line in vco._ring_body(corner, 5, 0.6).splitlines())
+def test_generated_includes():
+    assert vco.temperature_text(-40.0) == ".temp -40\n"
+    assert not vco.temperature_text().startswith(".temp")
+    text = vco.state_text(["xvco.a", "xclk.b"])
+    assert ".save v(xvco.a) v(xclk.b)" in text.splitlines()
+    assert "set state_nodes = ( v(xvco.a) v(xclk.b) )" in text.splitlines()
+    assert "set state_nodes = (  )" in vco.state_text().splitlines()
+    assert set(vco.hand_files()) == {"vco_freq_temp.spice", "vco_confirm_state.spice"}
 
 
 # ---------------------------------------------------------------------------
-# VCO table on a stand-in bench
+# runs on a stand-in simulator
 # ---------------------------------------------------------------------------
 
-def ring(band, vctrl, temp):
-    """Stand-in ring: 5 % per band, 0.4 of f per volt about 0.6 V, +2 % from cold to hot."""
+def ring(band, vctrl, temp=None, votes=0):
+    """Stand-in ring: 5 % per band, 0.4 of f per volt about 0.6 V, +2 % from cold to hot,
+    +0.5 % for up votes and -0.7 % for dn votes."""
     tilt = {None: 1.0, 27.0: 1.0, -40.0: 0.99, 105.0: 1.01}[temp]
-    return 500e6 * 1.05 ** (band - 8) * (1 + 0.4 * (vctrl - 0.6)) * tilt
+    vote = {0: 1.0, 1: 1.005, -1: 0.993}[votes]
+    return 500e6 * 1.05 ** (band - 8) * (1 + 0.4 * (vctrl - 0.6)) * tilt * vote
 
 
-class FakeBench:
-    def __init__(self, corner, workdir=None):
-        self.c = FakeCorner()
-        self.cache, self.runs, self.decks = {}, 0, 0
+def seconds(text):
+    return float(text[:-1]) * {"p": 1e-12, "n": 1e-9}[text[-1]]
 
-    def freqs(self, points, temp=None, step="20p"):
-        self.decks += 1
-        for b, v, f_low in points:
-            assert f_low < ring(b, v, temp)
-            key = (b, round(v, 6), 0, temp)
-            if key not in self.cache:
-                self.runs += 1
-                self.cache[key] = ring(b, v, temp)
-        return [self.cache[(b, round(v, 6), 0, temp)] for b, v, _ in points]
+
+class Simulator:
+    """Stands in for spice.run_deck: ring waveforms from the deck's parameters."""
+
+    def __init__(self, scale=1.0, slow_band=None, start_at=20e-9):
+        self.scale, self.slow_band, self.start_at = scale, slow_band, start_at
+        self.decks = []
+        self.lock = threading.Lock()
+
+    def __call__(self, corner, name, deck, params=None, output="out.txt", files=None,
+                 folder=None):
+        with self.lock:
+            self.decks.append((deck, folder))
+        p = params
+        if deck == "vco_freq":
+            line = files["vco_freq_temp.spice"]
+            temp = float(line.split()[1]) if line.startswith(".temp") else None
+            f = self.scale * ring(p["band"], p["vctrl"], temp, p["votes"])
+            if p["band"] == self.slow_band:
+                f *= 0.6
+            t = np.arange(0, seconds(p["tstop"]) + 1e-15, seconds(p["tstep"]))
+            return {"time": t, "v(o0)": square(t, f)}
+        if deck == "vco_start":
+            t = np.arange(0, seconds(p["tstop"]) + 1e-15, 50e-12)
+            o0 = np.where(t >= self.start_at, square(t, 500e6, delay=self.start_at), 0.0)
+            en = VDD * np.clip((t - 1.975e-9) / 50e-12, 0.0, 1.0)
+            return {"time": t, "v(o0)": o0, "v(en)": en}
+        raise AssertionError(f"unexpected deck {deck}")
+
+
+def corner(tmp_path, temp=27.0, vdd=VDD):
+    return spice.Corner("tt", vdd, temp, 1.0, tmp_path / "header.spice",
+                        tmp_path / "cells.spice", tmp_path)
 
 
 @pytest.fixture
-def table(monkeypatch):
-    monkeypatch.setattr(vco, "Bench", FakeBench)
-    return vco.VcoTable("tt")
+def simulator(monkeypatch):
+    sim = Simulator()
+    monkeypatch.setattr(spice, "run_deck", sim)
+    return sim
+
+
+def test_point_run_once_and_finer_step_stands_in(simulator, tmp_path):
+    bench = vco.Bench(corner(tmp_path))
+    assert bench.freq(7, 0.6) == pytest.approx(ring(7, 0.6), rel=1e-4)
+    assert bench.runs == 2
+    assert bench.freqs([(7, 0.6)], step="20p") == [pytest.approx(ring(7, 0.6), rel=1e-4)]
+    assert bench.runs == 2
+    # a coarse run never stands in for a finer one
+    bench.freqs([(6, 0.6)], step="20p")
+    bench.freq(6, 0.6, step="10p")
+    assert bench.runs == 4
+    # the corner's own temperature is no override
+    bench.freq(7, 0.6, temp=27.0)
+    assert bench.runs == 4
+    assert bench.freq(7, 0.6, temp=-40.0) == pytest.approx(ring(7, 0.6, -40.0), rel=1e-4)
+    assert bench.runs == 5
+
+
+def test_point_stop_depends_on_point_only(simulator, tmp_path):
+    first, second = vco.Bench(corner(tmp_path / "a")), vco.Bench(corner(tmp_path / "b"))
+    first.freqs([(9, 0.35), (7, 0.85)], step="10p")
+    second.freq(7, 0.85)
+    second.freq(9, 0.35)
+    folders = [folder for _, folder in simulator.decks]
+    assert sorted(folders[:3]) == sorted(folders[3:])
+    assert "vco_f_b8_v0p600000_p0_13p19n_10p" in folders
+
+
+def test_parallel_requests_share_one_run(simulator, tmp_path):
+    bench = vco.Bench(corner(tmp_path))
+    f = spice.parallel([lambda: bench.freq(9, 0.5)] * 4)
+    assert len(set(f)) == 1 and bench.runs == 2
+
+
+def test_slow_point_runs_again_longer(monkeypatch, tmp_path):
+    sim = Simulator(slow_band=3)
+    monkeypatch.setattr(spice, "run_deck", sim)
+    bench = vco.Bench(corner(tmp_path))
+    assert bench.freq(3, 0.6) == pytest.approx(0.6 * ring(3, 0.6), rel=1e-4)
+    assert bench.runs == 3
+    assert sim.decks[-1][1].endswith("19p90n_10p")
+
+
+def test_vote_runs_order_and_sign(simulator, tmp_path):
+    bench = vco.Bench(corner(tmp_path))
+    still, up, dn = vco.vote_runs(bench, 7, 0.6, ring(7, 0.6))
+    assert still == pytest.approx(ring(7, 0.6), rel=1e-5)
+    assert up / still - 1 == pytest.approx(0.005, abs=1e-5)
+    assert dn / still - 1 == pytest.approx(-0.007, abs=1e-5)
+    assert bench.runs == 3
+    vco.vote_runs(bench, 7, 0.6, ring(7, 0.6))
+    assert bench.runs == 3
+
+
+@pytest.mark.parametrize("start_at, runs", [(60e-9, 1), (150e-9, 2)])
+def test_start_run_extends_only_when_short(monkeypatch, tmp_path, start_at, runs):
+    monkeypatch.setattr(spice, "run_deck", Simulator(start_at=start_at))
+    bench = vco.Bench(corner(tmp_path))
+    expected = start_at + 7 * 2e-9 + 0.9 * 50e-12 - 2e-9
+    assert vco.start_run(bench, 7, 0.6) == pytest.approx(expected, abs=1e-12)
+    assert bench.runs == runs
+
+
+def test_start_run_fails_without_start(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run_deck", Simulator(start_at=2e-6))
+    with pytest.raises(spice.SimError):
+        vco.start_run(vco.Bench(corner(tmp_path)), 7, 0.6)
+
+
+# ---------------------------------------------------------------------------
+# VCO table
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def table(simulator, tmp_path):
+    return vco.VcoTable(corner(tmp_path))
+
+
+def table_runs(table):
+    return sum(table.tally.values())
 
 
 def test_table_f_mid_and_neighbours(table):
     assert table.vc_mid == pytest.approx(0.6)
-    assert table.f_mid(8, "cold") == pytest.approx(0.99 * 500e6)
-    assert table.bench.runs == 3
-    assert table.f_mid(9, "cold") == pytest.approx(0.99 * 525e6)
-    assert table.f_mid(7, "cold") == pytest.approx(0.99 * 500e6 / 1.05)
-    assert table.bench.runs == 3
-    assert table.f_mid(0, "hot") == pytest.approx(1.01 * 500e6 / 1.05 ** 8)
-    assert table.bench.runs == 5
+    assert table.f_mid(8, "cold") == pytest.approx(0.99 * 500e6, rel=1e-4)
+    assert table_runs(table) == 4  # the anchor at the corner's temperature, then 7, 8, 9
+    assert table.f_mid(9, "cold") == pytest.approx(0.99 * 525e6, rel=1e-4)
+    assert table.f_mid(7, "cold") == pytest.approx(0.99 * 500e6 / 1.05, rel=1e-4)
+    assert table_runs(table) == 4
+    assert table.f_mid(0, "hot") == pytest.approx(1.01 * 500e6 / 1.05 ** 8, rel=1e-4)
+    assert table_runs(table) == 6
 
 
 def test_table_curve_scales_one_shape(table):
     volts, freqs = table.curve(8, "corner")
     assert list(volts) == pytest.approx([0.35, 0.475, 0.6, 0.725, 0.85])
-    assert freqs == pytest.approx([ring(8, v, None) for v in volts])
-    runs = table.bench.runs
+    assert freqs == pytest.approx([ring(8, v) for v in volts], rel=1e-4)
+    runs = table_runs(table)
     volts, freqs = table.curve(10, "corner")
-    assert freqs == pytest.approx([ring(10, v, None) for v in volts])
-    assert table.bench.runs == runs + 2
+    assert freqs == pytest.approx([ring(10, v) for v in volts], rel=1e-4)
+    assert table_runs(table) == runs + 2
+
+
+def test_table_curve_at_extremes_has_three_points(table):
+    volts, freqs = table.curve(8, "hot")
+    assert list(volts) == pytest.approx([0.35, 0.6, 0.85])
+    assert freqs == pytest.approx([ring(8, v, 105.0) for v in volts], rel=1e-4)
+
+
+def test_table_prefetch_runs_everything_at_once(table):
+    table.prefetch(8)
+    runs = table_runs(table)
+    # the anchor stands in for band 8 at the corner's temperature
+    assert runs == 1 + 6 + 2 * 5
+    for temp in ("corner", "cold", "hot"):
+        table.curve(8, temp)
+        for b in (7, 8, 9):
+            table.f_mid(b, temp)
+    assert table_runs(table) == runs
+    assert table.to_dict()["f_mid"]["hot"]["9"] == pytest.approx(1.01 * 525e6, rel=1e-4)
+
+
+def test_table_counts_only_its_own_runs(simulator, tmp_path):
+    bench = vco.Bench(corner(tmp_path))
+    bench.freqs([(8, 0.6), (8, 0.35), (8, 0.85), (7, 0.6)], step="10p")
+    table = vco.VcoTable(None, bench=bench)
+    table.curve(8, "corner")
+    assert sum(table.tally.values()) == 3  # 9 at vc_mid, 0.475 and 0.725
+    assert bench.runs == 7
 
 
 def test_table_figures_and_dict(table):
     table.f_mid(8, "cold")
     table.f_mid(8, "hot")
     figures = table.figures()
-    assert figures["vco_table_drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1))
-    assert figures["vco_table_runs"] == 6
+    assert figures["vco_table_drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1), rel=1e-3)
+    assert figures["vco_table_runs"] == 7
     record = table.to_dict()
-    assert record["f_mid"]["cold"]["8"] == pytest.approx(0.99 * 500e6)
+    assert record["f_mid"]["cold"]["8"] == pytest.approx(0.99 * 500e6, rel=1e-4)
     assert record["temperatures"] == {"corner": 27.0, "cold": -40.0, "hot": 105.0}
     json.dumps(record)
 
@@ -426,35 +574,23 @@ def test_table_rejects_bad_requests(table):
 
 
 # ---------------------------------------------------------------------------
-# band bench
+# band search and band bench
 # ---------------------------------------------------------------------------
 
-from benches import vco_band  # noqa: E402
-
-
-class SearchBench:
-    def __init__(self, scale):
-        self.c = FakeCorner()
-        self.scale, self.runs, self.cache = scale, 0, {}
-
-    def freqs(self, points, temp=None, step="20p"):
-        self.runs += len(points)
-        return [self.scale * ring(b, v, None) for b, v, _ in points]
-
-
 @pytest.mark.parametrize("scale, expected", [(1.0, 8), (1.05 ** -3.3, 11), (1.05 ** 4.4, 4)])
-def test_band_search_brackets_target(scale, expected):
-    at_mid = vco_band.search(SearchBench(scale), 0.6)
+def test_band_search_brackets_target(monkeypatch, tmp_path, scale, expected):
+    monkeypatch.setattr(spice, "run_deck", Simulator(scale=scale))
+    at_mid = vco.search_bands(vco.Bench(corner(tmp_path)), 0.6)
     below = max(b for b in at_mid if at_mid[b] <= 500e6)
     assert at_mid[below + 1] > 500e6
     assert vco.nearest_band(at_mid) == expected
 
 
-def test_band_search_fails_outside_bands():
-    with pytest.raises(spice.SimError):
-        vco_band.search(SearchBench(0.3), 0.6)
-    with pytest.raises(spice.SimError):
-        vco_band.search(SearchBench(3.0), 0.6)
+def test_band_search_fails_outside_bands(monkeypatch, tmp_path):
+    for scale in (0.3, 3.0):
+        monkeypatch.setattr(spice, "run_deck", Simulator(scale=scale))
+        with pytest.raises(spice.SimError):
+            vco.search_bands(vco.Bench(corner(tmp_path / str(scale))), 0.6)
 
 
 def test_hand_corner_replaces_temperature_supply_and_passives(tmp_path):
@@ -466,22 +602,51 @@ def test_hand_corner_replaces_temperature_supply_and_passives(tmp_path):
     assert "wcs" not in text and "mos_ss" in text
 
 
-def test_band_bench_figures(monkeypatch):
-    monkeypatch.setattr(vco, "Bench", FakeBench)
-    figures = vco_band.run(FakeCorner(), drift=True)
-    f_lo, f_hi = ring(8, 0.35, None), ring(8, 0.85, None)
+def test_band_bench_figures(simulator, tmp_path):
+    figures = vco_band.run(corner(tmp_path), drift=True)
+    f_lo, f_hi = ring(8, 0.35), ring(8, 0.85)
     assert figures["band"] == 8
-    assert figures["band_position"] == pytest.approx((500e6 - f_lo) / (f_hi - f_lo))
-    assert figures["band_position"] == pytest.approx(0.5)
-    assert figures["fine_range_pct"] == pytest.approx(10.0)
-    assert figures["drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1))
-    assert "drift_pct" not in vco_band.run(FakeCorner())
+    assert figures["band_position"] == pytest.approx((500e6 - f_lo) / (f_hi - f_lo), abs=1e-3)
+    assert figures["band_position"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["fine_range_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(100 * (1.01 / 0.99 - 1), rel=1e-3)
+    assert figures["runs"] == 2 + 2 + 2
+    assert all(folder.endswith("_20p") for _, folder in simulator.decks)
+    assert "drift_pct" not in vco_band.run(corner(tmp_path / "again"))
 
 
-def test_table_curve_at_extremes_has_three_points(table):
-    volts, freqs = table.curve(8, "hot")
-    assert list(volts) == pytest.approx([0.35, 0.6, 0.85])
-    assert freqs == pytest.approx([ring(8, v, 105.0) for v in volts])
+def test_band_bench_drift_at_a_cold_corner(simulator, tmp_path):
+    figures = vco_band.run(corner(tmp_path, temp=-40.0), drift=True)
+    assert figures["runs"] == 2 + 2 + 1
+
+
+
+# ---------------------------------------------------------------------------
+# start state nodes
+# ---------------------------------------------------------------------------
+
+NETLIST = """
+.subckt clkbuf in out vdd vss
+XM1 out in vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 out mid2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends clkbuf
+.subckt vco in out vdd vss
+XM1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; comment
+XM2 out mid
++ vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Cw_mid mid vss {wire*2f}
+.ends vco
+"""
+
+
+def test_state_nodes_from_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    names = vco.state_nodes(corner(tmp_path))
+    assert names[:2] == ["xvco.mid", "xclk.mid2"]
+    assert names[2:] == [f"o{k}" for k in range(8)] + [f"ph{k}" for k in range(8)]
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("vco", "ring"))
+    with pytest.raises(ValueError):
+        vco.state_nodes(corner(tmp_path))
 
 
 def test_fixtures_append_only_the_missing_blocks(tmp_path):

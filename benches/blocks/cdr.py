@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -45,6 +44,8 @@ def workdir_for(corner, workdir=None):
 
 def run_logic(params, cases, out, extra=()):
     """Run benches/logic.py on `params` (a Params or a parameter file) for `cases`."""
+    from okapi import spice
+
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     if isinstance(params, (str, Path)):
@@ -55,21 +56,37 @@ def run_logic(params, cases, out, extra=()):
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
     command = [sys.executable, str(RUNNER), "--params", str(params_file),
                "--cases", ",".join(cases), "--out", str(out), *extra]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    (out / "runner.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CdrError(f"logic bench did not run (exit {result.returncode}), see {out / 'runner.log'}")
-    return result.stdout
+    log = out / "runner.log"
+    code = spice.run_command(command, ROOT, log, env)
+    if code != 0:
+        raise CdrError(f"logic bench did not run (exit {code}), see {log}")
+    return log.read_text()
+
+
+def run_cases(params, cases, out):
+    """Each case in a logic bench of its own, all at once; returns the folder of each case."""
+    from okapi import spice
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    params_file = params if isinstance(params, (str, Path)) else params.save(out / "params.json")
+    folders = {case: out / case for case in cases}
+    spice.parallel([lambda case=case: run_logic(params_file, (case,), folders[case])
+                    for case in cases])
+    return folders
 
 
 def collect(out, figures=FIGURES):
-    """The CDR figures from the cases' results files; raises when one is missing."""
+    """The CDR figures from the cases' results files; raises when one is missing.
+
+    out is one folder that holds every case's results, or a mapping of case to its folder."""
     values = {}
     records = {}
     for name, (case, key) in figures.items():
         if case not in records:
+            folder = out[case] if isinstance(out, dict) else out
             try:
-                records[case] = logic.read_case(Path(out) / f"{case}.json", case)
+                records[case] = logic.read_case(Path(folder) / f"{case}.json", case)
             except ValueError as error:
                 raise CdrError(str(error)) from None
         try:
@@ -83,8 +100,7 @@ def collect(out, figures=FIGURES):
 def measure(corner, params, workdir=None):
     """Cold lock, wake, drift wake and +1000 ppm figures of the logic on this corner's model."""
     out = workdir_for(corner, workdir) / "logic"
-    run_logic(params, CDR_CASES, out)
-    return collect(out)
+    return collect(run_cases(params, CDR_CASES, out))
 
 
 def lock_state(corner, params, workdir=None):
@@ -113,48 +129,6 @@ def generator_command(path, corner):
     except ValueError:
         shown = Path(path)
     return f"python3 benches/blocks/cdr.py --write-params {shown} --corner {corner}"
-
-
-class BenchTable:
-    """VCO curves from benches/blocks/vco.py's own runs, for when no VcoTable is there."""
-
-    TEMPERATURES = {"cold": -40.0, "hot": 105.0}
-
-    def __init__(self, corner):
-        from benches.blocks import vco
-
-        self.vco = vco
-        self.benches = {"corner": vco.Bench(corner)}
-        for name, temp in self.TEMPERATURES.items():
-            self.benches[name] = vco.Bench(at_temperature(corner, temp, name))
-
-    def f_mid(self, band, temperature):
-        bench = self.benches[temperature]
-        return bench.freq(band, self.vco.VC_MID, guess=bench.guess(band))
-
-    def curve(self, band, temperature):
-        bench = self.benches[temperature]
-        points = self.vco.FINE_POINTS
-        return points, [bench.freq(band, v, guess=bench.guess(band, v)) for v in points]
-
-    def figures(self):
-        return {"vco_table_runs": float(sum(bench.runs for bench in self.benches.values()))}
-
-
-def at_temperature(corner, temp, name):
-    """The same corner with its header's .temp changed, in a folder of its own."""
-    import dataclasses
-    import re
-
-    folder = Path(corner.workdir) / f"temp_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    text = Path(corner.header).read_text()
-    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise CdrError(f"{corner.header} holds {count} .temp lines, not one")
-    header.write_text(text)
-    return dataclasses.replace(corner, temp=temp, header=header, workdir=folder)
 
 
 def read_figures(path):
@@ -195,26 +169,25 @@ def corner_params(corner, figures=None, static_loop=False):
     from model.params import Params
 
     notes = []
+    vco = importlib.import_module("benches.blocks.vco")
+    ring = vco.Bench(corner)
+    table = vco.VcoTable(corner, bench=ring)
     if figures is None:
-        figures, failures = okapi_bench.measure_blocks(corner)
+        figures, loop, steps, _, failures = okapi_bench.measure_blocks(corner, ring, table)
         if failures:
             raise CdrError("block benches failed: " + ", ".join(failures))
-    vco = importlib.import_module("benches.blocks.vco")
-    if hasattr(vco, "VcoTable"):
-        table = vco.VcoTable(corner)
     else:
-        table = BenchTable(corner)
-        notes.append("no VcoTable in benches/blocks/vco.py: curves from its Bench at -40, 27 "
-                     "and 105 C, chosen band only")
-    steps = importlib.import_module("benches.blocks.pulse").measure(corner)
+        steps = importlib.import_module("benches.blocks.pulse").measure(corner)
+        loop = None
     if static_loop:
         loop = static_phase_loop(figures)
         notes.append("phase loop from the static vote steps (vco_prop_step_pct, vco_dn_step_pct), "
                      "bbpd_latency_ui, no random-vote offset and f0 from vco_f_confirm_mhz, "
                      "because benches/blocks/phase_loop.py raised at this corner")
-    else:
+    elif loop is None:
         phase_loop = importlib.import_module("benches.blocks.phase_loop")
-        loop = phase_loop.measure(corner, int(figures["vco_band"]), float(figures["vco_vctrl_500"]))
+        loop = phase_loop.measure(corner, int(figures["vco_band"]), float(figures["vco_vctrl_500"]),
+                                  step_guess=okapi_bench.step_guess(figures))
         okapi_bench.show(phase_loop.figures(loop))
     params = Params.from_blocks(figures, table, steps, loop)
     okapi_bench.show(table.figures())

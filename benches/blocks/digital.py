@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # digital.py  retime, bbpd, demux, div4, refbuf and pfd testbenches
 # ---------------------------------------------------------------------------
-from pathlib import Path
+from functools import partial
 
 import numpy as np
 
@@ -16,30 +16,14 @@ PERIOD = 4 * UI
 REF_PERIOD = 8e-9
 T0 = 1e-9                       # first ph0 rising crossing
 
-CLOCK_EDGE = 50e-12
-CLOCK_OHM = 50.0
-LOGIC_EDGE = 100e-12
-LOGIC_OHM = 1e3
-REF_EDGE = 100e-12
-REF_OHM = 50.0
-
-DATA_VCM = 0.85
-DATA_SWING = 0.2                # V peak to peak differential
-DATA_EDGE = 80e-12
-DATA_OHM = 50.0
-DATA_SKEW = 0.1 * UI            # early, then late, against the centred position
-
-LOAD_VOTE = 10e-15
-LOAD_DATA = 5e-15
-LOAD_PFD = 10e-15
-
 HIGH = 0.8                      # full-rail thresholds as fractions of vdd
 LOW = 0.2
 VOTE_SETTLE = 0.7e-9            # checked window, from a vote clock edge
 VOTE_HOLD = 0.1e-9              # to this long after the next
 
-# Vote pattern. Periods 0 and 1 run with the data early, 2 and 3 late. Every
-# slice sees a transition in each case, and some slices see none.
+# Vote pattern of digital_votes.sp. Periods 0 and 1 run with the data early,
+# 2 and 3 late. Every slice sees a transition in each case, and some slices
+# see none.
 VOTE_BITS = np.array([0, 1, 0, 1,  0, 0, 1, 1,  0, 1, 1, 0,  1, 0, 1, 0,  0, 1, 1, 0])
 EARLY_PERIODS = (0, 1)
 LATE_PERIODS = (2, 3)
@@ -49,30 +33,18 @@ LATE_PERIODS = (2, 3)
 VOTE_PHASE = 6
 VOTE_DELAY_PERIODS = 1
 
-# Demux inputs model the retime outputs, which change this long after ph3.
-RETIME_OUT_DELAY = 0.35e-9
+# Demux input words of digital_divider.sp, one a period from time 0
 DEMUX_WORDS = [[1, 0, 1, 1], [0, 1, 0, 0], [1, 1, 0, 1], [0, 0, 1, 0],
-               [1, 0, 0, 1], [0, 1, 1, 0], [1, 1, 1, 0], [0, 0, 0, 1]]
+               [1, 0, 0, 1], [0, 1, 1, 0]]
 
 
 # ---------------------------------------------------------------------------
 # Signal measurements
 # ---------------------------------------------------------------------------
 
-def _check(t, v):
-    return waveform.check_wave(t, v)
-
-
-def crossings(t, v, level, direction):
-    """Times where v crosses level, linearly interpolated; direction 'rise' or 'fall'."""
-    if direction not in ("rise", "fall"):
-        raise ValueError(f"direction must be rise or fall, not {direction!r}")
-    return waveform.crossings(t, v, level, direction)
-
-
 def logic_level(t, v, start, stop, vdd):
     """1 or 0 when v stays full-rail over start..stop, None when it does not."""
-    t, v = _check(t, v)
+    t, v = waveform.check_wave(t, v)
     if stop <= start:
         raise ValueError("window ends before it starts")
     if start < t[0] or stop > t[-1]:
@@ -88,33 +60,22 @@ def logic_level(t, v, start, stop, vdd):
 
 def overlap_time(t, a, b, vdd):
     """Time during which a and b are both above vdd/2."""
-    t, a = _check(t, a)
-    _, b = _check(t, b)
+    t, a = waveform.check_wave(t, a)
+    _, b = waveform.check_wave(t, b)
     both = (a > vdd / 2) & (b > vdd / 2)
     return float(np.sum(np.diff(t)[both[:-1] & both[1:]]))
 
 
 def pulse_widths(t, v, level):
     """Widths of the complete high pulses of v about level."""
-    rise = crossings(t, v, level, "rise")
-    fall = crossings(t, v, level, "fall")
+    rise = waveform.crossings(t, v, level, "rise")
+    fall = waveform.crossings(t, v, level, "fall")
     widths = []
     for r in rise:
         later = fall[fall > r]
         if later.size:
             widths.append(later[0] - r)
     return np.array(widths)
-
-
-def average_power(t, current, vdd, start, stop):
-    """Mean power drawn from a supply source (ngspice current into its + node)."""
-    t, current = _check(t, current)
-    if stop <= start or start < t[0] or stop > t[-1]:
-        raise ValueError(f"bad power window {start:g} to {stop:g}")
-    keep = (t >= start) & (t <= stop)
-    tw = np.concatenate(([start], t[keep], [stop]))
-    iw = np.concatenate(([np.interp(start, t, current)], current[keep], [np.interp(stop, t, current)]))
-    return float(-np.trapezoid(iw, tw) / (stop - start) * vdd)
 
 
 def edge_charge(t, clock, current, vdd, start, stop):
@@ -124,10 +85,10 @@ def edge_charge(t, clock, current, vdd, start, stop):
     crossing to 1/16 period before the following fall, so the sum matches the
     charge that the solver moved even with coarse steps.
     """
-    t, clock = _check(t, clock)
-    _, current = _check(t, current)
-    rises = crossings(t, clock, vdd / 2, "rise")
-    falls = crossings(t, clock, vdd / 2, "fall")
+    t, clock = waveform.check_wave(t, clock)
+    _, current = waveform.check_wave(t, current)
+    rises = waveform.crossings(t, clock, vdd / 2, "rise")
+    falls = waveform.crossings(t, clock, vdd / 2, "fall")
     charges = []
     for rise in rises[(rises >= start) & (rises <= stop)]:
         later = falls[falls > rise]
@@ -137,10 +98,8 @@ def edge_charge(t, clock, current, vdd, start, stop):
         begin, end = rise - lead, later[0] - lead
         if begin < t[0]:
             continue
-        keep = (t >= begin) & (t <= end)
-        tw = np.concatenate(([begin], t[keep], [end]))
-        iw = np.concatenate(([np.interp(begin, t, current)], current[keep], [np.interp(end, t, current)]))
-        charges.append(-np.trapezoid(iw, tw))
+        energy = waveform.average_power(t, current, vdd, begin, end) * (end - begin)
+        charges.append(energy / vdd)
     if not charges:
         raise ValueError("no complete clock edge in the window")
     return float(np.mean(charges))
@@ -172,8 +131,8 @@ def vote_errors(t, up, dn, vote_edges, cases, vdd, settle=VOTE_SETTLE, hold=VOTE
     window of an edge runs from edge + settle to the next edge + hold, and
     up and dn must never be high together from edge to the window end.
     """
-    t, up = _check(t, up)
-    _, dn = _check(t, dn)
+    t, up = waveform.check_wave(t, up)
+    _, dn = waveform.check_wave(t, dn)
     edges = np.asarray(vote_edges, dtype=float)
     if not cases:
         raise ValueError("no vote to check")
@@ -192,8 +151,8 @@ def vote_errors(t, up, dn, vote_edges, cases, vdd, settle=VOTE_SETTLE, hold=VOTE
 
 def first_crossing_after(t, v, start, vdd):
     """First vdd/2 crossing of v after start, either direction."""
-    both = np.concatenate((crossings(t, v, vdd / 2, "rise"), crossings(t, v, vdd / 2, "fall")))
-    later = np.sort(both[both > start])
+    both = waveform.crossings(t, v, vdd / 2, "both")
+    later = both[both > start]
     if later.size == 0:
         raise ValueError(f"no crossing after {start:g}")
     return float(later[0])
@@ -205,8 +164,8 @@ def divider_check(t, clock, out, vdd, ratio, start):
     Returns the clock-to-out delays of the out edges from the latest
     rising clock edge before each.
     """
-    clock_edges = crossings(t, clock, vdd / 2, "rise")
-    out_rise = crossings(t, out, vdd / 2, "rise")
+    clock_edges = waveform.crossings(t, clock, vdd / 2, "rise")
+    out_rise = waveform.crossings(t, out, vdd / 2, "rise")
     out_rise = out_rise[out_rise > start]
     if out_rise.size < 2 or clock_edges.size < ratio + 1:
         raise ValueError("too few edges to check the division")
@@ -224,106 +183,13 @@ def divider_check(t, clock, out, vdd, ratio, start):
 
 
 # ---------------------------------------------------------------------------
-# Stimulus
+# Votes
 # ---------------------------------------------------------------------------
-
-def phase_sources(vdd, count=8, t0=T0):
-    lines = []
-    for k in range(count):
-        delay = t0 + k * PERIOD / 8 - CLOCK_EDGE / 2
-        lines.append(f"Vph{k} phs{k} 0 PULSE(0 {vdd:.4f} {delay:.5e} {CLOCK_EDGE:.3e} "
-                     f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.5e} {PERIOD:.5e})")
-        lines.append(f"Rph{k} phs{k} ph{k} {CLOCK_OHM}")
-    return lines
-
-
-def pwl_levels(times, levels, edge, start_level):
-    """PWL text that starts at start_level and ramps to levels[k] centred on times[k]."""
-    times = np.asarray(times, dtype=float)
-    if times.size != len(levels) or np.any(np.diff(times) <= edge):
-        raise ValueError("need one level per time, times rising by more than an edge")
-    points = [(0.0, start_level)]
-    value = start_level
-    for time, level in zip(times, levels):
-        if time - edge / 2 <= points[-1][0]:
-            raise ValueError("first edge too close to the start")
-        points += [(time - edge / 2, value), (time + edge / 2, level)]
-        value = level
-    return " ".join(f"{a:.6e} {b:.5f}" for a, b in points)
-
-
-def data_boundaries(bit_count, early_bits, t0=T0):
-    """Start time of each bit. Bit k is centred on the sample at t0 + k UI, shifted
-    early by DATA_SKEW for bits below early_bits and late from there on."""
-    k = np.arange(bit_count)
-    shift = np.where(k < early_bits, -DATA_SKEW, DATA_SKEW)
-    return t0 + (k - 0.5) * UI + shift
-
-
-def data_sources(bits, early_bits, t0=T0):
-    starts = data_boundaries(len(bits), early_bits, t0)
-    half = DATA_SWING / 4
-    first = +half if bits[0] else -half
-    lines = []
-    for name, sign in (("inp", 1), ("inn", -1)):
-        levels = [DATA_VCM + sign * (half if b else -half) for b in bits[1:]]
-        text = pwl_levels(starts[1:], levels, DATA_EDGE, DATA_VCM + sign * first)
-        lines.append(f"V{name} {name}_s 0 PWL({text})")
-        lines.append(f"R{name} {name}_s {name} {DATA_OHM}")
-    return lines
-
-
-# ---------------------------------------------------------------------------
-# Testbenches
-# ---------------------------------------------------------------------------
-
-def _corner(corner, workdir=None):
-    return block_corner(corner, "digital", BLOCKS, workdir)
-
-
-def _require_cells(c, cells):
-    text = Path(c.netlist).read_text().lower()
-    for cell in cells:
-        if f".subckt {cell} " not in text:
-            raise spice.SimError(f"netlist {c.netlist} has no subcircuit {cell}")
-
-
-def vote_deck(c):
-    """Eight slicers, retime and bbpd on bench phases and a skewed data pattern."""
-    vdd = c.vdd
-    lines = [f"Vdd vdd 0 {vdd}", f"Vrt vdd_rt 0 {vdd}", f"Vpd vdd_pd 0 {vdd}"]
-    lines += phase_sources(vdd)
-    lines += data_sources(VOTE_BITS, 4 * EARLY_PERIODS[-1] + 5)
-
-    # slicers
-    for i in range(4):
-        lines.append(f"Xsd{i} inp inn ph{2 * i} qd{i} qbd{i} vdd 0 slicer")
-        lines.append(f"Xse{i} inp inn ph{2 * i + 1} qe{i} qbe{i} vdd 0 slicer")
-
-    lines.append("Xrt qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
-                 "d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd_rt 0 retime")
-    lines.append("Xpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 "
-                 "vdd_pd 0 bbpd")
-
-    # demux inputs and vote loads
-    for i in range(4):
-        lines.append(f"Cld{i} d{i} 0 {2 * LOAD_DATA:.3e}")
-        lines.append(f"Clu{i} up{i} 0 {LOAD_VOTE:.3e}")
-        lines.append(f"Cln{i} dn{i} 0 {LOAD_VOTE:.3e}")
-    return "\n".join(lines)
-
-
-VOTE_STOP = T0 + (LATE_PERIODS[-1] + VOTE_DELAY_PERIODS) * PERIOD + VOTE_PHASE * PERIOD / 8 + PERIOD + 0.6e-9
-VOTE_SIGNALS = (["v(vote_clk)"] + [f"v(ph{k})" for k in range(8)]
-                + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)]
-                + [f"v(d{i})" for i in range(5)] + ["i(vrt)", "i(vpd)"]
-                + [f"i(vph{k})" for k in range(8)])
-
 
 def vote_results(r, vdd):
     t = r["time"]
-    edges = crossings(t, r["v(vote_clk)"], vdd / 2, "rise")
-    ph0 = crossings(t, r["v(ph0)"], vdd / 2, "rise")
+    edges = waveform.crossings(t, r["v(vote_clk)"], vdd / 2, "rise")
+    ph0 = waveform.crossings(t, r["v(ph0)"], vdd / 2, "rise")
     if ph0.size < LATE_PERIODS[-1] + 2:
         raise ValueError("too few ph0 edges")
 
@@ -348,15 +214,14 @@ def vote_results(r, vdd):
                 rising = previous == 0 or previous_early != early
                 if rising:
                     vote = r[f"v(up{i})"] if early else r[f"v(dn{i})"]
-                    sample = crossings(t, r[f"v(ph{2 * i})"], vdd / 2, "rise")
+                    sample = waveform.crossings(t, r[f"v(ph{2 * i})"], vdd / 2, "rise")
                     sample = sample[np.argmin(np.abs(sample - (ph0[period] + i * UI)))]
                     latencies.append(first_crossing_after(t, vote, edges[index], vdd) - sample)
     if not latencies:
         raise ValueError("no vote transition to time")
 
     # retimed word, from the d0 sample
-    d0_changes = np.sort(np.concatenate((crossings(t, r["v(d0)"], vdd / 2, "rise"),
-                                         crossings(t, r["v(d0)"], vdd / 2, "fall"))))
+    d0_changes = waveform.crossings(t, r["v(d0)"], vdd / 2, "both")
     retime = []
     for period in range(1, LATE_PERIODS[-1] + 1):
         if VOTE_BITS[4 * period] != VOTE_BITS[4 * period - 4]:
@@ -374,41 +239,16 @@ def vote_results(r, vdd):
         "bbpd_latency_ui": float(np.mean(latencies) / UI),
         "bbpd_latency_max_ui": float(np.max(latencies) / UI),
         "retime_latency_ui": float(np.mean(retime) / UI),
-        "retime_power_mw": average_power(t, r["i(vrt)"], vdd, start, stop) * 1e3,
+        "retime_power_mw": waveform.average_power(t, r["i(vrt)"], vdd, start, stop) * 1e3,
         "retime_phase_load_mismatch_pct": load_mismatch_pct(
             [edge_charge(t, r[f"v(ph{k})"], r[f"i(vph{k})"], vdd, start, stop) for k in range(8)]),
-        "bbpd_power_mw": average_power(t, r["i(vpd)"], vdd, start, stop) * 1e3,
+        "bbpd_power_mw": waveform.average_power(t, r["i(vpd)"], vdd, start, stop) * 1e3,
     }
 
 
-def divider_deck(c):
-    """div4 and demux on bench phases, with reset asserted twice."""
-    vdd = c.vdd
-    lines = [f"Vdv vdd_dv 0 {vdd}", f"Vdm vdd_dm 0 {vdd}"]
-    lines += phase_sources(vdd)
-    rst = pwl_levels(RESET_TIMES, [0, vdd], LOGIC_EDGE, vdd)
-    lines += [f"Vrst rst_s 0 PWL({rst})", f"Rrst rst_s rst {LOGIC_OHM}"]
-    lines.append("Xdv ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rst div2 rx_clk vdd_dv 0 div4")
-
-    # retimed words, one a period, changing after ph3
-    for i in range(4):
-        times = [T0 + n * PERIOD + 3 * PERIOD / 8 + RETIME_OUT_DELAY for n in range(1, len(DEMUX_WORDS))]
-        levels = [vdd * DEMUX_WORDS[n][i] for n in range(1, len(DEMUX_WORDS))]
-        text = pwl_levels(times, levels, LOGIC_EDGE, vdd * DEMUX_WORDS[0][i])
-        lines += [f"Vd{i} ds{i} 0 PWL({text})", f"Rd{i} ds{i} d{i} {LOGIC_OHM}"]
-    lines.append("Xdm d0 d1 d2 d3 div2 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 vdd_dm 0 demux")
-    for k in range(8):
-        lines.append(f"Clr{k} rx{k} 0 {LOAD_DATA:.3e}")
-    lines.append(f"Cldiv rx_clk 0 {LOAD_DATA:.3e}")
-    return "\n".join(lines)
-
-
-# reset held from the start, released, asserted once more while both outputs are high
-RESET_TIMES = [T0 + 0.6e-9, T0 + 5 * PERIOD + 1.5e-9]
-DIVIDER_STOP = RESET_TIMES[1] + 1.5e-9
-DIVIDER_SIGNALS = [f"v(ph{k})" for k in range(8)] + ["v(rst)", "v(div2)", "v(rx_clk)"] + [f"v(rx{k})" for k in range(8)] + \
-    ["i(vdv)", "i(vdm)"] + [f"i(vph{k})" for k in range(8)]
-
+# ---------------------------------------------------------------------------
+# Divider and demux
+# ---------------------------------------------------------------------------
 
 def word_at(r, time, vdd):
     word = []
@@ -422,13 +262,13 @@ def word_at(r, time, vdd):
 
 def divider_results(r, vdd):
     t = r["time"]
-    rst_fall = crossings(t, r["v(rst)"], vdd / 2, "fall")
-    rst_rise = crossings(t, r["v(rst)"], vdd / 2, "rise")
+    rst_fall = waveform.crossings(t, r["v(rst)"], vdd / 2, "fall")
+    rst_rise = waveform.crossings(t, r["v(rst)"], vdd / 2, "rise")
     if rst_fall.size != 1 or rst_rise.size != 1:
         raise ValueError("reset did not toggle as driven")
 
     # held low under reset while ph0 runs
-    ph0 = crossings(t, r["v(ph0)"], vdd / 2, "rise")
+    ph0 = waveform.crossings(t, r["v(ph0)"], vdd / 2, "rise")
     for name in ("v(div2)", "v(rx_clk)"):
         if logic_level(t, r[name], T0, rst_fall[0], vdd) != 0:
             raise ValueError(f"{name} is not held low by reset")
@@ -442,8 +282,8 @@ def divider_results(r, vdd):
     tr = t[run]
     div2_delay = divider_check(tr, r["v(ph0)"][run], r["v(div2)"][run], vdd, 2, rst_fall[0])
     rx_delay = divider_check(tr, r["v(div2)"][run], r["v(rx_clk)"][run], vdd, 2, rst_fall[0])
-    rx_fall = crossings(tr, r["v(rx_clk)"][run], vdd / 2, "fall")
-    div2_rise = crossings(tr, r["v(div2)"][run], vdd / 2, "rise")
+    rx_fall = waveform.crossings(tr, r["v(rx_clk)"][run], vdd / 2, "fall")
+    div2_rise = waveform.crossings(tr, r["v(div2)"][run], vdd / 2, "rise")
     for edge in rx_fall:
         before = div2_rise[div2_rise < edge]
         if before.size == 0 or edge - before[-1] > PERIOD / 2:
@@ -452,7 +292,7 @@ def divider_results(r, vdd):
         raise ValueError("too few ph0 edges")
 
     # demux words, read before each launching edge
-    div2_fall = crossings(tr, r["v(div2)"][run], vdd / 2, "fall")
+    div2_fall = waveform.crossings(tr, r["v(div2)"][run], vdd / 2, "fall")
     checked = 0
     delays = []
     for edge in div2_fall[div2_fall < rst_rise[0] - PERIOD / 2]:
@@ -476,13 +316,17 @@ def divider_results(r, vdd):
     return {
         "div4_div2_delay_ps": float(np.mean(div2_delay) * 1e12),
         "div4_rx_clk_delay_ps": float(np.mean(rx_delay) * 1e12),
-        "div4_power_mw": average_power(t, r["i(vdv)"], vdd, start, stop) * 1e3,
+        "div4_power_mw": waveform.average_power(t, r["i(vdv)"], vdd, start, stop) * 1e3,
         "div4_phase_load_mismatch_pct": load_mismatch_pct(
             [edge_charge(t, r[f"v(ph{k})"], r[f"i(vph{k})"], vdd, start, stop) for k in range(8)]),
         "demux_clk_to_out_ps": float(np.max(delays) * 1e12),
-        "demux_power_mw": average_power(t, r["i(vdm)"], vdd, start, stop) * 1e3,
+        "demux_power_mw": waveform.average_power(t, r["i(vdm)"], vdd, start, stop) * 1e3,
     }
 
+
+# ---------------------------------------------------------------------------
+# Refbuf and pfd
+# ---------------------------------------------------------------------------
 
 # One aligned cycle sets the state, then ref leads fb by PFD_SKEW, lags it,
 # and runs aligned for two cycles. Both pfd outputs come out of the operating
@@ -503,35 +347,10 @@ START_STOP = START_REF[-1] + REF_PERIOD / 2
 START_PULSE_MAX = 1.5e-9
 
 
-def clock_pwl(rises, high_time, vdd, edge):
-    times, levels = [], []
-    for rise in rises:
-        times += [rise, rise + high_time]
-        levels += [vdd, 0.0]
-    return pwl_levels(times, levels, edge, 0.0)
-
-
-def pfd_deck(c, ref_edges=None, fb_edges=None):
-    vdd = c.vdd
-    ref = clock_pwl(ref_edges or PFD_REF, REF_PERIOD / 2, vdd, REF_EDGE)
-    fb = clock_pwl(fb_edges or PFD_FB, REF_PERIOD / 2, vdd, CLOCK_EDGE)
-    lines = [f"Vrb vdd_rb 0 {vdd}", f"Vpf vdd_pf 0 {vdd}",
-             f"Vref ref_s 0 PWL({ref})", f"Rref ref_s ref_in {REF_OHM}",
-             f"Vfb fb_s 0 PWL({fb})", f"Rfb fb_s fb {CLOCK_OHM}",
-             "Xrb ref_in ref vdd_rb 0 refbuf",
-             "Xpf ref fb up dn vdd_pf 0 pfd",
-             f"Cup up 0 {LOAD_PFD:.3e}", f"Cdn dn 0 {LOAD_PFD:.3e}",
-             f"Cref ref 0 {LOAD_PFD:.3e}"]
-    return "\n".join(lines)
-
-
-PFD_SIGNALS = ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vrb)", "i(vpf)"]
-
-
 def pfd_results(r, vdd):
     t = r["time"]
-    ref = crossings(t, r["v(ref)"], vdd / 2, "rise")
-    ref_in = crossings(t, r["v(ref_in)"], vdd / 2, "rise")
+    ref = waveform.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    ref_in = waveform.crossings(t, r["v(ref_in)"], vdd / 2, "rise")
     if ref.size != len(PFD_REF) or ref_in.size != len(PFD_REF):
         raise ValueError("refbuf does not pass every reference edge")
     refbuf_delay = ref - ref_in
@@ -560,16 +379,16 @@ def pfd_results(r, vdd):
     start = PFD_REF[3] - 1e-9
     return {
         "pfd_reset_ps": float(np.mean(reset) * 1e12),
-        "pfd_power_mw": average_power(t, r["i(vpf)"], vdd, start, start + REF_PERIOD) * 1e3,
+        "pfd_power_mw": waveform.average_power(t, r["i(vpf)"], vdd, start, start + REF_PERIOD) * 1e3,
         "refbuf_delay_ps": float(np.mean(refbuf_delay) * 1e12),
-        "refbuf_power_mw": average_power(t, r["i(vrb)"], vdd, start, start + REF_PERIOD) * 1e3,
+        "refbuf_power_mw": waveform.average_power(t, r["i(vrb)"], vdd, start, start + REF_PERIOD) * 1e3,
     }
 
 
 def power_up_clear(t, up, dn, vdd):
     """Time at which up and dn are first both below vdd/2, 0 when they start low."""
-    t, up = _check(t, up)
-    _, dn = _check(t, dn)
+    t, up = waveform.check_wave(t, up)
+    _, dn = waveform.check_wave(t, dn)
     low = (up < vdd / 2) & (dn < vdd / 2)
     if not np.any(low):
         raise ValueError("pfd outputs never clear")
@@ -579,9 +398,9 @@ def power_up_clear(t, up, dn, vdd):
 
 def high_time(t, v, level):
     """Time during which v is above level, with edges placed at the crossings."""
-    t, v = _check(t, v)
-    events = sorted([(x, 1) for x in crossings(t, v, level, "rise")]
-                    + [(x, -1) for x in crossings(t, v, level, "fall")])
+    t, v = waveform.check_wave(t, v)
+    events = sorted([(x, 1) for x in waveform.crossings(t, v, level, "rise")]
+                    + [(x, -1) for x in waveform.crossings(t, v, level, "fall")])
     high = v[0] > level
     since = t[0]
     total = 0.0
@@ -605,8 +424,8 @@ def start_results(r, vdd):
     """
     t = r["time"]
     clear = power_up_clear(t, r["v(up)"], r["v(dn)"], vdd)
-    ref = crossings(t, r["v(ref)"], vdd / 2, "rise")
-    fb = crossings(t, r["v(fb)"], vdd / 2, "rise")
+    ref = waveform.crossings(t, r["v(ref)"], vdd / 2, "rise")
+    fb = waveform.crossings(t, r["v(fb)"], vdd / 2, "rise")
     if ref.size < 3 or ref.size != fb.size or np.any(np.abs(ref - fb) > REF_PERIOD / 2):
         raise ValueError("start-up case does not pass every clock edge in pairs")
     true_error = float(np.sum(fb - ref))
@@ -623,34 +442,48 @@ def start_results(r, vdd):
     return {"pfd_powerup_reset_ps": clear * 1e12, "pfd_start_slip_cycles": float(slip)}
 
 
-def measure(corner, workdir=None):
-    c = _corner(corner, workdir)
-    _require_cells(c, BLOCKS)
+# ---------------------------------------------------------------------------
+# Testbenches
+# ---------------------------------------------------------------------------
+
+def _corner(corner, workdir=None):
+    c = block_corner(corner, "digital", BLOCKS, workdir)
+    spice.require_cells(c, BLOCKS)
+    return c
+
+
+def run_votes(c):
+    return vote_results(spice.run_deck(c, "digital_votes", "digital_votes"), c.vdd)
+
+
+def run_divider(c):
+    return divider_results(spice.run_deck(c, "digital_divider", "digital_divider"), c.vdd)
+
+
+def run_pfd(c):
+    r = spice.run_deck(c, "digital_pfd", "digital_pfd", {"start": PFD_T0, "tstop": PFD_STOP})
+    return pfd_results(r, c.vdd)
+
+
+def run_pfd_start(c):
+    r = spice.run_deck(c, "digital_pfd_start", "digital_pfd", {"start": START_T0, "tstop": START_STOP})
+    return start_results(r, c.vdd)
+
+
+def _merge(c, runs):
     figures = {}
-
-    r = spice.run(c, "digital_votes", c.deck("votes", vote_deck(c), f"tran 10p {VOTE_STOP:.5e}", VOTE_SIGNALS))
-    figures.update(vote_results(r, c.vdd))
-    figures.update(timing(c))
-
-    r = spice.run(c, "digital_pfd_start", c.deck("pfd start-up", pfd_deck(c, START_REF, START_FB),
-                                                 f"tran 10p {START_STOP:.5e}", PFD_SIGNALS))
-    figures.update(start_results(r, c.vdd))
+    for result in spice.parallel([partial(run, c) for run in runs]):
+        figures.update(result)
     return figures
+
+
+def measure(corner, workdir=None):
+    return _merge(_corner(corner, workdir), [run_votes, run_divider, run_pfd, run_pfd_start])
 
 
 def timing(corner, workdir=None):
     """Divider, demux, refbuf and pfd figures alone, as the model's PLL needs them."""
-    c = _corner(corner, workdir)
-    _require_cells(c, BLOCKS)
-    figures = {}
-
-    r = spice.run(c, "digital_divider", c.deck("divider", divider_deck(c), f"tran 10p {DIVIDER_STOP:.5e}",
-                                               DIVIDER_SIGNALS))
-    figures.update(divider_results(r, c.vdd))
-
-    r = spice.run(c, "digital_pfd", c.deck("pfd", pfd_deck(c), f"tran 10p {PFD_STOP:.5e}", PFD_SIGNALS))
-    figures.update(pfd_results(r, c.vdd))
-    return figures
+    return _merge(_corner(corner, workdir), [run_divider, run_pfd])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # frontend.py  rx_pad, term, ctle and bias testbenches
 # ---------------------------------------------------------------------------
-from pathlib import Path
-
 import numpy as np
 
 from benches.blocks import block_corner
@@ -10,16 +8,13 @@ from okapi import spice
 
 BLOCKS = ["rx_pad", "term", "ctle", "slicer", "bias"]
 
-IBIAS = 50e-6
-SOURCE_OHM = 50.0
-SLICERS = 8
-SLICER_PIN_CAP = 4e-15
-SLICER_WIRE_CAP = 30e-15
+IBIAS      = 50e-6     # bench reference into the bias block
+SOURCE_OHM = 50.0      # per side
 
-F_TERM = 1e6
-F_PAD = 1e9
-VD_MAX = 0.8
-VD_STEP = 0.005
+F_TERM     = 1e6
+F_PAD      = 1e9
+VD_MAX     = 0.8
+VD_STEP    = 0.005
 
 
 # ---------------------------------------------------------------------------
@@ -127,96 +122,28 @@ def capacitance(freq, voltage, current):
 # testbenches
 # ---------------------------------------------------------------------------
 
+AC_NODES = ["srcp", "srcn", "xp", "xn", "padp", "padn", "vcm", "outp", "outn"]
+
+
 def _corner(corner, workdir=None):
-    return block_corner(corner, "frontend", BLOCKS, workdir)
-
-
-def _has_slicer(c):
-    return ".subckt slicer " in Path(c.netlist).read_text().lower()
-
-
-def _load(c):
-    """Route and eight slicer inputs on outp/outn, or their pin capacitance when no slicer exists yet."""
-    wire = SLICER_WIRE_CAP * 1e15
-    lines = [f"Cw_rp outp 0 {{wire*{wire:g}f}}", f"Cw_rn outn 0 {{wire*{wire:g}f}}"]
-    if _has_slicer(c):
-        lines += ["Vdd_slicer vdds 0 {vdd}", "Vclk_lo clk_lo 0 0"]
-        for k in range(SLICERS):
-            lines.append(f"Xsl{k} outp outn clk_lo q{k} qb{k} vdds 0 slicer")
-    else:
-        cap = SLICERS * SLICER_PIN_CAP
-        lines += [f"Cl_p outp 0 {cap:.4g}", f"Cl_n outn 0 {cap:.4g}"]
-    return "\n".join(lines)
-
-
-def _supplies(enable=True):
-    return f"""
-Vdd_ctle vdd 0 {{vdd}}
-Vdd_bias vddb 0 {{vdd}}
-Ven en 0 {"{vdd}" if enable else 0}
-Ibias vddb ibias {IBIAS}
-Xbias ibias en ib_ctle_b ib_vco ib_cp vcm vc_mid vddb 0 bias
-Vm_ctle ib_ctle_b ib_ctle 0
-Vm_vco ib_vco ld_vco 0
-Vm_cp ib_cp ld_cp 0
-XMld_vco ld_vco ld_vco 0 0 sg13_lv_nmos w=2u l=1u ng=2
-XMld_cp ld_cp ld_cp 0 0 sg13_lv_nmos w=2u l=1u ng=2
-"""
-
-
-def _ac_body(c):
-    # pads from 50 Ohm per side through the board coupling capacitors
-    return _supplies() + f"""
-Vsp srcp 0 dc 0 ac 0.5
-Vsn srcn 0 dc 0 ac -0.5
-Rsp srcp xp {SOURCE_OHM}
-Rsn srcn xn {SOURCE_OHM}
-Ccp xp padp 1u
-Ccn xn padn 1u
-Xpadp padp corep vdd 0 rx_pad
-Xpadn padn coren vdd 0 rx_pad
-Xterm corep coren vcm 0 term
-Xctle corep coren outp outn ib_ctle vdd 0 ctle
-{_load(c)}
-Vpad padc 0 dc {{2*vdd/3}} ac 1
-Xpad padc core_open vdd 0 rx_pad
-"""
+    c = block_corner(corner, "frontend", BLOCKS, workdir)
+    spice.require_cells(c, BLOCKS)
+    return c
 
 
 def _ac(c):
-    signals = []
-    for node in ["padp", "padn", "xp", "xn", "vcm", "outp", "outn"]:
-        signals += [f"vr({node})", f"vi({node})"]
-    signals += ["vr(srcp)", "vi(srcp)", "vr(srcn)", "vi(srcn)", "real(i(Vpad))", "imag(i(Vpad))"]
-    deck = c.deck("frontend ac", _ac_body(c), "ac dec 40 1e6 2e10", signals)
-    r = spice.run(c, "frontend_ac", deck)
-    v = {n: r[f"vr({n})"] + 1j * r[f"vi({n})"] for n in
-         ["padp", "padn", "xp", "xn", "vcm", "outp", "outn", "srcp", "srcn"]}
-    return r["frequency"], v, r["real(i(Vpad))"] + 1j * r["imag(i(Vpad))"]
-
-
-def _dc_body(c):
-    # inputs at vcm from the bias block, split by a floating differential source
-    return _supplies() + f"""
-Vdiff inp_d vcm dc 0
-Ediff inn_d vcm vcm inp_d 0.5
-Ehalf inp_h vcm inp_d vcm 0.5
-Xctle inp_h inn_d outp outn ib_ctle vdd 0 ctle
-{_load(c)}
-"""
+    r = spice.run_deck(c, "frontend_ac", "frontend_ac",
+                       {"ibench": IBIAS, "rsource": SOURCE_OHM})
+    return r["frequency"], {node: r[f"v({node})"] for node in AC_NODES}, r["i(vpad)"]
 
 
 def _dc(c):
-    signals = ["v(inp_h)", "v(inn_d)", "v(outp)", "v(outn)", "i(Vdd_ctle)", "i(Vdd_bias)",
-               "i(Vm_ctle)", "i(Vm_vco)", "i(Vm_cp)", "v(vcm)", "v(vc_mid)"]
-    analysis = f"dc Vdiff {-VD_MAX} {VD_MAX + VD_STEP / 2} {VD_STEP}"
-    return spice.run(c, "frontend_dc", c.deck("frontend dc", _dc_body(c), analysis, signals))
+    return spice.run_deck(c, "frontend_dc", "frontend_dc",
+                          {"ibench": IBIAS, "vdmax": VD_MAX, "vdstep": VD_STEP})
 
 
 def _off(c):
-    body = _supplies(enable=False) + "XMld_ctle ib_ctle ib_ctle 0 0 sg13_lv_nmos w=2u l=1u ng=2\n"
-    signals = ["i(Vm_ctle)", "i(Vm_vco)", "i(Vm_cp)", "v(vcm)", "v(vc_mid)"]
-    return spice.run(c, "frontend_off", c.deck("bias off", body, "op", signals))
+    return spice.run_deck(c, "frontend_off", "frontend_off", {"ibench": IBIAS})
 
 
 def transfer_curve(corner, workdir=None):
@@ -233,8 +160,7 @@ def ac_response(corner, workdir=None):
 
 def measure(corner, workdir=None):
     c = _corner(corner, workdir)
-    freq, v, i_pad = _ac(c)
-    dc = _dc(c)
+    (freq, v, i_pad), dc, off = spice.parallel([lambda: _ac(c), lambda: _dc(c), lambda: _off(c)])
     out = {}
 
     # termination at the lowest frequency
@@ -266,16 +192,15 @@ def measure(corner, workdir=None):
     if abs(vin[z]) > VD_STEP / 2:
         raise spice.SimError("DC sweep misses zero input")
     out["ctle_vocm_v"] = float(0.5 * (dc["v(outp)"][z] + dc["v(outn)"][z]))
-    out["ctle_power_mw"] = float(-dc["i(Vdd_ctle)"][z] * c.vdd * 1e3)
-    out["bias_power_mw"] = float((-dc["i(Vdd_bias)"][z] - IBIAS) * c.vdd * 1e3)
+    out["ctle_power_mw"] = float(-dc["i(vdd_ctle)"][z] * c.vdd * 1e3)
+    out["bias_power_mw"] = float((-dc["i(vdd_bias)"][z] - IBIAS) * c.vdd * 1e3)
     out["vcm_v"] = float(dc["v(vcm)"][z])
     out["vc_mid_v"] = float(dc["v(vc_mid)"][z])
     for name in ["ctle", "vco", "cp"]:
-        out[f"ib_{name}_ua"] = float(dc[f"i(Vm_{name})"][z] * 1e6)
+        out[f"ib_{name}_ua"] = float(dc[f"i(vm_{name})"][z] * 1e6)
 
     # bias disabled
-    off = _off(c)
-    out["ib_off_ua"] = float(max(abs(off[f"i(Vm_{name})"][0]) for name in ["ctle", "vco", "cp"]) * 1e6)
+    out["ib_off_ua"] = float(max(abs(off[f"i(vm_{name})"][0]) for name in ["ctle", "vco", "cp"]) * 1e6)
     out["vcm_off_v"] = float(off["v(vcm)"][0])
     return out
 

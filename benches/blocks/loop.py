@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
 # loop.py  charge pump and loop filter testbenches
 # ---------------------------------------------------------------------------
-from pathlib import Path
-
 import numpy as np
 from scipy.optimize import least_squares
 
 from benches.blocks import block_corner
 from okapi import spice
+from okapi.measure import average_power
 
 BLOCKS = ["cp", "lf", "bias"]
 
@@ -15,8 +14,6 @@ KVCO_HZ_PER_V = 200e6
 N_DIV = 4
 LEVELS = (0.35, 0.60, 0.85)
 
-IBIAS = 50e-6
-SOURCE_OHM = 1e3
 EDGE = 50e-12
 SLICES = 4
 
@@ -44,9 +41,6 @@ SLICE_SETTLE = 2.5
 PFD_WIDTH = 2.0
 PFD_PERIOD = 8.0
 PFD_PULSES = 2
-T_MAX_STEP = "0.25n"
-
-F_START, F_STOP, F_PER_DECADE = 10e3, 100e6, 20
 
 
 # ---------------------------------------------------------------------------
@@ -216,24 +210,6 @@ def _corner(corner, workdir=None):
     return block_corner(corner, "loop", BLOCKS, workdir)
 
 
-def _require_cells(c):
-    text = Path(c.netlist).read_text().lower()
-    for cell in BLOCKS:
-        if f".subckt {cell} " not in text:
-            raise spice.SimError(f"netlist {c.netlist} has no subcircuit {cell}")
-
-
-def _bias(name, vdd_net):
-    """Bias instance with its own bench current and loads on the unused outputs."""
-    return "\n".join([
-        f"Iib_{name} {vdd_net} ibias_{name} {IBIAS}",
-        f"Xbias_{name} ibias_{name} {vdd_net} ibc_{name} ibv_{name} ib_cp_{name} vcm_{name} "
-        f"vc_mid_{name} {vdd_net} 0 bias",
-        f"Rlc_{name} ibc_{name} 0 25k",
-        f"Rlv_{name} ibv_{name} 0 25k",
-    ])
-
-
 def _steps():
     """High spans in ns of every cp input."""
     high = {"vc_hold": [T_HOLD], "fa_sel": [(0.0, T_BB_IDLE[0])],
@@ -282,7 +258,10 @@ def slice_windows(i):
 
 
 def pwl(spans, level, edge=EDGE):
-    """PWL text, low outside and `level` inside each (start, stop) span in ns."""
+    """PWL text, low outside and `level` inside each (start, stop) span in ns.
+
+    level is a number or a deck expression such as "{vdd}"."""
+    high = level if isinstance(level, str) else f"{level:g}"
     points = []
     last = -1.0
     for start, stop in sorted(spans):
@@ -290,63 +269,42 @@ def pwl(spans, level, edge=EDGE):
             raise ValueError(f"bad or overlapping span {start:g} to {stop:g}")
         t0, t1 = start * 1e-9, stop * 1e-9
         if start == 0:
-            points.append((0.0, level))
+            points.append((0.0, high))
         else:
             if not points:
-                points.append((0.0, 0.0))
-            points += [(t0, 0.0), (t0 + edge, level)]
-        points += [(t1, level), (t1 + edge, 0.0)]
+                points.append((0.0, "0"))
+            points += [(t0, "0"), (t0 + edge, high)]
+        points += [(t1, high), (t1 + edge, "0")]
         last = stop
     if not points:
         raise ValueError("no span")
-    return "pwl(" + " ".join(f"{t:.6g} {v:g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
-def _drivers(c):
-    lines = []
-    for name, spans in list(_steps().items()) + list(lane_steps().items()):
-        lines.append(f"Vs_{name} s_{name} 0 {pwl(spans, c.vdd)}")
-        lines.append(f"Rs_{name} s_{name} {name} {SOURCE_OHM:g}")
-    return "\n".join(lines)
+def drive_text():
+    """PWL sources of every cp input, high at the supply."""
+    spans = list(_steps().items()) + list(lane_steps().items())
+    lines = ["* pwl steps of every cp input"]
+    lines += [f"Vs_{name} s_{name} 0 {pwl(high, '{vdd}')}" for name, high in spans]
+    return "\n".join(lines) + "\n"
 
 
-def _pump_body(c):
-    votes = "up0 up1 up2 up3 dn0 dn1 dn2 dn3 fa_sel"
-    lines = [f"Vdd vdd 0 {c.vdd}", f"Vdd_cp vdd_cp 0 {c.vdd}", _drivers(c), "",
-             "* lane copy, cp into lf",
-             _bias("lane", "vdd"),
-             f"Xcp_lane pup_lane pdn_lane {votes} vc_hold vc_mid_lane ib_cp_lane vctrl vdd_cp 0 cp",
-             "Xlf_lane vctrl fa_sel vdd 0 lf"]
-    for k, level in enumerate(LEVELS):
-        lines += ["", f"* pump with vctrl held at {level} V",
-                  _bias(f"f{k}", "vdd"),
-                  f"Vf{k} vf{k} 0 {level}",
-                  f"Xcp_f{k} pup pdn {votes} 0 vc_mid_f{k} ib_cp_f{k} vf{k} vdd 0 cp"]
-    return "\n".join(lines)
+def hand_files():
+    """Generated includes of the loop decks, for a hand run."""
+    return {"loop_pump_drive.spice": drive_text()}
 
 
-def _pump(c):
-    signals = ["v(vctrl)", "v(xlf_lane.nc1)", "v(vc_mid_lane)", "i(Vdd_cp)"] + [f"i(Vf{k})" for k in range(len(LEVELS))]
-    analysis = f"tran 10p {T_END:g}n 0 {T_MAX_STEP}"
-    deck = c.deck("cp and lf, lane copy and held vctrl", _pump_body(c), analysis, signals)
-    return spice.run(c, "loop_pump", deck)
+def _levels():
+    return {f"level{k}": level for k, level in enumerate(LEVELS)}
 
 
 def _filter(c):
-    lines = [f"Vdd vdd 0 {c.vdd}"]
-    signals = []
-    for mode, level in (("fa", c.vdd), ("pl", 0.0)):
-        lines += [f"Vsel_{mode} s_sel_{mode} 0 {level}",
-                  f"Rsel_{mode} s_sel_{mode} sel_{mode} {SOURCE_OHM:g}"]
-        for k, v in enumerate(LEVELS):
-            node = f"vc_{mode}{k}"
-            lines += [f"Vac_{mode}{k} {node} 0 dc {v} ac 1",
-                      f"Xlf_{mode}{k} {node} sel_{mode} vdd 0 lf"]
-            signals.append(f"i(Vac_{mode}{k})")
-    analysis = f"ac dec {F_PER_DECADE} {F_START:g} {F_STOP:g}"
-    columns = [f"{part}({s})" for s in signals for part in ("real", "imag")]
-    deck = c.deck("lf admittance", "\n".join(lines), analysis, columns)
-    return spice.run(c, "loop_filter", deck)
+    return spice.run_deck(c, "loop_filter", "loop_filter", _levels())
+
+
+def _pump(c):
+    params = dict(_levels(), tstop=f"{T_END:g}n")
+    return spice.run_deck(c, "loop_pump", "loop_pump", params, files=hand_files())
 
 
 def _column(data, name):
@@ -363,22 +321,23 @@ def _get(data, name):
     return value
 
 
-def _admittance(data, name):
+def _admittance(data, source):
+    """Admittance into the filter from the AC current of `source`."""
+    current = _column(data, f"i({source})")
+    if current is None or not np.iscomplexobj(current):
+        raise spice.SimError(f"no complex AC current of {source}")
+
     # current flows out of the source's plus pin into the filter
-    re = _column(data, f"real(i({name}))")
-    im = _column(data, f"imag(i({name}))")
-    if re is None or im is None:
-        raise spice.SimError(f"no AC current of {name}")
-    return -(re + 1j * im)
+    return -current
 
 
 def measure(corner, workdir=None):
     c = _corner(corner, workdir)
-    _require_cells(c)
+    spice.require_cells(c, BLOCKS)
+    ac, tr = spice.parallel([lambda: _filter(c), lambda: _pump(c)])
     out = {}
 
     # loop filter
-    ac = _filter(c)
     freq = _get(ac, "frequency")
     mid = LEVELS.index(0.60)
     fits = [fit_filter(freq, _admittance(ac, f"Vac_fa{k}")) for k in range(len(LEVELS))]
@@ -390,10 +349,8 @@ def measure(corner, workdir=None):
     out["lf_c2_switch_ohm"] = max(f[2] for f in fits)
     out["lf_short_ohm"] = max(s[0] for s in shorts)
 
-    # pump, lane copy and held vctrl
-    tr = _pump(c)
+    # lane copy, hold level
     t = _get(tr, "time") * 1e9
-
     hold = window_mean(t, _get(tr, "v(vctrl)") - _get(tr, "v(vc_mid_lane)"), W_HOLD)
     out["cp_hold_error_mv"] = hold * 1e3
 
@@ -415,12 +372,11 @@ def measure(corner, workdir=None):
     pairs, leaks = [], []
     for k in range(len(LEVELS)):
         into = _get(tr, f"i(Vf{k})")
-        pairs.append((window_mean(t, into, W_FA_UP), -window_mean(t, into, W_FA_DN)))
-        pairs.append((window_mean(t, into, W_BB_UP), -window_mean(t, into, W_BB_DN)))
-        for i in range(SLICES):
-            w_up, w_dn = slice_windows(i)
+        windows = [(W_FA_UP, W_FA_DN), (W_BB_UP, W_BB_DN)]
+        windows += [slice_windows(i) for i in range(SLICES)]
+        for w_up, w_dn in windows:
             pairs.append((window_mean(t, into, w_up), -window_mean(t, into, w_dn)))
-        leaks += [window_mean(t, into, W_FA_IDLE), window_mean(t, into, W_BB_IDLE)]
+        leaks += [window_mean(t, into, w) for w in (W_FA_IDLE, W_BB_IDLE)]
     out["cp_mismatch_pct"] = worst_mismatch(pairs)
     out["cp_leak_ua"] = max(abs(x) for x in leaks) * 1e6
 
@@ -429,10 +385,12 @@ def measure(corner, workdir=None):
     out["pll_damping"] = pll_damping(ipfd, r, c1)
     out["pll_bw_mhz"] = pll_bandwidth(ipfd, r, c1, c2) / 1e6
 
-    supply = -_get(tr, "i(Vdd_cp)")
-    power = max(window_mean(t, supply, (T_FA_UP[0], T_FA_IDLE[1])),
-                window_mean(t, supply, (T_BB_IDLE[0], T_END)))
-    out["cp_power_mw"] = power * c.vdd * 1e3
+    # pump supply, the worse of the pfd and vote halves
+    seconds, supply = _get(tr, "time"), _get(tr, "i(Vdd_cp)")
+    halves = [(T_FA_UP[0], T_FA_IDLE[1]), (T_BB_IDLE[0], T_END)]
+    power = max(average_power(seconds, supply, c.vdd, start / 1e9, stop / 1e9)
+                for start, stop in halves)
+    out["cp_power_mw"] = power * 1e3
     return out
 
 

@@ -19,29 +19,25 @@ RANDOM_PERIODS = 16             # 64 votes
 GAP_PERIODS = 4
 STEP_PERIODS = 8
 TAIL_PERIODS = 4
-STEP = "20p"                    # largest time step, as in the lane
 
 # data at the slicer inputs
 DATA_VCM = 0.85
 DATA_SWING = 0.2                # V peak to peak differential
-DATA_OHM = 277.0                # ctle load resistor
 DATA_EDGE = 80e-12
 DATA_DELAY = 65e-12             # bench source to the crossing at the slicer inputs
 LEAD = 0.33                     # UI, data edges against the edge samples in the step segments
 RANDOM_SKEW = 0.25              # UI, each edge of the random segment early or late
 RANDOM_SEED = 0x5A
 
-# The up segment leaves the ring about STEP_GUESS * (STEP_PERIODS - 2) periods
-# ahead, the ring taking about two periods to follow the votes, so the late edges
-# of the dn segment are placed against that phase. The leads that the slicers saw
-# are measured, so a poor guess shows.
+# The up segment leaves the ring about up * (STEP_PERIODS - 2) periods ahead, where
+# up is the VCO bench's static step of four up votes and the ring takes about two
+# periods to follow them, so the late edges of the dn segment are placed against that
+# phase. The dn step does not enter, because the dn votes act only after the first dn
+# edges. STEP_GUESS stands in for both steps when none are given. The leads that the
+# slicers saw are measured, so a poor guess shows.
 STEP_GUESS = 0.007
 STEP_DELAY_PERIODS = 2
-
-# loads of the blocks left out, from their input gate areas
-LOAD_VOTE = 3e-15               # cp gating of one vote
-LOAD_PHASE = 2e-15              # div4 phase buffer
-LOAD_DATA = 2e-15               # two demux flop inputs
+STEP_LIMIT = 0.05               # a static step this large is no vote step
 
 LEAD_LIMIT = (0.03, 0.47)       # UI, leads that give votes of one sign
 LEAD_TOLERANCE = 0.04           # UI, up segment's first lead against LEAD before a rerun
@@ -254,6 +250,16 @@ def pattern_skews(shift_guess):
     return skews, starts
 
 
+def dn_shift(step_guess=None):
+    """Skew in UI by which the dn segment's edges are moved ahead, from the static up and
+    dn steps of four votes (fractions), STEP_GUESS each way when none are given."""
+    up, dn = (STEP_GUESS, -STEP_GUESS) if step_guess is None else step_guess
+    up, dn = float(up), float(dn)
+    if not (np.isfinite(up) and np.isfinite(dn)) or max(abs(up), abs(dn)) >= STEP_LIMIT:
+        raise ValueError(f"static steps {up!r} and {dn!r} are no vote steps")
+    return up * (STEP_PERIODS - STEP_DELAY_PERIODS) * 4
+
+
 def first_sample(odd_edges, period, start):
     """The first ph1 edge sample after `start`, predicted from its last edge at `period`."""
     if len(odd_edges) != 4:
@@ -301,78 +307,74 @@ def data_levels(instants, skews, ui):
 
 
 def data_sources(times, levels):
+    """PWL lines of the differential data source, each side ahead of its 277 ohm."""
     half = DATA_SWING / 4
     lines = []
-    for name, node, sign in (("p", "vs_p", 1), ("n", "vs_n", -1)):
+    for name, sign in (("p", 1), ("n", -1)):
         points = [(0.0, DATA_VCM + sign * half)]
         for time, level in zip(times, levels):
             centre = time - DATA_DELAY
             points += [(centre - DATA_EDGE / 2, points[-1][1]),
                        (centre + DATA_EDGE / 2, DATA_VCM + sign * level * half)]
         text = " ".join(f"{a:.6e} {b:.5f}" for a, b in points)
-        lines += [f"Vdata_{name} data_{name} 0 PWL({text})",
-                  f"Rdata_{name} data_{name} {node} {DATA_OHM}"]
+        lines.append(f"Vdata_{name} data_{name} 0 PWL({text})")
     return lines
 
 
+def data_file(times, levels):
+    """Text of the data include of the vote deck."""
+    return "\n".join(["* phase loop data pattern"] + data_sources(times, levels)) + "\n"
+
+
 # ---------------------------------------------------------------------------
-# deck
+# runs
 # ---------------------------------------------------------------------------
 
-def loop_body(band, vctrl, data):
-    lines = ["Vdd vdd 0 {vdd}",
-             f"Vvc vctrl 0 {vctrl:.6f}"]
-
-    # bias block feeding ib_vco and vc_mid as in the lane
-    lines += ["Ibench vdd ibias 50u", "Rbench vdd ibias 2Meg",
-              "Xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vdd 0 bias",
-              "Xmctle ib_ctle ib_ctle 0 0 sg13_lv_nmos w=2u l=1u ng=2",
-              "Xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=2"]
-
-    # logic levels through 100 ohm
-    levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
-    levels["en"] = 1
-    for name, level in levels.items():
-        lines += [f"Vctl_{name} ctl_{name} 0 {{{level}*vdd}}", f"Rctl_{name} ctl_{name} {name} 100"]
-
-    # clocking
-    lines += [f"Xvco {vco.VCO_PORTS} vdd 0 vco", f"Xclk {vco.CLKBUF_PORTS} vdd 0 clkbuf"]
-
-    # slicers, retime, phase detector as in rx_lane
-    for i in range(4):
-        lines += [f"Xsd{i} vs_p vs_n ph{2 * i} qd{i} qbd{i} vdd 0 slicer",
-                  f"Xse{i} vs_p vs_n ph{2 * i + 1} qe{i} qbe{i} vdd 0 slicer"]
-    lines += ["Xretime qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 "
-              "d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd 0 retime",
-              "Xbbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 "
-              "vdd 0 bbpd"]
-
-    # wires of rx_lane and the inputs of cp, div4 and demux
-    lines += ["Cw_vsp vs_p 0 {wire*25f}", "Cw_vsn vs_n 0 {wire*25f}"]
-    for k in range(8):
-        lines.append(f"Cw_ph{k} ph{k} 0 {{wire*12f+{LOAD_PHASE:.3e}}}")
-    for i in range(4):
-        lines += [f"Cw_up{i} up{i} 0 {{wire*8f+{LOAD_VOTE:.3e}}}",
-                  f"Cw_dn{i} dn{i} 0 {{wire*8f+{LOAD_VOTE:.3e}}}",
-                  f"Cl_d{i} d{i} 0 {LOAD_DATA:.3e}"]
-
-    lines += data
-    lines.append(vco.RING_IC)
-    return "\n".join(lines)
-
-
-PLACE_SIGNALS = [f"v(ph{k})" for k in range(8)] + [f"v(o{k})" for k in range(8)]
+PLACE_SIGNALS = [f"v(o{k})" for k in range(8)] + [f"v(ph{k})" for k in (1, 3, 5, 7)]
 LOOP_SIGNALS = (PLACE_SIGNALS + ["v(vs_p)", "v(vs_n)", "v(vote_clk)"]
                 + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)])
+DATA_FILE = "phase_loop_votes_data.spice"
+NOMINAL_PERIOD = 2e-9
 
 
 def _corner(corner, workdir=None):
     return block_corner(corner, "phase_loop", BLOCKS, workdir)
 
 
-def _run(c, name, body, stop, signals):
-    deck = c.deck(f"phase loop {name}", body, f"tran 5p {stop:.5e} 0 {STEP}", signals)
-    return spice.run(c, f"phase_loop_{name}", deck)
+def _checked(d, signals):
+    missing = [name for name in ["time"] + signals if name not in d]
+    if missing:
+        raise spice.SimError(f"phase loop run lacks {', '.join(missing)}")
+    return d
+
+
+def place_run(c, band, vctrl):
+    params = {"band": band, "vctrl": vctrl, "tstop": PLACE_STOP}
+    d = spice.run_deck(c, "phase_loop_place", "phase_loop_place", params)
+    return _checked(d, PLACE_SIGNALS)
+
+
+def vote_run(c, name, band, vctrl, times, levels, stop):
+    params = {"band": band, "vctrl": vctrl, "tstop": f"{stop:.5e}"}
+    files = {DATA_FILE: data_file(times, levels)}
+    d = spice.run_deck(c, name, "phase_loop_votes", params, files=files)
+    return _checked(d, LOOP_SIGNALS)
+
+
+def pattern(first, ui, shift_guess, walk=0.0, shift=0.0):
+    """Boundary instants, skews and segment starts of one vote run's data."""
+    skews, starts = pattern_skews(shift_guess)
+    random = (starts["random"], 4 * RANDOM_PERIODS, ui / (1 + walk))
+    instants = boundaries(first, ui, len(skews), random)
+    instants[starts["random"] + 4 * RANDOM_PERIODS:] += shift * ui
+    return instants, skews, starts
+
+
+def hand_files():
+    """Data include of a 500 MHz ring whose ph1 edge falls at the end of the placing run."""
+    ui = NOMINAL_PERIOD / 4
+    instants, skews, _ = pattern(PLACE_STOP + DATA_GAP, ui, dn_shift())
+    return {DATA_FILE: data_file(*data_levels(instants, skews, ui))}
 
 
 # ---------------------------------------------------------------------------
@@ -381,7 +383,7 @@ def _run(c, name, body, stop, signals):
 
 def place(c, band, vctrl):
     """Ring start with the data held high: ring period and the edge samples ahead."""
-    d = _run(c, "place", loop_body(band, vctrl, data_sources([], [])), PLACE_STOP, PLACE_SIGNALS)
+    d = place_run(c, band, vctrl)
     t, half = d["time"], c.vdd / 2
     rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
     period = ring_period(rings, PLACE_STOP - PLACE_WINDOW, PLACE_STOP)
@@ -546,31 +548,29 @@ def up_start_lead(d, vdd, ui, skews, starts):
     return float(np.mean(leads(crossings[index:index + 4], odd, ui)))
 
 
-def run(corner, band, vctrl, workdir=None):
+def run(corner, band, vctrl, workdir=None, step_guess=None):
     """Both runs and every figure of the analysis, with the run count.
 
-    When the random votes walk the ring off the data, the loop run is repeated once
-    with the data at the mean frequency that the first try showed while its votes
-    were still right. When the ring leaves the random votes and the gap more than
-    LEAD_TOLERANCE away from the up segment's planned lead, the run is repeated once
-    with everything after the random votes moved by that error.
+    step_guess holds the static up and dn steps of four votes (fractions), which place
+    the dn segment. When the random votes walk the ring off the data, the loop run is
+    repeated once with the data at the mean frequency that the first try showed while
+    its votes were still right. When the ring leaves the random votes and the gap more
+    than LEAD_TOLERANCE away from the up segment's planned lead, the run is repeated
+    once with everything after the random votes moved by that error.
     """
     c = _corner(corner, workdir)
     band, vctrl = int(band), float(vctrl)
+    guess = dn_shift(step_guess)
     period, odd = place(c, band, vctrl)
-    skews, starts = pattern_skews(STEP_GUESS * (STEP_PERIODS - STEP_DELAY_PERIODS) * 4)
     first = first_sample(odd, period, PLACE_STOP + DATA_GAP)
     ui = period / 4
-    after_random = starts["random"] + 4 * RANDOM_PERIODS
 
     walk, shift, runs = 0.0, 0.0, 1
     for attempt in range(3):
-        random = (starts["random"], 4 * RANDOM_PERIODS, ui / (1 + walk))
-        instants = boundaries(first, ui, len(skews), random)
-        instants[after_random:] += shift * ui
+        instants, skews, starts = pattern(first, ui, guess, walk, shift)
         times, levels = data_levels(instants, skews, ui)
-        body = loop_body(band, vctrl, data_sources(times, levels))
-        d = _run(c, f"votes{attempt}", body, instants[-1] + ui, LOOP_SIGNALS)
+        d = vote_run(c, f"phase_loop_votes{attempt}", band, vctrl, times, levels,
+                     instants[-1] + ui)
         runs += 1
         try:
             result = analyse(d, c.vdd, period, instants, skews, starts)
@@ -584,17 +584,18 @@ def run(corner, band, vctrl, workdir=None):
             if attempt == 2 or shift or abs(error) < LEAD_TOLERANCE:
                 raise
             shift = error
-    result.update(runs=runs, random_data_offset=walk, step_data_shift_ui=shift)
+    result.update(runs=runs, random_data_offset=walk, step_data_shift_ui=shift,
+                  dn_shift_guess_ui=guess)
     return result
 
 
-def measure(corner, band, vctrl, workdir=None):
+def measure(corner, band, vctrl, workdir=None, step_guess=None):
     """The five figures the model takes, with the two settling shares for the record.
 
     The ring still moves within a step's span at some corners (up_settle and dn_settle),
     so the steps are those of eight periods of one-sign votes, their second half.
     """
-    result = run(corner, band, vctrl, workdir)
+    result = run(corner, band, vctrl, workdir, step_guess)
     keys = ("latency_ui", "up_step", "dn_step", "random_offset", "f0", "up_settle", "dn_settle")
     return {key: result[key] for key in keys}
 

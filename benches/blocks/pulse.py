@@ -12,13 +12,15 @@ from okapi import spice, tx
 
 BLOCKS = ["rx_pad", "term", "ctle", "slicer", "bias"]
 
-UI = tx.UI_S
-DELAY = 1e-9
-SETTLE_BITS = 40
-VICTIM_BITS = 60
+UI             = tx.UI_S
+DELAY          = 1e-9
+SETTLE_BITS    = 40
+VICTIM_BITS    = 60
 AGGRESSOR_BITS = 60
-GRID = 5e-12
-LEVEL_SPAN = 2e-9
+GRID           = 5e-12
+LEVEL_SPAN     = 2e-9
+
+DATA           = "pulse_data.spice"
 
 # The bench couples each transmitter through 10 nF into about 104 ohm per side (source, channel
 # and termination), a high pass of about 1 us.
@@ -99,56 +101,49 @@ def _corner(corner, workdir=None):
     return block_corner(corner, "pulse", BLOCKS, workdir)
 
 
+def stimulus_text():
+    """Bench transmitters and channel driven with stimulus(), ending at rxp and rxn."""
+    victim, aggressor = stimulus()
+    return tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None)
+
+
+def hand_files():
+    """Generated includes of the pulse and pulse_pad decks for a run by hand."""
+    return {DATA: stimulus_text()}
+
+
 def measure(corner, workdir=None):
     """Victim and aggressor step responses of the transistor front end at vs_p - vs_n.
 
     The bench transmitters drive channel/channel.sp, rx_pad, term and the ctle loaded by eight
-    slicers resting in reset, with bias as in benches/eye_timing.py. Both transmitters rest at
-    0 and go low, the victim steps high after 20 ns, and the aggressor 30 ns later. Each response
-    is taken from its transmitter's 50 % crossing on a 5 ps grid for 30 ns, less the level
-    settled before it, after the 1 us high pass of the bench's coupling capacitors has been
-    undone. The victim step swings the full 800 mVppd, so its settled value carries the ctle's
-    mild compression at DC, and a linear sum of these steps reproduces the long-run levels of
-    the lane. The levels are those at rest (both transmitters at 0), all low and victim high.
+    slicers resting in reset, the front end that benches/eye_timing.py also runs (deck include
+    frontend_rx.spice). Both transmitters rest at 0 and go low, the victim steps high after
+    20 ns, and the aggressor 30 ns later. Each response is taken from its transmitter's 50 %
+    crossing on a 5 ps grid for 30 ns, less the level settled before it, after the 1 us high
+    pass of the bench's coupling capacitors has been undone. The victim step swings the full
+    800 mVppd, so its settled value carries the ctle's mild compression at DC, and a linear sum
+    of these steps reproduces the long-run levels of the lane. The levels are those at rest
+    (both transmitters at 0), all low and victim high.
     """
     c = _corner(corner, workdir)
-    victim, aggressor = stimulus()
+    spice.require_cells(c, BLOCKS)
     *_, stop = step_times()
-    body = "\n".join([eye_timing.FRONT_END,
-                      "\n".join(f"Xslicer{k} vs_p vs_n clk q{k} qb{k} vdd 0 slicer" for k in range(8)),
-                      tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=UI,
-                                    vdd_node=None)])
-    deck = c.deck("okapi-lock front-end step responses", body,
-                  f"tran 2p {stop + 0.1e-9:.4e} 0 20p", ["v(vs_p)", "v(vs_n)"])
-    data = spice.run(c, "pulse", deck)
+    files = {**eye_timing.front_end_files(), **hand_files()}
+    data = spice.run_deck(c, "pulse", "pulse", {"tstop": stop + 0.1e-9}, files=files)
     out = responses(data["time"], data["v(vs_p)"] - data["v(vs_n)"])
     out.update(corner=c.name, vdd=c.vdd, ui=UI)
     return out
 
 
-def pad_deck(victim, aggressor, stop):
-    """The bench transmitters and channel into the pads as ami/okapi_rx.ibs loads them: C_comp and
-    50 Ohm per side to AC ground. Ideal elements only, so no corner bears on it."""
-    body = "\n".join([
-        tx.bench_text(victim, aggressor, DELAY, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
-        "* receive pads as the IBIS model",
-        f"Cibs_p rxp 0 {tx.PAD_F:g}",
-        f"Cibs_n rxn 0 {tx.PAD_F:g}",
-        f"Ribs_p rxp 0 {tx.TERM_OHMS:g}",
-        f"Ribs_n rxn 0 {tx.TERM_OHMS:g}"])
-    return "\n".join(["* okapi-lock channel at the receive pads", body,
-                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      "option numdgt=9", f"tran 2p {stop + 0.1e-9:.4e} 0 20p",
-                      "wrdata out.txt v(rxp) v(rxn)", "quit", ".endc", ".end", ""])
-
-
 def measure_pad(corner, workdir=None):
     """Victim and aggressor step responses at the pads, the input that an AMI host hands the
-    receive model, taken as measure() takes them at the slicer input."""
+    receive model, taken as measure() takes them at the slicer input. The pads are loaded as
+    ami/okapi_rx.ibs loads them, C_comp and 50 ohm per side to AC ground, with ideal elements
+    only, so no corner bears on it."""
     c = _corner(corner, workdir)
-    victim, aggressor = stimulus()
     *_, stop = step_times()
-    data = spice.run(c, "pulse_pad", pad_deck(victim, aggressor, stop))
+    params = {"tstop": stop + 0.1e-9, "cpad": tx.PAD_F, "rterm": tx.TERM_OHMS}
+    data = spice.run_deck(c, "pulse_pad", "pulse_pad", params, files=hand_files())
     return responses(data["time"], data["v(rxp)"] - data["v(rxn)"])
 
 

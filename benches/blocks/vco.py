@@ -2,6 +2,10 @@
 # vco.py  ring VCO and clock buffer block measurement
 # ---------------------------------------------------------------------------
 import os
+import threading
+from collections import Counter
+from concurrent.futures import Future
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -9,18 +13,28 @@ import numpy as np
 from okapi import measure as waveform
 from okapi import spice
 
-F_TARGET = 500e6
-VC_MID = 0.60
-VC_LO, VC_HI = 0.35, 0.85
-FINE_POINTS = np.round(np.linspace(VC_LO, VC_HI, 11), 3)
-BANDS = 16
-NOMINAL_STEP = 1.055
-START_CYCLES = 8
+F_TARGET          = 500e6
+VC_MID            = 0.60
+VC_LO, VC_HI      = 0.35, 0.85
+FINE_POINTS       = np.round(np.linspace(VC_LO, VC_HI, 11), 3)
+BANDS             = 16
+START_BAND        = 8
+NOMINAL_STEP      = 1.055
+START_CYCLES      = 8
 CONFIRM_TOLERANCE = 5e-4
-SLOWEST_GUESS = 250e6
-START_GUESS = 380e6
-COLD, HOT = -40.0, 105.0
-VOTE_PERIODS = 10
+SLOWEST_GUESS     = 250e6
+START_GUESS       = 380e6
+COLD, HOT         = -40.0, 105.0
+VOTE_PERIODS      = 10
+
+# run lengths, from a low estimate of f scaled off the anchor run
+POINT_STEP        = "10p"
+CURVE_STEP        = "20p"
+VOTE_STEP         = "20p"
+FINE_SLOPE        = 0.5             # fraction of f per volt of vctrl
+POINT_MARGIN      = 0.9
+TEMP_MARGIN       = 0.8
+START_STOPS       = ("120n", "1000n")
 
 # hand runs netlist only what the benches instantiate
 HAND_BLOCKS = ["slicer", "bias", "vco", "clkbuf"]
@@ -28,28 +42,22 @@ HAND_BLOCKS = ["slicer", "bias", "vco", "clkbuf"]
 VCO_PORTS = ("vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco "
              "o0 o1 o2 o3 o4 o5 o6 o7")
 CLKBUF_PORTS = "o0 o1 o2 o3 o4 o5 o6 o7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7"
+RING_IC = (".ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 "
+           "v(o4)={vdd} v(o5)={vdd} v(o6)={vdd} v(o7)={vdd}")
+PHASES = [f"o{k}" for k in range(8)] + [f"ph{k}" for k in range(8)]
 
 
 # ---------------------------------------------------------------------------
 # waveform measurements
 # ---------------------------------------------------------------------------
 
-def _check_wave(t, v):
-    t, v = waveform.check_wave(t, v)
-    if t.size < 3 or t[-1] <= t[0]:
-        raise ValueError("time must increase over 3 or more points")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level, linearly interpolated."""
-    _check_wave(t, v)
-    return waveform.crossings(t, v, level, "rise" if rising else "fall")
+def rises(t, v, level):
+    return waveform.crossings(t, v, level, "rise")
 
 
 def frequency(t, v, level, skip=2, min_periods=3):
     """Mean frequency from rising crossings, after dropping the first `skip` of them."""
-    edges = crossings(t, v, level)[skip:]
+    edges = rises(t, v, level)[skip:]
     if len(edges) < min_periods + 1:
         raise spice.SimError(f"only {len(edges)} usable rising crossings, no steady oscillation")
     periods = np.diff(edges)
@@ -88,17 +96,17 @@ def phase_skew(edges, period):
     return worst
 
 
-def edge_delays(t, inputs, outputs, level, edges=(True, False)):
-    """Delays from each input crossing to the output's next one; edges picks rising, falling."""
+def edge_delays(t, inputs, outputs, level, edges=("rise", "fall")):
+    """Delays from each input crossing to the output's next one, for the edges named."""
     delays = []
     for vin, vout in zip(inputs, outputs):
-        for rising in edges:
-            tin = crossings(t, vin, level, rising)
-            tout = crossings(t, vout, level, rising)
-            for edge in tin[1:]:
-                later = tout[tout > edge]
+        for edge in edges:
+            tin = waveform.crossings(t, vin, level, edge)
+            tout = waveform.crossings(t, vout, level, edge)
+            for start in tin[1:]:
+                later = tout[tout > start]
                 if len(later):
-                    delays.append(later[0] - edge)
+                    delays.append(later[0] - start)
     if not delays:
         raise spice.SimError("no buffer edges found")
     return np.array(delays)
@@ -106,8 +114,8 @@ def edge_delays(t, inputs, outputs, level, edges=(True, False)):
 
 def rise_time(t, v, low, high):
     """Mean 20 to 80 % rise time between levels low and high, over complete rising edges."""
-    t_low = crossings(t, v, low + 0.2 * (high - low))
-    t_high = crossings(t, v, low + 0.8 * (high - low))
+    t_low = rises(t, v, low + 0.2 * (high - low))
+    t_high = rises(t, v, low + 0.8 * (high - low))
     times = []
     for a in t_low:
         later = t_high[t_high > a]
@@ -124,7 +132,7 @@ def start_time(t, v, t_enable, vdd, cycles=START_CYCLES):
     A cycle counts when v rises through 90 % of vdd after having been below 10 % since the
     last counted cycle.
     """
-    t, v = _check_wave(t, v)
+    t, v = waveform.check_wave(t, v)
     if not vdd > 0:
         raise ValueError("vdd must be positive")
     low, high = 0.1 * vdd, 0.9 * vdd
@@ -142,6 +150,43 @@ def start_time(t, v, t_enable, vdd, cycles=START_CYCLES):
                 edge = t[i - 1] + (high - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1])
                 return edge - t_enable
     raise spice.SimError(f"ring gave {count} full-swing cycles, {cycles} needed")
+
+
+def confirm_figures(d, vdd):
+    """Frequency, skew, buffer delay, edge, powers and control current of a confirming run.
+
+    d holds time, v(o0..o7), v(ph0..ph7) and the currents of vvco, vclk and vvc.
+    """
+    t = d["time"]
+    half = vdd / 2
+    f = frequency(t, d["v(o0)"], half)
+
+    # whole periods at the end of the run
+    ends = rises(t, d["v(o0)"], half)[-4:]
+
+    def power(column):
+        return waveform.average_power(t, d[column], vdd, ends[0], ends[-1])
+
+    late = t >= ends[0] - 1 / f
+    tl = t[late]
+    edges = [rises(tl, d[f"v(ph{k})"][late], half) for k in range(8)]
+    delays = edge_delays(tl, [d[f"v(o{k})"][late] for k in range(8)],
+                         [d[f"v(ph{k})"][late] for k in range(8)], half, edges=("rise",))
+    return dict(f=f,
+                skew=phase_skew(edges, 1 / f),
+                delay=float(np.mean(delays)),
+                edge=rise_time(tl, d["v(ph0)"][late], 0.0, vdd),
+                vco_power=power("i(vvco)"),
+                clk_power=power("i(vclk)"),
+                vctrl_current=power("i(vvc)") / vdd)
+
+
+def state_at_last_rise(d, names, vdd):
+    """Voltages of `names` at the last rising crossing of o0 through vdd / 2."""
+    edges = rises(d["time"], d["v(o0)"], vdd / 2)
+    if len(edges) == 0:
+        raise spice.SimError("o0 never rises")
+    return {n: float(np.interp(edges[-1], d["time"], d[f"v({n})"])) for n in names}
 
 
 # ---------------------------------------------------------------------------
@@ -261,174 +306,188 @@ def normalised(vctrl, freq, v_ref):
 
 
 # ---------------------------------------------------------------------------
-# decks
+# runs
 # ---------------------------------------------------------------------------
 
-def _logic(name, node, high, value):
-    return f"v{name} {node}_s 0 {value * high}\nr{name} {node}_s {node} 1k"
-
-
-def _controls(c, band, votes):
-    lines = []
-    for i in range(4):
-        lines.append(_logic(f"b{i}", f"b{i}", c.vdd, (band >> i) & 1))
-        lines.append(_logic(f"up{i}", f"up{i}", c.vdd, 1 if votes > 0 else 0))
-        lines.append(_logic(f"dn{i}", f"dn{i}", c.vdd, 1 if votes < 0 else 0))
-    return lines
-
-
-def _loads(real):
-    lines = []
-    for k in range(8):
-        if real:
-            lines.append(f"xs{k} sin_p sin_n ph{k} q{k} qb{k} vdds vss slicer")
-        else:
-            lines.append(f"cs{k} ph{k} vss 20f")
-        lines.append(f"cl{k} ph{k} vss {{15f+wire*20f}}")
-    if real:
-        lines += ["vsin_p sin_p 0 0.805", "vsin_n sin_n 0 0.795"]
-    return lines
-
-
-RING_IC = (".ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 "
-           "v(o4)={vdd} v(o5)={vdd} v(o6)={vdd} v(o7)={vdd}")
-
-
-def _ring_body(c, band, vctrl, votes=0, real_loads=False, temp=None):
-    """vco and clkbuf running from an .ic kick with en high, referenced as in the lane.
-
-    temp, when given, replaces the header's temperature (a later .temp line wins).
-    """
-    lines = [f"vvco vddv 0 {c.vdd}", f"vclk vddc 0 {c.vdd}", f"vsl vdds 0 {c.vdd}",
-             f"vbs vddb 0 {c.vdd}", "vgnd vss 0 0",
-             _logic("en", "en", c.vdd, 1),
-             f"vvc vctrl 0 {vctrl:.6f}"]
-
-    # ib_vco comes from the bias block and the bench current exactly as in the lane,
-    # because the ring frequency follows it and the lane starts from these runs
-    lines += ["ibench vddb ibias 50u", "rbench vddb ibias 2Meg",
-              "xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vddb vss bias",
-              "xmctle ib_ctle ib_ctle vss vss sg13_lv_nmos w=2u l=1u ng=2",
-              "xmcp ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=1u ng=2"]
-    lines += _controls(c, band, votes)
-    lines.append(f"xvco {VCO_PORTS} vddv vss vco")
-    lines.append(f"xclk {CLKBUF_PORTS} vddc vss clkbuf")
-    lines += _loads(real_loads)
-    lines.append(RING_IC)
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    return "\n".join(lines)
-
-
-class Bench:
-    """One corner's runs, with a count of ngspice runs."""
-
-    def __init__(self, corner, workdir=None):
-        if isinstance(corner, spice.Corner):
-            self.c = corner
-        else:
-            blocks = None if os.environ.get("SIGNOFF_HEADER") else HAND_BLOCKS
-            self.c = spice.corner_from_env(workdir=workdir, corner=corner, blocks=blocks)
-        self.runs = 0
-        self.cache = {}
-
-    def run(self, name, body, stop, signals, step="5p"):
-        self.runs += 1
-        deck = self.c.deck(f"vco {name}", body, f"tran {step} {stop}", signals)
-        return spice.run(self.c, f"vco_{name}", deck)
-
-    def freq(self, band, vctrl, votes=0, guess=None, temp=None):
-        """f of one band and vctrl; the run lasts about five periods of `guess`."""
-        key = (band, round(vctrl, 6), votes, temp)
-        if key not in self.cache:
-            name = f"f_b{band}_v{vctrl:.4f}_p{votes}".replace(".", "p")
-            if temp is not None:
-                name += f"_t{temp:g}"
-            body = _ring_body(self.c, band, vctrl, votes, temp=temp)
-            for f_low in (guess or SLOWEST_GUESS, SLOWEST_GUESS):
-                d = self.run(name, body, _stop(f_low), ["v(o0)"], step="10p")
-                edges = crossings(d["time"], d["v(o0)"], self.c.vdd / 2)
-                if len(edges) >= 5 or f_low == SLOWEST_GUESS:
-                    break
-            self.cache[key] = frequency(d["time"], d["v(o0)"], self.c.vdd / 2, min_periods=2)
-        return self.cache[key]
-
-    def freqs(self, points, temp=None, step="20p"):
-        """f at several (band, vctrl, f_low) points from one ngspice run, cached as freq() does.
-
-        Every point alters the band and vctrl sources and runs its own transient from the
-        same .ic, which saves the start-up of one ngspice process per point.
-        """
-        todo = [(b, v, f_low) for b, v, f_low in points
-                if (b, round(v, 6), 0, temp) not in self.cache]
-        if todo:
-            c = self.c
-            band, vctrl, _ = todo[0]
-            runs = []
-            for b, v, f_low in todo:
-                alters = [(f"vb{i}", c.vdd * ((b >> i) & 1)) for i in range(4)]
-                runs.append((alters + [("vvc", v)], _stop(f_low)))
-            name = f"batch_b{band}_v{vctrl:.4f}_n{len(todo)}".replace(".", "p")
-            if temp is not None:
-                name += f"_t{temp:g}"
-            self.runs += len(todo)
-            deck = batch_deck(c, f"vco {name}", _ring_body(c, band, vctrl, temp=temp), runs,
-                              ["v(o0)"], step)
-            spice.run(c, f"vco_{name}", deck, output="out0.txt")
-            folder = c.workdir / f"vco_{name}"
-            for k, (b, v, f_low) in enumerate(todo):
-                d = spice.read_wrdata(folder / f"out{k}.txt")
-                if len(crossings(d["time"], d["v(o0)"], c.vdd / 2)) < 5:
-                    f = self.freq(b, v, guess=SLOWEST_GUESS, temp=temp)
-                else:
-                    f = frequency(d["time"], d["v(o0)"], c.vdd / 2, min_periods=2)
-                self.cache[(b, round(v, 6), 0, temp)] = f
-        return [self.cache[(b, round(v, 6), 0, temp)] for b, v, _ in points]
-
-    def guess(self, band, vctrl=VC_MID, temp=None):
-        """A low estimate of f from what this band or the nearest one has given so far."""
-        own = sorted((v, f) for (b, v, p, t), f in self.cache.items()
-                     if b == band and p == 0 and t == temp)
-        if len(own) >= 2:
-            volts, freqs = zip(*own)
-            return 0.93 * float(np.interp(vctrl, volts, freqs))
-        known = [(b, v, f) for (b, v, p, t), f in self.cache.items() if p == 0 and t == temp]
-        if not known:
-            return None
-        b, v, f = min(known, key=lambda item: (abs(item[0] - band), abs(item[1] - vctrl)))
-        return 0.9 * f * NOMINAL_STEP ** (band - b) * (1 - 0.25 * (vctrl < v))
+def _seconds(step):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(step[:-1]) * scale[step[-1]]
 
 
 def _stop(f_low):
     return f"{(0.3e-9 + 4.9 / (f_low or SLOWEST_GUESS)) * 1e9:.2f}n"
 
 
-def batch_deck(c, title, body, runs, signals, step):
-    """Deck that alters sources and runs one transient per entry of `runs`.
+def _tag(*parts):
+    return "_".join(str(p) for p in parts if p != "").replace(".", "p").replace("-", "m")
 
-    runs holds (alters, stop) pairs, alters a list of (source, dc value); run k writes outk.txt.
-    """
-    lines = [f"* {title}", f".include {c.header}", f".include {c.netlist}", body.strip(),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9"]
-    for k, (alters, stop) in enumerate(runs):
-        lines += [f"alter {source} dc={value:.6g}" for source, value in alters]
-        lines += [f"tran {step} {stop}", f"wrdata out{k}.txt " + " ".join(signals)]
-    lines += ["quit", ".endc", ".end", ""]
+
+def temperature_text(temp=None):
+    """Include for vco_freq.sp: a .temp line that overrides the header's, or none."""
+    if temp is None:
+        return "* temperature from header.spice\n"
+    return f".temp {temp:g}\n"
+
+
+def state_text(names=()):
+    """Include for vco_confirm.sp: extra node voltages to save and write."""
+    vectors = [f"v({n})" for n in names]
+    lines = ["* start state nodes" if vectors else "* no extra vectors"]
+    lines += [".save " + " ".join(vectors[i:i + 8]) for i in range(0, len(vectors), 8)]
+    lines += [".control", "set state_nodes = ( " + " ".join(vectors) + " )", ".endc", ""]
     return "\n".join(lines)
+
+
+def hand_files():
+    """Generated includes of the VCO decks, with their defaults for a hand run."""
+    return {"vco_freq_temp.spice": temperature_text(),
+            "vco_confirm_state.spice": state_text()}
+
+
+def state_nodes(corner):
+    """Nodes of the lane's ring .ic: internal nodes of vco and clkbuf, then o0..o7, ph0..ph7."""
+    text = Path(corner.netlist).read_text()
+    _, vco_nodes = spice.subckt_nodes(text, "vco")
+    _, clk_nodes = spice.subckt_nodes(text, "clkbuf")
+    return [f"xvco.{n}" for n in vco_nodes] + [f"xclk.{n}" for n in clk_nodes] + PHASES
+
+
+class Bench:
+    """One corner's ring runs. Every deck is simulated once in a process and the result is
+    shared by every caller, including callers in other threads while it runs.
+
+    The length of a frequency run follows from a low estimate of f that depends only on the
+    point and on the anchor run (band 8 at vc_anchor, the first point of the band search), so
+    that the same point always gives the same deck.
+    """
+
+    def __init__(self, corner, workdir=None, vc_anchor=VC_MID, anchor_step=POINT_STEP):
+        if isinstance(corner, spice.Corner):
+            self.c = corner
+        else:
+            blocks = None if os.environ.get("SIGNOFF_HEADER") else HAND_BLOCKS
+            self.c = spice.corner_from_env(workdir=workdir, corner=corner, blocks=blocks)
+        self.vc_anchor = round(float(vc_anchor), 6)
+        self.anchor_step = anchor_step
+        self.runs = 0
+        self._lock = threading.Lock()
+        self._memo = {}
+
+    def run(self, deck, folder, params, files=None, tally=None):
+        with self._lock:
+            self.runs += 1
+            if tally is not None:
+                tally[deck] += 1
+        return spice.run_deck(self.c, deck, deck, params, files=files, folder=folder)
+
+    def _once(self, key, rank, work):
+        """work() for key, made once; an entry of lower rank (finer step, more vectors)
+        stands in for a request of higher rank, never the reverse."""
+        with self._lock:
+            entries = self._memo.setdefault(key, {})
+            usable = [r for r in entries if r <= rank]
+            mine = not usable
+            if mine:
+                future = entries[rank] = Future()
+            else:
+                future = entries[min(usable)]
+        if mine:
+            try:
+                future.set_result(work())
+            except BaseException as error:
+                future.set_exception(error)
+                raise
+        return future.result()
+
+    def _temp(self, temp):
+        if temp is None or float(temp) == float(self.c.temp):
+            return None
+        return float(temp)
+
+    # frequency runs
+
+    def wave(self, band, vctrl, stop, votes=0, temp=None, step=POINT_STEP, tally=None):
+        """(t, v(o0)) of one run of vco_freq.sp."""
+        band, vctrl, temp = int(band), round(float(vctrl), 6), self._temp(temp)
+        key = ("vco_freq", band, vctrl, votes, temp, stop)
+
+        def work():
+            folder = _tag("vco_f", f"b{band}", f"v{vctrl:.6f}", f"p{votes}",
+                          "" if temp is None else f"t{temp:g}", stop, step)
+            params = dict(band=band, vctrl=vctrl, votes=votes, tstop=stop, tstep=step)
+            d = self.run("vco_freq", folder, params,
+                         {"vco_freq_temp.spice": temperature_text(temp)}, tally)
+            return d["time"], d["v(o0)"]
+        return self._once(key, _seconds(step), work)
+
+    def _is_anchor(self, band, vctrl, temp):
+        return (int(band), round(float(vctrl), 6), self._temp(temp)) == \
+            (START_BAND, self.vc_anchor, None)
+
+    def anchor(self, tally=None):
+        return self.freq(START_BAND, self.vc_anchor, step=self.anchor_step, tally=tally)
+
+    def guess(self, band, vctrl=VC_MID, temp=None, tally=None):
+        """A low estimate of f, from the anchor scaled by the nominal band step and fine slope."""
+        if self._is_anchor(band, vctrl, temp):
+            return START_GUESS
+        f = (self.anchor(tally) * NOMINAL_STEP ** (band - START_BAND)
+             * (1 + FINE_SLOPE * (round(float(vctrl), 6) - self.vc_anchor)))
+        return (POINT_MARGIN if self._temp(temp) is None else TEMP_MARGIN) * f
+
+    def freq(self, band, vctrl, votes=0, guess=None, temp=None, step=POINT_STEP, tally=None):
+        """f of one band and vctrl; the run lasts about five periods of `guess`, and is run
+        again to the length for the slowest guess when it holds too few."""
+        stop = _stop(guess or self.guess(band, vctrl, temp, tally))
+
+        # every guess waits for the anchor, so a coarser request of it must not run apart
+        if votes == 0 and self._is_anchor(band, vctrl, temp) and \
+                _seconds(step) > _seconds(self.anchor_step):
+            step = self.anchor_step
+        t, v = self.wave(band, vctrl, stop, votes, temp, step, tally)
+        if len(rises(t, v, self.c.vdd / 2)) < 5 and stop != _stop(SLOWEST_GUESS):
+            t, v = self.wave(band, vctrl, _stop(SLOWEST_GUESS), votes, temp, step, tally)
+        return frequency(t, v, self.c.vdd / 2, min_periods=2)
+
+    def freqs(self, points, temp=None, step=CURVE_STEP, tally=None):
+        """f at several (band, vctrl) points, run at once."""
+        return spice.parallel([partial(self.freq, b, v, temp=temp, step=step, tally=tally)
+                               for b, v in points])
+
+    # runs with the real loads and from idle
+
+    def confirm(self, band, vctrl, state=False):
+        """Columns of vco_confirm.sp; with state, also the nodes of the lane's start state."""
+        band, vctrl = int(band), round(float(vctrl), 6)
+
+        def work():
+            folder = _tag("vco_confirm", f"b{band}", f"v{vctrl:.6f}", "state" if state else "")
+            names = [n for n in state_nodes(self.c) if n not in PHASES] if state else []
+            return self.run("vco_confirm", folder, dict(band=band, vctrl=vctrl),
+                            {"vco_confirm_state.spice": state_text(names)})
+        return self._once(("vco_confirm", band, vctrl), 0 if state else 1, work)
+
+    def start(self, band, vctrl, stop):
+        """Columns of vco_start.sp."""
+        band, vctrl = int(band), round(float(vctrl), 6)
+
+        def work():
+            folder = _tag("vco_start", f"b{band}", f"v{vctrl:.6f}", stop)
+            return self.run("vco_start", folder, dict(band=band, vctrl=vctrl, tstop=stop))
+        return self._once(("vco_start", band, vctrl, stop), 0, work)
 
 
 # ---------------------------------------------------------------------------
 # measurement
 # ---------------------------------------------------------------------------
 
-def search_bands(bench, start=8):
-    """f at vc_mid for the bands around 500 MHz; returns {band: f} holding a bracketing pair."""
-    at_mid = {start: bench.freq(start, VC_MID, guess=START_GUESS)}
+def search_bands(bench, vctrl=VC_MID, step=POINT_STEP, start=START_BAND):
+    """f at vctrl for the bands around 500 MHz; returns {band: f} holding a bracketing pair."""
+    at_mid = {start: bench.freq(start, vctrl, step=step)}
     code = predict_band(start, at_mid[start])
     for _ in range(BANDS):
         if code not in at_mid:
-            at_mid[code] = bench.freq(code, VC_MID, guess=bench.guess(code))
+            at_mid[code] = bench.freq(code, vctrl, step=step)
         below = [b for b in at_mid if at_mid[b] <= F_TARGET]
         above = [b for b in at_mid if at_mid[b] > F_TARGET]
         if below and above and min(above) == max(below) + 1:
@@ -444,140 +503,119 @@ def search_bands(bench, start=8):
     raise spice.SimError("band search did not converge")
 
 
-def confirm_run(bench, band, vctrl):
-    """Ring, buffers and slicer loads at one point: frequency, skew, delay and power."""
-    c = bench.c
-    signals = [f"v(o{k})" for k in range(8)] + [f"v(ph{k})" for k in range(8)]
-    signals += ["i(vvco)", "i(vclk)", "i(vvc)"]
-    name = f"confirm_b{band}_v{vctrl:.5f}".replace(".", "p")
-    d = bench.run(name, _ring_body(c, band, vctrl, real_loads=True), "13n", signals, step="5p")
-    t = d["time"]
-    half = c.vdd / 2
-    f = frequency(t, d["v(o0)"], half)
+def confirm_run(bench, band, vctrl, state=False):
+    """Ring, buffers and slicer loads at one point: frequency, skew, delay and power.
 
-    # whole periods at the end of the run
-    ends = crossings(t, d["v(o0)"], half)[-4:]
-    window = (t >= ends[0]) & (t <= ends[-1])
-
-    def mean_power(column):
-        return -np.trapezoid(d[column][window], t[window]) / (ends[-1] - ends[0]) * c.vdd
-
-    late = t >= ends[0] - 1 / f
-    tl = t[late]
-    edges = [crossings(tl, d[f"v(ph{k})"][late], half) for k in range(8)]
-    delays = edge_delays(tl, [d[f"v(o{k})"][late] for k in range(8)],
-                         [d[f"v(ph{k})"][late] for k in range(8)], half, edges=(True,))
-    return dict(f=f,
-                skew=phase_skew(edges, 1 / f),
-                delay=float(np.mean(delays)),
-                edge=rise_time(tl, d["v(ph0)"][late], 0.0, c.vdd),
-                vco_power=mean_power("i(vvco)"),
-                clk_power=mean_power("i(vclk)"),
-                vctrl_current=mean_power("i(vvc)") / c.vdd)
+    With state, the result also holds the lane's start state under "state".
+    """
+    d = bench.confirm(band, vctrl, state)
+    result = confirm_figures(d, bench.c.vdd)
+    if state:
+        result["state"] = state_at_last_rise(d, state_nodes(bench.c), bench.c.vdd)
+    return result
 
 
 def start_run(bench, band, vctrl):
-    """Bias and vco from idle: en low, no .ic, then en high with a 50 ps edge."""
+    """Bias and vco from idle: en low, no .ic, then en high with a 50 ps edge.
+
+    The short run is extended to the longest only when it holds too few full-swing cycles.
+    """
     c = bench.c
-    t_en = 2e-9
-    lines = [f"vsup vdd 0 {c.vdd}", "vgnd vss 0 0",
-             f"ven en_s 0 pwl(0 0 {t_en - 25e-12:.4e} 0 {t_en + 25e-12:.4e} {c.vdd})",
-             "ren en_s en 1k",
-             "ibias 0 ibias 50u", "rbias ibias 0 10meg",
-             f"vvc vctrl 0 {vctrl:.6f}",
-             "xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vdd vss bias",
-             "rctle ib_ctle 0 10k", "rcp ib_cp 0 10k",  # the other consumers
-             f"xvco {VCO_PORTS} vdd vss vco",
-             f"xclk {CLKBUF_PORTS} vdd vss clkbuf"]
-    lines += _controls(c, band, 0)
-    lines += _loads(False)
-    d = bench.run("start", "\n".join(lines), "200n", ["v(o0)", "v(en)"], step="50p")
-    t = d["time"]
-    t_cross = crossings(t, d["v(en)"], c.vdd / 2)
-    if len(t_cross) == 0:
-        raise spice.SimError("en never rose")
-    return start_time(t, d["v(o0)"], t_cross[0], c.vdd)
+    for stop in START_STOPS:
+        d = bench.start(band, vctrl, stop)
+        t = d["time"]
+        t_cross = rises(t, d["v(en)"], c.vdd / 2)
+        if len(t_cross) == 0:
+            raise spice.SimError("en never rose")
+        try:
+            return start_time(t, d["v(o0)"], t_cross[0], c.vdd)
+        except spice.SimError:
+            if stop == START_STOPS[-1]:
+                raise
 
 
 def vote_runs(bench, band, vctrl, f_mid, periods=VOTE_PERIODS):
-    """f with no vote, four up votes and four dn votes, from three equal runs in one deck.
+    """f with no vote, four up votes and four dn votes, from three runs of equal length.
 
     A vote moves f by under 1 %, so the three runs share their length and start, and their
     errors cancel in the steps.
     """
     c = bench.c
     stop = f"{(0.3e-9 + (periods + 2) / (0.95 * f_mid)) * 1e9:.2f}n"
-    runs = []
-    for votes in (0, +1, -1):
-        alters = [(f"v{sign}{i}", c.vdd * (votes == value))
-                  for sign, value in (("up", +1), ("dn", -1)) for i in range(4)]
-        runs.append((alters, stop))
-    name = f"votes_b{band}_v{vctrl:.4f}".replace(".", "p")
-    bench.runs += len(runs)
-    deck = batch_deck(c, f"vco {name}", _ring_body(c, band, vctrl), runs, ["v(o0)"], "20p")
-    spice.run(c, f"vco_{name}", deck, output="out0.txt")
-    folder = c.workdir / f"vco_{name}"
-    out = []
-    for k in range(len(runs)):
-        d = spice.read_wrdata(folder / f"out{k}.txt")
-        out.append(frequency(d["time"], d["v(o0)"], c.vdd / 2, min_periods=periods - 2))
-    return out
+    waves = spice.parallel([partial(bench.wave, band, vctrl, stop, votes, step=VOTE_STEP)
+                            for votes in (0, +1, -1)])
+    return tuple(frequency(t, v, c.vdd / 2, min_periods=periods - 2) for t, v in waves)
 
 
-def tune(bench, band, points, curve, target=F_TARGET):
+def tune(bench, band, points, curve, target=F_TARGET, state=False):
     """vctrl for target in `band`, confirmed with the real loads within 0.05 %."""
     vctrl = vctrl_for(points, curve, target)
     for _ in range(3):
-        result = confirm_run(bench, band, vctrl)
+        result = confirm_run(bench, band, vctrl, state)
         if abs(result["f"] / target - 1) <= CONFIRM_TOLERANCE:
             return vctrl, result
         vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
     raise spice.SimError(f"confirming runs missed {target / 1e6:.2f} MHz by more than 0.05 %")
 
 
-def tune_band(corner, band, target=F_TARGET, workdir=None):
+def tune_band(corner, band, target=F_TARGET, workdir=None, bench=None, state=False):
     """vctrl that gives target in a given band with the real loads, and the confirming run."""
-    bench = Bench(corner, workdir)
+    bench = bench or Bench(corner, workdir)
     points = [VC_LO, VC_MID, VC_HI]
-    curve = [bench.freq(band, v, guess=bench.guess(band, v)) for v in points]
-    return tune(bench, band, points, curve, target)
+    curve = bench.freqs([(band, v) for v in points], step=POINT_STEP)
+    return tune(bench, band, points, curve, target, state)
+
+
+def tune_state(corner, band, target=F_TARGET, workdir=None, bench=None):
+    """tune_band with the lane's start state taken from its last confirming run.
+
+    Returns vctrl, the confirming run's figures, its frequency and the node voltages.
+    """
+    bench = bench or Bench(corner, workdir)
+    vctrl, result = tune_band(corner, band, target, bench=bench, state=True)
+    return vctrl, result, result["f"], result["state"]
 
 
 def choose_band(bench):
     """Bands at vc_mid, then the fine-range ends of the two that bracket 500 MHz."""
     at_mid = search_bands(bench)
     below = max(b for b in at_mid if at_mid[b] <= F_TARGET)
-    ends = {}
-    for b in (below, below + 1):
-        ends[b] = (bench.freq(b, VC_LO, guess=bench.guess(b, VC_LO)),
-                   bench.freq(b, VC_HI, guess=bench.guess(b, VC_HI)))
-    band = best_band(ends)
-    return at_mid, ends, band
+    pair = (below, below + 1)
+    f = bench.freqs([(b, v) for b in pair for v in (VC_LO, VC_HI)], step=POINT_STEP)
+    ends = {b: (f[2 * i], f[2 * i + 1]) for i, b in enumerate(pair)}
+    return at_mid, ends, best_band(ends)
 
 
-def lane_operating_point(corner, workdir=None):
+def lane_operating_point(corner, workdir=None, bench=None):
     """Band and vctrl for the lane's start, from the band search and three fine points."""
-    bench = Bench(corner, workdir)
-    _, ends, band = choose_band(bench)
+    bench = bench or Bench(corner, workdir)
+    at_mid, ends, band = choose_band(bench)
     points = [VC_LO, VC_MID, VC_HI]
-    curve = [ends[band][0], bench.freq(band, VC_MID), ends[band][1]]
+    curve = [ends[band][0], at_mid[band], ends[band][1]]
     vctrl, result = tune(bench, band, points, curve)
     return band, vctrl, result
 
 
-def measure(corner, workdir=None):
-    bench = Bench(corner, workdir)
+def characterise(corner, workdir=None, bench=None):
+    """Every figure of measure() but the start from idle.
+
+    The confirming runs need only the fine curve, so they start as soon as it is in, while the
+    vote and temperature runs go on beside them.
+    """
+    bench = bench or Bench(corner, workdir)
+    runs = bench.runs
     at_mid, ends, band = choose_band(bench)
+    f_mid = at_mid[band]
 
-    # fine curve of the chosen band
-    curve = np.array(bench.freqs([(band, v, bench.guess(band, v)) for v in FINE_POINTS]))
-    f_mid = bench.freq(band, VC_MID)
-    f_still, f_up, f_dn = vote_runs(bench, band, VC_MID, f_mid)
-    at_temp = {temp: bench.freqs([(band, VC_MID, 0.8 * f_mid)], temp=temp)[0]
-               for temp in (COLD, HOT)}
+    def confirmed():
+        curve = np.array(bench.freqs([(band, v) for v in FINE_POINTS]))
+        return curve, tune(bench, band, FINE_POINTS, curve)
 
-    vctrl, result = tune(bench, band, FINE_POINTS, curve)
-    start = start_run(bench, band, vctrl)
+    (curve, (vctrl, result)), (f_still, f_up, f_dn), f_cold, f_hot = spice.parallel([
+        confirmed,
+        partial(vote_runs, bench, band, VC_MID, f_mid),
+        partial(bench.freq, band, VC_MID, temp=COLD, step=CURVE_STEP),
+        partial(bench.freq, band, VC_MID, temp=HOT, step=CURVE_STEP)])
 
     return {
         "vco_band": float(band),
@@ -588,7 +626,7 @@ def measure(corner, workdir=None):
         "vco_band_step_pct": 100 * band_step(at_mid),
         "vco_prop_step_pct": 100 * (f_up / f_still - 1),
         "vco_dn_step_pct": 100 * (f_dn / f_still - 1),
-        "vco_drift_pct": 100 * temperature_drift({band: at_temp[COLD]}, {band: at_temp[HOT]}),
+        "vco_drift_pct": 100 * temperature_drift({band: f_cold}, {band: f_hot}),
         "vco_vctrl_500": vctrl,
         "vco_f_confirm_mhz": result["f"] / 1e6,
         "phase_skew_ps": result["skew"] * 1e12,
@@ -597,9 +635,18 @@ def measure(corner, workdir=None):
         "vco_power_mw": result["vco_power"] * 1e3,
         "clkbuf_power_mw": result["clk_power"] * 1e3,
         "vco_vctrl_current_na": result["vctrl_current"] * 1e9,
-        "vco_start_ns": start * 1e9,
-        "vco_runs": float(bench.runs),
+        "vco_runs": float(bench.runs - runs),
     }
+
+
+def measure(corner, workdir=None, bench=None):
+    bench = bench or Bench(corner, workdir)
+    runs = bench.runs
+    figures = characterise(corner, bench=bench)
+    start = start_run(bench, int(figures["vco_band"]), figures["vco_vctrl_500"])
+    figures["vco_start_ns"] = start * 1e9
+    figures["vco_runs"] = float(bench.runs - runs)
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -608,7 +655,6 @@ def measure(corner, workdir=None):
 
 TABLE_POINTS = {"corner": (VC_LO, 0.475, 0.725, VC_HI), "cold": (VC_LO, VC_HI),
                 "hot": (VC_LO, VC_HI)}
-TABLE_GUESS = 330e6
 TEMPERATURES = {"corner": None, "cold": COLD, "hot": HOT}
 
 
@@ -616,6 +662,12 @@ def _band(band):
     if isinstance(band, bool) or int(band) != band or not 0 <= band < BANDS:
         raise ValueError(f"band {band!r} is not a code from 0 to {BANDS - 1}")
     return int(band)
+
+
+def _temperature(temp):
+    if temp not in TEMPERATURES:
+        raise ValueError(f"temperature {temp!r} is not corner, cold or hot")
+    return TEMPERATURES[temp]
 
 
 class VcoTable:
@@ -627,45 +679,44 @@ class VcoTable:
     DAC, so the fine range is the same fraction of every band. curve() therefore measures the
     shape f / f_mid once per temperature, in the first band asked, and scales it by the f_mid
     of the band asked. The shape has five points at the corner's temperature and three at the
-    extremes, where only the drift wake uses it. Runs are made on demand and kept in memory.
-    A band's neighbours are measured in the same ngspice run, because the model asks for them
-    next.
+    extremes, where only the drift wake uses it. A band's neighbours are measured with it,
+    because the model asks for them next. Runs come from the bench's memo where another
+    measurement of this process has made them already.
     """
 
-    def __init__(self, corner, workdir=None):
-        self.bench = Bench(corner, workdir)
+    def __init__(self, corner, workdir=None, bench=None):
+        self.bench = bench or Bench(corner, workdir)
         self.vc_mid = round(self.bench.c.vdd / 2, 6)
         self.shapes = {}
+        self.bands = {name: set() for name in TEMPERATURES}
+        self.tally = Counter()
 
-    def _mids(self, temp=False):
-        """Measured f at vc_mid as {band: f}, at one temperature or, by default, at any."""
-        return {b: f for (b, v, p, t), f in self.bench.cache.items()
-                if v == self.vc_mid and p == 0 and (temp is False or t == temp)}
+    def _freqs(self, points, temp):
+        return self.bench.freqs(points, temp=TEMPERATURES[temp], tally=self.tally)
 
-    def _low(self, band):
-        known = self._mids()
-        if not known:
-            return TABLE_GUESS * NOMINAL_STEP ** (band - 8)
-        b = min(known, key=lambda k: abs(k - band))
-        return 0.85 * known[b] * NOMINAL_STEP ** (band - b)
+    def _mids(self, temp):
+        """f at vc_mid of the bands this table holds at one temperature, as {band: f}."""
+        return dict(zip(sorted(self.bands[temp]),
+                        self._freqs([(b, self.vc_mid) for b in sorted(self.bands[temp])], temp)))
+
+    def _new_bands(self, band, temp):
+        if band in self.bands[temp]:
+            return []
+        return [b for b in (band, band - 1, band + 1) if 0 <= b < BANDS]
 
     def f_mid(self, band, temp="corner"):
         band = _band(band)
-        if temp not in TEMPERATURES:
-            raise ValueError(f"temperature {temp!r} is not corner, cold or hot")
-        t = TEMPERATURES[temp]
-        if band not in self._mids(t):
-            bands = [b for b in (band, band - 1, band + 1) if 0 <= b < BANDS]
-            self.bench.freqs([(b, self.vc_mid, self._low(b)) for b in bands], temp=t)
-        return self._mids(t)[band]
+        _temperature(temp)
+        self.bands[temp].update(self._new_bands(band, temp))
+        return self._mids(temp)[band]
 
     def curve(self, band, temp="corner"):
         """(vctrl, f) of a band over the fine range from 0.35 to 0.85 V."""
         f_mid = self.f_mid(band, temp)
         if temp not in self.shapes:
-            points = [(_band(band), v, 0.8 * f_mid) for v in TABLE_POINTS[temp]]
-            freqs = self.bench.freqs(points, temp=TEMPERATURES[temp]) + [f_mid]
-            volts = list(TABLE_POINTS[temp]) + [self.vc_mid]
+            volts = list(TABLE_POINTS[temp])
+            freqs = self._freqs([(band, v) for v in volts], temp) + [f_mid]
+            volts.append(self.vc_mid)
             order = np.argsort(volts)
             volts = np.array(volts)[order]
             freqs = np.array(freqs)[order]
@@ -674,22 +725,38 @@ class VcoTable:
         _, volts, shape = self.shapes[temp]
         return volts.copy(), f_mid * shape
 
+    def prefetch(self, band):
+        """Run at once every point that curve(band) and f_mid of band and its neighbours need,
+        at all three temperatures."""
+        band = _band(band)
+        calls = []
+        for temp in TEMPERATURES:
+            points = [(b, self.vc_mid) for b in self._new_bands(band, temp)]
+            if temp not in self.shapes:
+                points += [(band, v) for v in TABLE_POINTS[temp]]
+            calls.append(partial(self._freqs, points, temp))
+        spice.parallel(calls)
+        for temp in TEMPERATURES:
+            self.curve(band, temp)
+
     def figures(self):
-        """Runs made so far and the worst drift from -40 to 105 C over the bands measured at both."""
-        return {"vco_table_runs": float(self.bench.runs),
-                "vco_table_drift_pct": 100 * temperature_drift(self._mids(COLD), self._mids(HOT))}
+        """Runs made for the table and the worst drift from -40 to 105 C over the bands
+        measured at both."""
+        return {"vco_table_runs": float(sum(self.tally.values())),
+                "vco_table_drift_pct": 100 * temperature_drift(self._mids("cold"),
+                                                               self._mids("hot"))}
 
     def to_dict(self):
         c = self.bench.c
         return {
             "corner": c.name, "vdd": c.vdd, "vc_mid": self.vc_mid,
             "temperatures": {"corner": c.temp, "cold": COLD, "hot": HOT},
-            "f_mid": {name: {str(b): f for b, f in sorted(self._mids(t).items())}
-                      for name, t in TEMPERATURES.items()},
+            "f_mid": {name: {str(b): f for b, f in sorted(self._mids(name).items())}
+                      for name in TEMPERATURES},
             "shape": {name: {"band": b, "vctrl": [float(v) for v in volts],
                              "ratio": [float(r) for r in shape]}
                       for name, (b, volts, shape) in self.shapes.items()},
-            "runs": self.bench.runs,
+            "runs": sum(self.tally.values()),
         }
 
 
@@ -697,55 +764,9 @@ class VcoTable:
 # start state for the lane
 # ---------------------------------------------------------------------------
 
-def subckt_nodes(text, name):
-    """Ports and internal nodes of subcircuit `name` in a netlist text."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split("$ ")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip():
-            lines.append(line.strip())
-    ports, nodes, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and words[1].lower() == name:
-            ports, inside = [w.lower() for w in words[2:] if "=" not in w], True
-            continue
-        if inside and head.startswith(".ends"):
-            break
-        if not inside or head.startswith((".", "*")):
-            continue
-        if head[0] == "x":
-            fields = [w for w in words[1:] if "=" not in w][:-1]
-        elif head[0] in "crl":
-            fields = words[1:3]
-        else:
-            continue
-        for node in fields:
-            node = node.lower()
-            if node not in nodes:
-                nodes.append(node)
-    if ports is None:
-        raise ValueError(f"no subcircuit {name}")
-    internal = [n for n in nodes if n not in ports and n not in ("0", "gnd")]
-    return ports, internal
-
-
-def start_state(corner, band, vctrl, workdir=None):
-    """Frequency and node voltages at an o0 rising crossing of vdd/2 after settling."""
-    bench = Bench(corner, workdir)
-    c = bench.c
-    text = Path(c.netlist).read_text()
-    _, vco_nodes = subckt_nodes(text, "vco")
-    _, clk_nodes = subckt_nodes(text, "clkbuf")
-    names = ([f"xvco.{n}" for n in vco_nodes] + [f"xclk.{n}" for n in clk_nodes]
-             + [f"o{k}" for k in range(8)] + [f"ph{k}" for k in range(8)])
-    body = _ring_body(c, int(band), float(vctrl), real_loads=True)
-    d = bench.run("start_state", body, "14n", [f"v({n})" for n in names], step="5p")
-    t = d["time"]
-    f = frequency(t, d["v(o0)"], c.vdd / 2)
-    edge = crossings(t, d["v(o0)"], c.vdd / 2)[-1]
-    state = {n: float(np.interp(edge, t, d[f"v({n})"])) for n in names}
-    return f, state
+def start_state(corner, band, vctrl, workdir=None, bench=None):
+    """Frequency and node voltages at the last o0 rising crossing of vdd/2 of a confirming
+    run, the one tune_state or tune_band(state=True) made when there is one."""
+    bench = bench or Bench(corner, workdir)
+    result = confirm_run(bench, band, vctrl, state=True)
+    return result["f"], result["state"]

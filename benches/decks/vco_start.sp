@@ -1,0 +1,81 @@
+* vco start from idle, bias, ring and clock buffers with en rising at 2 ns
+.include header.spice
+.include cells.spice
+.param band=7 vctrl=0.6 tstop=120n
+.csparam tstop={tstop}
+
+* supply and enable with a 50 ps edge
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ven en_s 0 pwl(0 0 1.975n 0 2.025n {vdd})
+ren en_s en 1k
+
+* bias reference and control voltage
+ibias 0 ibias 50u
+rbias ibias 0 10meg
+vvc vctrl 0 {vctrl}
+xbias ibias en ib_ctle ib_vco ib_cp vcm vc_mid vdd vss bias
+
+* the other bias consumers
+rctle ib_ctle 0 10k
+rcp ib_cp 0 10k
+
+* ring and clock buffers
+xvco vctrl vc_mid b0 b1 b2 b3 up0 up1 up2 up3 dn0 dn1 dn2 dn3 en ib_vco o0 o1 o2 o3 o4 o5 o6 o7 vdd vss vco
+xclk o0 o1 o2 o3 o4 o5 o6 o7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss clkbuf
+
+* band bits from 1k each, no votes
+vb0 b0_s 0 {vdd*(band-2*floor(band/2))}
+rb0 b0_s b0 1k
+vup0 up0_s 0 0
+rup0 up0_s up0 1k
+vdn0 dn0_s 0 0
+rdn0 dn0_s dn0 1k
+vb1 b1_s 0 {vdd*(floor(band/2)-2*floor(band/4))}
+rb1 b1_s b1 1k
+vup1 up1_s 0 0
+rup1 up1_s up1 1k
+vdn1 dn1_s 0 0
+rdn1 dn1_s dn1 1k
+vb2 b2_s 0 {vdd*(floor(band/4)-2*floor(band/8))}
+rb2 b2_s b2 1k
+vup2 up2_s 0 0
+rup2 up2_s up2 1k
+vdn2 dn2_s 0 0
+rdn2 dn2_s dn2 1k
+vb3 b3_s 0 {vdd*(floor(band/8)-2*floor(band/16))}
+rb3 b3_s b3 1k
+vup3 up3_s 0 0
+rup3 up3_s up3 1k
+vdn3 dn3_s 0 0
+rdn3 dn3_s dn3 1k
+
+* phase loads, a slicer clock input and its wire each
+cs0 ph0 vss 20f
+cl0 ph0 vss {15f+wire*20f}
+cs1 ph1 vss 20f
+cl1 ph1 vss {15f+wire*20f}
+cs2 ph2 vss 20f
+cl2 ph2 vss {15f+wire*20f}
+cs3 ph3 vss 20f
+cl3 ph3 vss {15f+wire*20f}
+cs4 ph4 vss 20f
+cl4 ph4 vss {15f+wire*20f}
+cs5 ph5 vss 20f
+cl5 ph5 vss {15f+wire*20f}
+cs6 ph6 vss 20f
+cl6 ph6 vss {15f+wire*20f}
+cs7 ph7 vss 20f
+cl7 ph7 vss {15f+wire*20f}
+
+.save v(o0) v(en)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 50p $&tstop
+wrdata out.txt v(o0) v(en)
+quit
+.endc
+.end
