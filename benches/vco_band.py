@@ -7,6 +7,7 @@ import dataclasses
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +44,7 @@ def hand_corner(name, temp=None, vdd=None, workdir=None, passives=None):
 
 def run(corner, drift=False):
     """Band search and band position; with drift, also the chosen band at the other extreme."""
-    start = spice.cpu_seconds()
+    start, wall = spice.cpu_seconds(), time.monotonic()
     vc_mid = round(corner.vdd / 2, 6)
     bench = vco.Bench(corner, vc_anchor=vc_mid, anchor_step=vco.CURVE_STEP)
     at_mid = vco.search_bands(bench, vc_mid, step=vco.CURVE_STEP)
@@ -66,7 +67,8 @@ def run(corner, drift=False):
     if drift:
         figures["drift_pct"] = 100 * vco.temperature_drift({band: f[2]}, {band: f[3]})
     figures["runs"] = float(bench.runs)
-    figures["cpu_s"] = spice.cpu_seconds() - start
+    figures["cpu_total_s"] = spice.cpu_seconds() - start
+    figures["wall_total_s"] = time.monotonic() - wall
     return figures
 
 
@@ -85,6 +87,7 @@ def main(argv):
                         help="also run the chosen band at -40 and 105 C and print drift_pct")
     args = parser.parse_args(argv)
 
+    spice.on_stop()
     if os.environ.get("SIGNOFF_HEADER"):
         corner = spice.corner_from_env()
     else:

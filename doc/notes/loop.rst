@@ -73,7 +73,12 @@ lf     fa_sel            high puts R and C2 in, low shorts R and opens C2
 ----------
 
 The figures below are from the schematic with wire loads, measured by
-``benches/blocks/loop.py`` ``measure()`` at each corner, which takes 13 to 19 CPU seconds.
+``benches/blocks/loop.py`` ``measure()`` at each corner. Its two runs, the filter's
+admittance (benches/decks/loop_filter.sp) and the pump transient (loop_pump.sp), are made at
+once and take about 27 CPU seconds at tt, nearly all of it the pump run. Splitting the pump run
+into one run per held level cut that to 22 CPU seconds but moved cp_ibb_dn_ua by 1.9 % and
+cp_mismatch_pct from 3.47 to 3.25 %, because the copies then no longer share their 1 kOhm
+input nodes and their kickback, so the single run was kept.
 
 =====================  ========  ========  ========  ===================
 Figure                 tt        ss_hot    ff_cold   Target

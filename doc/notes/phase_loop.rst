@@ -25,7 +25,11 @@ ph0..ph7      div4 phase buffer      2 fF each
 d0..d3        demux flop inputs      2 fF each
 ============  =====================  ==========================================
 
-Two ngspice runs are made, both with a 20 ps largest time step. The placing run (14 ns) starts
+Two ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
+phase_loop_votes.sp, both with a 20 ps largest time step. The data of the loop run is written by
+the bench into phase_loop_votes_data.spice, which the deck includes. The loop run uses KLU,
+which took its CPU time at tt from 452.6 to 421.2 s and moved no figure by more than 0.002 %;
+the placing run keeps the default solver. The placing run (14 ns) starts
 the ring with the data held high and gives the ring period and the edge samples ahead. The loop
 run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns
 later, and then sends the segments below. The UI is a quarter of the placing run's period, and
@@ -40,7 +44,8 @@ gap       4        held high
 up        8        1010, every edge 0.33 UI ahead of its edge sample
 gap       4        held high
 dn        8        1010, every edge 0.33 UI behind its edge sample, placed against the phase
-                   that a 0.7 % up step two periods late leaves
+                   that the static up step of the VCO bench's vote runs leaves, two periods
+                   late
 tail      4        held high
 ========  =======  ======================================================================
 
@@ -51,6 +56,16 @@ to the random segment is the same in both, so the ring starts it on the same gri
 segment's first four edges lie more than 0.04 UI from their planned 0.33 UI lead, which those
 edges' own votes cannot yet have caused, the loop run is repeated once with everything after the
 random segment moved by that error (figure step_data_shift_ui).
+
+The dn segment was first placed for a fixed up step of 0.7 %. It is now placed from the static
+up step that the VCO bench's vote runs measure in the same bench (in the lane bench, vote runs
+at the chosen band and vc_mid beside the confirming runs). At tt this moved the dn edges 3.5 ps
+earlier, which moved pl_dn_step_pct by 0.2 % and pl_dn_settle_pct from −4.52 to −4.65 %, and
+left every figure before the dn segment unchanged. At ss_hot the loop run is still repeated
+once. Its first try fails with no period of dn votes, but not because of the guess: the up
+segment's leads drift from 0.42 to 0.50 UI because the ring is still slowing after the random
+votes, and the lead retry shifts the later segments by 0.098 UI (hand run at ss_hot, band 13).
+A placement from the static steps cannot foresee that drift.
 
 2. Figures
 ----------

@@ -113,11 +113,14 @@ aperture delay is that average less the time of the clock's vdd/2 crossing at th
 
 Eight slicers share one differential input, and each has its own 200 Ohm clock resistor and
 output loads. The input is a staircase, held at one level per clock period, that sweeps from
--80 mV to +80 mV and back. It moves in 2 mV steps within 30 mV of zero and 5 mV steps beyond.
-The flip of each sweep is placed after as many samples as read the old decision, midway
-between two levels. The offset is the mean of the up and down flips, which removes
-hysteresis. A slicer that does not flip within the sweep makes the bench fail. One sample
-takes 26 to 35 CPU seconds.
+-80 mV to +80 mV, and in a second run of the same deck (benches/decks/offsets.sp, sweep=-1)
+from +80 mV to -80 mV. Both runs are made at once and hold the same mismatch draws, because the
+kit draws them per device in netlist order. It moves in 2 mV steps within 30 mV of zero and
+5 mV steps beyond. The flip of each sweep is placed after as many samples as read the old
+decision, midway between two levels. The offset is the mean of the up and down flips, which
+removes hysteresis. A slicer that does not flip within the sweep makes the bench fail. One
+sample takes about 45 CPU seconds and half that in wall time on a loaded machine, and gives
+the same offsets as the earlier single run that swept up and back (seeds 0, 3 and 4 at tt).
 
 The PDK draws its mismatch for every device instance. Two equal slicers in one run therefore
 have different offsets, and a different seed gives a different set. Without the mismatch
