@@ -76,9 +76,10 @@ $(AMI)/%.ibs: ami/%.ibs
 signoff: gds ami
 	$(MAKE) --no-print-directory -j$(words $(SIGNOFFS)) -O $(SIGNOFFS)
 
+# the benches run make of their own (the logic's stock flow), which must not join this one's jobs
 $(SIGNOFFS): signoff-%:
 	@echo "signoff run signoff/$*.toml"
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # the tests beside the sign-off, whose lane sets the wall time
 test: gds ami

@@ -187,3 +187,16 @@ The findings are listed in the order they were raised.
        current source under its switches (doc/notes/vco_layout.rst).
      - okapi_vco.toml's row vco_band_centre_drawn on the extraction, and the blocks and lane
        benches, which simulate it at every corner.
+   * - R22
+     - CI took 114 minutes against a landing limit of 120. Every run of a bench waited for the one
+       before, the lane at ss_hot alone held the sign-off for about 51 minutes, no deck saved
+       only what it read, runs were repeated within a bench, and the vote fault's rerun of
+       blocks met its 60-minute time-out.
+     - Costs margin (CI's aim); the planted fault could not finish
+     - Plain decks run in a pool of parallel workers, one folder and one ngspice thread a run,
+       with no run made twice, ``.save`` of what is read, a start run that ends once it has its
+       figure, KLU on the lane and the phase loop's vote run, and benches and configurations side
+       by side (doc/notes/benches.rst).
+     - Every bench prints its CPU and wall seconds for each part, and the datasheet's CPU tables
+       give them with the sign-off's total CPU seconds and CI's wall time. CI is still over its
+       30-minute aim and the sign-off over 12,000 CPU seconds (signoff/pending).

@@ -74,10 +74,14 @@ def run_flow(work, cores):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # make runs from the work folder, so that nothing lands in FLOW_HOME
+    # make runs from the work folder, so that nothing lands in FLOW_HOME. A caller's make
+    # flags are dropped, because the stock flow's targets do not build in parallel and a
+    # jobserver handed down from `make -j` would run them so.
     log = work / "flow.log"
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with log.open("w") as stream:
-        result = subprocess.run(make_command(home, work, cores), cwd=work,
+        result = subprocess.run(make_command(home, work, cores), cwd=work, env=env,
                                 stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-20:]

@@ -137,12 +137,17 @@ Power is taken at the operating rates. retime and bbpd run with the eight slicer
 pattern, demux and div4 on bench phases with a new word every period, and refbuf and pfd at
 125 MHz with zero phase error. The phase-load figures are the spread of the charge that each of
 the eight phase sources delivers on a rising edge, with slicers and retime (retime) or div4
-alone (div4) on the phases.
+alone (div4) on the phases. The retime spread is a spread of 0.08 % between nearly equal
+charges, at the solver's tolerance: writing the vote deck's PWL times as 1.16n instead of
+1.160000e-09 adds one time step and moved it from 0.082 to 0.070 % at tt, and the order of the
+netlist's elements alone moved bbpd power by 0.27 %.
 
 5. Testbench
 ------------
 
-benches/blocks/digital.py runs three decks at each corner. The vote deck has eight slicers,
+benches/blocks/digital.py runs three plain decks at each corner (benches/decks/digital_votes.sp,
+digital_divider.sp and digital_pfd.sp, the last one twice, for the normal and the start-up case),
+all four runs at once. The vote deck has eight slicers,
 retime and bbpd on eight bench phases (50 ps edges through 50 ohm) and a differential data
 pattern of 200 mVppd around 0.85 V with 80 ps edges through 50 ohm. The data is 0.1 UI early
 for two periods and 0.1 UI late for the next two, and every slice sees a transition in each case.

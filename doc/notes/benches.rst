@@ -1,0 +1,135 @@
+Benches: plain decks, parallel runs and CPU time
+================================================
+
+1. Plain decks
+--------------
+
+The fixed part of every block bench is a plain ngspice deck in benches/decks: the sources with
+their source resistance and edges, the loads, the analysis, the ``.save`` of what the bench
+reads and the ``wrdata`` line. Each deck starts with its title line, includes ``header.spice``
+(models, temperature, ``vdd`` and ``wire``) and ``cells.spice`` (the netlist), and sets its
+parameters on ``.param`` lines whose defaults are values at tt. Python keeps the searches, the
+fits and the figures. It hands a deck its values by replacing those defaults, and a name that
+the deck does not define exactly once fails the run. Stimulus that a search computes (PWL data
+patterns, trial steps) is written by the bench into an include named after its deck.
+
+The decks are listed below.
+
+======================== =============== ====================================================
+Deck                     Bench           Run
+======================== =============== ====================================================
+frontend_ac.sp           frontend        pads, termination and loaded ctle, AC; lone pad
+frontend_dc.sp           frontend        ctle DC sweep at vcm, bias currents
+frontend_off.sp          frontend        bias disabled, operating point
+pulse.sp                 pulse           transmitters, channel and front end, step responses
+pulse_pad.sp             pulse           transmitters and channel into the IBIS pad load
+eye_timing.sp            lane            front end on 96 PRBS7 bits, eye centre
+slicer_delay.sp          slicer          clock-to-q and power at one common mode
+slicer_aperture.sp       slicer, lane    aperture trials of one search round
+offsets.sp               offsets         eight slicers on a staircase, up or down
+digital_votes.sp         digital         slicers, retime and bbpd on skewed data
+digital_divider.sp       digital, lane   div4 and demux with two resets
+digital_pfd.sp           digital, lane   refbuf and pfd, normal and start-up edges
+loop_filter.sp           loop, lane      filter admittance in both modes
+loop_pump.sp             loop, lane      pump into the filter and into held vctrl
+vco_freq.sp              vco, vco_band   one frequency point of band, vctrl and votes
+vco_confirm.sp           vco, lane       ring with slicer loads at one point, node voltages
+vco_start.sp             vco, lane       bias and ring from idle
+phase_loop_place.sp      phase_loop      ring start with the data held
+phase_loop_votes.sp      phase_loop      slicers, retime, bbpd and ring on the vote pattern
+======================== =============== ====================================================
+
+``make decks CORNER=tt`` writes build/decks/tt with the corner's header, the netlist (with the
+VCO's extraction where ``make extract`` has written it) and each generated include at its
+default. A deck then runs by hand in that folder with
+``PDK=ihp-sg13g2 ngspice -b ../../../benches/decks/NAME.sp``. PDK must be set because the kit's
+.spiceinit reads it. The lane deck is still written by okapi/lane.py, because its data and .ic
+come from the start state.
+
+2. Runs
+-------
+
+okapi/spice.py runs every deck in a folder of its own with one ngspice thread. Runs that do not
+wait on each other go to a pool whose size is the machine's core count, lowered by the
+environment variable OKAPI_WORKERS where it is set. A failed run fails its bench and names its
+deck and log. Each run's CPU time is taken from the kernel when it ends and booked to the part
+of the bench that asked for it, so that every part prints ``cpu_PART_s``, ``wall_PART_s`` and
+``runs_PART`` and the bench prints ``cpu_total_s`` and ``wall_total_s``. A bench that is stopped
+by a signal kills its running children and exits, and a bench that is killed outright takes
+them with it, because each child is started with a parent-death signal.
+
+The blocks bench starts the front end, slicer, digital, loop and pulse benches and the VCO's
+band search at once. The VCO measures the ends of the two bracketing bands, then its fine curve,
+vote runs and temperature ends at once, and the confirming run starts as soon as the fine curve
+is in. The start from idle, the phase-loop bench (its step guess taken from the vote runs) and
+every point of the model's VCO table then run at once. The model's four logic cases then run
+each in a logic bench of its own, beside the AMI comparison and the jitter-tolerance search.
+
+The lane bench starts the front end, the slicer's aperture, the divider and pfd, the loop, the
+pulse and eye-centre runs and the band search at once. The confirming runs of the operating
+point go beside vote runs at the chosen band, the phase-loop bench follows with its guess beside
+the start run and the VCO table, then the model's cold lock, the tuning of the handed-over band
+(whose last confirming run gives the .ic) and the transient.
+
+The sign-off starts every bench at once, so the machine holds several times as many runs as it
+has cores. The blocks bench runs at niceness 10 and the lane at 4, so that the short benches with
+tight time-outs (offsets, vco_band, logic) are served first and the lane, whose serial
+transient sets the wall time, before blocks. The tests and both configurations run side by side
+in ``make test``.
+
+3. Runs no longer made
+----------------------
+
+The runs below were made twice or longer than their figure needs. The figures are from hand
+runs at tt with two workers on a shared machine.
+
+=================================== =================== ===================================
+Runs                                Before              After
+=================================== =================== ===================================
+VCO table for the model             17 runs, 290 CPU s  10 runs, 188 CPU s
+tune_band and start_state (lane)    5 runs, 298 CPU s   2 runs, 183 CPU s
+start from idle                     200 ns at 50 ps     120 ns, 1 µs only without 8 cycles
+phase loop at tt and ff_cold        place and one run   the same
+phase loop at ss_hot                place and two runs  the same (Section 5)
+=================================== =================== ===================================
+
+4. Solver trials
+----------------
+
+KLU was tried against the default Sparse solver on the same deck at tt, every figure compared.
+
+======================== ============= ============= =================================
+Run                      Sparse CPU s  KLU CPU s     Largest change of a figure
+======================== ============= ============= =================================
+lane transient           962           746           0.12 % (phase_error_bit32_ui)
+phase loop, vote run     452.6         421.2         0.002 %
+VCO frequency point      28.4          26.3          below 1e-9
+======================== ============= ============= =================================
+
+The lane and the phase loop's vote run now use KLU. The lane's transient ran both ways at once
+on the same machine, from the deck of an unchanged run, and ``.save`` of the read vectors alone
+changed no figure. The VCO point was one run and is not switched over. Device evaluation of the
+PSP models takes most of the time, which is why the solver saves little on the small decks.
+
+5. Figures that moved
+---------------------
+
+Every figure of the blocks and lane benches at tt was compared with an unchanged run of the
+previous commit at tt. The figures that moved by 1 % or more are listed below.
+
+=============================== ========= ========= ===============================================
+Figure                          Before    After     Cause
+=============================== ========= ========= ===============================================
+retime_phase_load_mismatch_pct  0.0824    0.0697    time points spelt 1.16n, one more time step
+vco_vctrl_current_na            0.0718    0.0641    power window ends at the crossings, not samples
+vco_table_drift_pct             0.604     0.620     band 8's cold and hot runs now 11.94 ns long
+pl_dn_settle_pct                −4.52     −4.65     dn segment placed 3.5 ps earlier by the guess
+pl_up_settle_pct                14.86     14.71     the phase-loop run at a vctrl 0.3 mV away
+start_phase_ui                  −0.053    +0.018    the model's phase at ready (below)
+vco_table_runs                  17        10        runs not repeated
+=============================== ========= ========= ===============================================
+
+The phase at which the model's bang-bang loop stands at ready is where its dither happens to be
+after the lock window. The lane's phase-loop run now tunes from the memo's runs, so its vctrl
+moved by 0.3 mV and its random-vote offset from −827 to −833 ppm, and the model's phase at ready
+moved by 0.07 UI within its dither of 0.18 UIpp.

@@ -95,11 +95,18 @@ and the tests and the sign-off run with
 make test
 ```
 
-which is what `.ci/run` calls after it installs the Python packages. `make test` runs the Python
-tests, the logic's Icarus benches and synthesis check (tests/rtl/run.sh), draws the VCO
-(`make gds`, build/gds/vco.gds), builds the IBIS-AMI model (`make ami`, build/ami/), and then
-runs `signoff run` on each configuration in signoff/: okapi.toml for the lane, the logic's flow
-and the models, and okapi_vco.toml for the drawn VCO.
+which is what `.ci/run` calls after it installs the Python packages. `make test` draws the VCO
+(`make gds`, build/gds/vco.gds) and builds the IBIS-AMI model (`make ami`, build/ami/), then
+runs side by side the Python tests, the logic's Icarus benches and synthesis check
+(tests/rtl/run.sh) and `signoff run` on each configuration in signoff/: okapi.toml for the lane,
+the logic's flow and the models, and okapi_vco.toml for the drawn VCO. Inside the blocks and
+lane benches the ngspice runs go to a pool of as many workers as the machine has cores, which
+the environment variable OKAPI_WORKERS can lower.
+
+Every block bench runs from plain ngspice decks in benches/decks. `make decks CORNER=tt` writes
+build/decks/tt with the corner's models, the netlist and the default stimulus, and a deck runs
+by hand there with `PDK=ihp-sg13g2 ngspice -b ../../../benches/decks/NAME.sp`
+(doc/notes/benches.rst).
 
 Other targets serve hand runs. `make extract` writes the VCO's extraction, `make logic` runs the
 cocotb logic bench alone, `make flow` takes the logic through the kit's stock OpenROAD flow into
@@ -113,7 +120,8 @@ start-sweep` and `make seed-run` run the longer lane sweeps of doc/notes/lane.rs
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
 Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and KLayout,
 g++ for the AMI model, Python 3.11 with the packages in requirements.txt (cocotb, gdstk,
-pyibis-ami and the klayout module among them), and the sign-off command `signoff`. signoff judges
+pyibis-ami and the klayout module among them), setpriv from util-linux, and the sign-off
+command `signoff`. signoff judges
 every row of the specification at the three locked corners (tt, ss_hot, ff_cold) and prints a
 verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, with its reason.
