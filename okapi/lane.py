@@ -144,9 +144,7 @@ def run(corner, state, step="2p", max_step="20p", seeds=(VICTIM_SEED, AGGRESSOR_
     victim, aggressor = bits(*seeds)
     delay = data_delay(state)
     tstop = delay + (SENT_BITS - 8) * UI
-    # KLU took 22 % off the transient's CPU at tt and moved no figure by more than 0.12 %
-    body = "\n".join([lane_body(state, delay, victim, aggressor), ".save " + " ".join(SIGNALS),
-                      ".option klu"])
+    body = "\n".join([lane_body(state, delay, victim, aggressor), ".save " + " ".join(SIGNALS)])
     deck = corner.deck("okapi-lock transistor lane", body,
                        f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
     data = spice.run(corner, "lane", deck)

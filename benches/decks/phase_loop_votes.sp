@@ -81,9 +81,6 @@ Rdata_n data_n vs_n 277
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7)
 + v(vs_p) v(vs_n) v(vote_clk) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
 
-* KLU moved no figure of this run by 0.01 % at tt and saved about 7 % of its CPU time
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -130,6 +130,18 @@ vco_table_runs                  17        10        runs not repeated
 =============================== ========= ========= ===============================================
 
 The phase at which the model's bang-bang loop stands at ready is where its dither happens to be
-after the lock window. The lane's phase-loop run now tunes from the memo's runs, so its vctrl
-moved by 0.3 mV and its random-vote offset from −827 to −833 ppm, and the model's phase at ready
-moved by 0.07 UI within its dither of 0.18 UIpp.
+after the lock window. The lane's operating point now tunes from the memo's runs, so the
+phase-loop run's vctrl moved by 0.3 mV and its random-vote offset from −827 to −833 ppm at tt,
+and the model's phase at ready moved by 0.07 UI within its dither of 0.18 UIpp.
+
+The lane starts from that phase, and its figures follow it. In the clean-clone sign-off of
+commit 97e8754 against that of 516c4e0, the lane's sampling margin moved from 0.329, 0.347 and
+0.300 UI to 0.380, 0.324 and 0.259 UI at tt, ss_hot and ff_cold, its phase at bit 32 from
++0.049, −0.075 and +0.110 to +0.033, −0.061 and +0.146 UI, and its dither from 0.161, 0.177 and
+0.195 to 0.126, 0.187 and 0.250 UIpp. The start phases were −0.053, −0.077 and −0.070 UI and are
+now +0.018, −0.078 and −0.047 UI, and the start vctrl at ff_cold is 1.1 mV lower, inside the
+confirming run's 0.05 %. The model's margin stays at 0.35 to 0.42 UI because the model does not
+walk, while the lane walks 0.18 to 0.19 UI late in its 32 settling bits at ff_cold in both runs
+(design review R23). model_margin_agrees at ff_cold therefore moved from 18.8 to 37.7 %, over
+its 20 %, and stands in signoff/pending. Every eye height, eye width, bit count and energy moved
+by less than 1 %, and every other row still holds.
