@@ -195,8 +195,8 @@ The findings are listed in the order they were raised.
      - Costs margin (CI's aim); the planted fault could not finish
      - Plain decks run in a pool of parallel workers, one folder and one ngspice thread a run,
        with no run made twice, ``.save`` of what is read, a start run that ends once it has its
-       figure, KLU on the lane and the phase loop's vote run, and benches and configurations side
-       by side (doc/notes/benches.rst).
+       figure, and benches and configurations side by side. KLU was tried on the lane and the
+       phase loop and not kept (doc/notes/benches.rst).
      - Every bench prints its CPU and wall seconds for each part, and the datasheet's CPU tables
        give them with the sign-off's total CPU seconds and CI's wall time. CI is still over its
        30-minute aim and the sign-off over 12,000 CPU seconds (signoff/pending).

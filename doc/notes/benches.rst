@@ -90,26 +90,33 @@ VCO table for the model             17 runs, 290 CPU s  10 runs, 188 CPU s
 tune_band and start_state (lane)    5 runs, 298 CPU s   2 runs, 183 CPU s
 start from idle                     200 ns at 50 ps     120 ns, 1 µs only without 8 cycles
 phase loop at tt and ff_cold        place and one run   the same
-phase loop at ss_hot                place and two runs  the same (Section 5)
+phase loop at ss_hot                place and two runs  the same (doc/notes/phase_loop.rst)
 =================================== =================== ===================================
 
 4. Solver trials
 ----------------
 
-KLU was tried against the default Sparse solver on the same deck at tt, every figure compared.
+KLU was tried against the default Sparse solver on the same deck, every figure compared.
 
-======================== ============= ============= =================================
-Run                      Sparse CPU s  KLU CPU s     Largest change of a figure
-======================== ============= ============= =================================
-lane transient           962           746           0.12 % (phase_error_bit32_ui)
-phase loop, vote run     452.6         421.2         0.002 %
-VCO frequency point      28.4          26.3          below 1e-9
-======================== ============= ============= =================================
+========================= ============= ============= ==========================================
+Run                       Sparse CPU s  KLU CPU s     Largest change of a figure
+========================= ============= ============= ==========================================
+lane transient, tt        962           746           0.12 % (phase_error_bit32_ui)
+phase loop vote run, tt   452.6         421.2         0.002 %
+phase loop vote run,      603.4 (place  552.2 (place  29 % (pl_random_offset_ppm, −570 against
+ff_cold                   and votes)    and votes)    −733 ppm), 4.8 % (pl_up_step_pct)
+VCO frequency point, tt   28.4          26.3          below 1e-9
+========================= ============= ============= ==========================================
 
-The lane and the phase loop's vote run now use KLU. The lane's transient ran both ways at once
-on the same machine, from the deck of an unchanged run, and ``.save`` of the read vectors alone
-changed no figure. The VCO point was one run and is not switched over. Device evaluation of the
-PSP models takes most of the time, which is why the solver saves little on the small decks.
+The lane's transient ran both ways at once on the same machine, from the deck of an unchanged
+run, and ``.save`` of the read vectors alone changed no figure. At ff_cold the two phase-loop
+runs (hand runs at band 3 and vctrl 0.615734 V) already differed by 0.01 % in the ring's
+periods before the first vote, and the random-vote offset, taken over 16 periods, followed. KLU
+was first kept on the lane and the vote run from the tt trial, and a clean-clone sign-off of
+commit dbbb223 ran with it. There the phase-loop figures at ff_cold moved as in the table, the
+lane's start state with them, and model_margin_agrees at ff_cold rose to 37.7 %. Neither run keeps
+KLU now. Device evaluation of the PSP models takes most of the time, which is why the solver
+saves little on the small decks.
 
 5. Figures that moved
 ---------------------
@@ -134,14 +141,54 @@ after the lock window. The lane's operating point now tunes from the memo's runs
 phase-loop run's vctrl moved by 0.3 mV and its random-vote offset from −827 to −833 ppm at tt,
 and the model's phase at ready moved by 0.07 UI within its dither of 0.18 UIpp.
 
-The lane starts from that phase, and its figures follow it. In the clean-clone sign-off of
-commit 97e8754 against that of 516c4e0, the lane's sampling margin moved from 0.329, 0.347 and
-0.300 UI to 0.380, 0.324 and 0.259 UI at tt, ss_hot and ff_cold, its phase at bit 32 from
-+0.049, −0.075 and +0.110 to +0.033, −0.061 and +0.146 UI, and its dither from 0.161, 0.177 and
-0.195 to 0.126, 0.187 and 0.250 UIpp. The start phases were −0.053, −0.077 and −0.070 UI and are
-now +0.018, −0.078 and −0.047 UI, and the start vctrl at ff_cold is 1.1 mV lower, inside the
-confirming run's 0.05 %. The model's margin stays at 0.35 to 0.42 UI because the model does not
-walk, while the lane walks 0.18 to 0.19 UI late in its 32 settling bits at ff_cold in both runs
-(design review R23). model_margin_agrees at ff_cold therefore moved from 18.8 to 37.7 %, over
-its 20 %, and stands in signoff/pending. Every eye height, eye width, bit count and energy moved
-by less than 1 %, and every other row still holds.
+The lane starts from that phase, and its walk and margin follow it. The table below compares the
+clean-clone sign-off of commit ee54799 with that of 516c4e0.
+
+=========================== ======================= =======================
+Lane figure                 516c4e0 (tt, ss, ff)    ee54799 (tt, ss, ff)
+=========================== ======================= =======================
+start phase (UI)            −0.053, −0.077, −0.070  +0.018, −0.078, +0.041
+mean f, bits 0-31 (ppm)     −3956, −2238, −6171     −1818, −2668, −2948
+phase at bit 32 (UI)        +0.049, −0.075, +0.110  +0.033, −0.061, +0.083
+dither (UIpp)               0.161, 0.177, 0.195     0.126, 0.187, 0.195
+sampling margin (UI)        0.329, 0.347, 0.300     0.380, 0.324, 0.311
+model's margin (UI)         0.350, 0.345, 0.357     0.416, 0.345, 0.374
+model_margin_agrees (%)     6.4, 0.6, 18.8          9.5, 6.4, 20.2
+=========================== ======================= =======================
+
+The model's margin stays near half its eye width because the model does not walk, while the
+lane walks late by 2000 to 6000 ppm in its settling bits from either start (design review R23).
+The row therefore holds or fails with the start phase, and at ff_cold it now misses its 20 % by
+0.2 %, so it stands in signoff/pending. The run of dbbb223, with KLU in the phase loop, started
+ff_cold at −0.047 UI and gave 37.7 %. Every eye height, eye width, bit count and energy moved by
+less than 1 %, and every other row of the specification still holds at every corner.
+
+6. CPU and wall time
+--------------------
+
+In the clean-clone run of ``.ci/run`` on commit ee54799, on 8 cores, the benches of okapi.toml
+took 47 minutes before the planted faults ran, against 51 minutes for the lane at ss_hot alone
+before, and their runs took 16,400 CPU seconds (the figures of the whole run are in the
+datasheet, Section 9), against about 23,700 for the whole sign-off before and an aim of 12,000. Both aims are missed and stand in
+signoff/pending. The datasheet (Section 9) gives every bench's CPU and wall seconds from that
+run. The attempts, each recorded with its figure, are these.
+
+1. Plain decks in a pool of parallel workers, with no run made twice and ``.save`` of what is
+   read. The blocks bench took 1719 to 2017 CPU s a corner (1988 to 2332 before) and the lane
+   2527 to 2856 (2904 to 3060), so the CPU time fell by 10 to 15 %, but the wall time of a bench
+   fell further, because its independent runs now overlap.
+2. KLU on the lane and the phase loop's vote run (Section 4). It saved 22 and 7 % of those runs
+   at tt, and was dropped because it moved the phase loop's figures by up to 29 % at ff_cold.
+3. Order and priority. The tests and both configurations run side by side, the blocks bench
+   yields to the lane and the lane to the short benches, the confirming runs start as soon as
+   the fine curve is in, and the start from idle runs beside the phase loop.
+
+What is left is serial. The lane runs the VCO's band search and confirming runs, then the
+phase-loop bench, then the model's cold lock, the tuning of its start and the transient, and the
+lane at tt was the longest bench of the run (2820 s of wall time): 687 s for the VCO, 737 s for
+the phase loop and 1242 s for the transient, on a machine that held far more runs than cores for
+most of the sign-off. At ss_hot the phase loop took 1181 s, because it needs a second vote run
+(the ring still slows after the random votes).
+The planted vote fault reruns the blocks bench at every
+corner with two of the machine's cores given to it, so its three corners run in two waves.
+The next reductions must come from the phase-loop runs themselves and from that fault.

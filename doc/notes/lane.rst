@@ -141,9 +141,10 @@ down are listed below.
    (okapi_bench.lane_blocks), which took the block figures from about 470 to 300 CPU s at tt.
 4. The phase-loop run takes 340 to 450 CPU s a corner and the VCO table about 120 s. Neither was
    cut. The phase-loop bench runs about 950 transistors for about 100 ns in two runs.
-5. The lane transient now runs with KLU, which took it from 962 to 746 CPU s at tt with every
-   figure within 0.12 %, and the bench's other runs go to parallel workers with no run made twice
-   (doc/notes/benches.rst, which records the later CPU and wall times).
+5. KLU took the lane transient from 962 to 746 CPU s at tt with every figure within 0.12 %, but
+   it was not kept, because it moved the phase-loop run's figures by up to 29 % at ff_cold. The
+   bench's other runs now go to parallel workers with no run made twice (doc/notes/benches.rst,
+   which records the later CPU and wall times).
 
 The blocks bench took 1017 to 1132 CPU s a corner against a budget of 8 minutes, of which the
 phase-loop run is 340 to 450 s and the VCO characterisation 230 to 320 s.

@@ -27,9 +27,11 @@ d0..d3        demux flop inputs      2 fF each
 
 Two ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
 phase_loop_votes.sp, both with a 20 ps largest time step. The data of the loop run is written by
-the bench into phase_loop_votes_data.spice, which the deck includes. The loop run uses KLU,
-which took its CPU time at tt from 452.6 to 421.2 s and moved no figure by more than 0.002 %;
-the placing run keeps the default solver. The placing run (14 ns) starts
+the bench into phase_loop_votes_data.spice, which the deck includes. Both runs use ngspice's
+default solver. KLU took the loop run at tt from 452.6 to 421.2 CPU s and moved no figure by more
+than 0.002 %, but at ff_cold (band 3, vctrl 0.615734 V) it moved the random-vote offset from
+-570 to -733 ppm, the up step from 0.860 to 0.819 % and f0 by 0.05 %, and the ring's periods
+differed by 0.01 % before the first vote (doc/notes/benches.rst, Section 4). The placing run (14 ns) starts
 the ring with the data held high and gives the ring period and the edge samples ahead. The loop
 run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns
 later, and then sends the segments below. The UI is a quarter of the placing run's period, and

@@ -39,9 +39,9 @@ that the logic found on the model.
 ## 2. Results
 
 The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
-of commit 516c4e0 with nothing beside it, which took 127 minutes on 8 cores. okapi.toml gave
-SIGNOFF OPEN, so everything that failed is listed in signoff/pending, and okapi_vco.toml gave
-SIGNOFF PASS. The VCO with its band DAC is drawn, and every lane and block figure simulates its
+of commit ee54799 with nothing beside it, whose benches took 47 minutes on 8 cores before the
+planted faults ran. okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
+signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and every lane and block figure simulates its
 extraction (wiring capacitance, no wiring resistance). The other blocks are schematic. Training,
 AMI and jitter-tolerance figures come from the bit-by-bit model, the AMI figures through the
 C++ model loaded by pyibis-ami.
@@ -55,17 +55,17 @@ their figures are estimates.
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
-| slicer-input eye height (mVppd) | at least 80 at ss_hot | 699 | 735 | 657 | lane, VCO extracted |
-| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.91 | lane, VCO extracted |
-| energy (pJ/bit) | at most 12 at tt | 3.25 | 2.85 | 3.72 | lane, VCO extracted |
+| slicer-input eye height (mVppd) | at least 80 at ss_hot | 700 | 735 | 654 | lane, VCO extracted |
+| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.90 | lane, VCO extracted |
+| energy (pJ/bit) | at most 12 at tt | 3.26 | 2.84 | 3.72 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
 | wake (µs) | at most 25 | 20.6 | 20.5 | 20.6 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 2.0, 6.4 | 4.9, 0.6 | 0.4, 18.8 | model and lane |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 4.6 | 0.06, 1.1 | 0.32, 2.6 | AMI and model |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.50 | 0.60 | 0.51 | model |
-| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.46 | 0.53 | 0.53 | VCO extracted |
-| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.106 | | | routed logic, slow and fast Liberty |
+| model against lane, eye height and margin (%) | at most 20 | 1.9, 9.5 | 4.9, 6.4 | 0.9, 20.2 (not met) | model and lane |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 4.7 | 0.06, 1.0 | 0.32, 2.6 | AMI and model |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.51 | 0.60 | 0.50 | model |
+| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.45 | 0.53 | 0.53 | VCO extracted |
+| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.107 | | | routed logic, slow and fast Liberty |
 
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
@@ -74,8 +74,8 @@ COMMIT=...`). The planted faults are a slicer pair made unequal (caught by slice
 reversed fifth search step in the logic (caught by the logic bench), a via left out of the drawn
 VCO (caught by LVS in okapi_vco) and a VCO vote reference drawn a decade too long, which is meant
 to fail ppm_jitter_errors on the model and is not caught (signoff/pending). signoff/pending also
-holds the CPU budgets of the blocks and lane benches, CI's 30-minute aim and the block benches'
-plain decks. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
+holds the model's sampling margin against the lane's at ff_cold, the CPU budgets of the blocks
+and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the slicer-input eye at ss_hot with the VCO extracted (eye_ss_hot.png), the AMI
 model's eye at tt (ami_eye_tt.png), the model's jitter tolerance at tt (jtol_tt.png), a cold
 lock of the logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
