@@ -41,10 +41,10 @@ that the logic found on the model.
 The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
 of commit ee54799 with nothing beside it, whose benches took 47 minutes on 8 cores before the
 planted faults ran. okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
-signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and every lane and block figure simulates its
-extraction (wiring capacitance, no wiring resistance). The other blocks are schematic. Training,
-AMI and jitter-tolerance figures come from the bit-by-bit model, the AMI figures through the
-C++ model loaded by pyibis-ami.
+signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and
+every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
+The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
+bit-by-bit model, the AMI figures through the C++ model loaded by pyibis-ami.
 
 Each lane transient checks 127 bits of PRBS7 after 32 settling bits with ngspice's devices
 silent, so it proves no error rate below that count. The +1000 ppm case simulates 4 million bits
