@@ -166,10 +166,10 @@ less than 1 %, and every other row of the specification still holds at every cor
 6. CPU and wall time
 --------------------
 
-In the clean-clone run of ``.ci/run`` on commit ee54799, on 8 cores, the benches of okapi.toml
-took 47 minutes before the planted faults ran, against 51 minutes for the lane at ss_hot alone
-before, and their runs took 16,400 CPU seconds (the figures of the whole run are in the
-datasheet, Section 9), against about 23,700 for the whole sign-off before and an aim of 12,000. Both aims are missed and stand in
+The clean-clone run of ``.ci/run`` on commit ee54799 took 87 minutes on 8 cores, 47 for the
+benches of okapi.toml and 39 for its planted faults, against 114 to 127 minutes before and an
+aim of 30. The whole sign-off took 20,673 CPU seconds, against about 23,700 before and an aim
+of 12,000. The datasheet (Section 9) gives every bench's share. Both aims are missed and stand in
 signoff/pending. The datasheet (Section 9) gives every bench's CPU and wall seconds from that
 run. The attempts, each recorded with its figure, are these.
 

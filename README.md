@@ -39,8 +39,8 @@ that the logic found on the model.
 ## 2. Results
 
 The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
-of commit ee54799 with nothing beside it, whose benches took 47 minutes on 8 cores before the
-planted faults ran. okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
+of commit ee54799 with nothing beside it, which took 87 minutes on 8 cores (47 for the
+benches, 39 for the planted faults). okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
 signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and
 every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
 The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
