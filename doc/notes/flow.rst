@@ -197,3 +197,15 @@ the density markers and the run time, and neither was kept.
 2. ``CORE_UTILIZATION = 30`` and ``PLACE_DENSITY = 0.50``. The router needed seven passes (756
    violations after the first), and the run took 1180 s of CPU without the KLayout deck,
    against about 1176 s for the same steps at 40 %.
+
+7. Failure under a parallel make
+--------------------------------
+
+When ``make test`` first ran the tests and both configurations with ``make -j``, the flow
+stopped within 3 s with no rule for 2_1_floorplan.sdc. The flow's own make had taken
+MAKEFLAGS and the jobserver of the outer make, whose jobserver is a named pipe that any child
+can reach, and ran the stock targets in parallel, which they do not allow. flow/run.py now
+drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES from the flow's environment, and the
+Makefile starts each ``signoff run`` without them. A hand run with MAKEFLAGS=-j4 then passed
+the floorplan, and the clean-clone run of ee54799 routed the logic (1186 CPU s, 821 s of wall
+time).
