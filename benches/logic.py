@@ -125,6 +125,19 @@ def make_runner(build_dir):
     return runner
 
 
+def crash_cause(sim_log):
+    """The last exception line of a case's simulator log, as the reason it left no results."""
+    try:
+        lines = Path(sim_log).read_text(errors="replace").splitlines()
+    except OSError:
+        return f"no simulator log {sim_log}"
+    pattern = re.compile(r"^\s*([A-Za-z_][\w.]*(?:Error|Exception)): (.*)$")
+    causes = [m for m in map(pattern.match, lines) if m]
+    if not causes:
+        return f"{sim_log} names no exception"
+    return f"the case raised {causes[-1].group(1)}: {causes[-1].group(2).strip()}"
+
+
 def run_case(runner, name, out, env):
     """Run one cocotb case in its own simulator; True, False, or None when it crashed."""
     from cocotb_tools.check_results import get_results
@@ -151,7 +164,7 @@ def run_case(runner, name, out, env):
     try:
         record = read_case(result_file, name)
     except ValueError as error:
-        print(f"case {name}: {error}", file=sys.stderr)
+        print(f"case {name}: {error}; {crash_cause(folder / 'sim.log')}", file=sys.stderr)
         return None
     if not xml_ok and record["passed"]:
         print(f"case {name}: cocotb failed the case after it wrote a pass", file=sys.stderr)

@@ -97,6 +97,51 @@ def test_missing_results_file_raises(tmp_path):
         cdr.collect(tmp_path)
 
 
+SIM_LOG = """\
+     0.00ns INFO     cocotb.regression                  running test_cases.cold_lock (1/1)
+     0.00ns WARNING  cocotb.regression                  test_cases.cold_lock failed
+                                                        Traceback (most recent call last):
+                                                          File "link.py", line 68, in __init__
+                                                            raise ParamsError(f"vote latency")
+                                                        model.params.ParamsError: vote latency 0.3 UI is shorter than a ring cycle
+"""
+
+
+def test_crash_cause_is_the_last_exception_of_the_simulator_log(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text(SIM_LOG.replace("0.3 UI", "0.1 UI") + "    ValueError: later one\n")
+    assert logic.crash_cause(log) == "the case raised ValueError: later one"
+    log.write_text(SIM_LOG)
+    assert logic.crash_cause(log) == ("the case raised model.params.ParamsError: vote latency "
+                                      "0.3 UI is shorter than a ring cycle")
+
+
+def test_crash_cause_of_a_log_without_exception_or_without_log(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("     0.00ns INFO     cocotb.regression   running test_cases.wake (1/1)\n")
+    assert "names no exception" in logic.crash_cause(log)
+    assert "no simulator log" in logic.crash_cause(tmp_path / "missing.log")
+
+
+def test_missing_results_file_names_the_runner_cause(tmp_path):
+    folders = {case: tmp_path / case for case in cdr.CDR_CASES}
+    for case, folder in folders.items():
+        folder.mkdir()
+    cdr_folder(tmp_path)
+    for case in cdr.CDR_CASES:
+        (tmp_path / f"{case}.json").rename(folders[case] / f"{case}.json")
+    (folders["cold_lock"] / "cold_lock.json").unlink()
+    (folders["cold_lock"] / "runner.log").write_text(
+        "case cold_lock: /x/cold_lock.json: no results file; the case raised "
+        "model.params.ParamsError: vote latency 0.3 UI is shorter than a ring cycle\n"
+        "case cold_lock: CRASH\n")
+    with pytest.raises(cdr.CdrError, match=r"no results file \(.*ParamsError: vote latency 0\.3"):
+        cdr.collect(folders)
+    (folders["cold_lock"] / "runner.log").unlink()
+    with pytest.raises(cdr.CdrError, match=r"no results file$"):
+        cdr.collect(folders)
+
+
 def test_garbled_results_file_fails(tmp_path):
     path = write_case(tmp_path, "wake", {"wake_lock_us": 22.5})
     path.write_text(path.read_text()[:-7])

@@ -307,3 +307,16 @@ refute that. With the fault the steps stayed at +0.119 % and −0.285 % (random-
 ppm, latency 4.4 UI, settle −25 % and −39 %), and without it they were +0.683 % and −0.838 %
 (random-vote offset −1482 ppm against −827 ppm without the capacitor). What carries the rest of the
 step with a tenth of the vote current is still not found.
+
+In the clean-clone sign-off run of commit ee54799 the fault's blocks runs ended at all three
+corners within the fault stage (942 s of wall time at tt, 1291 s at ss_hot). At tt and ss_hot they
+gave no checker error, with phase-loop steps of +0.13/−0.28 % and +0.09/−0.19 % and latencies of
+3.7 and 15.7 UI. At ff_cold the phase-loop run gave steps of +0.14 % and −0.24 %, a random-vote
+offset of −1361 ppm, an up step that still moved by 7 % and a dn step that still moved by 61 %
+within its fitted span, and from those lines a latency of 0.30 UI. The model refuses a vote latency
+shorter than a ring cycle, so each of the four logic cases crashed before it simulated, and the
+blocks bench stopped with no ppm_jitter_errors. The bench then said only that the cold-lock case
+left no results file. The logic bench now quotes the exception that ended a case (the last
+exception line of the case's simulator log), and the blocks bench carries it into its error. A
+latency of 0.30 UI is an artefact of a fit on an unsettled step, below the bbpd's own 6.3 to 7.0
+UI. The bench should refuse it and fit only settled steps, and neither is built yet.
