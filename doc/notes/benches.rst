@@ -192,3 +192,13 @@ most of the sign-off. At ss_hot the phase loop took 1181 s, because it needs a s
 The planted vote fault reruns the blocks bench at every
 corner with two of the machine's cores given to it, so its three corners run in two waves.
 The next reductions must come from the phase-loop runs themselves and from that fault.
+
+``make lane CORNER=tt`` in a fresh clone of commit e42782d, on an otherwise idle machine of 8
+cores, took 1734 s (28.9 minutes) against the 15 minutes asked of it; the bench itself took
+1729 s of wall time and 2268 CPU s. Its serial chain was the VCO's band search and confirming runs
+(205 s), the start from idle beside the phase-loop run (419 s, one vote run), the tuning of the
+start state (106 s) and the lane's transient (985 s). The transient is one ngspice run, so it
+alone is over the 15 minutes, and the aim cannot be met while the lane checks its 127 bits in one
+transistor-level run at the same time steps. Unloaded, the parts also took less CPU than in the
+sign-off: the pulse run 17.8 s against 29 s, the VCO table 208 s against 231 s and the transient
+984 s against 1200 s, because in the sign-off more runs share the machine than it has cores.
