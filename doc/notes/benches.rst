@@ -193,6 +193,12 @@ The planted vote fault reruns the blocks bench at every
 corner with two of the machine's cores given to it, so its three corners run in two waves.
 The next reductions must come from the phase-loop runs themselves and from that fault.
 
+The clean-clone run of commit 9b4ff36, which changed only the logic bench's error messages and
+the docs, took 82 minutes (46 for the benches, 36 for the faults) and 20,460 CPU seconds. Every
+figure in the datasheet's tables came out as in the run of ee54799 but the CPU and wall times,
+which moved with the load on the machine: the whole sign-off by 1 %, single parts by up to 28 %
+(the model cases at tt, 117 and 150 CPU s). The datasheet's tables now come from that run.
+
 ``make lane CORNER=tt`` in a fresh clone of commit e42782d, on an otherwise idle machine of 8
 cores, took 1734 s (28.9 minutes) against the 15 minutes asked of it; the bench itself took
 1729 s of wall time and 2268 CPU s. Its serial chain was the VCO's band search and confirming runs

@@ -39,8 +39,8 @@ that the logic found on the model.
 ## 2. Results
 
 The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
-of commit ee54799 with nothing beside it, which took 87 minutes on 8 cores (47 for the
-benches, 39 for the planted faults). okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
+of commit 9b4ff36 with nothing beside it, which took 82 minutes on 8 cores (46 for the
+benches, 36 for the planted faults). okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
 signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and
 every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
 The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
@@ -89,6 +89,8 @@ On a fresh machine with the tools of Section 4 and the Python packages of requir
 make lane CORNER=tt
 ```
 
+which took 29 minutes in a fresh clone of commit e42782d on an otherwise idle machine of 8 cores,
+16 of them in the lane's one transistor-level transient (doc/notes/benches.rst, Section 6),
 and the tests and the sign-off run with
 
 ```
