@@ -303,10 +303,18 @@ and tt.
 The extraction couples every vote line to the vote-leg gate node vr by about 2 fF (dn0 to dn3 and
 their complements), so a kick of vr by the switching votes was suspected. Two hand runs of the
 phase loop at tt (band 7, 0.5719 V) on the extraction with an ideal 2 pF added from vr to vss
-refute that. With the fault the steps stayed at +0.119 % and −0.285 % (random-vote offset −1419
+tested that. With the fault the steps stayed at +0.119 % and −0.285 % (random-vote offset −1419
 ppm, latency 4.4 UI, settle −25 % and −39 %), and without it they were +0.683 % and −0.838 %
-(random-vote offset −1482 ppm against −827 ppm without the capacitor). What carries the rest of the
-step with a tenth of the vote current is still not found.
+(random-vote offset −1482 ppm against −827 ppm without the capacitor). An earlier version of this
+note read that as ruling the kick out. It does not: the capacitor left the faulted steps as they
+were, but it moved the random-vote offset by 655 ppm, which is what a kick of vr by the switching
+votes gives. The extraction's coupling capacitors (build/decks/tt/cells.spice, read by hand) show
+both kicks. To vr, up and upb couple 0.08 to 0.11 and 0.75 to 0.79 fF, dn and dnb 0.78 to 2.04 and
+2.17 to 2.27 fF. To ctl, each up line couples 0.81 to 0.82 fF against 0.35 fF from its
+complement, and each dn line 0.35 fF against 0.83 fF from dnb. Every vote edge of 1.2 V therefore
+puts about 0.56 fC of the vote's own sign on ctl, whatever the vote current. That second
+proportional path is the likely carrier of the step that the fault leaves.
+Balanced vote wiring is not built yet.
 
 In the clean-clone sign-off run of commit ee54799 the fault's blocks runs ended at all three
 corners within the fault stage (942 s of wall time at tt, 1291 s at ss_hot). At tt and ss_hot they
