@@ -123,7 +123,7 @@ def test_crash_cause_of_a_log_without_exception_or_without_log(tmp_path):
     assert "no simulator log" in logic.crash_cause(tmp_path / "missing.log")
 
 
-def test_missing_results_file_names_the_runner_cause(tmp_path):
+def test_missing_results_file_names_the_case_s_exception(tmp_path):
     folders = {case: tmp_path / case for case in cdr.CDR_CASES}
     for case, folder in folders.items():
         folder.mkdir()
@@ -131,14 +131,13 @@ def test_missing_results_file_names_the_runner_cause(tmp_path):
     for case in cdr.CDR_CASES:
         (tmp_path / f"{case}.json").rename(folders[case] / f"{case}.json")
     (folders["cold_lock"] / "cold_lock.json").unlink()
-    (folders["cold_lock"] / "runner.log").write_text(
-        "case cold_lock: /x/cold_lock.json: no results file; the case raised "
-        "model.params.ParamsError: vote latency 0.3 UI is shorter than a ring cycle\n"
-        "case cold_lock: CRASH\n")
-    with pytest.raises(cdr.CdrError, match=r"no results file \(.*ParamsError: vote latency 0\.3"):
+    (folders["cold_lock"] / "cold_lock").mkdir()
+    (folders["cold_lock"] / "cold_lock" / "sim.log").write_text(SIM_LOG)
+    with pytest.raises(cdr.CdrError, match=r"no results file \(the case raised .*ParamsError: "
+                                           r"vote latency 0\.3"):
         cdr.collect(folders)
-    (folders["cold_lock"] / "runner.log").unlink()
-    with pytest.raises(cdr.CdrError, match=r"no results file$"):
+    (folders["cold_lock"] / "cold_lock" / "sim.log").unlink()
+    with pytest.raises(cdr.CdrError, match=r"no results file \(no simulator log"):
         cdr.collect(folders)
 
 

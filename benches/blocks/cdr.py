@@ -76,18 +76,6 @@ def run_cases(params, cases, out):
     return folders
 
 
-def runner_reason(folder, case):
-    """What the logic bench's log says of a case that left no results, or nothing."""
-    log = Path(folder) / "runner.log"
-    try:
-        lines = log.read_text(errors="replace").splitlines()
-    except OSError:
-        return ""
-    said = [line.split("; ", 1)[1] for line in lines if line.startswith(f"case {case}: ")
-            and "; the case raised " in line]
-    return f" ({said[-1]}, see {log})" if said else f" (see {log})"
-
-
 def collect(out, figures=FIGURES):
     """The CDR figures from the cases' results files; raises when one is missing.
 
@@ -100,7 +88,8 @@ def collect(out, figures=FIGURES):
             try:
                 records[case] = logic.read_case(Path(folder) / f"{case}.json", case)
             except ValueError as error:
-                raise CdrError(f"{error}{runner_reason(folder, case)}") from None
+                cause = logic.crash_cause(Path(folder) / case / "sim.log")
+                raise CdrError(f"{error} ({cause})") from None
         try:
             values[name] = logic.case_figure(records[case], key)
         except ValueError as error:

@@ -169,9 +169,8 @@ less than 1 %, and every other row of the specification still holds at every cor
 The clean-clone run of ``.ci/run`` on commit ee54799 took 87 minutes on 8 cores, 47 for the
 benches of okapi.toml and 39 for its planted faults, against 114 to 127 minutes before and an
 aim of 30. The whole sign-off took 20,673 CPU seconds, against about 23,700 before and an aim
-of 12,000. The datasheet (Section 9) gives every bench's share. Both aims are missed and stand in
-signoff/pending. The datasheet (Section 9) gives every bench's CPU and wall seconds from that
-run. The attempts, each recorded with its figure, are these.
+of 12,000. Both aims are missed and stand in signoff/pending. The datasheet (Section 9) gives
+every bench's CPU and wall seconds from that run. The attempts, each recorded with its figure, are these.
 
 1. Plain decks in a pool of parallel workers, with no run made twice and ``.save`` of what is
    read. The blocks bench took 1719 to 2017 CPU s a corner (1988 to 2332 before) and the lane
