@@ -197,6 +197,9 @@ the docs, took 82 minutes (46 for the benches, 36 for the faults) and 20,460 CPU
 figure in the datasheet's tables came out as in the run of ee54799 but the CPU and wall times,
 which moved with the load on the machine: the whole sign-off by 1 %, single parts by up to 28 %
 (the model cases at tt, 117 and 150 CPU s). The datasheet's tables now come from that run.
+The clean-clone run of commit 3962d8f, which changed only how the blocks bench reads a crashed
+logic case's cause, took 86 minutes (benches 46, faults 39) and 20,789 CPU seconds, with every
+figure in the datasheet's tables but the CPU and wall times as in the run of 9b4ff36.
 
 ``make lane CORNER=tt`` in a fresh clone of commit e42782d, on an otherwise idle machine of 8
 cores, took 1734 s (28.9 minutes) against the 15 minutes asked of it; the bench itself took
