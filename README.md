@@ -137,7 +137,7 @@ The table below lists where each part lives.
 | spice/ | one subcircuit a block, and rx_lane.sp |
 | layout/ | the VCO's layout script, its plot and the wiring-capacitance report |
 | channel/ | the coupled RLGC channel and its loss plot |
-| benches/ | the blocks, lane, VCO band, logic and offsets benches, sweeps and plots |
+| benches/ | the blocks, lane, VCO band, vote coupling, logic and offsets benches, sweeps and plots |
 | okapi/ | ngspice runner, bench transmitters, PRBS7, measurements, lane deck |
 | model/ | the bit-by-bit link model, and the AMI model's parameters and comparison |
 | ami/ | the IBIS-AMI receive model (C++), its .ami and .ibs files |
