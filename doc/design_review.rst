@@ -6,11 +6,12 @@ okapi-lock design review
 =========
 
 The plan was read against the requirements by reviewers who had no part in it. They worked concrete
-cases through it (headroom, range, stability and start-up at the worst corner, the logic's sequences,
-the CPU time of the longest run) and reported only faults they could show. A second reading added
-cases D1 to D4. The table below keeps each fault, its severity, the fix in the plan and the test or run
-that covers it. "Not built" means that the part the test needs does not exist yet, and the row stands
-in signoff/pending.
+cases through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run) and reported only faults they could show. A second
+reading added cases D1 to D4, and the first extraction of the drawn VCO case D5. R17 to R23 come
+from the review held after the logic, the drawn VCO and the AMI model had landed. The table below
+keeps each fault, its severity, the fix in the plan and the test or run that covers it. "Not built"
+means that the part the test needs does not exist yet, and the row stands in signoff/pending.
 
 2. Findings
 ===========
@@ -176,7 +177,7 @@ The findings are listed in the order they were raised.
      - The bench's clocks start after the power-up reset, and an edge during that reset is shown
        to cost at most one cycle.
      - The digital bench at the crossings (doc/notes/crossings.rst).
-   * - R17
+   * - D5
      - The drawn VCO's extraction put 34 to 50 fF of wiring on each phase against the 6 fF
        estimated, 98 to 125 fF on each vote input, and 7 fF on each vote leg's drain node. The
        ring then missed 500 MHz above band 15 at ss_hot, the bbpd's votes rose in 0.7 ns, and
@@ -187,6 +188,55 @@ The findings are listed in the order they were raised.
        current source under its switches (doc/notes/vco_layout.rst).
      - okapi_vco.toml's row vco_band_centre_drawn on the extraction, and the blocks and lane
        benches, which simulate it at every corner.
+   * - R17
+     - In the extraction ctl coupled 0.82 fF to each up line and 0.35 fF to its complement, and
+       0.35 fF to each dn line against 0.83 fF to dnb. Every vote edge put about 0.57 fC of its
+       own sign into ctl, a second proportional path that the planted vote-reference fault did
+       not cut, so that fault moved no model row.
+     - Blocks the planted circuit fault; a loop gain that follows the transition density
+     - The votes steer current into pn, which biases a small starver beside every ring starver,
+       and no longer touch ctl. The vote nodes vr, pn and vdum run in lanes of their own between
+       grounded shield tracks and trunks, the vote lines in lanes fenced off by a shield track,
+       and every riser of a vote leg stands between grounded risers (doc/notes/vco_layout.rst).
+     - benches/vote_coupling.py prints vote_ctl_imbalance_ff, vote_vr_imbalance_ff and
+       vote_pn_imbalance_ff from the extraction at every corner, each at most 0.05 fF
+       (okapi_vco.toml). The planted fault tests/faults/vco_vote_reference_width.patch must fail
+       ppm_jitter_errors.
+   * - R18
+     - The vote lines kicked vr (0.11 and 0.79 fF to up and upb, 2.04 and 2.27 fF to dn and dnb),
+       about -2.2 fC in a random period, and vr recovered within the random segment, so the
+       random-vote offset depended on the segment's length. The notes read a run with 2 pF on vr
+       as ruling the kick out, where it confirmed it.
+     - Random offset off by about 650 ppm
+     - As R17. The phase-loop bench takes the random offset only after five time constants of
+       vr, which it measures in the same run.
+     - The row vote_vr_imbalance_ff. The phase-loop bench prints vr's time constant, and a hand
+       run with 2 pF added on vr gives the random offset within 100 ppm of the run without it
+       (doc/notes/phase_loop.rst).
+   * - R19
+     - The phase-loop bench fitted its steps over ring periods 5 to 8 whatever the ring still
+       moved (11 to 31 % unsettled), and passed a latency of 4.4 UI where the bbpd alone takes
+       6.3 to 7.0 UI.
+     - Misleading model input
+     - Each step segment lasts until the ring has settled within 10 %, and a latency below the
+       bbpd's own fails the bench.
+     - tests/test_phase_loop.py feeds a synthetic ring whose kick decays and expects the
+       measurement to refuse it. blocks prints pl_up_settle_pct, pl_dn_settle_pct and the bbpd's
+       latency beside pl_latency_ui at every corner.
+   * - R20
+     - The model adds the random offset less half the sum of the steps to every vote, so it
+       cannot replay the bench it came from (10 % and 8 % off on the up and dn steps at tt).
+     - Costs margin; weakens model_margin_agrees
+     - The model replays the bench's vote sequence with a term per vote and a term per vote
+       change.
+     - Not built (signoff/pending).
+   * - R21
+     - The AMI rows compare the AMI model with the bit-by-bit model whose CTLE and loop it
+       copies, and nothing ties the AMI model to the transistors.
+     - Misleading if read as more
+     - The datasheet says what the AMI rows compare, and the lane bench also prints the AMI
+       model's eye and margin against the transistor lane.
+     - Not built (signoff/pending).
    * - R22
      - CI took 114 minutes against a landing limit of 120. Every run of a bench waited for the one
        before, the lane at ss_hot alone held the sign-off for about 51 minutes, no deck saved
@@ -200,3 +250,14 @@ The findings are listed in the order they were raised.
      - Every bench prints its CPU and wall seconds for each part, and the datasheet's CPU tables
        give them with the sign-off's total CPU seconds and CI's wall time. CI is still over its
        30-minute aim and the sign-off over 12,000 CPU seconds (signoff/pending).
+   * - R23
+     - The ring answered a vote 9 to 18 UI late, behind the pole of ctl, so the phase loop's
+       latency was 15.1 to 25.2 UI against a budget of 5. The lane dithered 0.16 to 0.20 UIpp and
+       walked about 0.2 UI in its settling bits, and on a held-out seed pair the model's margin
+       was 29 % off the lane's at ff_cold.
+     - Costs margin at every corner; model_margin_agrees holds only on the locked seeds
+     - The votes reach the ring through pn past the control mirror (R17), and the model carries
+       whatever lag remains as a fitted first-order term.
+     - blocks prints pl_latency_ui at every corner, at most 9 UI, and the lane its dither and its
+       mean frequency over bits 0 to 31. The model's lag term and its margin error on a second
+       seed pair are not built (signoff/pending).

@@ -40,25 +40,32 @@ RES_SEGMENT_MAX = 40.0
 # ring stage k drives o(k); the order along the row that makes the longest phase
 # track span five stage pitches rather than seven
 RING_ORDER = (0, 4, 1, 5, 3, 7, 2, 6)
-# each starver sits under the device it feeds
-RING_P = (("XMSP", "XMDP"), ("XMIP",), ("XMLP", "XMCP"))
-RING_N = (("XMSN", "XMDN"), ("XMIN",), ("XMLN", "XMCN"))
+# each starver sits under the device it feeds, the proportional starver beside the
+# driver starver
+RING_P = ((("XMSP",), "XMDP"), (("XMIP",),), (("XMLP",), "XMCP"))
+RING_N = ((("XMPN", "XMSN"), "XMDN"), (("XMIN",),), (("XMLN",), "XMCN"))
 
 DAC_P = ("XMPRF", "XMPFX", "XMP1", "XMP2A", "XMP2B", "XMP3", "XMP4A", "XMP4B", "XMPB",
-         "XMPRV", "XMPVB", "XMPDF", "XMPVR", "XMPVI", "XMPVM", "XMPMI", "XMPMM")
+         "XMPRV", "XMPVB", "XMPPN", "XMPDF", "XMPVR", "XMPVI", "XMPVM", "XMPMI", "XMPMM")
 DAC_N = ("XMNIB", "XMNRF", "XMNRS", "XMNRV", "XMNVB", "XMKN0", "XMN0", "XMKN1A", "XMN1A",
          "XMKN1B", "XMN1B", "XMKN2", "XMN2", "XMKN3A", "XMN3A", "XMKN3B", "XMN3B", "XMNB",
-         "XMN5", "XMNVR", "XMNDM", "XMNVI", "XMNVS", "XMNMI", "XMNMS", "XMNMD", "XMNMM")
-LEGS_P = ("XMPIEN", "XMPIB0", "XMPIB1", "XMPIB2", "XMPIB3", "XMP1G", "XMP2G", "XMP2O",
-          "XMP3G", "XMP4G", "XMP4O", "XMPE0", "XMPE1", "XMPE2", "XMPE3", "XMPE4", "XMPE5",
-          "XMPE6")
-LEGS_N = ("XMNIEN", "XMNIB0", "XMNIB1", "XMNIB2", "XMNIB3", "XMN1G", "XMN1O", "XMN2G",
-          "XMN3G", "XMN3O", "XMN4G", "XMNE0", "XMNE1", "XMNE2", "XMNE3", "XMNE4")
+         "XMN5", "XMNPN", "XMNVR", "XMNDM", "XMNVI", "XMNVS", "XMNMI", "XMNMS", "XMNMD", "XMNMM")
+# the enable inverter, whose nets stay still, stands next to the vote slices
+LEGS_P = ("XMPIB0", "XMPIB1", "XMPIB2", "XMPIB3", "XMP1G", "XMP2G", "XMP2O", "XMP3G",
+          "XMP4G", "XMP4O", "XMPE0", "XMPE1", "XMPE2", "XMPE3", "XMPE4", "XMPE5", "XMPE6",
+          "XMPIEN")
+LEGS_N = ("XMNIB0", "XMNIB1", "XMNIB2", "XMNIB3", "XMN1G", "XMN1O", "XMN2G", "XMN3G",
+          "XMN3O", "XMN4G", "XMNE0", "XMNE1", "XMNE2", "XMNE3", "XMNE4", "XMNIEN")
 # one vote slice: its two inverters, then its up and dn legs; the pmos halves of the
 # inverters stand over their slice so that the vote inputs stay short
 SLICE_P = ("XMPIU", "XMPID")
 SLICE_N = ("XMNIU", "XMNID", ("XMUC", "XMUS", "XMUD"), ("XMDC", "XMDS", "XMDD"))
 SLICES = 4
+# the nodes that the vote legs feed: shielded in every channel, and in the lanes nearest
+# the legs so that every vote line's riser crosses them alike
+VOTE_NODES = ("vr", "pn", "vdum")
+# the vote lines and their complements, fenced off from the other tracks by a shield
+VOTE_LINES = tuple(f"{sign}{k}" for sign in ("up", "upb", "dn", "dnb") for k in range(SLICES))
 RESISTORS = ("XRIB", "XRVI", "XRMI")
 TIE_EVERY = 12.0    # a substrate or well tie riser at least this often along a row
 
@@ -258,27 +265,47 @@ def mos_slot(kit, dev, supply=None):
     return c, right + SLOT_MARGIN, wf + 0.95, taps, (0.0 if to_strip else -0.50), down
 
 
-def stack_slot(kit, lower, uppers, supply):
-    """A current source under the devices it feeds, in one slot: its drain bar and their
-    source bars are one piece of Metal1, so their node has no riser and no track. The
-    source's gate riser passes up beside the devices above, which start 0.6 um to its
-    right so that the gate risers keep their distance."""
-    for upper in uppers:
-        if lower.nets["d"] != upper.nets["s"] or lower.nets["s"] != supply:
-            raise SystemExit(f"{lower.name} and {upper.name} do not stack")
-    c = gdstk.Cell(f"slot_{lower.name}_" + "_".join(u.name for u in uppers))
-    m = 0.35
-    taps, down, right, wf = draw_mos(c, kit, lower, m, 0.0, True, tapped=("g",))
+def stack_slot(kit, lowers, uppers, supply, shielded=False):
+    """Current sources side by side under the devices they feed, in one slot: their
+    drain bars and the upper source bars are one piece of Metal1, so their node has no
+    riser and no track. The sources' gate risers pass up beside the devices above, which
+    start 0.6 um right of the last one so that the gate risers keep their distance.
+    A shielded slot puts a grounded Metal2 riser beside every riser of the slot, so that
+    a vote line couples into no node of its neighbours."""
+    for lower in lowers:
+        for upper in uppers:
+            if lower.nets["d"] != upper.nets["s"] or lower.nets["s"] != supply:
+                raise SystemExit(f"{lower.name} and {upper.name} do not stack")
+    c = gdstk.Cell("slot_" + "_".join(d.name for d in list(lowers) + list(uppers)))
+    m = 0.75 if shielded else 0.35
+    wf = max(round(d.w / d.fingers, 3) for d in lowers)
+    taps, down, x = [], [], m
+    for lower in lowers:
+        # a narrower source is raised so that every gate strap and drain bar lines up
+        raised = wf - round(lower.w / lower.fingers, 3)
+        lower_taps, lower_down, right, _wf = draw_mos(c, kit, lower, x, raised, True, tapped=("g",))
+        for a, b in lower_down:
+            if raised > 0:
+                rect(c, METAL[1], a, 0.0, b, raised)
+        taps += lower_taps
+        down += lower_down
+        gate_x = x + 0.15
+        x = right + 0.75
     rect(c, METAL[1], m, wf + 0.66, right + 0.545, wf + 0.95)
     y_up = wf + 0.95 + 0.50           # the upper source bars sit on the drain bar
-    x_up, top = m + 0.6 + 0.35, 0.0
+    x_up, top = gate_x + 0.6 + 0.2, 0.0
+    shields = [gate_x - 0.475, gate_x + 0.475]
     for upper in uppers:
         up_taps, _down, up_right, up_wf = draw_mos(c, kit, upper, x_up, y_up, False,
                                                    tapped=("g", "d"))
         taps += up_taps
         top = max(top, y_up + up_wf + 0.95)
         right = max(right, up_right)
-        x_up = up_right + 0.75
+        gate, drain = up_taps[0][1], up_taps[1][1]
+        shields += [(gate + drain) / 2, drain + 0.5]
+        x_up = up_right + (1.25 if shielded else 0.75)
+    if shielded:
+        taps += [(supply, x, wf + 0.1, "shield") for x in shields[:-1]]
     return c, right + SLOT_MARGIN, top, taps, 0.0, down
 
 
@@ -375,17 +402,28 @@ class Track:
     y: float = 0.0            # centre, from the channel's row edge outwards
 
 
-def assign_tracks(spans, quiet=()):
-    """Greedy left-edge packing: supply tracks first and alone, then signal tracks
-    sharing a lane where their spans are apart, then the nets of quiet (the ring's
-    phases), in that order, farthest from the row and PHASE_GAP apart."""
+def assign_tracks(spans, quiet=(), near=(), guarded=(), fenced=(), shield_reach=0.0):
+    """Greedy left-edge packing: supply tracks first and alone, then the nets of near
+    alone in that order, then signal tracks sharing a lane where their spans are apart,
+    then the nets of fenced sharing lanes among themselves, then the nets of quiet (the
+    ring's phases), in that order, farthest from the row and PHASE_GAP apart. Every net
+    of guarded has a lane of its own between two grounded shield tracks, and a shield
+    track stands between the fenced nets and the rest. Shields run on to shield_reach."""
     lanes = []                # [width, [(x0, x1)], [tracks], gap]
     rank = {n: i for i, n in enumerate(quiet)}
-    for t in sorted(spans, key=lambda t: (t.net in rank, rank.get(t.net, 0), t.net not in SUPPLIES, t.x0)):
+    first = {n: i for i, n in enumerate(near)}
+    alone = set(quiet) | set(near) | set(guarded)
+
+    def order(t):
+        return (t.net in rank, rank.get(t.net, 0), t.net in fenced, t.net not in SUPPLIES,
+                t.net not in first, first.get(t.net, 0), t.x0)
+
+    for t in sorted(spans, key=order):
         placed = False
-        if t.net not in SUPPLIES and t.net not in quiet:
+        if t.net not in SUPPLIES and t.net not in alone:
             for lane in lanes:
-                if lane[0] == TRACK_W and lane[3] < PHASE_GAP and \
+                if lane[0] == TRACK_W and lane[2][0].net not in alone and \
+                        (lane[2][0].net in fenced) == (t.net in fenced) and \
                         all(t.x1 + 0.6 < a or t.x0 - 0.6 > b for a, b in lane[1]):
                     lane[1].append((t.x0, t.x1))
                     lane[2].append(t)
@@ -394,6 +432,30 @@ def assign_tracks(spans, quiet=()):
         if not placed:
             gap = PHASE_GAP if t.net in quiet else TRACK_PITCH - TRACK_W
             lanes.append([t.width, [(t.x0, t.x1)], [t], gap])
+
+    def shield(x0):
+        t = Track(f"shield{len(spans)}", x0 - 0.3, shield_reach, TRACK_W)
+        spans.append(t)
+        return [TRACK_W, [(t.x0, t.x1)], [t], TRACK_PITCH - TRACK_W]
+
+    # shields on both sides of every guarded lane, one between two guarded lanes, and
+    # one ahead of the fenced lanes
+    shielded = []
+    fence = [t.x0 for lane in lanes for t in lane[2] if t.net in fenced]
+    for lane in lanes:
+        net = lane[2][0].net
+        if net in guarded:
+            if not shielded or not shielded[-1][2][0].net.startswith("shield"):
+                shielded.append(shield(lane[2][0].x0))
+            shielded += [lane, shield(lane[2][0].x0)]
+        else:
+            if net in fenced and fence:
+                if not shielded[-1][2][0].net.startswith("shield"):
+                    shielded.append(shield(min(fence)))
+                fence = []
+            shielded.append(lane)
+    lanes = shielded
+
     y, last_gap = 0.5, 0.0
     for width, _spans, tracks, gap in lanes:
         y += max(gap, last_gap) if last_gap else 0.0
@@ -418,10 +480,12 @@ def build(out):
         return mos_slot(kit, dev, supply="vdd" if dev.kind == "pmos" else "vss")
 
     # -- ring stage: one cell, stepped eight times
-    def ring_slot(names, supply):
-        if len(names) == 1:
-            return slot(f"{names[0]}0")
-        return stack_slot(kit, devices[f"{names[0]}0"], [devices[f"{names[1]}0"]], supply)
+    def ring_slot(group, supply):
+        lowers, uppers = group[0], group[1:]
+        if not uppers:
+            return slot(f"{lowers[0]}0")
+        return stack_slot(kit, [devices[f"{n}0"] for n in lowers],
+                          [devices[f"{n}0"] for n in uppers], supply)
 
     stage_p = [ring_slot(n, "vdd") for n in RING_P]
     stage_n = [ring_slot(n, "vss") for n in RING_N]
@@ -441,7 +505,8 @@ def build(out):
         # a vote leg's current source under its two steering switches
         if isinstance(entry, str):
             return slot(f"{entry}{i}")
-        return stack_slot(kit, devices[f"{entry[0]}{i}"], [devices[f"{n}{i}"] for n in entry[1:]], "vss")
+        return stack_slot(kit, [devices[f"{entry[0]}{i}"]], [devices[f"{n}{i}"] for n in entry[1:]], "vss",
+                          shielded=True)
 
     legs_n = [slot(n) for n in LEGS_N]
     for i in range(SLICES):
@@ -462,7 +527,7 @@ def build(out):
             res_slots.append(rppd_slot(kit, f"{name}_{i}", dev.w, seg, nodes[i], nodes[i + 1]))
     rows["res"] = build_row(kit, "res", "rppd", res_slots, None)
 
-    drawn = {n for group in RING_P + RING_N for n in group}
+    drawn = {n for lowers, *uppers in RING_P + RING_N for n in list(lowers) + uppers}
     listed = {n for n in devices if any(n.startswith(p) and n[len(p):].isdigit() for p in drawn)}
     listed |= set(DAC_P + DAC_N + LEGS_P + LEGS_N + RESISTORS)
     slice_names = [n for entry in SLICE_P + SLICE_N for n in ([entry] if isinstance(entry, str) else entry)]
@@ -499,10 +564,19 @@ def build(out):
     if missing:
         raise SystemExit(f"ports with no device in the layout: {missing}")
     block_w = max(r.width for r in rows.values())
-    trunk_x, x = {}, block_w + 1.5
-    for net in trunked:
+    # the vote nodes' trunks stand between grounded shield trunks, next to the supplies
+    trunk_x, shield_x, x = {}, [], block_w + 1.5
+    guarded = [n for n in VOTE_NODES if n in trunked]
+    order = [n for n in trunked if n not in guarded and n not in SUPPLIES]
+    for net in guarded:
+        order += [None, net]
+    order += [None] + [n for n in trunked if n in SUPPLIES]
+    for net in order:
         w = POWER_TRUNK_W if net in SUPPLIES else TRUNK_W
-        trunk_x[net] = x + w / 2
+        if net is None:
+            shield_x.append(x + w / 2)
+        else:
+            trunk_x[net] = x + w / 2
         x += w + TRUNK_GAP + 0.3
     right_edge = x
 
@@ -558,7 +632,10 @@ def build(out):
         # the ring's two channels take the phases in opposite orders, so that every
         # phase has the same sum of riser lengths and the same jumper length
         quiet = [f"o{k}" for k in range(8)] if key.startswith("ring") else []
-        heights[key] = assign_tracks(tlist, quiet=quiet[::-1] if key == "ring_p" else quiet)
+        near = VOTE_NODES if key == "legs_n" else ()
+        heights[key] = assign_tracks(tlist, quiet=quiet[::-1] if key == "ring_p" else quiet, near=near,
+                                     guarded=VOTE_NODES, fenced=VOTE_LINES,
+                                     shield_reach=trunk_x["vss"] + 0.6)
         tracks[key] = {t.net: t for t in tlist}
 
     # -- stack: res row, legs pair, dac pair, ring pair, each row's channel beside it
@@ -597,10 +674,13 @@ def build(out):
     for key, row in rows.items():
         y0, s = origin[key]
         landings = {}
-        for net, tx, ty, _ref in row.taps:
+        for net, tx, ty, ref in row.taps:
             yt = y0 + s * ty
             yk = track_y(key, net)
-            rect(top, METAL[2], tx - RISER_W / 2, yt, tx + RISER_W / 2, yk)
+            # a shield reaches past the lanes of the vote nodes
+            reach = max([yk] + [track_y(key, n) for n in VOTE_NODES if n in tracks[key]]) \
+                if ref == "shield" else yk
+            rect(top, METAL[2], tx - RISER_W / 2, yt, tx + RISER_W / 2, reach)
             via(top, 2, tx, yk, pads=(True, False))
             if net in phases:
                 via(top, 3, tx, yk, pads=(False, False))
@@ -622,6 +702,11 @@ def build(out):
             rect(top, METAL[4 if net in phases else 3], t.x0, yk - t.width / 2, t.x1, yk + t.width / 2)
             if net in trunk_x:
                 via(top, 3, trunk_x[net], yk, pads=(False, True))
+            elif net.startswith("shield"):
+                for dx in (-0.45, 0.45):
+                    via(top, 3, trunk_x["vss"] + dx, yk, pads=(False, True))
+                for sx in shield_x:
+                    via(top, 3, sx, yk, pads=(False, True))
 
     for (pair, net), jx in jumpers.items():
         kn, kp = pairs[pair]
@@ -635,8 +720,13 @@ def build(out):
             via(top, 3, jx, yb, pads=(False, True))
             rect(top, METAL[4], jx - TRUNK_W / 2, ya, jx + TRUNK_W / 2, yb)
 
+    shield_ys = [track_y(k, n) for k in rows for n in tracks[k] if n.startswith("shield")]
+    for sx in shield_x:
+        rect(top, METAL[4], sx - TRUNK_W / 2, min(shield_ys) - PAD / 2, sx + TRUNK_W / 2, max(shield_ys) + PAD / 2)
     for net, tx in trunk_x.items():
         ys = [track_y(k, net) for k in rows if net in tracks[k]]
+        if net == "vss":
+            ys += shield_ys
         w = POWER_TRUNK_W if net in SUPPLIES else TRUNK_W
         rect(top, METAL[4], tx - w / 2, min(ys) - PAD / 2, tx + w / 2, max(ys) + PAD / 2)
         if net in SUPPLIES:

@@ -68,37 +68,41 @@ XMNMD mn mn vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 XMNMM ctl mn vss vss sg13_lv_nmos w=6u l=0.5u ng=2             ; takes the replica current out
 
 * ---------- proportional votes
-* Every leg conducts at all times and its vote only steers it between the control
-* node and vdum, so both signs switch alike. vdum sits near the control node
-* voltage to keep the leg drains still. The up legs are in the control node and
-* the dn legs in vdum while no vote is high.
-XMPVR vr pf vdd vdd sg13_lv_pmos w=1.55u l=2u ng=1
-XMNVR vr vr vss vss sg13_lv_nmos w=4u l=2u ng=4                ; vote diode, 1 um fingers as in the legs
-XMPDF vdum pf vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMNDM vdum vdum vss vss sg13_lv_nmos w=2.2u l=1u ng=1          ; control node density
-XMUC0 pu0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
-XMUS0 ctl upb0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The votes steer current into pn, the gate of a small nmos starver beside every ring
+* starver, so that they reach the stage current within a ring period and never pass
+* the pole of the control mirror. Every leg conducts at all times and its vote only
+* steers it between pn and vdum, a replica of pn, so both signs switch alike and the
+* leg drains stay still. The up legs are in pn and the dn legs in vdum while no vote
+* is high. pn, vdum and vr are fed from pb, so a vote is the same share of every band.
+XMPPN pn pb vdd vdd sg13_lv_pmos w=8.1u l=0.5u ng=2            ; half the ring pmos diode
+XMNPN pn pn vss vss sg13_lv_nmos w=3u l=0.5u ng=1              ; diode, the density of nb and three starvers for pn's pole
+XMPDF vdum pb vdd vdd sg13_lv_pmos w=8.1u l=0.5u ng=2          ; replica of the pn feed
+XMNDM vdum vdum vss vss sg13_lv_nmos w=3u l=0.5u ng=1          ; replica of the pn diode
+XMPVR vr pb vdd vdd sg13_lv_pmos w=1.35u l=0.5u ng=1           ; leg reference, four legs' current
+XMNVR vr vr vss vss sg13_lv_nmos w=1.2u l=3.7u ng=4            ; leg reference diode, four leg units so the legs track it
+XMUC0 pu0 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; up leg, four of them are about a tenth of pn
+XMUS0 pn upb0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMUD0 vdum up0 pu0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMDC0 pd0 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
-XMDS0 ctl dn0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC0 pd0 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; dn leg
+XMDS0 pn dn0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDD0 vdum dnb0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMUC1 pu1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
-XMUS1 ctl upb1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC1 pu1 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; up leg, four of them are about a tenth of pn
+XMUS1 pn upb1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMUD1 vdum up1 pu1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMDC1 pd1 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
-XMDS1 ctl dn1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC1 pd1 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; dn leg
+XMDS1 pn dn1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDD1 vdum dnb1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMUC2 pu2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
-XMUS2 ctl upb2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC2 pu2 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; up leg, four of them are about a tenth of pn
+XMUS2 pn upb2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMUD2 vdum up2 pu2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMDC2 pd2 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
-XMDS2 ctl dn2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC2 pd2 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; dn leg
+XMDS2 pn dn2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDD2 vdum dnb2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMUC3 pu3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; up leg
-XMUS3 ctl upb3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMUC3 pu3 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; up leg, four of them are about a tenth of pn
+XMUS3 pn upb3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMUD3 vdum up3 pu3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMDC3 pd3 vr vss vss sg13_lv_nmos w=1u l=4.5u ng=1             ; dn leg
-XMDS3 ctl dn3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDC3 pd3 vr vss vss sg13_lv_nmos w=0.3u l=3.7u ng=1             ; dn leg
+XMDS3 pn dn3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDD3 vdum dnb3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---------- idle
@@ -168,96 +172,104 @@ XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4              ; ring pmos bias 
 * its current ratio with temperature.
 
 * o0
-XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN0 sn0 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP0 sp0 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN0 sn0 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN0 sn0 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP0 o0 o3 sp0 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN0 o0 o3 sn0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN0 ln0 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP0 lp0 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN0 ln0 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP0 o0 o4 lp0 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN0 o0 o4 ln0 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN0 o0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP0 o0 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 
 * o1
-XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN1 sn1 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP1 sp1 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN1 sn1 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN1 sn1 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP1 o1 o4 sp1 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN1 o1 o4 sn1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN1 ln1 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP1 lp1 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN1 ln1 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP1 o1 o5 lp1 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN1 o1 o5 ln1 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN1 o1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP1 o1 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 
 * o2
-XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN2 sn2 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP2 sp2 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN2 sn2 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN2 sn2 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP2 o2 o5 sp2 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN2 o2 o5 sn2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN2 ln2 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP2 lp2 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN2 ln2 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP2 o2 o6 lp2 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN2 o2 o6 ln2 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN2 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP2 o2 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 
 * o3
-XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN3 sn3 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP3 sp3 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN3 sn3 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN3 sn3 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP3 o3 o6 sp3 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN3 o3 o6 sn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN3 ln3 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP3 lp3 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN3 ln3 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP3 o3 o7 lp3 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN3 o3 o7 ln3 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN3 o3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; idle low, minimum load
 XMIP3 o3 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 
 * o4
-XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN4 sn4 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP4 sp4 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN4 sn4 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN4 sn4 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP4 o4 o7 sp4 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN4 o4 o7 sn4 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN4 ln4 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP4 lp4 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN4 ln4 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP4 o4 o0 lp4 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN4 o4 o0 ln4 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN4 o4 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP4 o4 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
 
 * o5
-XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN5 sn5 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP5 sp5 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN5 sn5 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN5 sn5 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP5 o5 o0 sp5 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN5 o5 o0 sn5 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN5 ln5 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP5 lp5 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN5 ln5 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP5 o5 o1 lp5 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN5 o5 o1 ln5 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN5 o5 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP5 o5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
 
 * o6
-XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN6 sn6 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP6 sp6 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN6 sn6 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN6 sn6 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP6 o6 o1 sp6 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN6 o6 o1 sn6 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN6 ln6 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP6 lp6 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN6 ln6 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP6 o6 o2 lp6 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN6 o6 o2 ln6 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN6 o6 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load
 XMIP6 o6 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1           ; idle high, minimum load
 
 * o7
-XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=27.28u l=0.5u ng=4                ; driver starver, 1.55x for the drawn ring's wiring
-XMSN7 sn7 nb vss vss sg13_lv_nmos w=10.23u l=0.5u ng=2                ; driver starver, 1.55x for the drawn ring's wiring
+XMSP7 sp7 pb vdd vdd sg13_lv_pmos w=29.46u l=0.5u ng=4                ; driver starver, 1.67x for the drawn ring's wiring
+XMSN7 sn7 nb vss vss sg13_lv_nmos w=10.05u l=0.5u ng=2                ; driver starver, 1.67x for the drawn ring's wiring less the pn starver
+XMPN7 sn7 pn vss vss sg13_lv_nmos w=1u l=0.5u ng=1                   ; proportional starver, one unit of pn
 XMDP7 o7 o2 sp7 vdd sg13_lv_pmos w=3.5u l=0.13u ng=1           ; driver, wide so the starver limits
 XMDN7 o7 o2 sn7 vss sg13_lv_nmos w=1.75u l=0.13u ng=1          ; driver, half the pmos width
-XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=10.91u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
-XMLN7 ln7 nb vss vss sg13_lv_nmos w=4.09u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
+XMLP7 lp7 pb vdd vdd sg13_lv_pmos w=11.78u l=0.5u ng=2                ; cross-coupling starver, 0.4 of the driver
+XMLN7 ln7 nb vss vss sg13_lv_nmos w=4.42u l=0.5u ng=1                 ; cross-coupling starver, 0.4 of the driver
 XMCP7 o7 o3 lp7 vdd sg13_lv_pmos w=1.75u l=0.13u ng=1          ; cross-coupling, half the driver
 XMCN7 o7 o3 ln7 vss sg13_lv_nmos w=1.05u l=0.13u ng=1          ; cross-coupling, 0.6 of the nmos driver
 XMIN7 o7 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; dummy, equal load

@@ -45,7 +45,7 @@ def test_missing_net_fails(tmp_path, capsys):
 def test_schematic_reading_keeps_every_device():
     ports, devices = vco.read_schematic()
     assert ports[:2] == ["vctrl", "vc_mid"] and ports[-2:] == ["vdd", "vss"]
-    assert devices["XMSP3"].fingers == 4 and devices["XMSP3"].w == pytest.approx(27.28)
+    assert devices["XMSP3"].fingers == 4 and devices["XMSP3"].w == pytest.approx(29.46)
     assert devices["XRIB"].kind == "rppd" and devices["XRIB"].l == pytest.approx(250)
     assert not any(name.startswith("C") for name in devices)
 

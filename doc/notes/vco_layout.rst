@@ -31,6 +31,16 @@ tracks in the ring's nmos channel. In the legs pair each vote slice (its two con
 then its up and dn legs) stands together, with the inverters' pmos halves right above it, and
 each leg's current source sits under its two steering switches in the same way.
 
+The vote nodes vr, pn and vdum are guarded in every channel. Each runs in a lane of its own between
+two grounded shield tracks, which are tied to the vss trunk and to grounded Metal4 shield trunks
+that stand on both sides of each vote node's trunk. In the legs' nmos channel they take the lanes
+nearest the row, so that every vote line's riser crosses them alike. The vote lines and their
+complements (up0..up3, upb0..upb3, dn0..dn3, dnb0..dnb3) share the far lanes of the legs channels,
+fenced off from the other tracks by a shield track, and every riser of a vote leg's slot stands
+between two grounded Metal2 risers. The enable inverter, whose nets stay still, stands next to
+the first vote slice in both legs rows. In the ring, the proportional starver stands beside the
+driver starver under the driver, with their gate straps and drain bars in line.
+
 The phases run on Metal4 in the far lanes of both ring channels, 1.5 µm apart, in the order o0
 to o7, so that each lies beside the phases 45 degrees away and not beside its complement. The
 ring's two channels take them in opposite orders, so every phase has the same sum of riser
@@ -151,6 +161,38 @@ then carried 6.6 to 7.6 fF of riser and track. A leg switched into ctl charges t
 the vdum voltage to the ctl voltage out of ctl, and gets nothing back when it leaves, so every
 vote toggle takes a little charge from ctl and the ring slows with the toggle rate. Each
 current source now sits under its two switches, and pu and pd carry 1.15 fF.
+
+3.5 Votes into pn
+~~~~~~~~~~~~~~~~~
+
+When the votes were moved from ctl to pn, the coupling bench (benches/vote_coupling.py) was read
+on each new drawing at tt. The lanes are the cause of every step below, because a track in the
+next lane couples about 0.1 fF per µm of common run. The figures come from hand extractions,
+``make extract``, of the drawing named in each row.
+
+========================================================  =========  =========  =========
+Drawing                                                   ctl (fF)   vr (fF)    pn (fF)
+========================================================  =========  =========  =========
+pn and vr packed among the other tracks                   0.006      1.44       2.76
+vr, pn and vdum in the lanes nearest the legs              0.010      0.17       0.40
+and a grounded riser beside every leg riser               0.010      0.08       0.13
+and the vote nodes' lanes shared with no other track      0.010      0.005      0.037
+========================================================  =========  =========  =========
+
+The table gives the worst difference over the eight pairs. In the third row up0 still shared the
+vdum lane next to pn. The remaining 0.037 fF on pn lies inside each switch, between its gate
+strap and its drain bar.
+
+The balanced drawing still answered a held vote step at tt with a dip. The ring reached 1.13 of
+its final step within 10 UI, fell back to 0.69 by 25 UI and recovered over the next 40 UI, while
+ctl fell by 0.9 mV (hand runs of a vote-step deck on the extraction, band 7, vctrl 0.60 V, not
+committed). pn coupled 33.6 fF to nb along the ring's channel and 3.2 to 3.3 fF to pf and pv on
+the neighbouring trunks, and the up lines 4.5 fF more than the upb lines to vbn (summed over the
+four slices), where the idle pull-down of vbn stood next to the first slice. Every vote node's
+lane and trunk now has grounded shields, the vote lines are fenced, and the enable inverter
+stands next to the slices. pn then couples 1.8 fF to nb, no bias node of the DAC or the ring
+sees more than 0.03 fF of difference between the lines of a pair, summed over the slices, and the
+dip is gone.
 
 4. Crossed corners
 ------------------
