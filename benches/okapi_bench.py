@@ -51,6 +51,25 @@ def runs_of(label):
     return spice.ledger().get(label, (0.0, 0, 0.0))[1]
 
 
+class Handoff:
+    """A result that one call of spice.parallel hands to another, which waits for it."""
+
+    def __init__(self, name):
+        self.name = name
+        self._ready = threading.Event()
+        self._value = None
+
+    def give(self, value):
+        self._value = value
+        self._ready.set()
+
+    def take(self):
+        self._ready.wait()
+        if self._value is None:
+            raise RuntimeError(f"{self.name} gave no result")
+        return self._value
+
+
 def step_guess(figures):
     """The static full-vote steps, up and dn, as fractions."""
     return figures["vco_prop_step_pct"] / 100, figures["vco_dn_step_pct"] / 100
@@ -79,19 +98,28 @@ def measure_blocks(corner, ring, table):
                 traceback.print_exc()
             return None
 
+    # the phase loop holds its latency against the bbpd's own, from the digital bench
+    digital = Handoff("block bench digital")
+
     def block(name):
-        figures = guarded(name, lambda: timed(name, bench(name).measure, corner))
-        if figures is not None:
-            show(figures)
+        figures = None
+        try:
+            figures = guarded(name, lambda: timed(name, bench(name).measure, corner))
+            if figures is not None:
+                show(figures)
+        finally:
+            if name == "digital":
+                digital.give(figures)
         return figures
 
     def ring_chain():
         figures = timed("vco", vco.characterise, corner, bench=ring)
         band, vctrl = int(figures["vco_band"]), float(figures["vco_vctrl_500"])
+        bbpd_latency = digital.take()["bbpd_latency_ui"]
         before = runs_of("vco_start")
         start, loop, _ = spice.parallel([
             lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
-            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl,
+            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl, bbpd_latency,
                           step_guess=step_guess(figures)),
             lambda: timed("vco_table", table.prefetch, band)])
         figures["vco_start_ns"] = 1e9 * start
@@ -185,13 +213,17 @@ def lane_blocks(corner, ring, table):
         return band, vctrl, result, steps
 
     def ring_chain():
-        band, vctrl, result, (still, up, dn) = timed("vco", operating_point)
+        # the lane measures no bbpd otherwise, so its vote run goes beside the operating point
+        (band, vctrl, result, (still, up, dn)), votes = spice.parallel([
+            lambda: timed("vco", operating_point),
+            lambda: timed("digital_votes", bench("digital").votes, corner)])
         figures = {"vco_band": band, "vco_vctrl_500": vctrl,
                    "clkbuf_delay_ps": 1e12 * result["delay"]}
         guess = (up / still - 1, dn / still - 1)
         start, loop, _ = spice.parallel([
             lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
-            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl, step_guess=guess),
+            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl,
+                          votes["bbpd_latency_ui"], step_guess=guess),
             lambda: timed("vco_table", table.prefetch, band)])
         figures["vco_start_ns"] = 1e9 * start
         show({"start_guess_up_pct": 100 * guess[0], "start_guess_dn_pct": 100 * guess[1]})

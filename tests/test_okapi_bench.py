@@ -36,8 +36,8 @@ class PhaseLoop:
     def __init__(self):
         self.calls = []
 
-    def measure(self, corner, band, vctrl, step_guess=None):
-        self.calls.append((band, vctrl, step_guess))
+    def measure(self, corner, band, vctrl, bbpd_latency, step_guess=None):
+        self.calls.append((band, vctrl, bbpd_latency, step_guess))
         return {"latency_ui": 18.0}
 
     @staticmethod
@@ -66,7 +66,8 @@ class Table:
 @pytest.fixture
 def benches(monkeypatch):
     found = {"frontend": Block({"term_ohm_p": 50.0}), "slicer": Block({"slicer_aperture_ps": 32.0}),
-             "digital": Block({"bbpd_wrong_votes": 0.0}), "loop": Block({"lf_r_kohm": 4.95}),
+             "digital": Block({"bbpd_wrong_votes": 0.0, "bbpd_latency_ui": 6.57}),
+             "loop": Block({"lf_r_kohm": 4.95}),
              "vco": Vco(), "phase_loop": PhaseLoop(), "pulse": Pulse()}
     monkeypatch.setattr(okapi_bench, "bench", lambda name: found[name])
     return found
@@ -76,8 +77,9 @@ def test_the_phase_loop_follows_the_vco_with_its_step_guess(benches, capsys):
     table = Table()
     figures, loop, steps, pad, failures = okapi_bench.measure_blocks("tt", None, table)
     assert failures == []
-    (band, vctrl, guess), = benches["phase_loop"].calls
+    (band, vctrl, bbpd_latency, guess), = benches["phase_loop"].calls
     assert (band, vctrl) == (7, 0.571) and guess == pytest.approx((0.0073, -0.0047))
+    assert bbpd_latency == 6.57
     assert table.bands == [7]
     assert ("start", 7, 0.571) in benches["vco"].calls
     assert figures["vco_start_ns"] == pytest.approx(71.0)
@@ -90,12 +92,21 @@ def test_the_phase_loop_follows_the_vco_with_its_step_guess(benches, capsys):
 
 
 def test_a_failed_block_is_listed_and_the_others_still_measured(benches, capsys):
+    benches["loop"] = Block(error=RuntimeError("no pump current"))
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", None, Table())
+    assert failures == ["loop"]
+    assert "lf_r_kohm" not in figures and figures["slicer_aperture_ps"] == 32.0
+    assert loop is not None
+    assert "no pump current" in capsys.readouterr().err
+
+
+def test_a_failed_digital_bench_leaves_no_phase_loop(benches, capsys):
     benches["digital"] = Block(error=RuntimeError("no vote clock edge"))
     figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", None, Table())
-    assert failures == ["digital"]
-    assert "bbpd_wrong_votes" not in figures and figures["slicer_aperture_ps"] == 32.0
-    assert loop is not None
-    assert "no vote clock edge" in capsys.readouterr().err
+    assert sorted(failures) == ["digital", "vco"]
+    assert loop is None and benches["phase_loop"].calls == []
+    printed = capsys.readouterr().err
+    assert "no vote clock edge" in printed and "block bench digital gave no result" in printed
 
 
 def test_a_failed_vco_chain_leaves_no_phase_loop(benches):

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_phase_loop.py  phase loop bench measurements
 # ---------------------------------------------------------------------------
+import re
 import subprocess
 from types import SimpleNamespace
 
@@ -16,6 +17,7 @@ F0 = 500e6
 T0 = 1 / F0
 UI = T0 / 4
 DT = 1e-12
+BBPD_LATENCY = 4.0             # UI, below the synthetic loop's latencies
 
 
 def ramp(t, centre, width):
@@ -34,58 +36,90 @@ def ring(stop, profile):
 # a behavioural loop: votes from the data skews, ring frequency from the votes
 # ---------------------------------------------------------------------------
 
-def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=100e-12, vote_delay=150e-12,
-                   swap_votes=False, swap_from=None, mixed=0.0, data_rate=0.0, lag=0.0):
+def lowpass(wave, tau):
+    keep = np.exp(-DT / tau)
+    return lfilter([1 - keep], [1, -keep], wave)
+
+
+def delayed(wave, delay):
+    shift = int(round(delay / DT))
+    return np.concatenate((np.zeros(shift), wave[:wave.size - shift]))
+
+
+def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
+                   vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
+                   data_rate=0.0, lag=0.0, fade=0.0, slow=("up", "dn"), guess=None,
+                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, lengths=pl.LENGTHS):
     """Waveforms of the loop run as analyse() reads them, with known latencies.
 
-    The vote clock is ideal. The four votes of a data period are asserted together
-    on the first vote clock edge 1 ns after its last data edge, and the ring
-    frequency follows the vote levels ring_delay later, through a first-order lag.
-    Periods with up and dn votes together move it by `mixed` more.
+    The vote clock is ideal. The four votes of a data period are asserted together on the
+    first vote clock edge 1 ns after its last data edge. The ring frequency follows the
+    votes of the random and up segments ring_delay later and those of the dn segment
+    dn_delay later, for the step segments in `slow` through a first-order lag or as a kick
+    that fades with time constant `fade`. Random periods move it by `mixed` more. vr rises
+    by vr_kick with time constant vr_tau while the random votes last and falls back after
+    them, moving the frequency by vr_offset at its full kick. The step segments' data
+    follows `guess`, by default the ring's own steps.
     """
-    t = np.arange(0.0, 112e-9, DT)
-
-    # data on the ideal grid, ph(2i+1) samples at (2i+1) T0 / 8 + n T0
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
     first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
-    instants, skews, starts = pl.pattern(first, UI, pl.dn_shift(), data_rate)
+    steps = (up_step, dn_step) if guess is None else guess
+    instants, skews, starts = pl.pattern(first, UI, lengths, steps, data_rate)
+    t = np.arange(0.0, instants[-1] + 3 * T0, DT)
+
+    # data on the ideal grid, ph(2i+1) samples at (2i+1) T0 / 8 + n T0
     times, levels = pl.data_levels(instants, skews, UI)
     diff = np.full(t.size, 0.1)
     for time, level in zip(times, levels):
         diff += 0.2 * level * ramp(t, time, 80e-12)
 
-    # votes, one row per data period
+    # votes, one row per data period, and the frequency change each segment's votes ask
     clock_edges = 1.5 * T0 + np.arange(int(t[-1] / T0)) * T0
     vote_clk = VDD * ramp(np.sin(2 * np.pi * (t - 1.5 * T0) / T0), 0.0, 0.2)
     ups = [np.zeros(t.size) for _ in range(4)]
     dns = [np.zeros(t.size) for _ in range(4)]
+    parts = {name: np.zeros(t.size) for name in ("random", "up", "dn")}
     periods = (instants[0] - odd[0][0]) / T0
     assert periods == pytest.approx(round(periods))
     switch = {}
-    for first in range(0, len(skews), 4):
-        edge = clock_edges[clock_edges >= instants[first + 3] + 1.0e-9][0]
-        switch[first] = edge
+    for group in range(0, len(skews), 4):
+        if all(skew is None for skew in skews[group:group + 4]):
+            continue
+        segment = "random" if group < starts["up"] else "up" if group < starts["dn"] else "dn"
+        edge = clock_edges[clock_edges >= instants[group + 3] + 1.0e-9][0]
+        switch[group] = edge
+        pulse = ramp(t, edge + vote_delay, 50e-12) - ramp(t, edge + T0 + vote_delay, 50e-12)
+        signs = []
         for slice_index in range(4):
-            skew = skews[first + slice_index]
-            if skew is None:
-                continue
             swapped = swap_votes or (swap_from is not None
-                                     and first >= starts["random"] + swap_from)
-            sign = -np.sign(skew) * (-1 if swapped else 1)
-            wave = ups[slice_index] if sign > 0 else dns[slice_index]
-            wave += ramp(t, edge + vote_delay, 50e-12) - ramp(t, edge + T0 + vote_delay, 50e-12)
+                                     and group >= starts["random"] + swap_from)
+            sign = -np.sign(skews[group + slice_index]) * (-1 if swapped else 1)
+            (ups if sign > 0 else dns)[slice_index] += pulse
+            parts[segment] += (up_step if sign > 0 else dn_step) / 4 * pulse
+            signs.append(sign)
+        if 1 in signs and -1 in signs:
+            parts[segment] += mixed * pulse
 
-    # ring frequency from the vote levels
-    change = sum(up_step / 4 * u + dn_step / 4 * d for u, d in zip(ups, dns))
-    change += mixed * np.minimum(sum(ups), sum(dns)) / 2
-    if lag:
-        keep = np.exp(-DT / lag)
-        change = lfilter([1 - keep], [1, -keep], change)
-    shift = int(round(ring_delay / DT))
-    change = np.concatenate((np.zeros(shift), change[:-shift]))
+    # vr, kicked while the random votes last
+    last_random = starts["random"] + 4 * (lengths.random - 1)
+    active = ((t >= switch[starts["random"]] + vote_delay)
+              & (t < switch[last_random] + T0 + vote_delay)).astype(float)
+    vr = 0.55 + vr_kick * lowpass(active, vr_tau)
+
+    # ring frequency from the votes and vr
+    for name in slow:
+        if lag:
+            parts[name] = lowpass(parts[name], lag)
+        if fade:
+            parts[name] = parts[name] - lowpass(parts[name], fade)
+    delays = {"random": ring_delay, "up": ring_delay,
+              "dn": ring_delay if dn_delay is None else dn_delay}
+    change = sum(delayed(parts[name], delays[name]) for name in parts)
+    if vr_kick:
+        change += vr_offset * (vr - 0.55) / vr_kick
     phase = np.cumsum(F0 * (1 + change)) * DT
     d = {"time": t, "v(vs_p)": 0.85 + diff / 2, "v(vs_n)": 0.85 - diff / 2,
-         "v(vote_clk)": vote_clk}
+         "v(vote_clk)": vote_clk, pl.VR_SIGNAL: vr}
     for k in range(8):
         d[f"v(o{k})"] = VDD / 2 * (1 + np.sin(2 * np.pi * (phase - k / 8)))
         d[f"v(ph{k})"] = d[f"v(o{k})"]
@@ -93,18 +127,26 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=100e-12, vote_delay
         d[f"v(up{i})"] = VDD * ups[i]
         d[f"v(dn{i})"] = VDD * dns[i]
 
-    # every vote of a period acts from its edge, so the hinge sits there. The edge
-    # samples have moved ahead of the grid by the random votes over 16 periods, and
-    # for the dn segment by the up step over its periods too.
-    onset = vote_delay + ring_delay
-    random_offset = (up_step + dn_step) / 2 + mixed
-    ahead = {"up": random_offset * 16 * T0,
-             "dn": (random_offset * 16 + up_step * pl.STEP_PERIODS) * T0}
+    # Every vote of a period acts from its edge, so the hinge sits there. The segment's
+    # first edge sample is where the ring's phase reaches its place on the ideal grid.
     expected = {}
     for name in ("up", "dn"):
         k = starts[name]
-        expected[f"{name}_latency_ui"] = (switch[k] + onset - instants[k] + ahead[name]) / UI - 1.5
+        sample = np.interp(F0 * (first + k * UI), phase, t)
+        hinge = switch[k] + vote_delay + delays[name]
+        expected[f"{name}_latency_ui"] = (hinge - sample) / UI - 1.5
     return d, instants, skews, starts, expected
+
+
+def gap_kick(kick, tau, vote_delay=150e-12):
+    """vr's mean over the gap's second period in the synthetic loop, against its quiet level."""
+    return kick * tau / T0 * (np.exp(-(T0 / 2 - vote_delay) / tau)
+                              - np.exp(-(3 * T0 / 2 - vote_delay) / tau))
+
+
+def analysed(loop, lengths=pl.LENGTHS, bbpd_latency=BBPD_LATENCY):
+    d, instants, skews, starts, _ = loop
+    return pl.analyse(d, VDD, T0, instants, skews, starts, lengths, bbpd_latency)
 
 
 @pytest.fixture(scope="module")
@@ -117,112 +159,221 @@ def loop():
 # ---------------------------------------------------------------------------
 
 def test_analyse_known_loop(loop):
-    d, instants, skews, starts, expected = loop
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
+    expected = loop[4]
+    result = analysed(loop)
     assert result["f0"] == pytest.approx(F0, rel=2e-6)
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
     assert result["dn_step"] == pytest.approx(-0.006, rel=2e-3)
     # two up and two dn votes in every random period
     assert result["random_offset"] == pytest.approx((0.007 - 0.006) / 2, rel=0.01)
-    assert result["random_votes"] == 64
+    assert result["random_votes"] == 4 * pl.LENGTHS.random
     assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.02)
     assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.02)
     assert result["latency_ui"] == pytest.approx(
         (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2, abs=0.02)
+    assert result["bbpd_latency_ui"] == BBPD_LATENCY
     assert abs(result["gap_offset"]) < 1e-5 and abs(result["tail_offset"]) < 1e-5
     assert abs(result["up_settle"]) < 0.01 and abs(result["dn_settle"]) < 0.01
-    # the random votes leave the ring 0.05 % x 16 periods ahead, and the dn edges
-    # are placed for a ring that follows a 0.7 % step two periods late, where this
-    # one follows at once
-    assert result["up_lead_ui"][1] == pytest.approx(pl.LEAD - 0.0005 * 16 * 4, abs=0.01)
-    assert result["dn_lag_ui"][1] == pytest.approx(
-        pl.LEAD + 0.0005 * 16 * 4 + 0.007 * pl.STEP_DELAY_PERIODS * 4, abs=0.01)
+
+    # vr's time constant, and the random offset read from five of them on
+    assert result["vr_kick"] == pytest.approx(gap_kick(3e-3, 2e-9), rel=0.01)
+    assert result["vr_tau_ui"] == pytest.approx(2e-9 / UI, rel=0.02)
+    assert result["random_start_ui"] == pytest.approx(5 * result["vr_tau_ui"])
+    span = pl.LENGTHS.random * 4 - result["random_start_ui"]
+    assert result["random_span_ui"] == pytest.approx(span, abs=0.01)
+
+    # the data of the step segments follows the ring, so the leads hold within a tenth
+    # of a UI over all sixteen periods
+    assert result["up_periods"] == pl.LENGTHS.up and result["dn_periods"] == pl.LENGTHS.dn
+    assert np.ptp(result["up_lead_ui"]) < 0.1 and np.ptp(result["dn_lag_ui"]) < 0.1
+
+
+def test_analyse_reads_the_random_offset_after_vr_has_recovered():
+    # vr's kick slows the ring by 400 ppm, reached with its 2 ns time constant
+    result = analysed(synthetic_loop(vr_offset=-4e-4, vr_tau=2e-9))
+    assert result["random_offset"] == pytest.approx(0.0005 - 0.0004, abs=3e-6)
+    assert result["vr_tau_ui"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_analyse_waits_longer_for_a_slower_vr():
+    result = analysed(synthetic_loop(vr_tau=3e-9))
+    assert result["vr_tau_ui"] == pytest.approx(6.0, rel=0.02)
+    assert result["random_start_ui"] == pytest.approx(30.0, rel=0.02)
+
+
+def test_analyse_asks_for_a_longer_random_segment():
+    # five time constants of 7 ns leave 6.5 of the 24 periods, and the fit needs 8
+    lengths = pl.Lengths(gap=8)
+    with pytest.raises(pl.ShortSegment, match="random segment's 24.0 periods hold 6.5") as error:
+        analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
+    assert error.value.needs == {"random": 18 + pl.RANDOM_FIT_PERIODS + pl.RANDOM_MARGIN_PERIODS}
+    assert error.value.walk == pytest.approx(0.0005, rel=0.02)
+
+
+def test_analyse_asks_for_a_longer_gap_for_a_slow_vr():
+    lengths = pl.Lengths(gap=6)
+    with pytest.raises(pl.ShortSegment, match="time constant") as error:
+        analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
+    # the fit over 4.4 periods asks for the longest gap, and the time constant it cannot
+    # decide is at least 4.4 / 1.5 periods, so the random segment needs 15 periods or more
+    assert error.value.needs == {"gap": None, "random": 15 + pl.RANDOM_FIT_PERIODS
+                                 + pl.RANDOM_MARGIN_PERIODS}
+    assert pl.longer(lengths, error.value) == pl.Lengths(random=25, gap=pl.LONGEST.gap)
+
+
+def test_analyse_takes_no_time_constant_of_a_small_kick():
+    result = analysed(synthetic_loop(vr_kick=0.2e-3))
+    assert result["vr_tau_ui"] is None
+    assert abs(result["vr_kick"]) < pl.VR_KICK_MIN
+    assert result["random_start_ui"] == pytest.approx(4 * pl.VR_WAITS)
+    printed = pl.figures(result)
+    assert "pl_vr_tau_ui" not in printed
+    assert printed["pl_vr_kick_mv"] == pytest.approx(1e3 * gap_kick(0.2e-3, 2e-9), rel=0.01)
 
 
 def test_analyse_mixed_offset():
-    d, instants, skews, starts, expected = synthetic_loop(mixed=-0.001)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
+    loop = synthetic_loop(mixed=-0.001)
+    result = analysed(loop)
     assert result["random_offset"] == pytest.approx(0.0005 - 0.001, rel=0.01)
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
+    expected = loop[4]
     assert result["latency_ui"] == pytest.approx(
         (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2, abs=0.02)
 
 
-def test_analyse_unequal_steps_in_both_orders():
-    d, instants, skews, starts, _ = synthetic_loop(up_step=0.005, dn_step=-0.007)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
-    assert result["up_step"] == pytest.approx(0.005, rel=3e-3)
-    assert result["dn_step"] == pytest.approx(-0.007, rel=3e-3)
-    assert result["random_offset"] == pytest.approx((0.005 - 0.007) / 2, rel=0.02)
+@pytest.mark.parametrize("up, dn", [(0.005, -0.007), (0.007, -0.005)])
+def test_analyse_unequal_steps_in_both_orders(up, dn):
+    result = analysed(synthetic_loop(up_step=up, dn_step=dn))
+    assert result["up_step"] == pytest.approx(up, rel=3e-3)
+    assert result["dn_step"] == pytest.approx(dn, rel=3e-3)
+    assert result["random_offset"] == pytest.approx((up + dn) / 2, rel=0.02)
 
 
 def test_analyse_rejects_swapped_votes():
-    d, instants, skews, starts, _ = synthetic_loop(swap_votes=True)
     with pytest.raises(spice.SimError):
-        pl.analyse(d, VDD, T0, instants, skews, starts)
+        analysed(synthetic_loop(swap_votes=True))
 
 
 def test_analyse_estimates_a_walk_from_the_votes_before_it():
     # every random period holds two up and two dn votes, so the ring runs 0.05 % fast
-    d, instants, skews, starts, _ = synthetic_loop(swap_from=4 * 8)
     with pytest.raises(pl.WalkError) as error:
-        pl.analyse(d, VDD, T0, instants, skews, starts)
+        analysed(synthetic_loop(swap_from=4 * 8))
     assert error.value.offset == pytest.approx(0.0005, rel=0.02)
-    d, instants, skews, starts, _ = synthetic_loop(swap_from=4 * 2)
     with pytest.raises(spice.SimError) as error:
-        pl.analyse(d, VDD, T0, instants, skews, starts)
+        analysed(synthetic_loop(swap_from=4 * 2))
     assert not isinstance(error.value, pl.WalkError)
 
 
-def test_analyse_sees_a_slow_ring():
-    # a 1 ns lag has died out over the second half of the eight periods, 6 ns has not
-    d, instants, skews, starts, _ = synthetic_loop(lag=1e-9)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
+def test_analyse_takes_a_slow_ring_once_it_has_settled():
+    result = analysed(synthetic_loop(lag=2e-9))
     assert result["up_step"] == pytest.approx(0.007, rel=0.01)
-    assert abs(result["up_settle"]) < 0.05
-    d, instants, skews, starts, _ = synthetic_loop(lag=6e-9)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
-    assert result["up_settle"] > 0.1
+    assert abs(result["up_settle"]) < 0.02 and abs(result["dn_settle"]) < 0.02
     assert pl.figures(result)["pl_up_settle_pct"] == pytest.approx(100 * result["up_settle"])
 
 
+def test_analyse_refuses_a_ring_still_moving():
+    # a 12 ns lag still moves f by 11 % of the up step over periods 9 to 16, and settles
+    # over 32 periods
+    loop = synthetic_loop(lag=12e-9, slow=("up",))
+    with pytest.raises(pl.ShortSegment, match=r"up step of \+0.596 % still moves by \+11.4 %"
+                                              r" of itself over periods 9 to 16") as error:
+        analysed(loop)
+    assert error.value.needs == {"up": None}
+    lengths = pl.longer(pl.LENGTHS, error.value)
+    assert lengths == pl.Lengths(up=pl.LONGEST.up)
+    result = analysed(synthetic_loop(lag=12e-9, slow=("up",), lengths=lengths), lengths)
+    assert abs(result["up_settle"]) <= pl.SETTLE_LIMIT
+    # a step taken while f still moves by a few % of it falls short by about as much
+    assert result["up_step"] == pytest.approx(0.007, rel=0.05)
+    assert result["dn_step"] == pytest.approx(-0.006, rel=0.02)
+    assert result["up_periods"] == pl.LONGEST.up
+
+
+@pytest.mark.parametrize("slow", [("up",), ("dn",)])
+def test_analyse_names_the_one_step_still_moving(slow):
+    with pytest.raises(pl.ShortSegment) as error:
+        analysed(synthetic_loop(lag=12e-9, slow=slow))
+    assert list(error.value.needs) == list(slow)
+    other = "dn" if slow == ("up",) else "up"
+    assert f"the {slow[0]} step" in str(error.value) and f"the {other} step" not in str(error.value)
+
+
+def test_analyse_refuses_a_kick_that_fades():
+    # the frequency jumps by the step and falls back in 8 ns: a transient, not a step
+    loop = synthetic_loop(fade=8e-9, guess=(0.0, 0.0))
+    with pytest.raises(pl.ShortSegment, match="still moves") as error:
+        analysed(loop)
+    assert set(error.value.needs) == {"up", "dn"}
+    with pytest.raises(spice.SimError, match=r"up step of \+0.041 % still moves by -96.7 %.*"
+                                             r"up segment is at its longest, 32 periods"):
+        pl.longer(pl.LONGEST, error.value)
+
+
+def test_analyse_refuses_a_latency_below_the_bbpd():
+    loop = synthetic_loop()
+    expected = loop[4]
+    lowest = min(expected.values())
+    with pytest.raises(spice.SimError, match=rf"below the bbpd's own vote latency of "
+                                             rf"{lowest + 0.5:.2f} UI"):
+        analysed(loop, bbpd_latency=lowest + 0.5)
+    assert analysed(loop, bbpd_latency=lowest - 0.1)["latency_ui"] > lowest
+
+
+@pytest.mark.parametrize("up_delay, dn_delay, low", [(0.1e-9, 0.8e-9, "up"),
+                                                     (0.8e-9, 0.1e-9, "dn")])
+def test_analyse_holds_the_shorter_latency_against_the_bbpd(up_delay, dn_delay, low):
+    loop = synthetic_loop(ring_delay=up_delay, dn_delay=dn_delay)
+    expected = loop[4]
+    between = (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2
+    with pytest.raises(spice.SimError) as error:
+        analysed(loop, bbpd_latency=between)
+    shown = re.search(rf"the {low} latency of ([0-9.]+) UI .* vote latency of ([0-9.]+) UI",
+                      str(error.value))
+    assert float(shown.group(1)) == pytest.approx(expected[f"{low}_latency_ui"], abs=0.02)
+    assert float(shown.group(2)) == pytest.approx(between, abs=0.01)
+
+
 def test_analyse_reports_a_ring_that_moves_the_wrong_way():
-    d, instants, skews, starts, _ = synthetic_loop(up_step=-0.004, dn_step=0.004)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
+    result = analysed(synthetic_loop(up_step=-0.004, dn_step=0.004))
     assert result["up_step"] == pytest.approx(-0.004, rel=0.01)
     assert result["dn_step"] == pytest.approx(0.004, rel=0.01)
 
 
 def test_analyse_asks_for_data_that_follows_a_walking_ring():
-    # -0.35 % over 64 UI moves the ring 0.22 UI against data at f0
-    d, instants, skews, starts, _ = synthetic_loop(mixed=-0.004)
+    # -0.35 % over 96 UI moves the ring 0.34 UI against data at f0
     with pytest.raises(pl.WalkError) as error:
-        pl.analyse(d, VDD, T0, instants, skews, starts)
+        analysed(synthetic_loop(mixed=-0.004))
     assert error.value.offset == pytest.approx(-0.0035, rel=0.01)
-    d, instants, skews, starts, _ = synthetic_loop(mixed=-0.004, data_rate=-0.0035)
-    result = pl.analyse(d, VDD, T0, instants, skews, starts)
+    result = analysed(synthetic_loop(mixed=-0.004, data_rate=-0.0035))
     assert result["random_offset"] == pytest.approx(-0.0035, rel=0.01)
 
 
-def test_analyse_rejects_a_ring_that_moves_the_wrong_way():
-    d, instants, skews, starts, _ = synthetic_loop(up_step=-0.007, dn_step=0.006)
+def test_analyse_rejects_a_ring_that_moves_the_wrong_way_against_its_data():
     with pytest.raises(spice.SimError):
-        pl.analyse(d, VDD, T0, instants, skews, starts)
+        analysed(synthetic_loop(up_step=-0.007, dn_step=0.006, guess=(0.007, -0.006)))
 
 
 def test_analyse_rejects_missing_and_garbled_waves(loop):
     d, instants, skews, starts, _ = loop
-    partial = {k: v for k, v in d.items() if k != "v(dn2)"}
-    with pytest.raises(spice.SimError):
-        pl.analyse(partial, VDD, T0, instants, skews, starts)
-    garbled = dict(d)
-    garbled["v(o3)"] = d["v(o3)"].copy()
-    garbled["v(o3)"][5000] = np.nan
-    with pytest.raises(ValueError):
-        pl.analyse(garbled, VDD, T0, instants, skews, starts)
+    for name in ("v(dn2)", pl.VR_SIGNAL):
+        partial = {k: v for k, v in d.items() if k != name}
+        with pytest.raises(spice.SimError, match=re.escape(name)):
+            pl.analyse(partial, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
+    for name, index in (("v(o3)", 5000), (pl.VR_SIGNAL, 80000)):
+        garbled = dict(d)
+        garbled[name] = d[name].copy()
+        garbled[name][index] = np.nan
+        with pytest.raises(ValueError):
+            pl.analyse(garbled, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
     short = {k: v[: v.size // 2] for k, v in d.items()}
     with pytest.raises(spice.SimError):
-        pl.analyse(short, VDD, T0, instants, skews, starts)
+        pl.analyse(short, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
+
+
+@pytest.mark.parametrize("latency", [None, float("nan"), -6.5, 0.0, "6.5", True])
+def test_analyse_needs_a_bbpd_latency(loop, latency):
+    with pytest.raises(spice.SimError, match="bbpd latency"):
+        analysed(loop, bbpd_latency=latency)
 
 
 # ---------------------------------------------------------------------------
@@ -283,6 +434,58 @@ def test_latency_needs_a_positive_ui():
         pl.latency(1e-9, 0.0, 0.0)
 
 
+def vr_wave(recovery, kick=3e-3, ripple=1e-3):
+    """vr at 0.55 V with ring ripple, kicked from 6 to 10 ns and recovering as recovery(x)
+    from there."""
+    t = np.arange(0.0, 30e-9, DT)
+    vr = 0.55 + ripple * (np.sin(2 * np.pi * F0 * t) + np.sin(2 * np.pi * 4 * F0 * t))
+    vr[(t >= 6e-9) & (t < 10e-9)] += kick
+    after = t >= 10e-9
+    vr[after] += kick * recovery(t[after] - 10e-9)
+    return t, vr
+
+
+QUIET = (1e-9, 5e-9)
+
+
+def test_recovery_fit_of_a_known_exponential():
+    times = np.linspace(0.0, 6e-9, 97)
+    final, amplitude, tau, residual = pl.recovery_fit(times + 3e-9,
+                                                      0.55 - 2e-3 * np.exp(-times / 1.7e-9))
+    assert tau == pytest.approx(1.7e-9, rel=1e-4)
+    assert final == pytest.approx(0.55, abs=1e-7) and amplitude == pytest.approx(-2e-3, rel=1e-4)
+    assert residual < 1e-8
+
+
+@pytest.mark.parametrize("tau", [1e-9, 2e-9, 3e-9])
+def test_vr_recovery_through_the_ring_ripple(tau):
+    t, vr = vr_wave(lambda x: np.exp(-x / tau))
+    recovery = pl.vr_recovery(t, vr, QUIET, (10e-9, 20e-9), T0)
+    assert recovery["tau"] == pytest.approx(tau, rel=0.01)
+    assert recovery["kick"] == pytest.approx(3e-3 * tau / T0 * (1 - np.exp(-T0 / tau)), rel=1e-3)
+    assert recovery["level"] == pytest.approx(0.55, abs=1e-6)
+
+
+def test_vr_recovery_of_a_small_kick_fits_nothing():
+    t, vr = vr_wave(lambda x: np.exp(-x / 2e-9), kick=0.3e-3)
+    recovery = pl.vr_recovery(t, vr, QUIET, (10e-9, 20e-9), T0)
+    assert recovery["tau"] is None and 0 < recovery["kick"] < pl.VR_KICK_MIN
+
+
+def test_vr_recovery_refuses_what_it_cannot_decide():
+    ringing = vr_wave(lambda x: np.cos(2 * np.pi * x / 5e-9) * np.exp(-x / 10e-9))
+    with pytest.raises(spice.SimError, match="no exponential"):
+        pl.vr_recovery(*ringing, QUIET, (10e-9, 20e-9), T0)
+    slow = vr_wave(lambda x: np.exp(-x / 20e-9))
+    with pytest.raises(pl.ShortSegment) as error:
+        pl.vr_recovery(*slow, QUIET, (10e-9, 20e-9), T0)
+    assert error.value.needs == {"gap": None, "random": 24}
+    with pytest.raises(spice.SimError, match="too short"):
+        pl.vr_recovery(*slow, QUIET, (10e-9, 12e-9), T0)
+    with pytest.raises(spice.SimError, match="outside the run"):
+        pl.vr_recovery(*slow, QUIET, (10e-9, 31e-9), T0)
+
+
 def test_votes_read_every_period():
     t = np.arange(0.0, 10e-9, DT)
     clock = VDD * ramp(np.sin(2 * np.pi * (t - 1e-9) / T0), 0.0, 0.2)
@@ -327,19 +530,21 @@ def test_random_signs_balanced_and_fixed():
 
 
 def test_pattern_and_levels():
-    skews, starts = pl.pattern_skews(0.1)
-    assert len(skews) == 4 * (pl.RANDOM_PERIODS + 2 * pl.GAP_PERIODS + 2 * pl.STEP_PERIODS
-                              + pl.TAIL_PERIODS)
+    lengths = pl.LENGTHS
+    skews, starts = pl.pattern_skews(lengths)
+    assert len(skews) == 4 * lengths.total()
     assert starts["random"] == 0
+    assert starts["up"] == 4 * (lengths.random + lengths.gap)
+    assert starts["dn"] == starts["up"] + 4 * (lengths.up + lengths.gap)
     assert skews[starts["up"]] == -pl.LEAD
-    assert skews[starts["dn"]] == pytest.approx(pl.LEAD - 0.1)
+    assert skews[starts["dn"]] == pl.LEAD
     assert skews[starts["up"] - 1] is None
     assert skews[starts["tail"]] is None
     instants = np.arange(len(skews)) * UI + 1e-9
     times, levels = pl.data_levels(instants, skews, UI)
-    assert times.size == 4 * (pl.RANDOM_PERIODS + 2 * pl.STEP_PERIODS)
+    assert times.size == 4 * (lengths.random + lengths.up + lengths.dn)
     assert levels[0] == -1 and levels[-1] == 1
-    assert times[4 * pl.RANDOM_PERIODS] == pytest.approx(instants[starts["up"]] - pl.LEAD * UI)
+    assert times[4 * lengths.random] == pytest.approx(instants[starts["up"]] - pl.LEAD * UI)
     with pytest.raises(ValueError):
         pl.data_levels(instants[:3], [0.1, None, None], UI)
     with pytest.raises(ValueError):
@@ -351,41 +556,49 @@ def test_grid_starts_on_ph1():
     assert pl.first_sample(odd, T0, 5.0e-9) == pytest.approx(6.3e-9)
     with pytest.raises(ValueError):
         pl.first_sample(odd[:3], T0, 5e-9)
-    instants = pl.boundaries(6.3e-9, UI, 10, (2, 4, UI * 0.99))
-    assert np.diff(instants) == pytest.approx([UI] * 2 + [UI * 0.99] * 4 + [UI] * 3)
+    instants = pl.boundaries(6.3e-9, UI, [0.0] * 2 + [0.01] * 4 + [0.0] * 4)
+    assert np.diff(instants) == pytest.approx([UI] * 2 + [UI / 1.01] * 4 + [UI] * 3)
     assert instants[0] == 6.3e-9
-    with pytest.raises(ValueError):
-        pl.boundaries(0.0, UI, 4, (2, 3, UI))
+    for rates in ([], [0.0, np.nan], [0.0, -1.0]):
+        with pytest.raises(ValueError):
+            pl.boundaries(0.0, UI, rates)
 
 
 def test_figures_scale():
-    result = {"latency_ui": 7.5, "up_step": 0.007, "dn_step": -0.0069,
-              "random_offset": 2e-4, "f0": 500.1e6, "up_settle": 0.12, "dn_settle": -0.03}
-    assert pl.figures(result) == {"pl_latency_ui": 7.5, "pl_up_step_pct": pytest.approx(0.7),
+    result = {"latency_ui": 17.5, "bbpd_latency_ui": 6.5, "up_step": 0.007, "dn_step": -0.0069,
+              "random_offset": 2e-4, "f0": 500.1e6, "up_settle": 0.04, "dn_settle": -0.03,
+              "vr_tau_ui": 6.2, "vr_kick": 2.5e-3, "random_start_ui": 31.0,
+              "random_span_ui": 65.0, "up_periods": 16, "dn_periods": 32}
+    assert pl.figures(result) == {"pl_latency_ui": 17.5, "pl_bbpd_latency_ui": 6.5,
+                                  "pl_up_step_pct": pytest.approx(0.7),
                                   "pl_dn_step_pct": pytest.approx(-0.69),
                                   "pl_random_offset_ppm": pytest.approx(200.0),
                                   "pl_f0_mhz": pytest.approx(500.1),
-                                  "pl_up_settle_pct": pytest.approx(12.0),
-                                  "pl_dn_settle_pct": pytest.approx(-3.0)}
+                                  "pl_up_settle_pct": pytest.approx(4.0),
+                                  "pl_dn_settle_pct": pytest.approx(-3.0),
+                                  "pl_vr_tau_ui": 6.2, "pl_vr_kick_mv": pytest.approx(2.5),
+                                  "pl_random_start_ui": 31.0, "pl_random_span_ui": 65.0,
+                                  "pl_up_periods": 16, "pl_dn_periods": 32}
 
 
-def test_up_start_lead_is_the_planned_lead():
-    # the random votes move the ring 0.05 % fast over 16 periods before the up segment
-    d, instants, skews, starts, _ = synthetic_loop()
-    expected = pl.LEAD - 0.0005 * 16 * 4
+def test_up_start_lead_is_the_planned_lead(loop):
+    # the random votes move the ring 0.05 % fast before the up segment
+    d, instants, skews, starts, _ = loop
+    expected = pl.LEAD - 0.0005 * pl.LENGTHS.random * 4
     assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
 
 
-def test_up_start_lead_follows_a_late_ring():
-    d, instants, skews, starts, _ = synthetic_loop()
+def test_up_start_lead_follows_a_late_ring(loop):
+    d, instants, skews, starts, _ = loop
+    d = dict(d)
     for k in (1, 3, 5, 7):
         d[f"v(ph{k})"] = np.interp(d["time"] - 0.1 * T0 / 4, d["time"], d[f"v(ph{k})"])
-    expected = pl.LEAD - 0.0005 * 16 * 4 + 0.1
+    expected = pl.LEAD - 0.0005 * pl.LENGTHS.random * 4 + 0.1
     assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
 
 
-def test_up_start_lead_needs_every_data_edge():
-    d, instants, skews, starts, _ = synthetic_loop()
+def test_up_start_lead_needs_every_data_edge(loop):
+    d, instants, skews, starts, _ = loop
     skews = list(skews) + [0.0]
     with pytest.raises(spice.SimError):
         pl.up_start_lead(d, VDD, T0 / 4, skews, starts)
@@ -395,32 +608,47 @@ def test_up_start_lead_needs_every_data_edge():
 # dn placement, data include and decks
 # ---------------------------------------------------------------------------
 
-def test_dn_shift_from_the_static_steps():
-    periods = pl.STEP_PERIODS - pl.STEP_DELAY_PERIODS
-    assert pl.dn_shift() == pytest.approx(0.007 * periods * 4)
-    assert pl.dn_shift((0.0046, -0.0047)) == pytest.approx(0.0046 * periods * 4)
-    # the up step moves the ring ahead of the dn segment, so the order matters
-    assert pl.dn_shift((0.005, -0.008)) == pytest.approx(0.005 * periods * 4)
-    assert pl.dn_shift((0.008, -0.005)) == pytest.approx(0.008 * periods * 4)
-    # a ring that runs slow on up votes is placed behind
-    assert pl.dn_shift((-0.004, 0.004)) == pytest.approx(-0.004 * periods * 4)
+def test_expected_steps_keep_their_signs():
+    assert pl.expected_steps() == (pl.STEP_GUESS, -pl.STEP_GUESS)
+    assert pl.expected_steps((0.005, -0.008)) == (0.005, -0.008)
+    assert pl.expected_steps((0.008, -0.005)) == (0.008, -0.005)
+    assert pl.expected_steps((-0.004, 0.004)) == (-0.004, 0.004)
 
 
 @pytest.mark.parametrize("steps", [(np.nan, -0.007), (0.007, None), (0.007, -0.7), (0.007,)])
-def test_dn_shift_rejects_garbled_steps(steps):
+def test_expected_steps_reject_garbled_steps(steps):
     with pytest.raises((ValueError, TypeError)):
-        pl.dn_shift(steps)
+        pl.expected_steps(steps)
+
+
+@pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
+def test_step_data_follows_the_expected_steps(up, dn):
+    lengths = pl.LENGTHS
+    instants, skews, starts = pl.pattern(1e-9, UI, lengths, (up, dn))
+    spacing = np.diff(instants)
+    delay = 4 * pl.STEP_DELAY_PERIODS
+    for name, step in (("up", up), ("dn", dn)):
+        k = starts[name]
+        count = 4 * getattr(lengths, name)
+        assert spacing[k:k + delay] == pytest.approx(UI)
+        assert spacing[k + delay:k + delay + count] == pytest.approx(UI / (1 + step))
+    assert spacing[starts["up"] + delay + 4 * lengths.up] == pytest.approx(UI)
+    # the dn segment starts where a ring that followed the up votes has come to
+    gained = 4 * lengths.up * (1 - 1 / (1 + up))
+    nominal = 1e-9 + starts["dn"] * UI
+    assert instants[starts["dn"]] == pytest.approx(nominal - gained * UI, abs=1e-16)
 
 
 def test_pattern_moves_the_later_segments():
-    instants, skews, starts = pl.pattern(1e-9, UI, 0.1)
-    moved, _, _ = pl.pattern(1e-9, UI, 0.1, shift=0.05)
-    after = starts["random"] + 4 * pl.RANDOM_PERIODS
+    steps = (0.007, -0.007)
+    instants, skews, starts = pl.pattern(1e-9, UI, pl.LENGTHS, steps)
+    moved, _, _ = pl.pattern(1e-9, UI, pl.LENGTHS, steps, shift=0.05)
+    after = starts["random"] + 4 * pl.LENGTHS.random
     assert np.array_equal(moved[:after], instants[:after])
     assert moved[after:] - instants[after:] == pytest.approx(0.05 * UI)
-    assert skews[starts["dn"]] == pytest.approx(pl.LEAD - 0.1)
-    slow, _, _ = pl.pattern(1e-9, UI, 0.1, walk=0.01)
+    slow, _, _ = pl.pattern(1e-9, UI, pl.LENGTHS, steps, walk=0.01)
     assert slow[1] - slow[0] == pytest.approx(UI / 1.01)
+    assert slow[after + 1] - slow[after] == pytest.approx(UI)
 
 
 def test_data_file_holds_both_sides():
@@ -460,6 +688,8 @@ def test_decks_save_what_the_analysis_reads():
     text = spice.deck_text("phase_loop_votes", {"band": 13, "vctrl": 0.55, "tstop": "98.1n"})
     assert ".param band=13 vctrl=0.55 tstop=98.1n" in text
     assert f".include {pl.DATA_FILE}" in text
+    instance = [line for line in text.splitlines() if line.lower().startswith(pl.VCO_INSTANCE + " ")]
+    assert len(instance) == 1 and instance[0].split()[-1] == "vco"
 
 
 def test_band_bits_of_the_deck(tmp_path):
@@ -477,23 +707,88 @@ def test_band_bits_of_the_deck(tmp_path):
         assert value and float(value[0].split("=")[1]) == band
 
 
-def test_measure_places_dn_from_the_static_up_step(monkeypatch):
+@pytest.fixture
+def placed(monkeypatch):
+    """A bench whose placing run gives the ideal grid and whose loop runs are recorded."""
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
-    seen = {}
+    seen = {"runs": [], "lengths": []}
 
     def vote_run(c, name, band, vctrl, times, levels, stop):
-        seen.update(name=name, times=times)
-        raise RuntimeError("first vote run only")
+        seen["runs"].append((name, times))
+        return {}
 
     monkeypatch.setattr(pl, "_corner", lambda corner, workdir=None: SimpleNamespace(vdd=VDD))
     monkeypatch.setattr(pl, "place", lambda c, band, vctrl: (T0, odd))
     monkeypatch.setattr(pl, "vote_run", vote_run)
-    for up, dn in ((0.005, -0.008), (0.008, -0.005)):
-        with pytest.raises(RuntimeError):
-            pl.measure("tt", 7, 0.6, step_guess=(up, dn))
-        first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
-        dn_start = first + 4 * (pl.RANDOM_PERIODS + 2 * pl.GAP_PERIODS + pl.STEP_PERIODS) * UI
-        dn_edge = seen["times"][4 * (pl.RANDOM_PERIODS + pl.STEP_PERIODS)]
-        shift = up * (pl.STEP_PERIODS - pl.STEP_DELAY_PERIODS) * 4
-        assert seen["name"] == "phase_loop_votes0"
-        assert dn_edge == pytest.approx(dn_start + (pl.LEAD - shift) * UI, abs=1e-15)
+    seen["first"] = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
+    return seen
+
+
+@pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
+def test_measure_places_the_step_data_at_the_static_steps(placed, monkeypatch, up, dn):
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+        raise RuntimeError("first vote run only")
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    with pytest.raises(RuntimeError):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY, step_guess=(up, dn))
+    (name, times), = placed["runs"]
+    assert name == "phase_loop_votes0"
+    instants, skews, starts = pl.pattern(placed["first"], UI, pl.LENGTHS, (up, dn))
+    edges = [k for k, skew in enumerate(skews) if skew is not None]
+    for segment, skew in (("up", -pl.LEAD), ("dn", pl.LEAD)):
+        k = starts[segment]
+        assert times[edges.index(k)] == pytest.approx(instants[k] + skew * UI, abs=1e-15)
+    dn_nominal = placed["first"] + starts["dn"] * UI
+    assert instants[starts["dn"]] < dn_nominal - 0.9 * 4 * pl.LENGTHS.up * up * UI
+
+
+def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch):
+    lengths = []
+
+    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency):
+        lengths.append(given)
+        raise pl.ShortSegment("the up step of +0.700 % still moves by +23.0 % of itself",
+                              {"up": None})
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    with pytest.raises(spice.SimError, match=r"up step .*\+23\.0 %.* at its longest, 32 periods"):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY)
+    assert lengths == [pl.LENGTHS, pl.Lengths(up=pl.LONGEST.up)]
+    assert [name for name, _ in placed["runs"]] == ["phase_loop_votes0", "phase_loop_votes1"]
+
+
+def test_measure_lengthens_the_random_segment_at_its_measured_walk(placed, monkeypatch):
+    # -1000 ppm over 40 periods would walk the ring 0.16 UI off data at f0
+    answers = [pl.ShortSegment("the random segment's 24.0 periods hold 3.0", {"random": 40},
+                               -0.001), RuntimeError("second vote run only")]
+
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+        raise answers.pop(0)
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    with pytest.raises(RuntimeError):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY)
+    (_, first), (_, second) = placed["runs"]
+    assert first.size == 4 * (pl.LENGTHS.random + pl.LENGTHS.up + pl.LENGTHS.dn)
+    assert second.size == 4 * (40 + pl.LENGTHS.up + pl.LENGTHS.dn)
+    instants, skews, _ = pl.pattern(placed["first"], UI, pl.Lengths(random=40),
+                                    pl.expected_steps(), -0.001)
+    assert second == pytest.approx(pl.data_levels(instants, skews, UI)[0], abs=1e-15)
+
+
+def test_measure_refuses_a_random_segment_past_its_longest(placed, monkeypatch):
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+        raise pl.ShortSegment("the random segment's 24.0 periods hold 3.0", {"random": 70})
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    with pytest.raises(spice.SimError, match="random segment would need 70 periods, 64"):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY)
+    assert len(placed["runs"]) == 1
+
+
+@pytest.mark.parametrize("latency", [None, float("nan"), -1.0])
+def test_measure_needs_a_bbpd_latency_before_it_runs(placed, latency):
+    with pytest.raises(spice.SimError, match="bbpd latency"):
+        pl.measure("tt", 7, 0.6, latency)
+    assert placed["runs"] == []

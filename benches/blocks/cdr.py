@@ -186,8 +186,11 @@ def corner_params(corner, figures=None, static_loop=False):
                      "bbpd_latency_ui, no random-vote offset and f0 from vco_f_confirm_mhz, "
                      "because benches/blocks/phase_loop.py raised at this corner")
     elif loop is None:
+        if "bbpd_latency_ui" not in figures:
+            raise CdrError("block figure bbpd_latency_ui is missing, and the phase loop needs it")
         phase_loop = importlib.import_module("benches.blocks.phase_loop")
         loop = phase_loop.measure(corner, int(figures["vco_band"]), float(figures["vco_vctrl_500"]),
+                                  figures["bbpd_latency_ui"],
                                   step_guess=okapi_bench.step_guess(figures))
         okapi_bench.show(phase_loop.figures(loop))
     params = Params.from_blocks(figures, table, steps, loop)

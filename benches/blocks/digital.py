@@ -481,6 +481,11 @@ def measure(corner, workdir=None):
     return _merge(_corner(corner, workdir), [run_votes, run_divider, run_pfd, run_pfd_start])
 
 
+def votes(corner, workdir=None):
+    """Vote, bbpd latency and retime figures alone, as the phase-loop bench needs them."""
+    return run_votes(_corner(corner, workdir))
+
+
 def timing(corner, workdir=None):
     """Divider, demux, refbuf and pfd figures alone, as the model's PLL needs them."""
     return _merge(_corner(corner, workdir), [run_divider, run_pfd])

@@ -1,11 +1,16 @@
 # ---------------------------------------------------------------------------
 # phase_loop.py  bang-bang vote steps, offset and latency
 # ---------------------------------------------------------------------------
+import argparse
+import dataclasses
+import math
+import numbers
 import sys
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
-from benches.blocks import block_corner, vco
+from benches.blocks import block_corner, digital, vco
 from okapi import measure as waveform
 from okapi import spice
 
@@ -15,10 +20,24 @@ BLOCKS = ["slicer", "retime", "bbpd", "vco", "clkbuf", "bias"]
 PLACE_STOP = 14e-9              # ring start, then the edges that place the data
 PLACE_WINDOW = 4.4e-9           # end of the placing run that gives the ring period
 DATA_GAP = 0.5e-9               # from the end of the placing run to the first pattern edge
-RANDOM_PERIODS = 16             # 64 votes
-GAP_PERIODS = 4
-STEP_PERIODS = 8
-TAIL_PERIODS = 4
+
+
+@dataclasses.dataclass(frozen=True)
+class Lengths:
+    """Periods of each segment of the loop run's data."""
+
+    random: int = 24
+    gap: int = 16
+    up: int = 16
+    dn: int = 16
+    tail: int = 4
+
+    def total(self):
+        return self.random + 2 * self.gap + self.up + self.dn + self.tail
+
+
+LENGTHS = Lengths()
+LONGEST = Lengths(random=64, gap=20, up=32, dn=32, tail=4)
 
 # data at the slicer inputs
 DATA_VCM = 0.85
@@ -29,14 +48,15 @@ LEAD = 0.33                     # UI, data edges against the edge samples in the
 RANDOM_SKEW = 0.25              # UI, each edge of the random segment early or late
 RANDOM_SEED = 0x5A
 
-# The up segment leaves the ring about up * (STEP_PERIODS - 2) periods ahead, where
-# up is the VCO bench's static step of four up votes and the ring takes about two
-# periods to follow them, so the late edges of the dn segment are placed against that
-# phase. The dn step does not enter, because the dn votes act only after the first dn
-# edges. STEP_GUESS stands in for both steps when none are given. The leads that the
-# slicers saw are measured, so a poor guess shows.
+# The data of a step segment follows the ring at its expected step, the VCO bench's static
+# step of four votes (STEP_GUESS each way when none is given), so that a long one-sign run
+# keeps its edges on their side of the edge samples. The ring follows its votes about
+# STEP_DELAY_PERIODS after the segment's first edge, so the data's rate changes that late and
+# stays changed as long after the segment, into the gap, which places the next segment
+# against the phase the ring has gained. The leads that the slicers saw are measured, so a
+# poor guess shows.
 STEP_GUESS = 0.007
-STEP_DELAY_PERIODS = 2
+STEP_DELAY_PERIODS = 4
 STEP_LIMIT = 0.05               # a static step this large is no vote step
 
 LEAD_LIMIT = (0.03, 0.47)       # UI, leads that give votes of one sign
@@ -47,6 +67,21 @@ WALK_LIMIT = 0.1                # UI the random votes may move the ring before a
 WALK_ROWS = 3                   # random periods that must vote right to estimate a walk
 LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
+
+# settling
+SETTLE_LIMIT = 0.1              # share of its step by which a fitted step may still move
+VR_WAITS = 5                    # vr time constants before the random offset is read
+RANDOM_FIT_PERIODS = 8          # periods of the random offset's fit after that wait
+RANDOM_MARGIN_PERIODS = 2       # added when the random segment is lengthened
+VR_KICK_MIN = 0.5e-3            # V, smallest kick of vr whose recovery is fitted
+VR_FIT_RESIDUAL = 0.1           # rms residual of the vr fit, share of its amplitude
+VR_WINDOW_TAUS = 1.5            # time constants the gap must hold for a vr fit
+VR_STEP = 1 / 16                # periods between samples of the smoothed vr
+
+# the VCO instance and its vote-leg reference, probed in the extracted netlist
+VCO_INSTANCE = "xvco"
+VOTE_REFERENCE = "vr"
+VR_SIGNAL = f"v({VCO_INSTANCE}.{VOTE_REFERENCE})"
 
 
 # ---------------------------------------------------------------------------
@@ -208,6 +243,78 @@ def leads(edges, samples, ui):
     return np.array(out)
 
 
+def period_mean(t, v, width, at):
+    """Mean of v over `width` centred on each time of `at`."""
+    t, v = waveform.check_wave(t, v)
+    at = np.asarray(at, dtype=float)
+    if not width > 0:
+        raise ValueError("width must be positive")
+    if at.size == 0 or at.min() - width / 2 < t[0] or at.max() + width / 2 > t[-1]:
+        raise spice.SimError("a smoothing window lies outside the run")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(at + width / 2, t, area) - np.interp(at - width / 2, t, area)) / width
+
+
+def recovery_fit(times, values):
+    """Final value, amplitude at the first time, time constant and rms residual of the
+    exponential final + amplitude * exp(-(t - times[0]) / tau) nearest to values."""
+    times, values = waveform.check_wave(times, values)
+    x = times - times[0]
+    if x[-1] <= 0:
+        raise ValueError("the times span nothing")
+
+    def fit(log_tau):
+        basis = np.column_stack((np.ones_like(x), np.exp(-x / np.exp(log_tau))))
+        coef, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coef, float(np.sqrt(np.mean((basis @ coef - values) ** 2)))
+
+    # a coarse grid finds the valley, then a bounded search its floor
+    low, high = np.log(x[-1] / 200), np.log(x[-1] * 200)
+    grid = np.linspace(low, high, 161)
+    best = int(np.argmin([fit(g)[1] for g in grid]))
+    found = minimize_scalar(lambda g: fit(g)[1], method="bounded",
+                            bounds=(grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]))
+    (final, amplitude), residual = fit(found.x)
+    return float(final), float(amplitude), float(np.exp(found.x)), residual
+
+
+def vr_recovery(t, v, quiet, window, period):
+    """vr's kick, its one-period mean at the start of `window` less its mean over `quiet`, and
+    the time constant in which it recovers over `window`, None when the kick is below
+    VR_KICK_MIN.
+
+    The one-period means take out the ring's own ripple. Raises when the fit does not decide
+    a time constant, and raises ShortSegment for a longer gap when the window is too short
+    for the time constant it found.
+    """
+    start, stop = window
+    centres = np.arange(start + period / 2, stop - period / 2, VR_STEP * period)
+    if centres.size < QUIET_POINTS:
+        raise spice.SimError(f"the gap {start:.4e}..{stop:.4e} s is too short to read vr in")
+    level = period_mean(t, v, quiet[1] - quiet[0], [(quiet[0] + quiet[1]) / 2])[0]
+    smooth = period_mean(t, v, period, centres)
+    kick = float(smooth[0] - level)
+    out = {"kick": kick, "level": float(level), "tau": None, "window": (start, stop)}
+    if abs(kick) < VR_KICK_MIN:
+        return out
+
+    final, amplitude, tau, residual = recovery_fit(centres, smooth)
+    span = centres[-1] - centres[0]
+    if residual > VR_FIT_RESIDUAL * abs(amplitude) or np.sign(amplitude) != np.sign(kick):
+        raise spice.SimError(f"vr's recovery over {start:.4e}..{stop:.4e} s is no exponential: "
+                             f"kick {1e3 * kick:+.2f} mV, fitted amplitude "
+                             f"{1e3 * amplitude:+.2f} mV, rms residual {1e3 * residual:.3f} mV")
+    # A time constant too long for the window is longer than a share of the window, which
+    # sets the least the random segment will need too.
+    if tau * VR_WINDOW_TAUS > span:
+        least = VR_WAITS * span / VR_WINDOW_TAUS / period
+        raise ShortSegment(f"vr recovers with a time constant of {tau / period:.2f} periods, "
+                           f"which the gap's {span / period:.2f} periods of fit cannot decide",
+                           {"gap": None, "random": random_periods(least)})
+    out.update(tau=tau, final=final, residual=residual)
+    return out
+
+
 # ---------------------------------------------------------------------------
 # data pattern
 # ---------------------------------------------------------------------------
@@ -227,37 +334,47 @@ def random_signs(count, seed=RANDOM_SEED):
 SEGMENTS = ("random", "gap", "up", "gap", "dn", "tail")
 
 
-def pattern_skews(shift_guess):
+def pattern_skews(lengths=LENGTHS):
     """Skew in UI of every boundary of the data span, None where the data holds.
 
     Returns the skews and the first boundary of each voting segment and of the tail.
     """
-    lengths = {"random": RANDOM_PERIODS, "gap": GAP_PERIODS, "up": STEP_PERIODS,
-               "dn": STEP_PERIODS, "tail": TAIL_PERIODS}
     skews, starts = [], {}
     for name in SEGMENTS:
-        count = 4 * lengths[name]
+        count = 4 * getattr(lengths, name)
         starts.setdefault(name, len(skews))
         if name == "random":
             skews += list(RANDOM_SKEW * random_signs(count))
         elif name == "up":
             skews += [-LEAD] * count
         elif name == "dn":
-            skews += [LEAD - shift_guess] * count
+            skews += [LEAD] * count
         else:
             skews += [None] * count
     del starts["gap"]
     return skews, starts
 
 
-def dn_shift(step_guess=None):
-    """Skew in UI by which the dn segment's edges are moved ahead, from the static up and
-    dn steps of four votes (fractions), STEP_GUESS each way when none are given."""
+def expected_steps(step_guess=None):
+    """The up and dn steps of four votes (fractions) that the step segments' data follows,
+    from the VCO bench's static steps, STEP_GUESS each way when none are given."""
     up, dn = (STEP_GUESS, -STEP_GUESS) if step_guess is None else step_guess
     up, dn = float(up), float(dn)
     if not (np.isfinite(up) and np.isfinite(dn)) or max(abs(up), abs(dn)) >= STEP_LIMIT:
         raise ValueError(f"static steps {up!r} and {dn!r} are no vote steps")
-    return up * (STEP_PERIODS - STEP_DELAY_PERIODS) * 4
+    return up, dn
+
+
+def data_rates(lengths, starts, count, steps, walk=0.0):
+    """Fractional rate of the data after each of `count` boundaries against the placing run's
+    ring: the random segment at `walk`, each step segment at its step from STEP_DELAY_PERIODS
+    after its first edge to as long after its end."""
+    rates = np.zeros(count)
+    rates[starts["random"]:starts["random"] + 4 * lengths.random] = walk
+    for name, step in zip(("up", "dn"), steps):
+        first = starts[name] + 4 * STEP_DELAY_PERIODS
+        rates[first:first + 4 * getattr(lengths, name)] += step
+    return rates
 
 
 def first_sample(odd_edges, period, start):
@@ -270,20 +387,15 @@ def first_sample(odd_edges, period, start):
     return float(edges[-1] + np.ceil((start - edges[-1]) / period) * period)
 
 
-def boundaries(first, ui, count, random=None):
-    """Edge-sample instants one UI apart from `first`.
-
-    random = (start, count, ui) sets a run of instants that are `ui` apart, so that
-    the data there can follow the ring's mean frequency under random votes.
-    """
+def boundaries(first, ui, rates):
+    """Boundary instants from `first`, each a UI over (1 + its rate) after the one before."""
     if not ui > 0:
         raise ValueError("UI must be positive")
-    steps = np.full(count, ui)
-    if random is not None:
-        start, length, random_ui = random
-        if not random_ui > 0 or start < 0 or start + length > count:
-            raise ValueError("bad random span")
-        steps[start:start + length] = random_ui
+    rates = np.asarray(rates, dtype=float)
+    if rates.ndim != 1 or rates.size == 0 or not np.all(np.isfinite(rates)) \
+            or np.any(rates <= -1):
+        raise ValueError("bad data rates")
+    steps = ui / (1 + rates)
     return first + np.concatenate(([0.0], np.cumsum(steps[:-1])))
 
 
@@ -332,9 +444,11 @@ def data_file(times, levels):
 
 PLACE_SIGNALS = [f"v(o{k})" for k in range(8)] + [f"v(ph{k})" for k in (1, 3, 5, 7)]
 LOOP_SIGNALS = (PLACE_SIGNALS + ["v(vs_p)", "v(vs_n)", "v(vote_clk)"]
-                + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)])
+                + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)]
+                + [VR_SIGNAL])
 DATA_FILE = "phase_loop_votes_data.spice"
 NOMINAL_PERIOD = 2e-9
+LOOP_RUNS = 5                   # loop runs of one measurement at the most
 
 
 def _corner(corner, workdir=None):
@@ -361,19 +475,19 @@ def vote_run(c, name, band, vctrl, times, levels, stop):
     return _checked(d, LOOP_SIGNALS)
 
 
-def pattern(first, ui, shift_guess, walk=0.0, shift=0.0):
-    """Boundary instants, skews and segment starts of one vote run's data."""
-    skews, starts = pattern_skews(shift_guess)
-    random = (starts["random"], 4 * RANDOM_PERIODS, ui / (1 + walk))
-    instants = boundaries(first, ui, len(skews), random)
-    instants[starts["random"] + 4 * RANDOM_PERIODS:] += shift * ui
+def pattern(first, ui, lengths, steps, walk=0.0, shift=0.0):
+    """Boundary instants, skews and segment starts of one vote run's data; steps are the up
+    and dn steps that the step segments' data follows."""
+    skews, starts = pattern_skews(lengths)
+    instants = boundaries(first, ui, data_rates(lengths, starts, len(skews), steps, walk))
+    instants[starts["random"] + 4 * lengths.random:] += shift * ui
     return instants, skews, starts
 
 
 def hand_files():
     """Data include of a 500 MHz ring whose ph1 edge falls at the end of the placing run."""
     ui = NOMINAL_PERIOD / 4
-    instants, skews, _ = pattern(PLACE_STOP + DATA_GAP, ui, dn_shift())
+    instants, skews, _ = pattern(PLACE_STOP + DATA_GAP, ui, LENGTHS, expected_steps())
     return {DATA_FILE: data_file(*data_levels(instants, skews, ui))}
 
 
@@ -399,8 +513,53 @@ class WalkError(spice.SimError):
         self.offset = offset
 
 
-def analyse(d, vdd, period, instants, skews, starts):
-    """Figures of the loop run; instants and skews are those the data was built from."""
+class ShortSegment(spice.SimError):
+    """A segment too short for its figure. needs holds the periods asked of each segment,
+    None for its longest, and walk the random votes' mean effect where it was measured."""
+
+    def __init__(self, message, needs, walk=None):
+        super().__init__(message)
+        self.needs = dict(needs)
+        self.walk = walk
+
+
+def random_periods(wait):
+    """Periods of a random segment whose offset is read after `wait` periods."""
+    return math.ceil(wait) + RANDOM_FIT_PERIODS + RANDOM_MARGIN_PERIODS
+
+
+def bbpd_floor(value):
+    """The bbpd's own vote latency in UI as a float; raises on a missing or garbled one."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) \
+            or not math.isfinite(value) or value <= 0:
+        raise spice.SimError(f"bbpd latency {value!r} is no latency in UI")
+    return float(value)
+
+
+def longer(lengths, error):
+    """The lengths that a ShortSegment asks for; raises when a segment it names is already at
+    its longest or would have to grow past it."""
+    grown = {}
+    for name, periods in error.needs.items():
+        current, cap = getattr(lengths, name), getattr(LONGEST, name)
+        if periods is None and current >= cap:
+            raise spice.SimError(f"{error}, and the {name} segment is at its longest, "
+                                 f"{cap} periods")
+        if periods is not None and periods > cap:
+            raise spice.SimError(f"{error}, and the {name} segment would need {periods} "
+                                 f"periods, {cap} at the longest")
+        grown[name] = cap if periods is None else max(periods, current)
+    grown = dataclasses.replace(lengths, **grown)
+    if grown == lengths:
+        raise spice.SimError(f"{error}, and no segment it names can grow")
+    return grown
+
+
+def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+    """Figures of the loop run. instants, skews, starts and lengths are those the data was
+    built from, and bbpd_latency is the bbpd's own vote latency in UI, below which no loop
+    latency is taken."""
+    floor = bbpd_floor(bbpd_latency)
     missing = [name for name in ["time"] + LOOP_SIGNALS if name not in d]
     if missing:
         raise spice.SimError(f"loop run lacks {', '.join(missing)}")
@@ -413,7 +572,7 @@ def analyse(d, vdd, period, instants, skews, starts):
     active = np.nonzero(np.any(table != 0, axis=1))[0]
     if active.size == 0:
         raise spice.SimError("the phase detector gave no vote")
-    random_rows = active[0] + np.arange(RANDOM_PERIODS)
+    random_rows = active[0] + np.arange(lengths.random)
     if random_rows[-1] + 1 >= clock.size:
         raise spice.SimError("the run ends within the random votes")
 
@@ -421,28 +580,29 @@ def analyse(d, vdd, period, instants, skews, starts):
     rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
     t_random = clock[random_rows[0]]
     times, dev = deviation(rings, period, t_random - 3 * period)
-    quiet = line_fit(times, dev, t_random - 2 * period, t_random, QUIET_POINTS)[0]
+    quiet_span = (t_random - 2 * period, t_random)
+    quiet = line_fit(times, dev, *quiet_span, QUIET_POINTS)[0]
     f0 = (1 - quiet) / period
 
     # random votes as sent, and the ring's walk while they were
-    sent = -np.sign(skews[starts["random"]:starts["random"] + 4 * RANDOM_PERIODS]).astype(int)
+    random_boundaries = slice(starts["random"], starts["random"] + 4 * lengths.random)
+    sent = -np.sign(skews[random_boundaries]).astype(int)
     seen = table[random_rows].reshape(-1)
     wrong = np.any(table[random_rows] != sent.reshape(-1, 4), axis=1)
-    good = int(np.argmax(wrong)) if wrong.any() else RANDOM_PERIODS
+    good = int(np.argmax(wrong)) if wrong.any() else lengths.random
     if good < WALK_ROWS:
         raise spice.SimError(f"{np.count_nonzero(seen != sent)} of {sent.size} random votes "
                              "differ from the data's skews")
-    span = (t_random + period, clock[random_rows[0] + good])
-    walk = frequency_step(quiet, line_fit(times, dev, *span, QUIET_POINTS)[0])
-    random_instants = instants[starts["random"]:starts["random"] + 4 * RANDOM_PERIODS]
-    rate = ui / np.mean(np.diff(random_instants)) - 1
-    if wrong.any() or abs(walk - rate) * RANDOM_PERIODS * 4 > WALK_LIMIT:
+    walk_span = (t_random + period, clock[random_rows[0] + good])
+    walk = frequency_step(quiet, line_fit(times, dev, *walk_span, QUIET_POINTS)[0])
+    rate = ui / np.mean(np.diff(instants[random_boundaries])) - 1
+    if wrong.any() or abs(walk - rate) * lengths.random * 4 > WALK_LIMIT:
         raise WalkError(f"{np.count_nonzero(seen != sent)} of {sent.size} random votes differ "
                         f"from the data's skews, the ring walked at {walk:+.2e}", walk)
 
     up_first, up_last = full_run(table, 1, random_rows[-1] + 1)
     dn_first, dn_last = full_run(table, -1, up_last + 1)
-    if min(up_last - up_first, dn_last - dn_first) + 1 < STEP_PERIODS - 1:
+    if up_last - up_first + 2 < lengths.up or dn_last - dn_first + 2 < lengths.dn:
         raise spice.SimError("an up or dn run is shorter than its data")
     expected = set(random_rows) | set(range(up_first, up_last + 1))
     expected |= set(range(dn_first, dn_last + 1))
@@ -461,9 +621,9 @@ def analyse(d, vdd, period, instants, skews, starts):
     lead = leads(crossings, odd, ui)
     marked = [k for k, skew in enumerate(skews) if skew is not None]
     segment_leads, first_edge = {}, {}
-    for name, size in (("random", RANDOM_PERIODS), ("up", STEP_PERIODS), ("dn", STEP_PERIODS)):
+    for name in ("random", "up", "dn"):
         index = marked.index(starts[name])
-        segment_leads[name] = lead[index:index + 4 * size]
+        segment_leads[name] = lead[index:index + 4 * getattr(lengths, name)]
         first_edge[name] = crossings[index]
     for name, sign in (("up", 1), ("dn", -1)):
         seen_lead = sign * segment_leads[name]
@@ -471,15 +631,25 @@ def analyse(d, vdd, period, instants, skews, starts):
             raise spice.SimError(f"{name} edges {seen_lead.min():.3f} to {seen_lead.max():.3f} UI "
                                  f"from their samples, outside {LEAD_LIMIT}")
 
-    # mean frequency over each span of one kind of vote: the random periods after the
-    # first, and the second half of the up and dn periods, by which the ring has
-    # followed its current
+    # vr's kick by the random votes, and its recovery in the gap after them
+    # A gap too short for vr's fit is asked for with the other short segments.
+    random_stop = clock[random_rows[-1] + 1]
+    short, notes = {}, []
+    try:
+        recovery = vr_recovery(t, d[VR_SIGNAL], quiet_span,
+                               (random_stop + period / 2, clock[up_first]), period)
+    except ShortSegment as error:
+        recovery = None
+        short.update(error.needs)
+        notes.append(str(error))
+
+    # mean frequency over the second half of the up and dn periods, by which the ring has
+    # followed its current, and over the quiet spans
     def late_half(first_row, last_row):
         return (clock[(first_row + last_row + 1) // 2], clock[last_row + 1])
 
     spans = {
-        "random": span,
-        "gap": (clock[random_rows[-1] + 1] + period / 2, clock[up_first]),
+        "gap": (random_stop + period / 2, clock[up_first]),
         "up": late_half(up_first, up_last),
         "gap2": (clock[up_last + 1] + period / 2, clock[dn_first]),
         "dn": late_half(dn_first, dn_last),
@@ -494,12 +664,38 @@ def analyse(d, vdd, period, instants, skews, starts):
 
     # how far f still moves within each step's span, as a share of the step
     settle = {}
-    for name in ("up", "dn"):
+    for name, (first_row, last_row) in (("up", (up_first, up_last)), ("dn", (dn_first, dn_last))):
         start, stop = spans[name]
         middle = (start + stop) / 2
         halves = [line_fit(times, dev, start, middle, QUIET_POINTS)[0],
                   line_fit(times, dev, middle, stop, QUIET_POINTS)[0]]
+        if not steps[name]:
+            raise spice.SimError(f"the {name} votes left the ring's frequency as it was")
         settle[name] = frequency_step(halves[0], halves[1]) / steps[name]
+        if not abs(settle[name]) <= SETTLE_LIMIT:
+            rows = last_row - first_row + 1
+            short[name] = None
+            notes.append(f"the {name} step of {100 * steps[name]:+.3f} % still moves by "
+                         f"{100 * settle[name]:+.1f} % of itself over periods "
+                         f"{rows // 2 + 1} to {rows} of its segment, "
+                         f"{100 * SETTLE_LIMIT:.0f} % allowed")
+
+    # The random offset is read from VR_WAITS time constants of vr after the first random
+    # vote. A kick too small to fit has come back within a period, which then stands in
+    # for the time constant.
+    wait = VR_WAITS * period
+    if recovery is not None and recovery["tau"] is not None:
+        wait = max(period, VR_WAITS * recovery["tau"])
+    if recovery is not None and random_stop - t_random - wait < RANDOM_FIT_PERIODS * period:
+        short["random"] = random_periods(wait / period)
+        notes.append(f"the random segment's {(random_stop - t_random) / period:.1f} periods hold "
+                     f"{(random_stop - t_random - wait) / period:.1f} after {VR_WAITS} time "
+                     f"constants of vr ({wait / ui:.1f} UI), {RANDOM_FIT_PERIODS} needed")
+    if short:
+        raise ShortSegment("; ".join(notes), short, walk)
+    spans["random"] = (t_random + wait, random_stop)
+    lines["random"] = line_fit(times, dev, *spans["random"], QUIET_POINTS)
+    steps["random"] = frequency_step(quiet, lines["random"][0])
 
     # hinge of each step line on the level before it, at f0
     latencies = {}
@@ -507,6 +703,11 @@ def analyse(d, vdd, period, instants, skews, starts):
         level = level_at(times, dev, *spans[before], quiet)
         sample = odd[np.argmin(np.abs(odd - first_edge[name]))]
         latencies[name] = latency(crossing_time((quiet, level), lines[name]), sample, ui)
+    shortest = min(latencies, key=latencies.get)
+    if latencies[shortest] < floor:
+        raise spice.SimError(f"the {shortest} latency of {latencies[shortest]:.2f} UI (up "
+                             f"{latencies['up']:.2f}, dn {latencies['dn']:.2f}) lies below the "
+                             f"bbpd's own vote latency of {floor:.2f} UI")
 
     return {
         "latency_ui": (latencies["up"] + latencies["dn"]) / 2,
@@ -516,8 +717,13 @@ def analyse(d, vdd, period, instants, skews, starts):
         "f0": f0,
         "up_latency_ui": latencies["up"],
         "dn_latency_ui": latencies["dn"],
+        "bbpd_latency_ui": floor,
         "up_settle": settle["up"],
         "dn_settle": settle["dn"],
+        "vr_tau_ui": None if recovery["tau"] is None else recovery["tau"] / ui,
+        "vr_kick": recovery["kick"],
+        "random_start_ui": wait / ui,
+        "random_span_ui": (random_stop - t_random - wait) / ui,
         "gap_offset": steps["gap"],
         "gap2_offset": steps["gap2"],
         "tail_offset": steps["tail"],
@@ -548,61 +754,78 @@ def up_start_lead(d, vdd, ui, skews, starts):
     return float(np.mean(leads(crossings[index:index + 4], odd, ui)))
 
 
-def run(corner, band, vctrl, workdir=None, step_guess=None):
+def run(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
     """Both runs and every figure of the analysis, with the run count.
 
-    step_guess holds the static up and dn steps of four votes (fractions), which place
-    the dn segment. When the random votes walk the ring off the data, the loop run is
-    repeated once with the data at the mean frequency that the first try showed while
-    its votes were still right. When the ring leaves the random votes and the gap more
-    than LEAD_TOLERANCE away from the up segment's planned lead, the run is repeated
-    once with everything after the random votes moved by that error.
+    step_guess holds the static up and dn steps of four votes (fractions), which the step
+    segments' data follows. A loop run that fails in one of three ways is repeated, up to
+    LOOP_RUNS in all. When the random votes walk the ring off the data, the run is repeated
+    once with the data at the mean frequency that the first try showed while its votes were
+    still right. When a segment is too short for its figure, the run is repeated with the
+    segment lengthened, no longer than LONGEST, and with the random data at the measured walk
+    where the longer random segment would otherwise walk off. When the ring leaves the random
+    votes and the gap more than LEAD_TOLERANCE away from the up segment's planned lead, the run
+    is repeated once with everything after the random votes moved by that error.
     """
+    floor = bbpd_floor(bbpd_latency)
     c = _corner(corner, workdir)
     band, vctrl = int(band), float(vctrl)
-    guess = dn_shift(step_guess)
+    steps = expected_steps(step_guess)
     period, odd = place(c, band, vctrl)
     first = first_sample(odd, period, PLACE_STOP + DATA_GAP)
     ui = period / 4
 
-    walk, shift, runs = 0.0, 0.0, 1
-    for attempt in range(3):
-        instants, skews, starts = pattern(first, ui, guess, walk, shift)
+    walk, shift, lengths, runs = 0.0, 0.0, LENGTHS, 1
+    retried = set()
+    while True:
+        instants, skews, starts = pattern(first, ui, lengths, steps, walk, shift)
         times, levels = data_levels(instants, skews, ui)
-        d = vote_run(c, f"phase_loop_votes{attempt}", band, vctrl, times, levels,
+        d = vote_run(c, f"phase_loop_votes{runs - 1}", band, vctrl, times, levels,
                      instants[-1] + ui)
         runs += 1
         try:
-            result = analyse(d, c.vdd, period, instants, skews, starts)
+            result = analyse(d, c.vdd, period, instants, skews, starts, lengths, floor)
             break
         except WalkError as error:
-            if attempt == 2 or walk:
+            if "walk" in retried or runs > LOOP_RUNS:
                 raise
+            retried.add("walk")
             walk = error.offset
+        except ShortSegment as error:
+            if runs > LOOP_RUNS:
+                raise spice.SimError(f"{error}, after {LOOP_RUNS} loop runs") from None
+            lengths = longer(lengths, error)
+
+            # a longer random segment would walk the ring off data at the old rate
+            if error.walk is not None and abs(error.walk - walk) * lengths.random * 4 > WALK_LIMIT:
+                walk = error.walk
         except spice.SimError:
             error = up_start_lead(d, c.vdd, ui, skews, starts) - LEAD
-            if attempt == 2 or shift or abs(error) < LEAD_TOLERANCE:
+            if "shift" in retried or runs > LOOP_RUNS or abs(error) < LEAD_TOLERANCE:
                 raise
+            retried.add("shift")
             shift = error
     result.update(runs=runs, random_data_offset=walk, step_data_shift_ui=shift,
-                  dn_shift_guess_ui=guess)
+                  step_guess=steps, lengths=lengths)
     return result
 
 
-def measure(corner, band, vctrl, workdir=None, step_guess=None):
-    """The five figures the model takes, with the two settling shares for the record.
-
-    The ring still moves within a step's span at some corners (up_settle and dn_settle),
-    so the steps are those of eight periods of one-sign votes, their second half.
-    """
-    result = run(corner, band, vctrl, workdir, step_guess)
-    keys = ("latency_ui", "up_step", "dn_step", "random_offset", "f0", "up_settle", "dn_settle")
+def measure(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
+    """The five figures the model takes, with the bbpd latency they were held against, the
+    settling shares of the steps and vr's recovery for the record."""
+    result = run(corner, band, vctrl, bbpd_latency, workdir, step_guess)
+    keys = ("latency_ui", "up_step", "dn_step", "random_offset", "f0", "bbpd_latency_ui",
+            "up_settle", "dn_settle", "vr_tau_ui", "vr_kick", "random_start_ui",
+            "random_span_ui", "up_periods", "dn_periods")
     return {key: result[key] for key in keys}
 
 
 def figures(result):
-    return {
+    """Printed figures. pl_vr_tau_ui is left out when vr's kick was below VR_KICK_MIN and no
+    time constant was fitted, which pl_vr_kick_mv then shows."""
+    out = {
         "pl_latency_ui": result["latency_ui"],
+        "pl_bbpd_latency_ui": result["bbpd_latency_ui"],
         "pl_up_step_pct": 100 * result["up_step"],
         "pl_dn_step_pct": 100 * result["dn_step"],
         "pl_random_offset_ppm": 1e6 * result["random_offset"],
@@ -610,26 +833,52 @@ def figures(result):
         "pl_up_settle_pct": 100 * result["up_settle"],
         "pl_dn_settle_pct": 100 * result["dn_settle"],
     }
+    if result["vr_tau_ui"] is not None:
+        out["pl_vr_tau_ui"] = result["vr_tau_ui"]
+    out.update({
+        "pl_vr_kick_mv": 1e3 * result["vr_kick"],
+        "pl_random_start_ui": result["random_start_ui"],
+        "pl_random_span_ui": result["random_span_ui"],
+        "pl_up_periods": result["up_periods"],
+        "pl_dn_periods": result["dn_periods"],
+    })
+    return out
 
 
 # ---------------------------------------------------------------------------
 # hand run
 # ---------------------------------------------------------------------------
 
-def main(args):
-    """python3 benches/blocks/phase_loop.py CORNER [BAND VCTRL]"""
-    corner = args[0] if args else "tt"
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase-loop run by hand at one corner")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("point", nargs="*", type=float, metavar="BAND VCTRL",
+                        help="band and vctrl, else the lane's operating point")
+    parser.add_argument("--bbpd-latency", type=float, metavar="UI",
+                        help="the bbpd's own vote latency, else measured by digital's vote run")
+    args = parser.parse_args(argv)
+    if len(args.point) not in (0, 2):
+        parser.error("give both BAND and VCTRL or neither")
+    corner, folder = args.corner, spice.ROOT / "build" / "phaseloop" / args.corner
+
+    # operating point and bbpd latency, each unless given
     start = spice.cpu_seconds()
-    if len(args) >= 3:
-        band, vctrl = int(args[1]), float(args[2])
-    else:
-        folder = spice.ROOT / "build" / "phaseloop" / corner / "vco"
-        band, vctrl, _ = vco.lane_operating_point(corner, folder)
-        print(f"{corner}  operating point band {band} vctrl {vctrl:.4f} "
+    calls = []
+    if not args.point:
+        calls.append(lambda: vco.lane_operating_point(corner, folder / "vco")[:2])
+    if args.bbpd_latency is None:
+        calls.append(lambda: digital.votes(corner, folder / "digital")["bbpd_latency_ui"])
+    found = spice.parallel(calls)
+    band, vctrl = args.point or found.pop(0)
+    bbpd_latency = found.pop(0) if args.bbpd_latency is None else args.bbpd_latency
+    if calls:
+        print(f"{corner}  band {int(band)}  vctrl {vctrl:.4f}  bbpd latency {bbpd_latency:.3f} UI "
               f"({spice.cpu_seconds() - start:.1f} CPU s)")
+
     start = spice.cpu_seconds()
-    result = run(corner, band, vctrl, spice.ROOT / "build" / "phaseloop" / corner)
-    print(f"{corner}  band {band}  vctrl {vctrl:.4f}  ({spice.cpu_seconds() - start:.1f} CPU s)")
+    result = run(corner, band, vctrl, bbpd_latency, folder)
+    print(f"{corner}  band {int(band)}  vctrl {vctrl:.4f}  "
+          f"({spice.cpu_seconds() - start:.1f} CPU s)")
     for key, value in figures(result).items():
         print(f"  {key:<24s} {value:10.4f}")
     for key, value in result.items():
@@ -637,4 +886,4 @@ def main(args):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main()

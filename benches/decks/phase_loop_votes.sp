@@ -1,7 +1,7 @@
 * phase loop vote run, ring start then the data pattern of phase_loop_votes_data.spice
 .include header.spice
 .include cells.spice
-.param band=7 vctrl=0.6 tstop=102.5n
+.param band=7 vctrl=0.6 tstop=200n
 .param b0={floor(band)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)-2*floor(band/16)}
 .csparam tstop={tstop}
@@ -80,6 +80,7 @@ Rdata_n data_n vs_n 277
 
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7)
 + v(vs_p) v(vs_n) v(vote_clk) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
++ v(xvco.vr)
 
 .control
 set num_threads=1
@@ -87,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 5p $&tstop 0 20p
-wrdata out.txt v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7) v(vs_p) v(vs_n) v(vote_clk) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
+wrdata out.txt v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7) v(vs_p) v(vs_n) v(vote_clk) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3) v(xvco.vr)
 quit
 .endc
 .end
