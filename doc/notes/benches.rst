@@ -61,15 +61,17 @@ them with it, because each child is started with a parent-death signal.
 The blocks bench starts the front end, slicer, digital, loop and pulse benches and the VCO's
 band search at once. The VCO measures the ends of the two bracketing bands, then its fine curve,
 vote runs and temperature ends at once, and the confirming run starts as soon as the fine curve
-is in. The start from idle, the phase-loop bench (its step guess taken from the vote runs) and
-every point of the model's VCO table then run at once. The model's four logic cases then run
+is in. The start from idle, the phase-loop bench (its step guess taken from the vote runs, and
+the bbpd latency that it is held against from the digital bench, which it waits for) and every
+point of the model's VCO table then run at once. The model's four logic cases then run
 each in a logic bench of its own, beside the AMI comparison and the jitter-tolerance search.
 
 The lane bench starts the front end, the slicer's aperture, the divider and pfd, the loop, the
 pulse and eye-centre runs and the band search at once. The confirming runs of the operating
-point go beside vote runs at the chosen band, the phase-loop bench follows with its guess beside
-the start run and the VCO table, then the model's cold lock, the tuning of the handed-over band
-(whose last confirming run gives the .ic) and the transient.
+point go beside vote runs at the chosen band and beside the digital bench's vote run, which
+gives the bbpd latency that the phase loop is held against. The phase-loop bench follows with
+its guess beside the start run and the VCO table, then the model's cold lock, the tuning of the
+handed-over band (whose last confirming run gives the .ic) and the transient.
 
 The sign-off starts every bench at once, so the machine holds several times as many runs as it
 has cores. The blocks bench runs at niceness 10 and the lane at 4, so that the short benches with

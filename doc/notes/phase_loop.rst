@@ -25,7 +25,7 @@ ph0..ph7      div4 phase buffer      2 fF each
 d0..d3        demux flop inputs      2 fF each
 ============  =====================  ==========================================
 
-Two ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
+At least two ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
 phase_loop_votes.sp, both with a 20 ps largest time step. The data of the loop run is written by
 the bench into phase_loop_votes_data.spice, which the deck includes. Both runs use ngspice's
 default solver. KLU took the loop run at tt from 452.6 to 421.2 CPU s and moved no figure by more
@@ -35,39 +35,38 @@ differed by 0.01 % before the first vote (doc/notes/benches.rst, Section 4). The
 the ring with the data held high and gives the ring period and the edge samples ahead. The loop
 run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns
 later, and then sends the segments below. The UI is a quarter of the placing run's period, and
-the first edge falls on a ph1 edge sample.
+the first edge falls on a ph1 edge sample. The first loop run takes the first length of each
+segment in the table, and a rerun may lengthen a segment up to the last (Section 2).
 
-========  =======  ======================================================================
-Segment   Periods  Data
-========  =======  ======================================================================
-random    16       1010, every edge 0.25 UI early or late, one of each in every pair of
-                   edges in a fixed-seed order, so every period holds two up and two dn
-gap       4        held high
-up        8        1010, every edge 0.33 UI ahead of its edge sample
-gap       4        held high
-dn        8        1010, every edge 0.33 UI behind its edge sample, placed against the phase
-                   that the static up step of the VCO bench's vote runs leaves, two periods
-                   late
-tail      4        held high
-========  =======  ======================================================================
+========  ==========  ===================================================================
+Segment   Periods     Data
+========  ==========  ===================================================================
+random    24 to 64    1010, every edge 0.25 UI early or late, one of each in every pair of
+                      edges in a fixed-seed order, so every period holds two up and two dn
+gap       16 to 20    held high
+up        16 or 32    1010, every edge 0.33 UI ahead of its edge sample
+gap       16 to 20    held high
+dn        16 or 32    1010, every edge 0.33 UI behind its edge sample
+tail      4           held high
+========  ==========  ===================================================================
 
-The random segment holds 64 votes. When its votes move the ring more than 0.1 UI against the
-data, or a vote comes out wrong, the loop run is repeated once with the data of the random
-segment at the mean frequency that the ring showed while its votes were still right. The run up
-to the random segment is the same in both, so the ring starts it on the same grid. When the up
-segment's first four edges lie more than 0.04 UI from their planned 0.33 UI lead, which those
-edges' own votes cannot yet have caused, the loop run is repeated once with everything after the
-random segment moved by that error (figure step_data_shift_ui).
+The data of the up and dn segments follows the ring at the static step of four votes that the
+VCO bench's vote runs measure (0.7 % each way in a hand run that is given none). The data's rate
+changes four periods after the segment's first edge, about when the ring follows its votes, and
+changes back four periods after the segment's last edge. The edges therefore keep their lead
+while the ring gains or loses phase through a long run of one sign, and the dn segment starts
+against the phase that the up votes have left the ring at.
 
-The dn segment was first placed for a fixed up step of 0.7 %. It is now placed from the static
-up step that the VCO bench's vote runs measure in the same bench (in the lane bench, vote runs
-at the chosen band and vc_mid beside the confirming runs). At tt this moved the dn edges 3.5 ps
-earlier, which moved pl_dn_step_pct by 0.2 % and pl_dn_settle_pct from −4.52 to −4.65 %, and
-left every figure before the dn segment unchanged. At ss_hot the loop run is still repeated
-once. Its first try fails with no period of dn votes, but not because of the guess: the up
-segment's leads drift from 0.42 to 0.50 UI because the ring is still slowing after the random
-votes, and the lead retry shifts the later segments by 0.098 UI (hand run at ss_hot, band 13).
-A placement from the static steps cannot foresee that drift.
+When the random votes move the ring more than 0.1 UI against the data, or a vote comes out
+wrong, the loop run is repeated once with the data of the random segment at the mean frequency
+that the ring showed while its votes were still right. The run up to the random segment is the
+same in both, so the ring starts it on the same grid. When the up segment's first four edges lie
+more than 0.04 UI from their planned 0.33 UI lead, which those edges' own votes cannot yet have
+caused, the loop run is repeated once with everything after the random segment moved by that
+error (figure step_data_shift_ui). When a segment is too short for its figure, the loop run is
+repeated with that segment lengthened, and a random segment made longer also takes the data rate
+of the walk measured in the run before, where the longer segment would otherwise walk off its
+data. No measurement makes more than five loop runs.
 
 2. Figures
 ----------
@@ -81,43 +80,82 @@ period. The figures are defined in the following table.
 Figure                 Definition
 =====================  ===================================================================
 pl_f0_mhz              mean frequency over the two periods before the first vote
-pl_random_offset_ppm   mean frequency over the random periods after the first, over f0,
-                       minus 1
+pl_random_offset_ppm   mean frequency over the random periods from five time constants of
+                       vr after the first random vote, over f0, minus 1
 pl_up_step_pct         mean frequency over the second half of the up periods, over f0,
                        minus 1
 pl_dn_step_pct         the same for dn
 pl_latency_ui          from an edge sample (the clock crossing at an edge slicer's pin) to
                        its slice's frequency change, mean of the four slices, mean of the
                        up and dn segments
+pl_bbpd_latency_ui     the bbpd's own vote latency (bbpd_latency_ui of the digital bench),
+                       against which the latency is held
+pl_up_settle_pct       change of frequency from the first to the second half of the up
+                       step's span, as a share of the step
+pl_dn_settle_pct       the same for dn
+pl_vr_tau_ui           time constant of vr's recovery after the random votes, left out when
+                       no time constant is fitted
+pl_vr_kick_mv          vr's one-period mean, one period after the random votes, less its
+                       mean over the two periods before the first vote
+pl_random_start_ui     from the first random vote to the start of the offset's span
+pl_random_span_ui      length of the offset's span
+pl_up_periods          periods of the up run of votes
+pl_dn_periods          the same for dn
 =====================  ===================================================================
 
 The ring takes a few periods to follow a change of its control current, so the steps are taken
-over the second half of each segment. The change of frequency from the first to the second half
-of that span, as a share of the step, is printed as pl_up_settle_pct and pl_dn_settle_pct. At
-tt and ss_hot it is 11 to 31 %, so there the steps are those of eight periods of one-sign votes
-and not of a settled ring. ``measure()`` first refused such a run. It now reports it, because the
-model must run on what the ring does, and a ring that moves the wrong way (a crossed vote leg) is
-likewise returned with its signs rather than refused, so that the model rows can show it.
+over the second half of each segment, and only once the ring has settled there. When the
+frequency still moves from the first to the second half of that span by more than 10 % of the
+step, the loop run is repeated with that segment 32 periods long. A ring that still moves by
+more than 10 % over 32 periods fails the bench, with an error that names the segment and its
+share. A ring that moves the wrong way (a crossed vote leg) is returned with its signs rather
+than refused, so that the model rows can show it.
 
 The latency is the time at which the up (dn) line meets the level of the quiet span before it,
 taken at f0, less the first edge sample of the segment, less 1.5 UI. The four edge samples of a
 period come 0, 1, 2 and 3 UI after the first and their votes act together, so this is the delay
 that a model with one delay per vote and an immediate step needs. The time the ring takes to
-follow its current is part of it.
+follow its current is part of it. The shorter of the up and dn latencies must not lie below the
+bbpd's own vote latency, which the bench is handed (from the digital bench in the blocks bench,
+from the same vote run beside the operating point in the lane bench, and as an argument or from
+that run in the hand run). The bbpd's latency runs from the data sample, half a UI before the
+edge sample from which the loop's latency runs, so the floor is half a UI stricter than the bbpd
+alone would need. The hand run of Section 6 lies 13.1 UI (up) and 2.0 UI (dn) above it.
+
+vr, the gate node of the vote legs, is kicked by the vote lines through the extraction's
+coupling capacitors and recovers slowly, and the ring's frequency under random votes moves while
+it does (Section 6).
+Its time constant is measured in each loop run from v(xvco.vr), saved alone of the VCO's inner
+nodes. vr is averaged over one ring period, which takes out the ring's ripple, and an exponential
+with a free final value is fitted to that mean over the gap after the random votes, from one
+period after their end to the first up vote. The random offset is then read from five such time
+constants after the first random vote, over at least eight periods. A loop run is repeated with
+a longer gap (20 periods) when the fitted time constant is more than two thirds of the fitted
+span, and with a longer random segment (up to 64 periods) when the wait leaves fewer than eight
+periods. A fit whose rms residual exceeds a tenth of its amplitude, or whose amplitude has the
+other sign than the kick, fails the bench. When vr stands within 0.5 mV of its quiet level one
+period after the random votes, no time constant is fitted, pl_vr_tau_ui is not printed, and the
+offset is read from five periods after the first random vote, as if that period were vr's time
+constant. pl_vr_kick_mv then shows the bound that held. The VCO instance and node names are kept
+in one place at the top of the bench (VCO_INSTANCE and VOTE_REFERENCE), and the deck's save
+list is tested against them.
 
 A run fails, rather than giving figures, when a vote differs from the one its data was built
 for, when a vote comes outside the three segments, when up and dn are high together or a vote
 is sampled between logic levels, when an edge of the up or dn segment lies less than 0.03 or
 more than 0.47 UI from its edge sample, when a different number of data edges reaches the
-slicers than was sent, or when up votes do not raise the frequency and dn votes lower it. The
-hand run also prints the mean frequency of the three quiet spans against f0, which shows how
-far the ring has come back after the votes.
+slicers than was sent, when a step has not settled or vr's recovery cannot be fitted at the
+longest segments, or when a latency lies below the bbpd's. The hand run also prints the mean
+frequency of the three quiet spans against f0, which shows how far the ring has come back after
+the votes.
 
 3. Results
 ----------
 
 The figures below are schematic results of hand runs of ``python3 benches/blocks/phase_loop.py
-CORNER`` on spice/vco.sp of md5 75a8861293c8b381154be212d2bae8dd. Each took band and vctrl from
+CORNER`` on spice/vco.sp of md5 75a8861293c8b381154be212d2bae8dd, made with eight-period step
+segments and the random offset read from the second random period on, before the changes of
+Section 6. Each took band and vctrl from
 ``benches.blocks.vco.lane_operating_point`` at its corner, and each loop needed two ngspice
 runs (the random votes stayed on their data in the first loop run). tt and ss_hot ran side by
 side, then ff_cold. The CPU seconds are those of the two phase-loop runs and, apart, of the
@@ -327,4 +365,70 @@ blocks bench stopped with no ppm_jitter_errors. The bench then said only that th
 left no results file. The logic bench now quotes the exception that ended a case (the last
 exception line of the case's simulator log), and the blocks bench carries it into its error. A
 latency of 0.30 UI is an artefact of a fit on an unsettled step, below the bbpd's own 6.3 to 7.0
-UI. The bench should refuse it and fit only settled steps, and neither is built yet.
+UI. The bench now refuses it and fits only settled steps (Section 6).
+
+6. Settled steps, vr wait and latency floor
+-------------------------------------------
+
+The bench fits a step only once the ring has settled, reads the random-vote offset only after
+vr has recovered from the vote lines' kicks, and refuses a loop latency below the bbpd's own.
+The step segments are 16 periods long and the data follows the ring at its expected step, so
+the fitted span starts eight periods into a run of one-sign votes. vr's time constant is fitted
+in every loop run over the 16-period gap after the random votes, and the random segment grows
+until it holds five time constants and eight periods more. Sections 1 and 2 give the rules.
+
+The hand run ``python3 benches/blocks/phase_loop.py tt`` was made once on the extraction of the
+drawn VCO (build/extracted/vco.spice of md5 051340bcf763f683cdd4266991421fef, from ``make gds
+ami extract decks CORNER=tt`` on the layout of commit 48ba82b). It took band 7 and vctrl
+0.5726 V from ``benches.blocks.vco.lane_operating_point`` and the bbpd latency from the digital
+bench's vote run, both within the same hand run. Its first loop run, with a 24-period random
+segment, fitted vr's time constant at 17.1 ns and asked for 53 random periods. The second loop
+run, with the random data at the walk of the first (−998 ppm), gave the figures below.
+
+=============================  ==========
+Figure (extracted VCO, tt)     Hand run
+=============================  ==========
+pl_f0_mhz                      499.099
+pl_up_step_pct                 +0.773
+pl_dn_step_pct                 -0.691
+pl_random_offset_ppm           -1464
+pl_latency_ui                  14.10
+latency, up and dn (UI)        19.62, 8.57
+pl_bbpd_latency_ui             6.57
+pl_up_settle_pct               -0.4
+pl_dn_settle_pct               +1.8
+pl_vr_tau_ui                   32.35
+pl_vr_kick_mv                  +7.71
+pl_random_start_ui             161.8
+pl_random_span_ui              50.4
+random, gap, up, dn periods    53, 16, 16, 16
+runs (placing and loop)        3
+CPU s, phase-loop runs         2222
+CPU s, operating point, bbpd   344
+=============================  ==========
+
+Both steps settled within 2 % of themselves, and both latencies lay above the bbpd's 6.57 UI,
+the dn latency by only 2.0 UI and at less than half the up latency. The offset depends on where
+in the random segment it is read. In the same run it is −900 ppm over periods 2 to 17, the span
+of the earlier bench, −1061 ppm over periods 2 to 24, −1398 ppm over periods 10 to 30 and
+−1464 ppm over the span the bench took, from period 41.4 to 53. The ring therefore slows
+through the random votes over about the time vr takes to recover.
+
+In the hand run vr sat at 241.9 mV before the votes, between 10 mV below and 2 mV above that
+under the random votes, depending on their pattern, and 7.7 mV above it one period after them,
+from where it recovered towards its quiet level. A loop run at tt with 20-period gaps and tail,
+made from the same deck and data builder by a script outside the bench (band 7, 0.5726 V, 892
+CPU s), showed how the fitted time constant depends on the gap. Over 8, 10, 12, 14, 16 and 19
+periods of gap it gave 23.6, 19.8, 18.3, 17.5, 17.1 and 16.7 ns, because the recovery starts a
+little slower than an exponential. A short gap therefore errs towards a longer wait, and 16
+periods is the default. In a loop run made while the bench was developed, with 4-period gaps
+and the same step segments and analysed with the vr fit left out, the dn step came out at
+−0.773 % against −0.691 % in the hand run, since vr, kicked by the up votes, had not recovered
+when the dn votes began. The steps therefore carry the vr history of the run, which the settle
+share does not show, as vr moves little within one step's span.
+
+Only tt was run. ss_hot, ff_cold, the planted fault, the blocks and lane benches and the
+sign-off were not run with these changes. Each loop run is now 199 to 359 ns long against 102
+ns before, and at tt the phase loop took 2222 CPU s against 396 CPU s in the schematic runs of
+Section 3, so the blocks and lane benches' phase-loop parts take several times longer than in
+doc/notes/benches.rst, and their time-outs were not checked.
