@@ -313,10 +313,11 @@ def test_analyse_refuses_a_latency_below_the_bbpd():
     loop = synthetic_loop()
     expected = loop[4]
     lowest = min(expected.values())
+    # the bbpd's figure runs from the data sample, half a UI before the edge sample
     with pytest.raises(spice.SimError, match=rf"below the bbpd's own vote latency of "
-                                             rf"{lowest + 0.5:.2f} UI"):
-        analysed(loop, bbpd_latency=lowest + 0.5)
-    assert analysed(loop, bbpd_latency=lowest - 0.1)["latency_ui"] > lowest
+                                             rf"{lowest + 1.0:.2f} UI less 0.5 UI"):
+        analysed(loop, bbpd_latency=lowest + 1.0)
+    assert analysed(loop, bbpd_latency=lowest + 0.4)["latency_ui"] > lowest
 
 
 @pytest.mark.parametrize("up_delay, dn_delay, low", [(0.1e-9, 0.8e-9, "up"),
@@ -326,11 +327,11 @@ def test_analyse_holds_the_shorter_latency_against_the_bbpd(up_delay, dn_delay, 
     expected = loop[4]
     between = (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2
     with pytest.raises(spice.SimError) as error:
-        analysed(loop, bbpd_latency=between)
+        analysed(loop, bbpd_latency=between + pl.DATA_TO_EDGE_UI)
     shown = re.search(rf"the {low} latency of ([0-9.]+) UI .* vote latency of ([0-9.]+) UI",
                       str(error.value))
     assert float(shown.group(1)) == pytest.approx(expected[f"{low}_latency_ui"], abs=0.02)
-    assert float(shown.group(2)) == pytest.approx(between, abs=0.01)
+    assert float(shown.group(2)) == pytest.approx(between + pl.DATA_TO_EDGE_UI, abs=0.01)
 
 
 def test_analyse_reports_a_ring_that_moves_the_wrong_way():

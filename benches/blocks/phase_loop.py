@@ -68,6 +68,8 @@ WALK_ROWS = 3                   # random periods that must vote right to estimat
 LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
 
+DATA_TO_EDGE_UI = 0.5           # from a data sample to the edge sample after it
+
 # settling
 SETTLE_LIMIT = 0.1              # share of its step by which a fitted step may still move
 VR_WAITS = 5                    # vr time constants before the random offset is read
@@ -703,11 +705,14 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
         level = level_at(times, dev, *spans[before], quiet)
         sample = odd[np.argmin(np.abs(odd - first_edge[name]))]
         latencies[name] = latency(crossing_time((quiet, level), lines[name]), sample, ui)
+    # The bbpd's latency runs from the data sample and the loop's from the edge sample half
+    # a UI later, so the loop may lie that much below the bbpd's own figure.
     shortest = min(latencies, key=latencies.get)
-    if latencies[shortest] < floor:
+    if latencies[shortest] < floor - DATA_TO_EDGE_UI:
         raise spice.SimError(f"the {shortest} latency of {latencies[shortest]:.2f} UI (up "
                              f"{latencies['up']:.2f}, dn {latencies['dn']:.2f}) lies below the "
-                             f"bbpd's own vote latency of {floor:.2f} UI")
+                             f"bbpd's own vote latency of {floor:.2f} UI less "
+                             f"{DATA_TO_EDGE_UI} UI from its data sample to the edge sample")
 
     return {
         "latency_ui": (latencies["up"] + latencies["dn"]) / 2,

@@ -119,8 +119,8 @@ follow its current is part of it. The shorter of the up and dn latencies must no
 bbpd's own vote latency, which the bench is handed (from the digital bench in the blocks bench,
 from the same vote run beside the operating point in the lane bench, and as an argument or from
 that run in the hand run). The bbpd's latency runs from the data sample, half a UI before the
-edge sample from which the loop's latency runs, so the floor is half a UI stricter than the bbpd
-alone would need. The hand run of Section 6 lies 13.1 UI (up) and 2.0 UI (dn) above it.
+edge sample from which the loop's latency runs, so the floor is the bbpd's figure less 0.5 UI.
+The hand run of Section 6, on the earlier VCO, lies 13.6 UI (up) and 2.5 UI (dn) above it.
 
 vr, the gate node of the vote legs, is kicked by the vote lines through the extraction's
 coupling capacitors and recovers slowly, and the ring's frequency under random votes moves while
