@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_phase_loop.py  phase loop bench measurements
 # ---------------------------------------------------------------------------
+import dataclasses
 import re
 import subprocess
 from types import SimpleNamespace
@@ -17,6 +18,8 @@ F0 = 500e6
 T0 = 1 / F0
 UI = T0 / 4
 DT = 1e-12
+# the segments these synthetic cases are sized for, longer than the bench's first try
+LENGTHS = pl.Lengths(random=24, gap=16, up=16, dn=16, tail=4)
 BBPD_LATENCY = 4.0             # UI, below the synthetic loop's latencies
 
 
@@ -49,7 +52,7 @@ def delayed(wave, delay):
 def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
                    vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
                    data_rate=0.0, lag=0.0, fade=0.0, slow=("up", "dn"), guess=None,
-                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, lengths=pl.LENGTHS):
+                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, lengths=LENGTHS):
     """Waveforms of the loop run as analyse() reads them, with known latencies.
 
     The vote clock is ideal. The four votes of a data period are asserted together on the
@@ -144,7 +147,7 @@ def gap_kick(kick, tau, vote_delay=150e-12):
                               - np.exp(-(3 * T0 / 2 - vote_delay) / tau))
 
 
-def analysed(loop, lengths=pl.LENGTHS, bbpd_latency=BBPD_LATENCY):
+def analysed(loop, lengths=LENGTHS, bbpd_latency=BBPD_LATENCY):
     d, instants, skews, starts, _ = loop
     return pl.analyse(d, VDD, T0, instants, skews, starts, lengths, bbpd_latency)
 
@@ -166,7 +169,7 @@ def test_analyse_known_loop(loop):
     assert result["dn_step"] == pytest.approx(-0.006, rel=2e-3)
     # two up and two dn votes in every random period
     assert result["random_offset"] == pytest.approx((0.007 - 0.006) / 2, rel=0.01)
-    assert result["random_votes"] == 4 * pl.LENGTHS.random
+    assert result["random_votes"] == 4 * LENGTHS.random
     assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.02)
     assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.02)
     assert result["latency_ui"] == pytest.approx(
@@ -179,12 +182,12 @@ def test_analyse_known_loop(loop):
     assert result["vr_kick"] == pytest.approx(gap_kick(3e-3, 2e-9), rel=0.01)
     assert result["vr_tau_ui"] == pytest.approx(2e-9 / UI, rel=0.02)
     assert result["random_start_ui"] == pytest.approx(5 * result["vr_tau_ui"])
-    span = pl.LENGTHS.random * 4 - result["random_start_ui"]
+    span = LENGTHS.random * 4 - result["random_start_ui"]
     assert result["random_span_ui"] == pytest.approx(span, abs=0.01)
 
     # the data of the step segments follows the ring, so the leads hold within a tenth
     # of a UI over all sixteen periods
-    assert result["up_periods"] == pl.LENGTHS.up and result["dn_periods"] == pl.LENGTHS.dn
+    assert result["up_periods"] == LENGTHS.up and result["dn_periods"] == LENGTHS.dn
     assert np.ptp(result["up_lead_ui"]) < 0.1 and np.ptp(result["dn_lag_ui"]) < 0.1
 
 
@@ -203,7 +206,7 @@ def test_analyse_waits_longer_for_a_slower_vr():
 
 def test_analyse_asks_for_a_longer_random_segment():
     # five time constants of 7 ns leave 6.5 of the 24 periods, and the fit needs 8
-    lengths = pl.Lengths(gap=8)
+    lengths = dataclasses.replace(LENGTHS, gap=8)
     with pytest.raises(pl.ShortSegment, match="random segment's 24.0 periods hold 6.5") as error:
         analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
     assert error.value.needs == {"random": 18 + pl.RANDOM_FIT_PERIODS + pl.RANDOM_MARGIN_PERIODS}
@@ -211,14 +214,14 @@ def test_analyse_asks_for_a_longer_random_segment():
 
 
 def test_analyse_asks_for_a_longer_gap_for_a_slow_vr():
-    lengths = pl.Lengths(gap=6)
+    lengths = dataclasses.replace(LENGTHS, gap=6)
     with pytest.raises(pl.ShortSegment, match="time constant") as error:
         analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
     # the fit over 4.4 periods asks for the longest gap, and the time constant it cannot
     # decide is at least 4.4 / 1.5 periods, so the random segment needs 15 periods or more
     assert error.value.needs == {"gap": None, "random": 15 + pl.RANDOM_FIT_PERIODS
                                  + pl.RANDOM_MARGIN_PERIODS}
-    assert pl.longer(lengths, error.value) == pl.Lengths(random=25, gap=pl.LONGEST.gap)
+    assert pl.longer(lengths, error.value) == dataclasses.replace(LENGTHS, random=25, gap=pl.LONGEST.gap)
 
 
 def test_analyse_takes_no_time_constant_of_a_small_kick():
@@ -279,8 +282,8 @@ def test_analyse_refuses_a_ring_still_moving():
                                               r" of itself over periods 9 to 16") as error:
         analysed(loop)
     assert error.value.needs == {"up": None}
-    lengths = pl.longer(pl.LENGTHS, error.value)
-    assert lengths == pl.Lengths(up=pl.LONGEST.up)
+    lengths = pl.longer(LENGTHS, error.value)
+    assert lengths == dataclasses.replace(LENGTHS, up=pl.LONGEST.up)
     result = analysed(synthetic_loop(lag=12e-9, slow=("up",), lengths=lengths), lengths)
     assert abs(result["up_settle"]) <= pl.SETTLE_LIMIT
     # a step taken while f still moves by a few % of it falls short by about as much
@@ -359,16 +362,16 @@ def test_analyse_rejects_missing_and_garbled_waves(loop):
     for name in ("v(dn2)", pl.VR_SIGNAL):
         partial = {k: v for k, v in d.items() if k != name}
         with pytest.raises(spice.SimError, match=re.escape(name)):
-            pl.analyse(partial, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
+            pl.analyse(partial, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
     for name, index in (("v(o3)", 5000), (pl.VR_SIGNAL, 80000)):
         garbled = dict(d)
         garbled[name] = d[name].copy()
         garbled[name][index] = np.nan
         with pytest.raises(ValueError):
-            pl.analyse(garbled, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
+            pl.analyse(garbled, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
     short = {k: v[: v.size // 2] for k, v in d.items()}
     with pytest.raises(spice.SimError):
-        pl.analyse(short, VDD, T0, instants, skews, starts, pl.LENGTHS, BBPD_LATENCY)
+        pl.analyse(short, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
 
 
 @pytest.mark.parametrize("latency", [None, float("nan"), -6.5, 0.0, "6.5", True])
@@ -531,7 +534,7 @@ def test_random_signs_balanced_and_fixed():
 
 
 def test_pattern_and_levels():
-    lengths = pl.LENGTHS
+    lengths = LENGTHS
     skews, starts = pl.pattern_skews(lengths)
     assert len(skews) == 4 * lengths.total()
     assert starts["random"] == 0
@@ -585,7 +588,7 @@ def test_figures_scale():
 def test_up_start_lead_is_the_planned_lead(loop):
     # the random votes move the ring 0.05 % fast before the up segment
     d, instants, skews, starts, _ = loop
-    expected = pl.LEAD - 0.0005 * pl.LENGTHS.random * 4
+    expected = pl.LEAD - 0.0005 * LENGTHS.random * 4
     assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
 
 
@@ -594,7 +597,7 @@ def test_up_start_lead_follows_a_late_ring(loop):
     d = dict(d)
     for k in (1, 3, 5, 7):
         d[f"v(ph{k})"] = np.interp(d["time"] - 0.1 * T0 / 4, d["time"], d[f"v(ph{k})"])
-    expected = pl.LEAD - 0.0005 * pl.LENGTHS.random * 4 + 0.1
+    expected = pl.LEAD - 0.0005 * LENGTHS.random * 4 + 0.1
     assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
 
 
@@ -624,7 +627,7 @@ def test_expected_steps_reject_garbled_steps(steps):
 
 @pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
 def test_step_data_follows_the_expected_steps(up, dn):
-    lengths = pl.LENGTHS
+    lengths = LENGTHS
     instants, skews, starts = pl.pattern(1e-9, UI, lengths, (up, dn))
     spacing = np.diff(instants)
     delay = 4 * pl.STEP_DELAY_PERIODS
@@ -642,12 +645,12 @@ def test_step_data_follows_the_expected_steps(up, dn):
 
 def test_pattern_moves_the_later_segments():
     steps = (0.007, -0.007)
-    instants, skews, starts = pl.pattern(1e-9, UI, pl.LENGTHS, steps)
-    moved, _, _ = pl.pattern(1e-9, UI, pl.LENGTHS, steps, shift=0.05)
-    after = starts["random"] + 4 * pl.LENGTHS.random
+    instants, skews, starts = pl.pattern(1e-9, UI, LENGTHS, steps)
+    moved, _, _ = pl.pattern(1e-9, UI, LENGTHS, steps, shift=0.05)
+    after = starts["random"] + 4 * LENGTHS.random
     assert np.array_equal(moved[:after], instants[:after])
     assert moved[after:] - instants[after:] == pytest.approx(0.05 * UI)
-    slow, _, _ = pl.pattern(1e-9, UI, pl.LENGTHS, steps, walk=0.01)
+    slow, _, _ = pl.pattern(1e-9, UI, LENGTHS, steps, walk=0.01)
     assert slow[1] - slow[0] == pytest.approx(UI / 1.01)
     assert slow[after + 1] - slow[after] == pytest.approx(UI)
 
@@ -755,7 +758,7 @@ def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(spice.SimError, match=r"up step .*\+23\.0 %.* at its longest, 32 periods"):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY)
-    assert lengths == [pl.LENGTHS, pl.Lengths(up=pl.LONGEST.up)]
+    assert lengths == [pl.LENGTHS, dataclasses.replace(pl.LENGTHS, up=pl.LONGEST.up)]
     assert [name for name, _ in placed["runs"]] == ["phase_loop_votes0", "phase_loop_votes1"]
 
 
@@ -773,7 +776,7 @@ def test_measure_lengthens_the_random_segment_at_its_measured_walk(placed, monke
     (_, first), (_, second) = placed["runs"]
     assert first.size == 4 * (pl.LENGTHS.random + pl.LENGTHS.up + pl.LENGTHS.dn)
     assert second.size == 4 * (40 + pl.LENGTHS.up + pl.LENGTHS.dn)
-    instants, skews, _ = pl.pattern(placed["first"], UI, pl.Lengths(random=40),
+    instants, skews, _ = pl.pattern(placed["first"], UI, dataclasses.replace(pl.LENGTHS, random=40),
                                     pl.expected_steps(), -0.001)
     assert second == pytest.approx(pl.data_levels(instants, skews, UI)[0], abs=1e-15)
 

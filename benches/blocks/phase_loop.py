@@ -26,10 +26,10 @@ DATA_GAP = 0.5e-9               # from the end of the placing run to the first p
 class Lengths:
     """Periods of each segment of the loop run's data."""
 
-    random: int = 24
-    gap: int = 16
-    up: int = 16
-    dn: int = 16
+    random: int = 16
+    gap: int = 8
+    up: int = 8
+    dn: int = 8
     tail: int = 4
 
     def total(self):

@@ -203,6 +203,19 @@ The clean-clone run of commit 3962d8f, which changed only how the blocks bench r
 logic case's cause, took 86 minutes (benches 46, faults 39) and 20,789 CPU seconds, with every
 figure in the datasheet's tables but the CPU and wall times as in the run of 9b4ff36.
 
+The clean-clone run of commit 3795926, the first with the votes into pn and the phase-loop bench
+of doc/notes/phase_loop.rst Section 6, spent 85 minutes in the benches of okapi.toml alone, and
+was stopped by hand 17 minutes into its planted faults, so it gave no verdict. Two hand runs
+of the phase loop shared the machine with its first 25 minutes. The lane at ff_cold set the
+benches' wall time at 4790 s, of which its phase loop took 2337 s in three runs (the placing run,
+a loop run of 92 periods and its repeat with the step data moved by 0.117 UI), and the blocks
+bench at ff_cold took 2286 s for the same. At that pace the vote fault's three blocks runs would
+have passed the 60-minute fault time-out and the whole run the 120 minutes in which a run must
+land. The phase loop's first loop run was therefore cut back to 52 periods (random 16, gaps 8,
+steps 8, tail 4), which the bench lengthens only where a step has not settled, vr has not
+recovered or the random offset needs more periods. The datasheet's tables come from the benches
+of that run, whose every row held at every corner; its CPU totals lack the planted faults.
+
 ``make lane CORNER=tt`` in a fresh clone of commit e42782d, on an otherwise idle machine of 8
 cores, took 1734 s (28.9 minutes) against the 15 minutes asked of it; the bench itself took
 1729 s of wall time and 2268 CPU s. Its serial chain was the VCO's band search and confirming runs

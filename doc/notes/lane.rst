@@ -177,3 +177,41 @@ later than the model's, because the model does not show the lane's slow first 32
 (Section 3), so the sweep's 0.03 UI agreement is missed at −0.25 and 0 UI. On the
 second seed pair the model's eye height (713 against 697 mVppd) and sampling margin (0.371
 against 0.355 UI) agree with the lane within 2.3 and 4.5 %.
+
+6. Votes into pn
+================
+
+With the votes steered into pn past the control mirror, the phase loop's latency fell from 15 to
+25 UI to 7.2 to 8.6 UI (doc/notes/phase_loop.rst, Section 7). The lane bench of the clean-clone
+CI run of commit 3795926 gave the figures below (VCO extracted, 127 bits checked in each
+lane run; the model from the same start).
+
+============================== ========= ========= =========
+Figure                         tt        ss_hot    ff_cold
+============================== ========= ========= =========
+bit errors in 127 bits         0         0         0
+phase-loop latency (UI)        7.66      8.57      7.22
+dither, lane (UIpp)            0.082     0.073     0.123
+dither, model (UIpp)           0.079     0.021     0.109
+mean f bits 0-31, lane (ppm)   −3263     −3607     −4012
+mean f bits 0-31, model (ppm)  +690      −479      +1006
+phase at bit 32, lane (UI)     +0.075    +0.033    +0.093
+phase at bit 32, model (UI)    −0.005    −0.002    −0.014
+sampling margin, lane (UI)     0.375     0.389     0.359
+sampling margin, model (UI)    0.411     0.438     0.401
+model margin error (%)         9.6       12.7      11.6
+============================== ========= ========= =========
+
+The dither fell from 0.16 to 0.20 UIpp with the votes into ctl to 0.07 to 0.12 UIpp, under the 0.12
+UIpp expected at tt and ss_hot and 0.003 UIpp over it at ff_cold, where the full vote is largest
+(0.87 %). The lane's sampling margin grew by 0.06 UI at ss_hot and 0.05 UI at ff_cold and held at
+tt, and the model's margin now agrees with the lane's within 9.6 to 12.7 % at every corner. The lane
+still runs 3300 to 4000 ppm slow over its first 32 bits, outside the ±1500 ppm expected, while the
+model stays within 1000 ppm. The walk did not shrink with the latency, so the ring's answer to a
+vote does not drive it. The lane ends its 32 settling bits 0.03 to 0.09 UI later than it started,
+which reads as the lane settling onto a lock point of its own later than the model's sampling phase
+that it starts from. The start phase comes from the model's definition of the sampling instant
+(clock crossing at the slicer plus aperture, design review R10), and the lane's bang-bang lock point
+also carries the slicers' clock-to-q and the bbpd's timing, which the model does not. That reading
+was not tested by a run, and the model's lag term and its replay of the bench (signoff/pending,
+review_model_lag and review_vote_replay) are where it will be taken up.

@@ -41,12 +41,12 @@ segment in the table, and a rerun may lengthen a segment up to the last (Section
 ========  ==========  ===================================================================
 Segment   Periods     Data
 ========  ==========  ===================================================================
-random    24 to 64    1010, every edge 0.25 UI early or late, one of each in every pair of
+random    16 to 64    1010, every edge 0.25 UI early or late, one of each in every pair of
                       edges in a fixed-seed order, so every period holds two up and two dn
-gap       16 to 20    held high
-up        16 or 32    1010, every edge 0.33 UI ahead of its edge sample
-gap       16 to 20    held high
-dn        16 or 32    1010, every edge 0.33 UI behind its edge sample
+gap       8 to 20     held high
+up        8 or 32     1010, every edge 0.33 UI ahead of its edge sample
+gap       8 to 20     held high
+dn        8 or 32     1010, every edge 0.33 UI behind its edge sample
 tail      4           held high
 ========  ==========  ===================================================================
 
@@ -372,10 +372,13 @@ UI. The bench now refuses it and fits only settled steps (Section 6).
 
 The bench fits a step only once the ring has settled, reads the random-vote offset only after
 vr has recovered from the vote lines' kicks, and refuses a loop latency below the bbpd's own.
-The step segments are 16 periods long and the data follows the ring at its expected step, so
-the fitted span starts eight periods into a run of one-sign votes. vr's time constant is fitted
-in every loop run over the 16-period gap after the random votes, and the random segment grows
-until it holds five time constants and eight periods more. Sections 1 and 2 give the rules.
+The data of a step segment follows the ring at its expected step, and the fitted span is the
+second half of a run of one-sign votes. vr's time constant is fitted in every loop run over the
+gap after the random votes, and the random segment grows until it holds five time constants and
+eight periods more. Sections 1 and 2 give the rules. The runs of this section and of Section 7
+(run C) started from segments of 24, 16, 16, 16 and 4 periods. The first loop run now starts from
+16, 8, 8, 8 and 4, because the longer run set the sign-off's time (doc/notes/benches.rst, Section
+6), and the bench lengthens a segment only where its figure needs it.
 
 The hand run ``python3 benches/blocks/phase_loop.py tt`` was made once on the extraction of the
 drawn VCO (build/extracted/vco.spice of md5 051340bcf763f683cdd4266991421fef, from ``make gds
@@ -432,3 +435,53 @@ sign-off were not run with these changes. Each loop run is now 199 to 359 ns lon
 ns before, and at tt the phase loop took 2222 CPU s against 396 CPU s in the schematic runs of
 Section 3, so the blocks and lane benches' phase-loop parts take several times longer than in
 doc/notes/benches.rst, and their time-outs were not checked.
+
+7. Votes into pn
+----------------
+
+The proportional votes now steer current into pn, the gate of a small starver beside every ring
+starver, instead of into ctl (doc/notes/vco.rst, Section 1), and the vote lines are balanced or
+shielded about every vote node (doc/notes/vco_layout.rst, Section 3.5). The hand runs below were
+made on the extraction of each drawing at the named corner, band and vctrl from the lane's
+operating point. Runs A and B used the bench as it was before Section 6 (8-period step segments
+fitted over periods 5 to 8 and a latency with no floor), run C the bench of Section 6 with the
+floor taken from the edge sample (Section 2).
+
+=========================  ===========================  ===========================  ===========================
+Figure                     tt                           ss_hot                       ff_cold
+=========================  ===========================  ===========================  ===========================
+A: pn fed 1/3 of pb        8.32 UI, +0.71/−0.78 %       9.01 UI, +0.42/−0.45 %       8.09 UI, +0.88/−0.94 %
+B: pn fed 1/2 of pb        7.58 UI, +0.66/−0.72 %       8.15 UI, +0.39/−0.41 %       7.46 UI, +0.80/−0.86 %
+C: as B, bench of Sec. 6   7.81 UI, +0.65/−0.73 %       8.57 UI, +0.40/−0.43 %       7.31 UI, +0.78/−0.87 %
+=========================  ===========================  ===========================  ===========================
+
+Each cell gives pl_latency_ui and the up and dn steps of a full vote. Runs A and B differ only in
+pn's feed and diode (doc/notes/vco.rst, Slow pn). Run C took the static steps of run B as its
+step guess and the bbpd latencies of 6.57, 7.04 and 6.26 UI from the digital bench's vote run.
+In run C both steps settled within 1.7 % of themselves at every corner over periods 9 to 16,
+and vr moved by less than the 0.5 mV bound after the random votes (−0.44 mV at tt, −0.002 mV at
+ss_hot, −0.39 mV at ff_cold), so no time constant was fitted and the random offset was read from
+the fifth period on. The random-vote offset is −192, −31 and −368 ppm, against −829, −1034 and
+−570 ppm with the votes into ctl. At tt the dn latency of 6.33 UI lies 0.26 UI above the floor (bbpd
+6.57 UI less 0.5 UI) and the up latency is 9.28 UI, so the mean holds the 9 UI aim while the up
+latency alone does not. The same hand run at ss_hot with the bench's default step guess of
+0.7 % for both votes stopped with "an up or dn run is shorter than its data", because its data
+followed a step almost twice the ring's own, and the blocks and lane benches hand the bench the
+VCO bench's static steps instead.
+
+Run C was repeated at tt with an ideal 2 pF added from vr to vss inside the extracted VCO, as the
+review asked for the random offset. It gave a random-vote offset of −213 ppm against −192 ppm without the capacitor, a
+difference of 21 ppm where the review allows 100 ppm, with steps of +0.650 % and −0.714 % and a
+latency of 7.52 UI. With the capacitor vr moved by −0.23 mV after the random votes. On the
+drawing with the votes into ctl the same capacitor had moved the offset by 655 ppm (Section 5).
+
+With the planted fault tests/faults/vco_vote_reference_width.patch on the new legs (the leg
+reference drawn 5 µm long for 0.5 µm), a hand run of the blocks bench at tt (``make blocks
+CORNER=tt`` on a copy of the working tree, the bench before Section 6) gave phase-loop steps of
++0.045 % and −0.109 % at a latency of 8.89 UI, a cold lock of 35.1 µs, a wake of 64 µs (limit
+25), a jitter tolerance of 0.18 UIpp at 10 MHz and no checker error in the +1000 ppm case. With
+the vote current cut tenfold and the ring answering within 9 UI, the integral path, which pumps
+about 1 µA per slice onto C1 from the same votes, still holds +1000 ppm, and only the wake and
+the jitter tolerance show the fault. The earlier fault with a latency of 47.8 UI gave 144,366
+checker errors (Section 5), so the long latency rather than the small step carried that catch.
+The fault stays pending with its figures from the sign-off run.

@@ -38,10 +38,11 @@ that the logic found on the model.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/okapi.toml`, run by `.ci/run` in a clean clone
-of commit 9b4ff36 with nothing beside it, which took 82 minutes on 8 cores (46 for the
-benches, 36 for the planted faults). okapi.toml gave SIGNOFF OPEN, so everything that failed is listed in
-signoff/pending, and okapi_vco.toml gave SIGNOFF PASS. The VCO with its band DAC is drawn, and
+The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
+a clean clone of commit 3795926 with nothing beside it. Its benches took 85 minutes on 8 cores,
+and every row held at every corner. The run was stopped in its planted faults and gave no
+verdict, and the phase loop's first run was shortened after it (doc/notes/benches.rst,
+Section 6). okapi_vco.toml gave SIGNOFF PASS in that run. The VCO with its band DAC is drawn, and
 every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
 The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
 bit-by-bit model, the AMI figures through the C++ model loaded by pyibis-ami.
@@ -55,16 +56,17 @@ their figures are estimates.
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
-| slicer-input eye height (mVppd) | at least 80 at ss_hot | 700 | 735 | 654 | lane, VCO extracted |
-| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.90 | lane, VCO extracted |
-| energy (pJ/bit) | at most 12 at tt | 3.26 | 2.84 | 3.72 | lane, VCO extracted |
+| slicer-input eye height (mVppd) | at least 80 at ss_hot | 696 | 721 | 657 | lane, VCO extracted |
+| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.91 | lane, VCO extracted |
+| energy (pJ/bit) | at most 12 at tt | 3.32 | 2.91 | 3.79 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
-| wake (µs) | at most 25 | 20.6 | 20.5 | 20.6 | model with the logic |
+| wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 1.9, 9.5 | 4.9, 6.4 | 0.9, 20.2 (not met) | model and lane |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 4.7 | 0.06, 1.0 | 0.32, 2.6 | AMI and model |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.51 | 0.60 | 0.50 | model |
-| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.45 | 0.53 | 0.53 | VCO extracted |
+| model against lane, eye height and margin (%) | at most 20 | 2.4, 9.6 | 7.0, 12.7 | 0.4, 11.6 | model and lane |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.7 | 0.06, 0.5 | 0.32, 1.0 | AMI and model |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.66 | 0.60 | model |
+| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.52 | 0.46 | 0.57 | VCO extracted |
+| drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.107 | | | routed logic, slow and fast Liberty |
 
 Every row of the specification with its figures at each corner, the block figures, the logic's
@@ -72,10 +74,10 @@ registers, the VCO's layout, the flow and the CPU time of each bench are in doc/
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
 COMMIT=...`). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
 reversed fifth search step in the logic (caught by the logic bench), a via left out of the drawn
-VCO (caught by LVS in okapi_vco) and a VCO vote reference drawn a decade too long, which is meant
-to fail ppm_jitter_errors on the model and is not caught (signoff/pending). signoff/pending also
-holds the model's sampling margin against the lane's at ff_cold, the CPU budgets of the blocks
-and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
+VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs drawn a decade too
+long, which is meant to fail ppm_jitter_errors on the model and is not caught (signoff/pending).
+signoff/pending also holds the CPU budgets of the blocks and lane benches, CI's 30-minute aim
+and the design review's tests of the model and the AMI model that are not built yet. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the slicer-input eye at ss_hot with the VCO extracted (eye_ss_hot.png), the AMI
 model's eye at tt (ami_eye_tt.png), the model's jitter tolerance at tt (jtol_tt.png), a cold
 lock of the logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
