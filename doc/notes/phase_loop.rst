@@ -453,9 +453,14 @@ Figure                     tt                           ss_hot                  
 A: pn fed 1/3 of pb        8.32 UI, +0.71/−0.78 %       9.01 UI, +0.42/−0.45 %       8.09 UI, +0.88/−0.94 %
 B: pn fed 1/2 of pb        7.58 UI, +0.66/−0.72 %       8.15 UI, +0.39/−0.41 %       7.46 UI, +0.80/−0.86 %
 C: as B, bench of Sec. 6   7.81 UI, +0.65/−0.73 %       8.57 UI, +0.40/−0.43 %       7.31 UI, +0.78/−0.87 %
+D: as C, 52-period start   7.67 UI, +0.65/−0.72 %       8.14 UI, +0.39/−0.43 %       7.10 UI, +0.79/−0.86 %
 =========================  ===========================  ===========================  ===========================
 
-Each cell gives pl_latency_ui and the up and dn steps of a full vote. Runs A and B differ only in
+Each cell gives pl_latency_ui and the up and dn steps of a full vote. Run D started from the
+shorter segments of Section 6 (16, 8, 8, 8 and 4 periods) with the VCO bench's static steps of
+the clean-clone run of 3795926 as its step guess. It needed one loop run at every corner, which
+took 633 to 762 s of wall time with three runs on the machine, and its steps settled within
+4.3 % over periods 5 to 8. Runs A and B differ only in
 pn's feed and diode (doc/notes/vco.rst, Slow pn). Run C took the static steps of run B as its
 step guess and the bbpd latencies of 6.57, 7.04 and 6.26 UI from the digital bench's vote run.
 In run C both steps settled within 1.7 % of themselves at every corner over periods 9 to 16,
