@@ -194,6 +194,13 @@ stands next to the slices. pn then couples 1.8 fF to nb, no bias node of the DAC
 sees more than 0.03 fF of difference between the lines of a pair, summed over the slices, and the
 dip is gone.
 
+Two failures of the sign-off came with this drawing. The planted missing via no longer applied,
+because its patch named the riser loop as it was before the shields, and the faults check
+stopped on it; the patch now leaves out the same via in the loop as drawn. The coupling bench
+printed the same figures at every corner without reading the corner's header, which signoff
+refuses; its netlist is drawn geometry and the same at every corner, so it now runs once
+(no_corners in okapi_vco.toml).
+
 4. Crossed corners
 ------------------
 

@@ -67,7 +67,7 @@ their figures are estimates.
 | jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.66 | 0.60 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.52 | 0.46 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
-| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.107 | | | routed logic, slow and fast Liberty |
+| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.106 | | | routed logic, slow and fast Liberty |
 
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
