@@ -79,6 +79,25 @@ def step_guess(figures):
 # Block measurements and the model's parameters
 # ---------------------------------------------------------------------------
 
+def operating_point(corner, ring):
+    """Band, tuned vctrl and confirming run, and the static full-vote steps (fractions), from
+    the band search, three fine points and the vote runs beside them."""
+    vco = bench("vco")
+    at_mid, _, band = vco.choose_band(ring)
+    (_, vctrl, result), (still, up, dn) = spice.parallel([
+        lambda: vco.lane_operating_point(corner, bench=ring),
+        lambda: timed("vco_votes", vco.vote_runs, ring, band, vco.VC_MID, at_mid[band])])
+    return band, vctrl, result, (up / still - 1, dn / still - 1)
+
+
+def run_phase_loop(corner, band, vctrl, bbpd_latency, guess):
+    """The phase-loop bench at the operating point, its result carrying the band and vctrl
+    at which it ran, which set the model's frequency scale."""
+    loop = timed("phase_loop", bench("phase_loop").measure, corner, band, vctrl, bbpd_latency,
+                 step_guess=guess)
+    return dict(loop, band=band, vctrl=vctrl)
+
+
 def measure_blocks(corner, ring, table):
     """Every block bench at this corner at once, the VCO's chain with the phase loop and the
     model's VCO table behind it; returns figures, phase loop, step responses, pad responses and
@@ -113,17 +132,29 @@ def measure_blocks(corner, ring, table):
         return figures
 
     def ring_chain():
-        figures = timed("vco", vco.characterise, corner, bench=ring)
-        band, vctrl = int(figures["vco_band"]), float(figures["vco_vctrl_500"])
+        # the phase loop needs only the band, a tuned vctrl and the static steps, so it starts
+        # from the operating point and runs beside the rest of the characterisation
+        before = ring.runs
+        band, vctrl, _, guess = timed("vco_point", operating_point, corner, ring)
         bbpd_latency = digital.take()["bbpd_latency_ui"]
-        before = runs_of("vco_start")
-        start, loop, _ = spice.parallel([
-            lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
-            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl, bbpd_latency,
-                          step_guess=step_guess(figures)),
-            lambda: timed("vco_table", table.prefetch, band)])
-        figures["vco_start_ns"] = 1e9 * start
-        figures["vco_runs"] += runs_of("vco_start") - before
+
+        def characterised():
+            figures = timed("vco", vco.characterise, corner, bench=ring)
+            if int(figures["vco_band"]) != band:
+                raise RuntimeError(f"the characterisation chose band {figures['vco_band']:.0f}, "
+                                   f"the operating point band {band}")
+            figures["vco_runs"] = float(ring.runs - before)
+            start_before = runs_of("vco_start")
+            start, _ = spice.parallel([
+                lambda: timed("vco_start", vco.start_run, ring, band, figures["vco_vctrl_500"]),
+                lambda: timed("vco_table", table.prefetch, band)])
+            figures["vco_start_ns"] = 1e9 * start
+            figures["vco_runs"] += runs_of("vco_start") - start_before
+            return figures
+
+        figures, loop = spice.parallel([
+            characterised,
+            lambda: run_phase_loop(corner, band, vctrl, bbpd_latency, guess)])
         show(figures)
         show(phase_loop.figures(loop))
         return figures, loop
@@ -144,13 +175,14 @@ def measure_blocks(corner, ring, table):
     return figures, loop, steps, pad, failures
 
 
-def model_params(corner, figures, table, steps, loop):
-    """The model's parameters from this corner's block figures and its own transistor runs."""
+def model_params(corner, figures, table, steps, loop, name="model_params.json"):
+    """The model's parameters from this corner's block figures and its own transistor runs,
+    saved under `name` in the run folder."""
     from model.params import Params
 
     params = Params.from_blocks(figures, table, steps, loop)
     show(table.figures())
-    params.save(corner.workdir / "model_params.json")
+    params.save(corner.workdir / name)
     return params
 
 
@@ -198,37 +230,28 @@ def run_blocks(corner):
 # ---------------------------------------------------------------------------
 
 def lane_blocks(corner, ring, table):
-    """The block figures, phase loop and step responses that the model's cold lock needs,
-    without the whole characterisation, and the front end's eye centre."""
+    """The block figures and step responses that the model's cold lock needs, without the
+    whole characterisation, and the front end's eye centre. The phase loop is left to run
+    beside the lane's start and transient."""
     vco = bench("vco")
-    phase_loop = bench("phase_loop")
     eye = importlib.import_module("benches.eye_timing")
-
-    def operating_point():
-        # the vote runs need only the band, so they go beside the confirming runs
-        at_mid, _, band = vco.choose_band(ring)
-        (_, vctrl, result), steps = spice.parallel([
-            lambda: vco.lane_operating_point(corner, bench=ring),
-            lambda: timed("vco_votes", vco.vote_runs, ring, band, vco.VC_MID, at_mid[band])])
-        return band, vctrl, result, steps
 
     def ring_chain():
         # the lane measures no bbpd otherwise, so its vote run goes beside the operating point
-        (band, vctrl, result, (still, up, dn)), votes = spice.parallel([
-            lambda: timed("vco", operating_point),
+        (band, vctrl, result, (up, dn)), votes = spice.parallel([
+            lambda: timed("vco", operating_point, corner, ring),
             lambda: timed("digital_votes", bench("digital").votes, corner)])
         figures = {"vco_band": band, "vco_vctrl_500": vctrl,
-                   "clkbuf_delay_ps": 1e12 * result["delay"]}
-        guess = (up / still - 1, dn / still - 1)
-        start, loop, _ = spice.parallel([
+                   "clkbuf_delay_ps": 1e12 * result["delay"],
+                   "vco_f_confirm_mhz": result["f"] / 1e6,
+                   "vco_prop_step_pct": 100 * up, "vco_dn_step_pct": 100 * dn,
+                   "bbpd_latency_ui": votes["bbpd_latency_ui"]}
+        start, _ = spice.parallel([
             lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
-            lambda: timed("phase_loop", phase_loop.measure, corner, band, vctrl,
-                          votes["bbpd_latency_ui"], step_guess=guess),
             lambda: timed("vco_table", table.prefetch, band)])
         figures["vco_start_ns"] = 1e9 * start
-        show({"start_guess_up_pct": 100 * guess[0], "start_guess_dn_pct": 100 * guess[1]})
-        show(phase_loop.figures(loop))
-        return figures, loop
+        show({"start_guess_up_pct": 100 * up, "start_guess_dn_pct": 100 * dn})
+        return figures
 
     def aperture():
         return {"slicer_aperture_ps": 1e12 * timed("slicer", bench("slicer").aperture, corner)}
@@ -241,13 +264,13 @@ def lane_blocks(corner, ring, table):
         lambda: timed("pulse", bench("pulse").measure, corner),
         lambda: timed("eye_centre", eye.centre, corner),
         ring_chain])
-    *blocks, steps, centre, (ring_figures, loop) = results
+    *blocks, steps, centre, ring_figures = results
     figures = {}
     for result in blocks:
         figures.update(result)
     figures.update(ring_figures)
     show(figures)
-    return figures, loop, steps, centre
+    return figures, steps, centre
 
 
 def start_state(corner, ring, lock, params, centre):
@@ -282,20 +305,39 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
     return out
 
 
-def prepare_lane(corner):
-    """Block figures, model parameters, the logic's cold lock and the lane's start state."""
+def prepare_lane(corner, then=None):
+    """Model parameters with the phase loop, the lane's start state, and then(state).
+
+    The start state comes from the logic's cold lock on the model with the phase loop taken
+    from the static vote steps and the bbpd's own latency (cdr.static_phase_loop, saved as
+    start_params.json), so that the phase-loop bench, the longest serial run before the lane,
+    runs beside the start and then(state), the lane's transient, in place of before them. The
+    parameters returned, saved as model_params.json, carry the phase-loop bench's figures.
+    """
+    cdr = bench("cdr")
     ring = bench("vco").Bench(corner)
     table = bench("vco").VcoTable(corner, bench=ring)
-    figures, loop, steps, centre = lane_blocks(corner, ring, table)
+    figures, steps, centre = lane_blocks(corner, ring, table)
+
+    def started():
+        start = model_params(corner, figures, table, steps, cdr.static_phase_loop(figures),
+                             name="start_params.json")
+        lock = timed("cold_lock", cdr.lock_state, corner, start)
+        state = timed("start_state", start_state, corner, ring, lock, start, centre)
+        return state, (then(state) if then is not None else None)
+
+    loop, (state, after) = spice.parallel([
+        lambda: run_phase_loop(corner, int(figures["vco_band"]), figures["vco_vctrl_500"],
+                               figures["bbpd_latency_ui"], step_guess(figures)),
+        started])
+    show(bench("phase_loop").figures(loop))
     params = model_params(corner, figures, table, steps, loop)
-    lock = timed("cold_lock", bench("cdr").lock_state, corner, params)
-    state = timed("start_state", start_state, corner, ring, lock, params, centre)
-    return params, state
+    return params, state, after
 
 
 def run_lane(corner, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
-    params, state = prepare_lane(corner)
-    _, figures = timed("lane", lane.run, corner, state, "2p", "20p", seeds)
+    params, state, (_, figures) = prepare_lane(
+        corner, lambda state: timed("lane", lane.run, corner, state, "2p", "20p", seeds))
     show(figures)
     show(model_agreement(params, state, figures, seeds))
 

@@ -49,7 +49,7 @@ def main():
     else:
         corner = spice.corner_from_env(workdir=ROOT / "build" / "plot_eye" / args.corner,
                                        corner=args.corner)
-        _, state = okapi_bench.prepare_lane(corner)
+        _, state, _ = okapi_bench.prepare_lane(corner)
         data, figures = lane.run(corner, state)
         delay = lane.data_delay(state)
         made = "an ngspice transient of the lane"

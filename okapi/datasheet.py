@@ -140,12 +140,13 @@ FLOW = [
 # label, bench, part (cpu_PART_s and wall_PART_s), budget as CPU / wall seconds
 CPU = [
     ("blocks, whole bench", "blocks", "total", "720 / 300"),
-    ("blocks: VCO characterisation", "blocks", "vco", ""),
+    ("blocks: VCO operating point, before the phase loop", "blocks", "vco_point", ""),
+    ("blocks: VCO characterisation, beside the phase loop", "blocks", "vco", ""),
     ("blocks: VCO table for the model", "blocks", "vco_table", ""),
     ("blocks: phase-loop run", "blocks", "phase_loop", ""),
     ("blocks: model cases with the logic", "blocks", "model_cases", ""),
     ("lane, start state and transient", "lane", "total", "1200 / 720"),
-    ("lane: phase-loop run", "lane", "phase_loop", ""),
+    ("lane: phase-loop run, beside the start and transient", "lane", "phase_loop", ""),
     ("lane: transient", "lane", "lane", ""),
 ]
 

@@ -18,9 +18,27 @@ class Block:
         return dict(self.figures)
 
 
+class Ring:
+    runs = 0
+
+
 class Vco:
+    VC_MID = 0.6
+
     def __init__(self):
         self.calls = []
+
+    def choose_band(self, ring):
+        self.calls.append("choose_band")
+        return {7: 4.9e8}, None, 7
+
+    def lane_operating_point(self, corner, bench):
+        self.calls.append("operating_point")
+        return 7, 0.568, {"f": 5.0e8, "delay": 40e-12}
+
+    def vote_runs(self, ring, band, vctrl, f_mid):
+        self.calls.append(("votes", band, vctrl, f_mid))
+        return 5.0e8, 5.0e8 * 1.0073, 5.0e8 * (1 - 0.0047)
 
     def characterise(self, corner, bench):
         self.calls.append("characterise")
@@ -73,27 +91,32 @@ def benches(monkeypatch):
     return found
 
 
-def test_the_phase_loop_follows_the_vco_with_its_step_guess(benches, capsys):
+def test_the_phase_loop_starts_from_the_operating_point_with_the_vote_runs_steps(benches, capsys):
     table = Table()
-    figures, loop, steps, pad, failures = okapi_bench.measure_blocks("tt", None, table)
+    figures, loop, steps, pad, failures = okapi_bench.measure_blocks("tt", Ring(), table)
     assert failures == []
     (band, vctrl, bbpd_latency, guess), = benches["phase_loop"].calls
-    assert (band, vctrl) == (7, 0.571) and guess == pytest.approx((0.0073, -0.0047))
+    assert (band, vctrl) == (7, 0.568) and guess == pytest.approx((0.0073, -0.0047))
+    assert ("votes", 7, 0.6, 4.9e8) in benches["vco"].calls
     assert bbpd_latency == 6.57
     assert table.bands == [7]
+    # the start from idle runs at the characterised vctrl, the loop at the operating point's
     assert ("start", 7, 0.571) in benches["vco"].calls
     assert figures["vco_start_ns"] == pytest.approx(71.0)
+    assert figures["vco_vctrl_500"] == 0.571
     assert figures["term_ohm_p"] == 50.0 and figures["lf_r_kohm"] == 4.95
-    assert loop == {"latency_ui": 18.0} and steps == {"victim": [0.1]} and pad == {"victim": [0.2]}
+    assert loop == {"latency_ui": 18.0, "band": 7, "vctrl": 0.568}
+    assert steps == {"victim": [0.1]} and pad == {"victim": [0.2]}
     printed = capsys.readouterr().out
-    for label in ("frontend", "vco", "vco_start", "phase_loop", "vco_table", "pulse_pad"):
+    for label in ("frontend", "vco_point", "vco_votes", "vco", "vco_start", "phase_loop",
+                  "vco_table", "pulse_pad"):
         assert re.search(rf"^cpu_{label}_s = \S+$", printed, re.M)
         assert re.search(rf"^wall_{label}_s = \S+$", printed, re.M)
 
 
 def test_a_failed_block_is_listed_and_the_others_still_measured(benches, capsys):
     benches["loop"] = Block(error=RuntimeError("no pump current"))
-    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", None, Table())
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", Ring(), Table())
     assert failures == ["loop"]
     assert "lf_r_kohm" not in figures and figures["slicer_aperture_ps"] == 32.0
     assert loop is not None
@@ -102,17 +125,114 @@ def test_a_failed_block_is_listed_and_the_others_still_measured(benches, capsys)
 
 def test_a_failed_digital_bench_leaves_no_phase_loop(benches, capsys):
     benches["digital"] = Block(error=RuntimeError("no vote clock edge"))
-    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", None, Table())
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", Ring(), Table())
     assert sorted(failures) == ["digital", "vco"]
     assert loop is None and benches["phase_loop"].calls == []
     printed = capsys.readouterr().err
     assert "no vote clock edge" in printed and "block bench digital gave no result" in printed
 
 
-def test_a_failed_vco_chain_leaves_no_phase_loop(benches):
-    def broken(corner, bench):
+def test_a_failed_band_search_leaves_no_phase_loop(benches):
+    def broken(ring):
         raise RuntimeError("500 MHz is above the fastest band")
 
-    benches["vco"].characterise = broken
-    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", None, Table())
+    benches["vco"].choose_band = broken
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", Ring(), Table())
     assert failures == ["vco"] and loop is None and benches["phase_loop"].calls == []
+
+
+def test_a_failed_characterisation_fails_the_vco_chain_and_gives_no_loop(benches):
+    def broken(corner, bench):
+        raise RuntimeError("confirming runs missed 500.00 MHz by more than 0.05 %")
+
+    benches["vco"].characterise = broken
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", Ring(), Table())
+    assert failures == ["vco"] and loop is None and "vco_band" not in figures
+
+
+def test_a_characterisation_on_another_band_than_the_operating_point_fails(benches, capsys):
+    benches["vco"].characterise = lambda corner, bench: {"vco_band": 8.0, "vco_vctrl_500": 0.5,
+                                                         "vco_runs": 3.0}
+    figures, loop, _, _, failures = okapi_bench.measure_blocks("tt", Ring(), Table())
+    assert failures == ["vco"] and loop is None
+    assert "chose band 8, the operating point band 7" in capsys.readouterr().err
+
+
+class Cdr:
+    def __init__(self):
+        self.locked_on = []
+
+    @staticmethod
+    def static_phase_loop(figures):
+        from benches.blocks import cdr
+
+        return cdr.static_phase_loop(figures)
+
+    def lock_state(self, corner, params):
+        self.locked_on.append(params)
+        return {"band": 7, "vctrl": 0.57, "phase_ui": 0.03}
+
+
+LANE_FIGURES = {"vco_band": 7.0, "vco_vctrl_500": 0.568, "vco_prop_step_pct": 0.73,
+                "vco_dn_step_pct": -0.47, "bbpd_latency_ui": 6.57, "vco_f_confirm_mhz": 500.1}
+
+
+@pytest.fixture
+def lane_benches(monkeypatch):
+    import threading
+    from types import SimpleNamespace
+
+    cdr, saved, events = Cdr(), {}, {"loop_started": threading.Event()}
+    vco = SimpleNamespace(Bench=lambda corner: Ring(), VcoTable=lambda corner, bench: Table())
+    found = {"cdr": cdr, "vco": vco, "phase_loop": PhaseLoop()}
+    monkeypatch.setattr(okapi_bench, "bench", lambda name: found[name])
+    monkeypatch.setattr(okapi_bench, "lane_blocks",
+                        lambda corner, ring, table: (dict(LANE_FIGURES), {"victim": [0.1]}, 0.48))
+
+    def params(corner, figures, table, steps, loop, name="model_params.json"):
+        saved[name] = dict(loop)
+        return SimpleNamespace(name=name, loop=dict(loop))
+
+    def phase_loop(corner, band, vctrl, bbpd_latency, guess):
+        events["loop_started"].set()
+        events["loop_args"] = (band, vctrl, bbpd_latency, guess)
+        return {"latency_ui": 7.7, "up_step": 0.0065, "band": band, "vctrl": vctrl}
+
+    monkeypatch.setattr(okapi_bench, "model_params", params)
+    monkeypatch.setattr(okapi_bench, "run_phase_loop", phase_loop)
+    monkeypatch.setattr(okapi_bench, "start_state",
+                        lambda corner, ring, lock, params, centre: ("state", lock["phase_ui"], centre))
+    return SimpleNamespace(cdr=cdr, saved=saved, events=events)
+
+
+def test_the_lane_starts_from_the_static_loop_while_the_phase_loop_runs_beside_it(lane_benches):
+    def transient(state):
+        # the phase loop must be under way while the lane's transient runs
+        assert lane_benches.events["loop_started"].wait(timeout=5)
+        return ("lane", state)
+
+    params, state, after = okapi_bench.prepare_lane("tt", transient)
+    assert state == ("state", 0.03, 0.48) and after == ("lane", state)
+
+    # the cold lock ran on the static stand-in: the bbpd's latency, the static steps, no offset
+    start, = lane_benches.cdr.locked_on
+    assert start.name == "start_params.json"
+    assert start.loop["latency_ui"] == 6.57 and start.loop["random_offset"] == 0.0
+    assert start.loop["up_step"] == pytest.approx(0.0073)
+    assert start.loop["dn_step"] == pytest.approx(-0.0047)
+    assert start.loop["f0"] == pytest.approx(500.1e6)
+
+    # the parameters returned carry the phase-loop bench's figures at the operating point
+    assert params.name == "model_params.json" and params.loop["latency_ui"] == 7.7
+    assert lane_benches.events["loop_args"] == (7, 0.568, 6.57, pytest.approx((0.0073, -0.0047)))
+    assert set(lane_benches.saved) == {"start_params.json", "model_params.json"}
+
+
+def test_a_failed_phase_loop_fails_the_lane_bench(lane_benches, monkeypatch):
+    def broken(*args):
+        raise RuntimeError("the up step is still moving by 31 %")
+
+    monkeypatch.setattr(okapi_bench, "run_phase_loop", broken)
+    with pytest.raises(RuntimeError, match="still moving"):
+        okapi_bench.prepare_lane("tt", lambda state: ("lane", state))
+    assert "model_params.json" not in lane_benches.saved

@@ -748,6 +748,8 @@ def test_measure_places_the_step_data_at_the_static_steps(placed, monkeypatch, u
 
 
 def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch):
+    # a third run is allowed here, so that the longest length is reached before the run count
+    monkeypatch.setattr(pl, "LOOP_RUNS", 3)
     lengths = []
 
     def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency):
@@ -760,6 +762,21 @@ def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch
         pl.measure("tt", 7, 0.6, BBPD_LATENCY)
     assert lengths == [pl.LENGTHS, dataclasses.replace(pl.LENGTHS, up=pl.LONGEST.up)]
     assert [name for name, _ in placed["runs"]] == ["phase_loop_votes0", "phase_loop_votes1"]
+
+
+def test_measure_stops_after_its_loop_runs(placed, monkeypatch):
+    lengths = []
+
+    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency):
+        lengths.append(given)
+        raise pl.ShortSegment("the dn step of -0.700 % still moves by -12.0 % of itself",
+                              {"dn": 16})
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    with pytest.raises(spice.SimError, match=r"-12\.0 % of itself, after 2 loop runs"):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY)
+    assert lengths == [pl.LENGTHS, dataclasses.replace(pl.LENGTHS, dn=16)]
+    assert len(placed["runs"]) == pl.LOOP_RUNS == 2
 
 
 def test_measure_lengthens_the_random_segment_at_its_measured_walk(placed, monkeypatch):

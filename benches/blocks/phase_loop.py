@@ -450,7 +450,12 @@ LOOP_SIGNALS = (PLACE_SIGNALS + ["v(vs_p)", "v(vs_n)", "v(vote_clk)"]
                 + [VR_SIGNAL])
 DATA_FILE = "phase_loop_votes_data.spice"
 NOMINAL_PERIOD = 2e-9
-LOOP_RUNS = 5                   # loop runs of one measurement at the most
+# Loop runs of one measurement at the most: the first and one repeat, for a walk, a longer
+# segment or moved step data. Every corner of the design needs one run from LENGTHS. Each loop
+# run is one serial transient of about 10 minutes, and the sign-off reruns blocks at every
+# corner under the planted vote fault, two corners at a time, so that a third or later run
+# there would pass the fault's time-out (doc/notes/benches.rst Section 6).
+LOOP_RUNS = 2
 
 
 def _corner(corner, workdir=None):

@@ -59,19 +59,27 @@ by a signal kills its running children and exits, and a bench that is killed out
 them with it, because each child is started with a parent-death signal.
 
 The blocks bench starts the front end, slicer, digital, loop and pulse benches and the VCO's
-band search at once. The VCO measures the ends of the two bracketing bands, then its fine curve,
-vote runs and temperature ends at once, and the confirming run starts as soon as the fine curve
-is in. The start from idle, the phase-loop bench (its step guess taken from the vote runs, and
-the bbpd latency that it is held against from the digital bench, which it waits for) and every
-point of the model's VCO table then run at once. The model's four logic cases then run
-each in a logic bench of its own, beside the AMI comparison and the jitter-tolerance search.
+band search at once. The VCO measures the ends of the two bracketing bands, then the lane's
+operating point (three fine points and the confirming runs) beside the vote runs. The
+phase-loop bench starts from that point (its step guess taken from the vote runs, and the bbpd
+latency that it is held against from the digital bench, which it waits for), and runs beside
+the rest of the characterisation: the fine curve, the temperature ends, the confirming runs of
+the fine curve's vctrl, then the start from idle and every point of the model's VCO table. The
+model's frequency scale is taken at the band and vctrl at which the phase loop ran. The model's
+four logic cases then run each in a logic bench of its own, beside the AMI comparison and the
+jitter-tolerance search.
 
 The lane bench starts the front end, the slicer's aperture, the divider and pfd, the loop, the
 pulse and eye-centre runs and the band search at once. The confirming runs of the operating
 point go beside vote runs at the chosen band and beside the digital bench's vote run, which
-gives the bbpd latency that the phase loop is held against. The phase-loop bench follows with
-its guess beside the start run and the VCO table, then the model's cold lock, the tuning of the
-handed-over band (whose last confirming run gives the .ic) and the transient.
+gives the bbpd latency that the phase loop is held against, and the start run and the VCO table
+follow. The phase-loop bench then runs beside the whole of the lane's start and transient: the
+model's cold lock on parameters whose phase loop stands in from the static vote steps, the
+bbpd's own latency, no random-vote offset and the confirming run's frequency
+(``cdr.static_phase_loop``, saved as start_params.json), the tuning of the handed-over band
+(whose last confirming run gives the .ic) and the transient. The model that the lane is
+compared with takes the phase-loop bench's figures (model_params.json) and starts from the same
+phase as the lane.
 
 The sign-off starts every bench at once, so the machine holds several times as many runs as it
 has cores. The blocks bench runs at niceness 10 and the lane at 4, so that the short benches with
@@ -225,3 +233,35 @@ alone is over the 15 minutes, and the aim cannot be met while the lane checks it
 transistor-level run at the same time steps. Unloaded, the parts also took less CPU than in the
 sign-off: the pulse run 17.8 s against 29 s, the VCO table 208 s against 231 s and the transient
 984 s against 1200 s, because in the sign-off more runs share the machine than it has cores.
+
+The landing run of commit e1b0109 spent 3983 s (66 minutes) in the benches of okapi.toml, every
+row of which held, and was stopped at 7200 s in its planted faults. A run of the faults alone
+(``signoff run signoff/okapi.toml --only faults`` in a clean clone of e1b0109, with a lane and a
+blocks run of this section's changes sharing the machine for its last 35 minutes) shows why: the
+vote fault reruns blocks at tt and ss_hot first and at ff_cold after them, and under the fault
+the phase-loop bench repeated its loop run up to its limit of five. At tt it made three loop runs
+of 119, 119 and 215 ns in the first 40 minutes; at ss_hot it made two (119 and 167 ns) and then
+refused a dn latency of 6.18 UI below the bbpd's 7.04 UI less 0.5 UI, after 1773 s; ff_cold only
+started then. So the fault alone would pass its 60-minute time-out, and with 66 minutes of
+benches the run cannot land. The fourth attempt follows.
+
+4. The phase loop off the serial chains. The blocks bench starts the phase loop from the lane's
+   operating point (the band search, three fine points and the confirming runs, beside the vote
+   runs that give its step guess) and finishes the VCO's characterisation beside it; the model's
+   frequency scale is taken at the vctrl at which the loop ran. The lane bench runs its phase
+   loop beside its start and transient, and takes the start from the logic's cold lock on a
+   model whose phase loop stands in from the static vote steps and the bbpd's own latency
+   (doc/notes/lane.rst Section 3). The phase-loop bench makes two loop runs at the most, in
+   place of five; every corner of the design has needed one since the 52-period first run.
+
+   Hand runs of the two benches at tt (``signoff sim signoff/okapi.toml lane --corner tt`` and
+   ``... blocks --corner tt`` on the working tree after e1b0109, which shared the machine with
+   the run of the faults above) took 1390 s (2495 CPU s) and 1058 s (2078 CPU s). The lane's
+   transient started 350 s into the bench, where it had started after the VCO, the phase loop
+   and the start (about 1250 s in a quiet run of e42782d); the blocks bench's phase loop started
+   after 274 s of operating point, where it had waited for the whole characterisation. Every
+   row of both benches held at tt. The phase loop's figures came out the same in both benches,
+   since their decks are the same (latency 7.671 UI, steps +0.649 % and −0.721 %, random offset
+   −184 ppm), and the lane's figures moved with its start: start phase +0.001 UI, 0 errors,
+   margin 0.374 UI (0.375 in the run of 3795926), dither 0.083 UIpp (0.082), mean frequency
+   over bits 0 to 31 −3945 ppm (−3263), model margin error 9.0 % (9.6 %).

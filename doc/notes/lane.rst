@@ -85,22 +85,28 @@ place of the slicers, up and dn were never high together after the first vote_cl
 3. Start from the logic
 =======================
 
-The lane bench (benches/okapi_bench.py lane) now measures the block figures that the model's
-cold lock needs (frontend, the slicer aperture, the VCO's band search with its confirming and
-start-up runs, the divider and pfd timing, the pump and filter), the front end's step responses
-and the phase-loop run, and builds the model's parameters from them. The logic then runs its
-cold lock on the model (benches/blocks/cdr.py lock_state, the +0.4 UI data start), and the
+The lane bench (benches/okapi_bench.py lane) measures the block figures that the model's
+cold lock needs (frontend, the slicer aperture, the VCO's band search with its confirming,
+vote and start-up runs, the divider and pfd timing, the pump and filter) and the front end's
+step responses, and builds the start's model parameters from them. Their phase loop stands in
+from the static vote steps, the bbpd's own latency, no random-vote offset and the confirming
+run's frequency (benches/blocks/cdr.py static_phase_loop, saved as start_params.json), so that
+the phase-loop bench, the longest serial run before the lane, runs beside the start and the
+transient in place of before them (doc/notes/benches.rst Section 6). The logic then runs its
+cold lock on that model (benches/blocks/cdr.py lock_state, the +0.4 UI data start), and the
 lane starts from what it found:
 
 * the band at ready;
-* the C1 voltage at which the transistor ring runs at 500 MHz / (1 + random_offset), so that its
-  mean under random votes is 500 MHz (R11), confirmed by a run within 0.05 %, with the ring and
-  clock-buffer .ic from that run;
+* the C1 voltage at which the transistor ring runs at 500 MHz / (1 + random_offset) of the
+  start's parameters, confirmed by a run within 0.05 %, with the ring and clock-buffer .ic from
+  that run. Their stand-in carries no random-vote offset, so this is 500 MHz; the phase-loop
+  bench's offset on the present legs, −42 to −300 ppm (doc/notes/phase_loop.rst Section 7),
+  is what the start leaves out (R11);
 * the data delayed so that the data slicers start at the model's sampling phase at ready.
 
-The lane prints its mean frequency error over bits 0 to 31, and the model runs the same 200 bits
-from the same start (model.compare.lane_figures) for model_eye_error_pct and
-model_margin_error_pct. The figures of the first runs, ``signoff sim signoff/okapi.toml lane
+The lane prints its mean frequency error over bits 0 to 31, and the model, with the phase-loop
+bench's figures (model_params.json), runs the same 200 bits from the same start
+(model.compare.lane_figures) for model_eye_error_pct and model_margin_error_pct. The figures of the first runs, ``signoff sim signoff/okapi.toml lane
 --corner C`` on commit 5ae985a (schematic lane and model), are listed below.
 
 ============================== ========= ========= =========
