@@ -246,7 +246,10 @@ The findings are listed in the order they were raised.
      - Plain decks run in a pool of parallel workers, one folder and one ngspice thread a run,
        with no run made twice, ``.save`` of what is read, a start run that ends once it has its
        figure, and benches and configurations side by side. KLU was tried on the lane and the
-       phase loop and not kept (doc/notes/benches.rst).
+       phase loop and not kept. The phase loop starts from the operating point in blocks and
+       runs beside the lane's start and transient, and makes two loop runs at the most, so that
+       the vote fault's reruns of blocks end within their time-out (doc/notes/benches.rst
+       Section 6).
      - Every bench prints its CPU and wall seconds for each part, and the datasheet's CPU tables
        give them with the sign-off's total CPU seconds and CI's wall time. CI is still over its
        30-minute aim and the sign-off over 12,000 CPU seconds (signoff/pending).

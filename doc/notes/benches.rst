@@ -265,3 +265,20 @@ benches the run cannot land. The fourth attempt follows.
    −184 ppm), and the lane's figures moved with its start: start phase +0.001 UI, 0 errors,
    margin 0.374 UI (0.375 in the run of 3795926), dither 0.083 UIpp (0.082), mean frequency
    over bits 0 to 31 −3945 ppm (−3263), model margin error 9.0 % (9.6 %).
+
+   The clean-clone run of ``.ci/run`` on commit 312e4c7 took 5595 s (93 minutes) on 8 cores and
+   ended with SIGNOFF OPEN, open only in the vote fault; every row held at every corner. The
+   benches of okapi.toml took 44 minutes (2616 s, against 66 minutes in the landing run of
+   e1b0109 and 85 in the run of 3795926) and the planted faults 49 (2933 s). The lane now ends
+   first, at 2185 to 2314 s a corner: its operating point took 614 to 826 s, the start from idle
+   with the VCO table, the cold lock and the start state 333 to 444 s, and its transient 1000 to
+   1282 s, with the phase loop (731 to 903 s) beside all but the start from idle.
+   The blocks bench ends the stage at 2542 to 2608 s, because at niceness 10 it waited 1385 to
+   1729 s for its operating point (295 to 413 CPU s) while the lanes, offsets and vco_band ran
+   first; its phase loop then took 745 to 1040 s. The sign-off took 25,310 CPU s: 17,828 in the
+   benches, 7164 in the faults and 317 in okapi_vco.toml. Under the vote fault blocks stopped
+   at every corner, at tt after the two loop runs (1248 s), at ss_hot on the latency floor
+   (1340 s) and at ff_cold with a run shorter than its data (1676 s, started after tt), so the
+   fault stage ended at 2933 s, within the 60-minute time-out. The blocks bench's priority is the
+   next lever on the benches' wall time, and the vote fault's two waves of blocks on the
+   faults'; the 30-minute aim is still missed (signoff/pending, ci_time).

@@ -221,3 +221,33 @@ that it starts from. The start phase comes from the model's definition of the sa
 also carries the slicers' clock-to-q and the bbpd's timing, which the model does not. That reading
 was not tested by a run, and the model's lag term and its replay of the bench (signoff/pending,
 review_model_lag and review_vote_replay) are where it will be taken up.
+
+The lane bench of the clean-clone CI run of commit 312e4c7 starts from the logic's cold lock on
+the model with the static-step stand-in (Section 3) and runs the phase-loop bench beside its
+transient; the model that it is compared with takes that bench's figures, which came out as in
+the hand runs at every corner. Its figures are below (VCO extracted, 127 bits checked in each
+lane run; the model from the same start).
+
+============================== ========= ========= =========
+Figure                         tt        ss_hot    ff_cold
+============================== ========= ========= =========
+bit errors in 127 bits         0         0         0
+start phase (UI)               +0.001    −0.027    −0.007
+phase-loop latency (UI)        7.67      8.14      7.11
+dither, lane (UIpp)            0.083     0.070     0.115
+dither, model (UIpp)           0.077     0.029     0.092
+mean f bits 0-31, lane (ppm)   −3945     −3632     −4953
+mean f bits 0-31, model (ppm)  +237      −803      −292
+phase at bit 32, lane (UI)     +0.076    +0.029    +0.106
+phase at bit 32, model (UI)    +0.003    +0.001    +0.004
+sampling margin, lane (UI)     0.374     0.393     0.346
+sampling margin, model (UI)    0.408     0.437     0.408
+model margin error (%)         9.0       11.3      17.7
+============================== ========= ========= =========
+
+The dither is now under the 0.12 UIpp expected at every corner. The mean frequency over the first
+32 bits still misses ±1500 ppm at every corner, by more than in the run of 3795926 at tt and
+ff_cold, and the model's margin error at ff_cold grew from 11.6 to 17.7 %, within the row's 20 %:
+the lane again ends its settling bits 0.03 to 0.11 UI later than it started, while the model
+stays within 0.005 UI of its start, so the error follows the lane's walk, which the model's pure
+delay does not carry (R23; signoff/pending, review_model_lag).

@@ -490,3 +490,28 @@ about 1 µA per slice onto C1 from the same votes, still holds +1000 ppm, and on
 the jitter tolerance show the fault. The earlier fault with a latency of 47.8 UI gave 144,366
 checker errors (Section 5), so the long latency rather than the small step carried that catch.
 The fault stays pending with its figures from the sign-off run.
+
+The fault was then run with the final bench (Section 6, five loop runs at the most) by
+``signoff run signoff/okapi.toml --only faults`` in a clean clone of commit e1b0109, which
+reruns blocks at tt and ss_hot at once and at ff_cold after them. At tt the phase-loop bench made
+three loop runs (119, 119 and 215 ns), the last with both step segments at their longest of 32
+periods, and gave a latency of 11.73 UI (the bbpd 6.57 UI), steps of +0.047 % and −0.119 %
+settled within 1.3 % and 4.4 %, a random-vote offset of −237 ppm and f0 of 498.95 MHz. The
+model with the logic then gave a cold lock of 35.07 µs, a wake of 64 µs (limit 25), a drift wake
+of 20.56 µs, a jitter tolerance of 0.170 UIpp at 10 MHz and, in the +1000 ppm case, no return to
+acquisition and no checker error. The blocks bench at tt took 3274 s, 2593 s of it in the phase
+loop. At ss_hot the bench made two loop runs (119 and 167 ns) and then refused a dn latency of
+6.18 UI (up 16.07 UI), below the bbpd's 7.04 UI less 0.5 UI, so blocks stopped after 1773 s with
+no figure. ff_cold started only then, and the run was stopped before it reached the phase loop.
+So with the votes past the mirror's pole the fault cuts the phase-loop steps fourteenfold (up)
+and sixfold (dn) at tt, and the integral path still holds +1000 ppm with no error: the fourth
+attempt leaves the fault uncaught by ppm_jitter_errors, while the wake and the jitter tolerance
+show it.
+
+In the clean-clone CI run of commit 312e4c7, whose phase-loop bench makes two loop runs at the
+most, the fault's blocks runs stopped at every corner before the model ran: at tt after the two
+loop runs with steps of +0.049 % and −0.113 % still moving by 10.9 and 10.3 % of themselves (10 %
+allowed), at ss_hot on a dn latency of 6.17 UI (up 16.10 UI) below the bbpd's 7.04 UI less 0.5 UI,
+and at ff_cold with an up or dn run shorter than its data, the stop that Section 5 met on the
+crossed vote inputs. A stopped bench is no catch, so the fault is not caught at any corner, and
+its pending row holds these figures with those of the hand run above.

@@ -34,16 +34,17 @@ hysteresis lock detector with the five-step band search, band retention in idle,
 checker and the register block. The bit-by-bit link model in model/ takes its parameters from the
 block benches at the same corner in the same run, and a cocotb bench on Icarus closes the
 logic's loops around it. The transistor lane starts from the band, C1 voltage and sampling phase
-that the logic found on the model.
+that the logic found on the model, whose phase loop stands in for that start from the VCO's
+static vote steps and the bbpd's latency, so that the phase-loop bench runs beside the lane's
+transient (doc/notes/lane.rst, Section 3).
 
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit 3795926 with nothing beside it. Its benches took 85 minutes on 8 cores,
-and every row held at every corner. The run was stopped in its planted faults and gave no
-verdict, and the phase loop's first run was shortened after it (doc/notes/benches.rst,
-Section 6). okapi_vco.toml gave SIGNOFF PASS in that run. The VCO with its band DAC is drawn, and
-every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
+a clean clone of commit 312e4c7 with nothing beside it. That run took 93 minutes on 8 cores, every
+row held at every corner, and it ended with SIGNOFF OPEN, open only in the planted vote fault
+(signoff/pending), so it is not signed off. okapi_vco.toml gave SIGNOFF PASS in that run. The
+VCO with its band DAC is drawn, and every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
 The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
 bit-by-bit model, the AMI figures through the C++ model loaded by pyibis-ami.
 
@@ -56,16 +57,16 @@ their figures are estimates.
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
-| slicer-input eye height (mVppd) | at least 80 at ss_hot | 696 | 721 | 657 | lane, VCO extracted |
-| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.91 | lane, VCO extracted |
+| slicer-input eye height (mVppd) | at least 80 at ss_hot | 693 | 721 | 653 | lane, VCO extracted |
+| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.90 | lane, VCO extracted |
 | energy (pJ/bit) | at most 12 at tt | 3.32 | 2.91 | 3.79 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
 | wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 2.4, 9.6 | 7.0, 12.7 | 0.4, 11.6 | model and lane |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.7 | 0.06, 0.5 | 0.32, 1.0 | AMI and model |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.66 | 0.60 | model |
-| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.52 | 0.46 | 0.57 | VCO extracted |
+| model against lane, eye height and margin (%) | at most 20 | 2.9, 9.0 | 7.0, 11.3 | 1.1, 17.7 | model and lane |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.7 | 0.06, 0.5 | 0.32, 4.2 | AMI and model |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.67 | 0.60 | model |
+| drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.106 | | | routed logic, slow and fast Liberty |
 
