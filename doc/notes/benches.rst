@@ -282,3 +282,9 @@ benches the run cannot land. The fourth attempt follows.
    fault stage ended at 2933 s, within the 60-minute time-out. The blocks bench's priority is the
    next lever on the benches' wall time, and the vote fault's two waves of blocks on the
    faults'; the 30-minute aim is still missed (signoff/pending, ci_time).
+
+   A second clean-clone run of ``.ci/run``, on commit bedeaf1 (the records above, with the
+   benches of 312e4c7), took 5216 s (87 minutes): 35 minutes in the benches (2088 s) and 51 in the
+   faults (3082 s), with SIGNOFF OPEN on the vote fault alone and the same stops under it at
+   every corner. The two runs differ by 6 minutes in the benches and 2 in the faults with the same
+   code, which is how much the machine's load moves them.
