@@ -58,29 +58,36 @@ module prbs_checker #(
     else                               run_next = run + 7'd16;
 
   // Saturating error count
+  // A word's mismatches are registered first and added a cycle later, because
+  // the count and the sum together overran the 5 ns rx_clk period at the slow
+  // corner.
+  logic [4:0]  counted;
   logic [16:0] errors_sum;
 
-  assign errors_sum = {1'b0, errors} + 17'(mismatch_count);
+  assign errors_sum = {1'b0, errors} + 17'(counted);
 
   always_ff @(posedge rx_clk or negedge rx_reset_n)
     if (!rx_reset_n) begin
       history <= '0;
       run     <= '0;
       synced  <= 1'b0;
+      counted <= '0;
       errors  <= '0;
     end else begin
       history <= word[15:9];
 
       if (restart) begin
-        run    <= '0;
-        synced <= 1'b0;
-        errors <= '0;
+        run     <= '0;
+        synced  <= 1'b0;
+        counted <= '0;
+        errors  <= '0;
       end else begin
         run <= run_next;
         if (run_next >= 7'(SYNC_BITS)) synced <= 1'b1;
 
-        if (clear)       errors <= '0;
-        else if (synced) errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
+        counted <= (synced && !clear) ? mismatch_count : '0;
+        if (clear) errors <= '0;
+        else       errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
       end
     end
 
