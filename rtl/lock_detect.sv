@@ -4,15 +4,17 @@
 `default_nettype none
 
 module lock_detect #(
-  parameter int WINDOW        = 2048,
-  parameter int LOCK_COUNTS   = 1,
-  parameter int UNLOCK_COUNTS = 5,
-  parameter int COUNT_BITS    = 14
+  parameter int WINDOW            = 2048,
+  parameter int LOCK_COUNTS       = 1,
+  parameter int UNLOCK_COUNTS     = 5,
+  parameter int SSC_UNLOCK_COUNTS = 10,
+  parameter int COUNT_BITS        = 14
 ) (
   input  logic                      ref_clk,
   input  logic                      rst_n,
   input  logic                      enable,
   input  logic                      start,
+  input  logic                      ssc_en,
 
   input  logic                      rx_clk,
   input  logic                      rx_rst_n,
@@ -68,11 +70,18 @@ module lock_detect #(
   logic signed [COUNT_BITS:0] diff_now;
   logic [COUNT_BITS:0]        diff_size;
   logic                       window_end;
+  logic [COUNT_BITS:0]        unlock_size;
 
   assign window_end = running && (window_count == WINDOW_BITS'(WINDOW - 1));
   assign rx_span    = rx_seen - rx_base;
   assign diff_now   = $signed({1'b0, rx_span}) - $signed((COUNT_BITS + 1)'(WINDOW));
   assign diff_size  = diff_now[COUNT_BITS] ? -diff_now : diff_now;
+
+  // Exit threshold
+  // A window of spread data reads up to 9 counts. ssc_en raises the exit above
+  // that and leaves the entry at LOCK_COUNTS, because acquisition locks to ref_clk.
+  assign unlock_size = ssc_en ? (COUNT_BITS + 1)'(SSC_UNLOCK_COUNTS)
+                              : (COUNT_BITS + 1)'(UNLOCK_COUNTS);
 
   // Window control and hysteresis
   // start never resets the rx counter across the crossing. It takes the
@@ -103,7 +112,7 @@ module lock_detect #(
         rx_base      <= rx_seen;
         window_done  <= 1'b1;
         count_diff   <= diff_now;
-        if (locked) locked <= diff_size < (COUNT_BITS + 1)'(UNLOCK_COUNTS);
+        if (locked) locked <= diff_size < unlock_size;
         else        locked <= diff_size <= (COUNT_BITS + 1)'(LOCK_COUNTS);
       end else if (running) begin
         window_count <= window_count + 1'b1;

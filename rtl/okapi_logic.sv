@@ -28,6 +28,7 @@ module okapi_logic (
   logic              enable;
   logic              idle;
   logic              force_band;
+  logic              ssc_en;
   logic [3:0]        forced_band;
   logic              clear_errors;
 
@@ -74,6 +75,7 @@ module okapi_logic (
     .enable        (enable),
     .idle          (idle),
     .force_band    (force_band),
+    .ssc_en        (ssc_en),
     .forced_band   (forced_band),
     .clear_errors  (clear_errors),
     .state         (state),
@@ -95,6 +97,7 @@ module okapi_logic (
     .enable          (enable),
     .idle            (idle),
     .force_band      (force_band),
+    .ssc_en          (ssc_en),
     .search_done     (search_done),
     .search_failed   (search_failed),
     .search_start    (search_start),
@@ -148,6 +151,7 @@ module okapi_logic (
     .rst_n       (rst_n),
     .enable      (lock_enable),
     .start       (lock_start),
+    .ssc_en      (ssc_en),
     .rx_clk      (rx_clk),
     .rx_rst_n    (!div_rst),
     .fa_sel      (fa_sel),

@@ -17,6 +17,7 @@ module register_block (
   output logic               enable,
   output logic               idle,
   output logic               force_band,
+  output logic               ssc_en,
   output logic [3:0]         forced_band,
   output logic               clear_errors,
 
@@ -47,6 +48,7 @@ module register_block (
       enable       <= 1'b0;
       idle         <= 1'b0;
       force_band   <= 1'b0;
+      ssc_en       <= 1'b0;
       forced_band  <= '0;
       clear_errors <= 1'b0;
     end else begin
@@ -55,6 +57,7 @@ module register_block (
         enable       <= reg_wdata[0];
         idle         <= reg_wdata[1];
         force_band   <= reg_wdata[2];
+        ssc_en       <= reg_wdata[3];
         forced_band  <= reg_wdata[7:4];
         clear_errors <= reg_wdata[8];
       end
@@ -75,7 +78,7 @@ module register_block (
 
   always_comb
     case (reg_addr)
-      CTRL:         reg_rdata = {7'd0, clear_errors, forced_band, 1'b0, force_band, idle, enable};
+      CTRL:         reg_rdata = {7'd0, clear_errors, forced_band, ssc_en, force_band, idle, enable};
       STATUS:       reg_rdata = {4'd0, band, synced, locked, cal_fail, ready, state};
       COUNT_DIFF:   reg_rdata = count_diff_wide;
       ERRORS:       reg_rdata = errors;

@@ -10,6 +10,7 @@ module sequencer #(
   parameter int PLL_CYCLES        = 625,
   parameter int WAKE_PLL_CYCLES   = 375,
   parameter int TRACK_CYCLES      = 4096,
+  parameter int SSC_SETTLE_CYCLES = 125,
   parameter int LOCK_WINDOWS      = 4
 ) (
   input  logic       ref_clk,
@@ -19,6 +20,7 @@ module sequencer #(
   input  logic       enable,
   input  logic       idle,
   input  logic       force_band,
+  input  logic       ssc_en,
 
   // Band search
   input  logic       search_done,
@@ -190,12 +192,17 @@ module sequencer #(
             end
           end
 
+        // Spread data can be 5300 ppm off the PLL's frequency at the handover, and
+        // the phase loop may slip a UI while it pulls in. With ssc_en the checker is
+        // therefore restarted again once the pull-in is over, and only that sync counts.
         TRACK:
           if (window_done && !locked) begin
             next        = LOCK;
             misses_next = '0;
             fa_return   = 1'b1;
-          end else if (checker_fresh) begin
+          end else if (ssc_en && elapsed == 13'(SSC_SETTLE_CYCLES - 1)) begin
+            checker_restart = 1'b1;
+          end else if (checker_fresh && (!ssc_en || elapsed >= 13'(SSC_SETTLE_CYCLES))) begin
             next         = READY;
             retried_next = 1'b0;
           end

@@ -9,6 +9,7 @@ module tb_lock_detect;
   localparam int  WINDOW        = 2048;
   localparam int  LOCK_COUNTS   = 1;
   localparam int  UNLOCK_COUNTS = 5;
+  localparam int  SSC_UNLOCK    = 10;
   localparam int  COUNT_BITS    = 14;
   localparam real RESET_TIME    = 100.0;
   localparam real STOPPED_TIME  = 1000.0;
@@ -19,6 +20,7 @@ module tb_lock_detect;
   logic rx_rst_n = 1'b1;
   logic enable   = 1'b0;
   logic start    = 1'b0;
+  logic ssc_en   = 1'b0;
 
   logic                       fa_sel;
   logic                       locked;
@@ -29,10 +31,11 @@ module tb_lock_detect;
   int failed = 0;
 
   lock_detect #(
-    .WINDOW        (WINDOW),
-    .LOCK_COUNTS   (LOCK_COUNTS),
-    .UNLOCK_COUNTS (UNLOCK_COUNTS),
-    .COUNT_BITS    (COUNT_BITS)
+    .WINDOW            (WINDOW),
+    .LOCK_COUNTS       (LOCK_COUNTS),
+    .UNLOCK_COUNTS     (UNLOCK_COUNTS),
+    .SSC_UNLOCK_COUNTS (SSC_UNLOCK),
+    .COUNT_BITS        (COUNT_BITS)
   ) dut (.*);
 
   // =========================================================================
@@ -179,8 +182,8 @@ module tb_lock_detect;
     wait_window(seen);
 
     report(seen && count_diff == d && state_ok(expect_locked),
-           $sformatf("acquire  d = %-3s diff = %-7s locked = %0d",
-                     signed_text(d), signed_text(count_diff), locked));
+           $sformatf("acquire  d = %-3s diff = %-7s locked = %0d%s",
+                     signed_text(d), signed_text(count_diff), locked, ssc_en ? "  ssc" : ""));
   endtask
 
   // Lock at d = 0, then two back-to-back windows at d
@@ -189,7 +192,9 @@ module tb_lock_detect;
     bit ok;
     bit expect_locked;
     int first_diff;
-    expect_locked = (d > -UNLOCK_COUNTS && d < UNLOCK_COUNTS);
+    int exit_counts;
+    exit_counts   = ssc_en ? SSC_UNLOCK : UNLOCK_COUNTS;
+    expect_locked = (d > -exit_counts && d < exit_counts);
 
     @(negedge ref_clk) enable = 1'b0;
     set_rx(0);
@@ -209,9 +214,9 @@ module tb_lock_detect;
     wait_window(seen);
     ok &= seen && count_diff == d && state_ok(expect_locked);
 
-    report(ok, $sformatf("locked   d = %-3s diff = %-3s %-3s locked = %0d",
+    report(ok, $sformatf("locked   d = %-3s diff = %-3s %-3s locked = %0d%s",
                          signed_text(d), signed_text(first_diff),
-                         signed_text(count_diff), locked));
+                         signed_text(count_diff), locked, ssc_en ? "  ssc" : ""));
   endtask
 
   // Idle with rx_clk stopped and its domain in reset, then wake and lock
@@ -250,7 +255,8 @@ module tb_lock_detect;
   // Sequence
   // =========================================================================
 
-  int offsets[] = '{0, 1, -1, 2, -2, 4, -4, 5, -5, 6, -6};
+  int offsets[]     = '{0, 1, -1, 2, -2, 4, -4, 5, -5, 6, -6};
+  int ssc_offsets[] = '{2, -2, 5, -5, 9, -9, 10, -10, 11, -11};
 
   initial begin
     run_reset();
@@ -259,6 +265,12 @@ module tb_lock_detect;
     foreach (offsets[i]) run_locked(offsets[i]);
     run_wake();
 
+    // spread-spectrum mode, entry unchanged and exit raised
+    ssc_en = 1'b1;
+    foreach (offsets[i]) if (offsets[i] >= -2 && offsets[i] <= 2) run_acquire(offsets[i]);
+    foreach (ssc_offsets[i]) run_locked(ssc_offsets[i]);
+    ssc_en = 1'b0;
+
     $display("lock_detect: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "lock_detect: %0d cases failed", failed);
     $finish;
@@ -266,7 +278,7 @@ module tb_lock_detect;
 
   // Watchdog
   initial begin
-    #3ms;
+    #6ms;
     $display("lock_detect: %0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "lock_detect: watchdog expired");
   end

@@ -325,6 +325,50 @@ module tb_okapi_logic;
            $sformatf("hold at +1000 ppm, diff %0d, returns %0d", $signed(diff), returns));
   endtask
 
+  // Spread-spectrum mode: eight counts held with ssc_en, lost without it
+  task automatic run_ssc_hold();
+    real         time_us;
+    logic [15:0] earlier;
+    logic [15:0] returns;
+    logic [15:0] diff;
+    logic [15:0] control;
+    read_reg(FA_RETURNS, earlier);
+    write_reg(CTRL, 16'h0009);
+    read_reg(CTRL, control);
+    data_ppm = -4000.0;
+    wait_state(LOCK, 70.0, time_us);
+    read_reg(COUNT_DIFF, diff);
+    read_reg(FA_RETURNS, returns);
+    report(time_us < 0.0 && returns == earlier && ready && control[3] && $signed(diff) <= -8,
+           $sformatf("hold at -4000 ppm with ssc_en, diff %0d, returns %0d",
+                     $signed(diff), returns - earlier));
+
+    write_reg(CTRL, 16'h0001);
+    wait_state(LOCK, 40.0, time_us);
+    read_reg(COUNT_DIFF, diff);
+    read_reg(FA_RETURNS, returns);
+    data_ppm = 0.0;
+    report(time_us > 0.0 && returns == earlier + 1 && fa_sel && $signed(diff) <= -5,
+           $sformatf("unlock at -4000 ppm without ssc_en after %6.2f us, diff %0d",
+                     time_us, $signed(diff)));
+    wait_state(READY, 60.0, time_us);
+    report(time_us > 0.0, $sformatf("relock at 0 ppm after %6.2f us", time_us));
+  endtask
+
+  // Wake with ssc_en: ready only after the pull-in settle and a second checker sync
+  task automatic run_ssc_wake();
+    real    time_us;
+    longint track_cycles;
+    write_reg(CTRL, 16'h000B);
+    #5000.0;
+    write_reg(CTRL, 16'h0009);
+    wait_state(READY, 40.0, time_us);
+    track_cycles = entered[READY] - entered[TRACK];
+    write_reg(CTRL, 16'h0001);
+    report(time_us > 0.0 && time_us < 25.0 && track_cycles >= 125 && track_cycles <= 140,
+           $sformatf("wake with ssc_en ready %6.2f us, TRACK %0d cycles", time_us, track_cycles));
+  endtask
+
   // Forced band, no search
   task automatic run_forced();
     real time_us;
@@ -365,6 +409,8 @@ module tb_okapi_logic;
     run_errors();
     run_hold_ppm();
     run_unlock();
+    run_ssc_hold();
+    run_ssc_wake();
     run_forced();
 
     // Failures
