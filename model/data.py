@@ -13,28 +13,37 @@ UI = 500e-12
 class DataSource:
     """PRBS7 at 2 Gb/s x (1 + ppm 1e-6) on the victim and the aggressor.
 
-    Data edges move by sj_uipp / 2 * sin(2 pi sj_hz t). Victim bits launched inside a corrupt span
-    (t0, t1) are inverted. start_ui sets where the data slicers sample when the ring sits where
-    the PLL leaves it (ph0 at the pins crossing divider_delay before each reference edge at the
-    pfd): start_ui from the eye centre, late positive.
+    Data edges move by sj_uipp / 2 * sin(2 pi sj_hz t). A down-spread of ssc_ppm at ssc_hz lowers
+    the bit rate along a triangle from 0 to -ssc_ppm and back, ssc_phase of a period into it at
+    t = 0. Victim bits launched inside a corrupt span (t0, t1) are inverted. start_ui sets where
+    the data slicers sample when the ring sits where the PLL leaves it (ph0 at the pins crossing
+    divider_delay before each reference edge at the pfd): start_ui from the eye centre, late
+    positive.
     """
 
     def __init__(self, seed=0x5A, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, start_ui=0.0, corrupt=(),
-                 aggressor_seed=0x13):
+                 aggressor_seed=0x13, ssc_ppm=0.0, ssc_hz=0.0, ssc_phase=0.0):
         for name, value in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz),
-                            ("start_ui", start_ui)):
+                            ("start_ui", start_ui), ("ssc_ppm", ssc_ppm), ("ssc_hz", ssc_hz),
+                            ("ssc_phase", ssc_phase)):
             if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
         if abs(ppm) >= 1e5:
             raise ValueError(f"ppm {ppm} is not a frequency offset")
         if sj_uipp < 0 or sj_hz < 0:
             raise ValueError("sinusoidal jitter amplitude and frequency must not be negative")
+        if not 0 <= ssc_ppm < 1e5 or ssc_hz < 0 or (ssc_ppm > 0) != (ssc_hz > 0):
+            raise ValueError(f"a down-spread needs a depth of 0 to 1e5 ppm and a rate, "
+                             f"not {ssc_ppm} ppm at {ssc_hz} Hz")
+        if not 0 <= ssc_phase < 1:
+            raise ValueError(f"ssc_phase {ssc_phase} is not a fraction of a period")
         self.victim = prbs.prbs7(prbs.PERIOD, seed)
         self.aggressor = prbs.prbs7(prbs.PERIOD, aggressor_seed)
         self.seed, self.aggressor_seed = seed, aggressor_seed
         self.ppm = float(ppm)
         self.sj_uipp, self.sj_hz = float(sj_uipp), float(sj_hz)
         self.start_ui = float(start_ui)
+        self.ssc_ppm, self.ssc_hz, self.ssc_phase = float(ssc_ppm), float(ssc_hz), float(ssc_phase)
         spans = []
         for span in corrupt:
             try:
@@ -44,6 +53,9 @@ class DataSource:
             if not (math.isfinite(t0) and math.isfinite(t1)) or not 0 <= t0 < t1:
                 raise ValueError(f"corrupt span ({t0}, {t1}) is not a span of time")
             spans.append((t0, t1))
+        # corrupt spans are placed by bit at a fixed rate
+        if spans and self.ssc_ppm:
+            raise ValueError("corrupt spans and a down-spread can't be combined")
         self.corrupt = sorted(spans)
 
     @property
@@ -68,6 +80,8 @@ class DataSource:
                                  victim_pulse=[float(x) for x in pulse])
         wave.sj_amplitude = 0.5 * self.sj_uipp
         wave.sj_omega = 2 * math.pi * self.sj_hz
+        if self.ssc_ppm:
+            wave.spread(1e-6 * self.ssc_ppm, self.ssc_hz, self.ssc_phase)
 
         # samples that see an inverted bit, padded by the jitter
         reach = (len(pulse) - 1) / per_ui + 1 + wave.sj_amplitude

@@ -265,6 +265,7 @@ class Link:
         values, size, per_ui = wave.values, wave.size, wave.per_ui
         origin, inverse_ui = wave.origin, 1.0 / wave.ui
         sj_amplitude, sj_omega = wave.sj_amplitude, wave.sj_omega
+        spread = wave.spread_ui if wave.ssc_depth else None
         windows = wave.windows
         window_start = math.inf
         if windows and max(w[1] for w in windows) > self._t:
@@ -330,6 +331,8 @@ class Link:
             phase = (ts - origin) * inverse_ui
             if sj_amplitude:
                 phase -= sj_amplitude * math.sin(sj_omega * ts)
+            if spread is not None:
+                phase += spread(ts)
             x = phase * per_ui
             i = int(x)
             fraction = x - i

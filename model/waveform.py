@@ -49,7 +49,23 @@ class Waveform:
         self.victim_pulse = victim_pulse
         self.sj_amplitude = 0.0
         self.sj_omega = 0.0
+        self.ssc_depth = 0.0
+        self.ssc_hz = 0.0
+        self.ssc_phase = 0.0
         self.windows = []
+
+    def spread(self, depth, hz, phase=0.0):
+        """A triangular down-spread from 0 to -depth (a fraction) at hz, `phase` of its period
+        gone at t = 0."""
+        self.ssc_depth, self.ssc_hz, self.ssc_phase = float(depth), float(hz), float(phase)
+
+    def spread_ui(self, t):
+        """Bits that the down-spread has held back from t = 0 to t, in UI (negative)."""
+        if not self.ssc_depth:
+            return 0.0
+        scale = -self.ssc_depth / (self.ssc_hz * self.ui)
+        return scale * (_spread_area(t * self.ssc_hz + self.ssc_phase)
+                        - _spread_area(self.ssc_phase))
 
     def corrected(self, t, phase, value):
         """Value at a sample inside a corrupted span: each inverted bit's pulse is taken out twice."""
@@ -66,6 +82,14 @@ class Waveform:
                     p = self.victim_pulse[j] + fraction * (self.victim_pulse[j + 1] - self.victim_pulse[j])
                     value -= a * p
         return value
+
+
+def _spread_area(cycles):
+    """Integral of the unit triangle (0 at whole cycles, 1 at half cycles) over `cycles` periods."""
+    whole = math.floor(cycles)
+    x = cycles - whole
+    part = x * x if x < 0.5 else 0.5 - (1.0 - x) * (1.0 - x)
+    return 0.5 * whole + part
 
 
 def periodic(params, victim_bits, aggressor_bits, ui, per_ui=PER_UI):

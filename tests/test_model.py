@@ -119,6 +119,86 @@ def test_integral_path_carries_a_frequency_offset():
 
 
 # ---------------------------------------------------------------------------
+# Spread-spectrum data
+# ---------------------------------------------------------------------------
+
+SSC_PPM, SSC_HZ = 5000.0, 33e3
+
+
+def test_down_spread_holds_back_its_triangle_in_ui():
+    wave = DataSource(ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ).waveform(synthetic_params())
+    period = 1 / SSC_HZ
+    full = SSC_PPM * 1e-6 * period / UI
+
+    # a whole period averages half the depth, a quarter from the top a sixteenth of it
+    assert wave.spread_ui(period) == pytest.approx(-full / 2, rel=1e-9)
+    assert wave.spread_ui(period / 4) == pytest.approx(-full / 16, rel=1e-9)
+    assert wave.spread_ui(3 * period / 4) == pytest.approx(-full * 7 / 16, rel=1e-9)
+    assert wave.spread_ui(0.0) == 0.0
+
+    # the bit rate is the reference's at the top and 5000 ppm below it at the trough
+    def rate(t, dt=1e-9):
+        return (wave.spread_ui(t + dt) - wave.spread_ui(t - dt)) * UI / (2 * dt)
+    assert rate(period) == pytest.approx(0.0, abs=1e-6)
+    assert rate(period / 2) == pytest.approx(-SSC_PPM * 1e-6, rel=1e-3)
+    assert rate(period / 4) == pytest.approx(-SSC_PPM * 1e-6 / 2, rel=1e-3)
+
+
+def test_spread_phase_moves_the_start_of_the_triangle():
+    params = synthetic_params()
+    trough = DataSource(ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ, ssc_phase=0.5).waveform(params)
+    top = DataSource(ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ).waveform(params)
+    t = 0.1e-6
+    assert trough.spread_ui(t) == pytest.approx(-SSC_PPM * 1e-6 * t / UI, rel=1e-2)
+    assert top.spread_ui(t) == pytest.approx(-SSC_PPM * 1e-6 * SSC_HZ * t * t / UI, rel=1e-6)
+
+
+def test_ring_held_still_sees_the_spread_as_a_late_walk_of_the_data():
+    params = synthetic_params(up_step=0.0, dn_step=0.0, pump_vote_up=0.0, pump_vote_dn=0.0)
+    spread = DataSource(ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ, start_ui=-0.2)
+
+    def phases(data):
+        link = Link(params, data)
+        link.preset(6, 0.6)
+        return [link.step(RUN) for _ in range(60)]
+    plain = phases(DataSource(start_ui=-0.2))
+    spread_words = phases(spread)
+    wave = spread.waveform(params)
+
+    def moved(before, after):
+        return (after.phase_ui - before.phase_ui + 0.5) % 1.0 - 0.5
+    for before, after in zip(plain[10::10], spread_words[10::10]):
+        assert moved(before, after) == pytest.approx(wave.spread_ui(after.time), abs=2e-3)
+    assert moved(plain[-1], spread_words[-1]) < -0.05
+
+
+def test_phase_loop_follows_the_spread_through_its_trough():
+    params = synthetic_params()
+    link, words = locked_run(params, DataSource(ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ, start_ui=0.3),
+                             1400)
+    assert mispredictions([w.bits for w in words[100:]]) == 0
+    assert max(abs(w.phase_ui) for w in words[100:]) < 0.15
+
+    # 1.6 us about the trough at 15.15 us average 4868 ppm below the reference
+    times = [w.time for w in words]
+    middle = min(range(len(words)), key=lambda k: abs(times[k] - 0.5 / SSC_HZ))
+    span = words[middle - 100:middle + 100]
+    f = 4 * len(span) / sum(w.period for w in span)
+    assert f / 500e6 - 1 == pytest.approx(-4868e-6, abs=150e-6)
+
+
+def test_data_source_refuses_a_garbled_spread():
+    with pytest.raises(ValueError):
+        DataSource(ssc_ppm=5000.0)
+    with pytest.raises(ValueError):
+        DataSource(ssc_ppm=-5000.0, ssc_hz=SSC_HZ)
+    with pytest.raises(ValueError):
+        DataSource(ssc_ppm=5000.0, ssc_hz=SSC_HZ, ssc_phase=1.0)
+    with pytest.raises(ValueError):
+        DataSource(ssc_ppm=5000.0, ssc_hz=SSC_HZ, corrupt=[(1e-6, 2e-6)])
+
+
+# ---------------------------------------------------------------------------
 # Acquisition loop, enables and temperature
 # ---------------------------------------------------------------------------
 
