@@ -20,8 +20,8 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "nominal_params.json"
 TOPLEVEL       = "okapi_logic"
 TEST_MODULE    = "test_cases"
 
-CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "band_target", "corrupt_wake",
-         "cal_fail", "reset")
+CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "ssc_cold_lock", "ssc_wake",
+         "ssc_track", "band_target", "corrupt_wake", "cal_fail", "reset")
 
 # figures each case must leave in its results file
 CASE_FIGURES = {
@@ -29,6 +29,9 @@ CASE_FIGURES = {
     "wake": ("wake_lock_us",),
     "drift_wake": ("drift_wake_us",),
     "ppm_jitter": ("fa_returns", "fa_run_us", "ppm_checker_errors"),
+    "ssc_cold_lock": ("ssc_cold_lock_us",),
+    "ssc_wake": ("ssc_wake_lock_us",),
+    "ssc_track": ("ssc_fa_returns", "ssc_run_us", "ssc_checker_errors"),
 }
 
 
@@ -208,6 +211,8 @@ def parse_args(argv):
                         help="run with the vote gain at zero (no proportional step, no integral pump)")
     parser.add_argument("--ppm-span-us", type=float, default=None,
                         help="span of the +1000 ppm case after lock (default 2000)")
+    parser.add_argument("--ssc-span-us", type=float, default=None,
+                        help="span of the spread-spectrum case after lock (default 1000)")
     args = parser.parse_args(argv)
     args.cases = [name.strip() for name in args.cases.split(",") if name.strip()]
     unknown = [name for name in args.cases if name not in CASES]
@@ -232,6 +237,8 @@ def main(argv=None):
            "OKAPI_LOGIC_DEAD_LOOP": "1" if args.dead_phase_loop else "0"}
     if args.ppm_span_us is not None:
         env["OKAPI_LOGIC_PPM_US"] = str(args.ppm_span_us)
+    if args.ssc_span_us is not None:
+        env["OKAPI_LOGIC_SSC_US"] = str(args.ssc_span_us)
 
     outcomes = {}
     bits = None

@@ -53,6 +53,12 @@ TRAINING = [
     ("returns to acquisition, +1000 ppm", "fa_returns", "{:.0f}", "0"),
     ("time after lock, +1000 ppm (µs)", "fa_run_us", "{:.1f}", "2000"),
     ("checker errors, +1000 ppm", "ppm_checker_errors", "{:.0f}", "0"),
+    ("cold lock, spread data (µs)", "ssc_cold_lock_us", "{:.2f}", "150"),
+    ("wake, spread data (µs)", "ssc_wake_lock_us", "{:.2f}", "25"),
+    ("returns to acquisition, spread", "ssc_fa_returns", "{:.0f}", "0"),
+    ("time after lock, spread (µs)", "ssc_run_us", "{:.1f}", "1000"),
+    ("checker errors, spread", "ssc_checker_errors", "{:.0f}", "0"),
+    ("lowest window count, spread", "ssc_count_diff_low", "{:+.0f}", "above −10"),
 ]
 
 BLOCKS = [

@@ -35,6 +35,10 @@ def cdr_folder(folder, **changes):
         "wake": {"wake_lock_us": 22.5},
         "drift_wake": {"drift_wake_us": 23.75},
         "ppm_jitter": {"fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0},
+        "ssc_cold_lock": {"ssc_cold_lock_us": 42.5},
+        "ssc_wake": {"ssc_wake_lock_us": 23.25},
+        "ssc_track": {"ssc_fa_returns": 1, "ssc_run_us": 1000.25, "ssc_checker_errors": 7,
+                      "ssc_count_diff_low": -8},
     }
     for case, values in changes.items():
         figures[case] = values
@@ -50,7 +54,10 @@ def cdr_folder(folder, **changes):
 def test_cdr_figures_come_from_their_cases(tmp_path):
     values = cdr.collect(cdr_folder(tmp_path))
     assert values == {"cold_lock_us": 41.25, "wake_lock_us": 22.5, "drift_wake_us": 23.75,
-                      "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0}
+                      "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0,
+                      "ssc_cold_lock_us": 42.5, "ssc_wake_lock_us": 23.25, "ssc_fa_returns": 1,
+                      "ssc_run_us": 1000.25, "ssc_checker_errors": 7,
+                      "ssc_count_diff_low": -8}
 
 
 def test_cdr_figures_come_from_each_case_folder(tmp_path):
@@ -292,21 +299,24 @@ def test_signed_count_difference():
 # Dead phase loop on the nominal parameters
 # ---------------------------------------------------------------------------
 
-def test_dead_phase_loop_fails_lock_wake_and_ppm(tmp_path):
-    """With no vote gain the cases must fail; about a minute of CPU."""
+def test_dead_phase_loop_fails_lock_wake_ppm_and_spread(tmp_path):
+    """With no vote gain the cases must fail; about 80 s of CPU."""
     env = dict(os.environ)
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
-    cases = ("cold_lock", "wake", "ppm_jitter")
+    cases = ("cold_lock", "wake", "ppm_jitter", "ssc_track")
     result = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(NOMINAL),
          "--dead-phase-loop", "--cases", ",".join(cases), "--ppm-span-us", "200",
-         "--out", str(tmp_path)], cwd=ROOT, env=env, capture_output=True, text=True)
+         "--ssc-span-us", "100", "--out", str(tmp_path)],
+        cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "failures = 3" in result.stdout.splitlines()
+    assert "failures = 4" in result.stdout.splitlines()
     for case in cases:
         assert logic.read_case(tmp_path / f"{case}.json", case)["passed"] is False
     ppm = logic.read_case(tmp_path / "ppm_jitter.json", "ppm_jitter")
     assert logic.case_figure(ppm, "ppm_checker_errors") > 0
+    spread = logic.read_case(tmp_path / "ssc_track.json", "ssc_track")
+    assert logic.case_figure(spread, "ssc_checker_errors") > 0
     cold = logic.read_case(tmp_path / "cold_lock.json", "cold_lock")
     assert logic.case_figure(cold, "cold_lock_us") > 150
     wake = logic.read_case(tmp_path / "wake.json", "wake")

@@ -14,7 +14,8 @@ if str(ROOT) not in sys.path:
 from benches import logic  # noqa: E402
 
 RUNNER = ROOT / "benches" / "logic.py"
-CDR_CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter")
+CDR_CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "ssc_cold_lock", "ssc_wake",
+             "ssc_track")
 
 # figure: (case, name in the case's results)
 FIGURES = {
@@ -24,6 +25,12 @@ FIGURES = {
     "fa_returns":         ("ppm_jitter", "fa_returns"),
     "fa_run_us":          ("ppm_jitter", "fa_run_us"),
     "ppm_checker_errors": ("ppm_jitter", "ppm_checker_errors"),
+    "ssc_cold_lock_us":   ("ssc_cold_lock", "ssc_cold_lock_us"),
+    "ssc_wake_lock_us":   ("ssc_wake", "ssc_wake_lock_us"),
+    "ssc_fa_returns":     ("ssc_track", "ssc_fa_returns"),
+    "ssc_run_us":         ("ssc_track", "ssc_run_us"),
+    "ssc_checker_errors": ("ssc_track", "ssc_checker_errors"),
+    "ssc_count_diff_low": ("ssc_track", "ssc_count_diff_low"),
 }
 
 
@@ -99,7 +106,8 @@ def collect(out, figures=FIGURES):
 
 
 def measure(corner, params, workdir=None):
-    """Cold lock, wake, drift wake and +1000 ppm figures of the logic on this corner's model."""
+    """Cold lock, wake, drift wake, +1000 ppm and spread-spectrum figures of the logic on this
+    corner's model."""
     out = workdir_for(corner, workdir) / "logic"
     return collect(run_cases(params, CDR_CASES, out))
 

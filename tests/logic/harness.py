@@ -22,6 +22,7 @@ CTRL, STATUS, COUNT_DIFF, ERRORS, FA_RETURNS, SEARCH_COUNT = range(6)
 ENABLE       = 1 << 0
 IDLE         = 1 << 1
 FORCE_BAND   = 1 << 2
+SSC_EN       = 1 << 3
 CLEAR_ERRORS = 1 << 8
 
 STATES = ["OFF", "START", "SEARCH", "PLL", "LOCK", "TRACK", "READY", "IDLE", "FAIL"]
@@ -101,6 +102,7 @@ class Harness:
         self.poll_addr = None
         self.regs = {addr: 0 for addr in POLLED}
         self.errors_before_sync = 0
+        self.diff_range = None          # least and greatest COUNT_DIFF polled since cleared
 
         self.history = 0
         self.harness_errors = 0
@@ -318,6 +320,10 @@ class Harness:
     def _store(self, addr, value):
         if addr == ERRORS and value < self.regs[ERRORS]:
             self.errors_before_sync += self.regs[ERRORS]
+        if addr == COUNT_DIFF:
+            diff = signed16(value)
+            low, high = self.diff_range or (diff, diff)
+            self.diff_range = (min(low, diff), max(high, diff))
         self.regs[addr] = value
 
     @property

@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------------
 # test_cases.py  self-checking cases of the logic around the model
 # ---------------------------------------------------------------------------
+import math
 import os
 import time
 
 import cocotb
 
 import scenario
-from harness import (CTRL, ENABLE, FA_RETURNS, FAIL, IDLE, OFF, REF_PS, STATES, Harness,
-                     Results, out_folder)
+from harness import (CTRL, ENABLE, FA_RETURNS, FAIL, IDLE, OFF, REF_PS, REF_S, SSC_EN, STATES,
+                     Harness, Results, out_folder)
 from model.data import DataSource
 from model.link import Link
 
@@ -22,6 +23,13 @@ PPM                  = 1000.0
 SJ_UIPP              = 0.2
 SJ_HZ                = 1e6
 PPM_SPAN_US          = 2000.0
+SSC_PPM              = 5000.0
+SSC_HZ               = 33e3
+SSC_SPAN_US          = 1000.0
+SSC_TOLERANCE_PPM    = -300.0
+SSC_TOLERANCE_US     = 8 / SSC_HZ * 1e6
+SSC_PHASES           = 8
+SSC_EXIT_COUNTS      = 5
 BAND_POSITION        = (0.3, 0.7)
 BAND_OFFSET          = 0.002
 CORRUPT_US           = 2.0
@@ -51,6 +59,16 @@ SETTLE_STEPS        = 250
 
 def ppm_span_us():
     return float(os.environ.get("OKAPI_LOGIC_PPM_US", PPM_SPAN_US))
+
+
+def ssc_span_us():
+    return float(os.environ.get("OKAPI_LOGIC_SSC_US", SSC_SPAN_US))
+
+
+def spread_data(ssc_phase=0.0, ppm=0.0):
+    """Down-spread data with the jitter of the +1000 ppm case, ssc_phase of a period in at t = 0."""
+    return DataSource(ppm=ppm, sj_uipp=SJ_UIPP, sj_hz=SJ_HZ, start_ui=PPM_START_UI,
+                      ssc_ppm=SSC_PPM, ssc_hz=SSC_HZ, ssc_phase=ssc_phase)
 
 
 class Case:
@@ -123,23 +141,96 @@ def check_settled(results, label, quiet):
                   high=SETTLED_PHASE_UI)
 
 
-async def cold_start(harness, link):
+async def cold_start(harness, link, mode=0):
     await harness.start(link)
-    enable_ps = await harness.write(CTRL, ENABLE)
+    enable_ps = await harness.write(CTRL, ENABLE | mode)
     lock_us, state = await wait_ready(harness, enable_ps, COLD_STEPS)
     return enable_ps, lock_us, state
 
 
-async def idle_then_wake(harness, idle_cycles, temperature=None):
+async def idle_then_wake(harness, idle_cycles, temperature=None, mode=0):
     """Idle for idle_cycles of ref_clk, optionally change the die temperature, and wake."""
-    idle_ps = await harness.write(CTRL, ENABLE | IDLE)
+    idle_ps = await harness.write(CTRL, ENABLE | IDLE | mode)
     end_ps = idle_ps + idle_cycles * REF_PS
     if not await harness.run(idle_cycles + 64, lambda h: h.now_ps >= end_ps - REF_PS):
         raise RuntimeError("idle span not reached")
     if temperature is not None:
         harness.link.temperature = temperature
-    exit_ps = await harness.write(CTRL, ENABLE)
+    exit_ps = await harness.write(CTRL, ENABLE | mode)
     return exit_ps
+
+
+def judge_quiet(results, label, quiet):
+    """Checks of the span after ready; True when no error and no ready drop came."""
+    results.check(f"{label}_errors_after_ready", quiet["errors"], high=0)
+    results.check(f"{label}_harness_errors_after_ready", quiet["harness_errors"], high=0)
+    results.check(f"{label}_ready_drops", quiet["ready_drops"], high=0)
+    check_settled(results, label, quiet)
+    return quiet["errors"] == 0 and quiet["ready_drops"] == 0
+
+
+async def timed_cold_lock(harness, results, link, label, mode=0):
+    """One cold lock and the quiet span after ready; returns its time and its record.
+
+    A lock with errors or a ready drop after ready counts as the whole bound."""
+    _, lock_us, state = await cold_start(harness, link, mode)
+    record_lock(results, label, lock_us, COLD_LOCK_LIMIT_US)
+    run = {"lock_us": lock_us, "at_ready": state}
+    if lock_us is None:
+        return COLD_BOUND_US, run
+    run["after_ready"] = quiet = await quiet_after_ready(harness, QUIET_AFTER_READY_US)
+    return (lock_us if judge_quiet(results, label, quiet) else COLD_BOUND_US), run
+
+
+async def timed_wake(harness, results, exit_ps, label, quiet_us):
+    """One wake from exit_ps and the quiet span after ready; returns its time, None when it
+    failed, and its record."""
+    wake_us, state = await wait_ready(harness, exit_ps, WAKE_STEPS)
+    record_lock(results, label, wake_us, WAKE_LIMIT_US)
+    run = {"wake_us": wake_us, "at_ready": state}
+    if wake_us is None:
+        return None, run
+    run["after_ready"] = quiet = await quiet_after_ready(harness, quiet_us)
+    return (wake_us if judge_quiet(results, label, quiet) else None), run
+
+
+async def held_after_lock(harness, enable_ps, at_lock, span_us):
+    """Returns to acquisition, checker and harness errors and window counts over span_us from
+    the first ready after enable_ps."""
+    lock_ps = harness.edges("ready", 1, enable_ps)[0]
+    await harness.refresh()
+    returns_before = harness.regs[FA_RETURNS]
+    harness.diff_range = None
+
+    # 2 ns per step is far below the shortest rx_clk cycle
+    end_ps = lock_ps + round(span_us * 1e6)
+    await harness.run(int(span_us * 1e6 / 2000) + 64, lambda h: h.now_ps >= end_ps)
+    await harness.refresh()
+
+    register_returns = harness.regs[FA_RETURNS] - returns_before
+    edge_returns = len(harness.edges("fa_sel", 1, lock_ps))
+    low, high = harness.diff_range or (None, None)
+    return {"run_us": round((harness.now_ps - lock_ps) * 1e-6, 3),
+            "returns": max(register_returns, edge_returns),
+            "register_returns": register_returns, "fa_sel_rises": edge_returns,
+            "errors": harness.errors_total - at_lock["errors"],
+            "harness_errors": harness.harness_errors - at_lock["harness_errors"],
+            "count_diff_low": low, "count_diff_high": high,
+            "end": {"vctrl": harness.word.vctrl, "phase_ui": harness.word.phase_ui}}
+
+
+def record_hold(results, held, span_us, names):
+    """Figures and checks of a hold after lock, under the case's names for returns, time and
+    checker errors."""
+    returns, run_us, errors = names
+    results.figure(returns, held["returns"])
+    results.figure(run_us, held["run_us"])
+    results.figure(errors, held["errors"])
+    results.figure("harness_bit_errors", held["harness_errors"])
+    results.check(returns, held["returns"], high=0)
+    results.check(run_us, held["run_us"], low=span_us)
+    results.check(errors, held["errors"], high=0)
+    results.check("harness_bit_errors", held["harness_errors"], high=0)
 
 
 def record_lock(results, label, lock_us, limit):
@@ -158,25 +249,10 @@ async def cold_lock(dut):
     harness, results = case.harness, case.results
     times = []
     for start_ui in COLD_STARTS_UI:
-        label = f"start_{start_ui:+.1f}ui"
         link = Link(case.params, DataSource(start_ui=start_ui))
-        _, lock_us, state = await cold_start(harness, link)
-        record_lock(results, label, lock_us, COLD_LOCK_LIMIT_US)
-        run = {"start_ui": start_ui, "lock_us": lock_us, "at_ready": state}
-        if lock_us is not None:
-            quiet = await quiet_after_ready(harness, QUIET_AFTER_READY_US)
-            run["after_ready"] = quiet
-            results.check(f"{label}_errors_after_ready", quiet["errors"], high=0)
-            results.check(f"{label}_harness_errors_after_ready", quiet["harness_errors"], high=0)
-            results.check(f"{label}_ready_drops", quiet["ready_drops"], high=0)
-            check_settled(results, label, quiet)
-            if quiet["errors"] == 0 and quiet["ready_drops"] == 0:
-                times.append(lock_us)
-            else:
-                times.append(COLD_BOUND_US)
-        else:
-            times.append(COLD_BOUND_US)
-        results.runs.append(run)
+        lock_us, run = await timed_cold_lock(harness, results, link, f"start_{start_ui:+.1f}ui")
+        times.append(lock_us)
+        results.runs.append({"start_ui": start_ui, **run})
 
     results.figure("cold_lock_us", round(max(times), 3))
     first = results.runs[0]["at_ready"]
@@ -201,18 +277,8 @@ async def wake(dut):
         for phase in range(WAKE_PHASES):
             idle_cycles = IDLE_CYCLES + phase * WINDOW_CYCLES // WAKE_PHASES
             exit_ps = await idle_then_wake(harness, idle_cycles)
-            wake_us, state = await wait_ready(harness, exit_ps, WAKE_STEPS)
-            label = f"phase_{phase}"
-            record_lock(results, label, wake_us, WAKE_LIMIT_US)
-            run = {"phase": phase, "idle_cycles": idle_cycles, "wake_us": wake_us, "at_ready": state}
-            if wake_us is not None:
-                quiet = await quiet_after_ready(harness, 2.0)
-                run["after_ready"] = quiet
-                results.check(f"{label}_errors_after_ready", quiet["errors"], high=0)
-                check_settled(results, label, quiet)
-                if quiet["errors"] > 0:
-                    wake_us = None
-            results.runs.append(run)
+            wake_us, run = await timed_wake(harness, results, exit_ps, f"phase_{phase}", 2.0)
+            results.runs.append({"phase": phase, "idle_cycles": idle_cycles, **run})
             times.append(WAKE_BOUND_US if wake_us is None else wake_us)
             if wake_us is None:
                 break
@@ -256,44 +322,127 @@ async def ppm_jitter(dut):
     span_us = ppm_span_us()
     data = DataSource(ppm=PPM, sj_uipp=SJ_UIPP, sj_hz=SJ_HZ, start_ui=PPM_START_UI)
     link = Link(case.params, data)
-    _, lock_us, at_lock = await cold_start(harness, link)
+    enable_ps, lock_us, at_lock = await cold_start(harness, link)
     record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
 
     if lock_us is not None:
-        lock_ps = harness.edges("ready", 1)[0]
-        await harness.refresh()
-        returns_before = harness.regs[FA_RETURNS]
-        errors_before = at_lock["errors"]
-        harness_before = at_lock["harness_errors"]
-        # 2 ns per step is far below the shortest rx_clk cycle
-        end_ps = lock_ps + round(span_us * 1e6)
-        await harness.run(int(span_us * 1e6 / 2000) + 64, lambda h: h.now_ps >= end_ps)
-        await harness.refresh()
-
-        run_us = (harness.now_ps - lock_ps) * 1e-6
-        register_returns = harness.regs[FA_RETURNS] - returns_before
-        edge_returns = len(harness.edges("fa_sel", 1, lock_ps))
-        returns = max(register_returns, edge_returns)
-        errors = harness.errors_total - errors_before
-        by_harness = harness.harness_errors - harness_before
-
-        results.figure("fa_returns", returns)
-        results.figure("fa_run_us", round(run_us, 3))
-        results.figure("ppm_checker_errors", errors)
-        results.figure("harness_bit_errors", by_harness)
-        results.runs.append({"lock_us": lock_us, "register_returns": register_returns,
-                             "fa_sel_rises": edge_returns, "at_lock": at_lock,
-                             "end": {"vctrl": harness.word.vctrl,
-                                     "phase_ui": harness.word.phase_ui}})
-        results.check("fa_returns", returns, high=0)
-        results.check("fa_run_us", round(run_us, 3), low=span_us)
-        results.check("ppm_checker_errors", errors, high=0)
-        results.check("harness_bit_errors", by_harness, high=0)
+        held = await held_after_lock(harness, enable_ps, at_lock, span_us)
+        record_hold(results, held, span_us, ("fa_returns", "fa_run_us", "ppm_checker_errors"))
+        results.runs.append({"lock_us": lock_us, "at_lock": at_lock, **held})
     else:
         # no data lock, so no span after it and no checker count from it
         await harness.refresh()
         results.figure("fa_returns", harness.regs[FA_RETURNS])
         results.figure("fa_run_us", 0.0)
+    case.finish()
+
+
+@cocotb.test()
+async def ssc_cold_lock(dut):
+    case = Case(dut, "ssc_cold_lock")
+    harness, results = case.harness, case.results
+    times = []
+    for index in range(SSC_PHASES):
+        ssc_phase = index / SSC_PHASES
+        link = Link(case.params, spread_data(ssc_phase))
+        lock_us, run = await timed_cold_lock(harness, results, link, f"spread_{ssc_phase:.3f}",
+                                             SSC_EN)
+        times.append(lock_us)
+        results.runs.append({"ssc_phase": ssc_phase, **run})
+
+    results.figure("ssc_cold_lock_us", round(max(times), 3))
+    results.figure("worst_ssc_phase", times.index(max(times)) / SSC_PHASES)
+    case.finish()
+
+
+def idle_to_spread_phase(harness, ssc_phase):
+    """Idle cycles from now to an idle exit at ssc_phase of the spread, at least IDLE_CYCLES."""
+    now = (harness.now_ps - harness.offset_ps) * 1e-12
+    start_phase = harness.link.wave.ssc_phase
+    earliest = (now + IDLE_CYCLES * REF_S) * SSC_HZ + start_phase
+    exit_cycles = math.ceil(earliest - ssc_phase) + ssc_phase
+    return round(((exit_cycles - start_phase) / SSC_HZ - now) / REF_S)
+
+
+@cocotb.test()
+async def ssc_wake(dut):
+    case = Case(dut, "ssc_wake")
+    harness, results = case.harness, case.results
+    link = Link(case.params, spread_data())
+    _, lock_us, _ = await cold_start(harness, link, SSC_EN)
+    record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
+
+    # every idle exit falls at its own place in the spread
+    times = []
+    if lock_us is not None:
+        await harness.run_us(2.0)
+        for index in range(SSC_PHASES):
+            ssc_phase = index / SSC_PHASES
+            idle_cycles = idle_to_spread_phase(harness, ssc_phase)
+            exit_ps = await idle_then_wake(harness, idle_cycles, mode=SSC_EN)
+            wake_us, run = await timed_wake(harness, results, exit_ps, f"spread_{ssc_phase:.3f}",
+                                            QUIET_AFTER_READY_US)
+            results.runs.append({"ssc_phase": ssc_phase, "idle_cycles": idle_cycles, **run})
+            times.append(WAKE_BOUND_US if wake_us is None else wake_us)
+            if wake_us is None:
+                break
+
+    times = times or [WAKE_BOUND_US]
+    results.figure("ssc_wake_lock_us", round(max(times), 3))
+    results.figure("worst_ssc_phase", times.index(max(times)) / SSC_PHASES)
+    case.finish()
+
+
+@cocotb.test()
+async def ssc_track(dut):
+    case = Case(dut, "ssc_track", trace_ps=1_000_000)
+    harness, results = case.harness, case.results
+    span_us = ssc_span_us()
+
+    # the spread as specified, from enable on
+    enable_ps, lock_us, at_lock = await cold_start(harness, Link(case.params, spread_data()),
+                                                   SSC_EN)
+    record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
+    if lock_us is not None:
+        held = await held_after_lock(harness, enable_ps, at_lock, span_us)
+        record_hold(results, held, span_us, ("ssc_fa_returns", "ssc_run_us", "ssc_checker_errors"))
+        results.runs.append({"run": "spread", "lock_us": lock_us, "at_lock": at_lock, **held})
+
+        # the windows must have read beyond the exit that holds without ssc_en
+        low = held["count_diff_low"]
+        results.figure("ssc_count_diff_low", low)
+        results.check("spread_beyond_plain_exit", low, high=-SSC_EXIT_COUNTS)
+    else:
+        # no data lock, so no span after it and no checker count from it
+        await harness.refresh()
+        results.figure("ssc_fa_returns", harness.regs[FA_RETURNS])
+        results.figure("ssc_run_us", 0.0)
+
+    # the transmitter 300 ppm slow as well
+    enable_ps, lock_us, at_lock = await cold_start(
+        harness, Link(case.params, spread_data(ppm=SSC_TOLERANCE_PPM)), SSC_EN)
+    record_lock(results, "tolerance_cold", lock_us, COLD_LOCK_LIMIT_US)
+    if lock_us is not None:
+        held = await held_after_lock(harness, enable_ps, at_lock, SSC_TOLERANCE_US)
+        results.runs.append({"run": "tolerance", "ppm": SSC_TOLERANCE_PPM, "lock_us": lock_us,
+                             **held})
+        results.check("tolerance_fa_returns", held["returns"], high=0)
+        results.check("tolerance_checker_errors", held["errors"], high=0)
+        results.check("tolerance_harness_bit_errors", held["harness_errors"], high=0)
+
+    # without ssc_en the same spread must end the lock
+    await harness.start(Link(case.params, spread_data()))
+    enable_ps = await harness.write(CTRL, ENABLE)
+    handed = await harness.run(COLD_STEPS, lambda h: h.out["fa_sel"] == 0)
+    returned = False
+    if handed:
+        handover_ps = harness.now_ps
+        returned = await harness.run(int(4 / SSC_HZ / REF_S) + 64,
+                                     lambda h: h.out["fa_sel"] == 1)
+        return_us = (harness.now_ps - handover_ps) * 1e-6 if returned else None
+        results.runs.append({"run": "without ssc_en", "return_us": return_us,
+                             "handover_us": (handover_ps - enable_ps) * 1e-6})
+    results.check("return_without_ssc_en", returned, ok=returned)
     case.finish()
 
 
