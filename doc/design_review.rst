@@ -13,6 +13,12 @@ from the review held after the logic, the drawn VCO and the AMI model had landed
 keeps each fault, its severity, the fix in the plan and the test or run that covers it. "Not built"
 means that the part the test needs does not exist yet, and the row stands in signoff/pending.
 
+The plan's spread-spectrum mode (architecture Section 5, step 6) was read in the same way, by
+reading and arithmetic alone, and showed no fault. The one fault that the built mode met, ready
+raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with its fix. Findings
+R24 to R33 of the review after the votes reached the ring are not in the table below yet. None of
+their fixes is built, and each stands in signoff/pending.
+
 2. Findings
 ===========
 

@@ -96,13 +96,24 @@ cold_lock     five cold starts, start_ui +0.4, +0.3, +0.5,      each reaches rea
                                                                 drop for 10 µs after, sampling phase
                                                                 within ±0.25 UI of the eye centre then
 wake          one cold lock, then eight idle and wake cycles,   each wake within 25 µs of the idle exit,
-              idle 625 + k · 256 ref_clk cycles (k = 0..7),     no error for 2 µs after ready, phase
-              start_ui +0.5                                     within ±0.25 UI
+              idle 625 + k · 256 ref_clk cycles (k = 0..7),     no error and no ready drop for 2 µs
+              start_ui +0.5                                     after ready, phase within ±0.25 UI
 drift_wake    search and lock at −40 °C, idle, wake at 105 °C,  each wake within 25 µs
               and the reverse
 ppm_jitter    +1000 ppm, 0.2 UIpp sinusoidal jitter at 1 MHz,   no return to acquisition, 2000 µs run
               2000 µs from ready                                after ready, no checker error (logic and
                                                                 harness)
+ssc_cold_lock as cold_lock with ssc_en, on data with a          as cold_lock
+              down-spread of 0 to −5000 ppm at 33 kHz and the
+              jitter of ppm_jitter; eight starts, each 1/8 of
+              the spread's period further into it
+ssc_wake      as wake with ssc_en on the same data, the eight   as wake, with no error for 10 µs
+              idle exits 1/8 of the spread's period apart
+ssc_track     with ssc_en on the same data, 1000 µs from        no return and no checker error (logic
+              ready, then 242 µs with the data 300 ppm slow     and harness) in the first two runs, a
+              as well; then a cold lock without ssc_en          window of −5 counts or below in the
+                                                                first, a return within 4 periods of the
+                                                                spread without ssc_en
 band_target   VCO table scaled so that 500 MHz lies 0.2 %       the search ends without cal_fail on band
               above, and then 0.2 % below, band k = 5, 8 and    k, the nearest at vc_mid, and its
               11 at vc_mid; search only                         position lies in 0.3 to 0.7
@@ -127,7 +138,7 @@ eye is wide enough to pass data sampled 0.3 to 0.5 UI from its centre.
 
 The runner is called as
 ``python3 benches/logic.py [--params FILE] [--cases a,b] [--out DIR] [--dead-phase-loop]
-[--ppm-span-us US]``. The parameters default to tests/cases/nominal_params.json and the output
+[--ppm-span-us US] [--ssc-span-us US]``. The parameters default to tests/cases/nominal_params.json and the output
 folder to $SIGNOFF_DIR, or build/logic without it. It prints the lines below. It exits non-zero
 only when the logic does not build or the parameter file is missing. A case whose simulator
 crashes, whose results file is missing or garbled, or that cocotb reports failed, counts as a
@@ -144,21 +155,28 @@ cpu_logic_s = X     CPU seconds of the whole bench
 =================== ==============================================================
 
 ``benches/blocks/cdr.py`` runs the same runner for the blocks bench. ``measure(corner, params)``
-runs cold_lock, wake, drift_wake and ppm_jitter on a parameter set and returns the figures
-below, and raises when a case leaves one out. ``lock_state(corner, params)`` runs cold_lock
+runs cold_lock, wake, drift_wake, ppm_jitter, ssc_cold_lock, ssc_wake and ssc_track on a
+parameter set, each in a runner of its own and all at once, and returns the figures below. It
+raises when a case leaves one out. ``lock_state(corner, params)`` runs cold_lock
 alone and returns the band, the model's vctrl and its sampling phase at ready of the first run
 (start_ui +0.4), from which the transistor lane starts.
 
-=================== ============ ================================================
-Figure              Case         Definition
-=================== ============ ================================================
-cold_lock_us        cold_lock    worst enable-to-ready time of the five runs
-wake_lock_us        wake         worst idle-exit-to-ready time of the eight phases
-drift_wake_us       drift_wake   worse wake time of the two directions
-fa_returns          ppm_jitter   FA_RETURNS increments or fa_sel rises after ready
-fa_run_us           ppm_jitter   time simulated after ready
-ppm_checker_errors  ppm_jitter   logic checker errors from ready to the end
-=================== ============ ================================================
+=================== ============= ================================================
+Figure              Case          Definition
+=================== ============= ================================================
+cold_lock_us        cold_lock     worst enable-to-ready time of the five runs
+wake_lock_us        wake          worst idle-exit-to-ready time of the eight phases
+drift_wake_us       drift_wake    worse wake time of the two directions
+fa_returns          ppm_jitter    FA_RETURNS increments or fa_sel rises after ready
+fa_run_us           ppm_jitter    time simulated after ready
+ppm_checker_errors  ppm_jitter    logic checker errors from ready to the end
+ssc_cold_lock_us    ssc_cold_lock worst enable-to-ready time of the eight runs
+ssc_wake_lock_us    ssc_wake      worst idle-exit-to-ready time of the eight exits
+ssc_fa_returns      ssc_track     as fa_returns, in the first run
+ssc_run_us          ssc_track     time simulated after ready, in the first run
+ssc_checker_errors  ssc_track     as ppm_checker_errors, in the first run
+ssc_count_diff_low  ssc_track     lowest COUNT_DIFF read in the first run
+=================== ============= ================================================
 
 A figure is left out when one of its runs never reached ready, and cold_lock_us also when
 errors followed ready.
@@ -171,27 +189,32 @@ naming that command. tests/cases/nominal_params.json is made this way.
 -----------
 
 The CPU time of each case on the nominal parameters is given below, simulator and model included,
-from the run of Section 6. The machine was shared with other simulations, and an identical run
-under heavier load took 168 s. In the phase loop a step splits roughly into thirds between the
-model, Icarus and cocotb with the harness. A step in the PLL costs the model about three times more, because the loop filter is
-advanced at every ring phase.
+from the run of Section 6. The machine was shared with other simulations (a blocks bench and the
+logic's flow ran beside it), and an earlier run of the eight cases then in the bench under
+heavier load took 168 s. In the phase loop a step splits roughly into thirds between the model,
+Icarus and cocotb with the harness. A step in the PLL costs the model about three times more,
+because the loop filter is advanced at every ring phase.
 
 ============= ======== ======== =============
 Case          Steps    CPU (s)  Per step (µs)
 ============= ======== ======== =============
-cold_lock     28 807   12.0     417
-wake          39 744   14.1     355
-drift_wake    15 839   8.7      549
-ppm_jitter    254 562  90.4     355
-band_target   10 279   7.6      739
-corrupt_wake  12 185   8.2      673
-cal_fail      4 376    3.7      846
-reset                  0.6
-whole bench            145.5
+cold_lock     28 800   8.0      278
+wake          39 746   10.8     272
+drift_wake    15 830   6.6      417
+ppm_jitter    254 757  53.5     210
+ssc_cold_lock 47 043   11.8     251
+ssc_wake      67 954   10.6     156
+ssc_track     170 656  35.2     206
+band_target   10 278   3.7      360
+corrupt_wake  12 178   4.2      345
+cal_fail      4 376    2.6      594
+reset                  0.4
+whole bench            147.5
 ============= ======== ======== =============
 
-benches/blocks/cdr.py's measure() runs cold_lock, wake, drift_wake and ppm_jitter, about
-125 to 150 CPU seconds per corner.
+benches/blocks/cdr.py's measure() runs cold_lock, wake, drift_wake, ppm_jitter and the three
+spread-spectrum cases. In the hand run ``signoff sim signoff/okapi.toml blocks --corner tt`` they
+took 120 CPU seconds and 44 s of wall time side by side.
 
 Icarus alone spends about 100 µs on each ref_clk cycle of okapi_logic with rx_clk stopped, most
 of it in the automatic gray_to_binary functions of count_crossing.sv and lock_detect.sv and in
@@ -203,31 +226,37 @@ the loops of prbs_checker.sv. Written as shifts and $countones in a scratch copy
 
 The figures below come from the model with the logic in Icarus, on tests/cases/nominal_params.json
 (the tt parameters of Section 10), in the hand run ``python3 benches/logic.py --out
-build/cocotb/final``. Every case passed, so the run printed ``failures = 0``, ``cases = 8`` and
+build/cocotb/ssc``. Every case passed, so the run printed ``failures = 0``, ``cases = 11`` and
 ``reset_x_bits = 0``.
 
 ============= =========================================================== ======
 Case          Figures                                                     Result
 ============= =========================================================== ======
 cold_lock     cold_lock_us = 35.08 (runs 35.04 to 35.08), band 8, vctrl   pass
-              0.5990 V and phase −0.002 UI at ready, no error for 10 µs
-wake          wake_lock_us = 20.55 (phases 20.51 to 20.55)                pass
-drift_wake    drift_wake_us = 20.55 (−40 to 105 °C, 20.54 the other way), pass
+              0.6016 V and phase −0.017 UI at ready, no error for 10 µs
+wake          wake_lock_us = 20.54 (phases 20.51 to 20.54)                pass
+drift_wake    drift_wake_us = 20.54 (−40 to 105 °C, 20.51 the other way), pass
               band 8 at both extremes
 ppm_jitter    fa_returns = 0, fa_run_us = 2000.3, ppm_checker_errors = 0, pass
               harness errors 0
+ssc_cold_lock ssc_cold_lock_us = 36.08 (runs 36.04 to 36.08)              pass
+ssc_wake      ssc_wake_lock_us = 21.55 (exits 21.51 to 21.55)             pass
+ssc_track     ssc_fa_returns = 0, ssc_run_us = 1000.3,                    pass
+              ssc_checker_errors = 0, lowest window −8 counts; no return
+              and no error 300 ppm slow; a return without ssc_en
 band_target   band k chosen in all six runs, positions 0.489 to 0.503     pass
-corrupt_wake  20.55 µs with the exit corrupted, 22.49 µs with the lock    pass
+corrupt_wake  20.51 µs with the exit corrupted, 22.49 µs with the lock    pass
               corrupted (ready 88 ns after the span's end)
 cal_fail      cal_fail after 1404 (slow) and 1692 (fast) ref_clk cycles   pass
 reset         reset_x_bits = 0                                            pass
 ============= =========================================================== ======
 
 The wake time does not move with the idle exit's place in the reference window (20.51 to
-20.55 µs over the eight phases), because every wake starts its lock window at the end of PLL
+20.54 µs over the eight phases), because every wake starts its lock window at the end of PLL
 settling. Ready comes 35.0 µs after enable and 20.5 µs after the idle exit, close to the
 sequence's own 4380 and 2560 ref_clk cycles, so phase acquisition and checker sync add less than
-0.1 µs.
+0.1 µs. The spread-spectrum cases add the 1 µs settle of their second checker restart
+(doc/notes/ssc.rst).
 
 7. Dead phase loop
 ------------------
@@ -258,8 +287,12 @@ windows read 2 or 3 counts, which the hysteresis holds.
 The logic's ERRORS counts from its fresh sync, a few cycles before ready, and the harness counts
 from ready, so errors in that gap appear in the first count only (wake: 3 or 6 against 0).
 
-``tests/test_logic_runner.py`` runs the same three cases with ``--ppm-span-us 200`` and requires
-``failures = 3`` and ppm_checker_errors above zero (about 50 CPU seconds).
+``tests/test_logic_runner.py`` runs the same three cases and ssc_track with ``--ppm-span-us
+200 --ssc-span-us 100``, and requires ``failures = 4`` and both checker counts above zero (about
+80 CPU seconds). In the hand run ``python3 benches/logic.py --dead-phase-loop --cases ssc_track
+--ssc-span-us 100 --out build/try/dead`` the ring stayed at the reference, the windows read
+0 counts, the checker counted 5785 errors in the first 100 µs and 13 962 in the run 300 ppm
+slow, and without ssc_en no return came.
 
 8. Planted search fault
 -----------------------

@@ -24,12 +24,20 @@ where v_mid lies midway between the all-low and all-high levels. The victim step
 the logic bench one period (127 UI) is summed by FFT on a grid of T/64, and a sample costs one
 linear interpolation. A sample at time t reads the table at the data phase
 
-    τ = (t − t₀)/T − (J/2) sin(2π f_J t),
+    τ = (t − t₀)/T − (J/2) sin(2π f_J t) + (1/T) ∫₀ᵗ δ(u) du,
 
-so that frequency offset (T = 500 ps / (1 + ppm 10⁻⁶)), sinusoidal jitter (J UIpp at f_J) and the
-start phase enter as the sampling time relative to the data. Inside a corrupted span the pulses of
-the inverted bits are taken out twice, sample by sample. The lane comparison sums the lane's own
-200 bits from the transmitters' rest level instead.
+so that frequency offset (T = 500 ps / (1 + ppm 10⁻⁶)), sinusoidal jitter (J UIpp at f_J), a
+down-spread δ(t) and the start phase enter as the sampling time relative to the data. The
+spread is a triangle at f_m from 0 down to −D and back, with a fraction p of its period gone at
+t = 0. Its integral is closed-form. With x the fractional part of f_m u + p, the unit
+triangle's area from the last period boundary is x² below x = ½ and ½ − (1 − x)² above, and a
+whole period adds ½, so a period holds the data back by D/(2 f_m T) UI (151.5 UI for 5000 ppm
+at 33 kHz).
+
+Inside a corrupted span the pulses of the inverted bits are taken out twice, sample by sample.
+The spans are placed by bit at a fixed rate, so the model refuses a corrupted span on spread
+data. The lane comparison sums the lane's own 200 bits from the transmitters' rest level
+instead.
 
 The eye centre c (UI after a bit's launch) is found on the table as benches/eye_timing.py finds it
 on the front end. With ``start_ui`` = φ the data is placed so that the data slicers sample φ UI

@@ -72,7 +72,7 @@ and addresses 6 to 15 read zero.
 ===== ============ ====== ==================================================================
 Addr  Name         Access Fields
 ===== ============ ====== ==================================================================
-0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [7:4] forced band,
+0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [3] ssc_en, [7:4] forced band,
                           [8] clear_errors (write 1, reads 1 for one cycle, then 0)
 1     STATUS       ro     [3:0] state, [4] ready, [5] cal_fail, [6] locked (= !fa_sel),
                           [7] checker synced, [11:8] band
@@ -101,7 +101,7 @@ Code State  vco_en div_rst vc_hold fa_sel  Left on
 3    PLL    1      0       0       1       time-out (625 cycles cold, 375 at wake)
 4    LOCK   1      0       0       1       lock, or four windows without lock
 5    TRACK  1      0       0       0       fresh checker sync, unlock, or 4096 cycles
-6    READY  1      0       0       0       unlock (abs(diff) >= 5)
+6    READY  1      0       0       0       unlock (abs(diff) >= 5, or >= 10 with ssc_en)
 7    IDLE   0      1       1       1       idle cleared (wake)
 8    FAIL   0      1       1       1       enable cleared
 ==== ====== ====== ======= ======= ======= ===============================================
@@ -122,7 +122,14 @@ LOCK runs windows of 2048 cycles back to back. A window with abs(COUNT_DIFF) <= 
 drops fa_sel and leads to TRACK, where the checker is restarted. READY follows as soon as the
 checker reports a sync made after that restart, so stale data from before lock can't raise
 ready. The windows keep running through TRACK and READY. A window with abs(COUNT_DIFF) >= 5
-raises fa_sel, counts one FA_RETURNS and leads back to LOCK with the windows still running.
+(10 with ssc_en, Section 6) raises fa_sel, counts one FA_RETURNS and leads back to LOCK with the
+windows still running.
+
+With ssc_en set, TRACK restarts the checker a second time 125 cycles (1 µs) after its entry,
+and READY waits for a sync made after that second restart. Spread data can run up to 5300 ppm
+below the reference at the handover, and the phase loop may slip a UI while it pulls in, which
+is over within 200 ns. A sync made during that pull-in could otherwise raise ready just before
+the slip (doc/notes/ssc.rst). Ready therefore comes about 1 µs later in this mode.
 
 The state times from a cold start are given below, in ref_clk cycles of 8 ns.
 
@@ -202,20 +209,29 @@ current window without a window_done pulse, and enable low returns the detector 
 A window that spans an rx_clk domain reset is miscounted, so the sequencer keeps the detector
 disabled from idle entry until well after the domain has left reset.
 
-The parameters below set the window and the two limits.
+The parameters below set the window and the limits.
 
-============== ======= ==========================================================
-Parameter      Value   Meaning
-============== ======= ==========================================================
-WINDOW         2048    window length in ref_clk cycles
-LOCK_COUNTS    1       lock is declared at a difference magnitude of this or less
-UNLOCK_COUNTS  5       lock is lost at a difference magnitude of this or more
-COUNT_BITS     14      rx_clk counter width, which wraps above 8 × ref_clk
-============== ======= ==========================================================
+================= ===== ==========================================================
+Parameter         Value Meaning
+================= ===== ==========================================================
+WINDOW            2048  window length in ref_clk cycles
+LOCK_COUNTS       1     lock is declared at a difference magnitude of this or less
+UNLOCK_COUNTS     5     lock is lost at a difference magnitude of this or more
+SSC_UNLOCK_COUNTS 10    lock is lost at a difference magnitude of this or more,
+                        with ssc_en set
+COUNT_BITS        14    rx_clk counter width, which wraps above 8 × ref_clk
+================= ===== ==========================================================
 
 A window reads the floor or the ceiling of the true count, depending on the phase of the two
 clocks. An offset between one and two counts can therefore lock on some windows and not on
 others.
+
+With ssc_en set, the exit is raised to ten counts and the entry stays at one count, because
+acquisition locks the ring to ref_clk, not to the data. Data spread down from 0 to −5000 ppm at
+33 kHz falls 330 ppm/µs, so the worst window of 16.4 µs is the one centred on the trough, which
+averages −3650 ppm. With the transmitter 300 ppm slow as well that is −3950 ppm, or 8.1 counts,
+which a window reads as 9 at most. Ten counts leaves one count (488 ppm) of margin, and lies
+4900 ppm from the reference.
 
 7. PRBS7 checker
 ----------------
@@ -229,7 +245,9 @@ holds more than six zeros in a row, so a zero word never counts towards sync. A 
 therefore cannot raise ready.
 
 A restart clears the sync, the run and the count. A clear clears the count alone. Once synced,
-the checker stays synced until the next restart or rx_clk domain reset.
+the checker stays synced until the next restart or rx_clk domain reset. A word's mispredictions
+are registered first and added to the count one rx_clk cycle later, because the count and the
+sum together overran the 5 ns rx_clk period at the slow corner (Section 11).
 
 8. Clock domain crossings
 -------------------------
@@ -282,7 +300,7 @@ Yosys ``synth -top okapi_logic`` after ``read_slang`` gives the figures below (g
 no latch). The per-module rows are each synthesised on their own, so they add to slightly more
 than the whole. They were taken before lock_detect came to instantiate count_crossing for its
 VCO counter and count_crossing to convert Gray to binary by reduction XORs, which brought the
-lines of tests/rtl/run.sh below to 366 and 1869 cells.
+lines of tests/rtl/run.sh below to 371 and 1885 cells.
 
 ================ ======= =======
 Module           Cells   Flops
@@ -312,21 +330,22 @@ asynchronous clears.
 ``tests/rtl/run.sh`` runs two self-checking Icarus Verilog benches (``-g2012``), the reset
 test and the Yosys check of lock_detect and okapi_logic. It fails on a missing tool, a compile
 error, an unknown value, a failed case, an unknown output bit or an inferred latch. Build
-products go to ``build/rtl/``. The last hand run printed the lines below and took about 41 s.
+products go to ``build/rtl/``. The last hand run printed the lines below and took about 14 s.
 
 .. code-block:: text
 
-   yosys: synth -top lock_detect, 366 cells (114 flops), no latch
-   yosys: synth -top okapi_logic, 1869 cells (395 flops), no latch
+   yosys: synth -top lock_detect, 371 cells (114 flops), no latch
+   yosys: synth -top okapi_logic, 1885 cells (401 flops), no latch
    reset_x_bits = 0
-   lock_detect: 24 passed, 0 failed
-   okapi_logic: 30 passed, 0 failed
+   lock_detect: 39 passed, 0 failed
+   okapi_logic: 34 passed, 0 failed
 
 ``tests/rtl/tb_lock_detect.sv`` tests the detector alone. It sets the rx_clk period to
 8 ns × 2048 / (2048 + d), with every edge placed halfway between the points where it could meet
 a ref_clk edge, so count_diff must equal d. It checks the reset with rx_clk stopped, one window
 from acquisition for d in 0, ±1, ±2, ±4, ±5 and ±6, two back-to-back locked windows at the same
-offsets, and a wake after an rx_clk domain reset.
+offsets, and a wake after an rx_clk domain reset. With ssc_en set it checks acquisition at 0, ±1
+and ±2 and locked windows at ±2, ±5, ±9, ±10 and ±11, where lock must hold up to nine counts.
 
 ``tests/rtl/tb_okapi_logic.sv`` closes the whole logic around a behavioural stand-in for the
 analog side. Its bands are geometric, 6.5 % apart, with ±10 % of fine range. vctrl is pinned
@@ -346,6 +365,9 @@ corrupted data for 2 µs in TRACK    ready 0.12 µs after the data became clean
 one flipped bit in READY            ERRORS = 3, zero after clear_errors
 +1000 ppm in READY                  COUNT_DIFF = 2, lock held, FA_RETURNS = 0
 +3000 ppm in READY                  unlock at COUNT_DIFF = 7, FA_RETURNS = 1, ready again
+−4000 ppm in READY with ssc_en      COUNT_DIFF = −8, lock held, FA_RETURNS unchanged
+the same after ssc_en is cleared    unlock at COUNT_DIFF = −8 after 11.7 µs, ready again
+wake with ssc_en                    ready at 21.52 µs, 139 cycles in TRACK
 forced band                         band 5, no search
 every band too slow, dead VCO       cal_fail at 11.23 µs, cleared by enable low
 PLL stuck at a rail                 cal_fail at 166 µs after two searches
@@ -407,3 +429,9 @@ OFF cycle. A forced start would have run with band 0. The load now takes priorit
 **Band cleared one cycle after OFF.** The bench first expected band 0 one cycle after enable was
 cleared, but the band is cleared while the state is OFF, so it follows one cycle later. The
 bench now waits two cycles. The design was right.
+
+**Setup slack lost to the added logic.** With ssc_en added, the flow of doc/notes/flow.rst
+routed the logic with a worst setup slack of −0.035 ns at the slow corner (hand run of
+``python3 flow/run.py``), on rx_clk paths from the word register through the checker's
+misprediction count into its error sum, which had held 0.093 ns before. The checker now
+registers each word's count and adds it a cycle later (Section 7).

@@ -5,7 +5,9 @@ okapi-lock is a 2 Gb/s NRZ receive slice for the line-side ports of a retimer, o
 a dual-loop CDR: a charge-pump PLL on the 125 MHz reference acquires frequency, and a hysteresis
 frequency lock detector hands over to a bang-bang phase loop on the data. The lock detector
 declares lock at a difference of at most one count in 2048 reference cycles (488 ppm a count) and
-returns to acquisition only at five counts or more.
+returns to acquisition only at five counts or more. In the spread-spectrum mode (CTRL.ssc_en) the
+slice tracks data with a triangular down-spread of 0 to −5000 ppm at 33 kHz against an unspread
+reference, and the detector returns to acquisition only at ten counts or more.
 
 ## 1. Block diagram
 
@@ -31,7 +33,7 @@ The VCO with its band DAC is drawn: layout/vco.py places the kit's own device ce
 and wires them, and the lane and block benches simulate its extraction.
 The logic in rtl/ (top okapi_logic) holds the wake-up sequencer with its time-outs, the
 hysteresis lock detector with the five-step band search, band retention in idle, the PRBS7
-checker and the register block. The bit-by-bit link model in model/ takes its parameters from the
+checker, the register block and the spread-spectrum mode (doc/notes/ssc.rst). The bit-by-bit link model in model/ takes its parameters from the
 block benches at the same corner in the same run, and a cocotb bench on Icarus closes the
 logic's loops around it. The transistor lane starts from the band, C1 voltage and sampling phase
 that the logic found on the model, whose phase loop stands in for that start from the VCO's
@@ -74,11 +76,13 @@ Every row of the specification with its figures at each corner, the block figure
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
 COMMIT=...`). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
-reversed fifth search step in the logic (caught by the logic bench), a via left out of the drawn
-VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs drawn a decade too
-long, which is meant to fail ppm_jitter_errors on the model and is not caught (signoff/pending).
-signoff/pending also holds the CPU budgets of the blocks and lane benches, CI's 30-minute aim
-and the design review's tests of the model and the AMI model that are not built yet. The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
+reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
+thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
+left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
+drawn a decade too long, which is meant to fail ppm_jitter_errors on the model and is not caught
+(signoff/pending). signoff/pending also holds the CPU budgets of the blocks and lane benches,
+CI's 30-minute aim and the design review's fixes and tests that are not built yet (R20, R21 and
+R23 to R33). The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the slicer-input eye at ss_hot with the VCO extracted (eye_ss_hot.png), the AMI
 model's eye at tt (ami_eye_tt.png), the model's jitter tolerance at tt (jtol_tt.png), a cold
 lock of the logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
