@@ -288,3 +288,17 @@ benches the run cannot land. The fourth attempt follows.
    faults (3082 s), with SIGNOFF OPEN on the vote fault alone and the same stops under it at
    every corner. The two runs differ by 6 minutes in the benches and 2 in the faults with the same
    code, which is how much the machine's load moves them.
+
+   The clean-clone run of ``.ci/run`` on commit 5da3e4a, which added the spread-spectrum cases
+   to blocks and logic and a second logic fault, took 3165 s (53 minutes) on 8 cores and ended
+   with SIGNOFF OPEN on the vote fault alone, with the same stops under it at every corner. The
+   benches of okapi.toml took 23 minutes (1357 s) and the faults 30 (1783 s). The sign-off
+   took 13,911 CPU s: 9478 in the benches, 4270 in the faults and 164 in okapi_vco.toml. The
+   decks and circuits of blocks and lane were those of 312e4c7 and gave the same figures, yet
+   each part took about half its CPU seconds there (the lane's transient 444 to 564 CPU s
+   against 940 to 1147, the blocks bench 1046 to 1176 against 1992 to 2259), so the machine
+   that ran it was about twice as fast. The seven model cases of blocks, three of them new, took
+   117 to 121 CPU s and 47 to 49 s of wall time at each corner. Against the aims this run still
+   misses both the 30 minutes and the 12,000 CPU s, and on two cores of the same speed its
+   CPU seconds alone would take 116 minutes, close to the 120 in which a run must land
+   (signoff/pending, ci_time).

@@ -141,38 +141,37 @@ so they are printed apart and left to the chip's fill.
 5. Results
 ----------
 
-The figures below come from ``make flow`` on this tree, which ran the stock flow with two
-threads on the shared machine. The slacks are from the routed layout with OpenRCX parasitics and
-the kit's Liberty. A first hand run of the same flow with the same settings, and then
-``signoff sim signoff/okapi.toml flow``, gave every figure identically, and signoff judged the
-rows flow_drc, flow_antenna, flow_setup and flow_hold met.
+The figures below come from the flow bench of ``signoff run signoff/okapi.toml`` in the
+clean-clone CI run of commit 5da3e4a, which ran the stock flow with two threads beside the other
+benches. The slacks are from the routed layout with OpenRCX parasitics and the kit's Liberty.
+signoff judged the rows flow_drc, flow_antenna, flow_setup and flow_hold met.
 
 =============================== ========= ========= =========
 Figure                          slow      fast      judged
 =============================== ========= ========= =========
-setup slack (ns)                0.093     0.815     0.093
-hold slack (ns)                 0.264     0.107     0.107
+setup slack (ns)                0.610     0.823     0.610
+hold slack (ns)                 0.244     0.104     0.104
 =============================== ========= ========= =========
 
-The worst setup path runs in rx_clk at the slow corner, from the captured word into the
-checker's error count (capture.word[15] to prbs.errors[1]), at the 5 ns period. The worst hold
-path is the rx_clk synchroniser of the checker's request toggle at the fast corner.
+The worst setup path runs in rx_clk at the slow corner, inside the checker's saturating error
+count (prbs.errors[0] to prbs.errors[1]), at the 5 ns period. It was the path from the captured
+word through the misprediction count into that sum (0.093 ns in the run of 312e4c7) until the
+count was registered first (doc/notes/rtl.rst, Section 11). The worst hold path is the ref_clk
+synchroniser of the search counter's Gray code at the fast corner.
 
 The other figures of the same run are given below.
 
 =============================== ========================================================
 Figure                          Value
 =============================== ========================================================
-router DRC violations           0 (791 after the first pass, 0 after the fifth)
+router DRC violations           0 (570 after the first logged pass, 0 after the thirteenth)
 KLayout layout-rule markers     0
 KLayout density markers         14
 antenna violations              0 nets
-standard cells                  2640, of which 395 flip-flops and 442 clock and repair
-                                buffers or inverters
-cell area                       44,642 µm², 45 % of the core
-die                             350.5 µm × 350.5 µm (122,882 µm²)
-CPU time                        1346 s (cpu_flow_s), 972 s of wall time, and 1356 s
-                                and 1064 s under signoff sim
+standard cells                  2495, of which 401 flip-flops
+cell area                       43,651 µm²
+die                             122,297 µm²
+CPU time                        727 s (cpu_flow_s), 468 s of wall time
 =============================== ========================================================
 
 The 14 density markers are the global density and the coverage of Activ, Metal1 to Metal5,
@@ -180,10 +179,10 @@ TopMetal1 and TopMetal2. They are left to the fill of the chip. By hand on the f
 6_final.odb, ``check_setup -verbose`` reported nothing (no unconstrained endpoint, no unclocked
 register, no loop), and ``report_check_types`` found no slew, capacitance or fanout violator
 at either corner. The flow's own 6_finish.rpt counts no slew, fanout, capacitance, setup or
-hold violation either.
+hold violation either. Those checks were made on an earlier run and not repeated on this one.
 
-Detailed routing took about 840 s of the CPU time, so the run exceeds the 15 CPU minutes that
-the architecture budgets for the flow.
+In the run of 312e4c7 the flow took 1226 CPU seconds, over the 15 CPU minutes that the
+architecture budgets for it. The run above took 727.
 
 6. Closing attempts
 -------------------

@@ -128,8 +128,24 @@ It gave 36.07 µs, 21.54 µs, no return, no error and −8 counts.
 3.2 Corners
 ~~~~~~~~~~~
 
-The figures at the three corners come from the blocks bench of the sign-off run and are listed in
-doc/datasheet.rst, Section 5.
+The blocks bench of the clean-clone CI run of commit 5da3e4a ran the three cases at every
+corner on that corner's parameters, with the VCO extracted in the block benches that feed them.
+Every case passed, and the figures below are from the model with the logic (doc/datasheet.rst,
+Section 5).
+
+======================================= ======= ======= ======= ===========
+Figure                                  tt      ss_hot  ff_cold Limit
+======================================= ======= ======= ======= ===========
+cold lock, worst of eight (µs)          36.08   36.08   36.08   150
+wake, worst of eight (µs)               21.55   21.54   21.55   25
+returns to acquisition in 1 ms          0       0       0       0
+time after lock (µs)                    1000.3  1000.3  1000.3  1000
+checker errors in 1 ms                  0       0       0       0
+lowest window count                     −8      −8      −8      above −10
+======================================= ======= ======= ======= ===========
+
+The 1 ms span is 2 million bits with 0.2 UIpp of sinusoidal jitter and no random jitter or
+noise, so its zero errors are an estimate for that count and no more.
 
 4. Planted fault
 ----------------
@@ -140,7 +156,9 @@ ssc_en selects five counts and its absence ten. In a patched copy of the tree th
 ssc_track with 6 returns to acquisition and 3561 checker errors in the first run, 7 returns in
 the run 300 ppm slow, and no return without ssc_en. ssc_cold_lock passed, because ready comes
 before the first window that reads the spread. signoff/okapi.toml holds the patch as a fault of
-the row logic_bench.
+the row logic_bench. In the faults stage of the clean-clone CI run of 5da3e4a the patched logic
+bench printed ``failures = 1``, from ssc_track with 28 returns and 18,228 checker errors in the
+1 ms run, so the fault was caught.
 
 5. Failures met
 ---------------

@@ -43,7 +43,7 @@ transient (doc/notes/lane.rst, Section 3).
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit 312e4c7 with nothing beside it. That run took 93 minutes on 8 cores, every
+a clean clone of commit 5da3e4a with nothing beside it. That run took 53 minutes on 8 cores, every
 row held at every corner, and it ended with SIGNOFF OPEN, open only in the planted vote fault
 (signoff/pending), so it is not signed off. okapi_vco.toml gave SIGNOFF PASS in that run. The
 VCO with its band DAC is drawn, and every lane and block figure simulates its extraction (wiring capacitance, no wiring resistance).
@@ -52,9 +52,10 @@ bit-by-bit model, the AMI figures through the C++ model loaded by pyibis-ami.
 
 Each lane transient checks 127 bits of PRBS7 after 32 settling bits with ngspice's devices
 silent, so it proves no error rate below that count. The +1000 ppm case simulates 4 million bits
-on the model with 0.2 UIpp of sinusoidal jitter at 1 MHz and no random jitter or noise, and the
-jitter tolerance assumes 5 ps rms of random jitter and no noise over 262,144 bits a trial, so
-their figures are estimates.
+on the model with 0.2 UIpp of sinusoidal jitter at 1 MHz and no random jitter or noise, the
+spread-spectrum hold simulates 2 million bits with the same jitter, and the jitter tolerance
+assumes 5 ps rms of random jitter and no noise over 262,144 bits a trial, so their figures are
+estimates.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -65,12 +66,14 @@ their figures are estimates.
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
 | wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
+| spread-spectrum cold lock and wake (µs) | at most 150, 25 | 36.1, 21.6 | 36.1, 21.5 | 36.1, 21.6 | model with the logic |
+| spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
 | model against lane, eye height and margin (%) | at most 20 | 2.9, 9.0 | 7.0, 11.3 | 1.1, 17.7 | model and lane |
 | AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.7 | 0.06, 0.5 | 0.32, 4.2 | AMI and model |
 | jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.67 | 0.60 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
-| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.093, 0.106 | | | routed logic, slow and fast Liberty |
+| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.610, 0.104 | | | routed logic, slow and fast Liberty |
 
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
