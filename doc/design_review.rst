@@ -16,8 +16,8 @@ means that the part the test needs does not exist yet, and the row stands in sig
 The plan's spread-spectrum mode (architecture Section 5, step 6) was read in the same way, by
 reading and arithmetic alone, and showed no fault. The one fault that the built mode met, ready
 raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with its fix. Findings
-R24 to R33 come from the review after the votes reached the ring. R27, R30 and R31 are in the table
-below. The fixes of the others are not built yet, and each stands in signoff/pending.
+R24 to R33 come from the review after the votes reached the ring. R24, R25, R27 and R30 to R32 are
+in the table below. The fixes of the others are not built yet, and each stands in signoff/pending.
 
 2. Findings
 ===========
@@ -150,8 +150,8 @@ The findings are listed in the order they were raised.
        and the lock and wake cases start the data 0.3 to 0.5 UI from the PLL's phase.
      - A test runs the logic bench with the vote gain at zero and expects cold lock, wake and the
        +1000 ppm checker count to fail. The planted fault
-       tests/faults/vco_vote_reference_width.patch cuts the vote current tenfold and must fail
-       ppm_jitter_errors on blocks.
+       tests/faults/vco_vote_reference_width.patch cuts the vote current tenfold and fails
+       wake_lock on blocks at tt; the +1000 ppm case holds under it (R25).
    * - R13
      - The lane bench took 504 to 677 CPU seconds a corner, and a per-bit Python loop through
        cocotb could not run the 2 ms case in the blocks bench's share.
@@ -206,8 +206,8 @@ The findings are listed in the order they were raised.
        and every riser of a vote leg stands between grounded risers (doc/notes/vco_layout.rst).
      - benches/vote_coupling.py prints vote_ctl_imbalance_ff, vote_vr_imbalance_ff and
        vote_pn_imbalance_ff from the extraction at every corner, each at most 0.05 fF
-       (okapi_vco.toml). The planted fault tests/faults/vco_vote_reference_width.patch must fail
-       ppm_jitter_errors.
+       (okapi_vco.toml). The planted fault tests/faults/vco_vote_reference_width.patch fails
+       wake_lock at tt (R25).
    * - R18
      - The vote lines kicked vr (0.11 and 0.79 fF to up and upb, 2.04 and 2.27 fF to dn and dnb),
        about -2.2 fC in a random period, and vr recovered within the random segment, so the
@@ -270,6 +270,32 @@ The findings are listed in the order they were raised.
      - blocks prints pl_latency_ui at every corner, at most 9 UI, and the lane its dither and its
        mean frequency over bits 0 to 31. The model's lag term and its margin error on a second
        seed pair are not built (signoff/pending).
+   * - R24
+     - The phase-loop bench read a term common to the up and dn steps (about −0.035 %) as
+       latency, skewing the clean latencies to 9.28 and 6.33 UI at tt, and judged settling
+       against the step it measured, so it stopped on the faulted ring at every corner. The
+       common term was the ring's start: f0 was read 16 ns into the run, about 300 ppm above the
+       settled ring that the gaps showed.
+     - Blocks the planted circuit fault; misleading model input
+     - The ring settles for 28 ns before the data, f0 is read before the first data edge, the
+       latency is the time to half the step of the half-difference of the up and dn responses
+       (the common term printed apart), a gap is read only once it lies within 50 ppm of f0, and
+       a step may still move by a tenth of the static step of its sign or 50 ppm, whichever is
+       larger. One repeat at the longest segments, two loop runs at the most
+       (doc/notes/phase_loop.rst, Sections 2 and 8).
+     - tests/test_phase_loop.py: a −350 ppm common term with ±0.08 % and ±0.7 % votes acting
+       after 8 UI gives 8 ± 0.5 UI for both signs, with tt's and ff_cold's static steps; a lagging
+       ring, a gap not back at f0, vr still moving. Hand runs at every corner, clean and faulted:
+       latency 7.2 to 8.2 UI clean, 7.6 to 7.9 UI faulted, common term under 0.013 %.
+   * - R25
+     - The vote fault named ppm_jitter_errors, which it cannot move, because the integral path
+       pumps from the same votes and holds +1000 ppm.
+     - A part of the specification stayed open on a wrong target
+     - The fault names wake_lock, and its patch says what it does.
+     - Hand runs of blocks on the faulted copy with the bench of R24: wake_lock fails at tt (64 µs,
+       bit errors after ready), and holds at ss_hot and ff_cold (20.6 and 20.5 µs), where only
+       the spread-spectrum rows (ss_hot) and the jitter-tolerance stretch row (ff_cold) move. Not
+       caught at ss_hot and ff_cold (signoff/pending).
    * - R27
      - The sign-off evaluated the same PSP devices again and again. The extraction kept every
        finger as its own device (422 against 208 in the schematic), about 48 ngspice runs shared
@@ -301,3 +327,12 @@ The findings are listed in the order they were raised.
        stays pending.
      - The CPU table of the clean-clone run (datasheet Section 9). The aim stands in
        signoff/pending (cpu_budget, ci_time).
+   * - R32
+     - The settle test sat on its own threshold: a 0.7 % step still moving 10 % moved 70 ppm,
+       allowed at ff_cold and refused at tt by 2 ppm.
+     - Minor
+     - The allowance is a tenth of the static step or 50 ppm, and the tests stand clear of it.
+     - tests/test_phase_loop.py with tt's and ff_cold's static steps: a 0.05 % step drifting 40
+       ppm and a 0.7 % step moving 5 % pass; on static steps of 0.03 %, a 0.05 % step moving 45 ppm
+       passes at the 50 ppm floor and one moving 75 ppm fails; a 0.7 % step still moving 20 %
+       fails.

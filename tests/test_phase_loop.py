@@ -51,7 +51,7 @@ def delayed(wave, delay):
 
 def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
                    vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
-                   data_rate=0.0, lag=0.0, fade=0.0, slow=("up", "dn"), guess=None,
+                   lag=0.0, fade=0.0, drift=0.0, slow=("up", "dn"), guess=None,
                    vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, lengths=LENGTHS):
     """Waveforms of the loop run as analyse() reads them, with known latencies.
 
@@ -59,7 +59,8 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     first vote clock edge 1 ns after its last data edge. The ring frequency follows the
     votes of the random and up segments ring_delay later and those of the dn segment
     dn_delay later, for the step segments in `slow` through a first-order lag or as a kick
-    that fades with time constant `fade`. Random periods move it by `mixed` more. vr rises
+    that fades with time constant `fade`, and with `drift` (a fraction) more towards the step
+    in the last quarter of the segment than in the third. Random periods move it by `mixed` more. vr rises
     by vr_kick with time constant vr_tau while the random votes last and falls back after
     them, moving the frequency by vr_offset at its full kick. The step segments' data
     follows `guess`, by default the ring's own steps.
@@ -67,7 +68,7 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
     first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
     steps = (up_step, dn_step) if guess is None else guess
-    instants, skews, starts = pl.pattern(first, UI, lengths, steps, data_rate)
+    instants, skews, starts = pl.pattern(first, UI, lengths, steps)
     t = np.arange(0.0, instants[-1] + 3 * T0, DT)
 
     # data on the ideal grid, ph(2i+1) samples at (2i+1) T0 / 8 + n T0
@@ -82,6 +83,7 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     ups = [np.zeros(t.size) for _ in range(4)]
     dns = [np.zeros(t.size) for _ in range(4)]
     parts = {name: np.zeros(t.size) for name in ("random", "up", "dn")}
+    inside = {name: np.zeros(t.size) for name in ("up", "dn")}
     periods = (instants[0] - odd[0][0]) / T0
     assert periods == pytest.approx(round(periods))
     switch = {}
@@ -102,6 +104,8 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
             signs.append(sign)
         if 1 in signs and -1 in signs:
             parts[segment] += mixed * pulse
+        if segment in inside:
+            inside[segment] += pulse
 
     # vr, kicked while the random votes last
     last_random = starts["random"] + 4 * (lengths.random - 1)
@@ -111,6 +115,13 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
 
     # ring frequency from the votes and vr
     for name in slow:
+        if drift:
+            # a ramp towards the step over the segment's votes, through nought at the centre
+            # of the fitted span, whose halves lie a quarter of the segment apart
+            begin = t[np.argmax(inside[name] > 0.5)]
+            quarter = getattr(lengths, name) * T0 / 4
+            sign = np.sign(up_step if name == "up" else dn_step)
+            parts[name] += sign * drift * ((t - begin) / quarter - 3) * inside[name]
         if lag:
             parts[name] = lowpass(parts[name], lag)
         if fade:
@@ -141,15 +152,23 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     return d, instants, skews, starts, expected
 
 
-def gap_kick(kick, tau, vote_delay=150e-12):
-    """vr's mean over the gap's second period in the synthetic loop, against its quiet level."""
-    return kick * tau / T0 * (np.exp(-(T0 / 2 - vote_delay) / tau)
-                              - np.exp(-(3 * T0 / 2 - vote_delay) / tau))
+def vr_wait_periods(kick, tau, vote_delay=150e-12):
+    """Periods from the first random vote until the one-period means of vr in the synthetic
+    loop come within VR_SETTLED of their settled level."""
+    k = 0
+    while kick * tau / T0 * np.exp(-(k * T0 - vote_delay) / tau) * (1 - np.exp(-T0 / tau)) \
+            > pl.VR_SETTLED:
+        k += 1
+    return k
 
 
-def analysed(loop, lengths=LENGTHS, bbpd_latency=BBPD_LATENCY):
+# the VCO bench's static steps of four votes at tt and ff_cold (doc/datasheet.rst, Section 7)
+STATIC = {"tt": (0.0068, -0.0070), "ff_cold": (0.0083, -0.0084)}
+
+
+def analysed(loop, lengths=LENGTHS, bbpd_latency=BBPD_LATENCY, static=(0.007, -0.006)):
     d, instants, skews, starts, _ = loop
-    return pl.analyse(d, VDD, T0, instants, skews, starts, lengths, bbpd_latency)
+    return pl.analyse(d, VDD, T0, instants, skews, starts, lengths, bbpd_latency, static)
 
 
 @pytest.fixture(scope="module")
@@ -167,21 +186,23 @@ def test_analyse_known_loop(loop):
     assert result["f0"] == pytest.approx(F0, rel=2e-6)
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
     assert result["dn_step"] == pytest.approx(-0.006, rel=2e-3)
+    assert result["vote_step"] == pytest.approx(0.0065, rel=2e-3)
+    assert result["common"] == pytest.approx(0.0005, rel=0.01)
     # two up and two dn votes in every random period
     assert result["random_offset"] == pytest.approx((0.007 - 0.006) / 2, rel=0.01)
-    assert result["random_votes"] == 4 * LENGTHS.random
-    assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.02)
-    assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.02)
+    assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.05)
+    assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.05)
+    # the half-difference reaches half its step at the mean of the two, weighted by the steps
     assert result["latency_ui"] == pytest.approx(
-        (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2, abs=0.02)
+        (7 * expected["up_latency_ui"] + 6 * expected["dn_latency_ui"]) / 13, abs=0.05)
     assert result["bbpd_latency_ui"] == BBPD_LATENCY
-    assert abs(result["gap_offset"]) < 1e-5 and abs(result["tail_offset"]) < 1e-5
+    for name in ("gap_offset", "gap2_offset", "tail_offset"):
+        assert abs(result[name]) < 1e-5
     assert abs(result["up_settle"]) < 0.01 and abs(result["dn_settle"]) < 0.01
 
-    # vr's time constant, and the random offset read from five of them on
-    assert result["vr_kick"] == pytest.approx(gap_kick(3e-3, 2e-9), rel=0.01)
-    assert result["vr_tau_ui"] == pytest.approx(2e-9 / UI, rel=0.02)
-    assert result["random_start_ui"] == pytest.approx(5 * result["vr_tau_ui"])
+    # vr's 3 mV kick settles within 0.5 mV before the ring's own wait of five periods
+    assert vr_wait_periods(3e-3, 2e-9) < pl.RANDOM_WAIT_PERIODS
+    assert result["random_start_ui"] == pytest.approx(4 * pl.RANDOM_WAIT_PERIODS)
     span = LENGTHS.random * 4 - result["random_start_ui"]
     assert result["random_span_ui"] == pytest.approx(span, abs=0.01)
 
@@ -191,47 +212,127 @@ def test_analyse_known_loop(loop):
     assert np.ptp(result["up_lead_ui"]) < 0.1 and np.ptp(result["dn_lag_ui"]) < 0.1
 
 
-def test_analyse_reads_the_random_offset_after_vr_has_recovered():
+def acting_after(latency, **kwargs):
+    """A synthetic loop whose up and dn votes both act `latency` UI after their edge samples."""
+    expected = synthetic_loop(ring_delay=0.0, **kwargs)[4]
+    delays = {name: (latency - expected[f"{name}_latency_ui"]) * UI for name in ("up", "dn")}
+    assert min(delays.values()) >= 0
+    loop = synthetic_loop(ring_delay=delays["up"], dn_delay=delays["dn"], **kwargs)
+    assert loop[4] == {"up_latency_ui": pytest.approx(latency),
+                       "dn_latency_ui": pytest.approx(latency)}
+    return loop
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+@pytest.mark.parametrize("vote", [0.0008, 0.007])
+def test_analyse_takes_the_latency_apart_from_a_common_term(corner, vote):
+    # design review R24: -350 ppm common to both signs, votes of +-0.08 % or +-0.7 %
+    common = -350e-6
+    loop = acting_after(8.0, up_step=vote + common, dn_step=-vote + common)
+    result = analysed(loop, static=STATIC[corner])
+    for name in ("latency_ui", "up_latency_ui", "dn_latency_ui"):
+        assert result[name] == pytest.approx(8.0, abs=0.5)
+    assert result["common"] == pytest.approx(common, rel=0.02)
+    assert result["vote_step"] == pytest.approx(vote, rel=0.01)
+
+
+def mean_half_time(lag):
+    """Where the one-period mean of a step behind a first-order lag reaches half the step,
+    from the step's start."""
+    x = np.arange(-T0, 10 * T0, DT)
+    step = np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / lag), 0.0)
+    width = int(round(T0 / DT))
+    mean = np.convolve(step, np.ones(width) / width, mode="same")
+    return x[np.argmax(mean >= 0.5)]
+
+
+@pytest.mark.parametrize("lag", [1e-9, 2e-9])
+def test_analyse_takes_the_time_to_half_the_step_of_a_lagging_ring(lag):
+    # ln 2 of the lag later for the ring's own frequency, a little more in one-period means
+    assert mean_half_time(lag) > np.log(2) * lag
+    expected = synthetic_loop(lag=lag)[4]
+    result = analysed(synthetic_loop(lag=lag))
+    for name in ("up", "dn"):
+        assert result[f"{name}_latency_ui"] == pytest.approx(
+            expected[f"{name}_latency_ui"] + mean_half_time(lag) / UI, abs=0.05)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_analyse_takes_a_weak_step_that_drifts_within_its_allowance(corner):
+    # design review R32: a 0.05 % step drifting 40 ppm, a 0.7 % step moving 5 % of itself
+    weak = analysed(synthetic_loop(up_step=0.0005, dn_step=-0.0005, drift=40e-6),
+                    static=STATIC[corner])
+    assert weak["up_step"] == pytest.approx(0.0005, rel=0.02)
+    assert weak["up_settle"] == pytest.approx(40e-6 / 0.0005, rel=0.05)
+    assert weak["dn_settle"] == pytest.approx(40e-6 / 0.0005, rel=0.05)
+    strong = analysed(synthetic_loop(up_step=0.007, dn_step=-0.007, drift=0.05 * 0.007),
+                      static=STATIC[corner])
+    assert strong["up_settle"] == pytest.approx(0.05, rel=0.05)
+
+
+def test_analyse_holds_a_weak_ring_to_the_floor():
+    # static steps of 0.03 % allow 30 ppm, so the 50 ppm floor holds
+    static = (0.0003, -0.0003)
+    result = analysed(synthetic_loop(up_step=0.0005, dn_step=-0.0005, drift=45e-6), static=static)
+    assert result["up_step"] * result["up_settle"] == pytest.approx(45e-6, rel=0.05)
+    with pytest.raises(pl.ShortSegment, match=r"up step of \+0.0[45][0-9] % still moves by \+7[0-9] "
+                                              r"ppm .* 50 allowed"):
+        analysed(synthetic_loop(up_step=0.0005, dn_step=-0.0005, drift=75e-6), static=static)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_analyse_refuses_a_strong_step_still_moving(corner):
+    # a 0.7 % step still moving 20 % of itself, against a tenth of the static step
+    with pytest.raises(pl.ShortSegment, match=r"up step .* still moves by \+1[34][0-9][0-9] ppm")\
+            as error:
+        analysed(synthetic_loop(up_step=0.007, dn_step=-0.007, drift=0.2 * 0.007),
+                 static=STATIC[corner])
+    assert error.value.needs == {"up": None, "dn": None}
+
+
+def test_analyse_reads_the_random_offset_after_vr_has_settled():
     # vr's kick slows the ring by 400 ppm, reached with its 2 ns time constant
     result = analysed(synthetic_loop(vr_offset=-4e-4, vr_tau=2e-9))
     assert result["random_offset"] == pytest.approx(0.0005 - 0.0004, abs=3e-6)
-    assert result["vr_tau_ui"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_analyse_waits_longer_for_a_slower_vr():
-    result = analysed(synthetic_loop(vr_tau=3e-9))
-    assert result["vr_tau_ui"] == pytest.approx(6.0, rel=0.02)
-    assert result["random_start_ui"] == pytest.approx(30.0, rel=0.02)
+    wait = vr_wait_periods(3e-3, 7e-9)
+    assert wait > pl.RANDOM_WAIT_PERIODS
+    result = analysed(synthetic_loop(vr_tau=7e-9, vr_offset=-4e-4))
+    assert result["random_start_ui"] == pytest.approx(4 * wait)
+    # within a sixth of the kick's 400 ppm, the share of vr's kick still allowed
+    assert result["random_offset"] == pytest.approx(0.0005 - 0.0004, abs=4e-4 / 6)
 
 
 def test_analyse_asks_for_a_longer_random_segment():
-    # five time constants of 7 ns leave 6.5 of the 24 periods, and the fit needs 8
-    lengths = dataclasses.replace(LENGTHS, gap=8)
-    with pytest.raises(pl.ShortSegment, match="random segment's 24.0 periods hold 6.5") as error:
-        analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
-    assert error.value.needs == {"random": 18 + pl.RANDOM_FIT_PERIODS + pl.RANDOM_MARGIN_PERIODS}
-    assert error.value.walk == pytest.approx(0.0005, rel=0.02)
-
-
-def test_analyse_asks_for_a_longer_gap_for_a_slow_vr():
-    lengths = dataclasses.replace(LENGTHS, gap=6)
-    with pytest.raises(pl.ShortSegment, match="time constant") as error:
-        analysed(synthetic_loop(vr_tau=7e-9, lengths=lengths), lengths)
-    # the fit over 4.4 periods asks for the longest gap, and the time constant it cannot
-    # decide is at least 4.4 / 1.5 periods, so the random segment needs 15 periods or more
-    assert error.value.needs == {"gap": None, "random": 15 + pl.RANDOM_FIT_PERIODS
+    # five periods of wait leave 7 of 12 periods, and the fit needs 8
+    lengths = dataclasses.replace(LENGTHS, random=12)
+    with pytest.raises(pl.ShortSegment, match=r"random segment holds 7.0 periods after vr "
+                                              r"settled, 8 needed") as error:
+        analysed(synthetic_loop(vr_tau=4e-9, lengths=lengths), lengths)
+    assert error.value.needs == {"random": pl.RANDOM_WAIT_PERIODS + pl.RANDOM_FIT_PERIODS
                                  + pl.RANDOM_MARGIN_PERIODS}
-    assert pl.longer(lengths, error.value) == dataclasses.replace(LENGTHS, random=25, gap=pl.LONGEST.gap)
 
 
-def test_analyse_takes_no_time_constant_of_a_small_kick():
-    result = analysed(synthetic_loop(vr_kick=0.2e-3))
-    assert result["vr_tau_ui"] is None
-    assert abs(result["vr_kick"]) < pl.VR_KICK_MIN
-    assert result["random_start_ui"] == pytest.approx(4 * pl.VR_WAITS)
-    printed = pl.figures(result)
-    assert "pl_vr_tau_ui" not in printed
-    assert printed["pl_vr_kick_mv"] == pytest.approx(1e3 * gap_kick(0.2e-3, 2e-9), rel=0.01)
+def test_analyse_asks_for_a_longer_random_segment_while_vr_still_moves():
+    lengths = dataclasses.replace(LENGTHS, random=16)
+    with pytest.raises(pl.ShortSegment, match="vr still moves") as error:
+        analysed(synthetic_loop(vr_tau=12e-9, lengths=lengths), lengths)
+    assert error.value.needs == {"random": None}
+
+
+def test_analyse_asks_for_a_longer_gap_for_a_ring_not_back_at_f0():
+    # a 4 ns lag leaves the ring 200 ppm fast at the end of an 8-period gap
+    lengths = dataclasses.replace(LENGTHS, gap=8)
+    with pytest.raises(pl.ShortSegment, match=r"ring stands \+[0-9]+ ppm off f0 .* gap before the "
+                                              r"dn votes") as error:
+        analysed(synthetic_loop(lag=4e-9, slow=("up",), lengths=lengths), lengths)
+    assert error.value.needs == {"gap": None}
+    lengths = pl.longer(lengths, error.value)
+    assert lengths.gap == pl.LONGEST.gap
+    result = analysed(synthetic_loop(lag=4e-9, slow=("up",), lengths=lengths), lengths)
+    assert result["up_step"] == pytest.approx(0.007, rel=0.01)
 
 
 def test_analyse_mixed_offset():
@@ -241,7 +342,7 @@ def test_analyse_mixed_offset():
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
     expected = loop[4]
     assert result["latency_ui"] == pytest.approx(
-        (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2, abs=0.02)
+        (7 * expected["up_latency_ui"] + 6 * expected["dn_latency_ui"]) / 13, abs=0.05)
 
 
 @pytest.mark.parametrize("up, dn", [(0.005, -0.007), (0.007, -0.005)])
@@ -249,7 +350,19 @@ def test_analyse_unequal_steps_in_both_orders(up, dn):
     result = analysed(synthetic_loop(up_step=up, dn_step=dn))
     assert result["up_step"] == pytest.approx(up, rel=3e-3)
     assert result["dn_step"] == pytest.approx(dn, rel=3e-3)
+    assert result["common"] == pytest.approx((up + dn) / 2, rel=0.02)
     assert result["random_offset"] == pytest.approx((up + dn) / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("up_delay, dn_delay", [(0.1e-9, 0.8e-9), (0.8e-9, 0.1e-9)])
+def test_analyse_reads_each_sign_at_its_own_latency(up_delay, dn_delay):
+    loop = synthetic_loop(ring_delay=up_delay, dn_delay=dn_delay)
+    expected = loop[4]
+    result = analysed(loop)
+    assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.05)
+    assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.05)
+    low, high = sorted(expected.values())
+    assert low < result["latency_ui"] < high
 
 
 def test_analyse_rejects_swapped_votes():
@@ -257,99 +370,58 @@ def test_analyse_rejects_swapped_votes():
         analysed(synthetic_loop(swap_votes=True))
 
 
-def test_analyse_estimates_a_walk_from_the_votes_before_it():
-    # every random period holds two up and two dn votes, so the ring runs 0.05 % fast
-    with pytest.raises(pl.WalkError) as error:
+def test_analyse_refuses_random_votes_off_their_data():
+    with pytest.raises(spice.SimError, match="random votes differ"):
         analysed(synthetic_loop(swap_from=4 * 8))
-    assert error.value.offset == pytest.approx(0.0005, rel=0.02)
-    with pytest.raises(spice.SimError) as error:
-        analysed(synthetic_loop(swap_from=4 * 2))
-    assert not isinstance(error.value, pl.WalkError)
+    # -0.35 % over 96 UI walks the ring 0.34 UI off data that stays at f0
+    with pytest.raises(spice.SimError, match="random votes differ|edges"):
+        analysed(synthetic_loop(mixed=-0.004))
 
 
 def test_analyse_takes_a_slow_ring_once_it_has_settled():
     result = analysed(synthetic_loop(lag=2e-9))
     assert result["up_step"] == pytest.approx(0.007, rel=0.01)
     assert abs(result["up_settle"]) < 0.02 and abs(result["dn_settle"]) < 0.02
-    assert pl.figures(result)["pl_up_settle_pct"] == pytest.approx(100 * result["up_settle"])
-
-
-def test_analyse_refuses_a_ring_still_moving():
-    # a 12 ns lag still moves f by 11 % of the up step over periods 9 to 16, and settles
-    # over 32 periods
-    loop = synthetic_loop(lag=12e-9, slow=("up",))
-    with pytest.raises(pl.ShortSegment, match=r"up step of \+0.596 % still moves by \+11.4 %"
-                                              r" of itself over periods 9 to 16") as error:
-        analysed(loop)
-    assert error.value.needs == {"up": None}
-    lengths = pl.longer(LENGTHS, error.value)
-    assert lengths == dataclasses.replace(LENGTHS, up=pl.LONGEST.up)
-    result = analysed(synthetic_loop(lag=12e-9, slow=("up",), lengths=lengths), lengths)
-    assert abs(result["up_settle"]) <= pl.SETTLE_LIMIT
-    # a step taken while f still moves by a few % of it falls short by about as much
-    assert result["up_step"] == pytest.approx(0.007, rel=0.05)
-    assert result["dn_step"] == pytest.approx(-0.006, rel=0.02)
-    assert result["up_periods"] == pl.LONGEST.up
+    assert pl.figures(dict(result, runs=2))["pl_up_settle_pct"] == \
+        pytest.approx(100 * result["up_settle"])
 
 
 @pytest.mark.parametrize("slow", [("up",), ("dn",)])
 def test_analyse_names_the_one_step_still_moving(slow):
+    # a 12 ns lag moves a step by about 9 % of itself over the fitted span's halves, which
+    # static steps of 0.4 % do not allow
     with pytest.raises(pl.ShortSegment) as error:
-        analysed(synthetic_loop(lag=12e-9, slow=slow))
-    assert list(error.value.needs) == list(slow)
+        analysed(synthetic_loop(lag=12e-9, slow=slow), static=(0.004, -0.004))
+    assert set(error.value.needs) <= {slow[0], "gap"} and slow[0] in error.value.needs
     other = "dn" if slow == ("up",) else "up"
     assert f"the {slow[0]} step" in str(error.value) and f"the {other} step" not in str(error.value)
 
 
 def test_analyse_refuses_a_kick_that_fades():
-    # the frequency jumps by the step and falls back in 8 ns: a transient, not a step
+    # design review R19: the frequency jumps by the step and falls back in 8 ns, a
+    # transient and no step, which undershoots into the gaps
     loop = synthetic_loop(fade=8e-9, guess=(0.0, 0.0))
-    with pytest.raises(pl.ShortSegment, match="still moves") as error:
+    with pytest.raises(pl.ShortSegment) as error:
         analysed(loop)
-    assert set(error.value.needs) == {"up", "dn"}
-    with pytest.raises(spice.SimError, match=r"up step of \+0.041 % still moves by -96.7 %.*"
-                                             r"up segment is at its longest, 32 periods"):
-        pl.longer(pl.LONGEST, error.value)
+    lengths = pl.longer(LENGTHS, error.value)
+    with pytest.raises(spice.SimError):
+        analysed(synthetic_loop(fade=8e-9, guess=(0.0, 0.0), lengths=lengths), lengths)
 
 
 def test_analyse_refuses_a_latency_below_the_bbpd():
     loop = synthetic_loop()
-    expected = loop[4]
-    lowest = min(expected.values())
+    lowest = loop[4]["up_latency_ui"]
     # the bbpd's figure runs from the data sample, half a UI before the edge sample
     with pytest.raises(spice.SimError, match=rf"below the bbpd's own vote latency of "
                                              rf"{lowest + 1.0:.2f} UI less 0.5 UI"):
         analysed(loop, bbpd_latency=lowest + 1.0)
-    assert analysed(loop, bbpd_latency=lowest + 0.4)["latency_ui"] > lowest
-
-
-@pytest.mark.parametrize("up_delay, dn_delay, low", [(0.1e-9, 0.8e-9, "up"),
-                                                     (0.8e-9, 0.1e-9, "dn")])
-def test_analyse_holds_the_shorter_latency_against_the_bbpd(up_delay, dn_delay, low):
-    loop = synthetic_loop(ring_delay=up_delay, dn_delay=dn_delay)
-    expected = loop[4]
-    between = (expected["up_latency_ui"] + expected["dn_latency_ui"]) / 2
-    with pytest.raises(spice.SimError) as error:
-        analysed(loop, bbpd_latency=between + pl.DATA_TO_EDGE_UI)
-    shown = re.search(rf"the {low} latency of ([0-9.]+) UI .* vote latency of ([0-9.]+) UI",
-                      str(error.value))
-    assert float(shown.group(1)) == pytest.approx(expected[f"{low}_latency_ui"], abs=0.02)
-    assert float(shown.group(2)) == pytest.approx(between + pl.DATA_TO_EDGE_UI, abs=0.01)
+    assert analysed(loop, bbpd_latency=lowest + 0.4)["latency_ui"] > lowest - 0.05
 
 
 def test_analyse_reports_a_ring_that_moves_the_wrong_way():
-    result = analysed(synthetic_loop(up_step=-0.004, dn_step=0.004))
+    result = analysed(synthetic_loop(up_step=-0.004, dn_step=0.004), static=(-0.004, 0.004))
     assert result["up_step"] == pytest.approx(-0.004, rel=0.01)
     assert result["dn_step"] == pytest.approx(0.004, rel=0.01)
-
-
-def test_analyse_asks_for_data_that_follows_a_walking_ring():
-    # -0.35 % over 96 UI moves the ring 0.34 UI against data at f0
-    with pytest.raises(pl.WalkError) as error:
-        analysed(synthetic_loop(mixed=-0.004))
-    assert error.value.offset == pytest.approx(-0.0035, rel=0.01)
-    result = analysed(synthetic_loop(mixed=-0.004, data_rate=-0.0035))
-    assert result["random_offset"] == pytest.approx(-0.0035, rel=0.01)
 
 
 def test_analyse_rejects_a_ring_that_moves_the_wrong_way_against_its_data():
@@ -362,22 +434,28 @@ def test_analyse_rejects_missing_and_garbled_waves(loop):
     for name in ("v(dn2)", pl.VR_SIGNAL):
         partial = {k: v for k, v in d.items() if k != name}
         with pytest.raises(spice.SimError, match=re.escape(name)):
-            pl.analyse(partial, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
+            analysed((partial, instants, skews, starts, None))
     for name, index in (("v(o3)", 5000), (pl.VR_SIGNAL, 80000)):
         garbled = dict(d)
         garbled[name] = d[name].copy()
         garbled[name][index] = np.nan
         with pytest.raises(ValueError):
-            pl.analyse(garbled, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
+            analysed((garbled, instants, skews, starts, None))
     short = {k: v[: v.size // 2] for k, v in d.items()}
     with pytest.raises(spice.SimError):
-        pl.analyse(short, VDD, T0, instants, skews, starts, LENGTHS, BBPD_LATENCY)
+        analysed((short, instants, skews, starts, None))
 
 
 @pytest.mark.parametrize("latency", [None, float("nan"), -6.5, 0.0, "6.5", True])
 def test_analyse_needs_a_bbpd_latency(loop, latency):
     with pytest.raises(spice.SimError, match="bbpd latency"):
         analysed(loop, bbpd_latency=latency)
+
+
+@pytest.mark.parametrize("static", [None, (0.007,), (np.nan, -0.007), (0.007, -0.7)])
+def test_analyse_needs_static_steps(loop, static):
+    with pytest.raises((ValueError, TypeError)):
+        analysed(loop, static=static)
 
 
 # ---------------------------------------------------------------------------
@@ -394,7 +472,7 @@ def test_frequency_step_sign_and_size():
         pl.frequency_step(0.0, 1.0)
 
 
-def test_deviation_and_hinge_of_a_step():
+def test_deviation_and_response_of_a_step():
     t_change, step = 20e-9, 0.007
     t, waves = ring(40e-9, lambda t: step * (t >= t_change))
     edges = pl.ring_edges(t, waves, VDD / 2)
@@ -403,8 +481,43 @@ def test_deviation_and_hinge_of_a_step():
     quiet = pl.line_fit(times, dev, 4e-9, 19e-9)
     moving = pl.line_fit(times, dev, 22e-9, 39e-9)
     assert pl.frequency_step(quiet[0], moving[0]) == pytest.approx(step, rel=1e-4)
-    assert pl.crossing_time(quiet, moving) == pytest.approx(t_change, abs=2e-12)
+    offsets, change = pl.response(edges, T0, quiet[0], 12e-9, 36e-9)
+    assert np.diff(offsets) == pytest.approx(T0 / 8, rel=0.01)
+    assert change[offsets < 7e-9] == pytest.approx(0.0, abs=2e-5)
+    assert change[offsets > 9e-9] == pytest.approx(step, rel=3e-3)
+    # half the step is reached where it changes, not where it settles or starts
+    assert pl.half_time(offsets, change, step) + 12e-9 == pytest.approx(t_change, abs=5e-12)
+    assert pl.half_time(offsets, -change, -step) + 12e-9 == pytest.approx(t_change, abs=5e-12)
     assert pl.latency(t_change, t_change - 4 * UI, UI) == pytest.approx(2.5)
+
+
+def test_response_refuses_edges_out_of_order():
+    t, waves = ring(20e-9, lambda t: 0.0 * t)
+    edges = pl.ring_edges(t, waves, VDD / 2)
+    edges[3] = edges[3][::-1]
+    with pytest.raises(spice.SimError):
+        pl.response(edges, T0, 0.0, 2e-9, 18e-9)
+    with pytest.raises(spice.SimError):
+        pl.response(pl.ring_edges(t, waves, VDD / 2), T0, 0.0, 30e-9, 40e-9)
+
+
+def test_half_time_refuses_what_it_cannot_decide():
+    offsets = np.arange(10.0)
+    with pytest.raises(spice.SimError, match="never reaches"):
+        pl.half_time(offsets, np.zeros(10), 1.0)
+    with pytest.raises(spice.SimError, match="before its votes"):
+        pl.half_time(offsets, np.ones(10), 1.0)
+    with pytest.raises(spice.SimError, match="no settled step"):
+        pl.half_time(offsets, np.ones(10), 0.0)
+    with pytest.raises(ValueError):
+        pl.half_time(offsets, np.full(10, np.nan), 1.0)
+
+
+@pytest.mark.parametrize("static, allowed", [((0.0068, -0.0070), (680e-6, 700e-6)),
+                                             ((0.0083, -0.0084), (830e-6, 840e-6)),
+                                             ((0.0003, -0.0004), (50e-6, 50e-6))])
+def test_settle_allowance_is_a_tenth_of_the_static_step_or_the_floor(static, allowed):
+    assert [pl.settle_allowance(x) for x in static] == pytest.approx(allowed)
 
 
 def test_deviation_rejects_a_skipped_edge():
@@ -438,56 +551,35 @@ def test_latency_needs_a_positive_ui():
         pl.latency(1e-9, 0.0, 0.0)
 
 
-def vr_wave(recovery, kick=3e-3, ripple=1e-3):
-    """vr at 0.55 V with ring ripple, kicked from 6 to 10 ns and recovering as recovery(x)
-    from there."""
-    t = np.arange(0.0, 30e-9, DT)
+def random_vr(tau, kick=3e-3, ripple=1e-3, rows=16):
+    """Vote clock edges every T0 from 2 ns and vr with ring ripple, kicked from the first edge
+    with time constant tau."""
+    t = np.arange(0.0, (rows + 4) * T0, DT)
+    clock = 2e-9 + np.arange(rows + 1) * T0
     vr = 0.55 + ripple * (np.sin(2 * np.pi * F0 * t) + np.sin(2 * np.pi * 4 * F0 * t))
-    vr[(t >= 6e-9) & (t < 10e-9)] += kick
-    after = t >= 10e-9
-    vr[after] += kick * recovery(t[after] - 10e-9)
-    return t, vr
+    vr += kick * (1 - np.exp(-np.clip(t - clock[0], 0.0, None) / tau))
+    return t, vr, clock
 
 
-QUIET = (1e-9, 5e-9)
+@pytest.mark.parametrize("tau", [1e-9, 3e-9, 6e-9])
+def test_vr_settles_through_the_ring_ripple(tau):
+    t, vr, clock = random_vr(tau)
+    settled = pl.vr_settled(t, vr, clock, np.arange(16), T0)
+    assert settled == clock[vr_wait_periods(3e-3, tau, vote_delay=0.0)]
 
 
-def test_recovery_fit_of_a_known_exponential():
-    times = np.linspace(0.0, 6e-9, 97)
-    final, amplitude, tau, residual = pl.recovery_fit(times + 3e-9,
-                                                      0.55 - 2e-3 * np.exp(-times / 1.7e-9))
-    assert tau == pytest.approx(1.7e-9, rel=1e-4)
-    assert final == pytest.approx(0.55, abs=1e-7) and amplitude == pytest.approx(-2e-3, rel=1e-4)
-    assert residual < 1e-8
+def test_vr_settled_at_once_for_a_small_kick():
+    t, vr, clock = random_vr(2e-9, kick=0.3e-3)
+    assert pl.vr_settled(t, vr, clock, np.arange(16), T0) == clock[0]
 
 
-@pytest.mark.parametrize("tau", [1e-9, 2e-9, 3e-9])
-def test_vr_recovery_through_the_ring_ripple(tau):
-    t, vr = vr_wave(lambda x: np.exp(-x / tau))
-    recovery = pl.vr_recovery(t, vr, QUIET, (10e-9, 20e-9), T0)
-    assert recovery["tau"] == pytest.approx(tau, rel=0.01)
-    assert recovery["kick"] == pytest.approx(3e-3 * tau / T0 * (1 - np.exp(-T0 / tau)), rel=1e-3)
-    assert recovery["level"] == pytest.approx(0.55, abs=1e-6)
-
-
-def test_vr_recovery_of_a_small_kick_fits_nothing():
-    t, vr = vr_wave(lambda x: np.exp(-x / 2e-9), kick=0.3e-3)
-    recovery = pl.vr_recovery(t, vr, QUIET, (10e-9, 20e-9), T0)
-    assert recovery["tau"] is None and 0 < recovery["kick"] < pl.VR_KICK_MIN
-
-
-def test_vr_recovery_refuses_what_it_cannot_decide():
-    ringing = vr_wave(lambda x: np.cos(2 * np.pi * x / 5e-9) * np.exp(-x / 10e-9))
-    with pytest.raises(spice.SimError, match="no exponential"):
-        pl.vr_recovery(*ringing, QUIET, (10e-9, 20e-9), T0)
-    slow = vr_wave(lambda x: np.exp(-x / 20e-9))
-    with pytest.raises(pl.ShortSegment) as error:
-        pl.vr_recovery(*slow, QUIET, (10e-9, 20e-9), T0)
-    assert error.value.needs == {"gap": None, "random": 24}
-    with pytest.raises(spice.SimError, match="too short"):
-        pl.vr_recovery(*slow, QUIET, (10e-9, 12e-9), T0)
+def test_vr_settled_refuses_what_it_cannot_decide():
+    t, vr, clock = random_vr(30e-9)
+    assert pl.vr_settled(t, vr, clock, np.arange(16), T0) is None
+    with pytest.raises(spice.SimError, match="8 needed"):
+        pl.vr_settled(t, vr, clock, np.arange(6), T0)
     with pytest.raises(spice.SimError, match="outside the run"):
-        pl.vr_recovery(*slow, QUIET, (10e-9, 31e-9), T0)
+        pl.vr_settled(t[t < 20e-9], vr[t < 20e-9], clock, np.arange(16), T0)
 
 
 def test_votes_read_every_period():
@@ -569,43 +661,25 @@ def test_grid_starts_on_ph1():
 
 
 def test_figures_scale():
-    result = {"latency_ui": 17.5, "bbpd_latency_ui": 6.5, "up_step": 0.007, "dn_step": -0.0069,
-              "random_offset": 2e-4, "f0": 500.1e6, "up_settle": 0.04, "dn_settle": -0.03,
-              "vr_tau_ui": 6.2, "vr_kick": 2.5e-3, "random_start_ui": 31.0,
-              "random_span_ui": 65.0, "up_periods": 16, "dn_periods": 32}
-    assert pl.figures(result) == {"pl_latency_ui": 17.5, "pl_bbpd_latency_ui": 6.5,
+    result = {"latency_ui": 7.5, "bbpd_latency_ui": 6.5, "up_step": 0.007, "dn_step": -0.0069,
+              "vote_step": 0.00695, "common": 5e-5, "random_offset": 2e-4, "f0": 500.1e6,
+              "up_latency_ui": 7.4, "dn_latency_ui": 7.6, "up_settle": 0.04, "dn_settle": -0.03,
+              "random_start_ui": 31.0, "random_span_ui": 65.0, "gap_offset": -3e-5,
+              "gap2_offset": 4e-5, "up_periods": 16, "dn_periods": 32, "runs": 2}
+    assert pl.figures(result) == {"pl_latency_ui": 7.5, "pl_bbpd_latency_ui": 6.5,
                                   "pl_up_step_pct": pytest.approx(0.7),
                                   "pl_dn_step_pct": pytest.approx(-0.69),
+                                  "pl_vote_step_pct": pytest.approx(0.695),
+                                  "pl_common_pct": pytest.approx(0.005),
                                   "pl_random_offset_ppm": pytest.approx(200.0),
                                   "pl_f0_mhz": pytest.approx(500.1),
+                                  "pl_up_latency_ui": 7.4, "pl_dn_latency_ui": 7.6,
                                   "pl_up_settle_pct": pytest.approx(4.0),
                                   "pl_dn_settle_pct": pytest.approx(-3.0),
-                                  "pl_vr_tau_ui": 6.2, "pl_vr_kick_mv": pytest.approx(2.5),
                                   "pl_random_start_ui": 31.0, "pl_random_span_ui": 65.0,
-                                  "pl_up_periods": 16, "pl_dn_periods": 32}
-
-
-def test_up_start_lead_is_the_planned_lead(loop):
-    # the random votes move the ring 0.05 % fast before the up segment
-    d, instants, skews, starts, _ = loop
-    expected = pl.LEAD - 0.0005 * LENGTHS.random * 4
-    assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
-
-
-def test_up_start_lead_follows_a_late_ring(loop):
-    d, instants, skews, starts, _ = loop
-    d = dict(d)
-    for k in (1, 3, 5, 7):
-        d[f"v(ph{k})"] = np.interp(d["time"] - 0.1 * T0 / 4, d["time"], d[f"v(ph{k})"])
-    expected = pl.LEAD - 0.0005 * LENGTHS.random * 4 + 0.1
-    assert pl.up_start_lead(d, VDD, T0 / 4, skews, starts) == pytest.approx(expected, abs=0.005)
-
-
-def test_up_start_lead_needs_every_data_edge(loop):
-    d, instants, skews, starts, _ = loop
-    skews = list(skews) + [0.0]
-    with pytest.raises(spice.SimError):
-        pl.up_start_lead(d, VDD, T0 / 4, skews, starts)
+                                  "pl_gap_offset_ppm": pytest.approx(-30.0),
+                                  "pl_gap2_offset_ppm": pytest.approx(40.0),
+                                  "pl_up_periods": 16, "pl_dn_periods": 32, "pl_runs": 2}
 
 
 # ---------------------------------------------------------------------------
@@ -641,18 +715,6 @@ def test_step_data_follows_the_expected_steps(up, dn):
     gained = 4 * lengths.up * (1 - 1 / (1 + up))
     nominal = 1e-9 + starts["dn"] * UI
     assert instants[starts["dn"]] == pytest.approx(nominal - gained * UI, abs=1e-16)
-
-
-def test_pattern_moves_the_later_segments():
-    steps = (0.007, -0.007)
-    instants, skews, starts = pl.pattern(1e-9, UI, LENGTHS, steps)
-    moved, _, _ = pl.pattern(1e-9, UI, LENGTHS, steps, shift=0.05)
-    after = starts["random"] + 4 * LENGTHS.random
-    assert np.array_equal(moved[:after], instants[:after])
-    assert moved[after:] - instants[after:] == pytest.approx(0.05 * UI)
-    slow, _, _ = pl.pattern(1e-9, UI, LENGTHS, steps, walk=0.01)
-    assert slow[1] - slow[0] == pytest.approx(UI / 1.01)
-    assert slow[after + 1] - slow[after] == pytest.approx(UI)
 
 
 def test_data_file_holds_both_sides():
@@ -730,7 +792,7 @@ def placed(monkeypatch):
 
 @pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
 def test_measure_places_the_step_data_at_the_static_steps(placed, monkeypatch, up, dn):
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
         raise RuntimeError("first vote run only")
 
     monkeypatch.setattr(pl, "analyse", analyse)
@@ -752,7 +814,7 @@ def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch
     monkeypatch.setattr(pl, "LOOP_RUNS", 3)
     lengths = []
 
-    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency):
+    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency, static):
         lengths.append(given)
         raise pl.ShortSegment("the up step of +0.700 % still moves by +23.0 % of itself",
                               {"up": None})
@@ -767,7 +829,7 @@ def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch
 def test_measure_stops_after_its_loop_runs(placed, monkeypatch):
     lengths = []
 
-    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency):
+    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency, static):
         lengths.append(given)
         raise pl.ShortSegment("the dn step of -0.700 % still moves by -12.0 % of itself",
                               {"dn": 16})
@@ -779,28 +841,29 @@ def test_measure_stops_after_its_loop_runs(placed, monkeypatch):
     assert len(placed["runs"]) == pl.LOOP_RUNS == 2
 
 
-def test_measure_lengthens_the_random_segment_at_its_measured_walk(placed, monkeypatch):
-    # -1000 ppm over 40 periods would walk the ring 0.16 UI off data at f0
-    answers = [pl.ShortSegment("the random segment's 24.0 periods hold 3.0", {"random": 40},
-                               -0.001), RuntimeError("second vote run only")]
+def test_measure_lengthens_the_random_segment_as_asked(placed, monkeypatch):
+    answers = [pl.ShortSegment("the random segment holds 3.0 periods after vr settled",
+                               {"random": 40}), RuntimeError("second vote run only")]
+    given = []
 
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
+        given.append((lengths, static))
         raise answers.pop(0)
 
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(RuntimeError):
-        pl.measure("tt", 7, 0.6, BBPD_LATENCY)
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY, step_guess=(0.004, -0.005))
     (_, first), (_, second) = placed["runs"]
     assert first.size == 4 * (pl.LENGTHS.random + pl.LENGTHS.up + pl.LENGTHS.dn)
     assert second.size == 4 * (40 + pl.LENGTHS.up + pl.LENGTHS.dn)
-    instants, skews, _ = pl.pattern(placed["first"], UI, dataclasses.replace(pl.LENGTHS, random=40),
-                                    pl.expected_steps(), -0.001)
-    assert second == pytest.approx(pl.data_levels(instants, skews, UI)[0], abs=1e-15)
+    assert given == [(pl.LENGTHS, (0.004, -0.005)),
+                     (dataclasses.replace(pl.LENGTHS, random=40), (0.004, -0.005))]
 
 
 def test_measure_refuses_a_random_segment_past_its_longest(placed, monkeypatch):
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
-        raise pl.ShortSegment("the random segment's 24.0 periods hold 3.0", {"random": 70})
+    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
+        raise pl.ShortSegment("the random segment holds 3.0 periods after vr settled",
+                              {"random": 70})
 
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(spice.SimError, match="random segment would need 70 periods, 64"):

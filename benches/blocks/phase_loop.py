@@ -5,10 +5,8 @@ import argparse
 import dataclasses
 import math
 import numbers
-import sys
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 from benches.blocks import block_corner, digital, vco
 from okapi import measure as waveform
@@ -17,7 +15,7 @@ from okapi import spice
 BLOCKS = ["slicer", "retime", "bbpd", "vco", "clkbuf", "bias"]
 
 # run lengths
-PLACE_STOP = 14e-9              # ring start, then the edges that place the data
+PLACE_STOP = 28e-9              # ring start, settled within 5 ppm, then the placing edges
 PLACE_WINDOW = 4.4e-9           # end of the placing run that gives the ring period
 DATA_GAP = 0.5e-9               # from the end of the placing run to the first pattern edge
 
@@ -60,25 +58,27 @@ STEP_DELAY_PERIODS = 4
 STEP_LIMIT = 0.05               # a static step this large is no vote step
 
 LEAD_LIMIT = (0.03, 0.47)       # UI, leads that give votes of one sign
-LEAD_TOLERANCE = 0.04           # UI, up segment's first lead against LEAD before a rerun
 QUIET_POINTS = 8
 FIT_POINTS = 16
-WALK_LIMIT = 0.1                # UI the random votes may move the ring before a retry
-WALK_ROWS = 3                   # random periods that must vote right to estimate a walk
 LOGIC_HIGH = 0.8
 LOGIC_LOW = 0.2
 
 DATA_TO_EDGE_UI = 0.5           # from a data sample to the edge sample after it
+SLICES_UI = 1.5                 # mean of the four edge samples of a period after the first
 
-# settling
-SETTLE_LIMIT = 0.1              # share of its step by which a fitted step may still move
-VR_WAITS = 5                    # vr time constants before the random offset is read
-RANDOM_FIT_PERIODS = 8          # periods of the random offset's fit after that wait
+# settling, absolute fractions of f0
+SETTLE_SHARE = 0.1              # of the static step of its sign, by which a step may still move
+SETTLE_FLOOR = 50e-6            # least allowance, for a weak ring's small static step
+QUIET_LIMIT = 50e-6             # a gap's end against f0 before a step's response is read
+GAP_READ_PERIODS = 2            # the end of a gap that must be back at f0
+RESPONSE_STEP = 1 / 16          # periods between the times at which a response is read
+
+# the random-vote offset is read once vr, kicked by the vote lines, has settled
+RANDOM_WAIT_PERIODS = 5         # least wait, the ring's own lag to its votes
+RANDOM_FIT_PERIODS = 8          # periods of the random offset's fit after the wait
 RANDOM_MARGIN_PERIODS = 2       # added when the random segment is lengthened
-VR_KICK_MIN = 0.5e-3            # V, smallest kick of vr whose recovery is fitted
-VR_FIT_RESIDUAL = 0.1           # rms residual of the vr fit, share of its amplitude
-VR_WINDOW_TAUS = 1.5            # time constants the gap must hold for a vr fit
-VR_STEP = 1 / 16                # periods between samples of the smoothed vr
+VR_END_PERIODS = 4              # periods at the random segment's end that give vr's level
+VR_SETTLED = 0.5e-3             # V, one-period means of vr within this of that level
 
 # the VCO instance and its vote-leg reference, probed in the extracted netlist
 VCO_INSTANCE = "xvco"
@@ -144,16 +144,6 @@ def line_fit(times, values, start, stop, points=FIT_POINTS):
     return float(slope), float(intercept)
 
 
-def level_at(times, values, start, stop, slope, points=QUIET_POINTS):
-    """Intercept of values at t = 0 for a line of the given slope through start..stop."""
-    times, values = waveform.check_wave(times, values)
-    inside = (times >= start) & (times <= stop)
-    if np.count_nonzero(inside) < points:
-        raise spice.SimError(f"{np.count_nonzero(inside)} ring edges in "
-                             f"{start:.3e}..{stop:.3e} s, {points} needed")
-    return float(np.mean(values[inside] - slope * times[inside]))
-
-
 def frequency_step(quiet_slope, slope):
     """Fractional frequency change from the deviation slopes of a quiet and a voting span.
 
@@ -165,24 +155,62 @@ def frequency_step(quiet_slope, slope):
     return (1 - slope) / (1 - quiet_slope) - 1
 
 
-def crossing_time(line_a, line_b):
-    """Time at which two (slope, intercept) lines meet."""
-    if line_a[0] == line_b[0]:
-        raise spice.SimError("the lines are parallel, the frequency did not change")
-    return (line_b[1] - line_a[1]) / (line_a[0] - line_b[0])
+def latency(half_time, first_sample, ui):
+    """Mean delay in UI from an edge sample (the clock crossing at an edge slicer's pin) to
+    the time at which its slice's frequency change reaches half its settled step.
 
-
-def latency(hinge, first_sample, ui):
-    """Mean delay in UI from an edge sample (the clock crossing at an edge slicer's pin)
-    to its slice's frequency change.
-
-    The first four edge samples, one per slice, come one UI apart, so the four changes
-    start on average 1.5 UI after the first.
+    The first four edge samples, one per slice, come one UI apart, and the votes of a period
+    act together, so the four slices' delays are on average SLICES_UI shorter than the first's.
     """
     if not ui > 0:
         raise ValueError("UI must be positive")
-    return (hinge - first_sample) / ui - 1.5
+    return (half_time - first_sample) / ui - SLICES_UI
 
+
+def response(edges, period, quiet, start, stop):
+    """Times from `start` up to `stop` and the ring's frequency against f0 (a fraction) over
+    the one ring period centred on each: every phase's periods from one rising edge to the
+    next, so that a step reaches half its size in them where it happens.
+
+    edges are the rising edges of each phase, period the placing run's, and quiet the slope
+    of the edges' deviation from its grid before the first data edge, which gives f0.
+    """
+    mids, change = [], []
+    for e in edges:
+        e = np.asarray(e, dtype=float)
+        if e.size < 2 or np.any(np.diff(e) <= 0):
+            raise spice.SimError("a ring phase has no rising edges in order")
+        middle = (e[1:] + e[:-1]) / 2
+        inside = (middle >= start) & (middle <= stop)
+        mids.append(middle[inside])
+        change.append(period / ((1 - quiet) * np.diff(e)[inside]) - 1)
+    mids, change = np.concatenate(mids), np.concatenate(change)
+    if mids.size < 2:
+        raise spice.SimError(f"no ring period to read in {start:.4e}..{stop:.4e} s")
+    order = np.argsort(mids)
+    return mids[order] - start, change[order]
+
+
+def half_time(offsets, change, settled):
+    """First time at which `change` reaches half of `settled`, linearly interpolated; raises
+    when it never does or already has at the first time."""
+    offsets, change = waveform.check_wave(offsets, change)
+    if not settled:
+        raise spice.SimError("a response with no settled step has no half time")
+    reached = np.nonzero(np.sign(settled) * (change - settled / 2) >= 0)[0]
+    if reached.size == 0:
+        raise spice.SimError(f"the response never reaches half its step of {settled:+.2e}")
+    k = int(reached[0])
+    if k == 0:
+        raise spice.SimError("the response stands past half its step before its votes")
+    a, b = change[k - 1], change[k]
+    return float(offsets[k - 1] + (settled / 2 - a) / (b - a) * (offsets[k] - offsets[k - 1]))
+
+
+def settle_allowance(static_step):
+    """How far a step may still move within its fitted span: a share of the static step of
+    its sign, or the floor for a weak ring."""
+    return max(SETTLE_SHARE * abs(static_step), SETTLE_FLOOR)
 
 def differential_crossings(t, p, n):
     """Zero crossings of p - n in both directions."""
@@ -257,64 +285,22 @@ def period_mean(t, v, width, at):
     return (np.interp(at + width / 2, t, area) - np.interp(at - width / 2, t, area)) / width
 
 
-def recovery_fit(times, values):
-    """Final value, amplitude at the first time, time constant and rms residual of the
-    exponential final + amplitude * exp(-(t - times[0]) / tau) nearest to values."""
-    times, values = waveform.check_wave(times, values)
-    x = times - times[0]
-    if x[-1] <= 0:
-        raise ValueError("the times span nothing")
-
-    def fit(log_tau):
-        basis = np.column_stack((np.ones_like(x), np.exp(-x / np.exp(log_tau))))
-        coef, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        return coef, float(np.sqrt(np.mean((basis @ coef - values) ** 2)))
-
-    # a coarse grid finds the valley, then a bounded search its floor
-    low, high = np.log(x[-1] / 200), np.log(x[-1] * 200)
-    grid = np.linspace(low, high, 161)
-    best = int(np.argmin([fit(g)[1] for g in grid]))
-    found = minimize_scalar(lambda g: fit(g)[1], method="bounded",
-                            bounds=(grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]))
-    (final, amplitude), residual = fit(found.x)
-    return float(final), float(amplitude), float(np.exp(found.x)), residual
-
-
-def vr_recovery(t, v, quiet, window, period):
-    """vr's kick, its one-period mean at the start of `window` less its mean over `quiet`, and
-    the time constant in which it recovers over `window`, None when the kick is below
-    VR_KICK_MIN.
-
-    The one-period means take out the ring's own ripple. Raises when the fit does not decide
-    a time constant, and raises ShortSegment for a longer gap when the window is too short
-    for the time constant it found.
-    """
-    start, stop = window
-    centres = np.arange(start + period / 2, stop - period / 2, VR_STEP * period)
-    if centres.size < QUIET_POINTS:
-        raise spice.SimError(f"the gap {start:.4e}..{stop:.4e} s is too short to read vr in")
-    level = period_mean(t, v, quiet[1] - quiet[0], [(quiet[0] + quiet[1]) / 2])[0]
-    smooth = period_mean(t, v, period, centres)
-    kick = float(smooth[0] - level)
-    out = {"kick": kick, "level": float(level), "tau": None, "window": (start, stop)}
-    if abs(kick) < VR_KICK_MIN:
-        return out
-
-    final, amplitude, tau, residual = recovery_fit(centres, smooth)
-    span = centres[-1] - centres[0]
-    if residual > VR_FIT_RESIDUAL * abs(amplitude) or np.sign(amplitude) != np.sign(kick):
-        raise spice.SimError(f"vr's recovery over {start:.4e}..{stop:.4e} s is no exponential: "
-                             f"kick {1e3 * kick:+.2f} mV, fitted amplitude "
-                             f"{1e3 * amplitude:+.2f} mV, rms residual {1e3 * residual:.3f} mV")
-    # A time constant too long for the window is longer than a share of the window, which
-    # sets the least the random segment will need too.
-    if tau * VR_WINDOW_TAUS > span:
-        least = VR_WAITS * span / VR_WINDOW_TAUS / period
-        raise ShortSegment(f"vr recovers with a time constant of {tau / period:.2f} periods, "
-                           f"which the gap's {span / period:.2f} periods of fit cannot decide",
-                           {"gap": None, "random": random_periods(least)})
-    out.update(tau=tau, final=final, residual=residual)
-    return out
+def vr_settled(t, v, clock, rows, period):
+    """Time from which vr, kicked by the random votes, has settled: its one-period means over
+    the random periods `rows` (starting at clock[rows]) stay within VR_SETTLED of their mean
+    over the last VR_END_PERIODS. Returns None while vr still moves at the segment's end: by
+    more than half that from the periods before those to them."""
+    rows = np.asarray(rows)
+    if rows.size < 2 * VR_END_PERIODS:
+        raise spice.SimError(f"{rows.size} random periods, {2 * VR_END_PERIODS} needed to read vr")
+    centres = clock[rows] + period / 2
+    means = period_mean(t, v, period, centres)
+    level = np.mean(means[-VR_END_PERIODS:])
+    if abs(np.mean(means[-2 * VR_END_PERIODS:-VR_END_PERIODS]) - level) > VR_SETTLED / 2:
+        return None
+    outside = np.nonzero(np.abs(means - level) > VR_SETTLED)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return float(clock[rows[first]])
 
 
 # ---------------------------------------------------------------------------
@@ -367,12 +353,11 @@ def expected_steps(step_guess=None):
     return up, dn
 
 
-def data_rates(lengths, starts, count, steps, walk=0.0):
+def data_rates(lengths, starts, count, steps):
     """Fractional rate of the data after each of `count` boundaries against the placing run's
-    ring: the random segment at `walk`, each step segment at its step from STEP_DELAY_PERIODS
-    after its first edge to as long after its end."""
+    ring: each step segment at its step from STEP_DELAY_PERIODS after its first edge to as
+    long after its end, the rest at the placing run's rate."""
     rates = np.zeros(count)
-    rates[starts["random"]:starts["random"] + 4 * lengths.random] = walk
     for name, step in zip(("up", "dn"), steps):
         first = starts[name] + 4 * STEP_DELAY_PERIODS
         rates[first:first + 4 * getattr(lengths, name)] += step
@@ -450,11 +435,9 @@ LOOP_SIGNALS = (PLACE_SIGNALS + ["v(vs_p)", "v(vs_n)", "v(vote_clk)"]
                 + [VR_SIGNAL])
 DATA_FILE = "phase_loop_votes_data.spice"
 NOMINAL_PERIOD = 2e-9
-# Loop runs of one measurement at the most: the first and one repeat, for a walk, a longer
-# segment or moved step data. Every corner of the design needs one run from LENGTHS. Each loop
-# run is one serial transient of about 10 minutes, and the sign-off reruns blocks at every
-# corner under the planted vote fault, two corners at a time, so that a third or later run
-# there would pass the fault's time-out (doc/notes/benches.rst Section 6).
+# Loop runs of one measurement at the most: the first and one repeat with the segments that the
+# first found too short at their longest. Each loop run is one serial transient of about ten
+# minutes, and the sign-off reruns blocks at every corner under the planted vote fault.
 LOOP_RUNS = 2
 
 
@@ -482,12 +465,11 @@ def vote_run(c, name, band, vctrl, times, levels, stop):
     return _checked(d, LOOP_SIGNALS)
 
 
-def pattern(first, ui, lengths, steps, walk=0.0, shift=0.0):
+def pattern(first, ui, lengths, steps):
     """Boundary instants, skews and segment starts of one vote run's data; steps are the up
     and dn steps that the step segments' data follows."""
     skews, starts = pattern_skews(lengths)
-    instants = boundaries(first, ui, data_rates(lengths, starts, len(skews), steps, walk))
-    instants[starts["random"] + 4 * lengths.random:] += shift * ui
+    instants = boundaries(first, ui, data_rates(lengths, starts, len(skews), steps))
     return instants, skews, starts
 
 
@@ -512,22 +494,13 @@ def place(c, band, vctrl):
     return period, odd
 
 
-class WalkError(spice.SimError):
-    """The random votes moved the ring off the data; offset is their mean effect."""
-
-    def __init__(self, message, offset):
-        super().__init__(message)
-        self.offset = offset
-
-
 class ShortSegment(spice.SimError):
-    """A segment too short for its figure. needs holds the periods asked of each segment,
-    None for its longest, and walk the random votes' mean effect where it was measured."""
+    """Segments too short for their figures; needs holds the periods asked of each segment,
+    None for its longest."""
 
-    def __init__(self, message, needs, walk=None):
+    def __init__(self, message, needs):
         super().__init__(message)
         self.needs = dict(needs)
-        self.walk = walk
 
 
 def random_periods(wait):
@@ -562,14 +535,16 @@ def longer(lengths, error):
     return grown
 
 
-def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
+def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static_steps):
     """Figures of the loop run. instants, skews, starts and lengths are those the data was
-    built from, and bbpd_latency is the bbpd's own vote latency in UI, below which no loop
-    latency is taken."""
+    built from, bbpd_latency is the bbpd's own vote latency in UI, below which no loop latency
+    is taken, and static_steps are the VCO bench's static up and dn steps of four votes, which
+    set how far a step may still move in its span."""
     floor = bbpd_floor(bbpd_latency)
-    missing = [name for name in ["time"] + LOOP_SIGNALS if name not in d]
-    if missing:
-        raise spice.SimError(f"loop run lacks {', '.join(missing)}")
+    if static_steps is None:
+        raise ValueError("the static steps are needed")
+    static = expected_steps(static_steps)
+    _checked(d, LOOP_SIGNALS)
     t, half = d["time"], vdd / 2
     ui = period / 4
 
@@ -582,31 +557,10 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
     random_rows = active[0] + np.arange(lengths.random)
     if random_rows[-1] + 1 >= clock.size:
         raise spice.SimError("the run ends within the random votes")
-
-    # ring edges against the placing run's grid, and f0 before the first vote
-    rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
-    t_random = clock[random_rows[0]]
-    times, dev = deviation(rings, period, t_random - 3 * period)
-    quiet_span = (t_random - 2 * period, t_random)
-    quiet = line_fit(times, dev, *quiet_span, QUIET_POINTS)[0]
-    f0 = (1 - quiet) / period
-
-    # random votes as sent, and the ring's walk while they were
-    random_boundaries = slice(starts["random"], starts["random"] + 4 * lengths.random)
-    sent = -np.sign(skews[random_boundaries]).astype(int)
-    seen = table[random_rows].reshape(-1)
-    wrong = np.any(table[random_rows] != sent.reshape(-1, 4), axis=1)
-    good = int(np.argmax(wrong)) if wrong.any() else lengths.random
-    if good < WALK_ROWS:
-        raise spice.SimError(f"{np.count_nonzero(seen != sent)} of {sent.size} random votes "
-                             "differ from the data's skews")
-    walk_span = (t_random + period, clock[random_rows[0] + good])
-    walk = frequency_step(quiet, line_fit(times, dev, *walk_span, QUIET_POINTS)[0])
-    rate = ui / np.mean(np.diff(instants[random_boundaries])) - 1
-    if wrong.any() or abs(walk - rate) * lengths.random * 4 > WALK_LIMIT:
-        raise WalkError(f"{np.count_nonzero(seen != sent)} of {sent.size} random votes differ "
-                        f"from the data's skews, the ring walked at {walk:+.2e}", walk)
-
+    sent = -np.sign(skews[starts["random"]:starts["random"] + 4 * lengths.random]).astype(int)
+    wrong = np.count_nonzero(table[random_rows].reshape(-1) != sent)
+    if wrong:
+        raise spice.SimError(f"{wrong} of {sent.size} random votes differ from the data's skews")
     up_first, up_last = full_run(table, 1, random_rows[-1] + 1)
     dn_first, dn_last = full_run(table, -1, up_last + 1)
     if up_last - up_first + 2 < lengths.up or dn_last - dn_first + 2 < lengths.dn:
@@ -620,109 +574,116 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
 
     # data edges at the slicer inputs against the edge samples
     crossings = differential_crossings(t, d["v(vs_p)"], d["v(vs_n)"])
-    sent_count = sum(s is not None for s in skews)
-    if crossings.size != sent_count:
-        raise spice.SimError(f"{crossings.size} data edges at the slicers, {sent_count} sent")
+    marked = [k for k, skew in enumerate(skews) if skew is not None]
+    if crossings.size != len(marked):
+        raise spice.SimError(f"{crossings.size} data edges at the slicers, {len(marked)} sent")
     odd = np.concatenate([waveform.crossings(t, d[f"v(ph{k})"], half, "rise")
                           for k in (1, 3, 5, 7)])
     lead = leads(crossings, odd, ui)
-    marked = [k for k, skew in enumerate(skews) if skew is not None]
-    segment_leads, first_edge = {}, {}
+    segment_leads, first_sample = {}, {}
     for name in ("random", "up", "dn"):
         index = marked.index(starts[name])
         segment_leads[name] = lead[index:index + 4 * getattr(lengths, name)]
-        first_edge[name] = crossings[index]
+        first_sample[name] = odd[np.argmin(np.abs(odd - crossings[index]))]
     for name, sign in (("up", 1), ("dn", -1)):
         seen_lead = sign * segment_leads[name]
         if seen_lead.min() < LEAD_LIMIT[0] or seen_lead.max() > LEAD_LIMIT[1]:
             raise spice.SimError(f"{name} edges {seen_lead.min():.3f} to {seen_lead.max():.3f} UI "
                                  f"from their samples, outside {LEAD_LIMIT}")
 
-    # vr's kick by the random votes, and its recovery in the gap after them
-    # A gap too short for vr's fit is asked for with the other short segments.
+    # ring edges against the placing run's grid, and f0 before the first data edge: data
+    # edges move the ring a little of their own, and the gaps hold the data as this span does
+    rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
+    t_random = clock[random_rows[0]]
+    t_data = crossings[0]
+    times, dev = deviation(rings, period, t_data - 3 * period)
+    quiet = line_fit(times, dev, t_data - 2 * period, t_data, QUIET_POINTS)[0]
+    f0 = (1 - quiet) / period
+
+    def offset(start, stop, points=QUIET_POINTS):
+        return frequency_step(quiet, line_fit(times, dev, start, stop, points)[0])
+
     random_stop = clock[random_rows[-1] + 1]
-    short, notes = {}, []
-    try:
-        recovery = vr_recovery(t, d[VR_SIGNAL], quiet_span,
-                               (random_stop + period / 2, clock[up_first]), period)
-    except ShortSegment as error:
-        recovery = None
-        short.update(error.needs)
-        notes.append(str(error))
-
-    # mean frequency over the second half of the up and dn periods, by which the ring has
-    # followed its current, and over the quiet spans
-    def late_half(first_row, last_row):
-        return (clock[(first_row + last_row + 1) // 2], clock[last_row + 1])
-
     spans = {
         "gap": (random_stop + period / 2, clock[up_first]),
-        "up": late_half(up_first, up_last),
+        "up": (clock[(up_first + up_last + 1) // 2], clock[up_last + 1]),
         "gap2": (clock[up_last + 1] + period / 2, clock[dn_first]),
-        "dn": late_half(dn_first, dn_last),
+        "dn": (clock[(dn_first + dn_last + 1) // 2], clock[dn_last + 1]),
         "tail": (clock[dn_last + 1] + period / 2, t[-1]),
     }
-    lines = {name: line_fit(times, dev, *spans[name],
-                            FIT_POINTS if name in ("up", "dn") else QUIET_POINTS)
-             for name in spans}
-    # a ring that moves the wrong way is a finding of the circuit, not of the bench, so its
-    # steps are returned with their signs and the model runs on them
-    steps = {name: frequency_step(quiet, lines[name][0]) for name in spans}
+    short, notes = {}, []
 
-    # how far f still moves within each step's span, as a share of the step
-    settle = {}
-    for name, (first_row, last_row) in (("up", (up_first, up_last)), ("dn", (dn_first, dn_last))):
+    # each gap must be back at f0 before the step after it is read against f0, in its last
+    # periods before the next segment's data edges, which move the ring a little of their own
+    for name, after in (("gap", "up"), ("gap2", "dn")):
+        end = crossings[marked.index(starts[after])]
+        back = offset(end - GAP_READ_PERIODS * period, end)
+        if abs(back) > QUIET_LIMIT:
+            short["gap"] = None
+            notes.append(f"the ring stands {1e6 * back:+.0f} ppm off f0 over the last "
+                         f"{GAP_READ_PERIODS} periods of the gap before the "
+                         f"{'up' if name == 'gap' else 'dn'} votes, {1e6 * QUIET_LIMIT:.0f} allowed")
+
+    # steps over the second half of each run of one-sign votes, and how far they still move
+    steps, settle = {}, {}
+    for name, static_step in (("up", static[0]), ("dn", static[1])):
         start, stop = spans[name]
         middle = (start + stop) / 2
-        halves = [line_fit(times, dev, start, middle, QUIET_POINTS)[0],
-                  line_fit(times, dev, middle, stop, QUIET_POINTS)[0]]
+        steps[name] = offset(start, stop, FIT_POINTS)
         if not steps[name]:
             raise spice.SimError(f"the {name} votes left the ring's frequency as it was")
-        settle[name] = frequency_step(halves[0], halves[1]) / steps[name]
-        if not abs(settle[name]) <= SETTLE_LIMIT:
-            rows = last_row - first_row + 1
+        moved = offset(middle, stop) - offset(start, middle)
+        settle[name] = moved / steps[name]
+        if abs(moved) > settle_allowance(static_step):
             short[name] = None
             notes.append(f"the {name} step of {100 * steps[name]:+.3f} % still moves by "
-                         f"{100 * settle[name]:+.1f} % of itself over periods "
-                         f"{rows // 2 + 1} to {rows} of its segment, "
-                         f"{100 * SETTLE_LIMIT:.0f} % allowed")
+                         f"{1e6 * moved:+.0f} ppm over the second half of its segment, "
+                         f"{1e6 * settle_allowance(static_step):.0f} allowed")
 
-    # The random offset is read from VR_WAITS time constants of vr after the first random
-    # vote. A kick too small to fit has come back within a period, which then stands in
-    # for the time constant.
-    wait = VR_WAITS * period
-    if recovery is not None and recovery["tau"] is not None:
-        wait = max(period, VR_WAITS * recovery["tau"])
-    if recovery is not None and random_stop - t_random - wait < RANDOM_FIT_PERIODS * period:
-        short["random"] = random_periods(wait / period)
-        notes.append(f"the random segment's {(random_stop - t_random) / period:.1f} periods hold "
-                     f"{(random_stop - t_random - wait) / period:.1f} after {VR_WAITS} time "
-                     f"constants of vr ({wait / ui:.1f} UI), {RANDOM_FIT_PERIODS} needed")
+    # the random offset, read once vr has settled under the random votes
+    settled_at = vr_settled(t, d[VR_SIGNAL], clock, random_rows, period)
+    if settled_at is None:
+        wait = None
+        short["random"] = None
+        notes.append("vr still moves at the end of the random votes")
+    else:
+        wait = max(settled_at, t_random + RANDOM_WAIT_PERIODS * period) - t_random
+        if random_stop - t_random - wait < RANDOM_FIT_PERIODS * period:
+            short["random"] = random_periods(wait / period)
+            notes.append(f"the random segment holds {(random_stop - t_random - wait) / period:.1f} "
+                         f"periods after vr settled, {RANDOM_FIT_PERIODS} needed")
     if short:
-        raise ShortSegment("; ".join(notes), short, walk)
+        raise ShortSegment("; ".join(notes), short)
     spans["random"] = (t_random + wait, random_stop)
-    lines["random"] = line_fit(times, dev, *spans["random"], QUIET_POINTS)
-    steps["random"] = frequency_step(quiet, lines["random"][0])
+    steps["random"] = offset(*spans["random"])
+    for name in ("gap", "gap2", "tail"):
+        steps[name] = offset(*spans[name])
 
-    # hinge of each step line on the level before it, at f0
-    latencies = {}
-    for name, before in (("up", "gap"), ("dn", "gap2")):
-        level = level_at(times, dev, *spans[before], quiet)
-        sample = odd[np.argmin(np.abs(odd - first_edge[name]))]
-        latencies[name] = latency(crossing_time((quiet, level), lines[name]), sample, ui)
+    # responses of each sign from its first edge sample, their half-difference, in which the
+    # term common to both signs cancels, and the time each takes to reach half its step
+    length = min(spans["up"][1] - first_sample["up"], spans["dn"][1] - first_sample["dn"])
+    offsets, up = response(rings, period, quiet, first_sample["up"], first_sample["up"] + length)
+    dn_offsets, dn = response(rings, period, quiet, first_sample["dn"],
+                              first_sample["dn"] + length)
+    both = np.arange(0.0, min(offsets[-1], dn_offsets[-1]), RESPONSE_STEP * period)
+    vote = (steps["up"] - steps["dn"]) / 2
+    difference = (np.interp(both, offsets, up) - np.interp(both, dn_offsets, dn)) / 2
+    latencies = {"vote": latency(half_time(both, difference, vote), 0.0, ui),
+                 "up": latency(half_time(offsets, up, steps["up"]), 0.0, ui),
+                 "dn": latency(half_time(dn_offsets, dn, steps["dn"]), 0.0, ui)}
     # The bbpd's latency runs from the data sample and the loop's from the edge sample half
     # a UI later, so the loop may lie that much below the bbpd's own figure.
-    shortest = min(latencies, key=latencies.get)
-    if latencies[shortest] < floor - DATA_TO_EDGE_UI:
-        raise spice.SimError(f"the {shortest} latency of {latencies[shortest]:.2f} UI (up "
-                             f"{latencies['up']:.2f}, dn {latencies['dn']:.2f}) lies below the "
+    if latencies["vote"] < floor - DATA_TO_EDGE_UI:
+        raise spice.SimError(f"the loop latency of {latencies['vote']:.2f} UI lies below the "
                              f"bbpd's own vote latency of {floor:.2f} UI less "
                              f"{DATA_TO_EDGE_UI} UI from its data sample to the edge sample")
 
     return {
-        "latency_ui": (latencies["up"] + latencies["dn"]) / 2,
+        "latency_ui": latencies["vote"],
         "up_step": steps["up"],
         "dn_step": steps["dn"],
+        "vote_step": vote,
+        "common": (steps["up"] + steps["dn"]) / 2,
         "random_offset": steps["random"],
         "f0": f0,
         "up_latency_ui": latencies["up"],
@@ -730,16 +691,11 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
         "bbpd_latency_ui": floor,
         "up_settle": settle["up"],
         "dn_settle": settle["dn"],
-        "vr_tau_ui": None if recovery["tau"] is None else recovery["tau"] / ui,
-        "vr_kick": recovery["kick"],
         "random_start_ui": wait / ui,
         "random_span_ui": (random_stop - t_random - wait) / ui,
         "gap_offset": steps["gap"],
         "gap2_offset": steps["gap2"],
         "tail_offset": steps["tail"],
-        "random_votes": int(seen.size),
-        "random_skew_ui": (float(np.abs(segment_leads["random"]).min()),
-                           float(np.abs(segment_leads["random"]).max())),
         "up_lead_ui": (float(segment_leads["up"].min()), float(segment_leads["up"].max())),
         "dn_lag_ui": (float(-segment_leads["dn"].max()), float(-segment_leads["dn"].min())),
         "up_periods": up_last - up_first + 1,
@@ -747,35 +703,13 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency):
     }
 
 
-def up_start_lead(d, vdd, ui, skews, starts):
-    """Mean lead of the up segment's first four data edges against their edge samples.
-
-    The votes of those edges reach the ring only a latency later, so this is where the
-    random votes and the gap left the ring against the data.
-    """
-    half = vdd / 2
-    crossings = differential_crossings(d["time"], d["v(vs_p)"], d["v(vs_n)"])
-    marked = [k for k, skew in enumerate(skews) if skew is not None]
-    if crossings.size != len(marked):
-        raise spice.SimError(f"{crossings.size} data edges at the slicers, {len(marked)} sent")
-    odd = np.concatenate([waveform.crossings(d["time"], d[f"v(ph{k})"], half, "rise")
-                          for k in (1, 3, 5, 7)])
-    index = marked.index(starts["up"])
-    return float(np.mean(leads(crossings[index:index + 4], odd, ui)))
-
-
 def run(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
-    """Both runs and every figure of the analysis, with the run count.
+    """Every run and every figure of the analysis, with the run count.
 
     step_guess holds the static up and dn steps of four votes (fractions), which the step
-    segments' data follows. A loop run that fails in one of three ways is repeated, up to
-    LOOP_RUNS in all. When the random votes walk the ring off the data, the run is repeated
-    once with the data at the mean frequency that the first try showed while its votes were
-    still right. When a segment is too short for its figure, the run is repeated with the
-    segment lengthened, no longer than LONGEST, and with the random data at the measured walk
-    where the longer random segment would otherwise walk off. When the ring leaves the random
-    votes and the gap more than LEAD_TOLERANCE away from the up segment's planned lead, the run
-    is repeated once with everything after the random votes moved by that error.
+    segments' data follows and which set how far a step may still move. When a segment is
+    too short for its figure, the loop run is repeated once with those segments at their
+    longest, LOOP_RUNS loop runs in all.
     """
     floor = bbpd_floor(bbpd_latency)
     c = _corner(corner, workdir)
@@ -785,74 +719,57 @@ def run(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
     first = first_sample(odd, period, PLACE_STOP + DATA_GAP)
     ui = period / 4
 
-    walk, shift, lengths, runs = 0.0, 0.0, LENGTHS, 1
-    retried = set()
-    while True:
-        instants, skews, starts = pattern(first, ui, lengths, steps, walk, shift)
+    lengths = LENGTHS
+    for loop_run in range(LOOP_RUNS):
+        instants, skews, starts = pattern(first, ui, lengths, steps)
         times, levels = data_levels(instants, skews, ui)
-        d = vote_run(c, f"phase_loop_votes{runs - 1}", band, vctrl, times, levels,
+        d = vote_run(c, f"phase_loop_votes{loop_run}", band, vctrl, times, levels,
                      instants[-1] + ui)
-        runs += 1
         try:
-            result = analyse(d, c.vdd, period, instants, skews, starts, lengths, floor)
+            result = analyse(d, c.vdd, period, instants, skews, starts, lengths, floor, steps)
             break
-        except WalkError as error:
-            if "walk" in retried or runs > LOOP_RUNS:
-                raise
-            retried.add("walk")
-            walk = error.offset
         except ShortSegment as error:
-            if runs > LOOP_RUNS:
+            if loop_run + 1 == LOOP_RUNS:
                 raise spice.SimError(f"{error}, after {LOOP_RUNS} loop runs") from None
             lengths = longer(lengths, error)
-
-            # a longer random segment would walk the ring off data at the old rate
-            if error.walk is not None and abs(error.walk - walk) * lengths.random * 4 > WALK_LIMIT:
-                walk = error.walk
-        except spice.SimError:
-            error = up_start_lead(d, c.vdd, ui, skews, starts) - LEAD
-            if "shift" in retried or runs > LOOP_RUNS or abs(error) < LEAD_TOLERANCE:
-                raise
-            retried.add("shift")
-            shift = error
-    result.update(runs=runs, random_data_offset=walk, step_data_shift_ui=shift,
-                  step_guess=steps, lengths=lengths)
+    result.update(runs=loop_run + 2, step_guess=steps, lengths=lengths)
     return result
 
 
 def measure(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
-    """The five figures the model takes, with the bbpd latency they were held against, the
-    settling shares of the steps and vr's recovery for the record."""
+    """The five figures the model takes, with the bbpd latency they were held against and the
+    figures of the record."""
     result = run(corner, band, vctrl, bbpd_latency, workdir, step_guess)
     keys = ("latency_ui", "up_step", "dn_step", "random_offset", "f0", "bbpd_latency_ui",
-            "up_settle", "dn_settle", "vr_tau_ui", "vr_kick", "random_start_ui",
-            "random_span_ui", "up_periods", "dn_periods")
+            "vote_step", "common", "up_latency_ui", "dn_latency_ui", "up_settle", "dn_settle",
+            "random_start_ui", "random_span_ui", "gap_offset", "gap2_offset", "up_periods",
+            "dn_periods", "runs")
     return {key: result[key] for key in keys}
 
 
 def figures(result):
-    """Printed figures. pl_vr_tau_ui is left out when vr's kick was below VR_KICK_MIN and no
-    time constant was fitted, which pl_vr_kick_mv then shows."""
-    out = {
+    """Printed figures."""
+    return {
         "pl_latency_ui": result["latency_ui"],
         "pl_bbpd_latency_ui": result["bbpd_latency_ui"],
         "pl_up_step_pct": 100 * result["up_step"],
         "pl_dn_step_pct": 100 * result["dn_step"],
+        "pl_vote_step_pct": 100 * result["vote_step"],
+        "pl_common_pct": 100 * result["common"],
         "pl_random_offset_ppm": 1e6 * result["random_offset"],
         "pl_f0_mhz": result["f0"] / 1e6,
+        "pl_up_latency_ui": result["up_latency_ui"],
+        "pl_dn_latency_ui": result["dn_latency_ui"],
         "pl_up_settle_pct": 100 * result["up_settle"],
         "pl_dn_settle_pct": 100 * result["dn_settle"],
-    }
-    if result["vr_tau_ui"] is not None:
-        out["pl_vr_tau_ui"] = result["vr_tau_ui"]
-    out.update({
-        "pl_vr_kick_mv": 1e3 * result["vr_kick"],
         "pl_random_start_ui": result["random_start_ui"],
         "pl_random_span_ui": result["random_span_ui"],
+        "pl_gap_offset_ppm": 1e6 * result["gap_offset"],
+        "pl_gap2_offset_ppm": 1e6 * result["gap2_offset"],
         "pl_up_periods": result["up_periods"],
         "pl_dn_periods": result["dn_periods"],
-    })
-    return out
+        "pl_runs": result["runs"],
+    }
 
 
 # ---------------------------------------------------------------------------
@@ -866,6 +783,9 @@ def main(argv=None):
                         help="band and vctrl, else the lane's operating point")
     parser.add_argument("--bbpd-latency", type=float, metavar="UI",
                         help="the bbpd's own vote latency, else measured by digital's vote run")
+    parser.add_argument("--step-guess", type=float, nargs=2, metavar=("UP", "DN"),
+                        help="static full-vote steps in %% that the step data follows, "
+                             f"else {100 * STEP_GUESS} %% each way")
     args = parser.parse_args(argv)
     if len(args.point) not in (0, 2):
         parser.error("give both BAND and VCTRL or neither")
@@ -886,7 +806,8 @@ def main(argv=None):
               f"({spice.cpu_seconds() - start:.1f} CPU s)")
 
     start = spice.cpu_seconds()
-    result = run(corner, band, vctrl, bbpd_latency, folder)
+    guess = None if args.step_guess is None else [x / 100 for x in args.step_guess]
+    result = run(corner, band, vctrl, bbpd_latency, folder, step_guess=guess)
     print(f"{corner}  band {int(band)}  vctrl {vctrl:.4f}  "
           f"({spice.cpu_seconds() - start:.1f} CPU s)")
     for key, value in figures(result).items():

@@ -31,21 +31,23 @@ the bench into phase_loop_votes_data.spice, which the deck includes. Both runs u
 default solver. KLU took the loop run at tt from 452.6 to 421.2 CPU s and moved no figure by more
 than 0.002 %, but at ff_cold (band 3, vctrl 0.615734 V) it moved the random-vote offset from
 -570 to -733 ppm, the up step from 0.860 to 0.819 % and f0 by 0.05 %, and the ring's periods
-differed by 0.01 % before the first vote (doc/notes/benches.rst, Section 4). The placing run (14 ns) starts
-the ring with the data held high and gives the ring period and the edge samples ahead. The loop
-run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns
-later, and then sends the segments below. The UI is a quarter of the placing run's period, and
-the first edge falls on a ph1 edge sample. The first loop run takes the first length of each
-segment in the table, and a rerun may lengthen a segment up to the last (Section 2).
+differed by 0.01 % before the first vote (doc/notes/benches.rst, Section 4). The placing run
+(28 ns) starts the ring with the data held high and gives the ring period and the edge samples
+ahead. The ring has then settled within 5 ppm of its free-running frequency (Section 8). The loop
+run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns later,
+and then sends the segments below. The UI is a quarter of the placing run's period, and the
+first edge falls on a ph1 edge sample. The first loop run takes the first length of each segment
+in the table. A second loop run, the last, lengthens the segments that the first found too short
+(Section 2).
 
 ========  ==========  ===================================================================
 Segment   Periods     Data
 ========  ==========  ===================================================================
 random    16 to 64    1010, every edge 0.25 UI early or late, one of each in every pair of
                       edges in a fixed-seed order, so every period holds two up and two dn
-gap       8 to 20     held high
+gap       8 or 20     held high
 up        8 or 32     1010, every edge 0.33 UI ahead of its edge sample
-gap       8 to 20     held high
+gap       8 or 20     held high
 dn        8 or 32     1010, every edge 0.33 UI behind its edge sample
 tail      4           held high
 ========  ==========  ===================================================================
@@ -55,18 +57,9 @@ VCO bench's vote runs measure (0.7 % each way in a hand run that is given none).
 changes four periods after the segment's first edge, about when the ring follows its votes, and
 changes back four periods after the segment's last edge. The edges therefore keep their lead
 while the ring gains or loses phase through a long run of one sign, and the dn segment starts
-against the phase that the up votes have left the ring at.
-
-When the random votes move the ring more than 0.1 UI against the data, or a vote comes out
-wrong, the loop run is repeated once with the data of the random segment at the mean frequency
-that the ring showed while its votes were still right. The run up to the random segment is the
-same in both, so the ring starts it on the same grid. When the up segment's first four edges lie
-more than 0.04 UI from their planned 0.33 UI lead, which those edges' own votes cannot yet have
-caused, the loop run is repeated once with everything after the random segment moved by that
-error (figure step_data_shift_ui). When a segment is too short for its figure, the loop run is
-repeated with that segment lengthened, and a random segment made longer also takes the data rate
-of the walk measured in the run before, where the longer segment would otherwise walk off its
-data. No measurement makes more than five loop runs.
+against the phase that the up votes have left the ring at. A random vote that differs from the
+one its data was built for, or a step segment's edge outside 0.03 to 0.47 UI of its sample,
+fails the bench: it is not moved and run again.
 
 2. Figures
 ----------
@@ -79,75 +72,76 @@ period. The figures are defined in the following table.
 =====================  ===================================================================
 Figure                 Definition
 =====================  ===================================================================
-pl_f0_mhz              mean frequency over the two periods before the first vote
-pl_random_offset_ppm   mean frequency over the random periods from five time constants of
-                       vr after the first random vote, over f0, minus 1
+pl_f0_mhz              mean frequency over the two periods before the first data edge
+pl_random_offset_ppm   mean frequency over the random periods from the later of five
+                       periods and vr's settling (below) after the first random vote, over
+                       f0, minus 1
 pl_up_step_pct         mean frequency over the second half of the up periods, over f0,
                        minus 1
 pl_dn_step_pct         the same for dn
+pl_vote_step_pct       half the difference of the up and dn steps, the part that follows
+                       the vote's sign
+pl_common_pct          half their sum, the part common to both signs
 pl_latency_ui          from an edge sample (the clock crossing at an edge slicer's pin) to
-                       its slice's frequency change, mean of the four slices, mean of the
-                       up and dn segments
+                       the time at which the half-difference of the up and dn responses
+                       reaches half of pl_vote_step_pct, less 1.5 UI for the four slices
+pl_up_latency_ui       the same for the up response alone, to half of the up step
+pl_dn_latency_ui       the same for dn
 pl_bbpd_latency_ui     the bbpd's own vote latency (bbpd_latency_ui of the digital bench),
                        against which the latency is held
 pl_up_settle_pct       change of frequency from the first to the second half of the up
                        step's span, as a share of the step
 pl_dn_settle_pct       the same for dn
-pl_vr_tau_ui           time constant of vr's recovery after the random votes, left out when
-                       no time constant is fitted
-pl_vr_kick_mv          vr's one-period mean, one period after the random votes, less its
-                       mean over the two periods before the first vote
 pl_random_start_ui     from the first random vote to the start of the offset's span
 pl_random_span_ui      length of the offset's span
+pl_gap_offset_ppm      mean frequency over the gap before the up votes, against f0
+pl_gap2_offset_ppm     the same for the gap before the dn votes
 pl_up_periods          periods of the up run of votes
 pl_dn_periods          the same for dn
+pl_runs                ngspice runs of the bench: the placing run and the loop runs
 =====================  ===================================================================
 
+A response is the ring's frequency against f0 over one ring period, from each phase's rising
+edge to its next, read from the segment's first edge sample on. The up and dn responses are
+lined up on their first edge samples, and half their difference cancels every term that the two
+signs share, whatever its size. The latency is the time at which a response reaches half its
+settled step. For a ring that follows its votes after a pure delay this is that delay, and for a
+ring that then follows through a first-order lag it adds about 0.7 of the lag. The earlier
+definition, the crossing of the settled step line with the level before it, adds the whole lag,
+and it read a term common to both signs as latency (Section 8). The four edge samples of a period
+come 0, 1, 2 and 3 UI after the first and their votes act together, so the figure is less 1.5 UI,
+the delay that a model with one delay per vote and an immediate step needs. The latency must not
+lie below the bbpd's own vote latency less 0.5 UI, since the bbpd's figure runs from the data
+sample, half a UI before the edge sample.
+
 The ring takes a few periods to follow a change of its control current, so the steps are taken
-over the second half of each segment, and only once the ring has settled there. When the
-frequency still moves from the first to the second half of that span by more than 10 % of the
-step, the loop run is repeated with that segment 32 periods long. A ring that still moves by
-more than 10 % over 32 periods fails the bench, with an error that names the segment and its
-share. A ring that moves the wrong way (a crossed vote leg) is returned with its signs rather
-than refused, so that the model rows can show it.
+over the second half of each segment. A step still moves when its frequency changes from the
+first to the second half of that span by more than a tenth of the static step of its sign,
+which the bench is handed, or by more than 50 ppm, whichever is larger. The allowance is about
+680 to 840 ppm on the clean ring (doc/datasheet.rst, Section 7), and 50 ppm on a ring whose
+static steps are below 0.05 %. A gap must be back at f0 before the step after it is read: the
+mean frequency over its last two periods before the next segment's first data edge must lie
+within 50 ppm of f0. Data edges move the ring a little of their own, about 150 ppm at tt in the
+period before the first vote of a segment, so the gap is read before them. vr, the gate node of
+the vote legs, is kicked by the vote lines, and the random offset is read only once vr has
+settled: its one-period means over the random periods stay within 0.5 mV of their mean over the
+last four, from the period on which the offset's span starts, and at the earliest five periods
+after the first random vote, the ring's own lag to its votes. The span must then hold eight
+periods. vr still moves when the mean over the last four periods lies more than 0.25 mV from the
+mean over the four before them.
 
-The latency is the time at which the up (dn) line meets the level of the quiet span before it,
-taken at f0, less the first edge sample of the segment, less 1.5 UI. The four edge samples of a
-period come 0, 1, 2 and 3 UI after the first and their votes act together, so this is the delay
-that a model with one delay per vote and an immediate step needs. The time the ring takes to
-follow its current is part of it. The shorter of the up and dn latencies must not lie below the
-bbpd's own vote latency, which the bench is handed (from the digital bench in the blocks bench,
-from the same vote run beside the operating point in the lane bench, and as an argument or from
-that run in the hand run). The bbpd's latency runs from the data sample, half a UI before the
-edge sample from which the loop's latency runs, so the floor is the bbpd's figure less 0.5 UI.
-The hand run of Section 6, on the earlier VCO, lies 13.6 UI (up) and 2.5 UI (dn) above it.
+When a step still moves, a gap has not come back to f0 or vr has not settled, the first loop run
+is not used, and a second is made with each of those segments at its longest (step segments 32
+periods, gaps 20), the random segment long enough for its wait, eight periods and two more.
+There is no third run. A ring that moves the wrong way (a crossed vote leg) is returned with its
+signs, so that the model rows show it.
 
-vr, the gate node of the vote legs, is kicked by the vote lines through the extraction's
-coupling capacitors and recovers slowly, and the ring's frequency under random votes moves while
-it does (Section 6).
-Its time constant is measured in each loop run from v(xvco.vr), saved alone of the VCO's inner
-nodes. vr is averaged over one ring period, which takes out the ring's ripple, and an exponential
-with a free final value is fitted to that mean over the gap after the random votes, from one
-period after their end to the first up vote. The random offset is then read from five such time
-constants after the first random vote, over at least eight periods. A loop run is repeated with
-a longer gap (20 periods) when the fitted time constant is more than two thirds of the fitted
-span, and with a longer random segment (up to 64 periods) when the wait leaves fewer than eight
-periods. A fit whose rms residual exceeds a tenth of its amplitude, or whose amplitude has the
-other sign than the kick, fails the bench. When vr stands within 0.5 mV of its quiet level one
-period after the random votes, no time constant is fitted, pl_vr_tau_ui is not printed, and the
-offset is read from five periods after the first random vote, as if that period were vr's time
-constant. pl_vr_kick_mv then shows the bound that held. The VCO instance and node names are kept
-in one place at the top of the bench (VCO_INSTANCE and VOTE_REFERENCE), and the deck's save
-list is tested against them.
-
-A run fails, rather than giving figures, when a vote differs from the one its data was built
-for, when a vote comes outside the three segments, when up and dn are high together or a vote
-is sampled between logic levels, when an edge of the up or dn segment lies less than 0.03 or
-more than 0.47 UI from its edge sample, when a different number of data edges reaches the
-slicers than was sent, when a step has not settled or vr's recovery cannot be fitted at the
-longest segments, or when a latency lies below the bbpd's. The hand run also prints the mean
-frequency of the three quiet spans against f0, which shows how far the ring has come back after
-the votes.
+A run also fails, rather than giving figures, when a vote comes outside the three segments, when
+up and dn are high together or a vote is sampled between logic levels, when a different number
+of data edges reaches the slicers than was sent, or when a response never reaches half its step.
+The VCO instance and node names are kept in one place at the top of the bench (VCO_INSTANCE and
+VOTE_REFERENCE), and the deck's save list is tested against them. Sections 3 to 7 describe the
+bench as it was before Section 8, with its earlier rules.
 
 3. Results
 ----------
@@ -515,3 +509,155 @@ allowed), at ss_hot on a dn latency of 6.17 UI (up 16.10 UI) below the bbpd's 7.
 and at ff_cold with an up or dn run shorter than its data, the stop that Section 5 met on the
 crossed vote inputs. A stopped bench is no catch, so the fault is not caught at any corner, and
 its pending row holds these figures with those of the hand run above.
+
+8. A bench that measures a weak ring
+------------------------------------
+
+The bench of Sections 1 and 2 replaces that of Sections 6 and 7, whose figures it reads
+differently in three ways: f0 is read on a ring that has settled and before any data edge, the
+steps are held against an allowance taken from the static steps, and the latency is the time to
+half the step of the half-difference of the up and dn responses.
+
+8.1 What the common term was
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The up and dn steps of the earlier bench shared a term of about −0.035 % whatever the vote
+current, +0.65/−0.72 % on the clean ring at tt and +0.049/−0.113 % with the planted fault. Two
+runs at tt on the merged extraction found its cause, band 6 and vctrl 0.6023 V from
+``benches.blocks.vco.lane_operating_point``. The first was the placing deck run to 80 ns with vr,
+pn and vdum saved (a copy of the bench's deck, run by hand). The second was the earlier bench's
+loop run at the same point. The table gives the period of o0, one rising edge to the next.
+
+=========  ==========================  ==========================
+Time (ns)  placing deck to 80 ns (ps)  earlier loop run (ps)
+=========  ==========================  ==========================
+9.2        2003.151                    2003.151
+13.2       2004.927                    2004.927
+17.2       2005.458                    2005.001
+21.2       2005.599                    2004.987, random votes
+25.2       2005.629                    2005.493, random votes
+57.3       2005.631                    2005.594, gap
+93.3       2005.631                    2005.660, gap
+=========  ==========================  ==========================
+
+The free ring settles from its .ic kick within 5 ppm only by about 23 ns (tt; ss_hot and
+ff_cold within 10 and 50 ppm by 21 ns, their single periods scattered by about as much), while
+the earlier bench read f0 over the two periods before the first vote, 16 to 18 ns into the run,
+where the ring was still about 300 ppm fast. The gaps after the votes lay at the settled
+frequency, so they read −340 ppm against that f0, and every step carried it: that was the common
+term. It also set the clean latencies' skew of 9.28 and 6.33 UI and the stops under the fault,
+because the old latency ran to the crossing of the step line with the gap's level, on a slope
+taken from that f0. vr, pn and vdum settle with the ring and move by less than 0.1 mV after 25
+ns. The data edges then move the ring a little of their own: with the earlier f0 the quiet ring
+before the first vote, with the random segment's data edges already at the slicers, read about
+180 ppm faster than the gaps, whose data is held high.
+
+The placing run is now 28 ns, so the ring has settled before the data begins at 28.5 ns, f0 is
+read over the two periods before the first data edge, and a gap is read before the next
+segment's data edges. The loop run grows by 14 ns (about 12 %) and the placing run by as much.
+
+8.2 Clean ring
+~~~~~~~~~~~~~~
+
+Hand runs ``python benches/blocks/phase_loop.py CORNER BAND VCTRL --bbpd-latency UI
+--step-guess UP DN`` on the merged extraction of the drawn VCO (other blocks schematic), with band
+and vctrl of the lane's operating point, the bbpd latencies of the digital bench and the static
+steps of the clean-clone run of 7131eee (doc/datasheet.rst, Section 7). Each needed one loop run
+of the first lengths (16, 8, 8, 8 and 4 periods). The last column gives the earlier bench's
+figures at the same corners from that clean-clone run.
+
+==============================  ==============  ==============  ==============  ==================
+Figure (VCO extracted)          tt              ss_hot          ff_cold         7131eee, earlier
+==============================  ==============  ==============  ==============  ==================
+band, vctrl (V)                 6, 0.6023       13, 0.5547      2, 0.6369
+pl_f0_mhz                       498.593         499.339         498.012
+pl_up_step_pct                  +0.691          +0.402          +0.828          +0.65, +0.39, +0.79
+pl_dn_step_pct                  −0.684          −0.417          −0.814          −0.72, −0.43, −0.86
+pl_vote_step_pct                0.687           0.409           0.821
+pl_common_pct                   +0.004          −0.008          +0.007
+pl_random_offset_ppm            +212            +51             +227            −184, −42, −282
+pl_latency_ui                   7.61            8.18            7.15            7.7, 8.1, 7.1
+pl_up_latency_ui                7.44            7.98            7.07
+pl_dn_latency_ui                7.78            8.37            7.23
+pl_up_settle_pct                −3.3            −4.1            −1.0
+pl_dn_settle_pct                +2.1            −0.8            +2.6
+pl_gap_offset_ppm               +16             +42             +8
+pl_gap2_offset_ppm              −37             +75             +30
+CPU s, placing and loop runs    334             310             358
+==============================  ==============  ==============  ==============  ==================
+
+The steps now agree with the VCO bench's static steps (+0.68/−0.70, +0.39/−0.41 and
++0.83/−0.84 %) within 3 %, and the common term is under 0.01 %. The random-vote offset is now
+read against the ring without data, so it holds the data edges' own term, and it moved by +396,
++93 and +509 ppm. The latency is at most 9 UI at every corner by the new definition. The earlier
+analysis, run by a script outside the bench on the same loop runs, gives 7.47 (up 7.46, dn
+7.47), 8.09 (7.73, 8.45) and 7.28 (7.39, 7.18) UI: once f0 is read on a settled ring, the hinge
+of the step line lies within 0.15 UI of the new figure at tt and ff_cold and 0.09 UI at ss_hot,
+and the clean ring's skew of 9.28 against 6.33 UI was the unsettled f0.
+
+8.3 With the planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same hand runs in a copy with tests/faults/vco_vote_reference_width.patch applied and ``make
+merged`` rebuilt, at the faulted ring's own operating point and a step guess of ±0.09 %. Each
+needed a second loop run: at tt the dn step still moved by −96 ppm (90 allowed), at ss_hot the
+gap before the dn votes stood +74 ppm off f0 and the up step moved by −159 ppm, and at ff_cold the
+gap stood +86 ppm off and the steps moved by +220 and −127 ppm.
+
+==============================  ==============  ==============  ==============
+Figure (VCO extracted, fault)   tt              ss_hot          ff_cold
+==============================  ==============  ==============  ==============
+band, vctrl (V)                 6, 0.5914       13, 0.5436      2, 0.6255
+second run's lengths            16, 8, 8, 32    16, 20, 32, 8   16, 20, 32, 32
+pl_up_step_pct                  +0.087          +0.064          +0.092
+pl_dn_step_pct                  −0.078          −0.039          −0.095
+pl_vote_step_pct                0.083           0.052           0.094
+pl_common_pct                   +0.005          +0.012          −0.002
+pl_random_offset_ppm            +181            +22             +195
+pl_latency_ui                   7.91            7.75            7.58
+pl_up_latency_ui                7.00            5.16            7.46
+pl_dn_latency_ui                8.36            8.21            7.68
+pl_up_settle_pct                −9.6            −4.2            +3.4
+pl_dn_settle_pct                +6.3            −9.5            +3.1
+CPU s, placing and loop runs    676             684             942
+==============================  ==============  ==============  ==============
+
+The fault cuts the vote step 8.3, 7.9 and 8.8 times, and leaves the latency within 0.4 UI of the
+clean ring's. At ss_hot the up step answers faster than the dn step (5.16 against 8.21 UI) and
+the two differ by 0.012 %, so a common term with its own timing remains there, which the
+half-difference leaves out of pl_latency_ui. The earlier analysis stops on each of these loop
+runs: at tt on an up step still moving by 12.1 % of itself, at ss_hot on a dn latency of 5.84 UI
+(up 12.18) and at ff_cold on one of 4.64 UI (up 20.39), both below the bbpd's latency less 0.5 UI.
+
+8.4 The fault's row
+~~~~~~~~~~~~~~~~~~~
+
+The blocks bench ran under the fault at every corner (``signoff sim signoff/okapi.toml blocks
+--corner CORNER`` in the faulted copy of 8.3, with this bench), and for the first time it ran
+through to the model at all three. Its phase loop took the faulted VCO bench's static steps
+(+0.086/−0.086, +0.047/−0.047 and +0.111/−0.109 %) and made two loop runs at each corner.
+
+==============================  ==============  ==============  ==============
+Figure (fault, model rows)      tt              ss_hot          ff_cold
+==============================  ==============  ==============  ==============
+pl_vote_step_pct                0.082           0.053           0.095
+pl_common_pct                   +0.005          +0.013          −0.000
+pl_latency_ui                   7.89            7.80            7.62
+cold_lock_us                    35.05           35.10           35.08
+wake_lock_us (25 allowed)       64, missed      20.57           20.51
+ppm_checker_errors              0               0               0
+ssc_cold_lock_us (150)          36.06           320, missed     36.08
+ssc_wake_lock_us (25)           21.53           64, missed      21.54
+jtol_10mhz_uipp (0.3, stretch)  0.183           0.568           0.232
+CPU s of blocks, phase loop     1246, 670       1178, 647       1456, 877
+==============================  ==============  ==============  ==============
+
+At tt the wake case locked in 20.51 µs, but the checker counted 40 bit errors in the 2 µs after
+ready, and the case counts such a wake as its 64 µs bound. At ss_hot and ff_cold all eight wake
+phases locked within 20.6 µs with no error after ready. So the fault moves wake_lock at tt alone,
+the spread-spectrum rows at ss_hot alone and the jitter-tolerance stretch row at tt and ff_cold,
+and no row of the specification at every corner. The integral path holds +1000 ppm at every
+corner, and a step a tenth of the clean one still pulls the sampling phase in within the wake's
+lock window at two corners of three. The fault now names wake_lock (signoff/okapi.toml), as the
+design review asked, and is caught at tt. That is the fifth attempt: the fault is not caught at
+ss_hot and ff_cold, and its row in signoff/pending gives these figures.
