@@ -292,10 +292,11 @@ The findings are listed in the order they were raised.
        pumps from the same votes and holds +1000 ppm.
      - A part of the specification stayed open on a wrong target
      - The fault names wake_lock, and its patch says what it does.
-     - Hand runs of blocks on the faulted copy with the bench of R24: wake_lock fails at tt (64 µs,
-       bit errors after ready), and holds at ss_hot and ff_cold (20.6 and 20.5 µs), where only
-       the spread-spectrum rows (ss_hot) and the jitter-tolerance stretch row (ff_cold) move. Not
-       caught at ss_hot and ff_cold (signoff/pending).
+     - The faults stage of the clean-clone CI run of c30c1b9 and hand runs of blocks on the
+       faulted copy: wake_lock fails at tt (64 µs, bit errors after ready), and holds at ss_hot
+       and ff_cold (20.6 and 20.5 µs), where only the spread-spectrum rows (ss_hot) and the
+       jitter-tolerance stretch row (ff_cold) move. Caught at tt, not at ss_hot and ff_cold
+       (signoff/pending, review_vote_fault_row).
    * - R27
      - The sign-off evaluated the same PSP devices again and again. The extraction kept every
        finger as its own device (422 against 208 in the schematic), about 48 ngspice runs shared

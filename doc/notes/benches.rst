@@ -531,3 +531,32 @@ The jitter-tolerance search decides each trial by pass or fail over 262,144 bits
 of the model's parameters in their eighth digit can flip a trial at the edge of the tolerance. model_margin_agrees
 at ff_cold missed its 20 % and stands in signoff/pending until the lock point is measured on
 transistors (design review R26 and R28).
+
+7.7 The run with the phase loop on a settled ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` on commit c30c1b9, whose phase-loop bench reads f0 on a
+settled ring and lets the vote fault's blocks runs finish (doc/notes/phase_loop.rst, Section 8),
+took 3755 s (63 minutes) and ended with SIGNOFF PASS for both configurations. The benches of
+okapi.toml took 26 minutes (1588 s) and its planted faults 36 (2138 s). The sign-off took 13,659
+CPU s: 8640 in the benches, 4908 in the faults and 111 in okapi_vco.toml, against 8425, 3958 and
+109 in the run of 7131eee (Section 7.6). It stays within the bar of 16,000 CPU s and misses the
+aim of 12,000, and CI misses both the bar of 50 minutes that the sign-off's CPU work set and the
+aim of 30 (signoff/pending, cpu_budget and ci_time). On two cores of this speed its 13,659 CPU s
+alone would take 114 minutes.
+
+The time went to three places.
+
+* The vote fault's blocks runs now reach the model at every corner, each with two loop runs of
+  the phase loop (774, 767 and 988 CPU s at tt, ss_hot and ff_cold) where the earlier bench
+  stopped after one or two. They took 1441, 1360 and 1626 CPU s and 980, 1001 and 1147 s of
+  wall time, tt and ss_hot side by side and ff_cold after them, against 704, 741 and 954 s of
+  wall time in the run of 7131eee, which stopped in the phase loop.
+* At ff_cold the clean phase loop's first loop run found the gap before the dn votes 58 ppm off
+  f0 (50 allowed) in blocks and in the lane, and made a second loop run with 20-period gaps:
+  772 and 800 CPU s against 370 and 345. The lane's phase-loop run beside its transient then
+  took 843 s of wall time, longer than the transient (461 s), and the lane 1131 s in all.
+* The placing run is 14 ns longer (28 ns), which adds about 12 % to each loop run.
+
+The phase loop at tt and ss_hot, with one loop run each, took 328 and 311 CPU s in blocks and 346
+and 311 in the lane, against 350, 301, 310 and 282 before.

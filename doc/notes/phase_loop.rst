@@ -661,3 +661,8 @@ corner, and a step a tenth of the clean one still pulls the sampling phase in wi
 lock window at two corners of three. The fault now names wake_lock (signoff/okapi.toml), as the
 design review asked, and is caught at tt. That is the fifth attempt: the fault is not caught at
 ss_hot and ff_cold, and its row in signoff/pending gives these figures.
+
+The clean-clone CI run of commit c30c1b9 gave the same figures in its faults stage (wake_lock 64,
+20.57 and 20.51 µs; vote steps 0.082, 0.053 and 0.095 %), and signoff counted the fault caught,
+since wake_lock fails in the faulted copy and holds in the clean one. The pending row
+review_vote_fault_row stands until it is caught at every corner.

@@ -43,10 +43,11 @@ transient (doc/notes/lane.rst, Section 3).
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit 7131eee with nothing beside it. That run took 49 minutes and 12,492 CPU
-seconds on 8 cores, and it ended with SIGNOFF OPEN, open in model_margin_agrees at ff_cold (20.3 %
-against at most 20 %) and the planted vote fault (signoff/pending), so it is not signed off.
-Every other row held at every corner. okapi_vco.toml gave SIGNOFF PASS in that run. The VCO with
+a clean clone of commit c30c1b9 with nothing beside it. That run took 63 minutes and 13,659 CPU
+seconds on 8 cores. Every row held at every corner, all four planted faults of okapi.toml were
+caught, and both okapi.toml and okapi_vco.toml gave SIGNOFF PASS. signoff/pending still lists the
+project's own open items: the vote fault caught at tt alone, the CPU and CI aims, and the design
+review's fixes not built yet (Section 2, below the table). The VCO with
 its band DAC is drawn, and every lane and block figure simulates its extraction (wiring
 capacitance, no wiring resistance) with exactly parallel transistors merged.
 The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
@@ -66,13 +67,13 @@ estimates.
 | slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.90 | lane, VCO extracted |
 | energy (pJ/bit) | at most 12 at tt | 3.32 | 2.91 | 3.79 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
-| wake (µs) | at most 25 | 20.6 | 20.6 | 20.6 | model with the logic |
+| wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
 | spread-spectrum cold lock and wake (µs) | at most 150, 25 | 36.1, 21.6 | 36.1, 21.5 | 36.1, 21.6 | model with the logic |
 | spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 3.3, 15.6 | 7.0, 11.3 | 1.4, 20.3 (not met) | model and lane |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.7 | 0.06, 0.5 | 0.32, 4.1 | AMI and model |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.65 | 0.61 | model |
+| model against lane, eye height and margin (%) | at most 20 | 3.3, 16.9 | 7.0, 12.1 | 1.4, 17.3 | model and lane |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 1.2 | 0.06, 0.7 | 0.32, 5.4 | AMI and model |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.66 | 0.60 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.610, 0.104 | | | routed logic, slow and fast Liberty |
@@ -84,10 +85,11 @@ COMMIT=...`). The planted faults are a slicer pair made unequal (caught by slice
 reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
-drawn a decade too long, which is meant to fail ppm_jitter_errors on the model and is not caught
-(signoff/pending). signoff/pending also holds model_margin_agrees at ff_cold, the CPU budgets of
-the blocks and lane benches, CI's 30-minute aim and the design review's fixes and tests that are
-not built yet (R20, R21, R23 to R26, R28, R29, R32 and R33). The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
+drawn a decade too long, which cuts the phase loop's vote step about eightfold and fails wake_lock
+at tt, where it is caught, but moves no row at ss_hot and ff_cold (signoff/pending,
+review_vote_fault_row). signoff/pending also holds the CPU budgets of the blocks and lane benches,
+CI's 30-minute aim and the design review's fixes and tests that are not built yet (R20, R21, R23,
+R26, R28, R29 and R33). The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
 (vco_layout.png), the slicer-input eye at ss_hot with the VCO extracted (eye_ss_hot.png), the AMI
 model's eye at tt (ami_eye_tt.png), the model's jitter tolerance at tt (jtol_tt.png), a cold
 lock of the logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
@@ -140,7 +142,9 @@ pyibis-ami and the klayout module among them), setpriv from util-linux, and the 
 command `signoff`. signoff judges
 every row of the specification at the three locked corners (tt, ss_hot, ff_cold) and prints a
 verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, with its reason.
+that failed is listed in signoff/pending, with its reason. signoff/pending also holds the
+project's own open items, under keys with no colon, which signoff does not judge, and `.ci/run`
+prints the whole list after the sign-off, whatever its verdict.
 
 ## 5. Repository
 
