@@ -666,3 +666,22 @@ The clean-clone CI run of commit c30c1b9 gave the same figures in its faults sta
 20.57 and 20.51 µs; vote steps 0.082, 0.053 and 0.095 %), and signoff counted the fault caught,
 since wake_lock fails in the faulted copy and holds in the clean one. The pending row
 review_vote_fault_row stands until it is caught at every corner.
+
+8.5 Failures met while building it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Response read through a least-squares window
+   The first response fitted a line to the edge deviations over one ring period centred on each
+   time. With eight edges a period, the window held seven or eight of them depending on where
+   it fell, and the fit weighted the ends, so on the synthetic loop of tests/test_phase_loop.py
+   the dn latency came out 0.22 UI long while the up latency was right. The response is now each
+   phase's period from one rising edge to the next, which reaches half a step where the step
+   happens, and the synthetic loops read both signs within 0.05 UI.
+
+f0 read after the data had begun
+   With the 28 ns placing run but f0 still read over the two periods before the first vote, the
+   first hand run at tt stopped after its two loop runs: the gaps stood −179 ppm off f0 before
+   both step segments, also with 20-period gaps. The random segment's data edges reach the
+   slicers about two periods before its first vote and move the ring about 180 ppm fast, and the
+   gaps hold the data high. f0 is now read before the first data edge, and a gap before the next
+   segment's data edges.
