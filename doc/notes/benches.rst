@@ -560,3 +560,9 @@ The time went to three places.
 
 The phase loop at tt and ss_hot, with one loop run each, took 328 and 311 CPU s in blocks and 346
 and 311 in the lane, against 350, 301, 310 and 282 before.
+
+A second clean-clone run, on commit cfdec9c, which adds only notes, the records above and the
+print of signoff/pending at the end of ``.ci/run``, took 3582 s (60 minutes) and 13,174 CPU s
+(benches 8227, faults 4838, okapi_vco.toml 110), ended with SIGNOFF PASS for both configurations
+and printed the pending list. Every design figure of the datasheet's tables came out as in the
+run of c30c1b9; only CPU and wall times moved. The datasheet's tables stay those of c30c1b9.

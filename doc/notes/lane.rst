@@ -286,7 +286,8 @@ before the first data edge and the latency to half the step of the up and dn hal
 model takes random-vote offsets of +212, +51 and +164 ppm in place of −184, −42 and −282 ppm,
 steps within 3 % of the static ones, and latencies of 7.61, 8.18 and 7.14 UI. The lane benches of
 the tree of commit c30c1b9 (``signoff sim signoff/okapi.toml lane --corner CORNER``, VCO
-extracted and merged) started from the same phases as before (−0.007, −0.027 and −0.002 UI), and
+extracted and merged), and the clean-clone CI run of that commit with the same figures, started
+from the same phases as before (−0.007, −0.027 and −0.002 UI), and
 the transistor lane gave the same figures to the last digit printed. The model's sampling margin
 came out at 0.430, 0.440 and 0.399 UI and its dither at 0.048, 0.022 and 0.104 UIpp, so the
 model margin error is 16.9, 12.1 and 17.3 % (tt, ss_hot, ff_cold), within the row's 20 % at every

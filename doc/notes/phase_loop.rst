@@ -542,15 +542,14 @@ Time (ns)  placing deck to 80 ns (ps)  earlier loop run (ps)
 
 The free ring settles from its .ic kick within 5 ppm only by about 23 ns (tt; ss_hot and
 ff_cold within 10 and 50 ppm by 21 ns, their single periods scattered by about as much), while
-the earlier bench read f0 over the two periods before the first vote, 16 to 18 ns into the run,
-where the ring was still about 300 ppm fast. The gaps after the votes lay at the settled
-frequency, so they read −340 ppm against that f0, and every step carried it: that was the common
-term. It also set the clean latencies' skew of 9.28 and 6.33 UI and the stops under the fault,
+the earlier bench read f0 over the two periods before the first vote, 16 to 18 ns into the run.
+There the ring was still settling, about 90 ppm fast, and the random segment's data edges had
+already reached the slicers and sped it up by about 230 ppm more (2005.001 against 2005.458 ps at
+17.2 ns). The gaps after the votes, with the data held high, lay at the settled frequency, so they
+read −340 ppm against that f0, and every step carried it: that was the common term. It also set the clean latencies' skew of 9.28 and 6.33 UI and the stops under the fault,
 because the old latency ran to the crossing of the step line with the gap's level, on a slope
-taken from that f0. vr, pn and vdum settle with the ring and move by less than 0.1 mV after 25
-ns. The data edges then move the ring a little of their own: with the earlier f0 the quiet ring
-before the first vote, with the random segment's data edges already at the slicers, read about
-180 ppm faster than the gaps, whose data is held high.
+taken from that f0. vr, pn and vdum settle with the ring and move by 0.1 mV or less after 25
+ns.
 
 The placing run is now 28 ns, so the ring has settled before the data begins at 28.5 ns, f0 is
 read over the two periods before the first data edge, and a gap is read before the next
