@@ -86,7 +86,8 @@ reversed fifth search step in the logic (caught by the logic bench), the lock de
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
 drawn a decade too long, which cuts the phase loop's vote step about eightfold and fails wake_lock
-at tt, where it is caught, but moves no row at ss_hot and ff_cold (signoff/pending,
+at tt, where it is caught; at ss_hot it fails only the spread-spectrum lock rows and at ff_cold
+only the jitter-tolerance stretch row, so no row fails under it at every corner (signoff/pending,
 review_vote_fault_row). signoff/pending also holds the CPU budgets of the blocks and lane benches,
 CI's 30-minute aim and the design review's fixes and tests that are not built yet (R20, R21, R23,
 R26, R28, R29 and R33). The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
