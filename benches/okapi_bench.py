@@ -286,7 +286,9 @@ def start_state(corner, ring, lock, params, centre):
                             clock_delay=ring_run["delay"], aperture=params.aperture,
                             eye_centre=centre, sample_phase=float(lock["phase_ui"]))
     show({"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
-          "start_phase_ui": state.sample_phase, "start_confirm_mhz": ring_run["f"] / 1e6,
+          "start_phase_ui": state.sample_phase, "start_ready_phase_ui": lock["ready_phase_ui"],
+          "start_phase_last_ui": lock["phase_last_ui"], "start_settled_vctrl_v": lock["settled_vctrl"],
+          "start_confirm_mhz": ring_run["f"] / 1e6,
           "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring_run["delay"],
           "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre})
     return state
@@ -303,6 +305,7 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
                                                        figures["eye_height_mv"])
     out["model_margin_error_pct"] = measure.agreement_pct(model["sampling_margin_ui"],
                                                           figures["sampling_margin_ui"])
+    out["model_lock_point_error_ui"] = model["lock_point_ui"] - figures["lock_point_ui"]
     return out
 
 

@@ -84,6 +84,8 @@ def lane_figures(params, victim, aggressor, start_phase_ui, settle=32, check=127
             "sampling_margin_ui": track["margin"],
             "phase_error_bit32_ui": track["first_error"],
             "dither_uipp": track["wander"],
+            "lock_point_ui": track["mean"],
+            "walk_ui": track["mean"] - start_phase_ui,
             "freq_error_bits0_31_ppm": float(1e6 * (f / F_TARGET - 1))}
 
 

@@ -32,6 +32,7 @@ class Word:
     vctrl: float
     phase_ui: float | None    # data sampling phase from the eye centre, late positive
     f_vco: float              # 0 while the ring is stopped
+    phase_mean_ui: float | None = None   # mean of phase_ui over the cycle's data samples
 
 
 def read_controls(controls):
@@ -109,6 +110,8 @@ class Link:
         self._d_last = self._e_last = 0
         self._word = 0
         self._phase_last = None
+        self._phase_sum = 0.0
+        self._phase_count = 0
 
     def _reset_pfd(self, t):
         self._up = self._dn = False
@@ -247,12 +250,16 @@ class Link:
         return self._word_out(edge - start)
 
     def _word_out(self, period):
-        phase = None
+        phase = mean = None
         if self._phase_last is not None and self._running:
             phase = (self._phase_last - self.wave.centre + 0.5) % 1.0 - 0.5
+            if self._phase_count:
+                mean = self._phase_sum / self._phase_count
+        self._phase_sum = 0.0
+        self._phase_count = 0
         f = self.frequency(self.vctrl()) * (1 + self._ratio) if self._running else 0.0
         return Word(bits=self._word, period=period, time=self.time, vctrl=self.vctrl(),
-                    phase_ui=phase, f_vco=f)
+                    phase_ui=phase, f_vco=f, phase_mean_ui=mean)
 
     # -----------------------------------------------------------------------
     # Ring, samplers and votes
@@ -293,6 +300,8 @@ class Link:
         d_last, e_last = self._d_last, self._e_last
         word = self._word
         phase_last = self._phase_last
+        centre = wave.centre
+        phase_sum, phase_count = self._phase_sum, self._phase_count
         divider = self._divider
         vctrl = self.vctrl()
         base = self.frequency(vctrl)
@@ -355,6 +364,9 @@ class Link:
             d_last = b
             word = (word >> 1) | (b << 15)
             phase_last = phase
+            offset = phase - centre
+            phase_sum += offset - math.floor(offset + 0.5)
+            phase_count += 1
             if record is not None:
                 record["instants"].append(ts)
             if eighth == 0:
@@ -374,6 +386,7 @@ class Link:
         self._ups, self._dns = ups, dns
         self._d_last, self._e_last = d_last, e_last
         self._word, self._phase_last = word, phase_last
+        self._phase_sum, self._phase_count = phase_sum, phase_count
         self._divider = divider
         if mode == "phase":
             self.v1 = vctrl

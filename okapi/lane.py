@@ -121,6 +121,8 @@ def figures(data, corner, state, delay, victim):
     out["sampling_margin_ui"] = track["margin"]
     out["phase_error_bit32_ui"] = track["first_error"]
     out["dither_uipp"] = track["wander"]
+    out["lock_point_ui"] = track["mean"]
+    out["walk_ui"] = track["mean"] - state.sample_phase
 
     # frequency at bit 32, and its mean over bits 0 to 31
     t32 = eye_first

@@ -170,9 +170,11 @@ class Eye:
 
 
 def sampling_track(eye, instants, t_first, ui, count):
-    """Margin, first phase error and peak-to-peak wander of sampling instants over `count` bits.
+    """Margin, first phase error, mean phase and peak-to-peak wander of sampling instants over
+    `count` bits.
 
-    Phases are in UI from the eye centre at 0 V, positive when the sampling is late.
+    Phases are in UI from the eye centre at 0 V, positive when the sampling is late. The mean is
+    the lock point: a bang-bang loop dithers about it, so no single instant gives it.
     """
     phases = (np.asarray(instants, dtype=float) - t_first) / ui
     index = np.floor(phases).astype(int)
@@ -187,7 +189,7 @@ def sampling_track(eye, instants, t_first, ui, count):
     wander = np.unwrap((phases[window] - centre) * 2 * np.pi) / (2 * np.pi)
     wander -= np.round(np.median(wander))
     return {"margin": float(margins.min()), "first_error": float(wander[0]),
-            "wander": float(wander.max() - wander.min())}
+            "mean": float(np.mean(wander)), "wander": float(wander.max() - wander.min())}
 
 
 def align(sent, received, max_shift):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from okapi import measure
+from okapi import measure, prbs
 from okapi.measure import MeasureError
 
 UI = 500e-12
@@ -259,6 +259,39 @@ def test_sampling_track_wander_of_a_drift():
     assert track["wander"] == pytest.approx(0.15, abs=1e-6)
     assert track["first_error"] == pytest.approx(-0.05, abs=1e-6)
     assert track["margin"] == pytest.approx((right - left) / 2 - 0.1, abs=1e-6)
+
+
+def triangle(x):
+    """Unit triangle wave of period 1 between -1 and +1."""
+    return 4 * np.abs(x - np.floor(x + 0.5)) - 1
+
+
+@pytest.mark.parametrize("start", np.arange(8) / 8)
+def test_lock_point_is_the_mean_through_a_limit_cycle(start):
+    # 0.04 UI late with a 0.115 UIpp limit cycle of 32 UI, over the lane's 127 checked bits
+    bits = np.array(prbs.prbs7(140, seed=0x5A))
+    t, v = nrz(bits, 0.2, 0)
+    eye = measure.Eye(t, first_order(t, v, 0.5 * UI), bits, 1e-9, UI, steps=200)
+    left, right = eye.edges()
+    centre = 0.5 * (left + right)
+    count = 127
+    k = np.arange(count)
+    phase = 0.04 + 0.0575 * triangle(k / 32 + start)
+    track = measure.sampling_track(eye, 1e-9 + (k + centre + phase) * UI, 1e-9, UI, count)
+    assert track["mean"] == pytest.approx(0.04, abs=0.005)
+    assert track["wander"] == pytest.approx(0.115, abs=0.002)
+
+
+def test_lock_point_keeps_its_sign_and_size():
+    eye = narrow_eye()
+    left, right = eye.edges()
+    centre = 0.5 * (left + right)
+    count = 40
+    k = np.arange(count)
+    late = measure.sampling_track(eye, 1e-9 + (k + centre + 0.08) * UI, 1e-9, UI, count)
+    early = measure.sampling_track(eye, 1e-9 + (k + centre - 0.04) * UI, 1e-9, UI, count)
+    assert late["mean"] == pytest.approx(0.08, abs=1e-6)
+    assert early["mean"] == pytest.approx(-0.04, abs=1e-6)
 
 
 def test_sampling_track_needs_instants_in_the_window():

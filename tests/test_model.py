@@ -317,6 +317,24 @@ def test_start_phase_places_the_sampling_instant():
         assert link.step(RUN).phase_ui == pytest.approx(start, abs=1e-6)
 
 
+def test_word_mean_phase_is_the_mean_of_its_samples():
+    # with sinusoidal jitter and a held ring, each word's mean lies inside its own swing and
+    # follows the jitter's sign; with none, it equals the one phase
+    params = synthetic_params(up_step=0.0, dn_step=0.0, pump_vote_up=0.0, pump_vote_dn=0.0)
+    for start in (-0.3, 0.2):
+        link = Link(params, DataSource(start_ui=start))
+        link.preset(6, 0.6, time=8e-9 + params.refbuf_delay - params.divider_delay
+                    - params.clkbuf_delay)
+        word = link.step(RUN)
+        assert word.phase_mean_ui == pytest.approx(start, abs=1e-6)
+    link = Link(params, DataSource(sj_uipp=0.4, sj_hz=20e6))
+    link.preset(6, 0.6)
+    words = [link.step(RUN) for _ in range(40)]
+    means = [w.phase_mean_ui for w in words[1:]]
+    assert max(means) - min(means) > 0.25
+    assert abs(np.mean(means) - np.mean([w.phase_ui for w in words[1:]])) < 0.05
+
+
 def test_corrupt_span_inverts_the_bits_inside_it():
     params = synthetic_params()
     clean_link, clean = locked_run(params, DataSource(), 40)

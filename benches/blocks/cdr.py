@@ -113,14 +113,18 @@ def measure(corner, params, workdir=None):
 
 
 def lock_state(corner, params, workdir=None):
-    """Band, vctrl and sampling phase of the model at ready after a cold lock."""
+    """Band and vctrl at ready after a cold lock, and the mean sampling phase of the settled
+    loop at the end of the quiet span after ready."""
     out = workdir_for(corner, workdir) / "lock_state"
     run_logic(params, ("cold_lock",), out)
     try:
         record = logic.read_case(out / "cold_lock.json", "cold_lock")
         state = {"band": int(logic.case_figure(record, "lock_band")),
                  "vctrl": float(logic.case_figure(record, "lock_vctrl_v")),
-                 "phase_ui": float(logic.case_figure(record, "lock_phase_ui"))}
+                 "phase_ui": float(logic.case_figure(record, "lock_settled_phase_ui")),
+                 "settled_vctrl": float(logic.case_figure(record, "lock_settled_vctrl_v")),
+                 "ready_phase_ui": float(logic.case_figure(record, "lock_phase_ui")),
+                 "phase_last_ui": float(logic.case_figure(record, "lock_phase_last_ui"))}
     except ValueError as error:
         raise CdrError(str(error)) from None
     if not 0 <= state["band"] < 16:

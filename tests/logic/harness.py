@@ -4,6 +4,7 @@
 import json
 import os
 import random
+from collections import deque
 from pathlib import Path
 
 import cocotb
@@ -32,6 +33,10 @@ OUTPUTS       = ("vco_en", "div_rst", "band", "fa_sel", "vc_hold", "ready", "cal
 POLLED        = (STATUS, ERRORS, FA_RETURNS, COUNT_DIFF)
 POLL_EVERY    = 4
 TRACE_COLUMNS = ("time_us", "state", "band", "fa_sel", "vctrl", "phase_ui", "count_diff")
+
+# The loop dithers about its lock point with a period of tens of UI, so the phase handed on at
+# ready is a mean over the last words, 256 UI, not one sample.
+MEAN_WORDS = 16
 
 
 class HarnessError(RuntimeError):
@@ -88,6 +93,7 @@ class Harness:
         self.steps = 0
         self.words = 0
         self.word = None
+        self.recent_phases = deque(maxlen=MEAN_WORDS)
         self.rx_running = False
 
         self.out = {}
@@ -148,6 +154,7 @@ class Harness:
         self.offset_ps = edge
         self.t_model = 0.0
         self.rx_running = False
+        self.recent_phases.clear()
         self.history = 0
         self.writes.clear()
         self.write_edge = None
@@ -208,6 +215,7 @@ class Harness:
     async def step(self):
         word = self.link.step(self.controls())
         self.word = word
+        self.recent_phases.append(getattr(word, "phase_mean_ui", None))
         self.steps += 1
         start = self.t_model
         end = word.time
@@ -366,6 +374,13 @@ class Harness:
             if value != self.out.get(name):
                 self.events.append((get_sim_time("ps"), name, value))
             self.out[name] = value
+
+    def mean_phase(self):
+        """Mean sampling phase over the last MEAN_WORDS words; None until each of them has one."""
+        phases = self.recent_phases
+        if len(phases) < MEAN_WORDS or any(phase is None for phase in phases):
+            return None
+        return sum(phases) / len(phases)
 
     def edges(self, name, value, after_ps=0):
         """Times at which output `name` took `value`, from after_ps on."""

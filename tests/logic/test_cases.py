@@ -108,6 +108,7 @@ def snapshot(harness):
     word = harness.word
     return {"time_ps": harness.now_ps, "band": harness.out["band"],
             "vctrl": getattr(word, "vctrl", None), "phase_ui": getattr(word, "phase_ui", None),
+            "phase_mean_ui": harness.mean_phase(),
             "errors": harness.errors_total, "harness_errors": harness.harness_errors}
 
 
@@ -131,7 +132,8 @@ async def quiet_after_ready(harness, duration_us):
     phase = getattr(harness.word, "phase_ui", None)
     return {"errors": harness.errors_total - errors,
             "harness_errors": harness.harness_errors - by_harness, "ready_drops": drops,
-            "phase_ui": phase}
+            "phase_ui": phase, "phase_mean_ui": harness.mean_phase(),
+            "vctrl": getattr(harness.word, "vctrl", None)}
 
 
 def check_settled(results, label, quiet):
@@ -259,7 +261,13 @@ async def cold_lock(dut):
     if results.runs[0]["lock_us"] is not None:
         results.figure("lock_band", first["band"])
         results.figure("lock_vctrl_v", first["vctrl"])
-        results.figure("lock_phase_ui", first["phase_ui"])
+        results.figure("lock_phase_ui", first["phase_mean_ui"])
+        results.figure("lock_phase_last_ui", first["phase_ui"])
+        # ready rises about 0.1 us after the handover, while the phase loop still pulls in, so
+        # the lane starts from the loop as it stands at the end of the quiet span after ready
+        settled = results.runs[0].get("after_ready") or {}
+        results.figure("lock_settled_phase_ui", settled.get("phase_mean_ui"))
+        results.figure("lock_settled_vctrl_v", settled.get("vctrl"))
     case.finish()
 
 
