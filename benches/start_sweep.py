@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import okapi_bench  # noqa: E402
-from okapi import lane, spice  # noqa: E402
+from okapi import lane, measure, spice  # noqa: E402
 
 AGREEMENT_UI = 0.03
 
@@ -57,13 +57,20 @@ def main():
         model = compare.lane_figures(params, victim, aggressor, shifted.sample_phase,
                                      settle=lane.SETTLE_BITS, check=lane.CHECK_BITS,
                                      band=shifted.band)
-        gap = model["phase_error_bit32_ui"] - figures["phase_error_bit32_ui"]
+        gap = model["lock_point_ui"] - figures["lock_point_ui"]
         verdict = "agrees" if abs(gap) <= AGREEMENT_UI else "DISAGREES"
+        eye_error = measure.agreement_pct(model["eye_height_mv"], figures["eye_height_mv"])
+        margin_error = measure.agreement_pct(model["sampling_margin_ui"],
+                                             figures["sampling_margin_ui"])
         print(f"offset {offset:+.2f} UI: lane errors {figures['bit_errors']:.0f} in "
-              f"{figures['bits_checked']:.0f}, phase at bit 32 lane {figures['phase_error_bit32_ui']:+.3f} "
-              f"model {model['phase_error_bit32_ui']:+.3f} UI ({verdict} within {AGREEMENT_UI}), "
-              f"margin lane {figures['sampling_margin_ui']:.3f} model {model['sampling_margin_ui']:.3f} UI, "
-              f"eye lane {figures['eye_height_mv']:.0f} model {model['eye_height_mv']:.0f} mV, "
+              f"{figures['bits_checked']:.0f}, lock point lane {figures['lock_point_ui']:+.3f} "
+              f"model {model['lock_point_ui']:+.3f} UI ({verdict} within {AGREEMENT_UI}), "
+              f"walk lane {figures['walk_ui']:+.3f} model {model['walk_ui']:+.3f} UI, "
+              f"phase at bit 32 lane {figures['phase_error_bit32_ui']:+.3f} "
+              f"model {model['phase_error_bit32_ui']:+.3f} UI, "
+              f"margin lane {figures['sampling_margin_ui']:.3f} model {model['sampling_margin_ui']:.3f} UI "
+              f"({margin_error:.1f} %), eye lane {figures['eye_height_mv']:.0f} "
+              f"model {model['eye_height_mv']:.0f} mV ({eye_error:.1f} %), "
               f"mean frequency over bits 0 to 31 {figures['freq_error_bits0_31_ppm']:+.0f} ppm")
         failed |= abs(gap) > AGREEMENT_UI or figures["bit_errors"] > 0
     return 1 if failed else 0
