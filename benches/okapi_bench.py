@@ -336,11 +336,45 @@ def prepare_lane(corner, then=None):
     return params, state, after
 
 
+def ami_lane_agreement(params, state, figures, pad_responses,
+                       seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
+    """The AMI model against the transistor lane, fed the channel at the pads from the lane's
+    band and start phase."""
+    from model import ami
+
+    return ami.lane_agreement(params, ami.PadSteps.from_responses(pad_responses), figures,
+                              state.sample_phase, state.band, seeds)
+
+
 def run_lane(corner, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
-    params, state, (_, figures) = prepare_lane(
-        corner, lambda state: timed("lane", lane.run, corner, state, "2p", "20p", seeds))
+    failures = []
+
+    # the pad steps are ideal elements and the channel, a few seconds beside the block runs
+    def pad_steps():
+        try:
+            return timed("pulse_pad", bench("pulse").measure_pad, corner)
+        except Exception:
+            with _print_lock:
+                print("block bench pulse_pad failed:", file=sys.stderr)
+                traceback.print_exc()
+            return None
+
+    (params, state, (_, figures)), pad = spice.parallel([
+        lambda: prepare_lane(
+            corner, lambda state: timed("lane", lane.run, corner, state, "2p", "20p", seeds)),
+        pad_steps])
     show(figures)
     show(model_agreement(params, state, figures, seeds))
+
+    # the AMI figures are for information, but a comparison that can't run fails the bench
+    try:
+        show(timed("ami_lane", ami_lane_agreement, params, state, figures, pad, seeds))
+    except Exception:
+        failures.append("ami_lane")
+        with _print_lock:
+            print("AMI comparison with the lane failed:", file=sys.stderr)
+            traceback.print_exc()
+    return failures
 
 
 def main(argv):

@@ -130,6 +130,8 @@ class PadSteps:
 
     @classmethod
     def from_responses(cls, responses):
+        if not isinstance(responses, dict):
+            raise AmiError("no pad responses")
         for name in ("victim", "aggressor", "dt"):
             if name not in responses:
                 raise AmiError(f"pad responses lack {name}")
@@ -504,4 +506,35 @@ def agreement(params, pad, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED), start_
            "ami_model_eye_height_mv": model["eye_height_mv"],
            "ami_model_sampling_margin_ui": model["sampling_margin_ui"]}
     out.update(errors(ami, model))
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Comparison with the transistor lane
+# ---------------------------------------------------------------------------
+
+def lane_errors(ami, transistor):
+    """AMI against the transistor lane in percent of the lane's figure."""
+    for name in ("eye_height_mv", "sampling_margin_ui"):
+        if name not in transistor:
+            raise AmiError(f"the lane's figures lack {name}")
+    return {"ami_lane_eye_error_pct": measure.agreement_pct(ami["eye_height_mv"],
+                                                            transistor["eye_height_mv"]),
+            "ami_lane_margin_error_pct": measure.agreement_pct(ami["sampling_margin_ui"],
+                                                               transistor["sampling_margin_ui"])}
+
+
+def lane_agreement(params, pad, transistor, start_phase_ui, band,
+                   seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED), settle=lane.SETTLE_BITS,
+                   check=lane.CHECK_BITS):
+    """The AMI model on the lane's bits at the pads, from the lane's band and start phase,
+    against the transistor lane's own figures; printed figures."""
+    victim, aggressor = lane.bits(*seeds)
+    front_end, victim_rms, _ = fit_front_end(params, pad)
+    ami = lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle, check,
+                       band)
+    out = {"ami_lane_eye_height_mv": ami["eye_height_mv"],
+           "ami_lane_sampling_margin_ui": ami["sampling_margin_ui"],
+           "ami_lane_fit_rms_mv": 1e3 * victim_rms}
+    out.update(lane_errors(ami, transistor))
     return out
