@@ -385,3 +385,110 @@ def test_pad_steps_of_the_channel(tmp_path):
     half = np.nonzero(np.array(pad.victim) >= 0.5 * pad.victim[-1])[0][0] * pad.dt
     assert 0.5e-9 < half < 0.8e-9
     assert 1e-3 < max(pad.aggressor) < 0.1
+
+
+# ---------------------------------------------------------------------------
+# The transistor lane
+# ---------------------------------------------------------------------------
+
+def test_lane_errors_take_the_lane_as_reference():
+    low = {"eye_height_mv": 90.0, "sampling_margin_ui": 0.3}
+    high = {"eye_height_mv": 100.0, "sampling_margin_ui": 0.4}
+    assert ami.lane_errors(low, high) == pytest.approx({"ami_lane_eye_error_pct": 10.0,
+                                                       "ami_lane_margin_error_pct": 25.0})
+    assert ami.lane_errors(high, low) == pytest.approx({"ami_lane_eye_error_pct": 100 / 9,
+                                                       "ami_lane_margin_error_pct": 100 / 3})
+    double = {"eye_height_mv": 200.0, "sampling_margin_ui": 0.8}
+    assert ami.lane_errors(double, high) == pytest.approx({"ami_lane_eye_error_pct": 100.0,
+                                                          "ami_lane_margin_error_pct": 100.0})
+
+
+@pytest.mark.parametrize("transistor, error", [
+    ({"sampling_margin_ui": 0.4}, ami.AmiError),
+    ({"eye_height_mv": 100.0}, ami.AmiError),
+    ({"eye_height_mv": math.nan, "sampling_margin_ui": 0.4}, measure.MeasureError),
+    ({"eye_height_mv": 100.0, "sampling_margin_ui": -0.05}, measure.MeasureError),
+])
+def test_lane_errors_refuse_missing_or_garbled_lane_figures(transistor, error):
+    with pytest.raises(error):
+        ami.lane_errors({"eye_height_mv": 90.0, "sampling_margin_ui": 0.3}, transistor)
+
+
+def test_lane_agreement_runs_from_the_lanes_seeds_band_and_phase(monkeypatch):
+    params, pad = matched_params()
+    calls = []
+
+    def spy(params, front_end, pad, victim, aggressor, start_phase_ui, settle, check, band):
+        calls.append((victim, aggressor, start_phase_ui, settle, check, band))
+        return {"eye_height_mv": 500.0, "sampling_margin_ui": 0.25}
+
+    monkeypatch.setattr(ami, "lane_figures", spy)
+    transistor = {"eye_height_mv": 400.0, "sampling_margin_ui": 0.5}
+    figures = ami.lane_agreement(params, pad, transistor, 0.21, 5, seeds=(0x21, 0x44))
+    (victim, aggressor, start, settle, check, band), = calls
+    expected = lane.bits(0x21, 0x44)
+    assert np.array_equal(victim, expected[0]) and np.array_equal(aggressor, expected[1])
+    assert (start, settle, check, band) == (0.21, lane.SETTLE_BITS, lane.CHECK_BITS, 5)
+    assert figures == pytest.approx({"ami_lane_eye_height_mv": 500.0,
+                                     "ami_lane_sampling_margin_ui": 0.25,
+                                     "ami_lane_eye_error_pct": 25.0,
+                                     "ami_lane_margin_error_pct": 50.0,
+                                     "ami_lane_fit_rms_mv": 0.0}, abs=1e-3)
+
+
+def test_lane_agreement_with_the_models_own_figures():
+    params, pad = matched_params()
+    victim, aggressor = lane.bits()
+    model = compare.lane_figures(params, victim, aggressor, 0.1, band=params.band)
+    figures = ami.lane_agreement(params, pad, model, 0.1, params.band)
+    assert figures["ami_lane_eye_height_mv"] == pytest.approx(model["eye_height_mv"], rel=1e-3)
+    assert figures["ami_lane_eye_error_pct"] < 0.1
+    assert figures["ami_lane_margin_error_pct"] < 1.0
+
+
+def test_pad_steps_refuse_a_missing_measurement():
+    with pytest.raises(ami.AmiError, match="no pad responses"):
+        ami.PadSteps.from_responses(None)
+
+
+def test_lane_bench_prints_the_ami_figures_and_fails_without_them(monkeypatch, capsys):
+    import threading
+    from types import SimpleNamespace
+
+    params, pad = matched_params()
+    responses = {"victim": pad.victim, "aggressor": pad.aggressor, "dt": pad.dt}
+    state = SimpleNamespace(sample_phase=0.05, band=params.band)
+    transistor = {"eye_height_mv": 700.0, "sampling_margin_ui": 0.38, "bit_errors": 0.0}
+    measured = threading.Event()
+
+    def measure_pad(corner):
+        measured.set()
+        if isinstance(responses, Exception):
+            raise responses
+        return responses
+
+    def prepare_lane(corner, then):
+        # the pad steps must be measured beside the lane's block runs, not after them
+        assert measured.wait(timeout=5)
+        return params, state, ("data", transistor)
+
+    monkeypatch.setattr(okapi_bench, "bench", lambda name: SimpleNamespace(measure_pad=measure_pad))
+    monkeypatch.setattr(okapi_bench, "prepare_lane", prepare_lane)
+    monkeypatch.setattr(okapi_bench, "model_agreement",
+                        lambda params, state, figures, seeds: {"model_eye_error_pct": 1.0})
+    assert okapi_bench.run_lane("tt") == []
+    printed = capsys.readouterr().out
+    for name in ("ami_lane_eye_error_pct", "ami_lane_margin_error_pct", "ami_lane_eye_height_mv",
+                 "ami_lane_sampling_margin_ui", "model_eye_error_pct", "eye_height_mv"):
+        assert re.search(rf"^{name} = \S+$", printed, re.M)
+    eye = float(re.search(r"^ami_lane_eye_height_mv = (\S+)$", printed, re.M).group(1))
+    error = float(re.search(r"^ami_lane_eye_error_pct = (\S+)$", printed, re.M).group(1))
+    assert error == pytest.approx(100 * abs(eye - 700.0) / 700.0, rel=1e-4)
+
+    for broken in (RuntimeError("ngspice ended"), dict(responses, victim=[math.nan] * 16)):
+        responses = broken
+        measured.clear()
+        assert okapi_bench.run_lane("tt") == ["ami_lane"]
+        printed = capsys.readouterr().out
+        assert "ami_lane_eye_error_pct" not in printed
+        assert re.search(r"^eye_height_mv = 700$", printed, re.M)
