@@ -206,7 +206,81 @@ are replaced by the fitted front end applied to the pad steps, the two models gi
 margin to 1e-4 UI and the same dither at tt from starts of −0.2, 0 and +0.2 UI (scratch script,
 not kept).
 
-7. Tests
+7. Comparison with the transistor lane
+-------------------------------------
+
+The figures of Section 5 compare the AMI model with the bit-by-bit model that it copies. The
+front end is fitted to the Params' own victim step, and okapi_rx.cpp carries the ring loop, vote
+split and start of model/link.py. Those figures therefore measure the AMI port and the fit, and
+an error that both models share passes them. The lane bench ties the AMI model to the
+transistors as well. The figures that each bench prints are listed below.
+
+=============================== ====== ========================================= ================
+Figures                         Bench  AMI model against                          Row
+=============================== ====== ========================================= ================
+ami_eye_error_pct,              blocks bit-by-bit model, same Params, start at    ami_eye_agrees,
+ami_margin_error_pct                   the eye centre, blocks bench's band        ami_margin_agrees
+ami_lane_eye_error_pct,         lane   transistor lane (schematic, VCO            none, for
+ami_lane_margin_error_pct              extracted), from the lane's own start      information
+=============================== ====== ========================================= ================
+
+The lane bench (benches/okapi_bench.py ``run_lane``) runs ``pulse.measure_pad`` beside its block
+runs. It costs one ngspice run of ideal elements and the channel (0.54 CPU s at tt). After the
+transient and the bit-by-bit model's comparison, ``model.ami.lane_agreement`` fits the front end
+to the lane's model_params.json, as Section 4 describes, and runs the AMI model on the lane's
+200 bits with the lane's seeds. It starts from the lane's band and sampling phase
+(start_band and start_phase_ui), exactly as ``model_agreement`` runs the bit-by-bit model, and
+measures the eye and margin as Section 5 does. The errors are ``|AMI − lane| / lane`` in percent
+of the lane's eye_height_mv and sampling_margin_ui. If the pad run or the comparison fails, the
+bench prints the traceback after the lane's and the model's figures and exits non-zero with
+``ami_lane`` among its failures.
+
+=============================== ==========================================================
+Figure                          Meaning
+=============================== ==========================================================
+ami_lane_eye_height_mv          the AMI model's slicer-input eye height from the lane's start
+ami_lane_sampling_margin_ui     the AMI model's sampling margin from the lane's start
+ami_lane_eye_error_pct          eye height, AMI against the transistor lane
+ami_lane_margin_error_pct       sampling margin, AMI against the transistor lane
+ami_lane_fit_rms_mv             victim residual of the front end's fit
+cpu_pulse_pad_s                 CPU seconds of the pad run
+wall_ami_lane_s                 wall seconds of the comparison (cpu_ami_lane_s books ngspice
+                                runs only, so it reads 0)
+=============================== ==========================================================
+
+The figures below come from ``signoff sim signoff/okapi.toml lane --corner C --out
+build/ami-lane-C`` on the tree of commit e550e64, the lane on the schematic with the VCO
+extracted and both models on that run's model_params.json. The lane's figures and the
+bit-by-bit model's (model_*) from the same runs are listed beside them.
+
+=============================== ========== ========== ==========
+Figure                          tt         ss_hot     ff_cold
+=============================== ========== ========== ==========
+eye_height_mv (lane)            690.0      721.4      650.9
+model_eye_height_mv             712.9      771.5      659.7
+ami_lane_eye_height_mv          713.7      771.0      661.8
+model_eye_error_pct             3.32       6.96       1.35
+ami_lane_eye_error_pct          3.44       6.88       1.67
+sampling_margin_ui (lane)       0.368      0.393      0.341
+model_sampling_margin_ui        0.430      0.440      0.399
+ami_lane_sampling_margin_ui     0.431      0.431      0.396
+model_margin_error_pct          16.9       12.1       17.3
+ami_lane_margin_error_pct       17.0       9.8        16.3
+ami_lane_fit_rms_mv             0.54       1.09       0.57
+start_phase_ui                  −0.007     −0.027     −0.002
+=============================== ========== ========== ==========
+
+Every corner checked 127 bits with no error on the lane. The AMI model follows the bit-by-bit
+model from the same start to within 2.1 mV of eye height and 0.009 UI of margin, so its errors
+against the lane are close to the model's: 1.7 to 6.9 % on eye height and 9.8 to 17.0 % on
+margin. At bit 32 the bit-by-bit model samples within 0.004 UI of the eye centre, while the lane
+samples 0.082, 0.029 and 0.112 UI late at tt, ss_hot and ff_cold (phase_error_bit32_ui). That
+offset sets most of the margin error, and neither model carries it. The models' eye is the higher at
+every corner, which was not looked into here. The pad run took 0.54, 0.48 and 0.48 CPU s and the
+comparison about 0.9 s of wall time. The ss_hot and ff_cold runs were made side by side on a
+shared machine, so the pad run waited up to 67 s for an ngspice slot.
+
+8. Tests
 --------
 
 tests/test_ami.py builds the model when it is missing or older than its source, and checks the
@@ -235,4 +309,16 @@ starts of −0.3, 0 and +0.3 UI                    margin, phase at bit 32 and d
 errors from 90 and 100, both orders              10 % and 11.1 %, the model as reference
 blocks bench with a working and a failing run    figures printed, failure listed as ami
 pad steps of the channel (ngspice)               1.6 V · 100 / 208 at DC
+lane errors from 90, 100 and 200, both orders    10 %, 11.1 % and 100 %, the lane as reference
+lane figures lacking or garbled                  no eye or margin, a NaN eye or a negative
+                                                 margin, each refused
+lane comparison through a stand-in               the lane's seeds, band and start phase, 32
+                                                 and 127 bits, errors of 25 and 50 %
+lane comparison on the model's own figures       eye within 0.1 %, margin within 1 %, from a
+                                                 start of +0.1 UI
+no pad responses                                 refused
+lane bench, good pad steps                       ami_lane figures printed, the pad run beside
+                                                 the block runs
+lane bench, failed pad run or NaN pad steps      ami_lane listed as failed, the lane's figures
+                                                 still printed
 ================================================ =============================================
