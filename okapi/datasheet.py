@@ -45,6 +45,8 @@ LANE = [
     ("model margin error (%)", "model_margin_error_pct", "{:.1f}", "20"),
     ("model lock point (UI)", "model_lock_point_ui", "{:+.3f}", ""),
     ("model lock point less the lane's (UI)", "model_lock_point_error_ui", "{:+.3f}", "within 0.03"),
+    ("AMI eye height against the lane (%)", "ami_lane_eye_error_pct", "{:.1f}", ""),
+    ("AMI sampling margin against the lane (%)", "ami_lane_margin_error_pct", "{:.1f}", ""),
     ("start band", "start_band", "{:.0f}", ""),
     ("start vctrl (V)", "start_vctrl_v", "{:.3f}", ""),
     ("start phase from the model (UI)", "start_phase_ui", "{:+.3f}", ""),
