@@ -14,6 +14,7 @@
 
   | Defaults are tt of the sign-off run of commit accc6fc. model/ami.py writes
   | the values of a corner from that corner's model parameters.
+  | The vote terms are that run's steps with its random offset split over every vote.
   (Model_Specific
 
     | front end, pad voltage to slicer input
@@ -46,10 +47,12 @@
     | phase loop
     (latency_ui     (Usage In) (Type Float) (Format Value 18.084)
       (Description "data edge to the ring's change of frequency, UI"))
-    (up_step        (Usage In) (Type Float) (Format Value 0.0068568)
+    (vote_up        (Usage In) (Type Float) (Format Value 0.0070112)
       (Description "fractional change of f for an up vote of all four slices"))
-    (dn_step        (Usage In) (Type Float) (Format Value -0.0088188)
+    (vote_dn        (Usage In) (Type Float) (Format Value -0.0086644)
       (Description "fractional change of f for a dn vote of all four slices"))
+    (vote_change    (Usage In) (Type Float) (Format Value 0.0)
+      (Description "fractional change of f for a vote change of all four slices"))
     (random_offset  (Usage In) (Type Float) (Format Value -0.00082664)
       (Description "mean fractional change of f under random votes"))
     (pump_vote_up   (Usage In) (Type Float) (Format Value 1.0064e-6)

@@ -200,7 +200,7 @@ class Parameters {
 struct Settings {
     double ctle_dc_gain, ctle_zero, ctle_pole1, ctle_pole2, ctle_delay, ctle_offset;
     std::vector<double> phase_delays, slicer_offsets;
-    double clkbuf_delay, latency_ui, up_step, dn_step, random_offset;
+    double clkbuf_delay, latency_ui, vote_up, vote_dn, vote_change, random_offset;
     double pump_vote_up, pump_vote_dn, c1, vdd, ring_start;
     std::vector<double> curve_vctrl, curve_f;
 };
@@ -223,8 +223,9 @@ Settings read_settings(const std::string &text) {
     s.slicer_offsets = p.list("slicer_offsets", PHASES);
     s.clkbuf_delay = p.number("clkbuf_delay");
     s.latency_ui = p.number("latency_ui");
-    s.up_step = p.number("up_step");
-    s.dn_step = p.number("dn_step");
+    s.vote_up = p.number("vote_up");
+    s.vote_dn = p.number("vote_dn");
+    s.vote_change = p.number("vote_change");
     s.random_offset = p.number("random_offset");
     s.pump_vote_up = p.number("pump_vote_up");
     s.pump_vote_dn = p.number("pump_vote_dn");
@@ -248,8 +249,9 @@ Settings read_settings(const std::string &text) {
         require(delay >= 0, "phase_delays must not be negative");
     require(s.clkbuf_delay > 0, "clkbuf_delay must be positive");
     require(s.latency_ui > 0, "latency_ui must be positive");
-    require(std::fabs(s.up_step) < 0.1 && std::fabs(s.dn_step) < 0.1,
-            "vote steps must be fractions near 1 %");
+    require(std::fabs(s.vote_up) < 0.1 && std::fabs(s.vote_dn) < 0.1
+                && std::fabs(s.vote_change) < 0.1,
+            "vote terms must be fractions near 1 %");
     require(std::fabs(s.random_offset) <= 0.05, "random_offset must be a small fraction");
     require(s.pump_vote_up >= 0 && s.pump_vote_dn >= 0, "pump currents must not be negative");
     require(s.c1 > 0 && s.vdd > 0, "c1 and vdd must be positive");
@@ -410,6 +412,11 @@ class FrontEnd {
 // Receiver: slicers, Alexander votes and the phase loop of the ring
 // ---------------------------------------------------------------------------
 
+// votes of one ring cycle: up, dn and slices whose vote changed from the cycle before
+struct Votes {
+    int up = 0, dn = 0, changes = 0;
+};
+
 class Receiver {
   public:
     Receiver(const Settings &s, double sample_interval, double bit_time)
@@ -423,7 +430,6 @@ class Receiver {
         switch_eighth_ = std::min(static_cast<int>(fraction / EIGHTH), 7);
         before_ = fraction - switch_eighth_ * EIGHTH;
         after_ = EIGHTH - before_;
-        vote_extra_ = s_.random_offset - 0.5 * (s_.up_step + s_.dn_step);
         pump_up_ = s_.pump_vote_up / s_.c1;
         pump_dn_ = s_.pump_vote_dn / s_.c1;
 
@@ -432,7 +438,7 @@ class Receiver {
         base_ = frequency(vctrl_);
         f_ = base_;
         t_ = s_.ring_start;
-        pending_.assign(switch_cycles_, {0, 0});
+        pending_.assign(switch_cycles_, Votes{});
         report();
     }
 
@@ -522,10 +528,10 @@ class Receiver {
         double step;
         if (eighth_ == switch_eighth_) {
             step = before_ / f_;
-            auto votes = pending_.front();
+            Votes votes = pending_.front();
             pending_.pop_front();
-            int up = votes.first, dn = votes.second;
-            ratio_ = 0.25 * (up * s_.up_step + dn * s_.dn_step + (up + dn) * vote_extra_);
+            int up = votes.up, dn = votes.dn;
+            ratio_ = 0.25 * (up * s_.vote_up + dn * s_.vote_dn + votes.changes * s_.vote_change);
             if (up || dn) {
                 vctrl_ += (up * pump_up_ - dn * pump_dn_) / base_;
                 vctrl_ = std::min(std::max(vctrl_, 0.0), s_.vdd);
@@ -575,17 +581,25 @@ class Receiver {
                 edge_last_ = bit;
                 continue;
             }
+            int vote = 0;
             if (bit != data_last_) {
-                if (edge_last_ == bit)
+                if (edge_last_ == bit) {
                     ++ups_;
-                else
+                    vote = 1;
+                } else {
                     ++dns_;
+                    vote = -1;
+                }
+            }
+            if (vote != slice_votes_[eighth_ >> 1]) {
+                ++changes_;
+                slice_votes_[eighth_ >> 1] = vote;
             }
             data_last_ = bit;
             clocks_.push_back(sample_time_ - 0.5 * ui_);
             if (eighth_ == 0) {
-                pending_.push_back({ups_, dns_});
-                ups_ = dns_ = 0;
+                pending_.push_back({ups_, dns_, changes_});
+                ups_ = dns_ = changes_ = 0;
             }
         }
     }
@@ -603,12 +617,13 @@ class Receiver {
     long long seen_ = 0;
 
     int switch_cycles_, switch_eighth_;
-    double before_, after_, vote_extra_, pump_up_, pump_dn_;
+    double before_, after_, pump_up_, pump_dn_;
 
     double t_, vctrl_, base_, f_, ratio_ = 0, sample_time_ = 0;
-    int eighth_ = 0, ups_ = 0, dns_ = 0;
+    int eighth_ = 0, ups_ = 0, dns_ = 0, changes_ = 0;
+    int slice_votes_[4] = {0, 0, 0, 0};
     bool data_last_ = false, edge_last_ = false, crossed_ = false;
-    std::deque<std::pair<int, int>> pending_;
+    std::deque<Votes> pending_;
     std::deque<double> clocks_;
 
     char parameters_out_[200] = "", message_[400] = "";

@@ -207,6 +207,7 @@ def run_blocks(corner):
     if failures:
         return failures
     params = model_params(corner, figures, table, steps, loop)
+    show(bench("phase_loop").replay_figures(params, loop["vote_sequence"]))
 
     def ami():
         try:

@@ -42,8 +42,9 @@ INPUTS = {
     "slicer_offsets": PHASES,
     "clkbuf_delay":   1,
     "latency_ui":     1,
-    "up_step":        1,
-    "dn_step":        1,
+    "vote_up":        1,
+    "vote_dn":        1,
+    "vote_change":    1,
     "random_offset":  1,
     "pump_vote_up":   1,
     "pump_vote_dn":   1,
@@ -196,6 +197,7 @@ def parameters(params, front_end, band=None, ring_start=0.0):
     """Model_Specific values of Usage In for one corner's Params and its fitted front end."""
     band = params.band if band is None else int(band)
     volts, freqs = params.curve(band, "corner")
+    vote_up, vote_dn, vote_change = params.vote_terms()
     return {
         "ctle_dc_gain":   front_end.dc_gain,
         "ctle_zero":      front_end.zero,
@@ -207,8 +209,9 @@ def parameters(params, front_end, band=None, ring_start=0.0):
         "slicer_offsets": [float(x) for x in params.slicer_offsets],
         "clkbuf_delay":   params.clkbuf_delay,
         "latency_ui":     params.latency_ui,
-        "up_step":        params.up_step,
-        "dn_step":        params.dn_step,
+        "vote_up":        vote_up,
+        "vote_dn":        vote_dn,
+        "vote_change":    vote_change,
         "random_offset":  params.random_offset,
         "pump_vote_up":   params.pump_vote_up,
         "pump_vote_dn":   params.pump_vote_dn,

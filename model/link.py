@@ -71,7 +71,7 @@ class Link:
         self._switch_eighth = min(int(fraction / EIGHTH), 7)
         self._switch_before = fraction - self._switch_eighth * EIGHTH
         self._switch_after = EIGHTH - self._switch_before
-        self._vote_extra = p.random_offset - 0.5 * (p.up_step + p.dn_step)
+        self._terms = p.vote_terms()
 
         # state
         self.time = 0.0
@@ -104,8 +104,9 @@ class Link:
         self._t = t
         self._eighth = 0
         self._ratio = 0.0
-        self._pending = [(0, 0)] * self._switch_cycles
-        self._ups = self._dns = 0
+        self._pending = [(0, 0, 0)] * self._switch_cycles
+        self._ups = self._dns = self._changes = 0
+        self._slice_votes = [0, 0, 0, 0]
         self._d_last = self._e_last = 0
         self._word = 0
         self._phase_last = None
@@ -276,7 +277,7 @@ class Link:
         gauss = self.rng.gauss
         record = self.record
 
-        up_step, dn_step, extra = p.up_step, p.dn_step, self._vote_extra
+        terms = self._terms
         integral = mode == "phase"
         pll = mode == "pll"
         pump_up = p.pump_vote_up / p.c1
@@ -289,7 +290,8 @@ class Link:
         eighth = self._eighth
         ratio = self._ratio
         pending = self._pending
-        ups, dns = self._ups, self._dns
+        ups, dns, changes = self._ups, self._dns, self._changes
+        slice_votes = self._slice_votes
         d_last, e_last = self._d_last, self._e_last
         word = self._word
         phase_last = self._phase_last
@@ -303,8 +305,8 @@ class Link:
             # time to the next crossing, with the vote switch inside its eighth
             if eighth == switch_eighth:
                 dt = before / f
-                u, d = pending.pop(0)
-                ratio = 0.25 * (u * up_step + d * dn_step + (u + d) * extra)
+                u, d, c = pending.pop(0)
+                ratio = vote_ratio(terms, u, d, c)
                 if integral and (u or d):
                     vctrl += (u * pump_up - d * pump_dn) / base
                     vctrl = min(max(vctrl, 0.0), p.vdd)
@@ -347,19 +349,25 @@ class Link:
                 continue
 
             # Alexander vote of the slice that ends on this data sample
+            vote = 0
             if b != d_last:
                 if e_last == b:
                     ups += 1
+                    vote = 1
                 else:
                     dns += 1
+                    vote = -1
+            if vote != slice_votes[eighth >> 1]:
+                changes += 1
+                slice_votes[eighth >> 1] = vote
             d_last = b
             word = (word >> 1) | (b << 15)
             phase_last = phase
             if record is not None:
                 record["instants"].append(ts)
             if eighth == 0:
-                pending.append((ups, dns))
-                ups = dns = 0
+                pending.append((ups, dns, changes))
+                ups = dns = changes = 0
                 if record is not None:
                     record["ph0"].append(t + p.clkbuf_delay)
                 if divider is not None:
@@ -371,10 +379,61 @@ class Link:
                         break
 
         self._t, self._eighth, self._ratio = t, eighth, ratio
-        self._ups, self._dns = ups, dns
+        self._ups, self._dns, self._changes = ups, dns, changes
         self._d_last, self._e_last = d_last, e_last
         self._word, self._phase_last = word, phase_last
         self._divider = divider
         if mode == "phase":
             self.v1 = vctrl
         return edge
+
+
+# ---------------------------------------------------------------------------
+# Votes and their replay
+# ---------------------------------------------------------------------------
+
+def vote_ratio(terms, ups, dns, changes):
+    """Fractional change of the ring's frequency for a ring cycle's up votes, dn votes and
+    slices whose vote changed, with terms (up, dn, change) each of all four slices."""
+    up, dn, change = terms
+    return 0.25 * (ups * up + dns * dn + changes * change)
+
+
+def replay(terms, rows, acts, spans):
+    """Mean fractional change of the ring's frequency over each named span (start, stop) when
+    rows of per-slice votes (+1 up, -1 dn, 0 none) act from the times `acts`, each until the
+    next. terms are a Params or its (up, dn, change) vote terms. Votes and changes are
+    counted as the ring counts them, with no vote before the first row."""
+    if hasattr(terms, "vote_terms"):
+        terms = terms.vote_terms()
+    terms = tuple(float(x) for x in terms)
+    if len(terms) != 3 or not all(math.isfinite(x) for x in terms):
+        raise ValueError(f"vote terms {terms!r} are not three numbers")
+    rows, acts = [list(row) for row in rows], [float(x) for x in acts]
+    if len(rows) != len(acts) or not rows:
+        raise ValueError("one act time per row of votes is needed")
+    if any(b <= a for a, b in zip(acts, acts[1:])) or not all(math.isfinite(x) for x in acts):
+        raise ValueError("act times must rise")
+
+    ratios, last = [], [0, 0, 0, 0]
+    for row in rows:
+        if len(row) != 4 or any(vote not in (-1, 0, 1) for vote in row):
+            raise ValueError(f"a row of votes {row!r} is not four of -1, 0 or +1")
+        ups = sum(vote == 1 for vote in row)
+        dns = sum(vote == -1 for vote in row)
+        changes = sum(vote != before for vote, before in zip(row, last))
+        ratios.append(vote_ratio(terms, ups, dns, changes))
+        last = row
+
+    means = {}
+    for name, (start, stop) in spans.items():
+        if not stop > start:
+            raise ValueError(f"the {name} span is empty")
+        total = 0.0
+        for k, ratio in enumerate(ratios):
+            begin = max(acts[k], start)
+            end = min(acts[k + 1] if k + 1 < len(acts) else math.inf, stop)
+            if end > begin:
+                total += ratio * (end - begin)
+        means[name] = total / (stop - start)
+    return means

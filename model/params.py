@@ -16,6 +16,7 @@ TEMPERATURES = ("corner", "cold", "hot")
 PHASES = 8
 UI = 500e-12
 STEP_TOLERANCE = 0.05
+VOTE_TERMS = ("vote_up", "vote_dn", "vote_change")
 
 
 class ParamsError(ValueError):
@@ -78,6 +79,14 @@ class Params:
     # white jitter on every sampling instant, for jitter tolerance estimates only
     rj_rms: float = 0.0
 
+    # Vote terms fitted to the phase-loop bench's own vote sequence: the fractional change of
+    # f for an up and a dn vote of all four slices, and for a period in which all four slices
+    # change their vote. A file without them keeps the split the model used before the fit,
+    # random_offset - (up_step + dn_step) / 2 added to every vote and no change term.
+    vote_up: float | None = None
+    vote_dn: float | None = None
+    vote_change: float | None = None
+
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -106,6 +115,15 @@ class Params:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ParamsError(f"{name} must be positive, not {getattr(self, name)}")
+        terms = [self.vote_up, self.vote_dn, self.vote_change]
+        if any(term is not None for term in terms):
+            for name in VOTE_TERMS:
+                value = getattr(self, name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value) or abs(value) >= 0.1:
+                    raise ParamsError(f"{name} must be a fraction near 1 % when vote terms "
+                                      f"are given, not {value!r}")
+                setattr(self, name, float(value))
         for name in ["aperture", "divider_delay", "refbuf_delay", "vco_start", "rj_rms",
                      "pump_vote_up", "pump_vote_dn"]:
             if getattr(self, name) < 0:
@@ -126,6 +144,14 @@ class Params:
         if not isinstance(self.notes, dict):
             raise ParamsError("notes must be a mapping")
         self.curves = _check_curves(self.curves)
+
+    def vote_terms(self):
+        """Fractional change of f for an up vote, a dn vote and a vote change of all four
+        slices, the fitted terms or else the split of the random offset over every vote."""
+        if self.vote_up is not None:
+            return self.vote_up, self.vote_dn, self.vote_change
+        extra = self.random_offset - 0.5 * (self.up_step + self.dn_step)
+        return self.up_step + extra, self.dn_step + extra, 0.0
 
     # -----------------------------------------------------------------------
     # JSON
@@ -272,6 +298,7 @@ class Params:
             r_filter=1e3 * figure("lf_r_kohm"), c1=1e-12 * figure("lf_c1_pf"),
             c2=1e-12 * figure("lf_c2_pf"), vc_mid=vc_mid,
             band=band, vctrl_500=vctrl_500, curves=curves, f_scale=scale,
+            **{name: phase_loop.get(name) for name in VOTE_TERMS},
             notes={"measured_bands": measured,
                    "f_scale_point": {"band": at_band, "vctrl": at_vctrl}})
 

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from benches import okapi_bench
-from benches.blocks import pulse
+from benches.blocks import phase_loop, pulse
 from model import ami, compare
 from okapi import lane, measure, prbs, tx
 from tests.test_model_support import STEP_DT, UI, synthetic_params
@@ -101,7 +101,8 @@ def test_writer_reads_back_every_value():
     assert values["ctle_offset"] == 0.012
     assert values["phase_delays"] == params.phase_delays
     assert values["slicer_offsets"][7] == 0.007
-    assert values["dn_step"] == params.dn_step < 0
+    assert (values["vote_up"], values["vote_dn"], values["vote_change"]) == params.vote_terms()
+    assert values["vote_dn"] < 0
     assert values["ring_start"] == 2e-9
     volts, freqs = params.curve(6)
     assert values["vco_curve"][0::2] == volts
@@ -131,6 +132,8 @@ GARBLED = [
     ("short list", lambda text: text.replace("-0.008)", ")"), "slicer_offsets"),
     ("half a pair", lambda text: text.replace("(0.8 5.2e8)", "(0.8)"), "vco_curve"),
     ("text after the root", lambda text: text + " (extra 1)", "after"),
+    ("no change term", lambda text: text.replace("(vote_change 0.0004)", ""), "vote_change"),
+    ("old step names", lambda text: text.replace("(vote_up 0.007)", "(up_step 0.007)"), "vote_up"),
 ]
 
 
@@ -349,7 +352,7 @@ def test_agreement_of_a_matched_front_end():
 
 
 def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, capsys):
-    params, pad = matched_params()
+    params, pad = matched_params(vote_up=0.0072, vote_dn=-0.0069, vote_change=0.0003)
     responses = {"victim": pad.victim, "aggressor": pad.aggressor, "dt": pad.dt}
 
     class Vco:
@@ -361,9 +364,18 @@ def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, 
         def measure(corner, params):
             return {"cold_lock_us": 30.0}
 
-    benches = {"vco": Vco, "cdr": Cdr}
+    # a vote sequence that the parameters' own terms replay exactly
+    rows = [[1, -1, -1, 1], [-1, 1, -1, 1], [1, 1, 1, 1], [1, 1, 1, 1], [-1] * 4, [-1] * 4]
+    spans = {"random": [0.0, 4e-9], "up": [4e-9, 8e-9], "dn": [8e-9, 12e-9]}
+    acts = [2e-9 * k for k in range(6)]
+    up, dn, change = params.vote_terms()
+    measured = {"random": (up + dn) / 2 + 0.75 * change, "up": up + 0.25 * change,
+                "dn": dn + 0.5 * change}
+    loop = {"vote_sequence": {"rows": rows, "acts": acts, "spans": spans, "measured": measured}}
+
+    benches = {"vco": Vco, "cdr": Cdr, "phase_loop": phase_loop}
     monkeypatch.setattr(okapi_bench, "measure_blocks",
-                        lambda corner, ring, table: ({}, None, None, responses, []))
+                        lambda corner, ring, table: ({}, loop, None, responses, []))
     monkeypatch.setattr(okapi_bench, "model_params", lambda *args: params)
     monkeypatch.setattr(okapi_bench, "bench", lambda name: benches[name])
     assert okapi_bench.run_blocks("tt") == []
@@ -371,6 +383,8 @@ def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, 
     for name in ("ami_eye_error_pct", "ami_margin_error_pct", "ami_eye_height_mv",
                  "ami_sampling_margin_ui", "cold_lock_us"):
         assert re.search(rf"^{name} = \S+$", printed, re.M)
+    for name in ("random", "up", "dn"):
+        assert re.search(rf"^phase_loop_replay_{name}_pct = -?\d+(\.\d+)?(e-\d+)?$", printed, re.M)
 
     responses["victim"] = [math.nan] * 16
     assert okapi_bench.run_blocks("tt") == ["ami"]
@@ -385,3 +399,23 @@ def test_pad_steps_of_the_channel(tmp_path):
     half = np.nonzero(np.array(pad.victim) >= 0.5 * pad.victim[-1])[0][0] * pad.dt
     assert 0.5e-9 < half < 0.8e-9
     assert 1e-3 < max(pad.aggressor) < 0.1
+
+
+@pytest.mark.parametrize("start", [-0.3, 0.3])
+def test_ami_takes_the_same_vote_terms_as_the_bit_by_bit_model(start):
+    # unequal terms and a change term large enough to move the lane
+    params, pad = matched_params(vote_up=0.0062, vote_dn=-0.0081, vote_change=0.004)
+    victim, aggressor = lane.bits()
+    model = compare.lane_figures(params, victim, aggressor, start)
+    figures = ami.lane_figures(params, KNOWN, pad, victim, aggressor, start)
+    for name in ("eye_height_mv", "sampling_margin_ui", "phase_error_bit32_ui", "dither_uipp"):
+        assert figures[name] == pytest.approx(model[name], rel=1e-3, abs=2e-3)
+
+    # the same terms with no change term move both models' phase at bit 32 alike
+    still, _ = matched_params(vote_up=0.0062, vote_dn=-0.0081, vote_change=0.0)
+    moved = model["phase_error_bit32_ui"] - compare.lane_figures(
+        still, victim, aggressor, start)["phase_error_bit32_ui"]
+    assert abs(moved) > 0.01
+    assert figures["phase_error_bit32_ui"] - ami.lane_figures(
+        still, KNOWN, pad, victim, aggressor, start)["phase_error_bit32_ui"] == pytest.approx(
+        moved, abs=2e-3)

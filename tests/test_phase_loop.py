@@ -665,7 +665,8 @@ def test_figures_scale():
               "vote_step": 0.00695, "common": 5e-5, "random_offset": 2e-4, "f0": 500.1e6,
               "up_latency_ui": 7.4, "dn_latency_ui": 7.6, "up_settle": 0.04, "dn_settle": -0.03,
               "random_start_ui": 31.0, "random_span_ui": 65.0, "gap_offset": -3e-5,
-              "gap2_offset": 4e-5, "up_periods": 16, "dn_periods": 32, "runs": 2}
+              "gap2_offset": 4e-5, "up_periods": 16, "dn_periods": 32, "runs": 2,
+              "vote_up": 0.0071, "vote_dn": -0.0068, "vote_change": 3.2e-4}
     assert pl.figures(result) == {"pl_latency_ui": 7.5, "pl_bbpd_latency_ui": 6.5,
                                   "pl_up_step_pct": pytest.approx(0.7),
                                   "pl_dn_step_pct": pytest.approx(-0.69),
@@ -679,7 +680,10 @@ def test_figures_scale():
                                   "pl_random_start_ui": 31.0, "pl_random_span_ui": 65.0,
                                   "pl_gap_offset_ppm": pytest.approx(-30.0),
                                   "pl_gap2_offset_ppm": pytest.approx(40.0),
-                                  "pl_up_periods": 16, "pl_dn_periods": 32, "pl_runs": 2}
+                                  "pl_up_periods": 16, "pl_dn_periods": 32, "pl_runs": 2,
+                                  "pl_vote_up_pct": pytest.approx(0.71),
+                                  "pl_vote_dn_pct": pytest.approx(-0.68),
+                                  "pl_vote_change_ppm": pytest.approx(320.0)}
 
 
 # ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import numbers
 import numpy as np
 
 from benches.blocks import block_corner, digital, vco
+from model import link
 from okapi import measure as waveform
 from okapi import spice
 
@@ -301,6 +302,100 @@ def vr_settled(t, v, clock, rows, period):
     outside = np.nonzero(np.abs(means - level) > VR_SETTLED)[0]
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     return float(clock[rows[first]])
+
+
+# ---------------------------------------------------------------------------
+# vote terms of the model
+# ---------------------------------------------------------------------------
+
+REPLAYED = ("random", "up", "dn")
+
+
+def vote_features(rows):
+    """Up votes, dn votes and vote changes of every period, each over four. A slice changes
+    when its vote (+1 up, -1 dn, 0 none) differs from its vote in the period before, and
+    the period before the first holds no vote."""
+    rows = np.asarray(rows)
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 4 \
+            or not np.all(np.isin(rows, (-1, 0, 1))):
+        raise spice.SimError("vote rows must hold four votes of -1, 0 or +1 a period")
+    before = np.vstack([np.zeros((1, 4), dtype=rows.dtype), rows[:-1]])
+    counts = [np.count_nonzero(rows == 1, axis=1), np.count_nonzero(rows == -1, axis=1),
+              np.count_nonzero(rows != before, axis=1)]
+    return np.column_stack(counts) / 4
+
+
+def span_mean(acts, values, start, stop):
+    """Mean over start..stop of per-period values, each held from its act time to the next
+    and the last to the end, with nought before the first."""
+    acts = np.asarray(acts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if acts.ndim != 1 or acts.size != values.shape[0] or acts.size == 0 \
+            or np.any(np.diff(acts) <= 0) or not np.all(np.isfinite(acts)):
+        raise spice.SimError("vote act times must rise, one a period")
+    if not stop > start:
+        raise spice.SimError(f"an empty span {start:.4e}..{stop:.4e} s")
+    ends = np.append(acts[1:], np.inf)
+    held = np.clip(np.minimum(ends, stop) - np.maximum(acts, start), 0.0, None)
+    return held @ values / (stop - start)
+
+
+def vote_sequence(table, acts, spans, measured):
+    """The loop run's votes as the model takes them: per-slice rows, the time from which each
+    acts, and the spans and mean frequency changes of the random, up and dn segments."""
+    return {"rows": np.asarray(table, dtype=int).tolist(),
+            "acts": [float(x) for x in acts],
+            "spans": {name: [float(spans[name][0]), float(spans[name][1])] for name in REPLAYED},
+            "measured": {name: float(measured[name]) for name in REPLAYED}}
+
+
+def checked_sequence(sequence):
+    """Rows, act times, spans and measured changes of a vote sequence; raises on a missing or
+    garbled one."""
+    try:
+        rows, acts = sequence["rows"], np.asarray(sequence["acts"], dtype=float)
+        spans = {name: tuple(float(x) for x in sequence["spans"][name]) for name in REPLAYED}
+        measured = {name: float(sequence["measured"][name]) for name in REPLAYED}
+    except (KeyError, TypeError, ValueError) as error:
+        raise spice.SimError(f"vote sequence lacks or garbles {error}") from None
+    if any(len(span) != 2 for span in spans.values()) \
+            or not all(math.isfinite(x) for x in measured.values()):
+        raise spice.SimError("vote sequence holds a garbled span or change")
+    features = vote_features(rows)
+    span_mean(acts, features, *spans["random"])
+    return rows, acts, spans, measured
+
+
+def fit_vote_terms(sequence):
+    """The model's terms (up vote, dn vote, vote change, each of all four slices) that give the
+    measured mean change of each of the three segments' spans."""
+    rows, acts, spans, measured = checked_sequence(sequence)
+    features = vote_features(rows)
+    matrix = np.array([span_mean(acts, features, *spans[name]) for name in REPLAYED])
+    if np.linalg.cond(matrix) > 1e3:
+        raise spice.SimError("the random, up and dn spans do not separate the up, dn and "
+                             "change terms")
+    up, dn, change = np.linalg.solve(matrix, [measured[name] for name in REPLAYED])
+    return {"vote_up": float(up), "vote_dn": float(dn), "vote_change": float(change)}
+
+
+def replay_errors(terms, sequence):
+    """Error in % of each segment's mean change when the model's ring replays the sequence
+    with `terms` (model Params or the up, dn and change terms), against the bench's."""
+    rows, acts, spans, measured = checked_sequence(sequence)
+    replayed = link.replay(terms, rows, acts, spans)
+    errors = {}
+    for name in REPLAYED:
+        if not measured[name]:
+            raise spice.SimError(f"the {name} segment's change is nought, so no error is defined")
+        errors[name] = 100 * (replayed[name] - measured[name]) / abs(measured[name])
+    return errors
+
+
+def replay_figures(terms, sequence):
+    """Printed replay errors of the three segments."""
+    errors = replay_errors(terms, sequence)
+    return {f"phase_loop_replay_{name}_pct": errors[name] for name in REPLAYED}
 
 
 # ---------------------------------------------------------------------------
@@ -678,7 +773,15 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
                              f"bbpd's own vote latency of {floor:.2f} UI less "
                              f"{DATA_TO_EDGE_UI} UI from its data sample to the edge sample")
 
+    # the model's vote terms: the votes of a period act together at the loop latency after
+    # the mean of its edge samples, as in the model's ring
+    shift = first_sample["up"] + (latencies["vote"] + SLICES_UI) * ui - clock[up_first]
+    sequence = vote_sequence(table, clock[:table.shape[0]] + shift, spans, steps)
+    terms = fit_vote_terms(sequence)
+
     return {
+        **terms,
+        "vote_sequence": sequence,
         "latency_ui": latencies["vote"],
         "up_step": steps["up"],
         "dn_step": steps["dn"],
@@ -743,7 +846,7 @@ def measure(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
     keys = ("latency_ui", "up_step", "dn_step", "random_offset", "f0", "bbpd_latency_ui",
             "vote_step", "common", "up_latency_ui", "dn_latency_ui", "up_settle", "dn_settle",
             "random_start_ui", "random_span_ui", "gap_offset", "gap2_offset", "up_periods",
-            "dn_periods", "runs")
+            "dn_periods", "runs", "vote_up", "vote_dn", "vote_change", "vote_sequence")
     return {key: result[key] for key in keys}
 
 
@@ -769,6 +872,9 @@ def figures(result):
         "pl_up_periods": result["up_periods"],
         "pl_dn_periods": result["dn_periods"],
         "pl_runs": result["runs"],
+        "pl_vote_up_pct": 100 * result["vote_up"],
+        "pl_vote_dn_pct": 100 * result["vote_dn"],
+        "pl_vote_change_ppm": 1e6 * result["vote_change"],
     }
 
 
