@@ -3,8 +3,11 @@
 # ---------------------------------------------------------------------------
 import argparse
 import dataclasses
+import json
 import math
 import numbers
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -892,10 +895,14 @@ def main(argv=None):
     parser.add_argument("--step-guess", type=float, nargs=2, metavar=("UP", "DN"),
                         help="static full-vote steps in %% that the step data follows, "
                              f"else {100 * STEP_GUESS} %% each way")
+    parser.add_argument("--out", metavar="DIR", help="run folder, else build/phaseloop/CORNER")
+    parser.add_argument("--record", metavar="JSON",
+                        help="write the vote sequence and the fitted terms to this file")
     args = parser.parse_args(argv)
     if len(args.point) not in (0, 2):
         parser.error("give both BAND and VCTRL or neither")
-    corner, folder = args.corner, spice.ROOT / "build" / "phaseloop" / args.corner
+    corner = args.corner
+    folder = spice.ROOT / "build" / "phaseloop" / corner if args.out is None else Path(args.out)
 
     # operating point and bbpd latency, each unless given
     start = spice.cpu_seconds()
@@ -918,8 +925,32 @@ def main(argv=None):
           f"({spice.cpu_seconds() - start:.1f} CPU s)")
     for key, value in figures(result).items():
         print(f"  {key:<24s} {value:10.4f}")
+    terms = tuple(result[name] for name in ("vote_up", "vote_dn", "vote_change"))
+    for key, value in replay_figures(terms, result["vote_sequence"]).items():
+        print(f"  {key:<32s} {value:10.6f}")
     for key, value in result.items():
-        print(f"  {key:<24s} {value}")
+        if key != "vote_sequence":
+            print(f"  {key:<24s} {value}")
+    if args.record:
+        record(args.record, result, corner, band, vctrl, argv)
+
+
+def record(path, result, corner, band, vctrl, argv):
+    """The loop run's vote sequence, terms and figures as a JSON test case."""
+    command = " ".join(["python3 benches/blocks/phase_loop.py"]
+                       + list(sys.argv[1:] if argv is None else argv))
+    case = {
+        "generated": f"generated file, not edited by hand: phase-loop loop run at {corner}, "
+                     f"band {int(band)}, vctrl {vctrl:.4f} V, on the merged extraction of the VCO",
+        "generated_by": command,
+        "corner": corner,
+        "terms": {name: result[name] for name in ("vote_up", "vote_dn", "vote_change")},
+        "figures": {key: float(value) for key, value in figures(result).items()},
+        "vote_sequence": result["vote_sequence"],
+    }
+    with open(path, "w") as handle:
+        json.dump(case, handle, indent=1)
+        handle.write("\n")
 
 
 if __name__ == "__main__":
