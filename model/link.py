@@ -403,7 +403,8 @@ def replay(terms, rows, acts, spans):
     """Mean fractional change of the ring's frequency over each named span (start, stop) when
     rows of per-slice votes (+1 up, -1 dn, 0 none) act from the times `acts`, each until the
     next. terms are a Params or its (up, dn, change) vote terms. Votes and changes are
-    counted as the ring counts them, with no vote before the first row."""
+    counted as the ring counts them, with no vote before the first row. The mean is that of a
+    straight line fitted to the ring's phase over the span, as the phase-loop bench reads it."""
     if hasattr(terms, "vote_terms"):
         terms = terms.vote_terms()
     terms = tuple(float(x) for x in terms)
@@ -425,15 +426,18 @@ def replay(terms, rows, acts, spans):
         ratios.append(vote_ratio(terms, ups, dns, changes))
         last = row
 
+    # the mean of a straight line fitted to the phase, which weighs t by (t - start)(stop - t)
+    def weight(t, start, stop):
+        u = min(max((t - start) / (stop - start), 0.0), 1.0)
+        return 3 * u * u - 2 * u * u * u
+
     means = {}
     for name, (start, stop) in spans.items():
         if not stop > start:
             raise ValueError(f"the {name} span is empty")
         total = 0.0
         for k, ratio in enumerate(ratios):
-            begin = max(acts[k], start)
-            end = min(acts[k + 1] if k + 1 < len(acts) else math.inf, stop)
-            if end > begin:
-                total += ratio * (end - begin)
-        means[name] = total / (stop - start)
+            end = acts[k + 1] if k + 1 < len(acts) else math.inf
+            total += ratio * (weight(end, start, stop) - weight(acts[k], start, stop))
+        means[name] = total
     return means

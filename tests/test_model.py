@@ -10,7 +10,7 @@ import pytest
 
 from model import compare, waveform
 from model.data import DataSource
-from model.link import Controls, Link
+from model.link import Controls, Link, replay
 from model.params import Params, ParamsError
 from okapi import measure, prbs
 from tests.test_model_support import synthetic_params, two_tap_step
@@ -65,6 +65,85 @@ def test_random_vote_offset_beyond_the_steps_acts_with_every_vote():
     words = open_loop(params, 0.4, 3)
     moved = words[2].phase_ui - words[1].phase_ui
     assert moved == pytest.approx(-16 * 0.0061 / 1.0061, rel=1e-6)
+
+
+FITTED = dict(vote_up=0.0068, vote_dn=-0.0075, vote_change=0.0024)
+
+
+@pytest.mark.parametrize("start, term", [(0.4, "vote_up"), (-0.4, "vote_dn")])
+def test_held_votes_move_the_phase_by_the_fitted_term(start, term):
+    # the fitted terms replace the steps and the random offset's split, and a held vote
+    # changes nothing after its first period
+    params = synthetic_params(up_step=0.0071, dn_step=-0.0043, random_offset=0.0014,
+                              pump_vote_up=0.0, pump_vote_dn=0.0, **FITTED)
+    words = open_loop(params, start, 3)
+    step = FITTED[term]
+    assert words[2].phase_ui - words[1].phase_ui == pytest.approx(-16 * step / (1 + step),
+                                                                  rel=1e-6)
+
+
+def pattern_wave(params, bits, start_phase):
+    """A periodic pattern, with ph0 sampling start_phase from its eye centre."""
+    values = waveform.periodic(params, bits, [0, 1] * (len(bits) // 2), UI)
+    centre, _ = waveform.eye_centre(values, waveform.PER_UI, UI, bits)
+    origin = params.phase_delays[0] - (centre + start_phase) * UI
+    origin -= len(bits) * UI * math.ceil((origin + 2 * UI) / (len(bits) * UI))
+    return waveform.Waveform(values, waveform.PER_UI, UI, origin, centre)
+
+
+@pytest.mark.parametrize("change", [0.0024, -0.0016])
+def test_every_slice_that_changes_its_vote_moves_the_ring_by_the_change_term(change):
+    # 1010 0000: each slice votes up in one ring cycle and not in the next, so all four
+    # change every cycle, and a cycle moves the ring by half the up term plus the change term
+    terms = dict(FITTED, vote_change=change)
+    params = synthetic_params(pump_vote_up=0.0, pump_vote_dn=0.0, **terms)
+    still = synthetic_params(pump_vote_up=0.0, pump_vote_dn=0.0, **dict(terms, vote_change=0.0))
+    bits = [1, 0, 1, 0, 0, 0, 0, 0] * 16
+    moved = {}
+    for name, p in (("change", params), ("still", still)):
+        link = Link(p, pattern_wave(p, bits, 0.3))
+        link.preset(6, 0.6)
+        words = [link.step(RUN) for _ in range(3)]
+        moved[name] = words[2].phase_ui - words[1].phase_ui
+    assert moved["still"] == pytest.approx(-16 * 0.5 * 0.0068, rel=0.01)
+    assert moved["change"] - moved["still"] == pytest.approx(-16 * change, rel=0.02)
+
+
+def test_replay_means_of_known_rows():
+    rows = [[0, 0, 0, 0], [1, -1, 1, -1], [1, -1, -1, 1], [1, 1, 1, 1], [1, 1, 1, 1]]
+    acts = [0.0, 1.0, 2.0, 3.0, 4.0]
+    terms = (0.007, -0.006, 0.0004)
+    means = replay(terms, rows, acts, {"first": (1.0, 2.0), "second": (2.0, 3.0),
+                                       "held": (4.0, 6.0), "both": (1.0, 3.0)})
+    assert means["first"] == pytest.approx(0.0005 + 0.0004)
+    assert means["second"] == pytest.approx(0.0005 + 0.0002)
+    assert means["held"] == pytest.approx(0.007)
+    # a line fitted to the phase weighs the span's middle, and the two halves alike here
+    assert means["both"] == pytest.approx(0.0005 + 0.0003)
+    assert replay(synthetic_params(**FITTED), rows, acts, {"held": (4.0, 5.0)})["held"] \
+        == pytest.approx(0.0068)
+
+
+def test_replay_weighs_a_span_as_a_line_fitted_to_the_phase():
+    # a change at the span's first quarter: 3 u^2 - 2 u^3 of the weight lies before it
+    means = replay((0.008, -0.008, 0.0), [[1] * 4, [-1] * 4], [0.0, 1.0], {"span": (0.0, 4.0)})
+    before = 3 * 0.25 ** 2 - 2 * 0.25 ** 3
+    assert means["span"] == pytest.approx(0.008 * before - 0.008 * (1 - before))
+
+
+@pytest.mark.parametrize("terms, rows, acts, spans", [
+    ((0.007, -0.006), [[1] * 4], [0.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, math.nan), [[1] * 4], [0.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [[1] * 4, [2, 0, 0, 0]], [0.0, 1.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [[1] * 3], [0.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [[1] * 4, [1] * 4], [1.0, 0.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [[1] * 4, [1] * 4], [0.0], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [], [], {"s": (0.0, 1.0)}),
+    ((0.007, -0.006, 0.0), [[1] * 4], [0.0], {"s": (1.0, 1.0)}),
+])
+def test_replay_refuses_garbled_input(terms, rows, acts, spans):
+    with pytest.raises(ValueError):
+        replay(terms, rows, acts, spans)
 
 
 def test_votes_pull_toward_the_eye_centre_from_both_sides():
@@ -509,6 +588,40 @@ def test_from_blocks_measures_one_band_and_extends_the_rest():
         1.01 * table.f_mid(11, "hot") * 1.05, rel=1e-9)
     assert params.frequency(0, 0.4, "cold") == pytest.approx(
         1.01 * table.f_mid(0, "cold") * 0.9, rel=1e-9)
+
+
+def test_vote_terms_come_from_the_phase_loop_or_keep_the_split():
+    params = Params.from_blocks(FIGURES, StandInTable(), steps(), dict(LOOP, **FITTED))
+    assert params.vote_terms() == (0.0068, -0.0075, 0.0024)
+    # without fitted terms the random offset is split over every vote, as before the fit
+    split = Params.from_blocks(FIGURES, StandInTable(), steps(), LOOP)
+    extra = -0.0004 - (0.0072 - 0.0069) / 2
+    assert split.vote_terms() == pytest.approx((0.0072 + extra, -0.0069 + extra, 0.0))
+    with pytest.raises(ParamsError, match="vote_change"):
+        Params.from_blocks(FIGURES, StandInTable(), steps(),
+                           dict(LOOP, vote_up=0.0068, vote_dn=-0.0075))
+
+
+@pytest.mark.parametrize("value", [math.nan, "0.002", True, 0.2, None])
+def test_garbled_vote_terms_fail(value):
+    with pytest.raises(ParamsError, match="vote_change"):
+        synthetic_params(**dict(FITTED, vote_change=value))
+
+
+def test_vote_terms_round_trip_and_old_files_keep_the_split(tmp_path):
+    params = Params.from_blocks(FIGURES, StandInTable(), steps(), dict(LOOP, **FITTED))
+    path = params.save(tmp_path / "p.json")
+    assert Params.load(path).vote_terms() == (0.0068, -0.0075, 0.0024)
+
+    data = json.loads(path.read_text())
+    for name in FITTED:
+        del data["params"][name]
+    old = Params.from_dict(data)
+    assert old.vote_terms() == Params.from_blocks(FIGURES, StandInTable(), steps(),
+                                                  LOOP).vote_terms()
+    data["params"]["vote_up"] = 0.0068
+    with pytest.raises(ParamsError, match="vote_dn"):
+        Params.from_dict(data)
 
 
 def test_from_blocks_round_trips_through_json(tmp_path):

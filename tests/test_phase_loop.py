@@ -2,8 +2,11 @@
 # test_phase_loop.py  phase loop bench measurements
 # ---------------------------------------------------------------------------
 import dataclasses
+import json
+import math
 import re
 import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -52,7 +55,7 @@ def delayed(wave, delay):
 def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
                    vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
                    lag=0.0, fade=0.0, drift=0.0, slow=("up", "dn"), guess=None,
-                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, lengths=LENGTHS):
+                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, change_kick=0.0, lengths=LENGTHS):
     """Waveforms of the loop run as analyse() reads them, with known latencies.
 
     The vote clock is ideal. The four votes of a data period are asserted together on the
@@ -62,8 +65,9 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     that fades with time constant `fade`, and with `drift` (a fraction) more towards the step
     in the last quarter of the segment than in the third. Random periods move it by `mixed` more. vr rises
     by vr_kick with time constant vr_tau while the random votes last and falls back after
-    them, moving the frequency by vr_offset at its full kick. The step segments' data
-    follows `guess`, by default the ring's own steps.
+    them, moving the frequency by vr_offset at its full kick. Every slice whose vote differs
+    from the period before moves it by a quarter of change_kick for that period. The step
+    segments' data follows `guess`, by default the ring's own steps.
     """
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
     first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
@@ -86,7 +90,7 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     inside = {name: np.zeros(t.size) for name in ("up", "dn")}
     periods = (instants[0] - odd[0][0]) / T0
     assert periods == pytest.approx(round(periods))
-    switch = {}
+    switch, voted = {}, {}
     for group in range(0, len(skews), 4):
         if all(skew is None for skew in skews[group:group + 4]):
             continue
@@ -106,6 +110,18 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
             parts[segment] += mixed * pulse
         if segment in inside:
             inside[segment] += pulse
+        voted[int(np.argmin(np.abs(clock_edges - edge)))] = (segment, signs)
+
+    # kicks of the periods in which votes change, the one after a segment's last vote too
+    if change_kick:
+        for k in range(min(voted), max(voted) + 2):
+            before = voted.get(k - 1, (None, [0] * 4))
+            segment, now = voted.get(k, (before[0], [0] * 4))
+            changes = sum(a != b for a, b in zip(now, before[1]))
+            if changes:
+                edge = clock_edges[k]
+                pulse = ramp(t, edge + vote_delay, 50e-12) - ramp(t, edge + T0 + vote_delay, 50e-12)
+                parts[segment] += change_kick / 4 * changes * pulse
 
     # vr, kicked while the random votes last
     last_random = starts["random"] + 4 * (lengths.random - 1)
@@ -880,3 +896,141 @@ def test_measure_needs_a_bbpd_latency_before_it_runs(placed, latency):
     with pytest.raises(spice.SimError, match="bbpd latency"):
         pl.measure("tt", 7, 0.6, latency)
     assert placed["runs"] == []
+
+
+# ---------------------------------------------------------------------------
+# vote terms of the model and their replay
+# ---------------------------------------------------------------------------
+
+RECORDED = Path(__file__).parent / "cases" / "phase_loop_votes_tt.json"
+TERMS = ("vote_up", "vote_dn", "vote_change")
+
+
+def terms_of(result):
+    return tuple(result[name] for name in TERMS)
+
+
+@pytest.fixture(scope="module")
+def kicked():
+    return analysed(synthetic_loop(up_step=0.007, dn_step=-0.006, change_kick=4e-4))
+
+
+@pytest.mark.parametrize("up, dn, kick", [(0.007, -0.006, 4e-4), (0.006, -0.007, -3e-4)])
+def test_analyse_fits_known_vote_terms(up, dn, kick):
+    result = analysed(synthetic_loop(up_step=up, dn_step=dn, change_kick=kick))
+    assert result["vote_up"] == pytest.approx(up, rel=3e-3)
+    assert result["vote_dn"] == pytest.approx(dn, rel=3e-3)
+    assert result["vote_change"] == pytest.approx(kick, rel=0.03)
+
+    # about half the slices change their vote in a random period
+    share = pl.span_mean(result["vote_sequence"]["acts"],
+                         pl.vote_features(result["vote_sequence"]["rows"]),
+                         *result["vote_sequence"]["spans"]["random"])[2]
+    assert 0.3 < share < 0.7
+    assert result["random_offset"] == pytest.approx((up + dn) / 2 + share * kick, abs=5e-6)
+    for error in pl.replay_errors(terms_of(result), result["vote_sequence"]).values():
+        assert abs(error) < 1e-6
+
+
+def test_analyse_fits_no_change_term_without_kicks(loop):
+    result = analysed(loop)
+    assert abs(result["vote_change"]) < 2e-6
+    assert (result["vote_up"], result["vote_dn"]) == pytest.approx((0.007, -0.006), rel=3e-3)
+
+
+def test_replay_catches_a_factor_of_two_and_swapped_signs(kicked):
+    up, dn, change = terms_of(kicked)
+    sequence = kicked["vote_sequence"]
+    for wrong in [(2 * up, dn, change), (up, dn / 2, change), (up, dn, 2 * change),
+                  (-up, -dn, change), (dn, up, change), (up, dn, -change)]:
+        errors = pl.replay_errors(wrong, sequence)
+        assert max(abs(x) for x in errors.values()) > 5, wrong
+    errors = pl.replay_errors((2 * up, dn, change), sequence)
+    assert errors["up"] == pytest.approx(100.0, rel=1e-6)
+    assert errors["dn"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_replay_figures_name_each_segment(kicked):
+    figures = pl.replay_figures(terms_of(kicked), kicked["vote_sequence"])
+    assert sorted(figures) == ["phase_loop_replay_dn_pct", "phase_loop_replay_random_pct",
+                               "phase_loop_replay_up_pct"]
+
+
+def garbled_sequences(sequence):
+    def edited(change):
+        copy = json.loads(json.dumps(sequence))
+        change(copy)
+        return copy
+
+    def bad_vote(s):
+        s["rows"][3][1] = 2
+
+    def short_row(s):
+        s["rows"][3] = [1, 1, 1]
+
+    def falling(s):
+        s["acts"][5], s["acts"][6] = s["acts"][6], s["acts"][5]
+
+    def empty_span(s):
+        s["spans"]["up"] = [s["spans"]["up"][1], s["spans"]["up"][0]]
+
+    yield "no acts", edited(lambda s: s.pop("acts"))
+    yield "no dn change", edited(lambda s: s["measured"].pop("dn"))
+    yield "NaN change", edited(lambda s: s["measured"].update(random=math.nan))
+    yield "text change", edited(lambda s: s["measured"].update(up="fast"))
+    yield "vote of 2", edited(bad_vote)
+    yield "three votes", edited(short_row)
+    yield "acts out of order", edited(falling)
+    yield "one act short", edited(lambda s: s["acts"].pop())
+    yield "empty span", edited(empty_span)
+    yield "half a span", edited(lambda s: s["spans"]["dn"].pop())
+
+
+def test_fit_and_replay_refuse_missing_and_garbled_sequences(kicked):
+    terms = terms_of(kicked)
+    for label, sequence in garbled_sequences(kicked["vote_sequence"]):
+        with pytest.raises(spice.SimError):
+            pl.fit_vote_terms(sequence)
+            pytest.fail(f"fit took {label}")
+        with pytest.raises(spice.SimError):
+            pl.replay_errors(terms, sequence)
+            pytest.fail(f"replay took {label}")
+    with pytest.raises(spice.SimError):
+        pl.replay_errors(terms, None)
+
+
+def test_fit_needs_vote_changes_in_the_random_span(kicked):
+    sequence = json.loads(json.dumps(kicked["vote_sequence"]))
+    start, stop = sequence["spans"]["random"]
+    sequence["rows"] = [[1, -1, 1, -1] if any(row) and start - 4 * T0 < act < stop else row
+                        for row, act in zip(sequence["rows"], sequence["acts"])]
+    with pytest.raises(spice.SimError, match="do not separate"):
+        pl.fit_vote_terms(sequence)
+
+
+def test_recorded_run_replays_within_five_percent():
+    case = json.loads(RECORDED.read_text())
+    assert case["generated"].startswith("generated file")
+    assert case["generated_by"].startswith("python3 benches/blocks/phase_loop.py tt ")
+    sequence = case["vote_sequence"]
+    terms = pl.fit_vote_terms(sequence)
+    assert terms == pytest.approx(case["terms"], rel=1e-9)
+    errors = pl.replay_errors(tuple(terms[name] for name in TERMS), sequence)
+    assert max(abs(x) for x in errors.values()) < 5
+    figures = case["figures"]
+    assert errors and figures["pl_vote_up_pct"] == pytest.approx(100 * terms["vote_up"])
+
+    # the measured changes are the bench's own figures
+    assert sequence["measured"]["up"] == pytest.approx(figures["pl_up_step_pct"] / 100)
+    assert sequence["measured"]["random"] == pytest.approx(figures["pl_random_offset_ppm"] / 1e6)
+
+    # the earlier split of the random offset over every vote misses the held steps
+    measured = sequence["measured"]
+    extra = measured["random"] - (measured["up"] + measured["dn"]) / 2
+    split = pl.replay_errors((measured["up"] + extra, measured["dn"] + extra, 0.0), sequence)
+    assert abs(split["up"]) > 1 and abs(split["dn"]) > 1
+
+    # a factor of two on the change term fails the recorded case
+    doubled = pl.replay_errors((terms["vote_up"], terms["vote_dn"], 2 * terms["vote_change"]),
+                               sequence)
+    assert abs(doubled["random"]) > 5

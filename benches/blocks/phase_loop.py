@@ -318,7 +318,10 @@ def vote_features(rows):
     """Up votes, dn votes and vote changes of every period, each over four. A slice changes
     when its vote (+1 up, -1 dn, 0 none) differs from its vote in the period before, and
     the period before the first holds no vote."""
-    rows = np.asarray(rows)
+    try:
+        rows = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise spice.SimError("vote rows are garbled") from None
     if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 4 \
             or not np.all(np.isin(rows, (-1, 0, 1))):
         raise spice.SimError("vote rows must hold four votes of -1, 0 or +1 a period")
@@ -330,17 +333,26 @@ def vote_features(rows):
 
 def span_mean(acts, values, start, stop):
     """Mean over start..stop of per-period values, each held from its act time to the next
-    and the last to the end, with nought before the first."""
+    and the last to the end, with nought before the first.
+
+    The mean is the one that a straight line fitted to the ring's phase over the span gives,
+    as the bench's figures are read, so it weighs each time by (t - start)(stop - t).
+    """
     acts = np.asarray(acts, dtype=float)
-    values = np.asarray(values, dtype=float)
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise spice.SimError("per-period values are garbled") from None
     if acts.ndim != 1 or acts.size != values.shape[0] or acts.size == 0 \
             or np.any(np.diff(acts) <= 0) or not np.all(np.isfinite(acts)):
         raise spice.SimError("vote act times must rise, one a period")
     if not stop > start:
         raise spice.SimError(f"an empty span {start:.4e}..{stop:.4e} s")
     ends = np.append(acts[1:], np.inf)
-    held = np.clip(np.minimum(ends, stop) - np.maximum(acts, start), 0.0, None)
-    return held @ values / (stop - start)
+    first = np.clip((acts - start) / (stop - start), 0.0, 1.0)
+    last = np.clip((ends - start) / (stop - start), 0.0, 1.0)
+    weights = (3 * last ** 2 - 2 * last ** 3) - (3 * first ** 2 - 2 * first ** 3)
+    return weights @ values
 
 
 def vote_sequence(table, acts, spans, measured):
@@ -365,7 +377,8 @@ def checked_sequence(sequence):
             or not all(math.isfinite(x) for x in measured.values()):
         raise spice.SimError("vote sequence holds a garbled span or change")
     features = vote_features(rows)
-    span_mean(acts, features, *spans["random"])
+    for name in REPLAYED:
+        span_mean(acts, features, *spans[name])
     return rows, acts, spans, measured
 
 
@@ -386,7 +399,10 @@ def replay_errors(terms, sequence):
     """Error in % of each segment's mean change when the model's ring replays the sequence
     with `terms` (model Params or the up, dn and change terms), against the bench's."""
     rows, acts, spans, measured = checked_sequence(sequence)
-    replayed = link.replay(terms, rows, acts, spans)
+    try:
+        replayed = link.replay(terms, rows, acts, spans)
+    except ValueError as error:
+        raise spice.SimError(f"the model cannot replay the vote sequence: {error}") from None
     errors = {}
     for name in REPLAYED:
         if not measured[name]:
