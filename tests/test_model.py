@@ -680,3 +680,11 @@ def test_filter_holds_its_charge_while_disabled():
     words = [link.step(off) for _ in range(100)]
     assert all(w.period is None and w.f_vco == 0.0 for w in words)
     assert link.v2 == pytest.approx(before, abs=1e-12)
+
+
+def test_dead_phase_loop_kills_fitted_vote_terms():
+    from tests.logic.scenario import dead_phase_loop
+
+    dead = dead_phase_loop(synthetic_params(**FITTED))
+    assert dead.vote_terms() == (0.0, 0.0, 0.0)
+    assert dead.pump_vote_up == dead.pump_vote_dn == 0.0

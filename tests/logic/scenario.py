@@ -24,6 +24,7 @@ def dead_phase_loop(params):
     params.up_step = 0.0
     params.dn_step = 0.0
     params.random_offset = 0.0
+    params.vote_up = params.vote_dn = params.vote_change = 0.0
     params.pump_vote_up = 0.0
     params.pump_vote_dn = 0.0
     return params
