@@ -48,8 +48,8 @@ again in C++ (doc/notes/model.rst, Sections 1.2 and 1.3). The ring advances from
 phase crossings to the next, and each slicer samples the slicer input at its crossing plus its
 phase delay, by linear interpolation between the two neighbouring samples. The decision is
 v > slicer offset. Each ring cycle's votes change the ring's frequency after the vote latency by
-the proportional steps, with the random-vote offset, and move vctrl on C1 by the bang-bang pump
-currents along the chosen band's curve.
+the vote terms, one for each up and dn vote and one for each slice whose vote changed, and move
+vctrl on C1 by the bang-bang pump currents along the chosen band's curve.
 
 The ring starts locked in frequency. vctrl starts where the band's curve, with the random-vote
 offset r, gives 1 / (4 T (1 + r)), with T the host's bit time, found by the same bisection as
@@ -81,8 +81,9 @@ phase_delays     s     phase_delays, ph0 to ph7                           310 ps
 slicer_offsets   V     slicer_offsets, ph0 to ph7                         0
 clkbuf_delay     s     clkbuf_delay                                       277 ps
 latency_ui       UI    latency_ui                                         18.08
-up_step          1     up_step                                            +0.686 %
-dn_step          1     dn_step                                            −0.882 %
+vote_up          1     ``Params.vote_terms()``, up                        +0.701 %
+vote_dn          1     ``Params.vote_terms()``, dn                        −0.866 %
+vote_change      1     ``Params.vote_terms()``, change                    0
 random_offset    1     random_offset                                      −0.083 %
 pump_vote_up     A     pump_vote_up                                       1.006 µA
 pump_vote_dn     A     pump_vote_dn                                       1.024 µA

@@ -60,16 +60,19 @@ and edge slicers on the odd ones. The decision is v > 0 (or the slicer's offset)
 ~~~~~~~~~~~~~~
 
 Slice i of cycle n votes on d(i), e(i) and d(i+1): no vote without a transition, up when e(i)
-equals d(i+1) (late clock), dn otherwise. With u up and d dn votes in the cycle, the ring runs
-for one cycle at
+equals d(i+1) (late clock), dn otherwise. With u up and d dn votes in the cycle, and c slices
+whose vote (up, dn or none) differs from their own vote in the cycle before, the ring runs for
+one cycle at
 
-    ρ = ¼ [u s_up + d s_dn + (u + d)(r − (s_up + s_dn)/2)],
+    ρ = ¼ [u v_up + d v_dn + c v_ch],
 
 starting at ring phase n + 1/2 + (L T + t_clk)/(4 T). Here 1/2 is the mean ring phase of the four
-edge samplers, t_clk the clkbuf delay, L the latency from a data edge to the ring's change of
-frequency, s_up and s_dn the signed steps of a vote of all four slices, and r the mean offset
-under random votes half up and half down, all as benches/blocks/phase_loop.py measures them.
-Under random votes on every slice ρ averages r exactly. In the phase loop (fa_sel low) R is
+edge samplers, t_clk the clkbuf delay and L the latency from a data edge to the ring's change of
+frequency. v_up, v_dn and v_ch are the changes of frequency for an up vote, a dn vote and a vote
+change of all four slices, fitted to the phase-loop bench's own vote sequence
+(doc/notes/phase_loop.rst, Section 9). Parameters without them keep the earlier split, in which
+v_up and v_dn are the bench's steps s_up and s_dn plus r − (s_up + s_dn)/2, with r the mean
+offset under random votes, and v_ch is nought. In the phase loop (fa_sel low) R is
 shorted and C2 is open, so vctrl is the voltage on C1, and each cycle adds
 
     ΔV = (u I_bb,up − d I_bb,dn) / (C1 f).
@@ -130,6 +133,7 @@ vco_start            28 ns                     vco.py        vco_start_ns
 latency_ui           6.6 UI                    phase_loop.py latency_ui
 up_step, dn_step     +0.71 %, −0.71 %          phase_loop.py up_step, dn_step
 random_offset        0                         phase_loop.py random_offset
+vote terms           none (the split)          phase_loop.py vote_up, vote_dn, vote_change
 f0, f_scale          500 MHz, 1                phase_loop.py f0
 pump_vote_up, _dn    1.01 µA                   loop.py       cp_ibb_up_ua, cp_ibb_dn_ua
 pump_pfd_up, _dn     93 µA, 96 µA              loop.py       cp_ipfd_up_ua, cp_ipfd_dn_ua

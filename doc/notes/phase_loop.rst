@@ -684,3 +684,130 @@ f0 read after the data had begun
    slicers about two periods before its first vote and move the ring about 180 ppm fast, and the
    gaps hold the data high. f0 is now read before the first data edge, and a gap before the next
    segment's data edges.
+
+9. Vote terms fitted to the bench's own votes
+---------------------------------------------
+
+The model's ring moves by a term per vote and a term per vote change (doc/notes/model.rst,
+Section 1.3). The bench fits the terms to its own loop run, so that the model replays the
+segments it was measured on. The earlier model added the random offset less the mean of the two
+steps to every vote, so a held vote moved its ring by the bench's step plus that term (design
+review R20).
+
+9.1 Fit
+~~~~~~~
+
+The bench reads the four slices' votes in every vote_clk period as +1, −1 or 0. For each period
+it counts the up votes, the dn votes and the slices whose vote differs from their own vote in the
+period before, each over four. The votes of a period act together from its vote_clk edge plus
+one shift, chosen so that the first up period acts pl_latency_ui and 1.5 UI after its first edge
+sample, the pure delay of the model. A span's figure is the slope of a straight line fitted to
+the ring's phase over the span a to b, which weighs the frequency at time t by (t − a)(b − t).
+The counts are weighed alike, so each of the random, up and dn spans gives one linear equation
+in the three terms, and the three spans give them exactly. The terms are printed as below.
+
+=====================  ===================================================================
+Figure                 Definition
+=====================  ===================================================================
+pl_vote_up_pct         change of f for an up vote of all four slices
+pl_vote_dn_pct         the same for a dn vote
+pl_vote_change_ppm     change of f for a period in which all four slices change their vote
+=====================  ===================================================================
+
+The up and dn spans lie in the second half of a run of one-sign votes and hold no change, so the
+terms per vote equal pl_up_step_pct and pl_dn_step_pct. In the random span two slices of four
+change their vote in an average period (a weighted share of 0.52 in the runs of 9.3, from the
+same fixed-seed order at every corner), so the change term is the random offset less the mean of the two steps, over
+0.52. No first-order lag is fitted. The spans begin after the ring has followed its votes, and
+the replay below meets its limit without one.
+
+``measure()`` hands vote_up, vote_dn and vote_change to ``Params.from_blocks``, and the AMI model
+takes the same three (ami/okapi_rx.ami, in place of up_step and dn_step). A parameter file
+without them, such as tests/cases/nominal_params.json, which was made before the fit, keeps the
+earlier split, so its model is unchanged. A file that holds some of the three but not all, or a
+term that is not a finite fraction under 10 %, is refused.
+
+9.2 Replay
+~~~~~~~~~~
+
+The blocks bench replays the loop run's vote sequence through the model's ring with the corner's
+own parameters (``model.link.replay``, which counts votes and changes as ``Link`` does) and
+prints each segment's error against the bench's figure as phase_loop_replay_random_pct,
+phase_loop_replay_up_pct and phase_loop_replay_dn_pct. Each must lie within 5 %. The terms are
+solved from those three spans, so the replay is zero to rounding whenever the terms reach the
+ring intact. It catches a term that is lost, scaled or swapped on its way from the bench through
+Params to the ring, and a miscounted change. It does not show how well the model's form fits the
+ring outside the three spans.
+
+That form is the weak part. In the loop run of the hand run at tt in 9.3, the ring's mean
+frequency over each of the ten vote_clk periods of the random span, read by hand from the
+bench's ``response()``, lies between +61 and +326 ppm. The three periods in which slices 0 and 3
+vote alike average +307 ppm and the seven of alternating votes +141 ppm, a pattern that the model
+does not carry and about as large as the change term's 170 ppm for a period in which two slices
+change. Every random period holds two up and two dn votes, so this bench cannot tell a kick per
+change from a level that mixed votes set. The two readings differ in the lane, where a slice of
+random data changes its vote in five periods of eight, against 0.52 here, and the earlier split
+acted only on the half of the slices that vote.
+
+9.3 Results
+~~~~~~~~~~~
+
+The blocks bench ran at each corner with ``signoff sim signoff/okapi.toml blocks --corner CORNER
+--out build/votes-final-CORNER`` on the tree of commit 66ec0a8 (VCO extracted, other blocks
+schematic), and beside it with ``--out build/votes-base-CORNER`` on a copy of the tree of commit
+eb64d3c, the model before the fit. The model rows are those of the model with the logic on each
+corner's parameters. In the table below each such cell gives the run with the fitted terms first
+and the base run second. The base runs reproduce the datasheet's figures (the sign-off run of
+commit c30c1b9) at every corner within its rounding.
+
+==============================  ==============  ==============  ==============
+Figure (VCO extracted)          tt              ss_hot          ff_cold
+==============================  ==============  ==============  ==============
+pl_vote_up_pct                  +0.690          +0.402          +0.821
+pl_vote_dn_pct                  −0.683          −0.417          −0.814
+pl_random_offset_ppm            +212            +51             +164
+pl_vote_change_ppm              341.6           245.7           246.0
+phase_loop_replay_random_pct    0.000           0.000           0.000
+phase_loop_replay_up_pct        0.000           0.000           0.000
+phase_loop_replay_dn_pct        0.000           0.000           0.000
+pl_runs                         2               2               3
+cold_lock_us                    35.064, 35.080  35.080, 35.080  35.064, 35.072
+wake_lock_us                    20.552, 20.552  20.552, 20.552  20.528, 20.528
+drift_wake_us                   20.520, 20.552  20.552, 20.520  20.528, 20.528
+fa_returns, +1000 ppm           0, 0            0, 0            0, 0
+ppm_checker_errors              0, 0            0, 0            0, 0
+ssc_cold_lock_us                36.08, 36.08    36.08, 36.08    36.08, 36.08
+ssc_wake_lock_us                21.552, 21.552  21.544, 21.544  21.552, 21.552
+jtol_10mhz_uipp                 0.624, 0.624    0.659, 0.664    0.604, 0.600
+ami_eye_error_pct               0.109, 0.109    0.059, 0.059    0.317, 0.317
+ami_margin_error_pct            0.620, 1.226    0.468, 0.696    1.526, 5.355
+cpu_total_s                     834, 834        798, 796        1244, 1246
+==============================  ==============  ==============  ==============
+
+The replay errors are below 3e-13 % at every corner. The lock rows move by 0.032 µs at the
+most and the jitter tolerance at 10 MHz by under 0.005 UIpp, in either direction. The AMI margin
+agreement moves most, from 5.355 to 1.526 % at ff_cold and by about half at tt and ss_hot,
+toward agreement. Its cause was not studied. Every row keeps its pass or fail, and the blocks
+bench's CPU time stays within 2 s. The lane bench, and with it model_margin_agrees, was not run
+with the fitted terms.
+
+The hand run ``python3 benches/blocks/phase_loop.py tt 6 0.6023 --bbpd-latency 6.57 --step-guess
+0.68 -0.70 --out build/votes-record-tt --record tests/cases/phase_loop_votes_tt.json`` on the
+same tree recorded the test case of tests/test_phase_loop.py. It gave the steps and random offset
+of Section 8.2 and a change term of 339.3 ppm, 2.3 ppm under the blocks bench's at vctrl
+0.6023 against 0.602305 V. The test replays it and refits its terms, and fails a change term
+doubled (random segment 83 % off), while the earlier split misses the recorded up and dn steps
+by 2.6 %, within the limit at this corner.
+
+9.4 Failure met while building it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Counts averaged evenly over a span
+   The first fit averaged the counts evenly over each span, while the bench reads a span's
+   change as the slope of a line fitted to the ring's phase, which weighs the span's middle. On
+   the synthetic loop of tests/test_phase_loop.py with a known change term of 400 ppm the fit
+   gave 416 ppm, and the first blocks runs (``signoff sim signoff/okapi.toml blocks --corner
+   CORNER --out build/votes-blocks-CORNER`` on commit bd3bd8d) gave 325.9, 235.7 and 233.5 ppm
+   at tt, ss_hot and ff_cold, against 341.6, 245.7 and 246.0 ppm once weighed. The replay used
+   the same even mean and so read zero. Both the fit and ``model.link.replay`` now weigh each
+   time by (t − a)(b − t), and the synthetic loop gives its change term within 0.1 %.
