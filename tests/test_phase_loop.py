@@ -920,7 +920,7 @@ def test_analyse_fits_known_vote_terms(up, dn, kick):
     result = analysed(synthetic_loop(up_step=up, dn_step=dn, change_kick=kick))
     assert result["vote_up"] == pytest.approx(up, rel=3e-3)
     assert result["vote_dn"] == pytest.approx(dn, rel=3e-3)
-    assert result["vote_change"] == pytest.approx(kick, rel=0.03)
+    assert result["vote_change"] == pytest.approx(kick, rel=5e-3)
 
     # about half the slices change their vote in a random period
     share = pl.span_mean(result["vote_sequence"]["acts"],
