@@ -274,21 +274,24 @@ def lane_blocks(corner, ring, table):
     return figures, steps, centre
 
 
-def start_state(corner, ring, lock, params, centre):
-    """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model."""
-    vco = bench("vco")
+def start_state(corner, ring, lock, params, centre, drop):
+    """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model.
 
-    # the ring runs at its mean under random votes, so its static frequency sits off 500 MHz
+    The ring and its vote path settle under balanced random votes at the lane's supply at its
+    start (`drop` below the corner's), so the lane starts at its own mean frequency.
+    """
+    vco = bench("vco")
     band = int(lock["band"])
     target = vco.F_TARGET / (1 + params.random_offset)
-    vctrl, ring_run, frequency, nodes = vco.tune_state(corner, band, target, bench=ring)
+    vctrl, ring_run, frequency, nodes = vco.tune_settled(corner, band, target, drop, bench=ring)
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
                             clock_delay=ring_run["delay"], aperture=params.aperture,
                             eye_centre=centre, sample_phase=float(lock["phase_ui"]))
     show({"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
           "start_phase_ui": state.sample_phase, "start_confirm_mhz": ring_run["f"] / 1e6,
           "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring_run["delay"],
-          "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre})
+          "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre,
+          "start_supply_drop_mv": 1e3 * drop})
     return state
 
 
@@ -320,11 +323,18 @@ def prepare_lane(corner, then=None):
     table = bench("vco").VcoTable(corner, bench=ring)
     figures, steps, centre = lane_blocks(corner, ring, table)
 
-    def started():
+    def locked():
         start = model_params(corner, figures, table, steps, cdr.static_phase_loop(figures),
                              name="start_params.json")
-        lock = timed("cold_lock", cdr.lock_state, corner, start)
-        state = timed("start_state", start_state, corner, ring, lock, start, centre)
+        return start, timed("cold_lock", cdr.lock_state, corner, start)
+
+    def started():
+        # the supply hardly depends on the band, so its run goes beside the cold lock
+        (start, lock), drop = spice.parallel([
+            locked,
+            lambda: timed("start_supply", lane.supply_drop, corner, int(figures["vco_band"]),
+                          figures["vco_vctrl_500"])])
+        state = timed("start_state", start_state, corner, ring, lock, start, centre, drop)
         return state, (then(state) if then is not None else None)
 
     loop, (state, after) = spice.parallel([

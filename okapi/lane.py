@@ -12,6 +12,7 @@ PERIOD = 4 * UI
 SETTLE_BITS = 32
 CHECK_BITS = 127
 PIPELINE_BITS = 16      # slicer to demux word; the last checked bit's word ends 11.6 UI after it
+FIRST_PERIODS = 8
 SENT_BITS = 200
 VICTIM_SEED = 0x5A
 AGGRESSOR_SEED = 0x13
@@ -129,6 +130,10 @@ def figures(data, corner, state, delay, victim):
     f = measure.mean_frequency(t, data["v(xlane.ph0)"], vdd / 2, t32 - SETTLE_BITS * UI, t32)
     out["freq_error_bits0_31_ppm"] = 1e6 * (f / 500e6 - 1)
 
+    # start in equilibrium: the first ph0 periods and the drift of C1
+    out["first_periods_ppm"] = first_periods_ppm(t, data["v(xlane.ph0)"], vdd)
+    out["c1_move_mv"] = c1_move_mv(t, data["v(xlane.xlf.nc1)"])
+
     # energy over the checked bits, supply current out of Vsup
     span = (eye_first, eye_first + CHECK_BITS * UI)
     energy = measure.energy_per_bit(t, -data["i(vsup)"], vdd, span[0], span[1], CHECK_BITS)
@@ -136,7 +141,23 @@ def figures(data, corner, state, delay, victim):
     return out
 
 
-SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)", "v(xlane.vctrl)"]
+def first_periods_ppm(t, clock, vdd, periods=FIRST_PERIODS):
+    """Mean frequency error of the first `periods` rising-edge periods of clock against
+    500 MHz, in ppm."""
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"only {edges.size} rising edges, need {periods + 1}")
+    return 1e6 * (periods * PERIOD / (edges[periods] - edges[0]) - 1)
+
+
+def c1_move_mv(t, c1):
+    """Change of the C1 voltage from the first to the last time point, in mV."""
+    _, c1 = measure.check_wave(t, c1)
+    return 1e3 * (c1[-1] - c1[0])
+
+
+SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)", "v(xlane.vctrl)",
+            "v(xlane.xlf.nc1)"]
            + [f"v(rx_data{k})" for k in range(8)]
            + [f"v(xlane.ph{k})" for k in range(8)])
 
@@ -150,6 +171,29 @@ def run(corner, state, step="2p", max_step="20p", seeds=(VICTIM_SEED, AGGRESSOR_
                        f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
     data = spice.run(corner, "lane", deck)
     return data, figures(data, corner, state, delay, victim)
+
+
+def supply_drop(corner, band, vctrl):
+    """Drop of the lane's supply below the corner's at the start of its transient, from the
+    operating point with the ring held in its kick."""
+    kick = {f"o{k}": (0.0 if k < 4 else corner.vdd) for k in range(8)}
+    state = StartState(band=band, vctrl=vctrl, ic=kick)
+    victim, aggressor = bits()
+    body = "\n".join([lane_body(state, data_delay(state), victim, aggressor), ".save v(vdd)"])
+    deck = corner.deck("okapi-lock lane supply at the start", body, "tran 1p 2p", ["v(vdd)"])
+    data = spice.run(corner, "lane_supply", deck)
+    return check_drop(corner.vdd, data["v(vdd)"])
+
+
+def check_drop(vdd, supply):
+    """vdd less the supply's first value; the drop must lie between 0 and 20 mV."""
+    supply = np.asarray(supply, dtype=float)
+    if supply.ndim != 1 or supply.size == 0 or not np.isfinite(supply[0]):
+        raise spice.SimError("no supply voltage at the operating point")
+    drop = float(vdd - supply[0])
+    if not 0 <= drop < 0.02:
+        raise spice.SimError(f"supply drop of {1e3 * drop:.3f} mV at the start is not plausible")
+    return drop
 
 
 def simulated_bits():

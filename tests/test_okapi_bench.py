@@ -201,7 +201,10 @@ def lane_benches(monkeypatch):
     monkeypatch.setattr(okapi_bench, "model_params", params)
     monkeypatch.setattr(okapi_bench, "run_phase_loop", phase_loop)
     monkeypatch.setattr(okapi_bench, "start_state",
-                        lambda corner, ring, lock, params, centre: ("state", lock["phase_ui"], centre))
+                        lambda corner, ring, lock, params, centre, drop:
+                        ("state", lock["phase_ui"], centre, drop))
+    monkeypatch.setattr(okapi_bench.lane, "supply_drop",
+                        lambda corner, band, vctrl: 1e-4 * band + vctrl / 1000)
     return SimpleNamespace(cdr=cdr, saved=saved, events=events)
 
 
@@ -212,7 +215,8 @@ def test_the_lane_starts_from_the_static_loop_while_the_phase_loop_runs_beside_i
         return ("lane", state)
 
     params, state, after = okapi_bench.prepare_lane("tt", transient)
-    assert state == ("state", 0.03, 0.48) and after == ("lane", state)
+    assert state == ("state", 0.03, 0.48, pytest.approx(0.7e-3 + 0.568e-3))
+    assert after == ("lane", state)
 
     # the cold lock ran on the static stand-in: the bbpd's latency, the static steps, no offset
     start, = lane_benches.cdr.locked_on

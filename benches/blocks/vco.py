@@ -28,6 +28,14 @@ SLOWEST_GUESS     = 250e6
 START_GUESS       = 380e6
 COLD, HOT         = -40.0, 105.0
 VOTE_PERIODS      = 10
+SETTLE_STOPS      = ("40n", "30n")  # from the ring kick, then from the last run's state
+SETTLE_PERIODS    = 8               # last periods that give the settled frequency
+SETTLE_SPREAD     = 3e-4            # their two halves agree within this
+SETTLE_RUNS       = 4
+SETTLE_TOLERANCE  = 1.5e-4          # a third of the confirming runs' 0.05 %
+VOTE_SEED         = 0x2B
+VOTE_DELAY        = 0.35e-9         # vote edges after each 2 ns boundary, as the bbpd launches
+VOTE_EDGE         = 50e-12
 
 # run lengths, from a low estimate of f scaled off the anchor run
 POINT_STEP        = "10p"
@@ -346,6 +354,59 @@ def state_text(names=()):
     return "\n".join(lines)
 
 
+def vote_text(stop, vdd, seed=VOTE_SEED, period=1 / F_TARGET):
+    """Include for lane_settle.sp: each period one slice votes up, one dn and two none, in a
+    seeded order, so that every period's votes cancel and the ring runs at its mean under
+    random votes."""
+    if not (stop > 0 and vdd > 0):
+        raise ValueError("stop time and supply must be positive")
+    count = int(np.ceil(stop / period)) + 1
+    rng = np.random.default_rng(seed)
+    votes = np.array([rng.permutation([1, -1, 0, 0]) for _ in range(count)])
+    lines = [f"* {count} periods of balanced random votes, seed {seed:#x}"]
+    for k in range(4):
+        for name, sign in (("up", 1), ("dn", -1)):
+            levels = (votes[:, k] == sign) * vdd
+            points = [(0.0, levels[0])]
+            for n in range(1, count):
+                if levels[n] != levels[n - 1]:
+                    edge = n * period + VOTE_DELAY
+                    points += [(edge, levels[n - 1]), (edge + VOTE_EDGE, levels[n])]
+            pwl = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+            lines.append(f"v{name}{k} {name}{k}_s 0 pwl({pwl})")
+            lines.append(f"r{name}{k} {name}{k}_s {name}{k} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def ic_text(state=None):
+    """Include for lane_settle.sp: the ring kick, or the node voltages of an earlier run."""
+    if state is None:
+        return RING_IC.replace("{vdd}", "{vdd-drop}") + "\n"
+    values = [f"v({node})={float(value):.6f}" for node, value in state.items()]
+    if not values or not all(np.isfinite(float(v)) for v in state.values()):
+        raise ValueError("a warm start needs finite node voltages")
+    return "\n".join(".ic " + " ".join(values[i:i + 6]) for i in range(0, len(values), 6)) + "\n"
+
+
+def settled_part(d, vdd, periods=SETTLE_PERIODS, spread=SETTLE_SPREAD):
+    """The columns of d from the rising o0 edge `periods` + 2 before the last; raises when the
+    two halves of the last `periods` periods differ in frequency by more than `spread`."""
+    edges = rises(d["time"], d["v(o0)"], vdd / 2)
+    if periods < 2 or periods % 2:
+        raise ValueError("an even number of periods, two or more, is needed")
+    if len(edges) < periods + 3:
+        raise spice.SimError(f"only {len(edges)} rising edges, {periods + 3} needed to settle")
+    last = edges[-periods - 1:]
+    half = periods // 2
+    early = half / (last[half] - last[0])
+    late = half / (last[-1] - last[half])
+    if abs(late / early - 1) > spread:
+        raise spice.SimError(f"ring not settled: the last periods differ by "
+                             f"{1e6 * (late / early - 1):.0f} ppm")
+    keep = d["time"] >= edges[-periods - 3] - (last[-1] - last[0]) / (2 * periods)
+    return {name: np.asarray(column)[keep] for name, column in d.items()}
+
+
 def points_text(points, files):
     """Include for vco_freq.sp: the point lists of one session, (band, vctrl, votes, stop)
     each, and the file that each point's v(o0) is written to."""
@@ -402,7 +463,10 @@ def hand_files():
     """Generated includes of the VCO decks, with their defaults for a hand run."""
     return {"vco_freq_temp.spice": temperature_text(),
             "vco_freq_points.spice": points_text([(7, 0.6, 0, "11.22n")], ["out.txt"]),
-            "vco_confirm_state.spice": state_text()}
+            "vco_confirm_state.spice": state_text(),
+            "lane_settle_state.spice": state_text(),
+            "lane_settle_votes.spice": vote_text(40e-9, 1.2),
+            "lane_settle_ic.spice": ic_text()}
 
 
 def state_nodes(corner):
@@ -607,6 +671,19 @@ class Bench:
         return self._once(("vco_start", band, vctrl, stop), 0, work)
 
 
+    def settle(self, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
+        """Columns of lane_settle.sp with the state nodes, from the kick or a warm state."""
+        band, vctrl, drop = int(band), round(float(vctrl), 6), round(float(drop), 7)
+        names = [n for n in state_nodes(self.c) if n not in PHASES]
+        files = {"lane_settle_state.spice": state_text(names),
+                 "lane_settle_votes.spice": vote_text(_seconds(stop), self.c.vdd - drop),
+                 "lane_settle_ic.spice": ic_text(warm)}
+        key = zlib.crc32(files["lane_settle_ic.spice"].encode())
+        folder = _tag("lane_settle", f"b{band}", f"v{vctrl:.6f}", f"{key:08x}", stop)
+        return self.run("lane_settle", folder, dict(band=band, vctrl=vctrl, drop=drop,
+                                                    tstop=stop), files)
+
+
 # ---------------------------------------------------------------------------
 # measurement
 # ---------------------------------------------------------------------------
@@ -695,14 +772,35 @@ def tune_band(corner, band, target=F_TARGET, workdir=None, bench=None, state=Fal
     return tune(bench, band, points, curve, target, state)
 
 
-def tune_state(corner, band, target=F_TARGET, workdir=None, bench=None):
-    """tune_band with the lane's start state taken from its last confirming run.
+def settle_run(bench, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
+    """Figures of a settle run over its settled periods, with the lane's start state."""
+    d = bench.settle(band, vctrl, drop, warm, stop)
+    late = settled_part(d, bench.c.vdd - drop)
+    result = confirm_figures(late, bench.c.vdd - drop)
+    result["state"] = state_at_last_rise(d, state_nodes(bench.c), bench.c.vdd - drop)
+    return result
 
-    Returns vctrl, the confirming run's figures, its frequency and the node voltages.
+
+def tune_settled(corner, band, target=F_TARGET, drop=0.0, bench=None):
+    """vctrl at which the ring, under balanced random votes and at the lane's supply at its
+    start, settles within 150 ppm of target; the first run starts from the ring kick and
+    every later one from the state of the run before.
+
+    Returns vctrl, the last run's figures, its frequency and its node voltages.
     """
-    bench = bench or Bench(corner, workdir)
-    vctrl, result = tune_band(corner, band, target, bench=bench, state=True)
-    return vctrl, result, result["f"], result["state"]
+    bench = bench or Bench(corner)
+    points = [VC_LO, VC_MID, VC_HI]
+    curve = bench.freqs([(band, v) for v in points], step=POINT_STEP)
+    vctrl = vctrl_for(points, curve, target)
+    warm = None
+    for _ in range(SETTLE_RUNS):
+        result = settle_run(bench, band, vctrl, drop, warm, SETTLE_STOPS[warm is not None])
+        if abs(result["f"] / target - 1) <= SETTLE_TOLERANCE:
+            return vctrl, result, result["f"], result["state"]
+        warm = result["state"]
+        vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
+    raise spice.SimError(f"settle runs missed {target / 1e6:.2f} MHz by more than "
+                         f"{1e6 * SETTLE_TOLERANCE:.0f} ppm")
 
 
 def choose_band(bench):
@@ -887,15 +985,3 @@ class VcoTable:
                       for name, (b, volts, shape) in self.shapes.items()},
             "runs": sum(self.tally.values()),
         }
-
-
-# ---------------------------------------------------------------------------
-# start state for the lane
-# ---------------------------------------------------------------------------
-
-def start_state(corner, band, vctrl, workdir=None, bench=None):
-    """Frequency and node voltages at the last o0 rising crossing of vdd/2 of a confirming
-    run, the one tune_state or tune_band(state=True) made when there is one."""
-    bench = bench or Bench(corner, workdir)
-    result = confirm_run(bench, band, vctrl, state=True)
-    return result["f"], result["state"]
