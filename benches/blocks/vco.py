@@ -31,7 +31,7 @@ VOTE_PERIODS      = 10
 SETTLE_STOPS      = ("40n", "30n")  # from the ring kick, then from the last run's state
 SETTLE_PERIODS    = 8               # last periods that give the settled frequency
 SETTLE_SPREAD     = 3e-4            # their two halves agree within this
-SETTLE_RUNS       = 4
+SETTLE_RUNS       = 6
 SETTLE_TOLERANCE  = 1.5e-4          # a third of the confirming runs' 0.05 %
 VOTE_SEED         = 0x2B
 VOTE_DELAY        = 0.35e-9         # vote edges after each 2 ns boundary, as the bbpd launches
@@ -669,7 +669,6 @@ class Bench:
             folder = _tag("vco_start", f"b{band}", f"v{vctrl:.6f}", stop)
             return self.run("vco_start", folder, dict(band=band, vctrl=vctrl, tstop=stop))
         return self._once(("vco_start", band, vctrl, stop), 0, work)
-
 
     def settle(self, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
         """Columns of lane_settle.sp with the state nodes, from the kick or a warm state."""

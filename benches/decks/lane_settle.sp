@@ -66,12 +66,14 @@ vsin_n sin_n 0 0.795
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .save i(vvco) i(vclk) i(vvc)
+
+* the lane transient's steps, because the ring's frequency moves with the step
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p $&tstop
+tran 2p $&tstop 0 20p
 wrdata out.txt v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vvco) i(vclk) i(vvc) $state_nodes
 quit
 .endc

@@ -293,3 +293,152 @@ came out at 0.430, 0.440 and 0.399 UI and its dither at 0.048, 0.022 and 0.104 U
 model margin error is 16.9, 12.1 and 17.3 % (tt, ss_hot, ff_cold), within the row's 20 % at every
 corner. The row still holds or fails with where the lane settles against the model's lock point,
 which R26 and R28 leave open (signoff/pending, review_lock_point).
+
+7. Start in equilibrium
+=======================
+
+The lane starts from a ring that has settled under the lane's own supply and vote activity.
+benches/decks/lane_settle.sp holds the bias block, the extracted VCO, clkbuf and eight slicer
+loads, as the confirming run does, with three differences. Every supply sits at the lane's
+supply at the start of its transient. The votes switch in a seeded, balanced random pattern, in
+which each 2 ns period one slice votes up, one votes dn and two do not vote, with edges 0.35 ns
+into the period as the bbpd launches them. The run lasts 40 ns from the ring kick, or 30 ns from
+the node voltages of the run before. The frequency is read over the last eight o0 periods, whose
+two halves must agree within 300 ppm, and vctrl is stepped along the fine curve until that
+frequency lies within 150 ppm of the target (benches/blocks/vco.py, tune_settled). The lane's
+.ic then takes every internal node of vco and clkbuf at the last o0 rise of the last run, which
+includes vr, pn, vdum and the leg nodes pu0 to pu3 and pd0 to pd3. The supply drop comes from
+the operating point of the lane deck with the ring held in its kick (okapi/lane.py,
+supply_drop). That run goes beside the cold lock on the model, so only the settle runs stand in
+series before the transient, where the confirming runs stood before.
+
+The lane prints two figures of its start, listed below.
+
+==================== ================================================================ =========
+Figure               Definition                                                       Target
+==================== ================================================================ =========
+first_periods_ppm    mean frequency of the first eight ph0 periods against 500 MHz     ±1000
+c1_move_mv           voltage on C1 (node nc1 of lf) at the end less at the start       ±1
+==================== ================================================================ =========
+
+7.1 What slowed the first periods
+---------------------------------
+
+Each candidate was tried alone in a lane transient cut to 25 ns, run by hand at tt: the deck of
+okapi/lane.py (lane_body, ``tran 2p 25n 0 20p``) from the start state that prepare_lane makes on
+commit eb64d3c (band 6, vctrl 0.60231 V, start phase −0.007 UI), VCO extracted and merged, with
+the change named in each row. The table lists every run.
+
+============================================================ ======= ======= ==============
+Run at tt                                                    First   C1      Periods 9 to
+                                                             eight   move    12 (ppm)
+                                                             (ppm)   (mV)
+============================================================ ======= ======= ==============
+lane as started on eb64d3c                                   −4496   +1.10   −100 to +1100
+vco votes held at rest, C1 held by a source                  −5009   0       −4100 to −3100
+as above, ideal supply in place of the bench's 0.1 Ω         −2784   0       −2800
+as above, ring and clkbuf .ic from a ring settled for 60 ns  −2846   0       −2800
+settled ring tuned to 500 MHz, votes live, ideal supply      −2041   −0.24   −2800 to +2100
+as above with the bench's supply                             −3176   +0.61   −2000 to +4000
+============================================================ ======= ======= ==============
+
+The ring alone, vco_confirm.sp lengthened to 60 ns at the start vctrl, read −475 ppm over its
+periods 3 to 6, which the confirming run reads, and settled at −2637 ppm after 25 ns.
+
+Three causes were found, of which the first two set the start state.
+
+1. The confirming run lasts 13 ns from the ring kick, and its ring has not settled. The ring
+   starts about 20,000 ppm fast from the operating point, because pb, nb, pn and vdum move by
+   1.5 to 4 mV once it switches, and it reaches a steady frequency only after about 25 ns. The
+   confirming run reads its frequency from periods 3 to 6, which lie within the 2 % that the
+   reading asks and average −475 ppm, so it passed at a vctrl where the settled ring runs
+   2,637 ppm slow at tt. The settle run measures the ring after it has settled, and the start
+   vctrl rose by 5.9, 4.2 and 6.1 mV (tt, ss_hot, ff_cold), about the 4.2 to 4.8 mV that C1
+   used to climb through the transient.
+2. The ring's pmos references (pf, vi, mi, pv, p1, p3 and pb) were set in the .ic from a run at
+   exactly vdd, while the lane's supply sits 0.5 to 0.75 mV lower behind the bench's 0.1 Ω. Every
+   pmos mirror then starts with too little gate drive, ctl falls by 0.4 mV in the first period
+   and recovers over about eight periods, which cost 2,200 ppm over the first eight periods at
+   tt. The settle run now runs at the lane's supply at its start.
+3. With both fixed, the first two periods lie within ±900 ppm at every corner, and the lane's
+   bang-bang loop then votes dn for five to six periods and moves the clock 0.08 to
+   0.10 UI later (tt and ff_cold), which is where the lane locks (R26 of the design review).
+   The same 25 ns transients from the settled start, with the data moved so that the start
+   phase lies 0.05 or 0.10 UI later than the model's, gave the figures below. The first periods
+   come within ±1000 ppm once the start lies 0.07 to 0.12 UI later, so this part is the lane's
+   own lock point, which the model does not know yet, and not the state of the ring.
+
+========================== ================= ================= =================
+Start phase from the model tt                ss_hot            ff_cold
+(UI)                       (ppm, mV)         (ppm, mV)         (ppm, mV)
+========================== ================= ================= =================
+0                          −1237, −0.77      −1948, −0.51      −3032, −0.25
++0.05                      −724, −0.08       −1172, +0.04      −1100, +0.21
++0.10                      +1038, +0.68      −297, +1.06       +1091, +0.54
+========================== ================= ================= =================
+
+Each cell gives the mean error of the first eight ph0 periods and the move of C1 over the 25 ns.
+
+The vote path itself moved little. Under balanced random votes vr settles 0.6 mV above its level
+with the votes at rest, and pn and vdum within 0.4 mV, so the leg currents change by well under
+1 %. The votes in both directions before the first vote_clk edge (Section 2.6) did not occur
+from the settled state: in the runs at tt and ff_cold, up and dn were never high together in
+the first 2 ns.
+
+With the settled start at all three corners (tune within 0.05 % for these hand runs; the bench
+now asks 150 ppm), the 25 ns transient gave the figures below.
+
+=================================== ======= ======= =======
+25 ns transient, settled start      tt      ss_hot  ff_cold
+=================================== ======= ======= =======
+first two ph0 periods (ppm)         +204    −597    +129
+                                    +854    −604    −331
+first eight periods (ppm)           −1237   −1948   −3032
+C1 move over 25 ns (mV)             −0.77   −0.51   −0.25
+=================================== ======= ======= =======
+
+7.2 The lane from the settled start
+-----------------------------------
+
+The lane bench ran with the settled start at all three corners, ``signoff sim
+signoff/okapi.toml lane --corner CORNER`` on the tree of commit f8cbaad (VCO extracted and merged,
+127 bits checked in each lane run, the model from the same start). The table compares it with
+the datasheet's lane table, the sign-off run of commit c30c1b9, whose start came from the
+confirming run.
+
+================================== ======================= =======================
+Figure                             confirming-run start    settled start
+                                   (tt, ss_hot, ff_cold)   (tt, ss_hot, ff_cold)
+================================== ======================= =======================
+bit errors in 127 bits             0, 0, 0                 0, 0, 0
+start vctrl (V)                    0.602, 0.555, 0.637     0.608, 0.560, 0.643
+eye height (mVppd)                 690, 721, 651           707, 733, 659
+eye width (UI)                     0.901, 0.900, 0.905     0.901, 0.901, 0.905
+sampling margin (UI)               0.368, 0.393, 0.341     0.427, 0.416, 0.393
+phase error at bit 32 (UI)         +0.082, +0.029, +0.112  +0.001, −0.027, +0.057
+dither (UIpp)                      0.079, 0.070, 0.114     0.047, 0.036, 0.092
+mean f, bits 0 to 31 (ppm)         −4505, −3632, −5071     −1512, −1898, −3655
+first_periods_ppm                  not printed             −1310, −1702, −3213
+c1_move_mv                         not printed             −0.09, +0.41, +0.33
+energy (pJ/bit)                    3.32, 2.91, 3.79        3.33, 2.93, 3.79
+model eye error (%)                3.3, 7.0, 1.4           0.9, 5.2, 0.1
+model margin error (%)             16.9, 12.1, 17.3        0.8, 5.9, 1.7
+================================== ======================= =======================
+
+The model's own figures did not move (eye 713, 772 and 660 mVppd, margin 0.430, 0.440 and
+0.399 UI), because its start phase and parameters are the same. The lane's phase at bit 32 now
+lies within 0.03 UI of the model's at tt and ss_hot and 0.055 UI later at ff_cold, and its
+sampling margin lies within 0.025 UI of the model's at every corner. C1 moves by less than 1 mV
+at every corner, where it climbed 4.2 to 4.8 mV in the runs read for R33. The first eight periods
+still run 1,300 to 3,200 ppm slow, which misses the ±1000 ppm aimed at. Their first two periods
+lie within ±800 ppm at every corner, and over the next eight periods the clock moves 0.07 to
+0.11 UI later (ph0 edges against a 500 MHz grid), which is the pull-in to the lane's own lock
+point of Section 7.1. It is largest at ff_cold, where the lane also ends its settling bits
+0.057 UI late.
+
+The start state took 267, 207 and 210 CPU s (316, 281 and 289 s of wall time on a machine shared
+with other runs) at tt, ss_hot and ff_cold, in four, three and three settle runs of 30 to 40 ns,
+against one or two 13 ns confirming runs before. That time stands in series before the
+transient. The settle runs use the confirming run's 5 ps step with no maximum, while the lane
+runs with a 20 ps maximum step, and successive warm runs read the settled frequency about 200
+to 300 ppm apart, so that tt took four runs to come within 150 ppm.
