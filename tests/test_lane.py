@@ -182,16 +182,6 @@ def test_settle_votes_cancel_in_every_period():
         vco.vote_text(-1e-9, 1.2)
 
 
-def test_settle_ic_from_kick_or_state():
-    assert "v(o4)={vdd-drop}" in vco.ic_text() and "v(o0)=0" in vco.ic_text()
-    text = vco.ic_text({"xvco.vr": 0.5915, "o0": 0.6, "xclk.n1": 1.1})
-    assert "v(xvco.vr)=0.591500" in text and "v(xclk.n1)=1.100000" in text
-    assert all(line.startswith(".ic ") for line in text.strip().splitlines())
-    for bad in ({}, {"xvco.vr": np.nan}):
-        with pytest.raises(ValueError):
-            vco.ic_text(bad)
-
-
 def ring_wave(periods, points=40):
     t, v = clock_wave(list(periods), points)
     return {"time": t, "v(o0)": v}

@@ -364,7 +364,7 @@ def test_generated_includes():
     assert "set state_nodes = (  )" in vco.state_text().splitlines()
     assert set(vco.hand_files()) == {"vco_freq_temp.spice", "vco_freq_points.spice",
                                      "vco_confirm_state.spice", "lane_settle_state.spice",
-                                     "lane_settle_votes.spice", "lane_settle_ic.spice"}
+                                     "lane_settle_votes.spice"}
     assert "set point_files = ( out.txt )" in vco.hand_files()["vco_freq_points.spice"]
 
 

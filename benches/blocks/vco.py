@@ -28,7 +28,7 @@ SLOWEST_GUESS     = 250e6
 START_GUESS       = 380e6
 COLD, HOT         = -40.0, 105.0
 VOTE_PERIODS      = 10
-SETTLE_STOPS      = ("40n", "30n")  # from the ring kick, then from the last run's state
+SETTLE_STOP       = "40n"
 SETTLE_PERIODS    = 8               # last periods that give the settled frequency
 SETTLE_SPREAD     = 3e-4            # their two halves agree within this
 SETTLE_RUNS       = 6
@@ -378,16 +378,6 @@ def vote_text(stop, vdd, seed=VOTE_SEED, period=1 / F_TARGET):
     return "\n".join(lines) + "\n"
 
 
-def ic_text(state=None):
-    """Include for lane_settle.sp: the ring kick, or the node voltages of an earlier run."""
-    if state is None:
-        return RING_IC.replace("{vdd}", "{vdd-drop}") + "\n"
-    values = [f"v({node})={float(value):.6f}" for node, value in state.items()]
-    if not values or not all(np.isfinite(float(v)) for v in state.values()):
-        raise ValueError("a warm start needs finite node voltages")
-    return "\n".join(".ic " + " ".join(values[i:i + 6]) for i in range(0, len(values), 6)) + "\n"
-
-
 def settled_part(d, vdd, periods=SETTLE_PERIODS, spread=SETTLE_SPREAD):
     """The columns of d from the rising o0 edge `periods` + 2 before the last; raises when the
     two halves of the last `periods` periods differ in frequency by more than `spread`."""
@@ -465,8 +455,7 @@ def hand_files():
             "vco_freq_points.spice": points_text([(7, 0.6, 0, "11.22n")], ["out.txt"]),
             "vco_confirm_state.spice": state_text(),
             "lane_settle_state.spice": state_text(),
-            "lane_settle_votes.spice": vote_text(40e-9, 1.2),
-            "lane_settle_ic.spice": ic_text()}
+            "lane_settle_votes.spice": vote_text(40e-9, 1.2)}
 
 
 def state_nodes(corner):
@@ -670,15 +659,13 @@ class Bench:
             return self.run("vco_start", folder, dict(band=band, vctrl=vctrl, tstop=stop))
         return self._once(("vco_start", band, vctrl, stop), 0, work)
 
-    def settle(self, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
-        """Columns of lane_settle.sp with the state nodes, from the kick or a warm state."""
+    def settle(self, band, vctrl, drop, stop=SETTLE_STOP):
+        """Columns of lane_settle.sp with the state nodes."""
         band, vctrl, drop = int(band), round(float(vctrl), 6), round(float(drop), 7)
         names = [n for n in state_nodes(self.c) if n not in PHASES]
         files = {"lane_settle_state.spice": state_text(names),
-                 "lane_settle_votes.spice": vote_text(_seconds(stop), self.c.vdd - drop),
-                 "lane_settle_ic.spice": ic_text(warm)}
-        key = zlib.crc32(files["lane_settle_ic.spice"].encode())
-        folder = _tag("lane_settle", f"b{band}", f"v{vctrl:.6f}", f"{key:08x}", stop)
+                 "lane_settle_votes.spice": vote_text(_seconds(stop), self.c.vdd - drop)}
+        folder = _tag("lane_settle", f"b{band}", f"v{vctrl:.6f}", f"d{1e6 * drop:.0f}u", stop)
         return self.run("lane_settle", folder, dict(band=band, vctrl=vctrl, drop=drop,
                                                     tstop=stop), files)
 
@@ -771,9 +758,9 @@ def tune_band(corner, band, target=F_TARGET, workdir=None, bench=None, state=Fal
     return tune(bench, band, points, curve, target, state)
 
 
-def settle_run(bench, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
+def settle_run(bench, band, vctrl, drop, stop=SETTLE_STOP):
     """Figures of a settle run over its settled periods, with the lane's start state."""
-    d = bench.settle(band, vctrl, drop, warm, stop)
+    d = bench.settle(band, vctrl, drop, stop)
     late = settled_part(d, bench.c.vdd - drop)
     result = confirm_figures(late, bench.c.vdd - drop)
     result["state"] = state_at_last_rise(d, state_nodes(bench.c), bench.c.vdd - drop)
@@ -782,8 +769,8 @@ def settle_run(bench, band, vctrl, drop, warm=None, stop=SETTLE_STOPS[0]):
 
 def tune_settled(corner, band, target=F_TARGET, drop=0.0, bench=None):
     """vctrl at which the ring, under balanced random votes and at the lane's supply at its
-    start, settles within 150 ppm of target; the first run starts from the ring kick and
-    every later one from the state of the run before.
+    start, settles within 150 ppm of target. Every run starts from the ring kick, because a
+    run started from the node voltages of another vctrl settles more slowly than from the kick.
 
     Returns vctrl, the last run's figures, its frequency and its node voltages.
     """
@@ -791,12 +778,10 @@ def tune_settled(corner, band, target=F_TARGET, drop=0.0, bench=None):
     points = [VC_LO, VC_MID, VC_HI]
     curve = bench.freqs([(band, v) for v in points], step=POINT_STEP)
     vctrl = vctrl_for(points, curve, target)
-    warm = None
     for _ in range(SETTLE_RUNS):
-        result = settle_run(bench, band, vctrl, drop, warm, SETTLE_STOPS[warm is not None])
+        result = settle_run(bench, band, vctrl, drop)
         if abs(result["f"] / target - 1) <= SETTLE_TOLERANCE:
             return vctrl, result, result["f"], result["state"]
-        warm = result["state"]
         vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
     raise spice.SimError(f"settle runs missed {target / 1e6:.2f} MHz by more than "
                          f"{1e6 * SETTLE_TOLERANCE:.0f} ppm")

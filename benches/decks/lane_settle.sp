@@ -4,10 +4,9 @@
 .param band=7 vctrl=0.6 drop=0 tstop=40n
 .csparam tstop={tstop}
 
-* node voltages of the lane's start state, the votes, and a warm start where given
+* node voltages of the lane's start state, and the votes
 .include lane_settle_state.spice
 .include lane_settle_votes.spice
-.include lane_settle_ic.spice
 
 * supplies, one per block, at the lane's supply at its start
 vvco vddv 0 {vdd-drop}
@@ -62,6 +61,8 @@ cl7 ph7 vss {15f+wire*20f}
 vsin_p sin_p 0 0.805
 vsin_n sin_n 0 0.795
 
+* kick into one mode
+.ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 v(o4)={vdd-drop} v(o5)={vdd-drop} v(o6)={vdd-drop} v(o7)={vdd-drop}
 
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7)
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
