@@ -302,10 +302,10 @@ benches/decks/lane_settle.sp holds the bias block, the extracted VCO, clkbuf and
 loads, as the confirming run does, with three differences. Every supply sits at the lane's
 supply at the start of its transient. The votes switch in a seeded, balanced random pattern, in
 which each 2 ns period one slice votes up, one votes dn and two do not vote, with edges 0.35 ns
-into the period as the bbpd launches them. The run lasts 40 ns from the ring kick, or 30 ns from
-the node voltages of the run before. The frequency is read over the last eight o0 periods, whose
-two halves must agree within 300 ppm, and vctrl is stepped along the fine curve until that
-frequency lies within 150 ppm of the target (benches/blocks/vco.py, tune_settled). The lane's
+into the period as the bbpd launches them. Each run lasts 40 ns from the ring kick with the lane
+transient's steps (2 ps, at most 20 ps). The frequency is read over the last eight o0 periods,
+whose two halves must agree within 300 ppm, and vctrl is stepped along the fine curve until
+that frequency lies within 150 ppm of the target (benches/blocks/vco.py, tune_settled). The lane's
 .ic then takes every internal node of vco and clkbuf at the last o0 rise of the last run, which
 includes vr, pn, vdum and the leg nodes pu0 to pu3 and pd0 to pd3. The supply drop comes from
 the operating point of the lane deck with the ring held in its kick (okapi/lane.py,
@@ -361,12 +361,13 @@ Three causes were found, of which the first two set the start state.
    and recovers over about eight periods, which cost 2,200 ppm over the first eight periods at
    tt. The settle run now runs at the lane's supply at its start.
 3. With both fixed, the first two periods lie within ±900 ppm at every corner, and the lane's
-   bang-bang loop then votes dn for five to six periods and moves the clock 0.08 to
-   0.10 UI later (tt and ff_cold), which is where the lane locks (R26 of the design review).
-   The same 25 ns transients from the settled start, with the data moved so that the start
-   phase lies 0.05 or 0.10 UI later than the model's, gave the figures below. The first periods
-   come within ±1000 ppm once the start lies 0.07 to 0.12 UI later, so this part is the lane's
-   own lock point, which the model does not know yet, and not the state of the ring.
+   bang-bang loop then votes dn for five to six periods and moves the clock 0.08 to 0.10 UI
+   later (tt and ff_cold), which is where the lane locks (R26 of the design review). The
+   25 ns transients from the settled start (the last table of this section), with the data
+   moved so that the start phase lies 0.05 or 0.10 UI later than the model's, gave the
+   figures below. The first periods come within ±1000 ppm once the start lies 0.07 to 0.12 UI
+   later, so this part is the lane's own lock point, which the model does not know yet, and
+   not the state of the ring.
 
 ========================== ================= ================= =================
 Start phase from the model tt                ss_hot            ff_cold
@@ -385,8 +386,8 @@ with the votes at rest, and pn and vdum within 0.4 mV, so the leg currents chang
 from the settled state: in the runs at tt and ff_cold, up and dn were never high together in
 the first 2 ns.
 
-With the settled start at all three corners (tune within 0.05 % for these hand runs; the bench
-now asks 150 ppm), the 25 ns transient gave the figures below.
+With the settled start at all three corners, from the settle runs as first built (5 ps steps,
+tuned within 0.05 %, Section 7.3), the 25 ns transient gave the figures below.
 
 =================================== ======= ======= =======
 25 ns transient, settled start      tt      ss_hot  ff_cold
@@ -401,44 +402,65 @@ C1 move over 25 ns (mV)             −0.77   −0.51   −0.25
 -----------------------------------
 
 The lane bench ran with the settled start at all three corners, ``signoff sim
-signoff/okapi.toml lane --corner CORNER`` on the tree of commit f8cbaad (VCO extracted and merged,
-127 bits checked in each lane run, the model from the same start). The table compares it with
-the datasheet's lane table, the sign-off run of commit c30c1b9, whose start came from the
-confirming run.
+signoff/okapi.toml lane --corner CORNER`` on the trees of commits f8cbaad (settle runs with
+5 ps steps, Section 7.3) and 4f1dcda (the settle run as described above), with the VCO extracted
+and merged, 127 bits checked in each lane run, and the model from the same start. The table
+compares them with the datasheet's lane table, the sign-off run of commit c30c1b9, whose start
+came from the confirming run. Each cell lists tt, ss_hot and ff_cold.
 
-================================== ======================= =======================
-Figure                             confirming-run start    settled start
-                                   (tt, ss_hot, ff_cold)   (tt, ss_hot, ff_cold)
-================================== ======================= =======================
-bit errors in 127 bits             0, 0, 0                 0, 0, 0
-start vctrl (V)                    0.602, 0.555, 0.637     0.608, 0.560, 0.643
-eye height (mVppd)                 690, 721, 651           707, 733, 659
-eye width (UI)                     0.901, 0.900, 0.905     0.901, 0.901, 0.905
-sampling margin (UI)               0.368, 0.393, 0.341     0.427, 0.416, 0.393
-phase error at bit 32 (UI)         +0.082, +0.029, +0.112  +0.001, −0.027, +0.057
-dither (UIpp)                      0.079, 0.070, 0.114     0.047, 0.036, 0.092
-mean f, bits 0 to 31 (ppm)         −4505, −3632, −5071     −1512, −1898, −3655
-first_periods_ppm                  not printed             −1310, −1702, −3213
-c1_move_mv                         not printed             −0.09, +0.41, +0.33
-energy (pJ/bit)                    3.32, 2.91, 3.79        3.33, 2.93, 3.79
-model eye error (%)                3.3, 7.0, 1.4           0.9, 5.2, 0.1
-model margin error (%)             16.9, 12.1, 17.3        0.8, 5.9, 1.7
-================================== ======================= =======================
+================================ ======================= ======================= =======================
+Figure                           c30c1b9 (confirming     f8cbaad                 4f1dcda
+                                 run)
+================================ ======================= ======================= =======================
+bit errors in 127 bits           0, 0, 0                 0, 0, 0                 0, 0, 0
+start vctrl (V)                  0.602, 0.555, 0.637     0.608, 0.560, 0.643     0.609, 0.561, 0.644
+eye height (mVppd)               690, 721, 651           707, 733, 659           699, 735, 659
+eye width (UI)                   0.901, 0.900, 0.905     0.901, 0.901, 0.905     0.901, 0.900, 0.906
+sampling margin (UI)             0.368, 0.393, 0.341     0.427, 0.416, 0.393     0.396, 0.404, 0.398
+phase error at bit 32 (UI)       +0.082, +0.029, +0.112  +0.001, −0.027, +0.057  −0.017, −0.043, +0.028
+dither (UIpp)                    0.079, 0.070, 0.114     0.047, 0.036, 0.092     0.078, 0.047, 0.072
+mean f, bits 0 to 31 (ppm)       −4505, −3632, −5071     −1512, −1898, −3655     −1177, −1553, −2382
+first_periods_ppm                not printed             −1310, −1702, −3213     −973, −1355, −2021
+c1_move_mv                       not printed             −0.09, +0.41, +0.33     −0.58, −0.48, −0.64
+energy (pJ/bit)                  3.32, 2.91, 3.79        3.33, 2.93, 3.79        3.32, 2.92, 3.80
+model eye error (%)              3.3, 7.0, 1.4           0.9, 5.2, 0.1           2.0, 5.0, 0.1
+model margin error (%)           16.9, 12.1, 17.3        0.8, 5.9, 1.7           8.7, 8.9, 0.4
+================================ ======================= ======================= =======================
 
 The model's own figures did not move (eye 713, 772 and 660 mVppd, margin 0.430, 0.440 and
-0.399 UI), because its start phase and parameters are the same. The lane's phase at bit 32 now
-lies within 0.03 UI of the model's at tt and ss_hot and 0.055 UI later at ff_cold, and its
-sampling margin lies within 0.025 UI of the model's at every corner. C1 moves by less than 1 mV
-at every corner, where it climbed 4.2 to 4.8 mV in the runs read for R33. The first eight periods
-still run 1,300 to 3,200 ppm slow, which misses the ±1000 ppm aimed at. Their first two periods
-lie within ±800 ppm at every corner, and over the next eight periods the clock moves 0.07 to
-0.11 UI later (ph0 edges against a 500 MHz grid), which is the pull-in to the lane's own lock
-point of Section 7.1. It is largest at ff_cold, where the lane also ends its settling bits
-0.057 UI late.
+0.399 UI), because its start phase and parameters are the same. Every row of the specification
+holds at every corner in both runs. In the run of 4f1dcda the lane's phase at bit 32 lies within
+0.05 UI of the model's at every corner, where it lay 0.03 to 0.11 UI later before, and C1
+moves by less than 0.7 mV at every corner, where it climbed 4.2 to 4.8 mV in the runs read for
+R33. The first eight periods meet ±1000 ppm at tt alone and run 1,355 and 2,021 ppm slow at
+ss_hot and ff_cold. In both runs the first period lies within ±520 ppm at every corner, and
+over the next nine to twelve periods the clock moves 0.07 to 0.11 UI later (ph0 edges against a
+500 MHz grid), which is the pull-in to the lane's own lock point of Section 7.1. The
+two settled starts differ by 0.6 to 1.1 mV of vctrl, and the lane's margin at tt moved from
+0.427 to 0.396 UI between them, so the single figures at bit 32 and the margin still follow
+where the dither stands as much as the start (R28).
 
-The start state took 267, 207 and 210 CPU s (316, 281 and 289 s of wall time on a machine shared
-with other runs) at tt, ss_hot and ff_cold, in four, three and three settle runs of 30 to 40 ns,
-against one or two 13 ns confirming runs before. That time stands in series before the
-transient. The settle runs use the confirming run's 5 ps step with no maximum, while the lane
-runs with a 20 ps maximum step, and successive warm runs read the settled frequency about 200
-to 300 ppm apart, so that tt took four runs to come within 150 ppm.
+The start state took 55, 80 and 64 CPU s at tt, ss_hot and ff_cold in the run of 4f1dcda, in two,
+three and two settle runs of 40 ns, in series before the transient as the confirming runs were.
+The supply's operating point took 10 to 13 CPU s beside the cold lock.
+
+7.3 Failures met in the settle run
+----------------------------------
+
+Two failures were met while building the settle run, both in ``signoff sim`` runs of the lane
+bench at all three corners.
+
+1. Step size. The first settle runs used the confirming run's 5 ps step with no maximum, while
+   the lane runs with steps of at most 20 ps. The first settle run of each bench (the same
+   vctrl and supply in both) read −2907, −2085 and −3603 ppm with 5 ps steps (commit f8cbaad)
+   and −3166, −2564 and −3924 ppm with the lane's steps (commit c19e36a) at tt, ss_hot and
+   ff_cold, so the ring that the 5 ps runs tuned ran 260 to 480 ppm slow in the lane. The settle
+   run now takes the lane's steps, which also cut the start state from 207 to 267 CPU s to 55 to
+   80 CPU s (commit 4f1dcda).
+2. Warm starts. The runs after the first one started from the node voltages of the run before,
+   at a vctrl a few mV away, to save length. Such a run settles more slowly than one from the
+   kick, because its bias nodes start at the other vctrl's levels: at ss_hot (commit c19e36a)
+   the run after a 7.6 mV step still moved by 790 ppm over its last eight periods at 30 ns, and
+   the bench stopped on the settle test (312 ppm between the halves). At commit f8cbaad the warm
+   runs at tt read 200 to 300 ppm off the fine curve's slope and took four runs to converge.
+   Every settle run now starts from the kick and lasts 40 ns.
