@@ -35,6 +35,7 @@ loop_pump.sp             loop, lane      pump into the filter and into held vctr
 vco_freq.sp              vco, vco_band   one frequency point of band, vctrl and votes
 vco_confirm.sp           vco, lane       ring with slicer loads at one point, node voltages
 vco_start.sp             vco, lane       bias and ring from idle
+lane_settle.sp           lane            ring with slicer loads settled under random votes
 phase_loop_place.sp      phase_loop      ring start with the data held
 phase_loop_votes.sp      phase_loop      slicers, retime, bbpd and ring on the vote pattern
 ======================== =============== ====================================================

@@ -324,10 +324,11 @@ c1_move_mv           voltage on C1 (node nc1 of lf) at the end less at the start
 7.1 What slowed the first periods
 ---------------------------------
 
-Each candidate was tried alone in a lane transient cut to 25 ns, run by hand at tt: the deck of
-okapi/lane.py (lane_body, ``tran 2p 25n 0 20p``) from the start state that prepare_lane makes on
-commit eb64d3c (band 6, vctrl 0.60231 V, start phase −0.007 UI), VCO extracted and merged, with
-the change named in each row. The table lists every run.
+Each candidate was tried alone in a lane transient cut to 20 to 30 ns and run by hand at tt:
+the deck of okapi/lane.py (lane_body, ``tran 2p 25n 0 20p`` or its 20 and 30 ns forms) from the
+start state that prepare_lane makes on commit eb64d3c (band 6, vctrl 0.60231 V, start phase
+−0.007 UI), VCO extracted and merged, with the change named in each row. The table lists every
+run.
 
 ============================================================ ======= ======= ==============
 Run at tt                                                    First   C1      Periods 9 to
@@ -337,7 +338,7 @@ Run at tt                                                    First   C1      Per
 lane as started on eb64d3c                                   −4496   +1.10   −100 to +1100
 vco votes held at rest, C1 held by a source                  −5009   0       −4100 to −3100
 as above, ideal supply in place of the bench's 0.1 Ω         −2784   0       −2800
-as above, ring and clkbuf .ic from a ring settled for 60 ns  −2846   0       −2800
+as above, ring and clkbuf .ic from a ring settled for 40 ns  −2846   0       −2800
 settled ring tuned to 500 MHz, votes live, ideal supply      −2041   −0.24   −2800 to +2100
 as above with the bench's supply                             −3176   +0.61   −2000 to +4000
 ============================================================ ======= ======= ==============
