@@ -381,8 +381,8 @@ Start phase from the model tt                ss_hot            ff_cold
 
 Each cell gives the mean error of the first eight ph0 periods and the move of C1 over the 25 ns.
 
-The vote path itself moved little. Under balanced random votes vr settles 0.6 mV above its level
-with the votes at rest, and pn and vdum within 0.4 mV, so the leg currents change by well under
+The vote path itself moved little. Under balanced random votes vr settles about 0.6 mV above its
+level with the votes at rest, and pn and vdum within 0.4 mV, so the leg currents change by under
 1 %. The votes in both directions before the first vote_clk edge (Section 2.6) did not occur
 from the settled state: in the runs at tt and ff_cold, up and dn were never high together in
 the first 2 ns.
