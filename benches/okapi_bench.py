@@ -118,8 +118,10 @@ def measure_blocks(corner, ring, table):
                 traceback.print_exc()
             return None
 
-    # the phase loop holds its latency against the bbpd's own, from the digital bench
-    digital = Handoff("block bench digital")
+    # the phase loop holds its latency against the bbpd's own, from the digital bench, and
+    # the edge balance takes the slicer's aperture and the pulse bench's data slope
+    handoffs = {name: Handoff(f"block bench {name}") for name in ("digital", "slicer", "pulse")}
+    digital = handoffs["digital"]
 
     def block(name):
         figures = None
@@ -128,9 +130,22 @@ def measure_blocks(corner, ring, table):
             if figures is not None:
                 show(figures)
         finally:
-            if name == "digital":
-                digital.give(figures)
+            if name in handoffs:
+                handoffs[name].give(figures)
         return figures
+
+    def pulse_steps():
+        steps = None
+        try:
+            steps = guarded("pulse", lambda: timed("pulse", pulse.measure, corner))
+        finally:
+            handoffs["pulse"].give(steps)
+        return steps
+
+    def edge_balance(band, vctrl):
+        aperture = 1e-12 * handoffs["slicer"].take()["slicer_aperture_ps"]
+        return timed("balance", bench("balance").measure, corner, band, vctrl,
+                     handoffs["pulse"].take(), aperture)
 
     def ring_chain():
         # the phase loop needs only the band, a tuned vctrl and the static steps, so it starts
@@ -153,16 +168,18 @@ def measure_blocks(corner, ring, table):
             figures["vco_runs"] += runs_of("vco_start") - start_before
             return figures
 
-        figures, loop = spice.parallel([
+        figures, loop, balanced = spice.parallel([
             characterised,
-            lambda: run_phase_loop(corner, band, vctrl, bbpd_latency, guess)])
+            lambda: run_phase_loop(corner, band, vctrl, bbpd_latency, guess),
+            lambda: edge_balance(band, vctrl)])
+        figures.update(bench("balance").figures(balanced, 1e-12 * figures["clkbuf_delay_ps"]))
         show(figures)
         show(phase_loop.figures(loop))
         return figures, loop
 
     calls = [lambda name=name: block(name) for name in BLOCK_BENCHES]
     calls += [lambda: guarded("vco", ring_chain),
-              lambda: guarded("pulse", lambda: timed("pulse", pulse.measure, corner)),
+              pulse_steps,
               lambda: guarded("pulse_pad", lambda: timed("pulse_pad", pulse.measure_pad, corner))]
     *blocks, chain, steps, pad = spice.parallel(calls)
 
@@ -236,6 +253,15 @@ def lane_blocks(corner, ring, table):
     beside the lane's start and transient."""
     vco = bench("vco")
     eye = importlib.import_module("benches.eye_timing")
+    handoffs = {name: Handoff(f"block bench {name}") for name in ("slicer", "pulse")}
+
+    def given(name, call):
+        result = None
+        try:
+            result = call()
+        finally:
+            handoffs[name].give(result)
+        return result
 
     def ring_chain():
         # the lane measures no bbpd otherwise, so its vote run goes beside the operating point
@@ -247,10 +273,14 @@ def lane_blocks(corner, ring, table):
                    "vco_f_confirm_mhz": result["f"] / 1e6,
                    "vco_prop_step_pct": 100 * up, "vco_dn_step_pct": 100 * dn,
                    "bbpd_latency_ui": votes["bbpd_latency_ui"]}
-        start, _ = spice.parallel([
+        start, _, balanced = spice.parallel([
             lambda: timed("vco_start", vco.start_run, ring, band, vctrl),
-            lambda: timed("vco_table", table.prefetch, band)])
+            lambda: timed("vco_table", table.prefetch, band),
+            lambda: timed("balance", bench("balance").measure, corner, band, vctrl,
+                          handoffs["pulse"].take(),
+                          1e-12 * handoffs["slicer"].take()["slicer_aperture_ps"])])
         figures["vco_start_ns"] = 1e9 * start
+        figures.update(bench("balance").figures(balanced, result["delay"]))
         show({"start_guess_up_pct": 100 * up, "start_guess_dn_pct": 100 * dn})
         return figures
 
@@ -259,10 +289,10 @@ def lane_blocks(corner, ring, table):
 
     results = spice.parallel([
         lambda: timed("frontend", bench("frontend").measure, corner),
-        aperture,
+        lambda: given("slicer", aperture),
         lambda: timed("digital", bench("digital").timing, corner),
         lambda: timed("loop", bench("loop").measure, corner),
-        lambda: timed("pulse", bench("pulse").measure, corner),
+        lambda: given("pulse", lambda: timed("pulse", bench("pulse").measure, corner)),
         lambda: timed("eye_centre", eye.centre, corner),
         ring_chain])
     *blocks, steps, centre, ring_figures = results

@@ -213,7 +213,10 @@ class Params:
 
         Curves are measured for `bands` (default: the VCO bench's band) at every temperature,
         and f at vc_mid for their neighbours. The other bands take the shape of the nearest
-        measured curve and are marked as an extension.
+        measured curve and are marked as an extension. Where the edge-balance bench ran
+        (figures eb_delay0_ps to eb_delay7_ps), each phase takes its own delay from its ring
+        crossing to its sample, the balance point of its slice for an edge phase, in place of
+        clkbuf and aperture.
         """
         def figure(name):
             if name not in figures:
@@ -241,6 +244,13 @@ class Params:
         vc_mid = figure("vc_mid_v")
         curves, measured = vco_curves(vco_table, bands if bands is not None else [band],
                                       float(getattr(vco_table, "vc_mid", vc_mid)))
+        delays, source = [clkbuf + aperture] * PHASES, "clkbuf and aperture"
+        balance = [f"eb_delay{k}_ps" for k in range(PHASES)]
+        if any(name in figures for name in balance):
+            delays = [1e-12 * figure(name) for name in balance]
+            if not all(0 < d < 2 * UI for d in delays):
+                raise ParamsError(f"edge-balance delays {delays} are no delays")
+            source = "edge balance"
 
         # the phase-loop run, with real slicer loads, fixes the level of the curves
         f0 = loop_value("f0")
@@ -260,7 +270,7 @@ class Params:
             level_zero=float(steps["level_zero"]), level_low=float(steps["level_low"]),
             level_high=float(steps["level_high"]),
             aperture=aperture, clkbuf_delay=clkbuf,
-            phase_delays=[clkbuf + aperture] * PHASES, slicer_offsets=[0.0] * PHASES,
+            phase_delays=delays, slicer_offsets=[0.0] * PHASES,
             divider_delay=1e-12 * (figure("div4_div2_delay_ps") + figure("div4_rx_clk_delay_ps")),
             refbuf_delay=1e-12 * figure("refbuf_delay_ps"),
             vco_start=1e-9 * figure("vco_start_ns"),
@@ -273,7 +283,8 @@ class Params:
             c2=1e-12 * figure("lf_c2_pf"), vc_mid=vc_mid,
             band=band, vctrl_500=vctrl_500, curves=curves, f_scale=scale,
             notes={"measured_bands": measured,
-                   "f_scale_point": {"band": at_band, "vctrl": at_vctrl}})
+                   "f_scale_point": {"band": at_band, "vctrl": at_vctrl},
+                   "phase_delays": source})
 
 
 # ---------------------------------------------------------------------------

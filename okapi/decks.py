@@ -15,7 +15,8 @@ from okapi import spice
 # modules whose decks include generated stimulus; each gives its defaults with hand_files()
 STIMULUS = ["benches.blocks.frontend", "benches.blocks.pulse", "benches.eye_timing",
             "benches.blocks.slicer", "benches.blocks.digital", "benches.blocks.loop",
-            "benches.blocks.vco", "benches.blocks.phase_loop", "benches.offsets"]
+            "benches.blocks.vco", "benches.blocks.phase_loop", "benches.blocks.balance",
+            "benches.offsets"]
 
 
 def prepare(corner, folder):

@@ -43,7 +43,7 @@ class Vco:
     def characterise(self, corner, bench):
         self.calls.append("characterise")
         return {"vco_band": 7.0, "vco_vctrl_500": 0.571, "vco_prop_step_pct": 0.73,
-                "vco_dn_step_pct": -0.47, "vco_runs": 20.0}
+                "vco_dn_step_pct": -0.47, "vco_runs": 20.0, "clkbuf_delay_ps": 270.0}
 
     def start_run(self, ring, band, vctrl):
         self.calls.append(("start", band, vctrl))
@@ -73,6 +73,19 @@ class Pulse:
         return {"victim": [0.2]}
 
 
+class Balance:
+    def __init__(self):
+        self.calls = []
+
+    def measure(self, corner, band, vctrl, steps, aperture):
+        self.calls.append((band, vctrl, steps, aperture))
+        return {"model_delays_s": [3e-10] * 8}
+
+    @staticmethod
+    def figures(result, clkbuf_delay):
+        return {"eb_delay1_ps": 1e12 * result["model_delays_s"][1]}
+
+
 class Table:
     def __init__(self):
         self.bands = []
@@ -86,7 +99,7 @@ def benches(monkeypatch):
     found = {"frontend": Block({"term_ohm_p": 50.0}), "slicer": Block({"slicer_aperture_ps": 32.0}),
              "digital": Block({"bbpd_wrong_votes": 0.0, "bbpd_latency_ui": 6.57}),
              "loop": Block({"lf_r_kohm": 4.95}),
-             "vco": Vco(), "phase_loop": PhaseLoop(), "pulse": Pulse()}
+             "vco": Vco(), "phase_loop": PhaseLoop(), "pulse": Pulse(), "balance": Balance()}
     monkeypatch.setattr(okapi_bench, "bench", lambda name: found[name])
     return found
 
@@ -107,6 +120,9 @@ def test_the_phase_loop_starts_from_the_operating_point_with_the_vote_runs_steps
     assert figures["term_ohm_p"] == 50.0 and figures["lf_r_kohm"] == 4.95
     assert loop == {"latency_ui": 18.0, "band": 7, "vctrl": 0.568}
     assert steps == {"victim": [0.1]} and pad == {"victim": [0.2]}
+    # the edge balance runs at the operating point on the pulse bench's data and the aperture
+    assert benches["balance"].calls == [(7, 0.568, {"victim": [0.1]}, pytest.approx(32e-12))]
+    assert figures["eb_delay1_ps"] == pytest.approx(300.0)
     printed = capsys.readouterr().out
     for label in ("frontend", "vco_point", "vco_votes", "vco", "vco_start", "phase_loop",
                   "vco_table", "pulse_pad"):

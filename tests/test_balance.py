@@ -1,0 +1,269 @@
+# ---------------------------------------------------------------------------
+# test_balance.py  edge-vote balance point
+# ---------------------------------------------------------------------------
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.blocks import balance
+from okapi import measure as waveform
+from okapi import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = ROOT / "tests" / "cases" / "nominal_params.json"
+PS = 1e-12
+
+
+def record(point, count=40, span=16 * PS, seed=3):
+    """Leads spread over `span` around `point` in a shuffled order, up below and dn above."""
+    rng = np.random.default_rng(seed)
+    leads = point + rng.uniform(-span / 2, span / 2, count)
+    return leads, np.where(leads < point, 1, -1)
+
+
+# ---------------------------------------------------------------------------
+# balance point
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("point", [-7 * PS, 3 * PS, 305 * PS])
+def test_balance_point_lies_between_the_last_up_and_the_first_dn(point):
+    leads, votes = record(point)
+    found, gap, wrong = balance.balance_point(leads, votes)
+    last_up, first_dn = leads[votes == 1].max(), leads[votes == -1].min()
+    assert found == pytest.approx((last_up + first_dn) / 2, abs=1e-18)
+    assert gap == pytest.approx(first_dn - last_up, abs=1e-18)
+    assert abs(found - point) <= gap / 2 and gap < 2 * PS
+    assert wrong == 0
+
+
+def test_balance_point_follows_a_shift_of_the_votes():
+    leads, votes = record(300 * PS)
+    early, _, _ = balance.balance_point(leads, votes)
+    late, _, _ = balance.balance_point(leads + 10 * PS, votes)
+    assert late - early == pytest.approx(10 * PS, abs=1e-18)
+
+
+def test_balance_point_takes_the_fewest_wrong_votes():
+    leads = np.arange(-10, 11) * PS
+    votes = np.where(leads < 0.5 * PS, 1, -1)
+    votes[leads == -8 * PS] = -1
+    found, gap, wrong = balance.balance_point(leads, votes)
+    assert found == pytest.approx(0.5 * PS, abs=1e-18) and gap == pytest.approx(PS)
+    assert wrong == 1
+
+
+def test_swapped_votes_fail():
+    leads, votes = record(3 * PS)
+    with pytest.raises(waveform.MeasureError, match="do not turn from up to dn"):
+        balance.balance_point(leads, -votes)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_votes_of_one_sign_fail(sign):
+    leads = np.linspace(-5, 5, 20) * PS
+    votes = np.full(leads.size, sign)
+    votes[0 if sign < 0 else -1] = -sign
+    with pytest.raises(waveform.MeasureError, match="outside the sweep"):
+        balance.balance_point(leads, votes)
+
+
+@pytest.mark.parametrize("leads, votes", [
+    ([1e-12, np.nan, 3e-12, 4e-12, 5e-12, 6e-12], [1, 1, 1, -1, -1, -1]),
+    ([1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12], [1, 1, 0, -1, -1, -1]),
+    ([1e-12, 2e-12, 3e-12, 4e-12, 5e-12], [1, 1, 1, -1, -1, -1]),
+    ([], []),
+])
+def test_garbled_records_fail(leads, votes):
+    with pytest.raises(waveform.MeasureError):
+        balance.balance_point(leads, votes)
+
+
+@pytest.mark.parametrize("gaps", [(1 * PS, 3 * PS, 1 * PS, 1 * PS), (3 * PS, 1 * PS, 1 * PS, 1 * PS)])
+def test_figures_take_the_widest_gap_and_the_model_difference(gaps):
+    result = {"balance_s": [305 * PS, 306 * PS, 307 * PS, 308 * PS],
+              "model_delays_s": [300 * PS] * 8, "clock_delays_s": [270 * PS] * 8, "aperture": 31 * PS,
+              "own_s": [302 * PS] * 4, "period": 2e-9, "slope": 3e9, "slope_seen": 2.9e9,
+              "gap_s": list(gaps), "wrong": [0, 1, 0, 0], "rounds": 1}
+    out = balance.figures(result, 270 * PS)
+    assert out["eb_gap_ps"] == pytest.approx(3.0)
+    assert out["eb_balance1_vs_model_ps"] == pytest.approx(5.0)
+    assert out["eb_balance3_vs_own_ps"] == pytest.approx(6.0)
+    assert out["eb_balance0_ui"] == pytest.approx(305 / 500)
+    assert out["eb_wrong_votes"] == 1
+
+
+def test_figures_need_a_clkbuf_delay():
+    with pytest.raises(spice.SimError):
+        balance.figures({"aperture": 31 * PS}, float("nan"))
+
+
+def test_model_delays_put_the_balance_points_on_the_edge_phases():
+    clock = [260 * PS + k * PS for k in range(8)]
+    delays = balance.model_delays([301 * PS, 302 * PS, 303 * PS, 304 * PS], clock, 30 * PS)
+    assert delays[0] == pytest.approx(290 * PS) and delays[6] == pytest.approx(296 * PS)
+    assert delays[1::2] == pytest.approx([301 * PS, 302 * PS, 303 * PS, 304 * PS])
+
+
+# ---------------------------------------------------------------------------
+# stimulus
+# ---------------------------------------------------------------------------
+
+def ramp_steps(rise, swing=0.8):
+    dt = 5 * PS
+    t = np.arange(2000) * dt
+    return {"victim": swing * np.clip((t - 50 * PS) / rise, 0, 1), "dt": dt,
+            "level_low": -swing / 2, "level_high": swing / 2}
+
+
+@pytest.mark.parametrize("rise", [100 * PS, 200 * PS])
+def test_front_end_slope_of_a_linear_edge(rise):
+    slope, swing = balance.front_end_slope(ramp_steps(rise))
+    assert slope == pytest.approx(0.8 / rise, rel=0.01)
+    assert swing == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda s: s.pop("victim"),
+    lambda s: s.update(victim=np.full(2000, np.nan)),
+    lambda s: s.update(level_high=-1.0),
+    lambda s: s.update(victim=[0.1, 0.2]),
+])
+def test_garbled_step_responses_fail(change):
+    steps = ramp_steps(100 * PS)
+    change(steps)
+    with pytest.raises(waveform.MeasureError):
+        balance.front_end_slope(steps)
+
+
+def placed(period=2e-9, first=0.3e-9):
+    odd = [first + k * period / 4 + period * np.arange(-3, 1) for k in range(4)]
+    return {"odd": odd, "period": period, "edge": 250 * PS, "source_delay": 80 * PS}
+
+
+def test_sweep_plan_walks_each_slice_across_its_window():
+    centres = [300 * PS, 302 * PS, 304 * PS, 306 * PS]
+    bits, times, levels, crossings = balance.sweep_plan(placed(), centres, 0, runs=1,
+                                                        periods=16, window=8 * PS)
+    index, sent = balance.pattern(bits)
+    assert np.array_equal(sent, levels) and np.all(np.diff(times) > 250 * PS)
+    assert np.allclose(crossings - times, 80 * PS)
+    slices = (index - 1) % 4
+    leads = (crossings - 0.3e-9 - slices * 0.5e-9) % 2e-9
+    for i in range(4):
+        lead = leads[slices == i]
+        assert lead.min() >= centres[i] - 8 * PS - 1e-15
+        assert lead.max() <= centres[i] + 8 * PS + 1e-15
+        assert lead.size >= 8 and lead.max() - lead.min() > 8 * PS
+        assert np.all(np.diff(lead) >= -1e-15)
+
+
+def test_swept_seed_gives_every_slice_transitions():
+    seed = balance.swept_seed(16)
+    bits = balance.prbs.prbs7(4 * (balance.HISTORY_PERIODS + 16) + 1, seed)
+    index, _ = balance.pattern(bits)
+    index = index[(index - 1) // 4 >= balance.HISTORY_PERIODS]
+    assert min(np.count_nonzero((index - 1) % 4 == i) for i in range(4)) >= 8
+
+
+def test_sweep_plan_of_the_second_round_falls_between_the_first():
+    centres = [300 * PS] * 4
+    _, _, _, first = balance.sweep_plan(placed(), centres, 0, runs=1, periods=16, window=8 * PS)
+    _, _, _, second = balance.sweep_plan(placed(), centres, 0.5, runs=1, periods=16,
+                                         window=8 * PS)
+    shift = second - first
+    assert np.all((shift > -1e-15) & (shift < 1 * PS))
+    assert shift.max() == pytest.approx(0.5 * PS, abs=1e-15)
+
+
+# ---------------------------------------------------------------------------
+# ngspice: one edge phase skewed by 10 ps
+# ---------------------------------------------------------------------------
+
+SKEWED = 1
+SKEW_LINES = """Xse{k} vs_p vs_n skewed qe{k} qbe{k} vdd 0 slicer
+* the slicer's own phase keeps its load through an identical dummy
+Xdummy vs_p vs_n ph{phase} qdummy qbdummy vdd 0 slicer
+* buffered copy of the phase into a matched 50 ohm line of 10 ps
+Eskew skew_src 0 ph{phase} 0 2
+Rskew skew_src skew_line 50
+Tskew skew_line 0 skewed 0 z0=50 td=10p
+Rterm skewed 0 50
+"""
+
+
+def skewed_deck(folder, k=SKEWED):
+    text = (spice.DECKS / f"{balance.DECK}.sp").read_text()
+    line = f"Xse{k} vs_p vs_n ph{2 * k + 1} qe{k} qbe{k} vdd 0 slicer\n"
+    assert text.count(line) == 1
+    folder.mkdir()
+    (folder / f"{balance.DECK}.sp").write_text(
+        text.replace(line, SKEW_LINES.format(k=k, phase=2 * k + 1)))
+    return folder
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_10ps_skew_of_one_edge_phase_moves_its_balance_point_10ps(tmp_path, monkeypatch):
+    params = json.loads(NOMINAL.read_text())["params"]
+    steps = {"victim": params["victim_step"], "dt": params["step_dt"],
+             "level_low": params["level_low"], "level_high": params["level_high"]}
+    slope, swing = balance.front_end_slope(steps)
+    c = balance._corner("tt", tmp_path / "run")
+    band, vctrl, aperture = 6, 0.602, 32 * PS
+    plan = {"periods": 16, "window": 5 * PS}
+
+    base = balance.measure_points(c, band, vctrl, slope, swing, aperture, **plan)
+    centres = list(base["centres"])
+    centres[SKEWED] += 10 * PS
+    monkeypatch.setattr(spice, "DECKS", skewed_deck(tmp_path / "decks"))
+    late = balance.measure_points(c, band, vctrl, slope, swing, aperture, centres=centres,
+                                  placed=base["placed"], **plan)
+
+    moved = late["points"][SKEWED][0] - base["points"][SKEWED][0]
+    assert moved == pytest.approx(10 * PS, abs=1 * PS)
+    for i in range(4):
+        if i != SKEWED:
+            assert late["points"][i][0] == pytest.approx(base["points"][i][0], abs=1 * PS)
+
+
+# ---------------------------------------------------------------------------
+# the model's parameters
+# ---------------------------------------------------------------------------
+
+def test_from_blocks_takes_the_balance_points_into_the_edge_phases():
+    from model.params import Params
+    from tests.test_model import FIGURES, LOOP, StandInTable, steps
+
+    delays = [296e-12, 306e-12, 298e-12, 305e-12, 299e-12, 307e-12, 300e-12, 308e-12]
+    figures = dict(FIGURES, **{f"eb_delay{k}_ps": 1e12 * d for k, d in enumerate(delays)})
+    params = Params.from_blocks(figures, StandInTable(), steps(), LOOP)
+    assert params.phase_delays == pytest.approx(delays)
+    assert params.notes["phase_delays"] == "edge balance"
+    plain = Params.from_blocks(FIGURES, StandInTable(), steps(), LOOP)
+    assert plain.phase_delays == pytest.approx([305e-12] * 8)
+
+
+@pytest.mark.parametrize("delays", [[300.0] * 7, [300.0] * 7 + [float("nan")],
+                                    [300.0] * 7 + [-1.0], [300.0] * 7 + ["300"]])
+def test_from_blocks_refuses_a_garbled_balance(delays):
+    from model.params import Params, ParamsError
+    from tests.test_model import FIGURES, LOOP, StandInTable, steps
+
+    figures = dict(FIGURES, **{f"eb_delay{k}_ps": d for k, d in enumerate(delays)})
+    with pytest.raises(ParamsError):
+        Params.from_blocks(figures, StandInTable(), steps(), LOOP)
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_sources_start_at_the_level_before_the_first_edge(first):
+    lines = balance.source_lines([1e-9, 2e-9], [first, -first], 0.8, 0.2e-9)
+    values = [float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[1::2]]
+    assert values[0] == pytest.approx(balance.DATA_VCM - first * 0.2)
+    assert values[2] == pytest.approx(balance.DATA_VCM + first * 0.2)
+
+
+def test_overlapping_ramps_fail():
+    with pytest.raises(ValueError):
+        balance.source_lines([1e-9, 1.1e-9], [1, -1], 0.8, 0.2e-9)
