@@ -142,16 +142,16 @@ def measure_blocks(corner, ring, table):
             handoffs["pulse"].give(steps)
         return steps
 
-    def edge_balance(band, vctrl):
+    def edge_balance(band, vctrl, clkbuf_delay):
         aperture = 1e-12 * handoffs["slicer"].take()["slicer_aperture_ps"]
         return timed("balance", bench("balance").measure, corner, band, vctrl,
-                     handoffs["pulse"].take(), aperture)
+                     handoffs["pulse"].take(), aperture, clkbuf_delay)
 
     def ring_chain():
         # the phase loop needs only the band, a tuned vctrl and the static steps, so it starts
         # from the operating point and runs beside the rest of the characterisation
         before = ring.runs
-        band, vctrl, _, guess = timed("vco_point", operating_point, corner, ring)
+        band, vctrl, point, guess = timed("vco_point", operating_point, corner, ring)
         bbpd_latency = digital.take()["bbpd_latency_ui"]
 
         def characterised():
@@ -171,7 +171,7 @@ def measure_blocks(corner, ring, table):
         figures, loop, balanced = spice.parallel([
             characterised,
             lambda: run_phase_loop(corner, band, vctrl, bbpd_latency, guess),
-            lambda: edge_balance(band, vctrl)])
+            lambda: edge_balance(band, vctrl, point["delay"])])
         figures.update(bench("balance").figures(balanced, 1e-12 * figures["clkbuf_delay_ps"]))
         show(figures)
         show(phase_loop.figures(loop))
@@ -278,7 +278,8 @@ def lane_blocks(corner, ring, table):
             lambda: timed("vco_table", table.prefetch, band),
             lambda: timed("balance", bench("balance").measure, corner, band, vctrl,
                           handoffs["pulse"].take(),
-                          1e-12 * handoffs["slicer"].take()["slicer_aperture_ps"])])
+                          1e-12 * handoffs["slicer"].take()["slicer_aperture_ps"],
+                          result["delay"])])
         figures["vco_start_ns"] = 1e9 * start
         figures.update(bench("balance").figures(balanced, result["delay"]))
         show({"start_guess_up_pct": 100 * up, "start_guess_dn_pct": 100 * dn})

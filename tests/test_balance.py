@@ -186,10 +186,11 @@ SKEWED = 1
 SKEW_LINES = """Xse{k} vs_p vs_n skewed qe{k} qbe{k} vdd 0 slicer
 * the slicer's own phase keeps its load through an identical dummy
 Xdummy vs_p vs_n ph{phase} qdummy qbdummy vdd 0 slicer
-* buffered copy of the phase into a matched 50 ohm line of 10 ps
+* buffered copy of the phase into a matched 50 ohm line of 10 ps, rel=10 because the line's
+* default breakpoints stopped the run on a too small time step
 Eskew skew_src 0 ph{phase} 0 2
 Rskew skew_src skew_line 50
-Tskew skew_line 0 skewed 0 z0=50 td=10p
+Tskew skew_line 0 skewed 0 z0=50 td=10p rel=10
 Rterm skewed 0 50
 """
 

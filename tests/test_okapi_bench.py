@@ -77,8 +77,8 @@ class Balance:
     def __init__(self):
         self.calls = []
 
-    def measure(self, corner, band, vctrl, steps, aperture):
-        self.calls.append((band, vctrl, steps, aperture))
+    def measure(self, corner, band, vctrl, steps, aperture, clkbuf_delay):
+        self.calls.append((band, vctrl, steps, aperture, clkbuf_delay))
         return {"model_delays_s": [3e-10] * 8}
 
     @staticmethod
@@ -121,7 +121,9 @@ def test_the_phase_loop_starts_from_the_operating_point_with_the_vote_runs_steps
     assert loop == {"latency_ui": 18.0, "band": 7, "vctrl": 0.568}
     assert steps == {"victim": [0.1]} and pad == {"victim": [0.2]}
     # the edge balance runs at the operating point on the pulse bench's data and the aperture
-    assert benches["balance"].calls == [(7, 0.568, {"victim": [0.1]}, pytest.approx(32e-12))]
+    (call,) = benches["balance"].calls
+    assert call[:3] == (7, 0.568, {"victim": [0.1]}) and call[3] == pytest.approx(32e-12)
+    assert call[4] == pytest.approx(40e-12)
     assert figures["eb_delay1_ps"] == pytest.approx(300.0)
     printed = capsys.readouterr().out
     for label in ("frontend", "vco_point", "vco_votes", "vco", "vco_start", "phase_loop",

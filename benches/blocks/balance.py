@@ -26,7 +26,7 @@ TAIL_PERIODS = 3                # from the last data edge to the end, for its vo
 SWEEP_PERIODS = 18              # swept periods in each run
 SWEEP_RUNS = 1                  # interleaved runs
 WINDOW = 8e-12                  # each side of the expected balance point
-ROUNDS = 2                      # sweeps, the second only for a slice that did not balance
+ROUNDS = 3                      # sweeps, the later ones only for a slice that did not balance
 DATA_START = 0.6e-9             # first data edge of a swept run, after the ring's restart
 SEED = 0x2B                     # PRBS7 start of the placing run's data
 
@@ -392,17 +392,17 @@ def measure_points(corner, band, vctrl, slope, swing, aperture, workdir=None, ce
             leads.append(lead)
             votes.append(vote)
 
-        # A slice whose votes all have one sign balances outside its window, so its window
-        # moves by a whole width that way for one more round.
+        # A slice with fewer than MIN_SIDE votes of one sign balances near or beyond the end
+        # of its window, so its window moves that way by half its width, or by all of it
+        # when no vote of that sign came, for one more round.
         moved = False
         for i, (leads, votes) in enumerate(records):
-            signs = set(np.concatenate(votes).tolist())
-            if signs == {1}:
-                centres[i] += 2 * window
-                moved = True
-            elif signs == {-1}:
-                centres[i] -= 2 * window
-                moved = True
+            votes = np.concatenate(votes)
+            for sign in (1, -1):
+                count = np.count_nonzero(votes == sign)
+                if count < MIN_SIDE:
+                    centres[i] -= sign * (2 if count == 0 else 1) * window
+                    moved = True
         if not moved:
             break
 
@@ -420,13 +420,21 @@ def measure_points(corner, band, vctrl, slope, swing, aperture, workdir=None, ce
                         for leads, votes in records]}
 
 
-def measure(corner, band, vctrl, steps, aperture, workdir=None):
+def measure(corner, band, vctrl, steps, aperture, clkbuf_delay=None, workdir=None):
     """Balance points and clkbuf delays that the model takes, with the figures of the record.
 
-    steps are the pulse bench's step responses, which give the slope and swing of the data,
-    and aperture is the slicer bench's aperture (s), which centres the sweep."""
+    steps are the pulse bench's step responses, which give the slope and swing of the data.
+    aperture is the slicer bench's aperture and clkbuf_delay the VCO bench's (s), whose sum,
+    the model's present delay, centres every slice's sweep; without it each slice's sweep is
+    centred on its own phase's clkbuf delay and the aperture."""
     slope, swing = front_end_slope(steps)
-    result = measure_points(corner, band, vctrl, slope, swing, aperture, workdir)
+    centres = None
+    if clkbuf_delay is not None:
+        if isinstance(clkbuf_delay, bool) or not isinstance(clkbuf_delay, numbers.Real) \
+                or not clkbuf_delay > 0:
+            raise spice.SimError(f"clkbuf delay {clkbuf_delay!r} is no delay")
+        centres = [float(clkbuf_delay) + aperture] * SLICES
+    result = measure_points(corner, band, vctrl, slope, swing, aperture, workdir, centres)
     period = result["placed"]["period"]
     delays = result["clock_delays"]
     points = [p for p, _, _ in result["points"]]
@@ -503,7 +511,7 @@ def main(argv=None):
     print(f"{args.corner}  pulse ({spice.cpu_seconds() - start:.1f} CPU s)")
     start = spice.cpu_seconds()
     result = measure(args.corner, args.band, args.vctrl, steps, 1e-12 * args.aperture_ps,
-                     f"{base}/balance")
+                     1e-12 * args.clkbuf_ps, f"{base}/balance")
     print(f"{args.corner}  band {args.band}  vctrl {args.vctrl:.4f}  "
           f"({spice.cpu_seconds() - start:.1f} CPU s)")
     for key, value in figures(result, 1e-12 * args.clkbuf_ps).items():
