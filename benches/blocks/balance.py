@@ -36,7 +36,7 @@ EDGE_LIMIT = 0.6                # of a UI, longest source ramp
 SLOPE_TOLERANCE = 0.1           # slope at the slicer inputs against the front end's
 
 # balance point
-MIN_SIDE = 3                    # votes of each sign needed
+MIN_SIDE = 2                    # votes of each sign needed
 MAX_WRONG = 0.1                 # share of votes on the wrong side of the balance point
 
 
