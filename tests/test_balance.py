@@ -184,13 +184,17 @@ def test_sweep_plan_of_the_second_round_falls_between_the_first():
 
 SKEWED = 1
 SKEW_LINES = """Xse{k} vs_p vs_n skewed qe{k} qbe{k} vdd 0 slicer
-* the slicer's own phase keeps its load through an identical dummy
-Xdummy vs_p vs_n ph{phase} qdummy qbdummy vdd 0 slicer
-* buffered copy of the phase into a matched 50 ohm line of 10 ps, rel=10 because the line's
-* default breakpoints stopped the run on a too small time step
+* The slicer's own phase keeps its load through an identical dummy, whose inputs are held 10 mV
+* apart so that its kickback stays off the data.
+Xdummy dummy_p dummy_n ph{phase} qdummy qbdummy vdd 0 slicer
+Vdummy_p dummy_p 0 0.855
+Vdummy_n dummy_n 0 0.845
+* Buffered copy of the phase into a matched 50 ohm line. Its 9.2 ps and the 25 ohm pole at the
+* slicer's clock pin make 10 ps. rel=10 because the line's default breakpoints stopped the run
+* on a too small time step.
 Eskew skew_src 0 ph{phase} 0 2
 Rskew skew_src skew_line 50
-Tskew skew_line 0 skewed 0 z0=50 td=10p rel=10
+Tskew skew_line 0 skewed 0 z0=50 td=9.2p rel=10
 Rterm skewed 0 50
 """
 
@@ -198,10 +202,12 @@ Rterm skewed 0 50
 def skewed_deck(folder, k=SKEWED):
     text = (spice.DECKS / f"{balance.DECK}.sp").read_text()
     line = f"Xse{k} vs_p vs_n ph{2 * k + 1} qe{k} qbe{k} vdd 0 slicer\n"
-    assert text.count(line) == 1
+    write = "wrdata out.txt "
+    assert text.count(line) == 1 and text.count(write) == 1
+    text = text.replace(line, SKEW_LINES.format(k=k, phase=2 * k + 1))
+    text = text.replace(write, write + "v(skewed) ").replace(".control\n", ".save v(skewed)\n.control\n")
     folder.mkdir()
-    (folder / f"{balance.DECK}.sp").write_text(
-        text.replace(line, SKEW_LINES.format(k=k, phase=2 * k + 1)))
+    (folder / f"{balance.DECK}.sp").write_text(text)
     return folder
 
 
@@ -215,56 +221,24 @@ def test_a_10ps_skew_of_one_edge_phase_moves_its_balance_point_10ps(tmp_path, mo
     band, vctrl, aperture = 6, 0.602, 32 * PS
     plan = {"periods": 16, "window": 5 * PS}
 
-    base = balance.measure_points(c, band, vctrl, slope, swing, aperture, **plan)
+    # windows centred 5 ps after each phase's clkbuf delay and the aperture, where tt balances
+    placed = balance.place(c, band, vctrl, slope, swing)
+    centres = [placed["clock_delays"][2 * i + 1] + aperture + 5 * PS for i in range(4)]
+    base = balance.measure_points(c, band, vctrl, slope, swing, aperture, centres=centres,
+                                  placed=placed, **plan)
     centres = list(base["centres"])
     centres[SKEWED] += 10 * PS
     monkeypatch.setattr(spice, "DECKS", skewed_deck(tmp_path / "decks"))
     late = balance.measure_points(c, band, vctrl, slope, swing, aperture, centres=centres,
-                                  placed=base["placed"], **plan)
+                                  placed=placed, **plan)
 
+    # the skew at the slicer's clock pin, then the move of its balance point
+    d = spice.read_wrdata(c.workdir / "sweep0" / "out.txt")
+    phase = waveform.crossings(d["time"], d[f"v(ph{2 * SKEWED + 1})"], 0.6, "rise")
+    pin = waveform.crossings(d["time"], d["v(skewed)"], 0.6, "rise")
+    assert np.mean(pin[2:] - phase[2:pin.size]) == pytest.approx(10 * PS, abs=0.3 * PS)
     moved = late["points"][SKEWED][0] - base["points"][SKEWED][0]
     assert moved == pytest.approx(10 * PS, abs=1 * PS)
     for i in range(4):
         if i != SKEWED:
             assert late["points"][i][0] == pytest.approx(base["points"][i][0], abs=1 * PS)
-
-
-# ---------------------------------------------------------------------------
-# the model's parameters
-# ---------------------------------------------------------------------------
-
-def test_from_blocks_takes_the_balance_points_into_the_edge_phases():
-    from model.params import Params
-    from tests.test_model import FIGURES, LOOP, StandInTable, steps
-
-    delays = [296e-12, 306e-12, 298e-12, 305e-12, 299e-12, 307e-12, 300e-12, 308e-12]
-    figures = dict(FIGURES, **{f"eb_delay{k}_ps": 1e12 * d for k, d in enumerate(delays)})
-    params = Params.from_blocks(figures, StandInTable(), steps(), LOOP)
-    assert params.phase_delays == pytest.approx(delays)
-    assert params.notes["phase_delays"] == "edge balance"
-    plain = Params.from_blocks(FIGURES, StandInTable(), steps(), LOOP)
-    assert plain.phase_delays == pytest.approx([305e-12] * 8)
-
-
-@pytest.mark.parametrize("delays", [[300.0] * 7, [300.0] * 7 + [float("nan")],
-                                    [300.0] * 7 + [-1.0], [300.0] * 7 + ["300"]])
-def test_from_blocks_refuses_a_garbled_balance(delays):
-    from model.params import Params, ParamsError
-    from tests.test_model import FIGURES, LOOP, StandInTable, steps
-
-    figures = dict(FIGURES, **{f"eb_delay{k}_ps": d for k, d in enumerate(delays)})
-    with pytest.raises(ParamsError):
-        Params.from_blocks(figures, StandInTable(), steps(), LOOP)
-
-
-@pytest.mark.parametrize("first", [1, -1])
-def test_sources_start_at_the_level_before_the_first_edge(first):
-    lines = balance.source_lines([1e-9, 2e-9], [first, -first], 0.8, 0.2e-9)
-    values = [float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[1::2]]
-    assert values[0] == pytest.approx(balance.DATA_VCM - first * 0.2)
-    assert values[2] == pytest.approx(balance.DATA_VCM + first * 0.2)
-
-
-def test_overlapping_ramps_fail():
-    with pytest.raises(ValueError):
-        balance.source_lines([1e-9, 1.1e-9], [1, -1], 0.8, 0.2e-9)

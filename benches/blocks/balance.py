@@ -18,7 +18,9 @@ SLICES = 4
 UI = 500e-12
 
 # runs
-PLACE_STOP = 20e-9              # ring start from its kick, settled within 0.1 ps a period
+PLACE_STOP = 20e-9              # ring start from its kick, settled within 0.2 ps a period
+PLACE_WINDOW = 4.5e-9           # end of the placing run that gives the period and delays
+DELAY_FROM = 2e-9               # start of a swept run's clkbuf delays, after its restart
 CALIBRATION_START = 12e-9       # PRBS7 bits that set the source's swing
 CALIBRATION_BITS = 14
 HISTORY_PERIODS = 1             # PRBS7 periods before the swept ones
@@ -237,7 +239,7 @@ def place(c, band, vctrl, slope, swing):
     t, half = d["time"], c.vdd / 2
 
     rings = phase_loop.ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
-    period = phase_loop.ring_period(rings, PLACE_STOP - 4.5e-9, PLACE_STOP)
+    period = phase_loop.ring_period(rings, PLACE_STOP - PLACE_WINDOW, PLACE_STOP)
     state = vco.state_at_last_rise(d, names, c.vdd)
     restart = float(rings[0][-1])
 
@@ -248,7 +250,7 @@ def place(c, band, vctrl, slope, swing):
                              f"{sent.size} sent")
     seen = np.mean([slope_at(t, d["v(vs_p)"] - d["v(vs_n)"], x) for x in crossings])
     delays = clock_delays(t, [d[f"v(o{k})"] for k in range(8)],
-                          [d[f"v(ph{k})"] for k in range(8)], c.vdd, PLACE_STOP - 4.5e-9)
+                          [d[f"v(ph{k})"] for k in range(8)], c.vdd, PLACE_STOP - PLACE_WINDOW)
     return {"period": period, "state": state, "restart": restart,
             "odd": [np.asarray(rings[k]) - restart for k in (1, 3, 5, 7)],
             "clock_delays": delays, "edge": edge,
@@ -387,7 +389,7 @@ def measure_points(corner, band, vctrl, slope, swing, aperture, workdir=None, ce
         per_slice, seen = slice_votes(d, bits, c.vdd, placed["period"])
         slopes.append(seen)
         delays.append(clock_delays(d["time"], [d[f"v(o{k})"] for k in range(8)],
-                                   [d[f"v(ph{k})"] for k in range(8)], c.vdd, 2e-9))
+                                   [d[f"v(ph{k})"] for k in range(8)], c.vdd, DELAY_FROM))
         for (leads, votes), (lead, vote) in zip(records, per_slice):
             leads.append(lead)
             votes.append(vote)

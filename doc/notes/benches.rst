@@ -37,6 +37,7 @@ vco_confirm.sp           vco, lane       ring with slicer loads at one point, no
 vco_start.sp             vco, lane       bias and ring from idle
 phase_loop_place.sp      phase_loop      ring start with the data held
 phase_loop_votes.sp      phase_loop      slicers, retime, bbpd and ring on the vote pattern
+edge_balance.sp          balance         free ring, slicers, retime and bbpd, votes held off
 ======================== =============== ====================================================
 
 ``make decks CORNER=tt`` writes build/decks/tt with the corner's header, the netlist (with the
