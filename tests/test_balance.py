@@ -189,23 +189,33 @@ SKEW_LINES = """Xse{k} vs_p vs_n skewed qe{k} qbe{k} vdd 0 slicer
 Xdummy dummy_p dummy_n ph{phase} qdummy qbdummy vdd 0 slicer
 Vdummy_p dummy_p 0 0.855
 Vdummy_n dummy_n 0 0.845
-* Buffered copy of the phase into a matched 50 ohm line. Its 9.2 ps and the 25 ohm pole at the
-* slicer's clock pin make 10 ps. rel=10 because the line's default breakpoints stopped the run
-* on a too small time step.
+* Buffered copy of the phase into a matched 50 ohm line, 9.5 ps and the pole of the slicer's
+* clock pin, which the test reads back. rel=2 because the line's default breakpoints stopped the
+* run on a too small time step.
 Eskew skew_src 0 ph{phase} 0 2
 Rskew skew_src skew_line 50
-Tskew skew_line 0 skewed 0 z0=50 td=9.2p rel=10
+Tskew skew_line 0 skewed 0 z0=50 td=9.5p rel=2
 Rterm skewed 0 50
 """
 
 
-def skewed_deck(folder, k=SKEWED):
-    text = (spice.DECKS / f"{balance.DECK}.sp").read_text()
-    line = f"Xse{k} vs_p vs_n ph{2 * k + 1} qe{k} qbe{k} vdd 0 slicer\n"
-    write = "wrdata out.txt "
-    assert text.count(line) == 1 and text.count(write) == 1
-    text = text.replace(line, SKEW_LINES.format(k=k, phase=2 * k + 1))
-    text = text.replace(write, write + "v(skewed) ").replace(".control\n", ".save v(skewed)\n.control\n")
+# The line's output scattered over 1.8 ps from edge to edge at the deck's 20 ps largest step,
+# and over 0.1 ps at 10 ps, so both copies take 10 ps.
+FINE_STEP = ("tran 5p $&tstop 0 20p", "tran 5p $&tstop 0 10p")
+
+
+def deck_copy(folder, k=None):
+    """The deck at the finer step, with slicer k clocked through the skew line."""
+    text = (ROOT / "benches" / "decks" / f"{balance.DECK}.sp").read_text()
+    assert text.count(FINE_STEP[0]) == 1
+    text = text.replace(*FINE_STEP)
+    if k is not None:
+        line = f"Xse{k} vs_p vs_n ph{2 * k + 1} qe{k} qbe{k} vdd 0 slicer\n"
+        write = "wrdata out.txt "
+        assert text.count(line) == 1 and text.count(write) == 1
+        text = text.replace(line, SKEW_LINES.format(k=k, phase=2 * k + 1))
+        text = text.replace(write, write + "v(skewed) ")
+        text = text.replace(".control\n", ".save v(skewed)\n.control\n")
     folder.mkdir()
     (folder / f"{balance.DECK}.sp").write_text(text)
     return folder
@@ -224,11 +234,12 @@ def test_a_10ps_skew_of_one_edge_phase_moves_its_balance_point_10ps(tmp_path, mo
     # windows centred 5 ps after each phase's clkbuf delay and the aperture, where tt balances
     placed = balance.place(c, band, vctrl, slope, swing)
     centres = [placed["clock_delays"][2 * i + 1] + aperture + 5 * PS for i in range(4)]
+    monkeypatch.setattr(spice, "DECKS", deck_copy(tmp_path / "plain"))
     base = balance.measure_points(c, band, vctrl, slope, swing, aperture, centres=centres,
                                   placed=placed, **plan)
     centres = list(base["centres"])
     centres[SKEWED] += 10 * PS
-    monkeypatch.setattr(spice, "DECKS", skewed_deck(tmp_path / "decks"))
+    monkeypatch.setattr(spice, "DECKS", deck_copy(tmp_path / "skewed", SKEWED))
     late = balance.measure_points(c, band, vctrl, slope, swing, aperture, centres=centres,
                                   placed=placed, **plan)
 
@@ -236,7 +247,8 @@ def test_a_10ps_skew_of_one_edge_phase_moves_its_balance_point_10ps(tmp_path, mo
     d = spice.read_wrdata(c.workdir / "sweep0" / "out.txt")
     phase = waveform.crossings(d["time"], d[f"v(ph{2 * SKEWED + 1})"], 0.6, "rise")
     pin = waveform.crossings(d["time"], d["v(skewed)"], 0.6, "rise")
-    assert np.mean(pin[2:] - phase[2:pin.size]) == pytest.approx(10 * PS, abs=0.3 * PS)
+    skew = pin[2:] - phase[2:pin.size]
+    assert np.mean(skew) == pytest.approx(10 * PS, abs=0.3 * PS) and np.ptp(skew) < 0.3 * PS
     moved = late["points"][SKEWED][0] - base["points"][SKEWED][0]
     assert moved == pytest.approx(10 * PS, abs=1 * PS)
     for i in range(4):

@@ -132,13 +132,15 @@ to 388.1 against 401, ff_cold 234.4 to 238.5 against 241).
 ------------
 
 tests/test_balance.py copies the deck, clocks edge slicer 1 through a buffered copy of ph3 into a
-matched 50 Ohm lossless line, and keeps an identical dummy slicer on ph3 so that its load is
-unchanged. The dummy's inputs are held 10 mV apart at 0.85 V, off the data. The line is 9.2 ps,
-and the 25 Ohm pole at the slicer's clock pin brings the skew at the pin to 10 ps, which the test
-reads from the run and holds within 0.3 ps. Both sweeps start from one placing run of the original
-deck at tt, with windows of ±5 ps over 16 periods centred 5 ps after each phase's own clkbuf delay
-and the aperture (where tt balances), the skewed slice's moved by 10 ps in the copy. Its balance
-point must move by 10 ± 1 ps, and the other three must stay within 1 ps.
+matched 50 Ohm lossless line of 9.5 ps, and keeps an identical dummy slicer on ph3 so that its
+load is unchanged. The dummy's inputs are held 10 mV apart at 0.85 V, off the data. The line and
+the pole of the slicer's clock pin make the skew, which the test reads back from the run and holds
+within 0.3 ps of 10 ps on every edge. Both copies, plain and skewed, run at a largest step of 10 ps
+in place of the deck's 20 ps, because the line's output scattered over 1.8 ps from edge to edge at
+20 ps and over 0.1 ps at 10 ps. Both sweeps start from one placing run of the original deck at tt,
+with windows of ±5 ps over 16 periods centred 5 ps after each phase's own clkbuf delay and the
+aperture (where tt balances), the skewed slice's moved by 10 ps in the copy. Its balance point
+must move by 10 ± 1 ps, and the other three must stay within 1 ps.
 
 SKEW_RESULT
 
@@ -159,11 +161,13 @@ SKEW_RESULT
 5. With the PRBS7 start of the placing run, one slice saw 3 transitions in 16 periods. The swept
    run takes the start state that gives every slice at least 8.
 6. The skewed copy stopped at 26 ps on a too small time step with the line at its default
-   breakpoint control. The line takes rel=10, as the tool notes give for the channel's T line.
+   breakpoint control. With rel=10, as the tool notes give for the channel's T line, the skew at
+   the pin scattered from 6.9 to 8.7 ps from edge to edge for a 9.2 ps line, and with rel=2 from
+   8.9 to 10.6 ps for an 11.05 ps line, both at the deck's 20 ps largest step. At a 10 ps largest
+   step and rel=2 the same line gave 11.53 to 11.61 ps. The test's copies run at that step.
 7. A slice with only two votes of one sign at the edge of its window was moved a half window and
    swept again, at 90 CPU s. Two votes of each sign now bracket a balance point.
-8. In the first skewed copy the dummy slicer shared the data inputs. Its kickback, 10 ps before
-   the skewed slicer sampled, moved the skewed slice's balance point by 5.9 ps for a clock skew of
-   10.8 ps (10 ps of line and the pin's pole). The dummy's inputs are now held off the data, and
-   the line is 9.2 ps. A slicer's kickback thus reaches the sampling instant of a slicer that
-   samples the same input shortly after it, which in the lane is never closer than 250 ps.
+8. In the first skewed copy the dummy slicer shared the data inputs, so it added a ninth input
+   load and its kickback on the data 10 ps before the skewed slicer sampled, and the skewed
+   slice's balance point moved by 5.9 ps for a 10 ps line (rel=10, the skew at the pin not read
+   then). The dummy's inputs are now held off the data, and the skew at the pin is read back.
