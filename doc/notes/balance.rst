@@ -142,7 +142,11 @@ with windows of ±5 ps over 16 periods centred 5 ps after each phase's own clkbu
 aperture (where tt balances), the skewed slice's moved by 10 ps in the copy. Its balance point
 must move by 10 ± 1 ps, and the other three must stay within 1 ps.
 
-SKEW_RESULT
+``python -m pytest -q tests/test_balance.py -k skew`` on the tree of commit cdba8b0 passed at tt
+in 455 s: the skew at the pin was 9.96 ps (spread 0.02 ps over the edges), and slice 1's balance
+point in the skewed copy was 311.1 ps with a gap of 0.3 ps. The test prints no figures, so the
+move itself is known only to lie within 10 ± 1 ps, and the other three slices within 1 ps of
+their plain readings (304.0, 304.1 and 305.9 ps in the skewed copy).
 
 5. Failures met
 ---------------
