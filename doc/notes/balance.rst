@@ -128,6 +128,13 @@ and the aperture, 3 to 16 ps less than before (tt 298.5 to 302.1 ps against 309 
 to 388.1 against 401, ff_cold 234.4 to 238.5 against 241).
 
 
+The deck's largest step of 20 ps is the lane's. A copy at 10 ps, run at tt by the same command
+with its decks taken from a folder of copies (build/balance-fine, 234 CPU s), read the balance
+points 1.8 to 2.9 ps earlier (304.0, 301.8, 303.5 and 307.0 ps, widest gap 3.1 ps) and the odd
+phases' clkbuf delays 1.7 to 1.9 ps shorter, so the balance point beyond a phase's own clkbuf
+delay and the aperture fell by about 1 ps. The bench keeps 20 ps, so that the model takes the
+timing that the lane's transient, also at 20 ps, simulates.
+
 4. Skew test
 ------------
 
