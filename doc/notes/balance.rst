@@ -42,9 +42,10 @@ The data's slope at the slicer inputs follows the front end's at the same corner
 bench's victim step response gives one PRBS7 period at the ctle output by superposition, and the
 mean slope of its 0 V crossings is the target (3.19 V/ns at tt). The source ramps linearly over
 swing / slope, with the swing of the step response, and the placing run's 14 PRBS7 bits scale the
-swing so that the mean slope at the slicer inputs meets the target. The 277 Ohm and the slicers'
-input capacitance form a pole of about 100 ps, which otherwise takes a tenth off the slope. The
-swept run's slope must lie within 10 % of the target.
+swing so that the mean slope at the slicer inputs meets the target. The 277 Ohm and the eight slicers'
+inputs (about 45 fF each) with the bus wiring form a pole of about 100 ps, which the scaling
+makes up for. The swept run's mean slope must lie within 10 % of the target, and it came 2 to 5 %
+below it (Section 3), because the swept PRBS7 bits differ from the placing run's.
 
 2. Balance point
 ----------------
