@@ -30,9 +30,9 @@ def eye_centre(params, victim, aggressor):
 
 def data_delay(params, centre, start_phase_ui):
     """Launch delay of the data, as okapi.lane.data_delay, with the ring's ph0 crossing at t = 0
-    before clkbuf."""
+    before clkbuf; the first data sample falls phase_delays[0] after it."""
     ui = params.ui
-    sample = params.clkbuf_delay + params.aperture
+    sample = params.phase_delays[0]
     delay = sample - (centre + start_phase_ui) * ui
     while delay < 1e-9:
         delay += ui

@@ -12,7 +12,7 @@ from model import compare, waveform
 from model.data import DataSource
 from model.link import Controls, Link, replay
 from model.params import Params, ParamsError
-from okapi import measure, prbs
+from okapi import lane, measure, prbs
 from tests.test_model_support import synthetic_params, two_tap_step
 
 UI = 500e-12
@@ -394,6 +394,18 @@ def test_start_phase_places_the_sampling_instant():
         link.preset(6, 0.6, time=8e-9 + params.refbuf_delay - params.divider_delay
                     - params.clkbuf_delay)
         assert link.step(RUN).phase_ui == pytest.approx(start, abs=1e-6)
+
+
+@pytest.mark.parametrize("start", [-0.2, 0.15])
+def test_lane_start_follows_the_data_phase_delay(start):
+    # a data sample 20 ps (0.04 UI) after clkbuf and aperture must not move the start
+    params = synthetic_params(up_step=0.0, dn_step=0.0, pump_vote_up=0.0, pump_vote_dn=0.0,
+                              phase_delays=[325e-12] * 8)
+    victim, aggressor = lane.bits()
+    figures = compare.lane_figures(params, victim, aggressor, start)
+    assert figures["phase_error_bit32_ui"] == pytest.approx(start, abs=0.005)
+    assert figures["lock_point_ui"] == pytest.approx(start, abs=0.005)
+    assert figures["walk_ui"] == pytest.approx(0.0, abs=0.005)
 
 
 def test_word_mean_phase_is_the_mean_of_its_samples():
