@@ -16,8 +16,11 @@ means that the part the test needs does not exist yet, and the row stands in sig
 The plan's spread-spectrum mode (architecture Section 5, step 6) was read in the same way, by
 reading and arithmetic alone, and showed no fault. The one fault that the built mode met, ready
 raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with its fix. Findings
-R24 to R33 come from the review after the votes reached the ring. R24, R25, R27 and R30 to R32 are
-in the table below. The fixes of the others are not built yet, and each stands in signoff/pending.
+R24 to R33 come from the review after the votes reached the ring, and each is in the table below.
+Where a row's test is not met yet, the row stands in signoff/pending with its figures. R34 to R40,
+from the review after the spread-spectrum mode, belong to the half-rate mode, the drawn slicer and
+the sign-off's wall time, which are not built yet, apart from R40, which the fixes of R26, R28,
+R29 and R33 answer.
 
 2. Findings
 ===========
@@ -233,16 +236,25 @@ The findings are listed in the order they were raised.
      - The model adds the random offset less half the sum of the steps to every vote, so it
        cannot replay the bench it came from (10 % and 8 % off on the up and dn steps at tt).
      - Costs margin; weakens model_margin_agrees
-     - The model replays the bench's vote sequence with a term per vote and a term per vote
-       change.
-     - Not built (signoff/pending).
+     - The phase-loop bench fits a term per up vote, a term per dn vote and a term per vote
+       change to its own vote sequence, with the votes acting at the measured latency, and the
+       bit-by-bit ring and the AMI model take the same three terms (doc/notes/phase_loop.rst
+       Section 9). No lag term was needed.
+     - blocks prints phase_loop_replay_up_pct, _dn_pct and _random_pct at every corner, held
+       within 5 % by the rows vote_replay_up, _dn and _random of signoff/okapi.toml; tests/
+       test_phase_loop.py replays a recorded tt run and synthetic sequences with known terms.
+       The terms are solved from the same three segments, so the replay checks the handoff from
+       bench to model, not the form of the model. The bench cannot tell a kick per vote change
+       from a level under mixed votes.
    * - R21
      - The AMI rows compare the AMI model with the bit-by-bit model whose CTLE and loop it
        copies, and nothing ties the AMI model to the transistors.
      - Misleading if read as more
-     - The datasheet says what the AMI rows compare, and the lane bench also prints the AMI
-       model's eye and margin against the transistor lane.
-     - Not built (signoff/pending).
+     - The datasheet says what the AMI rows compare, and the lane bench also runs the AMI model
+       on the lane's pad steps, seeds, band and start phase and prints its eye and margin against
+       the transistor lane (doc/notes/ami.rst Section 7).
+     - The lane prints ami_lane_eye_error_pct and ami_lane_margin_error_pct at every corner, for
+       information; tests/test_ami.py covers the comparison and its failures.
    * - R22
      - CI took 114 minutes against a landing limit of 120. Every run of a bench waited for the one
        before, the lane at ss_hot alone held the sign-off for about 51 minutes, no deck saved
@@ -268,8 +280,9 @@ The findings are listed in the order they were raised.
      - The votes reach the ring through pn past the control mirror (R17), and the model carries
        whatever lag remains as a fitted first-order term.
      - blocks prints pl_latency_ui at every corner, at most 9 UI, and the lane its dither and its
-       mean frequency over bits 0 to 31. The model's lag term and its margin error on a second
-       seed pair are not built (signoff/pending).
+       mean frequency over bits 0 to 31. The replay of R20 holds without a lag term. The model's
+       margin error on a second seed pair at every corner is not recorded yet
+       (signoff/pending).
    * - R24
      - The phase-loop bench read a term common to the up and dn steps (about −0.035 %) as
        latency, skewing the clean latencies to 9.28 and 6.33 UI at tt, and judged settling
@@ -297,6 +310,18 @@ The findings are listed in the order they were raised.
        and ff_cold (20.6 and 20.5 µs), where only the spread-spectrum rows (ss_hot) and the
        jitter-tolerance stretch row (ff_cold) move. Caught at tt, not at ss_hot and ff_cold
        (signoff/pending, review_vote_fault_row).
+   * - R26
+     - The lane walked 0.06 to 0.11 UI late from the model's start phase in its settling bits,
+       while the model stayed within 0.005 UI, so the model's margin was 12 to 17 % larger than
+       the lane's.
+     - Costs margin; model_margin_agrees held only on the locked seeds
+     - The lane starts in equilibrium (R33) at the model's mean sampling phase once the model's
+       loop has settled after ready, and the model's edge phases take the transistor balance
+       points (R29). Lock point and walk are means (R28). A data sample within 0.03 UI of the
+       eye centre needs no centring in the circuit.
+     - The lane prints lock_point_ui, walk_ui and model_lock_point_error_ui at every corner
+       (doc/notes/lane.rst Sections 7 and 8). The start sweep and the second seed pair at every
+       corner are make targets not yet run on this start (signoff/pending).
    * - R27
      - The sign-off evaluated the same PSP devices again and again. The extraction kept every
        finger as its own device (422 against 208 in the schematic), about 48 ngspice runs shared
@@ -310,6 +335,26 @@ The findings are listed in the order they were raised.
      - tests/test_merge.py, tests/test_spice.py and tests/test_vco.py. The merged netlist's
        frequencies lie within 0.003 ppm of Magic's at every corner. The datasheet's CPU tables,
        the sign-off's total and CI's wall time come from one clean-clone run.
+   * - R28
+     - The lock point would have been judged at single instants inside a dither of 0.07 to
+       0.12 UIpp.
+     - Would decide the walk and the agreement by the dither's phase
+     - Lock point and walk are means of the sampling phase over the checked bits, and the lane
+       starts from the model's mean phase over 16 words.
+     - tests/test_measure.py: a 0.04 UI offset under a 0.115 UIpp limit cycle of 32 UI reads
+       0.04 ± 0.005 UI from eight starting phases; tests/test_model.py: the word mean and the
+       model's start placement.
+   * - R29
+     - The edge-vote balance point could not come from the phase loop's random segment, whose
+       pattern forces every vote.
+     - The model's lock point would carry a number that no run measured
+     - benches/blocks/balance.py sweeps PRBS7 data at the front end's slope across each edge
+       sample of a free extracted ring with the votes held off it, and the model's edge phases
+       take each slice's balance point, its data phases their own clkbuf delay and the aperture
+       (doc/notes/balance.rst).
+     - tests/test_balance.py: known answers, swapped and garbled votes, and a 10 ps skew of ph3
+       at the slicer pin moving slice 1's balance point by 10 ± 1 ps at tt. blocks and lane print
+       the balance points at every corner.
    * - R30
      - Under a planted VCO fault whose build only redraws the GDS, a merged netlist in the copy
        would stay the clean one.
@@ -337,3 +382,14 @@ The findings are listed in the order they were raised.
        ppm and a 0.7 % step moving 5 % pass; on static steps of 0.03 %, a 0.05 % step moving 45 ppm
        passes at the 50 ppm floor and one moving 75 ppm fails; a 0.7 % step still moving 20 %
        fails.
+   * - R33
+     - The lane started from a 13 ns confirming run whose ring had not settled (2,637 ppm fast at
+       tt) and from pmos reference voltages at the nominal supply, 0.5 to 0.75 mV above the
+       lane's, so its first periods ran 3,500 to 5,100 ppm slow and C1 climbed 4.2 to 4.8 mV.
+     - Costs margin and model agreement
+     - 40 ns settle runs of ring, clkbuf and slicer loads under balanced random votes at the
+       lane's supply, at the lane's steps and tuned within 150 ppm; every internal node of vco
+       and clkbuf in the lane's .ic (doc/notes/lane.rst Section 7).
+     - The lane prints first_periods_ppm and c1_move_mv at every corner. C1 holds within 1 mV;
+       the first eight periods meet ±1000 ppm at tt and not at ss_hot and ff_cold, where what is
+       left is the bang-bang loop's first swing (signoff/pending).

@@ -98,11 +98,11 @@ lane starts from what it found:
 
 * the band at ready;
 * the C1 voltage at which the transistor ring runs at 500 MHz / (1 + random_offset) of the
-  start's parameters, confirmed by a run within 0.05 %, with the ring and clock-buffer .ic from
-  that run. Their stand-in carries no random-vote offset, so this is 500 MHz; the phase-loop
-  bench's offset on the present legs, −42 to −300 ppm (doc/notes/phase_loop.rst Section 7),
-  is what the start leaves out (R11);
-* the data delayed so that the data slicers start at the model's sampling phase at ready.
+  start's parameters. Their stand-in carries no random-vote offset, so this is 500 MHz. The
+  voltage and the ring's .ic now come from settle runs under random votes (Section 7), in place
+  of the confirming run described first;
+* the data delayed so that the data slicers start at the model's mean sampling phase once its
+  loop has settled after ready (Section 8).
 
 The lane prints its mean frequency error over bits 0 to 31, and the model, with the phase-loop
 bench's figures (model_params.json), runs the same 200 bits from the same start
@@ -465,3 +465,71 @@ bench at all three corners.
    the bench stopped on the settle test (312 ppm between the halves). At commit f8cbaad the warm
    runs at tt read 200 to 300 ppm off the fine curve's slope and took four runs to converge.
    Every settle run now starts from the kick and lasts 40 ns.
+
+8. Lock point and walk
+======================
+
+The bang-bang loop dithers 0.07 to 0.12 UIpp about its lock point, so the lane and the model are
+compared on means, not on single instants. The lane prints lock_point_ui, the mean sampling phase
+of the data slicers from the eye centre over the 127 checked bits (okapi.measure.sampling_track),
+and walk_ui, that mean less the start phase. The model prints the same two figures from the same
+start and bits, and model_lock_point_error_ui is the model's lock point less the lane's. A
+triangular limit cycle of 0.115 UIpp and 32 UI about a 0.04 UI offset reads 0.04 ± 0.005 UI from
+each of eight starting phases (tests/test_measure.py).
+
+The lane starts from the logic's cold lock on the model. Ready rises about 0.1 µs after the
+handover to the phase loop, while the loop still pulls in from the phase at which the PLL left the
+ring, so the mean over the words just before ready is a mean over the pull-in (+0.12 UI against a
+settled +0.0004 UI on tests/cases/nominal_params.json). The lane therefore starts from the mean
+sampling phase over the last 16 words (256 UI) of the 10 µs quiet span after ready, when the loop
+has settled (lock_settled_phase_ui of the cold_lock case). The phase at ready and its mean are
+still printed as start_phase_last_ui and start_ready_phase_ui.
+
+The lane still prints freq_error_bits0_31_ppm, the mean frequency of the ph0 periods whose rising
+edges lie in bits 0 to 31. That window holds seven whole ph0 periods (14 ns), so 1 ps of error in
+an end edge is about 70 ppm, and the dither alone moves an end edge by up to 30 ps, about
+2,000 ppm. The figure resolves a phase change of more than about 0.05 UI across the settling
+bits, which is the walk seen through a short window, but it cannot judge a frequency offset of
+±1,500 ppm. The start's frequency is judged instead on the first eight ph0 periods against a
+start in equilibrium.
+
+Read from the lane waveforms of the runs of Section 7.2 (commit 4f1dcda, before the edge-balance
+bench) with the same measurement, the lane's lock point was +0.007, −0.024 and +0.013 UI (tt,
+ss_hot, ff_cold) and its walk +0.014, +0.004 and +0.015 UI. From the confirming-run start of
+commit eb64d3c at tt it had been +0.040 UI, with a walk of +0.048 UI.
+
+The lane bench of the clean-clone CI run of commit 5de4a7c, with the settled start, the start at
+the model's settled mean phase and the model's phase delays from the edge-balance bench
+(doc/notes/balance.rst), gave the figures below (VCO extracted and merged, 127 bits checked in
+each lane run; the model from the same start).
+
+=============================== ========= ========= =========
+Figure                          tt        ss_hot    ff_cold
+=============================== ========= ========= =========
+bit errors in 127 bits          0         0         0
+start phase (UI)                −0.012    −0.031    +0.001
+lane lock point (UI)            +0.009    −0.021    +0.010
+walk (UI)                       +0.021    +0.010    +0.009
+model lock point (UI)           −0.015    −0.036    −0.002
+model less lane (UI)            −0.024    −0.015    −0.012
+dither, lane (UIpp)             0.077     0.050     0.108
+first eight ph0 periods (ppm)   −957      −1480     −2021
+C1 move (mV)                    −0.58     −0.55     −0.42
+mean f bits 0-31 (ppm)          −1164     −1708     −2383
+sampling margin, lane (UI)      0.400     0.398     0.381
+sampling margin, model (UI)     0.414     0.398     0.421
+model margin error (%)          3.4       0.1       10.6
+model eye error (%)             1.8       5.0       0.4
+=============================== ========= ========= =========
+
+The walk is under 0.05 UI and the model's lock point lies within 0.03 UI of the lane's at every
+corner. The lane's lock point lies within 0.03 UI of its eye centre at every corner, so the data
+sample was not centred in the circuit, and the sampling margin before and after is the one in
+the table (0.368, 0.393 and 0.341 UI in the CI run of c30c1b9, from the confirming-run start).
+The model's margin error is under 10 % at tt and ss_hot and 10.6 % at ff_cold, where the lane's
+margin is set by the widest swing of its 0.108 UIpp dither and the model's dither came out
+smaller. The first eight periods meet ±1000 ppm at tt alone. Three starts were recorded against
+that target (Sections 7.1 and 7.2 and this run): −973, −1355 and −2021 ppm from the settle runs
+of commit 4f1dcda, and the figures above, against −4489, −3459 and −5114 ppm from the confirming
+run. What is left is the bang-bang loop's first swing, whose sign and size depend on where in
+its dither the lane starts, so it stands in signoff/pending with these figures.
