@@ -305,10 +305,10 @@ The findings are listed in the order they were raised.
        pumps from the same votes and holds +1000 ppm.
      - A part of the specification stayed open on a wrong target
      - The fault names wake_lock, and its patch says what it does.
-     - The faults stage of the clean-clone CI run of c30c1b9 and hand runs of blocks on the
-       faulted copy: wake_lock fails at tt (64 µs, bit errors after ready), and holds at ss_hot
-       and ff_cold (20.6 and 20.5 µs), where only the spread-spectrum rows (ss_hot) and the
-       jitter-tolerance stretch row (ff_cold) move. Caught at tt, not at ss_hot and ff_cold
+     - The faults stage of the clean-clone CI run of c30c1b9: wake_lock failed at tt (64 µs) and
+       held at ss_hot and ff_cold. In the run of 5de4a7c, with the model's fitted vote terms, it
+       failed at ss_hot (64 µs) and held at tt and ff_cold (20.56 µs), where only the
+       jitter-tolerance stretch row moved. Caught at one corner of three
        (signoff/pending, review_vote_fault_row).
    * - R26
      - The lane walked 0.06 to 0.11 UI late from the model's start phase in its settling bits,

@@ -184,6 +184,32 @@ later than the model's, because the model does not show the lane's slow first 32
 second seed pair the model's eye height (713 against 697 mVppd) and sampling margin (0.371
 against 0.355 UI) agree with the lane within 2.3 and 4.5 %.
 
+``make seed-run CORNER=C`` ran at all three corners on the tree of commit 5de4a7c (lane with the
+VCO extracted and merged, 127 bits checked, the model from the same start, both from the start of
+Sections 7 and 8), by hand beside the clean-clone CI run of that commit and at the lowest
+priority. The table gives every figure that the run prints.
+
+================================ ========= ========= =========
+Second seed pair (3c, 61)        tt        ss_hot    ff_cold
+================================ ========= ========= =========
+bit errors in 127 bits           0         0         0
+start phase (UI)                 −0.012    −0.031    +0.001
+lock point, lane (UI)            −0.004    −0.032    +0.009
+lock point, model (UI)           −0.009    −0.029    −0.001
+walk, lane (UI)                  +0.009    −0.001    +0.008
+sampling margin, lane (UI)       0.412     0.390     0.404
+sampling margin, model (UI)      0.409     0.404     0.414
+model margin error (%)           0.7       3.7       2.5
+eye height, lane (mVppd)         702       732       665
+eye height, model (mVppd)        713       773       665
+model eye error (%)              1.5       5.6       0.0
+mean f bits 0-31, lane (ppm)     −1485     −1923     −2850
+================================ ========= ========= =========
+
+On this pair the model's lock point lies within 0.01 UI of the lane's at every corner, and its
+margin within 3.7 %. Design review R40 had found the margin 21.1, 3.7 and 19.4 % off on a pair
+held out from the project's runs, which was not run here.
+
 6. Votes into pn
 ================
 

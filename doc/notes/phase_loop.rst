@@ -799,6 +799,14 @@ of Section 8.2 and a change term of 339.3 ppm, 2.3 ppm under the blocks bench's 
 doubled (random segment 83 % off), while the earlier split misses the recorded up and dn steps
 by 2.6 %, within the limit at this corner.
 
+In the clean-clone CI run of commit 5de4a7c the fitted terms came out as above, and the lane
+with them gave a model margin error of 3.4, 0.1 and 10.6 % (doc/notes/lane.rst, Section 8). The
+vote fault's reruns of blocks in that run fitted up-vote terms of 0.087, 0.066 and 0.095 % to the
+faulted ring, and the model with them failed wake_lock at ss_hot (64 µs, with the spread-spectrum
+lock rows at 320 and 64 µs) and held it at tt and ff_cold (20.56 µs), where the jitter tolerance
+fell to 0.194 and 0.231 UIpp. With the old split (Section 8.4) the fault had failed wake_lock at tt
+alone. It is still caught at one corner of three (signoff/pending, review_vote_fault_row).
+
 9.4 Failure met while building it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -35,23 +35,28 @@ The logic in rtl/ (top okapi_logic) holds the wake-up sequencer with its time-ou
 hysteresis lock detector with the five-step band search, band retention in idle, the PRBS7
 checker, the register block and the spread-spectrum mode (doc/notes/ssc.rst). The bit-by-bit link model in model/ takes its parameters from the
 block benches at the same corner in the same run, and a cocotb bench on Icarus closes the
-logic's loops around it. The transistor lane starts from the band, C1 voltage and sampling phase
-that the logic found on the model, whose phase loop stands in for that start from the VCO's
-static vote steps and the bbpd's latency, so that the phase-loop bench runs beside the lane's
-transient (doc/notes/lane.rst, Section 3).
+logic's loops around it. The transistor lane starts from the band that the logic found on the
+model and from the model's mean sampling phase once its phase loop has settled after ready. Its
+ring and vote path start from settle runs under random votes at the lane's own supply, so that
+C1 holds within 1 mV over the transient, and the model's edge phases take the balance points of the edge-balance
+bench on transistors (doc/notes/lane.rst, Sections 3, 7 and 8, and doc/notes/balance.rst). The
+model's ring takes a term per up vote, per dn vote and per vote change, fitted to the phase-loop
+bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit c30c1b9 with nothing beside it. That run took 63 minutes and 13,659 CPU
-seconds on 8 cores. Every row held at every corner, all four planted faults of okapi.toml were
-caught, and both okapi.toml and okapi_vco.toml gave SIGNOFF PASS. signoff/pending still lists the
-project's own open items: the vote fault caught at tt alone, the CPU and CI aims, and the design
-review's fixes not built yet (Section 2, below the table). The VCO with
-its band DAC is drawn, and every lane and block figure simulates its extraction (wiring
-capacitance, no wiring resistance) with exactly parallel transistors merged.
-The other blocks are schematic. Training, AMI and jitter-tolerance figures come from the
-bit-by-bit model, the AMI figures through the C++ model loaded by pyibis-ami.
+a clean clone of commit 5de4a7c with nothing beside it. That run took 59 minutes and 13,775 CPU
+seconds on 8 cores. Every row of the specification held at every corner, all four planted faults
+of okapi.toml were caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN,
+because the half-rate rows that the lock now holds are not built and stand in signoff/pending.
+signoff/pending also lists the project's own open items: the vote fault caught at one corner of
+three, the lane's first periods at ss_hot and ff_cold, the CPU and CI aims, the half-rate mode
+and the drawn slicer (below the table). The VCO with its band DAC is drawn, and every lane and
+block figure simulates its extraction (wiring capacitance, no wiring resistance) with exactly
+parallel transistors merged. The other blocks are schematic. Training, AMI and
+jitter-tolerance figures come from the bit-by-bit model, the AMI figures through the C++ model
+loaded by pyibis-ami.
 
 Each lane transient checks 127 bits of PRBS7 after 32 settling bits with ngspice's devices
 silent, so it proves no error rate below that count. The +1000 ppm case simulates 4 million bits
@@ -63,17 +68,20 @@ estimates.
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
-| slicer-input eye height (mVppd) | at least 80 at ss_hot | 690 | 721 | 651 | lane, VCO extracted |
-| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.90 | lane, VCO extracted |
-| energy (pJ/bit) | at most 12 at tt | 3.32 | 2.91 | 3.79 | lane, VCO extracted |
+| slicer-input eye height (mVppd) | at least 80 at ss_hot | 701 | 735 | 657 | lane, VCO extracted |
+| slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.91 | lane, VCO extracted |
+| energy (pJ/bit) | at most 12 at tt | 3.32 | 2.92 | 3.79 | lane, VCO extracted |
+| lane lock point and walk (UI) | walk under 0.05, the project's aim | +0.009, +0.021 | −0.021, +0.010 | +0.010, +0.009 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
-| wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
+| wake (µs) | at most 25 | 20.6 | 20.5 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
 | spread-spectrum cold lock and wake (µs) | at most 150, 25 | 36.1, 21.6 | 36.1, 21.5 | 36.1, 21.6 | model with the logic |
 | spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 3.3, 16.9 | 7.0, 12.1 | 1.4, 17.3 | model and lane |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 1.2 | 0.06, 0.7 | 0.32, 5.4 | AMI and model |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.66 | 0.60 | model |
+| model against lane, eye height and margin (%) | at most 20 | 1.8, 3.4 | 5.0, 0.1 | 0.4, 10.6 | model and lane |
+| model lock point less the lane's (UI) | within 0.03, the project's aim | −0.024 | −0.015 | −0.012 | model and lane |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.9 | 0.06, 3.2 | 0.32, 3.2 | AMI and model |
+| AMI against lane, eye height and margin (%) | for information | 1.9, 4.6 | 4.9, 0.1 | 0.7, 6.6 | AMI and lane |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.61 | 0.60 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.610, 0.104 | | | routed logic, slow and fast Liberty |
@@ -81,19 +89,23 @@ estimates.
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
-COMMIT=...`). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
+COMMIT=...`). On the second seed pair (`make seed-run`, run by hand at every corner on the same
+commit) the model's margin agreed with the lane's within 0.7, 3.7 and 2.5 % (doc/notes/lane.rst,
+Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
 reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
 drawn a decade too long, which cuts the phase loop's vote step about eightfold and fails wake_lock
-at tt, where it is caught; at ss_hot it fails only the spread-spectrum lock rows and at ff_cold
-only the jitter-tolerance stretch row, so no row fails under it at every corner (signoff/pending,
-review_vote_fault_row). signoff/pending also holds the CPU budgets of the blocks and lane benches,
-CI's 30-minute aim and the design review's fixes and tests that are not built yet (R20, R21, R23,
-R26, R28, R29 and R33). The plots in doc/ are the channel's loss (channel_loss.png), the drawn VCO
-(vco_layout.png), the slicer-input eye at ss_hot with the VCO extracted (eye_ss_hot.png), the AMI
-model's eye at tt (ami_eye_tt.png), the model's jitter tolerance at tt (jtol_tt.png), a cold
-lock of the logic on the model (training_tt.png) and the model's margin scan (margin_tt.png).
+at ss_hot, where it is caught; at tt and ff_cold it fails only the jitter-tolerance stretch row,
+so no row fails under it at every corner (signoff/pending, review_vote_fault_row).
+signoff/pending also holds the lane's first eight ph0 periods, which run 1,480 and 2,021 ppm
+slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the model's
+margin error at ff_cold against the aim of 10 % (review_lock_point), the CPU budgets of the
+blocks and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss
+(channel_loss.png), the drawn VCO (vco_layout.png), the slicer-input eye at ss_hot with the VCO
+extracted (eye_ss_hot.png), the AMI model's eye at tt (ami_eye_tt.png), the model's jitter
+tolerance at tt (jtol_tt.png), a cold lock of the logic on the model (training_tt.png) and the
+model's margin scan (margin_tt.png).
 
 ## 3. Commands
 
