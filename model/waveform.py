@@ -98,18 +98,23 @@ def periodic(params, victim_bits, aggressor_bits, ui, per_ui=PER_UI):
     aggressor_bits = np.asarray(aggressor_bits, dtype=int)
     if victim_bits.shape != aggressor_bits.shape or victim_bits.ndim != 1:
         raise ValueError("victim and aggressor periods differ")
-    size = victim_bits.size * per_ui
-    parts = []
-    for which, bits in (("victim", victim_bits), ("aggressor", aggressor_bits)):
-        response = pulse(params, which, ui, per_ui)
-        wrapped = np.zeros(size)
-        for start in range(0, response.size, size):
-            chunk = response[start:start + size]
-            wrapped[:chunk.size] += chunk
-        impulses = np.zeros(size)
-        impulses[::per_ui] = 2 * bits - 1
-        parts.append(0.5 * np.real(np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(wrapped))))
+    parts = [wrapped_response(pulse(params, which, ui, per_ui), bits, per_ui)
+             for which, bits in (("victim", victim_bits), ("aggressor", aggressor_bits))]
     return mid_level(params) + parts[0] + parts[1]
+
+
+def wrapped_response(response, bits, per_ui):
+    """Half the swing of periodic NRZ of `bits` through a pulse response sampled per_ui a UI,
+    the response wrapped onto one period of the bits."""
+    bits = np.asarray(bits, dtype=int)
+    size = bits.size * per_ui
+    wrapped = np.zeros(size)
+    for start in range(0, response.size, size):
+        chunk = response[start:start + size]
+        wrapped[:chunk.size] += chunk
+    impulses = np.zeros(size)
+    impulses[::per_ui] = 2 * bits - 1
+    return 0.5 * np.real(np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(wrapped)))
 
 
 def burst(params, victim_bits, aggressor_bits, delay, ui, length, per_ui=PER_UI):

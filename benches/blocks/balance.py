@@ -9,6 +9,7 @@ import numpy as np
 
 from benches.blocks import block_corner, phase_loop, vco
 from okapi import measure as waveform
+from model.waveform import wrapped_response
 from okapi import prbs, spice
 
 BLOCKS = ["slicer", "retime", "bbpd", "vco", "clkbuf", "bias", "div4"]
@@ -107,15 +108,8 @@ def front_end_slope(steps, ui=UI, per_ui=100):
 
     # one PRBS7 period, the pulse wrapped onto it
     bits = np.array(prbs.prbs7(prbs.PERIOD))
-    size = bits.size * per_ui
-    wrapped = np.zeros(size)
-    for start in range(0, pulse.size, size):
-        chunk = pulse[start:start + size]
-        wrapped[:chunk.size] += chunk
-    impulses = np.zeros(size)
-    impulses[::per_ui] = 2 * bits - 1
     mid = 0.5 * (steps["level_low"] + steps["level_high"])
-    v = mid + 0.5 * np.real(np.fft.ifft(np.fft.fft(impulses) * np.fft.fft(wrapped)))
+    v = mid + wrapped_response(pulse, bits, per_ui)
     index = np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]
     if index.size < 16:
         raise waveform.MeasureError(f"{index.size} crossings of 0 V in a PRBS7 period")
