@@ -320,8 +320,10 @@ The findings are listed in the order they were raised.
        points (R29). Lock point and walk are means (R28). A data sample within 0.03 UI of the
        eye centre needs no centring in the circuit.
      - The lane prints lock_point_ui, walk_ui and model_lock_point_error_ui at every corner
-       (doc/notes/lane.rst Sections 7 and 8). The start sweep and the second seed pair at every
-       corner are make targets not yet run on this start (signoff/pending).
+       (doc/notes/lane.rst Sections 7 and 8): in the clean-clone run of 5de4a7c the walk was
+       under 0.025 UI and the model's lock point within 0.024 UI of the lane's at every corner.
+       The second seed pair gave margin errors of 0.7 to 3.7 %. The start sweep from ±0.25 UI
+       agrees within 0.03 UI at ff_cold alone (signoff/pending, review_lock_point).
    * - R27
      - The sign-off evaluated the same PSP devices again and again. The extraction kept every
        finger as its own device (422 against 208 in the schematic), about 48 ngspice runs shared

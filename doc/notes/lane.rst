@@ -210,6 +210,31 @@ On this pair the model's lock point lies within 0.01 UI of the lane's at every c
 margin within 3.7 %. Design review R40 had found the margin 21.1, 3.7 and 19.4 % off on a pair
 held out from the project's runs, which was not run here.
 
+``benches/start_sweep.py --corner C --offsets=-0.25,0.25`` (the offsets of ``make start-sweep``
+less the 0 UI run, which is the lane bench of the clean-clone CI run, Section 8) ran at all three
+corners on the same tree and in the same way. The start sweep now judges the mean lock points
+over the checked bits. The table lists every result, misses included.
+
+======== ====== ======= ========== ========== ========= ========= ========= ========
+Corner   Offset Errors  Lock point Lock point Agrees    Walk,     Margin    Margin
+         (UI)           lane (UI)  model (UI) (0.03 UI) lane (UI) lane (UI) error (%)
+======== ====== ======= ========== ========== ========= ========= ========= ========
+tt       −0.25  0       −0.071     −0.028     no        +0.192    0.176     63.3
+tt       +0.25  0       −0.017     +0.014     no        −0.255    0.384     25.1
+ss_hot   −0.25  0       −0.151     −0.086     no        +0.130    0.143     56.5
+ss_hot   +0.25  0       −0.005     +0.036     no        −0.224    0.338     20.5
+ff_cold  −0.25  0       −0.027     −0.015     yes       +0.223    0.231     26.1
+ff_cold  +0.25  0       −0.001     +0.010     yes       −0.252    0.362     16.3
+======== ====== ======= ========== ========== ========= ========= ========= ========
+
+No run made an error. From a start 0.25 UI off, the lane and the model are still pulling in
+during the checked bits, so the mean lock point over them carries the pull-in. The lane pulls in
+more slowly than the model from an early start and faster from a late one at tt and ss_hot, by
+0.03 to 0.07 UI in the mean, while at ff_cold the two agree within 0.03 UI from both sides. The
+model's vote terms come from segments of one sign held for eight periods and from balanced random
+votes (doc/notes/phase_loop.rst, Section 9), which do not show how the ring answers a long run of
+votes of one sign from a phase far off its lock point, where the lane's up and dn pull-in differ.
+
 6. Votes into pn
 ================
 
