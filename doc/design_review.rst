@@ -395,3 +395,11 @@ The findings are listed in the order they were raised.
      - The lane prints first_periods_ppm and c1_move_mv at every corner. C1 holds within 1 mV;
        the first eight periods meet ±1000 ppm at tt and not at ss_hot and ff_cold, where what is
        left is the bang-bang loop's first swing (signoff/pending).
+   * - R40
+     - On a seed pair held out from the project's runs the model's sampling margin was 21.1, 3.7
+       and 19.4 % off the lane's, from a start out of equilibrium and off the lane's lock point.
+     - The agreement row held only on the seeds it ran
+     - The fixes of R26, R28, R29 and R33.
+     - The locked seeds in the clean-clone run of 5de4a7c gave 3.4, 0.1 and 10.6 % (10 % aimed
+       at, missed at ff_cold), and the project's second seed pair 0.7, 3.7 and 2.5 % (make
+       seed-run, doc/notes/lane.rst Section 5). The held-out pair itself was not run.
