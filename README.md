@@ -47,7 +47,8 @@ bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
 a clean clone of commit 5de4a7c with nothing beside it. That run took 59 minutes and 13,775 CPU
-seconds on 8 cores. Every row of the specification held at every corner, all four planted faults
+seconds on 8 cores, with the hand runs of the second seed pair sharing the machine at the lowest
+priority. Every row of the specification held at every corner, all four planted faults
 of okapi.toml were caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN,
 because the half-rate rows that the lock now holds are not built and stand in signoff/pending.
 signoff/pending also lists the project's own open items: the vote fault caught at one corner of
