@@ -780,3 +780,24 @@ def test_fixture_without_schematic_fails(tmp_path):
     c = spice.Corner("tt", 1.2, 27, 1.0, tmp_path / "header.spice", netlist, tmp_path)
     with pytest.raises(spice.SimError, match="no_such_block"):
         spice.with_fixtures(c, ["no_such_block"])
+
+
+def test_tune_steps_along_the_curve_until_a_run_lands():
+    # the run sits 0.2 % below the curve, so one step along the curve brings it home
+    points, curve = [0.35, 0.6, 0.85], [450e6, 500e6, 550e6]
+    seen = []
+
+    def run(vctrl):
+        seen.append(vctrl)
+        return {"f": 0.998 * (450e6 + 200e6 * (vctrl - 0.35))}
+    vctrl, result = vco.tune(None, 6, points, curve, run=run, tolerance=1.5e-4, attempts=6)
+    assert len(seen) == 2 and seen[0] == pytest.approx(0.6)
+    assert result["f"] == pytest.approx(500e6, rel=1.5e-4)
+    assert vctrl > 0.6
+
+
+def test_tune_fails_when_no_run_lands():
+    points, curve = [0.35, 0.6, 0.85], [450e6, 500e6, 550e6]
+    with pytest.raises(spice.SimError, match="settle runs missed 500.00 MHz by more than 0.015 %"):
+        vco.tune(None, 6, points, curve, run=lambda vctrl: {"f": 499.85e6}, tolerance=1.5e-4,
+                 attempts=6, name="settle runs")

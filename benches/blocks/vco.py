@@ -639,16 +639,15 @@ class Bench:
 
     # runs with the real loads and from idle
 
-    def confirm(self, band, vctrl, state=False):
-        """Columns of vco_confirm.sp; with state, also the nodes of the lane's start state."""
+    def confirm(self, band, vctrl):
+        """Columns of vco_confirm.sp."""
         band, vctrl = int(band), round(float(vctrl), 6)
 
         def work():
-            folder = _tag("vco_confirm", f"b{band}", f"v{vctrl:.6f}", "state" if state else "")
-            names = [n for n in state_nodes(self.c) if n not in PHASES] if state else []
+            folder = _tag("vco_confirm", f"b{band}", f"v{vctrl:.6f}", "")
             return self.run("vco_confirm", folder, dict(band=band, vctrl=vctrl),
-                            {"vco_confirm_state.spice": state_text(names)})
-        return self._once(("vco_confirm", band, vctrl), 0 if state else 1, work)
+                            {"vco_confirm_state.spice": state_text()})
+        return self._once(("vco_confirm", band, vctrl), 1, work)
 
     def start(self, band, vctrl, stop):
         """Columns of vco_start.sp."""
@@ -696,16 +695,9 @@ def search_bands(bench, vctrl=VC_MID, step=POINT_STEP, start=START_BAND):
     raise spice.SimError("band search did not converge")
 
 
-def confirm_run(bench, band, vctrl, state=False):
-    """Ring, buffers and slicer loads at one point: frequency, skew, delay and power.
-
-    With state, the result also holds the lane's start state under "state".
-    """
-    d = bench.confirm(band, vctrl, state)
-    result = confirm_figures(d, bench.c.vdd)
-    if state:
-        result["state"] = state_at_last_rise(d, state_nodes(bench.c), bench.c.vdd)
-    return result
+def confirm_run(bench, band, vctrl):
+    """Ring, buffers and slicer loads at one point: frequency, skew, delay and power."""
+    return confirm_figures(bench.confirm(band, vctrl), bench.c.vdd)
 
 
 def start_run(bench, band, vctrl):
@@ -739,23 +731,27 @@ def vote_runs(bench, band, vctrl, f_mid, periods=VOTE_PERIODS):
     return tuple(frequency(t, v, c.vdd / 2, min_periods=periods - 2) for t, v in waves)
 
 
-def tune(bench, band, points, curve, target=F_TARGET, state=False):
-    """vctrl for target in `band`, confirmed with the real loads within 0.05 %."""
+def tune(bench, band, points, curve, target=F_TARGET, run=None, tolerance=CONFIRM_TOLERANCE,
+         attempts=3, name="confirming runs"):
+    """vctrl for target in `band`, stepped along the curve until run(vctrl), by default a
+    confirming run with the real loads, lies within `tolerance`."""
+    run = run or (lambda vctrl: confirm_run(bench, band, vctrl))
     vctrl = vctrl_for(points, curve, target)
-    for _ in range(3):
-        result = confirm_run(bench, band, vctrl, state)
-        if abs(result["f"] / target - 1) <= CONFIRM_TOLERANCE:
+    for _ in range(attempts):
+        result = run(vctrl)
+        if abs(result["f"] / target - 1) <= tolerance:
             return vctrl, result
         vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
-    raise spice.SimError(f"confirming runs missed {target / 1e6:.2f} MHz by more than 0.05 %")
+    raise spice.SimError(f"{name} missed {target / 1e6:.2f} MHz by more than "
+                         f"{100 * tolerance:.3g} %")
 
 
-def tune_band(corner, band, target=F_TARGET, workdir=None, bench=None, state=False):
+def tune_band(corner, band, target=F_TARGET, workdir=None, bench=None):
     """vctrl that gives target in a given band with the real loads, and the confirming run."""
     bench = bench or Bench(corner, workdir)
     points = [VC_LO, VC_MID, VC_HI]
     curve = bench.freqs([(band, v) for v in points], step=POINT_STEP)
-    return tune(bench, band, points, curve, target, state)
+    return tune(bench, band, points, curve, target)
 
 
 def settle_run(bench, band, vctrl, drop, stop=SETTLE_STOP):
@@ -777,14 +773,10 @@ def tune_settled(corner, band, target=F_TARGET, drop=0.0, bench=None):
     bench = bench or Bench(corner)
     points = [VC_LO, VC_MID, VC_HI]
     curve = bench.freqs([(band, v) for v in points], step=POINT_STEP)
-    vctrl = vctrl_for(points, curve, target)
-    for _ in range(SETTLE_RUNS):
-        result = settle_run(bench, band, vctrl, drop)
-        if abs(result["f"] / target - 1) <= SETTLE_TOLERANCE:
-            return vctrl, result, result["f"], result["state"]
-        vctrl = vctrl + (target - result["f"]) / kvco_at(points, curve, vctrl)
-    raise spice.SimError(f"settle runs missed {target / 1e6:.2f} MHz by more than "
-                         f"{1e6 * SETTLE_TOLERANCE:.0f} ppm")
+    vctrl, result = tune(bench, band, points, curve, target,
+                         run=lambda vctrl: settle_run(bench, band, vctrl, drop),
+                         tolerance=SETTLE_TOLERANCE, attempts=SETTLE_RUNS, name="settle runs")
+    return vctrl, result, result["f"], result["state"]
 
 
 def choose_band(bench):
