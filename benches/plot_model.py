@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_model.py  training trace and margin scan from the model
+# plot_model.py  training traces and margin scan from the model
 # ---------------------------------------------------------------------------
 import argparse
 import csv
-import json
+import os
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -17,34 +18,54 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import logic  # noqa: E402
 from model import waveform  # noqa: E402
 from model.params import Params  # noqa: E402
 from okapi import prbs  # noqa: E402
 
-STATES = ["OFF", "START", "SEARCH", "PLL", "LOCK", "TRACK", "READY", "IDLE", "FAIL"]
-READY = STATES.index("READY")
+STATES        = ["OFF", "START", "SEARCH", "PLL", "LOCK", "TRACK", "READY", "IDLE", "FAIL"]
+READY         = STATES.index("READY")
+TRACE_COLUMNS = ("time_us", "state", "band", "vctrl", "phase_ui")
+SSC_HZ        = 33e3
+SSC_PERIODS   = 2
+PARAMS        = "tests/cases/nominal_params.json"
 
 
 # ---------------------------------------------------------------------------
 # Training trace
 # ---------------------------------------------------------------------------
 
-def read_trace(path):
-    """Rows of a logic bench trace up to the end of the first cold lock."""
+def read_trace(path, after_ready_us=None):
+    """Rows of a logic bench trace up to the end of the first cold lock, or up to after_ready_us
+    past its ready when that is given."""
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{path}: empty trace")
+    missing = [name for name in TRACE_COLUMNS if name not in rows[0]]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+
     first = []
-    seen_ready = False
-    for row in rows:
-        state = int(row["state"])
-        if seen_ready and state != READY:
+    ready_us = None
+    for number, row in enumerate(rows, 2):
+        try:
+            state, time_us = int(row["state"]), float(row["time_us"])
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}, line {number}: no state or time") from None
+        if ready_us is not None and state != READY:
             break
-        seen_ready |= state == READY
+        if ready_us is None and state == READY:
+            ready_us = time_us
+        if after_ready_us is not None and ready_us is not None \
+                and time_us > ready_us + after_ready_us:
+            return first
         first.append(row)
-    if not seen_ready:
+
+    if ready_us is None:
         raise ValueError(f"{path}: the trace never reaches READY")
+    if after_ready_us is not None:
+        raise ValueError(f"{path}: ready holds for less than {after_ready_us:.1f} us")
     return first
 
 
@@ -53,9 +74,9 @@ def column(rows, name):
                      for row in rows])
 
 
-def plot_training(trace, figures, out):
-    rows = read_trace(trace)
+def plot_trace(rows, title, note, out, vctrl_limits=None):
     t = column(rows, "time_us")
+    vctrl = column(rows, "vctrl")
     fig, axes = plt.subplots(4, 1, figsize=(6.0, 6.0), dpi=110, sharex=True)
     axes[0].step(t, column(rows, "state"), where="post", color="tab:blue")
     axes[0].set_yticks(range(7))
@@ -63,21 +84,49 @@ def plot_training(trace, figures, out):
     axes[0].set_ylabel("state")
     axes[1].step(t, column(rows, "band"), where="post", color="tab:orange")
     axes[1].set_ylabel("band")
-    axes[2].plot(t, column(rows, "vctrl"), color="tab:green")
+    axes[2].plot(t, vctrl, color="tab:green", lw=0.8)
     axes[2].set_ylabel("vctrl (V)")
-    axes[3].plot(t, column(rows, "phase_ui"), color="tab:red")
+    if vctrl_limits is not None:
+        axes[2].set_ylim(*vctrl_limits)
+        if np.nanmax(vctrl) > vctrl_limits[1]:
+            axes[2].text(0.99, 0.92, f"peak {np.nanmax(vctrl):.2f} V off the scale",
+                         transform=axes[2].transAxes, ha="right", va="top", fontsize=7)
+    axes[3].plot(t, column(rows, "phase_ui"), color="tab:red", lw=0.8)
     axes[3].set_ylabel("phase (UI)")
     axes[3].set_xlabel("time from enable (us)")
     for ax in axes:
         ax.grid(alpha=0.3)
-    axes[0].set_title(f"Cold lock on the model with the logic, "
-                      f"ready at {figures['cold_lock_us']:.1f} us (worst of five data starts)",
-                      fontsize=9)
-    fig.text(0.01, 0.005, "Model with the logic: benches/logic.py case cold_lock on "
-             "tests/cases/nominal_params.json (tt), first data start, made by "
-             "benches/plot_model.py.", fontsize=6.5)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    axes[0].set_title(title, fontsize=9)
+
+    lines = textwrap.wrap(note, 125)
+    fig.text(0.01, 0.005, "\n".join(lines), fontsize=6.5)
+    fig.tight_layout(rect=(0, 0.018 * len(lines) + 0.01, 1, 1))
     fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_training(trace, figures, out, params=PARAMS):
+    plot_trace(read_trace(trace),
+               f"Cold lock on the model with the logic, ready at {figures['cold_lock_us']:.1f} us "
+               "(worst of five data starts)",
+               f"Model with the logic: benches/logic.py case cold_lock on {params} (tt), first "
+               "data start, made by benches/plot_model.py.", out)
+
+
+def plot_training_ssc(trace, figures, out, params=PARAMS):
+    rows = read_trace(trace, SSC_PERIODS * 1e6 / SSC_HZ)
+
+    # scale vctrl to the tracking after ready, so that the spread's triangle stands out
+    tracking = column([row for row in rows if int(row["state"]) == READY], "vctrl")
+    low, high = np.nanmin(tracking), np.nanmax(tracking)
+    margin = 0.5 * (high - low)
+    plot_trace(rows,
+               f"Cold lock under the spread on the model with the logic, ready at "
+               f"{figures['ssc_track_lock_us']:.1f} us",
+               f"Model with the logic: benches/logic.py case ssc_track on {params} (tt), "
+               "first run, data spread down by 5000 ppm at 33 kHz starting at the top of the "
+               f"triangle, shown for {SSC_PERIODS} periods of the spread after ready, made by "
+               "benches/plot_model.py.", out, (low - margin, high + margin))
 
 
 # ---------------------------------------------------------------------------
@@ -128,22 +177,35 @@ def plot_margin(params, lock_phase, out):
     fig.savefig(out)
 
 
+def case_figures(out, case, lock_figure):
+    """Figures of a passed case that holds a lock time; raises ValueError otherwise."""
+    record = logic.read_case(Path(out) / f"{case}.json", case)
+    if not record["passed"]:
+        raise ValueError(f"{case} failed, so its trace is not plotted")
+    logic.case_figure(record, lock_figure)
+    return record["figures"]
+
+
 def main():
-    parser = argparse.ArgumentParser(description="training trace and margin scan from the model")
-    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "nominal_params.json"))
+    parser = argparse.ArgumentParser(description="training traces and margin scan from the model")
+    parser.add_argument("--params", default=str(ROOT / PARAMS))
     parser.add_argument("--out", default=str(ROOT / "build" / "plot_model"))
     args = parser.parse_args()
 
     out = Path(args.out)
+    params = os.path.relpath(Path(args.params).resolve(), ROOT)
     subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--params", args.params,
-                    "--cases", "cold_lock", "--out", str(out)], cwd=ROOT, check=True)
-    record = json.loads((out / "cold_lock.json").read_text())
-    figures = record["figures"]
-    if "cold_lock_us" not in figures:
-        raise SystemExit("the cold-lock case gave no lock time")
+                    "--cases", "cold_lock,ssc_track", "--out", str(out)], cwd=ROOT, check=True)
+    try:
+        cold = case_figures(out, "cold_lock", "cold_lock_us")
+        spread = case_figures(out, "ssc_track", "ssc_track_lock_us")
+    except ValueError as error:
+        raise SystemExit(f"plot_model.py: {error}") from None
 
-    plot_training(out / "cold_lock_trace.csv", figures, ROOT / "doc" / "training_tt.png")
-    plot_margin(Params.load(args.params), float(figures["lock_phase_ui"]),
+    plot_training(out / "cold_lock_trace.csv", cold, ROOT / "doc" / "training_tt.png", params)
+    plot_training_ssc(out / "ssc_track_trace.csv", spread, ROOT / "doc" / "training_ssc_tt.png",
+                      params)
+    plot_margin(Params.load(args.params), float(cold["lock_phase_ui"]),
                 ROOT / "doc" / "margin_tt.png")
 
 

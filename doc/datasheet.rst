@@ -176,7 +176,10 @@ corrupted data at wake, a calibration that cannot succeed (cal_fail within 2048 
 cycles) and the Icarus reset test with rx_clk stopped. With the vote gain at zero, cold lock,
 wake, the +1000 ppm checker count and the spread-spectrum hold fail
 (tests/test_logic_runner.py). doc/training_tt.png shows a cold lock on the model and
-doc/margin_tt.png the model's margin scan at tt.
+doc/margin_tt.png the model's margin scan at tt. doc/training_ssc_tt.png shows the first cold
+lock of the ssc_track case under the spread, followed by two periods of tracking in which vctrl
+follows the spread's triangle. Both training plots come from the model with the logic at tt, in
+the run ``python3 benches/plot_model.py`` on tests/cases/nominal_params.json.
 
 The IBIS-AMI receive model (ami/, doc/notes/ami.rst) takes the same parameters, with the
 CTLE's transfer fitted from the pads to the slicer input as one zero and two poles. The blocks

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import logic
@@ -321,6 +322,12 @@ def test_dead_phase_loop_fails_lock_wake_ppm_and_spread(tmp_path):
     assert logic.case_figure(cold, "cold_lock_us") > 150
     wake = logic.read_case(tmp_path / "wake.json", "wake")
     assert logic.case_figure(wake, "wake_lock_us") > 25
+
+    # the spread case's trace keeps a row about every 0.1 us for the training plot
+    assert logic.case_figure(spread, "ssc_track_lock_us") > 0
+    with open(tmp_path / "ssc_track_trace.csv") as handle:
+        times = [float(line.split(",")[0]) for line in list(handle)[1:400]]
+    assert 0.05 < np.diff(times).min() and np.diff(times).max() < 0.2
 
 
 # ---------------------------------------------------------------------------

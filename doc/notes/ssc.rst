@@ -87,9 +87,10 @@ ssc_track     1000 µs from ready (33 periods), then 242 µs     no return to ac
 The figures of the locked rows come from these cases: ssc_cold_lock_us and ssc_wake_lock_us are
 the worst of the eight runs, and ssc_fa_returns, ssc_run_us and ssc_checker_errors come from the
 first run of ssc_track. The blocks bench also prints ssc_count_diff_low, the lowest window count
-that the harness read from COUNT_DIFF in that run. The last two checks of ssc_track keep the case
-honest. A spread that never reached the windows, or a detector that ignored ssc_en, would
-otherwise pass it.
+that the harness read from COUNT_DIFF in that run. ssc_track also records the lock time of its
+first run as ssc_track_lock_us, and keeps its trace at one row every 0.1 µs for the training
+plot of Section 3.1. The last two checks of ssc_track keep the case honest. A spread that never
+reached the windows, or a detector that ignored ssc_en, would otherwise pass it.
 
 ``python3 benches/logic.py --ssc-span-us US`` shortens the first run of ssc_track.
 tests/test_logic_runner.py runs ssc_track with 100 µs and the vote gain at zero, where the case
@@ -124,6 +125,12 @@ The first takes the pump currents and C1 of the slowest integral path among the 
 doc/notes/crossings.rst (ss_cold, 0.927 µA on 26.7 pF). It gave 36.08 µs, 21.55 µs, no return,
 no error and −8 counts. The second halves the vote gain (both steps and both pump currents).
 It gave 36.07 µs, 21.54 µs, no return, no error and −8 counts.
+
+doc/training_ssc_tt.png shows the first run of ssc_track from enable to two periods of the
+spread after ready. It comes from the model with the logic, in the run
+``python3 benches/plot_model.py`` on tests/cases/nominal_params.json, where ssc_track passed
+with ready at 36.04 µs. After ready, vctrl follows the triangle over about 9 mV (2 µs average),
+and the sampling phase stays within −0.12 to +0.14 UI.
 
 3.2 Corners
 ~~~~~~~~~~~

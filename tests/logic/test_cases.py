@@ -403,7 +403,7 @@ async def ssc_wake(dut):
 
 @cocotb.test()
 async def ssc_track(dut):
-    case = Case(dut, "ssc_track", trace_ps=1_000_000)
+    case = Case(dut, "ssc_track")
     harness, results = case.harness, case.results
     span_us = ssc_span_us()
 
@@ -411,6 +411,7 @@ async def ssc_track(dut):
     enable_ps, lock_us, at_lock = await cold_start(harness, Link(case.params, spread_data()),
                                                    SSC_EN)
     record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
+    results.figure("ssc_track_lock_us", round(COLD_BOUND_US if lock_us is None else lock_us, 3))
     if lock_us is not None:
         held = await held_after_lock(harness, enable_ps, at_lock, span_us)
         record_hold(results, held, span_us, ("ssc_fa_returns", "ssc_run_us", "ssc_checker_errors"))

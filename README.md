@@ -105,8 +105,11 @@ margin error at ff_cold against the aim of 10 % (review_lock_point), the CPU bud
 blocks and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss
 (channel_loss.png), the drawn VCO (vco_layout.png), the slicer-input eye at ss_hot with the VCO
 extracted (eye_ss_hot.png), the AMI model's eye at tt (ami_eye_tt.png), the model's jitter
-tolerance at tt (jtol_tt.png), a cold lock of the logic on the model (training_tt.png) and the
-model's margin scan (margin_tt.png).
+tolerance at tt (jtol_tt.png), a cold lock of the logic on the model (training_tt.png), a cold
+lock and two periods of tracking under spread-spectrum clocking (training_ssc_tt.png) and the
+model's margin scan (margin_tt.png). The two training plots come from the model with the logic
+at tt on tests/cases/nominal_params.json, in the run `python3 benches/plot_model.py`, which runs
+the cases cold_lock and ssc_track.
 
 ## 3. Commands
 
