@@ -163,7 +163,7 @@ def plot_margin(params, lock_phase, out):
     ax.plot(offset[order], 1e3 * scan[order], color="tab:blue")
     ax.axhline(0, color="k", lw=0.6)
     ax.axvline(lock_phase, color="tab:red", ls="--",
-               label=f"sampling phase at ready ({lock_phase:+.3f} UI)")
+               label=f"mean sampling phase, settled after ready ({lock_phase:+.3f} UI)")
     ax.set_xlim(-0.75, 0.75)
     ax.set_xlabel("sampling phase from the eye centre (UI)")
     ax.set_ylabel("inner eye opening (mV)")
@@ -205,7 +205,7 @@ def main():
     plot_training(out / "cold_lock_trace.csv", cold, ROOT / "doc" / "training_tt.png", params)
     plot_training_ssc(out / "ssc_track_trace.csv", spread, ROOT / "doc" / "training_ssc_tt.png",
                       params)
-    plot_margin(Params.load(args.params), float(cold["lock_phase_ui"]),
+    plot_margin(Params.load(args.params), float(cold["lock_settled_phase_ui"]),
                 ROOT / "doc" / "margin_tt.png")
 
 

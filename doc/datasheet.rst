@@ -176,7 +176,8 @@ corrupted data at wake, a calibration that cannot succeed (cal_fail within 2048 
 cycles) and the Icarus reset test with rx_clk stopped. With the vote gain at zero, cold lock,
 wake, the +1000 ppm checker count and the spread-spectrum hold fail
 (tests/test_logic_runner.py). doc/training_tt.png shows a cold lock on the model and
-doc/margin_tt.png the model's margin scan at tt. doc/training_ssc_tt.png shows the first cold
+doc/margin_tt.png the model's margin scan at tt, marked at the mean sampling phase over 16
+words once the phase loop has settled after ready (lock_settled_phase_ui). doc/training_ssc_tt.png shows the first cold
 lock of the ssc_track case under the spread, followed by two periods of tracking in which vctrl
 follows the spread's triangle. Both training plots come from the model with the logic at tt, in
 the run ``python3 benches/plot_model.py`` on tests/cases/nominal_params.json.
