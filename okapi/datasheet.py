@@ -165,10 +165,10 @@ CPU = [
     ("blocks: VCO operating point, before the phase loop", "blocks", "vco_point", ""),
     ("blocks: VCO characterisation, beside the phase loop", "blocks", "vco", ""),
     ("blocks: VCO table for the model", "blocks", "vco_table", ""),
-    ("blocks: phase-loop run", "blocks", "phase_loop", ""),
+    ("blocks: phase-loop runs", "blocks", "phase_loop", ""),
     ("blocks: model cases with the logic", "blocks", "model_cases", ""),
     ("lane, start state and transient", "lane", "total", "1200 / 720"),
-    ("lane: phase-loop run, beside the start and transient", "lane", "phase_loop", ""),
+    ("lane: phase-loop runs, beside the start and transient", "lane", "phase_loop", ""),
     ("lane: transient", "lane", "lane", ""),
 ]
 

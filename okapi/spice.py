@@ -111,8 +111,8 @@ def _hand_netlist(path, blocks=None):
     path.write_text("\n".join(parts))
 
 
-def subckt_nodes(text, name):
-    """Ports and internal nodes of subcircuit `name` in a netlist text."""
+def _netlist_lines(text):
+    """Lines of a netlist with comments cut and continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].split("$ ")[0].rstrip()
@@ -120,8 +120,13 @@ def subckt_nodes(text, name):
             lines[-1] += " " + line[1:]
         elif line.strip():
             lines.append(line.strip())
+    return lines
+
+
+def subckt_nodes(text, name):
+    """Ports and internal nodes of subcircuit `name` in a netlist text."""
     ports, nodes, inside = None, [], False
-    for line in lines:
+    for line in _netlist_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and words[1].lower() == name:
@@ -145,6 +150,76 @@ def subckt_nodes(text, name):
         raise ValueError(f"no subcircuit {name}")
     internal = [n for n in nodes if n not in ports and n not in ("0", "gnd")]
     return ports, internal
+
+
+def _element_nodes(words):
+    """Nodes of one element line and, for an instance, its subcircuit's name."""
+    head = words[0].lower()
+    if head[0] == "x":
+        fields = [w.lower() for w in words[1:] if "=" not in w]
+        return fields[:-1], fields[-1]
+    if head[0] in "crlvi":
+        return [w.lower() for w in words[1:3]], None
+    return [], None
+
+
+def subckt_bodies(text):
+    """Ports and element lines of every subcircuit in a netlist text."""
+    bodies, name = {}, None
+    for line in _netlist_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            bodies[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head.startswith(".ends"):
+            name = None
+        elif name is not None and not head.startswith((".", "*")):
+            bodies[name][1].append(words)
+    return bodies
+
+
+def instance_nodes(bodies, cell, prefix):
+    """Hierarchical names of the internal nodes of `cell` placed as instance `prefix`, those
+    of the subcircuits inside it that `bodies` defines included."""
+    if cell not in bodies:
+        raise ValueError(f"no subcircuit {cell}")
+    ports, lines = bodies[cell]
+    out = []
+    for words in lines:
+        nodes, inner = _element_nodes(words)
+        for node in nodes:
+            name = f"{prefix}.{node}"
+            if node not in ports and node not in ("0", "gnd") and name not in out:
+                out.append(name)
+        if inner in bodies:
+            out += [n for n in instance_nodes(bodies, inner, f"{prefix}.{words[0].lower()}")
+                    if n not in out]
+    return out
+
+
+def deck_nodes(deck, netlist):
+    """Every node of a deck's top level that no voltage source holds, and every internal node
+    of its instances, by hierarchical name. deck is the deck's text with its generated
+    includes appended, netlist the text that defines its subcircuits."""
+    bodies = subckt_bodies(netlist)
+    top, held, inside = [], set(), False
+    for line in _netlist_lines(deck):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head.startswith(".ends"):
+            inside = False
+        if inside or head.startswith((".", "*")):
+            continue
+        nodes, inner = _element_nodes(words)
+        if head[0] == "v":
+            held.update(nodes)
+        top += [n for n in nodes if n not in top]
+        if inner in bodies:
+            top += [n for n in instance_nodes(bodies, inner, head) if n not in top]
+    return [n for n in top if n not in held and n not in ("0", "gnd")]
 
 
 def defines(corner, cell):

@@ -52,27 +52,30 @@ def delayed(wave, delay):
     return np.concatenate((np.zeros(shift), wave[:wave.size - shift]))
 
 
-def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
-                   vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
-                   lag=0.0, fade=0.0, drift=0.0, slow=("up", "dn"), guess=None,
-                   vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, change_kick=0.0, lengths=LENGTHS):
-    """Waveforms of the loop run as analyse() reads them, with known latencies.
+def synthetic_run(name, up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=None,
+                  vote_delay=150e-12, swap_votes=False, swap_from=None, mixed=0.0,
+                  lag=0.0, fade=0.0, drift=0.0, tail=(0.0, 1e-9), slow=("up", "dn"), guess=None,
+                  vr_kick=3e-3, vr_tau=2e-9, vr_offset=0.0, change_kick=0.0, lengths=LENGTHS):
+    """Waveforms of one segment run as analyse() reads them, and its expected latency.
 
-    The vote clock is ideal. The four votes of a data period are asserted together on the
-    first vote clock edge 1 ns after its last data edge. The ring frequency follows the
-    votes of the random and up segments ring_delay later and those of the dn segment
-    dn_delay later, for the step segments in `slow` through a first-order lag or as a kick
-    that fades with time constant `fade`, and with `drift` (a fraction) more towards the step
-    in the last quarter of the segment than in the third. Random periods move it by `mixed` more. vr rises
-    by vr_kick with time constant vr_tau while the random votes last and falls back after
-    them, moving the frequency by vr_offset at its full kick. Every slice whose vote differs
-    from the period before moves it by a quarter of change_kick for that period. The step
-    segments' data follows `guess`, by default the ring's own steps.
+    The ring starts at F0 at t = 0 and the data at the placing run's end, as a segment run
+    carried back over the placing run's edges. The vote clock is ideal. The four votes of a
+    data period are asserted together on the first vote clock edge 1 ns after its last data
+    edge. The ring frequency follows the votes of the random and up segments ring_delay later
+    and those of the dn segment dn_delay later, for the step segments in `slow` through a
+    first-order lag or as a kick that fades with time constant `fade`, with `drift` (a
+    fraction) more towards the step in the last quarter of the segment than in the third, and
+    with tail = (amplitude, time constant) rising towards the step from the segment's start,
+    whatever the step's size. Random periods move it by `mixed` more. vr rises by vr_kick
+    with time constant vr_tau while the random votes last and falls back after them, moving
+    the frequency by vr_offset at its full kick. Every slice whose vote differs from the
+    period before moves it by a quarter of change_kick for that period. The step segments'
+    data follows `guess`, by default the ring's own steps.
     """
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
     first = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
     steps = (up_step, dn_step) if guess is None else guess
-    instants, skews, starts = pl.pattern(first, UI, lengths, steps)
+    instants, skews, starts = pl.pattern(first, UI, lengths, steps, pl.RUNS[name])
     t = np.arange(0.0, instants[-1] + 3 * T0, DT)
 
     # data on the ideal grid, ph(2i+1) samples at (2i+1) T0 / 8 + n T0
@@ -81,26 +84,27 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     for time, level in zip(times, levels):
         diff += 0.2 * level * ramp(t, time, 80e-12)
 
-    # votes, one row per data period, and the frequency change each segment's votes ask
+    # votes, one row per data period, and the frequency change they ask
     clock_edges = 1.5 * T0 + np.arange(int(t[-1] / T0)) * T0
     vote_clk = VDD * ramp(np.sin(2 * np.pi * (t - 1.5 * T0) / T0), 0.0, 0.2)
     ups = [np.zeros(t.size) for _ in range(4)]
     dns = [np.zeros(t.size) for _ in range(4)]
-    parts = {name: np.zeros(t.size) for name in ("random", "up", "dn")}
-    inside = {name: np.zeros(t.size) for name in ("up", "dn")}
+    voting = [segment for segment in ("random", "up", "dn") if segment in starts]
+    parts = {segment: np.zeros(t.size) for segment in voting}
+    inside = {segment: np.zeros(t.size) for segment in voting}
     periods = (instants[0] - odd[0][0]) / T0
     assert periods == pytest.approx(round(periods))
     switch, voted = {}, {}
     for group in range(0, len(skews), 4):
         if all(skew is None for skew in skews[group:group + 4]):
             continue
-        segment = "random" if group < starts["up"] else "up" if group < starts["dn"] else "dn"
+        segment = max((starts[v], v) for v in voting if starts[v] <= group)[1]
         edge = clock_edges[clock_edges >= instants[group + 3] + 1.0e-9][0]
         switch[group] = edge
         pulse = ramp(t, edge + vote_delay, 50e-12) - ramp(t, edge + T0 + vote_delay, 50e-12)
         signs = []
         for slice_index in range(4):
-            swapped = swap_votes or (swap_from is not None
+            swapped = swap_votes or (swap_from is not None and segment == "random"
                                      and group >= starts["random"] + swap_from)
             sign = -np.sign(skews[group + slice_index]) * (-1 if swapped else 1)
             (ups if sign > 0 else dns)[slice_index] += pulse
@@ -108,11 +112,10 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
             signs.append(sign)
         if 1 in signs and -1 in signs:
             parts[segment] += mixed * pulse
-        if segment in inside:
-            inside[segment] += pulse
+        inside[segment] += pulse
         voted[int(np.argmin(np.abs(clock_edges - edge)))] = (segment, signs)
 
-    # kicks of the periods in which votes change, the one after a segment's last vote too
+    # kicks of the periods in which votes change, the one after the segment's last vote too
     if change_kick:
         for k in range(min(voted), max(voted) + 2):
             before = voted.get(k - 1, (None, [0] * 4))
@@ -124,28 +127,35 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
                 parts[segment] += change_kick / 4 * changes * pulse
 
     # vr, kicked while the random votes last
-    last_random = starts["random"] + 4 * (lengths.random - 1)
-    active = ((t >= switch[starts["random"]] + vote_delay)
-              & (t < switch[last_random] + T0 + vote_delay)).astype(float)
-    vr = 0.55 + vr_kick * lowpass(active, vr_tau)
+    vr = np.full(t.size, 0.55)
+    if "random" in starts:
+        last_random = starts["random"] + 4 * (lengths.random - 1)
+        active = ((t >= switch[starts["random"]] + vote_delay)
+                  & (t < switch[last_random] + T0 + vote_delay)).astype(float)
+        vr = vr + vr_kick * lowpass(active, vr_tau)
 
     # ring frequency from the votes and vr
-    for name in slow:
+    for segment in voting:
+        if segment not in slow:
+            continue
+        begin = t[np.argmax(inside[segment] > 0.5)]
+        sign = np.sign(up_step if segment == "up" else dn_step)
         if drift:
             # a ramp towards the step over the segment's votes, through nought at the centre
             # of the fitted span, whose halves lie a quarter of the segment apart
-            begin = t[np.argmax(inside[name] > 0.5)]
-            quarter = getattr(lengths, name) * T0 / 4
-            sign = np.sign(up_step if name == "up" else dn_step)
-            parts[name] += sign * drift * ((t - begin) / quarter - 3) * inside[name]
+            quarter = getattr(lengths, segment) * T0 / 4
+            parts[segment] += sign * drift * ((t - begin) / quarter - 3) * inside[segment]
+        if tail[0]:
+            rise = 1 - np.exp(-np.clip(t - begin, 0.0, None) / tail[1])
+            parts[segment] += sign * tail[0] * rise * inside[segment]
         if lag:
-            parts[name] = lowpass(parts[name], lag)
+            parts[segment] = lowpass(parts[segment], lag)
         if fade:
-            parts[name] = parts[name] - lowpass(parts[name], fade)
+            parts[segment] = parts[segment] - lowpass(parts[segment], fade)
     delays = {"random": ring_delay, "up": ring_delay,
               "dn": ring_delay if dn_delay is None else dn_delay}
-    change = sum(delayed(parts[name], delays[name]) for name in parts)
-    if vr_kick:
+    change = sum(delayed(parts[segment], delays[segment]) for segment in voting)
+    if vr_kick and "random" in starts:
         change += vr_offset * (vr - 0.55) / vr_kick
     phase = np.cumsum(F0 * (1 + change)) * DT
     d = {"time": t, "v(vs_p)": 0.85 + diff / 2, "v(vs_n)": 0.85 - diff / 2,
@@ -160,12 +170,22 @@ def synthetic_loop(up_step=0.007, dn_step=-0.006, ring_delay=0.5e-9, dn_delay=No
     # Every vote of a period acts from its edge, so the hinge sits there. The segment's
     # first edge sample is where the ring's phase reaches its place on the ideal grid.
     expected = {}
-    for name in ("up", "dn"):
-        k = starts[name]
-        sample = np.interp(F0 * (first + k * UI), phase, t)
-        hinge = switch[k] + vote_delay + delays[name]
-        expected[f"{name}_latency_ui"] = (hinge - sample) / UI - 1.5
-    return d, instants, skews, starts, expected
+    for segment in ("up", "dn"):
+        if segment in starts:
+            k = starts[segment]
+            sample = np.interp(F0 * (first + k * UI), phase, t)
+            hinge = switch[k] + vote_delay + delays[segment]
+            expected[f"{segment}_latency_ui"] = (hinge - sample) / UI - 1.5
+    return (d, instants, skews, starts), expected
+
+
+def synthetic_loop(**kwargs):
+    """The runs of synthetic_run, and the expected latency of each sign."""
+    runs, expected = {}, {}
+    for name in pl.RUNS:
+        runs[name], latencies = synthetic_run(name, **kwargs)
+        expected.update(latencies)
+    return runs, expected
 
 
 def vr_wait_periods(kick, tau, vote_delay=150e-12):
@@ -183,8 +203,7 @@ STATIC = {"tt": (0.0068, -0.0070), "ff_cold": (0.0083, -0.0084)}
 
 
 def analysed(loop, lengths=LENGTHS, bbpd_latency=BBPD_LATENCY, static=(0.007, -0.006)):
-    d, instants, skews, starts, _ = loop
-    return pl.analyse(d, VDD, T0, instants, skews, starts, lengths, bbpd_latency, static)
+    return pl.analyse(loop[0], VDD, T0, lengths, bbpd_latency, static)
 
 
 @pytest.fixture(scope="module")
@@ -197,7 +216,7 @@ def loop():
 # ---------------------------------------------------------------------------
 
 def test_analyse_known_loop(loop):
-    expected = loop[4]
+    expected = loop[1]
     result = analysed(loop)
     assert result["f0"] == pytest.approx(F0, rel=2e-6)
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
@@ -230,11 +249,11 @@ def test_analyse_known_loop(loop):
 
 def acting_after(latency, **kwargs):
     """A synthetic loop whose up and dn votes both act `latency` UI after their edge samples."""
-    expected = synthetic_loop(ring_delay=0.0, **kwargs)[4]
+    expected = synthetic_loop(ring_delay=0.0, **kwargs)[1]
     delays = {name: (latency - expected[f"{name}_latency_ui"]) * UI for name in ("up", "dn")}
     assert min(delays.values()) >= 0
     loop = synthetic_loop(ring_delay=delays["up"], dn_delay=delays["dn"], **kwargs)
-    assert loop[4] == {"up_latency_ui": pytest.approx(latency),
+    assert loop[1] == {"up_latency_ui": pytest.approx(latency),
                        "dn_latency_ui": pytest.approx(latency)}
     return loop
 
@@ -266,7 +285,7 @@ def mean_half_time(lag):
 def test_analyse_takes_the_time_to_half_the_step_of_a_lagging_ring(lag):
     # ln 2 of the lag later for the ring's own frequency, a little more in one-period means
     assert mean_half_time(lag) > np.log(2) * lag
-    expected = synthetic_loop(lag=lag)[4]
+    expected = synthetic_loop(lag=lag)[1]
     result = analysed(synthetic_loop(lag=lag))
     for name in ("up", "dn"):
         assert result[f"{name}_latency_ui"] == pytest.approx(
@@ -338,17 +357,29 @@ def test_analyse_asks_for_a_longer_random_segment_while_vr_still_moves():
     assert error.value.needs == {"random": None}
 
 
-def test_analyse_asks_for_a_longer_gap_for_a_ring_not_back_at_f0():
-    # a 4 ns lag leaves the ring 200 ppm fast at the end of an 8-period gap
-    lengths = dataclasses.replace(LENGTHS, gap=8)
-    with pytest.raises(pl.ShortSegment, match=r"ring stands \+[0-9]+ ppm off f0 .* gap before the "
-                                              r"dn votes") as error:
-        analysed(synthetic_loop(lag=4e-9, slow=("up",), lengths=lengths), lengths)
+def test_analyse_asks_for_a_longer_gap_for_a_ring_not_back_at_f0_before_the_up_votes():
+    # the random votes' 0.15 % behind a 6 ns lag leave the ring about 140 ppm slow at the end
+    # of an 8-period gap
+    lengths = dataclasses.replace(LENGTHS, random=16, gap=8)
+    kwargs = dict(mixed=-0.002, lag=6e-9, slow=("random",))
+    with pytest.raises(pl.ShortSegment, match=r"ring stands -[0-9]+ ppm off f0 .* gap before the "
+                                              r"up votes") as error:
+        analysed(synthetic_loop(lengths=lengths, **kwargs), lengths)
     assert error.value.needs == {"gap": None}
     lengths = pl.longer(lengths, error.value)
     assert lengths.gap == pl.LONGEST.gap
+    result = analysed(synthetic_loop(lengths=lengths, **kwargs), lengths)
+    assert result["up_step"] == pytest.approx(0.007, rel=0.01)
+
+
+def test_analyse_reads_the_recovery_after_a_step_without_asking_for_a_longer_gap():
+    # a 4 ns lag leaves the ring about 200 ppm fast at the end of an 8-period gap, which no
+    # step follows within its run
+    lengths = dataclasses.replace(LENGTHS, gap=8)
     result = analysed(synthetic_loop(lag=4e-9, slow=("up",), lengths=lengths), lengths)
     assert result["up_step"] == pytest.approx(0.007, rel=0.01)
+    assert 100e-6 < result["gap2_offset"] < 0.007 / 4
+    assert abs(result["gap_offset"]) < 1e-5 and abs(result["tail_offset"]) < 1e-5
 
 
 def test_analyse_mixed_offset():
@@ -356,7 +387,7 @@ def test_analyse_mixed_offset():
     result = analysed(loop)
     assert result["random_offset"] == pytest.approx(0.0005 - 0.001, rel=0.01)
     assert result["up_step"] == pytest.approx(0.007, rel=2e-3)
-    expected = loop[4]
+    expected = loop[1]
     assert result["latency_ui"] == pytest.approx(
         (7 * expected["up_latency_ui"] + 6 * expected["dn_latency_ui"]) / 13, abs=0.05)
 
@@ -373,7 +404,7 @@ def test_analyse_unequal_steps_in_both_orders(up, dn):
 @pytest.mark.parametrize("up_delay, dn_delay", [(0.1e-9, 0.8e-9), (0.8e-9, 0.1e-9)])
 def test_analyse_reads_each_sign_at_its_own_latency(up_delay, dn_delay):
     loop = synthetic_loop(ring_delay=up_delay, dn_delay=dn_delay)
-    expected = loop[4]
+    expected = loop[1]
     result = analysed(loop)
     assert result["up_latency_ui"] == pytest.approx(expected["up_latency_ui"], abs=0.05)
     assert result["dn_latency_ui"] == pytest.approx(expected["dn_latency_ui"], abs=0.05)
@@ -389,9 +420,9 @@ def test_analyse_rejects_swapped_votes():
 def test_analyse_refuses_random_votes_off_their_data():
     with pytest.raises(spice.SimError, match="random votes differ"):
         analysed(synthetic_loop(swap_from=4 * 8))
-    # -0.35 % over 96 UI walks the ring 0.34 UI off data that stays at f0
-    with pytest.raises(spice.SimError, match="random votes differ|edges"):
-        analysed(synthetic_loop(mixed=-0.004))
+    # -0.45 % over 96 UI walks the ring 0.43 UI off data that stays at f0
+    with pytest.raises(spice.SimError, match="random edges .* from their samples"):
+        analysed(synthetic_loop(mixed=-0.005))
 
 
 def test_analyse_takes_a_slow_ring_once_it_has_settled():
@@ -416,17 +447,14 @@ def test_analyse_names_the_one_step_still_moving(slow):
 def test_analyse_refuses_a_kick_that_fades():
     # design review R19: the frequency jumps by the step and falls back in 8 ns, a
     # transient and no step, which undershoots into the gaps
-    loop = synthetic_loop(fade=8e-9, guess=(0.0, 0.0))
-    with pytest.raises(pl.ShortSegment) as error:
-        analysed(loop)
-    lengths = pl.longer(LENGTHS, error.value)
-    with pytest.raises(spice.SimError):
-        analysed(synthetic_loop(fade=8e-9, guess=(0.0, 0.0), lengths=lengths), lengths)
+    for lengths in (LENGTHS, pl.LONGEST):
+        with pytest.raises(spice.SimError):
+            analysed(synthetic_loop(fade=8e-9, guess=(0.0, 0.0), lengths=lengths), lengths)
 
 
 def test_analyse_refuses_a_latency_below_the_bbpd():
     loop = synthetic_loop()
-    lowest = loop[4]["up_latency_ui"]
+    lowest = loop[1]["up_latency_ui"]
     # the bbpd's figure runs from the data sample, half a UI before the edge sample
     with pytest.raises(spice.SimError, match=rf"below the bbpd's own vote latency of "
                                              rf"{lowest + 1.0:.2f} UI less 0.5 UI"):
@@ -445,21 +473,31 @@ def test_analyse_rejects_a_ring_that_moves_the_wrong_way_against_its_data():
         analysed(synthetic_loop(up_step=-0.007, dn_step=0.006, guess=(0.007, -0.006)))
 
 
-def test_analyse_rejects_missing_and_garbled_waves(loop):
-    d, instants, skews, starts, _ = loop
+def with_run(loop, name, d):
+    runs = dict(loop[0])
+    runs[name] = (d,) + tuple(runs[name][1:])
+    return runs, loop[1]
+
+
+@pytest.mark.parametrize("run", list(pl.RUNS))
+def test_analyse_rejects_missing_and_garbled_waves(loop, run):
+    d = loop[0][run][0]
     for name in ("v(dn2)", pl.VR_SIGNAL):
         partial = {k: v for k, v in d.items() if k != name}
         with pytest.raises(spice.SimError, match=re.escape(name)):
-            analysed((partial, instants, skews, starts, None))
-    for name, index in (("v(o3)", 5000), (pl.VR_SIGNAL, 80000)):
+            analysed(with_run(loop, run, partial))
+    for name, index in (("v(o3)", 5000), (pl.VR_SIGNAL, 40000)):
         garbled = dict(d)
         garbled[name] = d[name].copy()
         garbled[name][index] = np.nan
         with pytest.raises(ValueError):
-            analysed((garbled, instants, skews, starts, None))
+            analysed(with_run(loop, run, garbled))
     short = {k: v[: v.size // 2] for k, v in d.items()}
     with pytest.raises(spice.SimError):
-        analysed((short, instants, skews, starts, None))
+        analysed(with_run(loop, run, short))
+    runs = {k: v for k, v in loop[0].items() if k != run}
+    with pytest.raises(spice.SimError, match=f"no {run} run"):
+        analysed((runs, loop[1]))
 
 
 @pytest.mark.parametrize("latency", [None, float("nan"), -6.5, 0.0, "6.5", True])
@@ -643,20 +681,21 @@ def test_random_signs_balanced_and_fixed():
 
 def test_pattern_and_levels():
     lengths = LENGTHS
-    skews, starts = pl.pattern_skews(lengths)
-    assert len(skews) == 4 * lengths.total()
-    assert starts["random"] == 0
-    assert starts["up"] == 4 * (lengths.random + lengths.gap)
-    assert starts["dn"] == starts["up"] + 4 * (lengths.up + lengths.gap)
-    assert skews[starts["up"]] == -pl.LEAD
-    assert skews[starts["dn"]] == pl.LEAD
-    assert skews[starts["up"] - 1] is None
-    assert skews[starts["tail"]] is None
+    skews, starts = pl.pattern_skews(lengths, pl.RUNS["random_up"])
+    assert len(skews) == 4 * (lengths.random + 2 * lengths.gap + lengths.up)
+    assert starts == {"random": 0, "up": 4 * (lengths.random + lengths.gap)}
+    assert skews[starts["up"]] == -pl.LEAD and skews[starts["up"] - 1] is None
+    assert skews[starts["up"] + 4 * lengths.up - 1] == -pl.LEAD
+    assert skews[starts["up"] + 4 * lengths.up] is None
+    assert all(abs(skew) == pl.RANDOM_SKEW for skew in skews[:4 * lengths.random])
+    skews, starts = pl.pattern_skews(lengths, pl.RUNS["dn"])
+    assert skews[0] == pl.LEAD and skews[4 * lengths.dn - 1] == pl.LEAD
+    assert starts == {"dn": 0, "tail": 4 * lengths.dn}
     instants = np.arange(len(skews)) * UI + 1e-9
     times, levels = pl.data_levels(instants, skews, UI)
-    assert times.size == 4 * (lengths.random + lengths.up + lengths.dn)
+    assert times.size == 4 * lengths.dn
     assert levels[0] == -1 and levels[-1] == 1
-    assert times[4 * lengths.random] == pytest.approx(instants[starts["up"]] - pl.LEAD * UI)
+    assert times[0] == pytest.approx(instants[0] + pl.LEAD * UI)
     with pytest.raises(ValueError):
         pl.data_levels(instants[:3], [0.1, None, None], UI)
     with pytest.raises(ValueError):
@@ -722,19 +761,15 @@ def test_expected_steps_reject_garbled_steps(steps):
 @pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
 def test_step_data_follows_the_expected_steps(up, dn):
     lengths = LENGTHS
-    instants, skews, starts = pl.pattern(1e-9, UI, lengths, (up, dn))
-    spacing = np.diff(instants)
     delay = 4 * pl.STEP_DELAY_PERIODS
-    for name, step in (("up", up), ("dn", dn)):
-        k = starts[name]
-        count = 4 * getattr(lengths, name)
-        assert spacing[k:k + delay] == pytest.approx(UI)
+    for run, name, step in (("random_up", "up", up), ("dn", "dn", dn)):
+        instants, skews, starts = pl.pattern(1e-9, UI, lengths, (up, dn), pl.RUNS[run])
+        spacing = np.diff(instants)
+        count, k = 4 * getattr(lengths, name), starts[name]
+        assert instants[0] == 1e-9
+        assert spacing[:k + delay] == pytest.approx(UI)
         assert spacing[k + delay:k + delay + count] == pytest.approx(UI / (1 + step))
-    assert spacing[starts["up"] + delay + 4 * lengths.up] == pytest.approx(UI)
-    # the dn segment starts where a ring that followed the up votes has come to
-    gained = 4 * lengths.up * (1 - 1 / (1 + up))
-    nominal = 1e-9 + starts["dn"] * UI
-    assert instants[starts["dn"]] == pytest.approx(nominal - gained * UI, abs=1e-16)
+        assert spacing[k + delay + count:] == pytest.approx(UI)
 
 
 def test_data_file_holds_both_sides():
@@ -754,7 +789,8 @@ def test_data_file_holds_both_sides():
 
 def test_hand_files_fit_the_default_run():
     files = pl.hand_files()
-    assert list(files) == [pl.DATA_FILE]
+    assert list(files) == [pl.DATA_FILE, pl.SAVE_FILE, pl.STATE_FILE]
+    assert ".ic v(o0)=0" in files[pl.STATE_FILE]
     stop = spice.deck_text("phase_loop_votes").split("tstop=")[1].split()[0]
     points = files[pl.DATA_FILE].splitlines()[1].split("(")[1][:-1].split()
     last = max(float(v) for v in points[::2])
@@ -769,11 +805,14 @@ def saved(name):
 
 
 def test_decks_save_what_the_analysis_reads():
-    assert saved("phase_loop_place") == ([pl.PLACE_SIGNALS], [pl.PLACE_SIGNALS])
+    assert saved("phase_loop_place") == ([pl.PLACE_SIGNALS], [pl.PLACE_SIGNALS + ["$state_nodes"]])
     assert saved("phase_loop_votes") == ([pl.LOOP_SIGNALS], [pl.LOOP_SIGNALS])
+    text = spice.deck_text("phase_loop_place", {"tstop": "28n", "tstart": "20n"})
+    assert "tran 5p $&tstop $&tstart 20p" in text and f".include {pl.SAVE_FILE}" in text
     text = spice.deck_text("phase_loop_votes", {"band": 13, "vctrl": 0.55, "tstop": "98.1n"})
     assert ".param band=13 vctrl=0.55 tstop=98.1n" in text
-    assert f".include {pl.DATA_FILE}" in text
+    assert f".include {pl.DATA_FILE}" in text and f".include {pl.STATE_FILE}" in text
+    assert ".ic" not in text
     instance = [line for line in text.splitlines() if line.lower().startswith(pl.VCO_INSTANCE + " ")]
     assert len(instance) == 1 and instance[0].split()[-1] == "vco"
 
@@ -795,100 +834,126 @@ def test_band_bits_of_the_deck(tmp_path):
 
 @pytest.fixture
 def placed(monkeypatch):
-    """A bench whose placing run gives the ideal grid and whose loop runs are recorded."""
+    """A bench whose placing run gives the ideal grid and whose segment runs are recorded."""
     odd = [(2 * i + 1) * T0 / 8 + np.arange(7) * T0 for i in range(4)]
-    seen = {"runs": [], "lengths": []}
+    seen = {"runs": []}
 
-    def vote_run(c, name, band, vctrl, times, levels, stop):
+    def vote_run(c, name, band, vctrl, placing, times, levels, stop):
+        assert placing.at == pl.PLACE_STOP
         seen["runs"].append((name, times))
         return {}
 
     monkeypatch.setattr(pl, "_corner", lambda corner, workdir=None: SimpleNamespace(vdd=VDD))
-    monkeypatch.setattr(pl, "place", lambda c, band, vctrl: (T0, odd))
+    monkeypatch.setattr(pl, "place", lambda c, band, vctrl: pl.Placing(T0, odd, None, {},
+                                                                       pl.PLACE_STOP))
     monkeypatch.setattr(pl, "vote_run", vote_run)
     seen["first"] = pl.first_sample(odd, T0, pl.PLACE_STOP + pl.DATA_GAP)
     return seen
 
 
+def made(placed):
+    return {name: times for name, times in placed["runs"]}
+
+
 @pytest.mark.parametrize("up, dn", [(0.005, -0.008), (0.008, -0.005)])
 def test_measure_places_the_step_data_at_the_static_steps(placed, monkeypatch, up, dn):
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
-        raise RuntimeError("first vote run only")
+    def analyse(runs, vdd, period, lengths, bbpd_latency, static, before):
+        raise RuntimeError("first round only")
 
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(RuntimeError):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY, step_guess=(up, dn))
-    (name, times), = placed["runs"]
-    assert name == "phase_loop_votes0"
-    instants, skews, starts = pl.pattern(placed["first"], UI, pl.LENGTHS, (up, dn))
-    edges = [k for k, skew in enumerate(skews) if skew is not None]
-    for segment, skew in (("up", -pl.LEAD), ("dn", pl.LEAD)):
-        k = starts[segment]
+    runs = made(placed)
+    assert sorted(runs) == ["phase_loop_dn0", "phase_loop_random_up0"]
+    for run, name, skew in (("random_up", "up", -pl.LEAD), ("dn", "dn", pl.LEAD)):
+        instants, skews, starts = pl.pattern(placed["first"], UI, pl.LENGTHS, (up, dn),
+                                             pl.RUNS[run])
+        times = runs[f"phase_loop_{run}0"]
+        edges = [k for k, value in enumerate(skews) if value is not None]
+        k = starts[name]
         assert times[edges.index(k)] == pytest.approx(instants[k] + skew * UI, abs=1e-15)
-    dn_nominal = placed["first"] + starts["dn"] * UI
-    assert instants[starts["dn"]] < dn_nominal - 0.9 * 4 * pl.LENGTHS.up * up * UI
+    assert runs["phase_loop_dn0"][0] == pytest.approx(placed["first"] + pl.LEAD * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("scale, periods", [(1, pl.LENGTHS.up), (1 / 8, pl.LONGEST.up)])
+def test_measure_sizes_the_step_segments_from_the_static_steps(placed, monkeypatch, scale,
+                                                               periods):
+    given = []
+
+    def analyse(runs, vdd, period, lengths, bbpd_latency, static, before):
+        given.append(lengths)
+        raise RuntimeError("first round only")
+
+    monkeypatch.setattr(pl, "analyse", analyse)
+    static = tuple(scale * x for x in STATIC["ff_cold"])
+    with pytest.raises(RuntimeError):
+        pl.measure("tt", 7, 0.6, BBPD_LATENCY, step_guess=static)
+    assert given == [dataclasses.replace(pl.LENGTHS, up=periods, dn=periods)]
+    assert made(placed)["phase_loop_dn0"].size == 4 * periods
 
 
 def test_measure_lengthens_a_short_segment_up_to_its_longest(placed, monkeypatch):
-    # a third run is allowed here, so that the longest length is reached before the run count
+    # a third round is allowed here, so that the longest length is reached before the count
     monkeypatch.setattr(pl, "LOOP_RUNS", 3)
     lengths = []
 
-    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency, static):
+    def analyse(runs, vdd, period, given, bbpd_latency, static, before):
         lengths.append(given)
-        raise pl.ShortSegment("the up step of +0.700 % still moves by +23.0 % of itself",
-                              {"up": None})
+        raise pl.ShortSegment("the up step of +0.700 % still moves by +230 ppm", {"up": None})
 
     monkeypatch.setattr(pl, "analyse", analyse)
-    with pytest.raises(spice.SimError, match=r"up step .*\+23\.0 %.* at its longest, 32 periods"):
+    with pytest.raises(spice.SimError, match=r"up step .*\+230 ppm.* at its longest, 32 periods"):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY)
     assert lengths == [pl.LENGTHS, dataclasses.replace(pl.LENGTHS, up=pl.LONGEST.up)]
-    assert [name for name, _ in placed["runs"]] == ["phase_loop_votes0", "phase_loop_votes1"]
+    assert sorted(made(placed)) == ["phase_loop_dn0", "phase_loop_random_up0",
+                                    "phase_loop_random_up1"]
 
 
-def test_measure_stops_after_its_loop_runs(placed, monkeypatch):
+def test_measure_stops_after_its_rounds(placed, monkeypatch):
     lengths = []
 
-    def analyse(d, vdd, period, instants, skews, starts, given, bbpd_latency, static):
+    def analyse(runs, vdd, period, given, bbpd_latency, static, before):
         lengths.append(given)
-        raise pl.ShortSegment("the dn step of -0.700 % still moves by -12.0 % of itself",
-                              {"dn": 16})
+        assert sorted(runs) == ["dn", "random_up"]
+        raise pl.ShortSegment("the dn step of -0.700 % still moves by -840 ppm", {"dn": 16})
 
     monkeypatch.setattr(pl, "analyse", analyse)
-    with pytest.raises(spice.SimError, match=r"-12\.0 % of itself, after 2 loop runs"):
+    with pytest.raises(spice.SimError, match=r"-840 ppm, after 2 rounds of runs"):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY)
     assert lengths == [pl.LENGTHS, dataclasses.replace(pl.LENGTHS, dn=16)]
-    assert len(placed["runs"]) == pl.LOOP_RUNS == 2
+    assert sorted(made(placed)) == ["phase_loop_dn0", "phase_loop_dn1", "phase_loop_random_up0"]
+    assert pl.LOOP_RUNS == 2
 
 
 def test_measure_lengthens_the_random_segment_as_asked(placed, monkeypatch):
     answers = [pl.ShortSegment("the random segment holds 3.0 periods after vr settled",
-                               {"random": 40}), RuntimeError("second vote run only")]
+                               {"random": 40}), RuntimeError("second round only")]
     given = []
 
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
+    def analyse(runs, vdd, period, lengths, bbpd_latency, static, before):
         given.append((lengths, static))
         raise answers.pop(0)
 
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(RuntimeError):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY, step_guess=(0.004, -0.005))
-    (_, first), (_, second) = placed["runs"]
-    assert first.size == 4 * (pl.LENGTHS.random + pl.LENGTHS.up + pl.LENGTHS.dn)
-    assert second.size == 4 * (40 + pl.LENGTHS.up + pl.LENGTHS.dn)
+    runs = made(placed)
+    assert runs["phase_loop_random_up0"].size == 4 * (pl.LENGTHS.random + pl.LENGTHS.up)
+    assert runs["phase_loop_random_up1"].size == 4 * (40 + pl.LENGTHS.up)
+    assert "phase_loop_dn1" not in runs
     assert given == [(pl.LENGTHS, (0.004, -0.005)),
                      (dataclasses.replace(pl.LENGTHS, random=40), (0.004, -0.005))]
 
 
 def test_measure_refuses_a_random_segment_past_its_longest(placed, monkeypatch):
-    def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static):
+    def analyse(runs, vdd, period, lengths, bbpd_latency, static, before):
         raise pl.ShortSegment("the random segment holds 3.0 periods after vr settled",
                               {"random": 70})
 
     monkeypatch.setattr(pl, "analyse", analyse)
     with pytest.raises(spice.SimError, match="random segment would need 70 periods, 64"):
         pl.measure("tt", 7, 0.6, BBPD_LATENCY)
-    assert len(placed["runs"]) == 1
+    assert len(placed["runs"]) == 2
 
 
 @pytest.mark.parametrize("latency", [None, float("nan"), -1.0])
@@ -1034,3 +1099,99 @@ def test_recorded_run_replays_within_five_percent():
     doubled = pl.replay_errors((terms["vote_up"], terms["vote_dn"], 2 * terms["vote_change"]),
                                sequence)
     assert abs(doubled["random"]) > 5
+
+
+# ---------------------------------------------------------------------------
+# placing state and segment runs
+# ---------------------------------------------------------------------------
+
+def test_state_text_sets_every_node_or_kicks_the_ring():
+    text = pl.state_text({"xvco.vr": 0.2419, "o0": 1.2, "xretime.xf0.m": 0.0})
+    assert ".ic v(xvco.vr)=0.2419 v(o0)=1.2 v(xretime.xf0.m)=0" in text
+    assert "v(o4)={vdd}" in pl.state_text({}) and "v(o4)={vdd}" in pl.state_text()
+
+
+def test_state_nodes_cover_every_instance_of_the_deck():
+    cells = "\n".join(Path(spice.ROOT / "spice" / f"{b}.sp").read_text()
+                      for b in ("vco", "clkbuf", "slicer", "retime", "bbpd", "bias"))
+    names = pl.state_nodes(SimpleNamespace(netlist=_write(cells)))
+    assert {"o0", "ph7", "vs_p", "up3", "vote_clk", "ib_vco", "vc_mid"} <= set(names)
+    assert not {"vdd", "vctrl", "data_p", "ctl_b0", "0"} & set(names)
+    for prefix in ["xvco.", "xclk.", "xse3.", "xretime.", "xbbpd.", "xbias."]:
+        assert any(n.startswith(prefix) for n in names), prefix
+    assert any(n.count(".") >= 2 for n in names if n.startswith("xbbpd."))
+    assert len(names) == len(set(names))
+
+
+def _write(text):
+    import tempfile
+    handle = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
+
+
+def test_vote_run_starts_from_the_state_and_keeps_the_placing_timeline(monkeypatch):
+    seen = {}
+
+    def run_deck(c, name, deck, params, files):
+        seen.update(params=params, files=files)
+        out = {"time": np.array([0.0, 1e-9, 2e-9])}
+        out.update({signal: np.zeros(3) for signal in pl.LOOP_SIGNALS})
+        return out
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    placing = pl.Placing(T0, None, None, {"o0": 0.6}, 28e-9)
+    d = pl.vote_run(None, "phase_loop_up0", 7, 0.6, placing, np.array([28.6e-9, 29.1e-9]),
+                    np.array([-1, 1]), 60e-9)
+    assert d["time"] == pytest.approx([28e-9, 29e-9, 30e-9])
+    assert seen["params"]["tstop"] == "3.20000e-08"
+    assert ".ic v(o0)=0.6" in seen["files"][pl.STATE_FILE]
+    first = float(seen["files"][pl.DATA_FILE].splitlines()[1].split("(")[1].split()[2])
+    assert first == pytest.approx(0.6e-9 - pl.DATA_DELAY - pl.DATA_EDGE / 2)
+
+
+def test_place_takes_the_state_at_the_run_end(monkeypatch):
+    t = np.arange(0.0, 8e-9, 1e-12) + pl.PLACE_KEEP
+    d = {"time": t}
+    for k in range(8):
+        d[f"v(o{k})"] = VDD / 2 * (1 + np.sin(2 * np.pi * (F0 * t - k / 8)))
+    for k in (1, 3, 5, 7):
+        d[f"v(ph{k})"] = d[f"v(o{k})"]
+    d["v(xvco.vr)"] = np.linspace(0.2, 0.3, t.size)
+    monkeypatch.setattr(pl, "state_nodes", lambda c: ["o0", "xvco.vr"])
+    monkeypatch.setattr(pl, "place_run", lambda c, band, vctrl, names: d)
+    placing = pl.place(SimpleNamespace(vdd=VDD), 7, 0.6)
+    assert placing.period == pytest.approx(T0, rel=1e-6)
+    assert placing.at == t[-1]
+    assert placing.state == {"o0": pytest.approx(d["v(o0)"][-1]), "xvco.vr": pytest.approx(0.3)}
+
+
+def test_joined_edges_carry_a_segment_run_back_over_the_placing_run():
+    before = [np.array([1.0, 2.0, 3.0]), np.array([1.5, 2.5, 3.5])]
+    after = [np.array([3.0, 4.0]), np.array([3.25, 4.25])]
+    joined = pl.joined(before, after)
+    assert joined[0] == pytest.approx([1.0, 2.0, 3.0, 4.0])
+    assert joined[1] == pytest.approx([1.5, 2.5, 3.25, 4.25])
+    assert pl.joined(None, after) is after
+
+
+@pytest.mark.parametrize("scale", [1, 1 / 8])
+def test_sized_segments_pass_in_one_round(scale):
+    # ff_cold's static steps, and an eighth of them, on a ring whose steps also rise by
+    # 1900 ppm over 10 ns whatever their size, which moves an 8-period step by about 230 ppm
+    static = tuple(scale * x for x in STATIC["ff_cold"])
+    lengths = pl.first_lengths(static)
+    loop = synthetic_loop(up_step=static[0], dn_step=static[1], tail=(1.9e-3, 10e-9),
+                          lengths=lengths)
+    result = analysed(loop, lengths, static=static)
+    moved = abs(result["up_settle"] * result["up_step"])
+    assert moved < pl.settle_allowance(static[0])
+    if scale < 1:
+        assert lengths.up == lengths.dn == pl.LONGEST.up
+        short = dataclasses.replace(lengths, up=pl.LENGTHS.up, dn=pl.LENGTHS.dn)
+        with pytest.raises(pl.ShortSegment, match="still moves by"):
+            analysed(synthetic_loop(up_step=static[0], dn_step=static[1], tail=(1.9e-3, 10e-9),
+                                    lengths=short), short, static=static)
+    else:
+        assert lengths == pl.LENGTHS

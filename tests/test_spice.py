@@ -380,3 +380,31 @@ def alive(pid):
     except OSError:
         return False
     return state != "Z"
+
+
+# ---------------------------------------------------------------------------
+# node lists of a deck, for a run's .ic
+# ---------------------------------------------------------------------------
+
+NESTED = """
+.subckt inner a y vdd vss
+xm1 y a vss vss sg13_lv_nmos w=1u l=0.13u
+c1 mid vss 1f
+r1 y mid 100
+.ends
+.subckt outer in out vdd vss
+x1 in n1 vdd vss inner
+x2 n1 out vdd vss inner
+c9 n1 vss 2f
+.ends
+"""
+
+
+def test_deck_nodes_name_every_internal_node_and_leave_held_ones_out():
+    deck = "\n".join(["* nodes", "Vdd vdd 0 1.2", "Vin src 0 0", "Rin src in 100",
+                      "xo in out vdd 0 outer", "Cl out 0 5f", ".ic v(in)=0", ".end"])
+    assert spice.deck_nodes(deck, NESTED) == ["in", "out", "xo.n1", "xo.x1.mid", "xo.x2.mid"]
+    bodies = spice.subckt_bodies(NESTED)
+    assert spice.instance_nodes(bodies, "inner", "xq") == ["xq.mid"]
+    with pytest.raises(ValueError, match="no subcircuit"):
+        spice.instance_nodes(bodies, "absent", "xq")

@@ -433,16 +433,19 @@ def random_signs(count, seed=RANDOM_SEED):
     return np.array([[-1, 1], [1, -1]])[order].reshape(-1)
 
 
-SEGMENTS = ("random", "gap", "up", "gap", "dn", "tail")
+# Both runs start from the placing run's state. The up step is read after the random votes, as
+# the model's ring meets it, and the dn step beside it on a quiet ring, so that it is not read
+# while the ring recovers from the up votes.
+RUNS = {"random_up": ("random", "gap", "up", "gap"), "dn": ("dn", "tail")}
 
 
-def pattern_skews(lengths=LENGTHS):
-    """Skew in UI of every boundary of the data span, None where the data holds.
+def pattern_skews(lengths, segments):
+    """Skew in UI of every boundary of one run's data, None where the data holds.
 
     Returns the skews and the first boundary of each voting segment and of the tail.
     """
     skews, starts = [], {}
-    for name in SEGMENTS:
+    for name in segments:
         count = 4 * getattr(lengths, name)
         starts.setdefault(name, len(skews))
         if name == "random":
@@ -453,7 +456,7 @@ def pattern_skews(lengths=LENGTHS):
             skews += [LEAD] * count
         else:
             skews += [None] * count
-    del starts["gap"]
+    starts.pop("gap", None)
     return skews, starts
 
 
@@ -473,6 +476,8 @@ def data_rates(lengths, starts, count, steps):
     long after its end, the rest at the placing run's rate."""
     rates = np.zeros(count)
     for name, step in zip(("up", "dn"), steps):
+        if name not in starts:
+            continue
         first = starts[name] + 4 * STEP_DELAY_PERIODS
         rates[first:first + 4 * getattr(lengths, name)] += step
     return rates
@@ -548,11 +553,24 @@ LOOP_SIGNALS = (PLACE_SIGNALS + ["v(vs_p)", "v(vs_n)", "v(vote_clk)"]
                 + [f"v(up{i})" for i in range(4)] + [f"v(dn{i})" for i in range(4)]
                 + [VR_SIGNAL])
 DATA_FILE = "phase_loop_votes_data.spice"
+SAVE_FILE = "phase_loop_place_state.spice"
+STATE_FILE = "phase_loop_votes_state.spice"
 NOMINAL_PERIOD = 2e-9
-# Loop runs of one measurement at the most: the first and one repeat with the segments that the
-# first found too short at their longest. Each loop run is one serial transient of about ten
-# minutes, and the sign-off reruns blocks at every corner under the planted vote fault.
+# the placing run keeps its last periods only, which hold the ring period, the quiet span
+# before the first data edge and the state
+PLACE_KEEP = 20e-9
+# Rounds of runs of one measurement at the most: the first, and one that repeats the runs of the
+# segments that the first found too short, at their longest. The sign-off reruns blocks at
+# every corner under the planted vote fault.
 LOOP_RUNS = 2
+# Runs of one round share the placing run's timeline, so their votes are laid end to end this
+# far apart when the model's terms are fitted to them.
+RUN_SPACING = 1e-6
+
+# An 8-period step segment drifts by up to 230 ppm over its fitted span, clean or with the
+# vote current cut eightfold (doc/notes/phase_loop.rst, Section 10), so a step whose
+# allowance lies below this starts at its longest.
+STEP_DRIFT = 300e-6
 
 
 def _corner(corner, workdir=None):
@@ -566,46 +584,95 @@ def _checked(d, signals):
     return d
 
 
-def place_run(c, band, vctrl):
-    params = {"band": band, "vctrl": vctrl, "tstop": PLACE_STOP}
-    d = spice.run_deck(c, "phase_loop_place", "phase_loop_place", params)
-    return _checked(d, PLACE_SIGNALS)
+def state_text(state=None):
+    """Include of a segment run: the .ic of every node from the placing run, or the ring's
+    kick when no state is given."""
+    if not state:
+        return ("* ring kick\n.ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 v(o4)={vdd} v(o5)={vdd} "
+                "v(o6)={vdd} v(o7)={vdd}\n")
+    items = [f"v({name})={value:.9g}" for name, value in state.items()]
+    lines = ["* state of the placing run"]
+    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    return "\n".join(lines) + "\n"
 
 
-def vote_run(c, name, band, vctrl, times, levels, stop):
-    params = {"band": band, "vctrl": vctrl, "tstop": f"{stop:.5e}"}
-    files = {DATA_FILE: data_file(times, levels)}
-    d = spice.run_deck(c, name, "phase_loop_votes", params, files=files)
-    return _checked(d, LOOP_SIGNALS)
+def state_nodes(c):
+    """Nodes of the segment runs' .ic: every node of the placing deck that no source holds."""
+    deck = spice.deck_text("phase_loop_place")
+    return spice.deck_nodes(deck, Path(c.netlist).read_text())
 
 
-def pattern(first, ui, lengths, steps):
-    """Boundary instants, skews and segment starts of one vote run's data; steps are the up
-    and dn steps that the step segments' data follows."""
-    skews, starts = pattern_skews(lengths)
+def place_run(c, band, vctrl, names):
+    params = {"band": band, "vctrl": vctrl, "tstop": PLACE_STOP, "tstart": PLACE_KEEP}
+    extra = [n for n in names if f"v({n})" not in PLACE_SIGNALS]
+    d = spice.run_deck(c, "phase_loop_place", "phase_loop_place", params,
+                       files={SAVE_FILE: vco.state_text(extra)})
+    return _checked(d, PLACE_SIGNALS + [f"v({n})" for n in names])
+
+
+def vote_run(c, name, band, vctrl, placing, times, levels, stop):
+    """A segment run from the placing run's state, its times on the placing run's timeline."""
+    params = {"band": band, "vctrl": vctrl, "tstop": f"{stop - placing.at:.5e}"}
+    files = {DATA_FILE: data_file(np.asarray(times) - placing.at, levels),
+             STATE_FILE: state_text(placing.state)}
+    d = dict(spice.run_deck(c, name, "phase_loop_votes", params, files=files))
+    _checked(d, LOOP_SIGNALS)
+    d["time"] = np.asarray(d["time"]) + placing.at
+    return d
+
+
+def pattern(first, ui, lengths, steps, segments):
+    """Boundary instants, skews and segment starts of one run's data; steps are the up and dn
+    steps that the step segments' data follows."""
+    skews, starts = pattern_skews(lengths, segments)
     instants = boundaries(first, ui, data_rates(lengths, starts, len(skews), steps))
     return instants, skews, starts
 
 
 def hand_files():
-    """Data include of a 500 MHz ring whose ph1 edge falls at the end of the placing run."""
+    """Includes of a 500 MHz ring whose random and up run starts after a kicked placing run."""
     ui = NOMINAL_PERIOD / 4
-    instants, skews, _ = pattern(PLACE_STOP + DATA_GAP, ui, LENGTHS, expected_steps())
-    return {DATA_FILE: data_file(*data_levels(instants, skews, ui))}
+    instants, skews, _ = pattern(PLACE_STOP + DATA_GAP, ui, LENGTHS, expected_steps(),
+                                 RUNS["random_up"])
+    return {DATA_FILE: data_file(*data_levels(instants, skews, ui)),
+            SAVE_FILE: vco.state_text(), STATE_FILE: state_text()}
+
+
+def first_lengths(static_steps):
+    """Segment lengths of the first round: both step segments at their longest when the
+    allowance of either step lies below STEP_DRIFT."""
+    static = expected_steps(static_steps)
+    if min(settle_allowance(step) for step in static) < STEP_DRIFT:
+        return dataclasses.replace(LENGTHS, up=LONGEST.up, dn=LONGEST.dn)
+    return LENGTHS
 
 
 # ---------------------------------------------------------------------------
 # measurement
 # ---------------------------------------------------------------------------
 
+@dataclasses.dataclass
+class Placing:
+    """The placing run: ring period, odd-phase and ring edges, and every node at `at`, from
+    which the segment runs start."""
+
+    period: float
+    odd: list
+    rings: list
+    state: dict
+    at: float
+
+
 def place(c, band, vctrl):
-    """Ring start with the data held high: ring period and the edge samples ahead."""
-    d = place_run(c, band, vctrl)
+    """Ring start with the data held high: ring period, the edge samples ahead and the state."""
+    names = state_nodes(c)
+    d = place_run(c, band, vctrl, names)
     t, half = d["time"], c.vdd / 2
     rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
     period = ring_period(rings, PLACE_STOP - PLACE_WINDOW, PLACE_STOP)
     odd = [waveform.crossings(t, d[f"v(ph{k})"], half, "rise") for k in (1, 3, 5, 7)]
-    return period, odd
+    state = {n: float(d[f"v({n})"][-1]) for n in names}
+    return Placing(period, odd, rings, state, float(t[-1]))
 
 
 class ShortSegment(spice.SimError):
@@ -649,41 +716,83 @@ def longer(lengths, error):
     return grown
 
 
-def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, static_steps):
-    """Figures of the loop run. instants, skews, starts and lengths are those the data was
-    built from, bbpd_latency is the bbpd's own vote latency in UI, below which no loop latency
-    is taken, and static_steps are the VCO bench's static up and dn steps of four votes, which
-    set how far a step may still move in its span."""
-    floor = bbpd_floor(bbpd_latency)
-    if static_steps is None:
-        raise ValueError("the static steps are needed")
-    static = expected_steps(static_steps)
+@dataclasses.dataclass
+class Segment:
+    """What one run's waveforms give: its votes, data edges, ring edges and quiet slope."""
+
+    t: np.ndarray
+    vr: np.ndarray
+    clock: np.ndarray
+    table: np.ndarray
+    rows: np.ndarray
+    leads: np.ndarray
+    first_sample: float
+    rings: list
+    times: np.ndarray
+    dev: np.ndarray
+    quiet: float
+    first_edge: float
+
+    def offset(self, start, stop, points=QUIET_POINTS):
+        return frequency_step(self.quiet, line_fit(self.times, self.dev, start, stop, points)[0])
+
+    def after(self, period):
+        """The quiet span from half a period after the segment's votes to the run's end."""
+        return self.clock[self.rows[-1] + 1] + period / 2, self.t[-1]
+
+
+def joined(before, edges):
+    """Each phase's edges of the placing run up to the first of a segment run, then its own."""
+    if before is None:
+        return edges
+    return [np.concatenate((b[b < e[0]], e)) for b, e in zip(before, edges)]
+
+
+VOTING = ("random", "up", "dn")
+
+
+def read_run(d, vdd, period, skews, starts, lengths, before=None):
+    """Votes, leads, ring edges and quiet slope of one run, a Segment for each voting segment
+    in `starts`. before holds the placing run's ring edges, which carry the run's ring back to
+    the quiet span before its first data edge."""
     _checked(d, LOOP_SIGNALS)
+    for signal in LOOP_SIGNALS:
+        waveform.check_wave(d["time"], d[signal])
     t, half = d["time"], vdd / 2
     ui = period / 4
+    names = [name for name in VOTING if name in starts]
+    label = " and ".join(names)
 
-    # votes of every period: the random votes, a run of up, then a run of dn
+    # votes of every period: the random votes, then runs of one sign, and no more
     clock, table = votes(t, d["v(vote_clk)"], [d[f"v(up{i})"] for i in range(4)],
                          [d[f"v(dn{i})"] for i in range(4)], vdd, PLACE_STOP / 2)
     active = np.nonzero(np.any(table != 0, axis=1))[0]
     if active.size == 0:
-        raise spice.SimError("the phase detector gave no vote")
-    random_rows = active[0] + np.arange(lengths.random)
-    if random_rows[-1] + 1 >= clock.size:
-        raise spice.SimError("the run ends within the random votes")
-    sent = -np.sign(skews[starts["random"]:starts["random"] + 4 * lengths.random]).astype(int)
-    wrong = np.count_nonzero(table[random_rows].reshape(-1) != sent)
-    if wrong:
-        raise spice.SimError(f"{wrong} of {sent.size} random votes differ from the data's skews")
-    up_first, up_last = full_run(table, 1, random_rows[-1] + 1)
-    dn_first, dn_last = full_run(table, -1, up_last + 1)
-    if up_last - up_first + 2 < lengths.up or dn_last - dn_first + 2 < lengths.dn:
-        raise spice.SimError("an up or dn run is shorter than its data")
-    expected = set(random_rows) | set(range(up_first, up_last + 1))
-    expected |= set(range(dn_first, dn_last + 1))
+        raise spice.SimError(f"the phase detector gave no vote in the {label} run")
+    rows, after = {}, 0
+    for name in names:
+        count = getattr(lengths, name)
+        if name == "random":
+            rows[name] = active[0] + np.arange(count)
+            if rows[name][-1] + 1 >= clock.size:
+                raise spice.SimError("the run ends within the random votes")
+            sent = -np.sign(skews[starts[name]:starts[name] + 4 * count]).astype(int)
+            wrong = np.count_nonzero(table[rows[name]].reshape(-1) != sent)
+            if wrong:
+                raise spice.SimError(f"{wrong} of {sent.size} random votes differ from the "
+                                     f"data's skews")
+        else:
+            first, last = full_run(table, 1 if name == "up" else -1, after)
+            if last - first + 2 < count:
+                raise spice.SimError(f"the {name} run of votes is shorter than its data")
+            rows[name] = np.arange(first, last + 1)
+            if last + 1 >= clock.size:
+                raise spice.SimError(f"the run ends within the {name} votes")
+        after = rows[name][-1] + 1
+    expected = set().union(*(set(r) for r in rows.values()))
     if set(active) != expected:
         stray = sorted(set(active) - expected)
-        raise spice.SimError(f"{len(stray)} periods vote outside the random, up and dn runs "
+        raise spice.SimError(f"{len(stray)} periods vote outside the {label} votes "
                              f"(first at {clock[stray[0]]:.4e} s)")
 
     # data edges at the slicer inputs against the edge samples
@@ -694,59 +803,74 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
     odd = np.concatenate([waveform.crossings(t, d[f"v(ph{k})"], half, "rise")
                           for k in (1, 3, 5, 7)])
     lead = leads(crossings, odd, ui)
-    segment_leads, first_sample = {}, {}
-    for name in ("random", "up", "dn"):
-        index = marked.index(starts[name])
-        segment_leads[name] = lead[index:index + 4 * getattr(lengths, name)]
-        first_sample[name] = odd[np.argmin(np.abs(odd - crossings[index]))]
-    for name, sign in (("up", 1), ("dn", -1)):
-        seen_lead = sign * segment_leads[name]
-        if seen_lead.min() < LEAD_LIMIT[0] or seen_lead.max() > LEAD_LIMIT[1]:
-            raise spice.SimError(f"{name} edges {seen_lead.min():.3f} to {seen_lead.max():.3f} UI "
-                                 f"from their samples, outside {LEAD_LIMIT}")
 
-    # ring edges against the placing run's grid, and f0 before the first data edge: data
-    # edges move the ring a little of their own, and the gaps hold the data as this span does
-    rings = ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half)
-    t_random = clock[random_rows[0]]
+    # ring edges against the placing run's grid, and the quiet slope before the first data
+    # edge, since data edges move the ring a little of their own
+    rings = joined(before, ring_edges(t, [d[f"v(o{k})"] for k in range(8)], half))
     t_data = crossings[0]
     times, dev = deviation(rings, period, t_data - 3 * period)
     quiet = line_fit(times, dev, t_data - 2 * period, t_data, QUIET_POINTS)[0]
-    f0 = (1 - quiet) / period
 
-    def offset(start, stop, points=QUIET_POINTS):
-        return frequency_step(quiet, line_fit(times, dev, start, stop, points)[0])
+    parts = {}
+    for name in names:
+        count = getattr(lengths, name)
+        index = marked.index(starts[name])
+        seen = lead[index:index + 4 * count]
+        sample = odd[np.argmin(np.abs(odd - crossings[index]))]
+        signs = -np.sign(skews[starts[name]:starts[name] + 4 * count])
+        if np.any(seen * signs < LEAD_LIMIT[0]) or np.any(seen * signs > LEAD_LIMIT[1]):
+            held = seen * signs
+            raise spice.SimError(f"{name} edges {held.min():.3f} to {held.max():.3f} UI "
+                                 f"from their samples, outside {LEAD_LIMIT}")
+        edge = crossings[index]
+        parts[name] = Segment(t, np.asarray(d[VR_SIGNAL]), clock, table, rows[name], seen,
+                              float(sample), rings, times, dev, quiet, float(edge))
+    return parts
 
-    random_stop = clock[random_rows[-1] + 1]
-    spans = {
-        "gap": (random_stop + period / 2, clock[up_first]),
-        "up": (clock[(up_first + up_last + 1) // 2], clock[up_last + 1]),
-        "gap2": (clock[up_last + 1] + period / 2, clock[dn_first]),
-        "dn": (clock[(dn_first + dn_last + 1) // 2], clock[dn_last + 1]),
-        "tail": (clock[dn_last + 1] + period / 2, t[-1]),
-    }
+
+def analyse(runs, vdd, period, lengths, bbpd_latency, static_steps, before=None):
+    """Figures of the segment runs. runs maps each name of RUNS to (d, instants, skews,
+    starts) of its run, lengths are those the data was built from, bbpd_latency is the
+    bbpd's own vote latency in UI, below which no loop latency is taken, static_steps are the
+    VCO bench's static up and dn steps of four votes, which set how far a step may still move
+    in its span, and before holds the placing run's ring edges."""
+    floor = bbpd_floor(bbpd_latency)
+    if static_steps is None:
+        raise ValueError("the static steps are needed")
+    static = expected_steps(static_steps)
+    missing = [name for name in RUNS if name not in runs]
+    if missing:
+        raise spice.SimError(f"no {', '.join(missing)} run")
+    ui = period / 4
+    parts = {}
+    for name in RUNS:
+        d, _, skews, starts = runs[name]
+        parts.update(read_run(d, vdd, period, skews, starts, lengths, before))
+    random, up, dn = parts["random"], parts["up"], parts["dn"]
+    f0 = (1 - random.quiet) / period
     short, notes = {}, []
 
-    # each gap must be back at f0 before the step after it is read against f0, in its last
-    # periods before the next segment's data edges, which move the ring a little of their own
-    for name, after in (("gap", "up"), ("gap2", "dn")):
-        end = crossings[marked.index(starts[after])]
-        back = offset(end - GAP_READ_PERIODS * period, end)
-        if abs(back) > QUIET_LIMIT:
-            short["gap"] = None
-            notes.append(f"the ring stands {1e6 * back:+.0f} ppm off f0 over the last "
-                         f"{GAP_READ_PERIODS} periods of the gap before the "
-                         f"{'up' if name == 'gap' else 'dn'} votes, {1e6 * QUIET_LIMIT:.0f} allowed")
+    # the gap before the up votes must be back at f0 before the up step is read against f0, in
+    # its last periods before their data edges, which move the ring a little of their own
+    back = up.offset(up.first_edge - GAP_READ_PERIODS * period, up.first_edge)
+    if abs(back) > QUIET_LIMIT:
+        short["gap"] = None
+        notes.append(f"the ring stands {1e6 * back:+.0f} ppm off f0 over the last "
+                     f"{GAP_READ_PERIODS} periods of the gap before the up votes, "
+                     f"{1e6 * QUIET_LIMIT:.0f} allowed")
 
     # steps over the second half of each run of one-sign votes, and how far they still move
-    steps, settle = {}, {}
+    spans, steps, settle = {}, {}, {}
     for name, static_step in (("up", static[0]), ("dn", static[1])):
+        part = parts[name]
+        first, last = part.rows[0], part.rows[-1]
+        spans[name] = (part.clock[(first + last + 1) // 2], part.clock[last + 1])
         start, stop = spans[name]
         middle = (start + stop) / 2
-        steps[name] = offset(start, stop, FIT_POINTS)
+        steps[name] = part.offset(start, stop, FIT_POINTS)
         if not steps[name]:
             raise spice.SimError(f"the {name} votes left the ring's frequency as it was")
-        moved = offset(middle, stop) - offset(start, middle)
+        moved = part.offset(middle, stop) - part.offset(start, middle)
         settle[name] = moved / steps[name]
         if abs(moved) > settle_allowance(static_step):
             short[name] = None
@@ -755,7 +879,9 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
                          f"{1e6 * settle_allowance(static_step):.0f} allowed")
 
     # the random offset, read once vr has settled under the random votes
-    settled_at = vr_settled(t, d[VR_SIGNAL], clock, random_rows, period)
+    t_random = random.clock[random.rows[0]]
+    random_stop = random.clock[random.rows[-1] + 1]
+    settled_at = vr_settled(random.t, random.vr, random.clock, random.rows, period)
     if settled_at is None:
         wait = None
         short["random"] = None
@@ -769,22 +895,26 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
     if short:
         raise ShortSegment("; ".join(notes), short)
     spans["random"] = (t_random + wait, random_stop)
-    steps["random"] = offset(*spans["random"])
-    for name in ("gap", "gap2", "tail"):
-        steps[name] = offset(*spans[name])
+    steps["random"] = random.offset(*spans["random"])
+
+    # the quiet spans after the votes, where the ring recovers
+    steps["gap"] = random.offset(random_stop + period / 2, up.clock[up.rows[0]])
+    steps["gap2"] = up.offset(*up.after(period))
+    steps["tail"] = dn.offset(*dn.after(period))
 
     # responses of each sign from its first edge sample, their half-difference, in which the
     # term common to both signs cancels, and the time each takes to reach half its step
-    length = min(spans["up"][1] - first_sample["up"], spans["dn"][1] - first_sample["dn"])
-    offsets, up = response(rings, period, quiet, first_sample["up"], first_sample["up"] + length)
-    dn_offsets, dn = response(rings, period, quiet, first_sample["dn"],
-                              first_sample["dn"] + length)
+    length = min(spans["up"][1] - up.first_sample, spans["dn"][1] - dn.first_sample)
+    offsets, up_change = response(up.rings, period, up.quiet, up.first_sample,
+                                  up.first_sample + length)
+    dn_offsets, dn_change = response(dn.rings, period, dn.quiet, dn.first_sample,
+                                     dn.first_sample + length)
     both = np.arange(0.0, min(offsets[-1], dn_offsets[-1]), RESPONSE_STEP * period)
     vote = (steps["up"] - steps["dn"]) / 2
-    difference = (np.interp(both, offsets, up) - np.interp(both, dn_offsets, dn)) / 2
+    difference = (np.interp(both, offsets, up_change) - np.interp(both, dn_offsets, dn_change)) / 2
     latencies = {"vote": latency(half_time(both, difference, vote), 0.0, ui),
-                 "up": latency(half_time(offsets, up, steps["up"]), 0.0, ui),
-                 "dn": latency(half_time(dn_offsets, dn, steps["dn"]), 0.0, ui)}
+                 "up": latency(half_time(offsets, up_change, steps["up"]), 0.0, ui),
+                 "dn": latency(half_time(dn_offsets, dn_change, steps["dn"]), 0.0, ui)}
     # The bbpd's latency runs from the data sample and the loop's from the edge sample half
     # a UI later, so the loop may lie that much below the bbpd's own figure.
     if latencies["vote"] < floor - DATA_TO_EDGE_UI:
@@ -793,9 +923,17 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
                              f"{DATA_TO_EDGE_UI} UI from its data sample to the edge sample")
 
     # the model's vote terms: the votes of a period act together at the loop latency after
-    # the mean of its edge samples, as in the model's ring
-    shift = first_sample["up"] + (latencies["vote"] + SLICES_UI) * ui - clock[up_first]
-    sequence = vote_sequence(table, clock[:table.shape[0]] + shift, spans, steps)
+    # the mean of its edge samples, as in the model's ring, and the runs follow one another
+    shift = up.first_sample + (latencies["vote"] + SLICES_UI) * ui - up.clock[up.rows[0]]
+    rows, acts, placed = [], [], {}
+    for k, (name, segments) in enumerate(RUNS.items()):
+        part, delay = parts[segments[0]], k * RUN_SPACING
+        rows.append(part.table)
+        acts.append(part.clock[:part.table.shape[0]] + shift + delay)
+        for segment in segments:
+            if segment in spans:
+                placed[segment] = (spans[segment][0] + delay, spans[segment][1] + delay)
+    sequence = vote_sequence(np.vstack(rows), np.concatenate(acts), placed, steps)
     terms = fit_vote_terms(sequence)
 
     return {
@@ -818,10 +956,10 @@ def analyse(d, vdd, period, instants, skews, starts, lengths, bbpd_latency, stat
         "gap_offset": steps["gap"],
         "gap2_offset": steps["gap2"],
         "tail_offset": steps["tail"],
-        "up_lead_ui": (float(segment_leads["up"].min()), float(segment_leads["up"].max())),
-        "dn_lag_ui": (float(-segment_leads["dn"].max()), float(-segment_leads["dn"].min())),
-        "up_periods": up_last - up_first + 1,
-        "dn_periods": dn_last - dn_first + 1,
+        "up_lead_ui": (float(up.leads.min()), float(up.leads.max())),
+        "dn_lag_ui": (float(-dn.leads.max()), float(-dn.leads.min())),
+        "up_periods": int(up.rows.size),
+        "dn_periods": int(dn.rows.size),
     }
 
 
@@ -829,32 +967,44 @@ def run(corner, band, vctrl, bbpd_latency, workdir=None, step_guess=None):
     """Every run and every figure of the analysis, with the run count.
 
     step_guess holds the static up and dn steps of four votes (fractions), which the step
-    segments' data follows and which set how far a step may still move. When a segment is
-    too short for its figure, the loop run is repeated once with those segments at their
-    longest, LOOP_RUNS loop runs in all.
+    segments' data follows, which set how far a step may still move and which size the step
+    segments of the first round. The runs of a round start together from the placing run's
+    state. When a segment is too short for its figure, its run is repeated
+    once with the segment at its longest, LOOP_RUNS rounds in all.
     """
     floor = bbpd_floor(bbpd_latency)
     c = _corner(corner, workdir)
     band, vctrl = int(band), float(vctrl)
     steps = expected_steps(step_guess)
-    period, odd = place(c, band, vctrl)
-    first = first_sample(odd, period, PLACE_STOP + DATA_GAP)
-    ui = period / 4
+    placing = place(c, band, vctrl)
+    first = first_sample(placing.odd, placing.period, PLACE_STOP + DATA_GAP)
+    ui = placing.period / 4
 
-    lengths = LENGTHS
-    for loop_run in range(LOOP_RUNS):
-        instants, skews, starts = pattern(first, ui, lengths, steps)
+    def segment(name, lengths, round_):
+        instants, skews, starts = pattern(first, ui, lengths, steps, RUNS[name])
         times, levels = data_levels(instants, skews, ui)
-        d = vote_run(c, f"phase_loop_votes{loop_run}", band, vctrl, times, levels,
+        d = vote_run(c, f"phase_loop_{name}{round_}", band, vctrl, placing, times, levels,
                      instants[-1] + ui)
+        return d, instants, skews, starts
+
+    lengths, runs, count = first_lengths(steps), {}, 1
+    for round_ in range(LOOP_RUNS):
+        todo = [name for name in RUNS if name not in runs]
+        made = spice.parallel([lambda name=name: segment(name, lengths, round_) for name in todo])
+        runs.update(zip(todo, made))
+        count += len(todo)
         try:
-            result = analyse(d, c.vdd, period, instants, skews, starts, lengths, floor, steps)
+            result = analyse(runs, c.vdd, placing.period, lengths, floor, steps, placing.rings)
             break
         except ShortSegment as error:
-            if loop_run + 1 == LOOP_RUNS:
-                raise spice.SimError(f"{error}, after {LOOP_RUNS} loop runs") from None
-            lengths = longer(lengths, error)
-    result.update(runs=loop_run + 2, step_guess=steps, lengths=lengths)
+            if round_ + 1 == LOOP_RUNS:
+                raise spice.SimError(f"{error}, after {LOOP_RUNS} rounds of runs") from None
+            grown = longer(lengths, error)
+            for name, segments in RUNS.items():
+                if any(getattr(grown, s) != getattr(lengths, s) for s in segments):
+                    runs.pop(name, None)
+            lengths = grown
+    result.update(runs=count, step_guess=steps, lengths=lengths)
     return result
 
 

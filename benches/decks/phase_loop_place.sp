@@ -1,10 +1,11 @@
 * phase loop placing run, ring start with the data held high
 .include header.spice
 .include cells.spice
-.param band=7 vctrl=0.6 tstop=14n
+.param band=7 vctrl=0.6 tstop=14n tstart=0
 .param b0={floor(band)-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)} b3={floor(band/8)-2*floor(band/16)}
 .csparam tstop={tstop}
+.csparam tstart={tstart}
 
 * supply and control voltage
 Vdd vdd 0 {vdd}
@@ -76,7 +77,8 @@ Rdata_p data_p vs_p 277
 Vdata_n data_n 0 0.8
 Rdata_n data_n vs_n 277
 
-* ring kick
+* state nodes to write, then the ring kick
+.include phase_loop_place_state.spice
 .ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 v(o4)={vdd} v(o5)={vdd} v(o6)={vdd} v(o7)={vdd}
 
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7)
@@ -86,8 +88,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p $&tstop 0 20p
-wrdata out.txt v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7)
+tran 5p $&tstop $&tstart 20p
+wrdata out.txt v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7) $state_nodes
 quit
 .endc
 .end

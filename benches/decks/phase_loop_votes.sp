@@ -1,4 +1,4 @@
-* phase loop vote run, ring start then the data pattern of phase_loop_votes_data.spice
+* phase loop segment run, from the state of phase_loop_votes_state.spice, then its data
 .include header.spice
 .include cells.spice
 .param band=7 vctrl=0.6 tstop=200n
@@ -75,8 +75,8 @@ Cl_d3 d3 0 2f
 Rdata_p data_p vs_p 277
 Rdata_n data_n vs_n 277
 
-* ring kick
-.ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 v(o4)={vdd} v(o5)={vdd} v(o6)={vdd} v(o7)={vdd}
+* the placing run's state
+.include phase_loop_votes_state.spice
 
 .save v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(ph1) v(ph3) v(ph5) v(ph7)
 + v(vs_p) v(vs_n) v(vote_clk) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
