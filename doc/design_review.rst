@@ -17,10 +17,10 @@ The plan's spread-spectrum mode (architecture Section 5, step 6) was read in the
 reading and arithmetic alone, and showed no fault. The one fault that the built mode met, ready
 raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with its fix. Findings
 R24 to R33 come from the review after the votes reached the ring, and each is in the table below.
-Where a row's test is not met yet, the row stands in signoff/pending with its figures. R34 to R40,
-from the review after the spread-spectrum mode, belong to the half-rate mode, the drawn slicer and
-the sign-off's wall time, which are not built yet, apart from R40, which the fixes of R26, R28,
-R29 and R33 answer.
+Where a row's test is not met yet, the row stands in signoff/pending with its figures. R34 to R40
+come from the review after the spread-spectrum mode. R34 to R36 belong to the half-rate mode and
+the drawn slicer, which are not built yet. R37 to R39, on the sign-off's wall time and table, and
+R40, which the fixes of R26, R28, R29 and R33 answer, are in the table below.
 
 2. Findings
 ===========
@@ -395,6 +395,38 @@ The findings are listed in the order they were raised.
      - The lane prints first_periods_ppm and c1_move_mv at every corner. C1 holds within 1 mV;
        the first eight periods meet ±1000 ppm at tt and not at ss_hot and ff_cold, where what is
        left is the bang-bang loop's first swing (signoff/pending).
+   * - R37
+     - The phase-loop bench ran its loop twice at ff_cold, where the gap before the dn votes stood
+       58 ppm off f0 against 50, and twice at every corner under the vote fault, about 1,300 CPU
+       s of the sign-off and the longest chain of the faults stage.
+     - Serious for the CPU and wall budgets
+     - The dn step runs beside the random and up votes from the placing run's state, so no gap
+       precedes it, and the first round sizes both step segments at their longest when a static
+       step's settle allowance lies below 300 ppm (doc/notes/phase_loop.rst, Sections 1 and 10).
+     - tests/test_phase_loop.py: with ff_cold's static steps and with an eighth of them, on a ring
+       whose steps drift by about 230 ppm over an 8-period span, the sized segments pass in one
+       round and the eighth fails at 8 periods. In the clean-clone run of 8f7d34f the phase loop
+       made one round (three ngspice runs) at every corner, clean and under the vote fault.
+   * - R38
+     - The faults stage ran two of eight cores for about half an hour, because the vote fault's
+       blocks reruns were serial chains around one long phase-loop transient.
+     - The largest part of CI's wall time
+     - The phase loop's dn segment runs beside the random and up segments from one settled state
+       (every node of the deck in its .ic). Four runs side by side missed the bar of 1 % and 50
+       ppm at tt and were not kept (Section 10.2 of doc/notes/phase_loop.rst). The model cases
+       already ran one case a process.
+     - The clean-clone run of 8f7d34f: faults stage 873 s (1,910 s in the run of a2e2323), the
+       vote fault's blocks chain 455, 434 and 431 s of wall time at tt, ss_hot and ff_cold, CI
+       1945 s and the
+       sign-off 11,202 CPU s (doc/datasheet.rst, Section 9). The aim of 30 minutes is still
+       missed (signoff/pending, ci_time).
+   * - R39
+     - signoff's own table (spec/values.csv) labels the netlist of every lane and block row
+       'schematic', though those runs simulate the VCO's merged extraction.
+     - Minor
+     - A row of signoff/pending whose reason starts with 'tool:' says what the table shows and that
+       README.md and doc/datasheet.rst give each figure's source.
+     - signoff/pending, values_source, with the counts of the clean-clone run of 8f7d34f.
    * - R40
      - On a seed pair held out from the project's runs the model's sampling margin was 21.1, 3.7
        and 19.4 % off the lane's, from a start out of equilibrium and off the lane's lock point.

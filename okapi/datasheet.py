@@ -172,6 +172,15 @@ CPU = [
     ("lane: transient", "lane", "lane", ""),
 ]
 
+# the planted fault that reruns blocks at every corner, and the parts of its chain
+VOTE_FAULT = "vco_vote_reference_width"
+FAULT_CPU = [
+    ("blocks, whole bench", "total"),
+    ("blocks: VCO operating point, before the phase loop", "vco_point"),
+    ("blocks: phase-loop runs", "phase_loop"),
+    ("blocks: model cases with the logic", "model_cases"),
+]
+
 # benches run once, or once a sample or crossing: label, configuration, bench, CPU and wall
 # figures, budget
 OTHER = [
@@ -300,6 +309,16 @@ def cpu_table(runs):
     return grid(header, body)
 
 
+def fault_table(run):
+    """CPU and wall seconds of the vote fault's blocks chain at every corner."""
+    base = Path(run) / "faults" / VOTE_FAULT / "run" / "spec" / "blocks"
+    figures = {corner: read_figures(base / corner / "command.log") for corner in CORNERS}
+    header = ["Vote fault (CPU / wall s)"] + list(CORNERS)
+    body = [[label] + [cpu_wall(figures, corner, part) for corner in CORNERS]
+            for label, part in FAULT_CPU]
+    return grid(header, body)
+
+
 def bench_logs(run, bench):
     """The command logs of every corner, sample and crossing of one bench."""
     logs = sorted(Path(run).glob(f"spec/{bench}/*/command.log"))
@@ -415,6 +434,7 @@ def tables(run, commit, configs):
         "flow": made + [""] + single_table(FLOW, runs["flow"]),
         "blocks": made + [""] + figure_table("Figure", BLOCKS, runs["blocks"]),
         "cpu": made + [""] + cpu_table(runs),
+        "cpu_faults": made + [""] + fault_table(run),
         "cpu_other": made + [""] + other_table(run),
         "cpu_totals": made + [""] + totals_table(run),
     }

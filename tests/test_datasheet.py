@@ -47,6 +47,11 @@ def write_run(root, override=None):
         "slicer_offset,tt sample 2,6.0,mV,schematic\n")
     write_other(root)
     write_log(root / "faults" / "fault" / "run" / "spec" / "blocks" / "tt", ["cpu_total_s = 9"])
+    for corner in datasheet.CORNERS:
+        lines = [f"{kind}_{part}_s = 2.5" for _, part in datasheet.FAULT_CPU
+                 for kind in ("cpu", "wall")]
+        write_log(root / "faults" / datasheet.VOTE_FAULT / "run" / "spec" / "blocks" / corner,
+                  lines)
     return root
 
 
@@ -220,3 +225,19 @@ def test_totals_table_needs_every_part(tmp_path):
     lines = datasheet.totals_table(run)
     assert table_row(lines, "sign-off in all").split()[-1] == "4580"
     assert table_row(lines, "okapi.toml, planted faults").split()[-1] == "1500"
+
+
+def test_fault_table_gives_the_vote_fault_chain_per_corner(tmp_path):
+    run = write_run(tmp_path / "okapi")
+    log = run / "faults" / datasheet.VOTE_FAULT / "run" / "spec" / "blocks" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("cpu_phase_loop_s = 2.5", "cpu_phase_loop_s = 401.6"))
+    row = table_row(datasheet.tables(run, "abc1234", [])["cpu_faults"], "blocks: phase-loop runs")
+    assert row.split()[3:9] == ["2", "/", "2", "402", "/", "2"]
+
+
+def test_fault_table_needs_every_corner(tmp_path):
+    run = write_run(tmp_path / "okapi")
+    (run / "faults" / datasheet.VOTE_FAULT / "run" / "spec" / "blocks" / "ff_cold"
+     / "command.log").unlink()
+    with pytest.raises(datasheet.SheetError, match="ff_cold"):
+        datasheet.tables(run, "abc1234", [])

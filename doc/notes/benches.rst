@@ -568,3 +568,26 @@ print of signoff/pending at the end of ``.ci/run``, took 3582 s (60 minutes) and
 (benches 8227, faults 4838, okapi_vco.toml 110), ended with SIGNOFF PASS for both configurations
 and printed the pending list. Every design figure of the datasheet's tables came out as in the
 run of c30c1b9; only CPU and wall times moved. The datasheet's tables stay those of c30c1b9.
+
+7.8 The run with the phase loop side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` on commit 8f7d34f, with an empty HOME on an otherwise idle
+machine of 8 cores, took 1945 s (32 minutes) and ended with SIGNOFF PASS for okapi_vco.toml and
+SIGNOFF OPEN for okapi.toml, whose only open rows are the half-rate rows that are not built. The
+benches of okapi.toml took 1046 s and its planted faults 873 s, against 25 and 34 minutes in the
+run of 5de4a7c. The sign-off took 11,202 CPU s (benches 7464, faults 3650, okapi_vco.toml 87)
+against 13,775, within the aim of 12,000. All four faults of okapi.toml were caught, the vote
+fault at ss_hot as before.
+
+The phase loop made one round of two segment runs after its placing run at every corner, clean
+and under the vote fault (doc/notes/phase_loop.rst, Section 10). It took 192 to 244 CPU s in
+blocks and 212 to 270 in the lane, against 256 to 665 and 254 to 678, and 217 to 276 s of wall
+time against 269 to 787. Under the vote fault it sized its step segments at 32 periods from the
+faulted static steps and took 347 to 418 CPU s and 236 to 285 s, so each corner's blocks chain
+took 431 to 455 s of wall time against 762 to 1,140 s in the run of a2e2323.
+
+The benches' stage now ends with the lane and blocks at ss_hot (1020 and 1043 s). Blocks still
+waits 656 to 743 s for its VCO operating point (89 to 123 CPU s), because the lane's runs take
+the machine's slots first, and the stage holds 7464 CPU s, which 8 cores need at least 933 s to
+run. The 30-minute aim is missed by about two and a half minutes (signoff/pending, ci_time).

@@ -25,20 +25,30 @@ ph0..ph7      div4 phase buffer      2 fF each
 d0..d3        demux flop inputs      2 fF each
 ============  =====================  ==========================================
 
-At least two ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
-phase_loop_votes.sp, both with a 20 ps largest time step. The data of the loop run is written by
-the bench into phase_loop_votes_data.spice, which the deck includes. Both runs use ngspice's
-default solver. KLU took the loop run at tt from 452.6 to 421.2 CPU s and moved no figure by more
-than 0.002 %, but at ff_cold (band 3, vctrl 0.615734 V) it moved the random-vote offset from
--570 to -733 ppm, the up step from 0.860 to 0.819 % and f0 by 0.05 %, and the ring's periods
-differed by 0.01 % before the first vote (doc/notes/benches.rst, Section 4). The placing run
-(28 ns) starts the ring with the data held high and gives the ring period and the edge samples
-ahead. The ring has then settled within 5 ppm of its free-running frequency (Section 8). The loop
-run repeats the same start, so its ring is on the same grid when the data begins 0.5 ns later,
-and then sends the segments below. The UI is a quarter of the placing run's period, and the
-first edge falls on a ph1 edge sample. The first loop run takes the first length of each segment
-in the table. A second loop run, the last, lengthens the segments that the first found too short
-(Section 2).
+Three ngspice runs are made from the plain decks benches/decks/phase_loop_place.sp and
+phase_loop_votes.sp, all with a 20 ps largest time step and ngspice's default solver. KLU took
+the loop run at tt from 452.6 to 421.2 CPU s and moved no figure by more than 0.002 %, but at
+ff_cold (band 3, vctrl 0.615734 V) it moved the random-vote offset from -570 to -733 ppm, the up
+step from 0.860 to 0.819 % and f0 by 0.05 %, and the ring's periods differed by 0.01 % before
+the first vote (doc/notes/benches.rst, Section 4).
+
+The placing run (28 ns) starts the ring from its .ic kick with the data held high. Its last 8 ns
+give the ring period, the edge samples ahead and the voltage of every node of the deck at its
+end, the internal nodes of vco, clkbuf, the slicers, retime, bbpd and bias included (about 500
+nodes). The ring has then settled within 5 ppm of its free-running frequency (Section 8). The two
+segment runs below start at once from that state, each node in the deck's .ic, so they continue
+the placing run's ring on its own grid. A restart at tt put the ring's edges within 0.07 ps of
+those of one run through the same span (Section 10). The data begins 0.5 ns after the placing
+run's end on a ph1 edge sample, and the UI is a quarter of the placing run's period. Each segment
+run's ring edges are read on from the placing run's, so f0 is read over the two periods before
+its first data edge as before.
+
+==========  ===========================================================
+Run         Segments
+==========  ===========================================================
+random_up   random, gap, up, gap
+dn          dn, tail
+==========  ===========================================================
 
 ========  ==========  ===================================================================
 Segment   Periods     Data
@@ -47,19 +57,26 @@ random    16 to 64    1010, every edge 0.25 UI early or late, one of each in eve
                       edges in a fixed-seed order, so every period holds two up and two dn
 gap       8 or 20     held high
 up        8 or 32     1010, every edge 0.33 UI ahead of its edge sample
-gap       8 or 20     held high
 dn        8 or 32     1010, every edge 0.33 UI behind its edge sample
 tail      4           held high
 ========  ==========  ===================================================================
+
+The up step is read after the random votes and a gap, in the order the serial loop run of the
+earlier bench used, and the dn step on a quiet ring. The first round of runs takes the first
+length of each segment, except that both step segments start at their longest when the settle
+allowance of either static step (Section 2) lies below 300 ppm. An 8-period step segment drifted
+by 83 to 230 ppm within its fitted span on the clean and the faulted ring alike (Sections 8.2 and
+8.3), so a weak ring's allowance of 50 to 110 ppm needs the longer span. A second round, the
+last, repeats only the run whose segments the first found too short, with them at their longest
+(Section 2).
 
 The data of the up and dn segments follows the ring at the static step of four votes that the
 VCO bench's vote runs measure (0.7 % each way in a hand run that is given none). The data's rate
 changes four periods after the segment's first edge, about when the ring follows its votes, and
 changes back four periods after the segment's last edge. The edges therefore keep their lead
-while the ring gains or loses phase through a long run of one sign, and the dn segment starts
-against the phase that the up votes have left the ring at. A random vote that differs from the
-one its data was built for, or a step segment's edge outside 0.03 to 0.47 UI of its sample,
-fails the bench: it is not moved and run again.
+while the ring gains or loses phase through a long run of one sign. A random vote that differs
+from the one its data was built for, or an edge outside 0.03 to 0.47 UI of its sample on the side
+its data was built for, fails the bench: it is not moved and run again.
 
 2. Figures
 ----------
@@ -95,10 +112,10 @@ pl_dn_settle_pct       the same for dn
 pl_random_start_ui     from the first random vote to the start of the offset's span
 pl_random_span_ui      length of the offset's span
 pl_gap_offset_ppm      mean frequency over the gap before the up votes, against f0
-pl_gap2_offset_ppm     the same for the gap before the dn votes
+pl_gap2_offset_ppm     the same for the gap after the up votes
 pl_up_periods          periods of the up run of votes
 pl_dn_periods          the same for dn
-pl_runs                ngspice runs of the bench: the placing run and the loop runs
+pl_runs                ngspice runs of the bench: the placing run and the segment runs
 =====================  ===================================================================
 
 A response is the ring's frequency against f0 over one ring period, from each phase's rising
@@ -119,9 +136,10 @@ over the second half of each segment. A step still moves when its frequency chan
 first to the second half of that span by more than a tenth of the static step of its sign,
 which the bench is handed, or by more than 50 ppm, whichever is larger. The allowance is about
 680 to 840 ppm on the clean ring (doc/datasheet.rst, Section 7), and 50 ppm on a ring whose
-static steps are below 0.05 %. A gap must be back at f0 before the step after it is read: the
-mean frequency over its last two periods before the next segment's first data edge must lie
-within 50 ppm of f0. Data edges move the ring a little of their own, about 150 ppm at tt in the
+static steps are below 0.05 %. The gap before the up votes must be back at f0 before the up
+step is read: the mean frequency over its last two periods before the up segment's first data
+edge must lie within 50 ppm of f0. The dn step has a run of its own, so no gap precedes it, and
+the gap after the up votes and the tail are read as the ring's recovery alone. Data edges move the ring a little of their own, about 150 ppm at tt in the
 period before the first vote of a segment, so the gap is read before them. vr, the gate node of
 the vote legs, is kicked by the vote lines, and the random offset is read only once vr has
 settled: its one-period means over the random periods stay within 0.5 mV of their mean over the
@@ -130,10 +148,10 @@ after the first random vote, the ring's own lag to its votes. The span must then
 periods. vr still moves when the mean over the last four periods lies more than 0.25 mV from the
 mean over the four before them.
 
-When a step still moves, a gap has not come back to f0 or vr has not settled, the first loop run
-is not used, and a second is made with each of those segments at its longest (step segments 32
-periods, gaps 20), the random segment long enough for its wait, eight periods and two more.
-There is no third run. A ring that moves the wrong way (a crossed vote leg) is returned with its
+When a step still moves, the gap has not come back to f0 or vr has not settled, the run that
+holds the segment is made again with each of those segments at its longest (step segments 32
+periods, gap 20), the random segment long enough for its wait, eight periods and two more. There
+is no third round. A ring that moves the wrong way (a crossed vote leg) is returned with its
 signs, so that the model rows show it.
 
 A run also fails, rather than giving figures, when a vote comes outside the three segments, when
@@ -819,3 +837,85 @@ Counts averaged evenly over a span
    at tt, ss_hot and ff_cold, against 341.6, 245.7 and 246.0 ppm once weighed. The replay used
    the same even mean and so read zero. Both the fit and ``model.link.replay`` now weigh each
    time by (t − a)(b − t), and the synthetic loop gives its change term within 0.1 %.
+
+10. Runs side by side
+---------------------
+
+The serial loop run (the bench of commit c162a87) repeated the placing run's 28 ns start and then
+sent all segments in one transient of about 104 ns. In the clean-clone run of commit 5de4a7c it
+took 254 to 310 CPU s a corner at tt and ss_hot, and at ff_cold the gap before the dn votes stood off f0, so the
+bench made a second loop run (665 CPU s in blocks, 678 in the lane). Under the planted vote fault
+every corner needed a second loop run (Section 8.3). The bench now starts its segment runs from the
+placing run's state and sizes the first round from the static steps (Section 1).
+
+10.1 Restart from the placing state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A script outside the bench checked the restart at tt (band 6, vctrl 0.6023 V, merged extraction
+of the VCO). One run of the placing deck went to 34 ns. A second went to 28 ns and wrote the 500
+nodes that ``okapi.spice.deck_nodes`` lists, and a third started from those voltages in its .ic.
+The third run's rising edges of o0, o3 and o6 over the next 6 ns lay 0.03 to 0.07 ps from those
+of the first, with no growth from edge to edge.
+
+10.2 Trial
+~~~~~~~~~~
+
+Three forms were run by hand at each corner with the band, vctrl, bbpd latency and static steps
+of Section 8.2 (``python3 benches/blocks/phase_loop.py CORNER BAND VCTRL --bbpd-latency UI
+--step-guess UP DN``), at the same time as one another on the 8-core machine. S is the serial
+bench of commit c162a87. F ran four runs from the placing state: the placing run gave f0, and
+the random, up and dn segments each had a run of its own with the gap or tail after it. T is the
+bench as built, the random and up segments in one run and the dn segment in the other. Every
+run needed one round of the first lengths (16, 8, 8, 8 and 4 periods).
+
+==============================  =========================  =========================  =========================
+Figure (VCO extracted)          tt: S, F, T                ss_hot: S, F, T            ff_cold: S, F, T
+==============================  =========================  =========================  =========================
+pl_f0_mhz                       498.593, 498.588, 498.588  499.339, 499.344, 499.344  498.012, 498.006, 498.006
+pl_up_step_pct                  0.6907, 0.6878, 0.6918     0.4015, 0.4010, 0.4003     0.8283, 0.8254, 0.8292
+pl_dn_step_pct                  −0.6836, −0.6850, −0.6850  −0.4169, −0.4191, −0.4191  −0.8142, −0.8096, −0.8096
+pl_latency_ui                   7.608, 7.576, 7.596        8.180, 8.155, 8.159        7.147, 7.119, 7.136
+pl_random_offset_ppm            +212, +221, +221           +51, +40, +40              +227, +237, +237
+pl_vote_change_ppm              339, 397, 359              245, 249, 255              303, 304, 267
+pl_up_settle_pct                −3.27, −2.11, −3.26        −4.05, −4.11, −4.06        −0.98, +0.04, −1.10
+pl_dn_settle_pct                +2.06, +1.54, +1.54        −0.83, −0.79, −0.79        +2.61, +3.44, +3.44
+pl_gap_offset_ppm               +16, +22, +26              +42, +5, +31               +8, +56, +13
+pl_gap2_offset_ppm              −37, −69, −69              +75, +94, +90              +30, +20, +12
+ngspice runs                    2, 4, 3                    2, 4, 3                    2, 4, 3
+CPU s                           282, 213, 225              248, 224, 203              293, 273, 243
+==============================  =========================  =========================  =========================
+
+F missed the bar of 1 % and 50 ppm at tt. Its up step, read on a quiet ring, lay 29 ppm below
+S's, whose up step follows the random votes and a gap, and the fitted change term took that up
+as +58 ppm. Its settle shares moved by up to 1.2 points of the step (80 ppm). A repeat of F and S
+at tt with the placing run 0.25 ns longer gave F a change term of 383 ppm and a random offset of
+208 ppm, and gave S its first figures within 0.6 ppm, so a restart adds about 13 ppm of scatter
+to the offsets and the up step's history the rest. F was not kept.
+
+T keeps S's order for the random and up segments. Against S, every step, latency and f0 lies
+within 0.6 % and every offset and term within 36 ppm at every corner (random offset +9, −12 and
++9 ppm, change term +20, +10 and −35 ppm, gap offsets within 32 ppm). The dn step, now read on a
+quiet ring instead of one recovering from the up votes, holds within 0.56 %, while its settle
+share moved from 2.61 to 3.44 % of the step at ff_cold (67 ppm), within its allowance of 840
+ppm. The settle share is a check of the bench and no figure of the model. T saves 45 to 57 CPU s a
+corner against S, and its longest chain is the placing run and an 80 ns segment run against
+S's 28 and 132 ns.
+
+10.3 In the sign-off
+~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of commit 8f7d34f the bench made one round at every corner, clean and
+under the vote fault, at the lane's operating points (doc/datasheet.rst, Sections 7 and 9).
+Against the run of 5de4a7c, whose serial bench made a second loop run at ff_cold, the fitted up
+and dn terms moved by at most 0.5 % (+0.690, +0.402 and +0.821 % became +0.691, +0.400 and +0.822
+%, −0.683, −0.417 and −0.814 % became −0.685, −0.419 and −0.815 %), and the latency stayed as the
+datasheet prints it to 0.1 UI. The random-vote offset moved by +8, −11 and 0 ppm and the change term by +24, +9 and +3 ppm (+366, +255 and +249
+ppm). Every lane figure came out as before, because the lane starts from the model with the
+static phase loop. Of the rows that the model's vote terms reach, cold lock, wake and the
+spread-spectrum locks moved by at most 0.03 µs and the margin agreements by at most 0.3 points.
+The jitter-tolerance stretch row moved by more than 1 %: 0.620, 0.608 and 0.604 UIpp became
+0.612, 0.616 and 0.604 (−1.3 and +1.3 % at tt and ss_hot). Those two corners carry the largest
+moves of the change term and of the dn step, and the tolerance's bisection ends within 0.7 %
+below the boundary it finds (doc/notes/jtol.rst), so a small change of the ring's terms can move
+it by a step. Under the vote fault the fitted up-vote terms came to 0.097, 0.065
+and 0.095 % (0.087, 0.066 and 0.095 before), and wake_lock failed at ss_hot alone, as before.

@@ -46,9 +46,8 @@ bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit 5de4a7c with nothing beside it. That run took 59 minutes and 13,775 CPU
-seconds on 8 cores, with the hand runs of the second seed pair sharing the machine at the lowest
-priority. Every row of the specification held at every corner, all four planted faults
+a clean clone of commit 8f7d34f with an empty HOME and nothing beside it, on an otherwise idle
+machine. That run took 32 minutes and its sign-off 11,202 CPU seconds on 8 cores. Every row of the specification held at every corner, all four planted faults
 of okapi.toml were caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN,
 because the half-rate rows that the lock now holds are not built and stand in signoff/pending.
 signoff/pending also lists the project's own open items: the vote fault caught at one corner of
@@ -74,15 +73,15 @@ estimates.
 | energy (pJ/bit) | at most 12 at tt | 3.32 | 2.92 | 3.79 | lane, VCO extracted |
 | lane lock point and walk (UI) | walk under 0.05, the project's aim | +0.009, +0.021 | −0.021, +0.010 | +0.010, +0.009 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
-| wake (µs) | at most 25 | 20.6 | 20.5 | 20.5 | model with the logic |
+| wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
 | spread-spectrum cold lock and wake (µs) | at most 150, 25 | 36.1, 21.6 | 36.1, 21.5 | 36.1, 21.6 | model with the logic |
 | spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 1.8, 3.4 | 5.0, 0.1 | 0.4, 10.6 | model and lane |
-| model lock point less the lane's (UI) | within 0.03, the project's aim | −0.024 | −0.015 | −0.012 | model and lane |
+| model against lane, eye height and margin (%) | at most 20 | 1.8, 3.4 | 5.0, 0.3 | 0.4, 10.5 | model and lane |
+| model lock point less the lane's (UI) | within 0.03, the project's aim | −0.024 | −0.016 | −0.012 | model and lane |
 | AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.9 | 0.06, 3.2 | 0.32, 3.2 | AMI and model |
-| AMI against lane, eye height and margin (%) | for information | 1.9, 4.6 | 4.9, 0.1 | 0.7, 6.6 | AMI and lane |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.62 | 0.61 | 0.60 | model |
+| AMI against lane, eye height and margin (%) | for information | 1.9, 4.5 | 4.9, 0.4 | 0.7, 6.5 | AMI and lane |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.61 | 0.62 | 0.60 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.610, 0.104 | | | routed logic, slow and fast Liberty |
@@ -90,8 +89,8 @@ estimates.
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
-COMMIT=...`). On the second seed pair (`make seed-run`, run by hand at every corner on the same
-commit) the model's margin agreed with the lane's within 0.7, 3.7 and 2.5 % (doc/notes/lane.rst,
+COMMIT=...`). On the second seed pair (`make seed-run`, run by hand at every corner on the tree of
+commit 5de4a7c, whose lane figures this run repeats) the model's margin agreed with the lane's within 0.7, 3.7 and 2.5 % (doc/notes/lane.rst,
 Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
 reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
