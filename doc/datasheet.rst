@@ -520,7 +520,9 @@ The sign-off took the CPU seconds below, from each bench log's own total, agains
 16,000 and the aim of 12,000. In the clean-clone run of commit 8f7d34f, with an empty HOME on an
 otherwise idle machine of 8 cores, ``.ci/run`` took 1945 s (32 minutes) of wall time: 17 minutes
 (1046 s) in the benches of okapi.toml and 15 (873 s) in its planted faults, against the aim of 30
-minutes for the whole of it (doc/notes/benches.rst, Section 7.8; signoff/pending, ci_time).
+minutes for the whole of it (doc/notes/benches.rst, Section 7.8; signoff/pending, ci_time). A
+repeat on commit 2e2167d, which adds only records, gave the same figures in 2345 s and 13,098 CPU
+s on a slower host.
 
 .. begin table cpu_totals
 

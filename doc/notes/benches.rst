@@ -591,3 +591,13 @@ The benches' stage now ends with the lane and blocks at ss_hot (1020 and 1043 s)
 waits 656 to 743 s for its VCO operating point (89 to 123 CPU s), because the lane's runs take
 the machine's slots first, and the stage holds 7464 CPU s, which 8 cores need at least 933 s to
 run. The 30-minute aim is missed by about two and a half minutes (signoff/pending, ci_time).
+
+A second clean-clone run, on commit 2e2167d, which adds only the records of the run above, took 2345
+s (39 minutes) and 13,098 CPU s (benches 8259, faults 4746, okapi_vco.toml 93) with the same
+verdicts, every design figure as before and all four faults caught. Its benches took 1160 s and its
+faults 1161 s. Every part took more CPU: the logic bench, which runs no ngspice, 121 against 111 s,
+the clean phase loop in blocks 260 to 326 CPU s against 192 to 244, and the vote fault's phase loop
+438 to 646 against 347 to 418, so its blocks chain took 527 to 624 s of wall time. No other run of
+the project shared the machine, so its virtual machine's host was the slower one. The sign-off's CPU
+seconds therefore vary by about 17 % between runs of the same benches, and the second run lies 98
+CPU s above the 13,000 that the first run met.

@@ -47,7 +47,9 @@ bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
 a clean clone of commit 8f7d34f with an empty HOME and nothing beside it, on an otherwise idle
-machine. That run took 32 minutes and its sign-off 11,202 CPU seconds on 8 cores. Every row of the specification held at every corner, all four planted faults
+machine. That run took 32 minutes and its sign-off 11,202 CPU seconds on 8 cores (a repeat on
+commit 2e2167d, which adds only records, took 39 minutes and 13,098 CPU seconds on a slower
+host). Every row of the specification held at every corner, all four planted faults
 of okapi.toml were caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN,
 because the half-rate rows that the lock now holds are not built and stand in signoff/pending.
 signoff/pending also lists the project's own open items: the vote fault caught at one corner of
