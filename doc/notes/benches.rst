@@ -598,6 +598,6 @@ verdicts, every design figure as before and all four faults caught. Its benches 
 faults 1161 s. Every part took more CPU: the logic bench, which runs no ngspice, 121 against 111 s,
 the clean phase loop in blocks 260 to 326 CPU s against 192 to 244, and the vote fault's phase loop
 438 to 646 against 347 to 418, so its blocks chain took 527 to 624 s of wall time. No other run of
-the project shared the machine, so its virtual machine's host was the slower one. The sign-off's CPU
+the project shared the machine, so the slowdown is taken to be the host's. The sign-off's CPU
 seconds therefore vary by about 17 % between runs of the same benches, and the second run lies 98
 CPU s above the 13,000 that the first run met.
