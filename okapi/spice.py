@@ -123,35 +123,6 @@ def _netlist_lines(text):
     return lines
 
 
-def subckt_nodes(text, name):
-    """Ports and internal nodes of subcircuit `name` in a netlist text."""
-    ports, nodes, inside = None, [], False
-    for line in _netlist_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and words[1].lower() == name:
-            ports, inside = [w.lower() for w in words[2:] if "=" not in w], True
-            continue
-        if inside and head.startswith(".ends"):
-            break
-        if not inside or head.startswith((".", "*")):
-            continue
-        if head[0] == "x":
-            fields = [w for w in words[1:] if "=" not in w][:-1]
-        elif head[0] in "crl":
-            fields = words[1:3]
-        else:
-            continue
-        for node in fields:
-            node = node.lower()
-            if node not in nodes:
-                nodes.append(node)
-    if ports is None:
-        raise ValueError(f"no subcircuit {name}")
-    internal = [n for n in nodes if n not in ports and n not in ("0", "gnd")]
-    return ports, internal
-
-
 def _element_nodes(words):
     """Nodes of one element line and, for an instance, its subcircuit's name."""
     head = words[0].lower()
@@ -164,19 +135,36 @@ def _element_nodes(words):
 
 
 def subckt_bodies(text):
-    """Ports and element lines of every subcircuit in a netlist text."""
-    bodies, name = {}, None
+    """Ports and element lines of every subcircuit in a netlist text, the first definition of
+    a name winning."""
+    bodies, body = {}, None
     for line in _netlist_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            name = words[1].lower()
-            bodies[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
+            body = ([w.lower() for w in words[2:] if "=" not in w], [])
+            bodies.setdefault(words[1].lower(), body)
         elif head.startswith(".ends"):
-            name = None
-        elif name is not None and not head.startswith((".", "*")):
-            bodies[name][1].append(words)
+            body = None
+        elif body is not None and not head.startswith((".", "*")):
+            body[1].append(words)
     return bodies
+
+
+def subckt_nodes(text, name):
+    """Ports and internal nodes of subcircuit `name` in a netlist text."""
+    bodies = subckt_bodies(text)
+    if name not in bodies:
+        raise ValueError(f"no subcircuit {name}")
+    ports, lines = bodies[name]
+    nodes = []
+    for words in lines:
+        if words[0][0].lower() in "vi":
+            continue
+        for node in _element_nodes(words)[0]:
+            if node not in nodes:
+                nodes.append(node)
+    return ports, [n for n in nodes if n not in ports and n not in ("0", "gnd")]
 
 
 def instance_nodes(bodies, cell, prefix):
@@ -207,19 +195,27 @@ def deck_nodes(deck, netlist):
     for line in _netlist_lines(deck):
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
+        if head in (".subckt", ".control"):
             inside = True
-        elif head.startswith(".ends"):
+        elif head.startswith((".ends", ".endc")):
             inside = False
         if inside or head.startswith((".", "*")):
             continue
         nodes, inner = _element_nodes(words)
         if head[0] == "v":
             held.update(nodes)
-        top += [n for n in nodes if n not in top]
+        for node in nodes:
+            if node not in top:
+                top.append(node)
         if inner in bodies:
             top += [n for n in instance_nodes(bodies, inner, head) if n not in top]
     return [n for n in top if n not in held and n not in ("0", "gnd")]
+
+
+def ic_lines(voltages, form="{:.9g}"):
+    """.ic lines, six nodes a line, of a mapping of node to voltage."""
+    items = [f"v({node})={form.format(value)}" for node, value in voltages.items()]
+    return [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
 
 
 def defines(corner, cell):

@@ -402,8 +402,10 @@ c9 n1 vss 2f
 
 def test_deck_nodes_name_every_internal_node_and_leave_held_ones_out():
     deck = "\n".join(["* nodes", "Vdd vdd 0 1.2", "Vin src 0 0", "Rin src in 100",
-                      "xo in out vdd 0 outer", "Cl out 0 5f", ".ic v(in)=0", ".end"])
+                      "xo in out vdd 0 outer", "Cl out 0 5f", "Cs out out 1f", ".ic v(in)=0",
+                      ".control", "let rise = 1", "run", ".endc", ".end"])
     assert spice.deck_nodes(deck, NESTED) == ["in", "out", "xo.n1", "xo.x1.mid", "xo.x2.mid"]
+    assert spice.subckt_nodes(NESTED, "inner") == (["a", "y", "vdd", "vss"], ["mid"])
     bodies = spice.subckt_bodies(NESTED)
     assert spice.instance_nodes(bodies, "inner", "xq") == ["xq.mid"]
     with pytest.raises(ValueError, match="no subcircuit"):

@@ -588,12 +588,8 @@ def state_text(state=None):
     """Include of a segment run: the .ic of every node from the placing run, or the ring's
     kick when no state is given."""
     if not state:
-        return ("* ring kick\n.ic v(o0)=0 v(o1)=0 v(o2)=0 v(o3)=0 v(o4)={vdd} v(o5)={vdd} "
-                "v(o6)={vdd} v(o7)={vdd}\n")
-    items = [f"v({name})={value:.9g}" for name, value in state.items()]
-    lines = ["* state of the placing run"]
-    lines += [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
-    return "\n".join(lines) + "\n"
+        return f"* ring kick\n{vco.RING_IC}\n"
+    return "\n".join(["* state of the placing run"] + spice.ic_lines(state)) + "\n"
 
 
 def state_nodes(c):
