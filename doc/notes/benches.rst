@@ -601,3 +601,8 @@ the clean phase loop in blocks 260 to 326 CPU s against 192 to 244, and the vote
 the project shared the machine, so the slowdown is taken to be the host's. The sign-off's CPU
 seconds therefore vary by about 17 % between runs of the same benches, and the second run lies 98
 CPU s above the 13,000 that the first run met.
+
+A third clean-clone run, on commit 07990e6, which shares the ring kick and the .ic writer between
+the benches without changing any deck, took 2051 s (34 minutes) and 11,518 CPU s (benches 7843,
+faults 3586, okapi_vco.toml 88), with the benches' stage at 1133 s, the faults at 896 s, the same
+verdicts and figures, and all four faults caught.
