@@ -14,9 +14,14 @@ CENTRE_BITS = 64
 CENTRE_DELAY = 1e-9
 
 
-def eye_centre(params, victim, aggressor):
+def data_ui(params, half_rate=False):
+    """The data's unit interval: params.ui at full rate, twice it at half rate."""
+    return 2 * params.ui if half_rate else params.ui
+
+
+def eye_centre(params, victim, aggressor, half_rate=False):
     """Eye centre in UI after a bit's launch, as benches/eye_timing.py finds it on the lane."""
-    ui = params.ui
+    ui = data_ui(params, half_rate)
     bits = CENTRE_SKIP + CENTRE_BITS + 16
     times, values = waveform.burst(params, victim[:bits], aggressor[:bits], CENTRE_DELAY, ui,
                                    CENTRE_DELAY + bits * ui)
@@ -28,10 +33,10 @@ def eye_centre(params, victim, aggressor):
     return latency + 0.5 * (edges[0] + edges[1])
 
 
-def data_delay(params, centre, start_phase_ui):
+def data_delay(params, centre, start_phase_ui, half_rate=False):
     """Launch delay of the data, as okapi.lane.data_delay, with the ring's ph0 crossing at t = 0
     before clkbuf; the first data sample falls phase_delays[0] after it."""
-    ui = params.ui
+    ui = data_ui(params, half_rate)
     sample = params.phase_delays[0]
     delay = sample - (centre + start_phase_ui) * ui
     while delay < 1e-9:
@@ -39,15 +44,15 @@ def data_delay(params, centre, start_phase_ui):
     return delay
 
 
-def lane_run(params, victim, aggressor, start_phase_ui, band=None):
+def lane_run(params, victim, aggressor, start_phase_ui, band=None, half_rate=False):
     """The lane's 200 bits on the model from the lane's start: waveform, sampling record, delay."""
-    ui = params.ui
+    ui = data_ui(params, half_rate)
     victim = np.asarray(victim, dtype=int)
     aggressor = np.asarray(aggressor, dtype=int)
     if victim.shape != aggressor.shape or victim.ndim != 1:
         raise ValueError("victim and aggressor bits differ in shape")
-    centre = eye_centre(params, victim, aggressor)
-    delay = data_delay(params, centre, start_phase_ui)
+    centre = eye_centre(params, victim, aggressor, half_rate)
+    delay = data_delay(params, centre, start_phase_ui, half_rate)
     stop = delay + (victim.size - SENT_TAIL_BITS) * ui
 
     times, values = waveform.burst(params, victim, aggressor, delay, ui, stop + 2 * ui)
@@ -58,16 +63,19 @@ def lane_run(params, victim, aggressor, start_phase_ui, band=None):
     link = Link(params, wave)
     link.preset(band, vctrl)
     link.record = {"instants": [], "ph0": []}
-    controls = Controls(en=True, div_rst=False, band=band, fa_sel=False, vc_hold=False)
+    controls = Controls(en=True, div_rst=False, band=band, fa_sel=False, vc_hold=False,
+                        half_rate=half_rate)
     while link.time < stop:
         link.step(controls)
     return times, values, link.record, delay
 
 
-def lane_figures(params, victim, aggressor, start_phase_ui, settle=32, check=127, band=None):
+def lane_figures(params, victim, aggressor, start_phase_ui, settle=32, check=127, band=None,
+                 half_rate=False):
     """The lane's figures (architecture Section 7) on the model, noise off, for the same bits."""
-    ui = params.ui
-    times, values, record, delay = lane_run(params, victim, aggressor, start_phase_ui, band)
+    ui = data_ui(params, half_rate)
+    times, values, record, delay = lane_run(params, victim, aggressor, start_phase_ui, band,
+                                            half_rate)
     checked = np.asarray(victim)[settle:settle + check]
     eye, latency = measure.find_eye(times, values, checked, delay + settle * ui, ui,
                                     waveform.LATENCIES)

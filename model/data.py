@@ -8,10 +8,12 @@ from model import waveform
 from okapi import prbs
 
 UI = 500e-12
+FULL_RATE = 2e9
+HALF_RATE = 1e9
 
 
 class DataSource:
-    """PRBS7 at 2 Gb/s x (1 + ppm 1e-6) on the victim and the aggressor.
+    """PRBS7 at `rate` x (1 + ppm 1e-6) on the victim and the aggressor, 2 Gb/s unless given.
 
     Data edges move by sj_uipp / 2 * sin(2 pi sj_hz t). A down-spread of ssc_ppm at ssc_hz lowers
     the bit rate along a triangle from 0 to -ssc_ppm and back, ssc_phase of a period into it at
@@ -22,7 +24,10 @@ class DataSource:
     """
 
     def __init__(self, seed=0x5A, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, start_ui=0.0, corrupt=(),
-                 aggressor_seed=0x13, ssc_ppm=0.0, ssc_hz=0.0, ssc_phase=0.0):
+                 aggressor_seed=0x13, ssc_ppm=0.0, ssc_hz=0.0, ssc_phase=0.0, rate=FULL_RATE):
+        if rate not in (FULL_RATE, HALF_RATE):
+            raise ValueError(f"rate must be {FULL_RATE:g} or {HALF_RATE:g} b/s, not {rate!r}")
+        self.rate = float(rate)
         for name, value in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz),
                             ("start_ui", start_ui), ("ssc_ppm", ssc_ppm), ("ssc_hz", ssc_hz),
                             ("ssc_phase", ssc_phase)):
@@ -60,7 +65,11 @@ class DataSource:
 
     @property
     def ui(self):
-        return UI / (1 + 1e-6 * self.ppm)
+        return (UI if self.rate == FULL_RATE else 2 * UI) / (1 + 1e-6 * self.ppm)
+
+    @property
+    def half_rate(self):
+        return self.rate == HALF_RATE
 
     def waveform(self, params, per_ui=waveform.PER_UI):
         """The slicer input of this data under params, placed in absolute time."""

@@ -13,6 +13,7 @@ from model.params import BANDS, TEMPERATURES, ParamsError
 REF_PERIOD = 8e-9
 EIGHTH = 0.125
 WORD_BITS = 16
+HALF_DATA = (0, 2, 4, 6, 8, 10, 12, 14)   # bus bits that carry data at half rate
 
 
 @dataclass
@@ -22,21 +23,31 @@ class Controls:
     band: int = 8
     fa_sel: bool = True
     vc_hold: bool = False
+    half_rate: bool = False
 
 
 @dataclass
 class Word:
-    bits: int                 # last 16 data decisions, bit 0 earliest
+    bits: int                 # last 16 decisions of ph0, ph2, ph4 and ph6 (rx_data), bit 0 earliest
     period: float | None      # this rx_clk cycle, None while rx_clk is stopped
     time: float               # rx_clk rising edge that ends the cycle, or the time reached
     vctrl: float
     phase_ui: float | None    # data sampling phase from the eye centre, late positive
     f_vco: float              # 0 while the ring is stopped
     phase_mean_ui: float | None = None   # mean of phase_ui over the cycle's data samples
+    phase_low_ui: float | None = None    # least and greatest of them
+    phase_high_ui: float | None = None
 
 
 def read_controls(controls):
-    get = controls.__getitem__ if isinstance(controls, Mapping) else lambda name: getattr(controls, name)
+    """The logic's outputs to the lane; half_rate may be left out, for the full rate."""
+    if isinstance(controls, Mapping):
+        get = controls.__getitem__
+        half = controls.get("half_rate", False)
+    else:
+        def get(name):
+            return getattr(controls, name)
+        half = getattr(controls, "half_rate", False)
     try:
         values = {name: get(name) for name in ("en", "div_rst", "band", "fa_sel", "vc_hold")}
     except (AttributeError, KeyError) as err:
@@ -44,8 +55,35 @@ def read_controls(controls):
     band = values["band"]
     if isinstance(band, bool) or not isinstance(band, Integral) or not 0 <= band < BANDS:
         raise ValueError(f"band must be an integer in 0..{BANDS - 1}, not {band!r}")
+    if half not in (0, 1):
+        raise ValueError(f"half_rate must be 0 or 1, not {half!r}")
     return (bool(values["en"]), bool(values["div_rst"]), int(band), bool(values["fa_sel"]),
-            bool(values["vc_hold"]))
+            bool(values["vc_hold"]), bool(half))
+
+
+def data_bits(bits, half_rate):
+    """The data decisions of a bus word and their count: all 16 at full rate, and at half rate
+    bits 0, 2, ..., 14 packed from bit 0, because ph2 and ph6 then sample edges."""
+    if not half_rate:
+        return bits, WORD_BITS
+    packed = 0
+    for k, position in enumerate(HALF_DATA):
+        packed |= ((bits >> position) & 1) << k
+    return packed, len(HALF_DATA)
+
+
+def prbs7_errors(history, value, count):
+    """PRBS7 mispredictions of `count` bits after the 7 bits before them, and the new history.
+
+    Bit 0 is the earliest. The check is self-synchronising, b[n] = b[n-7] ^ b[n-6], so one wrong
+    bit counts three times. PRBS7 never holds seven zeros in a row, so an all-zero group of
+    eight or more bits counts every bit, and a stuck-low bus can't pass.
+    """
+    if value == 0 and count >= 8:
+        return count, 0
+    x = (value << 7) | history
+    wrong = (x ^ (x >> 1) ^ (x >> 7)) & ((1 << count) - 1)
+    return bin(wrong).count("1"), (x >> count) & 0x7F
 
 
 class Link:
@@ -62,16 +100,21 @@ class Link:
         self._curves = {t: [p.curve(b, t) for b in range(BANDS)] for t in TEMPERATURES}
 
         # votes of ring cycle n act from ring phase n + switch: mean edge sample (1/2),
-        # clkbuf delay and the vote latency, at the nominal 500 MHz
+        # clkbuf delay and the vote latency, at the nominal 500 MHz; at half rate the
+        # bbpd's input multiplexer adds its delay
         period = 4 * p.ui
-        switch = 4 * EIGHTH + (p.latency_ui * p.ui + p.clkbuf_delay) / period
-        if switch <= 1:
-            raise ParamsError(f"vote latency {p.latency_ui} UI is shorter than a ring cycle")
-        self._switch_cycles = int(switch)
-        fraction = switch - self._switch_cycles
-        self._switch_eighth = min(int(fraction / EIGHTH), 7)
-        self._switch_before = fraction - self._switch_eighth * EIGHTH
-        self._switch_after = EIGHTH - self._switch_before
+        self._switches = {}
+        for half, extra in ((False, 0.0), (True, p.half_rate_mux())):
+            switch = 4 * EIGHTH + (p.latency_ui * p.ui + extra + p.clkbuf_delay) / period
+            if switch <= 1:
+                raise ParamsError(f"vote latency {p.latency_ui} UI is shorter than a ring cycle")
+            cycles = int(switch)
+            eighth = min(int((switch - cycles) / EIGHTH), 7)
+            before = switch - cycles - eighth * EIGHTH
+            self._switches[half] = (cycles, eighth, before, EIGHTH - before)
+        self._half = False
+        (self._switch_cycles, self._switch_eighth, self._switch_before,
+         self._switch_after) = self._switches[False]
         self._terms = p.vote_terms()
 
         # state
@@ -113,6 +156,19 @@ class Link:
         self._phase_last = None
         self._phase_sum = 0.0
         self._phase_count = 0
+        self._phase_low = self._phase_high = None
+
+    def _set_rate(self, half):
+        """The bbpd's rate input. The logic changes it only while the ring is stopped; if it
+        changes under a running ring, the votes still in flight keep their places."""
+        if half == self._half:
+            return
+        self._half = half
+        (self._switch_cycles, self._switch_eighth, self._switch_before,
+         self._switch_after) = self._switches[half]
+        pending = self._pending[-self._switch_cycles:]
+        self._pending = [(0, 0, 0)] * (self._switch_cycles - len(pending)) + pending
+        self._slice_votes = [0, 0, 0, 0]
 
     def _reset_pfd(self, t):
         self._up = self._dn = False
@@ -202,8 +258,13 @@ class Link:
     # One rx_clk cycle
     # -----------------------------------------------------------------------
 
+    def feed(self, data):
+        """New data on the line, a DataSource or a Waveform, as at a rate change in idle."""
+        self.wave = data.waveform(self.params) if hasattr(data, "waveform") else data
+
     def step(self, controls):
-        en, div_rst, band, fa_sel, vc_hold = read_controls(controls)
+        en, div_rst, band, fa_sel, vc_hold, half = read_controls(controls)
+        self._set_rate(half)
         p = self.params
         start = self.time
         mode = "hold" if vc_hold else ("pll" if fa_sel else "phase")
@@ -251,16 +312,24 @@ class Link:
         return self._word_out(edge - start)
 
     def _word_out(self, period):
-        phase = mean = None
+        phase = mean = low = high = None
         if self._phase_last is not None and self._running:
             phase = (self._phase_last - self.wave.centre + 0.5) % 1.0 - 0.5
             if self._phase_count:
                 mean = self._phase_sum / self._phase_count
+                low, high = self._phase_low, self._phase_high
         self._phase_sum = 0.0
         self._phase_count = 0
+        self._phase_low = self._phase_high = None
         f = self.frequency(self.vctrl()) * (1 + self._ratio) if self._running else 0.0
-        return Word(bits=self._word, period=period, time=self.time, vctrl=self.vctrl(),
-                    phase_ui=phase, f_vco=f, phase_mean_ui=mean)
+        # The bus holds the last 17 samples of the even phases. The demux's bytes start on a
+        # ph0 sample, which the half rate needs for its data bits, so the sample taken at the
+        # rx_clk edge waits for the next word; at full rate every bit is data, and the word
+        # ends on that sample as it always did.
+        bits = self._word & 0xFFFF if self._half else self._word >> 1
+        return Word(bits=bits, period=period, time=self.time, vctrl=self.vctrl(),
+                    phase_ui=phase, f_vco=f, phase_mean_ui=mean, phase_low_ui=low,
+                    phase_high_ui=high)
 
     # -----------------------------------------------------------------------
     # Ring, samplers and votes
@@ -304,7 +373,14 @@ class Link:
         phase_last = self._phase_last
         centre = wave.centre
         phase_sum, phase_count = self._phase_sum, self._phase_count
+        phase_low, phase_high = self._phase_low, self._phase_high
         divider = self._divider
+
+        # at half rate ph0 and ph4 sample data and ph2 and ph6 the edges between them; each
+        # active bbpd slice drives its own leg and pump cell and those of the idle one beside it
+        half = self._half
+        edge_mask = 2 if half else 1
+        legs = 2 if half else 1
         vctrl = self.vctrl()
         base = self.frequency(vctrl)
         f = base * (1 + ratio)
@@ -335,6 +411,10 @@ class Link:
                 base = self.frequency(vctrl)
                 f = base * (1 + ratio)
 
+            # the slicers on the odd phases are unused at half rate
+            if half and eighth & 1:
+                continue
+
             # sample at the crossing plus clkbuf and aperture
             ts = t + delays[eighth]
             if rj:
@@ -353,28 +433,35 @@ class Link:
                 v = wave.corrected(ts, phase, v)
             b = v > offsets[eighth]
 
-            if eighth & 1:
+            if eighth & edge_mask:
                 e_last = b
+                if half:
+                    word = (word >> 1) | (b << 16)
                 continue
 
             # Alexander vote of the slice that ends on this data sample
             vote = 0
             if b != d_last:
                 if e_last == b:
-                    ups += 1
+                    ups += legs
                     vote = 1
                 else:
-                    dns += 1
+                    dns += legs
                     vote = -1
             if vote != slice_votes[eighth >> 1]:
-                changes += 1
+                changes += legs
                 slice_votes[eighth >> 1] = vote
             d_last = b
-            word = (word >> 1) | (b << 15)
+            word = (word >> 1) | (b << 16)
             phase_last = phase
             offset = phase - centre
-            phase_sum += offset - math.floor(offset + 0.5)
+            offset -= math.floor(offset + 0.5)
+            phase_sum += offset
             phase_count += 1
+            if phase_low is None or offset < phase_low:
+                phase_low = offset
+            if phase_high is None or offset > phase_high:
+                phase_high = offset
             if record is not None:
                 record["instants"].append(ts)
             if eighth == 0:
@@ -395,6 +482,7 @@ class Link:
         self._d_last, self._e_last = d_last, e_last
         self._word, self._phase_last = word, phase_last
         self._phase_sum, self._phase_count = phase_sum, phase_count
+        self._phase_low, self._phase_high = phase_low, phase_high
         self._divider = divider
         if mode == "phase":
             self.v1 = vctrl

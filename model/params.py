@@ -18,6 +18,11 @@ UI = 500e-12
 STEP_TOLERANCE = 0.05
 VOTE_TERMS = ("vote_up", "vote_dn", "vote_change")
 
+# The bbpd's input multiplexer at half rate is not yet simulated. It is taken as a
+# transmission-gate 2:1 multiplexer and the inverter that restores its output, two gate
+# delays of about 40 ps each on this process, at every corner.
+MUX_DELAY_ESTIMATE = 80e-12
+
 
 class ParamsError(ValueError):
     pass
@@ -87,6 +92,10 @@ class Params:
     vote_dn: float | None = None
     vote_change: float | None = None
 
+    # delay that the bbpd's input multiplexer adds to the vote latency at half rate; None
+    # until a bench measures it, and MUX_DELAY_ESTIMATE stands in
+    mux_delay: float | None = None
+
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -124,6 +133,12 @@ class Params:
                     raise ParamsError(f"{name} must be a fraction near 1 % when vote terms "
                                       f"are given, not {value!r}")
                 setattr(self, name, float(value))
+        if self.mux_delay is not None:
+            value = self.mux_delay
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not 0 <= value < 2 * self.ui:
+                raise ParamsError(f"mux_delay must be a delay under 2 UI, not {value!r}")
+            self.mux_delay = float(value)
         for name in ["aperture", "divider_delay", "refbuf_delay", "vco_start", "rj_rms",
                      "pump_vote_up", "pump_vote_dn"]:
             if getattr(self, name) < 0:
@@ -152,6 +167,10 @@ class Params:
             return self.vote_up, self.vote_dn, self.vote_change
         extra = self.random_offset - 0.5 * (self.up_step + self.dn_step)
         return self.up_step + extra, self.dn_step + extra, 0.0
+
+    def half_rate_mux(self):
+        """Delay of the bbpd's input multiplexer, added to the vote latency at half rate."""
+        return MUX_DELAY_ESTIMATE if self.mux_delay is None else self.mux_delay
 
     # -----------------------------------------------------------------------
     # JSON
