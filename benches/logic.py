@@ -21,7 +21,8 @@ TOPLEVEL       = "okapi_logic"
 TEST_MODULE    = "test_cases"
 
 CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "ssc_cold_lock", "ssc_wake",
-         "ssc_track", "band_target", "corrupt_wake", "cal_fail", "reset")
+         "ssc_track", "half_cold_lock", "half_wake", "rate_change", "half_ppm_jitter",
+         "rate_write_in_lock", "band_target", "corrupt_wake", "cal_fail", "reset")
 
 # figures each case must leave in its results file
 CASE_FIGURES = {
@@ -32,6 +33,10 @@ CASE_FIGURES = {
     "ssc_cold_lock": ("ssc_cold_lock_us",),
     "ssc_wake": ("ssc_wake_lock_us",),
     "ssc_track": ("ssc_fa_returns", "ssc_run_us", "ssc_checker_errors"),
+    "half_cold_lock": ("half_cold_lock_us",),
+    "half_wake": ("half_wake_lock_us",),
+    "rate_change": ("rate_change_us",),
+    "half_ppm_jitter": ("half_fa_returns", "half_fa_run_us", "half_ppm_checker_errors"),
 }
 
 

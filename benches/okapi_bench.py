@@ -204,17 +204,17 @@ def model_params(corner, figures, table, steps, loop, name="model_params.json"):
     return params
 
 
-def ami_agreement(params, pad_responses):
+def ami_agreement(params, pad_responses, half_rate=False):
     """The AMI model against the bit-by-bit model, fed the channel at the pads."""
     from model import ami
 
-    return ami.agreement(params, ami.PadSteps.from_responses(pad_responses))
+    return ami.agreement(params, ami.PadSteps.from_responses(pad_responses), half_rate=half_rate)
 
 
-def jitter_tolerance(params):
+def jitter_tolerance(params, half_rate=False):
     from model import jtol
 
-    return jtol.bench_figures(params)
+    return jtol.bench_figures(params, half_rate)
 
 
 def run_blocks(corner):
@@ -226,21 +226,25 @@ def run_blocks(corner):
     params = model_params(corner, figures, table, steps, loop)
     show(bench("phase_loop").replay_figures(params, loop["vote_sequence"]))
 
-    def ami():
+    def ami(half_rate):
+        name = "half_ami" if half_rate else "ami"
         try:
-            show(timed("ami", ami_agreement, params, pad))
+            show(timed(name, ami_agreement, params, pad, half_rate))
         except Exception:
-            failures.append("ami")
+            failures.append(name)
             with _print_lock:
-                print("AMI comparison failed:", file=sys.stderr)
+                print(f"AMI comparison at {'1' if half_rate else '2'} Gb/s failed:", file=sys.stderr)
                 traceback.print_exc()
 
-    cases, jtol, _ = spice.parallel([
+    cases, *tolerances, _, _ = spice.parallel([
         lambda: timed("model_cases", bench("cdr").measure, corner, params),
         lambda: timed("jtol", jitter_tolerance, params),
-        ami])
+        lambda: timed("half_jtol", jitter_tolerance, params, True),
+        lambda: ami(False),
+        lambda: ami(True)])
     show(cases)
-    show(jtol)
+    for figures in tolerances:
+        show(figures)
     return failures
 
 

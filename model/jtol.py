@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 
 from model.compare import F_TARGET
-from model.data import DataSource
-from model.link import REF_PERIOD, WORD_BITS, Controls, Link
+from model.data import HALF_RATE, DataSource
+from model.link import REF_PERIOD, WORD_BITS, Controls, Link, data_bits, prbs7_errors
 
 # assumed jitter and noise
 RJ_RMS = 5e-12      # white, Gaussian, on every sampling instant
@@ -26,6 +26,7 @@ LOW_UIPP = 0.05
 HIGH_UIPP = 51.2
 STEPS = 10
 BENCH_HZ = 10e6
+HALF_BENCH_HZ = 5e6
 SWEEP_HZ = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7, 5e7)
 
 
@@ -106,43 +107,38 @@ def mission_link(params, data, seed=SEED):
     return link
 
 
-def mission_controls(params):
-    return Controls(en=True, div_rst=False, band=params.band, fa_sel=False, vc_hold=False)
+def mission_controls(params, half_rate=False):
+    return Controls(en=True, div_rst=False, band=params.band, fa_sel=False, vc_hold=False,
+                    half_rate=half_rate)
 
 
 def word_errors(word, history):
-    """PRBS7 errors of a 16-bit word after the 7 bits before it, and the next 7 bits.
-
-    Bit 0 is the earliest in both. The check is self-synchronising, b[n] = b[n-7] ^ b[n-6], so
-    one wrong bit counts three times.
-    """
-    # all zeros obey the recurrence, but PRBS7 never holds seven zeros in a row, so a stuck-low
-    # word counts as sixteen errors
-    if word == 0:
-        return WORD_BITS, 0
-    x = (word << 7) | history
-    return bin((x ^ (x >> 1) ^ (x >> 7)) & 0xFFFF).count("1"), word >> (WORD_BITS - 7)
+    """PRBS7 errors of a 16-bit word after the 7 bits before it, and the next 7 bits."""
+    return prbs7_errors(history, word, WORD_BITS)
 
 
 def count_errors(params, sj_hz, sj_uipp, settle=SETTLE_STEPS, check=CHECK_STEPS, seed=SEED,
-                 stop_after=None):
+                 stop_after=None, half_rate=False):
     """PRBS7 errors over `check` rx_clk cycles after `settle`, the data carrying sinusoidal jitter.
 
-    The count stops once it reaches stop_after, so a failing trial costs little.
+    The count stops once it reaches stop_after, so a failing trial costs little. At half rate
+    the data runs at 1 Gb/s and a cycle carries 8 data bits.
     """
     settle = _count(settle, "settle", 2)
     check = _count(check, "check", 1)
-    data = DataSource(sj_uipp=sj_uipp, sj_hz=sj_hz)
+    rate = {"rate": HALF_RATE} if half_rate else {}
+    data = DataSource(sj_uipp=sj_uipp, sj_hz=sj_hz, **rate)
     link = mission_link(params, data, seed)
-    controls = mission_controls(params)
+    controls = mission_controls(params, half_rate)
 
     for _ in range(settle):
         word = link.step(controls)
 
-    history = word.bits >> (WORD_BITS - 7)
+    value, count = data_bits(word.bits, half_rate)
+    history = value >> (count - 7)
     errors = 0
     for _ in range(check):
-        found, history = word_errors(link.step(controls).bits, history)
+        found, history = prbs7_errors(history, *data_bits(link.step(controls).bits, half_rate))
         errors += found
         if stop_after is not None and errors >= stop_after:
             break
@@ -154,26 +150,33 @@ def count_errors(params, sj_hz, sj_uipp, settle=SETTLE_STEPS, check=CHECK_STEPS,
 # ---------------------------------------------------------------------------
 
 def tolerance(params, sj_hz, low=LOW_UIPP, high=HIGH_UIPP, steps=STEPS,
-              rj_rms=RJ_RMS, settle=SETTLE_STEPS, check=CHECK_STEPS, seed=SEED):
+              rj_rms=RJ_RMS, settle=SETTLE_STEPS, check=CHECK_STEPS, seed=SEED, half_rate=False):
     """Largest sinusoidal jitter at sj_hz with no PRBS error over `check` cycles after `settle`."""
     sj_hz = _positive(sj_hz, "sj_hz")
     jittered = with_jitter(params, rj_rms)
 
     def passes(uipp):
-        return count_errors(jittered, sj_hz, uipp, settle, check, seed, stop_after=1) == 0
+        return count_errors(jittered, sj_hz, uipp, settle, check, seed, stop_after=1,
+                            half_rate=half_rate) == 0
 
     passed, failed, trials = bisect(passes, low, high, steps)
+    bits = WORD_BITS // 2 if half_rate else WORD_BITS
     return Tolerance(sj_hz=sj_hz, uipp=passed, failed_uipp=failed, trials=trials,
-                     check_bits=check * WORD_BITS, settle_bits=settle * WORD_BITS,
+                     check_bits=check * bits, settle_bits=settle * bits,
                      rj_rms=jittered.rj_rms)
 
 
-def bench_figures(params):
-    """The blocks bench's figures: tolerance at 10 MHz and what it assumes and simulates."""
-    result = tolerance(params, BENCH_HZ)
-    return {"jtol_10mhz_uipp": result.uipp,
-            "jtol_rj_rms_ps": 1e12 * result.rj_rms,
-            "jtol_noise_mv_rms": 1e3 * NOISE_RMS,
-            "jtol_settle_bits": float(result.settle_bits),
-            "jtol_bits_per_trial": float(result.check_bits),
-            "jtol_trials": float(result.trials)}
+def bench_figures(params, half_rate=False):
+    """The blocks bench's figures: tolerance at 10 MHz, or at 5 MHz at half rate, and what it
+    assumes and simulates."""
+    if half_rate:
+        result, prefix = tolerance(params, HALF_BENCH_HZ, half_rate=True), "half_jtol_5mhz"
+    else:
+        result, prefix = tolerance(params, BENCH_HZ), "jtol_10mhz"
+    head = "half_jtol" if half_rate else "jtol"
+    return {f"{prefix}_uipp": result.uipp,
+            f"{head}_rj_rms_ps": 1e12 * result.rj_rms,
+            f"{head}_noise_mv_rms": 1e3 * NOISE_RMS,
+            f"{head}_settle_bits": float(result.settle_bits),
+            f"{head}_bits_per_trial": float(result.check_bits),
+            f"{head}_trials": float(result.trials)}

@@ -143,6 +143,29 @@ JTOL = [
     ("trials of the search", "jtol_trials", "{:.0f}", ""),
 ]
 
+HALF = [
+    ("cold lock (µs)", "half_cold_lock_us", "{:.2f}", "150"),
+    ("wake (µs)", "half_wake_lock_us", "{:.2f}", "25"),
+    ("rate change through idle, worse direction (µs)", "rate_change_us", "{:.2f}", "25"),
+    ("returns to acquisition, +1000 ppm", "half_fa_returns", "{:.0f}", "0"),
+    ("time after lock, +1000 ppm (µs)", "half_fa_run_us", "{:.1f}", "2000"),
+    ("checker errors, +1000 ppm", "half_ppm_checker_errors", "{:.0f}", "0"),
+    ("phase error peak, +1000 ppm (UI)", "half_phase_error_peak_ui", "{:.3f}", ""),
+    ("dither after cold lock (UIpp)", "half_dither_uipp", "{:.3f}", ""),
+    ("AMI eye height (mVppd)", "half_ami_eye_height_mv", "{:.0f}", ""),
+    ("model eye height (mVppd)", "half_ami_model_eye_height_mv", "{:.0f}", ""),
+    ("eye height error (%)", "half_ami_eye_error_pct", "{:.2f}", "20"),
+    ("AMI sampling margin (UI)", "half_ami_sampling_margin_ui", "{:.3f}", ""),
+    ("model sampling margin (UI)", "half_ami_model_sampling_margin_ui", "{:.3f}", ""),
+    ("sampling margin error (%)", "half_ami_margin_error_pct", "{:.1f}", "20"),
+    ("tolerance at 5 MHz (UIpp)", "half_jtol_5mhz_uipp", "{:.3f}", "0.3, stretch"),
+    ("random jitter assumed, tolerance (ps rms)", "half_jtol_rj_rms_ps", "{:.1f}", ""),
+    ("bits checked a trial, tolerance", "half_jtol_bits_per_trial", "{:.0f}", ""),
+    ("random jitter assumed, cases (ps rms)", "half_rj_rms_ps", "{:.1f}", ""),
+    ("voltage noise assumed (mV rms)", "half_noise_mv_rms", "{:.1f}", ""),
+    ("multiplexer delay, estimated (ps)", "half_mux_delay_ps", "{:.0f}", ""),
+]
+
 FLOW = [
     ("routing and layout-rule violations", "drc_errors", "{:.0f}", "0"),
     ("antenna violations", "antenna_violations", "{:.0f}", "0"),
@@ -431,6 +454,8 @@ def tables(run, commit, configs):
                                               runs["blocks"]),
         "ami": made + [""] + figure_table("Figure (model)", AMI, runs["blocks"]),
         "jtol": made + [""] + figure_table("Figure (model)", JTOL, runs["blocks"]),
+        "half": made + [""] + figure_table("Figure (model)", HALF,
+                                          runs["blocks"]),
         "flow": made + [""] + single_table(FLOW, runs["flow"]),
         "blocks": made + [""] + figure_table("Figure", BLOCKS, runs["blocks"]),
         "cpu": made + [""] + cpu_table(runs),

@@ -40,6 +40,13 @@ def cdr_folder(folder, **changes):
         "ssc_wake": {"ssc_wake_lock_us": 23.25},
         "ssc_track": {"ssc_fa_returns": 1, "ssc_run_us": 1000.25, "ssc_checker_errors": 7,
                       "ssc_count_diff_low": -8},
+        "half_cold_lock": {"half_cold_lock_us": 43.5, "half_dither_uipp": 0.05,
+                           "half_rj_rms_ps": 0.0, "half_noise_mv_rms": 0.0,
+                           "half_mux_delay_ps": 80.0, "half_mux_delay_estimated": 1},
+        "half_wake": {"half_wake_lock_us": 21.75},
+        "rate_change": {"rate_change_us": 22.25},
+        "half_ppm_jitter": {"half_fa_returns": 2, "half_fa_run_us": 2000.75,
+                            "half_ppm_checker_errors": 3, "half_phase_error_peak_ui": 0.125},
     }
     for case, values in changes.items():
         figures[case] = values
@@ -58,7 +65,12 @@ def test_cdr_figures_come_from_their_cases(tmp_path):
                       "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0,
                       "ssc_cold_lock_us": 42.5, "ssc_wake_lock_us": 23.25, "ssc_fa_returns": 1,
                       "ssc_run_us": 1000.25, "ssc_checker_errors": 7,
-                      "ssc_count_diff_low": -8}
+                      "ssc_count_diff_low": -8, "half_cold_lock_us": 43.5,
+                      "half_wake_lock_us": 21.75, "rate_change_us": 22.25, "half_fa_returns": 2,
+                      "half_fa_run_us": 2000.75, "half_ppm_checker_errors": 3,
+                      "half_dither_uipp": 0.05, "half_phase_error_peak_ui": 0.125,
+                      "half_rj_rms_ps": 0.0, "half_noise_mv_rms": 0.0,
+                      "half_mux_delay_ps": 80.0, "half_mux_delay_estimated": 1}
 
 
 def test_cdr_figures_come_from_each_case_folder(tmp_path):

@@ -15,7 +15,7 @@ from benches import logic  # noqa: E402
 
 RUNNER = ROOT / "benches" / "logic.py"
 CDR_CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "ssc_cold_lock", "ssc_wake",
-             "ssc_track")
+             "ssc_track", "half_cold_lock", "half_wake", "rate_change", "half_ppm_jitter")
 
 # figure: (case, name in the case's results)
 FIGURES = {
@@ -31,6 +31,18 @@ FIGURES = {
     "ssc_run_us":         ("ssc_track", "ssc_run_us"),
     "ssc_checker_errors": ("ssc_track", "ssc_checker_errors"),
     "ssc_count_diff_low": ("ssc_track", "ssc_count_diff_low"),
+    "half_cold_lock_us":  ("half_cold_lock", "half_cold_lock_us"),
+    "half_wake_lock_us":  ("half_wake", "half_wake_lock_us"),
+    "rate_change_us":     ("rate_change", "rate_change_us"),
+    "half_fa_returns":    ("half_ppm_jitter", "half_fa_returns"),
+    "half_fa_run_us":     ("half_ppm_jitter", "half_fa_run_us"),
+    "half_ppm_checker_errors": ("half_ppm_jitter", "half_ppm_checker_errors"),
+    "half_dither_uipp":   ("half_cold_lock", "half_dither_uipp"),
+    "half_phase_error_peak_ui": ("half_ppm_jitter", "half_phase_error_peak_ui"),
+    "half_rj_rms_ps":     ("half_cold_lock", "half_rj_rms_ps"),
+    "half_noise_mv_rms":  ("half_cold_lock", "half_noise_mv_rms"),
+    "half_mux_delay_ps":  ("half_cold_lock", "half_mux_delay_ps"),
+    "half_mux_delay_estimated": ("half_cold_lock", "half_mux_delay_estimated"),
 }
 
 

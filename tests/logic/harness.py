@@ -13,6 +13,8 @@ from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from model.link import data_bits
+
 REF_PS       = 8000
 REF_S        = REF_PS * 1e-12
 BUS_GUARD_PS = 1000
@@ -25,11 +27,14 @@ IDLE         = 1 << 1
 FORCE_BAND   = 1 << 2
 SSC_EN       = 1 << 3
 CLEAR_ERRORS = 1 << 8
+HALF_RATE    = 1 << 9
 
 STATES = ["OFF", "START", "SEARCH", "PLL", "LOCK", "TRACK", "READY", "IDLE", "FAIL"]
 OFF, START, SEARCH, PLL, LOCK, TRACK, READY, IDLE_STATE, FAIL = range(9)
 
-OUTPUTS       = ("vco_en", "div_rst", "band", "fa_sel", "vc_hold", "ready", "cal_fail")
+OUTPUTS       = ("vco_en", "div_rst", "band", "fa_sel", "vc_hold", "half_rate", "ready",
+                 "cal_fail")
+CONTROLS      = ("vco_en", "div_rst", "band", "fa_sel", "vc_hold", "half_rate")
 POLLED        = (STATUS, ERRORS, FA_RETURNS, COUNT_DIFF)
 POLL_EVERY    = 4
 TRACE_COLUMNS = ("time_us", "state", "band", "fa_sel", "vctrl", "phase_ui", "count_diff")
@@ -45,24 +50,25 @@ class HarnessError(RuntimeError):
 
 class Controls:
     """What Link.step reads: the logic's outputs towards the analog side."""
-    __slots__ = ("en", "div_rst", "band", "fa_sel", "vc_hold")
+    __slots__ = ("en", "div_rst", "band", "fa_sel", "vc_hold", "half_rate")
 
-    def __init__(self, en, div_rst, band, fa_sel, vc_hold):
+    def __init__(self, en, div_rst, band, fa_sel, vc_hold, half_rate):
         self.en = en
         self.div_rst = div_rst
         self.band = band
         self.fa_sel = fa_sel
         self.vc_hold = vc_hold
+        self.half_rate = half_rate
 
 
-def prbs7_mispredictions(history, word):
-    """Mispredicted bits of a 16-bit word after seven earlier bits, and the new history.
+def prbs7_mispredictions(history, word, count=16):
+    """Mispredicted bits of a word of `count` bits after seven earlier bits, and the new history.
 
     Bit j of the word is predicted as b[j-7] ^ b[j-6], as the logic's checker does.
     """
     stream = history | (word << 7)
     wrong = (stream ^ (stream << 7) ^ (stream << 6)) >> 7
-    return (wrong & 0xFFFF).bit_count(), (stream >> 16) & 0x7F
+    return (wrong & ((1 << count) - 1)).bit_count(), (stream >> count) & 0x7F
 
 
 def signed16(value):
@@ -94,6 +100,7 @@ class Harness:
         self.words = 0
         self.word = None
         self.recent_phases = deque(maxlen=MEAN_WORDS)
+        self.phase_low = self.phase_high = None
         self.rx_running = False
 
         self.out = {}
@@ -205,17 +212,21 @@ class Harness:
 
     def controls(self):
         out = self.out
-        missing = [name for name in ("vco_en", "div_rst", "band", "fa_sel", "vc_hold")
-                   if out.get(name) is None]
+        missing = [name for name in CONTROLS if out.get(name) is None]
         if missing:
             raise HarnessError(f"unknown value on {', '.join(missing)} at {self.now_ps} ps")
         return Controls(bool(out["vco_en"]), bool(out["div_rst"]), int(out["band"]),
-                        bool(out["fa_sel"]), bool(out["vc_hold"]))
+                        bool(out["fa_sel"]), bool(out["vc_hold"]), bool(out["half_rate"]))
 
     async def step(self):
-        word = self.link.step(self.controls())
+        controls = self.controls()
+        word = self.link.step(controls)
         self.word = word
         self.recent_phases.append(getattr(word, "phase_mean_ui", None))
+        low, high = getattr(word, "phase_low_ui", None), getattr(word, "phase_high_ui", None)
+        if low is not None:
+            self.phase_low = low if self.phase_low is None else min(self.phase_low, low)
+            self.phase_high = high if self.phase_high is None else max(self.phase_high, high)
         self.steps += 1
         start = self.t_model
         end = word.time
@@ -255,7 +266,8 @@ class Harness:
             await self._advance(end_ps)
             self.rx_running = True
 
-            wrong, self.history = prbs7_mispredictions(self.history, bits)
+            data, count = data_bits(bits, controls.half_rate)
+            wrong, self.history = prbs7_mispredictions(self.history, data, count)
             self.harness_errors += wrong
             self.words += 1
         self.t_model = end
@@ -374,6 +386,13 @@ class Harness:
             if value != self.out.get(name):
                 self.events.append((get_sim_time("ps"), name, value))
             self.out[name] = value
+
+    def phase_span(self):
+        """Least and greatest sampling phase since the last call, from the eye centre in UI;
+        None before any data sample."""
+        span = None if self.phase_low is None else (self.phase_low, self.phase_high)
+        self.phase_low = self.phase_high = None
+        return span
 
     def mean_phase(self):
         """Mean sampling phase over the last MEAN_WORDS words; None until each of them has one."""

@@ -8,8 +8,9 @@ import time
 import cocotb
 
 import scenario
-from harness import (CTRL, ENABLE, FA_RETURNS, FAIL, IDLE, OFF, REF_PS, REF_S, SSC_EN, STATES,
-                     Harness, Results, out_folder)
+from harness import (CTRL, ENABLE, FA_RETURNS, FAIL, HALF_RATE, IDLE, OFF, REF_PS, REF_S, SSC_EN,
+                     STATES, STATUS, Harness, Results, out_folder)
+from model.data import HALF_RATE as HALF_BIT_RATE
 from model.data import DataSource
 from model.link import Link
 
@@ -51,6 +52,7 @@ WAKE_STEPS          = 8_000
 # A lock that never reaches a clean ready is printed as its whole bound, which lies beyond
 # the limit, so that a broken loop fails its row with a figure instead of leaving none.
 COLD_BOUND_US = COLD_STEPS * REF_PS * 1e-6
+RATE_HOLD_US  = 10.0
 WAKE_BOUND_US = WAKE_STEPS * REF_PS * 1e-6
 SEARCH_STEPS        = 4_000
 CAL_FAIL_REF_CYCLES = 2_048
@@ -121,19 +123,34 @@ async def wait_ready(harness, since_ps, max_steps):
     return (rises[0] - since_ps) * 1e-6, snapshot(harness)
 
 
+async def run_to(harness, end_ps):
+    """Step until end_ps, bounded by one step for every 2 ns."""
+    steps = (end_ps - harness.now_ps) // 2000 + 16
+    if not await harness.run(steps, lambda h: h.now_ps >= end_ps):
+        raise RuntimeError(f"{end_ps} ps not reached within {steps} steps")
+
+
+def dither(span):
+    return None if span is None else round(span[1] - span[0], 4)
+
+
 async def quiet_after_ready(harness, duration_us):
-    """Checker errors and ready drops over a span after ready."""
+    """Checker errors and ready drops over a span after ready, and the dither over its second
+    half, once the loop has pulled in."""
     errors = harness.errors_total
     by_harness = harness.harness_errors
     start = harness.now_ps
-    await harness.run_us(duration_us)
+    await run_to(harness, start + round(duration_us * 0.5e6))
+    harness.phase_span()
+    await run_to(harness, start + round(duration_us * 1e6))
+    span = harness.phase_span()
     await harness.refresh()
     drops = len(harness.edges("ready", 0, start))
     phase = getattr(harness.word, "phase_ui", None)
     return {"errors": harness.errors_total - errors,
             "harness_errors": harness.harness_errors - by_harness, "ready_drops": drops,
             "phase_ui": phase, "phase_mean_ui": harness.mean_phase(),
-            "vctrl": getattr(harness.word, "vctrl", None)}
+            "vctrl": getattr(harness.word, "vctrl", None), "dither_uipp": dither(span)}
 
 
 def check_settled(results, label, quiet):
@@ -206,7 +223,9 @@ async def held_after_lock(harness, enable_ps, at_lock, span_us):
 
     # 2 ns per step is far below the shortest rx_clk cycle
     end_ps = lock_ps + round(span_us * 1e6)
+    harness.phase_span()
     await harness.run(int(span_us * 1e6 / 2000) + 64, lambda h: h.now_ps >= end_ps)
+    span = harness.phase_span()
     await harness.refresh()
 
     register_returns = harness.regs[FA_RETURNS] - returns_before
@@ -218,6 +237,7 @@ async def held_after_lock(harness, enable_ps, at_lock, span_us):
             "errors": harness.errors_total - at_lock["errors"],
             "harness_errors": harness.harness_errors - at_lock["harness_errors"],
             "count_diff_low": low, "count_diff_high": high,
+            "phase_error_peak_ui": None if span is None else round(max(-span[0], span[1]), 4),
             "end": {"vctrl": harness.word.vctrl, "phase_ui": harness.word.phase_ui}}
 
 
@@ -245,17 +265,24 @@ def record_lock(results, label, lock_us, limit):
 # Cases
 # ---------------------------------------------------------------------------
 
-@cocotb.test()
-async def cold_lock(dut):
-    case = Case(dut, "cold_lock")
+async def cold_lock_case(dut, name, rate, mode):
+    """Cold locks from every data start at one rate."""
+    case = Case(dut, name)
     harness, results = case.harness, case.results
     times = []
     for start_ui in COLD_STARTS_UI:
-        link = Link(case.params, DataSource(start_ui=start_ui))
-        lock_us, run = await timed_cold_lock(harness, results, link, f"start_{start_ui:+.1f}ui")
+        link = Link(case.params, DataSource(start_ui=start_ui, **rate))
+        lock_us, run = await timed_cold_lock(harness, results, link, f"start_{start_ui:+.1f}ui",
+                                             mode)
         times.append(lock_us)
         results.runs.append({"start_ui": start_ui, **run})
+    return case, times
 
+
+@cocotb.test()
+async def cold_lock(dut):
+    case, times = await cold_lock_case(dut, "cold_lock", {}, 0)
+    results = case.results
     results.figure("cold_lock_us", round(max(times), 3))
     first = results.runs[0]["at_ready"]
     if results.runs[0]["lock_us"] is not None:
@@ -272,11 +299,29 @@ async def cold_lock(dut):
 
 
 @cocotb.test()
-async def wake(dut):
-    case = Case(dut, "wake")
+async def half_cold_lock(dut):
+    case, times = await cold_lock_case(dut, "half_cold_lock", {"rate": HALF_BIT_RATE}, HALF_RATE)
+    results = case.results
+    results.figure("half_cold_lock_us", round(max(times), 3))
+
+    # what the model assumes, and the dither once the loop has pulled in
+    dithers = [run.get("after_ready", {}).get("dither_uipp") for run in results.runs]
+    dithers = [value for value in dithers if value is not None]
+    if dithers:
+        results.figure("half_dither_uipp", max(dithers))
+    results.figure("half_rj_rms_ps", round(1e12 * case.params.rj_rms, 3))
+    results.figure("half_noise_mv_rms", 0.0)
+    results.figure("half_mux_delay_ps", round(1e12 * case.params.half_rate_mux(), 3))
+    results.figure("half_mux_delay_estimated", 1 if case.params.mux_delay is None else 0)
+    case.finish()
+
+
+async def wake_case(dut, name, rate, mode):
+    """A cold lock and then wakes at every place in the lock window, at one rate."""
+    case = Case(dut, name)
     harness, results = case.harness, case.results
-    link = Link(case.params, DataSource(start_ui=WAKE_START_UI))
-    _, lock_us, _ = await cold_start(harness, link)
+    link = Link(case.params, DataSource(start_ui=WAKE_START_UI, **rate))
+    _, lock_us, _ = await cold_start(harness, link, mode)
     record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
 
     times = []
@@ -284,7 +329,7 @@ async def wake(dut):
         await harness.run_us(2.0)
         for phase in range(WAKE_PHASES):
             idle_cycles = IDLE_CYCLES + phase * WINDOW_CYCLES // WAKE_PHASES
-            exit_ps = await idle_then_wake(harness, idle_cycles)
+            exit_ps = await idle_then_wake(harness, idle_cycles, mode=mode)
             wake_us, run = await timed_wake(harness, results, exit_ps, f"phase_{phase}", 2.0)
             results.runs.append({"phase": phase, "idle_cycles": idle_cycles, **run})
             times.append(WAKE_BOUND_US if wake_us is None else wake_us)
@@ -292,8 +337,21 @@ async def wake(dut):
                 break
 
     times = times or [WAKE_BOUND_US]
-    results.figure("wake_lock_us", round(max(times), 3))
     results.figure("worst_phase", times.index(max(times)))
+    return case, round(max(times), 3)
+
+
+@cocotb.test()
+async def wake(dut):
+    case, worst = await wake_case(dut, "wake", {}, 0)
+    case.results.figure("wake_lock_us", worst)
+    case.finish()
+
+
+@cocotb.test()
+async def half_wake(dut):
+    case, worst = await wake_case(dut, "half_wake", {"rate": HALF_BIT_RATE}, HALF_RATE)
+    case.results.figure("half_wake_lock_us", worst)
     case.finish()
 
 
@@ -323,25 +381,132 @@ async def drift_wake(dut):
     case.finish()
 
 
-@cocotb.test()
-async def ppm_jitter(dut):
-    case = Case(dut, "ppm_jitter", trace_ps=1_000_000)
+async def ppm_case(dut, name, rate, mode, names):
+    """+1000 ppm with sinusoidal jitter, held from the first ready over the span, at one rate."""
+    case = Case(dut, name, trace_ps=1_000_000)
     harness, results = case.harness, case.results
     span_us = ppm_span_us()
-    data = DataSource(ppm=PPM, sj_uipp=SJ_UIPP, sj_hz=SJ_HZ, start_ui=PPM_START_UI)
+    data = DataSource(ppm=PPM, sj_uipp=SJ_UIPP, sj_hz=SJ_HZ, start_ui=PPM_START_UI, **rate)
     link = Link(case.params, data)
-    enable_ps, lock_us, at_lock = await cold_start(harness, link)
+    enable_ps, lock_us, at_lock = await cold_start(harness, link, mode)
     record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
 
+    held = None
     if lock_us is not None:
         held = await held_after_lock(harness, enable_ps, at_lock, span_us)
-        record_hold(results, held, span_us, ("fa_returns", "fa_run_us", "ppm_checker_errors"))
+        record_hold(results, held, span_us, names)
         results.runs.append({"lock_us": lock_us, "at_lock": at_lock, **held})
     else:
         # no data lock, so no span after it and no checker count from it
         await harness.refresh()
-        results.figure("fa_returns", harness.regs[FA_RETURNS])
-        results.figure("fa_run_us", 0.0)
+        results.figure(names[0], harness.regs[FA_RETURNS])
+        results.figure(names[1], 0.0)
+    return case, held
+
+
+@cocotb.test()
+async def ppm_jitter(dut):
+    case, _ = await ppm_case(dut, "ppm_jitter", {}, 0,
+                             ("fa_returns", "fa_run_us", "ppm_checker_errors"))
+    case.finish()
+
+
+@cocotb.test()
+async def half_ppm_jitter(dut):
+    case, held = await ppm_case(dut, "half_ppm_jitter", {"rate": HALF_BIT_RATE}, HALF_RATE,
+                                ("half_fa_returns", "half_fa_run_us", "half_ppm_checker_errors"))
+    if held is not None and held["phase_error_peak_ui"] is not None:
+        case.results.figure("half_phase_error_peak_ui", held["phase_error_peak_ui"])
+    case.finish()
+
+
+async def rate_through_idle(harness, data, old_mode, new_mode):
+    """Idle at the old rate, the new data and the new rate written in idle, and the idle exit.
+
+    Returns the exit time and the half_rate output just before the exit."""
+    idle_ps = await harness.write(CTRL, ENABLE | IDLE | old_mode)
+    await run_to(harness, idle_ps + IDLE_CYCLES // 2 * REF_PS)
+    harness.link.feed(data)
+    await harness.write(CTRL, ENABLE | IDLE | new_mode)
+    await run_to(harness, idle_ps + IDLE_CYCLES * REF_PS)
+    rate_in_idle = harness.out["half_rate"]
+    exit_ps = await harness.write(CTRL, ENABLE | new_mode)
+    return exit_ps, rate_in_idle
+
+
+RATES = {"full": ({}, 0), "half": ({"rate": HALF_BIT_RATE}, HALF_RATE)}
+
+
+@cocotb.test()
+async def rate_change(dut):
+    case = Case(dut, "rate_change")
+    harness, results = case.harness, case.results
+    link = Link(case.params, DataSource(start_ui=WAKE_START_UI))
+    _, lock_us, _ = await cold_start(harness, link)
+    record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
+
+    times = []
+    if lock_us is not None:
+        await harness.run_us(2.0)
+        for old, new in (("full", "half"), ("half", "full")):
+            label = f"{old}_to_{new}"
+            rate, mode = RATES[new]
+            band = harness.out["band"]
+            exit_ps, rate_in_idle = await rate_through_idle(
+                harness, DataSource(start_ui=WAKE_START_UI, **rate), RATES[old][1], mode)
+            results.check(f"{label}_rate_taken_in_idle", rate_in_idle, ok=rate_in_idle == bool(mode))
+            wake_us, run = await timed_wake(harness, results, exit_ps, label, 2.0)
+            results.check(f"{label}_band_kept", harness.out["band"], ok=harness.out["band"] == band)
+            results.runs.append({"change": label, "band": band, **run})
+            times.append(WAKE_BOUND_US if wake_us is None else wake_us)
+            if wake_us is None:
+                break
+
+    times = times or [WAKE_BOUND_US]
+    results.figure("rate_change_us", round(max(times), 3))
+    case.finish()
+
+
+@cocotb.test()
+async def rate_write_in_lock(dut):
+    """A rate written while the loop runs must wait for the next idle, in both directions."""
+    case = Case(dut, "rate_write_in_lock")
+    harness, results = case.harness, case.results
+    link = Link(case.params, DataSource(start_ui=WAKE_START_UI))
+    _, lock_us, _ = await cold_start(harness, link)
+    record_lock(results, "cold", lock_us, COLD_LOCK_LIMIT_US)
+    if lock_us is None:
+        case.finish()
+        return
+
+    await harness.run_us(2.0)
+    for old, new in (("full", "half"), ("half", "full")):
+        label = f"{old}_to_{new}"
+        old_mode, new_mode = RATES[old][1], RATES[new][1]
+
+        # written in lock: nothing may change
+        write_ps = await harness.write(CTRL, ENABLE | new_mode)
+        quiet = await quiet_after_ready(harness, RATE_HOLD_US)
+        changes = len([t for t, name, _ in harness.events
+                       if name == "half_rate" and t >= write_ps])
+        results.check(f"{label}_rate_held_in_lock", changes, high=0)
+        results.check(f"{label}_status_rate_held", harness.regs[STATUS] >> 12 & 1,
+                      ok=(harness.regs[STATUS] >> 12 & 1) == bool(old_mode))
+        results.check(f"{label}_errors_in_lock", quiet["errors"], high=0)
+        results.check(f"{label}_harness_errors_in_lock", quiet["harness_errors"], high=0)
+        results.check(f"{label}_ready_drops_in_lock", quiet["ready_drops"], high=0)
+
+        # taken at the next idle, and the wake runs at the new rate
+        exit_ps, rate_in_idle = await rate_through_idle(
+            harness, DataSource(start_ui=WAKE_START_UI, **RATES[new][0]), new_mode, new_mode)
+        results.check(f"{label}_rate_taken_in_idle", rate_in_idle, ok=rate_in_idle == bool(new_mode))
+        wake_us, run = await timed_wake(harness, results, exit_ps, label, 2.0)
+        await harness.refresh()
+        results.check(f"{label}_status_rate_taken", harness.regs[STATUS] >> 12 & 1,
+                      ok=(harness.regs[STATUS] >> 12 & 1) == bool(new_mode))
+        results.runs.append({"change": label, "write_ps": write_ps, "in_lock": quiet, **run})
+        if wake_us is None:
+            break
     case.finish()
 
 
