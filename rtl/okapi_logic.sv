@@ -18,7 +18,8 @@ module okapi_logic (
   output logic        fa_sel,
   output logic        vc_hold,
   output logic        ready,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        half_rate
 );
 
   // =========================================================================
@@ -31,6 +32,7 @@ module okapi_logic (
   logic              ssc_en;
   logic [3:0]        forced_band;
   logic              clear_errors;
+  logic              half_rate_request;
 
   logic [3:0]        state;
   logic              search_start;
@@ -56,6 +58,7 @@ module okapi_logic (
 
   logic              rx_reset_n;
   logic [15:0]       word;
+  logic              word_valid;
   logic              rx_restart;
   logic              rx_clear;
   logic              rx_synced;
@@ -66,58 +69,62 @@ module okapi_logic (
   // =========================================================================
 
   register_block registers (
-    .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
-    .reg_write     (reg_write),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_rdata     (reg_rdata),
-    .enable        (enable),
-    .idle          (idle),
-    .force_band    (force_band),
-    .ssc_en        (ssc_en),
-    .forced_band   (forced_band),
-    .clear_errors  (clear_errors),
-    .state         (state),
-    .ready         (ready),
-    .cal_fail      (cal_fail),
-    .locked        (locked),
-    .synced        (synced),
-    .band          (band),
-    .count_diff    (count_diff),
-    .errors        (errors),
-    .fa_return     (fa_return),
-    .returns_clear (returns_clear),
-    .search_count  (search_count)
+    .ref_clk           (ref_clk),
+    .rst_n             (rst_n),
+    .reg_write         (reg_write),
+    .reg_addr          (reg_addr),
+    .reg_wdata         (reg_wdata),
+    .reg_rdata         (reg_rdata),
+    .enable            (enable),
+    .idle              (idle),
+    .force_band        (force_band),
+    .ssc_en            (ssc_en),
+    .forced_band       (forced_band),
+    .clear_errors      (clear_errors),
+    .half_rate_request (half_rate_request),
+    .state             (state),
+    .ready             (ready),
+    .cal_fail          (cal_fail),
+    .locked            (locked),
+    .synced            (synced),
+    .band              (band),
+    .half_rate         (half_rate),
+    .count_diff        (count_diff),
+    .errors            (errors),
+    .fa_return         (fa_return),
+    .returns_clear     (returns_clear),
+    .search_count      (search_count)
   );
 
   sequencer control (
-    .ref_clk         (ref_clk),
-    .rst_n           (rst_n),
-    .enable          (enable),
-    .idle            (idle),
-    .force_band      (force_band),
-    .ssc_en          (ssc_en),
-    .search_done     (search_done),
-    .search_failed   (search_failed),
-    .search_start    (search_start),
-    .search_cancel   (search_cancel),
-    .band_forget     (band_forget),
-    .band_load       (band_load),
-    .window_done     (window_done),
-    .locked          (locked),
-    .checker_fresh   (synced),
-    .lock_enable     (lock_enable),
-    .lock_start      (lock_start),
-    .checker_restart (checker_restart),
-    .fa_return       (fa_return),
-    .returns_clear   (returns_clear),
-    .state           (state),
-    .vco_en          (vco_en),
-    .div_rst         (div_rst),
-    .vc_hold         (vc_hold),
-    .ready           (ready),
-    .cal_fail        (cal_fail)
+    .ref_clk           (ref_clk),
+    .rst_n             (rst_n),
+    .enable            (enable),
+    .idle              (idle),
+    .force_band        (force_band),
+    .ssc_en            (ssc_en),
+    .half_rate_request (half_rate_request),
+    .search_done       (search_done),
+    .search_failed     (search_failed),
+    .search_start      (search_start),
+    .search_cancel     (search_cancel),
+    .band_forget       (band_forget),
+    .band_load         (band_load),
+    .window_done       (window_done),
+    .locked            (locked),
+    .checker_fresh     (synced),
+    .lock_enable       (lock_enable),
+    .lock_start        (lock_start),
+    .checker_restart   (checker_restart),
+    .fa_return         (fa_return),
+    .returns_clear     (returns_clear),
+    .state             (state),
+    .vco_en            (vco_en),
+    .div_rst           (div_rst),
+    .vc_hold           (vc_hold),
+    .ready             (ready),
+    .cal_fail          (cal_fail),
+    .half_rate         (half_rate)
   );
 
   band_search search (
@@ -188,17 +195,22 @@ module okapi_logic (
   // rx_clk domain
   // =========================================================================
 
+  // half_rate needs no synchroniser. It changes only in OFF, IDLE and FAIL,
+  // while div_rst holds this domain in reset and rx_clk is stopped.
   word_capture capture (
     .rx_clk     (rx_clk),
     .rx_reset_n (rx_reset_n),
+    .half_rate  (half_rate),
     .rx_data    (rx_data),
-    .word       (word)
+    .word       (word),
+    .valid      (word_valid)
   );
 
   prbs_checker prbs (
     .rx_clk     (rx_clk),
     .rx_reset_n (rx_reset_n),
     .word       (word),
+    .valid      (word_valid),
     .restart    (rx_restart),
     .clear      (rx_clear),
     .synced     (rx_synced),

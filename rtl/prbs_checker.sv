@@ -9,6 +9,7 @@ module prbs_checker #(
   input  logic        rx_clk,
   input  logic        rx_reset_n,
   input  logic [15:0] word,
+  input  logic        valid,
   input  logic        restart,
   input  logic        clear,
   output logic        synced,
@@ -60,7 +61,8 @@ module prbs_checker #(
   // Saturating error count
   // A word's mismatches are registered first and added a cycle later, because
   // the count and the sum together overran the 5 ns rx_clk period at the slow
-  // corner.
+  // corner. An invalid word registers no count, but the count of the valid word
+  // before it is still added.
   logic [4:0]  counted;
   logic [16:0] errors_sum;
 
@@ -74,7 +76,7 @@ module prbs_checker #(
       counted <= '0;
       errors  <= '0;
     end else begin
-      history <= word[15:9];
+      if (valid) history <= word[15:9];
 
       if (restart) begin
         run     <= '0;
@@ -82,10 +84,12 @@ module prbs_checker #(
         counted <= '0;
         errors  <= '0;
       end else begin
-        run <= run_next;
-        if (run_next >= 7'(SYNC_BITS)) synced <= 1'b1;
+        if (valid) begin
+          run <= run_next;
+          if (run_next >= 7'(SYNC_BITS)) synced <= 1'b1;
+        end
 
-        counted <= (synced && !clear) ? mismatch_count : '0;
+        counted <= (valid && synced && !clear) ? mismatch_count : '0;
         if (clear) errors <= '0;
         else       errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
       end

@@ -20,6 +20,7 @@ module register_block (
   output logic               ssc_en,
   output logic [3:0]         forced_band,
   output logic               clear_errors,
+  output logic               half_rate_request,
 
   // Status sources
   input  logic [3:0]         state,
@@ -28,6 +29,7 @@ module register_block (
   input  logic               locked,
   input  logic               synced,
   input  logic [3:0]         band,
+  input  logic               half_rate,
   input  logic signed [14:0] count_diff,
   input  logic [15:0]        errors,
   input  logic               fa_return,
@@ -45,21 +47,23 @@ module register_block (
   // CTRL, clear_errors reads back for the one cycle it is set
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      enable       <= 1'b0;
-      idle         <= 1'b0;
-      force_band   <= 1'b0;
-      ssc_en       <= 1'b0;
-      forced_band  <= '0;
-      clear_errors <= 1'b0;
+      enable            <= 1'b0;
+      idle              <= 1'b0;
+      force_band        <= 1'b0;
+      ssc_en            <= 1'b0;
+      forced_band       <= '0;
+      clear_errors      <= 1'b0;
+      half_rate_request <= 1'b0;
     end else begin
       clear_errors <= 1'b0;
       if (reg_write && reg_addr == CTRL) begin
-        enable       <= reg_wdata[0];
-        idle         <= reg_wdata[1];
-        force_band   <= reg_wdata[2];
-        ssc_en       <= reg_wdata[3];
-        forced_band  <= reg_wdata[7:4];
-        clear_errors <= reg_wdata[8];
+        enable            <= reg_wdata[0];
+        idle              <= reg_wdata[1];
+        force_band        <= reg_wdata[2];
+        ssc_en            <= reg_wdata[3];
+        forced_band       <= reg_wdata[7:4];
+        clear_errors      <= reg_wdata[8];
+        half_rate_request <= reg_wdata[9];
       end
     end
 
@@ -78,8 +82,9 @@ module register_block (
 
   always_comb
     case (reg_addr)
-      CTRL:         reg_rdata = {7'd0, clear_errors, forced_band, ssc_en, force_band, idle, enable};
-      STATUS:       reg_rdata = {4'd0, band, synced, locked, cal_fail, ready, state};
+      CTRL:         reg_rdata = {6'd0, half_rate_request, clear_errors, forced_band, ssc_en,
+                                 force_band, idle, enable};
+      STATUS:       reg_rdata = {3'd0, half_rate, band, synced, locked, cal_fail, ready, state};
       COUNT_DIFF:   reg_rdata = count_diff_wide;
       ERRORS:       reg_rdata = errors;
       FA_RETURNS:   reg_rdata = fa_returns;

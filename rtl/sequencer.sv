@@ -21,6 +21,7 @@ module sequencer #(
   input  logic       idle,
   input  logic       force_band,
   input  logic       ssc_en,
+  input  logic       half_rate_request,
 
   // Band search
   input  logic       search_done,
@@ -46,7 +47,8 @@ module sequencer #(
   output logic       div_rst,
   output logic       vc_hold,
   output logic       ready,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       half_rate
 );
 
   typedef enum logic [3:0] {
@@ -257,6 +259,7 @@ module sequencer #(
       cal_fail    <= 1'b0;
       lock_enable <= 1'b0;
       lock_start  <= 1'b0;
+      half_rate   <= 1'b0;
     end else begin
       current    <= next;
       elapsed    <= elapsed_next;
@@ -274,6 +277,11 @@ module sequencer #(
       cal_fail    <= next == FAIL;
       lock_enable <= next == LOCK || next == TRACK || next == READY;
       lock_start  <= current == PLL && next == LOCK;
+
+      // The rate follows its request only in OFF, IDLE and FAIL, where div_rst
+      // is already high and stays high into START. A write while the loop runs
+      // therefore waits for the next idle.
+      if (!running) half_rate <= half_rate_request;
     end
 
   assign search_cancel = current != SEARCH;

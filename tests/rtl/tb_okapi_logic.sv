@@ -37,6 +37,7 @@ module tb_okapi_logic;
   logic        vc_hold;
   logic        ready;
   logic        cal_fail;
+  logic        half_rate;
 
   int passed = 0;
   int failed = 0;

@@ -26,6 +26,7 @@ module tb_reset;
   logic        vc_hold;
   logic        ready;
   logic        cal_fail;
+  logic        half_rate;
 
   okapi_logic dut (.*);
 
@@ -41,7 +42,7 @@ module tb_reset;
 
   // Every output, with reg_rdata read at every address
   task automatic sample(inout longint total, inout longint samples);
-    total += unknown_bits({vco_en, div_rst, band, fa_sel, vc_hold, ready, cal_fail}, 10);
+    total += unknown_bits({vco_en, div_rst, band, fa_sel, vc_hold, ready, cal_fail, half_rate}, 11);
     for (int address = 0; address < 16; address++) begin
       reg_addr = 4'(address);
       #0.001;
