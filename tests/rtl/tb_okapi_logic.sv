@@ -59,6 +59,12 @@ module tb_okapi_logic;
   bit  corrupt   = 1'b0;
   bit  flip_one  = 1'b0;
 
+  // Line at 1 Gb/s, with a counting byte in place of PRBS7 while pattern is set
+  bit         line_half    = 1'b0;
+  bit         pattern      = 1'b0;
+  bit         flip_edge    = 1'b0;
+  logic [7:0] pattern_byte = 8'h5B;
+
   function automatic real band_frequency(input int index);
     return band_base * BAND_RATIO ** index;
   endfunction
@@ -92,12 +98,18 @@ module tb_okapi_logic;
   // PRBS7 source, b[n] = b[n-7] ^ b[n-6]
   logic [6:0] prbs_state = 7'h7F;
 
-  function automatic logic [15:0] next_word();
-    logic [15:0] value;
-    for (int i = 0; i < 16; i++) begin
+  function automatic logic [15:0] prbs_bits(input int count);
+    logic [15:0] value = '0;
+    for (int i = 0; i < count; i++) begin
       value[i]   = prbs_state[6] ^ prbs_state[5];
       prbs_state = {prbs_state[5:0], value[i]};
     end
+    return value;
+  endfunction
+
+  function automatic logic [15:0] next_word();
+    logic [15:0] value;
+    value = prbs_bits(16);
     if (corrupt) value = value ^ 16'(($urandom & 16'hFFFF) | 16'h0101);
     if (flip_one) begin
       value[5] = !value[5];
@@ -106,10 +118,40 @@ module tb_okapi_logic;
     return value;
   endfunction
 
+  // Eight data bits on the even bus bits, each followed by its inverse as the edge sample
+  logic [7:0] half_data;
+  bit         half_known;
+
+  function automatic logic [15:0] next_half_word();
+    logic [15:0] value;
+    half_known = pattern;
+    if (pattern) begin
+      half_data    = pattern_byte;
+      pattern_byte = pattern_byte + 8'h35;
+    end else begin
+      half_data = 8'(prbs_bits(8));
+    end
+    for (int i = 0; i < 8; i++) begin
+      value[2 * i]     = half_data[i];
+      value[2 * i + 1] = !half_data[i];
+    end
+    value[10] = value[10] ^ flip_one;
+    value[3]  = value[3] ^ flip_edge;
+    flip_one  = 1'b0;
+    flip_edge = 1'b0;
+    return value;
+  endfunction
+
+  // Data bytes and their origin for the last two rising edges, latest first
+  logic [7:0] taken_data[2];
+  bit         taken_known[2];
+
   // rx_clk and the demux bus, which changes a quarter period from each edge
   initial begin : rx_generator
     real         period;
     logic [15:0] value;
+    logic [7:0]  value_data;
+    bit          value_known;
     forever begin
       if (!vco_en || div_rst || vco_dead) begin
         rx_clk = 1'b0;
@@ -117,7 +159,18 @@ module tb_okapi_logic;
       end else begin
         period = 1000.0 / rx_frequency();
         rx_clk = 1'b1;
-        value  = next_word();
+        taken_data[1]  = taken_data[0];
+        taken_known[1] = taken_known[0];
+        taken_data[0]  = value_data;
+        taken_known[0] = value_known;
+        value_known    = 1'b0;
+        if (line_half) begin
+          value       = next_half_word();
+          value_data  = half_data;
+          value_known = half_known;
+        end else begin
+          value = next_word();
+        end
         #(period / 4.0) rx_data = value[7:0];
         #(period / 4.0) rx_clk  = 1'b0;
         #(period / 4.0) rx_data = value[15:8];
@@ -169,22 +222,56 @@ module tb_okapi_logic;
     $display("%-64s %s", text, ok ? "pass" : "FAIL");
   endtask
 
-  // States visited, entry cycles and the div_rst release
+  // States visited, entry cycles, the div_rst release and the rate changes
   bit      seen_search;
   longint  cycle = 0;
   longint  entered[9];
   longint  div_released;
   int      previous = OFF;
   logic    div_rst_before = 1'b1;
+  logic    rate_before    = 1'b0;
+  longint  rate_changed;
+  int      rate_changes   = 0;
+  int      rate_misplaced = 0;
 
   always @(negedge ref_clk) begin
     cycle++;
     if (current_state() == SEARCH) seen_search = 1'b1;
     if (current_state() != previous) entered[current_state()] = cycle;
     if (div_rst_before && !div_rst) div_released = cycle;
+    if (half_rate !== rate_before) begin
+      rate_changed = cycle;
+      rate_changes++;
+      if (!(previous == OFF || previous == IDLE || previous == FAIL) ||
+          !div_rst_before || !div_rst || dut.rx_reset_n !== 1'b0)
+        rate_misplaced++;
+    end
     previous       = current_state();
     div_rst_before = div_rst;
+    rate_before    = half_rate;
   end
+
+  // Half-rate words against the pattern bytes taken by the last two rising edges
+  int   pattern_words  = 0;
+  int   pattern_wrong  = 0;
+  int   pattern_cycles = 0;
+  int   valid_repeated = 0;
+  bit   valid_seen     = 1'b0;
+  logic valid_before;
+
+  always @(negedge rx_clk)
+    if (dut.rx_reset_n && half_rate && taken_known[0] && taken_known[1]) begin
+      pattern_cycles++;
+      if (valid_seen && dut.word_valid === valid_before) valid_repeated++;
+      if (dut.word_valid) begin
+        valid_seen = 1'b1;
+        pattern_words++;
+        if (dut.word !== {taken_data[0], taken_data[1]}) pattern_wrong++;
+      end
+      valid_before = dut.word_valid;
+    end else begin
+      valid_seen = 1'b0;
+    end
 
   task automatic power_up();
     write_reg(CTRL, 16'h0000);
@@ -192,6 +279,8 @@ module tb_okapi_logic;
     vco_dead  = 1'b0;
     pll_stuck = 1'b0;
     corrupt   = 1'b0;
+    line_half = 1'b0;
+    pattern   = 1'b0;
     #200;
   endtask
 
@@ -279,19 +368,19 @@ module tb_okapi_logic;
                      ($realtime - clean_at) / 1000.0));
   endtask
 
-  // One flipped bit gives three counts
-  task automatic run_errors();
+  // One flipped data bit gives three counts
+  task automatic run_errors(input string name, input logic [15:0] control);
     logic [15:0] errors;
     logic [15:0] cleared;
     read_reg(ERRORS, errors);
     flip_one = 1'b1;
     #500;
     read_reg(ERRORS, errors);
-    write_reg(CTRL, 16'h0101);
+    write_reg(CTRL, control | 16'h0100);
     #500;
     read_reg(ERRORS, cleared);
     report(errors == 3 && cleared == 0 && ready,
-           $sformatf("errors one bit flipped %0d, after clear %0d", errors, cleared));
+           $sformatf("%s one bit flipped %0d, after clear %0d", name, errors, cleared));
   endtask
 
   // Data off by six counts while ready, then back
@@ -382,6 +471,106 @@ module tb_okapi_logic;
            $sformatf("forced band 5 ready %6.2f us", time_us));
   endtask
 
+  // Half rate written with enable, the word from a known pattern, then PRBS7 to READY
+  task automatic run_half_rate();
+    real         time_us;
+    logic [15:0] control;
+    logic [15:0] status;
+    logic [15:0] errors;
+    real         enabled_at;
+    power_up();
+    band_base = RX_TARGET / BAND_RATIO ** 7;
+    line_half = 1'b1;
+    pattern   = 1'b1;
+    write_reg(CTRL, 16'h0201);
+    enabled_at = $realtime;
+    read_reg(CTRL, control);
+    read_reg(STATUS, status);
+    report(control == 16'h0201 && half_rate && status[12] && current_state() == START &&
+           rate_changed == entered[START],
+           $sformatf("half rate with enable, CTRL %h, STATUS[12] %b from START entry",
+                     control, status[12]));
+
+    #2500.0 pattern = 1'b0;
+    report(pattern_words >= 50 && pattern_wrong == 0 && valid_repeated == 0 &&
+           pattern_cycles >= 2 * pattern_words - 1 && pattern_cycles <= 2 * pattern_words + 2,
+           $sformatf("half-rate word %0d pattern words in %0d cycles, %0d wrong",
+                     pattern_words, pattern_cycles, pattern_wrong));
+
+    wait_state(READY, 150.0, time_us);
+    if (time_us > 0.0) time_us = ($realtime - enabled_at) / 1000.0;
+    #2000.0;
+    read_reg(STATUS, status);
+    read_reg(ERRORS, errors);
+    report(time_us > 0.0 && band == 7 && status[7] && status[12] && half_rate && errors == 0,
+           $sformatf("half rate cold band %2d ready %6.2f us, synced %b, errors %0d",
+                     band, time_us, status[7], errors));
+  endtask
+
+  // A flipped edge bit at half rate counts nothing
+  task automatic run_edge_flip();
+    logic [15:0] errors;
+    flip_edge = 1'b1;
+    #500;
+    read_reg(ERRORS, errors);
+    report(errors == 0 && ready, $sformatf("half rate edge bit flipped %0d", errors));
+  endtask
+
+  // Wake from IDLE, checked for the kept band, no search and clean data
+  task automatic checked_wake(input logic [15:0] control, input logic [3:0] kept, input bit ok,
+                              input string name);
+    real         time_us;
+    logic [15:0] errors;
+    seen_search = 1'b0;
+    write_reg(CTRL, control);
+    wait_state(READY, 40.0, time_us);
+    #2000.0;
+    read_reg(ERRORS, errors);
+    report(ok && time_us > 0.0 && time_us < 25.0 && !seen_search && band == kept && errors == 0,
+           $sformatf("%s, wake band %2d ready %6.2f us, errors %0d", name, band, time_us, errors));
+  endtask
+
+  // A rate written while READY waits for idle, and one written in idle takes effect there
+  task automatic run_rate_change();
+    logic [3:0]  kept;
+    logic [15:0] control;
+    logic [15:0] status;
+    logic [15:0] errors;
+    bit          ok;
+    kept = band;
+    write_reg(CTRL, 16'h0001);
+    read_reg(CTRL, control);
+    #5000.0;
+    read_reg(STATUS, status);
+    read_reg(ERRORS, errors);
+    report(control == 16'h0001 && half_rate && status[12] && current_state() == READY &&
+           errors == 0,
+           $sformatf("full rate written in READY, after 5 us half_rate %b STATUS[12] %b",
+                     half_rate, status[12]));
+
+    write_reg(CTRL, 16'h0003);
+    repeat (3) @(negedge ref_clk);
+    read_reg(STATUS, status);
+    ok = current_state() == IDLE && !half_rate && !status[12] &&
+         rate_changed == entered[IDLE] + 1;
+    line_half = 1'b0;
+    #5000.0;
+    checked_wake(16'h0001, kept, ok, "full rate taken at idle");
+
+    write_reg(CTRL, 16'h0003);
+    #5000.0;
+    write_reg(CTRL, 16'h0203);
+    repeat (2) @(negedge ref_clk);
+    read_reg(STATUS, status);
+    ok = current_state() == IDLE && half_rate && status[12];
+    line_half = 1'b1;
+    checked_wake(16'h0201, kept, ok, "half rate set in idle");
+
+    report(rate_changes == 3 && rate_misplaced == 0,
+           $sformatf("half_rate changed %0d times, %0d outside OFF, IDLE and FAIL or reset",
+                     rate_changes, rate_misplaced));
+  endtask
+
   // =========================================================================
   // Sequence
   // =========================================================================
@@ -407,12 +596,18 @@ module tb_okapi_logic;
     run_cold("wake",         RX_TARGET / BAND_RATIO ** 7,           7);
     for (int phase = 0; phase < 8; phase++) run_wake(phase);
     run_corrupt_wake();
-    run_errors();
+    run_errors("errors", 16'h0001);
     run_hold_ppm();
     run_unlock();
     run_ssc_hold();
     run_ssc_wake();
     run_forced();
+
+    // Half rate
+    run_half_rate();
+    run_errors("half rate errors", 16'h0201);
+    run_edge_flip();
+    run_rate_change();
 
     // Failures
     power_up();
