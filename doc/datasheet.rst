@@ -239,7 +239,39 @@ trials of the search           12     12     12
 
 .. end table jtol
 
-6. Logic
+6. Half-rate mode
+=================
+
+With CTRL[9] (half_rate) set, the lane receives 1 Gb/s NRZ on the same channel, pads and
+reference. The ring still runs at 500 MHz on the same band, so the band search, the PLL, the
+lock detector and the band kept through idle are those of the full rate. The slicers on ph0 and
+ph4 sample the data and those on ph2 and ph6 the edges between them. The bbpd's rate input,
+driven by the logic's half_rate output, feeds slice 0 with d0, d1 and d2 and slice 2 with d2,
+d3 and the next ring cycle's d0, and holds slices 1 and 3 to no vote. Each active slice drives
+its own proportional leg and pump cell and those of the idle slice beside it, so a full vote
+still moves the ring by about 0.75 %. The logic takes bits 0, 2, 4 and 6 of each rx_data byte
+and fills its 16-bit word every second rx_clk cycle.
+
+The bit is written with enable or in idle. A write while the loop runs is held until the next
+idle, so the rate never changes under a running phase loop, and a rate change is an idle and a
+wake with the kept band. STATUS[12] reads the rate in force.
+
+The figures below come from the blocks bench of the run of Section 4, on the model with the
+logic and on that corner's block figures, except the tolerance and AMI rows, which come from the
+model alone. The transistor lane does not run at 1 Gb/s yet, and its half-rate rows stand in
+signoff/pending. The bbpd's input multiplexer is not simulated yet either, so the model adds an
+estimated 80 ps to the vote latency at half rate (doc/notes/half_rate.rst). The cases assume no
+random jitter and no voltage noise, and the +1000 ppm case carries 0.2 UIpp of sinusoidal jitter
+at 1 MHz, so its zero errors are an estimate for the 2 million bits simulated and no more. The
+tolerance search assumes 5 ps rms of random jitter on every sampling instant. The dither is the
+peak-to-peak wander of the data sampling phase over the second half of the 10 µs after ready,
+worst of five cold starts, with data at the reference frequency, at each rate in its own UI.
+
+.. begin table half
+
+.. end table half
+
+7. Logic
 ========
 
 The registers of okapi_logic are listed below. They are 16 bits wide on a simple bus on ref_clk
@@ -294,7 +326,7 @@ CPU time (s)                             524
 
 .. end table flow
 
-7. Blocks
+8. Blocks
 =========
 
 The block figures below come from the blocks bench of the same run. Each block is loaded by its
@@ -389,7 +421,7 @@ of process, supply and temperature has a band with 500 MHz between 0.37 and 0.62
 range (row vco_band_crossings, doc/notes/vco.rst and doc/notes/vco_layout.rst). The other blocks'
 crossings are in doc/notes/crossings.rst.
 
-8. VCO layout
+9. VCO layout
 =============
 
 layout/vco.py draws the VCO with its band DAC from the kit's PCells (doc/vco_layout.png). The
@@ -446,8 +478,8 @@ VCO start from idle (ns)            44 / 49 / 39          71 / 83 / 62
 random-vote offset (ppm)            -653 / -562 / -741    -827 / -1037 / -570
 =================================== ===================== =====================
 
-9. CPU time
-===========
+10. CPU time
+============
 
 The blocks and lane benches run their independent ngspice runs in parallel, one folder and one
 ngspice thread a run, and every bench of the sign-off draws on one count of runs, as many at
@@ -540,7 +572,7 @@ sign-off in all                              11202
 
 .. end table cpu_totals
 
-10. Sign-off rows
+11. Sign-off rows
 =================
 
 Every row of the specification is listed below with its figures at each corner from the run of

@@ -418,7 +418,7 @@ The findings are listed in the order they were raised.
      - The clean-clone run of 8f7d34f: faults stage 873 s (1,910 s in the run of a2e2323), the
        vote fault's blocks chain 455, 434 and 431 s of wall time at tt, ss_hot and ff_cold, CI
        1945 s and the
-       sign-off 11,202 CPU s (doc/datasheet.rst, Section 9). The aim of 30 minutes is still
+       sign-off 11,202 CPU s (doc/datasheet.rst, Section 10). The aim of 30 minutes is still
        missed (signoff/pending, ci_time).
    * - R39
      - signoff's own table (spec/values.csv) labels the netlist of every lane and block row

@@ -152,6 +152,7 @@ HALF = [
     ("checker errors, +1000 ppm", "half_ppm_checker_errors", "{:.0f}", "0"),
     ("phase error peak, +1000 ppm (UI)", "half_phase_error_peak_ui", "{:.3f}", ""),
     ("dither after cold lock (UIpp)", "half_dither_uipp", "{:.3f}", ""),
+    ("dither after cold lock, 2 Gb/s (UIpp)", "cold_lock_dither_uipp", "{:.3f}", ""),
     ("AMI eye height (mVppd)", "half_ami_eye_height_mv", "{:.0f}", ""),
     ("model eye height (mVppd)", "half_ami_model_eye_height_mv", "{:.0f}", ""),
     ("eye height error (%)", "half_ami_eye_error_pct", "{:.2f}", "20"),

@@ -26,7 +26,7 @@ def write_run(root, override=None):
     """A run folder whose every figure is 1.5, except those in override {(bench, corner, name)}."""
     override = override or {}
     names = {"blocks": {name for _, name, _, _ in datasheet.TRAINING + datasheet.BLOCKS
-                        + datasheet.AMI + datasheet.JTOL},
+                        + datasheet.AMI + datasheet.JTOL + datasheet.HALF},
              "lane": {name for _, name, _, _ in datasheet.LANE},
              "flow": {name for _, name, _, _ in datasheet.FLOW} | {"wall_flow_s"}}
     for _, bench, part, _ in datasheet.CPU:

@@ -32,7 +32,7 @@ def write_case(folder, case, figures, passed=True, checks=None):
 
 def cdr_folder(folder, **changes):
     figures = {
-        "cold_lock": {"cold_lock_us": 41.25},
+        "cold_lock": {"cold_lock_us": 41.25, "cold_lock_dither_uipp": 0.25},
         "wake": {"wake_lock_us": 22.5},
         "drift_wake": {"drift_wake_us": 23.75},
         "ppm_jitter": {"fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0},
@@ -61,7 +61,7 @@ def cdr_folder(folder, **changes):
 
 def test_cdr_figures_come_from_their_cases(tmp_path):
     values = cdr.collect(cdr_folder(tmp_path))
-    assert values == {"cold_lock_us": 41.25, "wake_lock_us": 22.5, "drift_wake_us": 23.75,
+    assert values == {"cold_lock_us": 41.25, "cold_lock_dither_uipp": 0.25, "wake_lock_us": 22.5, "drift_wake_us": 23.75,
                       "fa_returns": 0, "fa_run_us": 2000.5, "ppm_checker_errors": 0,
                       "ssc_cold_lock_us": 42.5, "ssc_wake_lock_us": 23.25, "ssc_fa_returns": 1,
                       "ssc_run_us": 1000.25, "ssc_checker_errors": 7,
@@ -340,6 +340,23 @@ def test_dead_phase_loop_fails_lock_wake_ppm_and_spread(tmp_path):
     with open(tmp_path / "ssc_track_trace.csv") as handle:
         times = [float(line.split(",")[0]) for line in list(handle)[1:400]]
     assert 0.05 < np.diff(times).min() and np.diff(times).max() < 0.2
+
+
+def test_dead_phase_loop_fails_the_half_rate_lock_and_ppm_cases(tmp_path):
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
+    cases = ("half_cold_lock", "half_ppm_jitter")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(NOMINAL),
+         "--dead-phase-loop", "--cases", ",".join(cases), "--ppm-span-us", "200",
+         "--out", str(tmp_path)],
+        cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "failures = 2" in result.stdout.splitlines()
+    cold = logic.read_case(tmp_path / "half_cold_lock.json", "half_cold_lock")
+    assert logic.case_figure(cold, "half_cold_lock_us") > 150
+    ppm = logic.read_case(tmp_path / "half_ppm_jitter.json", "half_ppm_jitter")
+    assert logic.case_figure(ppm, "half_ppm_checker_errors") > 0
 
 
 # ---------------------------------------------------------------------------

@@ -198,7 +198,7 @@ def vr_wait_periods(kick, tau, vote_delay=150e-12):
     return k
 
 
-# the VCO bench's static steps of four votes at tt and ff_cold (doc/datasheet.rst, Section 7)
+# the VCO bench's static steps of four votes at tt and ff_cold (doc/datasheet.rst, Section 8)
 STATIC = {"tt": (0.0068, -0.0070), "ff_cold": (0.0083, -0.0084)}
 
 

@@ -20,6 +20,7 @@ CDR_CASES = ("cold_lock", "wake", "drift_wake", "ppm_jitter", "ssc_cold_lock", "
 # figure: (case, name in the case's results)
 FIGURES = {
     "cold_lock_us":       ("cold_lock", "cold_lock_us"),
+    "cold_lock_dither_uipp": ("cold_lock", "cold_lock_dither_uipp"),
     "wake_lock_us":       ("wake", "wake_lock_us"),
     "drift_wake_us":      ("drift_wake", "drift_wake_us"),
     "fa_returns":         ("ppm_jitter", "fa_returns"),

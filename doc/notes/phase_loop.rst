@@ -135,7 +135,7 @@ The ring takes a few periods to follow a change of its control current, so the s
 over the second half of each segment. A step still moves when its frequency changes from the
 first to the second half of that span by more than a tenth of the static step of its sign,
 which the bench is handed, or by more than 50 ppm, whichever is larger. The allowance is about
-680 to 840 ppm on the clean ring (doc/datasheet.rst, Section 7), and 50 ppm on a ring whose
+680 to 840 ppm on the clean ring (doc/datasheet.rst, Section 8), and 50 ppm on a ring whose
 static steps are below 0.05 %. The gap before the up votes must be back at f0 before the up
 step is read: the mean frequency over its last two periods before the up segment's first data
 edge must lie within 50 ppm of f0. The dn step has a run of its own, so no gap precedes it, and
@@ -579,7 +579,7 @@ segment's data edges. The loop run grows by 14 ns (about 12 %) and the placing r
 Hand runs ``python benches/blocks/phase_loop.py CORNER BAND VCTRL --bbpd-latency UI
 --step-guess UP DN`` on the merged extraction of the drawn VCO (other blocks schematic), with band
 and vctrl of the lane's operating point, the bbpd latencies of the digital bench and the static
-steps of the clean-clone run of 7131eee (doc/datasheet.rst, Section 7). Each needed one loop run
+steps of the clean-clone run of 7131eee (doc/datasheet.rst, Section 8). Each needed one loop run
 of the first lengths (16, 8, 8, 8 and 4 periods). The last column gives the earlier bench's
 figures at the same corners from that clean-clone run.
 
@@ -905,7 +905,7 @@ S's 28 and 132 ns.
 ~~~~~~~~~~~~~~~~~~~~
 
 In the clean-clone run of commit 8f7d34f the bench made one round at every corner, clean and
-under the vote fault, at the lane's operating points (doc/datasheet.rst, Sections 7 and 9).
+under the vote fault, at the lane's operating points (doc/datasheet.rst, Sections 8 and 10).
 Against the run of 5de4a7c, whose serial bench made a second loop run at ff_cold, the fitted up
 and dn terms moved by at most 0.5 % (+0.690, +0.402 and +0.821 % became +0.691, +0.400 and +0.822
 %, −0.683, −0.417 and −0.814 % became −0.685, −0.419 and −0.815 %), and the latency stayed as the

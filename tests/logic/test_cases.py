@@ -265,6 +265,14 @@ def record_lock(results, label, lock_us, limit):
 # Cases
 # ---------------------------------------------------------------------------
 
+def record_dither(results, name):
+    """The worst dither over the starts, each over the second half of its quiet span."""
+    dithers = [run.get("after_ready", {}).get("dither_uipp") for run in results.runs]
+    dithers = [value for value in dithers if value is not None]
+    if dithers:
+        results.figure(name, max(dithers))
+
+
 async def cold_lock_case(dut, name, rate, mode):
     """Cold locks from every data start at one rate."""
     case = Case(dut, name)
@@ -284,6 +292,7 @@ async def cold_lock(dut):
     case, times = await cold_lock_case(dut, "cold_lock", {}, 0)
     results = case.results
     results.figure("cold_lock_us", round(max(times), 3))
+    record_dither(results, "cold_lock_dither_uipp")
     first = results.runs[0]["at_ready"]
     if results.runs[0]["lock_us"] is not None:
         results.figure("lock_band", first["band"])
@@ -305,10 +314,7 @@ async def half_cold_lock(dut):
     results.figure("half_cold_lock_us", round(max(times), 3))
 
     # what the model assumes, and the dither once the loop has pulled in
-    dithers = [run.get("after_ready", {}).get("dither_uipp") for run in results.runs]
-    dithers = [value for value in dithers if value is not None]
-    if dithers:
-        results.figure("half_dither_uipp", max(dithers))
+    record_dither(results, "half_dither_uipp")
     results.figure("half_rj_rms_ps", round(1e12 * case.params.rj_rms, 3))
     results.figure("half_noise_mv_rms", 0.0)
     results.figure("half_mux_delay_ps", round(1e12 * case.params.half_rate_mux(), 3))
