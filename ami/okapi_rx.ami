@@ -31,6 +31,12 @@
     (ctle_offset    (Usage In) (Type Float) (Format Value 0.0)
       (Description "slicer input with both inputs at rest, V"))
 
+    | data rate
+    (data_rate      (Usage In) (Type Float) (Format List 2e9 1e9) (Default 2e9)
+      (Description "data rate, b/s: 2e9 at full rate, 1e9 at half rate with the ring at 500 MHz"))
+    (mux_delay      (Usage In) (Type Float) (Format Range 80e-12 0.0 1e-9)
+      (Description "bbpd input multiplexer's delay added to the vote latency at half rate, s"))
+
     | samplers, ph0 to ph7
     (phase_delays   (Usage In) (Type Float)
       (Format Table (Labels "s")

@@ -21,6 +21,9 @@ const char *const ROOT_NAME = "okapi_rx";
 const int PHASES = 8;
 const double EIGHTH = 0.125;
 const double TWO_PI = 6.283185307179586;
+const double FULL_RATE = 2e9;
+const double HALF_RATE = 1e9;
+const double RATE_TOLERANCE = 0.01;
 
 struct ModelError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -199,6 +202,7 @@ class Parameters {
 
 struct Settings {
     double ctle_dc_gain, ctle_zero, ctle_pole1, ctle_pole2, ctle_delay, ctle_offset;
+    double data_rate, mux_delay;
     std::vector<double> phase_delays, slicer_offsets;
     double clkbuf_delay, latency_ui, vote_up, vote_dn, vote_change, random_offset;
     double pump_vote_up, pump_vote_dn, c1, vdd, ring_start;
@@ -219,6 +223,8 @@ Settings read_settings(const std::string &text) {
     s.ctle_pole2 = p.number("ctle_pole2");
     s.ctle_delay = p.number("ctle_delay");
     s.ctle_offset = p.number("ctle_offset");
+    s.data_rate = p.number("data_rate");
+    s.mux_delay = p.number("mux_delay");
     s.phase_delays = p.list("phase_delays", PHASES);
     s.slicer_offsets = p.list("slicer_offsets", PHASES);
     s.clkbuf_delay = p.number("clkbuf_delay");
@@ -245,6 +251,12 @@ Settings read_settings(const std::string &text) {
     require(s.ctle_zero > 0 && s.ctle_pole1 > 0 && s.ctle_pole2 > 0,
             "ctle_zero and the poles must be positive");
     require(s.ctle_delay >= 0 && s.ctle_delay <= 1e-9, "ctle_delay must lie between 0 and 1 ns");
+    if (s.data_rate != FULL_RATE && s.data_rate != HALF_RATE) {
+        char text[120];
+        std::snprintf(text, sizeof text, "data_rate must be 2e9 or 1e9 b/s, not %g", s.data_rate);
+        throw ModelError(text);
+    }
+    require(s.mux_delay >= 0 && s.mux_delay <= 1e-9, "mux_delay must lie between 0 and 1 ns");
     for (double delay : s.phase_delays)
         require(delay >= 0, "phase_delays must not be negative");
     require(s.clkbuf_delay > 0, "clkbuf_delay must be positive");
@@ -421,9 +433,14 @@ class Receiver {
   public:
     Receiver(const Settings &s, double sample_interval, double bit_time)
         : s_(s), dt_(checked_interval(sample_interval, bit_time)), ui_(bit_time),
-          front_(s, sample_interval, true) {
-        double period = 4 * ui_;
-        double fraction = 4 * EIGHTH + (s_.latency_ui * ui_ + s_.clkbuf_delay) / period;
+          half_(half_rate(s, bit_time)), front_(s, sample_interval, true) {
+        // The ring runs at 500 MHz at either rate, and the vote latency is counted in its
+        // quarter period, the full-rate UI. The bbpd's input multiplexer adds its delay at
+        // half rate.
+        ring_ui_ = half_ ? 0.5 * ui_ : ui_;
+        double period = 4 * ring_ui_;
+        double extra = half_ ? s_.mux_delay : 0.0;
+        double fraction = 4 * EIGHTH + (s_.latency_ui * ring_ui_ + extra + s_.clkbuf_delay) / period;
         require(fraction > 1, "vote latency is shorter than a ring cycle");
         switch_cycles_ = static_cast<int>(fraction);
         fraction -= switch_cycles_;
@@ -433,7 +450,7 @@ class Receiver {
         pump_up_ = s_.pump_vote_up / s_.c1;
         pump_dn_ = s_.pump_vote_dn / s_.c1;
 
-        // The ring starts locked in frequency, at 1 / (4 bit_time) under random votes.
+        // The ring starts locked in frequency, at 500 MHz under random votes.
         vctrl_ = start_vctrl(1.0 / (period * (1 + s_.random_offset)));
         base_ = frequency(vctrl_);
         f_ = base_;
@@ -480,12 +497,23 @@ class Receiver {
     }
     double vctrl() const { return vctrl_; }
     double ring_frequency() const { return f_; }
+    bool half() const { return half_; }
 
   private:
     static double checked_interval(double sample_interval, double bit_time) {
         require(sample_interval > 0 && bit_time >= 2 * sample_interval,
                 "bit_time must hold two or more sample intervals");
         return sample_interval;
+    }
+
+    static bool half_rate(const Settings &s, double bit_time) {
+        if (std::fabs(bit_time * s.data_rate - 1) > RATE_TOLERANCE) {
+            char text[160];
+            std::snprintf(text, sizeof text, "bit_time %.4g ps does not match data_rate %g b/s "
+                          "(%.4g ps) within 1 %%", 1e12 * bit_time, s.data_rate, 1e12 / s.data_rate);
+            throw ModelError(text);
+        }
+        return s.data_rate == HALF_RATE;
     }
 
     double interpolate(double vctrl) const {
@@ -567,32 +595,44 @@ class Receiver {
     }
 
     void run() {
+        // At half rate ph0 and ph4 sample data and ph2 and ph6 the edges between them. Each
+        // vote then counts twice, because each active bbpd slice drives its own leg and pump
+        // cell and those of the idle slice beside it.
+        int edge_mask = half_ ? 2 : 1;
+        int legs = half_ ? 2 : 1;
+
         double value;
         while (true) {
             if (!crossed_)
                 advance();
+
+            // the slicers on the odd phases are unused at half rate
+            if (half_ && (eighth_ & 1)) {
+                crossed_ = false;
+                continue;
+            }
             if (!sample(value))
                 return;
             crossed_ = false;
 
             // decision, and the Alexander vote of the slice that ends on a data sample
             bool bit = value > s_.slicer_offsets[eighth_];
-            if (eighth_ & 1) {
+            if (eighth_ & edge_mask) {
                 edge_last_ = bit;
                 continue;
             }
             int vote = 0;
             if (bit != data_last_) {
                 if (edge_last_ == bit) {
-                    ++ups_;
+                    ups_ += legs;
                     vote = 1;
                 } else {
-                    ++dns_;
+                    dns_ += legs;
                     vote = -1;
                 }
             }
             if (vote != slice_votes_[eighth_ >> 1]) {
-                ++changes_;
+                changes_ += legs;
                 slice_votes_[eighth_ >> 1] = vote;
             }
             data_last_ = bit;
@@ -611,6 +651,8 @@ class Receiver {
 
     Settings s_;
     double dt_, ui_;
+    bool half_;
+    double ring_ui_;
     FrontEnd front_;
 
     std::deque<double> held_;
@@ -653,7 +695,8 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
             receiver->impulse(impulse_matrix, row_size, aggressors);
 
         char text[200];
-        std::snprintf(text, sizeof text, "%s: ring starts at %.6f MHz, vctrl %.6f V", ROOT_NAME,
+        std::snprintf(text, sizeof text, "%s: %s, ring starts at %.6f MHz, vctrl %.6f V", ROOT_NAME,
+                      receiver->half() ? "half rate" : "full rate",
                       receiver->ring_frequency() / 1e6, receiver->vctrl());
         receiver->set_message(text);
         *AMI_parameters_out = const_cast<char *>(receiver->parameters_out());

@@ -13,6 +13,7 @@ import numpy as np
 from scipy import linalg, optimize, signal
 
 from model import compare, waveform
+from model.data import FULL_RATE, HALF_RATE
 from model.params import PHASES
 from okapi import lane, measure
 
@@ -38,6 +39,8 @@ INPUTS = {
     "ctle_pole2":     1,
     "ctle_delay":     1,
     "ctle_offset":    1,
+    "data_rate":      1,
+    "mux_delay":      1,
     "phase_delays":   PHASES,
     "slicer_offsets": PHASES,
     "clkbuf_delay":   1,
@@ -195,7 +198,7 @@ def fit_front_end(params, pad, span=FIT_SPAN):
 # Parameter string
 # ---------------------------------------------------------------------------
 
-def parameters(params, front_end, band=None, ring_start=0.0):
+def parameters(params, front_end, band=None, ring_start=0.0, half_rate=False):
     """Model_Specific values of Usage In for one corner's Params and its fitted front end."""
     band = params.band if band is None else int(band)
     volts, freqs = params.curve(band, "corner")
@@ -207,6 +210,8 @@ def parameters(params, front_end, band=None, ring_start=0.0):
         "ctle_pole2":     front_end.pole2,
         "ctle_delay":     front_end.delay,
         "ctle_offset":    front_end.offset,
+        "data_rate":      HALF_RATE if half_rate else FULL_RATE,
+        "mux_delay":      params.half_rate_mux(),
         "phase_delays":   [float(x) for x in params.phase_delays],
         "slicer_offsets": [float(x) for x in params.slicer_offsets],
         "clkbuf_delay":   params.clkbuf_delay,
@@ -387,6 +392,7 @@ def build():
 def open_model(values, ui, dt, impulse=None, ami_file=AMI_FILE):
     """An initialised pyibis-ami AMIModel of okapi_rx.so with these Model_Specific values."""
     from pyibisami.ami.model import AMIModel
+    from traits.api import TraitError
 
     library = build()
     config = configurator(ami_file)
@@ -398,7 +404,7 @@ def open_model(values, ui, dt, impulse=None, ami_file=AMI_FILE):
             value = [[x] for x in value]
         try:
             config.set_param_val(["Model_Specific", name], value)
-        except ValueError as err:
+        except (ValueError, TraitError) as err:
             raise AmiError(f"{Path(ami_file).name}: {err}") from None
     if impulse is None:
         impulse = np.zeros(IMPULSE_UI * int(round(ui / dt)))

@@ -65,7 +65,7 @@ def analytic_ramp_response(front, t, start, span):
 # Direct calls, without pyibis-ami
 # ---------------------------------------------------------------------------
 
-def direct_init(text, impulse=None):
+def direct_init(text, impulse=None, bit_time=UI):
     """AMI_Init through ctypes: return value, message and AMI_parameters_out."""
     dll = ctypes.CDLL(str(ami.build()))
     dll.AMI_Init.restype = ctypes.c_long
@@ -77,8 +77,8 @@ def direct_init(text, impulse=None):
     row = np.zeros(64) if impulse is None else np.asarray(impulse, dtype=float)
     matrix = (ctypes.c_double * row.size)(*row)
     out, msg, handle = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
-    result = dll.AMI_Init(matrix, row.size, 0, DT, UI, text.encode(), ctypes.byref(out),
-                          ctypes.byref(handle), ctypes.byref(msg))
+    result = dll.AMI_Init(matrix, row.size, 0, bit_time / ami.PER_UI, bit_time, text.encode(),
+                          ctypes.byref(out), ctypes.byref(handle), ctypes.byref(msg))
     message, parameters = msg.value.decode(), out.value.decode()
     if handle.value:
         dll.AMI_Close(handle)
@@ -107,6 +107,14 @@ def test_writer_reads_back_every_value():
     volts, freqs = params.curve(6)
     assert values["vco_curve"][0::2] == volts
     assert values["vco_curve"][1::2] == freqs
+    assert (values["data_rate"], values["mux_delay"]) == (2e9, 80e-12)
+
+
+def test_writer_gives_the_half_rate_and_the_measured_multiplexer():
+    params = synthetic_params(mux_delay=55e-12)
+    values = ami.read_parameters(ami.parameter_string(ami.parameters(params, KNOWN,
+                                                                     half_rate=True)))
+    assert (values["data_rate"], values["mux_delay"]) == (1e9, 55e-12)
 
 
 def test_case_file_reads_the_same_in_python_and_cplusplus():
@@ -134,6 +142,9 @@ GARBLED = [
     ("text after the root", lambda text: text + " (extra 1)", "after"),
     ("no change term", lambda text: text.replace("(vote_change 0.0004)", ""), "vote_change"),
     ("old step names", lambda text: text.replace("(vote_up 0.007)", "(up_step 0.007)"), "vote_up"),
+    ("no data rate", lambda text: text.replace("(data_rate 2e9)", ""), "data_rate"),
+    ("garbled mux delay", lambda text: text.replace("(mux_delay 80e-12)", "(mux_delay 80ps)"),
+     "mux_delay"),
 ]
 
 
@@ -151,11 +162,38 @@ def test_garbled_or_missing_parameters_fail_in_both_readers(label, edit, word):
     ("(ctle_dc_gain 2.0)", "(ctle_dc_gain -2.0)", "ctle_dc_gain"),
     ("(0.8 5.2e8)", "(0.8 4.85e8)", "vco_curve"),
     ("(latency_ui 6.5)", "(latency_ui 0.1)", "latency"),
+    ("(data_rate 2e9)", "(data_rate 3e9)", "data_rate must be 2e9 or 1e9"),
+    ("(data_rate 2e9)", "(data_rate 1.5e9)", "data_rate must be 2e9 or 1e9"),
+    ("(mux_delay 80e-12)", "(mux_delay 2e-9)", "mux_delay"),
+    ("(mux_delay 80e-12)", "(mux_delay -1e-12)", "mux_delay"),
 ])
 def test_init_refuses_values_out_of_range(old, new, word):
     text = (CASES / "parameters.txt").read_text().replace(old, new)
+    assert text != (CASES / "parameters.txt").read_text()
     result, message, _ = direct_init(text)
     assert result == 0 and word in message
+
+
+@pytest.mark.parametrize("rate, bit_time, works", [
+    ("1e9", 1e-9, True),
+    ("1e9", 1.005e-9, True),
+    ("1e9", 1.02e-9, False),
+    ("1e9", UI, False),
+    ("2e9", 1e-9, False),
+    ("2e9", 0.49e-9, False),
+])
+def test_init_takes_a_bit_time_within_1_pct_of_the_data_rate(rate, bit_time, works):
+    text = (CASES / "parameters.txt").read_text().replace("(data_rate 2e9)", f"(data_rate {rate})")
+    result, message, parameters = direct_init(text, bit_time=bit_time)
+    if not works:
+        assert result == 0 and "bit_time" in message and "data_rate" in message
+        return
+    assert result == 1, message
+    assert "half rate" in message
+
+    # the ring runs at 500 MHz at either rate, on the curve that the full rate uses
+    target = 1 / (2 * bit_time * 1.01)
+    assert ami.read_outputs(parameters)["ring_frequency"] == pytest.approx(target, rel=1e-9)
 
 
 def test_ami_file_declares_every_parameter():
@@ -163,6 +201,29 @@ def test_ami_file_declares_every_parameter():
     assert set(config.input_ami_params) - {"root_name"} == set(ami.INPUTS)
     assert config.info_ami_params["GetWave_Exists"].pvalue is True
     assert config.info_ami_params["Init_Returns_Impulse"].pvalue is True
+
+
+def test_ami_file_offers_two_rates_and_a_bounded_multiplexer_delay():
+    config = ami.configurator()
+    declared = config.model_specific_dict
+    assert declared["data_rate"].pformat == "List"
+    assert declared["data_rate"].pvalue == [2e9, 1e9]
+    assert declared["mux_delay"].pformat == "Range"
+    assert (declared["mux_delay"].pmin, declared["mux_delay"].pmax) == (0.0, 1e-9)
+    assert config.input_ami_params["data_rate"] == 2e9
+    assert config.input_ami_params["mux_delay"] == 80e-12
+
+    params, _ = matched_params()
+    for name, value, word in (("data_rate", 3e9, "data_rate"), ("mux_delay", 2e-9, "mux_delay")):
+        values = dict(ami.parameters(params, KNOWN), **{name: value})
+        with pytest.raises(ami.AmiError, match=word):
+            with ami.open_model(values, UI, DT):
+                pass
+
+    # a host that sends the half rate with the full rate's bit time
+    with pytest.raises(ami.AmiError, match="bit_time"):
+        with ami.open_model(ami.parameters(params, KNOWN, half_rate=True), UI, DT):
+            pass
 
 
 def test_garbled_ami_file_fails():
@@ -301,6 +362,16 @@ def test_ideal_channel_gives_an_open_eye_of_known_height():
     assert figures["eye_height_mv"] == pytest.approx(1600, rel=5e-3)
     assert figures["eye_width_ui"] > 0.9
     assert figures["sampling_margin_ui"] > 0.35
+
+
+def test_multiplexer_delay_leaves_the_full_rate_alone():
+    victim, aggressor = lane.bits()
+    runs = []
+    for mux_delay in (0.0, 0.6e-9):
+        params, pad = matched_params(mux_delay=mux_delay)
+        runs.append(ami.lane_wave(params, KNOWN, pad, victim, aggressor, 0.3)[2:4])
+    assert np.array_equal(runs[0][0], runs[1][0])
+    assert np.array_equal(runs[0][1], runs[1][1])
 
 
 @pytest.mark.parametrize("start", [-0.3, 0.0, 0.3])
