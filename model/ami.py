@@ -441,43 +441,46 @@ def get_wave(model, wave, block_bits=BLOCK_BITS):
 # Comparison with the bit-by-bit model
 # ---------------------------------------------------------------------------
 
-def host_wave(params, pad, victim, aggressor, delay, length):
+def host_wave(params, pad, victim, aggressor, delay, length, half_rate=False):
     """The pad voltage that a host hands AMI_GetWave: the lane's bits through the pad steps."""
     host = dataclasses.replace(params, step_dt=pad.dt, victim_step=list(pad.victim),
                                aggressor_step=list(pad.aggressor), level_zero=0.0)
-    return waveform.burst(host, victim, aggressor, delay, params.ui, length)
+    return waveform.burst(host, victim, aggressor, delay, compare.data_ui(params, half_rate),
+                          length)
 
 
 def lane_wave(params, front_end, pad, victim, aggressor, start_phase_ui, band=None,
-              block_bits=BLOCK_BITS):
+              block_bits=BLOCK_BITS, half_rate=False):
     """The lane's bits at the pads from the lane's start, through AMI_GetWave.
 
     Returns the time axis, the host's pad wave, the model's output, its clock times and the
     data's launch delay.
     """
-    ui = params.ui
+    ui = compare.data_ui(params, half_rate)
     victim = np.asarray(victim, dtype=int)
     aggressor = np.asarray(aggressor, dtype=int)
     if victim.shape != aggressor.shape or victim.ndim != 1:
         raise ValueError("victim and aggressor bits differ in shape")
-    delay = compare.data_delay(params, compare.eye_centre(params, victim, aggressor), start_phase_ui)
+    centre = compare.eye_centre(params, victim, aggressor, half_rate)
+    delay = compare.data_delay(params, centre, start_phase_ui, half_rate)
     stop = delay + (victim.size - compare.SENT_TAIL_BITS) * ui
-    times, wave = host_wave(params, pad, victim, aggressor, delay, stop + 2 * ui)
+    times, wave = host_wave(params, pad, victim, aggressor, delay, stop + 2 * ui, half_rate)
 
     dt = ui / PER_UI
     impulse = np.diff(np.interp(np.arange(IMPULSE_UI * PER_UI + 1) * dt,
                                 np.arange(len(pad.victim)) * pad.dt, pad.victim)) / dt
-    with open_model(parameters(params, front_end, band), ui, dt, impulse) as model:
+    values = parameters(params, front_end, band, half_rate=half_rate)
+    with open_model(values, ui, dt, impulse) as model:
         out, clocks = get_wave(model, wave, block_bits)
     return times, wave, out, clocks, delay
 
 
 def lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle=32, check=127,
-                 band=None, block_bits=BLOCK_BITS):
+                 band=None, block_bits=BLOCK_BITS, half_rate=False):
     """compare.lane_figures' eye and margin on the AMI model, fed the lane's bits at the pads."""
-    ui = params.ui
+    ui = compare.data_ui(params, half_rate)
     times, _, out, clocks, delay = lane_wave(params, front_end, pad, victim, aggressor,
-                                             start_phase_ui, band, block_bits)
+                                             start_phase_ui, band, block_bits, half_rate)
     checked = np.asarray(victim, dtype=int)[settle:settle + check]
     eye, latency = measure.find_eye(times, out, checked, delay + settle * ui, ui, waveform.LATENCIES)
     eye_first = delay + (settle + latency) * ui
@@ -497,24 +500,33 @@ def errors(ami, model):
 
 
 def agreement(params, pad, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED), start_phase_ui=0.0,
-              settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=None):
-    """AMI and bit-by-bit model on the lane's bits from the same start; printed figures."""
+              settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=None, half_rate=False):
+    """AMI and bit-by-bit model on the lane's bits from the same start; printed figures.
+
+    At half rate the eye and margin figures carry the prefix half_, so that a bench can print
+    both rates, and the front end's fit, which is the same at either rate, is left out.
+    """
     victim, aggressor = lane.bits(*seeds)
     front_end, victim_rms, aggressor_rms = fit_front_end(params, pad)
-    model = compare.lane_figures(params, victim, aggressor, start_phase_ui, settle, check, band)
-    ami = lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle, check, band)
+    model = compare.lane_figures(params, victim, aggressor, start_phase_ui, settle, check, band,
+                                 half_rate=half_rate)
+    ami = lane_figures(params, front_end, pad, victim, aggressor, start_phase_ui, settle, check,
+                       band, half_rate=half_rate)
+    figures = {"ami_eye_height_mv": ami["eye_height_mv"],
+               "ami_sampling_margin_ui": ami["sampling_margin_ui"],
+               "ami_model_eye_height_mv": model["eye_height_mv"],
+               "ami_model_sampling_margin_ui": model["sampling_margin_ui"]}
+    figures.update(errors(ami, model))
+    if half_rate:
+        return {"half_" + name: value for name, value in figures.items()}
     out = {"ami_ctle_dc_gain_db": 20 * math.log10(front_end.dc_gain),
            "ami_ctle_zero_ghz": front_end.zero / 1e9,
            "ami_ctle_pole1_ghz": front_end.pole1 / 1e9,
            "ami_ctle_pole2_ghz": front_end.pole2 / 1e9,
            "ami_ctle_delay_ps": 1e12 * front_end.delay,
            "ami_fit_rms_mv": 1e3 * victim_rms,
-           "ami_fit_aggressor_rms_mv": 1e3 * aggressor_rms,
-           "ami_eye_height_mv": ami["eye_height_mv"],
-           "ami_sampling_margin_ui": ami["sampling_margin_ui"],
-           "ami_model_eye_height_mv": model["eye_height_mv"],
-           "ami_model_sampling_margin_ui": model["sampling_margin_ui"]}
-    out.update(errors(ami, model))
+           "ami_fit_aggressor_rms_mv": 1e3 * aggressor_rms}
+    out.update(figures)
     return out
 
 

@@ -351,17 +351,52 @@ def test_getwave_gives_the_same_in_one_call_and_in_blocks():
         assert np.array_equal(runs[block_bits][1], clocks)
 
 
-def test_ideal_channel_gives_an_open_eye_of_known_height():
-    """A flat front end of gain 2 on 800 mVppd NRZ with 30 ps edges opens 1.6 V."""
+def ideal_channel():
+    """A flat front end of gain 2 on 800 mVppd NRZ with 30 ps edges, no crosstalk."""
     t = np.arange(2000) * STEP_DT
     pad = ami.PadSteps(tuple(0.8 * np.clip((t - 0.5e-9) / 30e-12 + 0.5, 0, 1)), (0.0,) * 2000, STEP_DT)
     flat = ami.FrontEnd(2.0, 1e9, 1e9, 50e9, 0.0, 0.0)
     params, _ = matched_params(flat, pad)
     victim = np.array(prbs.prbs7(200, seed=0x5A))
-    figures = ami.lane_figures(params, flat, pad, victim, np.zeros(200, dtype=int), 0.0)
+    return params, flat, pad, victim, np.zeros(200, dtype=int)
+
+
+def test_ideal_channel_gives_an_open_eye_of_known_height():
+    figures = ami.lane_figures(*ideal_channel(), 0.0)
     assert figures["eye_height_mv"] == pytest.approx(1600, rel=5e-3)
     assert figures["eye_width_ui"] > 0.9
     assert figures["sampling_margin_ui"] > 0.35
+
+
+def test_ideal_channel_at_half_rate_gives_the_eye_of_1_ns_nrz():
+    channel = ideal_channel()
+    figures = ami.lane_figures(*channel, 0.0, half_rate=True)
+    assert figures["eye_height_mv"] == pytest.approx(1600, rel=5e-3)
+    assert figures["eye_width_ui"] > 0.95
+    assert figures["sampling_margin_ui"] > 0.4
+
+    # one clock time a nanosecond
+    times, _, _, clocks, _ = ami.lane_wave(*channel, 0.0, half_rate=True)
+    assert times[1] - times[0] == pytest.approx(1e-9 / ami.PER_UI)
+    spacing = np.diff(clocks)
+    assert clocks.size > 180
+    assert np.mean(spacing) == pytest.approx(1e-9, rel=2e-3)
+    assert np.all((spacing > 0.95e-9) & (spacing < 1.05e-9))
+
+
+@pytest.mark.parametrize("mux_delay", [0.0, 80e-12, 0.6e-9])
+def test_ami_samples_where_the_bit_by_bit_model_does_at_half_rate(mux_delay):
+    # A multiplexer delay that is off by 80 ps moves some instants by 30 ps or more.
+    params, pad = matched_params(mux_delay=mux_delay, vote_up=0.0062, vote_dn=-0.0081,
+                                 vote_change=0.004)
+    victim, aggressor = lane.bits()
+    _, _, record, delay = compare.lane_run(params, victim, aggressor, 0.0, half_rate=True)
+    _, _, _, clocks, ami_delay = ami.lane_wave(params, KNOWN, pad, victim, aggressor, 0.0,
+                                               half_rate=True)
+    instants = np.asarray(record["instants"])
+    assert ami_delay == delay
+    assert clocks.size == instants.size
+    assert np.max(np.abs(clocks + 0.5e-9 - instants)) < 0.1e-12
 
 
 def test_multiplexer_delay_leaves_the_full_rate_alone():
@@ -374,12 +409,13 @@ def test_multiplexer_delay_leaves_the_full_rate_alone():
     assert np.array_equal(runs[0][1], runs[1][1])
 
 
+@pytest.mark.parametrize("half_rate", [False, True], ids=["full", "half"])
 @pytest.mark.parametrize("start", [-0.3, 0.0, 0.3])
-def test_ami_follows_the_bit_by_bit_model(start):
+def test_ami_follows_the_bit_by_bit_model(start, half_rate):
     params, pad = matched_params()
     victim, aggressor = lane.bits()
-    model = compare.lane_figures(params, victim, aggressor, start)
-    figures = ami.lane_figures(params, KNOWN, pad, victim, aggressor, start)
+    model = compare.lane_figures(params, victim, aggressor, start, half_rate=half_rate)
+    figures = ami.lane_figures(params, KNOWN, pad, victim, aggressor, start, half_rate=half_rate)
     assert figures["eye_height_mv"] == pytest.approx(model["eye_height_mv"], rel=1e-3)
     assert figures["sampling_margin_ui"] == pytest.approx(model["sampling_margin_ui"], abs=2e-3)
     assert figures["phase_error_bit32_ui"] == pytest.approx(model["phase_error_bit32_ui"], abs=2e-3)
@@ -420,6 +456,18 @@ def test_agreement_of_a_matched_front_end():
     assert figures["ami_margin_error_pct"] < 1.0
     assert figures["ami_ctle_dc_gain_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
     assert figures["ami_eye_height_mv"] > 500
+
+
+def test_half_rate_agreement_prints_its_own_names():
+    params, pad = matched_params()
+    figures = ami.agreement(params, pad, half_rate=True)
+    assert set(figures) == {"half_ami_eye_error_pct", "half_ami_margin_error_pct",
+                            "half_ami_eye_height_mv", "half_ami_sampling_margin_ui",
+                            "half_ami_model_eye_height_mv", "half_ami_model_sampling_margin_ui"}
+    assert figures["half_ami_eye_error_pct"] < 0.1
+    assert figures["half_ami_margin_error_pct"] < 1.0
+    full = ami.agreement(params, pad)
+    assert figures["half_ami_eye_height_mv"] > full["ami_eye_height_mv"]
 
 
 def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, capsys):
