@@ -52,10 +52,10 @@ the vote terms, one for each up and dn vote and one for each slice whose vote ch
 vctrl on C1 by the bang-bang pump currents along the chosen band's curve.
 
 The ring starts locked in frequency. vctrl starts where the band's curve, with the random-vote
-offset r, gives 1 / (4 T (1 + r)), with T the host's bit time, found by the same bisection as
-``Params.vctrl_for``. The first ph0 crossing falls at ring_start. The clock times are the data
-slicers' sampling instants less T/2, as IBIS-AMI defines them (the host samples at each clock
-time plus T/2).
+offset r, gives 1 / (4 T (1 + r)), with T the host's bit time (1 / (2 T (1 + r)) at half rate,
+Section 8), found by the same bisection as ``Params.vctrl_for``. The first ph0 crossing falls at
+ring_start. The clock times are the data slicers' sampling instants less T/2, as IBIS-AMI
+defines them (the host samples at each clock time plus T/2).
 
 The model leaves out the acquisition loop (pfd, its pump and R, C2), the logic (lock detector,
 band search and sequencer), random jitter and the temperature drift of the ring. The band is
@@ -77,6 +77,8 @@ ctle_pole1       Hz    fit                                                544 MH
 ctle_pole2       Hz    fit                                                1.925 GHz
 ctle_delay       s     fit                                                8.0 ps
 ctle_offset      V     level_zero                                         0
+data_rate        b/s   2e9, or 1e9 for the half rate (Section 8)          2e9
+mux_delay        s     ``Params.half_rate_mux()`` (Section 8.3)           80 ps
 phase_delays     s     phase_delays, ph0 to ph7                           310 ps each
 slicer_offsets   V     slicer_offsets, ph0 to ph7                         0
 clkbuf_delay     s     clkbuf_delay                                       277 ps
@@ -103,7 +105,9 @@ AMI_Init returns 0, with a message that starts with ``okapi_rx: error:`` and nam
 a garbled parameter string, a missing parameter, a value that is not a finite number or a list of
 the wrong length. It does the same for values out of range (a DC gain, zero or pole that is not
 positive, a delay outside 0 to 1 ns, vote steps beyond 10 %, a latency shorter than a ring cycle,
-a curve that does not rise or does not reach the bit rate between 0 V and vdd).
+a curve that does not rise or does not reach the bit rate between 0 V and vdd, a data_rate other
+than 2e9 or 1e9, a host bit time more than 1 % away from 1 / data_rate, a mux_delay outside 0 to
+1 ns).
 ``model.ami.read_parameters`` makes the structural checks in Python, and ``model.ami.configurator``
 refuses an .ami file that pyibis-ami reports errors or warnings for, or that lacks a parameter.
 
@@ -281,7 +285,110 @@ every corner, which was not looked into here. The pad run took 0.54, 0.48 and 0.
 comparison about 0.9 s of wall time. The ss_hot and ff_cold runs were made side by side on a
 shared machine, so the pad run waited up to 67 s for an ngspice slot.
 
-8. Tests
+8. Half rate
+------------
+
+The slice also receives 1 Gb/s, in the half-rate mode that model/link.py gained in commit
+c56312a. The ring then still runs at 500 MHz on the same band, so a ring cycle spans two data UI
+instead of four. The AMI model carries the bit-by-bit model's half rate, written again in C++.
+
+8.1 Rate parameter
+~~~~~~~~~~~~~~~~~~
+
+Two Model_Specific parameters of Usage In select the rate, as listed below.
+
+============= ===== ================ ========= ================================================
+Parameter     Unit  Format           Default   Meaning
+============= ===== ================ ========= ================================================
+data_rate     b/s   List 2e9 1e9     2e9       the data rate, full or half
+mux_delay     s     Range 0 to 1 ns  80 ps     delay of the bbpd's input multiplexer, added to
+                                               the vote latency at half rate
+============= ===== ================ ========= ================================================
+
+pyibis-ami's configurator offers only the two rates and refuses a mux_delay outside its range.
+AMI_Init checks both again, since a host may send the string without the configurator. It also
+refuses a host bit time more than 1 % away from 1 / data_rate, and names both in its message.
+At 2e9 the model reads mux_delay but does not use it. Its outputs at 2e9 are the same, bit for
+bit, as those of the source before these parameters. That was checked by hand against a build
+of the earlier source, on the lane's bits with the tests' synthetic parameters from starts of
+−0.3, 0 and +0.3 UI, and in the agreement run of Section 8.5.
+
+8.2 Sampling and votes
+~~~~~~~~~~~~~~~~~~~~~~
+
+At half rate the slicers on ph0 and ph4 sample the data, and those on ph2 and ph6 the edges
+between the data samples. The slicers on the odd phases are not used. The slice that ends on a
+data sample votes with the edge sample just before it, by the same Alexander rule as at full
+rate. Each vote counts two legs, so an up or dn vote adds 2 to its count and a vote change adds
+2 changes. Each active bbpd slice drives its own proportional leg and pump cell and those of the
+idle slice beside it. The votes are collected for each ring cycle and close at ph0, as at full
+rate.
+
+The vote latency is latency_ui times the full-rate UI (a quarter of the ring period, 500 ps),
+plus clkbuf_delay, plus mux_delay. The phase delays, slicer offsets, vote terms, pump currents,
+c1 and the VCO curve are the full-rate figures. The clock times are the data samples less T/2
+with T = 1 ns, so the model returns one clock time a nanosecond.
+
+8.3 Multiplexer estimate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bbpd's input multiplexer has not been simulated. Until a bench measures it, model/params.py
+takes it as a transmission-gate 2:1 multiplexer and the inverter that restores its output, two
+gate delays of about 40 ps each, so 80 ps at every corner (MUX_DELAY_ESTIMATE).
+``model.ami.parameters`` writes ``Params.half_rate_mux()``, which is the Params' mux_delay once
+it is measured and the estimate until then. At tt on tests/cases/nominal_params.json the 80 ps
+move the vote switch 0.04 of a ring cycle later, across the ph2 crossing into the next eighth.
+
+8.4 Comparison
+~~~~~~~~~~~~~~
+
+``model.ami.lane_wave``, ``lane_figures`` and ``agreement`` take half_rate. At half rate they use
+the data's UI of 1 ns (``compare.data_ui``), the eye centre and launch delay at that UI, and a
+host grid of T/64. ``agreement(..., half_rate=True)`` returns the figures below, so that a bench
+can print both rates side by side. The front end's fit is the same at either rate and is not
+repeated. ``lane_agreement`` runs at full rate only, and the blocks bench prints only the
+full-rate figures.
+
+================================== =======================================================
+Figure                             Meaning
+================================== =======================================================
+half_ami_eye_error_pct             eye height at 1 Gb/s, AMI against the bit-by-bit model
+half_ami_margin_error_pct          sampling margin at 1 Gb/s, AMI against the model
+half_ami_eye_height_mv             the AMI model's slicer-input eye height at 1 Gb/s
+half_ami_sampling_margin_ui        the AMI model's sampling margin, in UI of 1 ns
+half_ami_model_eye_height_mv       the bit-by-bit model's, from the same start
+half_ami_model_sampling_margin_ui  the bit-by-bit model's, from the same start
+================================== =======================================================
+
+8.5 Results
+~~~~~~~~~~~
+
+The comparison was run by hand at tt on the tree of commit 24fb686, with
+tests/cases/nominal_params.json (band 8) and the pad steps from ngspice (``pulse.measure_pad``).
+Those parameters hold no measured mux_delay, so the estimate of 80 ps stood in. The start was
+the eye centre. The blocks bench and the sign-off were not run. The figures of both rates from
+that run are listed below, each margin in the UI of its own rate.
+
+============================== ========== ==========
+Figure                         2 Gb/s     1 Gb/s
+============================== ========== ==========
+AMI eye height (mV)            713.7      694.6
+model eye height (mV)          712.9      696.3
+eye error (%)                  0.11       0.24
+AMI sampling margin (UI)       0.382      0.412
+model sampling margin (UI)     0.354      0.415
+margin error (%)               7.7        0.59
+CPU of the comparison (s)      1.2        1.2
+============================== ========== ==========
+
+Starts of −0.1, +0.05 and +0.1 UI at half rate in the same run gave eye errors of 0.23 to
+0.24 % and margin errors of 0.61 to 0.93 %. The full-rate margins differ from the tt column of
+Section 6 (0.375 and 0.359 UI there), which was run on the parameters of the sign-off run of
+commit accc6fc on an earlier tree. That difference was not looked into. With a front end that
+matches the Params' steps exactly, as in tests/test_ami.py, the two models sample at the same
+instants to 0.1 ps at half rate, for mux_delay of 0, 80 ps and 0.6 ns.
+
+9. Tests
 --------
 
 tests/test_ami.py builds the model when it is missing or older than its source, and checks the
@@ -293,9 +400,19 @@ Case                                             Known answer
 writer and reader                                every value read back as written
 tests/cases/ami/parameters.txt                   same values in Python and C++, ring at
                                                  500 MHz / 1.01 on its two-point curve
-six garbled or incomplete strings                refused by read_parameters and AMI_Init,
-                                                 each naming the fault
-values out of range                              negative gain, short curve, short latency
+writer at half rate, mux_delay of 55 ps          data_rate 1e9 and mux_delay 55 ps
+ten garbled or incomplete strings                refused by read_parameters and AMI_Init,
+                                                 each naming the fault, a missing data_rate
+                                                 and a mux_delay of 80ps among them
+values out of range                              negative gain, short curve, short latency,
+                                                 data_rate 3e9 and 1.5e9, mux_delay 2 ns and
+                                                 −1 ps
+bit times against data_rate                      1 and 1.005 ns taken at 1e9 with the ring at
+                                                 1 / (2 T · 1.01), and 1.02 ns, 500 ps at 1e9
+                                                 and 1 ns, 490 ps at 2e9 refused
+okapi_rx.ami's rate parameters                   List 2e9 1e9 and Range 0 to 1 ns, with 3e9,
+                                                 2 ns and the half rate at 500 ps refused
+                                                 through pyibis-ami
 okapi_rx.ami                                     declares exactly the writer's parameters
 garbled.ami, okapi_rx.ami without ctle_zero      refused, naming the file or the parameter
 okapi_rx.ibs                                     read by pyibis-ami with no warning, C_comp and
@@ -305,8 +422,16 @@ AMI_Init on a unit impulse                       FrontEnd's impulse response, ar
 fit of a known front end                         K, zero and poles to 1 %, delay to 0.5 ps
 one call against blocks of 64 and 37 bits        equal output and clock times
 flat gain of 2 on 800 mVppd with 30 ps edges     eye of 1600 mV, margin above 0.35 UI
-starts of −0.3, 0 and +0.3 UI                    margin, phase at bit 32 and dither of the
+the same at half rate                            eye of 1600 mV, width above 0.95 UI, margin
+                                                 above 0.4 UI, clock times 1 ns ± 5 % apart
+                                                 and 1 ns ± 0.2 % on average
+starts of −0.3, 0 and +0.3 UI at both rates      margin, phase at bit 32 and dither of the
                                                  bit-by-bit model, pulled toward the centre
+mux_delay of 0, 80 ps and 0.6 ns at half rate    sampling instants of the bit-by-bit model to
+                                                 0.1 ps
+mux_delay of 0 and 0.6 ns at full rate           the same output and clock times
+half-rate agreement                              the six half_ figures, errors below 0.1 % and
+                                                 1 %, eye above the full rate's
 errors from 90 and 100, both orders              10 % and 11.1 %, the model as reference
 blocks bench with a working and a failing run    figures printed, failure listed as ami
 pad steps of the channel (ngspice)               1.6 V · 100 / 208 at DC
