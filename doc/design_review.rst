@@ -18,9 +18,11 @@ reading and arithmetic alone, and showed no fault. The one fault that the built 
 raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with its fix. Findings
 R24 to R33 come from the review after the votes reached the ring, and each is in the table below.
 Where a row's test is not met yet, the row stands in signoff/pending with its figures. R34 to R40
-come from the review after the spread-spectrum mode. R34 to R36 belong to the half-rate mode and
-the drawn slicer, which are not built yet. R37 to R39, on the sign-off's wall time and table, and
-R40, which the fixes of R26, R28, R29 and R33 answer, are in the table below.
+come from the review after the spread-spectrum mode. R34 and R35 belong to the half-rate mode,
+which runs on the logic and both models but not yet on transistors, so both stand in the table as
+not yet covered. R36 belongs to the drawn slicer, which is not built yet. R37 to R39, on the
+sign-off's wall time and table, and R40, which the fixes of R26, R28, R29 and R33 answer, are in
+the table below.
 
 2. Findings
 ===========
@@ -395,6 +397,27 @@ The findings are listed in the order they were raised.
      - The lane prints first_periods_ppm and c1_move_mv at every corner. C1 holds within 1 mV;
        the first eight periods meet ±1000 ppm at tt and not at ss_hot and ff_cold, where what is
        left is the bang-bang loop's first swing (signoff/pending).
+   * - R34
+     - A plan that held the four odd clkbuf outputs low at half rate would stop retime, which
+       launches all nine outputs on ck3 (ph3 buffered), so no vote would be made, the checker
+       would never sync and the second search would end in cal_fail.
+     - Serious
+     - No clkbuf output stops at half rate. The unused slicers stay clocked, or each is stopped
+       by a gate at its own clock pin, with the same gate, held open, in all eight branches.
+     - Not yet covered. The model keeps every slicer clocked and samples only ph0, ph2, ph4 and
+       ph6 (doc/notes/half_rate.rst). The retime bench at half rate and the 1 Gb/s lane at every
+       corner are not built, and the lane's half-rate rows stand in signoff/pending.
+   * - R35
+     - The 1 Gb/s transients at three corners, the half-rate model cases in blocks and again in
+       the vote fault's reruns, and the drawn slicer would take the sign-off to about 16,500 to
+       17,300 CPU s, past its bar of 16,000.
+     - Serious for the CPU budget
+     - The mode lands with savings measured in the same clean-clone run, the half-rate
+       transient shares the lane bench's block measurements and runs beside the 2 Gb/s one, and
+       the datasheet's CPU table holds the sign-off under 16,000 CPU s.
+     - Not yet covered, because the 1 Gb/s transient is not built. The half-rate model cases
+       run in blocks at every corner, beside the full-rate ones, and their CPU is in the
+       datasheet's CPU tables (Section 10).
    * - R37
      - The phase-loop bench ran its loop twice at ff_cold, where the gap before the dn votes stood
        58 ppm off f0 against 50, and twice at every corner under the vote fault, about 1,300 CPU
