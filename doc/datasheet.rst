@@ -249,9 +249,10 @@ The registers of okapi_logic are listed below. They are 16 bits wide on a simple
 Addr  Name         Access Fields
 ===== ============ ====== ==================================================================
 0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [3] ssc_en, [7:4] forced
-                          band, [8] clear_errors (write 1)
+                          band, [8] clear_errors (write 1), [9] half_rate (1 Gb/s, taken
+                          in OFF, IDLE and FAIL, else at the next idle)
 1     STATUS       ro     [3:0] state, [4] ready, [5] cal_fail, [6] locked, [7] checker
-                          synced, [11:8] band
+                          synced, [11:8] band, [12] active rate (1 for 1 Gb/s)
 2     COUNT_DIFF   ro     rx_clk count of the last lock window minus 2048, signed
 3     ERRORS       ro     checker bit errors since the last fresh sync, saturating
 4     FA_RETURNS   ro     returns from lock to acquisition since enable or wake, saturating

@@ -25,7 +25,7 @@ reset_sync.sv        reset_sync           rx_clk reset, asserted at once, releas
 count_crossing.sv    count_crossing       rx_clk cycle count carried to ref_clk in Gray code
 lock_detect.sv       lock_detect          frequency lock detector with hysteresis
 band_search.sv       band_search          five-step band search and the band register
-word_capture.sv      word_capture         16-bit word from the demux byte bus
+word_capture.sv      word_capture         16-bit word and valid flag from the demux bus
 prbs_checker.sv      prbs_checker         self-synchronising PRBS7 checker
 checker_crossing.sv  checker_crossing     checker commands and status across the clocks
 register_block.sv    register_block       control and status registers
@@ -57,11 +57,12 @@ fa_sel      out    1      high selects the pfd (PLL), low selects the bbpd (phas
 vc_hold     out    1      high pins vctrl to vc_mid
 ready       out    1      trained, data checked
 cal_fail    out    1      training failed, held until enable is cleared
+half_rate   out    1      active rate, high for 1 Gb/s, to the rate input of the bbpd
 =========== ====== ====== ==================================================================
 
 The demux changes rx_data 2 ns from every rx_clk edge. The byte taken on a falling edge is
 word[7:0] and the byte taken on the following rising edge is word[15:8], so word[n] is earlier
-than word[n+1].
+than word[n+1]. Section 4.5 gives the word at half rate.
 
 3. Registers
 ------------
@@ -73,9 +74,10 @@ and addresses 6 to 15 read zero.
 Addr  Name         Access Fields
 ===== ============ ====== ==================================================================
 0     CTRL         rw     [0] enable, [1] idle, [2] force_band, [3] ssc_en, [7:4] forced band,
-                          [8] clear_errors (write 1, reads 1 for one cycle, then 0)
+                          [8] clear_errors (write 1, reads 1 for one cycle, then 0),
+                          [9] half_rate (requested rate, 1 for 1 Gb/s)
 1     STATUS       ro     [3:0] state, [4] ready, [5] cal_fail, [6] locked (= !fa_sel),
-                          [7] checker synced, [11:8] band
+                          [7] checker synced, [11:8] band, [12] active rate (= half_rate)
 2     COUNT_DIFF   ro     rx_clk count of the last lock window minus 2048, sign-extended
 3     ERRORS       ro     checker bit errors since the last fresh sync or clear, saturating
 4     FA_RETURNS   ro     returns from lock to acquisition since enable or wake, saturating
@@ -166,6 +168,40 @@ times. A second one before READY is reached leads to FAIL. Reaching READY clears
 lane that loses lock later gets a new search again. Every state thus ends by lock, time-out or
 command. FAIL switches the VCO off and keeps the band and SEARCH_COUNT for reading.
 
+4.5 Half rate
+~~~~~~~~~~~~~
+
+CTRL.half_rate (CTRL[9]) requests 1 Gb/s NRZ, with the ring still at 500 MHz on the same band.
+CTRL[9] reads back the request. The active rate is a ref_clk register in the sequencer, which
+drives the half_rate output to the bbpd and reads back in STATUS[12]. It takes the request only
+in OFF, IDLE and FAIL. A write made together with enable, or while in IDLE, therefore takes
+effect on the next ref_clk edge, and a write made from START to READY waits for the next IDLE, so
+the rate never changes under a running phase loop. A rate change is an idle and a wake, and
+keeps the band. The band search, the PLL, the lock detector and the state times are the same at
+both rates.
+
+rx_data still carries d0 to d3 of two ring cycles in each byte, bit 0 the earliest. At half rate
+the slicers of d1 and d3 sample edges, so only bits 0, 2, 4 and 6 of each byte are data.
+word_capture takes those eight bits of every rx_clk cycle in time order, four from the byte of
+the falling edge and then four from the byte of the rising edge, and fills the word over two
+cycles as listed below.
+
+=========== ========================================================================
+Word bits   Source at half rate, earliest first
+=========== ========================================================================
+word[3:0]   bits 0, 2, 4 and 6 of the first cycle's falling-edge byte
+word[7:4]   bits 0, 2, 4 and 6 of the first cycle's rising-edge byte
+word[11:8]  bits 0, 2, 4 and 6 of the second cycle's falling-edge byte
+word[15:12] bits 0, 2, 4 and 6 of the second cycle's rising-edge byte
+=========== ========================================================================
+
+The word moves on by eight bits every cycle, and its valid flag is high in every second cycle,
+when it holds two new bytes. The pairing starts at the release of the rx_clk reset, so the first
+valid word follows the second rising edge after it. At full rate valid is high whenever the rate
+is low, with no register in between, and the word is the one of Section 2. The checker advances
+only on valid words (Section 7), so it needs eight rx_clk cycles instead of four to see 64 clean
+bits, and the edge samples never reach it.
+
 5. Band search
 --------------
 
@@ -244,7 +280,11 @@ a saturating 16-bit count. One wrong line bit is mispredicted three times (at it
 holds more than six zeros in a row, so a zero word never counts towards sync. A bus stuck low
 therefore cannot raise ready.
 
-A restart clears the sync, the run and the count. A clear clears the count alone. Once synced,
+Only a valid word (Section 4.5) advances the history, the run, the sync and the count, and an
+invalid cycle adds no mispredictions. At full rate every word is valid.
+
+A restart clears the sync, the run and the count. A clear clears the count alone. Both act on
+any cycle, valid or not. Once synced,
 the checker stays synced until the next restart or rx_clk domain reset. A word's mispredictions
 are registered first and added to the count one rx_clk cycle later, because the count and the
 sum together overran the 5 ns rx_clk period at the slow corner (Section 11).
@@ -264,6 +304,7 @@ checker command          ref to rx    bundled with the request toggle, held whil
 checker answer           rx to ref    toggle, two-flop synchroniser
 checker errors, synced   rx to ref    bundled with the answer toggle, held until the next
 div_rst, rst_n           ref to rx    asynchronous clear, release synchronised on rx_clk
+half_rate                ref to rx    none, static whenever the rx_clk domain runs
 ======================== ============ ===================================================
 
 The checker status crosses as a handshake, because an error count can rise by up to 16 in one
@@ -274,6 +315,14 @@ answer into STATUS[7] and ERRORS. A round trip takes about six ref_clk cycles at
 restart or clear zeroes the copy at once and drops every answer that was taken before it, so
 ERRORS and the synced flag never show a stale value afterwards. While div_rst is high the
 request toggle is held low, and ERRORS keeps its last value.
+
+half_rate enters word_capture and, through the valid flag, the checker without a synchroniser.
+It changes only on a ref_clk edge that ends a cycle in OFF, IDLE or FAIL. div_rst is already high
+in that cycle, from the edge that entered the state, and stays high after it, since those states
+lead only to each other or to START, where div_rst is high for the first 125 cycles. The rx_clk
+domain is therefore held in reset with rx_clk stopped at every rate change, and the rate is
+settled long before the domain leaves reset. The bench of Section 10.2 checks this at every
+change.
 
 9. Reset
 --------
@@ -286,9 +335,9 @@ reset would never act and the Gray counts would start as X. lock_detect keeps it
 the same synchroniser.
 
 After reset every output is known. The outputs are vco_en 0, div_rst 1, band 0, fa_sel 1,
-vc_hold 1, ready 0 and cal_fail 0, and every register reads zero. An output never depends on an
-rx_clk register except through a synchroniser or the checker handshake, so a stopped rx_clk
-leaves no output unknown.
+vc_hold 1, ready 0, cal_fail 0 and half_rate 0, and every register reads zero. An output never
+depends on an rx_clk register except through a synchroniser or the checker handshake, so a
+stopped rx_clk leaves no output unknown.
 
 10. Implementation and verification
 -----------------------------------
@@ -300,7 +349,8 @@ Yosys ``synth -top okapi_logic`` after ``read_slang`` gives the figures below (g
 no latch). The per-module rows are each synthesised on their own, so they add to slightly more
 than the whole. They were taken before lock_detect came to instantiate count_crossing for its
 VCO counter and count_crossing to convert Gray to binary by reduction XORs, which brought the
-lines of tests/rtl/run.sh below to 371 and 1885 cells.
+lines of tests/rtl/run.sh below to 371 and 1885 cells, and before the half-rate mode, which
+brought okapi_logic to 1917 cells with 405 flops.
 
 ================ ======= =======
 Module           Cells   Flops
@@ -322,7 +372,8 @@ maximum delay below the shortest rx_clk period (5 ns at the top of the VCO range
 check, so that at most one bit changes when ref_clk samples. The checker command and answer
 paths need a maximum delay of one period of the receiving clock, because they are sampled only
 after their toggle has passed two flops. The reset inputs reach the rx_clk domain only through
-asynchronous clears.
+asynchronous clears. half_rate needs no more than the common bound of the crossings, because it
+is static whenever rx_clk runs (Section 8).
 
 10.2 Benches
 ~~~~~~~~~~~~
@@ -330,15 +381,15 @@ asynchronous clears.
 ``tests/rtl/run.sh`` runs two self-checking Icarus Verilog benches (``-g2012``), the reset
 test and the Yosys check of lock_detect and okapi_logic. It fails on a missing tool, a compile
 error, an unknown value, a failed case, an unknown output bit or an inferred latch. Build
-products go to ``build/rtl/``. The last hand run printed the lines below and took about 14 s.
+products go to ``build/rtl/``. The last hand run printed the lines below and took about 20 s.
 
 .. code-block:: text
 
    yosys: synth -top lock_detect, 371 cells (114 flops), no latch
-   yosys: synth -top okapi_logic, 1885 cells (401 flops), no latch
+   yosys: synth -top okapi_logic, 1917 cells (405 flops), no latch
    reset_x_bits = 0
    lock_detect: 39 passed, 0 failed
-   okapi_logic: 34 passed, 0 failed
+   okapi_logic: 43 passed, 0 failed
 
 ``tests/rtl/tb_lock_detect.sv`` tests the detector alone. It sets the rx_clk period to
 8 ns × 2048 / (2048 + d), with every edge placed halfway between the points where it could meet
@@ -350,8 +401,13 @@ and ±2 and locked windows at ±2, ±5, ±9, ±10 and ±11, where lock must hold
 ``tests/rtl/tb_okapi_logic.sv`` closes the whole logic around a behavioural stand-in for the
 analog side. Its bands are geometric, 6.5 % apart, with ±10 % of fine range. vctrl is pinned
 under vc_hold, moves 1.6 % of the way to the target each cycle under the PLL, and follows the
-data exactly in the phase loop. The data is PRBS7, synchronous with rx_clk. The figures below
-come from that bench, not from the model or the schematic.
+data exactly in the phase loop. The data is PRBS7, synchronous with rx_clk. At half rate the
+stand-in puts eight data bits of every rx_clk cycle on the even bits of the bus and the inverse
+of each on the odd bit after it, so a word built from an edge bit is caught. For the word check
+a counting byte (step 0x35) replaces PRBS7, and the bench compares every valid word with the
+last two bytes sent. It also checks at every change of half_rate that the state before it was
+OFF, IDLE or FAIL, that div_rst was high on both sides of it and that the rx_clk domain was in
+reset. The figures below come from that bench, not from the model or the schematic.
 
 =================================== ========================================================
 Case                                Result of the last run
@@ -371,14 +427,34 @@ wake with ssc_en                    ready at 21.52 µs, 139 cycles in TRACK
 forced band                         band 5, no search
 every band too slow, dead VCO       cal_fail at 11.23 µs, cleared by enable low
 PLL stuck at a rail                 cal_fail at 166 µs after two searches
+half rate written with enable       taken on the edge that enters START, CTRL reads 0x0201,
+                                    STATUS[12] = 1
+half-rate word, counting bytes      73 valid words in 146 rx_clk cycles, none wrong, valid
+                                    in every second cycle
+half-rate cold start                band 7, ready at 35.10 µs, checker synced, ERRORS = 0
+one flipped data bit at half rate   ERRORS = 3, zero after clear_errors
+one flipped edge bit at half rate   ERRORS = 0
+full rate written in READY          half_rate and STATUS[12] still 1 after 5 µs, no error
+idle, then wake at full rate        rate taken in IDLE, ready at 20.51 µs, no search, band
+                                    kept, ERRORS = 0
+half rate written in IDLE, wake     ready at 20.56 µs, no search, band kept, ERRORS = 0
+rate changes                        three, each in OFF or IDLE with the rx_clk domain in reset
 =================================== ========================================================
+
+The full-rate cases were also run once in a copy of the bench, not kept, that held the logic
+of commit e01166b (before the half-rate mode) beside the new logic on the same inputs. From
+the first assertion of rst_n on, every output (reg_rdata at the address the bench selected),
+the word and the checker state matched at every 0.1 ns. The half-rate cases failed on patched
+copies of the RTL that took the odd bits, swapped the two bytes, held valid high, let the
+checker's history, run or count move on invalid cycles, let the rate follow CTRL[9] in every
+state, or put the request in STATUS[12].
 
 ``tests/rtl/tb_reset.sv`` (called by ``tests/rtl/reset.sh``) holds rst_n low for 100 ns with
 ref_clk running and rx_clk stopped, then releases it and keeps rx_clk stopped for 1 µs. Every
 1 ns it counts the output bits that are x or z, with reg_rdata read at all 16 addresses, and
 ends with the line ``reset_x_bits = N``. The last run gave ``reset_x_bits = 0`` over 1100
 samples. A copy of the design without the reset of FA_RETURNS gave 17600, one for each of its
-16 bits at every sample.
+16 bits at every sample, and a copy without the reset of the rate register gave 214.
 
 10.3 Planted fault
 ~~~~~~~~~~~~~~~~~~
