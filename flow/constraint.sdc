@@ -56,8 +56,9 @@ set_input_delay -clock rx_clk -clock_fall -add_delay -min [expr {$rx_quarter - 0
 # Crossings
 # ===========================================================================
 # ref_clk and rx_clk are unrelated. Every path between them ends in a two-flop
-# synchroniser, a Gray count or data bundled with a synchronised toggle, so it
-# keeps a bound of the shorter period and is exempt from the hold check.
+# synchroniser, a Gray count or data bundled with a synchronised toggle, or
+# starts at the rate register, which is static while rx_clk runs. Each keeps a
+# bound of the shorter period and is exempt from the hold check.
 set_max_delay $rx_period -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks rx_clk]
 set_max_delay $rx_period -ignore_clock_latency -from [get_clocks rx_clk] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks rx_clk]

@@ -105,7 +105,8 @@ release rst_n from a ref_clk register.
 ~~~~~~~~~~~~~
 
 Every path between ref_clk and rx_clk ends in a two-flop synchroniser, a Gray count or data
-bundled with a synchronised toggle (doc/notes/rtl.rst, Section 8). Both directions have
+bundled with a synchronised toggle, or starts at the rate register, which only changes while
+the rx_clk domain is held in reset (doc/notes/rtl.rst, Section 8). Both directions have
 ``set_max_delay 5.0 -ignore_clock_latency``, the shorter period, which keeps the skew of each
 Gray count below one rx_clk period and each bundled word within one period of its receiving
 clock, and ``set_false_path -hold``. No clock group and no full false path is set.
@@ -141,48 +142,54 @@ so they are printed apart and left to the chip's fill.
 5. Results
 ----------
 
-The figures below come from the flow bench of ``signoff run signoff/okapi.toml`` in the
-clean-clone CI run of commit 5da3e4a, which ran the stock flow with two threads beside the other
-benches. The slacks are from the routed layout with OpenRCX parasitics and the kit's Liberty.
-signoff judged the rows flow_drc, flow_antenna, flow_setup and flow_hold met.
+The figures below come from a hand run of ``python3 flow/run.py`` on commit 008db2a, which has
+the half-rate mode in the logic. It ran the stock flow with two threads. The slacks are from the
+routed layout with OpenRCX parasitics and the kit's Liberty. signoff did not judge this run. The
+CI run of 5da3e4a, whose figures it replaces here, met the rows flow_drc, flow_antenna,
+flow_setup and flow_hold.
 
 =============================== ========= ========= =========
-Figure                          slow      fast      judged
+Figure                          slow      fast      worst
 =============================== ========= ========= =========
-setup slack (ns)                0.610     0.823     0.610
-hold slack (ns)                 0.244     0.104     0.104
+setup slack (ns)                0.542     0.737     0.542
+hold slack (ns)                 0.249     0.104     0.104
 =============================== ========= ========= =========
 
-The worst setup path runs in rx_clk at the slow corner, inside the checker's saturating error
-count (prbs.errors[0] to prbs.errors[1]), at the 5 ns period. It was the path from the captured
-word through the misprediction count into that sum (0.093 ns in the run of 312e4c7) until the
-count was registered first (doc/notes/rtl.rst, Section 11). The worst hold path is the ref_clk
-synchroniser of the search counter's Gray code at the fast corner.
+The worst setup path runs in rx_clk at the slow corner, at the 5 ns period, from the captured
+word through the misprediction count into the checker's registered count (capture.word[6] to
+prbs.counted[3]), which the word's valid flag now also gates. The error sum, the worst path of
+the run of 5da3e4a at 0.610 ns, follows at 0.581 ns (prbs.errors[0] to prbs.errors[2]). The same
+path into the error sum had 0.093 ns in the run of 312e4c7, before the count was registered
+first (doc/notes/rtl.rst, Section 11). The worst hold path is the ref_clk synchroniser of the
+lock detector's Gray count at the fast corner (lock.vco_counter.gray_meta[13] to
+gray_sync[13]). The rate register's paths into the rx_clk domain keep 2.850 ns (slow) and
+4.160 ns (fast) of slack against the 5 ns bound of the crossings.
 
 The other figures of the same run are given below.
 
 =============================== ========================================================
 Figure                          Value
 =============================== ========================================================
-router DRC violations           0 (570 after the first logged pass, 0 after the thirteenth)
+router DRC violations           0 (712 after the first logged pass, 0 after the seventh)
 KLayout layout-rule markers     0
 KLayout density markers         14
-antenna violations              0 nets
-standard cells                  2495, of which 401 flip-flops
-cell area                       43,651 µm²
-die                             122,297 µm²
-CPU time                        727 s (cpu_flow_s), 468 s of wall time
+antenna violations              0 nets, after one diode inserted between routing rounds
+standard cells                  2636, of which 405 flip-flops
+cell area                       44,990 µm²
+die                             126,185 µm²
+CPU time                        563 s (cpu_flow_s), 356 s of wall time
 =============================== ========================================================
 
 The 14 density markers are the global density and the coverage of Activ, Metal1 to Metal5,
 TopMetal1 and TopMetal2. They are left to the fill of the chip. By hand on the first run's
 6_final.odb, ``check_setup -verbose`` reported nothing (no unconstrained endpoint, no unclocked
 register, no loop), and ``report_check_types`` found no slew, capacitance or fanout violator
-at either corner. The flow's own 6_finish.rpt counts no slew, fanout, capacitance, setup or
-hold violation either. Those checks were made on an earlier run and not repeated on this one.
+at either corner. Those two checks were not repeated on this run. Its own 6_finish.rpt counts
+no slew, fanout, capacitance, setup or hold violation.
 
 In the run of 312e4c7 the flow took 1226 CPU seconds, over the 15 CPU minutes that the
-architecture budgets for it. The run above took 727.
+architecture budgets for it. The CI run of 5da3e4a took 727 beside the other benches, and the
+hand run above took 563 on a machine shared with other work.
 
 6. Closing attempts
 -------------------
