@@ -293,7 +293,7 @@ Addr  Name         Access Fields
 
 The state codes are 0 OFF, 1 START, 2 SEARCH, 3 PLL, 4 LOCK, 5 TRACK, 6 READY, 7 IDLE and
 8 FAIL. The sequence and the crossings are described in doc/notes/rtl.rst. Yosys (read_slang,
-generic cells) synthesises okapi_logic to 1885 cells with 401 flops and no latch.
+generic cells) synthesises okapi_logic to 1917 cells with 405 flops and no latch (tests/rtl/run.sh).
 
 The logic goes through the kit's stock OpenROAD flow (flow/, ``make flow``, doc/notes/flow.rst)
 at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate on every

@@ -212,7 +212,7 @@ margin to 1e-4 UI and the same dither at tt from starts of −0.2, 0 and +0.2 UI
 not kept).
 
 7. Comparison with the transistor lane
--------------------------------------
+--------------------------------------
 
 The figures of Section 5 compare the AMI model with the bit-by-bit model that it copies. The
 front end is fitted to the Params' own victim step, and okapi_rx.cpp carries the ring loop, vote
@@ -430,7 +430,7 @@ starts of −0.3, 0 and +0.3 UI at both rates      margin, phase at bit 32 and d
 mux_delay of 0, 80 ps and 0.6 ns at half rate    sampling instants of the bit-by-bit model to
                                                  0.1 ps
 mux_delay of 0 and 0.6 ns at full rate           the same output and clock times
-half-rate agreement                              the six half_ figures, errors below 0.1 % and
+half-rate agreement                              the six ``half_`` figures, errors below 0.1 % and
                                                  1 %, eye above the full rate's
 errors from 90 and 100, both orders              10 % and 11.1 %, the model as reference
 blocks bench with a working and a failing run    figures printed, failure listed as ami

@@ -34,7 +34,7 @@ implementation, so its edges cost no Python. The model takes its reference edges
 from its own time zero, and a model is only ever started on a rising ref_clk edge.
 
 The model is stepped once per rx_clk cycle. Before each step the harness hands it the logic's
-vco_en, div_rst, band, fa_sel and vc_hold, and gets back a word of 16 decisions, its cycle
+vco_en, div_rst, band, fa_sel, vc_hold and half_rate, and gets back a word of 16 decisions, its cycle
 length T and the time of the rising edge that ends the cycle. The harness then drives the cycle
 as below, with t0 the end of the previous cycle.
 
@@ -65,7 +65,7 @@ entry, idle exit). Between writes the harness reads STATUS, ERRORS, FA_RETURNS a
 turn on reg_rdata, one every fourth bus point. A fall of ERRORS marks a fresh checker sync, and
 the count before it is kept, so the bench sums the checker's errors over every sync.
 
-The seven outputs are followed by value-change watchers, which also keep the time of every
+The eight outputs are followed by value-change watchers, which also keep the time of every
 change, so the cases read ready, cal_fail and fa_sel edges at the exact simulation time. An
 unknown value on any output or on reg_rdata fails the case.
 
@@ -73,8 +73,9 @@ unknown value on any output or on reg_rdata fails the case.
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The harness counts the mispredicted bits of every word it drives with the logic's own rule
-(b[n] = b[n−7] ⊕ b[n−6], a line error counting three). This count must agree with the logic's
-ERRORS after ready, so a checker that does not count is caught too.
+(b[n] = b[n−7] ⊕ b[n−6], a line error counting three). At half rate it checks the eight data bits
+of each word, bits 0, 2, 4 and 6 of each byte, as the logic does. This count must agree with the
+logic's ERRORS after ready, so a checker that does not count is caught too.
 
 Each case keeps a trace for plots, one row every 0.1 µs (1 µs in the 2 ms case): time, state,
 band, fa_sel, the model's vctrl and sampling phase, and COUNT_DIFF. It is written beside the
@@ -84,7 +85,8 @@ results as ``<case>_trace.csv``.
 --------
 
 Every case is bounded by a count of model steps, and a case that does not reach its point
-within the count fails. The data is PRBS7 at 2 Gb/s. ``start_ui`` is the model's placement of the
+within the count fails. The data is PRBS7 at 2 Gb/s, and at 1 Gb/s in the half-rate cases of
+doc/notes/half_rate.rst, Section 2, which follow ssc_track. ``start_ui`` is the model's placement of the
 data relative to the phase at which the PLL leaves the ring. The cases, their runs and their pass
 rules are listed below.
 
@@ -155,28 +157,42 @@ cpu_logic_s = X     CPU seconds of the whole bench
 =================== ==============================================================
 
 ``benches/blocks/cdr.py`` runs the same runner for the blocks bench. ``measure(corner, params)``
-runs cold_lock, wake, drift_wake, ppm_jitter, ssc_cold_lock, ssc_wake and ssc_track on a
-parameter set, each in a runner of its own and all at once, and returns the figures below. It
+runs cold_lock, wake, drift_wake, ppm_jitter, ssc_cold_lock, ssc_wake, ssc_track,
+half_cold_lock, half_wake, rate_change and half_ppm_jitter on a parameter set, each in a runner
+of its own and all at once, and returns the figures below. It
 raises when a case leaves one out. ``lock_state(corner, params)`` runs cold_lock
 alone and returns the band, the model's vctrl and its sampling phase at ready of the first run
 (start_ui +0.4), from which the transistor lane starts.
 
-=================== ============= ================================================
-Figure              Case          Definition
-=================== ============= ================================================
-cold_lock_us        cold_lock     worst enable-to-ready time of the five runs
-wake_lock_us        wake          worst idle-exit-to-ready time of the eight phases
-drift_wake_us       drift_wake    worse wake time of the two directions
-fa_returns          ppm_jitter    FA_RETURNS increments or fa_sel rises after ready
-fa_run_us           ppm_jitter    time simulated after ready
-ppm_checker_errors  ppm_jitter    logic checker errors from ready to the end
-ssc_cold_lock_us    ssc_cold_lock worst enable-to-ready time of the eight runs
-ssc_wake_lock_us    ssc_wake      worst idle-exit-to-ready time of the eight exits
-ssc_fa_returns      ssc_track     as fa_returns, in the first run
-ssc_run_us          ssc_track     time simulated after ready, in the first run
-ssc_checker_errors  ssc_track     as ppm_checker_errors, in the first run
-ssc_count_diff_low  ssc_track     lowest COUNT_DIFF read in the first run
-=================== ============= ================================================
+======================= =============== =================================================
+Figure                  Case            Definition
+======================= =============== =================================================
+cold_lock_us            cold_lock       worst enable-to-ready time of the five runs
+wake_lock_us            wake            worst idle-exit-to-ready time of the eight phases
+drift_wake_us           drift_wake      worse wake time of the two directions
+fa_returns              ppm_jitter      FA_RETURNS increments or fa_sel rises after ready
+fa_run_us               ppm_jitter      time simulated after ready
+ppm_checker_errors      ppm_jitter      logic checker errors from ready to the end
+ssc_cold_lock_us        ssc_cold_lock   worst enable-to-ready time of the eight runs
+ssc_wake_lock_us        ssc_wake        worst idle-exit-to-ready time of the eight exits
+ssc_fa_returns          ssc_track       as fa_returns, in the first run
+ssc_run_us              ssc_track       time simulated after ready, in the first run
+ssc_checker_errors      ssc_track       as ppm_checker_errors, in the first run
+ssc_count_diff_low      ssc_track       lowest COUNT_DIFF read in the first run
+half_cold_lock_us       half_cold_lock  as cold_lock_us, at 1 Gb/s
+half_wake_lock_us       half_wake       as wake_lock_us, at 1 Gb/s
+rate_change_us          rate_change     worse idle-exit-to-ready time of the two changes
+half_fa_returns         half_ppm_jitter as fa_returns, at 1 Gb/s
+half_fa_run_us          half_ppm_jitter as fa_run_us, at 1 Gb/s
+half_ppm_checker_errors half_ppm_jitter as ppm_checker_errors, at 1 Gb/s
+======================= =============== =================================================
+
+The half-rate cases also hand on what they assume and two figures for information:
+half_dither_uipp and cold_lock_dither_uipp (worst peak-to-peak sampling phase over the second half
+of the 10 µs after ready, at each rate in its own UI), half_phase_error_peak_ui (largest distance
+of a data sample from the eye centre over the 2000 µs of half_ppm_jitter), half_rj_rms_ps,
+half_noise_mv_rms, half_mux_delay_ps and half_mux_delay_estimated (1 while the multiplexer's
+delay is the model's estimate).
 
 A figure is left out when one of its runs never reached ready, and cold_lock_us also when
 errors followed ready.
