@@ -500,13 +500,15 @@ def test_blocks_print_the_ami_figures_and_list_a_failed_comparison(monkeypatch, 
     assert okapi_bench.run_blocks("tt") == []
     printed = capsys.readouterr().out
     for name in ("ami_eye_error_pct", "ami_margin_error_pct", "ami_eye_height_mv",
-                 "ami_sampling_margin_ui", "cold_lock_us"):
+                 "ami_sampling_margin_ui", "half_ami_eye_error_pct", "half_ami_margin_error_pct",
+                 "cold_lock_us"):
         assert re.search(rf"^{name} = \S+$", printed, re.M)
     for name in ("random", "up", "dn"):
         assert re.search(rf"^phase_loop_replay_{name}_pct = -?\d+(\.\d+)?(e-\d+)?$", printed, re.M)
 
     responses["victim"] = [math.nan] * 16
-    assert okapi_bench.run_blocks("tt") == ["ami"]
+    # both rates compare on the same pad steps, so both fail and neither prints a figure
+    assert sorted(okapi_bench.run_blocks("tt")) == ["ami", "half_ami"]
     printed = capsys.readouterr().out
     assert "ami_eye_error_pct" not in printed and "cold_lock_us" in printed
 

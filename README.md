@@ -7,7 +7,10 @@ frequency lock detector hands over to a bang-bang phase loop on the data. The lo
 declares lock at a difference of at most one count in 2048 reference cycles (488 ppm a count) and
 returns to acquisition only at five counts or more. In the spread-spectrum mode (CTRL.ssc_en) the
 slice tracks data with a triangular down-spread of 0 to −5000 ppm at 33 kHz against an unspread
-reference, and the detector returns to acquisition only at ten counts or more.
+reference, and the detector returns to acquisition only at ten counts or more. In the half-rate
+mode (CTRL.half_rate) the same ring, reference, lock detector and band receive 1 Gb/s NRZ, and a
+rate change costs one idle and one wake with the kept band. The logic, the bit-by-bit model and
+the AMI model run that mode; the transistor lane does not run it yet (doc/notes/half_rate.rst).
 
 ## 1. Block diagram
 
@@ -33,7 +36,8 @@ The VCO with its band DAC is drawn: layout/vco.py places the kit's own device ce
 and wires them, and the lane and block benches simulate its extraction.
 The logic in rtl/ (top okapi_logic) holds the wake-up sequencer with its time-outs, the
 hysteresis lock detector with the five-step band search, band retention in idle, the PRBS7
-checker, the register block and the spread-spectrum mode (doc/notes/ssc.rst). The bit-by-bit link model in model/ takes its parameters from the
+checker, the register block, the spread-spectrum mode (doc/notes/ssc.rst) and the rate
+register and half-rate word of the half-rate mode. The bit-by-bit link model in model/ takes its parameters from the
 block benches at the same corner in the same run, and a cocotb bench on Icarus closes the
 logic's loops around it. The transistor lane starts from the band that the logic found on the
 model and from the model's mean sampling phase once its phase loop has settled after ready. Its
