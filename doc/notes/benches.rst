@@ -606,3 +606,26 @@ A third clean-clone run, on commit 07990e6, which shares the ring kick and the .
 the benches without changing any deck, took 2051 s (34 minutes) and 11,518 CPU s (benches 7843,
 faults 3586, okapi_vco.toml 88), with the benches' stage at 1133 s, the faults at 896 s, the same
 verdicts and figures, and all four faults caught.
+
+7.9 The run with the half-rate model cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` on commit d18fdcd, which adds the half-rate mode to the logic,
+the bit-by-bit model and the AMI model, took 2089 s (35 minutes) with an empty HOME on an
+otherwise idle machine of 8 cores. okapi_vco.toml gave SIGNOFF PASS, and okapi.toml gave SIGNOFF
+OPEN, whose only open rows are the seven rows of the 1 Gb/s lane, which is not built. The benches
+of okapi.toml took 1139 s and its planted faults 925 s. The sign-off took 11,956 CPU s (benches
+7835, faults 4030, okapi_vco.toml 91), within the aim of 12,000 by 44 s.
+
+The blocks bench now runs eleven model cases with the logic, four of them at 1 Gb/s, and the
+tolerance and AMI comparison at both rates. Its model cases took 172 to 183 CPU s against 104 to
+108 in the run of 8f7d34f, and 55 to 98 s of wall time against 41 to 99, as the cases run in
+parallel workers. The whole blocks bench took 953 to 1074 CPU s
+against 806 to 947, and under the vote fault 1032 to 1256 against 977 to 1134. The logic bench,
+with five half-rate cases more, took 181 CPU s against its budget of 180 (signoff/pending,
+cpu_budget). The lane bench is unchanged and took 1131 to 1282 CPU s.
+
+Under the vote fault the half-rate cases fail too: rate_change_lock at 64 µs at tt and ff_cold,
+and half_wake_lock at 64 µs at ff_cold, beside wake_lock at 64 µs at ss_hot. The fault therefore
+fails a row of the specification at every corner, though no one row at all three
+(signoff/pending, review_vote_fault_row).

@@ -119,6 +119,24 @@ makes the 1100 pattern vote the wrong way, and the test catches it.
 3. Figures
 ----------
 
+The blocks bench of the clean-clone run of commit d18fdcd met the nine half-rate rows at every
+corner on the model, and the datasheet (Section 6) gives its figures. The worst were a cold lock
+of 35.13 µs, a wake of 20.60 µs, a rate change of 20.57 µs in the worse direction, no return
+and no checker error over 2000 µs at +1000 ppm, AMI errors of 0.29 % in eye height and 1.3 % in
+margin, and a tolerance of 0.564 UIpp at 5 MHz. Every figure rests on the multiplexer delay
+estimate of Section 1.2.
+
+The dither came out above the plan's estimate of 0.035 to 0.057 UIpp. After cold lock it was
+0.084, 0.054 and 0.096 UIpp at 1 Gb/s (tt, ss_hot, ff_cold), against 0.091, 0.051 and 0.121
+UIpp at 2 Gb/s with the same measure, so in picoseconds it nearly doubles in place of staying
+that of the full rate. The multiplexer estimate does not cause it: a hand run of
+half_cold_lock on the tt parameters of that run, with ``mux_delay`` set to 0, gave 0.083 UIpp
+against 0.084 with 80 ps. At half rate a ring cycle holds two votes of two legs each in place
+of four votes of one leg, so the net step of a cycle comes in steps twice as coarse, and the
+random part of the walk grows. That explanation has not been tested by a run. The +1000 ppm
+case kept its phase error within 0.057 UI at every corner, and the dither is no row of the
+specification.
+
 4. Failures met
 ---------------
 

@@ -228,8 +228,13 @@ reset                  0.4
 whole bench            147.5
 ============= ======== ======== =============
 
+In the clean-clone run of commit d18fdcd the whole bench of sixteen cases took 180.6 CPU s
+against its budget of 180, of which the half-rate cases took 6.0 (half_cold_lock), 6.5
+(half_wake), 2.7 (rate_change), 46.3 (half_ppm_jitter) and 3.2 s (rate_write_in_lock).
+
 benches/blocks/cdr.py's measure() runs cold_lock, wake, drift_wake, ppm_jitter and the three
-spread-spectrum cases. In the hand run ``signoff sim signoff/okapi.toml blocks --corner tt`` they
+spread-spectrum cases, and since the half-rate mode also half_cold_lock, half_wake, rate_change
+and half_ppm_jitter. In the hand run ``signoff sim signoff/okapi.toml blocks --corner tt`` they
 took 120 CPU seconds and 44 s of wall time side by side.
 
 Icarus alone spends about 100 µs on each ref_clk cycle of okapi_logic with rx_clk stopped, most

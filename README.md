@@ -50,14 +50,13 @@ bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit 8f7d34f with an empty HOME and nothing beside it, on an otherwise idle
-machine. That run took 32 minutes and its sign-off 11,202 CPU seconds on 8 cores (a repeat on
-commit 2e2167d, which adds only records, took 39 minutes and 13,098 CPU seconds on a slower
-host). Every row of the specification held at every corner, all four planted faults
-of okapi.toml were caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN,
-because the half-rate rows that the lock now holds are not built and stand in signoff/pending.
+a clean clone of commit d18fdcd with an empty HOME and nothing beside it, on an otherwise idle
+machine. That run took 35 minutes and its sign-off 11,956 CPU seconds on 8 cores. Every row of
+the specification that is built held at every corner, all four planted faults of okapi.toml were
+caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN, because the seven rows
+of the 1 Gb/s transistor lane are not built and stand in signoff/pending.
 signoff/pending also lists the project's own open items: the vote fault caught at one corner of
-three, the lane's first periods at ss_hot and ff_cold, the CPU and CI aims, the half-rate mode
+three, the lane's first periods at ss_hot and ff_cold, the CPU and CI aims, the 1 Gb/s lane
 and the drawn slicer (below the table). The VCO with its band DAC is drawn, and every lane and
 block figure simulates its extraction (wiring capacitance, no wiring resistance) with exactly
 parallel transistors merged. The other blocks are schematic. Training, AMI and
@@ -67,9 +66,11 @@ loaded by pyibis-ami.
 Each lane transient checks 127 bits of PRBS7 after 32 settling bits with ngspice's devices
 silent, so it proves no error rate below that count. The +1000 ppm case simulates 4 million bits
 on the model with 0.2 UIpp of sinusoidal jitter at 1 MHz and no random jitter or noise, the
-spread-spectrum hold simulates 2 million bits with the same jitter, and the jitter tolerance
-assumes 5 ps rms of random jitter and no noise over 262,144 bits a trial, so their figures are
-estimates.
+spread-spectrum hold simulates 2 million bits with the same jitter, the 1 Gb/s +1000 ppm case
+2 million bits with the same jitter, and the jitter tolerance assumes 5 ps rms of random jitter
+and no noise over 262,144 bits a trial (131,072 at 1 Gb/s), so their figures are estimates. The
+1 Gb/s figures rest on an estimated 80 ps for the bbpd's input multiplexer, which is not
+simulated yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -85,12 +86,16 @@ estimates.
 | spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
 | model against lane, eye height and margin (%) | at most 20 | 1.8, 3.4 | 5.0, 0.3 | 0.4, 10.5 | model and lane |
 | model lock point less the lane's (UI) | within 0.03, the project's aim | −0.024 | −0.016 | −0.012 | model and lane |
+| 1 Gb/s cold lock, wake and rate change (µs) | at most 150, 25, 25 | 35.1, 20.6, 20.6 | 35.1, 20.6, 20.6 | 35.1, 20.6, 20.6 | model with the logic |
+| 1 Gb/s returns and checker errors in 2 ms at +1000 ppm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
 | AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.9 | 0.06, 3.2 | 0.32, 3.2 | AMI and model |
+| 1 Gb/s AMI against model, eye height and margin (%) | at most 20 | 0.24, 1.3 | 0.03, 0.8 | 0.29, 0.5 | AMI and model |
 | AMI against lane, eye height and margin (%) | for information | 1.9, 4.5 | 4.9, 0.4 | 0.7, 6.5 | AMI and lane |
 | jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.61 | 0.62 | 0.60 | model |
+| 1 Gb/s jitter tolerance at 5 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.71 | 0.56 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
-| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.610, 0.104 | | | routed logic, slow and fast Liberty |
+| logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.542, 0.104 | | | routed logic, slow and fast Liberty |
 
 Every row of the specification with its figures at each corner, the block figures, the logic's
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
@@ -102,8 +107,9 @@ reversed fifth search step in the logic (caught by the logic bench), the lock de
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
 drawn a decade too long, which cuts the phase loop's vote step about eightfold and fails wake_lock
-at ss_hot, where it is caught; at tt and ff_cold it fails only the jitter-tolerance stretch row,
-so no row fails under it at every corner (signoff/pending, review_vote_fault_row).
+at ss_hot, where it is caught; at tt and ff_cold it fails the 1 Gb/s rate change (and the
+1 Gb/s wake at ff_cold), so a row fails under it at every corner but no one row at all three
+(signoff/pending, review_vote_fault_row).
 signoff/pending also holds the lane's first eight ph0 periods, which run 1,480 and 2,021 ppm
 slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the model's
 margin error at ff_cold against the aim of 10 % (review_lock_point), the CPU budgets of the
