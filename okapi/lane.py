@@ -42,11 +42,11 @@ def bits(victim_seed=VICTIM_SEED, aggressor_seed=AGGRESSOR_SEED):
 # Bench around rx_lane
 # ---------------------------------------------------------------------------
 
-def controls(band, fa_sel=0, vc_hold=0):
+def controls(band, fa_sel=0, vc_hold=0, half_rate=0):
     """Logic-level controls as the logic would drive them: 100 ohm source, 50 ps edges."""
     lines = []
     levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
-    levels.update(en=1, fa_sel=fa_sel, vc_hold=vc_hold)
+    levels.update(en=1, fa_sel=fa_sel, vc_hold=vc_hold, half_rate=half_rate)
     for name, level in levels.items():
         lines.append(f"Vctl_{name} ctl_{name} 0 {{{level}*vdd}}")
         lines.append(f"Rctl_{name} ctl_{name} {name} 100")
@@ -75,7 +75,7 @@ def lane_body(state, delay, victim, aggressor):
             bench_sources(),
             controls(state.band),
             tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
-            "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold b0 b1 b2 b3 "
+            "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold half_rate b0 b1 b2 b3 "
             + " ".join(f"rx_data{k}" for k in range(8))
             + " div2 rx_clk vdd 0 rx_lane"]
     ics = [f"v(xlane.vctrl)={state.vctrl:.6f}"]

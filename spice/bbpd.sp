@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* bbpd.sp  Alexander phase-detector logic, four slices
+* bbpd.sp  Alexander phase-detector logic, four slices, with a rate input
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -24,6 +24,20 @@ XMn2 n1 b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMp1 y  a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMp2 y  b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 .ends bbpd_nand2
+
+* Rate multiplexer, y = s ? b : a, and its complement yb. It sits before the
+* vote registers, so its two gates cost setup time and no vote latency.
+.subckt bbpd_mux a b s sb y yb vdd vss
+XMn1 yb sb n1  vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ series pair, about the input inverter's drive
+XMn2 n1 a  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ four such inputs on d1 and d3
+XMn3 yb s  n2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as the a branch
+XMn4 n2 b  vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMp1 p1 sb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ series pair, 2x nmos for equal edges
+XMp2 p1 a  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMp3 yb s  p1  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMp4 yb b  p1  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xiy yb y vdd vss bbpd_inv   $ two pass gates, as the input inverters
+.ends bbpd_mux
 
 * Pass-gate XOR, y = a ? bb : b. Both inputs come with their complements.
 .subckt bbpd_xor a ab b bb y vdd vss
@@ -88,28 +102,40 @@ Cw_dn dn vss {wire*15f}
 .ends bbpd_slice
 
 * ---------------------------------------------------------------------------
-* Four slices
+* Four slices and the rate input
 * ---------------------------------------------------------------------------
 
-.subckt bbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss
+* With rate high (1 Gb/s) slice 0 takes d0, d1 and d2, and slice 2 takes d2,
+* d3 and d4. Slices 1 and 3 then take the inputs of slices 0 and 2, so they
+* make no vote of their own and their legs and pump cells repeat the active
+* slices' votes.
+.subckt bbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 clk rate up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss
 
-* clkb and complements
+* clkb, the select and the complements of the inputs that pass no multiplexer
 Xck clk clkb vdd vss bbpd_inv wn=2u wp=4u   $ eight flops, sharp edge at ss_hot
+Xrb rate rateb vdd vss bbpd_inv             $ eight multiplexer gates, static
+Xrs rateb sel vdd vss bbpd_inv wn=0.8u wp=1.6u   $ eight multiplexer gates, static
 Xid0 d0 d0b vdd vss bbpd_inv   $ two pass gates each
-Xid1 d1 d1b vdd vss bbpd_inv
 Xid2 d2 d2b vdd vss bbpd_inv
-Xid3 d3 d3b vdd vss bbpd_inv
 Xid4 d4 d4b vdd vss bbpd_inv
-Xie0 e0 e0b vdd vss bbpd_inv
-Xie1 e1 e1b vdd vss bbpd_inv
-Xie2 e2 e2b vdd vss bbpd_inv
-Xie3 e3 e3b vdd vss bbpd_inv
 Cw_clk  clk  vss {wire*10f}
 Cw_clkb clkb vss {wire*10f}
+Cw_sel  sel  vss {wire*10f}
+Cw_rateb rateb vss {wire*10f}
+
+* multiplexers: full-rate input, half-rate input
+Xm0e e0 d1 sel rateb s0e s0eb vdd vss bbpd_mux   $ slice 0 edge
+Xm0r d1 d2 sel rateb s0r s0rb vdd vss bbpd_mux   $ slice 0 right
+Xm1l d1 d0 sel rateb s1l s1lb vdd vss bbpd_mux   $ slice 1 left
+Xm1e e1 d1 sel rateb s1e s1eb vdd vss bbpd_mux   $ slice 1 edge
+Xm2e e2 d3 sel rateb s2e s2eb vdd vss bbpd_mux   $ slice 2 edge
+Xm2r d3 d4 sel rateb s2r s2rb vdd vss bbpd_mux   $ slice 2 right
+Xm3l d3 d2 sel rateb s3l s3lb vdd vss bbpd_mux   $ slice 3 left
+Xm3e e3 d3 sel rateb s3e s3eb vdd vss bbpd_mux   $ slice 3 edge
 
 * slices
-Xs0 d0 d0b e0 e0b d1 d1b clk clkb up0 dn0 vdd vss bbpd_slice
-Xs1 d1 d1b e1 e1b d2 d2b clk clkb up1 dn1 vdd vss bbpd_slice
-Xs2 d2 d2b e2 e2b d3 d3b clk clkb up2 dn2 vdd vss bbpd_slice
-Xs3 d3 d3b e3 e3b d4 d4b clk clkb up3 dn3 vdd vss bbpd_slice
+Xs0 d0  d0b  s0e s0eb s0r s0rb clk clkb up0 dn0 vdd vss bbpd_slice
+Xs1 s1l s1lb s1e s1eb d2  d2b  clk clkb up1 dn1 vdd vss bbpd_slice
+Xs2 d2  d2b  s2e s2eb s2r s2rb clk clkb up2 dn2 vdd vss bbpd_slice
+Xs3 s3l s3lb s3e s3eb d4  d4b  clk clkb up3 dn3 vdd vss bbpd_slice
 .ends bbpd

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * rx_lane.sp  receive lane top level, wiring only
 * ---------------------------------------------------------------------------
-.subckt rx_lane rxp rxn ref_in ibias en rst fa_sel vc_hold b0 b1 b2 b3
+.subckt rx_lane rxp rxn ref_in ibias en rst fa_sel vc_hold half_rate b0 b1 b2 b3
 + rx_data0 rx_data1 rx_data2 rx_data3 rx_data4 rx_data5 rx_data6 rx_data7
 + div2 rx_clk vdd vss
 
@@ -15,7 +15,9 @@ Xctle  rxp_core rxn_core vs_p vs_n ib_ctle vdd vss ctle
 Xbias  ibias en ib_ctle ib_vco ib_cp vcm vc_mid vdd vss bias
 
 * ---------------------------------------------------------------------------
-* Slicers: data on even phases, edges on odd phases
+* Slicers: data on even phases, edges on odd phases. At half rate ph0 and ph4
+* sample data and ph2 and ph6 edges; the odd slicers stay clocked, since every
+* phase also clocks retime and a divider dummy.
 * ---------------------------------------------------------------------------
 Xsd0 vs_p vs_n ph0 qd0 qbd0 vdd vss slicer
 Xse0 vs_p vs_n ph1 qe0 qbe0 vdd vss slicer
@@ -31,7 +33,8 @@ Xse3 vs_p vs_n ph7 qe3 qbe3 vdd vss slicer
 * ---------------------------------------------------------------------------
 Xretime qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd vss retime
-Xbbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss bbpd
+* half_rate from the logic selects the bbpd's 1 Gb/s inputs
+Xbbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk half_rate up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss bbpd
 Xdemux d0 d1 d2 d3 div2 rx_data0 rx_data1 rx_data2 rx_data3
 + rx_data4 rx_data5 rx_data6 rx_data7 vdd vss demux
 

@@ -64,7 +64,7 @@ Xse3 inp inn ph7 qe3 qbe3 vdd 0 slicer
 * retime and bbpd
 Xrt qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd_rt 0 retime
-Xpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3
+Xpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk 0 up0 up1 up2 up3 dn0 dn1 dn2 dn3
 + vdd_pd 0 bbpd
 
 * demux inputs and vote loads

@@ -45,7 +45,7 @@ Xsd3 vs_p vs_n ph6 qd3 qbd3 vdd 0 slicer
 Xse3 vs_p vs_n ph7 qe3 qbe3 vdd 0 slicer
 Xretime qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd 0 retime
-Xbbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd 0 bbpd
+Xbbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk 0 up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd 0 bbpd
 
 * rx_lane wires, plus cp gating 3f, div4 buffer 2f and demux inputs 2f
 Cw_vsp vs_p 0 {wire*25f}
