@@ -34,8 +34,8 @@
     | data rate
     (data_rate      (Usage In) (Type Float) (Format List 2e9 1e9) (Default 2e9)
       (Description "data rate, b/s: 2e9 at full rate, 1e9 at half rate with the ring at 500 MHz"))
-    (mux_delay      (Usage In) (Type Float) (Format Range 80e-12 0.0 1e-9)
-      (Description "bbpd input multiplexer's delay added to the vote latency at half rate, s"))
+    (mux_delay      (Usage In) (Type Float) (Format Range 0.0 -25e-12 1e-9)
+      (Description "bbpd input multiplexers' delay added to the vote latency at half rate, s"))
 
     | samplers, ph0 to ph7
     (phase_delays   (Usage In) (Type Float)

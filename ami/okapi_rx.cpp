@@ -256,7 +256,9 @@ Settings read_settings(const std::string &text) {
         std::snprintf(text, sizeof text, "data_rate must be 2e9 or 1e9 b/s, not %g", s.data_rate);
         throw ModelError(text);
     }
-    require(s.mux_delay >= 0 && s.mux_delay <= 1e-9, "mux_delay must lie between 0 and 1 ns");
+    // a measured delay may come out a few ps negative, as both rates register on vote_clk
+    require(s.mux_delay >= -25e-12 && s.mux_delay <= 1e-9,
+            "mux_delay must lie between -25 ps and 1 ns");
     for (double delay : s.phase_delays)
         require(delay >= 0, "phase_delays must not be negative");
     require(s.clkbuf_delay > 0, "clkbuf_delay must be positive");

@@ -18,10 +18,13 @@ UI = 500e-12
 STEP_TOLERANCE = 0.05
 VOTE_TERMS = ("vote_up", "vote_dn", "vote_change")
 
-# The bbpd's input multiplexer at half rate is not yet simulated. It is taken as a
-# transmission-gate 2:1 multiplexer and the inverter that restores its output, two gate
-# delays of about 40 ps each on this process, at every corner.
-MUX_DELAY_ESTIMATE = 80e-12
+# Delay that the bbpd's input multiplexers add to the vote latency at half rate, for a
+# parameter file without the half-rate bench's figure. The multiplexers sit before the vote
+# registers, and the registers take the same vote_clk edge at both rates, so the delay is
+# taken as none. A measured delay may be a few ps negative, as loads and edges differ
+# between the two runs, but never earlier than MUX_DELAY_EARLIEST.
+MUX_DELAY_ESTIMATE = 0.0
+MUX_DELAY_EARLIEST = -25e-12
 
 
 class ParamsError(ValueError):
@@ -92,8 +95,9 @@ class Params:
     vote_dn: float | None = None
     vote_change: float | None = None
 
-    # delay that the bbpd's input multiplexer adds to the vote latency at half rate; None
-    # until a bench measures it, and MUX_DELAY_ESTIMATE stands in
+    # delay that the bbpd's input multiplexers add to the vote latency at half rate, from the
+    # digital bench's half-rate run (bbpd_half_mux_delay_ps); None in a file without it, and
+    # MUX_DELAY_ESTIMATE stands in
     mux_delay: float | None = None
 
     notes: dict = field(default_factory=dict)
@@ -136,8 +140,9 @@ class Params:
         if self.mux_delay is not None:
             value = self.mux_delay
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not 0 <= value < 2 * self.ui:
-                raise ParamsError(f"mux_delay must be a delay under 2 UI, not {value!r}")
+                    or not MUX_DELAY_EARLIEST <= value < 2 * self.ui:
+                raise ParamsError(f"mux_delay must lie between {MUX_DELAY_EARLIEST * 1e12:.0f} ps "
+                                  f"and 2 UI, not {value!r}")
             self.mux_delay = float(value)
         for name in ["aperture", "divider_delay", "refbuf_delay", "vco_start", "rj_rms",
                      "pump_vote_up", "pump_vote_dn"]:
@@ -290,6 +295,13 @@ class Params:
         curves, measured = vco_curves(vco_table, bands if bands is not None else [band],
                                       float(getattr(vco_table, "vc_mid", vc_mid)))
         delays, source = [clkbuf + aperture] * PHASES, "clkbuf and aperture"
+        # a half-rate run that voted wrong gives the model no multiplexer delay
+        mux_delay, mux_source = None, "estimate"
+        if "bbpd_half_mux_delay_ps" in figures:
+            if figure("bbpd_half_wrong_votes") == 0:
+                mux_delay, mux_source = 1e-12 * figure("bbpd_half_mux_delay_ps"), "half-rate bench"
+            else:
+                mux_source = "estimate, the half-rate bench voted wrong"
         balance = [f"eb_delay{k}_ps" for k in range(PHASES)]
         if any(name in figures for name in balance):
             delays = [1e-12 * figure(name) for name in balance]
@@ -327,10 +339,10 @@ class Params:
             r_filter=1e3 * figure("lf_r_kohm"), c1=1e-12 * figure("lf_c1_pf"),
             c2=1e-12 * figure("lf_c2_pf"), vc_mid=vc_mid,
             band=band, vctrl_500=vctrl_500, curves=curves, f_scale=scale,
-            **{name: phase_loop.get(name) for name in VOTE_TERMS},
+            **{name: phase_loop.get(name) for name in VOTE_TERMS}, mux_delay=mux_delay,
             notes={"measured_bands": measured,
                    "f_scale_point": {"band": at_band, "vctrl": at_vctrl},
-                   "phase_delays": source})
+                   "phase_delays": source, "mux_delay": mux_source})
 
 
 # ---------------------------------------------------------------------------

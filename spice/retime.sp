@@ -66,8 +66,9 @@ Cw_ckn ckn vss {wire*2f}
 * The phase buffer and flop clock take 0.1 ns (ff_cold) to 0.2 ns (ss_hot),
 * which adds to setup and takes from hold. The tightest check is the hold
 * of d2 at ff_cold, about 0.25 ns. All nine outputs change together 0.25 to
-* 0.5 ns after ph3 and hold for 2 ns. vote_clk is ph6 buffered, so the bbpd
-* logic has at least 0.4 ns of setup before its vote registers.
+* 0.5 ns after ph3 and hold for 2 ns. vote_clk is ph6 buffered and held back
+* a further 0.08 ns (ff_cold) to 0.15 ns (ss_hot), so the last input change of
+* the bbpd's vote registers comes at least 0.22 ns before it.
 
 .subckt retime qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd vss
@@ -114,8 +115,13 @@ Cw_oute1 e1 vss {wire*5f}
 Cw_oute2 e2 vss {wire*5f}
 Cw_oute3 e3 vss {wire*5f}
 
-* vote clock for bbpd
-Xv1 ck6 vcn      vdd vss retime_inv wn=0.5u wp=1u   $ light load on ck6
-Xv2 vcn vote_clk vdd vss retime_inv wn=1.5u wp=3u   $ eight bbpd flop clocks
+* Vote clock for bbpd. Four more inverters than the buffer needs hold it back by
+* 0.08 to 0.15 ns, the setup time that the bbpd's rate multiplexers take.
+Xv1 ck6  vcn1     vdd vss retime_inv wn=0.5u wp=1u   $ light load on ck6
+Xv2 vcn1 vcn2     vdd vss retime_inv wn=0.5u wp=1u   $ delay, minimum
+Xv3 vcn2 vcn3     vdd vss retime_inv wn=0.5u wp=1u
+Xv4 vcn3 vcn4     vdd vss retime_inv wn=0.5u wp=1u
+Xv5 vcn4 vcn      vdd vss retime_inv wn=0.5u wp=1u
+Xv6 vcn  vote_clk vdd vss retime_inv wn=1.5u wp=3u   $ eight bbpd flop clocks
 Cw_vote vote_clk vss {wire*15f}
 .ends retime

@@ -107,7 +107,7 @@ def test_writer_reads_back_every_value():
     volts, freqs = params.curve(6)
     assert values["vco_curve"][0::2] == volts
     assert values["vco_curve"][1::2] == freqs
-    assert (values["data_rate"], values["mux_delay"]) == (2e9, 80e-12)
+    assert (values["data_rate"], values["mux_delay"]) == (2e9, 0.0)
 
 
 def test_writer_gives_the_half_rate_and_the_measured_multiplexer():
@@ -165,7 +165,7 @@ def test_garbled_or_missing_parameters_fail_in_both_readers(label, edit, word):
     ("(data_rate 2e9)", "(data_rate 3e9)", "data_rate must be 2e9 or 1e9"),
     ("(data_rate 2e9)", "(data_rate 1.5e9)", "data_rate must be 2e9 or 1e9"),
     ("(mux_delay 80e-12)", "(mux_delay 2e-9)", "mux_delay"),
-    ("(mux_delay 80e-12)", "(mux_delay -1e-12)", "mux_delay"),
+    ("(mux_delay 80e-12)", "(mux_delay -30e-12)", "mux_delay"),
 ])
 def test_init_refuses_values_out_of_range(old, new, word):
     text = (CASES / "parameters.txt").read_text().replace(old, new)
@@ -209,9 +209,9 @@ def test_ami_file_offers_two_rates_and_a_bounded_multiplexer_delay():
     assert declared["data_rate"].pformat == "List"
     assert declared["data_rate"].pvalue == [2e9, 1e9]
     assert declared["mux_delay"].pformat == "Range"
-    assert (declared["mux_delay"].pmin, declared["mux_delay"].pmax) == (0.0, 1e-9)
+    assert (declared["mux_delay"].pmin, declared["mux_delay"].pmax) == (-25e-12, 1e-9)
     assert config.input_ami_params["data_rate"] == 2e9
-    assert config.input_ami_params["mux_delay"] == 80e-12
+    assert config.input_ami_params["mux_delay"] == 0.0
 
     params, _ = matched_params()
     for name, value, word in (("data_rate", 3e9, "data_rate"), ("mux_delay", 2e-9, "mux_delay")):

@@ -165,6 +165,136 @@ def test_vote_errors_needs_a_closing_edge():
 
 
 # ---------------------------------------------------------------------------
+# Half rate
+# ---------------------------------------------------------------------------
+
+def test_half_expected_votes_repeat_the_active_slices():
+    bits = [0, 1, 1, 0, 0]
+    assert [digital.half_expected_votes(bits, 0, i) for i in range(4)] == [1, 1, 0, 0]
+    assert [digital.half_expected_votes(bits, 1, i) for i in range(4)] == [1, 1, 0, 0]
+    with pytest.raises(ValueError):
+        digital.half_expected_votes(bits, 2, 0)
+
+
+def test_capture_margins_take_the_worst_change_in_either_order():
+    t = grid(10e-9)
+    clock = square(t, [1e-9, 3e-9, 5e-9, 7e-9, 9e-9], 1e-9)
+    first = square(t, [1.4e-9], 4.2e-9)         # changes 0.4 ns and 0.6 ns after an edge
+    setup, hold = digital.capture_margins(t, first, clock, VDD, 0.5e-9, 8e-9)
+    assert (setup, hold) == pytest.approx((1.4e-9, 0.4e-9), abs=2e-12)
+    second = square(t, [1.6e-9], 3.8e-9)        # 0.6 ns, then 0.4 ns
+    assert digital.capture_margins(t, second, clock, VDD, 0.5e-9, 8e-9) == \
+        pytest.approx((1.4e-9, 0.4e-9), abs=2e-12)
+    with pytest.raises(ValueError):
+        digital.capture_margins(t, np.zeros_like(t), clock, VDD, 0.5e-9, 8e-9)
+    with pytest.raises(ValueError):
+        digital.capture_margins(t, square(t, [0.5e-9], 5e-9), clock, VDD, 0.0, 8e-9)
+
+
+HALF_STOP = 15.3e-9
+HALF_VOTE_EDGE = 0.1e-9         # vote_clk after ph6
+HALF_SETUP = 0.25e-9            # vote register inputs settle this long before vote_clk
+
+
+def half_waves(delay=400e-12, swap_senses=False, swap_slices=False, silent_twins=False):
+    """Waves of digital_half.sp as a right bbpd gives them, votes delay after vote_clk.
+
+    swap_senses exchanges the early and late halves, swap_slices gives slice 0 the votes of
+    slice 2 and back, and silent_twins holds slices 1 and 3 to no vote.
+    """
+    period = digital.PERIOD
+    t = grid(HALF_STOP)
+    rises = digital.T0 + period * np.arange(8)
+    vote_edges = rises + 0.75 * period + HALF_VOTE_EDGE
+    r = {"time": t,
+         "v(ph0)": square(t, rises, period / 2),
+         "v(ph4)": square(t, rises + period / 2, period / 2),
+         "v(vote_clk)": square(t, vote_edges, period / 2),
+         "v(xrt.ck6)": square(t, rises + 0.75 * period + 0.1e-9, period / 2),
+         "v(xrt.ck3)": square(t, rises + 0.375 * period + 0.1e-9, period / 2),
+         # one edge-sample change each, 0.2 ns after its slicer clock
+         "v(qd1)": square(t, [rises[1] + 0.25 * period + 0.2e-9], 4e-9),
+         "v(qd3)": square(t, [rises[1] + 0.75 * period + 0.2e-9], 4e-9)}
+    active = [0, 2, 2, 0] if swap_slices else list(digital.HALF_ACTIVE)
+    for i in range(4):
+        up = np.zeros_like(t)
+        dn = np.zeros_like(t)
+        up_d = np.zeros_like(t)
+        dn_d = np.zeros_like(t)
+        for n in digital.HALF_EARLY_PERIODS + digital.HALF_LATE_PERIODS:
+            transition = digital.half_expected_votes(digital.HALF_BITS, n, active[i])
+            if silent_twins and i % 2:
+                transition = 0
+            early = (n in digital.HALF_EARLY_PERIODS) != swap_senses
+            start, stop = vote_edges[n + 1], vote_edges[n + 2]
+            target_up, target_dn = (up, up_d) if early else (dn, dn_d)
+            target_up[(t >= start + delay) & (t < stop + delay)] = transition * VDD
+            target_dn[(t >= start - HALF_SETUP) & (t < stop - HALF_SETUP)] = transition * VDD
+        r[f"v(up{i})"], r[f"v(dn{i})"] = up, dn
+        r[f"v(xpd.xs{i}.up_d)"], r[f"v(xpd.xs{i}.dn_d)"] = up_d, dn_d
+    return r
+
+
+def test_half_results_of_a_known_bbpd():
+    period = digital.PERIOD
+    for delay in (300e-12, 600e-12):
+        figures = digital.half_vote_results(half_waves(delay), VDD)
+        assert figures["bbpd_half_wrong_votes"] == 0
+
+        # ph0 of period n to the vote clock two periods and ph6 later, half a period less
+        # for slice 2's ph4
+        known = 1.75 * period + HALF_VOTE_EDGE + delay - period / 4
+        assert figures["bbpd_half_latency_ps"] == pytest.approx(1e12 * known, abs=2)
+        assert figures["bbpd_half_vote_setup_ps"] == pytest.approx(1e12 * HALF_SETUP, abs=2)
+    assert figures["retime_half_d1_setup_ps"] == pytest.approx(900, abs=2)
+    assert figures["retime_half_d1_hold_ps"] == pytest.approx(1100, abs=2)
+    assert figures["retime_half_d3_setup_ps"] == pytest.approx(1150, abs=2)
+    assert figures["retime_half_d3_hold_ps"] == pytest.approx(850, abs=2)
+
+
+def test_half_results_catch_swapped_senses_and_slices_and_silent_twins():
+    with pytest.raises(ValueError, match="[1-9][0-9]* wrong votes"):
+        digital.half_vote_results(half_waves(swap_senses=True), VDD)
+    assert digital.half_vote_results(half_waves(swap_slices=True), VDD)["bbpd_half_wrong_votes"] >= 4
+    assert digital.half_vote_results(half_waves(silent_twins=True), VDD)["bbpd_half_wrong_votes"] >= 2
+
+
+def test_half_results_fail_on_a_missing_or_garbled_signal():
+    for name in ("v(qd3)", "v(xpd.xs2.dn_d)", "v(up0)"):
+        waves = half_waves()
+        del waves[name]
+        with pytest.raises((KeyError, ValueError)):
+            digital.half_vote_results(waves, VDD)
+    waves = half_waves()
+    waves["v(vote_clk)"][5000] = np.nan
+    with pytest.raises(ValueError):
+        digital.half_vote_results(waves, VDD)
+    waves = half_waves()
+    waves["v(qd1)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        digital.half_vote_results(waves, VDD)
+
+    # no vote at all leaves no latency to time
+    waves = half_waves()
+    for i in range(4):
+        waves[f"v(up{i})"][:] = 0
+        waves[f"v(dn{i})"][:] = 0
+    with pytest.raises(ValueError):
+        digital.half_vote_results(waves, VDD)
+
+
+def test_mux_delay_is_the_signed_difference_and_needs_both_runs():
+    assert digital.mux_delay({"bbpd_latency_even_ps": 3500.0}, {"bbpd_half_latency_ps": 3490.0}) \
+        == {"bbpd_half_mux_delay_ps": pytest.approx(-10.0)}
+    assert digital.mux_delay({"bbpd_latency_even_ps": 3500.0}, {"bbpd_half_latency_ps": 3580.0}) \
+        == {"bbpd_half_mux_delay_ps": pytest.approx(80.0)}
+    with pytest.raises(ValueError):
+        digital.mux_delay({}, {"bbpd_half_latency_ps": 3490.0})
+    with pytest.raises(ValueError):
+        digital.mux_delay({"bbpd_latency_even_ps": float("nan")}, {"bbpd_half_latency_ps": 3490.0})
+
+
+# ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------
 
@@ -192,7 +322,7 @@ def test_divider_check_rejects_a_wrong_ratio():
 
 SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
-DECKS = ["digital_votes", "digital_divider", "digital_pfd"]
+DECKS = ["digital_votes", "digital_half", "digital_divider", "digital_pfd"]
 
 
 def spice_number(word):
@@ -261,7 +391,7 @@ def test_decks_save_exactly_what_they_write(deck):
     assert len(set(written)) == len(written)
 
 
-@pytest.mark.parametrize("deck", ["digital_votes", "digital_divider"])
+@pytest.mark.parametrize("deck", ["digital_votes", "digital_half", "digital_divider"])
 def test_deck_phases_cross_where_the_checks_expect(deck):
     for k in range(8):
         low, high, delay, rise, fall, width, period = source_args(element(deck, f"vph{k}"))
@@ -272,14 +402,20 @@ def test_deck_phases_cross_where_the_checks_expect(deck):
         assert period == pytest.approx(digital.PERIOD, abs=1e-15)
 
 
-def test_vote_deck_data_follows_the_pattern_and_its_skew():
-    times, inp = pwl_wave(element("digital_votes", "vinp"))
-    times_n, inn = pwl_wave(element("digital_votes", "vinn"))
+def deck_data(deck, bits, ui):
+    """Times and differential data of a deck, checked at each bit's centre."""
+    times, inp = pwl_wave(element(deck, "vinp"))
+    times_n, inn = pwl_wave(element(deck, "vinn"))
     assert times_n == pytest.approx(times, abs=1e-15)
     difference = inp - inn
-    bits = digital.VOTE_BITS
-    centres = digital.T0 + np.arange(bits.size) * digital.UI
+    centres = digital.T0 + np.arange(bits.size) * ui
     assert np.interp(centres, times, difference) == pytest.approx(np.where(bits == 1, 0.1, -0.1))
+    return times, difference
+
+
+def test_vote_deck_data_follows_the_pattern_and_its_skew():
+    times, difference = deck_data("digital_votes", digital.VOTE_BITS, digital.UI)
+    bits = digital.VOTE_BITS
 
     # each checked transition 0.1 UI early or late, by period
     edges = pwl_crossings(times, difference, 0.0, "both")
@@ -294,6 +430,30 @@ def test_vote_deck_data_follows_the_pattern_and_its_skew():
         assert near == pytest.approx([nominal + shift * digital.UI], abs=1e-15)
         checked += 1
     assert checked >= 8
+
+
+def test_half_deck_data_rate_and_skew():
+    times, difference = deck_data("digital_half", digital.HALF_BITS, digital.HALF_UI)
+    bits = digital.HALF_BITS
+
+    # each transition 0.1 UI early through period 2 and late after, slice 0's on ph2
+    edges = pwl_crossings(times, difference, 0.0, "both")
+    checked = 0
+    for boundary in range(bits.size - 1):
+        if bits[boundary] == bits[boundary + 1]:
+            continue
+        period = boundary // 2
+        shift = -0.1 if period in digital.HALF_EARLY_PERIODS else 0.1
+        nominal = digital.T0 + (boundary + 0.5) * digital.HALF_UI
+        assert edges[np.abs(edges - nominal) < digital.UI] == \
+            pytest.approx([nominal + shift * digital.HALF_UI], abs=1e-15)
+        checked += 1
+    assert checked >= 5
+
+    # rate high from 100 ohm, on the bbpd's rate pin
+    assert element("digital_half", "vrate").split()[3] == "{vdd}"
+    assert element("digital_half", "rrate").split()[1:] == ["rate_s", "rate", "100"]
+    assert element("digital_half", "xpd").split()[11] == "rate"
 
 
 def test_divider_deck_words_and_reset():

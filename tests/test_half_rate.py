@@ -152,7 +152,8 @@ def test_votes_pull_toward_the_eye_centre_from_both_sides_at_half_rate():
 def test_mux_delay_defaults_to_its_estimate_and_is_checked():
     assert synthetic_params().half_rate_mux() == MUX_DELAY_ESTIMATE
     assert synthetic_params(mux_delay=30e-12).half_rate_mux() == pytest.approx(30e-12)
-    for value in (-1e-12, float("nan"), 2e-9, "80p"):
+    assert synthetic_params(mux_delay=-20e-12).half_rate_mux() == pytest.approx(-20e-12)
+    for value in (-30e-12, float("nan"), 2e-9, "80p"):
         with pytest.raises(ParamsError):
             synthetic_params(mux_delay=value)
 

@@ -654,6 +654,26 @@ def test_vote_terms_round_trip_and_old_files_keep_the_split(tmp_path):
         Params.from_dict(data)
 
 
+def test_from_blocks_takes_the_measured_multiplexer_delay():
+    assert Params.from_blocks(FIGURES, StandInTable(), steps(), LOOP).mux_delay is None
+    for value in (-8.5, 35.0):
+        figures = dict(FIGURES, bbpd_half_mux_delay_ps=value, bbpd_half_wrong_votes=0.0)
+        params = Params.from_blocks(figures, StandInTable(), steps(), LOOP)
+        assert params.half_rate_mux() == pytest.approx(1e-12 * value)
+        assert params.notes["mux_delay"] == "half-rate bench"
+    for value in (-40.0, float("nan"), 1500.0):
+        figures = dict(FIGURES, bbpd_half_mux_delay_ps=value, bbpd_half_wrong_votes=0.0)
+        with pytest.raises(ParamsError, match="mux_delay|bbpd_half_mux_delay_ps"):
+            Params.from_blocks(figures, StandInTable(), steps(), LOOP)
+
+    # a run with wrong votes leaves the estimate, and a delay without its vote count fails
+    figures = dict(FIGURES, bbpd_half_mux_delay_ps=-58.0, bbpd_half_wrong_votes=2.0)
+    params = Params.from_blocks(figures, StandInTable(), steps(), LOOP)
+    assert params.mux_delay is None and "voted wrong" in params.notes["mux_delay"]
+    with pytest.raises(ParamsError, match="bbpd_half_wrong_votes"):
+        Params.from_blocks(dict(FIGURES, bbpd_half_mux_delay_ps=5.0), StandInTable(), steps(), LOOP)
+
+
 def test_from_blocks_round_trips_through_json(tmp_path):
     params = Params.from_blocks(FIGURES, StandInTable(), steps(), LOOP)
     again = Params.load(params.save(tmp_path / "p.json"))

@@ -33,6 +33,15 @@ LATE_PERIODS = (2, 3)
 VOTE_PHASE = 6
 VOTE_DELAY_PERIODS = 1
 
+# Half-rate pattern of digital_half.sp, bit k sampled at T0 + k * HALF_UI. Slice 0 of
+# period n votes on bits 2n and 2n + 1, slice 2 on bits 2n + 1 and 2n + 2, and slices 1
+# and 3 repeat them. Periods 0 to 2 run with the data early, 3 and 4 late.
+HALF_UI = 2 * UI
+HALF_BITS = np.array([0, 0, 1, 0, 0, 0, 1, 0, 1, 0, 0])
+HALF_EARLY_PERIODS = (0, 1, 2)
+HALF_LATE_PERIODS = (3, 4)
+HALF_ACTIVE = (0, 0, 2, 2)      # active slice whose inputs each slice takes
+
 # Demux input words of digital_divider.sp, one a period from time 0
 DEMUX_WORDS = [[1, 0, 1, 1], [0, 1, 0, 0], [1, 1, 0, 1], [0, 0, 1, 0],
                [1, 0, 0, 1], [0, 1, 1, 0]]
@@ -124,6 +133,38 @@ def expected_votes(bits, period, slice_index):
     return int(bits[k] != bits[k + 1])
 
 
+def half_expected_votes(bits, period, slice_index):
+    """1 when the slice sees a transition at half rate, where slices 1 and 3 repeat 0 and 2."""
+    bits = np.asarray(bits)
+    k = 2 * period + HALF_ACTIVE[slice_index] // 2
+    if k < 0 or k + 1 >= bits.size:
+        raise ValueError(f"period {period} slice {slice_index} lies outside the half-rate pattern")
+    return int(bits[k] != bits[k + 1])
+
+
+def capture_margins(t, data, clock, vdd, start, stop):
+    """Worst setup and hold of a flop on the rising edges of clock, over start..stop.
+
+    Each change of data within the window gives a setup to the next rising clock edge and a
+    hold from the one before. A change with no edge on one side is an error.
+    """
+    t, data = waveform.check_wave(t, data)
+    _, clock = waveform.check_wave(t, clock)
+    edges = waveform.crossings(t, clock, vdd / 2, "rise")
+    changes = waveform.crossings(t, data, vdd / 2, "both")
+    changes = changes[(changes >= start) & (changes <= stop)]
+    if changes.size == 0:
+        raise ValueError("data does not change in the window")
+    setups, holds = [], []
+    for change in changes:
+        before, after = edges[edges < change], edges[edges > change]
+        if before.size == 0 or after.size == 0:
+            raise ValueError(f"data change at {change:g} s has no clock edge on both sides")
+        setups.append(after[0] - change)
+        holds.append(change - before[-1])
+    return float(min(setups)), float(min(holds))
+
+
 def vote_errors(t, up, dn, vote_edges, cases, vdd, settle=VOTE_SETTLE, hold=VOTE_HOLD):
     """Slice-periods whose vote is wrong, missing or overlapping.
 
@@ -186,6 +227,15 @@ def divider_check(t, clock, out, vdd, ratio, start):
 # Votes
 # ---------------------------------------------------------------------------
 
+def vote_edge(edges, ph0, period):
+    """Index of the vote clock edge that registers the votes of a period."""
+    capture = ph0[period + VOTE_DELAY_PERIODS] + VOTE_PHASE * PERIOD / 8
+    index = int(np.searchsorted(edges, capture))
+    if index >= edges.size or edges[index] - capture > PERIOD / 2:
+        raise ValueError(f"no vote clock edge after period {period}")
+    return index
+
+
 def vote_results(r, vdd):
     t = r["time"]
     edges = waveform.crossings(t, r["v(vote_clk)"], vdd / 2, "rise")
@@ -196,11 +246,9 @@ def vote_results(r, vdd):
     # map each checked period to its vote clock edge
     wrong = 0
     latencies = []
+    by_slice = {i: [] for i in range(4)}
     for period in EARLY_PERIODS + LATE_PERIODS:
-        capture = ph0[period + VOTE_DELAY_PERIODS] + VOTE_PHASE * PERIOD / 8
-        index = int(np.searchsorted(edges, capture))
-        if index >= edges.size or edges[index] - capture > PERIOD / 2:
-            raise ValueError(f"no vote clock edge after period {period}")
+        index = vote_edge(edges, ph0, period)
         for i in range(4):
             transition = expected_votes(VOTE_BITS, period, i)
             early = period in EARLY_PERIODS
@@ -217,8 +265,12 @@ def vote_results(r, vdd):
                     sample = waveform.crossings(t, r[f"v(ph{2 * i})"], vdd / 2, "rise")
                     sample = sample[np.argmin(np.abs(sample - (ph0[period] + i * UI)))]
                     latencies.append(first_crossing_after(t, vote, edges[index], vdd) - sample)
+                    if previous == 0:
+                        by_slice[i].append(latencies[-1])
     if not latencies:
         raise ValueError("no vote transition to time")
+    if not by_slice[0] or not by_slice[2]:
+        raise ValueError("slices 0 and 2 have no vote from none to time")
 
     # retimed word, from the d0 sample
     d0_changes = waveform.crossings(t, r["v(d0)"], vdd / 2, "both")
@@ -238,12 +290,89 @@ def vote_results(r, vdd):
         "bbpd_wrong_votes": float(wrong),
         "bbpd_latency_ui": float(np.mean(latencies) / UI),
         "bbpd_latency_max_ui": float(np.max(latencies) / UI),
+        "bbpd_latency_even_ps": 1e12 * float(np.mean([np.mean(by_slice[0]), np.mean(by_slice[2])])),
+        "bbpd_vote_setup_ps": 1e12 * vote_register_setup(r, vdd, ph0[1], ph0[LATE_PERIODS[-1] + 2]),
         "retime_latency_ui": float(np.mean(retime) / UI),
         "retime_power_mw": waveform.average_power(t, r["i(vrt)"], vdd, start, stop) * 1e3,
         "retime_phase_load_mismatch_pct": load_mismatch_pct(
             [edge_charge(t, r[f"v(ph{k})"], r[f"i(vph{k})"], vdd, start, stop) for k in range(8)]),
         "bbpd_power_mw": waveform.average_power(t, r["i(vpd)"], vdd, start, stop) * 1e3,
     }
+
+
+def vote_register_setup(r, vdd, start, stop):
+    """Worst time from the last change of a vote register's input to vote_clk, start..stop."""
+    t = r["time"]
+    setups = []
+    for i in range(4):
+        for vote in ("up", "dn"):
+            name = f"v(xpd.xs{i}.{vote}_d)"
+            if name not in r:
+                raise ValueError(f"{name} was not saved")
+            changes = waveform.crossings(t, r[name], vdd / 2, "both")
+            if np.any((changes >= start) & (changes <= stop)):
+                setups.append(capture_margins(t, r[name], r["v(vote_clk)"], vdd, start, stop)[0])
+    if not setups:
+        raise ValueError("no vote register input changes in the window")
+    return min(setups)
+
+
+def half_vote_results(r, vdd):
+    """Votes, vote latency and retime margins of d1 and d3 with the bbpd's rate input high."""
+    t = r["time"]
+    edges = waveform.crossings(t, r["v(vote_clk)"], vdd / 2, "rise")
+    ph0 = waveform.crossings(t, r["v(ph0)"], vdd / 2, "rise")
+    ph4 = waveform.crossings(t, r["v(ph4)"], vdd / 2, "rise")
+    last = HALF_LATE_PERIODS[-1]
+    if ph0.size < last + 3 or ph4.size < last + 1:
+        raise ValueError("too few ph0 and ph4 edges")
+
+    wrong = 0
+    by_slice = {i: [] for i in range(4)}
+    for period in HALF_EARLY_PERIODS + HALF_LATE_PERIODS:
+        index = vote_edge(edges, ph0, period)
+        early = period in HALF_EARLY_PERIODS
+        for i in range(4):
+            transition = half_expected_votes(HALF_BITS, period, i)
+            want = (transition if early else 0, 0 if early else transition)
+            missed = vote_errors(t, r[f"v(up{i})"], r[f"v(dn{i})"], edges, {index: want}, vdd)
+            wrong += len(missed)
+
+            # Latency from the slice's left data sample, ph0 or ph4, to a vote that rises from
+            # no vote. A vote that turns over waits for the other to fall in the break before
+            # make, so it is left out here and at the full rate.
+            if transition and period > 0 and not missed:
+                if half_expected_votes(HALF_BITS, period - 1, i) == 0:
+                    vote = r[f"v(up{i})"] if early else r[f"v(dn{i})"]
+                    phase = ph0 if HALF_ACTIVE[i] == 0 else ph4
+                    sample = phase[np.argmin(np.abs(phase - (ph0[period] + HALF_ACTIVE[i] * UI)))]
+                    by_slice[i].append(first_crossing_after(t, vote, edges[index], vdd) - sample)
+    if not (by_slice[0] + by_slice[1]) or not (by_slice[2] + by_slice[3]):
+        raise ValueError(f"slices 0 and 2 have no right vote from none to time, {wrong} wrong votes")
+
+    # retime capture of the edge samples, qd1 on ck6 and qd3 on ck3
+    start, stop = ph0[1], ph0[last + 2]
+    d1_setup, d1_hold = capture_margins(t, r["v(qd1)"], r["v(xrt.ck6)"], vdd, start, stop)
+    d3_setup, d3_hold = capture_margins(t, r["v(qd3)"], r["v(xrt.ck3)"], vdd, start, stop)
+    latency = np.mean([np.mean(by_slice[0] + by_slice[1]), np.mean(by_slice[2] + by_slice[3])])
+    return {
+        "bbpd_half_wrong_votes": float(wrong),
+        "bbpd_half_latency_ps": 1e12 * float(latency),
+        "bbpd_half_vote_setup_ps": 1e12 * vote_register_setup(r, vdd, start, stop),
+        "retime_half_d1_setup_ps": 1e12 * d1_setup,
+        "retime_half_d1_hold_ps": 1e12 * d1_hold,
+        "retime_half_d3_setup_ps": 1e12 * d3_setup,
+        "retime_half_d3_hold_ps": 1e12 * d3_hold,
+    }
+
+
+def mux_delay(full, half):
+    """Half-rate vote latency less the full rate's on slices 0 and 2, in ps."""
+    for figures, name in ((full, "bbpd_latency_even_ps"), (half, "bbpd_half_latency_ps")):
+        value = figures.get(name)
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} is missing")
+    return {"bbpd_half_mux_delay_ps": float(half["bbpd_half_latency_ps"] - full["bbpd_latency_even_ps"])}
 
 
 # ---------------------------------------------------------------------------
@@ -456,6 +585,10 @@ def run_votes(c):
     return vote_results(spice.run_deck(c, "digital_votes", "digital_votes"), c.vdd)
 
 
+def run_half(c):
+    return half_vote_results(spice.run_deck(c, "digital_half", "digital_half"), c.vdd)
+
+
 def run_divider(c):
     return divider_results(spice.run_deck(c, "digital_divider", "digital_divider"), c.vdd)
 
@@ -478,7 +611,13 @@ def _merge(c, runs):
 
 
 def measure(corner, workdir=None):
-    return _merge(_corner(corner, workdir), [run_votes, run_divider, run_pfd, run_pfd_start])
+    c = _corner(corner, workdir)
+    full, half, *others = spice.parallel([partial(run, c) for run in
+                                          (run_votes, run_half, run_divider, run_pfd, run_pfd_start)])
+    figures = {**full, **half, **mux_delay(full, half)}
+    for result in others:
+        figures.update(result)
+    return figures
 
 
 def votes(corner, workdir=None):

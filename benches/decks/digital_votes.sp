@@ -83,6 +83,8 @@ Cln3 dn3 0 10f
 
 .save v(vote_clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .save v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3) v(d0)
+.save v(xpd.xs0.up_d) v(xpd.xs0.dn_d) v(xpd.xs1.up_d) v(xpd.xs1.dn_d)
+.save v(xpd.xs2.up_d) v(xpd.xs2.dn_d) v(xpd.xs3.up_d) v(xpd.xs3.dn_d)
 .save i(vrt) i(vpd) i(vph0) i(vph1) i(vph2) i(vph3) i(vph4) i(vph5) i(vph6) i(vph7)
 
 .control
@@ -90,10 +92,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* the last checked vote window closes near 12.9 ns
-tran 10p 13.1n
+* the last checked vote window closes near 13.1 ns at ss_hot
+tran 10p 13.4n
 wrdata out.txt v(vote_clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3) v(d0)
++ v(xpd.xs0.up_d) v(xpd.xs0.dn_d) v(xpd.xs1.up_d) v(xpd.xs1.dn_d)
++ v(xpd.xs2.up_d) v(xpd.xs2.dn_d) v(xpd.xs3.up_d) v(xpd.xs3.dn_d)
 + i(vrt) i(vpd) i(vph0) i(vph1) i(vph2) i(vph3) i(vph4) i(vph5) i(vph6) i(vph7)
 quit
 .endc
