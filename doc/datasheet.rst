@@ -261,8 +261,10 @@ wake with the kept band. STATUS[12] reads the rate in force.
 The figures below come from the blocks bench of the run of Section 4, on the model with the
 logic and on that corner's block figures, except the tolerance and AMI rows, which come from the
 model alone. The transistor lane does not run at 1 Gb/s yet, and its half-rate rows stand in
-signoff/pending. The bbpd's input multiplexer is not simulated yet either, so the model adds an
-estimated 80 ps to the vote latency at half rate (doc/notes/half_rate.rst). The cases assume no
+signoff/pending. The bbpd's rate multiplexers sit before its vote registers, which take
+vote_clk at both rates, and its half-rate testbench on the schematic (digital_half.sp) gives
+their delay in the vote latency as a fraction of a picosecond at every corner. The model takes
+that delay, and the bbpd rows below come from the testbench (doc/notes/half_rate.rst). The cases assume no
 random jitter and no voltage noise, and the +1000 ppm case carries 0.2 UIpp of sinusoidal jitter
 at 1 MHz, so its zero errors are an estimate for the 2 million bits simulated and no more. The
 tolerance search assumes 5 ps rms of random jitter on every sampling instant. The dither is the

@@ -164,7 +164,16 @@ HALF = [
     ("bits checked a trial, tolerance", "half_jtol_bits_per_trial", "{:.0f}", ""),
     ("random jitter assumed, cases (ps rms)", "half_rj_rms_ps", "{:.1f}", ""),
     ("voltage noise assumed (mV rms)", "half_noise_mv_rms", "{:.1f}", ""),
-    ("multiplexer delay, estimated (ps)", "half_mux_delay_ps", "{:.0f}", ""),
+    ("bbpd wrong votes, schematic", "bbpd_half_wrong_votes", "{:.0f}", "0"),
+    ("bbpd vote latency, schematic (ps)", "bbpd_half_latency_ps", "{:.0f}", ""),
+    ("multiplexer delay, less 2 Gb/s, schematic (ps)", "bbpd_half_mux_delay_ps", "{:.1f}",
+     "−25 to 1000"),
+    ("vote register input to vote_clk, schematic (ps)", "bbpd_half_vote_setup_ps", "{:.0f}", ""),
+    ("the same at 2 Gb/s, schematic (ps)", "bbpd_vote_setup_ps", "{:.0f}", ""),
+    ("retime setup of d1, schematic (ps)", "retime_half_d1_setup_ps", "{:.0f}", "above 0"),
+    ("retime hold of d1, schematic (ps)", "retime_half_d1_hold_ps", "{:.0f}", "above 0"),
+    ("retime setup of d3, schematic (ps)", "retime_half_d3_setup_ps", "{:.0f}", "above 0"),
+    ("retime hold of d3, schematic (ps)", "retime_half_d3_hold_ps", "{:.0f}", "above 0"),
 ]
 
 FLOW = [

@@ -112,6 +112,17 @@ def test_figure_cells_follow_their_corner(tmp_path):
     assert "abc1234" in " ".join(lines)
 
 
+def test_half_table_gives_the_bbpd_bench_in_place_of_the_estimate(tmp_path):
+    run = write_run(tmp_path, {("blocks", "ss_hot", "bbpd_half_mux_delay_ps"): -0.0017,
+                               ("blocks", "tt", "retime_half_d3_hold_ps"): 737.1})
+    lines = datasheet.tables(run, "abc1234", [])["half"]
+    row = table_row(lines, "multiplexer delay, less").split()
+    assert row[row.index("(ps)") + 1:] == ["1.5", "−0.0", "1.5", "−25", "to", "1000"]
+    row = table_row(lines, "retime hold of d3").split()
+    assert row[row.index("(ps)") + 1:] == ["737", "2", "2", "above", "0"]
+    assert not any("estimated" in line for line in lines)
+
+
 def test_flow_table_reads_its_one_run(tmp_path):
     run = write_run(tmp_path, {("flow", "tt", "setup_slack_ns"): -0.25})
     lines = datasheet.tables(run, "abc1234", [])["flow"]

@@ -14,7 +14,7 @@ retime brings the eight slicer outputs to one window in two ranks. The first hal
 d4) are then taken on ph3 of the following period. The outputs change together 0.25 to 0.5 ns
 after ph3 and hold for 2 ns. Every phase enters through an identical two-inverter buffer, used
 or not, so the eight phases see the same gate load. ph6 buffered once more is the vote clock
-(vote_clk) of bbpd. The timing budget of each capture is written beside the subcircuit.
+(vote_clk) of bbpd, held back by four more inverters. The timing budget of each capture is written beside the subcircuit.
 
 bbpd has four identical slices. A slice forms x_left = e(i) xor d(i) and x_right = e(i) xor
 d(i+1) with pass-gate XORs on shared complements. up is x_left and not x_right (the edge sample
@@ -22,6 +22,13 @@ equals d(i+1), so the clock is late), and dn is the reverse. Both are registered
 Behind the registers, two cross-coupled NANDs drive the output inverters. A vote can rise only
 after the driver input of the other vote has gone high, so up and dn never overlap while the
 registers change over.
+
+The rate input of bbpd selects the 1 Gb/s inputs. With rate high, slice 0 takes d0, d1 and d2
+and slice 2 takes d2, d3 and d4, and slices 1 and 3 take the inputs of slices 0 and 2, so their
+votes, legs and pump cells repeat those of the active slices. Eight AOI22 multiplexers with
+restoring inverters make the choice before the vote registers, so they cost setup time and no
+latency, and vote_clk leaves retime through four extra inverters to give that time back
+(doc/notes/half_rate.rst).
 
 demux holds d0..d3 on the rising edge of div2 and launches the held word together with the
 current word on the falling edge. div4 buffers ph0, divides by two into div2 (250 MHz) and
@@ -40,7 +47,7 @@ The subcircuit lines are listed below.
 
    .subckt retime qd0 qd1 qd2 qd3 qe0 qe1 qe2 qe3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
    + d0 d1 d2 d3 d4 e0 e1 e2 e3 vote_clk vdd vss
-   .subckt bbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 clk up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss
+   .subckt bbpd d0 d1 d2 d3 d4 e0 e1 e2 e3 clk rate up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss
    .subckt demux d0 d1 d2 d3 div2 rx_data0 rx_data1 rx_data2 rx_data3
    + rx_data4 rx_data5 rx_data6 rx_data7 vdd vss
    .subckt div4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rst div2 rx_clk vdd vss
@@ -60,6 +67,7 @@ retime  d4                     d0 of the following period, in the same window
 retime  vote_clk               ph6 buffered, clock of the bbpd vote registers
 bbpd    d0..d4, e0..e3         retime outputs of the same names
 bbpd    clk                    vote_clk
+bbpd    rate                   high for 1 Gb/s, from the logic's half_rate
 bbpd    up0..up3               slice i saw a transition and e(i) = d(i+1): clock late
 bbpd    dn0..dn3               slice i saw a transition and e(i) = d(i): clock early
 demux   d0..d3                 retime outputs d0..d3
@@ -86,12 +94,12 @@ Event                           Time
 ==============================  ==================================================================
 first rank (d0, e0, d1, e1)     ph6 of the same period, 3 UI
 retimed word d0..d4, e0..e3     ph3 of the next period (5.5 UI) plus 0.25 to 0.5 ns
-votes registered                vote_clk, ph6 of the next period (7 UI) plus 0.17 to 0.35 ns
+votes registered                vote_clk, ph6 of the next period (7 UI) plus 0.25 to 0.5 ns
 votes full-rail                 within 0.7 ns of vote_clk, held until the next vote_clk edge
 demux launch                    falling div2 edge, ph0 plus div4 delay
 ==============================  ==================================================================
 
-The vote of slice i therefore comes (7 - i) UI plus 0.36 to 0.72 ns after the sample of d(i),
+The vote of slice i therefore comes (7 - i) UI plus 0.44 to 0.87 ns after the sample of d(i),
 or (6.5 - i) UI plus the same after the edge sample e(i). The testbench reports the mean over the
 four slices (bbpd_latency_ui) and the slice 0 value (bbpd_latency_max_ui).
 
@@ -108,7 +116,9 @@ together from switched slicer outputs at ss_hot and ff_cold. The retimed word ch
 ----------
 
 The table below gives the figures of measure() on the schematic at each corner. The run is
-``python3 benches/blocks/digital.py CORNER`` with the hand-run corner headers.
+``python3 benches/blocks/digital.py CORNER`` with the hand-run corner headers. It predates the
+rate input and the later vote_clk, which raised the mean vote latency to 6.78, 7.34 and 6.42 UI
+(tt, ss_hot, ff_cold). Those runs and the half-rate figures are in doc/notes/half_rate.rst.
 
 ==============================  ======  ======  =======  =========
 Figure                          tt      ss_hot  ff_cold  Budget
@@ -145,9 +155,10 @@ netlist's elements alone moved bbpd power by 0.27 %.
 5. Testbench
 ------------
 
-benches/blocks/digital.py runs three plain decks at each corner (benches/decks/digital_votes.sp,
-digital_divider.sp and digital_pfd.sp, the last one twice, for the normal and the start-up case),
-all four runs at once. The vote deck has eight slicers,
+benches/blocks/digital.py runs four plain decks at each corner (benches/decks/digital_votes.sp,
+digital_half.sp, digital_divider.sp and digital_pfd.sp, the last one twice, for the normal and
+the start-up case), all five runs at once. digital_half.sp repeats the vote deck with the rate
+input high and 1 Gb/s data (doc/notes/half_rate.rst). The vote deck has eight slicers,
 retime and bbpd on eight bench phases (50 ps edges through 50 ohm) and a differential data
 pattern of 200 mVppd around 0.85 V with 80 ps edges through 50 ohm. The data is 0.1 UI early
 for two periods and 0.1 UI late for the next two, and every slice sees a transition in each case.
