@@ -25,10 +25,10 @@ NICENESS = {"blocks": 10, "lane": 4}
 _print_lock = threading.Lock()
 
 
-def show(figures):
+def show(figures, prefix=""):
     with _print_lock:
         for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+            print(f"{prefix}{name} = {value:.6g}")
         sys.stdout.flush()
 
 
@@ -254,8 +254,8 @@ def run_blocks(corner):
 
 def lane_blocks(corner, ring, table):
     """The block figures and step responses that the model's cold lock needs, without the
-    whole characterisation, and the front end's eye centre. The phase loop is left to run
-    beside the lane's start and transient."""
+    whole characterisation, and the front end's eye centres at 2 and 1 Gb/s, each in its own
+    UI. The phase loop is left to run beside the lane's start and transients."""
     vco = bench("vco")
     eye = importlib.import_module("benches.eye_timing")
     handoffs = {name: Handoff(f"block bench {name}") for name in ("slicer", "pulse")}
@@ -300,37 +300,52 @@ def lane_blocks(corner, ring, table):
         lambda: timed("loop", bench("loop").measure, corner),
         lambda: given("pulse", lambda: timed("pulse", bench("pulse").measure, corner)),
         lambda: timed("eye_centre", eye.centre, corner),
+        lambda: timed("half_eye_centre", eye.centre, corner, lane.HALF_UI),
         ring_chain])
-    *blocks, steps, centre, ring_figures = results
+    *blocks, steps, centre, half_centre, ring_figures = results
     figures = {}
     for result in blocks:
         figures.update(result)
     figures.update(ring_figures)
     show(figures)
-    return figures, steps, centre
+    return figures, steps, (centre, half_centre)
 
 
-def start_state(corner, ring, lock, params, centre, drop):
+def settled_ring(corner, ring, band, params, drop):
+    """vctrl, confirming run, frequency and node voltages of the ring settled on `band`."""
+    vco = bench("vco")
+    target = vco.F_TARGET / (1 + params.random_offset)
+    return vco.tune_settled(corner, band, target, drop, bench=ring)
+
+
+def start_state(corner, ring, lock, params, centre, drop, half_rate=False, settled=None):
     """Band, C1 voltage, ring .ic and sampling phase from the logic's cold lock on the model.
 
     The ring and its vote path settle under balanced random votes at the lane's supply at its
-    start (`drop` below the corner's), so the lane starts at its own mean frequency.
+    start (`drop` below the corner's), so the lane starts at its own mean frequency. `settled`,
+    a settle run already made on the lock's band, is taken in place of a new one.
     """
-    vco = bench("vco")
     band = int(lock["band"])
-    target = vco.F_TARGET / (1 + params.random_offset)
-    vctrl, ring_run, frequency, nodes = vco.tune_settled(corner, band, target, drop, bench=ring)
+    shared = settled is not None and settled[0] == band
+    if not shared:
+        settled = (band, settled_ring(corner, ring, band, params, drop))
+    vctrl, ring_run, frequency, nodes = settled[1]
     state = lane.StartState(band=band, vctrl=vctrl, ic=nodes,
                             clock_delay=ring_run["delay"], aperture=params.aperture,
-                            eye_centre=centre, sample_phase=float(lock["phase_ui"]))
-    show({"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
-          "start_phase_ui": state.sample_phase, "start_ready_phase_ui": lock["ready_phase_ui"],
-          "start_phase_last_ui": lock["phase_last_ui"], "start_settled_vctrl_v": lock["settled_vctrl"],
-          "start_confirm_mhz": ring_run["f"] / 1e6,
-          "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring_run["delay"],
-          "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre,
-          "start_supply_drop_mv": 1e3 * drop})
-    return state
+                            eye_centre=centre, sample_phase=float(lock["phase_ui"]),
+                            half_rate=half_rate)
+    figures = {"start_band": band, "start_vctrl_v": vctrl, "start_model_vctrl_v": lock["vctrl"],
+               "start_phase_ui": state.sample_phase, "start_ready_phase_ui": lock["ready_phase_ui"],
+               "start_phase_last_ui": lock["phase_last_ui"],
+               "start_settled_vctrl_v": lock["settled_vctrl"],
+               "start_confirm_mhz": ring_run["f"] / 1e6,
+               "start_freq_mhz": frequency / 1e6, "start_clock_delay_ps": 1e12 * ring_run["delay"],
+               "start_aperture_ps": 1e12 * params.aperture, "start_eye_centre_ui": centre,
+               "start_supply_drop_mv": 1e3 * drop}
+    if half_rate:
+        figures["start_settle_shared"] = float(shared)
+    show(figures, "half_" if half_rate else "")
+    return state, settled
 
 
 def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
@@ -338,7 +353,8 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
 
     victim, aggressor = lane.bits(*seeds)
     model = compare.lane_figures(params, victim, aggressor, state.sample_phase,
-                                 settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=state.band)
+                                 settle=lane.SETTLE_BITS, check=lane.CHECK_BITS, band=state.band,
+                                 half_rate=state.half_rate)
     out = {f"model_{name}": value for name, value in model.items()}
     out["model_eye_error_pct"] = measure.agreement_pct(model["eye_height_mv"],
                                                        figures["eye_height_mv"])
@@ -348,41 +364,65 @@ def model_agreement(params, state, figures, seeds=(lane.VICTIM_SEED, lane.AGGRES
     return out
 
 
-def prepare_lane(corner, then=None):
-    """Model parameters with the phase loop, the lane's start state, and then(state).
+def prepare_lane(corner, then=None, half=None):
+    """Model parameters with the phase loop, the lane's start states, then(state) and, when
+    given, half(half_state) at 1 Gb/s; returns the parameters, both states and both results.
 
-    The start state comes from the logic's cold lock on the model with the phase loop taken
-    from the static vote steps and the bbpd's own latency (cdr.static_phase_loop, saved as
-    start_params.json), so that the phase-loop bench, the longest serial run before the lane,
-    runs beside the start and then(state), the lane's transient, in place of before them. The
-    parameters returned, saved as model_params.json, carry the phase-loop bench's figures.
+    The start states come from the logic's cold locks on the model, at each rate, with the
+    phase loop taken from the static vote steps and the bbpd's own latency
+    (cdr.static_phase_loop, saved as start_params.json), so that the phase-loop bench, the
+    longest serial run before the lane, runs beside the starts and the transients in place of
+    before them. The ring runs at 500 MHz at both rates, so the 1 Gb/s start takes the 2 Gb/s
+    start's settle run and supply drop when its lock ends on the same band. The parameters
+    returned, saved as model_params.json, carry the phase-loop bench's figures.
     """
     cdr = bench("cdr")
     ring = bench("vco").Bench(corner)
     table = bench("vco").VcoTable(corner, bench=ring)
-    figures, steps, centre = lane_blocks(corner, ring, table)
-
-    def locked():
-        start = model_params(corner, figures, table, steps, cdr.static_phase_loop(figures),
-                             name="start_params.json")
-        return start, timed("cold_lock", cdr.lock_state, corner, start)
+    figures, steps, (centre, half_centre) = lane_blocks(corner, ring, table)
+    band, vctrl = int(figures["vco_band"]), figures["vco_vctrl_500"]
 
     def started():
-        # the supply hardly depends on the band, so its run goes beside the cold lock
-        (start, lock), drop = spice.parallel([
-            locked,
-            lambda: timed("start_supply", lane.supply_drop, corner, int(figures["vco_band"]),
-                          figures["vco_vctrl_500"])])
-        state = timed("start_state", start_state, corner, ring, lock, start, centre, drop)
-        return state, (then(state) if then is not None else None)
+        start = model_params(corner, figures, table, steps, cdr.static_phase_loop(figures),
+                             name="start_params.json")
+        drop = Handoff("the lane's supply drop")
+        settled = Handoff("the 2 Gb/s start's settle run")
 
-    loop, (state, after) = spice.parallel([
-        lambda: run_phase_loop(corner, int(figures["vco_band"]), figures["vco_vctrl_500"],
-                               figures["bbpd_latency_ui"], step_guess(figures)),
+        # the supply hardly depends on the band, so its run goes beside the cold locks
+        def supply():
+            value = None
+            try:
+                value = timed("start_supply", lane.supply_drop, corner, band, vctrl)
+            finally:
+                drop.give(value)
+
+        def full_rate():
+            ring_run = None
+            try:
+                lock = timed("cold_lock", cdr.lock_state, corner, start)
+                state, ring_run = timed("start_state", start_state, corner, ring, lock, start,
+                                        centre, drop.take())
+            finally:
+                settled.give(ring_run)
+            return state, (then(state) if then is not None else None)
+
+        def half_rate():
+            lock = timed("half_cold_lock", cdr.lock_state, corner, start, half_rate=True)
+            state, _ = timed("half_start_state", start_state, corner, ring, lock, start,
+                             half_centre, drop.take(), True, settled.take())
+            return state, half(state)
+
+        calls = [full_rate, supply] + ([half_rate] if half is not None else [])
+        full, _, *rest = spice.parallel(calls)
+        return full, (rest[0] if rest else (None, None))
+
+    loop, ((state, after), (half_state, half_after)) = spice.parallel([
+        lambda: run_phase_loop(corner, band, vctrl, figures["bbpd_latency_ui"],
+                               step_guess(figures)),
         started])
     show(bench("phase_loop").figures(loop))
     params = model_params(corner, figures, table, steps, loop)
-    return params, state, after
+    return params, state, after, half_state, half_after
 
 
 def ami_lane_agreement(params, state, figures, pad_responses,
@@ -408,12 +448,16 @@ def run_lane(corner, seeds=(lane.VICTIM_SEED, lane.AGGRESSOR_SEED)):
                 traceback.print_exc()
             return None
 
-    (params, state, (_, figures)), pad = spice.parallel([
-        lambda: prepare_lane(
-            corner, lambda state: timed("lane", lane.run, corner, state, "2p", "20p", seeds)),
+    def transient(label):
+        return lambda state: timed(label, lane.run, corner, state, "2p", "20p", seeds)
+
+    (params, state, (_, figures), half_state, (_, half_figures)), pad = spice.parallel([
+        lambda: prepare_lane(corner, transient("lane"), transient("lane_half")),
         pad_steps])
     show(figures)
     show(model_agreement(params, state, figures, seeds))
+    show(half_figures, "half_")
+    show(model_agreement(params, half_state, half_figures, seeds), "half_")
 
     # the AMI figures are for information, but a comparison that can't run fails the bench
     try:

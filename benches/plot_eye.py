@@ -18,18 +18,29 @@ from benches import okapi_bench  # noqa: E402
 from okapi import lane, spice  # noqa: E402
 
 
-def from_run(run, corner):
-    """Waveform, figures and launch delay of a sign-off run's lane at one corner."""
+def from_run(run, corner, half_rate=False):
+    """Waveform, figures and start state of a run's lane at one corner, from a sign-off run's
+    folder (build/signoff/okapi) or a bench's own (the --out of signoff sim)."""
     from okapi import datasheet
 
     folder = Path(run) / "spec" / "lane" / corner
-    figures = datasheet.read_figures(folder / "command.log")
+    prefix = "half_" if half_rate else ""
+    every = datasheet.read_figures(folder / "command.log")
+    figures = {name[len(prefix):]: value for name, value in every.items()
+               if name.startswith(prefix)}
+    missing = [name for name in ("start_band", "start_vctrl_v", "start_clock_delay_ps",
+                                 "start_aperture_ps", "start_eye_centre_ui", "start_phase_ui",
+                                 "eye_height_mv", "eye_width_ui", "bit_errors")
+               if name not in figures]
+    if missing:
+        raise SystemExit(f"{folder / 'command.log'} holds no {prefix}{missing[0]}")
     state = lane.StartState(band=int(figures["start_band"]), vctrl=figures["start_vctrl_v"],
                             clock_delay=1e-12 * figures["start_clock_delay_ps"],
                             aperture=1e-12 * figures["start_aperture_ps"],
                             eye_centre=figures["start_eye_centre_ui"],
-                            sample_phase=figures["start_phase_ui"])
-    return spice.read_wrdata(folder / "lane" / "out.txt"), figures, lane.data_delay(state)
+                            sample_phase=figures["start_phase_ui"], half_rate=half_rate)
+    data = spice.read_wrdata(folder / lane.run_folder(half_rate) / "out.txt")
+    return data, figures, state
 
 
 def main():
@@ -40,26 +51,31 @@ def main():
     parser.add_argument("--label", default="schematic lane",
                         help="what was simulated, for the title")
     parser.add_argument("--commit", default="", help="the commit of the sign-off run")
+    parser.add_argument("--half", action="store_true", help="the 1 Gb/s transient")
     parser.add_argument("--out", default=str(ROOT / "build" / "eye.png"))
     args = parser.parse_args()
 
+    rate = "1 Gb/s" if args.half else "2 Gb/s"
     if args.run:
-        data, figures, delay = from_run(args.run, args.corner)
-        made = f"the lane transient of the sign-off run of commit {args.commit or 'unnamed'}"
+        data, figures, state = from_run(args.run, args.corner, args.half)
+        made = (f"the {rate} lane transient of the sign-off run of commit "
+                f"{args.commit or 'unnamed'}")
     else:
         corner = spice.corner_from_env(workdir=ROOT / "build" / "plot_eye" / args.corner,
                                        corner=args.corner)
-        _, state, _ = okapi_bench.prepare_lane(corner)
+        if args.half:
+            _, _, _, state, _ = okapi_bench.prepare_lane(corner, half=lambda state: None)
+        else:
+            _, state, *_ = okapi_bench.prepare_lane(corner)
         data, figures = lane.run(corner, state)
-        delay = lane.data_delay(state)
-        made = "an ngspice transient of the lane"
+        made = f"an ngspice transient of the lane at {rate}"
 
     t = data["time"]
     vs = 1e3 * (data["v(xlane.vs_p)"] - data["v(xlane.vs_n)"])
-    start = delay + lane.SETTLE_BITS * lane.UI
-    stop = start + lane.CHECK_BITS * lane.UI
+    start = lane.data_delay(state) + lane.SETTLE_BITS * state.ui
+    stop = start + lane.CHECK_BITS * state.ui
     window = (t >= start) & (t <= stop)
-    phase = ((t[window] - start) / lane.UI) % 2.0
+    phase = ((t[window] - start) / state.ui) % 2.0
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     order = np.argsort(t[window])
@@ -69,9 +85,10 @@ def main():
                 alpha=0.5)
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("vs_p - vs_n (mV)")
-    ax.set_title(f"Slicer-input eye, {args.corner}, {args.label}", fontsize=10)
+    ax.set_title(f"Slicer-input eye at {rate}, {args.corner}, {args.label}", fontsize=10)
     ax.grid(alpha=0.3)
-    caption = (f"{lane.CHECK_BITS} PRBS7 bits after {lane.SETTLE_BITS} settling bits, "
+    caption = (f"{lane.CHECK_BITS} PRBS7 bits of {1e12 * state.ui:.0f} ps after "
+               f"{lane.SETTLE_BITS} settling bits, "
                f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
                f"{figures['bit_errors']:.0f} errors.\nMade by benches/plot_eye.py from {made}.")
     fig.text(0.01, 0.01, caption, fontsize=6.5)

@@ -38,7 +38,7 @@ def main():
     seeds = (args.victim, args.aggressor)
     work = Path(args.out).resolve() if args.out else ROOT / "build" / "start_sweep" / args.corner
     corner = spice.corner_from_env(workdir=work, corner=args.corner)
-    params, state, _ = okapi_bench.prepare_lane(corner)
+    params, state, *_ = okapi_bench.prepare_lane(corner)
     victim, aggressor = lane.bits(*seeds)
     print(f"corner {args.corner}, victim seed {seeds[0]:#04x}, aggressor seed {seeds[1]:#04x}, "
           f"model start phase {state.sample_phase:+.3f} UI")

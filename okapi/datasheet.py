@@ -194,6 +194,7 @@ CPU = [
     ("lane, start state and transient", "lane", "total", "1200 / 720"),
     ("lane: phase-loop runs, beside the start and transient", "lane", "phase_loop", ""),
     ("lane: transient", "lane", "lane", ""),
+    ("lane: 1 Gb/s transient, beside the 2 Gb/s one", "lane", "lane_half", ""),
 ]
 
 # the planted fault that reruns blocks at every corner, and the parts of its chain

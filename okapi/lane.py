@@ -8,6 +8,7 @@ import numpy as np
 from okapi import measure, prbs, spice, tx
 
 UI = 500e-12
+HALF_UI = 2 * UI
 PERIOD = 4 * UI
 SETTLE_BITS = 32
 CHECK_BITS = 127
@@ -30,6 +31,11 @@ class StartState:
     eye_centre: float = 0.5       # eye centre at 0 V, in UI after the bit's launch plus latency
     sample_phase: float = 0.0     # data sampling phase from the eye centre, in UI, late positive
     source: str = "logic on the model"
+    half_rate: bool = False       # 1 Gb/s, eye centre and phase in its 1 ns UI
+
+    @property
+    def ui(self):
+        return HALF_UI if self.half_rate else UI
 
 
 def bits(victim_seed=VICTIM_SEED, aggressor_seed=AGGRESSOR_SEED):
@@ -73,8 +79,9 @@ def bench_sources():
 def lane_body(state, delay, victim, aggressor):
     text = [f".include {LANE_FILE}",
             bench_sources(),
-            controls(state.band),
-            tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=UI, vdd_node=None),
+            controls(state.band, half_rate=int(state.half_rate)),
+            tx.bench_text(victim, aggressor, delay, rx_p="rxp", rx_n="rxn", ui=state.ui,
+                          vdd_node=None),
             "Xlane rxp rxn ref_in ibias en rst fa_sel vc_hold half_rate b0 b1 b2 b3 "
             + " ".join(f"rx_data{k}" for k in range(8))
             + " div2 rx_clk vdd 0 rx_lane"]
@@ -96,13 +103,31 @@ def received_bits(data, vdd):
     return np.stack(words, axis=1).reshape(-1), edges
 
 
+def data_bits(received, half_rate):
+    """The data bits of the demux's byte stream: every bit at 2 Gb/s, and bits 0, 2, 4 and 6
+    of each byte (d0 and d2 of two ring cycles) at 1 Gb/s."""
+    received = np.asarray(received, dtype=int)
+    if received.ndim != 1 or received.size % 8:
+        raise measure.MeasureError(f"{received.shape} received bits are not whole bytes")
+    if not half_rate:
+        return received
+    return received.reshape(-1, 8)[:, 0::2].reshape(-1)
+
+
+def data_phases(half_rate):
+    """Ring phases whose slicers sample data."""
+    return (0, 4) if half_rate else (0, 2, 4, 6)
+
+
 def figures(data, corner, state, delay, victim):
     t = data["time"]
     vdd = corner.vdd
+    ui = state.ui
     out = {}
 
     # bits
     received, _ = received_bits(data, vdd)
+    received = data_bits(received, state.half_rate)
     errors, checked, _ = measure.compare_bits(victim, received, SETTLE_BITS, CHECK_BITS, 24)
     out["bit_errors"] = errors
     out["bits_checked"] = checked
@@ -110,15 +135,16 @@ def figures(data, corner, state, delay, victim):
     # eye over the checked bits at the slicer input
     vs = data["v(xlane.vs_p)"] - data["v(xlane.vs_n)"]
     checked_bits = victim[SETTLE_BITS:SETTLE_BITS + CHECK_BITS]
-    eye, latency = measure.find_eye(t, vs, checked_bits, delay + SETTLE_BITS * UI, UI, range(12))
-    eye_first = delay + (SETTLE_BITS + latency) * UI
+    eye, latency = measure.find_eye(t, vs, checked_bits, delay + SETTLE_BITS * ui, ui, range(12))
+    eye_first = delay + (SETTLE_BITS + latency) * ui
     out["eye_height_mv"] = 1e3 * eye.height
     out["eye_width_ui"] = eye.width
 
-    # sampling instants of the data slicers: ph0, ph2, ph4, ph6 at the pins plus aperture
+    # sampling instants of the data slicers at the pins plus aperture
     instants = np.sort(np.concatenate([
-        measure.crossings(t, data[f"v(xlane.ph{k})"], vdd / 2, "rise") for k in (0, 2, 4, 6)]))
-    track = measure.sampling_track(eye, instants + state.aperture, eye_first, UI, CHECK_BITS)
+        measure.crossings(t, data[f"v(xlane.ph{k})"], vdd / 2, "rise")
+        for k in data_phases(state.half_rate)]))
+    track = measure.sampling_track(eye, instants + state.aperture, eye_first, ui, CHECK_BITS)
     out["sampling_margin_ui"] = track["margin"]
     out["phase_error_bit32_ui"] = track["first_error"]
     out["dither_uipp"] = track["wander"]
@@ -129,7 +155,7 @@ def figures(data, corner, state, delay, victim):
     t32 = eye_first
     f = measure.frequency_at(t, data["v(xlane.ph0)"], vdd / 2, t32, cycles=4)
     out["freq_error_bit32_ppm"] = 1e6 * (f / 500e6 - 1)
-    f = measure.mean_frequency(t, data["v(xlane.ph0)"], vdd / 2, t32 - SETTLE_BITS * UI, t32)
+    f = measure.mean_frequency(t, data["v(xlane.ph0)"], vdd / 2, t32 - SETTLE_BITS * ui, t32)
     out["freq_error_bits0_31_ppm"] = 1e6 * (f / 500e6 - 1)
 
     # start in equilibrium: the first ph0 periods and the drift of C1
@@ -137,7 +163,7 @@ def figures(data, corner, state, delay, victim):
     out["c1_move_mv"] = c1_move_mv(t, data["v(xlane.xlf.nc1)"])
 
     # energy over the checked bits, supply current out of Vsup
-    span = (eye_first, eye_first + CHECK_BITS * UI)
+    span = (eye_first, eye_first + CHECK_BITS * ui)
     energy = measure.energy_per_bit(t, -data["i(vsup)"], vdd, span[0], span[1], CHECK_BITS)
     out["energy_pj_per_bit"] = 1e12 * energy
     return out
@@ -164,14 +190,18 @@ SIGNALS = (["v(div2)", "v(rx_clk)", "i(vsup)", "v(xlane.vs_p)", "v(xlane.vs_n)",
            + [f"v(xlane.ph{k})" for k in range(8)])
 
 
+def run_folder(half_rate):
+    return "lane_half" if half_rate else "lane"
+
+
 def run(corner, state, step="2p", max_step="20p", seeds=(VICTIM_SEED, AGGRESSOR_SEED)):
     victim, aggressor = bits(*seeds)
     delay = data_delay(state)
-    tstop = delay + simulated_bits() * UI
+    tstop = delay + simulated_bits() * state.ui
     body = "\n".join([lane_body(state, delay, victim, aggressor), ".save " + " ".join(SIGNALS)])
-    deck = corner.deck("okapi-lock transistor lane", body,
-                       f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
-    data = spice.run(corner, "lane", deck)
+    title = "okapi-lock transistor lane" + (" at 1 Gb/s" if state.half_rate else "")
+    deck = corner.deck(title, body, f"tran {step} {tstop:.4e} 0 {max_step}", SIGNALS)
+    data = spice.run(corner, run_folder(state.half_rate), deck)
     return data, figures(data, corner, state, delay, victim)
 
 
@@ -199,14 +229,17 @@ def check_drop(vdd, supply):
 
 
 def simulated_bits():
-    """Bits from the first launch to the transient's end: the check's, and the demux's latency."""
+    """Bits from the first launch to the transient's end: the check's, and the demux's latency.
+    At 1 Gb/s the same count of 1 ns bits leaves twice the demux's latency in time."""
     return SETTLE_BITS + CHECK_BITS + PIPELINE_BITS
 
 
 def data_delay(state):
-    """Launch delay that puts the first data sampling instant at its phase from the eye centre."""
+    """Launch delay that puts the first data sampling instant at its phase from the eye centre,
+    both in the state's UI."""
+    ui = state.ui
     sample = state.clock_delay + state.aperture
-    delay = sample - (state.eye_centre + state.sample_phase) * UI
+    delay = sample - (state.eye_centre + state.sample_phase) * ui
     while delay < 1e-9:
-        delay += UI
+        delay += ui
     return delay

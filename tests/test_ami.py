@@ -622,10 +622,10 @@ def test_lane_bench_prints_the_ami_figures_and_fails_without_them(monkeypatch, c
             raise responses
         return responses
 
-    def prepare_lane(corner, then):
+    def prepare_lane(corner, then, half):
         # the pad steps must be measured beside the lane's block runs, not after them
         assert measured.wait(timeout=5)
-        return params, state, ("data", transistor)
+        return params, state, ("data", transistor), state, ("data", transistor)
 
     monkeypatch.setattr(okapi_bench, "bench", lambda name: SimpleNamespace(measure_pad=measure_pad))
     monkeypatch.setattr(okapi_bench, "prepare_lane", prepare_lane)

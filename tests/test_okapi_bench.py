@@ -186,9 +186,9 @@ class Cdr:
 
         return cdr.static_phase_loop(figures)
 
-    def lock_state(self, corner, params):
-        self.locked_on.append(params)
-        return {"band": 7, "vctrl": 0.57, "phase_ui": 0.03}
+    def lock_state(self, corner, params, half_rate=False):
+        self.locked_on.append((params, half_rate))
+        return {"band": 7, "vctrl": 0.57, "phase_ui": 0.11 if half_rate else 0.03}
 
 
 LANE_FIGURES = {"vco_band": 7.0, "vco_vctrl_500": 0.568, "vco_prop_step_pct": 0.73,
@@ -205,7 +205,8 @@ def lane_benches(monkeypatch):
     found = {"cdr": cdr, "vco": vco, "phase_loop": PhaseLoop()}
     monkeypatch.setattr(okapi_bench, "bench", lambda name: found[name])
     monkeypatch.setattr(okapi_bench, "lane_blocks",
-                        lambda corner, ring, table: (dict(LANE_FIGURES), {"victim": [0.1]}, 0.48))
+                        lambda corner, ring, table: (dict(LANE_FIGURES), {"victim": [0.1]},
+                                                     (0.48, 0.71)))
 
     def params(corner, figures, table, steps, loop, name="model_params.json"):
         saved[name] = dict(loop)
@@ -218,9 +219,11 @@ def lane_benches(monkeypatch):
 
     monkeypatch.setattr(okapi_bench, "model_params", params)
     monkeypatch.setattr(okapi_bench, "run_phase_loop", phase_loop)
-    monkeypatch.setattr(okapi_bench, "start_state",
-                        lambda corner, ring, lock, params, centre, drop:
-                        ("state", lock["phase_ui"], centre, drop))
+    def start_state(corner, ring, lock, params, centre, drop, half_rate=False, settled=None):
+        events.setdefault("settled", []).append(settled)
+        return ("state", lock["phase_ui"], centre, drop, half_rate), (lock["band"], "ring run")
+
+    monkeypatch.setattr(okapi_bench, "start_state", start_state)
     monkeypatch.setattr(okapi_bench.lane, "supply_drop",
                         lambda corner, band, vctrl: 1e-4 * band + vctrl / 1000)
     return SimpleNamespace(cdr=cdr, saved=saved, events=events)
@@ -232,12 +235,14 @@ def test_the_lane_starts_from_the_static_loop_while_the_phase_loop_runs_beside_i
         assert lane_benches.events["loop_started"].wait(timeout=5)
         return ("lane", state)
 
-    params, state, after = okapi_bench.prepare_lane("tt", transient)
-    assert state == ("state", 0.03, 0.48, pytest.approx(0.7e-3 + 0.568e-3))
+    params, state, after, half_state, half_after = okapi_bench.prepare_lane("tt", transient)
+    assert state == ("state", 0.03, 0.48, pytest.approx(0.7e-3 + 0.568e-3), False)
     assert after == ("lane", state)
+    assert half_state is None and half_after is None
 
     # the cold lock ran on the static stand-in: the bbpd's latency, the static steps, no offset
-    start, = lane_benches.cdr.locked_on
+    (start, half_rate), = lane_benches.cdr.locked_on
+    assert not half_rate
     assert start.name == "start_params.json"
     assert start.loop["latency_ui"] == 6.57 and start.loop["random_offset"] == 0.0
     assert start.loop["up_step"] == pytest.approx(0.0073)
@@ -250,6 +255,31 @@ def test_the_lane_starts_from_the_static_loop_while_the_phase_loop_runs_beside_i
     assert set(lane_benches.saved) == {"start_params.json", "model_params.json"}
 
 
+def test_the_half_rate_start_takes_its_own_lock_and_the_full_rate_settle_run(lane_benches):
+    params, state, after, half_state, half_after = okapi_bench.prepare_lane(
+        "tt", lambda state: ("lane", state), lambda state: ("lane_half", state))
+    assert state == ("state", 0.03, 0.48, pytest.approx(0.7e-3 + 0.568e-3), False)
+    assert half_state == ("state", 0.11, 0.71, pytest.approx(0.7e-3 + 0.568e-3), True)
+    assert half_after == ("lane_half", half_state) and after == ("lane", state)
+    assert sorted(rate for _, rate in lane_benches.cdr.locked_on) == [False, True]
+    assert {p.name for p, _ in lane_benches.cdr.locked_on} == {"start_params.json"}
+
+    # the 2 Gb/s start settles its own ring and hands its run to the 1 Gb/s start
+    assert sorted(lane_benches.events["settled"], key=str) == [(7, "ring run"), None]
+
+
+def test_a_failed_full_rate_start_fails_the_half_rate_start_too(lane_benches, monkeypatch):
+    def broken(corner, ring, lock, params, centre, drop, half_rate=False, settled=None):
+        if not half_rate:
+            raise RuntimeError("settle runs did not settle")
+        assert settled is not None
+        return "half state", settled
+
+    monkeypatch.setattr(okapi_bench, "start_state", broken)
+    with pytest.raises(RuntimeError, match="did not settle"):
+        okapi_bench.prepare_lane("tt", lambda state: state, lambda state: state)
+
+
 def test_a_failed_phase_loop_fails_the_lane_bench(lane_benches, monkeypatch):
     def broken(*args):
         raise RuntimeError("the up step is still moving by 31 %")
@@ -258,3 +288,38 @@ def test_a_failed_phase_loop_fails_the_lane_bench(lane_benches, monkeypatch):
     with pytest.raises(RuntimeError, match="still moving"):
         okapi_bench.prepare_lane("tt", lambda state: ("lane", state))
     assert "model_params.json" not in lane_benches.saved
+
+
+def test_the_half_rate_lock_state_reads_its_own_case(monkeypatch, tmp_path):
+    import json
+
+    from benches.blocks import cdr
+
+    ran = []
+
+    def run_logic(params, cases, out):
+        ran.append((cases, out.name))
+        figures = {"lock_band": 6, "lock_vctrl_v": 0.606, "lock_settled_phase_ui": 0.011,
+                   "lock_settled_vctrl_v": 0.603, "lock_phase_ui": 0.18, "lock_phase_last_ui": 0.01}
+        if out.name == "lock_state":
+            figures["lock_settled_phase_ui"] = -0.012
+        out.mkdir(parents=True, exist_ok=True)
+        for case in cases:
+            (out / f"{case}.json").write_text(json.dumps(
+                {"case": case, "passed": True, "figures": figures,
+                 "checks": [{"name": "locked", "ok": True}]}))
+
+    monkeypatch.setattr(cdr, "run_logic", run_logic)
+    half = cdr.lock_state("tt", None, tmp_path, half_rate=True)
+    full = cdr.lock_state("tt", None, tmp_path)
+    assert ran == [(("half_cold_lock",), "lock_state_half"), (("cold_lock",), "lock_state")]
+    assert half["phase_ui"] == 0.011 and full["phase_ui"] == -0.012
+    assert half["band"] == 6 and half["vctrl"] == 0.606
+
+    # a case that left no settled phase fails the start
+    record = json.loads((tmp_path / "lock_state_half" / "half_cold_lock.json").read_text())
+    del record["figures"]["lock_settled_phase_ui"]
+    monkeypatch.setattr(cdr, "run_logic", lambda params, cases, out: (
+        out / "half_cold_lock.json").write_text(json.dumps(record)))
+    with pytest.raises(cdr.CdrError, match="lock_settled_phase_ui"):
+        cdr.lock_state("tt", None, tmp_path, half_rate=True)

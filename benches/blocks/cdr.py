@@ -125,13 +125,14 @@ def measure(corner, params, workdir=None):
     return collect(run_cases(params, CDR_CASES, out))
 
 
-def lock_state(corner, params, workdir=None):
+def lock_state(corner, params, workdir=None, half_rate=False):
     """Band and vctrl at ready after a cold lock, and the mean sampling phase of the settled
-    loop at the end of the quiet span after ready."""
-    out = workdir_for(corner, workdir) / "lock_state"
-    run_logic(params, ("cold_lock",), out)
+    loop at the end of the quiet span after ready; at half rate the phase is in its 1 ns UI."""
+    case = "half_cold_lock" if half_rate else "cold_lock"
+    out = workdir_for(corner, workdir) / ("lock_state_half" if half_rate else "lock_state")
+    run_logic(params, (case,), out)
     try:
-        record = logic.read_case(out / "cold_lock.json", "cold_lock")
+        record = logic.read_case(out / f"{case}.json", case)
         state = {"band": int(logic.case_figure(record, "lock_band")),
                  "vctrl": float(logic.case_figure(record, "lock_vctrl_v")),
                  "phase_ui": float(logic.case_figure(record, "lock_settled_phase_ui")),

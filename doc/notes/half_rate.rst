@@ -148,11 +148,133 @@ and the sample taken at the edge waits for the next word, so bit 0 is a ph0 samp
 gives it. The full-rate word is the same as before, bit for bit, and every full-rate case gave
 the same figures and step counts on tests/cases/nominal_params.json.
 
+The 1 Gb/s lane
+---------------
+
+The lane bench runs the transistor lane at 1 Gb/s beside its 2 Gb/s transient, from the same
+block measurements (benches/okapi_bench.py run_lane). The deck is the 2 Gb/s deck of
+okapi/lane.py with the half_rate control high, and the bench transmitter sends the same PRBS7
+bits (seeds 0x5A and 0x13) at a 1 ns UI with the same 30 ps edges. The transient covers the
+same 175 bits from the first launch (32 settling, 127 checked and 16 for the demux's latency),
+so it simulates 176 ns in place of 88 ns and costs about twice the CPU time. Its run folder is
+lane_half, and the bench prints every figure of the 2 Gb/s transient again with a half\_
+prefix. The 2 Gb/s deck and figures are unchanged: its deck text and figures, computed by the
+code before and after this change on the same state and waveform, are identical.
+
+The figures are taken as at 2 Gb/s, on the data bits and in the 1 ns UI, as listed below.
+
+=============================== ================================= =================================
+Figure                          2 Gb/s                            1 Gb/s
+=============================== ================================= =================================
+received bits                   rx_data0 to rx_data7 at each rise bits 0, 2, 4 and 6 of each byte
+                                of div2, in time order            (d0 and d2 of two ring cycles)
+bits checked                    127 after 32 settling bits        the same, in data bits
+slicer-input eye                folded over the checked bits,     the same, 1 ns UI
+                                500 ps UI
+data sampling instants          ph0, ph2, ph4 and ph6 at the      ph0 and ph4 at the slicer pins,
+                                slicer pins, plus the aperture    plus the aperture
+margin, dither, lock point,     in the 500 ps UI                  in the 1 ns UI
+walk, phase at bit 32
+first eight ph0 periods, C1     from the start                    the same
+move
+energy                          supply charge over the 127        the same, over 127 ns
+                                checked bits
+=============================== ================================= =================================
+
+Start
+~~~~~
+
+Both starts use the same start parameters (start_params.json). The 2 Gb/s start takes the
+logic's cold_lock case and the 1 Gb/s start its half_cold_lock case, which run at once
+(benches/blocks/cdr.py lock_state, with half_rate for the second). Each takes the band at
+ready and the mean sampling phase of the +0.4 UI data start at the end of its quiet span after
+ready. half_cold_lock records the same lock figures as cold_lock for this. The front end's eye
+centre at 1 Gb/s comes from the eye_timing deck driven with the lane bits at 1 ns
+(benches/eye_timing.py, run folder eye_timing_half), in the 1 ns UI, and the data delay puts
+the first ph0 sample at the start phase from that centre in the same UI.
+
+The ring runs at 500 MHz at both rates. When the 1 Gb/s lock ends on the 2 Gb/s lock's band,
+the 1 Gb/s start therefore takes the 2 Gb/s start's settle run (vco.tune_settled: vctrl, clock
+delay and the ring's .ic) and its supply drop, and prints half_start_settle_shared = 1. On
+another band it settles the ring for its own band at the same target and supply drop. As at
+2 Gb/s, C1 starts at the settle run's vctrl, and the model's vctrl at ready is printed beside
+it (half_start_model_vctrl_v).
+
+The model runs the same 200 bits at 1 Gb/s from the 1 Gb/s start (model.compare.lane_figures
+with half_rate), with the phase-loop bench's parameters, for half_model_eye_error_pct and
+half_model_margin_error_pct. The AMI comparison with the lane stays at 2 Gb/s.
+benches/plot_eye.py --half draws the 1 Gb/s slicer-input eye from a run's lane folder.
+
+Figures
+~~~~~~~
+
+``signoff sim signoff/okapi.toml lane --corner C --out build/lane_C`` on the working tree above
+commit f60ee04 (schematic lane with the VCO extracted and merged, and the model) met every lane
+row at both rates at tt and ff_cold. Their figures are below.
+
+=============================== ========= ========= ========= =========
+Figure                          tt        tt        ff_cold   ff_cold
+                                2 Gb/s    1 Gb/s    2 Gb/s    1 Gb/s
+=============================== ========= ========= ========= =========
+start band                      6         6         2         2
+start phase (UI)                −0.012    +0.000    +0.001    −0.005
+eye centre (UI)                 1.803     1.138     1.775     1.129
+bit errors in 127 bits          0         0         0         0
+eye height (mVppd)              700.5     706.2     658.7     666.1
+eye width (UI)                  0.901     0.960     0.906     0.954
+sampling margin (UI)            0.400     0.451     0.399     0.444
+dither (UIpp)                   0.078     0.047     0.074     0.064
+lane lock point (UI)            +0.009    +0.002    +0.011    +0.003
+walk (UI)                       +0.021    +0.002    +0.010    +0.008
+model lock point less lane (UI) −0.024    +0.001    −0.013    +0.001
+first eight ph0 periods (ppm)   −963      −1405     −1906     −3154
+C1 move (mV)                    −0.58     −1.05     −0.64     −0.20
+mean f bits 0-31 (ppm)          −1171     −917      −2271     −1393
+energy (pJ/bit)                 3.34      6.65      3.82      7.62
+model eye error (%)             1.8       1.4       0.2       1.2
+model margin error (%)          3.5       0.1       5.6       1.1
+transient (CPU s)               342       610       360       705
+=============================== ========= ========= ========= =========
+
+At both corners the 1 Gb/s lock ended on the 2 Gb/s band, so the settle run was shared. The
+whole bench took 1719 CPU s and 956 s of wall time at tt and 1874 CPU s and 1223 s at ff_cold
+(run beside the test suite), with four workers, against 1131 to 1282 CPU s and 857 to 990 s in
+the clean-clone run of d18fdcd. The 1 Gb/s transient outlasts the 2 Gb/s one by 270 to 350 s,
+and the half-rate start added about 15 CPU s for its eye centre and 7 CPU s for its cold lock.
+The energy per bit about doubles, because the lane draws nearly the same power at half the bit
+rate. The dither is 39 and 37 ps at 2 Gb/s and 47 and 64 ps at 1 Gb/s (tt, ff_cold).
+
+The first eight ph0 periods run further from 500 MHz at 1 Gb/s than at 2 Gb/s (−1405 and
+−3154 ppm against −963 and −1906 ppm). The shared settle run holds the ring under the balanced
+random votes of the full rate, in which all four slices vote, while at 1 Gb/s two slices vote
+with two legs each, so the settled ring is likely not the equilibrium of the half-rate votes.
+That explanation has not been tested by a run, and the first periods are no row of the
+specification.
+
+The same command at ss_hot (build/lane_ss_hot) failed before either transient, in the edge
+balance bench of the lane's block runs (below).
+
+Failures met
+~~~~~~~~~~~~
+
+1. At ss_hot the edge balance bench (benches/blocks/balance.py) stopped with "the votes do not
+   line up with the data's transitions (latencies [])". Its first swept run places every data
+   transition within a few picoseconds of its slice's balance point. Transition 14 (slice 1,
+   data edge at 15.164 ns, 48 ps after the ph3 crossing) gave neither an up1 nor a dn1 vote in
+   its vote period (18.25 to 20.25 ns), and the other 42 transitions voted at a latency of 2
+   periods. At tt the same transition voted up (up1 rises at 18.343 ns). The votes at ss_hot
+   leave the bbpd about 0.39 ns after the vote_clk edge, against 0.27 ns at tt. The bench met
+   ss_hot in the clean-clone run of d18fdcd, and the bbpd's input multiplexers of f60ee04,
+   which stand between the retimed samples and the vote registers at both rates, are the only
+   change in its path since, so they are the likely cause. The bench stops on the 2 Gb/s path,
+   before any 1 Gb/s run. It is not fixed here, and the bbpd was not resized.
+
 5. Not yet covered
 ------------------
 
-The transistor lane does not run at 1 Gb/s. The bbpd has no rate input on transistors,
-rx_lane.sp does not wire the logic's half_rate, and the lane bench runs no 1 Gb/s transient, so
-the rows half_prbs_corners, half_prbs_bits, half_eye_height_slow, half_eye_width_slow,
-half_energy, half_model_eye_agrees and half_model_margin_agrees stand in signoff/pending. The
-retime bench at half rate that R34 asks for and the CPU measure of R35 wait for the same part.
+The 1 Gb/s lane has run at tt and ff_cold. At ss_hot the lane bench stops in the edge balance
+bench on the bbpd's rate multiplexers (the section before). The rows
+half_prbs_corners, half_prbs_bits, half_eye_height_slow, half_eye_width_slow, half_energy,
+half_model_eye_agrees and half_model_margin_agrees therefore still wait for the sign-off run at
+every corner. The retime bench at half rate that R34 asks for and the CPU measure of R35 wait
+for the same run.

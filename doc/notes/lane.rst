@@ -584,3 +584,11 @@ that target (Sections 7.1 and 7.2 and this run): −973, −1355 and −2021 ppm
 of commit 4f1dcda, and the figures above, against −4489, −3459 and −5114 ppm from the confirming
 run. What is left is the bang-bang loop's first swing, whose sign and size depend on where in
 its dither the lane starts, so it stands in signoff/pending with these figures.
+
+9. The lane at 1 Gb/s
+=====================
+
+The lane bench also runs the lane in the half-rate mode, beside the 2 Gb/s transient and from
+the same block runs, with its own cold lock on the model and the same settled ring where the
+band agrees. Its deck, start, figures and runs are described in doc/notes/half_rate.rst, in the
+section "The 1 Gb/s lane", and its figures are printed with a half\_ prefix.

@@ -293,6 +293,13 @@ async def cold_lock(dut):
     results = case.results
     results.figure("cold_lock_us", round(max(times), 3))
     record_dither(results, "cold_lock_dither_uipp")
+    record_lane_start(results)
+    case.finish()
+
+
+def record_lane_start(results):
+    """Band, vctrl and phase of the first start at ready and after its quiet span, which the
+    transistor lane starts from."""
     first = results.runs[0]["at_ready"]
     if results.runs[0]["lock_us"] is not None:
         results.figure("lock_band", first["band"])
@@ -304,7 +311,6 @@ async def cold_lock(dut):
         settled = results.runs[0].get("after_ready") or {}
         results.figure("lock_settled_phase_ui", settled.get("phase_mean_ui"))
         results.figure("lock_settled_vctrl_v", settled.get("vctrl"))
-    case.finish()
 
 
 @cocotb.test()
@@ -319,6 +325,7 @@ async def half_cold_lock(dut):
     results.figure("half_noise_mv_rms", 0.0)
     results.figure("half_mux_delay_ps", round(1e12 * case.params.half_rate_mux(), 3))
     results.figure("half_mux_delay_estimated", 1 if case.params.mux_delay is None else 0)
+    record_lane_start(results)
     case.finish()
 
 
