@@ -249,9 +249,10 @@ reference. The ring still runs at 500 MHz on the same band, so the band search, 
 lock detector and the band kept through idle are those of the full rate. The slicers on ph0 and
 ph4 sample the data and those on ph2 and ph6 the edges between them. The bbpd's rate input,
 driven by the logic's half_rate output, feeds slice 0 with d0, d1 and d2 and slice 2 with d2,
-d3 and the next ring cycle's d0, and holds slices 1 and 3 to no vote. Each active slice drives
-its own proportional leg and pump cell and those of the idle slice beside it, so a full vote
-still moves the ring by about 0.75 %. The logic takes bits 0, 2, 4 and 6 of each rx_data byte
+d3 and the next ring cycle's d0. Slices 1 and 3 then take the inputs of slices 0 and 2, so
+they make no vote of their own and their proportional legs and pump cells repeat the active
+slices' votes, and a full vote still moves the ring by about 0.75 %. The four slicers on the odd
+phases stay clocked. The logic takes bits 0, 2, 4 and 6 of each rx_data byte
 and fills its 16-bit word every second rx_clk cycle.
 
 The bit is written with enable or in idle. A write while the loop runs is held until the next
@@ -260,8 +261,7 @@ wake with the kept band. STATUS[12] reads the rate in force.
 
 The figures below come from the blocks bench of the run of Section 4, on the model with the
 logic and on that corner's block figures, except the tolerance and AMI rows, which come from the
-model alone. The transistor lane does not run at 1 Gb/s yet, and its half-rate rows stand in
-signoff/pending. The bbpd's rate multiplexers sit before its vote registers, which take
+model alone. The bbpd's rate multiplexers sit before its vote registers, which take
 vote_clk at both rates, and its half-rate testbench on the schematic (digital_half.sp) gives
 their delay in the vote latency as a fraction of a picosecond at every corner. The model takes
 that delay, and the bbpd rows below come from the testbench (doc/notes/half_rate.rst). The cases assume no
@@ -303,6 +303,19 @@ multiplexer delay, estimated (ps)              80     80     80
 ============================================== ====== ====== ======= =============
 
 .. end table half
+
+The lane bench runs the transistor lane at 1 Gb/s beside its 2 Gb/s transient, from the same
+block runs and with the VCO extracted (doc/notes/half_rate.rst, Section 4). It starts from the
+band and settled sampling phase of the logic's half-rate cold lock on the model, and from the
+2 Gb/s start's settled ring where the band is the same. It checks 127 bits of PRBS7 after 32
+settling bits, with ngspice's devices silent, so it proves no error rate below that count. The
+eye, margin and lock point are taken on the data bits in the 1 ns UI, and the energy over the
+127 checked bits. The model rows run the bit-by-bit model at 1 Gb/s on the same bits from the
+same start.
+
+.. begin table half_lane
+
+.. end table half_lane
 
 7. Logic
 ========

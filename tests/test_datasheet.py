@@ -27,7 +27,7 @@ def write_run(root, override=None):
     override = override or {}
     names = {"blocks": {name for _, name, _, _ in datasheet.TRAINING + datasheet.BLOCKS
                         + datasheet.AMI + datasheet.JTOL + datasheet.HALF},
-             "lane": {name for _, name, _, _ in datasheet.LANE},
+             "lane": {name for _, name, _, _ in datasheet.LANE + datasheet.HALF_LANE},
              "flow": {name for _, name, _, _ in datasheet.FLOW} | {"wall_flow_s"}}
     for _, bench, part, _ in datasheet.CPU:
         names[bench] |= {f"cpu_{part}_s", f"wall_{part}_s"}
@@ -112,6 +112,15 @@ def test_figure_cells_follow_their_corner(tmp_path):
     assert "abc1234" in " ".join(lines)
 
 
+def test_half_lane_table_reads_the_half_rate_figures_of_the_lane(tmp_path):
+    run = write_run(tmp_path, {("lane", "ss_hot", "half_eye_height_mv"): 612.4,
+                               ("lane", "ss_hot", "eye_height_mv"): 735.2,
+                               ("lane", "tt", "half_energy_pj_per_bit"): 6.65})
+    lines = datasheet.tables(run, "abc1234", [])["half_lane"]
+    assert table_row(lines, "eye height").split()[3:6] == ["2", "612", "2"]
+    assert table_row(lines, "energy").split()[2:5] == ["6.65", "1.50", "1.50"]
+
+
 def test_half_table_gives_the_bbpd_bench_in_place_of_the_estimate(tmp_path):
     run = write_run(tmp_path, {("blocks", "ss_hot", "bbpd_half_mux_delay_ps"): -0.0017,
                                ("blocks", "tt", "retime_half_d3_hold_ps"): 737.1})
@@ -119,7 +128,7 @@ def test_half_table_gives_the_bbpd_bench_in_place_of_the_estimate(tmp_path):
     row = table_row(lines, "multiplexer delay, less").split()
     assert row[row.index("(ps)") + 1:] == ["1.5", "−0.0", "1.5", "−25", "to", "1000"]
     row = table_row(lines, "retime hold of d3").split()
-    assert row[row.index("(ps)") + 1:] == ["737", "2", "2", "above", "0"]
+    assert row[row.index("(ps)") + 1:] == ["737", "2", "2", "100"]
     assert not any("estimated" in line for line in lines)
 
 
