@@ -177,26 +177,13 @@ HALF = [
     ("retime hold of d3, schematic (ps)", "retime_half_d3_hold_ps", "{:.0f}", "100"),
 ]
 
-HALF_LANE = [
-    ("bit errors in 127 bits", "half_bit_errors", "{:.0f}", "0"),
-    ("eye height (mVppd)", "half_eye_height_mv", "{:.0f}", "80 at ss_hot, VCO extracted"),
-    ("eye width (UI)", "half_eye_width_ui", "{:.3f}", "0.55 at ss_hot, VCO extracted"),
-    ("sampling margin (UI)", "half_sampling_margin_ui", "{:.3f}", ""),
-    ("phase error at bit 32 (UI)", "half_phase_error_bit32_ui", "{:+.3f}", ""),
-    ("dither (UIpp)", "half_dither_uipp", "{:.3f}", ""),
-    ("lock point, mean over the checked bits (UI)", "half_lock_point_ui", "{:+.3f}", ""),
-    ("walk from the start phase (UI)", "half_walk_ui", "{:+.3f}", ""),
-    ("mean frequency, bits 0 to 31 (ppm)", "half_freq_error_bits0_31_ppm", "{:+.0f}", ""),
-    ("mean frequency, first eight ph0 periods (ppm)", "half_first_periods_ppm", "{:+.0f}", ""),
-    ("move of C1 over the transient (mV)", "half_c1_move_mv", "{:+.2f}", ""),
-    ("energy (pJ/bit)", "half_energy_pj_per_bit", "{:.2f}", "12 at tt"),
-    ("model eye height (mVppd)", "half_model_eye_height_mv", "{:.0f}", ""),
-    ("model sampling margin (UI)", "half_model_sampling_margin_ui", "{:.3f}", ""),
-    ("model eye error (%)", "half_model_eye_error_pct", "{:.1f}", "20"),
-    ("model margin error (%)", "half_model_margin_error_pct", "{:.1f}", "20"),
-    ("model lock point less the lane's (UI)", "half_model_lock_point_error_ui", "{:+.3f}", ""),
-    ("start band", "half_start_band", "{:.0f}", ""),
-    ("start phase from the model (UI)", "half_start_phase_ui", "{:+.3f}", ""),
+# the 1 Gb/s lane prints the 2 Gb/s lane's figures with a half_ prefix; the rows held as limits
+# at 2 Gb/s only are project aims there, so they carry no limit here
+HALF_LANE_LIMITS = {"bit_errors": "0", "eye_height_mv": "80 at ss_hot, VCO extracted",
+                    "eye_width_ui": "0.55 at ss_hot, VCO extracted", "energy_pj_per_bit": "12 at tt",
+                    "model_eye_error_pct": "20", "model_margin_error_pct": "20"}
+HALF_LANE = [(label, f"half_{name}", form, HALF_LANE_LIMITS.get(name, ""))
+             for label, name, form, _ in LANE if not name.startswith("ami_")] + [
     ("ring settle run shared with 2 Gb/s (1 = yes)", "half_start_settle_shared", "{:.0f}", ""),
 ]
 
