@@ -254,3 +254,48 @@ def test_a_10ps_skew_of_one_edge_phase_moves_its_balance_point_10ps(tmp_path, mo
     for i in range(4):
         if i != SKEWED:
             assert late["points"][i][0] == pytest.approx(base["points"][i][0], abs=1 * PS)
+
+
+def _votes_table(rows, slice_of, latencies, periods=12):
+    voted = np.zeros((periods, 4), dtype=int)
+    for row, i in zip(rows, slice_of):
+        voted[row + latencies[i], i] = 1
+    return voted
+
+
+TRANSITION_ROWS = np.array([0, 0, 1, 2, 3, 3, 4, 5, 6, 6])
+TRANSITION_SLICES = np.array([0, 2, 1, 3, 0, 1, 2, 3, 0, 2])
+
+
+@pytest.mark.parametrize("latencies", [[2, 2, 2, 2], [3, 2, 2, 2], [2, 2, 2, 3]])
+def test_vote_latencies_allow_one_period_between_slices(latencies):
+    voted = _votes_table(TRANSITION_ROWS, TRANSITION_SLICES, latencies)
+    found = balance.vote_latencies(TRANSITION_ROWS, TRANSITION_SLICES, voted)
+    assert list(found) == latencies
+
+
+def test_vote_latencies_fail_a_missing_vote():
+    voted = _votes_table(TRANSITION_ROWS, TRANSITION_SLICES, [2, 2, 2, 2])
+    voted[3 + 2, 0] = 0
+    with pytest.raises(spice.SimError, match="slice 0"):
+        balance.vote_latencies(TRANSITION_ROWS, TRANSITION_SLICES, voted)
+
+
+def test_vote_latencies_fail_a_vote_without_a_transition():
+    voted = _votes_table(TRANSITION_ROWS, TRANSITION_SLICES, [2, 2, 2, 2])
+    voted[11, 3] = 1
+    with pytest.raises(spice.SimError, match="slice 3"):
+        balance.vote_latencies(TRANSITION_ROWS, TRANSITION_SLICES, voted)
+
+
+def test_vote_latencies_fail_slices_two_periods_apart():
+    voted = _votes_table(TRANSITION_ROWS, TRANSITION_SLICES, [4, 2, 2, 2])
+    with pytest.raises(spice.SimError, match="vote clock periods"):
+        balance.vote_latencies(TRANSITION_ROWS, TRANSITION_SLICES, voted)
+
+
+def test_vote_latencies_fail_a_slice_with_no_transition():
+    voted = _votes_table(TRANSITION_ROWS, TRANSITION_SLICES, [2, 2, 2, 2])
+    with pytest.raises(spice.SimError, match="slice 1 saw no"):
+        balance.vote_latencies(TRANSITION_ROWS[TRANSITION_SLICES != 1],
+                               TRANSITION_SLICES[TRANSITION_SLICES != 1], voted)

@@ -314,6 +314,40 @@ def swept(c, name, band, vctrl, placed, centres, run, **plan):
     return _checked(d, SIGNALS), bits
 
 
+def vote_latencies(row, slice_of, voted):
+    """Vote clock periods from each slice's ring crossing to its votes.
+
+    Each transition of a slice must vote in the period a fixed count of periods after the one
+    that holds its ring crossing, and no period may vote without one. Rows before the slice's
+    first transition are not compared, because the flops start from the operating point and
+    may vote once before the data. Where the vote clock edge falls between two slices' ring
+    crossings, their counts differ by one period, and by no more.
+    """
+    row, slice_of = np.asarray(row), np.asarray(slice_of)
+    voted = np.asarray(voted)
+    latencies = []
+    for i in range(voted.shape[1]):
+        mine = row[slice_of == i]
+        if mine.size == 0:
+            raise spice.SimError(f"slice {i} saw no data transition")
+        found = []
+        for latency in range(8):
+            rows = mine + latency
+            if rows.max() >= voted.shape[0] or rows.min() < 0:
+                continue
+            expected = np.zeros(voted.shape[0], dtype=int)
+            expected[rows] = 1
+            if np.array_equal(expected[rows[0]:], voted[rows[0]:, i]):
+                found.append(latency)
+        if len(found) != 1:
+            raise spice.SimError("the votes do not line up with the data's transitions "
+                                 f"(slice {i}, latencies {found})")
+        latencies.append(found[0])
+    if max(latencies) - min(latencies) > 1:
+        raise spice.SimError(f"the slices vote {latencies} vote clock periods after their edges")
+    return np.array(latencies)
+
+
 def slice_votes(d, bits, vdd, period):
     """Lead against its ring crossing o(2i+1) and the vote of every data transition, per slice,
     the slope at each crossing, and each phase's clkbuf delay."""
@@ -333,24 +367,9 @@ def slice_votes(d, bits, vdd, period):
     rings = np.array([odd[i][np.argmin(np.abs(odd[i] - x))] for i, x in zip(slice_of, crossings)])
     leads = crossings - rings
 
-    # Each transition votes in the vote clock period a fixed count of periods after the ring
-    # crossing of its edge sample. Rows before the first transition's are not compared,
-    # because the flops start from the operating point and may vote once before the data.
     row = np.searchsorted(clock, rings) - 1
-    voted = (table != 0).astype(int)
-    found = []
-    for latency in range(8):
-        rows = row + latency
-        if rows.max() >= table.shape[0] or rows.min() < 0:
-            continue
-        expected = np.zeros_like(voted)
-        expected[rows, slice_of] = 1
-        if np.array_equal(expected[rows[0]:], voted[rows[0]:]):
-            found.append(latency)
-    if len(found) != 1:
-        raise spice.SimError("the votes do not line up with the data's transitions "
-                             f"(latencies {found})")
-    votes = table[row + found[0], slice_of]
+    latency = vote_latencies(row, slice_of, (table != 0).astype(int))
+    votes = table[row + latency[slice_of], slice_of]
     per_slice = [(leads[slice_of == i], votes[slice_of == i]) for i in range(SLICES)]
     return per_slice, slopes
 
