@@ -51,9 +51,11 @@ below it (Section 3), because the swept PRBS7 bits differ from the placing run's
 ----------------
 
 Each transition of the data makes exactly one vote of the slice whose edge sample lies between
-its two bits. The vote table is read half a vote-clock period after each vote_clk edge, and the
-transitions are lined up with it at the one latency, in whole periods, at which every expected
-vote and no other is there. Rows before the first transition's vote are not compared, because the
+its two bits. The vote table is read half a vote-clock period after each vote_clk edge, and each
+slice's transitions are lined up with it at the one latency, in whole periods from the period
+that holds the ring crossing, at which every expected vote of that slice and no other is there.
+The slices' latencies may differ by one period, where the vote_clk edge falls between their ring
+crossings, and by no more. Rows before a slice's first transition are not compared, because the
 retime and bbpd flops start from the operating point and may vote once. The lead of a vote is the
 data's differential 0 V crossing at the slicer inputs less the o(2i+1) crossing nearest to it.
 

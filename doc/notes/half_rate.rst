@@ -377,8 +377,17 @@ stopped before either transient with "the votes do not line up with the data's t
 (latencies [])". In its first swept run transition 14 (slice 1, data edge at 15.164 ns, 48 ps
 after the ph3 crossing) gave neither an up1 nor a dn1 vote in its vote period, while the other
 42 transitions voted at a latency of two periods, and the votes left the bbpd about 0.39 ns
-after vote_clk against 0.27 ns at tt. This is the vote registers' setup failure above, met on
-the full-rate path, and the later vote_clk is its fix.
+after vote_clk against 0.27 ns at tt. This is most likely the vote registers' setup failure
+above, met on the full-rate path by an edge sample near its balance point.
+
+With the later vote_clk the same bench failed again at ss_hot, with the same message, though
+every transition now voted. The vote clock edge had moved from about 20 ps before the o1
+crossing to 132 ps after it, so the votes of slice 0 came one vote clock period later than
+those of the other slices, counted from their ring crossings, and the bench's one latency for
+all four slices no longer fitted (3, 2, 2 and 2 periods). The bench now finds each slice's
+latency and allows one period between slices and no more (``vote_latencies`` in
+benches/blocks/balance.py, tests/test_balance.py). Read again with it, the failed run's sweep
+gave every transition a vote.
 
 7. Not yet covered
 ------------------
