@@ -19,8 +19,8 @@ raised during the phase loop's pull-in, is described in doc/notes/ssc.rst with i
 R24 to R33 come from the review after the votes reached the ring, and each is in the table below.
 Where a row's test is not met yet, the row stands in signoff/pending with its figures. R34 to R40
 come from the review after the spread-spectrum mode. R34 and R35 belong to the half-rate mode,
-which runs on the logic and both models but not yet on transistors, so both stand in the table as
-not yet covered. R36 belongs to the drawn slicer, which is not built yet. R37 to R39, on the
+which runs on the logic, both models and the transistor lane, and the clean-clone run of commit
+b27e7c4 covers both. R36 belongs to the drawn slicer, which is not built yet. R37 to R39, on the
 sign-off's wall time and table, and R40, which the fixes of R26, R28, R29 and R33 answer, are in
 the table below.
 
@@ -404,9 +404,12 @@ The findings are listed in the order they were raised.
      - Serious
      - No clkbuf output stops at half rate. The unused slicers stay clocked, or each is stopped
        by a gate at its own clock pin, with the same gate, held open, in all eight branches.
-     - Not yet covered. The model keeps every slicer clocked and samples only ph0, ph2, ph4 and
-       ph6 (doc/notes/half_rate.rst). The retime bench at half rate and the 1 Gb/s lane at every
-       corner are not built, and the lane's half-rate rows stand in signoff/pending.
+     - Covered. Every slicer stays clocked at 1 Gb/s. The bbpd's half-rate bench on the
+       schematic (benches/decks/digital_half.sp) shows d1 and d3 captured by retime with 727 to
+       1257 ps of setup and hold and every vote right at every corner, held by the rows
+       bbpd_half_votes and retime_half_* of signoff/okapi.toml, and the 1 Gb/s lane met every
+       half-rate lane row at every corner in the clean-clone run of commit b27e7c4
+       (doc/notes/half_rate.rst, Sections 3 and 4).
    * - R35
      - The 1 Gb/s transients at three corners, the half-rate model cases in blocks and again in
        the vote fault's reruns, and the drawn slicer would take the sign-off to about 16,500 to
@@ -415,9 +418,11 @@ The findings are listed in the order they were raised.
      - The mode lands with savings measured in the same clean-clone run, the half-rate
        transient shares the lane bench's block measurements and runs beside the 2 Gb/s one, and
        the datasheet's CPU table holds the sign-off under 16,000 CPU s.
-     - Not yet covered, because the 1 Gb/s transient is not built. The half-rate model cases
-       run in blocks at every corner, beside the full-rate ones, and their CPU is in the
-       datasheet's CPU tables (Section 10).
+     - Covered. In the clean-clone run of commit b27e7c4 the 1 Gb/s transients took 454 to 612
+       CPU s a corner, 1572 in all, beside the 2 Gb/s ones and from the same block runs, and the
+       sign-off took 12,765 CPU s against the bar of 16,000, with CI at 36 minutes (datasheet,
+       Section 10). No saving was needed for the bar; the savings of R37 and R38 were already
+       in the runs before.
    * - R37
      - The phase-loop bench ran its loop twice at ff_cold, where the gap before the dn votes stood
        58 ppm off f0 against 50, and twice at every corner under the vote fault, about 1,300 CPU

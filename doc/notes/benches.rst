@@ -629,3 +629,20 @@ Under the vote fault the half-rate cases fail too: rate_change_lock at 64 µs at
 and half_wake_lock at 64 µs at ff_cold, beside wake_lock at 64 µs at ss_hot. The fault therefore
 fails a row of the specification at every corner, though no one row at all three
 (signoff/pending, review_vote_fault_row).
+
+7.10 The run with the 1 Gb/s lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` on commit b27e7c4, which adds the bbpd's rate input, its
+half-rate bench and the 1 Gb/s lane transient, took 2167 s (36 minutes) with an empty HOME on an
+otherwise idle machine of 8 cores, and both configurations gave SIGNOFF PASS. The benches of
+okapi.toml took 1229 s and its planted faults 917 s. The sign-off took 12,765 CPU s (benches
+8753, faults 3925, okapi_vco.toml 87), under the bar of 16,000 and 765 s over the aim of 12,000.
+
+The lane bench runs the 1 Gb/s transient beside the 2 Gb/s one, from the same block runs, and
+took 1472 to 1771 CPU s and 997 to 1194 s of wall time a corner, against 1131 to 1282 CPU s and
+857 to 990 s in the run of d18fdcd. The 1 Gb/s transient took 454 to 612 CPU s, 1572 in all,
+against the plan's 2,700, and 462 to 622 s of wall time, about 1.7 times the 2 Gb/s transient's
+266 to 339 CPU s. The blocks bench, with the half-rate vote deck beside the other digital
+decks, took 877 to 1011 CPU s, and the benches' stage now ends with blocks at ss_hot (1226 s),
+which waits 898 s for its VCO operating point behind the lane's runs.

@@ -273,6 +273,16 @@ benches/plot_eye.py --half draws the 1 Gb/s slicer-input eye from a run's lane f
 4.2 Figures
 ~~~~~~~~~~~
 
+The clean-clone run of commit b27e7c4 met every 1 Gb/s lane row at every corner with the VCO
+extracted, and the datasheet (Section 6 there) gives its figures. It found 0 errors in 127 bits
+at each corner, an eye of 706, 777 and 668 mVppd and 0.960, 0.956 and 0.954 UI (tt, ss_hot,
+ff_cold), 6.66, 5.85 and 7.61 pJ/bit, and model errors of 1.4, 0.7 and 1.4 % in eye height and
+0.4, 2.8 and 2.6 % in margin. The 1 Gb/s transient took 506, 454 and 612 CPU s, and the lane
+bench 1574, 1472 and 1771 CPU s in all. At every corner the 1 Gb/s lock ended on the 2 Gb/s
+band and shared its settle run. doc/eye_half_ss_hot.png shows the eye at ss_hot.
+
+The hand runs below came first, on the circuit of commit f60ee04, before the later vote clock.
+
 ``signoff sim signoff/okapi.toml lane --corner C --out build/lane_C`` on the working tree above
 commit f60ee04 (schematic lane with the VCO extracted and merged, and the model) met every lane
 row at both rates at tt and ff_cold. Their figures are below.
@@ -327,7 +337,10 @@ corner on the model, and the datasheet (Section 6 there) gives its figures. The 
 of 35.13 µs, a wake of 20.60 µs, a rate change of 20.57 µs in the worse direction, no return
 and no checker error over 2000 µs at +1000 ppm, AMI errors of 0.29 % in eye height and 1.3 % in
 margin, and a tolerance of 0.564 UIpp at 5 MHz. That run took the multiplexer delay as an
-estimate of 80 ps, before the bench of Section 3 measured it.
+estimate of 80 ps, before the bench of Section 3 measured it. The run of commit b27e7c4, with the
+measured delay of a fraction of a picosecond and the later vote clock, gave the same cold lock,
+wake and rate change within 0.01 µs, AMI margin errors of 1.4, 0.8 and 1.9 % and a tolerance of
+0.633, 0.715 and 0.568 UIpp at 5 MHz, and dithers of 0.084, 0.054 and 0.094 UIpp.
 
 The dither came out above the plan's estimate of 0.035 to 0.057 UIpp. After cold lock it was
 0.084, 0.054 and 0.096 UIpp at 1 Gb/s (tt, ss_hot, ff_cold), against 0.091, 0.051 and 0.121

@@ -9,8 +9,8 @@ returns to acquisition only at five counts or more. In the spread-spectrum mode 
 slice tracks data with a triangular down-spread of 0 to −5000 ppm at 33 kHz against an unspread
 reference, and the detector returns to acquisition only at ten counts or more. In the half-rate
 mode (CTRL.half_rate) the same ring, reference, lock detector and band receive 1 Gb/s NRZ, and a
-rate change costs one idle and one wake with the kept band. The logic, the bit-by-bit model and
-the AMI model run that mode; the transistor lane does not run it yet (doc/notes/half_rate.rst).
+rate change costs one idle and one wake with the kept band. The logic, the bit-by-bit model, the
+AMI model and the transistor lane run that mode (doc/notes/half_rate.rst).
 
 ## 1. Block diagram
 
@@ -27,7 +27,8 @@ the AMI model run that mode; the transistor lane does not run it yet (doc/notes/
               └──► div4 ──► div2 (250 MHz), rx_clk (125 MHz) ──────────────────────► logic
  ref_in 125 MHz ──► refbuf ──► pfd, logic            ibias 50 µA ──► bias ──► every block
  logic (okapi_logic): sequencer, lock detector with band search, band retention,
-                      PRBS7 checker, registers ──► band[3:0], fa_sel, vc_hold, en, rst
+                      PRBS7 checker, registers ──► band[3:0], fa_sel, vc_hold, en, rst,
+                                                   half_rate (to the bbpd's rate input)
 ```
 
 Every block is a hand-written SPICE subcircuit in spice/, one block a file, on the kit's devices
@@ -50,14 +51,14 @@ bench's own vote sequence (doc/notes/phase_loop.rst, Section 9).
 ## 2. Results
 
 The figures below come from the benches of `signoff run signoff/okapi.toml`, run by `.ci/run` in
-a clean clone of commit d18fdcd with an empty HOME and nothing beside it, on an otherwise idle
-machine. That run took 35 minutes and its sign-off 11,956 CPU seconds on 8 cores. Every row of
-the specification that is built held at every corner, all four planted faults of okapi.toml were
-caught, okapi_vco.toml gave SIGNOFF PASS and okapi.toml gave SIGNOFF OPEN, because the seven rows
-of the 1 Gb/s transistor lane are not built and stand in signoff/pending.
-signoff/pending also lists the project's own open items: the vote fault caught at one corner of
-three, the lane's first periods at ss_hot and ff_cold, the CPU and CI aims, the 1 Gb/s lane
-and the drawn slicer (below the table). The VCO with its band DAC is drawn, and every lane and
+a clean clone of commit b27e7c4 with an empty HOME and nothing beside it, on an otherwise idle
+machine. That run took 36 minutes and its sign-off 12,765 CPU seconds on 8 cores. Every row of
+the specification held at every corner, at 2 Gb/s and at 1 Gb/s, all four planted faults of
+okapi.toml were caught, and both okapi.toml and okapi_vco.toml gave SIGNOFF PASS.
+signoff/pending lists the project's own open items: the vote fault, whose row wake_lock fails at one
+corner of three, the lane's first periods at ss_hot and ff_cold, the second seed pair and the
+start sweep not run again since the bbpd's rate input, the CPU and CI aims and the drawn slicer
+(below the table). The VCO with its band DAC is drawn, and every lane and
 block figure simulates its extraction (wiring capacitance, no wiring resistance) with exactly
 parallel transistors merged. The other blocks are schematic. Training, AMI and
 jitter-tolerance figures come from the bit-by-bit model, the AMI figures through the C++ model
@@ -68,31 +69,33 @@ silent, so it proves no error rate below that count. The +1000 ppm case simulate
 on the model with 0.2 UIpp of sinusoidal jitter at 1 MHz and no random jitter or noise, the
 spread-spectrum hold simulates 2 million bits with the same jitter, the 1 Gb/s +1000 ppm case
 2 million bits with the same jitter, and the jitter tolerance assumes 5 ps rms of random jitter
-and no noise over 262,144 bits a trial (131,072 at 1 Gb/s), so their figures are estimates. The
-1 Gb/s figures rest on an estimated 80 ps for the bbpd's input multiplexer, which is not
-simulated yet.
+and no noise over 262,144 bits a trial (131,072 at 1 Gb/s), so their figures are estimates.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
 | PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
-| slicer-input eye height (mVppd) | at least 80 at ss_hot | 701 | 735 | 657 | lane, VCO extracted |
+| slicer-input eye height (mVppd) | at least 80 at ss_hot | 701 | 736 | 659 | lane, VCO extracted |
 | slicer-input eye width (UI) | at least 0.55 at ss_hot | 0.90 | 0.90 | 0.91 | lane, VCO extracted |
-| energy (pJ/bit) | at most 12 at tt | 3.32 | 2.92 | 3.79 | lane, VCO extracted |
-| lane lock point and walk (UI) | walk under 0.05, the project's aim | +0.009, +0.021 | −0.021, +0.010 | +0.010, +0.009 | lane, VCO extracted |
+| energy (pJ/bit) | at most 12 at tt | 3.35 | 2.94 | 3.82 | lane, VCO extracted |
+| lane lock point and walk (UI) | walk under 0.05, the project's aim | +0.008, +0.021 | −0.025, +0.004 | +0.011, +0.015 | lane, VCO extracted |
+| 1 Gb/s PRBS7 errors in 127 bits | 0 | 0 | 0 | 0 | lane, VCO extracted |
+| 1 Gb/s slicer-input eye height (mVppd) and width (UI) | at least 80 and 0.55 at ss_hot | 706, 0.96 | 777, 0.96 | 668, 0.95 | lane, VCO extracted |
+| 1 Gb/s energy (pJ/bit) | at most 12 at tt | 6.66 | 5.85 | 7.61 | lane, VCO extracted |
 | cold lock (µs) | at most 150 | 35.1 | 35.1 | 35.1 | model with the logic |
-| wake (µs) | at most 25 | 20.6 | 20.6 | 20.5 | model with the logic |
+| wake (µs) | at most 25 | 20.5 | 20.6 | 20.5 | model with the logic |
 | checker errors at +1000 ppm | 0 | 0 | 0 | 0 | model with the logic |
 | spread-spectrum cold lock and wake (µs) | at most 150, 25 | 36.1, 21.6 | 36.1, 21.5 | 36.1, 21.6 | model with the logic |
 | spread-spectrum returns and checker errors in 1 ms | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
-| model against lane, eye height and margin (%) | at most 20 | 1.8, 3.4 | 5.0, 0.3 | 0.4, 10.5 | model and lane |
-| model lock point less the lane's (UI) | within 0.03, the project's aim | −0.024 | −0.016 | −0.012 | model and lane |
+| model against lane, eye height and margin (%) | at most 20 | 1.8, 3.2 | 4.9, 0.7 | 0.1, 4.1 | model and lane |
+| model lock point less the lane's (UI) | within 0.03, the project's aim | −0.020 | −0.010 | −0.014 | model and lane |
+| 1 Gb/s model against lane, eye height and margin (%) | at most 20 | 1.4, 0.4 | 0.7, 2.8 | 1.4, 2.6 | model and lane |
 | 1 Gb/s cold lock, wake and rate change (µs) | at most 150, 25, 25 | 35.1, 20.6, 20.6 | 35.1, 20.6, 20.6 | 35.1, 20.6, 20.6 | model with the logic |
 | 1 Gb/s returns and checker errors in 2 ms at +1000 ppm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model with the logic |
-| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.9 | 0.06, 3.2 | 0.32, 3.2 | AMI and model |
-| 1 Gb/s AMI against model, eye height and margin (%) | at most 20 | 0.24, 1.3 | 0.03, 0.8 | 0.29, 0.5 | AMI and model |
-| AMI against lane, eye height and margin (%) | for information | 1.9, 4.5 | 4.9, 0.4 | 0.7, 6.5 | AMI and lane |
-| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.61 | 0.62 | 0.60 | model |
-| 1 Gb/s jitter tolerance at 5 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.71 | 0.56 | model |
+| AMI against model, eye height and margin (%) | at most 20 | 0.11, 0.5 | 0.06, 3.0 | 0.32, 0.8 | AMI and model |
+| 1 Gb/s AMI against model, eye height and margin (%) | at most 20 | 0.24, 1.4 | 0.03, 0.8 | 0.29, 1.9 | AMI and model |
+| AMI against lane, eye height and margin (%) | for information | 1.9, 3.9 | 4.8, 1.5 | 0.4, 1.2 | AMI and lane |
+| jitter tolerance at 10 MHz (UIpp) | at least 0.3, stretch | 0.60 | 0.61 | 0.59 | model |
+| 1 Gb/s jitter tolerance at 5 MHz (UIpp) | at least 0.3, stretch | 0.63 | 0.72 | 0.57 | model |
 | drawn VCO: DRC, LVS, 500 MHz in the fine range | 0, match, 0.25 to 0.75 | 0, match, 0.51 | 0.45 | 0.57 | VCO extracted |
 | drawn VCO: vote-line imbalance into ctl, vr, pn (fF) | at most 0.05, the project's rows | 0.009, 0.001, 0.038 | | | VCO extracted |
 | logic through the OpenROAD flow: DRC, antennas, setup and hold slack (ns) | 0, 0, at least 0, at least 0 | 0, 0, 0.542, 0.104 | | | routed logic, slow and fast Liberty |
@@ -101,21 +104,21 @@ Every row of the specification with its figures at each corner, the block figure
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
 COMMIT=...`). On the second seed pair (`make seed-run`, run by hand at every corner on the tree of
-commit 5de4a7c, whose lane figures this run repeats) the model's margin agreed with the lane's within 0.7, 3.7 and 2.5 % (doc/notes/lane.rst,
-Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
+commit 5de4a7c, before the bbpd's rate input) the model's margin agreed with the lane's within
+0.7, 3.7 and 2.5 % (doc/notes/lane.rst, Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
 reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
 drawn a decade too long, which cuts the phase loop's vote step about eightfold and fails wake_lock
-at ss_hot, where it is caught; at tt and ff_cold it fails the 1 Gb/s rate change (and the
-1 Gb/s wake at ff_cold), so a row fails under it at every corner but no one row at all three
+at ss_hot, where it is caught; at tt it fails the 1 Gb/s rate change and at ff_cold the 1 Gb/s
+wake, so a row fails under it at every corner but no one row at all three
 (signoff/pending, review_vote_fault_row).
-signoff/pending also holds the lane's first eight ph0 periods, which run 1,480 and 2,021 ppm
-slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the model's
-margin error at ff_cold against the aim of 10 % (review_lock_point), the CPU budgets of the
-blocks and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss
+signoff/pending also holds the lane's first eight ph0 periods, which run 1,327 and 1,910 ppm
+slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the second seed
+pair and start sweep not run again on the present circuit (review_lock_point), the CPU budgets
+of the blocks and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss
 (channel_loss.png), the drawn VCO (vco_layout.png), the slicer-input eye at ss_hot with the VCO
-extracted (eye_ss_hot.png), the AMI model's eye at tt (ami_eye_tt.png), the model's jitter
+extracted at 2 Gb/s (eye_ss_hot.png) and at 1 Gb/s (eye_half_ss_hot.png), the AMI model's eye at tt (ami_eye_tt.png), the model's jitter
 tolerance at tt (jtol_tt.png), a cold lock of the logic on the model (training_tt.png), a cold
 lock and two periods of tracking under spread-spectrum clocking (training_ssc_tt.png) and the
 model's margin scan (margin_tt.png). The two training plots come from the model with the logic
@@ -133,7 +136,8 @@ make lane CORNER=tt
 
 which took 641 s (11 minutes) in a fresh clone of commit 31efa1d on an otherwise idle machine of
 8 cores, 467 s of them in the lane's one transistor-level transient (doc/notes/benches.rst,
-Section 7.6),
+Section 7.6), before the 1 Gb/s transient ran beside it (the lane bench's time per corner with
+both transients is in the datasheet, Section 10),
 and the tests and the sign-off run with
 
 ```
