@@ -123,9 +123,8 @@ lane's at every corner, and the model's sampling margin agrees with the lane's w
 4.1 %. C1 moves by less than 1 mV over the transient. The first eight ph0 periods run 896,
 1,327 and 1,910 ppm slow on average, against ±1,000 ppm, which is the bang-bang loop's first swing
 from where in its dither the lane starts (signoff/pending, review_lane_equilibrium). On the second
-seed pair (victim 0x3c, aggressor 0x61, ``make seed-run``) the model's margin error was 0.7, 3.7
-and 2.5 % on commit 5de4a7c, before the bbpd's rate input and the later vote clock, and that pair
-has not been run again since (doc/notes/lane.rst, Section 5).
+seed pair (victim 0x3c, aggressor 0x61, ``make seed-run``, by hand on commit 9e6e779, the same
+circuit) the model's margin error was 1.6, 2.7 and 0.6 % (doc/notes/lane.rst, Section 5).
 
 5. Training
 ===========

@@ -210,6 +210,31 @@ On this pair the model's lock point lies within 0.01 UI of the lane's at every c
 margin within 3.7 %. Design review R40 had found the margin 21.1, 3.7 and 19.4 % off on a pair
 held out from the project's runs, which was not run here.
 
+``make seed-run CORNER=C`` ran again at all three corners on the tree of commit 9e6e779, whose
+circuit is that of the clean-clone run of b27e7c4 with the bbpd's rate input and the later vote
+clock, by hand outside CI (lane with the VCO extracted and merged, 127 bits checked, the model from
+the same start). The table gives every figure that the run prints.
+
+================================ ========= ========= =========
+Second seed pair (3c, 61)        tt        ss_hot    ff_cold
+================================ ========= ========= =========
+bit errors in 127 bits           0         0         0
+start phase (UI)                 −0.013    −0.029    −0.004
+lock point, lane (UI)            −0.002    −0.024    +0.011
+lock point, model (UI)           −0.012    −0.028    −0.003
+walk, lane (UI)                  +0.012    +0.005    +0.015
+sampling margin, lane (UI)       0.415     0.392     0.408
+sampling margin, model (UI)      0.408     0.403     0.411
+model margin error (%)           1.6       2.7       0.6
+eye height, lane (mVppd)         701       732       666
+eye height, model (mVppd)        713       773       665
+model eye error (%)              1.7       5.7       0.1
+mean f bits 0-31, lane (ppm)     −1509     −1830     −2741
+================================ ========= ========= =========
+
+The model's margin agrees with the lane's within 2.7 % and its lock point within 0.014 UI at
+every corner on this pair too.
+
 ``benches/start_sweep.py --corner C --offsets=-0.25,0.25`` (the offsets of ``make start-sweep``
 less the 0 UI run, which is the lane bench of the clean-clone CI run, Section 8) ran at all three
 corners on the same tree and in the same way. The start sweep now judges the mean lock points

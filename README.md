@@ -56,8 +56,8 @@ machine. That run took 36 minutes and its sign-off 12,765 CPU seconds on 8 cores
 the specification held at every corner, at 2 Gb/s and at 1 Gb/s, all four planted faults of
 okapi.toml were caught, and both okapi.toml and okapi_vco.toml gave SIGNOFF PASS.
 signoff/pending lists the project's own open items: the vote fault, whose row wake_lock fails at one
-corner of three, the lane's first periods at ss_hot and ff_cold, the second seed pair and the
-start sweep not run again since the bbpd's rate input, the CPU and CI aims and the drawn slicer
+corner of three, the lane's first periods at ss_hot and ff_cold, the start sweep not run again
+since the bbpd's rate input, the CPU and CI aims and the drawn slicer
 (below the table). The VCO with its band DAC is drawn, and every lane and
 block figure simulates its extraction (wiring capacitance, no wiring resistance) with exactly
 parallel transistors merged. The other blocks are schematic. Training, AMI and
@@ -104,8 +104,8 @@ Every row of the specification with its figures at each corner, the block figure
 registers, the VCO's layout, the flow and the CPU time of each bench are in doc/datasheet.rst,
 whose results tables okapi/datasheet.py writes from the sign-off run (`make datasheet
 COMMIT=...`). On the second seed pair (`make seed-run`, run by hand at every corner on the tree of
-commit 5de4a7c, before the bbpd's rate input) the model's margin agreed with the lane's within
-0.7, 3.7 and 2.5 % (doc/notes/lane.rst, Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
+commit 9e6e779, the circuit of that run) the model's margin agreed with the lane's within 1.6,
+2.7 and 0.6 % (doc/notes/lane.rst, Section 5). The planted faults are a slicer pair made unequal (caught by slicer_offset), a
 reversed fifth search step in the logic (caught by the logic bench), the lock detector's two exit
 thresholds swapped between the modes (caught by the logic bench's spread-spectrum case), a via
 left out of the drawn VCO (caught by LVS in okapi_vco) and the reference of the VCO's vote legs
@@ -114,8 +114,8 @@ at ss_hot, where it is caught; at tt it fails the 1 Gb/s rate change and at ff_c
 wake, so a row fails under it at every corner but no one row at all three
 (signoff/pending, review_vote_fault_row).
 signoff/pending also holds the lane's first eight ph0 periods, which run 1,327 and 1,910 ppm
-slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the second seed
-pair and start sweep not run again on the present circuit (review_lock_point), the CPU budgets
+slow at ss_hot and ff_cold against the aim of ±1,000 (review_lane_equilibrium), the start sweep
+not run again on the present circuit (review_lock_point), the CPU budgets
 of the blocks and lane benches and CI's 30-minute aim. The plots in doc/ are the channel's loss
 (channel_loss.png), the drawn VCO (vco_layout.png), the slicer-input eye at ss_hot with the VCO
 extracted at 2 Gb/s (eye_ss_hot.png) and at 1 Gb/s (eye_half_ss_hot.png), the AMI model's eye at tt (ami_eye_tt.png), the model's jitter
